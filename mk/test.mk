@@ -1,0 +1,7 @@
+# `make test`: every test, ending with the line `N passed, N failed`.
+TEST_ARGS ?=
+.PHONY: test
+test: kit
+	@mkdir -p $(BUILD)/test
+	@$(PYTHON) -m pytest tests $(TEST_ARGS) -p no:cacheprovider --junitxml=$(BUILD)/test/junit.xml; \
+	 $(PYTHON) tests/summary.py $(BUILD)/test/junit.xml

@@ -1,0 +1,44 @@
+"""Shared pytest fixtures: repository paths and the kit.
+
+Every gate reads what `make` built under build/; a missing kit is reported as `nokit` by the
+`kit` make target (tests/test_nokit.py checks that), never silently skipped.
+"""
+import os
+import pathlib
+import subprocess
+
+import pytest
+
+REPO = pathlib.Path(__file__).resolve().parent.parent
+BUILD = REPO / "build"
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / os.environ.get("PDK", "sky130A")
+
+
+def make(*targets, cwd=REPO, env=None, check=True):
+    """Run make targets in the repository; return the CompletedProcess."""
+    e = dict(os.environ)
+    if env:
+        e.update(env)
+    p = subprocess.run(["make", "--no-print-directory", *targets], cwd=cwd, env=e,
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if check and p.returncode != 0:
+        raise AssertionError(f"make {' '.join(targets)} failed:\n{p.stdout[-4000:]}")
+    return p
+
+
+@pytest.fixture(scope="session")
+def repo():
+    return REPO
+
+
+@pytest.fixture(scope="session")
+def build():
+    return BUILD
+
+
+@pytest.fixture(scope="session")
+def kit():
+    if not (KIT / "libs.tech" / "magic" / "sky130A.magicrc").exists():
+        pytest.fail(f"nokit: no sky130A kit at {KIT}")
+    return KIT
