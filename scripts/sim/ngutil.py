@@ -1,0 +1,146 @@
+"""Small helpers shared by the yokecells simulation scripts: spec, netlists, ngspice runs."""
+import os
+import pathlib
+import re
+import subprocess
+import tempfile
+
+import yaml
+
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK = os.environ.get("PDK", "sky130A")
+MODEL_LIB = PDK_ROOT / PDK / "libs.tech" / "combined" / "sky130.lib.spice"
+CELL_PINS = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Q"]
+
+
+class SimError(Exception):
+    pass
+
+
+def read_spec(path):
+    try:
+        with open(path) as f:
+            spec = yaml.safe_load(f)
+    except (OSError, yaml.YAMLError) as e:
+        raise SimError(f"{path}: cannot read spec: {e}")
+    for key in ("corners", "targets", "characterization"):
+        if key not in spec:
+            raise SimError(f"{path}: no '{key}' section")
+    return spec
+
+
+def corner(spec, name, spec_path="spec"):
+    try:
+        c = spec["corners"][name]
+        return {"name": name, "model": c["model"], "temp": float(c["temp_c"]), "vdd": float(c["vdd"])}
+    except KeyError as e:
+        raise SimError(f"{spec_path}: corner {name}: missing {e}")
+
+
+def netlist_text(path, cell):
+    """Netlist text without a trailing .end, plus the pin order of `cell`'s .subckt line."""
+    path = pathlib.Path(path)
+    try:
+        raw = path.read_text()
+    except OSError as e:
+        raise SimError(f"{path}: cannot read netlist: {e}")
+    # join '+' continuation lines to find the subckt header
+    lines = raw.splitlines()
+    joined, lineno = [], []
+    for n, ln in enumerate(lines, 1):
+        if ln.startswith("+") and joined:
+            joined[-1] += " " + ln[1:]
+        else:
+            joined.append(ln)
+            lineno.append(n)
+    pins = None
+    for ln in joined:
+        t = ln.split()
+        if len(t) >= 2 and t[0].lower() == ".subckt" and t[1] == cell:
+            pins = [p for p in t[2:] if "=" not in p]
+            break
+    if pins is None:
+        raise SimError(f"{path}: no .subckt {cell}")
+    body = "\n".join(ln for ln in lines if ln.strip().lower() != ".end")
+    return body, pins
+
+
+def instance(name, cell, pins, conn, path="netlist"):
+    """An X line connecting `pins` (netlist order) to the nets in conn (by pin name).
+    A substrate port that Magic may add (VSUBS) goes to ground."""
+    nets = []
+    for p in pins:
+        if p in conn:
+            nets.append(conn[p])
+        elif p.upper() == "VSUBS":
+            nets.append("0")
+        else:
+            raise SimError(f"{path}: unexpected port {p} on {cell}")
+    missing = [p for p in conn if p not in pins]
+    if missing:
+        raise SimError(f"{path}: {cell} lacks port(s) {', '.join(missing)}")
+    return f"{name} {' '.join(nets)} {cell}"
+
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+def run_ngspice(deck_text, workdir, name="deck", timeout=300):
+    """Write deck and .spiceinit into workdir, run ngspice in batch; return its stdout."""
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    deck = workdir / f"{name}.spice"
+    deck.write_text(deck_text)
+    try:
+        p = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=subprocess.PIPE,
+                           stderr=subprocess.STDOUT, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimError(f"{deck}: ngspice did not finish in {timeout} s")
+    (workdir / f"{name}.out").write_text(p.stdout)
+    bad = [ln for ln in p.stdout.splitlines()
+           if re.search(r"(?i)\berror\b|singular matrix|timestep too small|no such vector", ln)
+           and "gmin" not in ln.lower()]
+    if p.returncode != 0 or bad:
+        raise SimError(f"{deck}: ngspice failed (rc {p.returncode}): "
+                       + "; ".join(bad[:5] or p.stdout.splitlines()[-5:]))
+    return p.stdout
+
+
+def read_wrdata(path, ncols):
+    """ngspice `wrdata` output: repeated (x, y) column pairs; returns time and ncols vectors."""
+    t, cols = [], [[] for _ in range(ncols)]
+    try:
+        with open(path) as f:
+            for ln in f:
+                v = ln.split()
+                if not v or not re.match(r"^[-+0-9.]", v[0]):
+                    continue
+                if len(v) < 2 * ncols:
+                    raise SimError(f"{path}: short row {ln.strip()!r}")
+                t.append(float(v[0]))
+                for k in range(ncols):
+                    cols[k].append(float(v[2 * k + 1]))
+    except OSError as e:
+        raise SimError(f"{path}: cannot read: {e}")
+    if len(t) < 2:
+        raise SimError(f"{path}: no data")
+    return t, cols
+
+
+def sample(t, y, at):
+    """Linear interpolation of y(t) at time `at`."""
+    import bisect
+    j = bisect.bisect_right(t, at) - 1
+    j = min(max(j, 0), len(t) - 2)
+    f = (at - t[j]) / (t[j + 1] - t[j]) if t[j + 1] != t[j] else 0.0
+    return y[j] + (y[j + 1] - y[j]) * f
+
+
+def atomic_write(path, text):
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix="." + path.name + ".")
+    with os.fdopen(fd, "w") as f:
+        f.write(text)
+    os.replace(tmp, path)
