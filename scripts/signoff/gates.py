@@ -1,0 +1,409 @@
+#!/usr/bin/env python3
+"""Per-cell views and sign-off gates for yokecells.
+
+Every gate is a function that takes the cell name and folders (so it works on any cell
+and on damaged copies elsewhere), runs the tools in its own run folder under `out`,
+and returns a Result (ok, counts, details).  The same functions serve the make rules
+(via the command line below) and the pytest tests.
+
+    gates.py views      CELL MAG OUT            (gds lef ext pex)
+    gates.py drc-magic  CELL MAG OUT
+    gates.py drc-klayout CELL MAG OUT
+    gates.py lvs        CELL MAG OUT SCHEMATIC
+    gates.py lef        CELL MAG OUT
+    gates.py xor        CELL MAG OUT
+    gates.py lib-lef    OUT.lef CELL.lef...
+    gates.py lib-lef-check COMMITTED.lef BUILT.lef
+
+Each gate writes OUT/signoff/<gate>.txt (counts, PASS/FAIL) and exits 1 on FAIL.
+"""
+import os
+import re
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ET
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+import lefcheck  # noqa: E402
+import magtext  # noqa: E402
+
+LAYOUTS = ('sandwich', 'array')
+
+
+def kit_root():
+    root = os.environ.get('PDK_ROOT')
+    pdk = os.environ.get('PDK', 'sky130A')
+    if not root or not os.path.isfile(os.path.join(root, pdk, 'libs.tech/magic', pdk + '.magicrc')):
+        raise RuntimeError(f'nokit: no usable {pdk} kit at PDK_ROOT={root}')
+    return os.path.join(root, pdk)
+
+
+def kit_gds():
+    return os.path.join(kit_root(), 'libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds')
+
+
+class Result:
+    def __init__(self, gate, cell):
+        self.gate, self.cell = gate, cell
+        self.ok = True
+        self.lines = []        # short report lines
+        self.problems = []     # why it failed
+        self.seconds = 0.0
+        self.data = {}
+
+    def fail(self, msg):
+        self.ok = False
+        self.problems.append(msg)
+
+    def text(self):
+        out = [f'{self.gate} {self.cell}'] + self.lines + [f'problem: {p}' for p in self.problems]
+        out.append(f'time {self.seconds:.1f}s')
+        out.append('PASS' if self.ok else 'FAIL')
+        return '\n'.join(out) + '\n'
+
+    def save(self, out):
+        d = os.path.join(out, 'signoff')
+        os.makedirs(d, exist_ok=True)
+        path = os.path.join(d, self.gate + '.txt')
+        with open(path + '.part', 'w') as f:
+            f.write(self.text())
+        os.replace(path + '.part', path)
+        return path
+
+    def __repr__(self):
+        return self.text()
+
+
+def _env():
+    env = dict(os.environ)
+    env.setdefault('PDK', 'sky130A')
+    return env
+
+
+def _run(cmd, cwd=None, env=None, log=None):
+    """Run a tool; its output goes to `log` (if given) and is returned."""
+    p = subprocess.run(cmd, cwd=cwd, env=env or _env(), stdout=subprocess.PIPE,
+                       stderr=subprocess.STDOUT, text=True)
+    if log:
+        with open(log, 'w') as f:
+            f.write(p.stdout)
+    return p.returncode, p.stdout
+
+
+def _check_mag(mag):
+    if not os.path.isfile(mag):
+        raise FileNotFoundError(f'{mag}: no such .mag file')
+
+
+def magic_run(rundir, script, cell, mag, **env):
+    """Run scripts/signoff/<script> via magic_run.sh; returns the magic.log text."""
+    e = _env()
+    e.update(env)
+    rc, out = _run([os.path.join(HERE, 'magic_run.sh'), rundir, os.path.join(HERE, script),
+                    cell, mag], env=e)
+    log = os.path.join(rundir, 'magic.log')
+    text = open(log).read() if os.path.isfile(log) else ''
+    if rc != 0:
+        raise RuntimeError(f'Magic {script} failed for {cell} ({mag}): {out.strip()}')
+    return text
+
+
+# ----------------------------------------------------------------------------- views
+def views(cell, mag, out, modes=('gds', 'lef', 'ext', 'pex')):
+    """Write OUT/CELL.gds, OUT/CELL.lef, OUT/ext/CELL.spice, OUT/pex/CELL.pex.spice."""
+    _check_mag(mag)
+    kit_root()
+    r = Result('views', cell)
+    t0 = time.time()
+    for m in modes:
+        t = time.time()
+        rc, text = _run([os.path.join(HERE, 'view.sh'), m, cell, mag, out])
+        if rc != 0:
+            r.fail(f'{m}: {text.strip()}')
+        r.lines.append(f'{m} {time.time() - t:.1f}s')
+    r.seconds = time.time() - t0
+    return r
+
+
+def view_paths(cell, out):
+    return {'gds': os.path.join(out, cell + '.gds'), 'lef': os.path.join(out, cell + '.lef'),
+            'ext': os.path.join(out, 'ext', cell + '.spice'),
+            'pex': os.path.join(out, 'pex', cell + '.pex.spice')}
+
+
+# ----------------------------------------------------------------------------- DRC
+def place_and_drc(cell, mag, rundir, layout):
+    """Magic: place the cell in `layout`, write LAYOUT.gds, full DRC of the flat copy.
+    Returns (count, boxes, {rule: boxes}, gds path)."""
+    text = magic_run(rundir, 'drc_magic.tcl', cell, mag, YC_LAYOUT=layout)
+    count = boxes = None
+    rules = {}
+    for ln in text.splitlines():
+        if ln.startswith('YC-COUNT '):
+            count = int(ln.split()[1])
+        elif ln.startswith('YC-WHY '):
+            boxes = int(ln.split()[1])
+        elif ln.startswith('YC-RULE '):
+            _, n, why = ln.split(' ', 2)
+            rules[why] = int(n)
+    if count is None or boxes is None:
+        raise RuntimeError(f'{rundir}/magic.log: no DRC count printed')
+    return count, boxes, rules, os.path.join(rundir, layout + '.gds')
+
+
+def drc_magic(cell, mag, out):
+    """drc(full) is 0 (count AND listed boxes) between kit taps and in a flipped-row array."""
+    _check_mag(mag)
+    r = Result('drc_magic', cell)
+    t0 = time.time()
+    for layout in LAYOUTS:
+        count, boxes, rules, _ = place_and_drc(cell, mag, os.path.join(out, 'drc_magic', layout),
+                                               layout)
+        r.data[layout] = {'count': count, 'boxes': boxes, 'rules': rules}
+        r.lines.append(f'{layout} count={count} boxes={boxes}')
+        r.lines.extend(f'  {n} {why}' for why, n in sorted(rules.items()))
+        if count or boxes:
+            r.fail(f'{layout}: drc list count total={count}, drc listall why boxes={boxes}')
+    r.seconds = time.time() - t0
+    return r
+
+
+def lyrdb_items(path):
+    """{category: n} of the items in a KLayout report database."""
+    root = ET.parse(path).getroot()
+    out = {}
+    items = root.find('items')
+    for it in (items if items is not None else []):
+        cat = (it.findtext('category') or '?').strip().strip("'")
+        out[cat] = out.get(cat, 0) + 1
+    return out
+
+
+def klayout_drc(gds, rundir):
+    """Run the kit's sky130A_mr.drc with FEOL, BEOL and OFFGRID on; {rule: count}."""
+    deck = os.path.join(kit_root(), 'libs.tech/klayout/drc/sky130A_mr.drc')
+    os.makedirs(rundir, exist_ok=True)
+    name = os.path.splitext(os.path.basename(gds))[0]
+    rep = os.path.abspath(os.path.join(rundir, name + '.lyrdb'))
+    if os.path.exists(rep):
+        os.remove(rep)
+    rc, text = _run(['klayout', '-b', '-r', deck, '-rd', 'input=' + os.path.abspath(gds),
+                     '-rd', 'report=' + rep, '-rd', 'feol=1', '-rd', 'beol=1',
+                     '-rd', 'offgrid=1', '-rd', 'thr=1'], cwd=rundir,
+                    log=os.path.join(rundir, name + '.klayout.log'))
+    if rc != 0 or not os.path.isfile(rep):
+        raise RuntimeError(f'KLayout DRC on {gds} failed (rc {rc}); see {rundir}')
+    return lyrdb_items(rep)
+
+
+def gds_layers(gds, cell, rundir):
+    """{'L/D': (count, (x1,y1,x2,y2))} of a cell in a GDS, via KLayout."""
+    os.makedirs(rundir, exist_ok=True)
+    rep = os.path.abspath(os.path.join(rundir, 'layers.txt'))
+    rc, text = _run(['klayout', '-b', '-r', os.path.join(HERE, 'gds_info.py'),
+                     '-rd', 'gds=' + os.path.abspath(gds), '-rd', 'cell=' + cell,
+                     '-rd', 'report=' + rep], log=os.path.join(rundir, 'gds_info.log'))
+    if rc != 0 or not os.path.isfile(rep):
+        raise RuntimeError(f'cannot list layers of {cell} in {gds}: {text.strip()[-300:]}')
+    out = {}
+    for ln in open(rep):
+        w = ln.split()
+        out[w[0]] = (int(w[1]), tuple(float(v) for v in w[2:6]))
+    return out
+
+
+def drc_klayout(cell, mag, out, gds=None):
+    """sky130A_mr.drc (feol beol offgrid) reports 0 items on the sandwich and the array,
+    and the cell GDS holds areaid.standardc 81/4 covering its 235/4 boundary."""
+    _check_mag(mag)
+    r = Result('drc_klayout', cell)
+    t0 = time.time()
+    gds = gds or view_paths(cell, out)['gds']
+    base = os.path.join(out, 'drc_klayout')
+    if not os.path.isfile(gds):
+        r.fail(f'{gds}: missing (make views)')
+    else:
+        lay = gds_layers(gds, cell, os.path.join(base, 'layers'))
+        b = lay.get('235/4')
+        a = lay.get('81/4')
+        r.lines.append(f'81/4 {a}  235/4 {b}')
+        if a is None:
+            r.fail(f'{gds}: no areaid.standardc 81/4 (needs sc device types and FIXED_BBOX)')
+        elif b is None or a[1] != b[1]:
+            r.fail(f'{gds}: 81/4 {a} does not match the boundary 235/4 {b}')
+    for layout in LAYOUTS:
+        rundir = os.path.join(base, layout)
+        # Magic places the layout (its own run folder); DRC counts there are ignored.
+        _, _, _, lgds = place_and_drc(cell, mag, os.path.join(rundir, 'magic'), layout)
+        items = klayout_drc(lgds, rundir)
+        n = sum(items.values())
+        r.data[layout] = items
+        r.lines.append(f'{layout} items={n}')
+        r.lines.extend(f'  {c} {k}' for k, c in sorted(items.items()))
+        if n:
+            r.fail(f'{layout}: {n} KLayout DRC items ({", ".join(sorted(items))})')
+    r.seconds = time.time() - t0
+    return r
+
+
+# ----------------------------------------------------------------------------- LVS
+def lvs(cell, out, schematic, netlist=None):
+    """netgen: 'Circuits match uniquely.' and no property errors, pin mismatches or
+    'do not match' anywhere in the report (netgen exits 0 on a mismatch)."""
+    r = Result('lvs', cell)
+    t0 = time.time()
+    netlist = netlist or view_paths(cell, out)['ext']
+    for p in (netlist, schematic):
+        if not os.path.isfile(p):
+            r.fail(f'{p}: missing')
+    if not r.ok:
+        return r
+    rundir = os.path.join(out, 'lvs')
+    os.makedirs(rundir, exist_ok=True)
+    rep = os.path.join(rundir, 'comp.out')
+    if os.path.exists(rep):
+        os.remove(rep)
+    setup = os.path.join(kit_root(), 'libs.tech/netgen', os.environ.get('PDK', 'sky130A') + '_setup.tcl')
+    _run(['netgen', '-batch', 'lvs', f'{os.path.abspath(netlist)} {cell}',
+          f'{os.path.abspath(schematic)} {cell}', setup, 'comp.out'], cwd=rundir,
+         log=os.path.join(rundir, 'netgen.log'))
+    if not os.path.isfile(rep):
+        r.fail(f'netgen wrote no report; see {rundir}/netgen.log')
+        return r
+    text = open(rep).read()
+    match = 'Circuits match uniquely.' in text
+    bad = [s for s in ('Property errors', 'failed pin matching', 'do not match',
+                       'Netlists do not match') if s in text]
+    r.lines.append(f'match_uniquely={int(match)} bad={bad}')
+    r.data = {'match': match, 'bad': bad, 'report': rep}
+    if not match:
+        r.fail(f'no "Circuits match uniquely." in {rep}')
+    for s in bad:
+        r.fail(f'"{s}" in {rep}')
+    r.seconds = time.time() - t0
+    return r
+
+
+# ----------------------------------------------------------------------------- LEF
+def lef_pins(cell, mag, out, lef=None):
+    r = Result('lef', cell)
+    t0 = time.time()
+    lef = lef or view_paths(cell, out)['lef']
+    try:
+        probs = lefcheck.pin_problems(cell, lef, mag)
+    except (lefcheck.LefError, magtext.MagError) as e:
+        probs = [str(e)]
+    for p in probs:
+        r.fail(p)
+    if not probs:
+        m = lefcheck.parse_lef(lef)[cell]
+        for name, pin in sorted(m['pins'].items()):
+            if pin['use'] == 'SIGNAL':
+                rects = [magtext.Rect(*(lefcheck.to_units(v, lef) for v in rr))
+                         for layer, rr, _ in pin['rects'] if layer == 'li1']
+                r.lines.append(f'{name} landings(x,y)={lefcheck.mcon_landings(rects)}')
+    r.seconds = time.time() - t0
+    return r
+
+
+def lib_lef_check(committed, built):
+    r = Result('lib_lef', os.path.basename(committed))
+    for p in lefcheck.lib_lef_problems(committed, built):
+        r.fail(p)
+    return r
+
+
+# ----------------------------------------------------------------------------- XOR
+def xor_report(gds, cell, rundir, kit=None):
+    """Run xor.py; {kitcell: (counts dict, equal)}."""
+    os.makedirs(rundir, exist_ok=True)
+    rep = os.path.abspath(os.path.join(rundir, 'xor.txt'))
+    if os.path.exists(rep):
+        os.remove(rep)
+    rc, text = _run(['klayout', '-b', '-r', os.path.join(HERE, 'xor.py'),
+                     '-rd', 'gds=' + os.path.abspath(gds), '-rd', 'cell=' + cell,
+                     '-rd', 'kit=' + (kit or kit_gds()), '-rd', 'report=' + rep],
+                    log=os.path.join(rundir, 'xor.log'))
+    if rc != 0 or not os.path.isfile(rep):
+        raise RuntimeError(f'XOR of {cell} ({gds}) failed: {text.strip()[-400:]}')
+    res = {}
+    for ln in open(rep):
+        w = ln.split()
+        if w and not w[0].startswith('compared='):
+            kv = dict(x.split('=') for x in w[1:])
+            res[w[0]] = ({k: int(v) for k, v in kv.items() if k != 'equal'}, kv['equal'] == '1')
+    return res
+
+
+def xor(cell, out, gds=None):
+    """No kit cell of the same width is geometrically equal to ours on diff/poly/li1/met1."""
+    r = Result('xor', cell)
+    t0 = time.time()
+    gds = gds or view_paths(cell, out)['gds']
+    if not os.path.isfile(gds):
+        r.fail(f'{gds}: missing (make views)')
+        return r
+    res = xor_report(gds, cell, os.path.join(out, 'xor'))
+    same = sorted(k for k, (_, eq) in res.items() if eq)
+    r.data = res
+    r.lines.append(f'compared={len(res)} equal={len(same)} {same}')
+    if not res:
+        r.fail('no kit cell of the same width to compare with')
+    for k in same:
+        r.fail(f'equal to kit cell {k} on diff, poly, li1 and met1')
+    r.seconds = time.time() - t0
+    return r
+
+
+def xor_control(rundir, kitcell='sky130_fd_sc_hd__inv_1'):
+    """Negative control: a kit cell against the kit is equal to itself (and only itself)."""
+    res = xor_report(kit_gds(), kitcell, rundir)
+    return sorted(k for k, (_, eq) in res.items() if eq)
+
+
+# ----------------------------------------------------------------------------- CLI
+def main(argv):
+    if len(argv) < 2:
+        print(__doc__, file=sys.stderr)
+        return 2
+    g, a = argv[1], argv[2:]
+    try:
+        if g == 'lib-lef':
+            lefcheck.make_lib_lef(a[1:], a[0])
+            return 0
+        if g == 'lib-lef-check':
+            r = lib_lef_check(a[0], a[1])
+            sys.stdout.write(r.text())
+            return 0 if r.ok else 1
+        cell, mag, out = a[0], a[1], a[2]
+        if g == 'views':
+            r = views(cell, mag, out)
+        elif g == 'drc-magic':
+            r = drc_magic(cell, mag, out)
+        elif g == 'drc-klayout':
+            r = drc_klayout(cell, mag, out)
+        elif g == 'lvs':
+            r = lvs(cell, out, a[3])
+        elif g == 'lef':
+            r = lef_pins(cell, mag, out)
+        elif g == 'xor':
+            r = xor(cell, out)
+        else:
+            print(f'unknown gate {g}\n{__doc__}', file=sys.stderr)
+            return 2
+    except (IndexError, ValueError):
+        print(__doc__, file=sys.stderr)
+        return 2
+    except (RuntimeError, FileNotFoundError, magtext.MagError, lefcheck.LefError) as e:
+        print(f'{g}: {e}', file=sys.stderr)
+        return 1
+    if g != 'views':
+        r.save(out)
+    sys.stdout.write(r.text())
+    return 0 if r.ok else 1
+
+
+if __name__ == '__main__':
+    sys.exit(main(sys.argv))
