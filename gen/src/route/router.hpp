@@ -1,0 +1,44 @@
+// Router: connects every net's terminals on the cell's li1/met1 grid. A grid pass tries straight
+// trunk patterns first; what it cannot connect goes to a Lee maze search (Dijkstra on a Boost
+// Graph of the free grid). Nets that still fail are ripped up and retried first, a fixed number
+// of times; then the router stops naming the net.
+#pragma once
+#include <set>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "layout.hpp"
+#include "route/occupancy.hpp"
+
+namespace yoke {
+
+struct RouteError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+struct RouteStats {
+  int gridNets = 0, leeNets = 0, ripups = 0;
+};
+
+class Router {
+ public:
+  explicit Router(int maxAttempts = 24) : maxAttempts_(maxAttempts) {}
+  // Routes L.terminals, adds li1/met1/mcon shapes and the signal port labels to L.
+  RouteStats route(Layout& L) const;
+
+  // Building blocks, public for the unit tests.
+  bool gridPass(const Layout& L, Occupancy& occ, const std::string& net, std::vector<Shape>& out) const;
+  bool leePass(const Layout& L, Occupancy& occ, const std::string& net, std::vector<Shape>& out) const;
+
+ private:
+  int maxAttempts_;
+};
+
+// Geometry of grid elements, shared with the pin-access step.
+Rect nodeRect(const Layout& L, const Node& n);
+Rect edgeRect(const Layout& L, const Node& a, const Node& b);
+Rect viaPad(const Layout& L, int slot, int row);
+Rect viaCut(const Layout& L, int slot, int row);
+
+}  // namespace yoke

@@ -1,0 +1,42 @@
+// Design-rule values used by the generator, in 5 nm units, each named after the rule in the
+// kit's rule manual (see ../shared/notes/sky130-cell-rules.md for sources).
+#pragma once
+#include "geom.hpp"
+
+namespace yoke::rules {
+
+constexpr Coord kRowHeight = 544;       // 2.72 um unithd row
+constexpr Coord kSite = 92;             // 0.46 um unithd site
+
+constexpr Coord difftap_1 = 30;         // diff width 0.15
+constexpr Coord difftap_3 = 54;         // diff spacing 0.27
+constexpr Coord difftap_2_sc = 72;      // gate W >= 0.36 inside areaid.sc (0.42 avoids special_ devices)
+constexpr Coord kMinRegularW = 84;      // 0.42: narrower extracts as special_nfet/pfet
+constexpr Coord poly_1a = 30;           // poly width / minimum L 0.15
+constexpr Coord poly_2 = 42;            // poly spacing 0.21
+constexpr Coord poly_4 = 15;            // field poly to diff 0.075
+constexpr Coord poly_7 = 50;            // diff past gate (source/drain length) 0.25
+constexpr Coord poly_8 = 26;            // poly endcap past diff 0.13
+constexpr Coord licon_1 = 34;           // licon is exactly 0.17 x 0.17
+constexpr Coord licon_2 = 34;           // licon spacing 0.17
+constexpr Coord licon_5a = 8;           // diff encloses licon 0.04 all round
+constexpr Coord licon_5c = 12;          // ... and 0.06 on one pair of opposite sides
+constexpr Coord licon_8 = 10;           // poly encloses poly licon 0.05 all round
+constexpr Coord licon_8a = 16;          // ... and 0.08 on one pair of opposite sides
+constexpr Coord licon_11a = 10;         // diff licon to gate 0.05 inside areaid.sc
+constexpr Coord licon_14 = 38;          // poly licon to ndiff 0.19
+constexpr Coord licon_14p = 47;         // poly licon to pdiff 0.235 (Magic's value, with psdm.5a)
+constexpr Coord li_1 = 34;              // li1 width 0.17
+constexpr Coord li_3 = 34;              // li1 spacing 0.17
+constexpr Coord li_5 = 16;              // li1 encloses licon 0.08 on one pair of opposite sides
+constexpr Coord ct_1 = 34;              // mcon is exactly 0.17 x 0.17
+constexpr Coord ct_2 = 38;              // mcon spacing 0.19
+constexpr Coord m1_1 = 28;              // met1 width 0.14
+constexpr Coord m1_2 = 28;              // met1 spacing 0.14
+constexpr Coord m1_4 = 6;               // met1 encloses mcon 0.03 all round
+constexpr Coord m1_5 = 12;              // ... and 0.06 on one pair of opposite sides
+constexpr long long m1_6 = 3320;        // met1 area 0.083 um^2 in unit^2 (0.083 * 200 * 200)
+constexpr long long li_6 = 2244;        // li1 area 0.0561 um^2
+constexpr Coord nwell_edge = 38;        // nwell overhang past the cell edge 0.19 (kit row template)
+
+}  // namespace yoke::rules

@@ -1,0 +1,47 @@
+// The stick model: a cell as its designer writes it, before any geometry.
+// A stick file lists devices by diffusion column; see cells/*/ *.stick and docs/generator.md.
+#pragma once
+#include <map>
+#include <optional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace yoke {
+
+// An input error with the place it was found: "file:line: reason".
+struct InputError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+enum class DevType { nfet, pfet };
+
+struct Device {
+  DevType type;
+  std::string model;      // nfet_01v8 or pfet_01v8_hvt
+  int column = 0;         // 1-based gate column
+  double w = 0, l = 0;    // microns
+  std::string gate, left, right;
+  int line = 0;
+};
+
+struct Pin {
+  std::string name;
+  std::string dir;        // input | output | inout
+  int line = 0;
+};
+
+struct Stick {
+  std::string file;
+  std::string cell;
+  std::vector<Pin> pins;
+  std::vector<Device> devices;
+  std::map<int, int> gaps;   // column -> extra empty slots in the diffusion node right of it
+  int columns() const;
+  const Device* at(int column, DevType t) const;
+  bool isPin(const std::string& net) const;
+};
+
+Stick readStick(const std::string& path);
+
+}  // namespace yoke
