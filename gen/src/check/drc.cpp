@@ -113,18 +113,19 @@ std::vector<Violation> checkLayout(const Layout& L) {
       if (!encloses(li, c, 0, li_5)) v.push_back({"li.5", c});
       if (l == Layer::polycont) {
         if (!encloses(poly, c, licon_8, licon_8a)) v.push_back({"licon.8", c});
-        // licon.14: the gate contact keeps off diffusion (0.235 um from p diffusion, Magic's value).
+        // licon.14: the gate contact keeps off diffusion (0.235 um from p diffusion, Magic's value);
+        // a region grown by the rule overlaps diffusion only when it is closer than the rule.
         {
           PS nn = ndiff, pp = pdiff;
-          nn &= one({c.x1 - licon_14 + 1, c.y1 - licon_14 + 1, c.x2 + licon_14 - 1, c.y2 + licon_14 - 1});
-          pp &= one({c.x1 - licon_14p + 1, c.y1 - licon_14p + 1, c.x2 + licon_14p - 1, c.y2 + licon_14p - 1});
+          nn &= one({c.x1 - licon_14, c.y1 - licon_14, c.x2 + licon_14, c.y2 + licon_14});
+          pp &= one({c.x1 - licon_14p, c.y1 - licon_14p, c.x2 + licon_14p, c.y2 + licon_14p});
           if (bp::area(nn) > 0 || bp::area(pp) > 0) v.push_back({"licon.14", c});
         }
       } else {
         if (!encloses(diff, c, licon_5a, licon_5c)) v.push_back({"licon.5", c});
         // licon.11a: a diffusion contact keeps 0.05 from any gate.
         PS g = gates;
-        g &= one({c.x1 - licon_11a + 1, c.y1 - licon_11a + 1, c.x2 + licon_11a - 1, c.y2 + licon_11a - 1});
+        g &= one({c.x1 - licon_11a, c.y1 - licon_11a, c.x2 + licon_11a, c.y2 + licon_11a});
         if (bp::area(g) > 0) v.push_back({"licon.11a", c});
       }
     }
