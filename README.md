@@ -1,0 +1,41 @@
+# yokecells
+
+An add-on standard-cell library for SKY130 (sky130_fd_sc_hd rows: 2.72 um high, unithd sites,
+met1 rails, li1 pins) with the cells asynchronous designers need: Muller C-elements, SR latches,
+GDI cells, spare, tie, decap and antenna cells. Every cell is generated from its stick source by
+our own C++17 generator, signed off after extraction (Magic and KLayout DRC, netgen LVS),
+characterized with ngspice into Liberty, and proven in an OpenROAD-routed block.
+
+## Set-up on a fresh machine
+
+The EDA tools (Magic, netgen, KLayout, ngspice, OpenSTA, OpenROAD with OpenROAD-flow-scripts,
+Yosys, Icarus Verilog) and the sky130A kit in `$PDK_ROOT` come with the machine; `.ci/run` shows
+the packages the project itself installs (a C++17 compiler, CMake, Boost, pytest).
+
+```
+make          # build the generator, generate every cell, write all views, sign off, characterize
+make test     # run every test; ends with the line `N passed, N failed`
+```
+
+Both stop with a message containing `nokit` when `$PDK_ROOT/sky130A` is missing or incomplete.
+
+## Steps (each a make target)
+
+| target | what it makes |
+|---|---|
+| `generator` | `build/gen/yokegen` and its unit tests |
+| `cells` | `build/cells/<cell>/<cell>.mag` from `cells/<cell>/<cell>.stick` |
+| `views` | GDS, LEF, LVS and parasitic extractions per cell; `build/lib/yokecells.lef` |
+| `signoff` | DRC (Magic, KLayout) in context, LVS against the hand schematic |
+| `char` | Liberty for tt_025C_1v80 and ss_100C_1v60 in `build/lib/` |
+| `block` | the routed Muller pipeline proof block in `build/block/` |
+
+## Layout of the repository
+
+- `cells/<cell>/`: every source view of one cell: stick source, hand schematic, Verilog model,
+  characterization description.
+- `gen/`: the layout generator (see `docs/generator.md`); `char/`: the characterizer.
+- `spec/yokecells.yaml`: corners, RC, derates, limits, block SDC values, per-cell targets.
+- `lib/`: the committed LEF and Liberty; `reports/`: per-cell reports.
+- `flow/block/`: the proof block; `scripts/`: sign-off, simulation and report scripts.
+- `tests/`: the gates; `GAPS.md`: figures not yet met.

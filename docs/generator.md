@@ -1,0 +1,40 @@
+# The layout generator (`gen/`)
+
+`yokegen CELL.stick -o CELL.mag` turns a cell's stick source into a Magic .mag in five steps,
+each a class or module of its own:
+
+| step | code | what it does |
+|---|---|---|
+| 1 read | `src/stick/` | parses the stick source; any fault stops with `file:line: reason` |
+| 2 place | `src/place/` | lays the devices on the sky130_fd_sc_hd row template: rails, wells, one diffusion strip per row with shared nodes, poly columns with a gate contact at y 1.19, diffusion contacts where a node is used elsewhere; lays out the routing grid |
+| 3 route | `src/route/` | connects every net on li1 and met1: a grid pass tries straight trunks; what it cannot connect goes to a Lee maze (Dijkstra on a Boost Graph of the free grid); failed nets are ripped up and retried first, a fixed number of times; signal pins get labels where an L1M1 via can land |
+| 4 check | `src/check/` | width, spacing and area with Boost Polygon, contact enclosures, and the rules the sign-off decks miss here (poly.7 on scpmoshvt, poly.8, licon.11a, licon.14), plus the cell-edge keep-outs |
+| 5 write | `src/writer/` | writes .mag text (scnmos/scpmoshvt, FIXED_BBOX, LEF properties, ports, MASKHINTS) through a temporary file |
+
+A failure at any step exits non-zero and leaves no .mag behind.
+
+## Stick source
+
+```
+cell yokecells__c2_1
+pin A input                 # pins in order: inputs first, outputs last (the kit's pin order)
+pin Q output
+#    col type           W     L     gate  left  right
+dev  1   pfet_01v8_hvt  0.97  0.15  B     k     VPWR
+dev  1   nfet_01v8      0.65  0.15  B     kn    VGND
+gap  6   1                  # one empty routing slot in the diffusion node right of column 6
+```
+
+- A column is one poly line: its n and p devices share the gate net and L.
+- Neighbouring columns share a diffusion node when `right` of one equals `left` of the next;
+  otherwise the placer breaks the diffusion (difftap.3) at the cost of four slots.
+- A node gets a contact when its net is a rail or appears anywhere else; an inner series node
+  (net used only there) gets none.
+- W runs from 0.42 (narrower devices extract as special_ devices) to 0.655 (n) / 0.975 (p), the
+  row template's limits; L up to 0.23 keeps licon.11a to the contacts.
+
+## Grid
+
+Slots are 0.25 um apart (contact, gate, contact, ...). li1 rows: 0.425 (n contacts), 0.85, 1.19
+(gate contacts), 1.53, 1.87, 2.295 (p contacts); met1 and mcon on 0.85-1.87, which are the
+block router's met1 tracks, so every pin label sits where an L1M1 via lands.
