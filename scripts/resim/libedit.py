@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+"""Make deliberately damaged Liberty copies (for the resim tests).
+
+  libedit.py IN OUT --pin A --table cell_rise --entry 3,4 --scale 0.5
+  libedit.py IN OUT --pin B --table fall_power --entry 0,0 --set 0.01
+
+--entry is (slew index, load index). The edit touches one number of one table of the
+timing (or internal_power, for *_power) group of pin Q related to --pin.
+"""
+import argparse
+import pathlib
+import re
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "sim"))
+import liberty  # noqa: E402
+import ngutil  # noqa: E402
+
+
+def edit_entry(src, dst, cell, pin, table, slew_i, load_i, fn, out_pin="Q"):
+    lib = liberty.Library(src)
+    if table.endswith("_power"):
+        p = lib.cell(cell).one("pin", out_pin, src)
+        grp = [g for g in p.sub("internal_power") if g.attrs.get("related_pin", "").strip() == pin][0]
+    else:
+        grp = lib.timing(cell, out_pin, pin)
+    tg = grp.sub(table)
+    if len(tg) != 1:
+        raise liberty.LibertyError(f"{src}: no {table} for {pin}->{out_pin}")
+    tb = lib.table(tg[0], 1.0)
+    # row/column of the values array for (slew_i, load_i)
+    r, c = (slew_i, load_i) if tb.var1 != "total_output_net_capacitance" else (load_i, slew_i)
+    lines = pathlib.Path(src).read_text().split("\n")
+    start = tg[0].line - 1
+    text = "\n".join(lines[start:])
+    m = re.search(r"values\s*\((.*?)\)\s*;", text, re.S)
+    rows = list(re.finditer(r'"([^"]*)"', m.group(1)))
+    row = rows[r]
+    nums = row.group(1).split(",")
+    old = float(nums[c])
+    nums[c] = f" {fn(old):.7f}" if c else f"{fn(old):.7f}"
+    a = m.start(1) + row.start(1)
+    b = m.start(1) + row.end(1)
+    new_text = text[:a] + ",".join(nums) + text[b:]
+    out = "\n".join(lines[:start]) + "\n" + new_text
+    ngutil.atomic_write(dst, out)
+    return old, fn(old)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("src")
+    ap.add_argument("dst")
+    ap.add_argument("--cell", default="yokecells__c2_1")
+    ap.add_argument("--pin", required=True)
+    ap.add_argument("--table", required=True)
+    ap.add_argument("--entry", required=True, help="slew_index,load_index")
+    g = ap.add_mutually_exclusive_group(required=True)
+    g.add_argument("--scale", type=float)
+    g.add_argument("--set", type=float)
+    a = ap.parse_args(argv)
+    i, j = (int(x) for x in a.entry.split(","))
+    fn = (lambda v: v * a.scale) if a.scale is not None else (lambda v: a.set)
+    try:
+        old, new = edit_entry(a.src, a.dst, a.cell, a.pin, a.table, i, j, fn)
+    except (liberty.LibertyError, IndexError, AttributeError) as e:
+        sys.exit(f"{a.src}: {e}")
+    print(f"{a.dst}: {a.pin}->Q {a.table}[{i},{j}] {old} -> {new}")
+
+
+if __name__ == "__main__":
+    main()
