@@ -32,6 +32,12 @@ import magtext  # noqa: E402
 LAYOUTS = ('sandwich', 'array')
 
 
+def repo_cells(repo):
+    """Cells of the library: cells/<cell>/<cell>.stick (as the Makefile finds them)."""
+    d = os.path.join(str(repo), 'cells')
+    return sorted(c for c in os.listdir(d) if os.path.isfile(os.path.join(d, c, c + '.stick')))
+
+
 def kit_root():
     root = os.environ.get('PDK_ROOT')
     pdk = os.environ.get('PDK', 'sky130A')

@@ -143,20 +143,21 @@ def pin_problems(cell, lef_path, mag_path):
         if not comps:
             bad.append(f'{where}: no .mag label of {name} sits on li1/met1')
             continue
-        li_rects = []
-        for c in comps:
-            li_rects.extend(conn.geometry(c, 'li'))
         pin_rects = []
         for layer, r, k in pin['rects']:
             u = magtext.Rect(*(to_units(v, f'{lef_path}:{k}') for v in r))
-            if layer != 'li1':
+            plane = LEF_PLANE.get(layer)
+            if plane is None:
+                bad.append(f'{lef_path}:{k}: pin {name} RECT on layer {layer}')
                 continue
-            pin_rects.append(u)
-            miss = magtext.uncovered(u, li_rects)
+            if layer == 'li1':
+                pin_rects.append(u)
+            net = [g for c in comps for g in conn.geometry(c, plane)]
+            miss = magtext.uncovered(u, net)
             if miss:
                 area = sum((p[2] - p[0]) * (p[3] - p[1]) for p in miss) * magtext.UNIT_UM ** 2
-                bad.append(f'{lef_path}:{k}: pin {name} RECT {r} lies off the li1 of net {name} '
-                           f'({area:.4f} um2 uncovered)')
+                bad.append(f'{lef_path}:{k}: pin {name} RECT {r} lies off the {layer} of net '
+                           f'{name} ({area:.4f} um2 uncovered)')
         if pin_rects and not mcon_landings(pin_rects):
             bad.append(f'{where}: no 0.17x0.17 mcon landing inside the pin on a y-track '
                        f'{Y_TRACKS_UM}')

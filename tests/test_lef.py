@@ -1,0 +1,44 @@
+"""Gates: the cell LEF is in kit form (CLASS CORE, SITE unithd, SYMMETRY X Y R90, signal pins
+on li1, VPWR/VGND met1 abutment, VPB nwell, VNB pwell), every pin RECT lies on its own
+net's shape in the .mag, every li1 signal pin holds an mcon landing on a usable y-track,
+and the committed lib/yokecells.lef equals the regenerated build/lib/yokecells.lef
+(`make lib-lef-update` refreshes it)."""
+import sys
+
+import pytest
+
+from conftest import BUILD, REPO, make
+
+sys.path.insert(0, str(REPO / "scripts" / "signoff"))
+import gates  # noqa: E402
+
+CELLS = gates.repo_cells(REPO)
+
+
+@pytest.fixture(scope="module")
+def views(kit):
+    make("views")
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lef_pins(views, cell):
+    res = BUILD / "cells" / cell / "signoff" / "lef.txt"
+    if res.exists():
+        res.unlink()
+    p = make(f"lef-check-{cell}", check=False)
+    text = res.read_text() if res.exists() else "(no result file)"
+    print(text)
+    assert p.returncode == 0 and text.rstrip().endswith("PASS"), text
+
+
+def test_lib_lef_committed(views):
+    p = make("lib-lef-check", check=False)
+    print(p.stdout)
+    assert p.returncode == 0, p.stdout[-3000:]
+
+
+def test_lib_lef_has_every_cell(views):
+    import lefcheck
+    macros = lefcheck.parse_lef(str(BUILD / "lib" / "yokecells.lef"))
+    assert sorted(macros) == CELLS
+    assert (BUILD / "lib" / "yokecells.lef").read_text().count("VERSION ") == 1
