@@ -43,6 +43,7 @@ struct Layout {
   std::map<std::string, std::vector<Node>> terminals;   // nets the router must connect
   std::vector<std::string> pinNets;                     // signal pins in port order
   std::map<std::string, std::string> pinDir;
+  bool pinsOnLi = true;                                 // router: keep signal-pin nets on li1
   void add(Layer l, const Rect& r, const std::string& net = "") { shapes.push_back({l, r, net}); }
 };
 

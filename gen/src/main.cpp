@@ -36,7 +36,8 @@ int main(int argc, char** argv) {
     }
     yoke::writeMagFile(layout, out);                          // 5
     std::cout << stick.cell << ": " << layout.width / yoke::rules::kSite << " sites, " << st.gridNets
-              << " nets by grid pass, " << st.leeNets << " by Lee, " << st.ripups << " rip-ups\n";
+              << " nets by grid pass, " << st.leeNets << " by Lee, " << st.ripups << " rip-ups, signal pins on "
+              << (layout.pinsOnLi ? "li1" : "li1+met1") << "\n";
   } catch (const yoke::InputError& e) {
     std::cerr << e.what() << "\n";
     return 1;

@@ -72,6 +72,12 @@ long cost(const Layout& L, const Step& s) {
 
 }  // namespace
 
+// First the router keeps signal-pin nets on li1 (the kit's pin layer); only when no order of
+// nets routes that way may they take met1 too (their LEF pins then hold both layers).
+bool liOnly(const Layout& L, const std::string& net) {
+  return L.pinsOnLi && std::find(L.pinNets.begin(), L.pinNets.end(), net) != L.pinNets.end();
+}
+
 // Each signal pin gets its label on an li1 node of its net where the block router can land an
 // L1M1 via: the node lies on a met1 track row and a via pad there keeps m1.2 and ct.2 from the
 // cell's own met1 and mcons. Returns the first pin net without such a place, or "".
@@ -121,7 +127,8 @@ bool Router::gridPass(const Layout& L, Occupancy& occ, const std::string& net, s
   for (const auto& t : terms) lo = std::min(lo, t.slot), hi = std::max(hi, t.slot);
   // Candidate trunks: each row on li1, then each met1 row, fewest vertical units first.
   std::vector<std::pair<long, std::pair<int, int>>> trunks;
-  for (int layer = 0; layer < 2; ++layer)
+  const int layers = liOnly(L, net) ? 1 : 2;
+  for (int layer = 0; layer < layers; ++layer)
     for (int r = 0; r < (int)L.grid.y.size(); ++r) {
       if (layer == 1 && !L.grid.m1Row[r]) continue;
       long v = layer * 1000;
@@ -175,8 +182,9 @@ bool Router::leePass(const Layout& L, Occupancy& occ, const std::string& net, st
   while (!pending.empty()) {
     // Lee wave from the whole tree at once: a super source joined to every tree node.
     G g(super + 1);
+    const bool li = liOnly(L, net);
     for (const auto& s : steps)
-      if (stepFree(L, occ, s.a, s.b, net)) {
+      if ((!li || (s.a.layer == 0 && s.b.layer == 0)) && stepFree(L, occ, s.a, s.b, net)) {
         long c = cost(L, s);
         add_edge(id(s.a), id(s.b), c, g);
         add_edge(id(s.b), id(s.a), c, g);
@@ -213,7 +221,8 @@ RouteStats Router::route(Layout& L) const {
   std::stable_sort(order.begin(), order.end(), [&](auto& a, auto& b) { return spanOf(a) < spanOf(b); });
 
   std::string failed;
-  for (int attempt = 0; attempt < maxAttempts_; ++attempt) {
+  for (int attempt = 0; attempt < 2 * maxAttempts_; ++attempt) {
+    L.pinsOnLi = attempt < maxAttempts_;
     Occupancy occ(L);
     std::vector<Shape> out;
     RouteStats st;
@@ -235,7 +244,7 @@ RouteStats Router::route(Layout& L) const {
     order.insert(order.begin(), failed);
   }
   throw RouteError("net '" + failed + "' cannot be routed in cell " + L.cell + " after " +
-                   std::to_string(maxAttempts_) + " attempts");
+                   std::to_string(2 * maxAttempts_) + " attempts");
 }
 
 }  // namespace yoke

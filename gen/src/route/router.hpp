@@ -35,6 +35,8 @@ class Router {
   int maxAttempts_;
 };
 
+bool liOnly(const Layout& L, const std::string& net);
+
 // Geometry of grid elements, shared with the pin-access step.
 Rect nodeRect(const Layout& L, const Node& n);
 Rect edgeRect(const Layout& L, const Node& a, const Node& b);
