@@ -1,7 +1,7 @@
 # Per-cell views, written from build/cells/<cell>/<cell>.mag (the generator's output).
 # Each Magic run has its own folder under build/cells/<cell>/{gds,lef,ext,pex}/.
 #   <cell>.gds            (with areaid.standardc 81/4 and the 235/4 boundary)
-#   <cell>.lef            (lef write -toplayer: kit form)
+#   <cell>.lef            (lef write: kit form, pins on li1 plus met1 where the net uses it)
 #   ext/<cell>.spice      (LVS netlist)
 #   pex/<cell>.pex.spice  (C-only parasitics with coupling)
 # and the library LEF build/lib/yokecells.lef (every cell under one header).

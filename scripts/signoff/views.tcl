@@ -1,5 +1,5 @@
 # Write one view of cell $YC_CELL (loaded from the run folder) selected by YC_MODE:
-#   gds  -> CELL.gds          lef -> CELL.lef (kit form, -toplayer)
+#   gds  -> CELL.gds          lef -> CELL.lef (kit form; pins keep every layer of their net)
 #   ext  -> CELL.spice        (LVS netlist)
 #   pex  -> CELL.pex.spice    (C-only parasitics, coupling on, no resistance)
 # Outputs are written under a .part name and renamed only when complete.
@@ -14,7 +14,9 @@ proc yc_views {cell mode} {
             file rename -force $cell.part.gds $cell.gds
         }
         lef {
-            lef write $cell.part.lef -toplayer
+            # Not -toplayer: a pin net that also runs on met1 inside the cell must still show its
+            # li1 shapes (the kit's pin layer), with the met1 ones beside them.
+            lef write $cell.part.lef
             file rename -force $cell.part.lef $cell.lef
         }
         ext {
