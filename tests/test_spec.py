@@ -1,0 +1,173 @@
+"""Gate: what the flow uses agrees with spec/yokecells.yaml.
+
+The block SDC (virtual clock, port delays, input transition, output load, loop breaks), the
+derates and design limits, the per-corner Liberty/OpenRCX pairing of the block sign-off, and
+max_capacitance of every output pin in our Liberty (= the last load index of its tables).
+"""
+import math
+import re
+import sys
+
+import pytest
+import yaml
+
+from conftest import BUILD, REPO
+
+sys.path.insert(0, str(REPO / "scripts" / "sim"))
+import liberty  # noqa: E402  (the lead's Liberty reader)
+
+SPEC = yaml.safe_load((REPO / "spec" / "yokecells.yaml").read_text())
+SDC_PATH = REPO / "flow" / "block" / "muller_pipe.sdc"
+CORNERS_TCL = REPO / "flow" / "block" / "corners.tcl"
+
+
+def close(a, b):
+    return math.isclose(float(a), float(b), rel_tol=1e-9, abs_tol=1e-12)
+
+
+def sdc_commands():
+    """SDC commands as token lists, comments dropped."""
+    cmds = []
+    for n, line in enumerate(SDC_PATH.read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if line:
+            cmds.append((n, line.split()))
+    return cmds
+
+
+def only(name):
+    found = [t for _, t in sdc_commands() if t[0] == name]
+    assert len(found) == 1, f"{SDC_PATH}: expected one {name}, found {len(found)}"
+    return found[0]
+
+
+def opt(tokens, flag):
+    return tokens[tokens.index(flag) + 1]
+
+
+def test_sdc_clock():
+    s = SPEC["block_sdc"]
+    t = only("create_clock")
+    assert opt(t, "-name") == s["clock_name"]
+    assert close(opt(t, "-period"), s["clock_period_ns"])
+    # A virtual clock: no source pin or port.
+    assert len(t) == 5
+
+
+@pytest.mark.parametrize("cmd,key,target", [
+    ("set_input_delay", "input_delay_ns", "[all_inputs]"),
+    ("set_output_delay", "output_delay_ns", "[all_outputs]"),
+])
+def test_sdc_port_delays(cmd, key, target):
+    s = SPEC["block_sdc"]
+    t = only(cmd)
+    assert close(t[1], s[key])
+    assert opt(t, "-clock") == s["clock_name"]
+    assert " ".join(t).endswith(target)
+
+
+def test_sdc_input_transition_and_load():
+    s = SPEC["block_sdc"]
+    t = only("set_input_transition")
+    assert close(t[1], s["input_transition_ns"]) and " ".join(t[2:]) == "[all_inputs]"
+    t = only("set_load")
+    assert close(t[1], s["output_load_pf"]) and " ".join(t[2:]) == "[all_outputs]"
+
+
+def test_sdc_loop_breaks_match_spec():
+    want = sorted(tuple(x) for x in SPEC["block_sdc"]["disable_timing"])
+    got = []
+    for _, t in sdc_commands():
+        if t[0] != "set_disable_timing":
+            continue
+        m = re.fullmatch(r"set_disable_timing -from (\S+) -to (\S+) \[get_cells (\S+)\]", " ".join(t))
+        assert m, f"{SDC_PATH}: unexpected form {' '.join(t)}"
+        got.append((m.group(3), m.group(1), m.group(2)))
+    assert sorted(got) == want
+    # Each listed instance is a C-element of the block netlist.
+    netlist = (REPO / "flow" / "block" / "muller_pipe.v").read_text()
+    for inst, _, _ in want:
+        assert re.search(rf"^\s*yokecells__c2_1\s+{inst}\s*\(", netlist, re.M), inst
+
+
+def test_sdc_derates():
+    d = SPEC["derates"]
+    got = {}
+    for _, t in sdc_commands():
+        if t[0] == "set_timing_derate":
+            assert len(t) == 3 and t[1] in ("-late", "-early"), " ".join(t)
+            got[t[1][1:]] = float(t[2])
+    assert got.keys() == {"late", "early"}
+    assert close(got["late"], d["late"]) and close(got["early"], d["early"])
+
+
+def test_sdc_limits():
+    lim = SPEC["limits"]
+    t = only("set_max_transition")
+    assert close(t[1], lim["max_transition_ns"]) and t[2] == "[current_design]"
+    t = only("set_max_fanout")
+    assert close(t[1], lim["max_fanout"]) and t[2] == "[current_design]"
+    # max_capacitance is per output pin in the Liberty (test below), not a design-wide SDC value.
+    assert lim["max_capacitance"] == "last_load_index"
+    assert not [t for _, t in sdc_commands() if t[0] == "set_max_capacitance"]
+
+
+def test_flow_and_signoff_read_this_sdc():
+    cfg = (REPO / "flow" / "block" / "config.mk").read_text()
+    assert re.search(r"^export SDC_FILE\s*=\s*\$\(BLOCK_SRC\)/muller_pipe\.sdc\s*$", cfg, re.M)
+    mk = (REPO / "mk" / "block.mk").read_text()
+    assert re.search(r"^BLOCK_SDC\s*\?=\s*\$\(BLOCK_SRC\)/\$\(BLOCK_TOP\)\.sdc\s*$", mk, re.M)
+    assert "SDC=$(BLOCK_SDC)" in mk
+
+
+def corners_tcl():
+    text = CORNERS_TCL.read_text()
+    out = {}
+    for m in re.finditer(r"^\s*(\w+)\s*\{\s*lib\s+(\S+)\s+rcx\s+(\S+)\s*\}", text, re.M):
+        out[m.group(1)] = {"lib": m.group(2), "rcx": m.group(3)}
+    return out
+
+
+def test_corner_rc_pairs():
+    got = corners_tcl()
+    assert set(got) == set(SPEC["corners"])
+    for corner, c in SPEC["corners"].items():
+        assert got[corner]["rcx"] == c["rcx_rules"]
+        assert f".{c['rcx']}." in c["rcx_rules"]
+        assert got[corner]["lib"] == f"sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
+        # The corner name itself encodes temperature and supply: keep it consistent.
+        m = re.fullmatch(r"\w+_(n?)(\d+)C_(\d)v(\d+)", corner)
+        temp = (-1 if m.group(1) else 1) * int(m.group(2))
+        assert temp == c["temp_c"] and close(f"{m.group(3)}.{m.group(4)}", c["vdd"])
+
+
+def test_top_makefile_corners():
+    mf = (REPO / "Makefile").read_text()
+    m = re.search(r"^CORNERS\s*:?=\s*(.*)$", mf, re.M)
+    assert m.group(1).split() == list(SPEC["corners"])
+
+
+@pytest.mark.parametrize("corner", list(SPEC["corners"]))
+def test_liberty_max_capacitance_is_last_load_index(corner):
+    path = BUILD / "lib" / f"yokecells__{corner}.lib"
+    assert path.exists(), f"{path} missing (run: make char)"
+    lib = liberty.Library(path)
+    checked = 0
+    for cell in lib.lib.sub("cell"):
+        for pin in cell.sub("pin"):
+            if pin.attrs.get("direction", "").strip('"') != "output":
+                continue
+            mc = lib.pin_cap(cell.name, pin.name, "max_capacitance")
+            assert mc is not None, f"{path}: {cell.name}/{pin.name} has no max_capacitance"
+            tables = 0
+            for t in pin.sub("timing"):
+                for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    for g in t.sub(kind):
+                        tab = lib.table(g, lib.t_scale)
+                        # 1e-6: room for the writer's print precision, nothing more.
+                        assert math.isclose(tab.load_axis()[-1], mc, rel_tol=1e-6), \
+                            f"{path}:{g.line}: last load index {tab.load_axis()[-1]} != max_capacitance {mc}"
+                        tables += 1
+            assert tables > 0, f"{path}: {cell.name}/{pin.name} has no timing tables"
+            checked += 1
+    assert checked > 0
