@@ -42,3 +42,14 @@ lib-lef-check: $(LIB_LEF)
 
 lib-lef-update: $(LIB_LEF)
 	cp $(LIB_LEF) lib/yokecells.lef
+
+# The C-element with its inner node x cut (n and p drains no longer joined), for the
+# simulation gate: build/damage/damage_inner_node/{ext/<c>.spice, pex/<c>.pex.spice}.
+# tests/test_damage_layout.py makes the same files.
+DAMAGE_CELL ?= yokecells__c2_1
+DAMAGE_INNER := $(BUILD)/damage/damage_inner_node
+.PHONY: damage-inner-node
+damage-inner-node: $(call CELL_DIR,$(DAMAGE_CELL))/$(DAMAGE_CELL).mag | kit
+	$(PYTHON) scripts/damage/damage.py inner $(DAMAGE_CELL) $< $(DAMAGE_INNER)
+	$(SIGNOFF)/view.sh ext $(DAMAGE_CELL) $(DAMAGE_INNER)/$(DAMAGE_CELL).mag $(DAMAGE_INNER)
+	$(SIGNOFF)/view.sh pex $(DAMAGE_CELL) $(DAMAGE_INNER)/$(DAMAGE_CELL).mag $(DAMAGE_INNER)
