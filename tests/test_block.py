@@ -157,6 +157,15 @@ def test_flow_read_the_spec_sdc(block):
     assert re.search(r"set_timing_derate -early 0\.95", sdc)
 
 
+def test_route_pin_access_and_violations(block):
+    """Every pin of every placed master got an access point, and detailed routing ended clean."""
+    log = (LOGS / "5_2_route.log").read_text()
+    noap = re.findall(r"#stdCellPinNoAp\s*=\s*(\d+)", log)
+    assert noap and all(n == "0" for n in noap)
+    viol = re.findall(r"Number of violations = (\d+)", log)
+    assert viol and viol[-1] == "0"
+
+
 # ---------------------------------------------------------------- DRC
 def test_magic_drc_full_clean(block):
     count, why, text = magic_counts(OUT / "magic_drc.rpt")
