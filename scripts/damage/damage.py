@@ -244,7 +244,8 @@ def lef_pin(cell, src, outdir, mag_path=None):
     # Prefer a li1 pin (the kit form); take its largest RECT.
     pins.sort(key=lambda t: t[1]['rects'][0][0] != 'li1')
     name, pin = pins[0]
-    layer, r, lineno = max(pin['rects'], key=lambda t: (t[1][2] - t[1][0]) * (t[1][3] - t[1][1]))
+    rects = [t for t in pin['rects'] if t[0] == 'li1'] or pin['rects']
+    layer, r, lineno = max(rects, key=lambda t: (t[1][2] - t[1][0]) * (t[1][3] - t[1][1]))
     height = m.get('size', (0, 2.72))[1]
     dx, dy = (r[2] - r[0]) + 0.17, (r[3] - r[1]) + 0.17
     moves = [(dx, 0), (-dx, 0), (0, dy), (0, -dy)]

@@ -120,20 +120,29 @@ def pin_problems(cell, lef_path, mag_path):
             bad.append(f'{where}: no RECT')
             continue
         if name in ('VPWR', 'VGND'):
+            # The met1 rail is the pin (li1 shapes of the net may be listed beside it,
+            # and are checked for lying on the net below).
             want_use = 'POWER' if name == 'VPWR' else 'GROUND'
-            if pin['use'] != want_use or pin['shape'] != 'ABUTMENT' or layers != {'met1'}:
+            if pin['use'] != want_use or pin['shape'] != 'ABUTMENT' or 'met1' not in layers:
                 bad.append(f'{where}: want USE {want_use}, SHAPE ABUTMENT on met1; got '
                            f'{pin["use"]} {pin["shape"]} {sorted(layers)}')
-            continue
-        if name in ('VPB', 'VNB'):
+            fb_w = fb[2] - fb[0]
+            rail_y = (-48, 48) if name == 'VGND' else (fb[3] - 48, fb[3] + 48)
+            rail = magtext.Rect(fb[0], rail_y[0], fb[0] + fb_w, rail_y[1])
+            if not any(layer == 'met1' and magtext.Rect(*(to_units(v, where) for v in r)) == rail
+                       for layer, r, _ in pin['rects']):
+                bad.append(f'{where}: no full-width met1 rail RECT {rail.um()}')
+        elif name in ('VPB', 'VNB'):
             want_layer = 'nwell' if name == 'VPB' else 'pwell'
             if layers != {want_layer}:
                 bad.append(f'{where}: want LAYER {want_layer}, got {sorted(layers)}')
             continue
-        if pin['use'] != 'SIGNAL':
-            bad.append(f'{where}: USE {pin["use"]}, want SIGNAL')
-        if layers != {'li1'}:
-            bad.append(f'{where}: signal pin on {sorted(layers)}, kit form wants li1')
+        else:
+            if pin['use'] != 'SIGNAL':
+                bad.append(f'{where}: USE {pin["use"]}, want SIGNAL')
+            if 'li1' not in layers or not layers <= {'li1', 'met1'}:
+                bad.append(f'{where}: signal pin on {sorted(layers)}; kit form wants li1 '
+                           f'(met1 beside it at most)')
         # The net's shapes, found from the .mag port label(s), independent of the LEF.
         comps = set()
         for lb in ports.get(name, []):
@@ -158,6 +167,8 @@ def pin_problems(cell, lef_path, mag_path):
                 area = sum((p[2] - p[0]) * (p[3] - p[1]) for p in miss) * magtext.UNIT_UM ** 2
                 bad.append(f'{lef_path}:{k}: pin {name} RECT {r} lies off the {layer} of net '
                            f'{name} ({area:.4f} um2 uncovered)')
+        if name in ('VPWR', 'VGND'):
+            continue
         if pin_rects and not mcon_landings(pin_rects):
             bad.append(f'{where}: no 0.17x0.17 mcon landing inside the pin on a y-track '
                        f'{Y_TRACKS_UM}')
@@ -175,10 +186,11 @@ def lib_lef_problems(committed, built):
         b = f.read().splitlines()
     if a == b:
         return []
+    hint = ' (if the change is meant: make lib-lef-update, then commit lib/yokecells.lef)'
     for i, (x, y) in enumerate(zip(a, b), 1):
         if x != y:
-            return [f'{committed}:{i} differs from {built}: {x.strip()!r} vs {y.strip()!r}']
-    return [f'{committed} has {len(a)} lines, {built} has {len(b)}']
+            return [f'{committed}:{i} differs from {built}: {x.strip()!r} vs {y.strip()!r}{hint}']
+    return [f'{committed} has {len(a)} lines, {built} has {len(b)}{hint}']
 
 
 def make_lib_lef(cell_lefs, out):
