@@ -17,7 +17,7 @@ mkdir -p "$rundir"
 cp "$mag" "$rundir/$cell.mag"
 cd "$rundir"
 YC_CELL=$cell magic -dnull -noconsole -rcfile "$rc" "$script" </dev/null >magic.log 2>&1 || true
-if ! grep -q '^YC-OK' magic.log; then
+if grep -q 'contained format error' magic.log || ! grep -q '^YC-OK' magic.log; then
   echo "magic_run: $script on $mag failed; see $(pwd)/magic.log:" >&2
   grep -e '^YC-' -e 'rror' magic.log | head -20 >&2
   exit 1

@@ -330,3 +330,16 @@ class Conn:
             if c is not None:
                 out.setdefault(c, set()).add(lb.text)
         return out
+
+
+if __name__ == '__main__':
+    # Check .mag files before a tool reads them: exit 1 with file:line on bad text.
+    import sys
+    rc = 0
+    for p in sys.argv[1:]:
+        try:
+            Mag(p).fixed_bbox()
+        except MagError as e:
+            print(f'bad .mag: {e}', file=sys.stderr)
+            rc = 1
+    sys.exit(rc)

@@ -7,6 +7,8 @@ set -e
 [ $# -eq 4 ] || { echo "usage: $0 MODE CELL MAGFILE OUTDIR" >&2; exit 2; }
 mode=$1; cell=$2; mag=$3; out=$4
 here=$(dirname "$(realpath "$0")")
+# Read the .mag ourselves first: Magic only says "format error", without a line.
+"${PYTHON:-python3}" "$here/magtext.py" "$mag"
 YC_MODE=$mode "$here/magic_run.sh" "$out/$mode" "$here/views.tcl" "$cell" "$mag"
 case $mode in
   gds|lef)
