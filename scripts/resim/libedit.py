@@ -47,6 +47,60 @@ def edit_entry(src, dst, cell, pin, table, slew_i, load_i, fn, out_pin="Q"):
     return old, fn(old)
 
 
+def _group(lib, src, cell, pin, table, out_pin="Q"):
+    if table.endswith("_power"):
+        p = lib.cell(cell).one("pin", out_pin, src)
+        grp = [g for g in p.sub("internal_power") if g.attrs.get("related_pin", "").strip() == pin][0]
+    else:
+        grp = lib.timing(cell, out_pin, pin)
+    return grp
+
+
+def scale_table(src, dst, cell, pin, table, factor):
+    """Every value of one table times factor."""
+    lib = liberty.Library(src)
+    tg = _group(lib, src, cell, pin, table).sub(table)[0]
+    lines = pathlib.Path(src).read_text().split("\n")
+    start = tg.line - 1
+    text = "\n".join(lines[start:])
+    m = re.search(r"values\s*\((.*?)\)\s*;", text, re.S)
+    vals = re.sub(r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?", lambda n: f"{float(n.group(0)) * factor:.7f}", m.group(1))
+    out = "\n".join(lines[:start]) + "\n" + text[:m.start(1)] + vals + text[m.end(1):]
+    ngutil.atomic_write(dst, out)
+
+
+def swap_tables(src, dst, cell, pin, t1, t2):
+    """Exchange the names of two tables of one group (e.g. cell_rise <-> cell_fall)."""
+    lib = liberty.Library(src)
+    grp = _group(lib, src, cell, pin, t1)
+    g1, g2 = grp.sub(t1)[0], grp.sub(t2)[0]
+    lines = pathlib.Path(src).read_text().split("\n")
+    lines[g1.line - 1] = re.sub(r"\b" + t1 + r"\b", t2, lines[g1.line - 1], count=1)
+    lines[g2.line - 1] = re.sub(r"\b" + t2 + r"\b", t1, lines[g2.line - 1], count=1)
+    ngutil.atomic_write(dst, "\n".join(lines))
+
+
+def set_attr(src, dst, cell, group_path, attr, value):
+    """Set a simple attribute of the group reached by group_path, a list of (kind, name) with
+    name None for the timing group related to a pin given as ("timing", pin)."""
+    lib = liberty.Library(src)
+    g = lib.cell(cell)
+    for kind, name in group_path:
+        if kind == "timing":
+            g = [t for t in g.sub("timing") if t.attrs.get("related_pin", "").strip() == name][0]
+        else:
+            g = g.one(kind, name, src)
+    text = pathlib.Path(src).read_text()
+    lines = text.split("\n")
+    # the first occurrence of the attribute after the group's opening line
+    for i in range(g.line - 1, len(lines)):
+        if re.match(r"\s*" + attr + r"\s*:", lines[i]) or re.search(r"[{;]\s*" + attr + r"\s*:", lines[i]):
+            lines[i] = re.sub(r"(\b" + attr + r"\s*:\s*)[^;]*;", lambda m: m.group(1) + value + ";", lines[i], count=1)
+            ngutil.atomic_write(dst, "\n".join(lines))
+            return
+    raise liberty.LibertyError(f"{src}: no {attr} after line {g.line}")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("src")

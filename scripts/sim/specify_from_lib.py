@@ -45,7 +45,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--lib", required=True, help="tt Liberty file")
     ap.add_argument("--model", required=True, help="Verilog model to update in place")
-    ap.add_argument("--cell", default=None, help="cell name (default: model file stem)")
+    ap.add_argument("--cell", default=None, help="cell name (default: the model's module name)")
     ap.add_argument("--out-pin", default="Q")
     ap.add_argument("--inputs", default="A,B")
     ap.add_argument("--spec", default=str(pathlib.Path(__file__).resolve().parents[2] / "spec" / "yokecells.yaml"))
@@ -56,11 +56,12 @@ def main(argv=None):
     a = ap.parse_args(argv)
 
     model = pathlib.Path(a.model)
-    cell = a.cell or model.stem
     try:
         text = model.read_text()
     except OSError as e:
         sys.exit(f"{model}: {e}")
+    mod = re.search(r"^\s*module\s+(\w+)", text, re.M)
+    cell = a.cell or (mod.group(1) if mod else model.stem)
     m = re.search(r"^([ \t]*)" + re.escape(BEGIN) + r".*?" + re.escape(END) + r"[^\n]*$", text, re.S | re.M)
     if not m:
         sys.exit(f"{model}: no '{BEGIN}' ... '{END}' block")
