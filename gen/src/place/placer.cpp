@@ -80,7 +80,9 @@ Layout Placer::place(const Stick& s) const {
       if (!rail && uses[d.net] < 2) continue;   // an inner series node: no contact, no wire
       bool leftEnd = d.lo == boundary[0].first;
       bool rightEnd = d.hi == boundary[n].second;
-      d.contact = (rightEnd && !leftEnd) ? d.hi : d.lo;
+      // End nodes take the outermost slot; an inner node widened by a gap takes its middle slot,
+      // so li1 can pass the gate-contact row there between the two gate contacts.
+      d.contact = (rightEnd && !leftEnd) ? d.hi : leftEnd ? d.lo : (d.lo + d.hi) / 2;
     }
 
   // 3. Cell width: whole sites, the outer diffusion difftap.3/2 from the edge, li1 0.085 from it.
@@ -143,19 +145,37 @@ Layout Placer::place(const Stick& s) const {
     L.add(ti == 0 ? Layer::ndiff : Layer::pdiff, {X(ln->lo) - 25, y1, X(rn->hi) + 25, y2});
     L.add(ti == 0 ? Layer::scnmos : Layer::scpmoshvt, {gx - l / 2, y1, gx + l - l / 2, y2}, d.gate);
   }
+  // Poly: one line per column. Two neighbouring columns on the same gate net share one gate
+  // contact on a poly bar across the node slot between them (as the kit's maj3 does): it saves a
+  // contact and leaves li1 free at both gate slots.
+  std::vector<int> contactSlot(n + 2, -1);
+  for (int c = 1; c <= n; ++c) {
+    if (contactSlot[c] >= 0) continue;
+    const Device* d = s.at(c, DevType::nfet) ? s.at(c, DevType::nfet) : s.at(c, DevType::pfet);
+    const Device* e = c < n ? (s.at(c + 1, DevType::nfet) ? s.at(c + 1, DevType::nfet) : s.at(c + 1, DevType::pfet)) : nullptr;
+    bool bridge = e && e->gate == d->gate && boundary[c].first == boundary[c].second && !breaks[c];
+    contactSlot[c] = bridge ? boundary[c].first : gateSlot[c];
+    if (bridge) contactSlot[c + 1] = contactSlot[c];
+  }
   for (int c = 1; c <= n; ++c) {
     const Device* nd = s.at(c, DevType::nfet);
     const Device* pd = s.at(c, DevType::pfet);
     const Device* d = nd ? nd : pd;
     Coord l = units(d->l), gx = X(gateSlot[c]);
-    Coord bottom = nd ? kNDiffBottom - poly_8 : kPolyContactY - 17 - licon_8a;
-    Coord top = pd ? kPDiffTop + poly_8 : kPolyContactY + 17 + licon_8a;
+    const Coord padLo = kPolyContactY - 17 - licon_8a, padHi = kPolyContactY + 17 + licon_8a;
+    Coord bottom = nd ? kNDiffBottom - poly_8 : padLo;
+    Coord top = pd ? kPDiffTop + poly_8 : padHi;
     L.add(Layer::poly, {gx - l / 2, bottom, gx + l - l / 2, top}, d->gate);
+    Coord cx = X(contactSlot[c]);
+    if (contactSlot[c] != gateSlot[c]) {          // the bar from this gate to the shared contact
+      L.add(Layer::poly, {std::min(gx - l / 2, cx), padLo, std::max(gx + l - l / 2, cx), padHi}, d->gate);
+      if (c > 1 && contactSlot[c - 1] == contactSlot[c]) continue;   // contact drawn with the first
+    }
     Coord pad = std::max<Coord>(licon_1 / 2 + licon_8, l / 2);
-    L.add(Layer::poly, {gx - pad, kPolyContactY - 17 - licon_8a, gx + pad, kPolyContactY + 17 + licon_8a}, d->gate);
-    L.add(Layer::polycont, Rect::centered(gx, kPolyContactY, 17, 17), d->gate);
-    L.add(Layer::locali, Rect::centered(gx, kPolyContactY, 17 + li_5, 17), d->gate);
-    L.terminals[d->gate].push_back({gateSlot[c] + off, 2, 0});
+    L.add(Layer::poly, {cx - pad, padLo, cx + pad, padHi}, d->gate);
+    L.add(Layer::polycont, Rect::centered(cx, kPolyContactY, 17, 17), d->gate);
+    L.add(Layer::locali, Rect::centered(cx, kPolyContactY, 17 + li_5, 17), d->gate);
+    L.terminals[d->gate].push_back({contactSlot[c] + off, 2, 0});
   }
   for (int ti = 0; ti < 2; ++ti)
     for (const auto& nd : nodes[ti]) {

@@ -78,30 +78,29 @@ bool liOnly(const Layout& L, const std::string& net) {
   return L.pinsOnLi && std::find(L.pinNets.begin(), L.pinNets.end(), net) != L.pinNets.end();
 }
 
-// Each signal pin gets its label on an li1 node of its net where the block router can land an
-// L1M1 via: the node lies on a met1 track row and a via pad there keeps m1.2 and ct.2 from the
-// cell's own met1 and mcons. Returns the first pin net without such a place, or "".
-std::string placePinLabels(Layout& L, const Occupancy& occ, std::vector<Shape>& out) {
-  (void)out;
-  for (auto& port : L.ports) {
-    if (port.use != "signal") continue;
-    bool found = false;
-    // Prefer the middle rows (1.19, then 1.53, 0.85, 1.87): farthest from the rails.
-    static const int rowOrder[] = {2, 3, 1, 4};
-    for (int row : rowOrder) {
-      if (found) break;
-      for (int slot = 0; slot < (int)L.grid.x.size() && !found; ++slot) {
-        Node n{slot, row, 0};
-        if (!occ.covered(kLi, nodeRect(L, n), port.name)) continue;
-        if (!occ.free(kM1, viaPad(L, slot, row), port.name)) continue;
-        if (!occ.free(kMcon, viaCut(L, slot, row), port.name)) continue;
-        port.label = nodeRect(L, n);
-        found = true;
-      }
-    }
-    if (!found) return port.name;
+// Where the block router may land an L1M1 via on a pin: an li1 node on a met1 track row at each
+// of the net's terminals (a gate contact is one already; a diffusion contact's is the nearest
+// track row in its column), middle rows first, farthest from the rails.
+std::vector<Node> accessCandidates(const Layout& L, const std::string& net) {
+  std::vector<Node> c;
+  const int ny = L.grid.y.size();
+  for (const auto& t : L.terminals.at(net)) {
+    int r = t.row;
+    while (r < ny && !L.grid.m1Row[r]) ++r;
+    if (r == ny) r = t.row;
+    while (r >= 0 && !L.grid.m1Row[r]) --r;
+    if (r >= 0 && std::find(c.begin(), c.end(), Node{t.slot, r, 0}) == c.end()) c.push_back({t.slot, r, 0});
   }
-  return "";
+  auto mid = [&](const Node& n) { return std::abs(L.grid.y[n.row] - L.grid.y[ny / 2]); };
+  std::stable_sort(c.begin(), c.end(), [&](const Node& a, const Node& b) { return mid(a) < mid(b); });
+  return c;
+}
+
+// A landing is good when a via pad there keeps m1.2 from other nets' met1 and ct.2 from every
+// mcon of the cell (a pin net's own met1 is part of its LEF pin, so the pad may merge with it).
+bool landing(const Layout& L, const Occupancy& occ, const Node& n, const std::string& net) {
+  return L.grid.m1Row[n.row] && occ.free(kM1, viaPad(L, n.slot, n.row), net) &&
+         occ.free(kMcon, viaCut(L, n.slot, n.row), net);
 }
 
 Rect nodeRect(const Layout& L, const Node& n) {
@@ -209,42 +208,83 @@ bool Router::leePass(const Layout& L, Occupancy& occ, const std::string& net, st
 }
 
 RouteStats Router::route(Layout& L) const {
-  RouteStats stats;
-  std::vector<std::string> order;
-  for (const auto& [net, t] : L.terminals) order.push_back(net);
+  std::vector<std::string> base;
+  for (const auto& [net, t] : L.terminals) base.push_back(net);
   // Short nets first: they have the fewest ways round.
   auto spanOf = [&](const std::string& n) {
     int lo = INT_MAX, hi = INT_MIN;
     for (const auto& t : L.terminals.at(n)) lo = std::min(lo, t.slot), hi = std::max(hi, t.slot);
     return hi - lo;
   };
-  std::stable_sort(order.begin(), order.end(), [&](auto& a, auto& b) { return spanOf(a) < spanOf(b); });
+  std::stable_sort(base.begin(), base.end(), [&](auto& a, auto& b) { return spanOf(a) < spanOf(b); });
 
+  // Each signal pin reserves its landing before any net is drawn: the place joins the pin net's
+  // terminals, and a via pad there is an obstacle to other nets' met1 and to every mcon. Combinations of landings
+  // are tried in order, each with a fixed number of rip-up rounds, pins on li1 alone first.
+  std::vector<const Port*> pins;
+  std::vector<std::vector<Node>> cands;
+  long combos = 1;
+  for (const auto& p : L.ports)
+    if (p.use == "signal") {
+      pins.push_back(&p);
+      cands.push_back(accessCandidates(L, p.name));
+      if (cands.back().empty()) throw RouteError("pin '" + p.name + "' has no terminal to land on");
+      combos = std::min<long>(combos * cands.back().size(), maxCombos_);
+    }
   std::string failed;
-  for (int attempt = 0; attempt < 2 * maxAttempts_; ++attempt) {
-    L.pinsOnLi = attempt < maxAttempts_;
-    Occupancy occ(L);
-    std::vector<Shape> out;
-    RouteStats st;
-    failed.clear();
-    for (const auto& net : order) {
-      if (gridPass(L, occ, net, out)) { st.gridNets++; continue; }
-      if (leePass(L, occ, net, out)) { st.leeNets++; continue; }
-      failed = net;
-      break;
+  int rounds = 0;
+  for (int phase = 0; phase < 2; ++phase)
+    for (long combo = 0; combo < combos; ++combo) {
+      Layout work = L;
+      work.pinsOnLi = phase == 0;
+      std::vector<Node> land(pins.size());
+      long k = combo;
+      for (size_t i = 0; i < pins.size(); ++i) {
+        land[i] = cands[i][k % cands[i].size()];
+        k /= cands[i].size();
+        auto& t = work.terminals[pins[i]->name];
+        if (std::find(t.begin(), t.end(), land[i]) == t.end()) t.push_back(land[i]);
+      }
+      std::vector<std::string> order = base;
+      for (int attempt = 0; attempt < maxAttempts_; ++attempt, ++rounds) {
+        Occupancy occ(work);
+        for (size_t i = 0; i < pins.size(); ++i) {
+          occ.add(kM1, viaPad(work, land[i].slot, land[i].row), pins[i]->name);
+          occ.add(kMcon, viaCut(work, land[i].slot, land[i].row), pins[i]->name);
+        }
+        std::vector<Shape> out;
+        RouteStats st;
+        failed.clear();
+        for (const auto& net : order) {
+          if (gridPass(work, occ, net, out)) { st.gridNets++; continue; }
+          if (leePass(work, occ, net, out)) { st.leeNets++; continue; }
+          failed = net;
+          break;
+        }
+        if (!failed.empty()) {
+          // Rip everything up and try again with the failed net first.
+          order.erase(std::find(order.begin(), order.end(), failed));
+          order.insert(order.begin(), failed);
+          continue;
+        }
+        // Check the landings against what was drawn, without the reservations.
+        Layout done = work;
+        done.shapes.insert(done.shapes.end(), out.begin(), out.end());
+        Occupancy drawn(done);
+        for (size_t i = 0; i < pins.size(); ++i)
+          if (!drawn.covered(kLi, nodeRect(done, land[i]), pins[i]->name) || !landing(done, drawn, land[i], pins[i]->name))
+            throw RouteError("internal: the landing reserved for pin '" + pins[i]->name + "' was not kept");
+        for (auto& port : done.ports)
+          for (size_t i = 0; i < pins.size(); ++i)
+            if (port.name == pins[i]->name) port.label = nodeRect(done, land[i]);
+        done.terminals = L.terminals;
+        L = done;
+        st.ripups = rounds;
+        return st;
+      }
     }
-    if (failed.empty()) failed = placePinLabels(L, occ, out);
-    if (failed.empty()) {
-      st.ripups = attempt;
-      L.shapes.insert(L.shapes.end(), out.begin(), out.end());
-      return st;
-    }
-    // Rip everything up and try again with the failed net first.
-    order.erase(std::find(order.begin(), order.end(), failed));
-    order.insert(order.begin(), failed);
-  }
-  throw RouteError("net '" + failed + "' cannot be routed in cell " + L.cell + " after " +
-                   std::to_string(2 * maxAttempts_) + " attempts");
+  throw RouteError("net '" + failed + "' cannot be routed in cell " + L.cell + " after " + std::to_string(rounds) +
+                   " attempts");
 }
 
 }  // namespace yoke

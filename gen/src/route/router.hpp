@@ -23,8 +23,9 @@ struct RouteStats {
 
 class Router {
  public:
-  explicit Router(int maxAttempts = 24) : maxAttempts_(maxAttempts) {}
+  explicit Router(int maxAttempts = 12, long maxCombos = 16) : maxAttempts_(maxAttempts), maxCombos_(maxCombos) {}
   // Routes L.terminals, adds li1/met1/mcon shapes and the signal port labels to L.
+  // Throws RouteError naming the net when every try fails.
   RouteStats route(Layout& L) const;
 
   // Building blocks, public for the unit tests.
@@ -32,7 +33,8 @@ class Router {
   bool leePass(const Layout& L, Occupancy& occ, const std::string& net, std::vector<Shape>& out) const;
 
  private:
-  int maxAttempts_;
+  int maxAttempts_;   // rip-up rounds per choice of pin landings
+  long maxCombos_;    // choices of pin landings tried
 };
 
 bool liOnly(const Layout& L, const std::string& net);
