@@ -100,7 +100,7 @@ int run(int argc, char** argv) {
     // Cells: description, netlist and size, all checked before any simulation starts.
     std::vector<CharCell> cells;
     for (const auto& f : a.chars) cells.push_back(read_char(f));
-    std::vector<std::string> netlists;
+    std::vector<std::string> netlists, netlist_args;  // absolute for decks; as given for the Liberty comment
     std::vector<std::vector<std::string>> net_pins;
     std::vector<CellSize> sizes;
     for (const auto& c : cells) {
@@ -109,6 +109,7 @@ int run(int argc, char** argv) {
         auto l = a.layouts.find(c.name);
         if (l == a.layouts.end()) fail("no --layout " + c.name + "=PATH (.mag or .lef; the width sets the area)");
         netlists.push_back(absolute(n->second));
+        netlist_args.push_back(n->second);
         net_pins.push_back(subckt_pins(netlists.back(), c.name));
         for (const auto& p : net_pins.back())
             if (std::find(c.pins.begin(), c.pins.end(), p) == c.pins.end())
@@ -154,7 +155,7 @@ int run(int argc, char** argv) {
 
     std::vector<std::vector<CellData>> data(corners.size());
     for (size_t k = 0; k < corners.size(); ++k)
-        for (size_t c = 0; c < cells.size(); ++c) data[k].push_back({&cells[c], sizes[c], {}, netlists[c]});
+        for (size_t c = 0; c < cells.size(); ++c) data[k].push_back({&cells[c], sizes[c], {}, netlist_args[c]});
     for (size_t i = 0; i < decks.size(); ++i) {
         const Owner& ow = owner[i];
         parse_deck(ctxs[ow.corner * cells.size() + ow.cell], decks[i], data[ow.corner][ow.cell].result);

@@ -76,7 +76,7 @@ std::vector<RunOutcome> run_decks(const std::vector<Deck>& decks, int jobs, cons
                 std::string first;
                 if (rc == -1 || !WIFEXITED(rc)) {
                     r.message = "ngspice did not run (" + cmd + ")";
-                } else if (WEXITSTATUS(rc) != 0 && WEXITSTATUS(rc) != 1) {
+                } else if (WEXITSTATUS(rc) != 0) {
                     r.message = "ngspice exit status " + std::to_string(WEXITSTATUS(rc)) + ", see " + d.dir + "/ngspice.log";
                 } else if (log_has_error(d.dir + "/ngspice.log", first)) {
                     r.message = d.dir + "/ngspice.log: " + first;
