@@ -42,6 +42,12 @@ POWER_REL, POWER_ABS = 0.15, 0.002        # 15 % or 2 fJ (pJ)
 CAP_REL = 0.20
 LEAK_REL, LEAK_ABS = 0.10, 1e-4           # nW
 SMOOTH = 1.6
+# Internal energy of an output event = VPWR energy of the event minus the load's share; two
+# splits are in use and give the same sum over a rise and a fall (STA adds C*V^2/2 per edge):
+#   kit:   rise E - C*V^2/2, fall E - C*V^2/2  (sky130_fd_sc_hd: fall_power < 0)
+#   split: rise E - C*V^2,   fall E
+POWER_CONVENTIONS = {"kit (E - CV^2/2 each edge)": lambda e: 0.5,
+                     "split (rise E - CV^2, fall E)": lambda e: 1.0 if e == "rise" else 0.0}
 FIG_REL = {"delay": (0.05, 0.002), "energy": (0.05, 0.0), "leakage": (0.10, 1e-4), "swing": (0.0, 0.005),
            "ratio": (0.05, 0.0), "skew": (0.0, 0.02), "area": (0.0, 1e-6)}
 
@@ -168,17 +174,25 @@ def check_lib(args, lib_path, spec):
                          f"{cname} {p}->Q {kind} at slew {s:g} load {l:g}: Liberty {v:.5f} ns, "
                          f"bench {r[key]:.5f} ns (the {other} entry is {wrong:.5f})")
             pv = lib.power_table(cell, "Q", p, f"{e}_power").at(s, l)
-            pm = r["energy"] - 0.5 * l * vdd * vdd
-            rec[f"{e}_power"], rec[f"{e}_power_meas"] = pv, pm
-            ck.check(close(pm, pv, POWER_REL, POWER_ABS),
-                     f"{cname} {p}->Q internal {e}_power at slew {s:g} load {l:g}: Liberty {pv:.5f} pJ, "
-                     f"bench {pm:.5f} pJ")
+            rec[f"{e}_power"] = pv
+            rec[f"{e}_power_meas"] = {conv: r["energy"] - f(e) * l * vdd * vdd for conv, f in POWER_CONVENTIONS.items()}
             out["arcs"].append(rec)
         elif it["kind"] == "cap":
             out["caps"][f"{it['pin']}_{it['edge']}_hold"] = r["in_cap"]
             swcap.setdefault((it["pin"], it["edge"]), []).append(r["in_cap"])
         elif it["kind"] == "leak":
             out["leak"][f"{it['a']}{it['b']}{it['q']}"] = r
+    # internal power: the convention that fits most entries, then every entry must fit it
+    fits = {conv: sum(close(a[f"{a['edge']}_power_meas"][conv], a[f"{a['edge']}_power"], POWER_REL, POWER_ABS)
+                      for a in out["arcs"]) for conv in POWER_CONVENTIONS}
+    conv = max(fits, key=fits.get)
+    out["power_convention"] = conv
+    for a in out["arcs"]:
+        e, pv = a["edge"], a[f"{a['edge']}_power"]
+        pm = a[f"{e}_power_meas"][conv]
+        ck.check(close(pm, pv, POWER_REL, POWER_ABS),
+                 f"{cname} {a['pin']}->Q internal {e}_power at slew {a['slew']:g} load {a['load']:g}: "
+                 f"Liberty {pv:.5f} pJ, bench {pm:.5f} pJ ({conv})")
     for pin in PINS:
         for attr, edges in (("rise_capacitance", ["rise"]), ("fall_capacitance", ["fall"]),
                             ("capacitance", ["rise", "fall"])):
