@@ -90,8 +90,7 @@ def test_sim_gate_passes(sim_result):
 
 
 def split_inner_node(src, dst):
-    """Our own inner-node cut (used only when the layout engineer's damaged copy is absent):
-    x, the net driving the output inverter, is split so the first stage's nFETs drive a new
+    """x, the net driving the output inverter, is split so the first stage's nFETs drive a new
     net x_cut that reaches nothing else."""
     body = src.read_text().splitlines()
     devs = [ln.split() for ln in body if ln[:1] and ln[0] in "Xx"]
@@ -113,18 +112,12 @@ def split_inner_node(src, dst):
     return dst
 
 
-def damaged_netlist(pex):
-    cands = sorted(DAMAGE_DIR.glob("**/*.pex.spice")) + sorted(DAMAGE_DIR.glob("**/ext/*.spice"))
-    if not cands and (REPO / "tests" / "test_damage_layout.py").exists():
-        make(str(DAMAGE_DIR.relative_to(REPO)), check=False)
-        cands = sorted(DAMAGE_DIR.glob("**/*.pex.spice")) + sorted(DAMAGE_DIR.glob("**/ext/*.spice"))
-    if cands:
-        return cands[0]
-    return split_inner_node(pex, SIM_DIR / "damage_inner_node" / f"{CELL}.spice")
-
-
 def test_sim_gate_fails_on_cut_inner_node(pex):
-    net = damaged_netlist(pex)
+    """The layout engineer's damaged copy (`make damage-inner-node`: the .mag with the inner node
+    x cut, extracted C-only) must fail the gate."""
+    make("damage-inner-node")
+    net = DAMAGE_DIR / "pex" / f"{CELL}.pex.spice"
+    assert net.is_file(), f"make damage-inner-node did not write {net}"
     out = SIM_DIR / "damage_inner_node" / "sim.json"
     p = gate(net, "damage_inner_node/run", out)
     print(net, p.stdout[-3000:])
@@ -132,6 +125,15 @@ def test_sim_gate_fails_on_cut_inner_node(pex):
     assert "FAIL" in p.stdout
     res = json.loads(out.read_text())
     assert not res["pass"] and res["failures"]
+
+
+def test_sim_gate_fails_on_split_x(pex):
+    """Our own cut of x in the netlist (independent of the layout damage script)."""
+    net = split_inner_node(pex, SIM_DIR / "damage_split_x" / f"{CELL}.spice")
+    out = SIM_DIR / "damage_split_x" / "sim.json"
+    p = gate(net, "damage_split_x/run", out)
+    assert p.returncode == 1, p.stdout
+    assert "FAIL" in p.stdout
 
 
 def test_sim_gate_fails_on_cut_keeper(pex):

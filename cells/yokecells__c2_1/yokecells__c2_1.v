@@ -59,11 +59,11 @@ module yokecells__c2_1 (
     assign q_pg = pwr_ok ? q_state : 1'bx;
     buf b0 (Q, q_pg);
 
-    // specify-begin: generated from lib/yokecells__tt_025C_1v80.lib
+    // specify-begin: generated from yokecells__tt_025C_1v80.lib by scripts/sim/specify_from_lib.py
     // reference: input slew 0.122474 ns, load 0.0110852 pF (cell_rise, cell_fall)
     specify
-        (A => Q) = (0.000, 0.000);
-        (B => Q) = (0.000, 0.000);
+        (A => Q) = (0.236, 0.289);
+        (B => Q) = (0.241, 0.282);
     endspecify
     // specify-end
 endmodule
