@@ -1,0 +1,52 @@
+# yokecells__c2_1: 2-input symmetric C-element, drive 1
+
+Written by `scripts/report/make_report.py` (regenerated and compared by tests/test_report.py;
+re-measured by tests/test_resim.py). Do not edit by hand.
+
+Sources:
+- Liberty: lib/yokecells__tt_025C_1v80.lib, lib/yokecells__ss_100C_1v60.lib
+- sim gate: build/sim/yokecells__c2_1/sim.json (scripts/sim/sim_gate.py on build/cells/yokecells__c2_1/pex/yokecells__c2_1.pex.spice)
+- energy: ngspice on build/cells/yokecells__c2_1/pex/yokecells__c2_1.pex.spice with libs.tech/combined/sky130.lib.spice
+- area: build/lib/yokecells.lef
+
+Delays, ratio and skew at the reference point: input slew 0.122474 ns, load 0.0110852 pF (spec slew index 3, load index 4).
+Energy: one 4-phase handshake A+ B+ (Q+) A- B- (Q-), handshake load 0.0110852 pF, input slew 0.122474 ns (20-80 %), edges 1.5 ns apart; VPWR energy including the load's C*V^2.
+Swing: settled Q at the end of each 2 ns vector period, load 0.005 pF (high = lowest high sample, low = highest low sample).
+
+## Figures
+
+| figure | corner | value | unit |
+|---|---|---|---|
+| `area_sites` | all | 9 | sites (LEF width 4.14 um / 0.46 um) |
+| `area_um2` | all | 11.2608 | um^2 |
+| `delay_a_q_rise` | tt_025C_1v80 | 0.2357 | ns |
+| `delay_a_q_fall` | tt_025C_1v80 | 0.2891 | ns |
+| `delay_b_q_rise` | tt_025C_1v80 | 0.2414 | ns |
+| `delay_b_q_fall` | tt_025C_1v80 | 0.2823 | ns |
+| `delay_a_q_rise` | ss_100C_1v60 | 0.3467 | ns |
+| `delay_a_q_fall` | ss_100C_1v60 | 0.4209 | ns |
+| `delay_b_q_rise` | ss_100C_1v60 | 0.3507 | ns |
+| `delay_b_q_fall` | ss_100C_1v60 | 0.4104 | ns |
+| `energy_cycle` | tt_025C_1v80 | 0.08028 | pJ per 4-phase cycle (VPWR) |
+| `energy_cycle` | ss_100C_1v60 | 0.06466 | pJ per 4-phase cycle (VPWR) |
+| `leakage` | tt_025C_1v80 | 0.01522 | nW (cell_leakage_power) |
+| `leakage` | ss_100C_1v60 | 0.02197 | nW (cell_leakage_power) |
+| `swing_high` | tt_025C_1v80 | 1.8000 | V (vdd 1.8) |
+| `swing_low` | tt_025C_1v80 | 0.0000 | V |
+| `swing_high` | ss_100C_1v60 | 1.6000 | V (vdd 1.6) |
+| `swing_low` | ss_100C_1v60 | 0.0000 | V |
+| `rise_fall_ratio_a` | tt_025C_1v80 | 0.815 | rise / fall delay |
+| `rise_fall_ratio_b` | tt_025C_1v80 | 0.855 | rise / fall delay |
+| `ab_skew_rise` | tt_025C_1v80 | 0.024 | abs(A-B) / mean, rise |
+| `ab_skew_fall` | tt_025C_1v80 | 0.024 | abs(A-B) / mean, fall |
+
+## Targets (spec/yokecells.yaml targets.yokecells__c2_1, corner tt_025C_1v80)
+
+| target | band | measured | met |
+|---|---|---|---|
+| rise/fall ratio A->Q | 0.67 .. 1.5 | 0.815 | yes |
+| rise/fall ratio B->Q | 0.67 .. 1.5 | 0.855 | yes |
+| A/B skew, rise | <= 0.25 | 0.024 | yes |
+| A/B skew, fall | <= 0.25 | 0.024 | yes |
+| swing within 0.02 V of the rails, tt_025C_1v80 | 0.02 V | 0.0000 / 0.0000 V | yes |
+| swing within 0.02 V of the rails, ss_100C_1v60 | 0.02 V | 0.0000 / 0.0000 V | yes |
