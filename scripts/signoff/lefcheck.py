@@ -120,10 +120,9 @@ def pin_problems(cell, lef_path, mag_path):
             bad.append(f'{where}: no RECT')
             continue
         if name in ('VPWR', 'VGND'):
-            # The met1 rail is the pin (li1 shapes of the net may be listed beside it,
-            # and are checked for lying on the net below).
+            # Kit form: the met1 rail is the pin, on met1 alone (li1 rails go to OBS).
             want_use = 'POWER' if name == 'VPWR' else 'GROUND'
-            if pin['use'] != want_use or pin['shape'] != 'ABUTMENT' or 'met1' not in layers:
+            if pin['use'] != want_use or pin['shape'] != 'ABUTMENT' or layers != {'met1'}:
                 bad.append(f'{where}: want USE {want_use}, SHAPE ABUTMENT on met1; got '
                            f'{pin["use"]} {pin["shape"]} {sorted(layers)}')
             fb_w = fb[2] - fb[0]

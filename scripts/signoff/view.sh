@@ -10,6 +10,8 @@ here=$(dirname "$(realpath "$0")")
 # Read the .mag ourselves first: Magic only says "format error", without a line.
 "${PYTHON:-python3}" "$here/magtext.py" "$mag"
 YC_MODE=$mode "$here/magic_run.sh" "$out/$mode" "$here/views.tcl" "$cell" "$mag"
+# The kit's power-pin form: VPWR/VGND on met1 alone, their li1 under OBS.
+[ "$mode" = lef ] && "${PYTHON:-python3}" "$here/lef_kitform.py" "$out/$mode/$cell.lef"
 case $mode in
   gds|lef)
     cp "$out/$mode/$cell.$mode" "$out/.$cell.$mode.part"
