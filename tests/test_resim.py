@@ -86,11 +86,12 @@ def test_resim_report(pex):
     # every figure of the report's table was re-measured (area, delays, energy, leakage, swing,
     # ratio, skew)
     figs = re.findall(r"^\|\s*`([a-z0-9_]+)`\s*\|\s*([\w\-]+)", REPORT.read_text(), re.M)
-    checked = p.stdout
+    ok_lines = [ln for ln in p.stdout.splitlines() if ln.startswith("ok ")]
     for key, corner in figs:
         if key == "area_um2":
             continue      # the same LEF SIZE as area_sites
-        assert (key in checked and corner in checked) or (key == "area_sites" and "area" in checked), (key, corner)
+        want = "FIXED_BBOX gives" if key == "area_sites" else f" {key} {corner}: report "
+        assert any(want in ln for ln in ok_lines), f"figure {key} at {corner} was not re-measured"
 
 
 def run_copy(tmp_path, lib, tag):
