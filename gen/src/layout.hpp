@@ -39,7 +39,6 @@ struct Layout {
   Coord width = 0;
   std::vector<Shape> shapes;
   std::vector<Port> ports;
-  std::vector<std::pair<std::string, Rect>> netLabels;   // plain li1 labels naming inner nets
   Grid grid;
   std::map<std::string, std::vector<Node>> terminals;   // nets the router must connect
   std::vector<std::string> pinNets;                     // signal pins in port order

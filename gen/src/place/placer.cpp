@@ -185,13 +185,7 @@ Layout Placer::place(const Stick& s) const {
       Rect li = Rect::centered(cx, cy, 17, 17 + li_5);
       if (nd.net == "VGND") li.y1 = 0;                 // strap into the rail
       else if (nd.net == "VPWR") li.y2 = kRowHeight;
-      else {
-        L.terminals[nd.net].push_back({nd.contact + off, ti == 0 ? 0 : 5, 0});
-        // Name inner nets in the extracted netlists (x, k, ... instead of a_354_47#).
-        bool named = !s.isPin(nd.net);
-        for (const auto& [n, r] : L.netLabels) named = named && n != nd.net;
-        if (named) L.netLabels.push_back({nd.net, Rect::centered(cx, cy, 17, 17)});
-      }
+      else L.terminals[nd.net].push_back({nd.contact + off, ti == 0 ? 0 : 5, 0});
       L.add(Layer::locali, li, nd.net);
     }
 

@@ -106,8 +106,6 @@ void writeMag(const Layout& L, std::ostream& os) {
       os << "port " << p.index << " nsew " << p.use << " " << dir << " abutment\n";
     }
   }
-  for (const auto& [net, r] : L.netLabels)
-    os << "flabel locali s " << r.x1 << " " << r.y1 << " " << r.x2 << " " << r.y2 << " 0 FreeSans 200 0 0 0 " << net << "\n";
   const Coord W = L.width;
   os << "<< properties >>\n";
   os << "string FIXED_BBOX 0 0 " << W << " " << rules::kRowHeight << "\n";
