@@ -102,18 +102,18 @@ library ("yokecells__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0047262250;
-            rise_capacitance : 0.0047366312;
-            fall_capacitance : 0.0047158187;
+            capacitance : 0.0047295125;
+            rise_capacitance : 0.0047329500;
+            fall_capacitance : 0.0047260750;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.0046661687;
-            rise_capacitance : 0.0046443188;
-            fall_capacitance : 0.0046880187;
+            capacitance : 0.0047043969;
+            rise_capacitance : 0.0046895063;
+            fall_capacitance : 0.0047192875;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -136,24 +136,24 @@ library ("yokecells__ss_100C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0108037440, 0.0108925184, 0.0110583488, 0.0113196608, 0.0116185280, 0.0118472960, 0.0119899200", \
-                           "0.0106515680, 0.0107409344, 0.0109084288, 0.0111747008, 0.0114862080, 0.0117232960, 0.0118633600", \
-                           "0.0104777280, 0.0105651744, 0.0107285888, 0.0109929408, 0.0113145280, 0.0115719360, 0.0117192000", \
-                           "0.0102516000, 0.0103287744, 0.0104743488, 0.0107166208, 0.0110394880, 0.0113429760, 0.0115388800", \
-                           "0.0098089120, 0.0098757184, 0.0100039488, 0.0102262208, 0.0105542080, 0.0109284160, 0.0112331200", \
-                           "0.0093769760, 0.0094314944, 0.0095369568, 0.0097255808, 0.0100241280, 0.0104204160, 0.0108265600", \
-                           "0.0091794560, 0.0092215744, 0.0093046368, 0.0094564608, 0.0097066880, 0.0100693760, 0.0105083200");
+                    values("0.0109951840, 0.0110842464, 0.0112505088, 0.0115148608, 0.0118249280, 0.0120743360, 0.0122379200", \
+                           "0.0108461600, 0.0109354944, 0.0111033088, 0.0113724608, 0.0116926080, 0.0119492160, 0.0121112000", \
+                           "0.0106783840, 0.0107661024, 0.0109298688, 0.0111967808, 0.0115249280, 0.0117980160, 0.0119662400", \
+                           "0.0104565600, 0.0105344384, 0.0106815488, 0.0109270208, 0.0112562880, 0.0115730560, 0.0117876800", \
+                           "0.0100410400, 0.0101084384, 0.0102373888, 0.0104609408, 0.0107913280, 0.0111706560, 0.0114854400", \
+                           "0.0096293120, 0.0096840224, 0.0097898368, 0.0099791808, 0.0102790080, 0.0106773760, 0.0110873600", \
+                           "0.0094445440, 0.0094867904, 0.0095700608, 0.0097222208, 0.0099732480, 0.0103372160, 0.0107784000");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0244588800, 0.0245387200, 0.0246958400, 0.0249393600, 0.0252137600, 0.0254155200, 0.0255329600", \
-                           "0.0243105600, 0.0243920000, 0.0245518400, 0.0247992000, 0.0250784000, 0.0252841600, 0.0254019200", \
-                           "0.0241587200, 0.0242444800, 0.0244001600, 0.0246516800, 0.0249401600, 0.0251521600, 0.0252715200", \
-                           "0.0239966400, 0.0240764800, 0.0242318400, 0.0244771200, 0.0247683200, 0.0249931200, 0.0251182400", \
-                           "0.0238308800, 0.0239064000, 0.0240432000, 0.0242708800, 0.0245593600, 0.0248134400, 0.0249726400", \
-                           "0.0235328000, 0.0235947200, 0.0237185600, 0.0239294400, 0.0242296000, 0.0245515200, 0.0248032000", \
-                           "0.0233051200, 0.0233553600, 0.0234536000, 0.0236321600, 0.0239108800, 0.0242633600, 0.0246086400");
+                    values("0.0242179200, 0.0243016000, 0.0244576000, 0.0247056000, 0.0249939200, 0.0252169600, 0.0253550400", \
+                           "0.0240675200, 0.0241520000, 0.0243094400, 0.0245619200, 0.0248544000, 0.0250806400, 0.0252193600", \
+                           "0.0239156800, 0.0240006400, 0.0241593600, 0.0244132800, 0.0247124800, 0.0249436800, 0.0250841600", \
+                           "0.0237470400, 0.0238272000, 0.0239830400, 0.0242324800, 0.0245328000, 0.0247756800, 0.0249227200", \
+                           "0.0235796800, 0.0236552000, 0.0237939200, 0.0240249600, 0.0243217600, 0.0245883200, 0.0247681600", \
+                           "0.0232822400, 0.0233460800, 0.0234699200, 0.0236836800, 0.0239899200, 0.0243195200, 0.0245876800", \
+                           "0.0230545600, 0.0231049600, 0.0232043200, 0.0233838400, 0.0236652800, 0.0240219200, 0.0243784000");
                 }
             }
             internal_power () {
@@ -161,24 +161,24 @@ library ("yokecells__ss_100C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0121544640, 0.0122452224, 0.0124162688, 0.0126916608, 0.0130156480, 0.0132728960, 0.0134344000", \
-                           "0.0121039200, 0.0121953024, 0.0123679488, 0.0126503808, 0.0129916480, 0.0132605760, 0.0134185600", \
-                           "0.0119674880, 0.0120565824, 0.0122261888, 0.0125068608, 0.0128628480, 0.0131597760, 0.0133262400", \
-                           "0.0116767840, 0.0117544864, 0.0119012288, 0.0121479808, 0.0124905280, 0.0128356160, 0.0130648000", \
-                           "0.0110479840, 0.0111104704, 0.0112314688, 0.0114446208, 0.0117732480, 0.0121794560, 0.0125406400", \
-                           "0.0104847360, 0.0105343104, 0.0106316288, 0.0108079808, 0.0110951680, 0.0114946560, 0.0119358400", \
-                           "0.0103532000, 0.0103908864, 0.0104657088, 0.0106047808, 0.0108388480, 0.0111887360, 0.0116339200");
+                    values("0.0119722080, 0.0120621664, 0.0122325888, 0.0125046208, 0.0128210880, 0.0130615360, 0.0132035200", \
+                           "0.0119177760, 0.0120084864, 0.0121818688, 0.0124609408, 0.0127943680, 0.0130477760, 0.0131864000", \
+                           "0.0117757760, 0.0118645664, 0.0120341888, 0.0123137408, 0.0126633280, 0.0129456960, 0.0130931200", \
+                           "0.0114766720, 0.0115544544, 0.0117007488, 0.0119462208, 0.0122847680, 0.0126196160, 0.0128328000", \
+                           "0.0108256000, 0.0108880544, 0.0110081088, 0.0112201408, 0.0115460480, 0.0119472960, 0.0122995200", \
+                           "0.0102362880, 0.0102856384, 0.0103828288, 0.0105587008, 0.0108450880, 0.0112431360, 0.0116816000", \
+                           "0.0100876640, 0.0101253024, 0.0101999488, 0.0103388608, 0.0105722880, 0.0109216960, 0.0113656000");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0236262400, 0.0237123200, 0.0238713600, 0.0241280000, 0.0244235200, 0.0246505600, 0.0247886400", \
-                           "0.0234580800, 0.0235438400, 0.0237075200, 0.0239681600, 0.0242702400, 0.0245027200, 0.0246409600", \
-                           "0.0231806400, 0.0232694400, 0.0234299200, 0.0236928000, 0.0240028800, 0.0242411200, 0.0243817600", \
-                           "0.0228273600, 0.0229084800, 0.0230640000, 0.0233168000, 0.0236251200, 0.0238756800, 0.0240248000", \
-                           "0.0224944000, 0.0225678400, 0.0227024000, 0.0229257600, 0.0232201600, 0.0234958400, 0.0236868800", \
-                           "0.0221483200, 0.0222081600, 0.0223206400, 0.0225201600, 0.0228145600, 0.0231504000, 0.0234443200", \
-                           "0.0221260800, 0.0221705600, 0.0222590400, 0.0224235200, 0.0226897600, 0.0230425600, 0.0234161600");
+                    values("0.0239947200, 0.0240830400, 0.0242408000, 0.0244934400, 0.0247784000, 0.0249872000, 0.0251065600", \
+                           "0.0238283200, 0.0239113600, 0.0240760000, 0.0243326400, 0.0246256000, 0.0248406400, 0.0249600000", \
+                           "0.0235497600, 0.0236385600, 0.0237980800, 0.0240584000, 0.0243593600, 0.0245804800, 0.0247017600", \
+                           "0.0231947200, 0.0232772800, 0.0234307200, 0.0236809600, 0.0239819200, 0.0242168000, 0.0243465600", \
+                           "0.0228619200, 0.0229344000, 0.0230680000, 0.0232883200, 0.0235763200, 0.0238401600, 0.0240124800", \
+                           "0.0225089600, 0.0225681600, 0.0226798400, 0.0228772800, 0.0231678400, 0.0234971200, 0.0237761600", \
+                           "0.0224832000, 0.0225275200, 0.0226156800, 0.0227792000, 0.0230438400, 0.0233934400, 0.0237574400");
                 }
             }
             timing () {
@@ -188,46 +188,46 @@ library ("yokecells__ss_100C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.1881216000, 0.1955134000, 0.2109779000, 0.2428661000, 0.3086143000, 0.4467660000, 0.7429273000", \
-                           "0.1932152000, 0.2006109000, 0.2160816000, 0.2480024000, 0.3138185000, 0.4520047000, 0.7480999000", \
-                           "0.2037437000, 0.2111269000, 0.2265785000, 0.2584903000, 0.3243822000, 0.4627046000, 0.7588322000", \
-                           "0.2264613000, 0.2337720000, 0.2490869000, 0.2808331000, 0.3467341000, 0.4854041000, 0.7818975000", \
-                           "0.2758330000, 0.2831007000, 0.2983307000, 0.3299649000, 0.3959088000, 0.5350908000, 0.8323926000", \
-                           "0.3639490000, 0.3714082000, 0.3869288000, 0.4188423000, 0.4849148000, 0.6244408000, 0.9223640000", \
-                           "0.4945850000, 0.5025542000, 0.5188871000, 0.5517520000, 0.6183553000, 0.7577588000, 1.0560360000");
+                    values("0.1879518000, 0.1953457000, 0.2108165000, 0.2427307000, 0.3085585000, 0.4468585000, 0.7431800000", \
+                           "0.1930655000, 0.2004626000, 0.2159386000, 0.2478813000, 0.3137684000, 0.4520965000, 0.7483544000", \
+                           "0.2036196000, 0.2110048000, 0.2264639000, 0.2583960000, 0.3243479000, 0.4627963000, 0.7590836000", \
+                           "0.2263816000, 0.2336985000, 0.2490270000, 0.2808000000, 0.3467510000, 0.4855130000, 0.7821413000", \
+                           "0.2759288000, 0.2831996000, 0.2984359000, 0.3300813000, 0.3960473000, 0.5352710000, 0.8326520000", \
+                           "0.3641200000, 0.3715856000, 0.3871180000, 0.4190576000, 0.4851827000, 0.6247569000, 0.9227087000", \
+                           "0.4948442000, 0.5028164000, 0.5191557000, 0.5520348000, 0.6186640000, 0.7581167000, 1.0564910000");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0749289800, 0.0831643900, 0.1011502000, 0.1406602000, 0.2276157000, 0.4180580000, 0.8325297000", \
-                           "0.0749148400, 0.0831483000, 0.1011298000, 0.1406312000, 0.2275742000, 0.4179966000, 0.8324356000", \
-                           "0.0749120600, 0.0831465800, 0.1011288000, 0.1406263000, 0.2275618000, 0.4179757000, 0.8323994000", \
-                           "0.0749764200, 0.0832164600, 0.1012000000, 0.1406832000, 0.2275831000, 0.4179724000, 0.8323913000", \
-                           "0.0758225400, 0.0839516000, 0.1017562000, 0.1410042000, 0.2276894000, 0.4179794000, 0.8323827000", \
-                           "0.0797497100, 0.0876966800, 0.1050865000, 0.1435057000, 0.2292463000, 0.4186580000, 0.8325258000", \
-                           "0.0890477700, 0.0965612300, 0.1130651000, 0.1498740000, 0.2331008000, 0.4203479000, 0.8335511000");
+                    values("0.0749946300, 0.0832291800, 0.1012123000, 0.1407195000, 0.2276704000, 0.4181098000, 0.8325808000", \
+                           "0.0749807800, 0.0832134700, 0.1011926000, 0.1406914000, 0.2276301000, 0.4180495000, 0.8324881000", \
+                           "0.0749772100, 0.0832110000, 0.1011938000, 0.1406865000, 0.2276182000, 0.4180296000, 0.8324529000", \
+                           "0.0750386500, 0.0832775000, 0.1012590000, 0.1407404000, 0.2276382000, 0.4180265000, 0.8324455000", \
+                           "0.0758422200, 0.0839760100, 0.1017885000, 0.1410435000, 0.2277339000, 0.4180282000, 0.8324342000", \
+                           "0.0798504800, 0.0878047300, 0.1052120000, 0.1436633000, 0.2293998000, 0.4187623000, 0.8325626000", \
+                           "0.0891327600, 0.0966516000, 0.1131612000, 0.1499843000, 0.2332365000, 0.4205403000, 0.8337624000");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.2980691000, 0.3037062000, 0.3149376000, 0.3362139000, 0.3750883000, 0.4472091000, 0.5898013000", \
-                           "0.3029808000, 0.3086320000, 0.3198889000, 0.3412068000, 0.3801293000, 0.4522802000, 0.5948758000", \
-                           "0.3155274000, 0.3211761000, 0.3324360000, 0.3537784000, 0.3927533000, 0.4649504000, 0.6075629000", \
-                           "0.3438316000, 0.3494515000, 0.3606638000, 0.3819562000, 0.4209290000, 0.4931673000, 0.6358072000", \
-                           "0.4075262000, 0.4131018000, 0.4242351000, 0.4454332000, 0.4843951000, 0.5567455000, 0.6995015000", \
-                           "0.5493193000, 0.5550395000, 0.5664071000, 0.5879502000, 0.6274061000, 0.7003471000, 0.8435819000", \
-                           "0.8120133000, 0.8185199000, 0.8314178000, 0.8556402000, 0.8990647000, 0.9765428000, 1.1231740000");
+                    values("0.2993263000, 0.3049663000, 0.3162060000, 0.3375115000, 0.3764500000, 0.4486556000, 0.5913100000", \
+                           "0.3042037000, 0.3098566000, 0.3211185000, 0.3424600000, 0.3814404000, 0.4536725000, 0.5963292000", \
+                           "0.3167013000, 0.3223500000, 0.3336136000, 0.3549743000, 0.3939983000, 0.4662706000, 0.6089444000", \
+                           "0.3449164000, 0.3505388000, 0.3617583000, 0.3830701000, 0.4220869000, 0.4943935000, 0.6370958000", \
+                           "0.4085234000, 0.4141045000, 0.4252496000, 0.4464719000, 0.4854742000, 0.5578827000, 0.7007009000", \
+                           "0.5503163000, 0.5560339000, 0.5674003000, 0.5889490000, 0.6284266000, 0.7014102000, 0.8447059000", \
+                           "0.8131162000, 0.8196240000, 0.8325221000, 0.8567491000, 0.9001857000, 0.9776889000, 1.1243680000");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0629169300, 0.0669118000, 0.0753934600, 0.0931677800, 0.1303555000, 0.2099119000, 0.3860845000", \
-                           "0.0629069100, 0.0669078500, 0.0753870500, 0.0931555900, 0.1303364000, 0.2098884000, 0.3860524000", \
-                           "0.0629088100, 0.0669095700, 0.0753870500, 0.0931485800, 0.1303274000, 0.2098729000, 0.3860408000", \
-                           "0.0629181700, 0.0669193900, 0.0753961200, 0.0931617400, 0.1303291000, 0.2098627000, 0.3860337000", \
-                           "0.0629918800, 0.0670025900, 0.0755101400, 0.0932899000, 0.1304216000, 0.2098934000, 0.3860351000", \
-                           "0.0659252200, 0.0698305800, 0.0781113000, 0.0954665100, 0.1318908000, 0.2106427000, 0.3862860000", \
-                           "0.0794652900, 0.0834654800, 0.0918934200, 0.1093679000, 0.1454160000, 0.2220224000, 0.3935202000");
+                    values("0.0630056500, 0.0670044200, 0.0754823500, 0.0932463900, 0.1304213000, 0.2099615000, 0.3861366000", \
+                           "0.0630005300, 0.0669961000, 0.0754717600, 0.0932347200, 0.1304041000, 0.2099381000, 0.3861038000", \
+                           "0.0629986700, 0.0669968100, 0.0754621300, 0.0932275700, 0.1303906000, 0.2099224000, 0.3860948000", \
+                           "0.0630014400, 0.0669981100, 0.0754808100, 0.0932384400, 0.1303939000, 0.2099150000, 0.3860888000", \
+                           "0.0630759900, 0.0670894900, 0.0755852300, 0.0933661400, 0.1304931000, 0.2099536000, 0.3860906000", \
+                           "0.0659599200, 0.0698561000, 0.0781146300, 0.0954885600, 0.1319296000, 0.2106975000, 0.3863456000", \
+                           "0.0795086500, 0.0834987000, 0.0919288800, 0.1094107000, 0.1454631000, 0.2220761000, 0.3935865000");
                 }
             }
             timing () {
@@ -237,46 +237,46 @@ library ("yokecells__ss_100C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.1878892000, 0.1953000000, 0.2108100000, 0.2428098000, 0.3087649000, 0.4471523000, 0.7434883000", \
-                           "0.1928785000, 0.2002914000, 0.2158106000, 0.2478574000, 0.3139168000, 0.4523711000, 0.7486443000", \
-                           "0.2042358000, 0.2116334000, 0.2271229000, 0.2591521000, 0.3253051000, 0.4639354000, 0.7602351000", \
-                           "0.2301743000, 0.2374902000, 0.2528190000, 0.2846055000, 0.3506567000, 0.4896270000, 0.7863672000", \
-                           "0.2877827000, 0.2950085000, 0.3101719000, 0.3417285000, 0.4076655000, 0.5470728000, 0.8447930000", \
-                           "0.3821076000, 0.3894662000, 0.4048330000, 0.4366097000, 0.5028076000, 0.6426693000, 0.9408056000", \
-                           "0.5125913000, 0.5203070000, 0.5361695000, 0.5683249000, 0.6342493000, 0.7735000000, 1.0724000000");
+                    values("0.1887132000, 0.1961262000, 0.2116391000, 0.2436290000, 0.3095300000, 0.4477948000, 0.7439865000", \
+                           "0.1936714000, 0.2010883000, 0.2166094000, 0.2486486000, 0.3146620000, 0.4530014000, 0.7491305000", \
+                           "0.2049937000, 0.2123930000, 0.2278843000, 0.2599061000, 0.3260211000, 0.4645522000, 0.7607116000", \
+                           "0.2308895000, 0.2382064000, 0.2535305000, 0.2853036000, 0.3513227000, 0.4902211000, 0.7868417000", \
+                           "0.2883976000, 0.2956240000, 0.3107875000, 0.3423385000, 0.4082640000, 0.5476422000, 0.8452964000", \
+                           "0.3828095000, 0.3901671000, 0.4055268000, 0.4372895000, 0.5034554000, 0.6432972000, 0.9414185000", \
+                           "0.5134866000, 0.5212019000, 0.5370637000, 0.5692166000, 0.6351324000, 0.7743559000, 1.0731880000");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0749382100, 0.0831730300, 0.1011565000, 0.1406672000, 0.2276294000, 0.4180882000, 0.8325779000", \
-                           "0.0749210100, 0.0831538300, 0.1011323000, 0.1406348000, 0.2275864000, 0.4180311000, 0.8325003000", \
-                           "0.0749145800, 0.0831487500, 0.1011297000, 0.1406230000, 0.2275581000, 0.4179883000, 0.8324343000", \
-                           "0.0749618600, 0.0832013200, 0.1011853000, 0.1406708000, 0.2275738000, 0.4179700000, 0.8323973000", \
-                           "0.0756101900, 0.0837764300, 0.1016296000, 0.1409289000, 0.2276460000, 0.4179531000, 0.8323679000", \
-                           "0.0796597400, 0.0876194900, 0.1050865000, 0.1437647000, 0.2298970000, 0.4192398000, 0.8324817000", \
-                           "0.0896519700, 0.0968600900, 0.1129538000, 0.1494635000, 0.2328936000, 0.4209184000, 0.8348890000");
+                    values("0.0750022700, 0.0832377300, 0.1012280000, 0.1407334000, 0.2276914000, 0.4181508000, 0.8326376000", \
+                           "0.0749882100, 0.0832216000, 0.1012057000, 0.1407022000, 0.2276479000, 0.4180933000, 0.8325603000", \
+                           "0.0749792900, 0.0832118000, 0.1011964000, 0.1406876000, 0.2276191000, 0.4180483000, 0.8324930000", \
+                           "0.0750306500, 0.0832691100, 0.1012596000, 0.1407417000, 0.2276377000, 0.4180305000, 0.8324548000", \
+                           "0.0756936700, 0.0838625900, 0.1017237000, 0.1410140000, 0.2277184000, 0.4180169000, 0.8324278000", \
+                           "0.0797010300, 0.0876501500, 0.1051027000, 0.1437548000, 0.2298976000, 0.4192722000, 0.8325537000", \
+                           "0.0896986300, 0.0969167700, 0.1130071000, 0.1494991000, 0.2329035000, 0.4208681000, 0.8348271000");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.2951996000, 0.3008846000, 0.3121994000, 0.3336082000, 0.3726498000, 0.4449263000, 0.5876322000", \
-                           "0.2985562000, 0.3042472000, 0.3155804000, 0.3370291000, 0.3761257000, 0.4484376000, 0.5911403000", \
-                           "0.3077409000, 0.3134053000, 0.3247031000, 0.3461279000, 0.3852365000, 0.4575708000, 0.6002749000", \
-                           "0.3331982000, 0.3388194000, 0.3500393000, 0.3713630000, 0.4104127000, 0.4827542000, 0.6254725000", \
-                           "0.4000089000, 0.4055744000, 0.4166903000, 0.4378707000, 0.4768509000, 0.5492817000, 0.6921336000", \
-                           "0.5602694000, 0.5658894000, 0.5771025000, 0.5984695000, 0.6378045000, 0.7107497000, 0.8540890000", \
-                           "0.8490437000, 0.8555676000, 0.8683246000, 0.8919376000, 0.9341771000, 1.0104020000, 1.1567400000");
+                    values("0.2956389000, 0.3013297000, 0.3126524000, 0.3340613000, 0.3730817000, 0.4453209000, 0.5880027000", \
+                           "0.2989948000, 0.3046922000, 0.3160348000, 0.3374877000, 0.3765682000, 0.4488461000, 0.5915256000", \
+                           "0.3081798000, 0.3138487000, 0.3251540000, 0.3465834000, 0.3856797000, 0.4579840000, 0.6006648000", \
+                           "0.3336402000, 0.3392636000, 0.3504861000, 0.3718101000, 0.4108489000, 0.4831640000, 0.6258573000", \
+                           "0.4004499000, 0.4060150000, 0.4171290000, 0.4383060000, 0.4772781000, 0.5496916000, 0.6925173000", \
+                           "0.5607359000, 0.5663554000, 0.5775706000, 0.5989407000, 0.6382783000, 0.7112192000, 0.8545370000", \
+                           "0.8498217000, 0.8563453000, 0.8691068000, 0.8927257000, 0.9349759000, 1.0112110000, 1.1575470000");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0629385600, 0.0669350100, 0.0754105000, 0.0931704500, 0.1303473000, 0.2099124000, 0.3861374000", \
-                           "0.0629175600, 0.0669158400, 0.0753884000, 0.0931410500, 0.1303046000, 0.2098639000, 0.3860712000", \
-                           "0.0629047800, 0.0669060100, 0.0753772900, 0.0931255400, 0.1302803000, 0.2098312000, 0.3860328000", \
-                           "0.0629173300, 0.0669098800, 0.0753886600, 0.0931430100, 0.1302939000, 0.2098195000, 0.3860129000", \
-                           "0.0630013800, 0.0670166800, 0.0755201100, 0.0933059400, 0.1304290000, 0.2098749000, 0.3860186000", \
-                           "0.0656439900, 0.0695251500, 0.0777949500, 0.0951433100, 0.1316913000, 0.2105304000, 0.3862315000", \
-                           "0.0850920600, 0.0884024400, 0.0955316700, 0.1110428000, 0.1452161000, 0.2213034000, 0.3940034000");
+                    values("0.0630232600, 0.0670256100, 0.0755040800, 0.0932696700, 0.1304578000, 0.2100285000, 0.3862286000", \
+                           "0.0630064500, 0.0670026000, 0.0754777100, 0.0932380200, 0.1304196000, 0.2099771000, 0.3861610000", \
+                           "0.0630010400, 0.0669906400, 0.0754649500, 0.0932198600, 0.1303912000, 0.2099431000, 0.3861215000", \
+                           "0.0630056700, 0.0670062900, 0.0754827900, 0.0932454900, 0.1304029000, 0.2099325000, 0.3861024000", \
+                           "0.0630953100, 0.0671150800, 0.0756175900, 0.0934124900, 0.1305414000, 0.2099856000, 0.3861049000", \
+                           "0.0657569900, 0.0696471400, 0.0779074200, 0.0952592500, 0.1318026000, 0.2106339000, 0.3863131000", \
+                           "0.0852014100, 0.0885144300, 0.0956360700, 0.1111541000, 0.1453242000, 0.2214028000, 0.3940904000");
                 }
             }
         }

@@ -102,9 +102,9 @@ library ("yokecells__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0048226583;
-            rise_capacitance : 0.0048375833;
-            fall_capacitance : 0.0048077333;
+            capacitance : 0.0048255389;
+            rise_capacitance : 0.0048330222;
+            fall_capacitance : 0.0048180556;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -136,24 +136,24 @@ library ("yokecells__tt_025C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0129889980, 0.0131114916, 0.0133427052, 0.0137139732, 0.0141520320, 0.0144937440, 0.0146970000", \
-                           "0.0127407240, 0.0128618316, 0.0130914252, 0.0134643132, 0.0139147920, 0.0142730640, 0.0144792000", \
-                           "0.0124875000, 0.0126003996, 0.0128129652, 0.0131624532, 0.0136131120, 0.0140135040, 0.0142578000", \
-                           "0.0119989080, 0.0120943656, 0.0122776452, 0.0125934732, 0.0130484520, 0.0135406440, 0.0139104000", \
-                           "0.0113881500, 0.0114659676, 0.0116177652, 0.0118887732, 0.0123136920, 0.0128595240, 0.0133830000", \
-                           "0.0109974600, 0.0110572236, 0.0111755052, 0.0113932332, 0.0117538920, 0.0122712840, 0.0128700000", \
-                           "0.0112576860, 0.0112989096, 0.0113830452, 0.0115447932, 0.0118289520, 0.0122693040, 0.0128520000");
+                    values("0.0132341400, 0.0133566156, 0.0135884052, 0.0139627332, 0.0144124920, 0.0147783240, 0.0150084000", \
+                           "0.0129903120, 0.0131114376, 0.0133414452, 0.0137170332, 0.0141779520, 0.0145589040, 0.0147924000", \
+                           "0.0127441080, 0.0128575296, 0.0130716252, 0.0134248932, 0.0138843720, 0.0143025840, 0.0145710000", \
+                           "0.0122810220, 0.0123772176, 0.0125615052, 0.0128789532, 0.0133377120, 0.0138396240, 0.0142254000", \
+                           "0.0117004680, 0.0117785916, 0.0119309652, 0.0122030532, 0.0126304920, 0.0131802840, 0.0137106000", \
+                           "0.0113304240, 0.0113903496, 0.0115088652, 0.0117273132, 0.0120892320, 0.0126086040, 0.0132102000", \
+                           "0.0116042220, 0.0116455536, 0.0117297252, 0.0118920132, 0.0121767120, 0.0126183240, 0.0132030000");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0306018000, 0.0307130400, 0.0309225600, 0.0312528600, 0.0316256400, 0.0319057200, 0.0320722200", \
-                           "0.0303957000, 0.0305082000, 0.0307206000, 0.0310539600, 0.0314335800, 0.0317217600, 0.0318891600", \
-                           "0.0301784400, 0.0302862600, 0.0304972200, 0.0308260800, 0.0312132600, 0.0315109800, 0.0316803600", \
-                           "0.0299725200, 0.0300740400, 0.0302722200, 0.0305857800, 0.0309726000, 0.0312895800, 0.0314749800", \
-                           "0.0296924400, 0.0297822600, 0.0299541600, 0.0302488200, 0.0306439200, 0.0310240800, 0.0312827400", \
-                           "0.0293176800, 0.0293929200, 0.0295365600, 0.0297968400, 0.0301906800, 0.0306482400, 0.0310343400", \
-                           "0.0295360200, 0.0295858800, 0.0296904600, 0.0298917000, 0.0302311800, 0.0306946800, 0.0311770800");
+                    values("0.0302965200, 0.0304079400, 0.0306190800, 0.0309544200, 0.0313453800, 0.0316522800, 0.0318432600", \
+                           "0.0300888000, 0.0302007600, 0.0304122600, 0.0307517400, 0.0311482800, 0.0314614800, 0.0316540800", \
+                           "0.0298643400, 0.0299723400, 0.0301858200, 0.0305217000, 0.0309211200, 0.0312413400, 0.0314370000", \
+                           "0.0296519400, 0.0297540000, 0.0299556000, 0.0302751000, 0.0306725400, 0.0310096800, 0.0312208200", \
+                           "0.0293751000, 0.0294661800, 0.0296389800, 0.0299368800, 0.0303417000, 0.0307364400, 0.0310163400", \
+                           "0.0289994400, 0.0290741400, 0.0292194000, 0.0294823800, 0.0298809000, 0.0303458400, 0.0307477800", \
+                           "0.0292159800, 0.0292660200, 0.0293715000, 0.0295743600, 0.0299160000, 0.0303834600, 0.0308750400");
                 }
             }
             internal_power () {
@@ -188,46 +188,46 @@ library ("yokecells__tt_025C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.1174385000, 0.1226939000, 0.1337369000, 0.1566743000, 0.2042259000, 0.3042151000, 0.5184340000", \
-                           "0.1216376000, 0.1268870000, 0.1379245000, 0.1608670000, 0.2084654000, 0.3085142000, 0.5227243000", \
-                           "0.1304515000, 0.1356681000, 0.1466421000, 0.1694939000, 0.2170896000, 0.3173070000, 0.5316724000", \
-                           "0.1494129000, 0.1545638000, 0.1654158000, 0.1881184000, 0.2357082000, 0.3362885000, 0.5511766000", \
-                           "0.1840994000, 0.1892683000, 0.2001143000, 0.2227324000, 0.2703277000, 0.3710815000, 0.5865814000", \
-                           "0.2310214000, 0.2363531000, 0.2474244000, 0.2702036000, 0.3175805000, 0.4181913000, 0.6339737000", \
-                           "0.2733022000, 0.2792055000, 0.2911276000, 0.3147716000, 0.3624205000, 0.4626537000, 0.6781595000");
+                    values("0.1173448000, 0.1226022000, 0.1336479000, 0.1566001000, 0.2042022000, 0.3042943000, 0.5186309000", \
+                           "0.1215583000, 0.1268082000, 0.1378497000, 0.1608049000, 0.2084482000, 0.3085928000, 0.5229205000", \
+                           "0.1303886000, 0.1356077000, 0.1465890000, 0.1694578000, 0.2170935000, 0.3173899000, 0.5318626000", \
+                           "0.1494387000, 0.1545930000, 0.1654527000, 0.1881690000, 0.2357836000, 0.3364087000, 0.5513716000", \
+                           "0.1842143000, 0.1893887000, 0.2002498000, 0.2228968000, 0.2705116000, 0.3712810000, 0.5868149000", \
+                           "0.2311668000, 0.2365021000, 0.2475807000, 0.2703734000, 0.3177787000, 0.4184460000, 0.6342986000", \
+                           "0.2735512000, 0.2794552000, 0.2913798000, 0.3150306000, 0.3626931000, 0.4629516000, 0.6785091000");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0512078100, 0.0572364900, 0.0704578800, 0.0995472100, 0.1635156000, 0.3032923000, 0.6071301000", \
-                           "0.0511979300, 0.0572400600, 0.0704579700, 0.0995437700, 0.1635040000, 0.3032686000, 0.6070887000", \
-                           "0.0512061400, 0.0572566900, 0.0704738000, 0.0995598900, 0.1635083000, 0.3032662000, 0.6070832000", \
-                           "0.0513958900, 0.0574095900, 0.0706003700, 0.0996368300, 0.1635322000, 0.3032634000, 0.6070786000", \
-                           "0.0528102900, 0.0586715700, 0.0716589900, 0.1004203000, 0.1639361000, 0.3034173000, 0.6070961000", \
-                           "0.0568825400, 0.0624775600, 0.0748495700, 0.1025697000, 0.1649328000, 0.3037077000, 0.6073268000", \
-                           "0.0675302500, 0.0724699600, 0.0835360900, 0.1089938000, 0.1685570000, 0.3051209000, 0.6077072000");
+                    values("0.0512526700, 0.0572806800, 0.0704992300, 0.0995859500, 0.1635522000, 0.3033277000, 0.6071644000", \
+                           "0.0512400900, 0.0572834500, 0.0705004300, 0.0995837600, 0.1635411000, 0.3033042000, 0.6071244000", \
+                           "0.0512485100, 0.0572992200, 0.0705149700, 0.0995986900, 0.1635452000, 0.3033019000, 0.6071191000", \
+                           "0.0514219000, 0.0574360800, 0.0706304400, 0.0996675900, 0.1635654000, 0.3032986000, 0.6071144000", \
+                           "0.0529023000, 0.0587774600, 0.0717704700, 0.1005104000, 0.1640010000, 0.3034416000, 0.6071259000", \
+                           "0.0569516300, 0.0625493100, 0.0749281200, 0.1026607000, 0.1650627000, 0.3038809000, 0.6074345000", \
+                           "0.0675832000, 0.0725330000, 0.0836028800, 0.1090642000, 0.1686419000, 0.3052361000, 0.6078899000");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.1944405000, 0.1983234000, 0.2060342000, 0.2205705000, 0.2469124000, 0.2951934000, 0.3895592000", \
-                           "0.1990597000, 0.2029483000, 0.2106736000, 0.2252384000, 0.2516211000, 0.2999345000, 0.3943155000", \
-                           "0.2105047000, 0.2143757000, 0.2220763000, 0.2366241000, 0.2630162000, 0.3113538000, 0.4057480000", \
-                           "0.2367742000, 0.2406188000, 0.2482705000, 0.2627537000, 0.2891134000, 0.3374700000, 0.4318860000", \
-                           "0.2968848000, 0.3007041000, 0.3083178000, 0.3227759000, 0.3491947000, 0.3977048000, 0.4922599000", \
-                           "0.4172336000, 0.4213823000, 0.4296102000, 0.4451006000, 0.4730081000, 0.5231916000, 0.6189342000", \
-                           "0.6291111000, 0.6340208000, 0.6436926000, 0.6616462000, 0.6931524000, 0.7475436000, 0.8466230000");
+                    values("0.1952666000, 0.1991495000, 0.2068646000, 0.2214175000, 0.2477995000, 0.2961362000, 0.3905482000", \
+                           "0.1998602000, 0.2037487000, 0.2114755000, 0.2260529000, 0.2524696000, 0.3008349000, 0.3952608000", \
+                           "0.2112556000, 0.2151272000, 0.2228308000, 0.2373895000, 0.2638116000, 0.3121965000, 0.4066347000", \
+                           "0.2374534000, 0.2413009000, 0.2489604000, 0.2634591000, 0.2898491000, 0.3382501000, 0.4327112000", \
+                           "0.2975370000, 0.3013596000, 0.3089807000, 0.3234537000, 0.3498971000, 0.3984427000, 0.4930407000", \
+                           "0.4178840000, 0.4220345000, 0.4302662000, 0.4457642000, 0.4736870000, 0.5238981000, 0.6196713000", \
+                           "0.6298941000, 0.6348032000, 0.6444746000, 0.6624299000, 0.6939434000, 0.7483487000, 0.8474554000");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0422202200, 0.0447956500, 0.0502737200, 0.0617966900, 0.0859242100, 0.1373071000, 0.2509454000", \
-                           "0.0422164000, 0.0447975600, 0.0502715500, 0.0617966400, 0.0859138600, 0.1372975000, 0.2509381000", \
-                           "0.0422187800, 0.0448004100, 0.0502726300, 0.0617959000, 0.0859125400, 0.1372929000, 0.2509361000", \
-                           "0.0422369600, 0.0448213800, 0.0503026400, 0.0618283700, 0.0859363900, 0.1372945000, 0.2509340000", \
-                           "0.0425036800, 0.0450885000, 0.0505770000, 0.0620952000, 0.0861123800, 0.1373726000, 0.2509498000", \
-                           "0.0484755900, 0.0510109300, 0.0563965300, 0.0676567900, 0.0911150300, 0.1412335000, 0.2529371000", \
-                           "0.0624666000, 0.0650548200, 0.0704698200, 0.0816348600, 0.1044820000, 0.1526286000, 0.2606877000");
+                    values("0.0422889500, 0.0448618600, 0.0503356500, 0.0618631800, 0.0859579300, 0.1373390000, 0.2509812000", \
+                           "0.0422805600, 0.0448536000, 0.0503270300, 0.0618574600, 0.0859586300, 0.1373338000, 0.2509756000", \
+                           "0.0422914500, 0.0448595900, 0.0503392100, 0.0618627000, 0.0859501200, 0.1373273000, 0.2509720000", \
+                           "0.0423071500, 0.0448794200, 0.0503653200, 0.0618968600, 0.0859788900, 0.1373354000, 0.2509717000", \
+                           "0.0425410900, 0.0451303000, 0.0506266200, 0.0621339900, 0.0861575900, 0.1374156000, 0.2509896000", \
+                           "0.0485032300, 0.0510413200, 0.0564210500, 0.0676987000, 0.0911572600, 0.1412665000, 0.2529704000", \
+                           "0.0625020100, 0.0650780300, 0.0705015900, 0.0816675900, 0.1045145000, 0.1526664000, 0.2607326000");
                 }
             }
             timing () {
