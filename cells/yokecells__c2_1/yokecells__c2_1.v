@@ -62,7 +62,7 @@ module yokecells__c2_1 (
     // specify-begin: generated from yokecells__tt_025C_1v80.lib by scripts/sim/specify_from_lib.py
     // reference: input slew 0.122474 ns, load 0.0110852 pF (cell_rise, cell_fall)
     specify
-        (A => Q) = (0.236, 0.289);
+        (A => Q) = (0.236, 0.290);
         (B => Q) = (0.241, 0.282);
     endspecify
     // specify-end

@@ -19,14 +19,14 @@ Swing: settled Q at the end of each 2 ns vector period, load 0.005 pF (high = lo
 |---|---|---|---|
 | `area_sites` | all | 9 | sites (LEF width 4.14 um / 0.46 um) |
 | `area_um2` | all | 11.2608 | um^2 |
-| `delay_a_q_rise` | tt_025C_1v80 | 0.2357 | ns |
-| `delay_a_q_fall` | tt_025C_1v80 | 0.2891 | ns |
+| `delay_a_q_rise` | tt_025C_1v80 | 0.2358 | ns |
+| `delay_a_q_fall` | tt_025C_1v80 | 0.2898 | ns |
 | `delay_b_q_rise` | tt_025C_1v80 | 0.2414 | ns |
 | `delay_b_q_fall` | tt_025C_1v80 | 0.2823 | ns |
-| `delay_a_q_rise` | ss_100C_1v60 | 0.3467 | ns |
-| `delay_a_q_fall` | ss_100C_1v60 | 0.4209 | ns |
-| `delay_b_q_rise` | ss_100C_1v60 | 0.3507 | ns |
-| `delay_b_q_fall` | ss_100C_1v60 | 0.4104 | ns |
+| `delay_a_q_rise` | ss_100C_1v60 | 0.3468 | ns |
+| `delay_a_q_fall` | ss_100C_1v60 | 0.4221 | ns |
+| `delay_b_q_rise` | ss_100C_1v60 | 0.3513 | ns |
+| `delay_b_q_fall` | ss_100C_1v60 | 0.4108 | ns |
 | `energy_cycle` | tt_025C_1v80 | 0.08028 | pJ per 4-phase cycle (VPWR) |
 | `energy_cycle` | ss_100C_1v60 | 0.06466 | pJ per 4-phase cycle (VPWR) |
 | `leakage` | tt_025C_1v80 | 0.01522 | nW (cell_leakage_power) |
@@ -35,18 +35,18 @@ Swing: settled Q at the end of each 2 ns vector period, load 0.005 pF (high = lo
 | `swing_low` | tt_025C_1v80 | 0.0000 | V |
 | `swing_high` | ss_100C_1v60 | 1.6000 | V (vdd 1.6) |
 | `swing_low` | ss_100C_1v60 | 0.0000 | V |
-| `rise_fall_ratio_a` | tt_025C_1v80 | 0.815 | rise / fall delay |
+| `rise_fall_ratio_a` | tt_025C_1v80 | 0.813 | rise / fall delay |
 | `rise_fall_ratio_b` | tt_025C_1v80 | 0.855 | rise / fall delay |
 | `ab_skew_rise` | tt_025C_1v80 | 0.024 | abs(A-B) / mean, rise |
-| `ab_skew_fall` | tt_025C_1v80 | 0.024 | abs(A-B) / mean, fall |
+| `ab_skew_fall` | tt_025C_1v80 | 0.026 | abs(A-B) / mean, fall |
 
 ## Targets (spec/yokecells.yaml targets.yokecells__c2_1, corner tt_025C_1v80)
 
 | target | band | measured | met |
 |---|---|---|---|
-| rise/fall ratio A->Q | 0.67 .. 1.5 | 0.815 | yes |
+| rise/fall ratio A->Q | 0.67 .. 1.5 | 0.813 | yes |
 | rise/fall ratio B->Q | 0.67 .. 1.5 | 0.855 | yes |
 | A/B skew, rise | <= 0.25 | 0.024 | yes |
-| A/B skew, fall | <= 0.25 | 0.024 | yes |
+| A/B skew, fall | <= 0.25 | 0.026 | yes |
 | swing within 0.02 V of the rails, tt_025C_1v80 | 0.02 V | 0.0000 / 0.0000 V | yes |
 | swing within 0.02 V of the rails, ss_100C_1v60 | 0.02 V | 0.0000 / 0.0000 V | yes |
