@@ -8,9 +8,10 @@ CELLS    := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.stick))))
 CORNERS  := tt_025C_1v80 ss_100C_1v60
 PYTHON   ?= python3
 export PDK_ROOT PDK
+.SECONDEXPANSION:
 
 .PHONY: all kit test clean
-all: kit generator cells views signoff char
+all: kit generator cells views signoff char sim report
 
 # Every step needs the kit: say `nokit` and stop when it is missing or unknown.
 kit:
@@ -23,6 +24,7 @@ include mk/gen.mk
 -include mk/signoff.mk
 -include mk/char.mk
 -include mk/block.mk
+-include mk/sim.mk
 include mk/test.mk
 
 clean:

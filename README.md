@@ -13,7 +13,7 @@ Yosys, Icarus Verilog) and the sky130A kit in `$PDK_ROOT` come with the machine;
 the packages the project itself installs (a C++17 compiler, CMake, Boost, pytest).
 
 ```
-make          # build the generator, generate every cell, write all views, sign off, characterize
+make          # build the generator, generate every cell, write all views, sign off, characterize, report
 make test     # run every test; ends with the line `N passed, N failed`
 ```
 
@@ -27,7 +27,9 @@ Both stop with a message containing `nokit` when `$PDK_ROOT/sky130A` is missing 
 | `cells` | `build/cells/<cell>/<cell>.mag` from `cells/<cell>/<cell>.stick` |
 | `views` | GDS, LEF, LVS and parasitic extractions per cell; `build/lib/yokecells.lef` |
 | `signoff` | DRC (Magic, KLayout) in context, LVS against the hand schematic |
-| `char` | Liberty for tt_025C_1v80 and ss_100C_1v60 in `build/lib/` |
+| `char` | Liberty for tt_025C_1v80 and ss_100C_1v60 in `build/lib/` (`lib-update` copies to `lib/`) |
+| `sim` | each extracted cell against its Verilog model in ngspice and Icarus, at both corners |
+| `report` | per-cell reports in `build/reports/` (`report-update` copies to `reports/`) |
 | `block` | the routed Muller pipeline proof block in `build/block/` |
 
 ## Layout of the repository
