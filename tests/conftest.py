@@ -42,3 +42,23 @@ def kit():
     if not (KIT / "libs.tech" / "magic" / "sky130A.magicrc").exists():
         pytest.fail(f"nokit: no sky130A kit at {KIT}")
     return KIT
+
+
+@pytest.fixture(scope="module")
+def views(kit):
+    """Every cell's views (GDS, LEF, extractions) built by `make views`."""
+    make("views")
+
+
+def run_gate(target, cell, result):
+    """Run the per-cell sign-off target `<target>-<cell>` and return its result file's text,
+    failing unless make succeeded and the file ends in PASS."""
+    res = BUILD / "cells" / cell / "signoff" / result
+    if res.exists():
+        res.unlink()
+    p = make(f"{target}-{cell}", check=False)
+    text = res.read_text() if res.exists() else "(no result file)"
+    print(text)
+    assert p.returncode == 0, f"make {target}-{cell} failed:\n{text}\n{p.stdout[-3000:]}"
+    assert text.rstrip().endswith("PASS"), text
+    return text

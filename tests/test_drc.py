@@ -6,29 +6,13 @@ import sys
 
 import pytest
 
-from conftest import BUILD, REPO, make
+from conftest import BUILD, REPO, make, run_gate
 
 sys.path.insert(0, str(REPO / "scripts" / "signoff"))
 import gates  # noqa: E402
 
 CELLS = gates.repo_cells(REPO)
 
-
-@pytest.fixture(scope="module")
-def views(kit):
-    make("views")
-
-
-def run_gate(target, cell, result):
-    res = BUILD / "cells" / cell / "signoff" / result
-    if res.exists():
-        res.unlink()
-    p = make(f"{target}-{cell}", check=False)
-    text = res.read_text() if res.exists() else "(no result file)"
-    print(text)
-    assert p.returncode == 0, f"make {target}-{cell} failed:\n{text}\n{p.stdout[-3000:]}"
-    assert text.rstrip().endswith("PASS"), text
-    return text
 
 
 @pytest.mark.parametrize("cell", CELLS)

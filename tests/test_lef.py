@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from conftest import BUILD, REPO, make
+from conftest import BUILD, REPO, make, run_gate
 
 sys.path.insert(0, str(REPO / "scripts" / "signoff"))
 import gates  # noqa: E402
@@ -15,20 +15,9 @@ import gates  # noqa: E402
 CELLS = gates.repo_cells(REPO)
 
 
-@pytest.fixture(scope="module")
-def views(kit):
-    make("views")
-
-
 @pytest.mark.parametrize("cell", CELLS)
 def test_lef_pins(views, cell):
-    res = BUILD / "cells" / cell / "signoff" / "lef.txt"
-    if res.exists():
-        res.unlink()
-    p = make(f"lef-check-{cell}", check=False)
-    text = res.read_text() if res.exists() else "(no result file)"
-    print(text)
-    assert p.returncode == 0 and text.rstrip().endswith("PASS"), text
+    run_gate("lef-check", cell, "lef.txt")
 
 
 def test_lib_lef_committed(views):

@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from conftest import BUILD, REPO, make
+from conftest import BUILD, REPO, make, run_gate
 
 sys.path.insert(0, str(REPO / "scripts" / "signoff"))
 import gates  # noqa: E402
@@ -14,21 +14,10 @@ import gates  # noqa: E402
 CELLS = gates.repo_cells(REPO)
 
 
-@pytest.fixture(scope="module")
-def views(kit):
-    make("views")
-
-
 @pytest.mark.parametrize("cell", CELLS)
 def test_lvs(views, cell):
-    res = BUILD / "cells" / cell / "signoff" / "lvs.txt"
-    if res.exists():
-        res.unlink()
-    p = make(f"lvs-{cell}", check=False)
-    text = res.read_text() if res.exists() else "(no result file)"
-    print(text)
-    assert p.returncode == 0, f"{text}\n{p.stdout[-3000:]}"
-    assert "match_uniquely=1 bad=[]" in text and text.rstrip().endswith("PASS"), text
+    text = run_gate("lvs", cell, "lvs.txt")
+    assert "match_uniquely=1 bad=[]" in text, text
 
 
 def devices(path):

@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from conftest import BUILD, KIT, REPO, make
+from conftest import BUILD, KIT, REPO, make, run_gate
 
 sys.path.insert(0, str(REPO / "scripts" / "signoff"))
 import gates  # noqa: E402
@@ -16,20 +16,9 @@ CELLS = gates.repo_cells(REPO)
 CONTROL = "sky130_fd_sc_hd__inv_1"
 
 
-@pytest.fixture(scope="module")
-def views(kit):
-    make("views")
-
-
 @pytest.mark.parametrize("cell", CELLS)
 def test_xor_differs_from_kit(views, cell):
-    res = BUILD / "cells" / cell / "signoff" / "xor.txt"
-    if res.exists():
-        res.unlink()
-    p = make(f"xor-{cell}", check=False)
-    text = res.read_text() if res.exists() else "(no result file)"
-    print(text)
-    assert p.returncode == 0 and text.rstrip().endswith("PASS"), text
+    text = run_gate("xor", cell, "xor.txt")
     assert "equal=0 []" in text, text
 
 

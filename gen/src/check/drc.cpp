@@ -3,6 +3,7 @@
 #include <boost/polygon/polygon.hpp>
 #include <sstream>
 
+#include "polyset.hpp"
 #include "rules.hpp"
 
 namespace bp = boost::polygon;
@@ -13,17 +14,11 @@ namespace yoke {
 namespace {
 
 using namespace rules;
-using PS = bp::polygon_90_set_data<Coord>;
+using PS = PolySet;
 using BR = bp::rectangle_data<Coord>;
 
 // All checks run on doubled coordinates so that odd rule values split evenly.
-PS setOf(const Layout& L, std::initializer_list<Layer> layers) {
-  PS ps;
-  for (const auto& s : L.shapes)
-    for (Layer l : layers)
-      if (s.layer == l) ps.insert(BR(2 * s.r.x1, 2 * s.r.y1, 2 * s.r.x2, 2 * s.r.y2));
-  return ps;
-}
+PS setOf(const Layout& L, std::initializer_list<Layer> layers) { return layerSet(L, layers, 2); }
 PS one(const Rect& r) {
   PS ps;
   ps.insert(BR(2 * r.x1, 2 * r.y1, 2 * r.x2, 2 * r.y2));

@@ -5,6 +5,7 @@
 #include <fstream>
 #include <stdexcept>
 
+#include "polyset.hpp"
 #include "rules.hpp"
 
 namespace bp = boost::polygon;
@@ -33,16 +34,10 @@ const char* layerName(Layer l) {
 
 namespace {
 
-using PS = bp::polygon_90_set_data<Coord>;
+using PS = PolySet;
 using BR = bp::rectangle_data<Coord>;
 
-PS setOf(const Layout& L, std::initializer_list<Layer> layers) {
-  PS ps;
-  for (const auto& s : L.shapes)
-    for (Layer l : layers)
-      if (s.layer == l) ps.insert(BR(s.r.x1, s.r.y1, s.r.x2, s.r.y2));
-  return ps;
-}
+PS setOf(const Layout& L, std::initializer_list<Layer> layers) { return layerSet(L, layers); }
 
 void section(std::ostream& os, const char* name, const PS& ps) {
   std::vector<BR> rects;
