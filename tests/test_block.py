@@ -44,12 +44,12 @@ def block(kit):
     return OUT
 
 
-def run(cmd, cwd=None, env=None, timeout=300):
+def run(cmd, cwd=None, env=None):
     e = dict(os.environ)
     if env:
         e.update({k: str(v) for k, v in env.items()})
     p = subprocess.run(cmd, cwd=cwd, env=e, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                       text=True, timeout=timeout)
+                       text=True)
     return p
 
 

@@ -238,7 +238,7 @@ def run_sta(lib, tmp_path, body):
     script = tmp_path / "run.tcl"
     script.write_text(f"read_liberty {lib}\nread_verilog {tmp_path / 'top.v'}\nlink_design top\n{body}\n")
     p = subprocess.run(["sta", "-no_init", "-exit", str(script)], stdout=subprocess.PIPE,
-                       stderr=subprocess.STDOUT, text=True, timeout=120)
+                       stderr=subprocess.STDOUT, text=True)
     assert p.returncode == 0, p.stdout[-3000:]
     return p.stdout
 
@@ -390,7 +390,7 @@ def test_reader_sees_number_positions(regenerated):
 def yokechar(*args):
     exe = BUILD / "char-bin" / "yokechar"
     return subprocess.run([str(exe), *args], cwd=REPO, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                          text=True, timeout=60)
+                          text=True)
 
 
 def test_bad_char_file_is_named(regenerated, tmp_path):

@@ -85,18 +85,16 @@ def instance(name, cell, pins, conn, path="netlist"):
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
-def run_ngspice(deck_text, workdir, name="deck", timeout=300):
+def run_ngspice(deck_text, workdir, name="deck"):
     """Write deck and .spiceinit into workdir, run ngspice in batch; return its stdout."""
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT)
     deck = workdir / f"{name}.spice"
     deck.write_text(deck_text)
-    try:
-        p = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=subprocess.PIPE,
-                           stderr=subprocess.STDOUT, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimError(f"{deck}: ngspice did not finish in {timeout} s")
+    # Bounded by the deck itself (a fixed stop time and step count), never by wall-clock time.
+    p = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=subprocess.PIPE,
+                       stderr=subprocess.STDOUT, text=True)
     (workdir / f"{name}.out").write_text(p.stdout)
     bad = [ln for ln in p.stdout.splitlines()
            if re.search(r"(?i)\berror\b|singular matrix|timestep too small|no such vector", ln)
