@@ -35,7 +35,7 @@ L = SPEC["characterization"]["load_index_pf"]
 
 
 def resim(*args, tag="run"):
-    return subprocess.run([sys.executable, str(RESIM), "--netlist", str(PEX), "--cell", CELL,
+    return subprocess.run([sys.executable, str(RESIM), "--netlist", str(PEX), "--cell", CELL, "--mag", str(MAG),
                            "--workdir", str(WORK / tag), "--cache", str(CACHE), *map(str, args)],
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
 
@@ -88,9 +88,8 @@ def test_resim_report(pex):
     figs = re.findall(r"^\|\s*`([a-z0-9_]+)`\s*\|\s*([\w\-]+)", REPORT.read_text(), re.M)
     ok_lines = [ln for ln in p.stdout.splitlines() if ln.startswith("ok ")]
     for key, corner in figs:
-        if key == "area_um2":
-            continue      # the same LEF SIZE as area_sites
-        want = "FIXED_BBOX gives" if key == "area_sites" else f" {key} {corner}: report "
+        want = {"area_sites": " sites, .mag FIXED_BBOX gives", "area_um2": " um^2, .mag FIXED_BBOX gives"}.get(
+            key, f" {key} {corner}: report ")
         assert any(want in ln for ln in ok_lines), f"figure {key} at {corner} was not re-measured"
 
 
@@ -163,7 +162,33 @@ def _leak_state_x2(src, dst):
     ngutil.atomic_write(dst, "\n".join(lines))
 
 
+def _cap_attr(src, dst, pin, attr, factor):
+    v = liberty.Library(src).pin_cap(CELL, pin, attr)
+    libedit.set_attr(src, dst, CELL, [("pin", pin)], attr, f"{factor * v:.10f}")
+
+
+def _area_x2(src, dst):
+    v = float(liberty.Library(src).cell(CELL).attrs["area"])
+    libedit.set_attr(src, dst, CELL, [], "area", f"{2 * v:.10f}")
+
+
+def _max_transition(src, dst, pin, factor):
+    v = float(liberty.Library(src).pin_attr(CELL, pin, "max_transition"))
+    libedit.set_attr(src, dst, CELL, [("pin", pin)], "max_transition", f"{factor * v:.10f}")
+
+
 DAMAGES = {
+    # entry types beside the diagonal arcs: each pin capacitance, area, limits, and power
+    # entries off the re-simulated diagonal
+    "rise_capacitance x2": lambda s, d: _cap_attr(s, d, "B", "rise_capacitance", 2.0),
+    "fall_capacitance x0.5": lambda s, d: _cap_attr(s, d, "A", "fall_capacitance", 0.5),
+    "area x2": _area_x2,
+    "max_transition A x0.5": lambda s, d: _max_transition(s, d, "A", 0.5),
+    "max_transition Q x2": lambda s, d: _max_transition(s, d, "Q", 2.0),
+    "rise_power off-diagonal x0.5": lambda s, d: libedit.edit_entry(s, d, CELL, "A", "rise_power", 2, 5,
+                                                                    lambda v: v / 2),
+    "fall_power off-diagonal x2": lambda s, d: libedit.edit_entry(s, d, CELL, "B", "fall_power", 5, 1,
+                                                                  lambda v: 2 * v),
     "cell_rise x2": lambda s, d: libedit.scale_table(s, d, CELL, "A", "cell_rise", 2.0),
     "cell_fall x0.5": lambda s, d: libedit.scale_table(s, d, CELL, "B", "cell_fall", 0.5),
     "rise_transition x2": lambda s, d: libedit.scale_table(s, d, CELL, "A", "rise_transition", 2.0),
@@ -195,7 +220,7 @@ def test_damaged_liberty_fails(tt_run, tmp_path, damage):
 
 
 def test_damaged_report_fails(pex, tmp_path):
-    """A report figure with rise and fall swapped, or one doubled, is caught."""
+    """A report figure with rise and fall swapped, or one doubled (energy, area), is caught."""
     assert REPORT.is_file(), f"{REPORT} is not committed yet"
     text = REPORT.read_text()
     rise = re.search(r"^\|\s*`delay_a_q_rise`\s*\|\s*tt_025C_1v80\s*\|\s*([0-9.]+)", text, re.M)
@@ -204,7 +229,9 @@ def test_damaged_report_fails(pex, tmp_path):
     swapped = text[:rise.start(1)] + fall.group(1) + text[rise.end(1):fall.start(1)] + rise.group(1) + text[fall.end(1):]
     energy = re.search(r"^\|\s*`energy_cycle`\s*\|\s*ss_100C_1v60\s*\|\s*([0-9.eE+-]+)", text, re.M)
     doubled = text[:energy.start(1)] + f"{2 * float(energy.group(1)):.4g}" + text[energy.end(1):]
-    for name, t in (("swapped", swapped), ("doubled", doubled)):
+    area = re.search(r"^\|\s*`area_um2`\s*\|\s*all\s*\|\s*([0-9.eE+-]+)", text, re.M)
+    area_x2 = text[:area.start(1)] + f"{2 * float(area.group(1)):.6g}" + text[area.end(1):]
+    for name, t in (("swapped", swapped), ("doubled", doubled), ("area_x2", area_x2)):
         bad = tmp_path / f"{name}.md"
         bad.write_text(t)
         p = resim("--report", bad, tag="report_damaged")

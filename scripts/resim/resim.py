@@ -11,11 +11,13 @@ Per Liberty (its corner is taken from the file name, else from operating_conditi
     VPWR energy of the event minus C*V^2/2 of the load) within 15 % or 2 fJ;
   * every delay / transition table: non-decreasing in load along every row, and no entry off by
     more than 1.6x from the straight line through its two load neighbours (a halved or doubled
-    entry anywhere is caught); indices equal the spec's;
+    entry anywhere is caught); indices equal the spec's; every internal-power entry within 1.6x
+    of that line too (or 2 fJ where an entry or the line is not positive);
   * timing_sense positive_unate (measured: an input rise makes Q rise), pin capacitances within
     20 % of the measured input charge / vdd, leakage_power per `when` within 10 % of the DC
     bench, cell_leakage_power within 10 % of the mean of the six states, Q max_capacitance
-    equal to the last load index, input max_transition within the spec limit.
+    equal to the last load index, max_transition of A, B and Q equal to the spec limit, and
+    (with --mag) area equal to the .mag FIXED_BBOX area.
 With --report, each figure of the report's `Figures` table is re-measured at its corner.
 Exit 0 pass, 1 a check failed, 2 bad input. --out writes all numbers as JSON.
 """
@@ -115,6 +117,28 @@ def table_shape(ck, lib, cell, spec):
             ck.check(not bad_mono, f"{where}: non-decreasing in load" + (f" (not at {bad_mono[:3]})" if bad_mono else ""))
             ck.check(not bad_smooth, f"{where}: every entry within {SMOOTH}x of its load neighbours' line"
                      + (f" (off: {bad_smooth[:3]})" if bad_smooth else ""))
+        # Internal power: only the diagonal is re-simulated, so every other entry must lie near
+        # the line through its load neighbours (a halved or doubled entry anywhere is caught).
+        # Entries may be negative (kit convention): then the difference must stay within POWER_ABS.
+        for kind in ("rise_power", "fall_power"):
+            tb = lib.power_table(cell, "Q", pin, kind)
+            where = f"{lib.path}:{tb.line} {pin}->Q {kind}"
+            g = tb.grid()
+            loads = sorted({l for _, l in g})
+            bad_smooth = []
+            for s in sorted({s for s, _ in g}):
+                row = [g[(s, l)] for l in loads]
+                for j in range(len(row)):
+                    a, b = (j - 1, j + 1) if 0 < j < len(row) - 1 else ((1, 2) if j == 0 else (j - 2, j - 1))
+                    pred = row[a] + (row[b] - row[a]) * (loads[j] - loads[a]) / (loads[b] - loads[a])
+                    if pred > 0 and row[j] > 0:
+                        ok = max(row[j] / pred, pred / row[j]) <= SMOOTH
+                    else:
+                        ok = abs(row[j] - pred) <= POWER_ABS
+                    if not ok:
+                        bad_smooth.append(f"slew {s:g} load {loads[j]:g}: {row[j]:.5g} vs line {pred:.5g}")
+            ck.check(not bad_smooth, f"{where}: every entry near its load neighbours' line"
+                     + (f" (off: {bad_smooth[:3]})" if bad_smooth else ""))
 
 
 def check_lib(args, lib_path, spec):
@@ -140,10 +164,17 @@ def check_lib(args, lib_path, spec):
         ck.check(t.attrs.get("timing_sense", "").strip('"') == "positive_unate",
                  f"{lib_path}:{t.line} {pin}->Q timing_sense positive_unate "
                  f"(is {t.attrs.get('timing_sense')})")
+    lim = float(spec["limits"]["max_transition_ns"])
+    for pin in PINS + ("Q",):
         mt = lib.pin_attr(cell, pin, "max_transition")
-        lim = float(spec["limits"]["max_transition_ns"])
-        ck.check(mt is None or float(mt) * lib.t_scale <= lim + 1e-9,
-                 f"{lib_path}: pin {pin} max_transition {mt} <= {lim}")
+        ck.check(mt is not None and abs(float(mt) * lib.t_scale - lim) <= 1e-6 * lim,
+                 f"{lib_path}: pin {pin} max_transition {mt} equals the spec limit {lim}")
+    if args.mag:
+        sites, h = mag_area_sites(args.mag, float(spec["row"]["site_width_um"]))
+        want = sites * float(spec["row"]["site_width_um"]) * h
+        area = lib.cell(cell).attrs.get("area")
+        ck.check(area is not None and abs(float(area) - want) <= 1e-6 * want,
+                 f"{lib_path}: area {area} equals the .mag FIXED_BBOX area {want:.6g} um^2")
     mc = lib.pin_cap(cell, "Q", "max_capacitance")
     ck.check(mc is not None and abs(mc - L[-1]) <= 1e-6 * L[-1],
              f"{lib_path}: Q max_capacitance {mc} equals the last load index {L[-1]}")
@@ -326,6 +357,11 @@ def check_report(args, spec):
         key = ("area_sites", "all")
         ck.check(key in figs and close(sites, figs[key][0], 0, 1e-6),
                  f"{args.report}: area {figs.get(key, ('missing',))[0]} sites, .mag FIXED_BBOX gives {sites:g}")
+        um2 = sites * float(spec["row"]["site_width_um"]) * h
+        out["area_um2"] = um2
+        key = ("area_um2", "all")
+        ck.check(key in figs and close(um2, figs[key][0], 0, 1e-4),
+                 f"{args.report}: area {figs.get(key, ('missing',))[0]} um^2, .mag FIXED_BBOX gives {um2:.6g}")
     return ck, out
 
 
@@ -334,7 +370,7 @@ def main(argv=None):
     ap.add_argument("--lib", action="append", default=[], help="Liberty file (repeatable)")
     ap.add_argument("--netlist", required=True)
     ap.add_argument("--report", help="per-cell report whose Figures table is re-measured")
-    ap.add_argument("--mag", help=".mag of the cell (area check of the report)")
+    ap.add_argument("--mag", help=".mag of the cell (area check of the report and the Liberty)")
     ap.add_argument("--cell", default="yokecells__c2_1")
     ap.add_argument("--spec", default=str(REPO / "spec" / "yokecells.yaml"))
     ap.add_argument("--workdir", default=None)
