@@ -41,3 +41,20 @@ def test_pex_netlist(views, cell):
     res = [ln for ln in lines if ln[:1] and ln[0] in "Rr"]
     assert caps, f"{pex}: no capacitors (cthresh 0 should keep every one)"
     assert not res, f"{pex}: resistors in a C-only extraction: {res[:3]}"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lvs_catches_property_error(views, cell, tmp_path):
+    """netgen still prints "match uniquely" when only a W differs; the gate must fail on the
+    property error (one device of the schematic copy 0.1 um wider)."""
+    src = (REPO / "cells" / cell / f"{cell}.spice").read_text().splitlines(True)
+    k = next(i for i, ln in enumerate(src) if ln[:1] in "Xx" and re.search(r"\bw=", ln))
+    w = float(re.search(r"\bw=([0-9.]+)", src[k]).group(1))
+    src[k] = re.sub(r"\bw=[0-9.]+", f"w={w + 0.1:.3f}", src[k])
+    schem = tmp_path / f"{cell}.spice"
+    schem.write_text("".join(src))
+    ext = BUILD / "cells" / cell / "ext" / f"{cell}.spice"
+    r = gates.lvs(cell, str(tmp_path / "out"), str(schem), netlist=str(ext))
+    print(r.text())
+    assert r.data["match"], "netgen should still match the topology"
+    assert not r.ok and "Property errors" in r.data["bad"], r.text()
