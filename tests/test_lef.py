@@ -31,3 +31,19 @@ def test_lib_lef_has_every_cell(views):
     macros = lefcheck.parse_lef(str(BUILD / "lib" / "yokecells.lef"))
     assert sorted(macros) == CELLS
     assert (BUILD / "lib" / "yokecells.lef").read_text().count("VERSION ") == 1
+
+
+def test_lib_lef_check_catches_a_change(views, tmp_path):
+    """The committed-vs-regenerated LEF comparison fails on one coordinate moved by 0.005 um."""
+    built = BUILD / "lib" / "yokecells.lef"
+    lines = built.read_text().splitlines(True)
+    k = next(i for i, ln in enumerate(lines) if ln.strip().startswith("RECT "))
+    w = lines[k].split()
+    w[1] = f"{float(w[1]) + 0.005:.3f}"
+    lines[k] = "      " + " ".join(w) + "\n"
+    bad = tmp_path / "yokecells.lef"
+    bad.write_text("".join(lines))
+    assert gates.lib_lef_check(str(built), str(built)).ok
+    r = gates.lib_lef_check(str(bad), str(built))
+    print(r.text())
+    assert not r.ok and f"{bad}:{k + 1} differs" in r.text(), r.text()
