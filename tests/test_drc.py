@@ -2,6 +2,8 @@
 kit taps and in a two-row abutment array (upper row flipped, kit neighbours), and the cell
 GDS carries areaid.standardc 81/4.  Run through the make targets; results are in
 build/cells/<cell>/signoff/{drc_magic,drc_klayout}.txt."""
+import os
+import subprocess
 import sys
 
 import pytest
@@ -26,3 +28,23 @@ def test_drc_klayout(views, cell):
     text = run_gate("drc-klayout", cell, "drc_klayout.txt")
     assert "sandwich items=0" in text and "array items=0" in text, text
     assert "81/4 (1," in text, text
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_drc_klayout_catches_missing_81_4(views, cell, tmp_path):
+    """A cell GDS without areaid.standardc 81/4 (both DRC decks still pass) fails the gate."""
+    src = BUILD / "cells" / cell / f"{cell}.gds"
+    gds = tmp_path / f"{cell}.gds"
+    script = ("import klayout.db as db\n"
+              f"ly = db.Layout(); ly.read({str(src)!r})\n"
+              "li = ly.find_layer(81, 4)\n"
+              "assert li is not None, 'no 81/4 to remove'\n"
+              "ly.clear_layer(li)\n"
+              f"ly.write({str(gds)!r})\n")
+    p = subprocess.run([os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3"), "-c", script],
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert p.returncode == 0, p.stdout
+    mag = BUILD / "cells" / cell / f"{cell}.mag"
+    r = gates.drc_klayout(cell, str(mag), str(tmp_path / "out"), gds=str(gds))
+    print(r.text())
+    assert not r.ok and any("no areaid.standardc 81/4" in p for p in r.problems), r.text()
