@@ -159,6 +159,28 @@ def test_sim_gate_fails_on_cut_keeper(pex):
     assert "static hold" in p.stdout
 
 
+@pytest.mark.parametrize("rail,side", [("VGND", "high"), ("VPWR", "low")])
+def test_sim_gate_fails_on_weak_swing(pex, rail, side):
+    """A 100 kohm leak from Q to a rail keeps every logic sample right but pulls the settled level
+    more than the margin off the other rail: only the full-swing check can catch it."""
+    lines = pex.read_text().splitlines()
+    end = max(k for k, ln in enumerate(lines) if ln.strip().lower().startswith(".ends"))
+    lines.insert(end, f"RLEAK Q {rail} 100k")
+    net = SIM_DIR / f"damage_swing_{side}" / f"{CELL}.spice"
+    net.parent.mkdir(parents=True, exist_ok=True)
+    net.write_text("\n".join(lines) + "\n")
+    out = SIM_DIR / f"damage_swing_{side}" / "sim.json"
+    p = gate(net, f"damage_swing_{side}/run", out)
+    print(p.stdout)
+    assert p.returncode == 1, p.stdout
+    res = json.loads(out.read_text())
+    for c in CORNERS:
+        r = res["corners"][c]
+        assert not r["mismatches"] and not r["static_hold_failures"], r
+        assert not r["swing_ok"] and r[f"{side}_margin_v"] > res["swing_margin_v"], r
+        assert f"{c}: swing:" in p.stdout
+
+
 def test_sim_gate_bad_input(tmp_path):
     out = tmp_path / "sim.json"
     p = gate(tmp_path / "nothere.spice", "badinput", out)
