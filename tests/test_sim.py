@@ -181,6 +181,23 @@ def test_sim_gate_fails_on_weak_swing(pex, rail, side):
         assert f"{c}: swing:" in p.stdout
 
 
+def test_sim_gate_fails_on_wrong_model(pex):
+    """A Verilog model that does not hold (A=0 B=1 drives Q low) disagrees with the netlist
+    and with the reference C-element: the gate must fail."""
+    text = MODEL.read_text()
+    bad = text.replace("        0  1  :  ?  :  - ;", "        0  1  :  ?  :  0 ;")
+    assert bad != text, "hold row of the model's table not found"
+    model = SIM_DIR / "damage_model" / MODEL.name
+    model.parent.mkdir(parents=True, exist_ok=True)
+    model.write_text(bad)
+    out = SIM_DIR / "damage_model" / "sim.json"
+    p = gate(pex, "damage_model/run", out, "--model", str(model))
+    print(p.stdout)
+    assert p.returncode == 1, p.stdout
+    assert "differs from the C-element" in p.stdout
+    assert any("model Q=0, netlist Q=1" in f for f in json.loads(out.read_text())["failures"]), p.stdout
+
+
 def test_sim_gate_bad_input(tmp_path):
     out = tmp_path / "sim.json"
     p = gate(tmp_path / "nothere.spice", "badinput", out)
