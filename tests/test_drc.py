@@ -48,3 +48,19 @@ def test_drc_klayout_catches_missing_81_4(views, cell, tmp_path):
     r = gates.drc_klayout(cell, str(mag), str(tmp_path / "out"), gds=str(gds))
     print(r.text())
     assert not r.ok and any("no areaid.standardc 81/4" in p for p in r.problems), r.text()
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_views_bad_mag_names_file_and_line(views, cell, tmp_path):
+    """A broken .mag line stops every view with file:line, and no view file is written."""
+    src = (BUILD / "cells" / cell / f"{cell}.mag").read_text().splitlines(True)
+    k = next(i for i, ln in enumerate(src) if ln.startswith("rect "))
+    src[k] = "rect 1 2 x 4\n"
+    bad = tmp_path / f"{cell}.mag"
+    bad.write_text("".join(src))
+    out = tmp_path / "out"
+    r = gates.views(cell, str(bad), str(out))
+    print(r.text())
+    assert not r.ok and len(r.problems) == 4
+    assert all(f"{bad}:{k + 1}:" in p for p in r.problems), r.text()
+    assert not out.exists() or not [f for f in out.rglob("*") if f.is_file()]
