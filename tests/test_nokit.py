@@ -4,11 +4,11 @@ import pytest
 from conftest import make
 
 
-@pytest.mark.parametrize("target", ["all", "test"])
-def test_nokit(tmp_path, target):
+@pytest.mark.parametrize("targets", [(), ("all",), ("test",)], ids=["make", "all", "test"])
+def test_nokit(tmp_path, targets):
     empty = tmp_path / "pdk"
     empty.mkdir()
-    p = make(target, env={"PDK_ROOT": str(empty)}, check=False)
+    p = make(*targets, env={"PDK_ROOT": str(empty)}, check=False)
     assert p.returncode != 0
     assert "nokit" in p.stdout, p.stdout
 
