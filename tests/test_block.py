@@ -133,6 +133,27 @@ def test_flow_kept_every_instance(block):
     assert sum(1 for _, m in want if m == CELL) >= 3
 
 
+def test_block_is_a_muller_pipeline(block):
+    """The routed netlist: at least three C-element stages, each with a kit inverter on its
+    acknowledge, and I/O ports on both ends (req in/out, ack in/out)."""
+    text = (OUT / f"{TOP}.pg.v").read_text()
+    got = netlist_instances(text)
+    assert sum(1 for _, m in got if m == CELL) >= 3
+    assert sum(1 for _, m in got if re.fullmatch(r"sky130_fd_sc_hd__inv_\d+", m)) >= 3
+    ports = dict((n, d) for d, n in re.findall(r"^\s*(input|output)\s+(\w+)\s*;", text, re.M))
+    assert ports == {"req_in": "input", "ack_in": "output", "req_out": "output", "ack_out": "input"}, ports
+
+
+def test_detailed_route_used_the_fixed_seed(block):
+    """ORFS ran detailed routing with the OR_SEED fixed in mk/block.mk (repeatable routing)."""
+    seed = re.search(r"^BLOCK_SEED\s*:?=\s*(\d+)\s*$", (REPO / "mk" / "block.mk").read_text(), re.M)
+    assert seed, "mk/block.mk fixes no BLOCK_SEED"
+    assert "OR_SEED=$(BLOCK_SEED)" in (REPO / "mk" / "block.mk").read_text()
+    log = (LOGS / "5_2_route.log").read_text()
+    used = re.findall(r"^detailed_route .*-or_seed (\d+)", log, re.M)
+    assert used and all(u == seed.group(1) for u in used), used
+
+
 def test_flow_used_our_views(block):
     log = (BLOCK / "run" / "flow.log").read_text()
     assert "All LEF cells have matching GDS/OAS cells" in log
