@@ -261,9 +261,11 @@ def table_of(text, related, table):
     raise AssertionError(f"no timing group related to {related} on {CELL}/Q")
 
 
+@pytest.mark.parametrize("which", ["regenerated", "committed"])
 @pytest.mark.parametrize("corner", CORNERS)
-def test_sta_builds_arcs(corner, regenerated, tmp_path):
-    out = run_sta(regenerated[corner], tmp_path,
+def test_sta_builds_arcs(corner, which, regenerated, tmp_path):
+    lib = regenerated[corner] if which == "regenerated" else committed(corner)
+    out = run_sta(lib, tmp_path,
                   "report_edges -from u1/A -to u1/Q\nreport_edges -from u1/B -to u1/Q\n"
                   f"report_lib_cell [get_lib_cells */{CELL}]")
     assert "Warning" not in out and "Error" not in out, out
