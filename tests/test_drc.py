@@ -5,6 +5,7 @@ build/cells/<cell>/signoff/{drc_magic,drc_klayout}.txt."""
 import os
 import subprocess
 import sys
+import xml.etree.ElementTree as ET
 
 import pytest
 
@@ -28,6 +29,13 @@ def test_drc_klayout(views, cell):
     text = run_gate("drc-klayout", cell, "drc_klayout.txt")
     assert "sandwich items=0" in text and "array items=0" in text, text
     assert "81/4 (1," in text, text
+    # The deck checks nothing unless switched on: each layout's report must list FEOL (poly.1a,
+    # li.3), BEOL (m1.1, m5.1) and off-grid rules among the categories it evaluated.
+    for layout in gates.LAYOUTS:
+        db = BUILD / "cells" / cell / "drc_klayout" / layout / f"{layout}.lyrdb"
+        cats = {c.findtext("name") for c in ET.parse(db).getroot().iter("category")}
+        for rule in ("poly.1a", "li.3", "m1.1", "m5.1", "poly_OFFGRID"):
+            assert rule in cats, f"{db}: rule {rule} was not evaluated"
 
 
 @pytest.mark.parametrize("cell", CELLS)
