@@ -3,5 +3,5 @@ TEST_ARGS ?=
 .PHONY: test
 test: kit
 	@mkdir -p $(BUILD)/test
-	@$(PYTHON) -m pytest tests $(TEST_ARGS) -p no:cacheprovider --junitxml=$(BUILD)/test/junit.xml; \
+	@$(PYTHON) -m pytest tests -v $(TEST_ARGS) -p no:cacheprovider --junitxml=$(BUILD)/test/junit.xml; \
 	 $(PYTHON) tests/summary.py $(BUILD)/test/junit.xml

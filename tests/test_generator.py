@@ -27,6 +27,13 @@ def test_unit_tests(yokegen):
     print(p.stdout)
     assert p.returncode == 0, p.stdout
     assert "0 failed" in p.stdout
+    # Each case the issue asks for must have run and passed.
+    for case in ("grid pass cannot connect around the wall", "Lee fallback routes around the wall",
+                 "an unroutable net stops the router naming it", "li1 spacing one grid step under li.3 is reported",
+                 "li1 spacing exactly at li.3 passes", "poly.7: diffusion 0.245 past the gate is reported",
+                 "poly.8: endcap 0.125 is reported", "licon.11a: contact 0.045 from the gate is reported",
+                 "licon.14: gate contact 0.185 from ndiff is reported"):
+        assert f"PASS {case}" in p.stdout, f"unit case missing or failing: {case}"
 
 
 BAD = {

@@ -62,6 +62,8 @@ proc yc_drc {cell layout} {
     load ${top}_flat
     select top cell
     drc style drc(full)
+    # Prints 'The current style is "drc(full)".': the gate reads it back (fast style hides taps).
+    drc style
     drc check
     drc catchup
     set n [drc list count total]

@@ -156,6 +156,8 @@ def place_and_drc(cell, mag, rundir, layout):
             rules[why] = int(n)
     if count is None or boxes is None:
         raise RuntimeError(f'{rundir}/magic.log: no DRC count printed')
+    if 'The current style is "drc(full)".' not in text:
+        raise RuntimeError(f'{rundir}/magic.log: Magic did not confirm DRC style drc(full)')
     return count, boxes, rules, os.path.join(rundir, layout + '.gds')
 
 
