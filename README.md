@@ -40,4 +40,4 @@ Both stop with a message containing `nokit` when `$PDK_ROOT/sky130A` is missing 
 - `spec/yokecells.yaml`: corners, RC, derates, limits, block SDC values, per-cell targets.
 - `lib/`: the committed LEF and Liberty; `reports/`: per-cell reports.
 - `flow/block/`: the proof block; `scripts/`: sign-off, simulation and report scripts.
-- `tests/`: the gates; `GAPS.md`: figures not yet met.
+- `tests/`: the gates (see `docs/signoff.md`); `GAPS.md`: figures not yet met.

@@ -1,0 +1,28 @@
+# Sign-off gates
+
+Every gate is a make target that writes `build/cells/<cell>/signoff/<gate>.txt` (counts, then
+PASS or FAIL) and a pytest test that fails CI on a miss. `make signoff` runs them all for every
+cell and collects `build/signoff/<cell>.txt`.
+
+| gate | target | what passes | test |
+|---|---|---|---|
+| Magic DRC | `drc-magic-<cell>` | drc(full) (confirmed from Magic's log) counts 0 and lists no box, for the cell between two kit `tapvpwrvgnd_1` and in a two-row array (upper row flipped, kit `inv_1`/`nand2_1` beside it) | `tests/test_drc.py` |
+| KLayout DRC | `drc-klayout-<cell>` | the kit's `sky130A_mr.drc` with feol, beol and offgrid on reports no item on the same two layouts; the cell GDS holds areaid.standardc 81/4 | `tests/test_drc.py` |
+| LVS | `lvs-<cell>` | netgen: `Circuits match uniquely.` and no `Property errors` against the hand schematic | `tests/test_lvs.py` |
+| LEF | `lef-check-<cell>`, `lib-lef-check` | kit form (CLASS CORE, SITE unithd, SYMMETRY X Y R90, VPWR/VGND met1 abutment alone, VPB nwell, VNB pwell), every pin RECT on its net's shapes, each signal pin with an mcon landing on a met1 track; `lib/yokecells.lef` equals the regenerated one | `tests/test_lef.py` |
+| XOR | `xor-<cell>` | diff, poly, li1 and met1 differ from every kit cell of the same size | `tests/test_xor.py` |
+| simulation | `sim` | the extracted netlist (C parasitics) in ngspice at tt and ss agrees with the Verilog model on every input change from every state, at full swing | `tests/test_sim.py` |
+| Liberty | `char` | OpenSTA builds the A->Q and B->Q arcs; every committed figure within 1% (with small floors) of the regenerated one | `tests/test_liberty.py` |
+| re-simulation | - | an independent ngspice bench re-measures arcs (5% or 2 ps), every Liberty entry type and every report figure | `tests/test_resim.py` |
+| block | `block` | the Muller pipeline routed by ORFS: Magic and KLayout DRC, netgen LVS, OpenSTA at tt and ss with per-corner OpenRCX parasitics | `tests/test_block.py` |
+
+Damaged copies (`tests/test_damage_layout.py`, `tests/test_sim.py`, `tests/test_liberty.py`,
+`tests/test_resim.py`) are made in `build/damage/` from fresh copies and must each be caught:
+`damage_spacing`, `damage_contact`, `damage_inner_node`, `damage_lef_pin`,
+`damage_liberty_halved`; the at-the-limit controls (`spacing_at_rule`, 0.9% Liberty changes,
+a 4.5% arc) must pass.
+
+After a layout change, refresh the committed views in this order and commit them:
+`make lib-lef-update char lib-update`, then
+`python3 scripts/sim/specify_from_lib.py --lib lib/yokecells__tt_025C_1v80.lib --model cells/<cell>/<cell>.v`
+and `make report-update`.
