@@ -13,3 +13,8 @@ $(BUILD)/reports/%.md: $(BUILD)/sim/%/sim.json $(foreach c,$(CORNERS),lib/yokece
 	$(PYTHON) scripts/report/make_report.py --cell $* --out $@
 report-update: report
 	cp $(foreach c,$(CELLS),$(BUILD)/reports/$(c).md) reports/
+
+# The Verilog models' specify delays come from the committed tt Liberty (tests compare them).
+.PHONY: model-update
+model-update:
+	$(foreach c,$(CELLS),$(PYTHON) scripts/sim/specify_from_lib.py --lib lib/yokecells__tt_025C_1v80.lib --model cells/$(c)/$(c).v &&) true

@@ -23,6 +23,4 @@ Damaged copies (`tests/test_damage_layout.py`, `tests/test_sim.py`, `tests/test_
 a 4.5% arc) must pass.
 
 After a layout change, refresh the committed views in this order and commit them:
-`make lib-lef-update char lib-update`, then
-`python3 scripts/sim/specify_from_lib.py --lib lib/yokecells__tt_025C_1v80.lib --model cells/<cell>/<cell>.v`
-and `make report-update`.
+`make lib-lef-update char lib-update model-update report-update`.
