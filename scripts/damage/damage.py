@@ -133,21 +133,14 @@ def single_contacts(mag):
 
 
 def _components(items, plane):
-    n = len(items)
-    parent = list(range(n))
-
-    def find(i):
-        while parent[i] != i:
-            parent[i] = parent[parent[i]]
-            i = parent[i]
-        return i
-    for i in range(n):
-        for j in range(i + 1, n):
+    sets = magtext.DisjointSets(len(items))
+    for i in range(len(items)):
+        for j in range(i + 1, len(items)):
             if magtext.touches(items[i][1], items[j][1]):
-                parent[find(i)] = find(j)
+                sets.union(i, j)
     groups = {}
-    for i in range(n):
-        groups.setdefault(find(i), []).append(items[i])
+    for i, it in enumerate(items):
+        groups.setdefault(sets.find(i), []).append(it)
     return list(groups.values())
 
 
@@ -187,20 +180,14 @@ def inner_nodes(mag):
 def _splits(items, removed, groups=('ndiffc', 'pdiffc')):
     """True if, without item `removed`, no n-contact connects to any p-contact."""
     rest = [it for k, it in enumerate(items) if k != removed]
-    n = len(rest)
-    parent = list(range(n))
-
-    def find(i):
-        while parent[i] != i:
-            parent[i] = parent[parent[i]]
-            i = parent[i]
-        return i
-    for i in range(n):
-        for j in range(i + 1, n):
+    sets = magtext.DisjointSets(len(rest))
+    for i in range(len(rest)):
+        for j in range(i + 1, len(rest)):
             li, ri = rest[i]
             lj, rj = rest[j]
             if set(PLANES[li]) & set(PLANES[lj]) and magtext.touches(ri, rj):
-                parent[find(i)] = find(j)
+                sets.union(i, j)
+    find = sets.find
     ncomp = {find(i) for i, (l, _) in enumerate(rest) if l == groups[0]}
     pcomp = {find(i) for i, (l, _) in enumerate(rest) if l == groups[1]}
     return bool(ncomp) and bool(pcomp) and not (ncomp & pcomp)

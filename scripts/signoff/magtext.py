@@ -263,6 +263,25 @@ class Mag:
         os.replace(tmp, path)
 
 
+class DisjointSets:
+    """Union-find over 0..n-1 (path halving)."""
+
+    def __init__(self, n):
+        self.parent = list(range(n))
+
+    def find(self, i):
+        parent = self.parent
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    def union(self, a, b):
+        pa, pb = self.find(a), self.find(b)
+        if pa != pb:
+            self.parent[pa] = pb
+
+
 class Conn:
     """Connected components of the conducting rects of a Mag."""
 
@@ -272,13 +291,7 @@ class Conn:
             if layer in PLANES:
                 self.items.extend((layer, r) for r in rs)
         n = len(self.items)
-        parent = list(range(n))
-
-        def find(i):
-            while parent[i] != i:
-                parent[i] = parent[parent[i]]
-                i = parent[i]
-            return i
+        sets = DisjointSets(n)
 
         by_plane = {}
         for i, (layer, r) in enumerate(self.items):
@@ -294,10 +307,8 @@ class Conn:
                     if rb[0] > ra[2]:
                         break
                     if touches(ra, rb):
-                        pa, pb = find(a), find(b)
-                        if pa != pb:
-                            parent[pa] = pb
-        self.comp = [find(i) for i in range(n)]
+                        sets.union(a, b)
+        self.comp = [sets.find(i) for i in range(n)]
         self.mag = mag
 
     def component_of(self, plane, rect):
