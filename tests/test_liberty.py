@@ -18,11 +18,15 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 
 import pytest
 import yaml
 
 from conftest import BUILD, REPO, make
+
+sys.path.insert(0, str(REPO / "scripts" / "sim"))
+import liberty  # noqa: E402
 
 SPEC = yaml.safe_load((REPO / "spec" / "yokecells.yaml").read_text())
 CORNERS = list(SPEC["corners"])
@@ -45,74 +49,15 @@ TIME_ATTRS = {"max_transition", "default_max_transition"}
 LEAK_ATTRS = {"cell_leakage_power"}
 
 
-# ---------------------------------------------------------------- a small Liberty reader
-TOKEN = re.compile(r'\s+|/\*.*?\*/|\\\n|"(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+', re.S)
+# ---------------------------------------------------------------- reading Liberty
+# The project's one reader (scripts/sim/liberty.py) keeps every attribute's raw tokens with
+# their offsets, so a figure can be compared by path and edited in place.
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
-class Group:
-    def __init__(self, kind, args):
-        self.kind, self.args = kind, args
-        self.attrs = []      # (name, [(text, offset)]) in file order
-        self.groups = []
-
-
-def tokens(text):
-    pos = 0
-    out = []
-    while pos < len(text):
-        m = TOKEN.match(text, pos)
-        if not m:
-            raise ValueError(f"cannot read Liberty at offset {pos}: {text[pos:pos + 40]!r}")
-        t = m.group(0)
-        if not (t.isspace() or t.startswith("/*") or t == "\\\n"):
-            out.append((t, pos))
-        pos = m.end()
-    return out
-
-
 def parse(text):
-    toks = tokens(text)
-    root = Group("root", [])
-    stack = [root]
-    i = 0
-    while i < len(toks):
-        t, _ = toks[i]
-        if t == "}":
-            stack.pop()
-            i += 1
-            continue
-        name = t
-        nxt = toks[i + 1][0]
-        if nxt == ":":               # simple attribute: name : value ;
-            j = i + 2
-            vals = []
-            while toks[j][0] != ";" and toks[j][0] != "}":
-                vals.append(toks[j])
-                j += 1
-            stack[-1].attrs.append((name, vals))
-            i = j + 1 if toks[j][0] == ";" else j
-        elif nxt == "(":             # group or complex attribute: name ( args ) { ... } | ;
-            j = i + 2
-            args = []
-            while toks[j][0] != ")":
-                if toks[j][0] != ",":
-                    args.append(toks[j])
-                j += 1
-            j += 1
-            if j < len(toks) and toks[j][0] == "{":
-                g = Group(name, [a[0].strip('"') for a in args])
-                stack[-1].groups.append(g)
-                stack.append(g)
-                i = j + 1
-            else:
-                stack[-1].attrs.append((name, args))
-                i = j + 1 if j < len(toks) and toks[j][0] == ";" else j
-        else:
-            raise ValueError(f"unexpected Liberty token {nxt!r} after {name!r}")
-    if len(stack) != 1:
-        raise ValueError("unbalanced braces in Liberty")
-    return root
+    """The library group of a Liberty text."""
+    return liberty.parse_text(text)
 
 
 def numbers_in(tok):
@@ -148,7 +93,7 @@ def flatten(text):
 
     def key_of(g, siblings):
         label = ",".join(g.args)
-        for n, v in g.attrs:
+        for n, v in g.items:
             if n in ("related_pin", "when") and v:
                 label += f"[{n}={v[0][0].strip(chr(34))}]"
         same = [s for s in siblings if s.kind == g.kind and key_label(s) == label]
@@ -158,14 +103,14 @@ def flatten(text):
 
     def key_label(g):
         label = ",".join(g.args)
-        for n, v in g.attrs:
+        for n, v in g.items:
             if n in ("related_pin", "when") and v:
                 label += f"[{n}={v[0][0].strip(chr(34))}]"
         return label
 
     def walk(g, path):
         seen = {}
-        for name, vals in g.attrs:
+        for name, vals in g.items:
             seen[name] = seen.get(name, 0) + 1
             base = f"{path}/{name}" + (f"#{seen[name]}" if seen[name] > 1 else "")
             kind = attr_kind(g.kind, name)
@@ -178,7 +123,8 @@ def flatten(text):
         for c in g.groups:
             walk(c, f"{path}/{key_of(c, g.groups)}")
 
-    walk(parse(text), "")
+    lib = parse(text)
+    walk(lib, f"/{key_of(lib, [lib])}")
     return out
 
 
@@ -245,18 +191,17 @@ def run_sta(lib, tmp_path, body):
 
 def table_of(text, related, table):
     """values of one table of the cell's Q pin for a related pin, as a list of rows."""
-    root = parse(text)
-    lib = root.groups[0]
+    lib = parse(text)
     cell = next(g for g in lib.groups if g.kind == "cell" and g.args == [CELL])
     q = next(g for g in cell.groups if g.kind == "pin" and g.args == ["Q"])
     for t in q.groups:
         if t.kind != "timing":
             continue
-        rel = next(v[0][0].strip('"') for n, v in t.attrs if n == "related_pin")
+        rel = next(v[0][0].strip('"') for n, v in t.items if n == "related_pin")
         if rel != related:
             continue
         tab = next(g for g in t.groups if g.kind == table)
-        vals = next(v for n, v in tab.attrs if n == "values")
+        vals = next(v for n, v in tab.items if n == "values")
         return [[float(x) for x in tok[0].strip('"').split(",")] for tok in vals]
     raise AssertionError(f"no timing group related to {related} on {CELL}/Q")
 

@@ -28,6 +28,7 @@ class Group:
         self.line = line
         self.attrs = {}           # simple attributes: name -> string
         self.complex = []         # (name, [args], line)
+        self.items = []           # every attribute in file order: (name, [(raw token, offset)])
         self.groups = []
 
     @property
@@ -58,13 +59,18 @@ def _tokens(text, path):
         kind = m.lastgroup
         val = m.group(kind)
         if kind in ("str", "word", "punct"):
-            yield kind, (val[1:-1].replace("\\\n", "") if kind == "str" else val), line
+            # raw token and its offset too, so a caller can edit one figure in place
+            yield kind, (val[1:-1].replace("\\\n", "") if kind == "str" else val), line, val, pos
         line += val.count("\n")
         pos = m.end()
 
 
 def parse(path):
-    text = open(path).read()
+    with open(path) as f:
+        return parse_text(f.read(), path)
+
+
+def parse_text(text, path="<text>"):
     toks = list(_tokens(text, path))
     i = 0
 
@@ -74,7 +80,7 @@ def parse(path):
     def parse_body(g):
         nonlocal i
         while i < len(toks):
-            kind, val, ln = toks[i]
+            kind, val, ln = toks[i][:3]
             if kind == "punct" and val == "}":
                 i += 1
                 return
@@ -84,25 +90,27 @@ def parse(path):
             i += 1
             if i >= len(toks):
                 err("unexpected end of file", ln)
-            k2, v2, ln2 = toks[i]
+            k2, v2, ln2 = toks[i][:3]
             if v2 == ":":
                 i += 1
                 if i >= len(toks):
                     err("unexpected end of file", ln)
                 vals = []
                 while i < len(toks) and toks[i][1] != ";" and toks[i][0] != "punct":
-                    vals.append(toks[i][1])
+                    vals.append(toks[i])
                     i += 1
                 if i >= len(toks) or toks[i][1] != ";":
                     err(f"attribute {name} not closed by ';'", ln)
                 i += 1
-                g.attrs[name] = " ".join(vals)
+                g.attrs[name] = " ".join(t[1] for t in vals)
+                g.items.append((name, [(t[3], t[4]) for t in vals]))
             elif v2 == "(":
                 i += 1
-                args = []
+                args, raw = [], []
                 while i < len(toks) and toks[i][1] != ")":
                     if toks[i][1] != ",":
                         args.append(toks[i][1])
+                        raw.append((toks[i][3], toks[i][4]))
                     i += 1
                 if i >= len(toks):
                     err(f"{name}( not closed", ln)
@@ -115,6 +123,7 @@ def parse(path):
                 elif i < len(toks) and toks[i][1] == ";":
                     i += 1
                     g.complex.append((name, args, ln))
+                    g.items.append((name, raw))
                 else:
                     err(f"{name}(...) must be followed by '{{' or ';'", ln)
             else:
@@ -124,7 +133,7 @@ def parse(path):
     if not toks or toks[0][1] != "library":
         raise LibertyError(f"{path}:1: not a Liberty file (no library group)")
     # the top level holds exactly one library group
-    kind, val, ln = toks[0]
+    kind, val, ln = toks[0][:3]
     i = 1
     if toks[i][1] != "(":
         err("library must be followed by (", ln)
