@@ -14,12 +14,15 @@ import pathlib
 import re
 import shutil
 import subprocess
-import xml.etree.ElementTree as ET
+import sys
 
 import pytest
 import yaml
 
 from conftest import BUILD, KIT, REPO, make
+
+sys.path.insert(0, str(REPO / "scripts" / "signoff"))
+import gates  # noqa: E402
 
 SPEC = yaml.safe_load((REPO / "spec" / "yokecells.yaml").read_text())
 CORNERS = list(SPEC["corners"])
@@ -61,20 +64,9 @@ def magic_counts(report):
     return count, why, text
 
 
-def lyrdb(path):
-    root = ET.parse(path).getroot()
-    cats = [c.findtext("name") for c in root.iter("category")]
-    items = root.find("items")
-    bad = [i.findtext("category").strip("'") for i in items] if items is not None else []
-    return cats, bad
-
-
 def lvs_ok(text):
-    """netgen exits 0 on a mismatch: pass needs the final verdict and no property errors."""
-    finals = re.findall(r"^Final result:\s*(.*)$", text, re.M)
-    return (bool(finals) and all("Circuits match uniquely" in f for f in finals)
-            and "Property errors" not in text and "failed pin matching" not in text
-            and "do not match" not in text)
+    match, bad = gates.lvs_verdict(text)
+    return match and not bad
 
 
 def netlist_instances(text):
@@ -195,11 +187,11 @@ def test_magic_drc_full_clean(block):
 
 
 def test_klayout_drc_clean(block):
-    cats, bad = lyrdb(OUT / "klayout.lyrdb")
+    cats, bad = gates.lyrdb_categories(OUT / "klayout.lyrdb"), gates.lyrdb_items(OUT / "klayout.lyrdb")
     # The switches were on: FEOL, BEOL and off-grid rules were all evaluated.
     for rule in ("poly.1a", "licon.1", "m1.1", "m5.1", "poly_OFFGRID"):
         assert rule in cats
-    assert bad == []
+    assert bad == {}
     log = (OUT / "klayout.log").read_text()
     assert re.search(r"copied [1-9]\d* pin shapes", log)
 
@@ -235,11 +227,7 @@ def test_klayout_drc_catches_damage(block, tmp_path):
     p = run(["klayout", "-b", "-r", str(CHECKS / "pins_to_drawing.py"),
              "-rd", f"input={gds}", "-rd", f"output={pins}"])
     assert p.returncode == 0, p.stdout
-    db = tmp_path / "damaged.lyrdb"
-    run(["klayout", "-b", "-r", str(KIT / "libs.tech/klayout/drc/sky130A_mr.drc"),
-         "-rd", f"input={pins}", "-rd", f"report={db}", "-rd", "feol=1", "-rd", "beol=1",
-         "-rd", "offgrid=1", "-rd", f"top_cell={TOP}"])
-    _, bad = lyrdb(db)
+    bad = gates.klayout_drc(str(pins), str(tmp_path / "drc"), top_cell=TOP)
     assert "m1.1" in bad and "m1.2" in bad, bad
 
 

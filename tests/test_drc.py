@@ -5,7 +5,6 @@ build/cells/<cell>/signoff/{drc_magic,drc_klayout}.txt."""
 import os
 import subprocess
 import sys
-import xml.etree.ElementTree as ET
 
 import pytest
 
@@ -33,7 +32,7 @@ def test_drc_klayout(views, cell):
     # li.3), BEOL (m1.1, m5.1) and off-grid rules among the categories it evaluated.
     for layout in gates.LAYOUTS:
         db = BUILD / "cells" / cell / "drc_klayout" / layout / f"{layout}.lyrdb"
-        cats = {c.findtext("name") for c in ET.parse(db).getroot().iter("category")}
+        cats = gates.lyrdb_categories(db)
         for rule in ("poly.1a", "li.3", "m1.1", "m5.1", "poly_OFFGRID"):
             assert rule in cats, f"{db}: rule {rule} was not evaluated"
 

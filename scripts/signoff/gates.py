@@ -189,7 +189,12 @@ def lyrdb_items(path):
     return out
 
 
-def klayout_drc(gds, rundir):
+def lyrdb_categories(path):
+    """Names of every rule category a KLayout report database says was evaluated."""
+    return {c.findtext('name') for c in ET.parse(path).getroot().iter('category')}
+
+
+def klayout_drc(gds, rundir, top_cell=None):
     """Run the kit's sky130A_mr.drc with FEOL, BEOL and OFFGRID on; {rule: count}."""
     deck = os.path.join(kit_root(), 'libs.tech/klayout/drc/sky130A_mr.drc')
     os.makedirs(rundir, exist_ok=True)
@@ -199,7 +204,8 @@ def klayout_drc(gds, rundir):
         os.remove(rep)
     rc, text = _run(['klayout', '-b', '-r', deck, '-rd', 'input=' + os.path.abspath(gds),
                      '-rd', 'report=' + rep, '-rd', 'feol=1', '-rd', 'beol=1',
-                     '-rd', 'offgrid=1', '-rd', 'thr=1'], cwd=rundir,
+                     '-rd', 'offgrid=1', '-rd', 'thr=1']
+                    + (['-rd', 'top_cell=' + top_cell] if top_cell else []), cwd=rundir,
                     log=os.path.join(rundir, name + '.klayout.log'))
     if rc != 0 or not os.path.isfile(rep):
         raise RuntimeError(f'KLayout DRC on {gds} failed (rc {rc}); see {rundir}')
@@ -257,6 +263,16 @@ def drc_klayout(cell, mag, out, gds=None):
 
 
 # ----------------------------------------------------------------------------- LVS
+def lvs_verdict(text):
+    """(match, bad) of a netgen report: netgen exits 0 on a mismatch, so a pass needs every
+    'Final result' to say the circuits match uniquely and none of the failure phrases, since a
+    W mismatch still prints 'match uniquely' beside 'Property errors'."""
+    finals = re.findall(r'^Final result:\s*(.*)$', text, re.M)
+    match = bool(finals) and all('Circuits match uniquely' in f for f in finals)
+    bad = [s for s in ('Property errors', 'failed pin matching', 'do not match') if s in text]
+    return match, bad
+
+
 def lvs(cell, out, schematic, netlist=None):
     """netgen: 'Circuits match uniquely.' and no property errors, pin mismatches or
     'do not match' anywhere in the report (netgen exits 0 on a mismatch)."""
@@ -281,9 +297,7 @@ def lvs(cell, out, schematic, netlist=None):
         r.fail(f'netgen wrote no report; see {rundir}/netgen.log')
         return r
     text = open(rep).read()
-    match = 'Circuits match uniquely.' in text
-    bad = [s for s in ('Property errors', 'failed pin matching', 'do not match',
-                       'Netlists do not match') if s in text]
+    match, bad = lvs_verdict(text)
     r.lines.append(f'match_uniquely={int(match)} bad={bad}')
     r.data = {'match': match, 'bad': bad, 'report': rep}
     if not match:
