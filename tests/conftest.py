@@ -8,11 +8,14 @@ import pathlib
 import subprocess
 
 import pytest
+import yaml
 
 REPO = pathlib.Path(__file__).resolve().parent.parent
 BUILD = REPO / "build"
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / os.environ.get("PDK", "sky130A")
+# The project spec, the one place for corners, limits, SDC values and targets.
+SPEC = yaml.safe_load((REPO / "spec" / "yokecells.yaml").read_text())
 
 
 def make(*targets, cwd=REPO, env=None, check=True):

@@ -17,14 +17,12 @@ import subprocess
 import sys
 
 import pytest
-import yaml
 
-from conftest import BUILD, KIT, REPO, make
+from conftest import BUILD, KIT, REPO, make, SPEC
 
 sys.path.insert(0, str(REPO / "scripts" / "signoff"))
 import gates  # noqa: E402
 
-SPEC = yaml.safe_load((REPO / "spec" / "yokecells.yaml").read_text())
 CORNERS = list(SPEC["corners"])
 TOP = "muller_pipe"
 SRC = REPO / "flow" / "block"

@@ -21,14 +21,12 @@ import subprocess
 import sys
 
 import pytest
-import yaml
 
-from conftest import BUILD, REPO, make
+from conftest import BUILD, REPO, make, SPEC
 
 sys.path.insert(0, str(REPO / "scripts" / "sim"))
 import liberty  # noqa: E402
 
-SPEC = yaml.safe_load((REPO / "spec" / "yokecells.yaml").read_text())
 CORNERS = list(SPEC["corners"])
 CELL = "yokecells__c2_1"
 REGEN_DIR = pathlib.Path(os.environ.get("YOKE_CHAR_LIB_DIR", BUILD / "lib"))

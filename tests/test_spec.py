@@ -11,12 +11,11 @@ import sys
 import pytest
 import yaml
 
-from conftest import BUILD, REPO
+from conftest import BUILD, REPO, SPEC
 
 sys.path.insert(0, str(REPO / "scripts" / "sim"))
 import liberty  # noqa: E402  (the lead's Liberty reader)
 
-SPEC = yaml.safe_load((REPO / "spec" / "yokecells.yaml").read_text())
 SDC_PATH = REPO / "flow" / "block" / "muller_pipe.sdc"
 CORNERS_TCL = REPO / "flow" / "block" / "corners.tcl"
 
