@@ -7,15 +7,33 @@ import os
 import pathlib
 import subprocess
 
+import sys
+
 import pytest
 import yaml
 
 REPO = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(REPO / "scripts" / "cell"))
+import celldef  # noqa: E402
 BUILD = REPO / "build"
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / os.environ.get("PDK", "sky130A")
 # The project spec, the one place for corners, limits, SDC values and targets.
 SPEC = yaml.safe_load((REPO / "spec" / "yokecells.yaml").read_text())
+CORNERS = list(SPEC["corners"])
+# The library's cells: every cells/<cell>/cell.yaml. Tests parametrize over these (and over
+# CORNERS); no test names a cell outside tests/cases/ and tests/fixtures/.
+CELLS = celldef.cell_names(REPO)
+
+
+def cell_def(name):
+    """The loaded definition of a library cell (scripts/cell/celldef.py)."""
+    return celldef.load(name, REPO)
+
+
+def cells_where(pred):
+    """Library cells whose definition satisfies pred(cell), e.g. lambda c: c.sequential."""
+    return [c for c in CELLS if pred(cell_def(c))]
 
 
 def make(*targets, cwd=REPO, env=None, check=True):
