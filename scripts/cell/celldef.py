@@ -621,13 +621,15 @@ class Cell:
         return "&".join(terms)
 
     def hold_states(self):
-        """Reachable states whose outputs the inputs alone do not fix (kept by the cell itself)."""
+        """Reachable states whose outputs the inputs alone do not fix (kept by the cell itself),
+        each with `setup`: the input vectors from the nearest forcing vector into it."""
         out = []
         for ins, st in self.reachable():
             ends = {self.settle(ins, s) for s in itertools.product((0, 1), repeat=len(self.states))}
             if len(ends) > 1:
                 out.append({"inputs": dict(zip(self.inputs, ins)),
-                            "outputs": dict(zip(self.outputs, self.outputs_of(ins, st)))})
+                            "outputs": dict(zip(self.outputs, self.outputs_of(ins, st))),
+                            "setup": [dict(zip(self.inputs, v)) for v in self._path_to((ins, st))]})
         return out
 
     # -- views

@@ -10,7 +10,8 @@ import yaml
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 PDK = os.environ.get("PDK", "sky130A")
 MODEL_LIB = PDK_ROOT / PDK / "libs.tech" / "combined" / "sky130.lib.spice"
-CELL_PINS = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Q"]
+# the kit's standard cells (read by the benches for their input drivers, never copied)
+KIT_CELLS = PDK_ROOT / PDK / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 
 
 class SimError(Exception):
@@ -23,18 +24,20 @@ def read_spec(path):
             spec = yaml.safe_load(f)
     except (OSError, yaml.YAMLError) as e:
         raise SimError(f"{path}: cannot read spec: {e}")
-    for key in ("corners", "targets", "characterization"):
+    for key in ("corners", "characterization", "block_sdc"):
         if key not in spec:
             raise SimError(f"{path}: no '{key}' section")
     return spec
 
 
-def corner(spec, name, spec_path="spec"):
+def corner(spec, name, spec_path="spec", section="corners"):
+    """A corner of the spec's `corners` (or another section of the same form, e.g.
+    function_corners): model section, temperature, supply."""
     try:
-        c = spec["corners"][name]
+        c = spec[section][name]
         return {"name": name, "model": c["model"], "temp": float(c["temp_c"]), "vdd": float(c["vdd"])}
     except KeyError as e:
-        raise SimError(f"{spec_path}: corner {name}: missing {e}")
+        raise SimError(f"{spec_path}: {section}.{name}: missing {e}")
 
 
 def netlist_text(path, cell):

@@ -1,17 +1,24 @@
 #!/usr/bin/env python3
-"""Sim gate: the extracted cell in ngspice must do what the Verilog model does, at full swing.
+"""Sim gate: a cell's netlist in ngspice must do what its definition and its Verilog model say,
+at full swing. Everything comes from the cell definition (scripts/cell/celldef.py):
 
-The same vectors (scripts/sim/vectors.py: every agreeing input change from every state) drive
-  * the Verilog model in Icarus Verilog (with and without USE_POWER_PINS, specify delays on), and
-  * the netlist in ngspice at each corner of the spec (model section, temperature, supply).
-Q is sampled at the end of each vector period (analog: threshold vdd/2) and every sample must
-equal the model's; the settled high level must be within targets.<cell>.swing_margin_v of vdd
-and the low level within it of 0. The Verilog model must also match the reference C-element.
+  * vectors: cell.walk() (every allowed input change from every reachable state), reference
+    outputs cell.expected(); the Verilog model (Icarus, specify on, with and without
+    USE_POWER_PINS) must give the reference outputs at the end of every vector period;
+  * the netlist at each corner: pins wired by port role (power and nwell to the supply, ground
+    and pwell to 0), every input driven through the kit's sky130_fd_sc_hd__inv_1 pair, every
+    output loaded with the spec's block_sdc.output_load_pf and sampled at the end of each
+    period (threshold vdd/2); every sample must equal the model's;
+  * the settled high level of each output within the cell's targets.swing_margin_v of vdd, the
+    low level within it of 0;
+  * static hold: one more instance per cell.hold_states() entry, its inputs set up into the
+    state and then held for the whole run, nodesets on every output; each output must keep its
+    value to the end (a cell whose keeper is cut holds on charge alone for a few ns only).
 
-  sim_gate.py --netlist build/cells/C/pex/C.pex.spice --out build/sim/C/sim.json
+  sim_gate.py --cell CELL --netlist build/cells/CELL/pex/CELL.pex.spice [--out build/sim/CELL/sim.json]
 
-Exit 0 pass, 1 gate failure (including a netlist ngspice cannot solve), 2 bad input.
-The JSON result (per corner: high/low levels, margins, mismatches) is written atomically.
+CELL is a library cell name or the path of a cell.yaml. Exit 0 pass, 1 gate failure (including
+a netlist ngspice cannot solve), 2 bad input. The JSON result is written atomically.
 """
 import argparse
 import concurrent.futures
@@ -24,233 +31,294 @@ import sys
 HERE = pathlib.Path(__file__).resolve().parent
 REPO = HERE.parents[1]
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(REPO / "scripts" / "cell"))
+import bench  # noqa: E402
+import celldef  # noqa: E402
 import ngutil  # noqa: E402
-import vectors  # noqa: E402
 
-# Time plan of one vector period (ns): inputs ramp at DELAY after the period starts,
-# Q is sampled SAMPLE_BEFORE_END before it ends.
+# Time plan of one vector period (ns): the driver inputs ramp DELAY after the period starts,
+# outputs are sampled SAMPLE_BEFORE_END before it ends.
 DELAY = 0.1
 SAMPLE_BEFORE_END = 0.05
+MAX_JOBS = 2          # the project's ngspice budget for this work
 
 
-def pwl(values, period, slew, vdd):
-    pts = [(0.0, values[0] * vdd)]
-    for k in range(1, len(values)):
-        if values[k] != values[k - 1]:
-            t0 = k * period + DELAY
-            pts.append((t0, values[k - 1] * vdd))
-            pts.append((t0 + slew, values[k] * vdd))
-    return "PWL(" + " ".join(f"{t:.4f}n {v:g}" for t, v in pts) + ")"
+class Bad(Exception):
+    """Bad input (exit 2)."""
 
 
-# Static hold states (A, B, Q): a C-element whose keeper is cut still "holds" for a few ns on
-# charge alone, so each of these is also an extra instance with DC inputs, started by the
-# operating point from a nodeset of Q, and must keep Q to the end of the run.
-HOLD_STATES = [(1, 0, 0), (0, 1, 0), (1, 0, 1), (0, 1, 1)]
+def load_cell(name_or_path):
+    try:
+        return celldef.load(name_or_path)
+    except (celldef.CellError, OSError) as e:
+        raise Bad(str(e))
 
 
-def analog_deck(netlist_body, pins, cell, c, seq, period, slew, load_pf, model_lib):
-    a = [v[0] for v in seq]
-    b = [v[1] for v in seq]
+def fmt_out(values):
+    """An output vector as a string in output order ('x' where unknown)."""
+    return "".join("x" if v is None else str(v) for v in values)
+
+
+def reference(cell, seq):
+    return [fmt_out(e if e is not None else [None] * len(cell.outputs)) for e in cell.expected(seq)]
+
+
+def fmt_in(cell, ins):
+    return " ".join(f"{p}={v}" for p, v in zip(cell.inputs, ins)) or "(no inputs)"
+
+
+# ----------------------------------------------------------------------------- analog
+def analog_deck(cell, body, pins, c, seq, holds, period, slew, load_pf, netlist="netlist",
+                model_lib=ngutil.MODEL_LIB):
     vdd = c["vdd"]
-    conn = {"A": "a", "B": "b", "VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr", "Q": "q"}
-    x = ngutil.instance("XDUT", cell, pins, conn)
-    holds = []
-    for n, (ha, hb, hq) in enumerate(HOLD_STATES):
-        holds.append(ngutil.instance(f"XHOLD{n}", cell, pins, dict(conn, A=("vpwr" if ha else "vgnd"),
-                                                                    B=("vpwr" if hb else "vgnd"), Q=f"qh{n}")))
-        holds.append(f"CHOLD{n} qh{n} 0 {load_pf}p")
-        holds.append(f".nodeset v(qh{n})={hq * vdd}")
-    holds = "\n".join(holds)
-    tstop = len(seq) * period
-    return f"""* yokecells sim gate: {cell} at {c['name']}
-.lib {model_lib} {c['model']}
-{netlist_body}
-.temp {c['temp']}
-.option noinit
-VPWR vpwr 0 {vdd}
-VGND vgnd 0 0
-VA a 0 {pwl(a, period, slew, vdd)}
-VB b 0 {pwl(b, period, slew, vdd)}
-{x}
-CLOAD q 0 {load_pf}p
-{holds}
-.tran 5p {tstop}n 0 20p
-.control
-run
-wrdata wave.txt v(q) v(a) v(b) {" ".join(f"v(qh{n})" for n in range(len(HOLD_STATES)))}
-quit
-.endc
-.end
-"""
+    nvec = max(len(seq), max((len(h["setup"]) for h in holds), default=0) + 4)
+    tstop = nvec * period
+    lines = bench.header(f"yokecells sim gate: {cell.name} at {c['name']}", c, body, model_lib)
+    lines += [f"VPWR vpwr 0 {vdd}"]
+    nets = {}
+    for i, p in enumerate(cell.inputs):
+        vals = [v[i] for v in seq] + [seq[-1][i]] * (nvec - len(seq))
+        lines.append(f"VIN_{p} src_{p} 0 {bench.steps_pwl(vals, period, slew, vdd, DELAY)}")
+        lines += bench.driver(p, f"src_{p}", f"in_{p}")
+        nets[p] = f"in_{p}"
+    for o in cell.outputs:
+        nets[o] = f"out_{o}"
+        lines.append(f"CLOAD_{o} out_{o} 0 {load_pf}p")
+    lines.append(bench.dut("XDUT", cell, pins, nets, netlist=netlist))
+    probes = [f"v(out_{o})" for o in cell.outputs]
+    for n, h in enumerate(holds):
+        hn = {}
+        for p in cell.inputs:
+            vals = [s[p] for s in h["setup"]]
+            vals += [vals[-1]] * (nvec - len(vals))
+            lines.append(f"VH{n}_{p} hsrc{n}_{p} 0 {bench.steps_pwl(vals, period, slew, vdd, DELAY)}")
+            lines += bench.driver(f"h{n}_{p}", f"hsrc{n}_{p}", f"hin{n}_{p}")
+            hn[p] = f"hin{n}_{p}"
+        for o in cell.outputs:
+            hn[o] = f"hout{n}_{o}"
+            lines.append(f"CH{n}_{o} hout{n}_{o} 0 {load_pf}p")
+            lines.append(f".nodeset v(hout{n}_{o})={h['outputs'][o] * vdd:g}")
+            probes.append(f"v(hout{n}_{o})")
+        lines.append(bench.dut(f"XHOLD{n}", cell, pins, hn, netlist=netlist))
+    lines += [f".tran 5p {tstop:g}n 0 20p", ".control", "run", f"wrdata wave.txt {' '.join(probes)}",
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines), tstop, len(probes)
 
 
-def run_corner(args, cname, seq, model_q):
-    c = ngutil.corner(args.spec_data, cname, args.spec)
-    body, pins = ngutil.netlist_text(args.netlist, args.cell)
-    wd = pathlib.Path(args.workdir) / cname
+def run_corner(cell, netlist, c, seq, model_out, period, slew, load_pf, margin, workdir,
+               model_lib=ngutil.MODEL_LIB):
+    """Simulate one corner (c: name, model, temp, vdd) and judge it against model_out (one
+    string per vector, in output order). Returns the result dict (pass, levels, failures)."""
+    body, pins = ngutil.netlist_text(netlist, cell.name)
+    holds = cell.hold_states()
+    wd = pathlib.Path(workdir)
     if wd.exists():
         shutil.rmtree(wd)
-    deck = analog_deck(body, pins, args.cell, c, seq, args.period, args.slew, args.load_pf,
-                       args.model_lib)
-    res = {"model": c["model"], "temp_c": c["temp"], "vdd": c["vdd"], "pass": False}
+    deck, tstop, ncols = analog_deck(cell, body, pins, c, seq, holds, period, slew, load_pf, str(netlist),
+                                     model_lib)
+    vdd = c["vdd"]
+    res = {"model": c["model"], "temp_c": c["temp"], "vdd": vdd, "pass": False, "failures": [],
+           "port_order_ok": bench.port_order_ok(cell, pins)}
     try:
         ngutil.run_ngspice(deck, wd, "sim")
-        t, cols = ngutil.read_wrdata(wd / "wave.txt", 3 + len(HOLD_STATES))
+        t, cols = ngutil.read_wrdata(wd / "wave.txt", ncols)
     except ngutil.SimError as e:
         res["error"] = str(e)
-        return cname, res
-    q = cols[0]
+        res["failures"].append(f"{c['name']}: {e}")
+        return res
     tns = [x * 1e9 for x in t]
-    hold_v = [h[-1] for h in cols[3:]]
-    hold_bad = [{"A": ha, "B": hb, "Q": hq, "v": round(v, 4)} for (ha, hb, hq), v in zip(HOLD_STATES, hold_v)
-                if (1 if v > c["vdd"] / 2 else 0) != hq]
-    samples = [ngutil.sample(tns, q, (k + 1) * args.period - SAMPLE_BEFORE_END) for k in range(len(seq))]
-    logic = [1 if v > c["vdd"] / 2 else 0 for v in samples]
-    mism = [{"vector": k, "A": seq[k][0], "B": seq[k][1], "model": model_q[k], "analog": logic[k],
-             "v": round(samples[k], 4)} for k in range(len(seq)) if str(logic[k]) != model_q[k]]
-    highs = [v for v, m in zip(samples, model_q) if m == "1"]
-    lows = [v for v, m in zip(samples, model_q) if m == "0"]
-    margin = args.swing_margin
+    nout = len(cell.outputs)
+    fails = res["failures"]
+    samples = {o: [ngutil.sample(tns, cols[j], (k + 1) * period - SAMPLE_BEFORE_END) for k in range(len(seq))]
+               for j, o in enumerate(cell.outputs)}
+    mism, outs = [], {}
+    # logic margin: the least distance of a sample from vdd/2 on the side the model wants
+    logic_margin = None
+    for j, o in enumerate(cell.outputs):
+        highs, lows = [], []
+        for k, v in enumerate(samples[o]):
+            want = model_out[k][j]
+            if want == "x":
+                continue
+            got = 1 if v > vdd / 2 else 0
+            m = (v - vdd / 2) if want == "1" else (vdd / 2 - v)
+            logic_margin = m if logic_margin is None else min(logic_margin, m)
+            (highs if want == "1" else lows).append(v)
+            if str(got) != want:
+                mism.append({"vector": k, "inputs": dict(zip(cell.inputs, seq[k])), "output": o, "model": want,
+                             "analog": got, "v": round(v, 4)})
+                fails.append(f"{c['name']}: vector {k} ({fmt_in(cell, seq[k])}): model {o}={want}, "
+                             f"netlist {o}={got} ({v:.4f} V)")
+        r = {"high_v": round(min(highs), 5) if highs else None, "low_v": round(max(lows), 5) if lows else None}
+        r["high_margin_v"] = round(vdd - r["high_v"], 5) if highs else None
+        r["low_margin_v"] = round(r["low_v"], 5) if lows else None
+        r["swing_v"] = round(r["high_v"] - r["low_v"], 5) if highs and lows else None
+        r["swing_ok"] = bool((highs or lows) and (not highs or r["high_margin_v"] <= margin)
+                             and (not lows or r["low_margin_v"] <= margin))
+        if not r["swing_ok"]:
+            fails.append(f"{c['name']}: swing of {o}: high {r['high_v']} V (vdd {vdd:g}), low {r['low_v']} V, "
+                         f"margin allowed {margin:g} V")
+        outs[o] = r
+    hold_v, hold_bad = [], []
+    for n, h in enumerate(holds):
+        vals = {}
+        for j, o in enumerate(cell.outputs):
+            v = cols[nout + n * nout + j][-1]
+            vals[o] = round(v, 5)
+            if (1 if v > vdd / 2 else 0) != h["outputs"][o]:
+                hold_bad.append({"inputs": h["inputs"], "output": o, "want": h["outputs"][o], "v": round(v, 4)})
+                fails.append(f"{c['name']}: static hold {fmt_in(cell, [h['inputs'][p] for p in cell.inputs])} "
+                             f"{o}={h['outputs'][o]} not kept: {o} at {v:.4f} V after {tstop:g} ns")
+        hold_v.append({"inputs": h["inputs"], "outputs": h["outputs"], "v": vals})
+    highs = [r["high_v"] for r in outs.values() if r["high_v"] is not None]
+    lows = [r["low_v"] for r in outs.values() if r["low_v"] is not None]
     res.update({
-        "samples_v": [round(v, 5) for v in samples],
-        "high_v": round(min(highs), 5) if highs else None,
-        "low_v": round(max(lows), 5) if lows else None,
-        "mismatches": mism,
-        "static_hold_v": [round(v, 5) for v in hold_v],
-        "static_hold_failures": hold_bad,
+        "samples_v": {o: [round(v, 5) for v in s] for o, s in samples.items()},
+        "outputs": outs,
+        # whole-cell figures (the worst output): what the report reads
+        "high_v": min(highs) if highs else None, "low_v": max(lows) if lows else None,
+        "logic_margin_v": round(logic_margin, 5) if logic_margin is not None else None,
+        "mismatches": mism, "static_hold": hold_v, "static_hold_failures": hold_bad,
+        "swing_ok": all(r["swing_ok"] for r in outs.values()),
     })
-    res["high_margin_v"] = round(c["vdd"] - res["high_v"], 5) if highs else None
-    res["low_margin_v"] = round(res["low_v"], 5) if lows else None
+    res["high_margin_v"] = round(vdd - res["high_v"], 5) if highs else None
+    res["low_margin_v"] = res["low_v"]
     res["swing_v"] = round(res["high_v"] - res["low_v"], 5) if highs and lows else None
-    res["swing_ok"] = bool(highs and lows and res["high_margin_v"] <= margin and res["low_margin_v"] <= margin)
-    res["pass"] = not mism and not hold_bad and res["swing_ok"]
-    return cname, res
+    res["pass"] = not fails
+    return res
 
 
-TB = """`timescale 1ns / 1ps
-module tb;
-    reg A, B;
-    wire Q;
-`ifdef USE_POWER_PINS
-    reg VPWR, VGND;
-    initial begin VPWR = 1'b1; VGND = 1'b0; end
-    {cell} dut (.Q(Q), .A(A), .B(B), .VPWR(VPWR), .VGND(VGND), .VPB(VPWR), .VNB(VGND));
-`else
-    {cell} dut (.Q(Q), .A(A), .B(B));
-`endif
-    initial begin
-{body}
-        $finish;
-    end
-endmodule
-"""
+# ----------------------------------------------------------------------------- Verilog
+def testbench(cell, seq, period):
+    sig = cell.outputs + cell.inputs
+    pg = bench.rails(cell, "1'b1", "1'b0")
+    lines = ["`timescale 1ns / 1ps", "module tb;"]
+    if cell.inputs:
+        lines.append(f"    reg {', '.join(cell.inputs)};")
+    lines.append(f"    wire {', '.join(cell.outputs)};")
+    conn = ", ".join(f".{p}({p})" for p in sig)
+    lines += ["`ifdef USE_POWER_PINS",
+              f"    {cell.name} dut ({conn}, {', '.join(f'.{p}({v})' for p, v in pg.items())});",
+              "`else", f"    {cell.name} dut ({conn});", "`endif", "    initial begin"]
+    fmt = "%b" * len(cell.outputs)
+    for k, ins in enumerate(seq):
+        if cell.inputs:
+            lines.append("        " + " ".join(f"{p} = 1'b{v};" for p, v in zip(cell.inputs, ins)))
+        lines.append(f"        #{period - SAMPLE_BEFORE_END:.3f} $display(\"V %0d {fmt}\", {k}, "
+                     f"{', '.join(cell.outputs)});")
+        lines.append(f"        #{SAMPLE_BEFORE_END:.3f};")
+    lines += ["        $finish;", "    end", "endmodule", ""]
+    return "\n".join(lines)
 
 
-def verilog_run(args, seq):
-    """Q of the model at the end of each period, for both power-pin variants."""
-    wd = pathlib.Path(args.workdir) / "verilog"
+def verilog_run(cell, model, seq, period, workdir):
+    """The model's outputs at the end of each period, for both power-pin variants."""
+    wd = pathlib.Path(workdir) / "verilog"
     wd.mkdir(parents=True, exist_ok=True)
-    body = []
-    for k, (a, b) in enumerate(seq):
-        body.append(f"        A = 1'b{a}; B = 1'b{b};")
-        body.append(f"        #{args.period - SAMPLE_BEFORE_END:.3f} $display(\"Q %0d %b\", {k}, Q);")
-        body.append(f"        #{SAMPLE_BEFORE_END:.3f};")
-    (wd / "tb.v").write_text(TB.format(cell=args.cell, body="\n".join(body)))
+    (wd / "tb.v").write_text(testbench(cell, seq, period))
     out = {}
     for tag, defs in (("nopwr", []), ("pwr", ["-DUSE_POWER_PINS"])):
         exe = wd / f"tb_{tag}.vvp"
         p = subprocess.run(["iverilog", "-g2005", "-gspecify", *defs, "-o", str(exe), str(wd / "tb.v"),
-                            str(args.model)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+                            str(model)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         if p.returncode != 0:
-            raise ngutil.SimError(f"{args.model}: iverilog failed:\n{p.stdout}")
-        p = subprocess.run(["vvp", "-n", str(exe)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                           text=True)
-        q = [ln.split()[2] for ln in p.stdout.splitlines() if ln.startswith("Q ")]
-        if p.returncode != 0 or len(q) != len(seq):
-            raise ngutil.SimError(f"{args.model}: vvp gave {len(q)} samples of {len(seq)}:\n{p.stdout}")
-        out[tag] = q
+            raise Bad(f"{model}: iverilog failed:\n{p.stdout}")
+        p = subprocess.run(["vvp", "-n", str(exe)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        got = [ln.split()[2].lower() for ln in p.stdout.splitlines() if ln.startswith("V ")]
+        if p.returncode != 0 or len(got) != len(seq):
+            raise Bad(f"{model}: vvp gave {len(got)} samples of {len(seq)}:\n{p.stdout}")
+        out[tag] = got
     return out
+
+
+def model_failures(cell, seq, ref, vq):
+    fails = []
+    for tag, got in vq.items():
+        for k, (g, r) in enumerate(zip(got, ref)):
+            if g != r:
+                fails.append(f"Verilog model ({tag}) differs from the definition at vector {k} "
+                             f"({fmt_in(cell, seq[k])}): model {' '.join(cell.outputs)}={g}, definition {r}")
+    return fails
+
+
+# ----------------------------------------------------------------------------- gate
+def swing_margin(cell):
+    t = cell.targets
+    if "swing_margin_v" not in t:
+        raise Bad(f"{cell.path}:{cell.lines.get('targets', cell.lines.get('name', 0))}: "
+                  "no targets.swing_margin_v")
+    return float(t["swing_margin_v"])
+
+
+def run_function(cell, netlist, model, corners, spec, workdir, period=2.0, slew=0.1, load_pf=None,
+                 jobs=2, model_lib=ngutil.MODEL_LIB):
+    """The whole gate over `corners` (dicts from ngutil.corner); returns the result dict."""
+    margin = swing_margin(cell)
+    if load_pf is None:
+        load_pf = float(spec["block_sdc"]["output_load_pf"])
+    seq = cell.walk()
+    ref = reference(cell, seq)
+    vq = verilog_run(cell, model, seq, period, workdir)
+    fails = model_failures(cell, seq, ref, vq)
+    result = {"cell": cell.name, "definition": str(cell.path), "netlist": str(netlist), "model": str(model),
+              "period_ns": period, "input_slew_ns": slew, "driver": bench.DRIVER, "load_pf": load_pf,
+              "swing_margin_v": margin, "inputs": cell.inputs, "outputs": cell.outputs,
+              "vectors": ["".join(str(v) for v in ins) for ins in seq], "reference": ref,
+              "verilog": vq, "corners": {}}
+    model_out = vq["pwr"]
+    with concurrent.futures.ThreadPoolExecutor(max(1, min(jobs, MAX_JOBS))) as ex:
+        futs = {c["name"]: ex.submit(run_corner, cell, netlist, c, seq, model_out, period, slew, load_pf,
+                                     margin, pathlib.Path(workdir) / c["name"], model_lib) for c in corners}
+        for name, f in futs.items():
+            r = f.result()
+            result["corners"][name] = r
+            fails += r["failures"]
+    result["pass"] = not fails
+    result["failures"] = fails
+    return result
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--netlist", required=True, help="extracted netlist (.subckt CELL ...)")
-    ap.add_argument("--cell", default="yokecells__c2_1")
-    ap.add_argument("--model", help="Verilog model (default cells/CELL/CELL.v)")
+    ap.add_argument("--cell", required=True, help="library cell name or a cell.yaml path")
+    ap.add_argument("--netlist", required=True, help="netlist holding .subckt CELL")
+    ap.add_argument("--model", help="Verilog model (default build/cells/CELL/CELL.v)")
     ap.add_argument("--spec", default=str(REPO / "spec" / "yokecells.yaml"))
-    ap.add_argument("--corners", default="tt_025C_1v80,ss_100C_1v60")
+    ap.add_argument("--corners", help="comma-separated corners (default: every corner of the spec)")
     ap.add_argument("--workdir", help="run folder (default build/sim/CELL/run)")
     ap.add_argument("--out", help="result JSON (default build/sim/CELL/sim.json)")
     ap.add_argument("--model-lib", default=str(ngutil.MODEL_LIB))
     ap.add_argument("--period", type=float, default=2.0, help="vector period, ns")
-    ap.add_argument("--slew", type=float, default=0.1, help="input 0-100%% ramp, ns")
-    ap.add_argument("--load-pf", type=float, help="Q load, pF (default spec block_sdc.output_load_pf)")
-    ap.add_argument("-j", "--jobs", type=int, default=2, help="parallel ngspice runs (at most 2)")
+    ap.add_argument("--slew", type=float, default=0.1, help="driver input 0-100%% ramp, ns")
+    ap.add_argument("--load-pf", type=float, help="output load, pF (default spec block_sdc.output_load_pf)")
+    ap.add_argument("-j", "--jobs", type=int, default=2, help=f"parallel ngspice runs (at most {MAX_JOBS})")
     a = ap.parse_args(argv)
-
-    a.model = pathlib.Path(a.model or REPO / "cells" / a.cell / f"{a.cell}.v")
-    a.workdir = a.workdir or str(REPO / "build" / "sim" / a.cell / "run")
-    a.out = a.out or str(REPO / "build" / "sim" / a.cell / "sim.json")
-    for f in (a.netlist, a.model, a.spec, a.model_lib):
-        if not pathlib.Path(f).is_file():
-            print(f"error: {f}: no such file", file=sys.stderr)
-            return 2
     try:
-        a.spec_data = ngutil.read_spec(a.spec)
-        tgt = a.spec_data["targets"].get(a.cell)
-        if not tgt or "swing_margin_v" not in tgt:
-            raise ngutil.SimError(f"{a.spec}: no targets.{a.cell}.swing_margin_v")
-        a.swing_margin = float(tgt["swing_margin_v"])
-        if a.load_pf is None:
-            a.load_pf = float(a.spec_data["block_sdc"]["output_load_pf"])
-        ngutil.netlist_text(a.netlist, a.cell)
-        seq = vectors.vectors()
-        ref = vectors.expected(seq)
-        vq = verilog_run(a, seq)
-    except ngutil.SimError as e:
+        cell = load_cell(a.cell)
+        model = pathlib.Path(a.model or REPO / "build" / "cells" / cell.name / f"{cell.name}.v")
+        workdir = pathlib.Path(a.workdir or REPO / "build" / "sim" / cell.name / "run")
+        out = pathlib.Path(a.out or REPO / "build" / "sim" / cell.name / "sim.json")
+        for f in (a.netlist, model, a.spec, a.model_lib, ngutil.KIT_CELLS):
+            if not pathlib.Path(f).is_file():
+                raise Bad(f"{f}: no such file")
+        spec = ngutil.read_spec(a.spec)
+        names = a.corners.split(",") if a.corners else list(spec["corners"])
+        corners = [ngutil.corner(spec, n, a.spec) for n in names]
+        ngutil.netlist_text(a.netlist, cell.name)
+        result = run_function(cell, a.netlist, model, corners, spec, workdir, a.period, a.slew, a.load_pf,
+                              a.jobs, a.model_lib)
+    except (Bad, ngutil.SimError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-
-    result = {"cell": a.cell, "netlist": str(a.netlist), "model": str(a.model), "period_ns": a.period,
-              "input_slew_ns": a.slew, "load_pf": a.load_pf, "swing_margin_v": a.swing_margin,
-              "vectors": [f"{x}{y}" for x, y in seq], "reference_q": [str(x) for x in ref],
-              "verilog_q": vq, "corners": {}}
-    fails = []
-    for tag, q in vq.items():
-        bad = [k for k in range(len(seq)) if q[k] != str(ref[k])]
-        if bad:
-            fails.append(f"Verilog model ({tag}) differs from the C-element at vectors {bad}")
-    model_q = vq["pwr"]
-    jobs = max(1, min(a.jobs, 2))
-    with concurrent.futures.ThreadPoolExecutor(jobs) as ex:
-        futs = [ex.submit(run_corner, a, c, seq, model_q) for c in a.corners.split(",")]
-        for f in futs:
-            cname, res = f.result()
-            result["corners"][cname] = res
-            if "error" in res:
-                fails.append(f"{cname}: {res['error']}")
-                continue
-            for m in res["mismatches"]:
-                fails.append(f"{cname}: vector {m['vector']} A={m['A']} B={m['B']}: model Q={m['model']}, "
-                             f"netlist Q={m['analog']} ({m['v']} V)")
-            for h in res["static_hold_failures"]:
-                fails.append(f"{cname}: static hold A={h['A']} B={h['B']} Q={h['Q']} not kept: Q at {h['v']} V "
-                             f"after {len(seq) * a.period:g} ns")
-            if not res["swing_ok"]:
-                fails.append(f"{cname}: swing: high {res['high_v']} V (vdd {res['vdd']}), low {res['low_v']} V, "
-                             f"margin allowed {a.swing_margin} V")
-    result["pass"] = not fails
-    result["failures"] = fails
-    ngutil.atomic_write(a.out, json.dumps(result, indent=1) + "\n")
-    for cname, res in result["corners"].items():
-        if "error" not in res:
-            print(f"{cname}: high {res['high_v']} V, low {res['low_v']} V, "
-                  f"{len(res['mismatches'])} mismatches of {len(seq)} vectors")
-    if fails:
-        print("FAIL\n" + "\n".join(fails))
+    ngutil.atomic_write(out, json.dumps(result, indent=1) + "\n")
+    for name, r in result["corners"].items():
+        if "error" not in r:
+            print(f"{name}: high {r['high_v']} V, low {r['low_v']} V, logic margin {r['logic_margin_v']} V, "
+                  f"{len(r['mismatches'])} mismatches of {len(result['vectors'])} vectors")
+    if result["failures"]:
+        print("FAIL\n" + "\n".join(result["failures"]))
         return 1
-    print(f"PASS: {len(seq)} vectors, {len(result['corners'])} corners -> {a.out}")
+    print(f"PASS: {len(result['vectors'])} vectors, {len(result['corners'])} corners -> {out}")
     return 0
 
 
