@@ -108,7 +108,7 @@ def run_ngspice(deck_text, workdir, name="deck"):
     return p.stdout
 
 
-def read_wrdata(path, ncols):
+def read_wrdata(path, ncols, min_rows=2):
     """ngspice `wrdata` output: repeated (x, y) column pairs; returns time and ncols vectors."""
     t, cols = [], [[] for _ in range(ncols)]
     try:
@@ -124,7 +124,7 @@ def read_wrdata(path, ncols):
                     cols[k].append(float(v[2 * k + 1]))
     except OSError as e:
         raise SimError(f"{path}: cannot read: {e}")
-    if len(t) < 2:
+    if len(t) < min_rows:
         raise SimError(f"{path}: no data")
     return t, cols
 
