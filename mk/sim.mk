@@ -1,11 +1,44 @@
-# `make sim`: every cell's extracted netlist against its Verilog model (scripts/sim/sim_gate.py).
+# Verilog models, the sim gate and the kind procedures; every target reads the cell definition.
+#   build/cells/<c>/<c>.v       the cell's model (scripts/cell/verilog.py: cell.yaml + tt Liberty)
+#   build/lib/yokecells.v       the merged library model; `make model-update` copies it to
+#                               lib/yokecells.v (committed; tests/test_sim.py compares)
+#   build/sim/<c>/sim.json      `make sim` / `make sim-<c>`: netlist vs definition vs model
+#   build/sim/<c>/procedures.json  `make procedures` / `make procedures-<c>`: the kind's procedures
 # `make report`: the per-cell reports in build/reports/ (the committed copies live in reports/;
 # `make report-update` copies them there after a change, tests/test_report.py compares).
-SIM_JOBS ?= 2
-.PHONY: sim report report-update
+SIM_JOBS   ?= 2
+MODEL_TT   := lib/yokecells__tt_025C_1v80.lib
+MODEL_GEN  := scripts/cell/verilog.py scripts/cell/celldef.py scripts/sim/liberty.py spec/yokecells.yaml
+SIM_DEPS   := scripts/sim/sim_gate.py scripts/sim/bench.py scripts/sim/ngutil.py scripts/cell/celldef.py \
+              spec/yokecells.yaml
+PROC_DEPS  := $(SIM_DEPS) scripts/sim/procedures.py
+LIB_MODEL  := $(BUILD)/lib/yokecells.v
+MODEL_FILE  = $(BUILD)/cells/$(1)/$(1).v
+PEX_FILE    = $(BUILD)/cells/$(1)/pex/$(1).pex.spice
+
+.PHONY: model model-update sim procedures report report-update
+model: $(LIB_MODEL)
 sim: $(foreach c,$(CELLS),$(BUILD)/sim/$(c)/sim.json)
-$(BUILD)/sim/%/sim.json: $(BUILD)/cells/%/pex/$$(notdir $$*).pex.spice cells/%/$$(notdir $$*).v spec/yokecells.yaml | kit
-	$(PYTHON) scripts/sim/sim_gate.py --netlist $< --cell $(notdir $*) -j $(SIM_JOBS)
+procedures: $(foreach c,$(CELLS),$(BUILD)/sim/$(c)/procedures.json)
+
+define SIM_RULES
+.PHONY: model-$(1) sim-$(1) procedures-$(1)
+model-$(1): $(call MODEL_FILE,$(1))
+sim-$(1): $(BUILD)/sim/$(1)/sim.json
+procedures-$(1): $(BUILD)/sim/$(1)/procedures.json
+$(call MODEL_FILE,$(1)): cells/$(1)/cell.yaml $(MODEL_TT) $(MODEL_GEN)
+	$(PYTHON) scripts/cell/verilog.py cell $(1) -o $$@
+$(BUILD)/sim/$(1)/sim.json: $(call PEX_FILE,$(1)) $(call MODEL_FILE,$(1)) cells/$(1)/cell.yaml $(SIM_DEPS) | kit
+	$(PYTHON) scripts/sim/sim_gate.py --cell $(1) --netlist $$< --model $(call MODEL_FILE,$(1)) -j $(SIM_JOBS)
+$(BUILD)/sim/$(1)/procedures.json: $(call PEX_FILE,$(1)) $(call MODEL_FILE,$(1)) cells/$(1)/cell.yaml $(PROC_DEPS) | kit
+	$(PYTHON) scripts/sim/procedures.py --cell $(1) --netlist $$< --model $(call MODEL_FILE,$(1)) -j $(SIM_JOBS) --record
+endef
+$(foreach c,$(CELLS),$(eval $(call SIM_RULES,$(c))))
+
+$(LIB_MODEL): $(foreach c,$(CELLS),$(call MODEL_FILE,$(c))) scripts/cell/verilog.py
+	$(PYTHON) scripts/cell/verilog.py lib -o $@ $(filter %.v,$^)
+model-update: $(LIB_MODEL)
+	cp $(LIB_MODEL) lib/yokecells.v
 
 report: $(foreach c,$(CELLS),$(BUILD)/reports/$(c).md)
 $(BUILD)/reports/%.md: $(BUILD)/sim/%/sim.json $(foreach c,$(CORNERS),lib/yokecells__$(c).lib) $(BUILD)/lib/yokecells.lef | kit
@@ -13,8 +46,3 @@ $(BUILD)/reports/%.md: $(BUILD)/sim/%/sim.json $(foreach c,$(CORNERS),lib/yokece
 	$(PYTHON) scripts/report/make_report.py --cell $* --out $@
 report-update: report
 	cp $(foreach c,$(CELLS),$(BUILD)/reports/$(c).md) reports/
-
-# The Verilog models' specify delays come from the committed tt Liberty (tests compare them).
-.PHONY: model-update
-model-update:
-	$(foreach c,$(CELLS),$(PYTHON) scripts/sim/specify_from_lib.py --lib lib/yokecells__tt_025C_1v80.lib --model cells/$(c)/$(c).v &&) true

@@ -36,11 +36,12 @@ def inputs(kit):
     for lib in LIBS:
         assert lib.is_file(), f"{lib} is not committed yet"
     # the sim gate's swing file: rerun unless it is newer than its netlist and the model
-    model = REPO / "cells" / CELL / f"{CELL}.v"
+    model = BUILD / "cells" / CELL / f"{CELL}.v"
+    make(str(model.relative_to(REPO)))
     stale = (not SIM_JSON.exists() or SIM_JSON.stat().st_mtime < max(PEX.stat().st_mtime, model.stat().st_mtime)
              or json.loads(SIM_JSON.read_text()).get("netlist") != str(PEX))
     if stale:
-        p = subprocess.run([sys.executable, str(GATE), "--netlist", str(PEX), "--out", str(SIM_JSON),
+        p = subprocess.run([sys.executable, str(GATE), "--cell", CELL, "--netlist", str(PEX), "--out", str(SIM_JSON),
                             "--workdir", str(BUILD / "sim" / CELL / "run")],
                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         assert p.returncode == 0, p.stdout

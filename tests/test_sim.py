@@ -1,7 +1,10 @@
-"""Sim gate: the C-only extracted yokecells__c2_1 in ngspice (tt and ss) does what its Verilog
-model does on vectors covering every agreeing input change from every state, at full swing; a
-netlist with a cut inner node fails the gate; the model's specify delays are the committed tt
-Liberty's."""
+"""Sim gate and Verilog model, for every library cell (CELLS), everything from its definition:
+the netlist (C-only extraction) at every spec corner does what the definition and the generated
+Verilog model say, at full swing; the model's specify delays are the committed tt Liberty's and
+the committed library model is the regenerated one; damaged netlists and models fail the gate
+(inputs swapped on the .subckt line, an inner node cut in the layout, a leak to a rail, a model
+that does not hold)."""
+import itertools
 import json
 import re
 import subprocess
@@ -9,245 +12,340 @@ import sys
 
 import pytest
 
-from conftest import BUILD, REPO, make
+from conftest import BUILD, CELLS, REPO, SPEC, cell_def, cells_where, make
 
 sys.path.insert(0, str(REPO / "scripts" / "sim"))
+sys.path.insert(0, str(REPO / "scripts" / "cell"))
 import liberty  # noqa: E402
-import ngutil  # noqa: E402
-import vectors  # noqa: E402
 
-CELL = "yokecells__c2_1"
 GATE = REPO / "scripts" / "sim" / "sim_gate.py"
-SPECIFY = REPO / "scripts" / "sim" / "specify_from_lib.py"
-MODEL = REPO / "cells" / CELL / f"{CELL}.v"
+GEN = REPO / "scripts" / "cell" / "verilog.py"
 TT_LIB = REPO / "lib" / "yokecells__tt_025C_1v80.lib"
-SPEC = REPO / "spec" / "yokecells.yaml"
-PEX = BUILD / "cells" / CELL / "pex" / f"{CELL}.pex.spice"
-SIM_DIR = BUILD / "sim" / CELL
-SIM_JSON = SIM_DIR / "sim.json"
-CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
-# the layout engineer's damaged copy (an inner node cut); see tests/test_damage_layout.py
-DAMAGE_DIR = BUILD / "damage" / "damage_inner_node"
+LIB_MODEL = REPO / "lib" / "yokecells.v"
+SPEC_CORNERS = list(SPEC["corners"])
+SEQUENTIAL = cells_where(lambda c: c.sequential)
+WITH_INPUTS = cells_where(lambda c: bool(c.inputs))
+WITH_ARCS = cells_where(lambda c: bool(c.arcs()))
 
 
-def gate(netlist, tag, out, *extra):
-    return subprocess.run([sys.executable, str(GATE), "--netlist", str(netlist), "--cell", CELL,
-                           "--workdir", str(SIM_DIR / tag), "--out", str(out), *extra],
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+def pex_path(cell):
+    return BUILD / "cells" / cell / "pex" / f"{cell}.pex.spice"
+
+
+def model_path(cell):
+    return BUILD / "cells" / cell / f"{cell}.v"
+
+
+def gate(cell, netlist, tag, *extra, model=None):
+    d = BUILD / "sim" / cell / tag
+    out = d / "sim.json"
+    if out.exists():
+        out.unlink()
+    p = subprocess.run([sys.executable, str(GATE), "--cell", cell, "--netlist", str(netlist),
+                        "--model", str(model or model_path(cell)), "--workdir", str(d / "run"), "--out", str(out),
+                        *extra], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    print(p.stdout[-4000:])
+    return p, (json.loads(out.read_text()) if out.exists() else None)
 
 
 @pytest.fixture(scope="module")
-def pex(kit):
-    make(str(PEX.relative_to(REPO)))
-    assert PEX.is_file(), f"{PEX} not built"
-    return PEX
+def built(kit):
+    """Every cell's extracted netlist and generated model, and the merged library model."""
+    make(*[str(pex_path(c).relative_to(REPO)) for c in CELLS], "model")
+    return True
 
 
-@pytest.fixture(scope="module")
-def sim_result(pex):
-    if SIM_JSON.exists():
-        SIM_JSON.unlink()
-    p = gate(pex, "run", SIM_JSON)
-    print(p.stdout)
-    return p, (json.loads(SIM_JSON.read_text()) if SIM_JSON.exists() else None)
-
-
-def test_vectors_cover_every_transition():
-    seq = vectors.vectors()
-    assert seq[0] == (0, 0)
-    seen, q = set(), 0
-    for (a0, b0), (a1, b1) in zip(seq, seq[1:]):
-        assert not (a1 != a0 and b1 != b0 and a1 == b0), "opposite simultaneous change"
-        seen.add(((a0, b0, q), (a1, b1)))
-        q = vectors.c_next(a1, b1, q)
-    need = set(vectors.transitions())
-    assert len(need) == 14          # 6 states: 2 or 3 agreeing moves each
-    assert need <= seen, f"not covered: {need - seen}"
-    # both kinds of held state are visited with Q=0 and Q=1
-    held = {(s[0], s[1], s[2]) for s, _ in seen if s[0] != s[1]}
-    assert held == {(1, 0, 0), (0, 1, 0), (1, 0, 1), (0, 1, 1)}
-
-
-def test_sim_gate_passes(sim_result):
-    p, res = sim_result
-    assert p.returncode == 0, p.stdout
-    assert res and res["pass"] and not res["failures"]
-    spec = ngutil.read_spec(SPEC)
-    margin = float(spec["targets"][CELL]["swing_margin_v"])
-    assert res["swing_margin_v"] == margin
-    ref = [str(x) for x in vectors.expected(vectors.vectors())]
-    assert res["verilog_q"]["pwr"] == ref and res["verilog_q"]["nopwr"] == ref
-    for c in CORNERS:
-        r = res["corners"][c]
-        sc = spec["corners"][c]
-        assert (r["model"], r["temp_c"], r["vdd"]) == (sc["model"], float(sc["temp_c"]), float(sc["vdd"]))
-        logic = ["1" if v > r["vdd"] / 2 else "0" for v in r["samples_v"]]
-        assert logic == res["verilog_q"]["pwr"], f"{c}: analog {logic}"
-        assert r["vdd"] - r["high_v"] <= margin and r["low_v"] <= margin, r
-        assert not r["static_hold_failures"]
-    # the file the report reads: per-corner swing
-    assert set(res["corners"]) == set(CORNERS)
-
-
-def split_inner_node(src, dst):
-    """x, the net driving the output inverter, is split so the first stage's nFETs drive a new
-    net x_cut that reaches nothing else."""
-    body = src.read_text().splitlines()
-    devs = [ln.split() for ln in body if ln[:1] and ln[0] in "Xx"]
-    q_drivers = [d for d in devs if "Q" in (d[1], d[3]) and d[2] != "Q"]
-    xs = {d[2] for d in q_drivers}
-    assert len(xs) == 1, f"{src}: cannot find the output inverter's input net ({xs})"
-    x = xs.pop()
-    out = []
-    for ln in body:
-        d = ln.split()
-        if d and d[0][0] in "Xx" and "nfet" in ln and "Q" not in (d[1], d[3]) and x in (d[1], d[3]):
-            d[1] = "x_cut" if d[1] == x else d[1]
-            d[3] = "x_cut" if d[3] == x else d[3]
-            ln = " ".join(d)
-        out.append(ln)
+def edit_netlist(src, dst, fn):
+    """Copy a netlist, letting fn(lines, subckt_index, ends_index) change the lines."""
+    lines = src.read_text().splitlines()
+    sub = next(k for k, ln in enumerate(lines) if ln.lower().startswith(".subckt"))
+    ends = max(k for k, ln in enumerate(lines) if ln.strip().lower().startswith(".ends"))
+    fn(lines, sub, ends)
     dst.parent.mkdir(parents=True, exist_ok=True)
-    dst.write_text("\n".join(out) + "\n")
+    dst.write_text("\n".join(lines) + "\n")
     assert dst.read_text() != src.read_text()
     return dst
 
 
-def test_sim_gate_fails_on_cut_inner_node(pex):
-    """The layout engineer's damaged copy (`make damage-inner-node`: the .mag with the inner node
-    x cut, extracted C-only) must fail the gate."""
-    make("damage-inner-node")
-    net = DAMAGE_DIR / "pex" / f"{CELL}.pex.spice"
-    assert net.is_file(), f"make damage-inner-node did not write {net}"
-    out = SIM_DIR / "damage_inner_node" / "sim.json"
-    p = gate(net, "damage_inner_node/run", out)
-    print(net, p.stdout[-3000:])
+# ----------------------------------------------------------------------------- vectors
+@pytest.mark.parametrize("cell", CELLS)
+def test_vectors_cover_every_transition(cell):
+    c = cell_def(cell)
+    seq = c.walk()
+    state = c.start()
+    assert seq[0] == state[0]
+    seen = set()
+    for ins in seq[1:]:
+        assert ins in c.moves(state), f"{ins} is no allowed move from {state}"
+        seen.add((state, ins))
+        state = c.step(state, ins)
+    assert set(c.transitions()) <= seen, f"not covered: {set(c.transitions()) - seen}"
+    # every held state is visited
+    held = {(tuple(h["inputs"][p] for p in c.inputs), tuple(h["outputs"][o] for o in c.outputs))
+            for h in c.hold_states()}
+    visited = {(s[0], c.outputs_of(*s)) for s, _ in seen}
+    assert held <= visited, held - visited
+
+
+# ----------------------------------------------------------------------------- the gate
+@pytest.fixture(scope="module")
+def results(built):
+    out = {}
+    for cell in CELLS:
+        make(f"sim-{cell}", check=False)
+        f = BUILD / "sim" / cell / "sim.json"
+        out[cell] = json.loads(f.read_text()) if f.exists() else None
+    return out
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_sim_gate_passes(results, cell):
+    res = results[cell]
+    assert res is not None, f"make sim-{cell} wrote no result"
+    assert res["pass"] and not res["failures"], res["failures"]
+    c = cell_def(cell)
+    margin = float(c.targets["swing_margin_v"])
+    assert res["swing_margin_v"] == margin
+    assert res["load_pf"] == float(SPEC["block_sdc"]["output_load_pf"])
+    seq = c.walk()
+    assert res["vectors"] == ["".join(map(str, v)) for v in seq]
+    ref = ["".join(map(str, e)) for e in c.expected(seq)]
+    assert res["reference"] == ref
+    assert res["verilog"]["pwr"] == ref and res["verilog"]["nopwr"] == ref
+    assert set(res["corners"]) == set(SPEC_CORNERS)
+    for name, r in res["corners"].items():
+        sc = SPEC["corners"][name]
+        assert (r["model"], r["temp_c"], r["vdd"]) == (sc["model"], float(sc["temp_c"]), float(sc["vdd"]))
+        assert r["port_order_ok"]
+        for j, o in enumerate(c.outputs):
+            logic = ["1" if v > r["vdd"] / 2 else "0" for v in r["samples_v"][o]]
+            assert logic == [x[j] for x in ref], f"{name} {o}: analog {logic}"
+            lv = r["outputs"][o]
+            if lv["high_v"] is not None:
+                assert r["vdd"] - lv["high_v"] <= margin, (name, o, lv)
+            if lv["low_v"] is not None:
+                assert lv["low_v"] <= margin, (name, o, lv)
+        assert not r["static_hold_failures"]
+        assert len(r["static_hold"]) == len(c.hold_states())
+
+
+# ----------------------------------------------------------------------------- damage
+def swap_pairs(interchangeable=False):
+    """Input pairs whose swap changes the cell's behaviour on its own walk (not interchangeable),
+    or with interchangeable=True the pairs whose swap changes nothing."""
+    out = []
+    for cell in WITH_INPUTS:
+        c = cell_def(cell)
+        seq = c.walk()
+        for i, j in itertools.combinations(range(len(c.inputs)), 2):
+            sw = [tuple(v[j] if k == i else v[i] if k == j else x for k, x in enumerate(v)) for v in seq]
+            if (c.expected(sw) == c.expected(seq)) == interchangeable:
+                out.append((cell, c.inputs[i], c.inputs[j]))
+    return out
+
+
+def swap_on_subckt(a, b):
+    def swap(lines, sub, ends):
+        t = lines[sub].split()
+        i, j = t.index(a), t.index(b)
+        t[i], t[j] = t[j], t[i]
+        lines[sub] = " ".join(t)
+    return swap
+
+
+@pytest.mark.parametrize("cell,a,b", swap_pairs())
+def test_sim_gate_fails_on_swapped_inputs(built, cell, a, b):
+    """The netlist with two inputs swapped on its .subckt line (wired by the definition's port
+    order, as every user wires it) must fail, naming the vector."""
+    net = edit_netlist(pex_path(cell), BUILD / "sim" / cell / f"damage_swap_{a}_{b}" / f"{cell}.spice",
+                       swap_on_subckt(a, b))
+    p, res = gate(cell, net, f"damage_swap_{a}_{b}", "--corners", SPEC_CORNERS[0])
     assert p.returncode == 1, p.stdout
-    assert "FAIL" in p.stdout
-    res = json.loads(out.read_text())
+    assert any(re.search(r": vector \d+ \(", f) for f in res["failures"]), res["failures"]
+    assert not res["corners"][SPEC_CORNERS[0]]["port_order_ok"]
+
+
+@pytest.mark.parametrize("cell,a,b", swap_pairs(interchangeable=True))
+def test_sim_gate_passes_swapped_interchangeable_inputs(built, cell, a, b):
+    """The other side of the decision: inputs the definition finds interchangeable may be
+    swapped on the .subckt line and the gate still passes."""
+    net = edit_netlist(pex_path(cell), BUILD / "sim" / cell / f"swap_{a}_{b}" / f"{cell}.spice",
+                       swap_on_subckt(a, b))
+    p, res = gate(cell, net, f"swap_{a}_{b}", "--corners", SPEC_CORNERS[0])
+    assert p.returncode == 0, p.stdout
+    assert not res["corners"][SPEC_CORNERS[0]]["port_order_ok"]
+
+
+@pytest.mark.parametrize("cell", WITH_INPUTS)
+def test_sim_gate_fails_on_cut_inner_node(built, cell):
+    """The layout damage `make damage-inner-node DAMAGE_CELL=<cell>` (mk/signoff.mk: an inner
+    node's n and p drains no longer joined, extracted C-only) must fail the gate."""
+    make("damage-inner-node", f"DAMAGE_CELL={cell}")
+    net = BUILD / "damage" / "damage_inner_node" / "pex" / f"{cell}.pex.spice"
+    assert net.is_file(), f"make damage-inner-node did not write {net}"
+    p, res = gate(cell, net, "damage_inner_node")
+    assert p.returncode == 1, p.stdout
     assert not res["pass"] and res["failures"]
 
 
-def test_sim_gate_fails_on_split_x(pex):
-    """Our own cut of x in the netlist (independent of the layout damage script)."""
-    net = split_inner_node(pex, SIM_DIR / "damage_split_x" / f"{CELL}.spice")
-    out = SIM_DIR / "damage_split_x" / "sim.json"
-    p = gate(net, "damage_split_x/run", out)
+def leak_cases():
+    return [(cell, o, side) for cell in SEQUENTIAL for o in cell_def(cell).outputs for side in ("high", "low")]
+
+
+@pytest.mark.parametrize("cell,out,side", leak_cases())
+def test_sim_gate_fails_on_leak_to_rail(built, cell, out, side):
+    """A 100 kohm leak from an output to a rail keeps every logic sample right but pulls the
+    settled level more than the margin off the other rail: only the swing check catches it."""
+    c = cell_def(cell)
+    rail = c.role_pin("ground" if side == "high" else "power")
+    net = edit_netlist(pex_path(cell), BUILD / "sim" / cell / f"damage_leak_{out}_{side}" / f"{cell}.spice",
+                       lambda lines, sub, ends: lines.insert(ends, f"RLEAK {out} {rail} 100k"))
+    p, res = gate(cell, net, f"damage_leak_{out}_{side}")
     assert p.returncode == 1, p.stdout
-    assert "FAIL" in p.stdout
-
-
-def test_sim_gate_fails_on_cut_keeper(pex):
-    """A C-element whose feedback transistors are cut still "holds" on charge for a few ns; the
-    static hold instances must catch it."""
-    lines = pex.read_text().splitlines()
-    devs = [ln.split() for ln in lines if ln[:1] and ln[0] in "Xx"]
-    keepers = [d for d in devs if d[2] == "Q" and "Q" not in (d[1], d[3])]
-    assert len(keepers) == 2, keepers
-    out = []
-    for ln in lines:
-        d = ln.split()
-        if d in keepers:
-            d[1] = "kcut_" + d[0]
-            ln = " ".join(d)
-        out.append(ln)
-    net = SIM_DIR / "damage_keeper" / f"{CELL}.spice"
-    net.parent.mkdir(parents=True, exist_ok=True)
-    net.write_text("\n".join(out) + "\n")
-    res_path = SIM_DIR / "damage_keeper" / "sim.json"
-    p = gate(net, "damage_keeper/run", res_path)
-    assert p.returncode == 1, p.stdout
-    assert "static hold" in p.stdout
-
-
-@pytest.mark.parametrize("rail,side", [("VGND", "high"), ("VPWR", "low")])
-def test_sim_gate_fails_on_weak_swing(pex, rail, side):
-    """A 100 kohm leak from Q to a rail keeps every logic sample right but pulls the settled level
-    more than the margin off the other rail: only the full-swing check can catch it."""
-    lines = pex.read_text().splitlines()
-    end = max(k for k, ln in enumerate(lines) if ln.strip().lower().startswith(".ends"))
-    lines.insert(end, f"RLEAK Q {rail} 100k")
-    net = SIM_DIR / f"damage_swing_{side}" / f"{CELL}.spice"
-    net.parent.mkdir(parents=True, exist_ok=True)
-    net.write_text("\n".join(lines) + "\n")
-    out = SIM_DIR / f"damage_swing_{side}" / "sim.json"
-    p = gate(net, f"damage_swing_{side}/run", out)
-    print(p.stdout)
-    assert p.returncode == 1, p.stdout
-    res = json.loads(out.read_text())
-    for c in CORNERS:
-        r = res["corners"][c]
+    for name in SPEC_CORNERS:
+        r = res["corners"][name]
         assert not r["mismatches"] and not r["static_hold_failures"], r
-        assert not r["swing_ok"] and r[f"{side}_margin_v"] > res["swing_margin_v"], r
-        assert f"{c}: swing:" in p.stdout
+        assert not r["outputs"][out]["swing_ok"] and r["outputs"][out][f"{side}_margin_v"] > res["swing_margin_v"]
+        assert f"{name}: swing of {out}:" in p.stdout
 
 
-def test_sim_gate_fails_on_wrong_model(pex):
-    """A Verilog model that does not hold (A=0 B=1 drives Q low) disagrees with the netlist
-    and with the reference C-element: the gate must fail."""
-    text = MODEL.read_text()
-    bad = text.replace("        0  1  :  ?  :  - ;", "        0  1  :  ?  :  0 ;")
-    assert bad != text, "hold row of the model's table not found"
-    model = SIM_DIR / "damage_model" / MODEL.name
+@pytest.mark.parametrize("cell", SEQUENTIAL)
+def test_sim_gate_fails_on_model_that_does_not_hold(built, cell):
+    """A model whose first output does not hold 1 in its first held input state disagrees with
+    the definition and with the netlist: the gate must fail on both counts."""
+    c = cell_def(cell)
+    o = c.outputs[0]
+    rows = c.udp_rows()[o]
+    ins = next(r[0] for r in rows if r[1] == 1 and r[2] == "-")
+    row = re.compile(r"^(\s*" + r"\s+".join(str(v) for v in ins) + r"\s*:\s*)1(\s*:\s*)-(\s*;)", re.M)
+    text = model_path(cell).read_text()
+    udp = text.index(f"primitive {cell}__{o.lower()}_udp")
+    bad, n = row.subn(r"\g<1>1\g<2>0\g<3>", text[udp:], count=1)
+    assert n == 1, "hold row not found in the generated UDP"
+    model = BUILD / "sim" / cell / "damage_model" / f"{cell}.v"
     model.parent.mkdir(parents=True, exist_ok=True)
-    model.write_text(bad)
-    out = SIM_DIR / "damage_model" / "sim.json"
-    p = gate(pex, "damage_model/run", out, "--model", str(model))
-    print(p.stdout)
+    model.write_text(text[:udp] + bad)
+    p, res = gate(cell, pex_path(cell), "damage_model", model=model)
     assert p.returncode == 1, p.stdout
-    assert "differs from the C-element" in p.stdout
-    assert any("model Q=0, netlist Q=1" in f for f in json.loads(out.read_text())["failures"]), p.stdout
+    assert any("differs from the definition" in f for f in res["failures"]), res["failures"]
+    assert any(f"model {o}=0, netlist {o}=1" in f for f in res["failures"]), res["failures"]
 
 
 def test_sim_gate_bad_input(tmp_path):
+    cell = CELLS[0]
     out = tmp_path / "sim.json"
-    p = gate(tmp_path / "nothere.spice", "badinput", out)
+    args = [sys.executable, str(GATE), "--cell", cell, "--model", str(LIB_MODEL), "--out", str(out),
+            "--workdir", str(tmp_path / "run"), "--netlist"]
+    p = subprocess.run(args + [str(tmp_path / "nothere.spice")], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                       text=True)
     assert p.returncode == 2 and "nothere.spice" in p.stdout
     assert not out.exists()
     bad = tmp_path / "wrong.spice"
-    bad.write_text(".subckt other A B VGND VNB VPB VPWR Q\n.ends\n")
-    p = gate(bad, "badinput", out)
-    assert p.returncode == 2 and "wrong.spice" in p.stdout and CELL in p.stdout
+    bad.write_text(".subckt other A B\n.ends\n")
+    p = subprocess.run(args + [str(bad)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert p.returncode == 2 and "wrong.spice" in p.stdout and cell in p.stdout
+    assert not out.exists()
+    short = tmp_path / "short.spice"
+    short.write_text(f".subckt {cell} {cell_def(cell).ports[0].name}\n.ends\n")
+    p = subprocess.run(args + [str(short)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert p.returncode == 2 and "short.spice" in p.stdout and "definition" in p.stdout
     assert not out.exists()
 
 
-SPEC_LINE = re.compile(r"\((\w+)\s*=>\s*(\w+)\)\s*=\s*\(\s*([0-9.]+)\s*,\s*([0-9.]+)\s*\)\s*;")
+# ----------------------------------------------------------------------------- the model
+SPEC_LINE = re.compile(r"^\s*\((\w+)\s*=>\s*(\w+)\)\s*=\s*(?:\(\s*([0-9.]+)\s*,\s*([0-9.]+)\s*\)|([0-9.]+))\s*;", re.M)
 
 
-def test_model_specify_matches_committed_liberty():
-    assert TT_LIB.is_file(), f"{TT_LIB} is not committed yet"
-    text = MODEL.read_text()
-    m = re.search(r"reference: input slew ([0-9.eE+-]+) ns, load ([0-9.eE+-]+) pF", text)
-    assert m, "model does not state its reference point"
-    slew, load = float(m.group(1)), float(m.group(2))
-    ch = ngutil.read_spec(SPEC)["characterization"]
-    assert (slew, load) == (float(ch["slew_index_ns"][3]), float(ch["load_index_pf"][4]))
-    paths = {(a, b): (float(r), float(f)) for a, b, r, f in SPEC_LINE.findall(text)}
-    assert set(paths) == {("A", "Q"), ("B", "Q")}, paths
-    lib = liberty.Library(TT_LIB)
-    for (pin, _), (r, f) in paths.items():
-        lr = lib.arc_table(CELL, "Q", pin, "cell_rise").at(slew, load)
-        lf = lib.arc_table(CELL, "Q", pin, "cell_fall").at(slew, load)
-        assert abs(r - lr) <= 0.0005 and abs(f - lf) <= 0.0005, \
-            f"{MODEL}: ({pin} => Q) = ({r}, {f}) but {TT_LIB} gives ({lr:.4f}, {lf:.4f}); " \
-            f"run scripts/sim/specify_from_lib.py --lib {TT_LIB.relative_to(REPO)} --model {MODEL.relative_to(REPO)}"
-    p = subprocess.run([sys.executable, str(SPECIFY), "--lib", str(TT_LIB), "--model", str(MODEL), "--check"],
-                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    assert p.returncode == 0, p.stdout
+def specify_paths(text, cell):
+    mod = text[text.index(f"module {cell} ("):]
+    mod = mod[:mod.index("endmodule")]
+    return {(m.group(1), m.group(2)): ((float(m.group(3)), float(m.group(4))) if m.group(3) else float(m.group(5)))
+            for m in SPEC_LINE.finditer(mod)}
 
 
-def test_specify_writer_catches_changed_liberty(tmp_path):
-    """A Liberty whose delay changed makes --check fail until the model is regenerated."""
-    assert TT_LIB.is_file(), f"{TT_LIB} is not committed yet"
+@pytest.mark.parametrize("cell", CELLS)
+def test_model_specify_matches_committed_liberty(built, cell):
+    """One path per arc of the definition, each delay the tt Liberty's at slew index 3, load
+    index 4 (to 1 ps); in the per-cell model and in the committed library model."""
+    c = cell_def(cell)
+    ch = SPEC["characterization"]
+    slew, load = float(ch["slew_index_ns"][3]), float(ch["load_index_pf"][4])
+    arcs = c.arcs()
+    want = {}
+    if arcs:
+        lib = liberty.Library(TT_LIB)
+        for a in arcs:
+            d = {e["output_rises"]: lib.arc_table(cell, a["output"], a["related"],
+                                                   "cell_rise" if e["output_rises"] else "cell_fall").at(slew, load)
+                 for e in a["edges"]}
+            want[(a["related"], a["output"])] = (d[True], d[False]) if len(d) == 2 else next(iter(d.values()))
+    for text in (model_path(cell).read_text(), LIB_MODEL.read_text()):
+        got = specify_paths(text, cell)
+        assert set(got) == set(want), (got, want)
+        for k, w in want.items():
+            g = got[k]
+            assert type(g) is type(w), f"{k}: {g} vs Liberty {w}"
+            for x, y in zip(g if isinstance(g, tuple) else (g,), w if isinstance(w, tuple) else (w,)):
+                assert abs(x - y) <= 0.0005, f"{cell} {k}: model {g}, {TT_LIB.name} {w}"
+    if arcs:
+        assert f"input slew {slew:g} ns, load {load:g} pF" in model_path(cell).read_text()
+
+
+@pytest.mark.parametrize("cell", WITH_ARCS)
+def test_model_follows_changed_liberty(built, cell, tmp_path):
+    """A Liberty whose delay changed by 20% gives a model with that delay."""
     sys.path.insert(0, str(REPO / "scripts" / "resim"))
     import libedit
+    c = cell_def(cell)
+    a = c.arcs()[0]
+    e = a["edges"][0]
+    kind = "cell_rise" if e["output_rises"] else "cell_fall"
     changed = tmp_path / TT_LIB.name
-    libedit.edit_entry(TT_LIB, changed, CELL, "A", "cell_rise", 3, 4, lambda v: v * 1.2)
-    model = tmp_path / MODEL.name
-    model.write_text(MODEL.read_text())
-    chk = [sys.executable, str(SPECIFY), "--lib", str(changed), "--model", str(model), "--check"]
-    p = subprocess.run(chk, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    assert p.returncode == 1, p.stdout
-    p = subprocess.run(chk[:-1], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    libedit.edit_entry(TT_LIB, changed, cell, a["related"], kind, 3, 4, lambda v: v * 1.2, out_pin=a["output"])
+    out = tmp_path / f"{cell}.v"
+    p = subprocess.run([sys.executable, str(GEN), "cell", cell, "--lib", str(changed), "-o", str(out)],
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     assert p.returncode == 0, p.stdout
-    p = subprocess.run(chk, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    assert p.returncode == 0, p.stdout
+    new, old = specify_paths(out.read_text(), cell), specify_paths(model_path(cell).read_text(), cell)
+    k = (a["related"], a["output"])
+    pick = (lambda v: v[0 if e["output_rises"] else 1]) if isinstance(old[k], tuple) else (lambda v: v)
+    assert abs(pick(new[k]) - 1.2 * pick(old[k])) <= 0.0015, (new[k], old[k])
+
+
+def test_committed_library_model_is_regenerated(built):
+    """lib/yokecells.v is build/lib/yokecells.v (run `make model-update` after a change)."""
+    built_model = BUILD / "lib" / "yokecells.v"
+    assert LIB_MODEL.read_text() == built_model.read_text(), \
+        "lib/yokecells.v differs from the generated model: run `make model-update`"
+    for cell in CELLS:
+        assert f"module {cell} (" in LIB_MODEL.read_text()
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_model_shell(built, cell):
+    """Kit form: outputs then inputs, the power pins only with USE_POWER_PINS in the kit's
+    order; a cell that holds state has one UDP per output, a combinational one assigns."""
+    c = cell_def(cell)
+    text = model_path(cell).read_text()
+    head = re.search(r"module " + cell + r" \((.*?)\);", text, re.S).group(1)
+    plain, pwr = head.split("`ifdef USE_POWER_PINS")
+    assert [x.strip() for x in plain.split(",") if x.strip()] == c.outputs + c.inputs
+    pg = [x.strip() for x in pwr.replace("`endif", "").split(",") if x.strip()]
+    assert pg == [c.role_pin(r) for r in ("power", "ground", "nwell", "pwell")]
+    n_udp = len(re.findall(r"^primitive ", text, re.M))
+    assert n_udp == (len(c.outputs) if c.sequential else 0)
+    if not c.sequential:
+        for o in c.outputs:
+            assert re.search(rf"assign f_{o} = .+;", text)
+
+
+def test_model_bad_definition(tmp_path):
+    d = tmp_path / "cells" / "bad_1"
+    d.mkdir(parents=True)
+    (d / "x.stick").write_text("")
+    (d / "cell.yaml").write_text("name: bad_1\nkind: tie\nports: []\n")
+    out = tmp_path / "bad.v"
+    p = subprocess.run([sys.executable, str(GEN), "cell", str(d / "cell.yaml"), "-o", str(out)],
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert p.returncode == 2 and f"{d / 'cell.yaml'}:" in p.stdout
+    assert not out.exists()

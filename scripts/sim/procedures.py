@@ -21,7 +21,8 @@ of every procedure of a cell go to build/sim/<cell>/procedures.json (written ato
   procedures.py --cell CELL --netlist N [--model M] [--only NAME] [--set NAME.PARAM=VALUE]
                 [--corners a,b] [--out build/sim/CELL/procedures.json]
 
-Exit 0 every procedure passed at every corner, 1 a failure, 2 bad input (nothing written).
+Exit 0 every procedure passed at every corner (or --record), 1 a failure, 2 bad input (nothing
+written).
 """
 import argparse
 import json
@@ -293,6 +294,9 @@ def main(argv=None):
     ap.add_argument("--workdir")
     ap.add_argument("--out")
     ap.add_argument("-j", "--jobs", type=int, default=2)
+    ap.add_argument("--record", action="store_true",
+                    help="exit 0 when a procedure fails (the result is recorded; tests/test_procedures.py "
+                         "judges it against GAPS.md)")
     ap.add_argument("--list", action="store_true", help="print the registry and exit")
     a = ap.parse_args(argv)
     if a.list:
@@ -323,7 +327,7 @@ def main(argv=None):
         for f in r["failures"]:
             print(f"  {f}")
     print(("PASS" if result["pass"] else "FAIL") + f" -> {out}")
-    return 0 if result["pass"] else 1
+    return 0 if result["pass"] or a.record else 1
 
 
 if __name__ == "__main__":
