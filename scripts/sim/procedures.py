@@ -41,20 +41,21 @@ import sim_gate  # noqa: E402
 
 
 class Procedure:
-    def __init__(self, name, kinds, params, optional, fn, doc):
-        self.name, self.kinds, self.params, self.optional, self.fn, self.doc = \
-            name, tuple(kinds), tuple(params), dict(optional), fn, doc
+    def __init__(self, name, kinds, params, optional, section, fn, doc):
+        self.name, self.kinds, self.params, self.optional, self.section, self.fn, self.doc = \
+            name, tuple(kinds), tuple(params), dict(optional), section, fn, doc
 
 
 REGISTRY = {}
 
 
-def register(name, kinds, params=(), optional=None):
-    """Register fn(cell, netlist, params, ctx) -> {pass, corners, failures} for cells of `kinds`."""
+def register(name, kinds, params=(), optional=None, corners="corners"):
+    """Register fn(cell, netlist, params, ctx) -> {corners, failures} for cells of `kinds`;
+    `corners` names the spec section whose corners it runs at."""
     def deco(fn):
         if name in REGISTRY:
             raise ValueError(f"procedure {name} registered twice")
-        REGISTRY[name] = Procedure(name, kinds, params, optional or {}, fn, (fn.__doc__ or "").strip())
+        REGISTRY[name] = Procedure(name, kinds, params, optional or {}, corners, fn, (fn.__doc__ or "").strip())
         return fn
     return deco
 
@@ -224,10 +225,10 @@ def powerup(cell, netlist, p, ctx):
 
 
 # ----------------------------------------------------------------------------- kind sr_latch
-@register("function_corners", kinds=("sr_latch",), optional={"swing_margin_v": None})
+@register("function_corners", kinds=("sr_latch",), optional={"swing_margin_v": None}, corners="function_corners")
 def function_corners(cell, netlist, p, ctx):
     """The sim gate's vectors and checks at each corner of the spec's function_corners."""
-    corners = _corners(ctx, "function_corners")
+    corners = _corners(ctx, REGISTRY["function_corners"].section)
     if "swing_margin_v" in p:
         cell = _with_margin(cell, p["swing_margin_v"])
     g = sim_gate.run_function(cell, netlist, ctx["model"], corners, ctx["spec"], ctx["workdir"] / "function_corners",
@@ -270,6 +271,38 @@ def run(cell, netlist, ctx, only=None, overrides=None):
     return out
 
 
+def measured(proc, r):
+    """The figure a failing corner is listed with in GAPS.md."""
+    if "error" in r and r.get("error"):
+        return "no solution: " + r["error"].splitlines()[0][:80]
+    if proc == "tie_dc":
+        return f"worst offset {r['offset_v'] * 1e3:.3f} mV"
+    if proc == "powerup":
+        return "never settles" if r["settle_ns"] is None else f"settles {r['settle_ns']:.3f} ns after the ramp"
+    worst = max([x for o in r.get("outputs", {}).values() for x in (o["high_margin_v"], o["low_margin_v"])
+                 if x is not None] or [0.0])
+    return f"logic margin {r['logic_margin_v']:.3f} V; worst level {worst:.3f} V off its rail"
+
+
+def target(proc, params, swing=None):
+    if proc == "tie_dc":
+        return f"within {params['tol_v'] * 1e3:g} mV of the rail at {params['load_ua']:g} uA"
+    if proc == "powerup":
+        return f"within {params['tol_v'] * 1e3:g} mV by {params['settle_ns']:g} ns after the ramp"
+    return f"every vector right, levels within {swing:g} V of the rails"
+
+
+def gap_rows(result):
+    """GAPS.md rows for every failing (procedure, corner) of a procedures.json result."""
+    rows = []
+    for name, r in result["procedures"].items():
+        for corner, c in r["corners"].items():
+            if not c.get("pass"):
+                rows.append(f"| {result['cell']} | `{name}` at `{corner}` | {target(name, r['params'], r.get('swing_margin_v'))} "
+                            f"| {measured(name, c)} | tests/test_procedures.py |")
+    return rows
+
+
 def parse_sets(sets):
     out = {}
     for s in sets or []:
@@ -284,7 +317,7 @@ def parse_sets(sets):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--cell", required=True, help="library cell name or a cell.yaml path")
+    ap.add_argument("--cell", help="library cell name or a cell.yaml path")
     ap.add_argument("--netlist", help="netlist with .subckt CELL (default build/cells/CELL/pex/CELL.pex.spice)")
     ap.add_argument("--model", help="Verilog model (default build/cells/CELL/CELL.v)")
     ap.add_argument("--spec", default=str(REPO / "spec" / "yokecells.yaml"))
@@ -298,11 +331,17 @@ def main(argv=None):
                     help="exit 0 when a procedure fails (the result is recorded; tests/test_procedures.py "
                          "judges it against GAPS.md)")
     ap.add_argument("--list", action="store_true", help="print the registry and exit")
+    ap.add_argument("--gap-rows", metavar="JSON", help="print GAPS.md rows for the failures in a result and exit")
     a = ap.parse_args(argv)
+    if a.gap_rows:
+        print("\n".join(gap_rows(json.loads(pathlib.Path(a.gap_rows).read_text()))))
+        return 0
     if a.list:
         for p in REGISTRY.values():
             print(f"{p.name}: kinds {', '.join(p.kinds)}; parameters {', '.join(p.params) or '-'}")
         return 0
+    if not a.cell:
+        ap.error("--cell is required")
     try:
         cell = sim_gate.load_cell(a.cell)
         netlist = pathlib.Path(a.netlist or REPO / "build" / "cells" / cell.name / "pex" / f"{cell.name}.pex.spice")

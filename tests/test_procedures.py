@@ -1,0 +1,204 @@
+"""Kind procedures (scripts/sim/procedures.py) for every (cell, procedure) pair the registry and
+the library's definitions give: each ran at every corner of its section with the definition's
+parameters; a corner that fails is a GAPS.md row with its measured figure and a GAPS row whose
+corner now passes is stale (both fail here); each procedure fails just past its limit and passes
+just inside it."""
+import json
+import re
+import subprocess
+import sys
+
+import pytest
+
+from conftest import BUILD, CELLS, REPO, SPEC, cell_def, make
+
+sys.path.insert(0, str(REPO / "scripts" / "sim"))
+import procedures  # noqa: E402
+
+PROC = REPO / "scripts" / "sim" / "procedures.py"
+GAPS = REPO / "GAPS.md"
+PAIRS = procedures.pairs(CELLS, cell_def)
+# a GAPS.md row of a procedure: | <cell> | `<procedure>` at `<corner>` | target | measured | test |
+GAP_ROW = re.compile(r"^\|\s*(\S+)\s*\|\s*`(\w+)` at `(\w+)`\s*\|")
+
+
+def gap_rows():
+    rows = {}
+    for ln in GAPS.read_text().splitlines():
+        m = GAP_ROW.match(ln)
+        if m:
+            rows[m.groups()] = ln
+    return rows
+
+
+_results = {}
+
+
+def result(cell):
+    """build/sim/<cell>/procedures.json from `make procedures-<cell>` (once per session)."""
+    if cell not in _results:
+        make(f"procedures-{cell}")
+        f = BUILD / "sim" / cell / "procedures.json"
+        assert f.is_file(), f"make procedures-{cell} wrote no {f}"
+        _results[cell] = json.loads(f.read_text())
+    return _results[cell]
+
+
+def run(cell, tag, *args, netlist=None):
+    d = BUILD / "sim" / cell / "proc_cases" / tag
+    out = d / "procedures.json"
+    if out.exists():
+        out.unlink()
+    cmd = [sys.executable, str(PROC), "--cell", cell, "--workdir", str(d / "run"), "--out", str(out), *args]
+    if netlist:
+        cmd += ["--netlist", str(netlist)]
+    p = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    print(p.stdout[-3000:])
+    return p, (json.loads(out.read_text()) if out.exists() else None)
+
+
+def pex(cell):
+    return BUILD / "cells" / cell / "pex" / f"{cell}.pex.spice"
+
+
+def weak_netlist(cell, tag, ohms):
+    """The extracted netlist with every output whose value is 1 reached through a series
+    resistor (a weak device), its port position unchanged."""
+    c = cell_def(cell)
+    ones = [o for o, v in zip(c.outputs, c.outputs_of((), ())) if v]
+    lines = pex(cell).read_text().splitlines()
+    sub = next(k for k, ln in enumerate(lines) if ln.lower().startswith(".subckt"))
+    ends = max(k for k, ln in enumerate(lines) if ln.strip().lower().startswith(".ends"))
+    t = lines[sub].split()
+    for o in ones:
+        t[t.index(o)] = f"{o}_pad"
+        lines.insert(ends, f"RWEAK_{o} {o}_pad {o} {ohms:g}")
+    lines[sub] = " ".join(t)
+    out = BUILD / "sim" / cell / "proc_cases" / tag / f"{cell}.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+# ----------------------------------------------------------------------------- every pair
+def test_registry_one_place():
+    """Every procedure is registered once, for named kinds, with a corner section of the spec."""
+    assert procedures.REGISTRY
+    for p in procedures.REGISTRY.values():
+        assert p.kinds and p.section in SPEC, p.name
+
+
+@pytest.mark.parametrize("cell,proc", PAIRS)
+def test_procedure(kit, cell, proc):
+    res = result(cell)
+    p = procedures.REGISTRY[proc]
+    r = res["procedures"][proc]
+    assert r["params"] == procedures.params_of(cell_def(cell), p)
+    assert set(r["corners"]) == set(SPEC[p.section]), r["corners"].keys()
+    gaps = gap_rows()
+    for corner, c in r["corners"].items():
+        listed = (cell, proc, corner) in gaps
+        if c.get("pass"):
+            assert not listed, f"GAPS.md lists {proc} at {corner} for {cell}, which now passes: remove the row"
+        else:
+            assert listed, (f"{cell}: {proc} fails at {corner} and GAPS.md has no row; add:\n"
+                            + "\n".join(row for row in procedures.gap_rows(res) if f"`{corner}`" in row))
+            assert procedures.measured(proc, c) in gaps[(cell, proc, corner)], \
+                f"GAPS.md row for {cell} {proc} {corner} does not give the measured {procedures.measured(proc, c)}"
+
+
+def test_gaps_rows_name_known_pairs():
+    """A GAPS row of a procedure names a library cell, a procedure of its kind and a corner."""
+    for (cell, proc, corner), row in gap_rows().items():
+        assert (cell, proc) in PAIRS, f"GAPS.md: {row}: no such cell and procedure"
+        assert corner in SPEC[procedures.REGISTRY[proc].section], f"GAPS.md: {row}: no such corner"
+
+
+def test_missing_parameter_names_file_and_line(tmp_path):
+    """A missing parameter is a CellError naming the cell.yaml and the line."""
+    kinds = {k for p in procedures.REGISTRY.values() if p.params for k in p.kinds}
+    for kind in sorted(kinds):
+        proc = next(p for p in procedures.for_kind(kind) if p.params)
+        d = tmp_path / kind / "made_up_1"
+        d.mkdir(parents=True)
+        (d / "x.stick").write_text("")
+        params = {k: 1 for k in proc.params[1:]}
+        (d / "cell.yaml").write_text(
+            "name: made_up_1\nkind: " + kind + "\nports:\n"
+            "  - {name: VGND, direction: inout, role: ground}\n  - {name: VNB, direction: inout, role: pwell}\n"
+            "  - {name: VPB, direction: inout, role: nwell}\n  - {name: VPWR, direction: inout, role: power}\n"
+            "  - {name: Y, direction: output, role: signal}\n"
+            "function:\n  outputs: {Y: \"1\"}\nlayout: x.stick\nschematic: x.stick\n"
+            "procedures:\n  " + proc.name + ": " + json.dumps(params) + "\n")
+        c = procedures.celldef.load(d / "cell.yaml")
+        line = (d / "cell.yaml").read_text().splitlines().index(f"  {proc.name}: {json.dumps(params)}") + 1
+        with pytest.raises(procedures.celldef.CellError, match=rf"{re.escape(str(d / 'cell.yaml'))}:{line}: .*"
+                                                              rf"missing parameter '{proc.params[0]}'"):
+            procedures.params_of(c, proc)
+
+
+# ----------------------------------------------------------------------------- limits
+def passing_corner(cell, proc, key=None):
+    r = result(cell)["procedures"][proc]
+    ok = [(n, c) for n, c in r["corners"].items() if c.get("pass")]
+    assert ok, f"{cell}: {proc} passes at no corner; no limit case to run"
+    return max(ok, key=lambda nc: key(nc[1])) if key else ok[0]
+
+
+LIMIT_CASES = {
+    "tie_dc": ["tol_below_offset", "weak_output"],
+    "powerup": ["settle_below_measured"],
+    "function_corners": ["leak_to_ground"],
+}
+
+
+@pytest.mark.parametrize("cell,proc,case", [(c, p, k) for c, p in PAIRS for k in LIMIT_CASES.get(p, ["missing"])])
+def test_procedure_limit(kit, cell, proc, case):
+    assert case != "missing", f"procedure {proc} has no limit case in tests/test_procedures.py"
+    params = result(cell)["procedures"][proc]["params"]
+    if case == "tol_below_offset":
+        corner, c = passing_corner(cell, proc, key=lambda c: c["offset_v"])
+        off = c["offset_v"]
+        p, r = run(cell, f"{proc}_tol_low", "--only", proc, "--corners", corner, "--set", f"{proc}.tol_v={off * 0.9:.6g}")
+        assert p.returncode == 1 and not r["pass"], p.stdout
+        p, r = run(cell, f"{proc}_tol_high", "--only", proc, "--corners", corner, "--set", f"{proc}.tol_v={off * 1.1:.6g}")
+        assert p.returncode == 0 and r["pass"], p.stdout
+    elif case == "weak_output":
+        corner, c = passing_corner(cell, proc, key=lambda c: c["offset_v"])
+        tol, load = params["tol_v"], params["load_ua"] * 1e-6
+        # through 1.5 tol / load the drop alone passes the limit; through half the headroom it stays inside
+        net = weak_netlist(cell, "weak_past", 1.5 * tol / load)
+        p, r = run(cell, "weak_past", "--only", proc, "--corners", corner, netlist=net)
+        assert p.returncode == 1 and not r["pass"], p.stdout
+        net = weak_netlist(cell, "weak_inside", 0.5 * (tol - c["offset_v"]) / load)
+        p, r = run(cell, "weak_inside", "--only", proc, "--corners", corner, netlist=net)
+        assert p.returncode == 0 and r["pass"], p.stdout
+    elif case == "settle_below_measured":
+        corner, _ = passing_corner(cell, proc)
+        load = float(SPEC["block_sdc"]["output_load_pf"]) * 1e-12
+        # a time constant of a tenth of the limit: a measurable settle time well inside it
+        net = weak_netlist(cell, "slow", params["settle_ns"] * 1e-9 / 10 / load)
+        p, r = run(cell, "slow", "--only", proc, "--corners", corner, netlist=net)
+        assert p.returncode == 0, p.stdout
+        st = r["procedures"][proc]["corners"][corner]["settle_ns"]
+        assert st and st > 0, r
+        p, r = run(cell, "slow_past", "--only", proc, "--corners", corner, "--set", f"{proc}.settle_ns={st * 0.9:.6g}",
+                   netlist=net)
+        assert p.returncode == 1 and not r["pass"], p.stdout
+        p, r = run(cell, "slow_inside", "--only", proc, "--corners", corner, "--set",
+                   f"{proc}.settle_ns={st * 1.1:.6g}", netlist=net)
+        assert p.returncode == 0 and r["pass"], p.stdout
+    elif case == "leak_to_ground":
+        corner, _ = passing_corner(cell, proc)
+        c = cell_def(cell)
+        lines = pex(cell).read_text().splitlines()
+        ends = max(k for k, ln in enumerate(lines) if ln.strip().lower().startswith(".ends"))
+        lines.insert(ends, f"RLEAK {c.outputs[0]} {c.role_pin('ground')} 100k")
+        net = BUILD / "sim" / cell / "proc_cases" / "leak" / f"{cell}.spice"
+        net.parent.mkdir(parents=True, exist_ok=True)
+        net.write_text("\n".join(lines) + "\n")
+        p, r = run(cell, "leak", "--only", proc, "--corners", corner, netlist=net)
+        assert p.returncode == 1 and not r["pass"], p.stdout
+        assert any(f"swing of {c.outputs[0]}" in f for f in r["procedures"][proc]["failures"]), p.stdout
+    else:
+        raise AssertionError(f"unknown case {case}")
