@@ -63,17 +63,18 @@ def pex(cell):
 
 def weak_netlist(cell, tag, ohms):
     """The extracted netlist with every output whose value is 1 reached through a series
-    resistor (a weak device), its port position unchanged."""
+    resistor (a weak device): the port keeps its name, what drove it now drives <port>_int."""
     c = cell_def(cell)
     ones = [o for o, v in zip(c.outputs, c.outputs_of((), ())) if v]
     lines = pex(cell).read_text().splitlines()
     sub = next(k for k, ln in enumerate(lines) if ln.lower().startswith(".subckt"))
     ends = max(k for k, ln in enumerate(lines) if ln.strip().lower().startswith(".ends"))
-    t = lines[sub].split()
+    for k in range(sub + 1, ends):
+        t = lines[k].split()
+        if t and not t[0].startswith("*"):
+            lines[k] = " ".join(f"{x}_int" if x in ones else x for x in t)
     for o in ones:
-        t[t.index(o)] = f"{o}_pad"
-        lines.insert(ends, f"RWEAK_{o} {o}_pad {o} {ohms:g}")
-    lines[sub] = " ".join(t)
+        lines.insert(ends, f"RWEAK_{o} {o} {o}_int {ohms:g}")
     out = BUILD / "sim" / cell / "proc_cases" / tag / f"{cell}.spice"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")

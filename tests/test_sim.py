@@ -202,11 +202,15 @@ def test_sim_gate_fails_on_leak_to_rail(built, cell, out, side):
                        lambda lines, sub, ends: lines.insert(ends, f"RLEAK {out} {rail} 100k"))
     p, res = gate(cell, net, f"damage_leak_{out}_{side}")
     assert p.returncode == 1, p.stdout
+    only_swing = 0
     for name in SPEC_CORNERS:
         r = res["corners"][name]
-        assert not r["mismatches"] and not r["static_hold_failures"], r
+        if r["mismatches"] or r["static_hold_failures"]:
+            continue        # the leak upset the function here too (a slow corner): failed anyway
+        only_swing += 1
         assert not r["outputs"][out]["swing_ok"] and r["outputs"][out][f"{side}_margin_v"] > res["swing_margin_v"]
         assert f"{name}: swing of {out}:" in p.stdout
+    assert only_swing, "the leak broke the function at every corner: no case for the swing check alone"
 
 
 @pytest.mark.parametrize("cell", SEQUENTIAL)
