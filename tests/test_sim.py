@@ -17,6 +17,7 @@ from conftest import BUILD, CELLS, REPO, SPEC, cell_def, cells_where, make
 sys.path.insert(0, str(REPO / "scripts" / "sim"))
 sys.path.insert(0, str(REPO / "scripts" / "cell"))
 import liberty  # noqa: E402
+import sim_gate  # noqa: E402
 
 GATE = REPO / "scripts" / "sim" / "sim_gate.py"
 GEN = REPO / "scripts" / "cell" / "verilog.py"
@@ -341,6 +342,39 @@ def test_model_shell(built, cell):
     if not c.sequential:
         for o in c.outputs:
             assert re.search(rf"assign f_{o} = .+;", text)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_model_x_unless_power_is_right(built, cell, tmp_path):
+    """With USE_POWER_PINS every output is X while the power pin is 0 or the ground pin is 1
+    (and known with the rails right, without power pins too)."""
+    c = cell_def(cell)
+    seq = c.walk()
+    for power, want_x in ((("1'b0", "1'b0"), True), (("1'b1", "1'b1"), True), (("1'bz", "1'b0"), True),
+                          (("1'b1", "1'b0"), False)):
+        got = sim_gate.verilog_run(c, model_path(cell), seq, 2.0, tmp_path / power[0] / power[1], power)
+        assert got["nopwr"] == sim_gate.reference(c, seq)
+        if want_x:
+            assert all(v == "x" * len(c.outputs) for v in got["pwr"]), (power, got["pwr"])
+        else:
+            assert got["pwr"] == sim_gate.reference(c, seq)
+
+
+@pytest.mark.parametrize("cell", cells_where(lambda c: bool(c.forbidden)))
+def test_model_x_in_forbidden_state(built, cell, tmp_path):
+    """Every forbidden input state drives X on each output the state table leaves unknown
+    (an SR latch: both outputs), from every reachable state."""
+    c = cell_def(cell)
+    for n, s in enumerate(c.reachable()):
+        for ins in c.input_space():
+            if not c.is_forbidden(ins):
+                continue
+            seq = c._path_to(s) + [ins]
+            got = sim_gate.verilog_run(c, model_path(cell), seq, 2.0, tmp_path / f"{n}_{''.join(map(str, ins))}")
+            rows = c.udp_rows()
+            for j, o in enumerate(c.outputs):
+                want = next(r[2] for r in rows[o] if r[0] == ins)
+                assert want == "x" and got["pwr"][-1][j] == "x" and got["nopwr"][-1][j] == "x", (s, ins, o, got)
 
 
 def test_model_bad_definition(tmp_path):

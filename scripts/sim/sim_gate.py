@@ -189,9 +189,11 @@ def run_corner(cell, netlist, c, seq, model_out, period, slew, load_pf, margin, 
 
 
 # ----------------------------------------------------------------------------- Verilog
-def testbench(cell, seq, period):
+def testbench(cell, seq, period, power=("1'b1", "1'b0")):
+    """An Icarus testbench applying seq; with USE_POWER_PINS the power and nwell pins get
+    power[0], ground and pwell power[1]."""
     sig = cell.outputs + cell.inputs
-    pg = bench.rails(cell, "1'b1", "1'b0")
+    pg = bench.rails(cell, *power)
     lines = ["`timescale 1ns / 1ps", "module tb;"]
     if cell.inputs:
         lines.append(f"    reg {', '.join(cell.inputs)};")
@@ -211,11 +213,11 @@ def testbench(cell, seq, period):
     return "\n".join(lines)
 
 
-def verilog_run(cell, model, seq, period, workdir):
+def verilog_run(cell, model, seq, period, workdir, power=("1'b1", "1'b0")):
     """The model's outputs at the end of each period, for both power-pin variants."""
     wd = pathlib.Path(workdir) / "verilog"
     wd.mkdir(parents=True, exist_ok=True)
-    (wd / "tb.v").write_text(testbench(cell, seq, period))
+    (wd / "tb.v").write_text(testbench(cell, seq, period, power))
     out = {}
     for tag, defs in (("nopwr", []), ("pwr", ["-DUSE_POWER_PINS"])):
         exe = wd / f"tb_{tag}.vvp"
