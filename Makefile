@@ -1,14 +1,22 @@
 # yokecells: build the generator, generate every cell, write all views, sign off, characterize.
-# Each step is a named target a user can run alone; see README.md.
+# Each step is a named target a user can run alone; see README.md. A cell is data: the cells are
+# the folders cells/<cell>/ with a cell.yaml, and build/cells.mk (written from those definitions
+# by scripts/cell/celldef.py) gives each cell's layout source, schematic and kind.
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 KIT      := $(PDK_ROOT)/$(PDK)
 BUILD    := build
-CELLS    := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.stick))))
-CORNERS  := tt_025C_1v80 ss_100C_1v60
 PYTHON   ?= python3
+CELL_DEFS := $(wildcard cells/*/cell.yaml)
+CELLS    := $(notdir $(patsubst %/,%,$(dir $(CELL_DEFS))))
+CORNERS  := tt_025C_1v80 ss_100C_1v60
+# Cores: every Magic, KLayout, netgen and ngspice run is single-threaded; `make -jN` spreads
+# cells and steps over N of them. NPROC is what this machine has (2 on the smallest CI machine).
+NPROC    := $(shell nproc 2>/dev/null || echo 2)
 export PDK_ROOT PDK
 .SECONDEXPANSION:
+# A step that fails leaves no target behind that a later make would take as up to date.
+.DELETE_ON_ERROR:
 
 .PHONY: all kit test clean
 all: kit generator cells views signoff char sim report
@@ -18,6 +26,16 @@ kit:
 	@test -f $(KIT)/libs.tech/magic/sky130A.magicrc -a -f $(KIT)/libs.tech/combined/sky130.lib.spice \
 	  -a -f $(KIT)/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef \
 	  || { echo "nokit: no usable sky130A kit at PDK_ROOT=$(PDK_ROOT) (need libs.tech/magic, libs.tech/combined, libs.ref/sky130_fd_sc_hd)" >&2; exit 2; }
+
+# Each cell's make variables (<cell>_LAYOUT, _SCHEMATIC, _KIND, _DEF), checked and derived from
+# its definition; a broken cell.yaml stops here with file:line.
+CELLS_MK := $(BUILD)/cells.mk
+$(CELLS_MK): $(CELL_DEFS) scripts/cell/celldef.py
+	@mkdir -p $(BUILD)
+	$(PYTHON) scripts/cell/celldef.py make -o $@
+ifeq ($(filter clean,$(MAKECMDGOALS)),)
+include $(CELLS_MK)
+endif
 
 include mk/gen.mk
 -include mk/views.mk

@@ -1,5 +1,6 @@
-# `make block`: the proof block. A four-stage Muller pipeline of yokecells__c2_1 (hand-mapped
-# netlist, no synthesis) through ORFS sky130hd to a routed GDS, then its sign-off:
+# `make block`: the proof block. The Muller pipeline of flow/block/ (hand-mapped netlist, no
+# synthesis; its cells are named in flow/block/block.yaml) through ORFS sky130hd to a routed GDS,
+# then its sign-off:
 # Magic drc(full), KLayout sky130A_mr (feol/beol/offgrid), netgen LVS, and per corner OpenRCX
 # (kit rules) + OpenSTA. Reports land in build/block/signoff/; tests/test_block.py reads them.
 FLOW_HOME   ?= /opt/orfs/flow
@@ -9,13 +10,14 @@ BLOCK_DIR   ?= $(BUILD)/block
 BLOCK_RUN   := $(BLOCK_DIR)/run
 BLOCK_OUT   := $(BLOCK_DIR)/signoff
 BLOCK_RES   := $(BLOCK_RUN)/results/sky130hd/$(BLOCK_TOP)/base
-# Two cores is as fast as eight on a block this small; the seed fixes detailed routing.
-BLOCK_CORES := 2
+# Two cores is as fast as eight on a block this small (and all a 2-core machine has); the seed
+# fixes detailed routing.
+BLOCK_CORES := $(if $(filter 1,$(NPROC)),1,2)
 BLOCK_SEED  := 42
 BLOCK_MAGIC  = magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/sky130A.magicrc
+BLOCK_GDS   ?= $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(c).gds)
 BLOCK_VIEWS ?= $(BUILD)/lib/yokecells.lef \
-               $(foreach c,$(CORNERS),$(BUILD)/lib/yokecells__$(c).lib) \
-               $(BUILD)/cells/yokecells__c2_1/yokecells__c2_1.gds
+               $(foreach c,$(CORNERS),$(BUILD)/lib/yokecells__$(c).lib) $(BLOCK_GDS)
 # Overridable so the same rules can run a debug variant (e.g. a kit-cell stand-in) elsewhere.
 BLOCK_CONFIG ?= $(BLOCK_SRC)/config.mk
 BLOCK_SDC    ?= $(BLOCK_SRC)/$(BLOCK_TOP).sdc
@@ -35,7 +37,7 @@ $(BLOCK_DIR)/routed.stamp: $(BLOCK_INPUTS) $(BLOCK_VIEWS) | kit
 	mkdir -p $(BLOCK_RUN)
 	@echo "block: ORFS sky130hd run in $(BLOCK_RUN) (log: $(BLOCK_RUN)/flow.log)"
 	@env MAKEFLAGS= MAKELEVEL= make -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath $(BLOCK_CONFIG)) \
-	  WORK_HOME=$(abspath $(BLOCK_RUN)) YOKE_BUILD=$(abspath $(BUILD)) \
+	  WORK_HOME=$(abspath $(BLOCK_RUN)) YOKE_BUILD=$(abspath $(BUILD)) YOKE_GDS="$(abspath $(BLOCK_GDS))" \
 	  NUM_CORES=$(BLOCK_CORES) OR_SEED=$(BLOCK_SEED) > $(BLOCK_RUN)/flow.log 2>&1 \
 	  || { tail -40 $(BLOCK_RUN)/flow.log >&2; echo "block: ORFS flow failed, see $(BLOCK_RUN)/flow.log" >&2; exit 1; }
 	test -f $(BLOCK_RES)/6_final.gds -a -f $(BLOCK_RES)/6_final.odb

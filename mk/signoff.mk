@@ -1,33 +1,46 @@
-# Per-cell sign-off gates; each writes build/cells/<cell>/signoff/<gate>.txt (counts,
-# PASS/FAIL) and fails the build on a miss.  build/signoff/<cell>.txt collects them.
+# Per-cell sign-off gates. Each gate writes build/cells/<cell>/signoff/<gate>.txt (counts,
+# PASS/FAIL) and, on PASS only, the stamp <gate>.ok that make tracks; a gate reruns when any
+# file it reads changes. build/signoff/<cell>.txt collects a cell's results.
 #   drc-magic    drc(full) = 0 between kit taps and in a flipped-row abutment array
 #   drc-klayout  sky130A_mr.drc (feol beol offgrid) = 0 on the same layouts; 81/4 in the GDS
-#   lvs          netgen vs cells/<cell>/<cell>.spice: match uniquely, no property errors
-#   lef-check    pins on their nets' li1 with an mcon landing; lib/yokecells.lef up to date
+#   lvs          netgen vs the cell's hand schematic: match uniquely, no property errors
+#   lef-check    pins on their nets' li1 with an mcon landing
 #   xor          no kit cell of the same width equals ours on diff/poly/li1/met1
 # `make lib-lef-update` copies the regenerated library LEF to lib/ (then commit it).
-SCHEMATICS ?= cells
 GATE        = $(PYTHON) $(SIGNOFF)/gates.py
+GATE_DEPS  := $(SIGNOFF)/gates.py $(SIGNOFF)/magtext.py $(SIGNOFF)/lefcheck.py $(SIGNOFF)/drc_magic.tcl \
+              $(SIGNOFF)/magic_run.sh $(SIGNOFF)/views.tcl
 SIGNOFF_GATES := drc-magic drc-klayout lvs lef-check xor
+# gate -> result file stem (gates.py's names)
+GATE_FILE_drc-magic   := drc_magic
+GATE_FILE_drc-klayout := drc_klayout
+GATE_FILE_lvs         := lvs
+GATE_FILE_lef-check   := lef
+GATE_FILE_xor         := xor
+GATE_OK = $(call CELL_DIR,$(2))/signoff/$(GATE_FILE_$(1)).ok
 
 .PHONY: signoff $(SIGNOFF_GATES) lib-lef-check lib-lef-update
-signoff: $(SIGNOFF_GATES)
-	@mkdir -p $(BUILD)/signoff
-	@for c in $(CELLS); do cat $(BUILD)/cells/$$c/signoff/*.txt > $(BUILD)/signoff/$$c.txt; \
-	  echo "signoff $$c: all gates PASS (build/signoff/$$c.txt)"; done
+signoff: $(foreach c,$(CELLS),$(BUILD)/signoff/$(c).txt)
+$(BUILD)/signoff/%.txt: $$(foreach g,$(SIGNOFF_GATES),$$(call GATE_OK,$$(g),$$*))
+	@mkdir -p $(dir $@)
+	cat $(foreach g,$(SIGNOFF_GATES),$(call CELL_DIR,$*)/signoff/$(GATE_FILE_$(g)).txt) > $@.part
+	mv $@.part $@
+	@echo "signoff $*: all gates PASS ($@)"
 
+# gates.py exits 1 on FAIL, so the stamp is written only on PASS.
 define SIGNOFF_RULES
 .PHONY: drc-magic-$(1) drc-klayout-$(1) lvs-$(1) lef-check-$(1) xor-$(1)
-drc-magic-$(1): | kit
-	$(GATE) drc-magic $(1) $(call CELL_DIR,$(1))/$(1).mag $(call CELL_DIR,$(1))
-drc-klayout-$(1): $(call CELL_DIR,$(1))/$(1).gds | kit
-	$(GATE) drc-klayout $(1) $(call CELL_DIR,$(1))/$(1).mag $(call CELL_DIR,$(1))
-lvs-$(1): $(call CELL_DIR,$(1))/ext/$(1).spice | kit
-	$(GATE) lvs $(1) $(call CELL_DIR,$(1))/$(1).mag $(call CELL_DIR,$(1)) $(SCHEMATICS)/$(1)/$(1).spice
-lef-check-$(1): $(call CELL_DIR,$(1))/$(1).lef | kit
-	$(GATE) lef $(1) $(call CELL_DIR,$(1))/$(1).mag $(call CELL_DIR,$(1))
-xor-$(1): $(call CELL_DIR,$(1))/$(1).gds | kit
-	$(GATE) xor $(1) $(call CELL_DIR,$(1))/$(1).mag $(call CELL_DIR,$(1))
+drc-magic-$(1) drc-klayout-$(1) lvs-$(1) lef-check-$(1) xor-$(1): %-$(1): $$$$(call GATE_OK,%,$(1))
+$(call GATE_OK,drc-magic,$(1)): $(call CELL_DIR,$(1))/$(1).mag $(GATE_DEPS) | kit
+	$(GATE) drc-magic $(1) $(call CELL_DIR,$(1))/$(1).mag $(call CELL_DIR,$(1)) && touch $$@
+$(call GATE_OK,drc-klayout,$(1)): $(call CELL_DIR,$(1))/$(1).gds $(call CELL_DIR,$(1))/$(1).mag $(GATE_DEPS) | kit
+	$(GATE) drc-klayout $(1) $(call CELL_DIR,$(1))/$(1).mag $(call CELL_DIR,$(1)) && touch $$@
+$(call GATE_OK,lvs,$(1)): $(call CELL_DIR,$(1))/ext/$(1).spice $$($(1)_SCHEMATIC) $(GATE_DEPS) | kit
+	$(GATE) lvs $(1) $(call CELL_DIR,$(1))/$(1).mag $(call CELL_DIR,$(1)) $$($(1)_SCHEMATIC) && touch $$@
+$(call GATE_OK,lef-check,$(1)): $(call CELL_DIR,$(1))/$(1).lef $(call CELL_DIR,$(1))/$(1).mag $(GATE_DEPS) | kit
+	$(GATE) lef $(1) $(call CELL_DIR,$(1))/$(1).mag $(call CELL_DIR,$(1)) && touch $$@
+$(call GATE_OK,xor,$(1)): $(call CELL_DIR,$(1))/$(1).gds $(GATE_DEPS) | kit
+	$(GATE) xor $(1) $(call CELL_DIR,$(1))/$(1).mag $(call CELL_DIR,$(1)) && touch $$@
 endef
 $(foreach c,$(CELLS),$(eval $(call SIGNOFF_RULES,$(c))))
 
@@ -43,13 +56,16 @@ lib-lef-check: $(LIB_LEF)
 lib-lef-update: $(LIB_LEF)
 	cp $(LIB_LEF) lib/yokecells.lef
 
-# The C-element with its inner node x cut (n and p drains no longer joined), for the
-# simulation gate: build/damage/damage_inner_node/{ext/<c>.spice, pex/<c>.pex.spice}.
-# tests/test_damage_layout.py makes the same files.
-DAMAGE_CELL ?= yokecells__c2_1
-DAMAGE_INNER := $(BUILD)/damage/damage_inner_node
-.PHONY: damage-inner-node
-damage-inner-node: $(call CELL_DIR,$(DAMAGE_CELL))/$(DAMAGE_CELL).mag | kit
-	$(PYTHON) scripts/damage/damage.py inner $(DAMAGE_CELL) $< $(DAMAGE_INNER)
-	$(SIGNOFF)/view.sh ext $(DAMAGE_CELL) $(DAMAGE_INNER)/$(DAMAGE_CELL).mag $(DAMAGE_INNER)
-	$(SIGNOFF)/view.sh pex $(DAMAGE_CELL) $(DAMAGE_INNER)/$(DAMAGE_CELL).mag $(DAMAGE_INNER)
+# A cell with one of its inner nodes cut (n and p drains no longer joined), for the simulation
+# gate: build/damage/<cell>/damage_inner_node/{ext/<cell>.spice, pex/<cell>.pex.spice}, for every
+# cell that has such a node. tests/test_damage_layout.py makes the same files.
+DAMAGE_DIR = $(BUILD)/damage/$(1)/damage_inner_node
+.PHONY: damage-inner-node $(foreach c,$(CELLS),damage-inner-node-$(c))
+damage-inner-node: $(foreach c,$(CELLS),damage-inner-node-$(c))
+define DAMAGE_RULES
+damage-inner-node-$(1): $(call CELL_DIR,$(1))/$(1).mag | kit
+	$(PYTHON) scripts/damage/damage.py inner $(1) $$< $(call DAMAGE_DIR,$(1))
+	$(SIGNOFF)/view.sh ext $(1) $(call DAMAGE_DIR,$(1))/$(1).mag $(call DAMAGE_DIR,$(1))
+	$(SIGNOFF)/view.sh pex $(1) $(call DAMAGE_DIR,$(1))/$(1).mag $(call DAMAGE_DIR,$(1))
+endef
+$(foreach c,$(CELLS),$(eval $(call DAMAGE_RULES,$(c))))

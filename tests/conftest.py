@@ -75,8 +75,9 @@ def run_gate(target, cell, result):
     """Run the per-cell sign-off target `<target>-<cell>` and return its result file's text,
     failing unless make succeeded and the file ends in PASS."""
     res = BUILD / "cells" / cell / "signoff" / result
-    if res.exists():
-        res.unlink()
+    for f in (res, res.with_suffix(".ok")):   # the result and make's stamp: the gate runs again
+        if f.exists():
+            f.unlink()
     p = make(f"{target}-{cell}", check=False)
     text = res.read_text() if res.exists() else "(no result file)"
     print(text)

@@ -1,4 +1,4 @@
-"""Gate: the proof block (four-stage Muller pipeline of yokecells__c2_1) routed by ORFS sky130hd.
+"""Gate: the proof block (the Muller pipeline of flow/block/block.yaml) routed by ORFS sky130hd.
 
 `make block` runs the flow and the sign-off checks into build/block/; these tests read what it
 wrote: Magic drc(full), KLayout sky130A_mr (feol/beol/offgrid), netgen LVS, and per corner
@@ -17,6 +17,7 @@ import subprocess
 import sys
 
 import pytest
+import yaml
 
 from conftest import BUILD, KIT, REPO, make, SPEC
 
@@ -24,16 +25,19 @@ sys.path.insert(0, str(REPO / "scripts" / "signoff"))
 import gates  # noqa: E402
 
 CORNERS = list(SPEC["corners"])
-TOP = "muller_pipe"
 SRC = REPO / "flow" / "block"
+CFG = yaml.safe_load((SRC / "block.yaml").read_text())
+TOP = CFG["top"]
 CHECKS = SRC / "checks"
 BLOCK = pathlib.Path(os.environ.get("YOKE_BLOCK_DIR", BUILD / "block"))
 RES = BLOCK / "run" / "results" / "sky130hd" / TOP / "base"
 LOGS = BLOCK / "run" / "logs" / "sky130hd" / TOP / "base"
 OUT = BLOCK / "signoff"
-CELL = os.environ.get("YOKE_BLOCK_CELL", "yokecells__c2_1")
-QPIN = os.environ.get("YOKE_BLOCK_QPIN", "Q")
-STAGES = ["st1_c", "st2_c", "st3_c", "st4_c"]
+STAGE_CELL = CFG["stage_cell"]
+CELL = os.environ.get("YOKE_BLOCK_CELL", STAGE_CELL)
+QPIN = os.environ.get("YOKE_BLOCK_QPIN", CFG["stage_output"])
+IN_A, IN_B = CFG["stage_inputs"]
+STAGES = CFG["stages"]
 MAGIC = ["magic", "-dnull", "-noconsole", "-rcfile", str(KIT / "libs.tech/magic/sky130A.magicrc")]
 PHYSICAL = re.compile(r"sky130_(fd|ef)_sc_hd__(fill|decap|tapvpwrvgnd|fakediode|diode)")
 
@@ -115,8 +119,8 @@ def test_flow_kept_every_instance(block):
     """Every hand-mapped instance reaches the routed netlist with its master; nothing was added
     but fill, decap and tap cells (no buffers, no resizing, no removal)."""
     want = netlist_instances((SRC / f"{TOP}.v").read_text())
-    if CELL != "yokecells__c2_1":
-        want = {(i, CELL if m == "yokecells__c2_1" else m) for i, m in want}
+    if CELL != STAGE_CELL:
+        want = {(i, CELL if m == STAGE_CELL else m) for i, m in want}
     got = netlist_instances((OUT / f"{TOP}.pg.v").read_text())
     logic = {(i, m) for i, m in got if not physical_master(m)}
     assert logic == want
@@ -162,7 +166,7 @@ def test_flow_read_the_spec_sdc(block):
     """The flow's canonical SDC keeps the loop breaks and derates of flow/block/muller_pipe.sdc."""
     sdc = (RES / "6_final.sdc").read_text()
     for inst, frm, to in SPEC["block_sdc"]["disable_timing"]:
-        to = QPIN if to == "Q" else to
+        to = QPIN if to == CFG["stage_output"] else to
         assert re.search(rf"set_disable_timing -from \{{?{frm}\}}? -to \{{?{to}\}}? \[get_cells \{{?{inst}\}}?\]", sdc)
     assert re.search(r"set_timing_derate -late 1\.05", sdc)
     assert re.search(r"set_timing_derate -early 0\.95", sdc)
@@ -278,7 +282,7 @@ def test_sta_corner(block, corner):
     assert head["corner"] == corner
     libs = head["libs"].split()
     assert libs[0] == str(KIT.parent / f"sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib")
-    if CELL == "yokecells__c2_1":
+    if CELL == STAGE_CELL:
         assert any(l.endswith(f"yokecells__{corner}.lib") for l in libs[1:])
     assert head["rcx"] == str(KIT.parent / spec["rcx_rules"])
     assert sta_problems(text) == []
@@ -287,16 +291,16 @@ def test_sta_corner(block, corner):
         body = "".join(paths)
         # Every stage's C-element is on a timed path, through its A pin and out of Q.
         for st in STAGES:
-            assert re.search(rf"\s{st}/A \({CELL}\)", body), st
+            assert re.search(rf"\s{st}/{IN_A} \({CELL}\)", body), st
             assert re.search(rf"\s{st}/{QPIN} \({CELL}\)", body), st
         # ...and the ack_out -> req_out arc of the last stage (its B pin).
-        assert re.search(rf"\sst4_c/B \({CELL}\)", body)
+        assert re.search(rf"\s{STAGES[-1]}/{IN_B} \({CELL}\)", body)
         starts = set(re.findall(r"^Startpoint: (\S+)", body, re.M))
         ends = set(re.findall(r"^Endpoint: (\S+)", body, re.M))
         assert starts == {"req_in", "ack_out"} and ends == {"ack_in", "req_out"}
     # The loop breaks are ours: each spec arc is disabled by constraint.
     for inst, frm, to in SPEC["block_sdc"]["disable_timing"]:
-        to = QPIN if to == "Q" else to
+        to = QPIN if to == CFG["stage_output"] else to
         assert re.search(rf"^{inst} {frm} {to} constraint", text, re.M)
 
 
@@ -308,7 +312,7 @@ def test_sta_catches_unbroken_loops(block, tmp_path):
     damaged = tmp_path / "loops.sdc"
     damaged.write_text("\n".join(l for l in sdc.splitlines() if "set_disable_timing" not in l))
     corner = CORNERS[0]
-    extra = [] if CELL != "yokecells__c2_1" else [str(BUILD / "lib" / f"yokecells__{corner}.lib")]
+    extra = [] if CELL != STAGE_CELL else [str(BUILD / "lib" / f"yokecells__{corner}.lib")]
     p = run(["openroad", "-exit", "-no_init", "-threads", "2", str(CHECKS / "rcx_sta.tcl")],
             cwd=tmp_path, env={"CORNER": corner, "ODB": RES / "6_final.odb", "SDC": damaged,
                                "OUT": tmp_path, "EXTRA_LIBS": " ".join(extra)})

@@ -1,102 +1,157 @@
-"""Negative tests: a deliberately damaged copy of the cell (build/damage/<name>/) must be
-caught by the gate that owns that kind of fault, and the matching undamaged control must
-pass, so no gate can be vacuous.  The shapes to damage are found from the geometry by
+"""Negative tests: a deliberately damaged copy of each cell (build/damage/<cell>/<name>/) must be
+caught by the gate that owns that kind of fault, and the matching undamaged control must pass,
+so no gate can be vacuous. The shapes to damage are found from the geometry by
 scripts/damage/damage.py, so the tests follow the generator.
 
-build/damage/damage_inner_node/{ext,pex}/<cell>.spice stay behind for the simulation gate.
+Every damage kind applies to every cell where it makes sense: li1 spacing under the rule, a
+node's only contact removed, a LEF pin moved off its shape, and an inner node cut (for cells
+whose hand schematic has a non-port node on both n and p diffusion). A cell's definition may
+also plant faults of its own (`planted: {<name>: {damage: <kind>, gate: <gate>}}`), each caught
+under its own name. build/damage/<cell>/damage_inner_node/{ext,pex} stay for the sim gate.
 """
+import re
 import sys
 
 import pytest
 
-from conftest import BUILD, REPO, make
+from conftest import BUILD, CELLS, REPO, cell_def, make
 
 sys.path.insert(0, str(REPO / "scripts" / "signoff"))
 sys.path.insert(0, str(REPO / "scripts" / "damage"))
 import damage  # noqa: E402
 import gates  # noqa: E402
 
-CELLS = gates.repo_cells(REPO)
-# The inner-node cut is about the C-element's x; the other faults are generic.
-CELL = "yokecells__c2_1" if "yokecells__c2_1" in CELLS else (CELLS[0] if CELLS else None)
 DAMAGE = BUILD / "damage"
+# Planted faults name a damage kind of scripts/damage/damage.py and the gate that must catch it.
+PLANTED_DAMAGE = ("inner", "contact")
+PLANTED_GATES = ("lvs",)
+
+
+def inner_nodes(cell):
+    """Non-port nets of the hand schematic on the diffusion of both an nfet and a pfet."""
+    c = cell_def(cell)
+    ports = {p.name for p in c.ports}
+    seen = {}
+    for ln in c.schematic.read_text().splitlines():
+        w = ln.split()
+        if not w or w[0][0] not in "Xx" or len(w) < 6:
+            continue
+        kind = "n" if "nfet" in w[5] else "p" if "pfet" in w[5] else None
+        for net in (w[1], w[3]):
+            if kind and net not in ports:
+                seen.setdefault(net, set()).add(kind)
+    return sorted(n for n, k in seen.items() if k == {"n", "p"})
+
+
+INNER_CELLS = [c for c in CELLS if inner_nodes(c)]
+PLANTED = [pytest.param(c, name, id=f"{name}-{c}")
+           for c in CELLS for name in sorted(cell_def(c).planted)]
 
 
 @pytest.fixture(scope="module")
-def base(kit):
-    assert CELL, "no cells/<cell>/<cell>.stick"
+def built(kit):
     make("views")
-    d = BUILD / "cells" / CELL
-    return {"mag": str(d / f"{CELL}.mag"), "lef": str(d / f"{CELL}.lef"), "dir": str(d),
-            "schematic": str(REPO / "cells" / CELL / f"{CELL}.spice")}
+    return True
 
 
-def damaged(name, kind, base, **kw):
-    out = DAMAGE / name
-    msg = getattr(damage, kind)(CELL, base["mag"], str(out), **kw)
-    print(f"{name}: {msg}")
-    return str(out / f"{CELL}.mag"), str(out)
+def base(cell):
+    d = BUILD / "cells" / cell
+    return {"mag": str(d / f"{cell}.mag"), "lef": str(d / f"{cell}.lef"), "dir": str(d),
+            "schematic": str(cell_def(cell).schematic)}
+
+
+def damaged(cell, name, kind, **kw):
+    out = DAMAGE / cell / name
+    msg = getattr(damage, kind)(cell, base(cell)["mag"], str(out), **kw)
+    print(f"{cell} {name}: {msg}")
+    return str(out / f"{cell}.mag"), str(out)
 
 
 def li_spacing(rules):
     return [r for r in rules if "li.3" in r]
 
 
-def test_damage_spacing(base):
-    mag, out = damaged("damage_spacing", "spacing", base, gap_um=0.165)
-    assert gates.views(CELL, mag, out, modes=("gds",)).ok
-    m = gates.drc_magic(CELL, mag, out)
+def lvs_control(cell):
+    b = base(cell)
+    control = gates.lvs(cell, b["dir"], b["schematic"])
+    assert control.ok, f"undamaged cell must pass LVS first:\n{control.text()}"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_damage_spacing(built, cell):
+    mag, out = damaged(cell, "damage_spacing", "spacing", gap_um=0.165)
+    assert gates.views(cell, mag, out, modes=("gds",)).ok
+    m = gates.drc_magic(cell, mag, out)
     print(m.text())
     assert not m.ok, "Magic DRC missed a li1 gap of 0.165 um"
     for layout in gates.LAYOUTS:
         assert li_spacing(m.data[layout]["rules"]), f"{layout}: no li.3 from Magic\n{m.text()}"
-    k = gates.drc_klayout(CELL, mag, out)
+    k = gates.drc_klayout(cell, mag, out)
     print(k.text())
     assert not k.ok, "KLayout DRC missed a li1 gap of 0.165 um"
     for layout in gates.LAYOUTS:
         assert li_spacing(k.data[layout]), f"{layout}: no li.3 from KLayout\n{k.text()}"
 
 
-def test_spacing_at_rule(base):
-    mag, out = damaged("spacing_at_rule", "spacing", base, gap_um=0.17)
-    assert gates.views(CELL, mag, out, modes=("gds",)).ok
-    m = gates.drc_magic(CELL, mag, out)
+@pytest.mark.parametrize("cell", CELLS)
+def test_spacing_at_rule(built, cell):
+    mag, out = damaged(cell, "spacing_at_rule", "spacing", gap_um=0.17)
+    assert gates.views(cell, mag, out, modes=("gds",)).ok
+    m = gates.drc_magic(cell, mag, out)
     print(m.text())
     assert m.ok, m.text()
-    k = gates.drc_klayout(CELL, mag, out)
+    k = gates.drc_klayout(cell, mag, out)
     print(k.text())
     assert k.ok, k.text()
 
 
-def test_damage_contact(base):
-    control = gates.lvs(CELL, base["dir"], base["schematic"])
-    assert control.ok, f"undamaged cell must pass LVS first:\n{control.text()}"
-    mag, out = damaged("damage_contact", "contact", base)
-    assert gates.views(CELL, mag, out, modes=("ext",)).ok
-    r = gates.lvs(CELL, out, base["schematic"])
+@pytest.mark.parametrize("cell", CELLS)
+def test_damage_contact(built, cell):
+    lvs_control(cell)
+    mag, out = damaged(cell, "damage_contact", "contact")
+    assert gates.views(cell, mag, out, modes=("ext",)).ok
+    r = gates.lvs(cell, out, base(cell)["schematic"])
     print(r.text())
     assert not r.ok, "LVS passed with a node's only contact removed"
 
 
-def test_damage_inner_node(base):
-    control = gates.lvs(CELL, base["dir"], base["schematic"])
-    assert control.ok, f"undamaged cell must pass LVS first:\n{control.text()}"
-    mag, out = damaged("damage_inner_node", "inner", base)
+@pytest.mark.parametrize("cell", INNER_CELLS)
+def test_damage_inner_node(built, cell):
+    lvs_control(cell)
+    mag, out = damaged(cell, "damage_inner_node", "inner")
     # ext and pex both stay here for the simulation gate.
-    assert gates.views(CELL, mag, out, modes=("ext", "pex")).ok
-    r = gates.lvs(CELL, out, base["schematic"])
+    assert gates.views(cell, mag, out, modes=("ext", "pex")).ok
+    r = gates.lvs(cell, out, base(cell)["schematic"])
     print(r.text())
     assert not r.ok, "LVS passed with the inner node cut"
 
 
-def test_damage_lef_pin(base):
-    good = gates.lef_pins(CELL, base["mag"], base["dir"])
+@pytest.mark.parametrize("cell", CELLS)
+def test_damage_lef_pin(built, cell):
+    b = base(cell)
+    good = gates.lef_pins(cell, b["mag"], b["dir"])
     assert not [p for p in good.problems if "lies off" in p], good.text()
-    out = DAMAGE / "damage_lef_pin"
-    msg = damage.lef_pin(CELL, base["lef"], str(out))
+    out = DAMAGE / cell / "damage_lef_pin"
+    msg = damage.lef_pin(cell, b["lef"], str(out))
     print(f"damage_lef_pin: {msg}")
     pin = msg.split()[1]
-    r = gates.lef_pins(CELL, base["mag"], str(out), lef=str(out / f"{CELL}.lef"))
+    r = gates.lef_pins(cell, b["mag"], str(out), lef=str(out / f"{cell}.lef"))
     print(r.text())
     assert not r.ok
     assert [p for p in r.problems if f"pin {pin} " in p and "lies off" in p], r.text()
+
+
+@pytest.mark.parametrize("cell,name", PLANTED)
+def test_planted_fault(built, cell, name):
+    """A fault the cell's definition plants: its damage on a copy must fail its gate."""
+    spec = cell_def(cell).planted[name]
+    assert re.match(r"^planted_[a-z0-9_]+$", name), f"{cell}: a planted fault is named planted_<what>"
+    assert spec.get("gate") in PLANTED_GATES, f"{cell}: planted {name}: gate must be one of {PLANTED_GATES}"
+    kind = spec.get("damage")
+    assert kind in PLANTED_DAMAGE, f"{cell}: planted {name}: damage must be one of {PLANTED_DAMAGE}"
+    lvs_control(cell)
+    mag, out = damaged(cell, name, kind)
+    assert gates.views(cell, mag, out, modes=("ext",)).ok
+    r = gates.lvs(cell, out, base(cell)["schematic"])
+    print(r.text())
+    assert not r.ok, f"{name}: the {spec['gate']} gate passed the damaged {cell}"

@@ -11,7 +11,7 @@ import sys
 import pytest
 import yaml
 
-from conftest import BUILD, REPO, SPEC
+from conftest import BUILD, CELLS, REPO, SPEC, cell_def
 
 sys.path.insert(0, str(REPO / "scripts" / "sim"))
 import liberty  # noqa: E402  (the lead's Liberty reader)
@@ -84,9 +84,10 @@ def test_sdc_loop_breaks_match_spec():
         got.append((m.group(3), m.group(1), m.group(2)))
     assert sorted(got) == want
     # Each listed instance is a C-element of the block netlist.
-    netlist = (REPO / "flow" / "block" / "muller_pipe.v").read_text()
+    block = yaml.safe_load((REPO / "flow" / "block" / "block.yaml").read_text())
+    netlist = (REPO / "flow" / "block" / f"{block['top']}.v").read_text()
     for inst, _, _ in want:
-        assert re.search(rf"^\s*yokecells__c2_1\s+{inst}\s*\(", netlist, re.M), inst
+        assert re.search(rf"^\s*{block['stage_cell']}\s+{inst}\s*\(", netlist, re.M), inst
 
 
 def test_sdc_derates():
@@ -155,6 +156,13 @@ def test_liberty_max_capacitance_is_last_load_index(corner):
     for cell in lib.lib.sub("cell"):
         for pin in cell.sub("pin"):
             if pin.attrs.get("direction", "").strip('"') != "output":
+                continue
+            # An output with timing arcs (from its cell's definition) is limited to its tables'
+            # last load; a constant output (a tie cell's) has no tables to be limited by.
+            arcs = [a for a in cell_def(cell.name).arcs() if a["output"] == pin.name] \
+                if cell.name in CELLS else [True]
+            if not arcs:
+                assert not pin.sub("timing"), f"{path}: {cell.name}/{pin.name} has timing but no arc"
                 continue
             mc = lib.pin_cap(cell.name, pin.name, "max_capacitance")
             assert mc is not None, f"{path}: {cell.name}/{pin.name} has no max_capacitance"

@@ -5,6 +5,9 @@ BLOCK_SRC := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
 ifeq ($(YOKE_BUILD),)
   $(error YOKE_BUILD (absolute path of the yokecells build/ folder) is not set)
 endif
+ifeq ($(YOKE_GDS),)
+  $(error YOKE_GDS (absolute paths of the library cells' GDS) is not set)
+endif
 
 export DESIGN_NAME = muller_pipe
 export PLATFORM    = sky130hd
@@ -15,7 +18,8 @@ export SDC_FILE            = $(BLOCK_SRC)/muller_pipe.sdc
 # Our views, as written by `make cells views char`.
 export ADDITIONAL_LEFS = $(YOKE_BUILD)/lib/yokecells.lef
 export ADDITIONAL_LIBS = $(YOKE_BUILD)/lib/yokecells__tt_025C_1v80.lib
-export ADDITIONAL_GDS  = $(YOKE_BUILD)/cells/yokecells__c2_1/yokecells__c2_1.gds
+# Every library cell's GDS (mk/block.mk passes them as YOKE_GDS).
+export ADDITIONAL_GDS  = $(YOKE_GDS)
 
 # Core 46 x 46 um: the platform's met4/met5 grid needs about 41 um (PDN-0185 below that).
 export DIE_AREA  = 0 0 56 56

@@ -752,6 +752,27 @@ def charjob(cell, spec, spec_path="spec/yokecells.yaml"):
     }
 
 
+def make_vars(repo=REPO):
+    """Make variables of every cell, from its definition: <cell>_LAYOUT, <cell>_SCHEMATIC,
+    <cell>_KIND, <cell>_DEF (paths relative to the repository)."""
+    out = ["# Written by scripts/cell/celldef.py make from cells/*/cell.yaml; do not edit.",
+           "YOKE_CELLS := " + " ".join(cell_names(repo))]
+    for name in cell_names(repo):
+        c = load(name, repo)
+        rel = lambda p: os.path.relpath(p, repo)  # noqa: E731
+        out += [f"{name}_DEF := {rel(c.path)}", f"{name}_LAYOUT := {rel(c.layout)}",
+                f"{name}_SCHEMATIC := {rel(c.schematic)}", f"{name}_KIND := {c.kind}"]
+    return "\n".join(out) + "\n"
+
+
+def _atomic(path, text):
+    out = pathlib.Path(path)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_name(out.name + ".part")
+    tmp.write_text(text)
+    os.replace(tmp, out)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="Cell definitions: check one, or write what a stage needs.")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -762,12 +783,16 @@ def main(argv=None):
     s.add_argument("--spec", default=str(REPO / "spec" / "yokecells.yaml"))
     s.add_argument("-o", "--out", required=True)
     s = sub.add_parser("list", help="print the library's cell names")
+    s = sub.add_parser("make", help="write the make variables of every cell (build/cells.mk)")
+    s.add_argument("-o", "--out", required=True)
     s = sub.add_parser("show", help="print the derived arcs, states and walk of one cell")
     s.add_argument("cell")
     a = ap.parse_args(argv)
     try:
         if a.cmd == "list":
             print("\n".join(cell_names()))
+        elif a.cmd == "make":
+            _atomic(a.out, make_vars())
         elif a.cmd == "check":
             for c in a.cells or cell_names():
                 cell = load(c)
@@ -775,11 +800,7 @@ def main(argv=None):
                 print(f"{cell.name}: ok ({cell.kind})")
         elif a.cmd == "charjob":
             job = charjob(load(a.cell), read_spec(a.spec), a.spec)
-            out = pathlib.Path(a.out)
-            out.parent.mkdir(parents=True, exist_ok=True)
-            tmp = out.with_name(out.name + ".part")
-            tmp.write_text(json.dumps(job, indent=1) + "\n")
-            os.replace(tmp, out)
+            _atomic(a.out, json.dumps(job, indent=1) + "\n")
         elif a.cmd == "show":
             c = load(a.cell)
             print(json.dumps({"arcs": c.arcs(), "cap_edges": c.cap_edges(), "states": c.stable_states(),

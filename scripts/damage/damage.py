@@ -158,7 +158,7 @@ def contact(cell, src, outdir):
 
 def inner_nodes(mag):
     """Components with no port label that hold both n- and p-diffusion contacts
-    (the drains of an inner node such as the C-element's x)."""
+    (the n and p drains of an inner node)."""
     conn = mag.connectivity()
     names = conn.net_names()
     ports = set(mag.ports())
@@ -172,8 +172,8 @@ def inner_nodes(mag):
             continue
         if 'ndiffc' in layers and 'pdiffc' in layers:
             out.append((sorted(names.get(c, set())), c, items))
-    # A node labelled x first, then by size.
-    out.sort(key=lambda t: ('x' not in t[0], -len(t[2])))
+    # The largest first (the most shapes: the node that reaches furthest).
+    out.sort(key=lambda t: -len(t[2]))
     return out
 
 

@@ -33,9 +33,9 @@ LAYOUTS = ('sandwich', 'array')
 
 
 def repo_cells(repo):
-    """Cells of the library: cells/<cell>/<cell>.stick (as the Makefile finds them)."""
+    """Cells of the library: every cells/<cell>/cell.yaml (as the Makefile finds them)."""
     d = os.path.join(str(repo), 'cells')
-    return sorted(c for c in os.listdir(d) if os.path.isfile(os.path.join(d, c, c + '.stick')))
+    return sorted(c for c in os.listdir(d) if os.path.isfile(os.path.join(d, c, 'cell.yaml')))
 
 
 def kit_root():

@@ -1,0 +1,5 @@
+# expect: 6: not valid YAML
+name: bad_yaml__a_1
+kind: c_element
+drive: 1
+ports: [ {name: A

@@ -1,0 +1,179 @@
+"""Cells as data: every cell is one folder with one definition (cells/<cell>/cell.yaml), and every
+stage derives what it needs from it (scripts/cell/celldef.py).
+
+- each library definition loads and yields arcs, capacitance edges, leakage states and a walk
+  that covers every allowed transition;
+- the derivation itself, on definitions in tests/cases/celldef_good/: a C-element's arcs and
+  set-up sequences, an SR latch's preset/clear arcs, forbidden state, `when` conditions, UDP;
+- a broken definition stops with file:line (tests/cases/celldef/, each names its expected line);
+- no cell name is written in code, and a new cell of a known kind costs a folder: copied into a
+  scratch copy of the repository, every make step gets a rule for it and every per-cell test a
+  parametrization.
+"""
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import CELLS, REPO, cell_def
+
+sys.path.insert(0, str(REPO / "scripts" / "cell"))
+import celldef  # noqa: E402
+
+CASES = REPO / "tests" / "cases"
+BAD = sorted(p.parent.name for p in (CASES / "celldef").glob("*/cell.yaml"))
+
+
+def good(name):
+    return celldef.Cell(CASES / "celldef_good" / name / "cell.yaml")
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_definition_derives(cell):
+    c = cell_def(cell)
+    assert c.name == cell and (REPO / "cells" / cell / "cell.yaml") == c.path
+    arcs = c.arcs()
+    if c.inputs:
+        assert arcs, f"{cell}: inputs but no timing arc"
+        assert {a["related"] for a in arcs} == set(c.inputs), f"{cell}: an input switches no output"
+        caps = c.cap_edges()
+        assert sorted((e["pin"], e["rises"]) for e in caps) == sorted((p, r) for p in c.inputs for r in (True, False))
+    # The walk takes every allowed transition from the start, and the reference knows every
+    # output after the first vector.
+    seq = c.walk()
+    s, taken = c.start(), set()
+    for v in seq[1:]:
+        taken.add((s, v))
+        s = c.step(s, v)
+    assert taken == set(c.transitions())
+    assert all(o is not None for o in c.expected(seq))
+    assert c.stable_states(), f"{cell}: no leakage state"
+
+
+def test_c_element_derivation():
+    c = good("celem__c2_1")
+    arcs = {(a["related"], a["output"]): a for a in c.arcs()}
+    assert set(arcs) == {("A", "Q"), ("B", "Q")}
+    for a in arcs.values():
+        assert (a["sense"], a["type"]) == ("positive_unate", "combinational")
+    steps = {(a["related"], e["output_rises"]): e["steps"] for a in arcs.values() for e in a["edges"]}
+    # DC start where the inputs agree (Q forced), the other input moved, then the measured edge.
+    assert steps[("A", True)] == [{"A": 0, "B": 0}, {"B": 1}, {"A": 1}]
+    assert steps[("A", False)] == [{"A": 1, "B": 1}, {"B": 0}, {"A": 0}]
+    assert steps[("B", True)] == [{"A": 0, "B": 0}, {"A": 1}, {"B": 1}]
+    assert steps[("B", False)] == [{"A": 1, "B": 1}, {"A": 0}, {"B": 0}]
+    whens = sorted(s["when"] for s in c.stable_states())
+    assert whens == sorted(["!A&!B&!Q", "!A&B&!Q", "!A&B&Q", "A&!B&!Q", "A&!B&Q", "A&B&Q"])
+    assert len(c.hold_states()) == 4
+    # Every agreeing input change from every state: 20 periods, as the hand-made walk had.
+    assert len(c.walk()) == 20
+    udp = {(r[0], r[1]): r[2] for r in c.udp_rows()["Q"]}
+    assert udp[((0, 0), "?")] == 0 and udp[((1, 1), "?")] == 1
+    assert udp[((0, 1), 0)] == "-" and udp[((1, 0), 1)] == "-"
+    assert udp[((1, "x"), 1)] == 1 and ((1, "x"), 0) not in udp   # unknown stays unknown
+
+
+def test_sr_latch_derivation():
+    c = good("latch__sr_1")
+    arcs = {(a["related"], a["output"]): (a["sense"], a["type"], [e["output_rises"] for e in a["edges"]])
+            for a in c.arcs()}
+    assert arcs == {("S", "Q"): ("positive_unate", "preset", [True]),
+                    ("S", "Q_N"): ("negative_unate", "clear", [False]),
+                    ("R", "Q"): ("negative_unate", "clear", [False]),
+                    ("R", "Q_N"): ("positive_unate", "preset", [True])}
+    # The forbidden state is never applied, and nothing moves S and R together.
+    for s, m in c.transitions():
+        assert m != (1, 1)
+    # A falling input switches nothing: its capacitance edge is a non-switching one.
+    caps = {(e["pin"], e["rises"]): e["switches"] for e in c.cap_edges()}
+    assert caps[("S", False)] is None and caps[("R", False)] is None and caps[("S", True)] == "Q"
+    assert sorted(s["when"] for s in c.stable_states()) == sorted(["!S&R&!Q", "!S&!R&!Q", "S&!R&Q", "!S&!R&Q"])
+    udp = {(r[0], r[1]): r[2] for r in c.udp_rows()["Q"]}
+    assert udp[((1, 1), "?")] == "x"      # the model drives X in the forbidden state
+    lib = c.liberty_logic()
+    assert lib["state_function"] == {"Q": "IQ", "Q_N": "!IQ"}
+
+
+@pytest.mark.parametrize("case", BAD)
+def test_bad_definition_is_named(case):
+    path = CASES / "celldef" / case / "cell.yaml"
+    want = re.match(r"# expect: (\d+): (.*)", path.read_text().splitlines()[0])
+    with pytest.raises(celldef.CellError) as e:
+        celldef.Cell(path)
+    msg = str(e.value)
+    print(msg)
+    assert msg.startswith(f"{path}:{want.group(1)}: "), msg
+    assert want.group(2) in msg, msg
+
+
+def test_bad_definition_stops_make(tmp_path):
+    """make stops at a broken definition, naming file and line, before any step runs."""
+    repo = scratch_repo(tmp_path)
+    bad = repo / "cells" / CELLS[0] / "cell.yaml"
+    lines = bad.read_text().splitlines(True)
+    k = next(i for i, ln in enumerate(lines) if ln.startswith("kind:"))
+    lines[k] = "kind: Not A Kind\n"
+    bad.write_text("".join(lines))
+    p = subprocess.run(["make", "-n", "cells"], cwd=repo, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                       text=True)
+    print(p.stdout)
+    assert p.returncode != 0 and f"cells/{CELLS[0]}/cell.yaml:{k + 1}:" in p.stdout
+    assert not (repo / "build" / "cells.mk").exists()
+
+
+def test_no_cell_name_in_code():
+    code = ["scripts", "char", "gen", "mk", "Makefile", "tests"]
+    files = subprocess.run(["git", "ls-files", *code], cwd=REPO, stdout=subprocess.PIPE, text=True).stdout.split()
+    hits = []
+    for f in files:
+        if f.startswith(("tests/cases/", "tests/fixtures/")):
+            continue
+        text = (REPO / f).read_text(errors="replace")
+        hits += [f"{f}: {c}" for c in CELLS if c in text]
+    assert not hits, "cell names written in code:\n" + "\n".join(hits)
+
+
+def scratch_repo(tmp_path):
+    """A copy of the tracked sources (no build/), for make -n and pytest --collect-only."""
+    dst = tmp_path / "repo"
+    files = subprocess.run(["git", "ls-files"], cwd=REPO, stdout=subprocess.PIPE, text=True).stdout.split()
+    for f in files:
+        src = REPO / f
+        if src.is_file():
+            (dst / f).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(src, dst / f)
+    return dst
+
+
+def test_new_cell_costs_a_folder(tmp_path):
+    """A copy of a library cell's folder under a new name is picked up by every step and test."""
+    repo = scratch_repo(tmp_path)
+    src = CELLS[0]
+    new = re.sub(r"__(\w+?)_(\d+)$", r"__\1copy_\2", src)
+    shutil.copytree(repo / "cells" / src, repo / "cells" / new)
+    for f in (repo / "cells" / new).iterdir():
+        text = f.read_text().replace(src, new)
+        f.unlink()
+        (f.parent / f.name.replace(src, new)).write_text(text)
+    p = subprocess.run(["make", "-n", "all"], cwd=repo, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                       text=True, env=dict(os.environ))
+    assert p.returncode == 0, p.stdout[-3000:]
+    # Every step that names the old cell names the new one as often.
+    steps = {"generate": "yokegen", "views": "view.sh", "sign-off": "gates.py", "characterize": "char",
+             "simulate": "sim", "report": "report"}
+    for step, tool in steps.items():
+        old_n = sum(1 for ln in p.stdout.splitlines() if tool in ln and src in ln)
+        new_n = sum(1 for ln in p.stdout.splitlines() if tool in ln and new in ln)
+        assert old_n > 0 and new_n == old_n, f"{step}: {old_n} commands for {src}, {new_n} for {new}"
+    # Every per-cell test is parametrized for it too.
+    q = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "-p", "no:cacheprovider",
+                        "tests"], cwd=repo, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert q.returncode == 0, q.stdout[-3000:]
+    ids = q.stdout.splitlines()
+    old_t = sorted(i.replace(src, "@") for i in ids if src in i)
+    new_t = sorted(i.replace(new, "@") for i in ids if new in i)
+    assert old_t and new_t == old_t, f"tests for {src} but not {new}: {sorted(set(old_t) - set(new_t))}"
