@@ -1,0 +1,64 @@
+# Cells as data
+
+A cell is one folder, `cells/<cell>/`, holding its whole definition:
+
+| file | what |
+|---|---|
+| `cell.yaml` | the definition: ports and roles, kind, logic, drive, sources, characterization settings, targets, procedure parameters, planted faults |
+| `<cell>.stick` (named by `layout`) | the stick source the generator draws (docs/generator.md) |
+| `<cell>.spice` (named by `schematic`) | the hand schematic LVS compares against (never derived from layout) |
+
+Nothing in `scripts/`, `char/`, `gen/`, `mk/` or `tests/` names a cell, a pin or a cell's logic
+(`tests/test_cells.py::test_no_cell_name_in_code`). Every stage derives what it needs from the
+definition through `scripts/cell/celldef.py`; a new cell of a known kind costs a folder
+(`tests/test_cells.py::test_new_cell_costs_a_folder` copies one and checks that every make step
+and every per-cell test picks it up).
+
+## cell.yaml
+
+```yaml
+name: yokecells__c2_1          # = the folder; <library>__<function>_<drive>
+kind: c_element                # selects kind procedures (scripts/sim/procedures.py)
+description: ...
+drive: 1                       # the name ends in _<drive>
+ports:                         # in the kit's order: inputs, VGND VNB VPB VPWR, outputs
+  - {name: A, direction: input, role: signal, drives: gate}   # drives: gate | diffusion
+  - {name: VGND, direction: inout, role: ground}              # roles: signal power ground nwell pwell
+  - {name: Q, direction: output, role: signal}
+function:
+  state: [IQ]                  # internal state pins (Liberty statetable outputs); omit for logic
+  statetable:
+    inputs: [A, B]             # the inputs in port order
+    rows: ["L L : - : L", ...] # inputs : state : next state, Liberty symbols (L H - / L H N X)
+  outputs: {Q: IQ}             # per output: a Boolean expression (! & | ^, 0, 1) of inputs/state
+  forbidden: ["S&R"]           # input states never applied; the model drives X in them
+layout: yokecells__c2_1.stick
+schematic: yokecells__c2_1.spice
+characterization: {capacitance_at: [3, 0], prep_ns: 1, settle_ns: 4}
+targets: {rise_fall_ratio: [0.67, 1.5], input_skew_max: 0.25, swing_margin_v: 0.02}
+procedures: {<name>: {<parameter>: <value>}}   # parameters of the kind's registered procedures
+planted: {planted_<what>: {damage: inner, gate: lvs}}   # faults CI plants and must catch
+```
+
+Checks at load time (each error names `file:line`): known keys only; the name matches the folder
+and ends in the drive; one port each of power, ground, nwell and pwell; upper-case port names,
+no name twice (case-insensitive); a signal input says whether it drives gates or diffusion;
+every output has a function naming only inputs and states; the state table covers every
+allowed input state and state once; named files exist.
+
+## What is derived (scripts/cell/celldef.py)
+
+| derivation | used by |
+|---|---|
+| forcing vectors (inputs that set the state whatever it was) and the start state | all below |
+| allowed moves: single input changes, and multi-input changes whose every order passes only allowed input states and ends the same (so the result does not hang on skew) | walk, arcs |
+| `reachable()`, `transitions()`, `walk()` (vectors taking every transition), `expected()` | sim gate, Verilog model check |
+| `arcs()`: per input and output the measured edges with DC-start set-up steps, `timing_sense`, `timing_type` (both output edges: combinational; rise only: preset; fall only: clear) | characterizer, resim, report, Liberty and STA tests |
+| `cap_edges()`: per input and direction the edge whose pin charge gives the capacitance (its arc edge, else a change that switches nothing) | characterizer, resim |
+| `stable_states()` with Liberty `when` | leakage in characterizer and resim |
+| `hold_states()` | the sim gate's static hold instances |
+| `liberty_logic()`, `udp_rows()` | Liberty function/statetable, Verilog UDPs |
+| `charjob()` | the JSON the characterizer reads |
+| `make_vars()` | `build/cells.mk`: `<cell>_LAYOUT`, `_SCHEMATIC`, `_KIND`, `_DEF` for make |
+
+`python3 scripts/cell/celldef.py check|list|show CELL|charjob CELL -o F|make -o F`.
