@@ -14,6 +14,12 @@ CORNERS  := tt_025C_1v80 ss_100C_1v60
 # cells and steps over N of them. NPROC is what this machine has (2 on the smallest CI machine).
 NPROC    := $(shell nproc 2>/dev/null || echo 2)
 export PDK_ROOT PDK
+# YOKE_TIMES=FILE: every recipe line appends "<target> <seconds>" to FILE (reports/ci-cost.md is
+# made from such a record of a CI run: scripts/cost/ci_cost.py).
+ifdef YOKE_TIMES
+SHELL := scripts/cost/timed.sh
+.SHELLFLAGS = $(abspath $(YOKE_TIMES)) $@ -c
+endif
 .SECONDEXPANSION:
 # A step that fails leaves no target behind that a later make would take as up to date.
 .DELETE_ON_ERROR:

@@ -8,8 +8,20 @@ TEST_ARGS ?=
 .PHONY: test
 test: kit
 	@mkdir -p $(BUILD)/test
-	@$(MAKE) --no-print-directory -j$(NPROC) all > $(BUILD)/test/build.log 2>&1 \
-	  || { tail -30 $(BUILD)/test/build.log; echo "test: the build failed (build/test/build.log); the tests follow"; }
-	@$(PYTHON) -m pytest tests -v -n $(TEST_JOBS) --dist loadfile -p no:cacheprovider $(TEST_ARGS) \
+	@rm -f $(BUILD)/test/times.txt
+	@t0=$$(date +%s); \
+	 $(MAKE) --no-print-directory -j$(NPROC) all YOKE_TIMES=$(BUILD)/test/times.txt > $(BUILD)/test/build.log 2>&1 \
+	  || { tail -30 $(BUILD)/test/build.log; echo "test: the build failed (build/test/build.log); the tests follow"; }; \
+	 t1=$$(date +%s); echo "build $$((t1 - t0))" > $(BUILD)/test/wall.txt; \
+	 $(PYTHON) -m pytest tests -v -n $(TEST_JOBS) --dist loadfile -p no:cacheprovider $(TEST_ARGS) \
 	  --junitxml=$(BUILD)/test/junit.xml; \
+	 echo "tests $$(( $$(date +%s) - t1 ))" >> $(BUILD)/test/wall.txt; \
 	 $(PYTHON) tests/summary.py $(BUILD)/test/junit.xml
+
+# reports/ci-cost.md from the last `make test`: the build's per-target times and the tests'.
+.PHONY: ci-cost ci-cost-update
+ci-cost:
+	$(PYTHON) scripts/cost/ci_cost.py --times $(BUILD)/test/times.txt --junit $(BUILD)/test/junit.xml \
+	  --wall $(BUILD)/test/wall.txt --nproc $(NPROC) --out $(BUILD)/test/ci-cost.md
+ci-cost-update: ci-cost
+	cp $(BUILD)/test/ci-cost.md reports/ci-cost.md

@@ -1,0 +1,159 @@
+#!/usr/bin/env python3
+"""reports/ci-cost.md from one `make test` run: where the time goes and what one more cell costs.
+
+Reads the build's per-recipe times (make with YOKE_TIMES: "<target> <seconds>" lines), the tests'
+JUnit XML (each test case's time) and the two wall times that mk/test.mk records. Each target and
+test is put under a stage (by its path or test file) and under a cell (the library cell named in
+its path or test id; otherwise it is library-wide). From those it states the marginal cost of one
+cell in core-seconds and projects a 40-cell library on 8 and on 2 cores with the model
+
+    wall = max(longest single library-wide job, (library-wide core-s + N x per-cell core-s) / cores)
+
+(every job here is single-threaded but the block flow, which is counted with its cores).
+
+    ci_cost.py --times build/test/times.txt --junit build/test/junit.xml --wall build/test/wall.txt \
+               --nproc 8 --out build/test/ci-cost.md
+"""
+import argparse
+import collections
+import os
+import pathlib
+import re
+import sys
+import xml.etree.ElementTree as ET
+
+HERE = pathlib.Path(__file__).resolve().parent
+REPO = HERE.parents[1]
+sys.path.insert(0, str(REPO / "scripts" / "cell"))
+import celldef  # noqa: E402
+
+# target path -> build stage (first match wins)
+STAGES = [
+    (r"(^|/)gen/yokegen|char-bin/", "tools"),
+    (r"cells\.mk$", "definitions"),
+    (r"/block/", "block"),
+    (r"/signoff/", "sign-off"),
+    (r"(^|/)char/|\.lib$|char\.json$", "characterization"),
+    (r"(^|/)sim/|\.v$", "simulation"),
+    (r"(^|/)reports/", "report"),
+    (r"\.mag$", "generation"),
+    (r"\.(gds|lef)$|/ext/|/pex/", "views"),
+]
+PROJECT_CELLS = 40
+PROJECT_CORES = (8, 2)
+
+
+def stage_of(target):
+    for pat, name in STAGES:
+        if re.search(pat, target):
+            return name
+    return "other"
+
+
+def cell_of(text, cells):
+    # the longest name first, so no cell name hides inside another
+    for c in sorted(cells, key=len, reverse=True):
+        if c in text:
+            return c
+    return None
+
+
+def read_times(path):
+    out = collections.defaultdict(float)
+    for n, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
+        w = line.rsplit(" ", 1)
+        if len(w) != 2:
+            raise SystemExit(f"{path}:{n}: want '<target> <seconds>', got {line!r}")
+        out[w[0]] += float(w[1])
+    return out
+
+
+def read_junit(path):
+    root = ET.parse(path).getroot()
+    for case in root.iter("testcase"):
+        yield case.get("classname", ""), case.get("name", ""), float(case.get("time", 0) or 0)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--times", required=True)
+    ap.add_argument("--junit", required=True)
+    ap.add_argument("--wall", required=True, help="'build <s>' and 'tests <s>' lines")
+    ap.add_argument("--nproc", type=int, required=True)
+    ap.add_argument("--block-cores", type=int, default=2)
+    ap.add_argument("--out", required=True)
+    a = ap.parse_args(argv)
+    cells = celldef.cell_names()
+    wall = {}
+    for line in pathlib.Path(a.wall).read_text().splitlines():
+        k, v = line.split()
+        wall[k] = float(v)
+
+    build = collections.defaultdict(lambda: collections.defaultdict(float))   # stage -> cell -> s
+    for target, s in read_times(a.times).items():
+        st = stage_of(target)
+        if st == "block":
+            s *= a.block_cores
+        build[st][cell_of(target, cells)] += s
+    tests = collections.defaultdict(lambda: collections.defaultdict(float))   # file -> cell -> s
+    longest = ("", 0.0)
+    for cls, name, s in read_junit(a.junit):
+        f = cls.split(".")[-1] if cls else "?"
+        tests[f][cell_of(name, cells)] += s
+        if s > longest[1]:
+            longest = (f"{cls}::{name}", s)
+
+    def total(table, cell=...):
+        return sum(v for st in table.values() for c, v in st.items() if cell is ... or c == cell)
+
+    lib_cpu = total(build, None) + total(tests, None)
+    per_cell = {c: total(build, c) + total(tests, c) for c in cells}
+    marginal = sum(per_cell.values()) / max(len(cells), 1)
+    critical = max(longest[1], build.get("block", {}).get(None, 0.0) / a.block_cores)
+    rows = []
+    rows.append(f"# CI cost\n\nWritten by `scripts/cost/ci_cost.py` (`make ci-cost-update`) from one "
+                f"`make test` run on this machine ({a.nproc} cores, library of {len(cells)} cells: "
+                f"{', '.join(cells)}). Core-seconds are the sum of single-threaded job times "
+                f"(the block flow's counted with its {a.block_cores} cores).\n")
+    rows.append("## Wall time\n\n| part | wall s |\n|---|---|")
+    rows.append(f"| build (`make -j{a.nproc} all`) | {wall.get('build', 0):.0f} |")
+    rows.append(f"| tests (pytest-xdist, {a.nproc} workers, one file per worker) | {wall.get('tests', 0):.0f} |")
+    rows.append(f"| total | {wall.get('build', 0) + wall.get('tests', 0):.0f} |\n")
+    rows.append("## Build stages (core-seconds)\n\n| stage | library-wide | per cell (mean) | "
+                + " | ".join(cells) + " |\n|---|---|---|" + "---|" * len(cells))
+    for st in sorted(build):
+        per = [build[st].get(c, 0.0) for c in cells]
+        rows.append(f"| {st} | {build[st].get(None, 0.0):.1f} | {sum(per) / max(len(per), 1):.1f} | "
+                    + " | ".join(f"{v:.1f}" for v in per) + " |")
+    rows.append("\n## Tests (core-seconds per test file)\n\n| file | library-wide | per cell (mean) | "
+                + " | ".join(cells) + " |\n|---|---|---|" + "---|" * len(cells))
+    for f in sorted(tests):
+        per = [tests[f].get(c, 0.0) for c in cells]
+        rows.append(f"| {f} | {tests[f].get(None, 0.0):.1f} | {sum(per) / max(len(per), 1):.1f} | "
+                    + " | ".join(f"{v:.1f}" for v in per) + " |")
+    rows.append(f"\nLongest single test: `{longest[0]}`, {longest[1]:.0f} s.\n")
+    rows.append("## One more cell, and the 40-cell library\n")
+    rows.append(f"- Library-wide work (tools, block, kit checks, tests of no one cell): {lib_cpu:.0f} core-s.")
+    rows.append(f"- One more cell (mean of the cells above: build and tests): {marginal:.0f} core-s "
+                f"({', '.join(f'{c} {v:.0f}' for c, v in per_cell.items())}).")
+    rows.append(f"- Longest job that cannot be split: {critical:.0f} s.\n")
+    rows.append("| cells | cores | projected wall s | projected wall min |\n|---|---|---|---|")
+    for n in (len(cells), PROJECT_CELLS):
+        for cores in PROJECT_CORES:
+            w = max(critical, (lib_cpu + n * marginal) / cores)
+            rows.append(f"| {n} | {cores} | {w:.0f} | {w / 60:.1f} |")
+    rows.append("\nThe model assumes the cores stay busy (every step is per cell and `make -j`/xdist "
+                "spread them); measured against it, this run's own wall time was "
+                f"{wall.get('build', 0) + wall.get('tests', 0):.0f} s for a projected "
+                f"{max(critical, (lib_cpu + len(cells) * marginal) / a.nproc):.0f} s.")
+    out = pathlib.Path(a.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_name(out.name + ".part")
+    tmp.write_text("\n".join(rows) + "\n")
+    os.replace(tmp, out)
+    print(f"wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,10 @@
+#!/bin/sh
+# make's SHELL when timing a build (YOKE_TIMES=FILE): runs one recipe line and appends
+# "<target> <seconds>" to FILE. Called as: timed.sh FILE TARGET -c 'recipe'.
+f=$1; t=$2; shift 2
+s=$(date +%s.%N)
+/bin/sh "$@"
+rc=$?
+e=$(date +%s.%N)
+printf '%s %s\n' "$t" "$(awk -v s="$s" -v e="$e" 'BEGIN { printf "%.2f", e - s }')" >> "$f"
+exit $rc
