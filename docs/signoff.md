@@ -1,8 +1,10 @@
 # Sign-off gates
 
 Every gate is a make target that writes `build/cells/<cell>/signoff/<gate>.txt` (counts, then
-PASS or FAIL) and a pytest test that fails CI on a miss. `make signoff` runs them all for every
-cell and collects `build/signoff/<cell>.txt`.
+PASS or FAIL), and on PASS the stamp `<gate>.ok` that make tracks: a gate reruns only when a
+file it reads changes (the cell's .mag or view, its schematic, the gate scripts). A pytest test
+per (gate, cell) fails CI on a miss. `make signoff` runs them all for every cell and collects
+`build/signoff/<cell>.txt`; `make -jN signoff` spreads cells and gates over N cores.
 
 | gate | target | what passes | test |
 |---|---|---|---|
@@ -17,10 +19,13 @@ cell and collects `build/signoff/<cell>.txt`.
 | block | `block` | the Muller pipeline routed by ORFS: Magic and KLayout DRC, netgen LVS, OpenSTA at tt and ss with per-corner OpenRCX parasitics | `tests/test_block.py` |
 
 Damaged copies (`tests/test_damage_layout.py`, `tests/test_sim.py`, `tests/test_liberty.py`,
-`tests/test_resim.py`) are made in `build/damage/` from fresh copies and must each be caught:
-`damage_spacing`, `damage_contact`, `damage_inner_node`, `damage_lef_pin`,
-`damage_liberty_halved`; the at-the-limit controls (`spacing_at_rule`, 0.9% Liberty changes,
-a 4.5% arc) must pass.
+`tests/test_resim.py`) are made in `build/damage/<cell>/` from fresh copies, for every cell where
+the damage makes sense, and must each be caught: `damage_spacing`, `damage_contact`,
+`damage_inner_node` (cells whose schematic has a non-port node on n and p diffusion),
+`damage_lef_pin`, `damage_liberty_halved`; the at-the-limit controls (`spacing_at_rule`, 0.9%
+Liberty changes, a 4.5% arc) must pass. A cell's definition can plant faults of its own
+(`planted:` in cell.yaml, e.g. `planted_sr_node_cut: {damage: inner, gate: lvs}`); each is run
+as `test_planted_fault[<name>-<cell>]` and its gate must fail.
 
 After a layout change, refresh the committed views in this order and commit them:
 `make lib-lef-update char lib-update model-update report-update`.
