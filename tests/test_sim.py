@@ -13,6 +13,7 @@ import sys
 import pytest
 
 from conftest import BUILD, CELLS, REPO, SPEC, cell_def, cells_where, make
+from test_damage_layout import inner_nodes
 
 sys.path.insert(0, str(REPO / "scripts" / "sim"))
 sys.path.insert(0, str(REPO / "scripts" / "cell"))
@@ -27,6 +28,8 @@ SPEC_CORNERS = list(SPEC["corners"])
 SEQUENTIAL = cells_where(lambda c: c.sequential)
 WITH_INPUTS = cells_where(lambda c: bool(c.inputs))
 WITH_ARCS = cells_where(lambda c: bool(c.arcs()))
+# cells whose hand schematic has an inner node on n and p diffusion (the layout damage's rule)
+INNER_CELLS = [c for c in CELLS if inner_nodes(c)]
 
 
 def pex_path(cell):
@@ -131,17 +134,19 @@ def test_sim_gate_passes(results, cell):
 
 
 # ----------------------------------------------------------------------------- damage
-def swap_pairs(interchangeable=False):
-    """Input pairs whose swap changes the cell's behaviour on its own walk (not interchangeable),
-    or with interchangeable=True the pairs whose swap changes nothing."""
+def swap_cases():
+    """Every pair of inputs of every cell, and whether the definition finds them interchangeable
+    (swapping them changes no output on the cell's own walk)."""
     out = []
     for cell in WITH_INPUTS:
         c = cell_def(cell)
         seq = c.walk()
         for i, j in itertools.combinations(range(len(c.inputs)), 2):
             sw = [tuple(v[j] if k == i else v[i] if k == j else x for k, x in enumerate(v)) for v in seq]
-            if (c.expected(sw) == c.expected(seq)) == interchangeable:
-                out.append((cell, c.inputs[i], c.inputs[j]))
+            same = c.expected(sw) == c.expected(seq)
+            out.append(pytest.param(cell, c.inputs[i], c.inputs[j], same,
+                                    id=f"{cell}-{c.inputs[i]}-{c.inputs[j]}-"
+                                       f"{'interchangeable' if same else 'must_fail'}"))
     return out
 
 
@@ -154,36 +159,30 @@ def swap_on_subckt(a, b):
     return swap
 
 
-@pytest.mark.parametrize("cell,a,b", swap_pairs())
-def test_sim_gate_fails_on_swapped_inputs(built, cell, a, b):
+@pytest.mark.parametrize("cell,a,b,interchangeable", swap_cases())
+def test_sim_gate_on_swapped_inputs(built, cell, a, b, interchangeable):
     """The netlist with two inputs swapped on its .subckt line (wired by the definition's port
-    order, as every user wires it) must fail, naming the vector."""
+    order, as every user wires it) must fail, naming the vector, unless the definition finds the
+    two inputs interchangeable; then it must pass (the other side of that decision)."""
     net = edit_netlist(pex_path(cell), BUILD / "sim" / cell / f"damage_swap_{a}_{b}" / f"{cell}.spice",
                        swap_on_subckt(a, b))
     p, res = gate(cell, net, f"damage_swap_{a}_{b}", "--corners", SPEC_CORNERS[0])
-    assert p.returncode == 1, p.stdout
-    assert any(re.search(r": vector \d+ \(", f) for f in res["failures"]), res["failures"]
     assert not res["corners"][SPEC_CORNERS[0]]["port_order_ok"]
+    if interchangeable:
+        assert p.returncode == 0, p.stdout
+    else:
+        assert p.returncode == 1, p.stdout
+        assert any(re.search(r": vector \d+ \(", f) for f in res["failures"]), res["failures"]
 
 
-@pytest.mark.parametrize("cell,a,b", swap_pairs(interchangeable=True))
-def test_sim_gate_passes_swapped_interchangeable_inputs(built, cell, a, b):
-    """The other side of the decision: inputs the definition finds interchangeable may be
-    swapped on the .subckt line and the gate still passes."""
-    net = edit_netlist(pex_path(cell), BUILD / "sim" / cell / f"swap_{a}_{b}" / f"{cell}.spice",
-                       swap_on_subckt(a, b))
-    p, res = gate(cell, net, f"swap_{a}_{b}", "--corners", SPEC_CORNERS[0])
-    assert p.returncode == 0, p.stdout
-    assert not res["corners"][SPEC_CORNERS[0]]["port_order_ok"]
-
-
-@pytest.mark.parametrize("cell", WITH_INPUTS)
+@pytest.mark.parametrize("cell", INNER_CELLS)
 def test_sim_gate_fails_on_cut_inner_node(built, cell):
-    """The layout damage `make damage-inner-node DAMAGE_CELL=<cell>` (mk/signoff.mk: an inner
-    node's n and p drains no longer joined, extracted C-only) must fail the gate."""
-    make("damage-inner-node", f"DAMAGE_CELL={cell}")
-    net = BUILD / "damage" / "damage_inner_node" / "pex" / f"{cell}.pex.spice"
-    assert net.is_file(), f"make damage-inner-node did not write {net}"
+    """The layout damage `make damage-inner-node-<cell>` (mk/signoff.mk: an inner node's n and p
+    drains no longer joined, extracted C-only), for every cell whose schematic has such a node,
+    must fail the gate."""
+    make(f"damage-inner-node-{cell}")
+    net = BUILD / "damage" / cell / "damage_inner_node" / "pex" / f"{cell}.pex.spice"
+    assert net.is_file(), f"make damage-inner-node-{cell} did not write {net}"
     p, res = gate(cell, net, "damage_inner_node")
     assert p.returncode == 1, p.stdout
     assert not res["pass"] and res["failures"]
@@ -360,21 +359,27 @@ def test_model_x_unless_power_is_right(built, cell, tmp_path):
             assert got["pwr"] == sim_gate.reference(c, seq)
 
 
-@pytest.mark.parametrize("cell", cells_where(lambda c: bool(c.forbidden)))
-def test_model_x_in_forbidden_state(built, cell, tmp_path):
-    """Every forbidden input state drives X on each output the state table leaves unknown
-    (an SR latch: both outputs), from every reachable state."""
+@pytest.mark.parametrize("cell", CELLS)
+def test_model_x_exactly_in_forbidden_states(built, cell, tmp_path):
+    """From every reachable state, every input vector: a forbidden one drives X on each output
+    (an SR latch: both), any other one the definition's outputs (never X)."""
     c = cell_def(cell)
     for n, s in enumerate(c.reachable()):
-        for ins in c.input_space():
-            if not c.is_forbidden(ins):
-                continue
-            seq = c._path_to(s) + [ins]
-            got = sim_gate.verilog_run(c, model_path(cell), seq, 2.0, tmp_path / f"{n}_{''.join(map(str, ins))}")
-            rows = c.udp_rows()
-            for j, o in enumerate(c.outputs):
-                want = next(r[2] for r in rows[o] if r[0] == ins)
-                assert want == "x" and got["pwr"][-1][j] == "x" and got["nopwr"][-1][j] == "x", (s, ins, o, got)
+        seq = c._path_to(s)
+        seqs = [seq + [ins] for ins in c.input_space()]
+        flat = [v for q in seqs for v in q]
+        got = sim_gate.verilog_run(c, model_path(cell), flat, 2.0, tmp_path / str(n))
+        k = -1
+        for q in seqs:
+            k += len(q)
+            ins = q[-1]
+            for tag in ("pwr", "nopwr"):
+                if c.is_forbidden(ins):
+                    assert got[tag][k] == "x" * len(c.outputs), (s, ins, tag, got[tag][k])
+                else:
+                    nxt = c.settle(ins, s[1])
+                    want = "".join(map(str, c.outputs_of(ins, nxt)))
+                    assert got[tag][k] == want, (s, ins, tag, got[tag][k], want)
 
 
 def test_model_bad_definition(tmp_path):
