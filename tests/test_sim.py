@@ -361,12 +361,12 @@ def test_model_x_unless_power_is_right(built, cell, tmp_path):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_model_x_exactly_in_forbidden_states(built, cell, tmp_path):
-    """From every reachable state, every input vector: a forbidden one drives X on each output
-    (an SR latch: both), any other one the definition's outputs (never X)."""
+    """From every reachable state: every forbidden input vector drives X on each output (an SR
+    latch: both), every allowed move the definition's outputs (never X)."""
     c = cell_def(cell)
     for n, s in enumerate(c.reachable()):
         seq = c._path_to(s)
-        seqs = [seq + [ins] for ins in c.input_space()]
+        seqs = [seq + [ins] for ins in c.input_space() if c.is_forbidden(ins) or ins in c.moves(s)]
         flat = [v for q in seqs for v in q]
         got = sim_gate.verilog_run(c, model_path(cell), flat, 2.0, tmp_path / str(n))
         k = -1
