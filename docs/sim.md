@@ -1,0 +1,65 @@
+# Simulation: the sim gate, the Verilog model and the kind procedures
+
+Everything here is derived from the cell's definition (`cells/<cell>/cell.yaml`, read by
+`scripts/cell/celldef.py`); no script knows a cell or pin name.
+
+## Verilog model (`scripts/cell/verilog.py`)
+
+`make model` writes `build/cells/<cell>/<cell>.v` per cell and the merged `build/lib/yokecells.v`;
+`make model-update` copies the merged file to the committed `lib/yokecells.v`
+(`tests/test_sim.py` compares the two). Each model has the kit's shell: outputs, then inputs,
+and with `USE_POWER_PINS` the power, ground, nwell and pwell pins (VPWR VGND VPB VNB); every
+output is X unless the power pin is 1 and the ground pin 0.
+
+- A cell that holds state gets one UDP per output from `udp_rows()`: level rows, x on an input
+  only where every value it could take gives the same output, and x in a forbidden input state
+  (the SR latch drives X on both outputs for S=R=1).
+- A combinational cell gets plain assigns (the tie cell: `HI = 1`, `LO = 0`).
+- The specify block has one path per arc of `arcs()`, each delay the committed tt Liberty's
+  `cell_rise`/`cell_fall` at the reference point (slew index 3, load index 4), to 1 ps. An arc with
+  both output edges is `(IN => OUT) = (rise, fall)`; a preset or clear arc (one output edge) is the
+  single-value path `(IN => OUT) = delay`, which Icarus applies to that edge.
+
+## Sim gate (`scripts/sim/sim_gate.py`, `make sim-<cell>`)
+
+Result: `build/sim/<cell>/sim.json` (written atomically). One deck per corner of the spec:
+
+- vectors `walk()` (every allowed input change from every reachable state), one per 2 ns period;
+  the reference is `expected()`, the model (Icarus, specify on) must give it with and without
+  `USE_POWER_PINS`, and the netlist must give the model's value on every output at the end of
+  every period (threshold vdd/2);
+- the netlist is wired by port role (power and nwell to the supply, ground and pwell to 0) in the
+  definition's port order, so a netlist whose `.subckt` line orders the pins otherwise is
+  miswired, as it would be for every user;
+- every input is driven through a pair of the kit's `sky130_fd_sc_hd__inv_1` (read from
+  `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice`), the same for every cell: an ideal source would
+  hide a diffusion input's (GDI) load on its driver; every output carries `block_sdc.output_load_pf`;
+- each output's settled high level within the cell's `targets.swing_margin_v` of vdd, its low
+  level within it of 0;
+- one extra instance per `hold_states()` entry: set up into the state, then held to the end of the
+  run with nodesets on every output; each output must keep its value (a cut keeper holds on charge
+  for a few ns only).
+
+Damage the gate catches (`tests/test_sim.py`): two inputs swapped on the `.subckt` line for every
+pair the definition finds not interchangeable (the failure names the vector; interchangeable
+pairs must still pass), the layout's inner-node cut (`make damage-inner-node-<cell>`), a 100 kohm
+leak from an output to a rail (only the swing check sees it), a model that does not hold.
+
+## Kind procedures (`scripts/sim/procedures.py`, `make procedures-<cell>`)
+
+A kind that needs a procedure of its own registers it once in `procedures.py`; its parameters
+come from the definition's `procedures.<name>` mapping (a missing one is a `file:line` error).
+Results: `build/sim/<cell>/procedures.json`. `procedures.py --list` prints the registry.
+
+| kind | procedure | parameters | check |
+|---|---|---|---|
+| tie | `tie_dc` | `load_ua`, `tol_v` | at every spec corner, DC: a 1 output within `tol_v` of VPWR while it sources `load_ua`, a 0 output within `tol_v` of VGND while it sinks it |
+| tie | `powerup` | `ramp_ns`, `settle_ns`, `tol_v` | at every spec corner: VPWR and VPB ramped from 0 in `ramp_ns`; each output within `tol_v` of its rail at most `settle_ns` after the ramp ends |
+| sr_latch | `function_corners` | (optional `swing_margin_v`) | the sim gate's vectors and checks at every spec `function_corners` corner (function only, not characterized) |
+
+A corner where a procedure fails must be a row of `GAPS.md` with its measured figure
+(`procedures.py --gap-rows build/sim/<cell>/procedures.json` prints the rows); a row whose corner
+now passes is stale. `tests/test_procedures.py` checks both ways, and runs each procedure just past
+its limit (must fail) and just inside it (must pass): `tol_v` below and above the measured offset,
+a stand-in netlist whose 1 output is reached through a weak (series) device, a settle limit below
+and above a measured settle time, a leak on an output at the function corners.
