@@ -89,9 +89,14 @@ def test_registry_one_place():
         assert p.kinds and p.section in SPEC, p.name
 
 
-@pytest.mark.parametrize("cell,proc", PAIRS)
+@pytest.mark.parametrize("cell,proc", PAIRS + [(c, None) for c in CELLS if not procedures.for_kind(cell_def(c).kind)])
 def test_procedure(kit, cell, proc):
+    """Every pair ran with the definition's parameters at every corner of its section; a cell
+    whose kind has no procedure gets an empty, passing result from the same make target."""
     res = result(cell)
+    if proc is None:
+        assert res["procedures"] == {} and res["pass"], res
+        return
     p = procedures.REGISTRY[proc]
     r = res["procedures"][proc]
     assert r["params"] == procedures.params_of(cell_def(cell), p)
@@ -153,8 +158,14 @@ LIMIT_CASES = {
 }
 
 
-@pytest.mark.parametrize("cell,proc,case", [(c, p, k) for c, p in PAIRS for k in LIMIT_CASES.get(p, ["missing"])])
+LIMITS = [(c, p, k) for c, p in PAIRS for k in LIMIT_CASES.get(p, ["missing"])]
+
+
+@pytest.mark.parametrize("cell,proc,case", LIMITS or [pytest.param(None, None, None, id="no-procedure-in-library")])
 def test_procedure_limit(kit, cell, proc, case):
+    if cell is None:
+        assert not PAIRS        # no library cell is of a kind with a procedure: nothing to run
+        return
     assert case != "missing", f"procedure {proc} has no limit case in tests/test_procedures.py"
     params = result(cell)["procedures"][proc]["params"]
     if case == "tol_below_offset":

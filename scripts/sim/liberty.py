@@ -24,7 +24,7 @@ class LibertyError(Exception):
 class Group:
     def __init__(self, kind, args, line):
         self.kind = kind          # e.g. "cell"
-        self.args = args          # e.g. ["yokecells__c2_1"]
+        self.args = args          # e.g. the cell name
         self.line = line
         self.attrs = {}           # simple attributes: name -> string
         self.complex = []         # (name, [args], line)
