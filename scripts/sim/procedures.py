@@ -25,6 +25,7 @@ Exit 0 every procedure passed at every corner (or --record), 1 a failure, 2 bad 
 written).
 """
 import argparse
+import concurrent.futures
 import json
 import pathlib
 import shutil
@@ -112,6 +113,23 @@ def _corners(ctx, section="corners"):
     return [ngutil.corner(ctx["spec"], n, ctx["spec_path"], section) for n in names]
 
 
+def _run_decks(ctx, decks):
+    """Run {corner: (deck, workdir, name)} on at most sim_gate.MAX_JOBS ngspice at once;
+    returns {corner: None or the SimError}."""
+    def one(item):
+        deck, wd, name = item
+        if wd.exists():
+            shutil.rmtree(wd)
+        try:
+            ngutil.run_ngspice(deck, wd, name)
+            return None
+        except ngutil.SimError as e:
+            return e
+    jobs = max(1, min(ctx["jobs"], sim_gate.MAX_JOBS))
+    with concurrent.futures.ThreadPoolExecutor(jobs) as ex:
+        return dict(zip(decks, ex.map(one, decks.values())))
+
+
 def _constant_outputs(cell, proc):
     """Each output's constant value (a procedure for cells whose outputs are 0 or 1)."""
     if cell.inputs or cell.sequential:
@@ -127,7 +145,9 @@ def tie_dc(cell, netlist, p, ctx):
     values = _constant_outputs(cell, "tie_dc")
     body, pins = ngutil.netlist_text(netlist, cell.name)
     res = {"corners": {}, "failures": []}
-    for c in _corners(ctx):
+    corners = _corners(ctx)
+    decks = {}
+    for c in corners:
         nets = {o: f"out_{o}" for o in cell.outputs}
         lines = bench.header(f"yokecells tie_dc: {cell.name} at {c['name']}", c, body, drivers=False)
         lines += [f"VPWR vpwr 0 {c['vdd']}", bench.dut("XDUT", cell, pins, nets, netlist=str(netlist))]
@@ -140,12 +160,14 @@ def tie_dc(cell, netlist, p, ctx):
             lines.append(f".nodeset v(out_{o})={c['vdd'] if v else 0}")
         lines += [".control", "op", f"wrdata op.txt {' '.join(f'v(out_{o})' for o in cell.outputs)}", "quit",
                   ".endc", ".end", ""]
-        wd = ctx["workdir"] / "tie_dc" / c["name"]
-        if wd.exists():
-            shutil.rmtree(wd)
+        decks[c["name"]] = ("\n".join(lines), ctx["workdir"] / "tie_dc" / c["name"], "tie_dc")
+    errors = _run_decks(ctx, decks)
+    for c in corners:
+        wd = decks[c["name"]][1]
         r = {"vdd": c["vdd"], "model": c["model"], "temp_c": c["temp"], "outputs": {}}
         try:
-            ngutil.run_ngspice("\n".join(lines), wd, "tie_dc")
+            if errors[c["name"]]:
+                raise errors[c["name"]]
             _, cols = ngutil.read_wrdata(wd / "op.txt", len(cell.outputs), min_rows=1)
         except ngutil.SimError as e:
             r.update({"pass": False, "error": str(e)})
@@ -176,7 +198,9 @@ def powerup(cell, netlist, p, ctx):
     tstop = ramp + max(4 * settle, 20.0)
     load = float(ctx["spec"]["block_sdc"]["output_load_pf"])
     res = {"corners": {}, "failures": [], "tstop_ns": tstop}
-    for c in _corners(ctx):
+    corners = _corners(ctx)
+    decks = {}
+    for c in corners:
         vdd = c["vdd"]
         nets = {o: f"out_{o}" for o in cell.outputs}
         lines = bench.header(f"yokecells powerup: {cell.name} at {c['name']}", c, body, drivers=False)
@@ -185,12 +209,15 @@ def powerup(cell, netlist, p, ctx):
         lines += [f"CLOAD_{o} out_{o} 0 {load}p" for o in cell.outputs]
         lines += [f".tran 5p {tstop:g}n 0 20p", ".control", "run",
                   f"wrdata wave.txt {' '.join(f'v(out_{o})' for o in cell.outputs)}", "quit", ".endc", ".end", ""]
-        wd = ctx["workdir"] / "powerup" / c["name"]
-        if wd.exists():
-            shutil.rmtree(wd)
+        decks[c["name"]] = ("\n".join(lines), ctx["workdir"] / "powerup" / c["name"], "powerup")
+    errors = _run_decks(ctx, decks)
+    for c in corners:
+        vdd = c["vdd"]
+        wd = decks[c["name"]][1]
         r = {"vdd": vdd, "model": c["model"], "temp_c": c["temp"], "outputs": {}}
         try:
-            ngutil.run_ngspice("\n".join(lines), wd, "powerup")
+            if errors[c["name"]]:
+                raise errors[c["name"]]
             t, cols = ngutil.read_wrdata(wd / "wave.txt", len(cell.outputs))
         except ngutil.SimError as e:
             r.update({"pass": False, "error": str(e)})
