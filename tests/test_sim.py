@@ -213,6 +213,36 @@ def test_sim_gate_fails_on_leak_to_rail(built, cell, out, side):
     assert only_swing, "the leak broke the function at every corner: no case for the swing check alone"
 
 
+@pytest.mark.parametrize("cell", CELLS)
+def test_sim_gate_swing_limit(built, cell):
+    """Just past and just inside the swing margin: a leak from the first output that is ever 1
+    to ground, sized from the output resistance measured through 100 kohm, so the high level
+    drops 2x the margin (must fail on that output's swing alone) or 0.5x (must pass)."""
+    c = cell_def(cell)
+    corner = SPEC_CORNERS[0]
+    ref = sim_gate.reference(c, c.walk())
+    j = next(j for j in range(len(c.outputs)) if any(r[j] == "1" for r in ref))
+    o, gnd = c.outputs[j], c.role_pin("ground")
+    margin = float(c.targets["swing_margin_v"])
+
+    def leak(ohms, tag):
+        net = edit_netlist(pex_path(cell), BUILD / "sim" / cell / tag / f"{cell}.spice",
+                           lambda lines, sub, ends: lines.insert(ends, f"RLEAK {o} {gnd} {ohms:g}"))
+        return gate(cell, net, tag, "--corners", corner)
+    p, res = leak(100e3, "swing_probe")
+    r = res["corners"][corner]
+    vdd, drop = r["vdd"], r["outputs"][o]["high_margin_v"]
+    assert drop > 0, r
+    r_out = 100e3 * drop / (vdd - drop)
+    for k, must_pass in ((2.0, False), (0.5, True)):
+        p, res = leak(r_out * (vdd - k * margin) / (k * margin), f"swing_{k:g}x")
+        r = res["corners"][corner]
+        assert not r["mismatches"] and not r["static_hold_failures"], r
+        got = r["outputs"][o]["high_margin_v"]
+        assert 0.6 * k * margin < got < 1.6 * k * margin, f"leak sized for {k} x margin gave {got} V"
+        assert (p.returncode == 0) == must_pass and r["outputs"][o]["swing_ok"] == must_pass, p.stdout
+
+
 @pytest.mark.parametrize("cell", SEQUENTIAL)
 def test_sim_gate_fails_on_model_that_does_not_hold(built, cell):
     """A model whose first output does not hold 1 in its first held input state disagrees with
