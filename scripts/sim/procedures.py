@@ -14,9 +14,10 @@ of every procedure of a cell go to build/sim/<cell>/procedures.json (written ato
                   0 to vdd in ramp_ns (every node starting at 0); each output must be within
                   tol_v of its rail at most settle_ns after the ramp ends, and stay there.
   kind sr_latch
-    function_corners  (no parameters; optional swing_margin_v, default targets.swing_margin_v)
-                  the sim gate's vectors and checks (scripts/sim/sim_gate.py) at each corner of
-                  the spec's function_corners: function only, not characterized.
+    function_corners  (no parameters; optional swing_margin_v, default targets.swing_margin_v,
+                  and period_ns, default the sim gate's 2 ns) the sim gate's vectors and checks
+                  (scripts/sim/sim_gate.py) at each corner of the spec's function_corners:
+                  function only, not characterized.
 
   procedures.py --cell CELL --netlist N [--model M] [--only NAME] [--set NAME.PARAM=VALUE]
                 [--corners a,b] [--out build/sim/CELL/procedures.json]
@@ -252,16 +253,17 @@ def powerup(cell, netlist, p, ctx):
 
 
 # ----------------------------------------------------------------------------- kind sr_latch
-@register("function_corners", kinds=("sr_latch",), optional={"swing_margin_v": None}, corners="function_corners")
+@register("function_corners", kinds=("sr_latch",), optional={"swing_margin_v": None, "period_ns": 2.0},
+          corners="function_corners")
 def function_corners(cell, netlist, p, ctx):
     """The sim gate's vectors and checks at each corner of the spec's function_corners."""
     corners = _corners(ctx, REGISTRY["function_corners"].section)
     if "swing_margin_v" in p:
         cell = _with_margin(cell, p["swing_margin_v"])
     g = sim_gate.run_function(cell, netlist, ctx["model"], corners, ctx["spec"], ctx["workdir"] / "function_corners",
-                              jobs=ctx["jobs"])
+                              period=p.get("period_ns", 2.0), jobs=ctx["jobs"])
     res = {"corners": {}, "failures": list(g["failures"]), "swing_margin_v": g["swing_margin_v"],
-           "vectors": g["vectors"]}
+           "period_ns": g["period_ns"], "vectors": g["vectors"]}
     for name, r in g["corners"].items():
         res["corners"][name] = {k: r.get(k) for k in ("pass", "model", "temp_c", "vdd", "high_v", "low_v",
                                                       "high_margin_v", "low_margin_v", "logic_margin_v",
