@@ -313,12 +313,12 @@ def measured(proc, r):
     return f"logic margin {r['logic_margin_v']:.3f} V; worst level {worst:.3f} V off its rail"
 
 
-def target(proc, params, swing=None):
+def target(proc, params, swing=None, period=None):
     if proc == "tie_dc":
         return f"within {params['tol_v'] * 1e3:g} mV of the rail at {params['load_ua']:g} uA"
     if proc == "powerup":
         return f"within {params['tol_v'] * 1e3:g} mV by {params['settle_ns']:g} ns after the ramp"
-    return f"every vector right, levels within {swing:g} V of the rails"
+    return f"every vector right by the end of its {period:g} ns period, levels within {swing:g} V of the rails"
 
 
 def gap_rows(result):
@@ -327,7 +327,7 @@ def gap_rows(result):
     for name, r in result["procedures"].items():
         for corner, c in r["corners"].items():
             if not c.get("pass"):
-                rows.append(f"| {result['cell']} | `{name}` at `{corner}` | {target(name, r['params'], r.get('swing_margin_v'))} "
+                rows.append(f"| {result['cell']} | `{name}` at `{corner}` | {target(name, r['params'], r.get('swing_margin_v'), r.get('period_ns'))} "
                             f"| {measured(name, c)} | tests/test_procedures.py |")
     return rows
 
