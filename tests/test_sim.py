@@ -96,16 +96,17 @@ def test_vectors_cover_every_transition(cell):
 def results(built):
     out = {}
     for cell in CELLS:
-        make(f"sim-{cell}", check=False)
+        p = make(f"sim-{cell}", check=False)
         f = BUILD / "sim" / cell / "sim.json"
-        out[cell] = json.loads(f.read_text()) if f.exists() else None
+        # a failing gate's JSON is removed by make (.DELETE_ON_ERROR): keep what it printed
+        out[cell] = json.loads(f.read_text()) if f.exists() else p.stdout[-4000:]
     return out
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_sim_gate_passes(results, cell):
     res = results[cell]
-    assert res is not None, f"make sim-{cell} wrote no result"
+    assert isinstance(res, dict), f"make sim-{cell} failed:\n{res}"
     assert res["pass"] and not res["failures"], res["failures"]
     c = cell_def(cell)
     margin = float(c.targets["swing_margin_v"])
