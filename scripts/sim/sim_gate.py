@@ -81,9 +81,14 @@ def analog_deck(cell, body, pins, c, seq, holds, period, slew, load_pf, netlist=
         lines.append(f"VIN_{p} src_{p} 0 {bench.steps_pwl(vals, period, slew, vdd, DELAY)}")
         lines += bench.driver(p, f"src_{p}", f"in_{p}")
         nets[p] = f"in_{p}"
-    for o in cell.outputs:
+    # the first vector sets the state (walk() starts with a forcing vector); a nodeset on each
+    # output to that value keeps the operating point off a cell's other DC solutions (a tie)
+    first = cell.expected(seq[:1])[0]
+    for j, o in enumerate(cell.outputs):
         nets[o] = f"out_{o}"
         lines.append(f"CLOAD_{o} out_{o} 0 {load_pf}p")
+        if first is not None:
+            lines.append(f".nodeset v(out_{o})={first[j] * vdd:g}")
     lines.append(bench.dut("XDUT", cell, pins, nets, netlist=netlist))
     probes = [f"v(out_{o})" for o in cell.outputs]
     for n, h in enumerate(holds):
