@@ -112,6 +112,7 @@ def test_sim_gate_passes(results, cell):
     margin = float(c.targets["swing_margin_v"])
     assert res["swing_margin_v"] == margin
     assert res["load_pf"] == float(SPEC["block_sdc"]["output_load_pf"])
+    assert res["period_ns"] == float(c.char["settle_ns"])
     seq = c.walk()
     assert res["vectors"] == ["".join(map(str, v)) for v in seq]
     ref = ["".join(map(str, e)) for e in c.expected(seq)]

@@ -15,7 +15,7 @@ of every procedure of a cell go to build/sim/<cell>/procedures.json (written ato
                   tol_v of its rail at most settle_ns after the ramp ends, and stay there.
   kind sr_latch
     function_corners  (no parameters; optional swing_margin_v, default targets.swing_margin_v,
-                  and period_ns, default the sim gate's 2 ns) the sim gate's vectors and checks
+                  and period_ns, default the sim gate's period) the sim gate's vectors and checks
                   (scripts/sim/sim_gate.py) at each corner of the spec's function_corners:
                   function only, not characterized.
 
@@ -253,7 +253,7 @@ def powerup(cell, netlist, p, ctx):
 
 
 # ----------------------------------------------------------------------------- kind sr_latch
-@register("function_corners", kinds=("sr_latch",), optional={"swing_margin_v": None, "period_ns": 2.0},
+@register("function_corners", kinds=("sr_latch",), optional={"swing_margin_v": None, "period_ns": None},
           corners="function_corners")
 def function_corners(cell, netlist, p, ctx):
     """The sim gate's vectors and checks at each corner of the spec's function_corners."""
@@ -261,7 +261,7 @@ def function_corners(cell, netlist, p, ctx):
     if "swing_margin_v" in p:
         cell = _with_margin(cell, p["swing_margin_v"])
     g = sim_gate.run_function(cell, netlist, ctx["model"], corners, ctx["spec"], ctx["workdir"] / "function_corners",
-                              period=p.get("period_ns", 2.0), jobs=ctx["jobs"])
+                              period=p.get("period_ns"), jobs=ctx["jobs"])
     res = {"corners": {}, "failures": list(g["failures"]), "swing_margin_v": g["swing_margin_v"],
            "period_ns": g["period_ns"], "vectors": g["vectors"]}
     for name, r in g["corners"].items():

@@ -2,7 +2,8 @@
 """Sim gate: a cell's netlist in ngspice must do what its definition and its Verilog model say,
 at full swing. Everything comes from the cell definition (scripts/cell/celldef.py):
 
-  * vectors: cell.walk() (every allowed input change from every reachable state), reference
+  * vectors: cell.walk() (every allowed input change from every reachable state), one per period
+    of the cell's characterization.settle_ns, reference
     outputs cell.expected(); the Verilog model (Icarus, specify on, with and without
     USE_POWER_PINS) must give the reference outputs at the end of every vector period;
   * the netlist at each corner: pins wired by port role (power and nwell to the supply, ground
@@ -257,10 +258,17 @@ def swing_margin(cell):
     return float(t["swing_margin_v"])
 
 
-def run_function(cell, netlist, model, corners, spec, workdir, period=2.0, slew=0.1, load_pf=None,
+def vector_period(cell):
+    """One vector period (ns): the definition's characterization.settle_ns, the time it gives its
+    outputs to settle after an input ramp (the characterizer's window uses the same)."""
+    return float(cell.char["settle_ns"])
+
+
+def run_function(cell, netlist, model, corners, spec, workdir, period=None, slew=0.1, load_pf=None,
                  jobs=2, model_lib=ngutil.MODEL_LIB):
     """The whole gate over `corners` (dicts from ngutil.corner); returns the result dict."""
     margin = swing_margin(cell)
+    period = period or vector_period(cell)
     if load_pf is None:
         load_pf = float(spec["block_sdc"]["output_load_pf"])
     seq = cell.walk()
@@ -295,7 +303,7 @@ def main(argv=None):
     ap.add_argument("--workdir", help="run folder (default build/sim/CELL/run)")
     ap.add_argument("--out", help="result JSON (default build/sim/CELL/sim.json)")
     ap.add_argument("--model-lib", default=str(ngutil.MODEL_LIB))
-    ap.add_argument("--period", type=float, default=2.0, help="vector period, ns")
+    ap.add_argument("--period", type=float, help="vector period, ns (default the cell's characterization.settle_ns)")
     ap.add_argument("--slew", type=float, default=0.1, help="driver input 0-100%% ramp, ns")
     ap.add_argument("--load-pf", type=float, help="output load, pF (default spec block_sdc.output_load_pf)")
     ap.add_argument("-j", "--jobs", type=int, default=2, help=f"parallel ngspice runs (at most {MAX_JOBS})")

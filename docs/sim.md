@@ -24,7 +24,9 @@ output is X unless the power pin is 1 and the ground pin 0.
 
 Result: `build/sim/<cell>/sim.json` (written atomically). One deck per corner of the spec:
 
-- vectors `walk()` (every allowed input change from every reachable state), one per 2 ns period;
+- vectors `walk()` (every allowed input change from every reachable state), one per period of
+  the cell's `characterization.settle_ns` (the time the definition gives its outputs to settle
+  after an input ramp, as the characterizer's window does);
   the reference is `expected()`, the model (Icarus, specify on) must give it with and without
   `USE_POWER_PINS`, and the netlist must give the model's value on every output at the end of
   every period (threshold vdd/2);
@@ -55,7 +57,7 @@ Results: `build/sim/<cell>/procedures.json`. `procedures.py --list` prints the r
 |---|---|---|---|
 | tie | `tie_dc` | `load_ua`, `tol_v` | at every spec corner, DC: a 1 output within `tol_v` of VPWR while it sources `load_ua`, a 0 output within `tol_v` of VGND while it sinks it |
 | tie | `powerup` | `ramp_ns`, `settle_ns`, `tol_v` | at every spec corner: VPWR and VPB ramped from 0 in `ramp_ns`; each output within `tol_v` of its rail at most `settle_ns` after the ramp ends |
-| sr_latch | `function_corners` | (optional `swing_margin_v`, default the cell's target; `period_ns`, default 2) | the sim gate's vectors and checks at every spec `function_corners` corner (function only, not characterized) |
+| sr_latch | `function_corners` | (optional `swing_margin_v`, default the cell's target; `period_ns`, default the gate's period) | the sim gate's vectors and checks at every spec `function_corners` corner (function only, not characterized) |
 
 A corner where a procedure fails must be a row of `GAPS.md` with its measured figure
 (`procedures.py --gap-rows build/sim/<cell>/procedures.json` prints the rows); a row whose corner
