@@ -11,7 +11,7 @@ Sources:
 
 Delays, ratio and skew at the reference point: input slew 0.122474 ns, load 0.0110852 pF (spec slew index 3, load index 4).
 Energy: one 4-phase handshake A+ B+ (Q+) A- B- (Q-), handshake load 0.0110852 pF, input slew 0.122474 ns (20-80 %), edges 1.5 ns apart; VPWR energy including the load's C*V^2.
-Swing: settled Q at the end of each 2 ns vector period, load 0.005 pF (high = lowest high sample, low = highest low sample).
+Swing: settled Q at the end of each 4 ns vector period, load 0.005 pF (high = lowest high sample, low = highest low sample).
 
 ## Figures
 
