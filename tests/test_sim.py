@@ -348,6 +348,40 @@ def test_model_follows_changed_liberty(built, cell, tmp_path):
     assert abs(pick(new[k]) - 1.2 * pick(old[k])) <= 0.0015, (new[k], old[k])
 
 
+@pytest.mark.parametrize("cell", WITH_ARCS)
+def test_model_delays_applied_by_icarus(built, cell, tmp_path):
+    """Icarus (-gspecify) applies each arc edge's specify delay: after the edge's set-up steps
+    (celldef arcs()), the output changes that long after the related input does (to 1 ps)."""
+    c = cell_def(cell)
+    paths = specify_paths(model_path(cell).read_text(), cell)
+    for n, a in enumerate(c.arcs()):
+        for m, e in enumerate(a["edges"]):
+            d = paths[(a["related"], a["output"])]
+            want = (d[0] if e["output_rises"] else d[1]) if isinstance(d, tuple) else d
+            lines = ["`timescale 1ns / 1ps", "module tb;", f"    reg {', '.join(c.inputs)};",
+                     f"    wire {', '.join(c.outputs)};",
+                     f"    {cell} dut ({', '.join(f'.{p}({p})' for p in c.outputs + c.inputs)});",
+                     f"    always @({e['output']}) $display(\"C %0.3f %b\", $realtime, {e['output']});",
+                     "    initial begin"]
+            for k, step in enumerate(e["steps"]):
+                lines.append(f"        #10 {' '.join(f'{p} = 1{chr(39)}b{v};' for p, v in step.items())}")
+            lines += ["        #10 $finish;", "    end", "endmodule", ""]
+            tb = tmp_path / f"tb_{n}_{m}.v"
+            tb.write_text("\n".join(lines))
+            exe = tmp_path / f"tb_{n}_{m}.vvp"
+            p = subprocess.run(["iverilog", "-g2005", "-gspecify", "-o", str(exe), str(tb), str(model_path(cell))],
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            assert p.returncode == 0, p.stdout
+            p = subprocess.run(["vvp", "-n", str(exe)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            changes = [(float(x.split()[1]), x.split()[2]) for x in p.stdout.splitlines() if x.startswith("C ")]
+            t_edge = 10.0 * len(e["steps"])
+            last = [(tt, v) for tt, v in changes if tt >= t_edge]
+            assert last and last[-1][1] == ("1" if e["output_rises"] else "0"), (e, p.stdout)
+            assert abs(last[-1][0] - t_edge - want) <= 0.0015, \
+                f"{a['related']}->{e['output']} {'rise' if e['output_rises'] else 'fall'}: Icarus " \
+                f"{last[-1][0] - t_edge:.3f} ns, specify {want} ns"
+
+
 def test_committed_library_model_is_regenerated(built):
     """lib/yokecells.v is build/lib/yokecells.v (run `make model-update` after a change)."""
     built_model = BUILD / "lib" / "yokecells.v"

@@ -18,7 +18,8 @@ output is X unless the power pin is 1 and the ground pin 0.
 - The specify block has one path per arc of `arcs()`, each delay the committed tt Liberty's
   `cell_rise`/`cell_fall` at the reference point (slew index 3, load index 4), to 1 ps. An arc with
   both output edges is `(IN => OUT) = (rise, fall)`; a preset or clear arc (one output edge) is the
-  single-value path `(IN => OUT) = delay`, which Icarus applies to that edge.
+  single-value path `(IN => OUT) = delay`, which Icarus applies to that edge
+  (`tests/test_sim.py` runs each arc edge's set-up steps in Icarus and checks the delay it sees).
 
 ## Sim gate (`scripts/sim/sim_gate.py`, `make sim-<cell>`)
 
