@@ -245,6 +245,79 @@ def test_sim_gate_swing_limit(built, cell):
         assert (p.returncode == 0) == must_pass and r["outputs"][o]["swing_ok"] == must_pass, p.stdout
 
 
+def feedback_pfets(cell, lines):
+    """Line numbers of the pfets that keep a held node high, found from the netlist's structure:
+    channel-connected groups of devices (joined through any net but the rails and the input
+    ports), a group depending on another when one of its gates sits on the other's nets; the
+    pfets of the first group on a dependency cycle that holds no output port, gated from the
+    cycle (a C-element's keeper, a GDI latch's pull-up)."""
+    c = cell_def(cell)
+    stop = {p.name for p in c.ports if p.role != "signal"} | set(c.inputs) | {"0"}
+    devs = {k: ln.split() for k, ln in enumerate(lines) if ln[:1] in ("X", "x") and len(ln.split()) > 5}
+    parent = {}
+
+    def find(n):
+        parent.setdefault(n, n)
+        while parent[n] != n:
+            n = parent[n]
+        return n
+    for k, (name, d, g, s, b, model, *_) in devs.items():
+        parent.setdefault(("dev", k), ("dev", k))
+        for n in (d, s):
+            if n not in stop:
+                parent[find(("dev", k))] = find(n)
+    group = {k: find(("dev", k)) for k in devs}
+    net_group = {n: find(n) for n in list(parent) if not isinstance(n, tuple)}
+    deps = {}
+    for k, (name, d, g, s, *_) in devs.items():
+        if g in net_group:
+            deps.setdefault(group[k], set()).add(net_group[g])
+
+    def reaches(a, b):
+        seen, todo = set(), [a]
+        while todo:
+            x = todo.pop()
+            for y in deps.get(x, ()):
+                if y == b:
+                    return True
+                if y not in seen:
+                    seen.add(y)
+                    todo.append(y)
+        return False
+    outs = {net_group[o] for o in c.outputs if o in net_group}
+    for k in sorted(devs):
+        grp, gate = group[k], devs[k][2]
+        if grp in outs or gate not in net_group or not reaches(net_group[gate], grp):
+            continue
+        return [j for j in sorted(devs) if group[j] == grp and "pfet" in devs[j][5]
+                and devs[j][2] in net_group and reaches(net_group[devs[j][2]], grp)]
+    return []
+
+
+@pytest.mark.parametrize("cell", SEQUENTIAL)
+def test_sim_gate_fails_on_cut_keeper(built, cell):
+    """A cell whose held-high node lost its pull-up (the feedback pfets of one stage cut off)
+    still keeps that node on charge for a vector or more: the static hold instances, held for
+    the whole run, must catch it."""
+    def cut(lines, sub, ends):
+        ks = feedback_pfets(cell, lines)
+        assert ks, "no feedback pfet found"
+        # each channel end that another (uncut) device also reaches goes to a net of its own; an
+        # end only the cut devices share (inside a stack) stays, so no node is left floating
+        others = {n for j, ln in enumerate(lines) if ln[:1] in ("X", "x") and len(ln.split()) > 5 and j not in ks
+                  for n in (ln.split()[1], ln.split()[3])}
+        for k in ks:
+            t = lines[k].split()
+            for i in (1, 3):
+                if t[i] in others:
+                    t[i] = f"cut_{t[0]}_{i}"
+            lines[k] = " ".join(t)
+    net = edit_netlist(pex_path(cell), BUILD / "sim" / cell / "damage_keeper" / f"{cell}.spice", cut)
+    p, res = gate(cell, net, "damage_keeper")
+    assert p.returncode == 1, p.stdout
+    assert any("static hold" in f for f in res["failures"]), res["failures"]
+
+
 @pytest.mark.parametrize("cell", SEQUENTIAL)
 def test_sim_gate_fails_on_model_that_does_not_hold(built, cell):
     """A model whose first output does not hold 1 in its first held input state disagrees with

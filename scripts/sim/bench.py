@@ -54,15 +54,21 @@ def dut(name, cell, pins, nets, vpwr="vpwr", vgnd="0", netlist="netlist"):
     the vectors then show."""
     conn = dict(rails(cell, vpwr, vgnd))
     conn.update(nets)
+    check_ports(cell, pins, netlist)
+    names = [p.name for p in cell.ports]
+    it = iter(names)
+    nets_in_order = ["0" if p.upper() == "VSUBS" and p not in names else conn[next(it)] for p in pins]
+    return f"{name} {' '.join(nets_in_order)} {cell.name}"
+
+
+def check_ports(cell, pins, netlist="netlist"):
+    """The netlist's .subckt names the definition's ports (in any order; VSUBS may be added)."""
     names = [p.name for p in cell.ports]
     extra = [p for p in pins if p not in names]
     if sorted(p for p in pins if p in names) != sorted(names) or any(p.upper() != "VSUBS" for p in extra) \
             or len(pins) != len(set(pins)):
         raise ngutil.SimError(f"{netlist}: .subckt {cell.name} has ports {' '.join(pins)}; "
                               f"the definition {cell.path} gives {' '.join(names)}")
-    it = iter(names)
-    nets_in_order = ["0" if p.upper() == "VSUBS" and p not in names else conn[next(it)] for p in pins]
-    return f"{name} {' '.join(nets_in_order)} {cell.name}"
 
 
 def port_order_ok(cell, pins):

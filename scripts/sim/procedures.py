@@ -380,7 +380,7 @@ def main(argv=None):
             if not pathlib.Path(f).is_file():
                 raise sim_gate.Bad(f"{f}: no such file")
         spec = ngutil.read_spec(a.spec)
-        ngutil.netlist_text(netlist, cell.name)
+        bench.check_ports(cell, ngutil.netlist_text(netlist, cell.name)[1], netlist)
         ctx = {"spec": spec, "spec_path": a.spec, "model": model, "jobs": a.jobs,
                "corners": a.corners.split(",") if a.corners else None,
                "workdir": pathlib.Path(a.workdir or REPO / "build" / "sim" / cell.name / "procedures")}

@@ -12,9 +12,10 @@ at full swing. Everything comes from the cell definition (scripts/cell/celldef.p
     period (threshold vdd/2); every sample must equal the model's;
   * the settled high level of each output within the cell's targets.swing_margin_v of vdd, the
     low level within it of 0;
-  * static hold: one more instance per cell.hold_states() entry, its inputs set up into the
-    state and then held for the whole run, nodesets on every output; each output must keep its
-    value to the end (a cell whose keeper is cut holds on charge alone for a few ns only).
+  * static hold: one more instance per cell.hold_states() entry with DC inputs, started by the
+    operating point from nodesets on every output and every inner node (their values from a
+    first run that sets the instance up into the state); each output must keep its value to
+    the end of the run. A node kept only by charge (a cut keeper) has no DC solution there.
 
   sim_gate.py --cell CELL --netlist build/cells/CELL/pex/CELL.pex.spice [--out build/sim/CELL/sim.json]
 
@@ -69,16 +70,78 @@ def fmt_in(cell, ins):
 
 
 # ----------------------------------------------------------------------------- analog
-def analog_deck(cell, body, pins, c, seq, holds, period, slew, load_pf, netlist="netlist",
-                model_lib=ngutil.MODEL_LIB):
+def hold_instances(cell, pins, holds, vdd, load_pf, netlist, setup=None, period=None, slew=None, nodes=None):
+    """One instance per hold state. setup=True: its inputs follow the state's set-up vectors
+    (a transient that brings it there). Otherwise its inputs are DC at the hold values and the
+    operating point starts it, with nodesets on every output and, from `nodes` ({n: {net: V}}),
+    on every inner node: a node kept only by charge has no DC solution at its held value."""
+    lines, probes = [], []
+    for n, h in enumerate(holds):
+        hn = {}
+        for p in cell.inputs:
+            if setup:
+                vals = [s[p] for s in h["setup"]] + [h["inputs"][p]]
+                src = bench.steps_pwl(vals, period, slew, vdd, DELAY)
+            else:
+                src = f"DC {h['inputs'][p] * vdd:g}"
+            lines.append(f"VH{n}_{p} hsrc{n}_{p} 0 {src}")
+            lines += bench.driver(f"h{n}_{p}", f"hsrc{n}_{p}", f"hin{n}_{p}")
+            hn[p] = f"hin{n}_{p}"
+        for o in cell.outputs:
+            hn[o] = f"hout{n}_{o}"
+            lines.append(f"CH{n}_{o} hout{n}_{o} 0 {load_pf}p")
+            lines.append(f".nodeset v(hout{n}_{o})={h['outputs'][o] * vdd:g}")
+            probes.append(f"v(hout{n}_{o})")
+        for net, v in sorted((nodes or {}).get(n, {}).items()):
+            lines.append(f".nodeset v(xhold{n}.{net})={v:.6g}")
+        lines.append(bench.dut(f"XHOLD{n}", cell, pins, hn, netlist=netlist))
+    return lines, probes
+
+
+def hold_setup_deck(cell, body, pins, c, holds, period, slew, load_pf, netlist="netlist",
+                    model_lib=ngutil.MODEL_LIB):
+    """The hold instances set up by a transient; every node of theirs written at its end."""
     vdd = c["vdd"]
-    nvec = max(len(seq), max((len(h["setup"]) for h in holds), default=0) + 4)
+    tstop = (max(len(h["setup"]) for h in holds) + 1) * period
+    lines = bench.header(f"yokecells sim gate, hold set-up: {cell.name} at {c['name']}", c, body, model_lib)
+    lines += [f"VPWR vpwr 0 {vdd}"]
+    inst, _ = hold_instances(cell, pins, holds, vdd, load_pf, netlist, setup=True, period=period, slew=slew)
+    lines += inst
+    lines += [f".tran 5p {tstop:g}n 0 20p", ".control", "run", "set wr_vecnames", "set wr_singlescale",
+              "wrdata nodes.txt all", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_hold_nodes(path, nholds):
+    """{n: {net: V}} of every inner node of XHOLD<n> at the end of the set-up run (ngspice's
+    `wrdata all` with vector names: a header of names, then rows)."""
+    try:
+        rows = [ln.split() for ln in pathlib.Path(path).read_text().splitlines() if ln.strip()]
+    except OSError as e:
+        raise ngutil.SimError(f"{path}: cannot read: {e}")
+    if len(rows) < 2:
+        raise ngutil.SimError(f"{path}: no data")
+    names, last = rows[0], rows[-1]
+    if len(last) != len(names):
+        raise ngutil.SimError(f"{path}: {len(names)} names but {len(last)} values in the last row")
+    out = {n: {} for n in range(nholds)}
+    for name, v in zip(names, last):
+        head, _, net = name.lower().partition(".")
+        if head.startswith("xhold") and head[5:].isdigit() and net and "#branch" not in net and "." not in net:
+            out[int(head[5:])][net] = float(v)
+    return out
+
+
+def analog_deck(cell, body, pins, c, seq, holds, period, slew, load_pf, netlist="netlist",
+                model_lib=ngutil.MODEL_LIB, nodes=None):
+    vdd = c["vdd"]
+    nvec = len(seq)
     tstop = nvec * period
     lines = bench.header(f"yokecells sim gate: {cell.name} at {c['name']}", c, body, model_lib)
     lines += [f"VPWR vpwr 0 {vdd}"]
     nets = {}
     for i, p in enumerate(cell.inputs):
-        vals = [v[i] for v in seq] + [seq[-1][i]] * (nvec - len(seq))
+        vals = [v[i] for v in seq]
         lines.append(f"VIN_{p} src_{p} 0 {bench.steps_pwl(vals, period, slew, vdd, DELAY)}")
         lines += bench.driver(p, f"src_{p}", f"in_{p}")
         nets[p] = f"in_{p}"
@@ -92,20 +155,9 @@ def analog_deck(cell, body, pins, c, seq, holds, period, slew, load_pf, netlist=
             lines.append(f".nodeset v(out_{o})={first[j] * vdd:g}")
     lines.append(bench.dut("XDUT", cell, pins, nets, netlist=netlist))
     probes = [f"v(out_{o})" for o in cell.outputs]
-    for n, h in enumerate(holds):
-        hn = {}
-        for p in cell.inputs:
-            vals = [s[p] for s in h["setup"]]
-            vals += [vals[-1]] * (nvec - len(vals))
-            lines.append(f"VH{n}_{p} hsrc{n}_{p} 0 {bench.steps_pwl(vals, period, slew, vdd, DELAY)}")
-            lines += bench.driver(f"h{n}_{p}", f"hsrc{n}_{p}", f"hin{n}_{p}")
-            hn[p] = f"hin{n}_{p}"
-        for o in cell.outputs:
-            hn[o] = f"hout{n}_{o}"
-            lines.append(f"CH{n}_{o} hout{n}_{o} 0 {load_pf}p")
-            lines.append(f".nodeset v(hout{n}_{o})={h['outputs'][o] * vdd:g}")
-            probes.append(f"v(hout{n}_{o})")
-        lines.append(bench.dut(f"XHOLD{n}", cell, pins, hn, netlist=netlist))
+    inst, hp = hold_instances(cell, pins, holds, vdd, load_pf, netlist, nodes=nodes)
+    lines += inst
+    probes += hp
     lines += [f".tran 5p {tstop:g}n 0 20p", ".control", "run", f"wrdata wave.txt {' '.join(probes)}",
               "quit", ".endc", ".end", ""]
     return "\n".join(lines), tstop, len(probes)
@@ -120,12 +172,17 @@ def run_corner(cell, netlist, c, seq, model_out, period, slew, load_pf, margin, 
     wd = pathlib.Path(workdir)
     if wd.exists():
         shutil.rmtree(wd)
-    deck, tstop, ncols = analog_deck(cell, body, pins, c, seq, holds, period, slew, load_pf, str(netlist),
-                                     model_lib)
     vdd = c["vdd"]
     res = {"model": c["model"], "temp_c": c["temp"], "vdd": vdd, "pass": False, "failures": [],
            "port_order_ok": bench.port_order_ok(cell, pins)}
     try:
+        nodes = None
+        if holds:
+            ngutil.run_ngspice(hold_setup_deck(cell, body, pins, c, holds, period, slew, load_pf, str(netlist),
+                                               model_lib), wd, "holdsetup")
+            nodes = read_hold_nodes(wd / "nodes.txt", len(holds))
+        deck, tstop, ncols = analog_deck(cell, body, pins, c, seq, holds, period, slew, load_pf, str(netlist),
+                                         model_lib, nodes)
         ngutil.run_ngspice(deck, wd, "sim")
         t, cols = ngutil.read_wrdata(wd / "wave.txt", ncols)
     except ngutil.SimError as e:
@@ -319,7 +376,7 @@ def main(argv=None):
         spec = ngutil.read_spec(a.spec)
         names = a.corners.split(",") if a.corners else list(spec["corners"])
         corners = [ngutil.corner(spec, n, a.spec) for n in names]
-        ngutil.netlist_text(a.netlist, cell.name)
+        bench.check_ports(cell, ngutil.netlist_text(a.netlist, cell.name)[1], a.netlist)
         result = run_function(cell, a.netlist, model, corners, spec, workdir, a.period, a.slew, a.load_pf,
                               a.jobs, a.model_lib)
     except (Bad, ngutil.SimError) as e:

@@ -39,14 +39,17 @@ Result: `build/sim/<cell>/sim.json` (written atomically). One deck per corner of
   hide a diffusion input's (GDI) load on its driver; every output carries `block_sdc.output_load_pf`;
 - each output's settled high level within the cell's `targets.swing_margin_v` of vdd, its low
   level within it of 0;
-- one extra instance per `hold_states()` entry: set up into the state, then held to the end of the
-  run with nodesets on every output; each output must keep its value (a cut keeper holds on charge
-  for a few ns only).
+- one extra instance per `hold_states()` entry with DC inputs, started by the operating point
+  from nodesets on every output and every inner node (their values from a first run that sets the
+  instance up into the state); each output must keep its value to the end of the run. A node kept
+  only by charge (a cut keeper) has no DC solution at its held value, so it cannot pass.
 
 Damage the gate catches (`tests/test_sim.py`): two inputs swapped on the `.subckt` line for every
 pair the definition finds not interchangeable (the failure names the vector; interchangeable
 pairs must still pass), the layout's inner-node cut (`make damage-inner-node-<cell>`), a 100 kohm
-leak from an output to a rail (only the swing check sees it), a model that does not hold.
+leak from an output to a rail (only the swing check sees it; a leak sized for 2x the margin fails,
+0.5x passes), a cut keeper (the feedback pfets of one stage, found from the netlist's
+channel-connected groups: only the static hold sees it), a model that does not hold.
 
 ## Kind procedures (`scripts/sim/procedures.py`, `make procedures-<cell>`)
 
