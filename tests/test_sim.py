@@ -25,6 +25,9 @@ GEN = REPO / "scripts" / "cell" / "verilog.py"
 TT_LIB = REPO / "lib" / "yokecells__tt_025C_1v80.lib"
 LIB_MODEL = REPO / "lib" / "yokecells.v"
 SPEC_CORNERS = list(SPEC["corners"])
+# damaged copies are run at the first corner (the leak at the first and the last: a slow corner
+# may lose function first); the intact cell runs at every corner
+LEAK_CORNERS = sorted({SPEC_CORNERS[0], SPEC_CORNERS[-1]}, key=SPEC_CORNERS.index)
 SEQUENTIAL = cells_where(lambda c: c.sequential)
 WITH_INPUTS = cells_where(lambda c: bool(c.inputs))
 WITH_ARCS = cells_where(lambda c: bool(c.arcs()))
@@ -185,7 +188,7 @@ def test_sim_gate_fails_on_cut_inner_node(built, cell):
     make(f"damage-inner-node-{cell}")
     net = BUILD / "damage" / cell / "damage_inner_node" / "pex" / f"{cell}.pex.spice"
     assert net.is_file(), f"make damage-inner-node-{cell} did not write {net}"
-    p, res = gate(cell, net, "damage_inner_node")
+    p, res = gate(cell, net, "damage_inner_node", "--corners", SPEC_CORNERS[0])
     assert p.returncode == 1, p.stdout
     assert not res["pass"] and res["failures"]
 
@@ -202,10 +205,10 @@ def test_sim_gate_fails_on_leak_to_rail(built, cell, out, side):
     rail = c.role_pin("ground" if side == "high" else "power")
     net = edit_netlist(pex_path(cell), BUILD / "sim" / cell / f"damage_leak_{out}_{side}" / f"{cell}.spice",
                        lambda lines, sub, ends: lines.insert(ends, f"RLEAK {out} {rail} 100k"))
-    p, res = gate(cell, net, f"damage_leak_{out}_{side}")
+    p, res = gate(cell, net, f"damage_leak_{out}_{side}", "--corners", ",".join(LEAK_CORNERS))
     assert p.returncode == 1, p.stdout
     only_swing = 0
-    for name in SPEC_CORNERS:
+    for name in LEAK_CORNERS:
         r = res["corners"][name]
         if r["mismatches"] or r["static_hold_failures"]:
             continue        # the leak upset the function here too (a slow corner): failed anyway
@@ -313,7 +316,7 @@ def test_sim_gate_fails_on_cut_keeper(built, cell):
                     t[i] = f"cut_{t[0]}_{i}"
             lines[k] = " ".join(t)
     net = edit_netlist(pex_path(cell), BUILD / "sim" / cell / "damage_keeper" / f"{cell}.spice", cut)
-    p, res = gate(cell, net, "damage_keeper")
+    p, res = gate(cell, net, "damage_keeper", "--corners", SPEC_CORNERS[0])
     assert p.returncode == 1, p.stdout
     assert any("static hold" in f for f in res["failures"]), res["failures"]
 
@@ -334,7 +337,7 @@ def test_sim_gate_fails_on_model_that_does_not_hold(built, cell):
     model = BUILD / "sim" / cell / "damage_model" / f"{cell}.v"
     model.parent.mkdir(parents=True, exist_ok=True)
     model.write_text(text[:udp] + bad)
-    p, res = gate(cell, pex_path(cell), "damage_model", model=model)
+    p, res = gate(cell, pex_path(cell), "damage_model", "--corners", SPEC_CORNERS[0], model=model)
     assert p.returncode == 1, p.stdout
     assert any("differs from the definition" in f for f in res["failures"]), res["failures"]
     assert any(f"model {o}=0, netlist {o}=1" in f for f in res["failures"]), res["failures"]
