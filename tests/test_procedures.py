@@ -154,7 +154,7 @@ def passing_corner(cell, proc, key=None):
 LIMIT_CASES = {
     "tie_dc": ["tol_below_offset", "weak_output"],
     "powerup": ["settle_below_measured"],
-    "function_corners": ["leak_to_ground"],
+    "function_corners": ["leak_to_ground", "margin_around_level"],
 }
 
 
@@ -212,5 +212,19 @@ def test_procedure_limit(kit, cell, proc, case):
         p, r = run(cell, "leak", "--only", proc, "--corners", corner, netlist=net)
         assert p.returncode == 1 and not r["pass"], p.stdout
         assert any(f"swing of {c.outputs[0]}" in f for f in r["procedures"][proc]["failures"]), p.stdout
+    elif case == "margin_around_level":
+        def worst(c):
+            return max(x for o in c["outputs"].values() for x in (o["high_margin_v"], o["low_margin_v"])
+                       if x is not None)
+        corner, c = passing_corner(cell, proc, key=worst)
+        w = worst(c)
+        assert w > 0, f"{cell}: levels exactly on the rails at {corner}; no margin to put a limit under"
+        p, r = run(cell, "margin_past", "--only", proc, "--corners", corner, "--set",
+                   f"{proc}.swing_margin_v={w * 0.5:.6g}")
+        assert p.returncode == 1 and not r["pass"], p.stdout
+        assert any("swing of" in f for f in r["procedures"][proc]["failures"]), p.stdout
+        p, r = run(cell, "margin_inside", "--only", proc, "--corners", corner, "--set",
+                   f"{proc}.swing_margin_v={w * 2:.6g}")
+        assert p.returncode == 0 and r["pass"], p.stdout
     else:
         raise AssertionError(f"unknown case {case}")
