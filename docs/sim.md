@@ -68,5 +68,5 @@ A corner where a procedure fails must be a row of `GAPS.md` with its measured fi
 now passes is stale. `tests/test_procedures.py` checks both ways, and runs each procedure just past
 its limit (must fail) and just inside it (must pass): `tol_v` below and above the measured offset,
 a stand-in netlist whose 1 output is reached through a weak (series) device, a settle limit below
-and above a measured settle time, a leak on an output, and `swing_margin_v` at half and twice the worst measured level at a
-passing function corner.
+and above a measured settle time, a leak on an output, and `swing_margin_v` at half and twice
+the worst measured level at a passing function corner.
