@@ -154,7 +154,7 @@ def passing_corner(cell, proc, key=None):
 LIMIT_CASES = {
     "tie_dc": ["tol_below_offset", "weak_output"],
     "powerup": ["settle_below_measured"],
-    "function_corners": ["leak_to_ground", "margin_around_level"],
+    "function_corners": ["leak_around_margin"],
 }
 
 
@@ -200,31 +200,34 @@ def test_procedure_limit(kit, cell, proc, case):
         p, r = run(cell, "slow_inside", "--only", proc, "--corners", corner, "--set",
                    f"{proc}.settle_ns={st * 1.1:.6g}", netlist=net)
         assert p.returncode == 0 and r["pass"], p.stdout
-    elif case == "leak_to_ground":
+    elif case == "leak_around_margin":
+        # a leak from the first output that is ever 1 to ground: 100 kohm must fail; sized from
+        # the output resistance that shows, a drop of 2x the swing margin must fail, 0.5x pass
         corner, _ = passing_corner(cell, proc)
         c = cell_def(cell)
-        lines = pex(cell).read_text().splitlines()
-        ends = max(k for k, ln in enumerate(lines) if ln.strip().lower().startswith(".ends"))
-        lines.insert(ends, f"RLEAK {c.outputs[0]} {c.role_pin('ground')} 100k")
-        net = BUILD / "sim" / cell / "proc_cases" / "leak" / f"{cell}.spice"
-        net.parent.mkdir(parents=True, exist_ok=True)
-        net.write_text("\n".join(lines) + "\n")
-        p, r = run(cell, "leak", "--only", proc, "--corners", corner, netlist=net)
+        first = c.expected(c.walk())
+        j = next(j for j in range(len(c.outputs)) if any(e[j] == 1 for e in first))
+        o = c.outputs[j]
+        margin = float(c.targets["swing_margin_v"])
+
+        def leak(ohms, tag):
+            lines = pex(cell).read_text().splitlines()
+            ends = max(k for k, ln in enumerate(lines) if ln.strip().lower().startswith(".ends"))
+            lines.insert(ends, f"RLEAK {o} {c.role_pin('ground')} {ohms:g}")
+            net = BUILD / "sim" / cell / "proc_cases" / tag / f"{cell}.spice"
+            net.parent.mkdir(parents=True, exist_ok=True)
+            net.write_text("\n".join(lines) + "\n")
+            p, r = run(cell, tag, "--only", proc, "--corners", corner, netlist=net)
+            return p, r, r["procedures"][proc]["corners"][corner]
+        p, r, cr = leak(100e3, "leak")
         assert p.returncode == 1 and not r["pass"], p.stdout
-        assert any(f"swing of {c.outputs[0]}" in f for f in r["procedures"][proc]["failures"]), p.stdout
-    elif case == "margin_around_level":
-        def worst(c):
-            return max(x for o in c["outputs"].values() for x in (o["high_margin_v"], o["low_margin_v"])
-                       if x is not None)
-        corner, c = passing_corner(cell, proc, key=worst)
-        w = worst(c)
-        assert w > 0, f"{cell}: levels exactly on the rails at {corner}; no margin to put a limit under"
-        p, r = run(cell, "margin_past", "--only", proc, "--corners", corner, "--set",
-                   f"{proc}.swing_margin_v={w * 0.5:.6g}")
-        assert p.returncode == 1 and not r["pass"], p.stdout
-        assert any("swing of" in f for f in r["procedures"][proc]["failures"]), p.stdout
-        p, r = run(cell, "margin_inside", "--only", proc, "--corners", corner, "--set",
-                   f"{proc}.swing_margin_v={w * 2:.6g}")
-        assert p.returncode == 0 and r["pass"], p.stdout
+        assert any(f"swing of {o}" in f for f in r["procedures"][proc]["failures"]), p.stdout
+        vdd, drop = cr["vdd"], cr["outputs"][o]["high_margin_v"]
+        r_out = 100e3 * drop / (vdd - drop)
+        for k, must_pass in ((2.0, False), (0.5, True)):
+            p, r, cr = leak(r_out * (vdd - k * margin) / (k * margin), f"leak_{k:g}x")
+            got = cr["outputs"][o]["high_margin_v"]
+            assert 0.6 * k * margin < got < 1.6 * k * margin, f"leak sized for {k} x margin gave {got} V"
+            assert (p.returncode == 0) == must_pass and r["pass"] == must_pass, p.stdout
     else:
         raise AssertionError(f"unknown case {case}")

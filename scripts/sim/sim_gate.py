@@ -12,10 +12,10 @@ at full swing. Everything comes from the cell definition (scripts/cell/celldef.p
     period (threshold vdd/2); every sample must equal the model's;
   * the settled high level of each output within the cell's targets.swing_margin_v of vdd, the
     low level within it of 0;
-  * static hold: one more instance per cell.hold_states() entry with DC inputs, started by the
-    operating point from nodesets on every output and every inner node (their values from a
-    first run that sets the instance up into the state); each output must keep its value to
-    the end of the run. A node kept only by charge (a cut keeper) has no DC solution there.
+  * static hold: one more instance per cell.hold_states() entry, set up into its state beside
+    the vectors; a second deck solves those instances at DC (inputs held) from nodesets on every
+    node at their values at the end of the first run: each output must keep its value. A node
+    kept only by charge (a cut keeper) has no DC solution there, and the solve leaves it.
 
   sim_gate.py --cell CELL --netlist build/cells/CELL/pex/CELL.pex.spice [--out build/sim/CELL/sim.json]
 
@@ -70,78 +70,70 @@ def fmt_in(cell, ins):
 
 
 # ----------------------------------------------------------------------------- analog
-def hold_instances(cell, pins, holds, vdd, load_pf, netlist, setup=None, period=None, slew=None, nodes=None):
-    """One instance per hold state. setup=True: its inputs follow the state's set-up vectors
-    (a transient that brings it there). Otherwise its inputs are DC at the hold values and the
-    operating point starts it, with nodesets on every output and, from `nodes` ({n: {net: V}}),
-    on every inner node: a node kept only by charge has no DC solution at its held value."""
-    lines, probes = [], []
+def inner_nets(body, cell, pins):
+    """The nets inside the cell's .subckt that are not its ports (device terminals: an X line's
+    words before its parameters but the last, the model; the two nodes of an R, C or L)."""
+    nets, inside = [], False
+    for ln in body.splitlines():
+        w = ln.split()
+        if not w:
+            continue
+        if w[0].lower() == ".subckt":
+            inside = len(w) > 1 and w[1] == cell.name
+            continue
+        if w[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or w[0][0] in "*+.":
+            continue
+        head = w[:next((k for k, x in enumerate(w) if "=" in x), len(w))]
+        kind = w[0][0].upper()
+        terms = head[1:-1] if kind == "X" else head[1:3] if kind in "RCL" else head[1:5] if kind == "M" else []
+        nets += [n for n in terms if n not in pins and n != "0"]
+    return list(dict.fromkeys(nets))
+
+
+def hold_instances(cell, pins, holds, vdd, load_pf, netlist, vectors=None, period=None, slew=None):
+    """One instance per hold state. With `vectors` (how many periods the run has) its inputs
+    follow the state's set-up vectors and then stay at the hold values: a transient that brings
+    it there. Without, its inputs are DC at the hold values. Returns (lines, output probes,
+    {n: the instance's own top-level nets})."""
+    lines, probes, own = [], [], {}
     for n, h in enumerate(holds):
-        hn = {}
+        hn, mine = {}, []
         for p in cell.inputs:
-            if setup:
-                vals = [s[p] for s in h["setup"]] + [h["inputs"][p]]
+            if vectors:
+                vals = [s[p] for s in h["setup"]]
+                vals += [h["inputs"][p]] * (vectors - len(vals))
                 src = bench.steps_pwl(vals, period, slew, vdd, DELAY)
             else:
                 src = f"DC {h['inputs'][p] * vdd:g}"
             lines.append(f"VH{n}_{p} hsrc{n}_{p} 0 {src}")
             lines += bench.driver(f"h{n}_{p}", f"hsrc{n}_{p}", f"hin{n}_{p}")
             hn[p] = f"hin{n}_{p}"
+            mine += [f"drv_h{n}_{p}_m", f"hin{n}_{p}"]
         for o in cell.outputs:
             hn[o] = f"hout{n}_{o}"
             lines.append(f"CH{n}_{o} hout{n}_{o} 0 {load_pf}p")
-            lines.append(f".nodeset v(hout{n}_{o})={h['outputs'][o] * vdd:g}")
             probes.append(f"v(hout{n}_{o})")
-        for net, v in sorted((nodes or {}).get(n, {}).items()):
-            lines.append(f".nodeset v(xhold{n}.{net})={v:.6g}")
+            mine.append(f"hout{n}_{o}")
         lines.append(bench.dut(f"XHOLD{n}", cell, pins, hn, netlist=netlist))
-    return lines, probes
-
-
-def hold_setup_deck(cell, body, pins, c, holds, period, slew, load_pf, netlist="netlist",
-                    model_lib=ngutil.MODEL_LIB):
-    """The hold instances set up by a transient; every node of theirs written at its end."""
-    vdd = c["vdd"]
-    tstop = (max(len(h["setup"]) for h in holds) + 1) * period
-    lines = bench.header(f"yokecells sim gate, hold set-up: {cell.name} at {c['name']}", c, body, model_lib)
-    lines += [f"VPWR vpwr 0 {vdd}"]
-    inst, _ = hold_instances(cell, pins, holds, vdd, load_pf, netlist, setup=True, period=period, slew=slew)
-    lines += inst
-    lines += [f".tran 5p {tstop:g}n 0 20p", ".control", "run", "set wr_vecnames", "set wr_singlescale",
-              "wrdata nodes.txt all", "quit", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def read_hold_nodes(path, nholds):
-    """{n: {net: V}} of every inner node of XHOLD<n> at the end of the set-up run (ngspice's
-    `wrdata all` with vector names: a header of names, then rows)."""
-    try:
-        rows = [ln.split() for ln in pathlib.Path(path).read_text().splitlines() if ln.strip()]
-    except OSError as e:
-        raise ngutil.SimError(f"{path}: cannot read: {e}")
-    if len(rows) < 2:
-        raise ngutil.SimError(f"{path}: no data")
-    names, last = rows[0], rows[-1]
-    if len(last) != len(names):
-        raise ngutil.SimError(f"{path}: {len(names)} names but {len(last)} values in the last row")
-    out = {n: {} for n in range(nholds)}
-    for name, v in zip(names, last):
-        head, _, net = name.lower().partition(".")
-        if head.startswith("xhold") and head[5:].isdigit() and net and "#branch" not in net and "." not in net:
-            out[int(head[5:])][net] = float(v)
-    return out
+        own[n] = mine
+    return lines, probes, own
 
 
 def analog_deck(cell, body, pins, c, seq, holds, period, slew, load_pf, netlist="netlist",
-                model_lib=ngutil.MODEL_LIB, nodes=None):
+                model_lib=ngutil.MODEL_LIB):
+    """The vectors on the DUT, and the hold instances set up into their states alongside; every
+    node of the hold instances is written at the end (the next deck's nodesets)."""
     vdd = c["vdd"]
-    nvec = len(seq)
+    nvec = max([len(seq)] + [len(h["setup"]) + 1 for h in holds])
     tstop = nvec * period
     lines = bench.header(f"yokecells sim gate: {cell.name} at {c['name']}", c, body, model_lib)
     lines += [f"VPWR vpwr 0 {vdd}"]
     nets = {}
     for i, p in enumerate(cell.inputs):
-        vals = [v[i] for v in seq]
+        vals = [v[i] for v in seq] + [seq[-1][i]] * (nvec - len(seq))
         lines.append(f"VIN_{p} src_{p} 0 {bench.steps_pwl(vals, period, slew, vdd, DELAY)}")
         lines += bench.driver(p, f"src_{p}", f"in_{p}")
         nets[p] = f"in_{p}"
@@ -155,12 +147,28 @@ def analog_deck(cell, body, pins, c, seq, holds, period, slew, load_pf, netlist=
             lines.append(f".nodeset v(out_{o})={first[j] * vdd:g}")
     lines.append(bench.dut("XDUT", cell, pins, nets, netlist=netlist))
     probes = [f"v(out_{o})" for o in cell.outputs]
-    inst, hp = hold_instances(cell, pins, holds, vdd, load_pf, netlist, nodes=nodes)
+    inst, _, own = hold_instances(cell, pins, holds, vdd, load_pf, netlist, nvec, period, slew)
     lines += inst
-    probes += hp
-    lines += [f".tran 5p {tstop:g}n 0 20p", ".control", "run", f"wrdata wave.txt {' '.join(probes)}",
-              "quit", ".endc", ".end", ""]
-    return "\n".join(lines), tstop, len(probes)
+    inner = inner_nets(body, cell, pins)
+    node_names = [(n, x) for n in own for x in own[n]] + [(n, f"xhold{n}.{x}") for n in own for x in inner]
+    lines += [f".tran 5p {tstop:g}n 0 20p", ".control", "run", f"wrdata wave.txt {' '.join(probes)}"]
+    if node_names:
+        lines.append(f"wrdata nodes.txt {' '.join(f'v({x})' for _, x in node_names)}")
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines), tstop, len(probes), node_names
+
+
+def hold_deck(cell, body, pins, c, holds, load_pf, nodes, netlist="netlist", model_lib=ngutil.MODEL_LIB):
+    """The hold instances with DC inputs, solved by the operating point from nodesets on every
+    node (their values at the end of the set-up run): a cell that holds its state has a DC
+    solution there; a node kept only by charge does not, and the solve leaves it."""
+    lines = bench.header(f"yokecells sim gate, static hold: {cell.name} at {c['name']}", c, body, model_lib)
+    lines += [f"VPWR vpwr 0 {c['vdd']}"]
+    inst, probes, _ = hold_instances(cell, pins, holds, c["vdd"], load_pf, netlist)
+    lines += inst
+    lines += [f".nodeset v({x})={v:.6g}" for x, v in nodes]
+    lines += [".control", "op", f"wrdata hold.txt {' '.join(probes)}", "quit", ".endc", ".end", ""]
+    return "\n".join(lines), len(probes)
 
 
 def run_corner(cell, netlist, c, seq, model_out, period, slew, load_pf, margin, workdir,
@@ -176,15 +184,19 @@ def run_corner(cell, netlist, c, seq, model_out, period, slew, load_pf, margin, 
     res = {"model": c["model"], "temp_c": c["temp"], "vdd": vdd, "pass": False, "failures": [],
            "port_order_ok": bench.port_order_ok(cell, pins)}
     try:
-        nodes = None
-        if holds:
-            ngutil.run_ngspice(hold_setup_deck(cell, body, pins, c, holds, period, slew, load_pf, str(netlist),
-                                               model_lib), wd, "holdsetup")
-            nodes = read_hold_nodes(wd / "nodes.txt", len(holds))
-        deck, tstop, ncols = analog_deck(cell, body, pins, c, seq, holds, period, slew, load_pf, str(netlist),
-                                         model_lib, nodes)
+        deck, tstop, ncols, node_names = analog_deck(cell, body, pins, c, seq, holds, period, slew, load_pf,
+                                                     str(netlist), model_lib)
         ngutil.run_ngspice(deck, wd, "sim")
         t, cols = ngutil.read_wrdata(wd / "wave.txt", ncols)
+        hold_v = []
+        if holds:
+            _, nv = ngutil.read_wrdata(wd / "nodes.txt", len(node_names))
+            nodes = [(x, col[-1]) for (_, x), col in zip(node_names, nv)]
+            hdeck, nh = hold_deck(cell, body, pins, c, holds, load_pf, nodes, str(netlist), model_lib)
+            out = ngutil.run_ngspice(hdeck, wd, "hold")
+            res["hold_solve_stepped"] = "gmin stepping" in out.lower() or "source stepping" in out.lower()
+            _, hv = ngutil.read_wrdata(wd / "hold.txt", nh, min_rows=1)
+            hold_v = [col[-1] for col in hv]
     except ngutil.SimError as e:
         res["error"] = str(e)
         res["failures"].append(f"{c['name']}: {e}")
@@ -222,17 +234,17 @@ def run_corner(cell, netlist, c, seq, model_out, period, slew, load_pf, margin, 
             fails.append(f"{c['name']}: swing of {o}: high {r['high_v']} V (vdd {vdd:g}), low {r['low_v']} V, "
                          f"margin allowed {margin:g} V")
         outs[o] = r
-    hold_v, hold_bad = [], []
+    hold_list, hold_bad = [], []
     for n, h in enumerate(holds):
         vals = {}
         for j, o in enumerate(cell.outputs):
-            v = cols[nout + n * nout + j][-1]
+            v = hold_v[n * nout + j]
             vals[o] = round(v, 5)
             if (1 if v > vdd / 2 else 0) != h["outputs"][o]:
                 hold_bad.append({"inputs": h["inputs"], "output": o, "want": h["outputs"][o], "v": round(v, 4)})
                 fails.append(f"{c['name']}: static hold {fmt_in(cell, [h['inputs'][p] for p in cell.inputs])} "
-                             f"{o}={h['outputs'][o]} not kept: {o} at {v:.4f} V after {tstop:g} ns")
-        hold_v.append({"inputs": h["inputs"], "outputs": h["outputs"], "v": vals})
+                             f"{o}={h['outputs'][o]} not kept: {o} at {v:.4f} V at DC")
+        hold_list.append({"inputs": h["inputs"], "outputs": h["outputs"], "v": vals})
     highs = [r["high_v"] for r in outs.values() if r["high_v"] is not None]
     lows = [r["low_v"] for r in outs.values() if r["low_v"] is not None]
     res.update({
@@ -241,7 +253,7 @@ def run_corner(cell, netlist, c, seq, model_out, period, slew, load_pf, margin, 
         # whole-cell figures (the worst output): what the report reads
         "high_v": min(highs) if highs else None, "low_v": max(lows) if lows else None,
         "logic_margin_v": round(logic_margin, 5) if logic_margin is not None else None,
-        "mismatches": mism, "static_hold": hold_v, "static_hold_failures": hold_bad,
+        "mismatches": mism, "static_hold": hold_list, "static_hold_failures": hold_bad,
         "swing_ok": all(r["swing_ok"] for r in outs.values()),
     })
     res["high_margin_v"] = round(vdd - res["high_v"], 5) if highs else None

@@ -39,10 +39,11 @@ Result: `build/sim/<cell>/sim.json` (written atomically). One deck per corner of
   hide a diffusion input's (GDI) load on its driver; every output carries `block_sdc.output_load_pf`;
 - each output's settled high level within the cell's `targets.swing_margin_v` of vdd, its low
   level within it of 0;
-- one extra instance per `hold_states()` entry with DC inputs, started by the operating point
-  from nodesets on every output and every inner node (their values from a first run that sets the
-  instance up into the state); each output must keep its value to the end of the run. A node kept
-  only by charge (a cut keeper) has no DC solution at its held value, so it cannot pass.
+- static hold: one instance per `hold_states()` entry is set up into its state alongside the
+  vectors; a second deck then solves those instances at DC (inputs held, operating point only) from
+  nodesets on every node at their values at the end of the first run. A cell that holds its state
+  has a DC solution there; a node kept only by charge (a cut keeper) does not, and the solve
+  leaves it: every output must keep its value.
 
 Damage the gate catches (`tests/test_sim.py`): two inputs swapped on the `.subckt` line for every
 pair the definition finds not interchangeable (the failure names the vector; interchangeable
@@ -68,5 +69,6 @@ A corner where a procedure fails must be a row of `GAPS.md` with its measured fi
 now passes is stale. `tests/test_procedures.py` checks both ways, and runs each procedure just past
 its limit (must fail) and just inside it (must pass): `tol_v` below and above the measured offset,
 a stand-in netlist whose 1 output is reached through a weak (series) device, a settle limit below
-and above a measured settle time, a leak on an output, and `swing_margin_v` at half and twice
-the worst measured level at a passing function corner.
+and above a measured settle time, and at a passing function corner a leak on an output (100
+kohm, then sized from the output resistance that shows for a drop of 2x the swing margin, which
+must fail, and 0.5x, which must pass).
