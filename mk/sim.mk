@@ -41,7 +41,10 @@ model-update: $(LIB_MODEL)
 	cp $(LIB_MODEL) lib/yokecells.v
 
 report: $(foreach c,$(CELLS),$(BUILD)/reports/$(c).md)
-$(BUILD)/reports/%.md: $(BUILD)/sim/%/sim.json $(foreach c,$(CORNERS),lib/yokecells__$(c).lib) $(BUILD)/lib/yokecells.lef | kit
+# (every cell has a procedures.json: empty for a kind without procedures)
+$(BUILD)/reports/%.md: $(BUILD)/sim/%/sim.json $(BUILD)/sim/%/procedures.json \
+    $(foreach c,$(CORNERS),lib/yokecells__$(c).lib) $(BUILD)/lib/yokecells.lef $(BUILD)/cells/%/pex/$$*.pex.spice \
+    cells/%/cell.yaml scripts/report/make_report.py $(wildcard scripts/resim/figures.py) | kit
 	@mkdir -p $(dir $@)
 	$(PYTHON) scripts/report/make_report.py --cell $* --out $@
 report-update: report
