@@ -59,6 +59,14 @@ def kitform(lines):
                 out.extend(rects)
             moved = {}
             continue
+        if words[:1] == ["END"] and words[1:2] and not line.startswith(" ") and moved:
+            # a macro whose every net is a pin (a tie cell) has no OBS: give it one
+            out.append("  OBS\n")
+            for layer, rects in moved.items():
+                out.append(f"      LAYER {layer} ;\n")
+                out.extend(rects)
+            out.append("  END\n")
+            moved = {}
         out.append(line)
         i += 1
     if moved:
