@@ -38,3 +38,22 @@ gap  6   1                  # one empty routing slot in the diffusion node right
 Slots are 0.25 um apart (contact, gate, contact, ...). li1 rows: 0.425 (n contacts), 0.85, 1.19
 (gate contacts), 1.53, 1.87, 2.295 (p contacts); met1 and mcon on 0.85-1.87, which are the
 block router's met1 tracks, so every pin label sits where an L1M1 via lands.
+
+## What the library's cells get (yokegen output)
+
+| cell | sites | signal pins | note |
+|---|---|---|---|
+| yokecells__c2_1 | 9 | li1 + met1 | |
+| yokecells__gsrf2_1 | 12 | S, R li1; Q, Q_N li1 + met1 | two breaks (the S and R diffusion inputs each need a strip of their own), one `gap` so ns and nr can cross |
+| yokecells__tie_1 | 4 | li1 | two one-device columns; the kit's conb_1 is 3 sites |
+
+A stick that does not route: try the order of the blocks, which end of a series stack faces a
+shared rail, which node sits between two parallel fingers (the input or the output), and a
+one-slot `gap` where two nets must cross. For gsrf2_1 every order without a gap failed, and no
+order with up to two gap slots gave li1-only pins.
+
+What the generator cannot do yet, found while drawing these cells:
+- L above 0.23 um (the slot pitch): a long gate needs its neighbouring contacts one slot further
+  away. The SR latch study wanted L 0.3-0.45 nMOS (they conduct more at -40 C than L 0.15-0.23).
+- Different gate nets in one column (a split poly with gate contacts offset left and right at two
+  heights about 0.36 um apart): with it the tie cell would fit 3 sites.
