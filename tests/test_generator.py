@@ -43,6 +43,11 @@ BAD = {
     "bad_gate_mismatch.stick": (5, "n and p gates differ"),
     "bad_number.stick": (3, "W '0.6x' is not a number"),
     "bad_too_wide.stick": (5, "exceeds the row template"),
+    # split columns (n and p gates on two nets): just past the pMOS width limit, a split line on
+    # a column whose gates agree, a neighbour's gate contact too close to a split contact
+    "bad_split_too_wide.stick": (5, "at most 0.615 um"),
+    "bad_split_same_gate.stick": (4, "needs an n and a p device on different gates"),
+    "bad_split_crowded.stick": (7, "closer than three slots to a split contact"),
 }
 
 
@@ -57,6 +62,23 @@ def test_bad_stick_names_file_and_line(yokegen, tmp_path, case):
     assert why in p.stderr, p.stderr
     assert not out.exists()
     assert not list(tmp_path.iterdir()), "no half-written file may be left"
+
+
+def test_split_column_at_its_limit_generates(yokegen, tmp_path):
+    """pMOS W 0.615 in a split column (exactly licon.14 to its gate contact) passes, in 3 sites."""
+    out = tmp_path / "t.mag"
+    p = run_gen(yokegen, CASES / "split_ok.stick", out)
+    assert p.returncode == 0, p.stderr
+    assert "3 sites" in p.stdout, p.stdout
+    # two gate contacts (one each side of the one column) at two heights
+    lines = out.read_text().splitlines()
+    i = lines.index("<< polycont >>") + 1
+    cuts = []
+    while lines[i].startswith("rect "):
+        cuts.append([int(v) for v in lines[i].split()[1:]])
+        i += 1
+    assert len(cuts) == 2, cuts
+    assert len({c[1] for c in cuts}) == 2 and len({c[0] for c in cuts}) == 2, cuts
 
 
 def test_unroutable_net_is_named(yokegen, tmp_path):

@@ -72,6 +72,7 @@ Layout Placer::place(const Stick& s) const {
   for (int c = 1; c <= n; ++c) {
     const Device* d = s.at(c, DevType::nfet) ? s.at(c, DevType::nfet) : s.at(c, DevType::pfet);
     uses[d->gate]++;
+    if (s.isSplit(c)) uses[s.at(c, DevType::pfet)->gate]++;
   }
   for (const auto& p : s.pins) uses[p.name]++;
   for (int ti = 0; ti < 2; ++ti)
@@ -150,18 +151,61 @@ Layout Placer::place(const Stick& s) const {
   // contact and leaves li1 free at both gate slots.
   std::vector<int> contactSlot(n + 2, -1);
   for (int c = 1; c <= n; ++c) {
-    if (contactSlot[c] >= 0) continue;
+    if (contactSlot[c] >= 0 || s.isSplit(c)) continue;
     const Device* d = s.at(c, DevType::nfet) ? s.at(c, DevType::nfet) : s.at(c, DevType::pfet);
     const Device* e = c < n ? (s.at(c + 1, DevType::nfet) ? s.at(c + 1, DevType::nfet) : s.at(c + 1, DevType::pfet)) : nullptr;
-    bool bridge = e && e->gate == d->gate && boundary[c].first == boundary[c].second && !breaks[c];
+    bool bridge = e && !s.isSplit(c + 1) && e->gate == d->gate && boundary[c].first == boundary[c].second && !breaks[c];
     contactSlot[c] = bridge ? boundary[c].first : gateSlot[c];
     if (bridge) contactSlot[c + 1] = contactSlot[c];
+  }
+  // Split columns: the pads sit one slot either side of the gate, so every other gate contact
+  // must keep three slots from them (pad spacing), and the devices must leave the pads licon.14.
+  for (const auto& [c, line] : s.splits) {
+    const Device* nd = s.at(c, DevType::nfet);
+    const Device* pd = s.at(c, DevType::pfet);
+    const std::string where = s.file + ":" + std::to_string(line) + ": split column " + std::to_string(c);
+    if (kPDiffTop - units(pd->w) - (kSplitPPadY + licon_1 / 2) < licon_14p)
+      throw InputError(where + ": pfet W " + std::to_string(pd->w) +
+                       " leaves less than licon.14 to the p gate contact (at most 0.615 um)");
+    if (kSplitNPadY - licon_1 / 2 - (kNDiffBottom + units(nd->w)) < licon_14)
+      throw InputError(where + ": nfet W " + std::to_string(nd->w) +
+                       " leaves less than licon.14 to the n gate contact (at most 0.68 um)");
+    const int g = gateSlot[c];
+    if (g - 1 < 0 || g + 1 >= slots) throw InputError(where + ": no slot beside the gate for its contacts");
+    for (int o = 1; o <= n; ++o)
+      if (o != c && !s.isSplit(o) && (std::abs(contactSlot[o] - (g - 1)) < 3 || std::abs(contactSlot[o] - (g + 1)) < 3))
+        throw InputError(where + ": column " + std::to_string(o) +
+                         "'s gate contact is closer than three slots to a split contact (add a gap)");
+    for (const auto& [o, l2] : s.splits)
+      if (o != c && std::abs(gateSlot[o] - g) < 4)
+        throw InputError(where + ": split column " + std::to_string(o) + " is closer than four slots (add a gap)");
   }
   for (int c = 1; c <= n; ++c) {
     const Device* nd = s.at(c, DevType::nfet);
     const Device* pd = s.at(c, DevType::pfet);
     const Device* d = nd ? nd : pd;
     Coord l = units(d->l), gx = X(gateSlot[c]);
+    if (s.isSplit(c)) {
+      // Two poly pieces: p from its diffusion down to a bar at the top of its pad (left), n from
+      // its diffusion up to a bar at the bottom of its pad (right).
+      const Coord padW = licon_1 / 2 + licon_8, padH = licon_1 / 2 + licon_8a, bar = poly_1a;
+      const Coord xl = X(gateSlot[c] - 1), xr = X(gateSlot[c] + 1);
+      const Coord pTop = kSplitPPadY + padH, nBot = kSplitNPadY - padH;
+      L.add(Layer::poly, {gx - l / 2, pTop - bar, gx + l - l / 2, kPDiffTop + poly_8}, pd->gate);
+      L.add(Layer::poly, {xl, pTop - bar, gx, pTop}, pd->gate);
+      L.add(Layer::poly, {xl - padW, kSplitPPadY - padH, xl + padW, pTop}, pd->gate);
+      L.add(Layer::polycont, Rect::centered(xl, kSplitPPadY, 17, 17), pd->gate);
+      // li1 covers the contact and reaches down over the 1.53 grid node the router starts from
+      L.add(Layer::locali, {xl - 17 - li_5, L.grid.y[3] - 17, xl + 17 + li_5, kSplitPPadY + 17}, pd->gate);
+      L.terminals[pd->gate].push_back({gateSlot[c] - 1 + off, 3, 0});
+      L.add(Layer::poly, {gx - l / 2, kNDiffBottom - poly_8, gx + l - l / 2, nBot + bar}, nd->gate);
+      L.add(Layer::poly, {gx, nBot, xr, nBot + bar}, nd->gate);
+      L.add(Layer::poly, {xr - padW, nBot, xr + padW, kSplitNPadY + padH}, nd->gate);
+      L.add(Layer::polycont, Rect::centered(xr, kSplitNPadY, 17, 17), nd->gate);
+      L.add(Layer::locali, Rect::centered(xr, kSplitNPadY, 17 + li_5, 17), nd->gate);
+      L.terminals[nd->gate].push_back({gateSlot[c] + 1 + off, 2, 0});
+      continue;
+    }
     const Coord padLo = kPolyContactY - 17 - licon_8a, padHi = kPolyContactY + 17 + licon_8a;
     Coord bottom = nd ? kNDiffBottom - poly_8 : padLo;
     Coord top = pd ? kPDiffTop + poly_8 : padHi;

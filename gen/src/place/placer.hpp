@@ -15,6 +15,12 @@ class Placer {
   static constexpr Coord kPContactY = 459;    // p diffusion contact row centre
   static constexpr Coord kPolyContactY = 238; // gate contact row centre (1.19, on a met1 track)
   static constexpr Coord kSlotPitch = 50;     // contact-to-gate pitch 0.25
+  // A split column (n and p gates on two nets): the n gate's contact one slot right on the gate
+  // row (its NPC exactly the row's stripe: a contact lower leaves an NPC step that a kit
+  // neighbour's stripe meets at 0.255, npc.2), the p gate's one slot left at 1.55, 0.36 higher,
+  // so the two poly pieces clear poly.2 in the column and beside each other's contact.
+  static constexpr Coord kSplitPPadY = 310;
+  static constexpr Coord kSplitNPadY = 238;
   Layout place(const Stick& s) const;
 };
 

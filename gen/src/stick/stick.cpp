@@ -106,6 +106,12 @@ Stick readStick(const std::string& path) {
       if (c < 1 || c != std::floor(c) || n < 1 || n != std::floor(n) || n > 8)
         fail(path, line, "gap needs a column >= 1 and 1..8 slots");
       s.gaps[static_cast<int>(c)] += static_cast<int>(n);
+    } else if (kw == "split") {
+      if (tok.size() != 2) fail(path, line, "expected: split <column>");
+      double c = number(path, line, "column", tok[1]);
+      if (c < 1 || c != std::floor(c)) fail(path, line, "split needs a column >= 1");
+      if (s.splits.count(static_cast<int>(c))) fail(path, line, "column " + tok[1] + " split twice");
+      s.splits[static_cast<int>(c)] = line;
     } else {
       fail(path, line, "unknown keyword '" + kw + "'");
     }
@@ -117,14 +123,18 @@ Stick readStick(const std::string& path) {
     const Device* nd = s.at(c, DevType::nfet);
     const Device* pd = s.at(c, DevType::pfet);
     if (!nd && !pd) fail(path, line, "column " + std::to_string(c) + " has no device");
-    if (nd && pd && nd->gate != pd->gate)
+    if (nd && pd && nd->gate != pd->gate && !s.isSplit(c))
       fail(path, pd->line, "column " + std::to_string(c) + ": n and p gates differ (" + nd->gate + " vs " +
-                               pd->gate + "); a column is one poly line");
+                               pd->gate + "); a column is one poly line unless a `split` line says otherwise");
+    if (s.isSplit(c) && !(nd && pd && nd->gate != pd->gate))
+      fail(path, s.splits.at(c), "split column " + std::to_string(c) + " needs an n and a p device on different gates");
     if (nd && pd && std::fabs(nd->l - pd->l) > 1e-9)
       fail(path, pd->line, "column " + std::to_string(c) + ": n and p L differ; a column is one poly line");
   }
   for (const auto& [c, k] : s.gaps)
     if (c > n) fail(path, line, "gap after column " + std::to_string(c) + " which does not exist");
+  for (const auto& [c, l] : s.splits)
+    if (c > n) fail(path, l, "split column " + std::to_string(c) + " does not exist");
   std::set<std::string> nets;
   for (const auto& d : s.devices) nets.insert({d.gate, d.left, d.right});
   for (const auto& p : s.pins)

@@ -37,9 +37,11 @@ struct Stick {
   std::vector<Pin> pins;
   std::vector<Device> devices;
   std::map<int, int> gaps;   // column -> extra empty slots in the diffusion node right of it
+  std::map<int, int> splits; // column -> line of its `split` line: n and p gates on two nets
   int columns() const;
   const Device* at(int column, DevType t) const;
   bool isPin(const std::string& net) const;
+  bool isSplit(int column) const { return splits.count(column) > 0; }
 };
 
 Stick readStick(const std::string& path);

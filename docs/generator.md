@@ -32,6 +32,12 @@ gap  6   1                  # one empty routing slot in the diffusion node right
   (net used only there) gets none.
 - W runs from 0.42 (narrower devices extract as special_ devices) to 0.655 (n) / 0.975 (p), the
   row template's limits; L up to 0.23 keeps licon.11a to the contacts.
+- `split <col>` lets that column's n and p devices take two gate nets (without it, differing
+  gates are refused): the poly is cut between the rows, the p gate's contact sits one slot left
+  of the column at y 1.55 and the n gate's one slot right at 1.19, each on a bar from its own
+  piece. The p diffusion must then stay at most 0.615 wide (licon.14 to that contact), and every
+  other gate contact three slots from the two split contacts (a split column four slots from
+  another). The tie cell uses it: one column, 3 sites.
 
 ## Grid
 
@@ -45,15 +51,14 @@ block router's met1 tracks, so every pin label sits where an L1M1 via lands.
 |---|---|---|---|
 | yokecells__c2_1 | 9 | li1 + met1 | |
 | yokecells__gsrf2_1 | 12 | S, R li1; Q, Q_N li1 + met1 | two breaks (the S and R diffusion inputs each need a strip of their own), one `gap` so ns and nr can cross |
-| yokecells__tie_1 | 4 | li1 | two one-device columns; the kit's conb_1 is 3 sites |
+| yokecells__tie_1 | 3 | li1 | one `split` column (two one-device columns took 4 sites) |
 
 A stick that does not route: try the order of the blocks, which end of a series stack faces a
 shared rail, which node sits between two parallel fingers (the input or the output), and a
-one-slot `gap` where two nets must cross. For gsrf2_1 every order without a gap failed, and no
-order with up to two gap slots gave li1-only pins.
+one-slot `gap` where two nets must cross. For gsrf2_1 every order with two breaks and no gap
+failed, and none with one gap slot, or two in the combinations tried, gave li1-only pins.
 
 What the generator cannot do yet, found while drawing these cells:
 - L above 0.23 um (the slot pitch): a long gate needs its neighbouring contacts one slot further
-  away. The SR latch study wanted L 0.3-0.45 nMOS (they conduct more at -40 C than L 0.15-0.23).
-- Different gate nets in one column (a split poly with gate contacts offset left and right at two
-  heights about 0.36 um apart): with it the tie cell would fit 3 sites.
+  away. The SR latch study tried L 0.3-0.45 GDI devices: they conduct more at -40 C than L
+  0.15-0.23, but that design bumped its outputs (see its cell.yaml), so it was not needed.
