@@ -17,6 +17,11 @@ make          # build the generator, generate every cell, write all views, sign 
 make test     # run every test; ends with the line `N passed, N failed`
 ```
 
+`make -jN` spreads cells and steps over N cores (every Magic, KLayout, netgen and ngspice run is
+single-threaded; `make test` uses all of `nproc` for the build and as many pytest workers).
+Every step is incremental per cell: a changed cell is regenerated, signed off and characterized
+alone.
+
 Both stop with a message containing `nokit` when `$PDK_ROOT/sky130A` is missing or incomplete.
 
 ## Steps (each a make target)
@@ -32,12 +37,23 @@ Both stop with a message containing `nokit` when `$PDK_ROOT/sky130A` is missing 
 | `report` | per-cell reports in `build/reports/` (`report-update` copies to `reports/`) |
 | `block` | the routed Muller pipeline proof block in `build/block/` |
 
+## Cells are data
+
+A cell is one folder, `cells/<cell>/`: its definition `cell.yaml` (ports and roles, kind,
+function or state table, forbidden inputs, drive, targets, procedure parameters, planted
+faults), its stick source and its hand schematic. Every step derives what it needs from the
+definition (`scripts/cell/celldef.py`; see `docs/cells.md`): the characterizer's arcs and
+leakage states, the Verilog model, the sim vectors, the re-simulation, the report rows and the
+tests' parametrization. Adding a cell of a known kind is adding a folder; `make` and `make test`
+pick it up.
+
 ## Layout of the repository
 
-- `cells/<cell>/`: every source view of one cell: stick source, hand schematic, Verilog model,
-  characterization description.
+- `cells/<cell>/`: the cell's definition, stick source and hand schematic.
 - `gen/`: the layout generator (see `docs/generator.md`); `char/`: the characterizer.
-- `spec/yokecells.yaml`: corners, RC, derates, limits, block SDC values, per-cell targets.
+- `spec/yokecells.yaml`: library-wide values: corners, RC, derates, limits, block SDC values,
+  function-only corners (per-cell targets live in each `cell.yaml`).
 - `lib/`: the committed LEF and Liberty; `reports/`: per-cell reports.
 - `flow/block/`: the proof block; `scripts/`: sign-off, simulation and report scripts.
 - `tests/`: the gates (see `docs/signoff.md`); `GAPS.md`: figures not yet met.
+- `reports/`: per-cell datasheets and `ci-cost.md` (wall time per stage, cost of one more cell).
