@@ -1,9 +1,8 @@
 #include "decks.hpp"
 
 #include <cmath>
-#include <fstream>
+#include <functional>
 #include <regex>
-#include <set>
 #include <sstream>
 
 #include "util.hpp"
@@ -13,6 +12,21 @@ namespace yc {
 std::string edge_key(const std::string& related, const std::string& output, bool rise) {
     return related + ">" + output + (rise ? "+" : "-");
 }
+std::string cap_key(const std::string& pin, bool rises) { return pin + (rises ? "+" : "-"); }
+
+// gmin 1e-15: ngspice's default 1e-12 adds ~1.8 pA per reverse-biased junction, several times
+// the real leakage of a small cell. Set "default" keeps ngspice's other tolerances; "tight"
+// lowers them until the current tolerance is far below the leakage currents themselves.
+const LeakTolerances kLeakSets[2] = {
+    {"default", "gmin=1e-15 reltol=1e-3 abstol=1e-15 vntol=1e-6"},
+    {"tight", "gmin=1e-15 reltol=1e-5 abstol=1e-16 vntol=1e-8"},
+};
+const double kLeakAgreeRel = 0.01;     // 1%
+const double kLeakAgreeAbsNw = 1e-5;   // 0.01 pW
+const double kKclRel = 1e-3;           // 0.1% of the current through the cell
+const double kKclAbsA = 1e-15;         // 1 fA
+
+double other_load_pf(const Job& job) { return job.loads_pf.front(); }
 
 namespace {
 
@@ -22,17 +36,18 @@ constexpr double kNs = 1e-9;
 constexpr double kStepS = 2e-12;
 
 std::string node(const Context& ctx, int k, const std::string& pin) {
-    const CharCell& c = *ctx.cell;
+    const Cell& c = ctx.job->cell;
     std::string p = lower(pin);
     if (c.is_input(pin)) return "i" + std::to_string(k) + "_" + p;
     if (c.is_output(pin)) return "o" + std::to_string(k) + "_" + p;
-    if (c.is_supply(pin)) return "s" + std::to_string(k);
+    if (c.is_high_rail(pin)) return "s" + std::to_string(k);
     return "0";  // primary ground and pwell
 }
 
 std::string header(const Context& ctx, const std::string& what) {
     std::ostringstream o;
-    o << "* yokechar: " << ctx.cell->name << " " << what << " at " << ctx.corner->name << "\n"
+    o << "* yokechar: " << ctx.job->cell.name << " " << what << " at " << ctx.corner->name << "\n"
+      << "* job: " << ctx.job->path << "\n"
       << "* netlist under test: " << ctx.netlist << "\n"
       << ".lib " << ctx.pdk_root << "/sky130A/libs.tech/combined/sky130.lib.spice " << ctx.corner->model << "\n"
       << ".include " << ctx.netlist << "\n"
@@ -40,136 +55,200 @@ std::string header(const Context& ctx, const std::string& what) {
     return o.str();
 }
 
-std::string instance(const Context& ctx, int k) {
+std::string instance(const Context& ctx, int k, const std::function<std::string(const std::string&)>& nodes) {
     std::ostringstream o;
     o << "X" << k;
-    for (const auto& p : ctx.net_pins) o << " " << node(ctx, k, p);
-    o << " " << ctx.cell->name << "\n";
+    for (const auto& p : ctx.net_pins) o << " " << nodes(p);
+    o << " " << ctx.job->cell.name << "\n";
     return o.str();
 }
 
 // Full 0-100% ramp time that gives the table's lower-upper threshold slew.
-double ramp_s(const Spec& s, double slew_ns) {
-    return slew_ns * kNs / ((s.slew_upper_pct - s.slew_lower_pct) / 100.0);
+double ramp_s(const Job& j, double slew_ns) {
+    return slew_ns * kNs / ((j.slew_upper_pct - j.slew_lower_pct) / 100.0);
 }
 
-struct Timeline {
-    double t_last = 0;  // start of the measured ramp
-    double t_end = 0;   // window end
-};
-
-Timeline timeline(const Context& ctx, const ArcEdge& e) {
-    Timeline t;
-    t.t_last = (e.steps.size() - 1) * ctx.cell->prep_ns * kNs;
-    t.t_end = t.t_last + ramp_s(*ctx.spec, ctx.spec->slews_ns.back()) + ctx.cell->settle_ns * kNs;
-    return t;
+double t_last(const Context& ctx, const std::vector<Vector>& steps) {
+    return (steps.size() - 1) * ctx.job->cell.prep_ns * kNs;
+}
+double t_end(const Context& ctx, const std::vector<Vector>& steps) {
+    return t_last(ctx, steps) + ramp_s(*ctx.job, ctx.job->slews_ns.back()) + ctx.job->cell.settle_ns * kNs;
 }
 
-std::string fmt_name(const char* kind, size_t i, size_t j) {
-    return std::string(kind) + std::to_string(i) + "_" + std::to_string(j);
+std::string fmt_name(const std::string& kind, size_t i, size_t j) {
+    return kind + std::to_string(i) + "_" + std::to_string(j);
 }
 
-}  // namespace
-
-Deck edge_deck(const Context& ctx, int edge_index, const std::string& dir) {
-    const Spec& s = *ctx.spec;
-    const CharCell& c = *ctx.cell;
-    const ArcEdge& e = c.edges.at(edge_index);
+// Piecewise-linear sources of every input for one instance: DC start, preparation steps with
+// the fastest table slew every prep_ns, the measured step with `slew_ns`.
+std::string input_sources(const Context& ctx, int k, const std::vector<Vector>& steps, double slew_ns) {
+    const Job& j = *ctx.job;
+    const Cell& c = j.cell;
     const double vdd = ctx.corner->vdd;
-    const Timeline tl = timeline(ctx, e);
-    const double prep_ramp = ramp_s(s, s.slews_ns.front());
-    const double vd = vdd * s.delay_pct / 100.0, vlo = vdd * s.slew_lower_pct / 100.0,
-                 vhi = vdd * s.slew_upper_pct / 100.0;
-    const bool rel_rise = e.related_rises();
+    std::ostringstream o;
+    for (const auto& in : c.inputs) {
+        int v = steps[0].at(in);
+        o << "V" << k << "_" << lower(in) << " " << node(ctx, k, in) << " 0 pwl(0 " << sp(v * vdd);
+        for (size_t st = 1; st < steps.size(); ++st) {
+            auto it = steps[st].find(in);
+            if (it == steps[st].end()) continue;
+            double t0 = st * c.prep_ns * kNs;
+            double r = st + 1 == steps.size() ? ramp_s(j, slew_ns) : ramp_s(j, j.slews_ns.front());
+            o << " " << sp(t0) << " " << sp(v * vdd) << " " << sp(t0 + r) << " " << sp(it->second * vdd);
+            v = it->second;
+        }
+        o << ")\n";
+    }
+    return o.str();
+}
+
+Deck edge_deck(const Context& ctx, int ai, int ei, const std::string& dir) {
+    const Job& j = *ctx.job;
+    const Cell& c = j.cell;
+    const Edge& e = c.arcs.at(ai).edges.at(ei);
+    const double vdd = ctx.corner->vdd;
+    const double tl = t_last(ctx, e.steps), te = t_end(ctx, e.steps);
+    const double vd = vdd * j.delay_pct / 100.0, vlo = vdd * j.slew_lower_pct / 100.0,
+                 vhi = vdd * j.slew_upper_pct / 100.0;
     const std::string orise = e.output_rises ? "rise=1" : "fall=1";
-    const std::string irise = rel_rise ? "rise=1" : "fall=1";
+    const std::string irise = e.related_rises ? "rise=1" : "fall=1";
+    const std::string what = e.related + "->" + e.output + (e.output_rises ? " rise" : " fall");
 
     Deck d;
+    d.kind = DeckKind::Edge;
     d.dir = dir;
-    d.edge = edge_index;
-    d.title = ctx.corner->name + " " + c.name + " " + e.related + "->" + e.output + (e.output_rises ? " rise" : " fall");
+    d.arc = ai;
+    d.edge = ei;
+    d.title = ctx.corner->name + " " + c.name + " " + what;
     std::ostringstream o;
-    o << header(ctx, e.related + "->" + e.output + (e.output_rises ? " rise" : " fall"));
-    o << "* steps every " << c.prep_ns << " ns; measured edge at " << sp(tl.t_last) << " s; window to "
-      << sp(tl.t_end) << " s\n";
+    o << header(ctx, what) << "* from " << e.where << "; steps every " << c.prep_ns << " ns; measured edge at "
+      << sp(tl) << " s; window to " << sp(te) << " s\n";
+    o << "* outputs not under measurement carry " << sp(other_load_pf(j)) << " pF\n";
     int k = 0;
-    for (size_t i = 0; i < s.slews_ns.size(); ++i) {
-        for (size_t j = 0; j < s.loads_pf.size(); ++j, ++k) {
-            o << "* point slew " << s.slews_ns[i] << " ns, load " << s.loads_pf[j] << " pF\n";
+    for (size_t i = 0; i < j.slews_ns.size(); ++i) {
+        for (size_t l = 0; l < j.loads_pf.size(); ++l, ++k) {
+            o << "* point slew " << j.slews_ns[i] << " ns, load " << j.loads_pf[l] << " pF\n";
             o << "Vs" << k << " s" << k << " 0 " << sp(vdd) << "\n";
-            for (const auto& in : c.inputs) {
-                int v = e.steps[0].at(in);
-                o << "V" << k << "_" << lower(in) << " " << node(ctx, k, in) << " 0 pwl(0 " << sp(v * vdd);
-                for (size_t st = 1; st < e.steps.size(); ++st) {
-                    auto it = e.steps[st].find(in);
-                    if (it == e.steps[st].end()) continue;
-                    double t0 = st * c.prep_ns * kNs;
-                    bool measured = st + 1 == e.steps.size();
-                    double r = measured ? ramp_s(s, s.slews_ns[i]) : prep_ramp;
-                    o << " " << sp(t0) << " " << sp(v * vdd) << " " << sp(t0 + r) << " " << sp(it->second * vdd);
-                    v = it->second;
-                }
-                o << ")\n";
-            }
-            o << instance(ctx, k);
-            o << "Cl" << k << " " << node(ctx, k, e.output) << " 0 " << sp(s.loads_pf[j] * 1e-12) << "\n";
+            o << input_sources(ctx, k, e.steps, j.slews_ns[i]);
+            o << instance(ctx, k, [&](const std::string& p) { return node(ctx, k, p); });
+            for (const auto& out : c.outputs)
+                o << "Cl" << k << "_" << lower(out) << " " << node(ctx, k, out) << " 0 "
+                  << sp((out == e.output ? j.loads_pf[l] : other_load_pf(j)) * 1e-12) << "\n";
             const std::string in = "v(" + node(ctx, k, e.related) + ")", out = "v(" + node(ctx, k, e.output) + ")";
-            const std::string td = " td=" + sp(tl.t_last);
-            o << ".meas tran " << fmt_name("d", i, j) << " trig " << in << " val=" << sp(vd) << td << " " << irise
+            const std::string td = " td=" + sp(tl);
+            o << ".meas tran " << fmt_name("d", i, l) << " trig " << in << " val=" << sp(vd) << td << " " << irise
               << " targ " << out << " val=" << sp(vd) << td << " " << orise << "\n";
             if (e.output_rises)
-                o << ".meas tran " << fmt_name("t", i, j) << " trig " << out << " val=" << sp(vlo) << td
+                o << ".meas tran " << fmt_name("t", i, l) << " trig " << out << " val=" << sp(vlo) << td
                   << " rise=1 targ " << out << " val=" << sp(vhi) << td << " rise=1\n";
             else
-                o << ".meas tran " << fmt_name("t", i, j) << " trig " << out << " val=" << sp(vhi) << td
+                o << ".meas tran " << fmt_name("t", i, l) << " trig " << out << " val=" << sp(vhi) << td
                   << " fall=1 targ " << out << " val=" << sp(vlo) << td << " fall=1\n";
-            o << ".meas tran " << fmt_name("e", i, j) << " integ i(Vs" << k << ") from=" << sp(tl.t_last)
-              << " to=" << sp(tl.t_end) << "\n";
-            o << ".meas tran " << fmt_name("c", i, j) << " integ i(V" << k << "_" << lower(e.related)
-              << ") from=" << sp(tl.t_last) << " to=" << sp(tl.t_end) << "\n";
-            o << ".meas tran " << fmt_name("qa", i, j) << " find " << out << " at=" << sp(tl.t_last) << "\n";
-            o << ".meas tran " << fmt_name("qb", i, j) << " find " << out << " at=" << sp(tl.t_end) << "\n";
+            o << ".meas tran " << fmt_name("e", i, l) << " integ i(Vs" << k << ") from=" << sp(tl) << " to=" << sp(te)
+              << "\n";
+            o << ".meas tran " << fmt_name("c", i, l) << " integ i(V" << k << "_" << lower(e.related)
+              << ") from=" << sp(tl) << " to=" << sp(te) << "\n";
+            for (size_t oi = 0; oi < c.outputs.size(); ++oi) {
+                const std::string ov = "v(" + node(ctx, k, c.outputs[oi]) + ")";
+                o << ".meas tran " << fmt_name("qa" + std::to_string(oi) + "_", i, l) << " find " << ov
+                  << " at=" << sp(tl) << "\n";
+                o << ".meas tran " << fmt_name("qb" + std::to_string(oi) + "_", i, l) << " find " << ov
+                  << " at=" << sp(te) << "\n";
+            }
         }
     }
-    o << ".tran " << sp(kStepS) << " " << sp(tl.t_end) << " 0 " << sp(kStepS) << "\n.end\n";
+    o << ".tran " << sp(kStepS) << " " << sp(te) << " 0 " << sp(kStepS) << "\n.end\n";
     d.text = o.str();
     return d;
 }
 
-Deck leak_deck(const Context& ctx, const std::string& dir) {
-    const CharCell& c = *ctx.cell;
+// A pin-capacitance edge that switches no output: one instance at the capacitance slew, every
+// output at the fixed other-output load.
+Deck cap_deck(const Context& ctx, int ci, const std::string& dir) {
+    const Job& j = *ctx.job;
+    const Cell& c = j.cell;
+    const CapEdge& e = c.cap_edges.at(ci);
+    const double vdd = ctx.corner->vdd;
+    const double tl = t_last(ctx, e.steps), te = t_end(ctx, e.steps);
+    const std::string what = e.pin + (e.rises ? " rise" : " fall") + " (pin capacitance)";
+    Deck d;
+    d.kind = DeckKind::Cap;
+    d.dir = dir;
+    d.cap = ci;
+    d.title = ctx.corner->name + " " + c.name + " " + what;
+    std::ostringstream o;
+    o << header(ctx, what) << "* from " << e.where << "; measured edge at " << sp(tl) << " s; window to " << sp(te)
+      << " s\n";
+    const int k = 0;
+    o << "Vs0 s0 0 " << sp(vdd) << "\n";
+    o << input_sources(ctx, k, e.steps, j.slews_ns.at(c.cap_slew_index));
+    o << instance(ctx, k, [&](const std::string& p) { return node(ctx, k, p); });
+    for (const auto& out : c.outputs)
+        o << "Cl0_" << lower(out) << " " << node(ctx, k, out) << " 0 " << sp(other_load_pf(j) * 1e-12) << "\n";
+    o << ".meas tran c integ i(V0_" << lower(e.pin) << ") from=" << sp(tl) << " to=" << sp(te) << "\n";
+    for (size_t oi = 0; oi < c.outputs.size(); ++oi) {
+        const std::string ov = "v(" + node(ctx, k, c.outputs[oi]) + ")";
+        o << ".meas tran qa" << oi << " find " << ov << " at=" << sp(tl) << "\n";
+        o << ".meas tran qb" << oi << " find " << ov << " at=" << sp(te) << "\n";
+    }
+    o << ".tran " << sp(kStepS) << " " << sp(te) << " 0 " << sp(kStepS) << "\n.end\n";
+    d.text = o.str();
+    return d;
+}
+
+// Source names of a leakage instance: every pg pin and every input gets its own source, so the
+// currents of all of them can be summed (KCL) and weighed by their voltage (power).
+struct LeakSource {
+    std::string name, node, pin;
+    double volts;
+};
+
+std::vector<LeakSource> leak_sources(const Context& ctx, int k) {
+    const Cell& c = ctx.job->cell;
+    const Leak& st = c.leaks.at(k);
+    const double vdd = ctx.corner->vdd;
+    std::vector<LeakSource> v;
+    for (const auto& p : ctx.net_pins) {
+        std::string n = "n" + std::to_string(k) + "_" + lower(p);
+        if (c.pg_pin(p)) v.push_back({"V" + std::to_string(k) + "_" + lower(p), n, p, c.is_high_rail(p) ? vdd : 0.0});
+        else if (c.is_input(p)) v.push_back({"V" + std::to_string(k) + "_" + lower(p), n, p, st.values.at(p) * vdd});
+    }
+    return v;
+}
+
+Deck leak_deck(const Context& ctx, int set, const std::string& dir) {
+    const Cell& c = ctx.job->cell;
     const double vdd = ctx.corner->vdd;
     Deck d;
+    d.kind = DeckKind::Leak;
     d.dir = dir;
-    d.title = ctx.corner->name + " " + c.name + " leakage";
-    std::ostringstream o;
-    o << header(ctx, "leakage states");
-    std::ostringstream ctl;
+    d.set = set;
+    d.title = ctx.corner->name + " " + c.name + " leakage (" + kLeakSets[set].name + " tolerances)";
+    std::ostringstream o, ctl;
+    o << header(ctx, std::string("leakage states, ") + kLeakSets[set].name + " tolerances");
+    o << ".options " << kLeakSets[set].options << "\n";
     for (size_t k = 0; k < c.leaks.size(); ++k) {
-        const auto& st = c.leaks[k];
-        o << "* state";
+        const Leak& st = c.leaks[k];
+        o << "* state " << k << " (" << st.where << ")";
         for (const auto& v : st.values) o << " " << v.first << "=" << v.second;
-        o << "\nVs" << k << " s" << k << " 0 " << sp(vdd) << "\n";
-        for (const auto& in : c.inputs)
-            o << "V" << k << "_" << lower(in) << " " << node(ctx, k, in) << " 0 " << sp(st.values.at(in) * vdd) << "\n";
-        o << instance(ctx, k);
-        // A held output (a state the inputs do not force) is steered by a nodeset.
-        for (const auto& out : c.outputs) {
-            auto it = st.values.find(out);
-            if (it != st.values.end())
-                o << ".nodeset v(" << node(ctx, k, out) << ")=" << sp(it->second * vdd) << "\n";
-        }
-        ctl << "let lk" << k << " = -i(Vs" << k << ")*" << sp(vdd) << "\nprint lk" << k << "\n";
+        o << "\n";
+        auto src = leak_sources(ctx, static_cast<int>(k));
+        for (const auto& s : src) o << s.name << " " << s.node << " 0 " << sp(s.volts) << "\n";
+        o << instance(ctx, static_cast<int>(k),
+                      [&](const std::string& p) { return "n" + std::to_string(k) + "_" + lower(p); });
+        // Every output's level is chosen by a nodeset: that is how a held state is selected.
         for (const auto& out : c.outputs)
-            ctl << "let lv" << k << "_" << lower(out) << " = v(" << node(ctx, k, out) << ")\nprint lv" << k << "_"
-                << lower(out) << "\n";
+            o << ".nodeset v(n" << k << "_" << lower(out) << ")=" << sp(st.values.at(out) * vdd) << "\n";
+        for (size_t i = 0; i < src.size(); ++i)
+            ctl << "let li" << k << "_" << i << " = -i(" << lower(src[i].name) << ")\nprint li" << k << "_" << i << "\n";
+        for (const auto& out : c.outputs)
+            ctl << "let lv" << k << "_" << lower(out) << " = v(n" << k << "_" << lower(out) << ")\nprint lv" << k
+                << "_" << lower(out) << "\n";
     }
     o << ".control\nop\n" << ctl.str() << ".endc\n.end\n";
     d.text = o.str();
     return d;
 }
-
-namespace {
 
 std::map<std::string, double> read_measures(const std::string& log) {
     std::map<std::string, double> m;
@@ -186,11 +265,39 @@ std::map<std::string, double> read_measures(const std::string& log) {
     return m;
 }
 
+// Arc edges driven by the same stimulus (related pin and steps) as edge (ai, ei): the outputs
+// one input event switches together, e.g. Q and Q_N of a latch.
+std::vector<const Edge*> siblings(const Cell& c, const Edge& e) {
+    std::vector<const Edge*> v;
+    for (const auto& a : c.arcs)
+        for (const auto& x : a.edges)
+            if (x.related == e.related && x.steps == e.steps) v.push_back(&x);
+    return v;
+}
+
 }  // namespace
 
+std::vector<Deck> plan_decks(const Context& ctx, const std::string& base) {
+    const Cell& c = ctx.job->cell;
+    std::vector<Deck> decks;
+    for (size_t a = 0; a < c.arcs.size(); ++a)
+        for (size_t e = 0; e < c.arcs[a].edges.size(); ++e) {
+            const Edge& ed = c.arcs[a].edges[e];
+            decks.push_back(edge_deck(ctx, static_cast<int>(a), static_cast<int>(e),
+                                      base + "/" + ed.related + "_" + ed.output + (ed.output_rises ? "_rise" : "_fall")));
+        }
+    for (size_t i = 0; i < c.cap_edges.size(); ++i) {
+        const CapEdge& ce = c.cap_edges[i];
+        if (!ce.switches.empty()) continue;  // taken from the arc edge's deck
+        decks.push_back(cap_deck(ctx, static_cast<int>(i), base + "/cap_" + ce.pin + (ce.rises ? "_rise" : "_fall")));
+    }
+    for (int s = 0; s < 2; ++s) decks.push_back(leak_deck(ctx, s, base + "/leakage_" + kLeakSets[s].name));
+    return decks;
+}
+
 void parse_deck(const Context& ctx, const Deck& d, CellResult& res) {
-    const Spec& s = *ctx.spec;
-    const CharCell& c = *ctx.cell;
+    const Job& j = *ctx.job;
+    const Cell& c = j.cell;
     const double vdd = ctx.corner->vdd;
     const std::string log = d.dir + "/ngspice.log";
     auto m = read_measures(log);
@@ -200,48 +307,120 @@ void parse_deck(const Context& ctx, const Deck& d, CellResult& res) {
             fail(log + ": measurement '" + name + "' missing or failed (" + d.title + "; deck " + d.dir + "/deck.sp)");
         return it->second;
     };
-    if (d.edge < 0) {
-        res.leak_nw.assign(c.leaks.size(), 0);
+    auto where = [&](const std::string& w) { return j.path + ": " + w + ": " + d.title + ": "; };
+
+    if (d.kind == DeckKind::Leak) {
+        LeakSolve& ls = res.leak[d.set];
         for (size_t k = 0; k < c.leaks.size(); ++k) {
             for (const auto& out : c.outputs) {
                 double v = get("lv" + std::to_string(k) + "_" + lower(out));
-                auto it = c.leaks[k].values.find(out);
-                if (it != c.leaks[k].values.end() && std::fabs(v - it->second * vdd) > 0.05 * vdd)
-                    fail_at(c.path, c.leaks[k].line, "leakage state not held at " + ctx.corner->name + ": " + out +
-                                                         " = " + sp(v) + " V (log " + log + ")");
+                if (std::fabs(v - c.leaks[k].values.at(out) * vdd) > 0.05 * vdd)
+                    fail(where(c.leaks[k].where) + "state not held: " + out + " = " + sp(v) + " V (deck " + d.dir +
+                         "/deck.sp)");
             }
-            res.leak_nw[k] = get("lk" + std::to_string(k)) * 1e9;
+            auto src = leak_sources(ctx, static_cast<int>(k));
+            double p = 0, sup = 0, sum = 0, abs_sum = 0;
+            for (size_t i = 0; i < src.size(); ++i) {
+                double cur = get("li" + std::to_string(k) + "_" + std::to_string(i));  // delivered by the source
+                p += src[i].volts * cur;
+                const PgPin* g = c.pg_pin(src[i].pin);
+                if (g && c.is_high_rail(src[i].pin)) sup += vdd * cur;
+                sum += cur;
+                abs_sum += std::fabs(cur);
+            }
+            ls.power_nw.push_back(p * 1e9);
+            ls.supply_nw.push_back(sup * 1e9);
+            ls.kcl_a.push_back(sum);
+            ls.through_a.push_back(abs_sum / 2);
         }
         return;
     }
-    const ArcEdge& e = c.edges.at(d.edge);
-    const size_t ns = s.slews_ns.size(), nl = s.loads_pf.size();
+
+    if (d.kind == DeckKind::Cap) {
+        const CapEdge& e = c.cap_edges.at(d.cap);
+        for (size_t oi = 0; oi < c.outputs.size(); ++oi) {
+            double qa = get("qa" + std::to_string(oi)), qb = get("qb" + std::to_string(oi));
+            bool rail = std::fabs(qa) <= 0.02 * vdd || std::fabs(qa - vdd) <= 0.02 * vdd;
+            if (!rail || std::fabs(qb - qa) > 0.02 * vdd)
+                fail(where(e.where) + "output " + c.outputs[oi] + " should stay at a rail across this edge (" + sp(qa) +
+                     " V before, " + sp(qb) + " V after; deck " + d.dir + "/deck.sp)");
+        }
+        double sign = e.rises ? -1.0 : 1.0;  // the source current is negative while it charges the pin
+        res.cap_pf[cap_key(e.pin, e.rises)] = sign * get("c") / vdd * 1e12;
+        return;
+    }
+
+    const Edge& e = c.arcs.at(d.arc).edges.at(d.edge);
+    const size_t ns = j.slews_ns.size(), nl = j.loads_pf.size();
     EdgeResult r;
     r.delay_ns.assign(ns, std::vector<double>(nl));
     r.transition_ns = r.energy_pj = r.pin_cap_pf = r.delay_ns;
     const double v0 = e.output_rises ? 0 : vdd, v1 = e.output_rises ? vdd : 0;
-    const double rel_sign = e.related_rises() ? -1.0 : 1.0;  // source current is negative while charging the pin
+    const double rel_sign = e.related_rises ? -1.0 : 1.0;
+    const auto sib = siblings(c, e);
+    size_t out_index = 0;
+    while (c.outputs[out_index] != e.output) ++out_index;
     for (size_t i = 0; i < ns; ++i) {
-        for (size_t j = 0; j < nl; ++j) {
-            double qa = get(fmt_name("qa", i, j)), qb = get(fmt_name("qb", i, j));
+        for (size_t l = 0; l < nl; ++l) {
+            const std::string pt = " at point " + std::to_string(i) + "," + std::to_string(l);
+            double qa = get(fmt_name("qa" + std::to_string(out_index) + "_", i, l));
+            double qb = get(fmt_name("qb" + std::to_string(out_index) + "_", i, l));
             if (std::fabs(qa - v0) > 0.02 * vdd)
-                fail_at(c.path, e.line, d.title + ": output not at its start level before the measured edge (" +
-                                            sp(qa) + " V at point " + std::to_string(i) + "," + std::to_string(j) +
-                                            "); check the steps or raise prep_ns");
+                fail(where(e.where) + "output not at its start level before the measured edge (" + sp(qa) + " V" + pt +
+                     "); check the steps or raise prep_ns (deck " + d.dir + "/deck.sp)");
             if (std::fabs(qb - v1) > 0.02 * vdd)
-                fail_at(c.path, e.line, d.title + ": output not settled at the window end (" + sp(qb) + " V at point " +
-                                            std::to_string(i) + "," + std::to_string(j) + "); raise settle_ns");
-            r.delay_ns[i][j] = get(fmt_name("d", i, j)) * 1e9;
-            r.transition_ns[i][j] = get(fmt_name("t", i, j)) * 1e9;
-            // Supply energy in pJ; a rising output also drew C*V^2 for the external load, which
-            // is switching power (counted by the power tool), not internal power.
-            double supply_pj = -get(fmt_name("e", i, j)) * vdd * 1e12;
-            if (e.output_rises) supply_pj -= s.loads_pf[j] * vdd * vdd;
-            r.energy_pj[i][j] = supply_pj;
-            r.pin_cap_pf[i][j] = rel_sign * get(fmt_name("c", i, j)) / vdd * 1e12;
+                fail(where(e.where) + "output not settled at the window end (" + sp(qb) + " V" + pt +
+                     "); raise settle_ns (deck " + d.dir + "/deck.sp)");
+            r.delay_ns[i][l] = get(fmt_name("d", i, l)) * 1e9;
+            r.transition_ns[i][l] = get(fmt_name("t", i, l)) * 1e9;
+            // Internal energy: supply energy over the window, minus C*V^2 for every output that
+            // rises in this event (the charge of its load: switching power, counted by the power
+            // tool), shared equally by the outputs the event switches (each has its own group).
+            double e_pj = -get(fmt_name("e", i, l)) * vdd * 1e12;
+            for (const Edge* s : sib)
+                if (s->output_rises) e_pj -= (s->output == e.output ? j.loads_pf[l] : other_load_pf(j)) * vdd * vdd;
+            r.energy_pj[i][l] = e_pj / static_cast<double>(sib.size());
+            r.pin_cap_pf[i][l] = rel_sign * get(fmt_name("c", i, l)) / vdd * 1e12;
         }
     }
     res.edges[edge_key(e.related, e.output, e.output_rises)] = r;
+}
+
+void finish_result(const Context& ctx, const std::vector<Deck>& decks, CellResult& res) {
+    const Job& j = *ctx.job;
+    const Cell& c = j.cell;
+    for (const auto& ce : c.cap_edges) {
+        if (ce.switches.empty()) continue;
+        // The arc edge with this stimulus and output: its deck holds the pin charge.
+        const Edge* found = nullptr;
+        for (const auto& a : c.arcs)
+            for (const auto& e : a.edges)
+                if (e.related == ce.pin && e.output == ce.switches && e.related_rises == ce.rises && e.steps == ce.steps)
+                    found = &e;
+        if (!found) fail(j.path + ": " + ce.where + ": no arc edge with these steps switches " + ce.switches);
+        const Table& t = res.edges.at(edge_key(found->related, found->output, found->output_rises)).pin_cap_pf;
+        res.cap_pf[cap_key(ce.pin, ce.rises)] = t.at(c.cap_slew_index).at(c.cap_load_index);
+    }
+    // Leakage: each tolerance set's solution obeys KCL, and the two sets agree.
+    std::string deck[2];
+    for (const auto& d : decks)
+        if (d.kind == DeckKind::Leak) deck[d.set] = d.dir + "/deck.sp";
+    for (int s = 0; s < 2; ++s)
+        for (size_t k = 0; k < c.leaks.size(); ++k) {
+            const LeakSolve& ls = res.leak[s];
+            double limit = kKclRel * ls.through_a[k] + kKclAbsA;
+            if (std::fabs(ls.kcl_a[k]) > limit)
+                fail(j.path + ": " + c.leaks[k].where + ": KCL fails at the leakage solution of " + ctx.corner->name +
+                     ": sum of source currents " + sp(ls.kcl_a[k]) + " A > limit " + sp(limit) + " A (deck " + deck[s] + ")");
+        }
+    for (size_t k = 0; k < c.leaks.size(); ++k) {
+        double a = res.leak[0].power_nw[k], b = res.leak[1].power_nw[k];
+        double limit = std::max(kLeakAgreeRel * std::fabs(b), kLeakAgreeAbsNw);
+        if (std::fabs(a - b) > limit)
+            fail(j.path + ": " + c.leaks[k].where + ": leakage solves disagree at " + ctx.corner->name + ": " + sp(a) +
+                 " nW (" + kLeakSets[0].name + ", deck " + deck[0] + ") vs " + sp(b) + " nW (" + kLeakSets[1].name +
+                 ", deck " + deck[1] + "), limit " + sp(limit) + " nW");
+    }
 }
 
 }  // namespace yc

@@ -1,52 +1,81 @@
-// ngspice decks for one (corner, cell): one transient deck per arc edge (every slew x load
-// point as its own instance, so the ~5 s model load is paid once per 49 points) and one
-// operating-point deck for all leakage states. Each deck lives in its own run folder.
+// ngspice decks for one (cell, corner): one transient deck per arc edge (every slew x load
+// point as its own instance, so the ~5 s model load is paid once per 49 points), one small
+// deck per pin-capacitance edge that switches no output, and one operating-point deck per
+// leakage tolerance set. Each deck lives in its own run folder.
 #pragma once
 #include <map>
 #include <string>
 #include <vector>
 
-#include "charfile.hpp"
-#include "spec.hpp"
+#include "job.hpp"
 
 namespace yc {
 
 using Table = std::vector<std::vector<double>>;  // [slew index][load index]
 
 struct EdgeResult {
-    Table delay_ns, transition_ns, energy_pj;  // energy: internal (load charge removed)
+    Table delay_ns, transition_ns, energy_pj;  // energy: internal (see parse_deck)
     Table pin_cap_pf;                          // charge into the related pin / vdd
 };
 
+struct LeakSolve {
+    std::vector<double> power_nw;       // per leakage state: sum over every source of V x I delivered
+    std::vector<double> supply_nw;      // vdd x (primary power + nwell) current, for comparison
+    std::vector<double> kcl_a;          // sum of all source currents (A), ~0
+    std::vector<double> through_a;      // half the sum of |source currents| (A): the current through the cell
+};
+
 struct CellResult {
-    // key: related + ">" + output + (rise ? "+" : "-")
-    std::map<std::string, EdgeResult> edges;
-    std::vector<double> leak_nw;  // per CharCell::leaks entry
+    std::map<std::string, EdgeResult> edges;  // edge_key(related, output, output rises)
+    std::map<std::string, double> cap_pf;     // cap_key(pin, rises): pin capacitance
+    LeakSolve leak[2];                        // per tolerance set
 };
 
 std::string edge_key(const std::string& related, const std::string& output, bool rise);
+std::string cap_key(const std::string& pin, bool rises);
 
 struct Context {
-    const Spec* spec;
+    const Job* job;
     const Corner* corner;
-    const CharCell* cell;
-    std::string netlist;                 // absolute path of the netlist under test
-    std::vector<std::string> net_pins;   // its subckt pin order
+    std::string netlist;                // absolute path of the netlist under test
+    std::vector<std::string> net_pins;  // its subckt pin order
     std::string pdk_root;
 };
 
+// The two tolerance sets of the leakage solve (both at gmin 1e-15); index 0 and 1.
+struct LeakTolerances {
+    const char* name;
+    const char* options;
+};
+extern const LeakTolerances kLeakSets[2];
+// Leakage checks: the two sets must agree within max(kLeakAgreeRel x value, kLeakAgreeAbsNw);
+// at each solution |sum of source currents| <= kKclRel x current through the cell + kKclAbsA.
+extern const double kLeakAgreeRel, kLeakAgreeAbsNw, kKclRel, kKclAbsA;
+
+enum class DeckKind { Edge, Cap, Leak };
+
 struct Deck {
+    DeckKind kind = DeckKind::Edge;
     std::string dir;    // run folder (created fresh, written only by this deck's run)
     std::string title;  // for progress lines and errors
     std::string text;   // the deck
-    int edge = -1;      // index into CharCell::edges, or -1 for the leakage deck
+    int arc = -1, edge = -1;  // Edge: indices into Cell::arcs / Arc::edges
+    int cap = -1;             // Cap: index into Cell::cap_edges
+    int set = -1;             // Leak: tolerance set
 };
 
-Deck edge_deck(const Context& ctx, int edge_index, const std::string& dir);
-Deck leak_deck(const Context& ctx, const std::string& dir);
+// Every deck of one (cell, corner), run folders under base.
+std::vector<Deck> plan_decks(const Context& ctx, const std::string& base);
 
-// Reads the measurements of a finished deck from dir/ngspice.log into res; fails with the
-// deck path and the first missing measurement, or when a check (state, settling) fails.
+// Reads the measurements of a finished deck from dir/ngspice.log into res; fails naming the
+// deck and the first missing measurement, or when a check (state, settling) fails.
 void parse_deck(const Context& ctx, const Deck& d, CellResult& res);
+
+// After every deck is parsed: the pin capacitances of inputs whose capacitance edge is an arc
+// edge, and the leakage checks (the two sets agree; KCL). Fails naming the deck.
+void finish_result(const Context& ctx, const std::vector<Deck>& decks, CellResult& res);
+
+// Load on outputs that are not under measurement (pF): the first load index of the tables.
+double other_load_pf(const Job& job);
 
 }  // namespace yc

@@ -1,27 +1,29 @@
-// yokechar: characterizes yokecells cells with ngspice and writes one Liberty file per corner.
+// yokechar: characterizes one yokecells cell at one corner with ngspice and writes its Liberty
+// cell group (a fragment); `yokechar merge` writes a corner's library from the fragments.
 //
-//   yokechar --spec spec/yokecells.yaml --out build/lib --work build/char --jobs 3
-//            --cell cells/X/X.char --netlist X=build/cells/X/pex/X.pex.spice
-//            --layout X=build/cells/X/X.mag [--corner NAME ...] [--pdk-root DIR] [--ngspice BIN]
+//   yokechar --job build/cells/X/char.json --corner NAME --netlist X.pex.spice --layout X.mag
+//            --work build/char/NAME/X --out build/char/NAME/X.lib [--threads N]
+//            [--pdk-root DIR] [--ngspice BIN]
+//   yokechar merge --corner NAME --out build/lib/LIB.lib --job J1 --fragment F1 [--job J2 --fragment F2 ...]
 //
-// Every deck of every corner and cell goes into one queue served by --jobs workers.
+// The job is the JSON of `celldef.py charjob CELL`. --threads: ngspice runs at once.
 #include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <iostream>
-#include <map>
 #include <string>
 #include <vector>
 
-#include "charfile.hpp"
+#include <nlohmann/json.hpp>
+
 #include "decks.hpp"
+#include "job.hpp"
 #include "layout.hpp"
 #include "liberty.hpp"
 #include "netlist.hpp"
 #include "runner.hpp"
-#include "spec.hpp"
 #include "util.hpp"
 
 namespace fs = std::filesystem;
@@ -30,27 +32,26 @@ using namespace yc;
 namespace {
 
 const char* kUsage =
-    "usage: yokechar --spec SPEC.yaml --cell CELL.char [--cell ...] --netlist CELL=NETLIST [...]\n"
-    "                --layout CELL=FILE.mag|FILE.lef [...] [--corner NAME ...] [--out DIR]\n"
-    "                [--work DIR] [--jobs N] [--pdk-root DIR] [--ngspice BIN]\n";
+    "usage: yokechar --job CHAR.json --corner NAME --netlist NETLIST --layout FILE.mag|FILE.lef\n"
+    "                --out FRAGMENT.lib [--work DIR] [--threads N] [--pdk-root DIR] [--ngspice BIN]\n"
+    "       yokechar merge --corner NAME --out LIBRARY.lib --job J --fragment F [--job J --fragment F ...]\n";
 
 struct Args {
-    std::string spec, out = "build/lib", work = "build/char", pdk_root, ngspice = "ngspice";
-    std::vector<std::string> chars, corners;
-    std::map<std::string, std::string> netlists, layouts;
-    int jobs = 1;
+    bool merge = false;
+    std::string corner, netlist, layout, out, work = "build/char", pdk_root, ngspice = "ngspice";
+    std::vector<std::string> jobs, fragments;
+    int threads = 1;
 };
-
-std::pair<std::string, std::string> keyval(const std::string& opt, const std::string& v) {
-    size_t eq = v.find('=');
-    if (eq == std::string::npos || eq == 0 || eq + 1 == v.size()) fail(opt + " wants CELL=PATH, got '" + v + "'");
-    return {v.substr(0, eq), v.substr(eq + 1)};
-}
 
 Args parse_args(int argc, char** argv) {
     Args a;
     if (const char* p = std::getenv("PDK_ROOT")) a.pdk_root = p;
-    for (int i = 1; i < argc; ++i) {
+    int i = 1;
+    if (argc > 1 && std::string(argv[1]) == "merge") {
+        a.merge = true;
+        i = 2;
+    }
+    for (; i < argc; ++i) {
         std::string o = argv[i];
         if (o == "-h" || o == "--help") {
             std::cout << kUsage;
@@ -58,116 +59,104 @@ Args parse_args(int argc, char** argv) {
         }
         if (i + 1 >= argc) fail(o + " needs a value\n" + kUsage);
         std::string v = argv[++i];
-        if (o == "--spec") a.spec = v;
-        else if (o == "--cell") a.chars.push_back(v);
-        else if (o == "--netlist") a.netlists.insert(keyval(o, v));
-        else if (o == "--layout") a.layouts.insert(keyval(o, v));
-        else if (o == "--corner") a.corners.push_back(v);
+        if (o == "--job") a.jobs.push_back(v);
+        else if (o == "--fragment") a.fragments.push_back(v);
+        else if (o == "--corner") a.corner = v;
+        else if (o == "--netlist") a.netlist = v;
+        else if (o == "--layout") a.layout = v;
         else if (o == "--out") a.out = v;
         else if (o == "--work") a.work = v;
         else if (o == "--pdk-root") a.pdk_root = v;
         else if (o == "--ngspice") a.ngspice = v;
-        else if (o == "--jobs") {
-            double j;
-            if (!to_double(v, j) || j < 1 || j != static_cast<int>(j)) fail("--jobs wants a positive integer");
-            a.jobs = static_cast<int>(j);
+        else if (o == "--threads") {
+            double t;
+            if (!to_double(v, t) || t < 1 || t != static_cast<int>(t)) fail("--threads wants a positive integer");
+            a.threads = static_cast<int>(t);
         } else
             fail("unknown option " + o + "\n" + kUsage);
     }
-    if (a.spec.empty() || a.chars.empty()) fail(std::string("need --spec and at least one --cell\n") + kUsage);
-    if (a.pdk_root.empty()) fail("no PDK root: set PDK_ROOT or pass --pdk-root");
+    if (a.corner.empty() || a.out.empty() || a.jobs.empty()) fail(std::string("need --corner, --out and --job\n") + kUsage);
+    if (a.merge) {
+        if (a.fragments.size() != a.jobs.size()) fail("merge: give one --fragment per --job");
+    } else {
+        if (a.jobs.size() != 1) fail("give one --job (one cell per run)");
+        if (a.netlist.empty() || a.layout.empty()) fail(std::string("need --netlist and --layout\n") + kUsage);
+        if (a.pdk_root.empty()) fail("no PDK root: set PDK_ROOT or pass --pdk-root");
+    }
     return a;
 }
 
 std::string absolute(const std::string& p) { return fs::absolute(p).lexically_normal().string(); }
 
-int run(int argc, char** argv) {
+int merge(const Args& a) {
+    std::vector<Job> jobs;
+    for (const auto& j : a.jobs) jobs.push_back(read_job(j));
+    std::string text = library_text(jobs, a.fragments, a.corner);
+    write_atomic(a.out, text);
+    std::cerr << "yokechar: wrote " << a.out << " (" << jobs.size() << " cells)\n";
+    return 0;
+}
+
+int characterize(const Args& a) {
     auto t_start = std::chrono::steady_clock::now();
-    Args a = parse_args(argc, argv);
-    Spec spec = read_spec(a.spec);
+    Job job = read_job(a.jobs[0]);
+    const Cell& c = job.cell;
+    auto it = job.corners.find(a.corner);
+    if (it == job.corners.end()) fail(job.path + ": corners: no corner '" + a.corner + "'");
+    const Corner& corner = it->second;
     std::string models = a.pdk_root + "/sky130A/libs.tech/combined/sky130.lib.spice";
     if (!fs::exists(models)) fail(models + ": model library not found (check PDK_ROOT)");
 
-    std::vector<const Corner*> corners;
-    if (a.corners.empty())
-        for (const auto& c : spec.corners) corners.push_back(&c.second);
-    for (const auto& n : a.corners) {
-        auto it = spec.corners.find(n);
-        if (it == spec.corners.end()) fail(a.spec + ": no corner '" + n + "'");
-        corners.push_back(&it->second);
-    }
+    // Netlist pins against the job's ports, and the cell size, before any simulation.
+    std::string netlist = absolute(a.netlist);
+    std::vector<std::string> pins = subckt_pins(netlist, c.name);
+    for (const auto& p : pins)
+        if (std::none_of(c.ports.begin(), c.ports.end(), [&](const Port& q) { return q.name == p; }))
+            fail(a.netlist + ": subckt pin " + p + " is not a port in " + job.path + " (cell.ports)");
+    for (const auto& q : c.ports)
+        if (std::find(pins.begin(), pins.end(), q.name) == pins.end())
+            fail(a.netlist + ": .subckt " + c.name + " lacks port " + q.name + " of " + job.path + " (cell.ports)");
+    CellSize size = read_cell_size(a.layout, c.name);
+    if (std::abs(size.height_um - job.row_height_um) > 1e-6)
+        fail(a.layout + ": cell height " + sp(size.height_um) + " um differs from row_height_um " +
+             sp(job.row_height_um) + " in " + job.path);
 
-    // Cells: description, netlist and size, all checked before any simulation starts.
-    std::vector<CharCell> cells;
-    for (const auto& f : a.chars) cells.push_back(read_char(f));
-    std::vector<std::string> netlists, netlist_args;  // absolute for decks; as given for the Liberty comment
-    std::vector<std::vector<std::string>> net_pins;
-    std::vector<CellSize> sizes;
-    for (const auto& c : cells) {
-        auto n = a.netlists.find(c.name);
-        if (n == a.netlists.end()) fail("no --netlist " + c.name + "=PATH");
-        auto l = a.layouts.find(c.name);
-        if (l == a.layouts.end()) fail("no --layout " + c.name + "=PATH (.mag or .lef; the width sets the area)");
-        netlists.push_back(absolute(n->second));
-        netlist_args.push_back(n->second);
-        net_pins.push_back(subckt_pins(netlists.back(), c.name));
-        for (const auto& p : net_pins.back())
-            if (std::find(c.pins.begin(), c.pins.end(), p) == c.pins.end())
-                fail(n->second + ": subckt pin " + p + " is not declared in " + c.path);
-        for (const auto& p : c.pins)
-            if (std::find(net_pins.back().begin(), net_pins.back().end(), p) == net_pins.back().end())
-                fail(n->second + ": .subckt " + c.name + " lacks pin " + p + " declared in " + c.path);
-        sizes.push_back(read_cell_size(l->second, c.name));
-        if (std::abs(sizes.back().height_um - spec.row_height_um) > 1e-6)
-            fail(l->second + ": cell height " + sp(sizes.back().height_um) + " um differs from row.height_um " +
-                 sp(spec.row_height_um) + " in " + a.spec);
-    }
-
-    // Decks: per corner and cell, one per arc edge plus the leakage deck.
-    struct Owner {
-        size_t corner, cell;
-    };
-    std::vector<Context> ctxs;
-    std::vector<Deck> decks;
-    std::vector<Owner> owner;
-    ctxs.reserve(corners.size() * cells.size());
-    for (size_t k = 0; k < corners.size(); ++k) {
-        for (size_t c = 0; c < cells.size(); ++c) {
-            ctxs.push_back({&spec, corners[k], &cells[c], netlists[c], net_pins[c], a.pdk_root});
-            const Context& ctx = ctxs.back();
-            std::string base = absolute(a.work + "/" + corners[k]->name + "/" + cells[c].name);
-            for (size_t e = 0; e < cells[c].edges.size(); ++e) {
-                const ArcEdge& ed = cells[c].edges[e];
-                decks.push_back(edge_deck(ctx, static_cast<int>(e),
-                                          base + "/" + ed.related + "_" + ed.output + (ed.output_rises ? "_rise" : "_fall")));
-                owner.push_back({k, c});
-            }
-            decks.push_back(leak_deck(ctx, base + "/leakage"));
-            owner.push_back({k, c});
-        }
-    }
-    std::cerr << "yokechar: " << decks.size() << " ngspice runs, " << a.jobs << " at a time\n";
-    auto outcomes = run_decks(decks, a.jobs, a.ngspice);
+    Context ctx{&job, &corner, netlist, pins, a.pdk_root};
+    std::string base = absolute(a.work);
+    std::vector<Deck> decks = plan_decks(ctx, base);
+    int threads = std::min<int>(a.threads, static_cast<int>(decks.size()));
+    std::cerr << "yokechar: " << c.name << " at " << corner.name << ": " << decks.size() << " ngspice runs, "
+              << threads << " at a time\n";
+    auto outcomes = run_decks(decks, threads, a.ngspice);
     std::string errors;
     for (size_t i = 0; i < decks.size(); ++i)
         if (!outcomes[i].ok) errors += "  " + decks[i].title + ": " + outcomes[i].message + "\n";
     if (!errors.empty()) fail("ngspice runs failed:\n" + errors);
 
-    std::vector<std::vector<CellData>> data(corners.size());
-    for (size_t k = 0; k < corners.size(); ++k)
-        for (size_t c = 0; c < cells.size(); ++c) data[k].push_back({&cells[c], sizes[c], {}, netlist_args[c]});
-    for (size_t i = 0; i < decks.size(); ++i) {
-        const Owner& ow = owner[i];
-        parse_deck(ctxs[ow.corner * cells.size() + ow.cell], decks[i], data[ow.corner][ow.cell].result);
+    CellResult res;
+    for (const auto& d : decks) parse_deck(ctx, d, res);
+    finish_result(ctx, decks, res);
+
+    // Leakage details next to the decks (both tolerance sets, KCL, supply-only power).
+    nlohmann::json lj;
+    lj["cell"] = c.name;
+    lj["corner"] = corner.name;
+    lj["limits"] = {{"agree_rel", kLeakAgreeRel}, {"agree_abs_nw", kLeakAgreeAbsNw}, {"kcl_rel", kKclRel},
+                    {"kcl_abs_a", kKclAbsA}};
+    for (int s = 0; s < 2; ++s) {
+        lj["sets"][kLeakSets[s].name]["options"] = kLeakSets[s].options;
+        for (size_t k = 0; k < c.leaks.size(); ++k)
+            lj["sets"][kLeakSets[s].name]["states"].push_back(
+                {{"when", c.leaks[k].when}, {"values", c.leaks[k].values}, {"power_nw", res.leak[s].power_nw[k]},
+                 {"supply_nw", res.leak[s].supply_nw[k]}, {"kcl_a", res.leak[s].kcl_a[k]},
+                 {"through_a", res.leak[s].through_a[k]}});
     }
-    // Only now, with every figure in hand, write the libraries (each atomically).
-    for (size_t k = 0; k < corners.size(); ++k) {
-        std::string path = a.out + "/" + spec.library + "__" + corners[k]->name + ".lib";
-        write_atomic(path, liberty_text(spec, *corners[k], data[k]));
-        std::cerr << "yokechar: wrote " << path << "\n";
-    }
+    write_atomic(base + "/leakage.json", lj.dump(1) + "\n");
+
+    // Only now, with every figure in hand, the fragment (atomically).
+    write_atomic(a.out, cell_fragment(job, corner, size, res, a.netlist));
     double secs = std::chrono::duration<double>(std::chrono::steady_clock::now() - t_start).count();
-    std::cerr << "yokechar: done in " << static_cast<int>(secs + 0.5) << " s\n";
+    std::cerr << "yokechar: wrote " << a.out << " in " << static_cast<int>(secs + 0.5) << " s\n";
     return 0;
 }
 
@@ -175,7 +164,8 @@ int run(int argc, char** argv) {
 
 int main(int argc, char** argv) {
     try {
-        return run(argc, argv);
+        Args a = parse_args(argc, argv);
+        return a.merge ? merge(a) : characterize(a);
     } catch (const CharError& e) {
         std::cerr << "yokechar: error: " << e.what() << "\n";
         return 1;
