@@ -196,10 +196,10 @@ Deck cap_deck(const Context& ctx, int ci, const std::string& dir) {
     return d;
 }
 
-// Source names of a leakage instance: every pg pin and every input gets its own source, so the
-// currents of all of them can be summed (KCL) and weighed by their voltage (power).
+// Sources of a leakage instance: every pg pin and every input has its own, so the currents into
+// all pins can be summed (KCL) and weighed by their voltage (power).
 struct LeakSource {
-    std::string name, node, pin;
+    std::string name, pin;
     double volts;
 };
 
@@ -209,16 +209,104 @@ std::vector<LeakSource> leak_sources(const Context& ctx, int k) {
     const double vdd = ctx.corner->vdd;
     std::vector<LeakSource> v;
     for (const auto& p : ctx.net_pins) {
-        std::string n = "n" + std::to_string(k) + "_" + lower(p);
-        if (c.pg_pin(p)) v.push_back({"V" + std::to_string(k) + "_" + lower(p), n, p, c.is_high_rail(p) ? vdd : 0.0});
-        else if (c.is_input(p)) v.push_back({"V" + std::to_string(k) + "_" + lower(p), n, p, st.values.at(p) * vdd});
+        std::string name = "V" + std::to_string(k) + "_" + lower(p);
+        if (c.pg_pin(p)) v.push_back({name, p, c.is_high_rail(p) ? vdd : 0.0});
+        else if (c.is_input(p)) v.push_back({name, p, st.values.at(p) * vdd});
     }
     return v;
 }
 
-Deck leak_deck(const Context& ctx, int set, const std::string& dir) {
+std::string leak_node(int k, const std::string& pin) { return "n" + std::to_string(k) + "_" + lower(pin); }
+
+const char* kSetupFile = "setup.txt";
+
+}  // namespace
+
+// Set-up transient: every leakage state's instance follows its steps from a DC start whose
+// inputs force its state; at the end every node of every instance is written (wrdata) and
+// becomes a nodeset of the leakage solves. An output nodeset alone cannot choose the state of
+// a latch whose outputs are buffered, and a DC sweep along the steps was seen to fall to the
+// metastable point of a latch; nodesets on every node near the held state do not.
+Deck leak_setup_deck(const Context& ctx, const std::string& dir) {
+    const Job& j = *ctx.job;
+    const Cell& c = j.cell;
+    size_t n = 1;
+    for (const auto& l : c.leaks) n = std::max(n, l.steps.size());
+    const double t_end = (n - 1) * c.prep_ns * kNs + ramp_s(j, j.slews_ns.front()) + c.settle_ns * kNs;
+    Deck d;
+    d.kind = DeckKind::LeakSetup;
+    d.dir = dir;
+    d.title = ctx.corner->name + " " + c.name + " leakage set-up";
+    std::ostringstream o;
+    o << header(ctx, "leakage set-up transient");
+    o << ".options interp\n";
+    for (size_t k = 0; k < c.leaks.size(); ++k) {
+        const int K = static_cast<int>(k);
+        const Leak& st = c.leaks[k];
+        o << "* state " << k << " (" << st.where << ")\n";
+        for (const auto& s : leak_sources(ctx, K)) {
+            if (c.pg_pin(s.pin)) {
+                o << s.name << " " << leak_node(K, s.pin) << " 0 " << sp(s.volts) << "\n";
+                continue;
+            }
+            int v = st.steps[0].at(s.pin);
+            o << s.name << " " << leak_node(K, s.pin) << " 0 pwl(0 " << sp(v * ctx.corner->vdd);
+            for (size_t i = 1; i < st.steps.size(); ++i) {
+                auto it = st.steps[i].find(s.pin);
+                if (it == st.steps[i].end()) continue;
+                double t0 = i * c.prep_ns * kNs;
+                o << " " << sp(t0) << " " << sp(v * ctx.corner->vdd) << " " << sp(t0 + ramp_s(j, j.slews_ns.front()))
+                  << " " << sp(it->second * ctx.corner->vdd);
+                v = it->second;
+            }
+            o << ")\n";
+        }
+        o << instance(ctx, K, [&](const std::string& p) { return leak_node(K, p); });
+    }
+    o << ".control\nset wr_vecnames\nset wr_singlescale\ntran " << sp(t_end / 20) << " " << sp(t_end)
+      << "\nwrdata " << kSetupFile << " all\n.endc\n.end\n";
+    d.text = o.str();
+    return d;
+}
+
+std::vector<std::vector<std::pair<std::string, double>>> parse_leak_setup(const Context& ctx, const Deck& d) {
     const Cell& c = ctx.job->cell;
-    const double vdd = ctx.corner->vdd;
+    const std::string file = d.dir + "/" + kSetupFile;
+    std::istringstream in(read_text(file));
+    std::string line, last;
+    std::getline(in, line);
+    std::vector<std::string> names = split_ws(line);
+    while (std::getline(in, line))
+        if (!trim(line).empty()) last = line;
+    std::vector<std::string> vals = split_ws(last);
+    if (names.empty() || vals.size() != names.size())
+        fail(file + ": no table of node values (" + d.title + "; deck " + d.dir + "/deck.sp)");
+    std::vector<std::vector<std::pair<std::string, double>>> out(c.leaks.size());
+    for (size_t k = 0; k < c.leaks.size(); ++k) {
+        const std::string inst = "x" + std::to_string(k) + ".";
+        for (size_t i = 0; i < names.size(); ++i) {
+            const std::string nm = lower(names[i]);
+            double v;
+            if (!to_double(vals[i], v)) fail(file + ": bad value '" + vals[i] + "' for " + names[i]);
+            bool internal = starts_with(nm, inst) && nm.find("#branch") == std::string::npos;
+            bool output = false;
+            for (const auto& o : c.outputs) output = output || nm == leak_node(static_cast<int>(k), o);
+            if (internal || output) out[k].push_back({nm, v});
+            if (output) {
+                std::string o = nm.substr(nm.find('_') + 1);
+                for (const auto& op : c.outputs)
+                    if (lower(op) == o && std::fabs(v - c.leaks[k].values.at(op) * ctx.corner->vdd) > 0.05 * ctx.corner->vdd)
+                        fail(ctx.job->path + ": " + c.leaks[k].where + ": " + d.title + ": the set-up steps end with " + op +
+                             " = " + sp(v) + " V, not the state's level (deck " + d.dir + "/deck.sp)");
+            }
+        }
+    }
+    return out;
+}
+
+Deck leak_deck(const Context& ctx, int set, const std::string& dir,
+               const std::vector<std::vector<std::pair<std::string, double>>>& nodesets) {
+    const Cell& c = ctx.job->cell;
     Deck d;
     d.kind = DeckKind::Leak;
     d.dir = dir;
@@ -228,33 +316,34 @@ Deck leak_deck(const Context& ctx, int set, const std::string& dir) {
     o << header(ctx, std::string("leakage states, ") + kLeakSets[set].name + " tolerances");
     o << ".options " << kLeakSets[set].options << "\n";
     for (size_t k = 0; k < c.leaks.size(); ++k) {
+        const int K = static_cast<int>(k);
         const Leak& st = c.leaks[k];
         o << "* state " << k << " (" << st.where << ")";
         for (const auto& v : st.values) o << " " << v.first << "=" << v.second;
         o << "\n";
-        auto src = leak_sources(ctx, static_cast<int>(k));
-        for (const auto& s : src) o << s.name << " " << s.node << " 0 " << sp(s.volts) << "\n";
-        o << instance(ctx, static_cast<int>(k),
-                      [&](const std::string& p) { return "n" + std::to_string(k) + "_" + lower(p); });
-        // Every output's level is chosen by a nodeset: that is how a held state is selected.
+        auto src = leak_sources(ctx, K);
+        for (const auto& s : src) o << s.name << " " << leak_node(K, s.pin) << " 0 " << sp(s.volts) << "\n";
+        o << instance(ctx, K, [&](const std::string& p) { return leak_node(K, p); });
+        // Every node of the instance, outputs included, starts at the set-up transient's end.
+        for (const auto& ns : nodesets.at(k)) o << ".nodeset v(" << ns.first << ")=" << sp(ns.second) << "\n";
+        for (size_t i = 0; i < src.size(); ++i)  // li: current into the pin
+            ctl << "let li" << K << "_" << i << " = -i(" << lower(src[i].name) << ")\nprint li" << K << "_" << i << "\n";
         for (const auto& out : c.outputs)
-            o << ".nodeset v(n" << k << "_" << lower(out) << ")=" << sp(st.values.at(out) * vdd) << "\n";
-        for (size_t i = 0; i < src.size(); ++i)
-            ctl << "let li" << k << "_" << i << " = -i(" << lower(src[i].name) << ")\nprint li" << k << "_" << i << "\n";
-        for (const auto& out : c.outputs)
-            ctl << "let lv" << k << "_" << lower(out) << " = v(n" << k << "_" << lower(out) << ")\nprint lv" << k
-                << "_" << lower(out) << "\n";
+            ctl << "let lv" << K << "_" << lower(out) << " = v(" << leak_node(K, out) << ")\nprint lv" << K << "_"
+                << lower(out) << "\n";
     }
     o << ".control\nop\n" << ctl.str() << ".endc\n.end\n";
     d.text = o.str();
     return d;
 }
 
+namespace {
+
 std::map<std::string, double> read_measures(const std::string& log) {
     std::map<std::string, double> m;
     std::istringstream in(read_text(log));
     std::string line;
-    static const std::regex re(R"(^\s*([A-Za-z][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9][0-9.]*(?:[eE][-+]?[0-9]+)?)(\s|$))");
+    static const std::regex re(R"(^\s*(?:[A-Za-z]+[0-9]*\.)?([A-Za-z][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9][0-9.]*(?:[eE][-+]?[0-9]+)?)(\s|$))");
     std::smatch mm;
     while (std::getline(in, line)) {
         if (std::regex_search(line, mm, re)) {
@@ -291,7 +380,8 @@ std::vector<Deck> plan_decks(const Context& ctx, const std::string& base) {
         if (!ce.switches.empty()) continue;  // taken from the arc edge's deck
         decks.push_back(cap_deck(ctx, static_cast<int>(i), base + "/cap_" + ce.pin + (ce.rises ? "_rise" : "_fall")));
     }
-    for (int s = 0; s < 2; ++s) decks.push_back(leak_deck(ctx, s, base + "/leakage_" + kLeakSets[s].name));
+    // The set-up transient first: the leakage solves wait for it.
+    decks.insert(decks.begin(), leak_setup_deck(ctx, base + "/leakage_setup"));
     return decks;
 }
 
@@ -309,6 +399,7 @@ void parse_deck(const Context& ctx, const Deck& d, CellResult& res) {
     };
     auto where = [&](const std::string& w) { return j.path + ": " + w + ": " + d.title + ": "; };
 
+    if (d.kind == DeckKind::LeakSetup) return;  // read by parse_leak_setup
     if (d.kind == DeckKind::Leak) {
         LeakSolve& ls = res.leak[d.set];
         for (size_t k = 0; k < c.leaks.size(); ++k) {
@@ -321,7 +412,7 @@ void parse_deck(const Context& ctx, const Deck& d, CellResult& res) {
             auto src = leak_sources(ctx, static_cast<int>(k));
             double p = 0, sup = 0, sum = 0, abs_sum = 0;
             for (size_t i = 0; i < src.size(); ++i) {
-                double cur = get("li" + std::to_string(k) + "_" + std::to_string(i));  // delivered by the source
+                double cur = get("li" + std::to_string(k) + "_" + std::to_string(i));  // into the pin
                 p += src[i].volts * cur;
                 const PgPin* g = c.pg_pin(src[i].pin);
                 if (g && c.is_high_rail(src[i].pin)) sup += vdd * cur;

@@ -52,7 +52,7 @@ extern const LeakTolerances kLeakSets[2];
 // at each solution |sum of source currents| <= kKclRel x current through the cell + kKclAbsA.
 extern const double kLeakAgreeRel, kLeakAgreeAbsNw, kKclRel, kKclAbsA;
 
-enum class DeckKind { Edge, Cap, Leak };
+enum class DeckKind { Edge, Cap, LeakSetup, Leak };
 
 struct Deck {
     DeckKind kind = DeckKind::Edge;
@@ -64,8 +64,17 @@ struct Deck {
     int set = -1;             // Leak: tolerance set
 };
 
-// Every deck of one (cell, corner), run folders under base.
+// The decks of one (cell, corner) that need nothing else: arc edges, capacitance edges and the
+// leakage set-up transient (first). Run folders under base.
 std::vector<Deck> plan_decks(const Context& ctx, const std::string& base);
+
+// Node values at the end of the set-up transient, per leakage state: (node, volts) for every
+// node inside the instance and its outputs. Fails when an output is not at the state's level.
+using Nodesets = std::vector<std::vector<std::pair<std::string, double>>>;
+Deck leak_setup_deck(const Context& ctx, const std::string& dir);
+Nodesets parse_leak_setup(const Context& ctx, const Deck& setup);
+// The operating-point deck of every leakage state for tolerance set `set`.
+Deck leak_deck(const Context& ctx, int set, const std::string& dir, const Nodesets& nodesets);
 
 // Reads the measurements of a finished deck from dir/ngspice.log into res; fails naming the
 // deck and the first missing measurement, or when a check (state, settling) fails.

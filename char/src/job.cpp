@@ -125,7 +125,7 @@ std::string line_col(const std::string& text, size_t byte) {
     return std::to_string(line) + ":" + std::to_string(col);
 }
 
-std::vector<Vector> read_steps(const Node& n, const Cell& c) {
+std::vector<Vector> read_steps(const Node& n, const Cell& c, size_t min_steps = 2) {
     std::vector<Vector> steps;
     for (size_t i = 0; i < n.size(); ++i) {
         Node s = n.at(i);
@@ -140,7 +140,8 @@ std::vector<Vector> read_steps(const Node& n, const Cell& c) {
         }
         steps.push_back(v);
     }
-    if (steps.size() < 2) n.bad("needs a start vector and at least one step");
+    if (steps.size() < min_steps)
+        n.bad(min_steps > 1 ? "needs a start vector and at least one step" : "needs a start vector");
     // Each later step must change what it names.
     Vector cur = steps[0];
     for (size_t i = 1; i < steps.size(); ++i) {
@@ -297,6 +298,12 @@ Cell read_cell(const Node& n) {
             if (!l.values.count(p)) ln.key("values").bad("input " + p + " not set");
         for (const auto& p : c.outputs)
             if (!l.values.count(p)) ln.key("values").bad("output " + p + " not set (every output gets a nodeset)");
+        l.steps = read_steps(ln.key("steps"), c, 1);
+        Vector end;
+        for (const auto& st : l.steps)
+            for (const auto& kv : st) end[kv.first] = kv.second;
+        for (const auto& p : c.inputs)
+            if (end.at(p) != l.values.at(p)) ln.key("steps").bad("the steps end with " + p + "=" + std::to_string(end.at(p)) + ", the state has " + std::to_string(l.values.at(p)));
         c.leaks.push_back(l);
     }
 

@@ -56,6 +56,7 @@ struct CapEdge {
 struct Leak {
     Vector values;  // inputs (sources) and outputs (nodesets)
     std::string when;
+    std::vector<Vector> steps;  // from a DC start whose inputs force the state, to this state's inputs
     std::string where;
 };
 

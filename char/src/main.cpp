@@ -125,13 +125,21 @@ int characterize(const Args& a) {
     std::string base = absolute(a.work);
     std::vector<Deck> decks = plan_decks(ctx, base);
     int threads = std::min<int>(a.threads, static_cast<int>(decks.size()));
-    std::cerr << "yokechar: " << c.name << " at " << corner.name << ": " << decks.size() << " ngspice runs, "
+    std::cerr << "yokechar: " << c.name << " at " << corner.name << ": " << decks.size() + 2 << " ngspice runs, "
               << threads << " at a time\n";
-    auto outcomes = run_decks(decks, threads, a.ngspice);
-    std::string errors;
-    for (size_t i = 0; i < decks.size(); ++i)
-        if (!outcomes[i].ok) errors += "  " + decks[i].title + ": " + outcomes[i].message + "\n";
-    if (!errors.empty()) fail("ngspice runs failed:\n" + errors);
+    auto check = [](const std::vector<Deck>& ds, const std::vector<RunOutcome>& outs) {
+        std::string errors;
+        for (size_t i = 0; i < ds.size(); ++i)
+            if (!outs[i].ok) errors += "  " + ds[i].title + ": " + outs[i].message + "\n";
+        if (!errors.empty()) fail("ngspice runs failed:\n" + errors);
+    };
+    check(decks, run_decks(decks, threads, a.ngspice));
+    // The leakage solves start from the set-up transient's node values.
+    Nodesets ns = parse_leak_setup(ctx, decks.front());
+    std::vector<Deck> leak;
+    for (int s = 0; s < 2; ++s) leak.push_back(leak_deck(ctx, s, base + "/leakage_" + kLeakSets[s].name, ns));
+    check(leak, run_decks(leak, std::min(threads, 2), a.ngspice));
+    decks.insert(decks.end(), leak.begin(), leak.end());
 
     CellResult res;
     for (const auto& d : decks) parse_deck(ctx, d, res);

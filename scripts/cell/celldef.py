@@ -611,6 +611,13 @@ class Cell:
                         "outputs": outs, "values": values, "when": self.when(ins, st)})
         return out
 
+    def setup_steps(self, values):
+        """Charjob-form input steps that bring the cell from a DC start whose inputs force the
+        state to the stable state with these input/state values (a stable_states() entry)."""
+        ins = tuple(values["inputs"][p] for p in self.inputs)
+        st = tuple(values["state"][x] for x in self.states)
+        return self._steps(self._path_to((ins, st)))
+
     def when(self, ins, st):
         """Liberty `when` of a state: the inputs, and for a cell that holds state its first
         output (which tells the held states apart)."""
@@ -747,7 +754,8 @@ def charjob(cell, spec, spec_path="spec/yokecells.yaml"):
         "corners": {n: {"name": n, "model": c["model"], "temp_c": c["temp_c"], "vdd": c["vdd"]}
                     for n, c in spec["corners"].items()},
         "cell": {**cell.to_json(), "arcs": cell.arcs(), "cap_edges": cell.cap_edges(),
-                 "leaks": [{"values": s["values"], "when": s["when"]} for s in cell.stable_states()],
+                 "leaks": [{"values": s["values"], "when": s["when"], "steps": cell.setup_steps(s)}
+                           for s in cell.stable_states()],
                  **cell.char},
     }
 
