@@ -1,5 +1,5 @@
-/* yokecells__ss_100C_1v60: written by yokechar (char/) from spec/yokecells.yaml and the cells' .char files.
-   Model section ss, 100 C, 1.6 V. Units: ns, pF, V, mA,
+/* yokecells__ss_100C_1v60: written by yokechar (char/) from the cells' charjobs (celldef.py charjob: cell.yaml
+   and spec/yokecells.yaml). Model section ss, 100 C, 1.6 V. Units: ns, pF, V, mA,
    leakage nW, internal energy pJ (= V * mA * ns). Do not edit: run `make char lib-update`. */
 library ("yokecells__ss_100C_1v60") {
     technology ("cmos");
@@ -55,50 +55,50 @@ library ("yokecells__ss_100C_1v60") {
     cell ("yokecells__c2_1") {
         /* netlist: build/cells/yokecells__c2_1/pex/yokecells__c2_1.pex.spice */
         area : 11.2608000000;
-        cell_leakage_power : 0.0219691650;
+        cell_leakage_power : 0.0129487533;
         leakage_power () {
-            value : 0.0183518300;
+            value : 0.0105561232;
             when : "!A&!B&!Q";
         }
         leakage_power () {
-            value : 0.0280467600;
-            when : "!A&B&!Q";
-        }
-        leakage_power () {
-            value : 0.0192530800;
-            when : "!A&B&Q";
-        }
-        leakage_power () {
-            value : 0.0233363800;
+            value : 0.0156644736;
             when : "A&!B&!Q";
         }
         leakage_power () {
-            value : 0.0239219600;
-            when : "A&!B&Q";
+            value : 0.0163610784;
+            when : "!A&B&!Q";
         }
         leakage_power () {
-            value : 0.0189049800;
+            value : 0.0112138512;
             when : "A&B&Q";
         }
-        pg_pin ("VPWR") {
-            pg_type : "primary_power";
-            voltage_name : "VPWR";
-            related_bias_pin : "VPB";
+        leakage_power () {
+            value : 0.0115813664;
+            when : "!A&B&Q";
+        }
+        leakage_power () {
+            value : 0.0123156272;
+            when : "A&!B&Q";
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             voltage_name : "VGND";
             related_bias_pin : "VNB";
         }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+            physical_connection : "device_layer";
+        }
         pg_pin ("VPB") {
             pg_type : "nwell";
             voltage_name : "VPB";
             physical_connection : "device_layer";
         }
-        pg_pin ("VNB") {
-            pg_type : "pwell";
-            voltage_name : "VNB";
-            physical_connection : "device_layer";
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+            related_bias_pin : "VPB";
         }
         pin ("A") {
             direction : "input";

@@ -1,5 +1,5 @@
-/* yokecells__tt_025C_1v80: written by yokechar (char/) from spec/yokecells.yaml and the cells' .char files.
-   Model section tt, 25 C, 1.8 V. Units: ns, pF, V, mA,
+/* yokecells__tt_025C_1v80: written by yokechar (char/) from the cells' charjobs (celldef.py charjob: cell.yaml
+   and spec/yokecells.yaml). Model section tt, 25 C, 1.8 V. Units: ns, pF, V, mA,
    leakage nW, internal energy pJ (= V * mA * ns). Do not edit: run `make char lib-update`. */
 library ("yokecells__tt_025C_1v80") {
     technology ("cmos");
@@ -55,50 +55,50 @@ library ("yokecells__tt_025C_1v80") {
     cell ("yokecells__c2_1") {
         /* netlist: build/cells/yokecells__c2_1/pex/yokecells__c2_1.pex.spice */
         area : 11.2608000000;
-        cell_leakage_power : 0.0152249117;
+        cell_leakage_power : 0.0038643387;
         leakage_power () {
-            value : 0.0126223300;
+            value : 0.0027554241;
             when : "!A&!B&!Q";
         }
         leakage_power () {
-            value : 0.0178372100;
-            when : "!A&B&!Q";
-        }
-        leakage_power () {
-            value : 0.0153171100;
-            when : "!A&B&Q";
-        }
-        leakage_power () {
-            value : 0.0128248600;
+            value : 0.0031153518;
             when : "A&!B&!Q";
         }
         leakage_power () {
-            value : 0.0174319200;
-            when : "A&!B&Q";
+            value : 0.0030730498;
+            when : "!A&B&!Q";
         }
         leakage_power () {
-            value : 0.0153160400;
+            value : 0.0055940776;
             when : "A&B&Q";
         }
-        pg_pin ("VPWR") {
-            pg_type : "primary_power";
-            voltage_name : "VPWR";
-            related_bias_pin : "VPB";
+        leakage_power () {
+            value : 0.0056070826;
+            when : "!A&B&Q";
+        }
+        leakage_power () {
+            value : 0.0030410460;
+            when : "A&!B&Q";
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             voltage_name : "VGND";
             related_bias_pin : "VNB";
         }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+            physical_connection : "device_layer";
+        }
         pg_pin ("VPB") {
             pg_type : "nwell";
             voltage_name : "VPB";
             physical_connection : "device_layer";
         }
-        pg_pin ("VNB") {
-            pg_type : "pwell";
-            voltage_name : "VNB";
-            physical_connection : "device_layer";
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+            related_bias_pin : "VPB";
         }
         pin ("A") {
             direction : "input";
