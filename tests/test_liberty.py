@@ -1,19 +1,30 @@
 """Gate: the Liberty libraries that `make char` writes (char/ yokechar, ngspice, OpenSTA).
 
-1. OpenSTA reads each corner's library with a one-instance Verilog netlist and really builds
-   the arcs A->Q and B->Q, rising and falling (OpenSTA drops arcs it cannot use without an
-   error, so the arcs themselves are asked for), and a reported delay equals the table entry
-   (catches unit mix-ups, which OpenSTA accepts silently).
+Every test is parametrized over the library's cells (conftest CELLS, from cells/*/cell.yaml) and
+corners (conftest CORNERS); what a cell must have comes from its definition (celldef: arcs,
+inputs, leakage states), so a new cell is checked without a line here.
+
+1. OpenSTA reads each corner's library with a one-instance Verilog netlist per cell and builds
+   exactly the arcs the definition derives: every (related, output) pair with an arc has one
+   timing edge of the right role (combinational, or Reg Set/Clr for preset/clear) and sense
+   holding exactly the arc's (input edge -> output edge) transitions; a pair without an arc has
+   none. A reported path delay at an exact index point equals the table entry (catches unit
+   mix-ups, which OpenSTA accepts silently). A cell without inputs has no arcs, and its
+   outputs' functions are the definition's.
 2. Every figure of the committed lib/yokecells__<corner>.lib lies within tolerance of the one
    regenerated in build/lib/: |committed - regenerated| <= max(1% of regenerated, floor), with
    the floor per kind below; every other attribute must be equal and no group may be missing.
-3. Tolerance cases just past the limit on both sides (1.1% above or below fails, 0.9% passes)
-   for a delay, a transition, a capacitance, an internal power and a leakage value, and a halved delay that must
-   fail, so the comparison cannot pass vacuously.
+3. Tolerance cases just past the limit on both sides (1.1 x the limit above or below fails,
+   0.9 x passes; for a figure well above its floor that is 1.1% / 0.9%) for a delay, a
+   transition, a capacitance, an internal power and a leakage value of each cell that has
+   that figure, and a halved delay that must fail, so the comparison cannot pass vacuously.
+4. yokechar input errors name the file and the key path (or line:column) and write nothing;
+   a changed cell re-characterizes only itself; `make char` does not touch lib/.
 
 Debug only: YOKE_CHAR_LIB_DIR points at other regenerated libraries (then `make char` is not
 called).
 """
+import json
 import os
 import pathlib
 import re
@@ -22,13 +33,11 @@ import sys
 
 import pytest
 
-from conftest import BUILD, REPO, make, SPEC
+from conftest import BUILD, CELLS, CORNERS, REPO, SPEC, cell_def, cells_where, make
 
 sys.path.insert(0, str(REPO / "scripts" / "sim"))
 import liberty  # noqa: E402
 
-CORNERS = list(SPEC["corners"])
-CELL = "yokecells__c2_1"
 REGEN_DIR = pathlib.Path(os.environ.get("YOKE_CHAR_LIB_DIR", BUILD / "lib"))
 COMMITTED_DIR = REPO / "lib"
 
@@ -45,6 +54,16 @@ ENERGY_TABLES = {"rise_power", "fall_power"}
 CAP_ATTRS = {"capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"}
 TIME_ATTRS = {"max_transition", "default_max_transition"}
 LEAK_ATTRS = {"cell_leakage_power"}
+
+# Cells by what their definition gives them (decided at collection, from cell.yaml).
+ARC_CELLS = cells_where(lambda c: bool(c.arcs()))
+INPUT_CELLS = cells_where(lambda c: bool(c.inputs))
+# Table point used for the delay check (as the spec's reference point of the targets).
+POINT = (3, 3)
+
+
+def cell_corner_params(cells):
+    return [pytest.param(c, k, id=f"{c}-{k}") for c in cells for k in CORNERS]
 
 
 # ---------------------------------------------------------------- reading Liberty
@@ -89,22 +108,19 @@ def flatten(text):
     (kind, value, start, end); kind None means 'must be equal' (strings and header numbers)."""
     out = {}
 
-    def key_of(g, siblings):
-        label = ",".join(g.args)
-        for n, v in g.items:
-            if n in ("related_pin", "when") and v:
-                label += f"[{n}={v[0][0].strip(chr(34))}]"
-        same = [s for s in siblings if s.kind == g.kind and key_label(s) == label]
-        if len(same) > 1:
-            label += f"#{same.index(g)}"
-        return f"{g.kind}({label})"
-
     def key_label(g):
         label = ",".join(g.args)
         for n, v in g.items:
             if n in ("related_pin", "when") and v:
                 label += f"[{n}={v[0][0].strip(chr(34))}]"
         return label
+
+    def key_of(g, siblings):
+        label = key_label(g)
+        same = [s for s in siblings if s.kind == g.kind and key_label(s) == label]
+        if len(same) > 1:
+            label += f"#{same.index(g)}"
+        return f"{g.kind}({label})"
 
     def walk(g, path):
         seen = {}
@@ -126,9 +142,19 @@ def flatten(text):
     return out
 
 
-def compare(committed_text, regenerated_text):
-    """Every difference outside tolerance, as readable lines (empty = the libraries agree)."""
-    got, ref = flatten(committed_text), flatten(regenerated_text)
+def in_cell(key, cell):
+    return f"/cell({cell})/" in key
+
+
+def in_header(key):
+    return "/cell(" not in key
+
+
+def compare(committed_text, regenerated_text, select=lambda k: True):
+    """Every difference outside tolerance among the selected keys, as readable lines (empty =
+    the libraries agree)."""
+    got = {k: v for k, v in flatten(committed_text).items() if select(k)}
+    ref = {k: v for k, v in flatten(regenerated_text).items() if select(k)}
     problems = []
     for k in sorted(set(ref) - set(got)):
         problems.append(f"missing in committed: {k}")
@@ -151,9 +177,13 @@ def compare(committed_text, regenerated_text):
 
 
 # ---------------------------------------------------------------- fixtures
+LIB_MTIMES = {}
+
+
 @pytest.fixture(scope="module")
 def regenerated(kit):
-    """Runs `make char` (incremental) so build/lib holds libraries from the current netlist."""
+    """Runs `make char` (incremental) so build/lib holds libraries from the current netlists."""
+    LIB_MTIMES.update({p.name: p.stat().st_mtime_ns for p in COMMITTED_DIR.glob("*.lib")})
     if "YOKE_CHAR_LIB_DIR" not in os.environ:
         make("char")
     libs = {c: REGEN_DIR / f"yokecells__{c}.lib" for c in CORNERS}
@@ -168,157 +198,251 @@ def committed(corner):
     return p
 
 
+def cell_group(text, cell):
+    lib = parse(text)
+    return next(g for g in lib.groups if g.kind == "cell" and g.args == [cell])
+
+
 # ---------------------------------------------------------------- OpenSTA builds the arcs
-VERILOG = f"""module top (a, b, q);
-  input a, b;
-  output q;
-  {CELL} u1 (.A(a), .B(b), .Q(q));
-endmodule
-"""
+def net(pin):
+    return f"n_{pin}"
 
 
-def run_sta(lib, tmp_path, body):
-    (tmp_path / "top.v").write_text(VERILOG)
+def verilog(cell):
+    c = cell_def(cell)
+    ports = c.inputs + c.outputs
+    decl = "".join(f"  input {net(p)};\n" for p in c.inputs) + "".join(f"  output {net(p)};\n" for p in c.outputs)
+    conns = ", ".join(f".{p}({net(p)})" for p in ports)
+    return f"module top ({', '.join(net(p) for p in ports)});\n{decl}  {cell} u1 ({conns});\nendmodule\n"
+
+
+def run_sta(lib, cell, tmp_path, body):
+    (tmp_path / "top.v").write_text(verilog(cell))
     script = tmp_path / "run.tcl"
-    script.write_text(f"read_liberty {lib}\nread_verilog {tmp_path / 'top.v'}\nlink_design top\n{body}\n")
+    # preset/clear arcs (OpenSTA role Reg Set/Clr) are off by default in OpenSTA; a latch's
+    # set and reset arcs are real paths, so they are switched on.
+    script.write_text(f"read_liberty {lib}\nread_verilog {tmp_path / 'top.v'}\nlink_design top\n"
+                      f"set sta_preset_clear_arcs_enabled 1\n{body}\n")
     p = subprocess.run(["sta", "-no_init", "-exit", str(script)], stdout=subprocess.PIPE,
                        stderr=subprocess.STDOUT, text=True)
     assert p.returncode == 0, p.stdout[-3000:]
+    assert "Warning" not in p.stdout and "Error" not in p.stdout, p.stdout
     return p.stdout
 
 
-def table_of(text, related, table):
-    """values of one table of the cell's Q pin for a related pin, as a list of rows."""
-    lib = parse(text)
-    cell = next(g for g in lib.groups if g.kind == "cell" and g.args == [CELL])
-    q = next(g for g in cell.groups if g.kind == "pin" and g.args == ["Q"])
-    for t in q.groups:
-        if t.kind != "timing":
-            continue
-        rel = next(v[0][0].strip('"') for n, v in t.items if n == "related_pin")
-        if rel != related:
+# Tcl that prints one line per timing edge and arc OpenSTA built between two instance pins:
+#   EDGE <from> <to> <role> <sense>      ARC <from> <to> <rise|fall> <rise|fall>
+EDGES_TCL = """foreach e [get_timing_edges -from u1/{i} -to u1/{o}] {{
+  puts "EDGE {i} {o} [string map {{{{ }} _}} [$e role]] [get_property $e sense]"
+  foreach a [$e timing_arcs] {{ puts "ARC {i} {o} [$a from_edge_name] [$a to_edge_name]" }}
+}}
+"""
+ROLE = {"combinational": "combinational", "preset": "Reg_Set/Clr", "clear": "Reg_Set/Clr"}
+
+
+def built_arcs(out):
+    edges, arcs = {}, {}
+    for line in out.splitlines():
+        t = line.split()
+        if t[:1] == ["EDGE"]:
+            edges.setdefault((t[1], t[2]), []).append((t[3], t[4]))
+        elif t[:1] == ["ARC"]:
+            arcs.setdefault((t[1], t[2]), set()).add((t[3], t[4]))
+    return edges, arcs
+
+
+def rf(rises):
+    return "rise" if rises else "fall"
+
+
+@pytest.mark.parametrize("which", ["regenerated", "committed"])
+@pytest.mark.parametrize("cell,corner", cell_corner_params(CELLS))
+def test_sta_builds_arcs(cell, corner, which, regenerated, tmp_path):
+    """OpenSTA builds every arc the definition derives, with its role, sense and edges, and no
+    other arc; the outputs' functions (combinational and constant cells) are the definition's."""
+    lib = regenerated[corner] if which == "regenerated" else committed(corner)
+    c = cell_def(cell)
+    body = "".join(EDGES_TCL.format(i=i, o=o) for i in c.inputs for o in c.outputs)
+    fn = c.liberty_logic().get("function", {})
+    for o in fn:
+        body += f'puts "FUNCTION {o} [[get_lib_pins */{cell}/{o}] function]"\n'
+    out = run_sta(lib, cell, tmp_path, body)
+    edges, arcs = built_arcs(out)
+    want = {(a["related"], a["output"]): a for a in c.arcs()}
+    for (i, o), a in want.items():
+        assert edges.get((i, o)) == [(ROLE[a["type"]], a["sense"])], \
+            f"{i}->{o}: OpenSTA built {edges.get((i, o))}, the definition wants one {a['type']} " \
+            f"{a['sense']} arc:\n{out}"
+        exp = {(rf(e["related_rises"]), rf(e["output_rises"])) for e in a["edges"]}
+        assert arcs.get((i, o)) == exp, f"{i}->{o}: OpenSTA arcs {arcs.get((i, o))}, want {exp}:\n{out}"
+    extra = sorted(set(edges) - set(want))
+    assert not extra, f"OpenSTA built arcs the definition does not derive: {extra}:\n{out}"
+    got_fn = dict(re.findall(r"^FUNCTION (\S+) (.*)$", out, re.M))
+    for o, f in fn.items():
+        assert got_fn.get(o) == f, f"{o}: OpenSTA function {got_fn.get(o)!r}, definition {f!r}"
+
+
+def table_of(text, cell, output, related, table):
+    """values of one table of a cell's output pin for a related pin, as a list of rows."""
+    pin = next(g for g in cell_group(text, cell).groups if g.kind == "pin" and g.args == [output])
+    for t in pin.groups:
+        if t.kind != "timing" or t.attrs.get("related_pin") != related:
             continue
         tab = next(g for g in t.groups if g.kind == table)
         vals = next(v for n, v in tab.items if n == "values")
         return [[float(x) for x in tok[0].strip('"').split(",")] for tok in vals]
-    raise AssertionError(f"no timing group related to {related} on {CELL}/Q")
+    raise AssertionError(f"no timing group related to {related} on {cell}/{output}")
 
 
-@pytest.mark.parametrize("which", ["regenerated", "committed"])
-@pytest.mark.parametrize("corner", CORNERS)
-def test_sta_builds_arcs(corner, which, regenerated, tmp_path):
-    lib = regenerated[corner] if which == "regenerated" else committed(corner)
-    out = run_sta(lib, tmp_path,
-                  "report_edges -from u1/A -to u1/Q\nreport_edges -from u1/B -to u1/Q\n"
-                  f"report_lib_cell [get_lib_cells */{CELL}]")
-    assert "Warning" not in out and "Error" not in out, out
-    for pin in ("A", "B"):
-        block = re.search(rf"^{pin} -> Q combinational\n((?:  .*\n)+)", out, re.M)
-        assert block, f"OpenSTA built no {pin} -> Q arc:\n{out}"
-        assert re.search(r"\^ -> \^", block.group(1)), f"no rising {pin}->Q arc:\n{out}"
-        assert re.search(r"v -> v", block.group(1)), f"no falling {pin}->Q arc:\n{out}"
+# Path points through the cell: "POINT <pin> <arrival>" per point of the one path found.
+PATH_TCL = """foreach pe [find_timing_paths -{edge}_from [get_ports {src}] -to [get_ports {dst}]] {{
+  foreach pt [get_property $pe points] {{ puts "POINT {tag} [get_full_name [get_property $pt pin]] [get_property $pt arrival]" }}
+}}
+"""
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_sta_delay_equals_table(corner, regenerated, tmp_path):
-    """At an exact index point the path delay through the cell must be the table entry."""
+@pytest.mark.parametrize("cell,corner", cell_corner_params(ARC_CELLS))
+def test_sta_delay_equals_table(cell, corner, regenerated, tmp_path):
+    """At an exact index point the delay through the cell on every arc edge is the table entry.
+    (Cells without arcs, such as a tie cell, have no delay and are not in this parametrization.)"""
     ch = SPEC["characterization"]
-    slew, load = ch["slew_index_ns"][3], ch["load_index_pf"][3]
+    slew, load = ch["slew_index_ns"][POINT[0]], ch["load_index_pf"][POINT[1]]
     text = regenerated[corner].read_text()
+    c = cell_def(cell)
     body = (f"create_clock -name vclk -period 10\nset_input_delay 0 -clock vclk [all_inputs]\n"
             f"set_output_delay 0 -clock vclk [all_outputs]\nset_input_transition {slew} [all_inputs]\n"
-            f"set_load {load} [get_ports q]\n")
-    cases = [("a", "A", "rise", "cell_rise"), ("a", "A", "fall", "cell_fall"),
-             ("b", "B", "rise", "cell_rise"), ("b", "B", "fall", "cell_fall")]
-    for port, _, edge, _ in cases:
-        body += f"report_checks -{edge}_from [get_ports {port}] -to [get_ports q] -digits 6\n"
-    out = run_sta(regenerated[corner], tmp_path, body)
-    delays = [float(m.group(1)) for m in re.finditer(r"^\s+([-\d.]+)\s+[-\d.]+ [\^v] u1/Q \(" + CELL, out, re.M)]
-    assert len(delays) == 4, f"expected four paths through u1/Q:\n{out}"
-    for (port, pin, edge, table), d in zip(cases, delays):
-        want = table_of(text, pin, table)[3][3]
-        assert abs(d - want) <= 2e-6, f"{pin}->Q {edge}: STA {d} ns vs table {want} ns ({corner})"
+            f"set_load {load} [all_outputs]\n")
+    cases = [(e["related"], e["output"], e["related_rises"], e["output_rises"]) for a in c.arcs() for e in a["edges"]]
+    for n, (i, o, ir, _) in enumerate(cases):
+        body += PATH_TCL.format(edge=rf(ir), src=net(i), dst=net(o), tag=n)
+    out = run_sta(regenerated[corner], cell, tmp_path, body)
+    points = {}
+    for tag, pin, arr in re.findall(r"^POINT (\d+) (\S+) (\S+)$", out, re.M):
+        points.setdefault(int(tag), {})[pin] = float(arr)
+    for n, (i, o, ir, orise) in enumerate(cases):
+        pts = points.get(n, {})
+        assert f"u1/{i}" in pts and f"u1/{o}" in pts, f"no path {i}->{o} ({rf(ir)} input):\n{out}"
+        d = pts[f"u1/{o}"] - pts[f"u1/{i}"]
+        want = table_of(text, cell, o, i, "cell_" + rf(orise))[POINT[0]][POINT[1]]
+        assert abs(d - want) <= 2e-6, f"{i}->{o} {rf(orise)}: STA {d} ns vs table {want} ns ({corner})"
 
 
 # ---------------------------------------------------------------- committed vs regenerated
 @pytest.mark.parametrize("corner", CORNERS)
-def test_committed_matches_regenerated(corner, regenerated):
-    problems = compare(committed(corner).read_text(), regenerated[corner].read_text())
-    assert not problems, f"lib/ vs build/lib/ ({corner}), {len(problems)} differences:\n" + \
+def test_library_holds_every_cell(corner, regenerated):
+    """Both libraries hold every cell of the library, once each, in name order."""
+    for which, p in (("regenerated", regenerated[corner]), ("committed", committed(corner))):
+        names = [g.args[0] for g in parse(p.read_text()).groups if g.kind == "cell"]
+        assert names == sorted(CELLS), f"{which} {p}: cells {names}, want {sorted(CELLS)}"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_header_matches_regenerated(corner, regenerated):
+    problems = compare(committed(corner).read_text(), regenerated[corner].read_text(), in_header)
+    assert not problems, f"lib/ vs build/lib/ header ({corner}):\n" + "\n".join(problems[:40])
+
+
+@pytest.mark.parametrize("cell,corner", cell_corner_params(CELLS))
+def test_committed_matches_regenerated(cell, corner, regenerated):
+    problems = compare(committed(corner).read_text(), regenerated[corner].read_text(),
+                       lambda k: in_cell(k, cell))
+    assert not problems, f"lib/ vs build/lib/ ({cell}, {corner}), {len(problems)} differences:\n" + \
         "\n".join(problems[:40])
 
 
-def test_compare_sees_every_kind(regenerated):
-    """The comparison covers tables, pin capacitances, power and leakage of the cell."""
-    flat = flatten(regenerated[CORNERS[0]].read_text())
-    kinds = {}
-    for k, (kind, *_rest) in flat.items():
-        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
-                     "fall_power", "rise_capacitance", "fall_capacitance", "/capacitance",
-                     "max_capacitance", "leakage_power(", "cell_leakage_power", "area"):
-            if name in k:
-                kinds[name] = kinds.get(name, 0) + 1
+@pytest.mark.parametrize("cell", CELLS)
+def test_compare_sees_every_kind(cell, regenerated):
+    """The comparison covers every table, pin capacitance, power and leakage figure the
+    definition gives the cell (counts from its arcs, inputs and leakage states)."""
+    c = cell_def(cell)
+    flat = [k for k in flatten(regenerated[CORNERS[0]].read_text()) if in_cell(k, cell)]
     n = len(SPEC["characterization"]["slew_index_ns"]) * len(SPEC["characterization"]["load_index_pf"])
-    for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"):
-        assert kinds.get(t, 0) >= 2 * n, f"{t}: {kinds.get(t, 0)} figures compared, want >= {2 * n}"
-    for t in ("rise_capacitance", "fall_capacitance", "/capacitance", "max_capacitance",
-              "leakage_power(", "cell_leakage_power", "area"):
-        assert kinds.get(t, 0) >= 1, f"{t} not compared"
+    edges = [e for a in c.arcs() for e in a["edges"]]
+    rises = sum(e["output_rises"] for e in edges)
+    falls = len(edges) - rises
+    want = {"cell_rise": rises * n, "rise_transition": rises * n, "rise_power": rises * n,
+            "cell_fall": falls * n, "fall_transition": falls * n, "fall_power": falls * n,
+            "rise_capacitance": len(c.inputs), "fall_capacitance": len(c.inputs),
+            "capacitance": len(c.inputs), "max_capacitance": len(c.outputs),
+            "leakage_power": sum(1 for s in c.stable_states() if s["when"]),
+            "cell_leakage_power": 1, "area": 1}
+
+    def name_of(k):
+        """table group for a table value, else the attribute (without index or #n)."""
+        parent, last = k.rsplit("/", 2)[-2:]
+        attr = re.sub(r"(#\d+)?(\[\d+\])?$", "", last)
+        group = parent.split("(")[0]
+        if attr == "values" and group in TIME_TABLES | ENERGY_TABLES:
+            return group
+        if attr == "value" and group == "leakage_power":
+            return group
+        return attr
+
+    got = {}
+    for k in flat:
+        got[name_of(k)] = got.get(name_of(k), 0) + 1
+    for name, count in want.items():
+        assert got.get(name, 0) == count, f"{cell}: {name}: {got.get(name, 0)} figures compared, " \
+            f"the definition gives {count}"
 
 
 # ---------------------------------------------------------------- tolerance and damage cases
-def pick(flat, kind, group):
-    """The largest-magnitude figure of one kind inside groups named `group` (so that 1% of it
-    is above the absolute floor and the relative limit is what is tested)."""
-    cands = [(abs(v), k) for k, (kd, v, a, b) in flat.items() if kd == kind and group in k]
-    assert cands, f"no {kind} figure in {group}"
+def pick(flat, cell, kind, groups):
+    """The largest-magnitude figure of one kind inside the cell's groups named in `groups`."""
+    cands = [(abs(v), k) for k, (kd, v, a, b) in flat.items()
+             if kd == kind and in_cell(k, cell) and any(g in k for g in groups)]
+    assert cands, f"no {kind} figure in {groups} of {cell}"
     return max(cands)[1]
 
 
 FIGURES = {
-    "delay": ("time", "/cell_fall("),
-    "transition": ("time", "/rise_transition("),
-    "capacitance": ("capacitance", "/rise_capacitance"),
-    "power": ("energy", "/rise_power("),
-    "leakage": ("leakage", "/leakage_power("),
+    "delay": ("time", ("/cell_rise(", "/cell_fall("), ARC_CELLS),
+    "transition": ("time", ("/rise_transition(", "/fall_transition("), ARC_CELLS),
+    "capacitance": ("capacitance", ("/rise_capacitance", "/fall_capacitance"), INPUT_CELLS),
+    "power": ("energy", ("/rise_power(", "/fall_power("), ARC_CELLS),
+    "leakage": ("leakage", ("/leakage_power(", "/cell_leakage_power"), CELLS),
 }
 
 
-def damaged_copy(src_text, key, factor, dest):
-    flat = flatten(src_text)
-    _, v, a, b = flat[key]
-    new = f"{v * factor:.10f}"
-    text = src_text[:a] + new + src_text[b:]
-    dest.write_text(text)
+def damaged_copy(src_text, key, new_value, dest):
+    _, v, a, b = flatten(src_text)[key]
+    dest.write_text(src_text[:a] + f"{new_value:.10f}" + src_text[b:])
     return dest
 
 
-CASES = [(fig, label, factor, ok) for fig in FIGURES
-         for label, factor, ok in (("plus1.1pct-fails", 1.011, False), ("minus1.1pct-fails", 0.989, False),
-                                   ("plus0.9pct-passes", 1.009, True), ("minus0.9pct-passes", 0.991, True))]
+# Each case moves the figure by a multiple of its limit max(1% of it, floor): 1.1 x must fail,
+# 0.9 x must pass (for a figure well above its floor: +-1.1% fails, +-0.9% passes).
+STEPS = (("plus1.1xlimit-fails", 1.1, False), ("minus1.1xlimit-fails", -1.1, False),
+         ("plus0.9xlimit-passes", 0.9, True), ("minus0.9xlimit-passes", -0.9, True))
+CASES = [pytest.param(cell, fig, step, ok, id=f"{cell}-{fig}-{label}")
+         for fig, (_, _, cells) in FIGURES.items() for cell in cells for label, step, ok in STEPS]
 
 
-@pytest.mark.parametrize("figure,label,factor,ok", CASES,
-                         ids=[f"{c[0]}-{c[1]}" for c in CASES])
-def test_tolerance(figure, label, factor, ok, regenerated, tmp_path):
+@pytest.mark.parametrize("cell,figure,step,ok", CASES)
+def test_tolerance(cell, figure, step, ok, regenerated, tmp_path):
+    """(A figure a cell does not have, e.g. the delay of a tie cell, is not in this parametrization.)"""
     ref = regenerated[CORNERS[0]].read_text()
-    kind, group = FIGURES[figure]
-    key = pick(flatten(ref), kind, group)
-    copy = damaged_copy(ref, key, factor, tmp_path / "damaged.lib")
+    kind, groups, _ = FIGURES[figure]
+    flat = flatten(ref)
+    key = pick(flat, cell, kind, groups)
+    v = flat[key][1]
+    limit = max(REL_TOL * abs(v), FLOOR[kind])
+    copy = damaged_copy(ref, key, v + step * limit, tmp_path / "damaged.lib")
     problems = compare(copy.read_text(), ref)
     if ok:
-        assert not problems, f"{figure} x{factor} should pass: {problems}"
+        assert not problems, f"{figure} {v} + {step} x limit should pass: {problems}"
     else:
-        assert len(problems) == 1 and key in problems[0], f"{figure} x{factor} should fail on {key}: {problems}"
+        assert len(problems) == 1 and key in problems[0], f"{figure} {v} + {step} x limit should fail on {key}: {problems}"
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_damage_liberty_halved(corner, regenerated, tmp_path):
-    """One delay value halved in a copy of the committed library must fail the comparison."""
+@pytest.mark.parametrize("cell,corner", cell_corner_params(ARC_CELLS))
+def test_damage_liberty_halved(cell, corner, regenerated, tmp_path):
+    """One delay value halved in a copy of the committed library must fail the comparison.
+    (Cells without arcs have no delay to halve and are not in this parametrization.)"""
     src = committed(corner).read_text()
     flat = flatten(src)
-    key = pick(flat, "time", "/cell_rise(")
-    copy = damaged_copy(src, key, 0.5, tmp_path / f"halved_{corner}.lib")
+    key = pick(flat, cell, "time", ("/cell_rise(", "/cell_fall("))
+    copy = damaged_copy(src, key, flat[key][1] * 0.5, tmp_path / f"halved_{corner}.lib")
     problems = compare(copy.read_text(), regenerated[corner].read_text())
     assert any(key in p for p in problems), f"halved {key} not caught: {problems}"
 
@@ -331,6 +455,32 @@ def test_reader_sees_number_positions(regenerated):
             assert float(text[a:b]) == v, k
 
 
+def test_make_char_leaves_lib_alone(regenerated):
+    """`make char` writes build/ only; lib/ changes by `make lib-update` alone."""
+    now = {p.name: p.stat().st_mtime_ns for p in COMMITTED_DIR.glob("*.lib")}
+    assert now == LIB_MTIMES, "make char touched lib/"
+
+
+# ---------------------------------------------------------------- incremental build
+def make_dry(*args):
+    p = subprocess.run(["make", "--no-print-directory", "-n", *args], cwd=REPO, stdout=subprocess.PIPE,
+                       stderr=subprocess.STDOUT, text=True)
+    assert p.returncode == 0, p.stdout[-3000:]
+    return p.stdout
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_changed_cell_recharacterizes_only_itself(cell, regenerated):
+    """With the cell's definition newer, `make char` would rebuild its charjob and its fragment
+    at every corner and re-merge the libraries, and run yokechar for no other cell."""
+    assert "yokechar" not in make_dry("char"), "make char is not up to date after a run"
+    out = make_dry("-W", f"cells/{cell}/cell.yaml", "char")
+    runs = re.findall(r"yokechar --job (\S+) --corner (\S+)", out)
+    assert sorted(runs) == sorted((f"{BUILD.name}/cells/{cell}/char.json", k) for k in CORNERS), out
+    merges = re.findall(r"yokechar merge --corner (\S+)", out)
+    assert sorted(merges) == sorted(CORNERS), out
+
+
 # ---------------------------------------------------------------- characterizer input errors
 def yokechar(*args):
     exe = BUILD / "char-bin" / "yokechar"
@@ -338,28 +488,81 @@ def yokechar(*args):
                           text=True)
 
 
-def test_bad_char_file_is_named(regenerated, tmp_path):
-    """A broken .char line stops the run with file:line and writes no library."""
-    src = (REPO / "cells" / CELL / f"{CELL}.char").read_text()
-    bad = tmp_path / f"{CELL}.char"
-    bad.write_text(src.replace("edge A Q rise : A=0 B=0 | B=1 | A=1", "edge A Q rise : A=0 B=0 | B=1 | A=2"))
-    line = next(i for i, l in enumerate(bad.read_text().splitlines(), 1) if "A=2" in l)
-    out = tmp_path / "out"
-    p = yokechar("--spec", "spec/yokecells.yaml", "--cell", str(bad),
-                 "--netlist", f"{CELL}=cells/{CELL}/{CELL}.spice", "--layout", f"{CELL}=/nonexistent.mag",
-                 "--out", str(out), "--work", str(tmp_path / "work"))
-    assert p.returncode == 1, p.stdout
-    assert f"{bad}:{line}:" in p.stdout, p.stdout
-    assert not out.exists() or not any(out.iterdir())
+def job_path(cell):
+    return BUILD / "cells" / cell / "char.json"
 
 
-def test_missing_subckt_is_named(regenerated, tmp_path):
-    net = tmp_path / "other.spice"
-    net.write_text(".subckt something A B VGND VNB VPB VPWR Q\n.ends\n")
-    out = tmp_path / "out"
-    p = yokechar("--spec", "spec/yokecells.yaml", "--cell", f"cells/{CELL}/{CELL}.char",
-                 "--netlist", f"{CELL}={net}", "--layout", f"{CELL}=/nonexistent.mag",
-                 "--out", str(out), "--work", str(tmp_path / "work"))
+def run_cell(job, cell, tmp_path, netlist=None):
+    out = tmp_path / "out" / f"{cell}.lib"
+    p = yokechar("--job", str(job), "--corner", CORNERS[0],
+                 "--netlist", str(netlist or BUILD / "cells" / cell / "pex" / f"{cell}.pex.spice"),
+                 "--layout", str(BUILD / "cells" / cell / f"{cell}.mag"), "--out", str(out),
+                 "--work", str(tmp_path / "work"), "--threads", "1")
+    return p, out
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_bad_job_value_is_named(cell, regenerated, tmp_path):
+    """A leakage state value that is not 0/1 stops the run with file and key path; nothing written."""
+    job = json.loads(job_path(cell).read_text())
+    pin = sorted(job["cell"]["leaks"][0]["values"])[0]
+    job["cell"]["leaks"][0]["values"][pin] = 2
+    bad = tmp_path / "char.json"
+    bad.write_text(json.dumps(job, indent=1))
+    p, out = run_cell(bad, cell, tmp_path)
     assert p.returncode == 1, p.stdout
-    assert f"{net}: no .subckt {CELL}" in p.stdout, p.stdout
+    assert f"{bad}: cell.leaks[0].values.{pin}: expected 0 or 1" in p.stdout, p.stdout
+    assert not out.exists() and not (tmp_path / "work").exists()
+
+
+@pytest.mark.parametrize("cell", ARC_CELLS)
+def test_bad_arc_step_is_named(cell, regenerated, tmp_path):
+    """A measured step that does not move the related pin the arc's way is named by key path.
+    (Cells without arcs are not in this parametrization.)"""
+    job = json.loads(job_path(cell).read_text())
+    edge = job["cell"]["arcs"][0]["edges"][0]
+    last = len(edge["steps"]) - 1
+    edge["steps"][last][edge["related"]] = 1 - edge["steps"][last][edge["related"]]
+    bad = tmp_path / "char.json"
+    bad.write_text(json.dumps(job, indent=1))
+    p, out = run_cell(bad, cell, tmp_path)
+    assert p.returncode == 1, p.stdout
+    assert f"{bad}: cell.arcs[0].edges[0].steps" in p.stdout, p.stdout
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_json_syntax_error_is_named(cell, regenerated, tmp_path):
+    text = job_path(cell).read_text()
+    bad = tmp_path / "char.json"
+    bad.write_text(text[: len(text) // 2])
+    p, out = run_cell(bad, cell, tmp_path)
+    assert p.returncode == 1, p.stdout
+    assert re.search(re.escape(str(bad)) + r":\d+:\d+: not valid JSON", p.stdout), p.stdout
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_missing_subckt_is_named(cell, regenerated, tmp_path):
+    c = cell_def(cell)
+    net_file = tmp_path / "other.spice"
+    net_file.write_text(".subckt something " + " ".join(p.name for p in c.ports) + "\n.ends\n")
+    p, out = run_cell(job_path(cell), cell, tmp_path, netlist=net_file)
+    assert p.returncode == 1, p.stdout
+    assert f"{net_file}: no .subckt {cell}" in p.stdout, p.stdout
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_merge_rejects_wrong_fragment(cell, regenerated, tmp_path):
+    """A fragment of another corner given to the merge is named; no library is written."""
+    other = BUILD / "char" / CORNERS[-1] / f"{cell}.lib"
+    out = tmp_path / "lib.lib"
+    p = yokechar("merge", "--corner", CORNERS[0], "--out", str(out), "--job", str(job_path(cell)),
+                 "--fragment", str(other))
+    if CORNERS[0] == CORNERS[-1]:
+        assert p.returncode == 0, p.stdout
+        return
+    assert p.returncode == 1, p.stdout
+    assert f"{other}:1: not the fragment of cell {cell} at corner {CORNERS[0]}" in p.stdout, p.stdout
     assert not out.exists()
