@@ -4,68 +4,180 @@
 `spec/yokecells.yaml`: `build/lib/yokecells__tt_025C_1v80.lib` and
 `build/lib/yokecells__ss_100C_1v60.lib`. `make lib-update` copies them to `lib/`, which is
 committed; `tests/test_liberty.py` checks that the committed copies still match a fresh run.
+`make char` never writes `lib/`.
 
 ## What goes in
 
 | input | where | what is taken from it |
 |---|---|---|
-| spec | `spec/yokecells.yaml` | corners (model section, temperature, supply), `row.height_um`, `limits.max_transition_ns`, `characterization.*` (slew and load indices, 20/80 slew and 50% delay thresholds) |
-| cell description | `cells/<cell>/<cell>.char` | pins, supplies, logic, timing arcs, the input sequences per arc edge, leakage states |
-| netlist under test | `build/cells/<cell>/pex/<cell>.pex.spice` | Magic C-only extraction (mk/views.mk); the subckt's own pin order is used |
+| charjob | `build/cells/<cell>/char.json`, written by `python3 scripts/cell/celldef.py charjob <cell> -o ...` from `cells/<cell>/cell.yaml` and `spec/yokecells.yaml` | library-wide values (corners, indices, thresholds, row height, max transition) and the cell's derived ports, pg pins, logic, arcs with their edges, pin-capacitance edges, leakage states with `when` and set-up steps |
+| netlist under test | `build/cells/<cell>/pex/<cell>.pex.spice` | Magic C-only extraction (mk/views.mk); the subckt's own pin order is used, and its pins must be exactly the job's ports |
 | layout | `build/cells/<cell>/<cell>.mag` | width from `FIXED_BBOX` (a `.lef` with `SIZE` also works); area = width x row height |
 | models | `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <tt|ss>` | the one model set used everywhere |
 
-The spec is the single source of corners and indices: yokechar reads it itself (a small YAML
-reader in `char/src/spec.cpp`), nothing is repeated on the make command line.
+Nothing about a cell is written in `char/` or `mk/`: the cell list is `cells/*/cell.yaml`, and
+everything yokechar knows about a cell comes from its charjob. The job is read with nlohmann-json
+(Debian package `nlohmann-json3-dev`).
+
+## The charjob (JSON)
+
+```
+{
+ "library": "yokecells", "row_height_um": 2.72, "max_transition_ns": 1.5,
+ "slews_ns": [7 values], "loads_pf": [7 values],
+ "slew_lower_pct": 20, "slew_upper_pct": 80, "delay_pct": 50,
+ "corners": {"tt_025C_1v80": {"name": ..., "model": "tt", "temp_c": 25, "vdd": 1.8}, ...},
+ "cell": {
+  "name", "kind", "source",
+  "ports": [{"name", "direction", "role", "drives"}],      # every subckt pin
+  "inputs": [...], "outputs": [...],                       # may be empty (a tie cell has no inputs)
+  "pg": [{"name", "type": primary_power|primary_ground|nwell|pwell}],
+  "sequential": bool,
+  "function": {output: expr}                               # combinational / constant outputs, or:
+  "internals": [...], "statetable": {"inputs", "outputs", "rows": [...]},
+  "state_function": {output: expr},
+  "arcs": [{"related", "output", "sense": positive_unate|negative_unate|non_unate,
+            "type": combinational|preset|clear,
+            "edges": [{"related", "output", "output_rises", "related_rises",
+                       "steps": [{pin: 0|1, ...}, {...}, ...]}]}],
+  "cap_edges": [{"pin", "rises", "steps", "switches": output|null}],
+  "leaks": [{"values": {pin: 0|1}, "when": "...", "steps": [...]}],
+  "capacitance_at": [slew index, load index], "prep_ns": 1, "settle_ns": 4
+ }
+}
+```
+
+`steps`: the first vector sets every input (the DC start, where the inputs force the state);
+each later step changes only what it names; in an arc or capacitance edge the last step changes
+only the related pin, in the stated direction, and that edge is measured. A combinational arc
+has one rising and one falling output edge, a preset arc only a rising one, a clear arc only a
+falling one. Every input has exactly one rising and one falling `cap_edges` entry; `switches` names
+the output its arc edge switches, or is null when the change switches no output (for example
+S falling on a held SR latch). A leakage state's `steps` lead from a forcing vector to the
+state's inputs (celldef `setup_steps`).
+
+Checks at read time (each names the file and the key path, e.g.
+`build/cells/X/char.json: cell.arcs[0].edges[0].steps[2].A: does not change (already 0)`; a JSON
+syntax error names `file:line:column`): types and 0/1 values, every named pin is an input or
+output of the cell, every port is an input, output or pg pin, one primary power and one primary
+ground, the step rules above, the arc types' edges, every output has a function or a state
+function, indices in range. Any input error stops the run before a simulation starts; nothing
+is written.
 
 ## How a run works, step by step
 
-1. `make char` builds `build/char-bin/yokechar` with CMake (C++17, standard library only).
-   The top-level `CMakeLists.txt` also builds it next to the generator.
-2. yokechar reads the spec, every `.char`, the netlist's `.subckt` line (every pin must match the
-   `.char` `pins` line, else it stops naming the file) and the layout width. Any input error stops
-   the run before a simulation starts, naming file and line.
-3. It writes, per corner and cell, one ngspice deck per **arc edge** (A->Q rise, A->Q fall,
-   B->Q rise, B->Q fall for the C-element) and one **leakage** deck, each in its own run folder
-   `build/char/<corner>/<cell>/<A_Q_rise|...|leakage>/` with `deck.sp`, `.spiceinit`
-   (`set num_threads=1`, `set ngbehavior=hsa`, `set ng_nomodcheck`) and `ngspice.log`.
+1. `make char` builds `build/char-bin/yokechar` with CMake (C++17, nlohmann-json). The
+   top-level `CMakeLists.txt` also builds it next to the generator.
+2. Per cell, make writes the charjob `build/cells/<cell>/char.json` (it depends on
+   `cells/<cell>/cell.yaml`, `spec/yokecells.yaml` and `scripts/cell/*.py`).
+3. Per cell and corner, one yokechar run (target `build/char/<corner>/<cell>.lib`, depending on
+   the charjob, the pex netlist, the `.mag` and the yokechar binary) reads the job, checks the
+   netlist's `.subckt` pins against the ports and the layout height against the row, and writes
+   its decks, each in its own run folder `build/char/<corner>/<cell>/<deck>/` with `deck.sp`,
+   `.spiceinit` (`set num_threads=1`, `set ngbehavior=hsa`, `set ng_nomodcheck`) and
+   `ngspice.log`:
+   - one deck per **arc edge** (`A_Q_rise`, ...),
+   - one deck per **capacitance edge that switches no output** (`cap_S_fall`, ...),
+   - the **leakage set-up** transient (`leakage_setup`) and then two **leakage** solves
+     (`leakage_default`, `leakage_tight`).
 4. An arc-edge deck holds one instance of the cell per table point (7 slews x 7 loads = 49
-   instances), each with its own supply source, input sources and load capacitor, so the ~5 s
-   model load is paid once per 49 points. The inputs follow the `.char` edge line: the start
-   vector is the DC operating point (for the C-element both inputs agree, so Q is forced), each
-   preparation step comes `prep_ns` later with the fastest table slew, and the last step is the
-   measured edge with the point's slew. Slews are 20-80% times (`slew_lower/upper_pct`), so
-   the linear ramp lasts slew / 0.6. The window closes `settle_ns` after the slowest ramp ends.
-   Time step: at most 2 ps (within about 0.2% of a 1 ps, reltol 1e-5 run of the same deck).
+   instances), each with its own supply source, input sources and load capacitors, so the ~5 s
+   model load is paid once per 49 points. The inputs follow the edge's steps: the start vector
+   is the DC operating point, each further step comes `prep_ns` later with the fastest table
+   slew, and the last step is the measured edge with the point's slew. Slews are 20-80% times
+   (`slew_lower/upper_pct`), so the linear ramp lasts slew / 0.6. The window closes `settle_ns`
+   after the slowest ramp ends. Time step: at most 2 ps (within about 0.2% of a 1 ps, reltol
+   1e-5 run of the same deck). The measured output carries the table load; **every other output
+   carries a fixed 0.5 fF (the first load index)**.
 5. Per instance, `.meas` statements take: delay (related pin 50% to output 50%), output
    transition (20%->80% rising, 80%->20% falling), the supply charge (integral of the supply
    source current over the window), the related pin's charge (integral of its source current),
-   and the output voltage just before the edge and at the window end. If the output is not at
-   its start level before the edge, or not within 2% of the rail at the end, the run stops and
-   names the `.char` line (raise `prep_ns` / `settle_ns`, or fix the sequence).
-6. The leakage deck holds one instance per `leakage` state with DC inputs; an output value in
-   the state becomes a `.nodeset` (that is how a held state, A != B, is chosen), then `op`.
-   Each state's output voltage is checked against the state; the power is vdd x supply current.
-7. The decks of all corners and cells go into one queue served by `--jobs` worker threads (make
-   passes `CHAR_JOBS`, default 3, at most 3). Each worker runs
-   `ngspice -b deck.sp -o ngspice.log` inside the deck's folder. Any ngspice error, non-zero exit
-   or missing/failed measurement stops the run naming the log.
-8. Only when every figure is in hand are the libraries written, each to a temporary file and
-   renamed, so a failed run never leaves half a library.
+   and every output's voltage just before the edge and at the window end. If the measured output
+   is not at its start level before the edge, or not within 2% of the rail at the end, the run
+   stops naming the job key of the edge (raise `prep_ns` / `settle_ns`, or fix the sequence).
+6. A capacitance deck (edge that switches no output) has one instance at slew index
+   `capacitance_at[0]`, all outputs at the fixed 0.5 fF; it measures the charge into the pin and
+   checks that every output stays at its rail.
+7. Leakage, see below.
+8. The decks of a run go into a queue served by `--threads` workers (the leakage solves after
+   the set-up transient). Each worker runs `ngspice -b deck.sp -o ngspice.log` inside the deck's
+   folder. Any ngspice error, non-zero exit or missing/failed measurement stops the run naming
+   the log.
+9. Only when every figure is in hand is the fragment `build/char/<corner>/<cell>.lib` written
+   (the cell's Liberty group, first line a tag naming cell and corner), by temporary file and
+   rename, with `leakage.json` (both solves, KCL sums) next to the run folders.
+10. Per corner, `yokechar merge` writes `build/lib/yokecells__<corner>.lib`: the header once
+    (from the charjobs, which must agree on every library-wide value; `voltage_map` for every pg
+    pin of every cell) and every cell's fragment in name order. It checks each fragment's tag
+    (cell and corner) and writes the library by rename, so a failed run or merge never leaves
+    half a library.
 
-Run time (8 cores, 3 jobs, one cell, both corners): about 60 s; each arc-edge deck takes about
-20 s (5 s model load), the leakage decks 3 s.
+### Threads and make -j
+
+A cell changed (definition, netlist, layout) re-runs only its own fragments and the merges;
+`make -jN char` spreads (cell, corner) runs over make's job slots. Each yokechar run gets
+`CHAR_THREADS` ngspice runs at once:
+
+    CHAR_THREADS = max(1, CHAR_CORES / J)    CHAR_CORES = nproc unless set; J = make's -j (1 without -j)
+
+so the number of ngspice runs at once stays about `CHAR_CORES` whatever `-j` is: on 8 cores
+`make char` gives each run 8 threads (one run at a time), `make -j4 char` 2 each; on 2 cores
+`make char` gives 2, `make -j2 char` 1 each. A bare `-j` counts as `CHAR_CORES` jobs (1 thread).
+A run never starts more threads than it has decks. Both variables can be set by hand, e.g.
+`make char CHAR_CORES=3` on a shared machine.
+
+## Leakage
+
+Definition: the **power the cell draws in a DC state: the sum over every pin of its voltage times
+the current into the cell through it** (`leakage_power` per `when` state, nW;
+`cell_leakage_power` = the mean over the states). Ground and p-well pins are at 0 V, so this is
+vdd x (VPWR + VPB current) plus vdd x the current of every input held high. For c2_1 (inputs on
+gates only) it equals vdd x supply current, as before, to the last digit; for a cell whose inputs
+drive diffusion (GDI), a high input can feed current through the cell to ground, power that the
+driving cell's own leakage (characterized unloaded) does not count, so it is counted here.
+
+Method:
+
+1. **Set-up transient** (`leakage_setup`): one instance per state, every pin on its own source;
+   the inputs start at the state's first set-up vector (it forces the state, so the start is
+   unique) and follow its steps (`prep_ns` apart, fastest slew); at the end every node of every
+   instance is written (`wrdata`). A state whose outputs are not at their levels stops the run.
+   Why: an output nodeset alone cannot choose the state of a latch whose outputs are buffered
+   (the solve falls to the metastable point), and a DC sweep along the same steps was seen to
+   jump to the metastable point of a cross-coupled latch halfway.
+2. **Two operating-point solves** (`op`), each instance with DC sources at the state's values and
+   a `.nodeset` on every node of the instance (the set-up transient's end values), at
+   **gmin 1e-15** (ngspice's default 1e-12 adds ~1.8 pA per reverse-biased junction, several
+   times the real leakage of these cells) and two tolerance sets:
+   - `default`: reltol 1e-3, abstol 1e-15 A, vntol 1e-6 V;
+   - `tight`: reltol 1e-5, abstol 1e-16 A, vntol 1e-8 V.
+   (An even tighter set, reltol 1e-6 / abstol 1e-18 / vntol 1e-9, did not converge for a c2_1
+   state and ngspice returned a non-physical point of -99 nW: the agreement check below is what
+   catches such a solve.)
+3. Checks, each stopping the run with the job key of the state and the deck:
+   - every output within 5% of vdd of the state's level;
+   - **KCL**: |sum of the currents into all pins| <= 1e-3 x (current through the cell) + 1 fA,
+     where the current through the cell is half the sum of the pins' |currents|;
+   - the two solves **agree**: |P_default - P_tight| <= max(1% of P_tight, 1e-5 nW).
+   The library takes the tight solve.
+
+Measured (c2_1, pex netlist): tt cell_leakage_power **0.00386 nW** (states 0.0028-0.0056 nW;
+the independent bench's figure is 0.0039 nW; at gmin 1e-12 it was 0.0152 nW); ss 0.0129 nW (was
+0.0220 nW). The two solves agree within 0.001% (tt) and 0.001% (ss), the KCL sums are at most
+1.5e-16 A (tt, 1.5-3.1 pA through the cell) and 3.8e-16 A (ss, 6.6-10 pA), and gmin 1e-16
+instead of 1e-15 lowers the tt states by 0.16-0.45% (gmin 1e-15 is converged).
 
 ## What the figures mean
 
 | Liberty | how it is derived |
 |---|---|
-| `cell_rise/fall`, `rise/fall_transition` | the `.meas` delay and transition at each (slew, load) point, ns |
-| `rise_power/fall_power` (internal_power, related_pin) | supply energy over the window, pJ; for a rising output minus C_load x vdd^2 (the energy that goes into the external load, counted by the power tool as switching power). Leakage during the window (< 1e-5 pJ) is not removed |
-| `rise_capacitance / fall_capacitance` | charge into the pin on its own arc edge (pin rising: the edge whose related pin rises) / vdd, at table point `capacitance_at` (default slew index 3 = 0.122 ns, load index 0); includes the Miller charge of the output switching. `capacitance` = their mean |
-| `leakage_power` (`when` from the state) | vdd x supply (VPWR + VPB) current at the DC operating point, nW; `cell_leakage_power` = mean over the listed states |
+| `cell_rise/fall`, `rise/fall_transition` | the `.meas` delay and transition at each (slew, load) point, ns; a preset arc has only the rise tables, a clear arc only the fall tables |
+| `rise_power/fall_power` (internal_power, related_pin) | supply energy over the window, pJ, minus C_load x vdd^2 for every output that rises in the event (the energy into its load, counted by the power tool as switching power), divided equally among the outputs the input event switches (a latch's S rising switches Q and Q_N: each group holds half). Leakage during the window (< 1e-5 pJ) is not removed |
+| `rise_capacitance / fall_capacitance` | charge into the pin over its capacitance edge (the `cap_edges` entry: its arc edge, or a change that switches no output) / vdd, at table point `capacitance_at` (default slew index 3 = 0.122 ns, load index 0); includes the Miller charge of the output switching. `capacitance` = their mean |
+| `leakage_power` (`when` from the state) | see Leakage; a cell with a single state (`when` empty, e.g. a tie cell) has only `cell_leakage_power` |
 | `area` | layout width x `row.height_um` |
 | `max_capacitance` | last load index; `max_transition` and `default_max_transition` = `limits.max_transition_ns` |
+| `function` / `statetable`, `state_function`, internal pins | from the charjob's logic: constant outputs get `function : "1"` / `"0"` (as the kit's conb_1) and no timing groups |
 
 Units in the library: time 1ns, capacitance 1pF (`capacitive_load_unit (1, "pf")`), voltage 1V,
 current 1mA, leakage 1nW, internal energy pJ (= V x mA x ns, what Liberty implies from these
@@ -77,74 +189,86 @@ an unsupported one it drops the arcs with only a warning).
 
 ## Sequential cells and OpenSTA
 
-A C-element holds state, so the `.char` file gives a `statetable` plus an internal pin `IQ` and
-`state_function Q "IQ"` (the kit's latch cells use the same form). OpenSTA uses the statetable
-only to know the cell is sequential; the explicit `timing ()` groups (`combinational`,
-`positive_unate`, related A and B) are what give it the arcs. `tests/test_liberty.py` asks
-OpenSTA for them (`report_edges -from u1/A -to u1/Q`, rising and falling) and checks that a
-reported path delay at an exact index point equals the table entry (a unit mix-up would not).
+A cell that holds state gets a `statetable` plus its internal pins and a `state_function` per
+output (the kit's latch cells use the same form). OpenSTA uses the statetable only to know the
+cell is sequential; the explicit `timing ()` groups are what give it the arcs. A C-element's arcs
+are `combinational` (OpenSTA role `combinational`); an SR latch's are `preset` / `clear` (role
+`Reg Set/Clr`), which **OpenSTA disables unless `set sta_preset_clear_arcs_enabled 1`** (a block
+script that times through a latch needs it). `tests/test_liberty.py` asks OpenSTA for the edges
+(`get_timing_edges`, their `role`, `sense` and `timing_arcs`) and checks them against the
+definition's arcs, and checks that a path delay at an exact index point equals the table entry.
 
-## The `.char` format
+## The gate (`tests/test_liberty.py`)
 
-One statement per line, `#` starts a comment, `"..."` keeps blanks in one token.
+Parametrized over conftest's CELLS x CORNERS; what a cell must have comes from its definition.
 
-```
-cell NAME                              # subckt and Liberty cell name
-pins A B VGND VNB VPB VPWR Q           # every subckt pin (the order is read from the netlist)
-input A | output Q | internal IQ
-pg VPWR primary_power | pg VGND primary_ground | pg VPB nwell | pg VNB pwell
-function Q "(A&B)"                     # combinational output, or:
-statetable "A B" "IQ"                  # with one `table "L L : - : L"` line per row
-state_function Q "IQ"
-timing A Q positive_unate              # one per arc; needs one rise and one fall edge line
-edge A Q rise : A=0 B=0 | B=1 | A=1    # start vector | preparation steps | measured step
-leakage A=0 B=1 Q=1                    # inputs, and outputs held by a nodeset
-capacitance_at 3 0                     # slew and load index of the pin-capacitance point
-prep_ns 1                              # time between preparation steps
-settle_ns 4                            # time after the slowest ramp before the window ends
-```
+- `test_sta_builds_arcs[cell-corner-regenerated|committed]`: every arc of the definition is one
+  OpenSTA edge of the right role and sense with exactly its edges' (input, output) transitions,
+  and no other (input, output) pair has one; outputs with a `function` have it in OpenSTA.
+- `test_sta_delay_equals_table[cell-corner]` (cells with arcs): every arc edge's STA delay at
+  index point (3, 3) equals the table entry within 2e-6 ns.
+- `test_library_holds_every_cell[corner]`, `test_committed_header_matches_regenerated[corner]`,
+  `test_committed_matches_regenerated[cell-corner]`: every figure of `lib/` within
+  max(1% of the regenerated value, floor) of `build/lib/`; floors: time 0.5 ps, capacitance
+  0.01 fF, internal energy 0.01 fJ, leakage 0.1 pW. Strings, header numbers and area must be
+  equal, and no group or attribute may be missing on either side.
+- `test_compare_sees_every_kind[cell]`: the number of compared figures of each kind is what the
+  definition implies (tables per arc edge, capacitances per input, leakage per `when` state).
+- `test_tolerance[cell-figure-plus1.1xlimit-fails|minus1.1xlimit-fails|plus0.9xlimit-passes|minus0.9xlimit-passes]`
+  for delay, transition, capacitance, power (internal energy) and leakage, each for the cells
+  that have that figure: the largest figure of that kind is moved by 1.1 or 0.9 times its limit
+  (for a figure above its floor: +-1.1% / +-0.9%).
+- `test_damage_liberty_halved[cell-corner]` (cells with arcs): one delay halved must fail.
+- `test_make_char_leaves_lib_alone`, `test_changed_cell_recharacterizes_only_itself[cell]`
+  (`make -n -W cells/<cell>/cell.yaml char` runs yokechar for that cell only, at every corner,
+  and re-merges every corner).
+- Input errors: `test_bad_job_value_is_named`, `test_bad_arc_step_is_named` (cells with arcs),
+  `test_json_syntax_error_is_named`, `test_missing_subckt_is_named`,
+  `test_merge_rejects_wrong_fragment`: each names the file and key path (or line:column) and
+  writes no fragment or library.
 
-Checks at read time: every input set in the start vector, each step changes what it names, the
-last step changes only the related pin, its direction fits the arc's sense, every arc has one
-rise and one fall edge, every input has a rising and a falling edge (for its capacitance).
+## Run times (measured)
 
-A new cell needs only its `.char` file (and its layout and extraction from the other steps):
-`make char` picks up every `cells/*/*.char`.
+On this machine (8 cores shared with four other sessions), `CHAR_CORES=3`, so 3 threads per run:
+
+| run | wall time |
+|---|---|
+| c2_1 at tt (4 arc-edge decks of 40-45 s each, set-up 6 s, two leakage solves 5 s each) | 87 s |
+| c2_1 at ss | 65 s |
+| `make char` from scratch, c2_1, both corners (one run after the other) | 152 s |
+| stand-in SR latch (4 arc edges, 2 capacitance decks, leakage), tt | 86 s |
+| stand-in tie cell (leakage only), one corner | 11-15 s |
+| `make char` for the two stand-ins, both corners | 131 s |
+| `make char` with everything up to date / merge alone | < 1 s |
+
+An arc-edge deck took about 20 s on an idle machine; 40-45 s here is contention. Per (cell,
+corner) the cost is about (arc edges + capacitance decks) / threads x one deck's time plus ~15 s
+of leakage.
 
 ## Adding a measurement
 
-1. In `char/src/decks.cpp` (`edge_deck` or `leak_deck`) add a `.meas` line per instance with a
-   name `<prefix><slew>_<load>` (lower case; ngspice prints `name = value` in `ngspice.log`).
+1. In `char/src/decks.cpp` (`edge_deck`, `cap_deck` or `leak_deck`) add a `.meas` line per
+   instance with a name `<prefix><slew>_<load>` (lower case; ngspice prints `name = value` in
+   `ngspice.log`).
 2. In `parse_deck` read it with `get(...)`, convert to library units and store it in
    `EdgeResult` / `CellResult` (`char/src/decks.hpp`).
-3. In `char/src/liberty.cpp` write it into the cell (a table with `table(...)`, or an attribute).
+3. In `char/src/liberty.cpp` (`cell_fragment`) write it into the cell.
 4. In `tests/test_liberty.py` give its attribute or table a kind in `attr_kind` (time,
    capacitance, energy, leakage) so the comparison uses the right floor; anything without a kind
    must match exactly. Add it to `test_compare_sees_every_kind`.
 5. `make char lib-update`, look at the diff of `lib/`, commit.
 
-## The gate (`tests/test_liberty.py`)
-
-- `test_sta_builds_arcs[corner]`, `test_sta_delay_equals_table[corner]`: OpenSTA, see above.
-- `test_committed_matches_regenerated[corner]`: every figure of `lib/` within
-  max(1% of the regenerated value, floor) of `build/lib/`; floors: time 0.5 ps, capacitance
-  0.01 fF, internal energy 0.01 fJ, leakage 0.1 pW. Strings, header numbers and area must be
-  equal, and no group or attribute may be missing on either side.
-- `test_tolerance[<figure>-plus1.1pct-fails|minus1.1pct-fails|plus0.9pct-passes|minus0.9pct-passes]`
-  for delay, transition, capacitance, power (internal energy) and leakage: the largest figure of
-  that kind is changed in a copy (largest, so 1% of it is above the floor and the relative limit
-  is what is tested).
-- `test_damage_liberty_halved[corner]`: one delay value halved in a copy of `lib/` must fail.
-- `test_bad_char_file_is_named`, `test_missing_subckt_is_named`: input errors name the file
-  (and line) and no library is written.
-
 ## Commands
 
 ```
 make char                      # build yokechar, characterize, write build/lib/*.lib
+make char-yokecells__c2_1      # one cell's fragments at every corner
+make -j4 char                  # cells and corners in parallel (threads per run: see above)
+make char CHAR_CORES=3         # at most ~3 ngspice runs at once
 make lib-update                # copy build/lib/yokecells__*.lib to lib/ (then commit lib/)
-make char CHAR_JOBS=1          # fewer parallel ngspice runs
-make char CHAR_NETLIST_yokecells__c2_1=cells/yokecells__c2_1/yokecells__c2_1.spice \
-          CHAR_LAYOUT_yokecells__c2_1=/tmp/standin.mag     # look at another netlist / layout
+make char CHAR_NETLIST_<cell>=/tmp/x.spice CHAR_LAYOUT_<cell>=/tmp/x.lef   # another netlist / layout
 build/char-bin/yokechar --help
 ```
+
+Not yet characterized: internal power of an input change that switches no output (input-pin
+`internal_power`); such an event's supply energy is measured by no deck.
