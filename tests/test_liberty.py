@@ -481,6 +481,23 @@ def test_changed_cell_recharacterizes_only_itself(cell, regenerated):
     assert sorted(merges) == sorted(CORNERS), out
 
 
+# ngspice runs per yokechar run: max(1, CHAR_CORES / make's -j); (make args, CHAR_CORES, threads)
+THREAD_RULE = [((), 8, 8), (("-j4",), 8, 2), (("-j3",), 8, 2), (("-j16",), 8, 1), (("-j",), 8, 1),
+               ((), 2, 2), (("-j2",), 2, 1), ((), 1, 1)]
+
+
+@pytest.mark.parametrize("jargs,cores,threads", THREAD_RULE,
+                         ids=[f"{''.join(j) or 'noj'}-cores{c}" for j, c, _ in THREAD_RULE])
+def test_threads_follow_the_core_rule(jargs, cores, threads, regenerated):
+    env = {k: v for k, v in os.environ.items() if k not in ("CHAR_THREADS", "CHAR_CORES", "MAKEFLAGS")}
+    p = subprocess.run(["make", "--no-print-directory", "-n", *jargs, "-W", f"cells/{CELLS[0]}/cell.yaml", "char",
+                        f"CHAR_CORES={cores}"], cwd=REPO, env=env, stdout=subprocess.PIPE,
+                       stderr=subprocess.STDOUT, text=True)
+    assert p.returncode == 0, p.stdout[-3000:]
+    got = set(re.findall(r"yokechar --job .* --threads (\d+)", p.stdout))
+    assert got == {str(threads)}, p.stdout[-3000:]
+
+
 # ---------------------------------------------------------------- characterizer input errors
 def yokechar(*args):
     exe = BUILD / "char-bin" / "yokechar"
@@ -566,3 +583,60 @@ def test_merge_rejects_wrong_fragment(cell, regenerated, tmp_path):
     assert p.returncode == 1, p.stdout
     assert f"{other}:1: not the fragment of cell {cell} at corner {CORNERS[0]}" in p.stdout, p.stdout
     assert not out.exists()
+
+
+# ---------------------------------------------------------------- leakage solve checks
+def leakage_json(cell, corner):
+    return BUILD / "char" / corner / cell / "leakage.json"
+
+
+def check_leakage(cell, corner, path):
+    return yokechar("check-leakage", "--job", str(job_path(cell)), "--corner", corner, "--leakage", str(path))
+
+
+@pytest.mark.parametrize("cell,corner", cell_corner_params(CELLS))
+def test_leakage_solves_agree_and_obey_kcl(cell, corner, regenerated):
+    """The run's two leakage solves (gmin 1e-15, two tolerance sets) pass yokechar's checks, and
+    the library's leakage figures are the tight solve's."""
+    p = check_leakage(cell, corner, leakage_json(cell, corner))
+    assert p.returncode == 0, p.stdout
+    lj = json.loads(leakage_json(cell, corner).read_text())
+    assert "gmin=1e-15" in lj["sets"]["tight"]["options"] and "gmin=1e-15" in lj["sets"]["default"]["options"]
+    states = lj["sets"]["tight"]["states"]
+    cellg = cell_group(regenerated[corner].read_text(), cell)
+    mean = sum(s["power_nw"] for s in states) / len(states)
+    assert abs(float(cellg.attrs["cell_leakage_power"]) - mean) <= 1e-9, (cellg.attrs["cell_leakage_power"], mean)
+    by_when = {g.attrs["when"]: float(g.attrs["value"]) for g in cellg.groups if g.kind == "leakage_power"}
+    assert by_when == {s["when"]: pytest.approx(s["power_nw"], abs=1e-9) for s in states if s["when"]}
+
+
+# Each case puts one figure of the run's leakage.json 1.1 x its limit (must fail, naming the
+# deck) or 0.9 x (must pass) away: the two solves' agreement, and KCL at a solution.
+LEAK_CASES = [pytest.param(cell, check, step, ok, id=f"{cell}-{check}-{label}")
+              for cell in CELLS for check in ("agree", "kcl") for label, step, ok in STEPS]
+
+
+@pytest.mark.parametrize("cell,check,step,ok", LEAK_CASES)
+def test_leakage_check_limits(cell, check, step, ok, regenerated, tmp_path):
+    corner = CORNERS[0]
+    lj = json.loads(leakage_json(cell, corner).read_text())
+    lim = lj["limits"]
+    tight, default = lj["sets"]["tight"], lj["sets"]["default"]
+    k = max(range(len(tight["states"])), key=lambda i: abs(tight["states"][i]["power_nw"]))
+    if check == "agree":
+        b = tight["states"][k]["power_nw"]
+        limit = max(lim["agree_rel"] * abs(b), lim["agree_abs_nw"])
+        default["states"][k]["power_nw"] = b + step * limit
+        decks = [default["deck"], tight["deck"]]
+    else:
+        st = tight["states"][k]
+        st["kcl_a"] = step * (lim["kcl_rel"] * st["through_a"] + lim["kcl_abs_a"])
+        decks = [tight["deck"]]
+    path = tmp_path / "leakage.json"
+    path.write_text(json.dumps(lj))
+    p = check_leakage(cell, corner, path)
+    if ok:
+        assert p.returncode == 0, p.stdout
+    else:
+        assert p.returncode == 1, p.stdout
+        assert f"cell.leaks[{k}]" in p.stdout and all(d in p.stdout for d in decks), p.stdout

@@ -21,10 +21,8 @@ const LeakTolerances kLeakSets[2] = {
     {"default", "gmin=1e-15 reltol=1e-3 abstol=1e-15 vntol=1e-6"},
     {"tight", "gmin=1e-15 reltol=1e-5 abstol=1e-16 vntol=1e-8"},
 };
-const double kLeakAgreeRel = 0.01;     // 1%
-const double kLeakAgreeAbsNw = 1e-5;   // 0.01 pW
-const double kKclRel = 1e-3;           // 0.1% of the current through the cell
-const double kKclAbsA = 1e-15;         // 1 fA
+// Agreement of the two solves: 1% or 0.01 pW; KCL: 0.1% of the current through the cell + 1 fA.
+const LeakLimits kLeakLimits = {0.01, 1e-5, 1e-3, 1e-15};
 
 double other_load_pf(const Job& job) { return job.loads_pf.front(); }
 
@@ -477,7 +475,7 @@ void parse_deck(const Context& ctx, const Deck& d, CellResult& res) {
     res.edges[edge_key(e.related, e.output, e.output_rises)] = r;
 }
 
-void finish_result(const Context& ctx, const std::vector<Deck>& decks, CellResult& res) {
+void finish_result(const Context& ctx, CellResult& res) {
     const Job& j = *ctx.job;
     const Cell& c = j.cell;
     for (const auto& ce : c.cap_edges) {
@@ -492,23 +490,29 @@ void finish_result(const Context& ctx, const std::vector<Deck>& decks, CellResul
         const Table& t = res.edges.at(edge_key(found->related, found->output, found->output_rises)).pin_cap_pf;
         res.cap_pf[cap_key(ce.pin, ce.rises)] = t.at(c.cap_slew_index).at(c.cap_load_index);
     }
-    // Leakage: each tolerance set's solution obeys KCL, and the two sets agree.
-    std::string deck[2];
-    for (const auto& d : decks)
-        if (d.kind == DeckKind::Leak) deck[d.set] = d.dir + "/deck.sp";
-    for (int s = 0; s < 2; ++s)
+}
+
+void check_leakage(const Job& j, const Corner& corner, const LeakSolve (&leak)[2], const std::string (&deck)[2],
+                   const LeakLimits& lim) {
+    const Cell& c = j.cell;
+    for (int s = 0; s < 2; ++s) {
+        if (leak[s].power_nw.size() != c.leaks.size() || leak[s].kcl_a.size() != c.leaks.size() ||
+            leak[s].through_a.size() != c.leaks.size())
+            fail(j.path + ": cell.leaks: " + std::to_string(c.leaks.size()) + " states, but the " + kLeakSets[s].name +
+                 " solve (deck " + deck[s] + ") has " + std::to_string(leak[s].power_nw.size()));
         for (size_t k = 0; k < c.leaks.size(); ++k) {
-            const LeakSolve& ls = res.leak[s];
-            double limit = kKclRel * ls.through_a[k] + kKclAbsA;
-            if (std::fabs(ls.kcl_a[k]) > limit)
-                fail(j.path + ": " + c.leaks[k].where + ": KCL fails at the leakage solution of " + ctx.corner->name +
-                     ": sum of source currents " + sp(ls.kcl_a[k]) + " A > limit " + sp(limit) + " A (deck " + deck[s] + ")");
+            double limit = lim.kcl_rel * leak[s].through_a[k] + lim.kcl_abs_a;
+            if (std::fabs(leak[s].kcl_a[k]) > limit)
+                fail(j.path + ": " + c.leaks[k].where + ": KCL fails at the leakage solution of " + corner.name +
+                     ": sum of the currents into the pins " + sp(leak[s].kcl_a[k]) + " A > limit " + sp(limit) +
+                     " A (deck " + deck[s] + ")");
         }
+    }
     for (size_t k = 0; k < c.leaks.size(); ++k) {
-        double a = res.leak[0].power_nw[k], b = res.leak[1].power_nw[k];
-        double limit = std::max(kLeakAgreeRel * std::fabs(b), kLeakAgreeAbsNw);
+        double a = leak[0].power_nw[k], b = leak[1].power_nw[k];
+        double limit = std::max(lim.agree_rel * std::fabs(b), lim.agree_abs_nw);
         if (std::fabs(a - b) > limit)
-            fail(j.path + ": " + c.leaks[k].where + ": leakage solves disagree at " + ctx.corner->name + ": " + sp(a) +
+            fail(j.path + ": " + c.leaks[k].where + ": leakage solves disagree at " + corner.name + ": " + sp(a) +
                  " nW (" + kLeakSets[0].name + ", deck " + deck[0] + ") vs " + sp(b) + " nW (" + kLeakSets[1].name +
                  ", deck " + deck[1] + "), limit " + sp(limit) + " nW");
     }

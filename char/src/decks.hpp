@@ -48,9 +48,12 @@ struct LeakTolerances {
     const char* options;
 };
 extern const LeakTolerances kLeakSets[2];
-// Leakage checks: the two sets must agree within max(kLeakAgreeRel x value, kLeakAgreeAbsNw);
-// at each solution |sum of source currents| <= kKclRel x current through the cell + kKclAbsA.
-extern const double kLeakAgreeRel, kLeakAgreeAbsNw, kKclRel, kKclAbsA;
+// Leakage checks: the two sets must agree within max(agree_rel x value, agree_abs_nw); at each
+// solution |sum of the currents into the pins| <= kcl_rel x current through the cell + kcl_abs_a.
+struct LeakLimits {
+    double agree_rel, agree_abs_nw, kcl_rel, kcl_abs_a;
+};
+extern const LeakLimits kLeakLimits;
 
 enum class DeckKind { Edge, Cap, LeakSetup, Leak };
 
@@ -80,9 +83,13 @@ Deck leak_deck(const Context& ctx, int set, const std::string& dir, const Nodese
 // deck and the first missing measurement, or when a check (state, settling) fails.
 void parse_deck(const Context& ctx, const Deck& d, CellResult& res);
 
-// After every deck is parsed: the pin capacitances of inputs whose capacitance edge is an arc
-// edge, and the leakage checks (the two sets agree; KCL). Fails naming the deck.
-void finish_result(const Context& ctx, const std::vector<Deck>& decks, CellResult& res);
+// After every deck is parsed: the pin capacitances of inputs whose capacitance edge is an arc edge.
+void finish_result(const Context& ctx, CellResult& res);
+
+// The leakage checks (KCL at each solution; the two solves agree). Fails naming the job key of
+// the state and the deck(s) (deck[set]).
+void check_leakage(const Job& job, const Corner& corner, const LeakSolve (&leak)[2], const std::string (&deck)[2],
+                   const LeakLimits& limits);
 
 // Load on outputs that are not under measurement (pF): the first load index of the tables.
 double other_load_pf(const Job& job);

@@ -5,6 +5,7 @@
 //            --work build/char/NAME/X --out build/char/NAME/X.lib [--threads N]
 //            [--pdk-root DIR] [--ngspice BIN]
 //   yokechar merge --corner NAME --out build/lib/LIB.lib --job J1 --fragment F1 [--job J2 --fragment F2 ...]
+//   yokechar check-leakage --job J --corner NAME --leakage RUN/leakage.json [limits]
 //
 // The job is the JSON of `celldef.py charjob CELL`. --threads: ngspice runs at once.
 #include <algorithm>
@@ -34,10 +35,14 @@ namespace {
 const char* kUsage =
     "usage: yokechar --job CHAR.json --corner NAME --netlist NETLIST --layout FILE.mag|FILE.lef\n"
     "                --out FRAGMENT.lib [--work DIR] [--threads N] [--pdk-root DIR] [--ngspice BIN]\n"
-    "       yokechar merge --corner NAME --out LIBRARY.lib --job J --fragment F [--job J --fragment F ...]\n";
+    "       yokechar merge --corner NAME --out LIBRARY.lib --job J --fragment F [--job J --fragment F ...]\n"
+    "       yokechar check-leakage --job J --corner NAME --leakage RUN/leakage.json [--agree-rel X]\n"
+    "                [--agree-abs-nw X] [--kcl-rel X] [--kcl-abs-a X]\n";
 
 struct Args {
-    bool merge = false;
+    bool merge = false, check = false;
+    std::string leakage;
+    LeakLimits limits = kLeakLimits;
     std::string corner, netlist, layout, out, work = "build/char", pdk_root, ngspice = "ngspice";
     std::vector<std::string> jobs, fragments;
     int threads = 1;
@@ -50,7 +55,15 @@ Args parse_args(int argc, char** argv) {
     if (argc > 1 && std::string(argv[1]) == "merge") {
         a.merge = true;
         i = 2;
+    } else if (argc > 1 && std::string(argv[1]) == "check-leakage") {
+        a.check = true;
+        i = 2;
     }
+    auto number = [](const std::string& o, const std::string& v) {
+        double x;
+        if (!to_double(v, x) || x < 0) fail(o + " wants a number >= 0");
+        return x;
+    };
     for (; i < argc; ++i) {
         std::string o = argv[i];
         if (o == "-h" || o == "--help") {
@@ -68,12 +81,22 @@ Args parse_args(int argc, char** argv) {
         else if (o == "--work") a.work = v;
         else if (o == "--pdk-root") a.pdk_root = v;
         else if (o == "--ngspice") a.ngspice = v;
+        else if (o == "--leakage") a.leakage = v;
+        else if (o == "--agree-rel") a.limits.agree_rel = number(o, v);
+        else if (o == "--agree-abs-nw") a.limits.agree_abs_nw = number(o, v);
+        else if (o == "--kcl-rel") a.limits.kcl_rel = number(o, v);
+        else if (o == "--kcl-abs-a") a.limits.kcl_abs_a = number(o, v);
         else if (o == "--threads") {
             double t;
             if (!to_double(v, t) || t < 1 || t != static_cast<int>(t)) fail("--threads wants a positive integer");
             a.threads = static_cast<int>(t);
         } else
             fail("unknown option " + o + "\n" + kUsage);
+    }
+    if (a.check) {
+        if (a.corner.empty() || a.jobs.size() != 1 || a.leakage.empty())
+            fail(std::string("check-leakage needs --job, --corner and --leakage\n") + kUsage);
+        return a;
     }
     if (a.corner.empty() || a.out.empty() || a.jobs.empty()) fail(std::string("need --corner, --out and --job\n") + kUsage);
     if (a.merge) {
@@ -87,6 +110,61 @@ Args parse_args(int argc, char** argv) {
 }
 
 std::string absolute(const std::string& p) { return fs::absolute(p).lexically_normal().string(); }
+
+nlohmann::json leakage_json(const Job& job, const Corner& corner, const LeakSolve (&leak)[2],
+                            const std::string (&deck)[2]) {
+    const Cell& c = job.cell;
+    nlohmann::json lj;
+    lj["cell"] = c.name;
+    lj["corner"] = corner.name;
+    lj["limits"] = {{"agree_rel", kLeakLimits.agree_rel}, {"agree_abs_nw", kLeakLimits.agree_abs_nw},
+                    {"kcl_rel", kLeakLimits.kcl_rel}, {"kcl_abs_a", kLeakLimits.kcl_abs_a}};
+    for (int s = 0; s < 2; ++s) {
+        auto& js = lj["sets"][kLeakSets[s].name];
+        js["options"] = kLeakSets[s].options;
+        js["deck"] = deck[s];
+        js["states"] = nlohmann::json::array();
+        for (size_t k = 0; k < c.leaks.size(); ++k)
+            js["states"].push_back({{"when", c.leaks[k].when}, {"values", c.leaks[k].values},
+                                    {"power_nw", leak[s].power_nw[k]}, {"supply_nw", leak[s].supply_nw[k]},
+                                    {"kcl_a", leak[s].kcl_a[k]}, {"through_a", leak[s].through_a[k]}});
+    }
+    return lj;
+}
+
+// Re-runs the leakage checks on a run's leakage.json, with limits given on the command line
+// (default: the characterizer's): lets a test put a limit just inside or just past a figure.
+int check_leakage_file(const Args& a) {
+    Job job = read_job(a.jobs[0]);
+    auto it = job.corners.find(a.corner);
+    if (it == job.corners.end()) fail(job.path + ": corners: no corner '" + a.corner + "'");
+    std::string text = read_text(a.leakage);
+    nlohmann::json lj;
+    try {
+        lj = nlohmann::json::parse(text);
+    } catch (const nlohmann::json::exception& e) {
+        fail(a.leakage + ": not valid JSON: " + e.what());
+    }
+    LeakSolve leak[2];
+    std::string deck[2];
+    try {
+        for (int s = 0; s < 2; ++s) {
+            const auto& js = lj.at("sets").at(kLeakSets[s].name);
+            deck[s] = js.at("deck").get<std::string>();
+            for (const auto& st : js.at("states")) {
+                leak[s].power_nw.push_back(st.at("power_nw").get<double>());
+                leak[s].supply_nw.push_back(st.at("supply_nw").get<double>());
+                leak[s].kcl_a.push_back(st.at("kcl_a").get<double>());
+                leak[s].through_a.push_back(st.at("through_a").get<double>());
+            }
+        }
+    } catch (const nlohmann::json::exception& e) {
+        fail(a.leakage + ": not a yokechar leakage.json: " + e.what());
+    }
+    check_leakage(job, it->second, leak, deck, a.limits);
+    std::cerr << "yokechar: " << a.leakage << ": leakage checks pass\n";
+    return 0;
+}
 
 int merge(const Args& a) {
     std::vector<Job> jobs;
@@ -143,23 +221,15 @@ int characterize(const Args& a) {
 
     CellResult res;
     for (const auto& d : decks) parse_deck(ctx, d, res);
-    finish_result(ctx, decks, res);
+    finish_result(ctx, res);
 
-    // Leakage details next to the decks (both tolerance sets, KCL, supply-only power).
-    nlohmann::json lj;
-    lj["cell"] = c.name;
-    lj["corner"] = corner.name;
-    lj["limits"] = {{"agree_rel", kLeakAgreeRel}, {"agree_abs_nw", kLeakAgreeAbsNw}, {"kcl_rel", kKclRel},
-                    {"kcl_abs_a", kKclAbsA}};
-    for (int s = 0; s < 2; ++s) {
-        lj["sets"][kLeakSets[s].name]["options"] = kLeakSets[s].options;
-        for (size_t k = 0; k < c.leaks.size(); ++k)
-            lj["sets"][kLeakSets[s].name]["states"].push_back(
-                {{"when", c.leaks[k].when}, {"values", c.leaks[k].values}, {"power_nw", res.leak[s].power_nw[k]},
-                 {"supply_nw", res.leak[s].supply_nw[k]}, {"kcl_a", res.leak[s].kcl_a[k]},
-                 {"through_a", res.leak[s].through_a[k]}});
-    }
-    write_atomic(base + "/leakage.json", lj.dump(1) + "\n");
+    // Leakage details next to the decks (both tolerance sets, KCL, supply-only power), then the
+    // checks on them (`yokechar check-leakage` runs the same checks on this file).
+    std::string deck[2];
+    for (const auto& d : decks)
+        if (d.kind == DeckKind::Leak) deck[d.set] = d.dir + "/deck.sp";
+    write_atomic(base + "/leakage.json", leakage_json(job, corner, res.leak, deck).dump(1) + "\n");
+    check_leakage(job, corner, res.leak, deck, kLeakLimits);
 
     // Only now, with every figure in hand, the fragment (atomically).
     write_atomic(a.out, cell_fragment(job, corner, size, res, a.netlist));
@@ -173,6 +243,7 @@ int characterize(const Args& a) {
 int main(int argc, char** argv) {
     try {
         Args a = parse_args(argc, argv);
+        if (a.check) return check_leakage_file(a);
         return a.merge ? merge(a) : characterize(a);
     } catch (const CharError& e) {
         std::cerr << "yokechar: error: " << e.what() << "\n";
