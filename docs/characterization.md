@@ -159,7 +159,11 @@ Method:
    - **KCL**: |sum of the currents into all pins| <= 1e-3 x (current through the cell) + 1 fA,
      where the current through the cell is half the sum of the pins' |currents|;
    - the two solves **agree**: |P_default - P_tight| <= max(1% of P_tight, 1e-5 nW).
-   The library takes the tight solve.
+   The library takes the tight solve. `leakage.json` in the run folder holds both solves per
+   state (power, vdd x supply current, KCL sum, current through the cell) and the decks;
+   `yokechar check-leakage --job J --corner C --leakage .../leakage.json` re-runs the same checks
+   on it, with limits that can be changed on the command line (the gate uses that to test the
+   checks just inside and just past their limits).
 
 Measured (c2_1, pex netlist): tt cell_leakage_power **0.00386 nW** (states 0.0028-0.0056 nW;
 the independent bench's figure is 0.0039 nW; at gmin 1e-12 it was 0.0152 nW); ss 0.0129 nW (was
@@ -222,6 +226,11 @@ Parametrized over conftest's CELLS x CORNERS; what a cell must have comes from i
 - `test_make_char_leaves_lib_alone`, `test_changed_cell_recharacterizes_only_itself[cell]`
   (`make -n -W cells/<cell>/cell.yaml char` runs yokechar for that cell only, at every corner,
   and re-merges every corner).
+- `test_leakage_solves_agree_and_obey_kcl[cell-corner]`: the run's leakage.json passes the
+  checks and the library's leakage figures are its tight solve; `test_leakage_check_limits[cell-agree|kcl-...]`:
+  one solve's power moved 1.1 / 0.9 x the agreement limit, or a KCL sum set to 1.1 / 0.9 x its
+  limit, must fail naming the state and the deck / pass.
+- `test_threads_follow_the_core_rule[...]`: `make -n` shows `--threads max(1, CHAR_CORES / J)`.
 - Input errors: `test_bad_job_value_is_named`, `test_bad_arc_step_is_named` (cells with arcs),
   `test_json_syntax_error_is_named`, `test_missing_subckt_is_named`,
   `test_merge_rejects_wrong_fragment`: each names the file and key path (or line:column) and
@@ -229,21 +238,23 @@ Parametrized over conftest's CELLS x CORNERS; what a cell must have comes from i
 
 ## Run times (measured)
 
-On this machine (8 cores shared with four other sessions), `CHAR_CORES=3`, so 3 threads per run:
+On this machine (8 cores shared with four other sessions, so times vary with their load),
+`CHAR_CORES=3`:
 
 | run | wall time |
 |---|---|
-| c2_1 at tt (4 arc-edge decks of 40-45 s each, set-up 6 s, two leakage solves 5 s each) | 87 s |
-| c2_1 at ss | 65 s |
-| `make char` from scratch, c2_1, both corners (one run after the other) | 152 s |
-| stand-in SR latch (4 arc edges, 2 capacitance decks, leakage), tt | 86 s |
-| stand-in tie cell (leakage only), one corner | 11-15 s |
-| `make char` for the two stand-ins, both corners | 131 s |
-| `make char` with everything up to date / merge alone | < 1 s |
+| c2_1, one corner, 3 threads (4 arc-edge decks, set-up transient, two leakage solves) | 42-47 s (87 s under heavier load) |
+| one c2_1 arc-edge deck (49 points) | 19-24 s (40-45 s under heavier load) |
+| c2_1 leakage: set-up transient / each solve | 3-6 s / 3-5 s |
+| `make char` from scratch, c2_1, both corners (`make`, 3 threads per run) | 89 s (152 s under heavier load) |
+| stand-in SR latch (4 arc edges, 2 capacitance decks, leakage), one corner, 3 threads | 37 s (86 s under heavier load) |
+| stand-in tie cell (leakage only), one corner | 8-15 s |
+| `make char`, c2_1 + the two stand-ins, both corners, 3 threads per run, one run at a time | 185 s |
+| the same with `make -j3 char` (1 thread per run, 3 runs at once) | 144 s |
+| `make char` with everything up to date; a merge alone | < 1 s |
 
-An arc-edge deck took about 20 s on an idle machine; 40-45 s here is contention. Per (cell,
-corner) the cost is about (arc edges + capacitance decks) / threads x one deck's time plus ~15 s
-of leakage.
+Per (cell, corner) the cost is about ceil((arc edges + capacitance decks + 1) / threads) x one
+deck's time, plus ~5 s for the two leakage solves (they wait for the set-up transient).
 
 ## Adding a measurement
 
