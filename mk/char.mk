@@ -8,7 +8,7 @@
 # and per corner the library build/lib/yokecells__<corner>.lib (header + fragments in name
 # order, written by `yokechar merge`, by rename). `make lib-update` copies them to lib/.
 #
-# Cores: CHAR_CORES (default nproc) is what characterization may use at once. Each yokechar
+# Cores: CHAR_CORES (default NPROC, i.e. nproc) is what characterization may use at once. Each yokechar
 # run gets CHAR_THREADS = max(1, CHAR_CORES / J) ngspice runs at once, J the -j of this make
 # (1 without -j, CHAR_CORES with a bare -j), so `make -jJ char` keeps at most about CHAR_CORES
 # ngspice runs: 8 cores: make char -> 8 threads per run, make -j4 char -> 2 each; 2 cores:
@@ -27,10 +27,19 @@ CHAR_LAYOUT   = $(or $(CHAR_LAYOUT_$(1)),$(BUILD)/cells/$(1)/$(1).mag)
 CHAR_FRAG     = $(BUILD)/char/$(2)/$(1).lib
 CHAR_LIBS    := $(foreach c,$(CORNERS),$(BUILD)/lib/yokecells__$(c).lib)
 
-CHAR_CORES   ?= $(shell nproc 2>/dev/null || echo 1)
+# Integer arithmetic in make itself: no $(shell) here, since `make test` times recipes through
+# its own SHELL (YOKE_TIMES), which $(shell) would also go through.
+CHAR_CORES   ?= $(if $(NPROC),$(NPROC),1)
+CHAR_SEQ     := $(foreach a,1 2 3 4 5 6 7 8 9,$(foreach b,0 1 2 3 4 5 6 7 8 9,$(a)$(b))) 100
+CHAR_SEQ     := 1 2 3 4 5 6 7 8 9 $(CHAR_SEQ)
+char_n        = $(wordlist 1,$(1),$(CHAR_SEQ))
+char_mul      = $(words $(foreach i,$(call char_n,$(1)),$(call char_n,$(2))))
 CHAR_MAKE_J  := $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS)))
 CHAR_MAKE_J  := $(if $(filter -j,$(MAKEFLAGS)),$(CHAR_CORES),$(or $(CHAR_MAKE_J),1))
-CHAR_THREADS ?= $(shell j=$$(( $(CHAR_CORES) / $(CHAR_MAKE_J) )); [ $$j -ge 1 ] && echo $$j || echo 1)
+ifeq ($(origin CHAR_THREADS),undefined)
+# the largest t in 1..CHAR_CORES with t x J <= CHAR_CORES, else 1
+CHAR_THREADS := $(lastword 1 $(foreach t,$(call char_n,$(CHAR_CORES)),$(if $(word $(call char_mul,$(t),$(CHAR_MAKE_J)),$(call char_n,$(CHAR_CORES))),$(t))))
+endif
 
 .PHONY: char char-bin char-jobs lib-update $(foreach c,$(CHAR_CELLS),char-$(c))
 char: $(CHAR_LIBS)
