@@ -287,4 +287,296 @@ library ("yokecells__ss_100C_1v60") {
                      H L : - : N";
         }
     }
+    cell ("yokecells__gsrf2_1") {
+        /* netlist: build/cells/yokecells__gsrf2_1/pex/yokecells__gsrf2_1.pex.spice */
+        area : 15.0144000000;
+        cell_leakage_power : 0.0244117557;
+        leakage_power () {
+            value : 0.0187044115;
+            when : "!S&R&!Q";
+        }
+        leakage_power () {
+            value : 0.0294656736;
+            when : "!S&!R&!Q";
+        }
+        leakage_power () {
+            value : 0.0200121744;
+            when : "S&!R&Q";
+        }
+        leakage_power () {
+            value : 0.0294647632;
+            when : "!S&!R&Q";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+            related_bias_pin : "VNB";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+            related_bias_pin : "VPB";
+        }
+        pin ("S") {
+            direction : "input";
+            capacitance : 0.0040980156;
+            rise_capacitance : 0.0070597500;
+            fall_capacitance : 0.0011362812;
+            max_transition : 1.5000000000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("R") {
+            direction : "input";
+            capacitance : 0.0039745844;
+            rise_capacitance : 0.0070306875;
+            fall_capacitance : 0.0009184812;
+            max_transition : 1.5000000000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("IQ") {
+            direction : "internal";
+            internal_node : "IQ";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("Q") {
+            direction : "output";
+            state_function : "IQ";
+            max_capacitance : 0.0521950000;
+            max_transition : 1.5000000000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                related_pin : "S";
+                rise_power ("energy_template_7x7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
+                    values("0.0163202400, 0.0162466112, 0.0161335744, 0.0159925504, 0.0158502240, 0.0157390880, 0.0156936000", \
+                           "0.0163008000, 0.0162273312, 0.0161146144, 0.0159739904, 0.0158322240, 0.0157216480, 0.0156768000", \
+                           "0.0162348800, 0.0161614112, 0.0160487744, 0.0159083904, 0.0157668640, 0.0156566080, 0.0156120000", \
+                           "0.0164169600, 0.0163378112, 0.0162148544, 0.0160595904, 0.0159022240, 0.0157745280, 0.0157096000", \
+                           "0.0171259200, 0.0170238112, 0.0168634944, 0.0166566304, 0.0164463040, 0.0162673280, 0.0161448000", \
+                           "0.0186722400, 0.0185190112, 0.0182729344, 0.0179487104, 0.0176103040, 0.0173071680, 0.0170560000", \
+                           "0.0220950400, 0.0218830912, 0.0215277344, 0.0210372704, 0.0204867840, 0.0199322880, 0.0193768000");
+                }
+            }
+            internal_power () {
+                related_pin : "R";
+                fall_power ("energy_template_7x7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
+                    values("0.0145603200, 0.0146115200, 0.0145287200, 0.0141953600, 0.0137012000, 0.0130828800, 0.0122714400", \
+                           "0.0145373600, 0.0145869600, 0.0145039200, 0.0141732800, 0.0136832800, 0.0130695200, 0.0122608800", \
+                           "0.0144758400, 0.0145284000, 0.0144561600, 0.0141453600, 0.0136733600, 0.0130619200, 0.0122496800", \
+                           "0.0147504800, 0.0148634400, 0.0149156000, 0.0147468000, 0.0143236800, 0.0136148800, 0.0126856800", \
+                           "0.0154480000, 0.0155829600, 0.0157315200, 0.0157911200, 0.0155931200, 0.0149531200, 0.0139232000", \
+                           "0.0167338400, 0.0168561600, 0.0170020000, 0.0171144800, 0.0171120800, 0.0168309600, 0.0160324800", \
+                           "0.0196889600, 0.0197918400, 0.0199331200, 0.0200900800, 0.0202068800, 0.0201705600, 0.0197824800");
+                }
+            }
+            timing () {
+                related_pin : "S";
+                timing_sense : "positive_unate";
+                timing_type : "preset";
+                cell_rise ("delay_template_7x7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
+                    values("1.4051070000, 1.4597360000, 1.5592390000, 1.7227240000, 1.9565640000, 2.2291870000, 2.5445600000", \
+                           "1.3984610000, 1.4530400000, 1.5524280000, 1.7156630000, 1.9490840000, 2.2212580000, 2.5365250000", \
+                           "1.3948140000, 1.4493680000, 1.5486960000, 1.7118050000, 1.9450430000, 2.2170310000, 2.5322410000", \
+                           "1.5000900000, 1.5563700000, 1.6595820000, 1.8307320000, 2.0771030000, 2.3631060000, 2.6817900000", \
+                           "1.8077220000, 1.8721880000, 1.9914450000, 2.1909850000, 2.4786450000, 2.8062750000, 3.1367560000", \
+                           "2.4301390000, 2.5080540000, 2.6530050000, 2.8964510000, 3.2463740000, 3.6361400000, 3.9871720000", \
+                           "3.9011630000, 3.9893670000, 4.1550930000, 4.4351710000, 4.8386260000, 5.2852600000, 5.6580130000");
+                }
+                rise_transition ("delay_template_7x7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
+                    values("0.3667273000, 0.3999186000, 0.4563188000, 0.5343583000, 0.6052491000, 0.6400863000, 0.8657201000", \
+                           "0.3661836000, 0.3993264000, 0.4556147000, 0.5334393000, 0.6041355000, 0.6391989000, 0.8654106000", \
+                           "0.3659410000, 0.3990475000, 0.4552647000, 0.5329645000, 0.6035624000, 0.6387473000, 0.8652518000", \
+                           "0.3831960000, 0.4181081000, 0.4783262000, 0.5627653000, 0.6385745000, 0.6662370000, 0.8749592000", \
+                           "0.4597345000, 0.5008294000, 0.5721478000, 0.6713251000, 0.7533115000, 0.7525586000, 0.9060935000", \
+                           "0.6476858000, 0.6910769000, 0.7678133000, 0.8743686000, 0.9509966000, 0.8986331000, 0.9613745000", \
+                           "0.9335807000, 0.9695781000, 1.0359570000, 1.1297200000, 1.1841330000, 1.0733610000, 1.0346320000");
+                }
+            }
+            timing () {
+                related_pin : "R";
+                timing_sense : "negative_unate";
+                timing_type : "clear";
+                cell_fall ("delay_template_7x7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
+                    values("0.1576486000, 0.2362642000, 2.0331420000, 2.0585370000, 2.1053400000, 2.2055920000, 2.3880720000", \
+                           "0.1530155000, 0.2299868000, 2.0251420000, 2.0513450000, 2.0987930000, 2.1993790000, 2.3819840000", \
+                           "0.1487110000, 0.2237944000, 2.0270450000, 2.0573360000, 2.1074160000, 2.2086330000, 2.3910560000", \
+                           "0.1677698000, 0.2821228000, 2.2228850000, 2.2752250000, 2.3373300000, 2.4393790000, 2.6178570000", \
+                           "0.2888179000, 2.6451640000, 2.7343320000, 2.8320500000, 2.9375980000, 3.0624950000, 3.2420360000", \
+                           "3.4001870000, 3.4898070000, 3.6156430000, 3.7696060000, 3.9480480000, 4.1389590000, 4.3500220000", \
+                           "4.9862500000, 5.0898710000, 5.2506660000, 5.4733540000, 5.7492050000, 6.0463640000, 6.3443090000");
+                }
+                fall_transition ("delay_template_7x7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
+                    values("1.9849870000, 2.0101030000, 2.0194730000, 1.9663090000, 0.3837922000, 0.4177369000, 0.5658764000", \
+                           "1.9810420000, 2.0062450000, 2.0161050000, 1.9642370000, 0.3845649000, 0.4178692000, 0.5659018000", \
+                           "1.9823770000, 2.0090350000, 2.0220170000, 1.9738810000, 0.3821969000, 0.4171658000, 0.5656576000", \
+                           "2.1342820000, 2.1708390000, 2.2004840000, 2.1572610000, 0.3462042000, 0.4074808000, 0.5627103000", \
+                           "2.5770330000, 2.6274410000, 2.6739790000, 2.5345510000, 0.3143794000, 0.3928150000, 0.5568414000", \
+                           "3.3758730000, 3.4334150000, 3.4524120000, 0.2799077000, 0.3066907000, 0.3847760000, 0.5512833000", \
+                           "0.2675876000, 0.2693203000, 0.2713880000, 0.2773593000, 0.3050193000, 0.3825494000, 0.5480840000");
+                }
+            }
+        }
+        pin ("Q_N") {
+            direction : "output";
+            state_function : "!IQ";
+            max_capacitance : 0.0521950000;
+            max_transition : 1.5000000000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                related_pin : "S";
+                fall_power ("energy_template_7x7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
+                    values("0.0163201600, 0.0164460000, 0.0165288000, 0.0163654400, 0.0158327200, 0.0149960800, 0.0139217600", \
+                           "0.0163006400, 0.0164258400, 0.0165092800, 0.0163456800, 0.0158157600, 0.0149820000, 0.0139100800", \
+                           "0.0162346400, 0.0163620000, 0.0164545600, 0.0163099200, 0.0158001600, 0.0149732800, 0.0139009600", \
+                           "0.0164166400, 0.0165593600, 0.0167037600, 0.0167027200, 0.0163521600, 0.0155543200, 0.0144228000", \
+                           "0.0171256000, 0.0172760800, 0.0174567200, 0.0175747200, 0.0174830400, 0.0169658400, 0.0159028800", \
+                           "0.0186697600, 0.0188179200, 0.0190053600, 0.0191758400, 0.0192512000, 0.0190853600, 0.0183896000", \
+                           "0.0220912800, 0.0222200000, 0.0224029600, 0.0226202400, 0.0228130400, 0.0228521600, 0.0225426400");
+                }
+            }
+            internal_power () {
+                related_pin : "R";
+                rise_power ("energy_template_7x7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
+                    values("0.0145604000, 0.0145346912, 0.0144955744, 0.0144487104, 0.0144106240, 0.0144015680, 0.0144400000", \
+                           "0.0145374400, 0.0145122112, 0.0144739744, 0.0144281504, 0.0143911840, 0.0143830080, 0.0144224000", \
+                           "0.0144759200, 0.0144506912, 0.0144123744, 0.0143663904, 0.0143295040, 0.0143214080, 0.0143608000", \
+                           "0.0147504800, 0.0147081312, 0.0146436544, 0.0145678304, 0.0145039840, 0.0144722080, 0.0144896000", \
+                           "0.0154480800, 0.0153873312, 0.0152896544, 0.0151661504, 0.0150522240, 0.0149701280, 0.0149312000", \
+                           "0.0167340000, 0.0166503712, 0.0165097344, 0.0163127104, 0.0161083840, 0.0159311680, 0.0157840000", \
+                           "0.0196896000, 0.0195768512, 0.0193799744, 0.0190828704, 0.0187242240, 0.0183436480, 0.0179352000");
+                }
+            }
+            timing () {
+                related_pin : "S";
+                timing_sense : "negative_unate";
+                timing_type : "clear";
+                cell_fall ("delay_template_7x7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
+                    values("0.1663738000, 0.2579011000, 2.4728330000, 2.4931100000, 2.5183070000, 2.5928500000, 2.7526650000", \
+                           "0.1616164000, 0.2507234000, 2.4646450000, 2.4856730000, 2.5114800000, 2.5863210000, 2.7462480000", \
+                           "0.1568531000, 0.2424556000, 2.4649000000, 2.4908040000, 2.5201660000, 2.5961790000, 2.7560850000", \
+                           "0.1761074000, 0.3234176000, 2.6635980000, 2.7166020000, 2.7696210000, 2.8548310000, 3.0137210000", \
+                           "3.0621940000, 3.1342010000, 3.2280180000, 3.3295800000, 3.4376160000, 3.5625710000, 3.7322830000", \
+                           "3.9877060000, 4.0843650000, 4.2207930000, 4.3873890000, 4.5802950000, 4.7857380000, 5.0014730000", \
+                           "5.7345470000, 5.8471510000, 6.0228910000, 6.2677860000, 6.5733300000, 6.9000610000, 7.2169820000");
+                }
+                fall_transition ("delay_template_7x7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
+                    values("2.4081200000, 2.4344280000, 2.4453070000, 2.3873550000, 0.3348617000, 0.4013984000, 0.5572276000", \
+                           "2.4035420000, 2.4299810000, 2.4415610000, 2.3850430000, 0.3352209000, 0.4015058000, 0.5572569000", \
+                           "2.4028120000, 2.4309080000, 2.4461910000, 2.3946640000, 0.3342564000, 0.4010132000, 0.5570471000", \
+                           "2.5662710000, 2.6039690000, 2.6351020000, 2.5938660000, 0.3188472000, 0.3937006000, 0.5542087000", \
+                           "3.0606660000, 3.1150630000, 3.1674020000, 3.0737440000, 0.3065104000, 0.3836080000, 0.5487642000", \
+                           "3.9647450000, 4.0308780000, 4.0728440000, 0.2792144000, 0.3035659000, 0.3789644000, 0.5441624000", \
+                           "0.2701439000, 0.2719390000, 0.2737967000, 0.2784476000, 0.3029940000, 0.3779560000, 0.5419643000");
+                }
+            }
+            timing () {
+                related_pin : "R";
+                timing_sense : "positive_unate";
+                timing_type : "preset";
+                cell_rise ("delay_template_7x7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
+                    values("1.2128150000, 1.2620710000, 1.3521420000, 1.5003430000, 1.7130290000, 1.9681100000, 2.2885430000", \
+                           "1.2064050000, 1.2555920000, 1.3455300000, 1.4935050000, 1.7058390000, 1.9605250000, 2.2808480000", \
+                           "1.2039320000, 1.2531030000, 1.3430060000, 1.4909300000, 1.7032420000, 1.9579580000, 2.2783160000", \
+                           "1.3080740000, 1.3593340000, 1.4531620000, 1.6082670000, 1.8326770000, 2.1014220000, 2.4261320000", \
+                           "1.6054670000, 1.6637450000, 1.7716920000, 1.9528650000, 2.2168930000, 2.5278060000, 2.8669040000", \
+                           "2.1774170000, 2.2493410000, 2.3834120000, 2.6096860000, 2.9387210000, 3.3169660000, 3.6831350000", \
+                           "3.5091230000, 3.5954750000, 3.7572910000, 4.0311600000, 4.4289980000, 4.8812610000, 5.2838260000");
+                }
+                rise_transition ("delay_template_7x7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
+                    values("0.3175282000, 0.3472628000, 0.3973579000, 0.4665118000, 0.5339022000, 0.5928162000, 0.8528630000", \
+                           "0.3169664000, 0.3466664000, 0.3966965000, 0.4657365000, 0.5330160000, 0.5920970000, 0.8526053000", \
+                           "0.3169549000, 0.3466514000, 0.3966687000, 0.4656829000, 0.5329453000, 0.5920453000, 0.8525854000", \
+                           "0.3357198000, 0.3665666000, 0.4189635000, 0.4922500000, 0.5638058000, 0.6169480000, 0.8615486000", \
+                           "0.3969189000, 0.4333081000, 0.4962566000, 0.5849438000, 0.6659604000, 0.6957875000, 0.8905499000", \
+                           "0.5459048000, 0.5877590000, 0.6608756000, 0.7630316000, 0.8459036000, 0.8317725000, 0.9432564000", \
+                           "0.7811014000, 0.8232144000, 0.8976552000, 1.0011270000, 1.0735860000, 1.0060990000, 1.0172650000");
+                }
+            }
+        }
+        statetable ("S R", "IQ") {
+            table : "H L : - : H, \
+                     L H : - : L, \
+                     L L : - : N, \
+                     H H : - : X";
+        }
+    }
+    cell ("yokecells__tie_1") {
+        /* netlist: build/cells/yokecells__tie_1/pex/yokecells__tie_1.pex.spice */
+        area : 5.0048000000;
+        cell_leakage_power : 0.0000000222;
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+            related_bias_pin : "VNB";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+            related_bias_pin : "VPB";
+        }
+        pin ("HI") {
+            direction : "output";
+            function : "1";
+            max_capacitance : 0.0521950000;
+            max_transition : 1.5000000000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("LO") {
+            direction : "output";
+            function : "0";
+            max_capacitance : 0.0521950000;
+            max_transition : 1.5000000000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+    }
 }

@@ -287,4 +287,296 @@ library ("yokecells__tt_025C_1v80") {
                      H L : - : N";
         }
     }
+    cell ("yokecells__gsrf2_1") {
+        /* netlist: build/cells/yokecells__gsrf2_1/pex/yokecells__gsrf2_1.pex.spice */
+        area : 15.0144000000;
+        cell_leakage_power : 0.0063519861;
+        leakage_power () {
+            value : 0.0061663895;
+            when : "!S&R&!Q";
+        }
+        leakage_power () {
+            value : 0.0065373647;
+            when : "!S&!R&!Q";
+        }
+        leakage_power () {
+            value : 0.0061668777;
+            when : "S&!R&Q";
+        }
+        leakage_power () {
+            value : 0.0065373125;
+            when : "!S&!R&Q";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+            related_bias_pin : "VNB";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+            related_bias_pin : "VPB";
+        }
+        pin ("S") {
+            direction : "input";
+            capacitance : 0.0040213694;
+            rise_capacitance : 0.0070109444;
+            fall_capacitance : 0.0010317944;
+            max_transition : 1.5000000000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("R") {
+            direction : "input";
+            capacitance : 0.0039312194;
+            rise_capacitance : 0.0070118333;
+            fall_capacitance : 0.0008506056;
+            max_transition : 1.5000000000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("IQ") {
+            direction : "internal";
+            internal_node : "IQ";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("Q") {
+            direction : "output";
+            state_function : "IQ";
+            max_capacitance : 0.0521950000;
+            max_transition : 1.5000000000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                related_pin : "S";
+                rise_power ("energy_template_7x7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
+                    values("0.0201492000, 0.0200574648, 0.0199235826, 0.0197613666, 0.0196077960, 0.0195134220, 0.0195174000", \
+                           "0.0200640600, 0.0199730448, 0.0198399726, 0.0196790166, 0.0195270660, 0.0194345820, 0.0194409000", \
+                           "0.0202473900, 0.0201510648, 0.0200101626, 0.0198393066, 0.0196761060, 0.0195704820, 0.0195624000", \
+                           "0.0214868700, 0.0213637248, 0.0211817826, 0.0209603466, 0.0207397260, 0.0205699320, 0.0204903000", \
+                           "0.0233271900, 0.0231504048, 0.0228774726, 0.0225402066, 0.0222001560, 0.0219117420, 0.0217044000", \
+                           "0.0272672100, 0.0269954748, 0.0265463226, 0.0259496766, 0.0253164060, 0.0247228020, 0.0241893000", \
+                           "0.0367696800, 0.0364565448, 0.0359187426, 0.0351596466, 0.0342749160, 0.0332885520, 0.0321138000");
+                }
+            }
+            internal_power () {
+                related_pin : "R";
+                fall_power ("energy_template_7x7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
+                    values("0.0176459400, 0.0176642100, 0.0173942100, 0.0166806000, 0.0158184000, 0.0151413300, 0.0145318500", \
+                           "0.0175680000, 0.0175843800, 0.0173205900, 0.0166199400, 0.0157704300, 0.0151029000, 0.0145003500", \
+                           "0.0177581700, 0.0178165800, 0.0176222700, 0.0169908300, 0.0161594100, 0.0154639800, 0.0147744000", \
+                           "0.0190759500, 0.0192711600, 0.0193368600, 0.0189846900, 0.0182400300, 0.0173644200, 0.0162261000", \
+                           "0.0209389500, 0.0212248800, 0.0215734500, 0.0217962900, 0.0215724600, 0.0206523900, 0.0190984500", \
+                           "0.0242669700, 0.0245539800, 0.0249245100, 0.0252904500, 0.0255507300, 0.0254767500, 0.0245427300", \
+                           "0.0330664500, 0.0333351900, 0.0337481100, 0.0343201500, 0.0350109900, 0.0355800600, 0.0356105700");
+                }
+            }
+            timing () {
+                related_pin : "S";
+                timing_sense : "positive_unate";
+                timing_type : "preset";
+                cell_rise ("delay_template_7x7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
+                    values("0.5884338000, 0.6138603000, 0.6608185000, 0.7391610000, 0.8523743000, 0.9907576000, 1.2055600000", \
+                           "0.5828618000, 0.6082250000, 0.6550581000, 0.7331825000, 0.8460867000, 0.9841846000, 1.1989850000", \
+                           "0.6064033000, 0.6322192000, 0.6799290000, 0.7596377000, 0.8749721000, 1.0153720000, 1.2302080000", \
+                           "0.7308224000, 0.7587437000, 0.8105216000, 0.8977471000, 1.0253640000, 1.1781220000, 1.3935420000", \
+                           "0.9587310000, 0.9910123000, 1.0516460000, 1.1555340000, 1.3094070000, 1.4883380000, 1.7063760000", \
+                           "1.4710060000, 1.5086070000, 1.5802370000, 1.7040890000, 1.8888650000, 2.1011880000, 2.3240290000", \
+                           "3.0759660000, 3.1137490000, 3.1865650000, 3.3138980000, 3.5060680000, 3.7296380000, 3.9521410000");
+                }
+                rise_transition ("delay_template_7x7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
+                    values("0.1657907000, 0.1829944000, 0.2128514000, 0.2548299000, 0.2968649000, 0.3589522000, 0.5961697000", \
+                           "0.1651271000, 0.1823042000, 0.2120980000, 0.2539805000, 0.2959793000, 0.3583750000, 0.5960293000", \
+                           "0.1701732000, 0.1875406000, 0.2177658000, 0.2603589000, 0.3026590000, 0.3627810000, 0.5971114000", \
+                           "0.1959063000, 0.2140271000, 0.2462442000, 0.2928115000, 0.3376414000, 0.3869116000, 0.6035439000", \
+                           "0.2542601000, 0.2745009000, 0.3115869000, 0.3666641000, 0.4156621000, 0.4413460000, 0.6195701000", \
+                           "0.4067576000, 0.4228772000, 0.4543584000, 0.5036689000, 0.5429491000, 0.5307302000, 0.6500306000", \
+                           "0.5060372000, 0.5182040000, 0.5430243000, 0.5838814000, 0.6154737000, 0.5888905000, 0.6774506000");
+                }
+            }
+            timing () {
+                related_pin : "R";
+                timing_sense : "negative_unate";
+                timing_type : "clear";
+                cell_fall ("delay_template_7x7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
+                    values("0.0616556600, 0.0755687500, 0.1263359000, 0.8145775000, 0.8653661000, 0.9476842000, 1.0814270000", \
+                           "0.0584035100, 0.0721441800, 0.1220244000, 0.8087491000, 0.8605273000, 0.9431742000, 1.0770370000", \
+                           "0.0591055600, 0.0735665800, 0.1292525000, 0.8671785000, 0.9154260000, 0.9959403000, 1.1275250000", \
+                           "0.0693038300, 0.0900185400, 1.0761070000, 1.1157730000, 1.1610650000, 1.2351470000, 1.3572370000", \
+                           "0.0953013900, 1.3743040000, 1.4475620000, 1.5257210000, 1.6032610000, 1.6906110000, 1.8092380000", \
+                           "1.9136660000, 1.9868400000, 2.0919410000, 2.2208620000, 2.3703610000, 2.5334480000, 2.6952340000", \
+                           "3.4422600000, 3.5354780000, 3.6856880000, 3.9049620000, 4.1989640000, 4.5380780000, 4.8657510000");
+                }
+                fall_transition ("delay_template_7x7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
+                    values("0.0715547000, 0.8340023000, 0.8436354000, 0.8408374000, 0.7910656000, 0.3117836000, 0.3724529000", \
+                           "0.0702748200, 0.8304800000, 0.8406622000, 0.8387065000, 0.7898836000, 0.3119429000, 0.3724471000", \
+                           "0.0791186900, 0.8715509000, 0.8871687000, 0.8886352000, 0.8255320000, 0.3036198000, 0.3710695000", \
+                           "1.0297990000, 1.0614980000, 1.0939110000, 1.1058180000, 0.2794988000, 0.2778795000, 0.3660572000", \
+                           "1.3484200000, 1.3937440000, 1.4483190000, 1.4748110000, 0.2090150000, 0.2560385000, 0.3593621000", \
+                           "1.9548170000, 2.0123510000, 2.0787780000, 0.1849100000, 0.2003543000, 0.2478231000, 0.3538639000", \
+                           "0.1747018000, 0.1763961000, 0.1788667000, 0.1838963000, 0.1997005000, 0.2468048000, 0.3518194000");
+                }
+            }
+        }
+        pin ("Q_N") {
+            direction : "output";
+            state_function : "!IQ";
+            max_capacitance : 0.0521950000;
+            max_transition : 1.5000000000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                related_pin : "S";
+                fall_power ("energy_template_7x7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
+                    values("0.0201492000, 0.0202372200, 0.0200546100, 0.0193072500, 0.0182213100, 0.0172715400, 0.0163599300", \
+                           "0.0200640600, 0.0201501000, 0.0199739700, 0.0192383100, 0.0181655100, 0.0172266300, 0.0163234800", \
+                           "0.0202473900, 0.0203826600, 0.0202987800, 0.0196816500, 0.0186607800, 0.0176930100, 0.0166754700", \
+                           "0.0214868700, 0.0217693800, 0.0220307400, 0.0218969100, 0.0211475700, 0.0200064600, 0.0184948200", \
+                           "0.0233272800, 0.0236473200, 0.0240653700, 0.0244216800, 0.0244143000, 0.0236706300, 0.0220419000", \
+                           "0.0272669400, 0.0276126300, 0.0280731600, 0.0285514200, 0.0289406700, 0.0290405700, 0.0282971700", \
+                           "0.0367700400, 0.0370846800, 0.0375730200, 0.0382541400, 0.0390961800, 0.0398392200, 0.0400118400");
+                }
+            }
+            internal_power () {
+                related_pin : "R";
+                rise_power ("energy_template_7x7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
+                    values("0.0176459400, 0.0176217948, 0.0175923126, 0.0175692366, 0.0175762260, 0.0176347620, 0.0177489000", \
+                           "0.0175680000, 0.0175443048, 0.0175153626, 0.0174930066, 0.0175011660, 0.0175613220, 0.0176778000", \
+                           "0.0177581700, 0.0177301548, 0.0176945526, 0.0176630166, 0.0176604660, 0.0177083820, 0.0178155000", \
+                           "0.0190759500, 0.0190253448, 0.0189529326, 0.0188703666, 0.0188061660, 0.0187869420, 0.0188289000", \
+                           "0.0209388600, 0.0208363248, 0.0206783226, 0.0204833466, 0.0202977360, 0.0201589020, 0.0200763000", \
+                           "0.0242670600, 0.0241126848, 0.0238527126, 0.0234954666, 0.0231059160, 0.0227344320, 0.0223830000", \
+                           "0.0330656400, 0.0328822848, 0.0325576926, 0.0320721066, 0.0314616960, 0.0307199520, 0.0297585000");
+                }
+            }
+            timing () {
+                related_pin : "S";
+                timing_sense : "negative_unate";
+                timing_type : "clear";
+                cell_fall ("delay_template_7x7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
+                    values("0.0633995000, 0.0778913200, 0.1323973000, 1.0100590000, 1.0314100000, 1.0947100000, 1.2152660000", \
+                           "0.0601462500, 0.0744245100, 0.1277687000, 1.0038610000, 1.0260960000, 1.0897790000, 1.2104890000", \
+                           "0.0608689500, 0.0757962100, 0.1350829000, 1.0656650000, 1.0890720000, 1.1511150000, 1.2690700000", \
+                           "0.0712998400, 0.0925588800, 1.2947470000, 1.3349550000, 1.3703150000, 1.4297220000, 1.5379400000", \
+                           "0.0984423900, 1.6224270000, 1.7006460000, 1.7843510000, 1.8663550000, 1.9551910000, 2.0683700000", \
+                           "2.2367810000, 2.3162130000, 2.4312500000, 2.5724040000, 2.7352380000, 2.9136520000, 3.0853210000", \
+                           "3.8957860000, 3.9985400000, 4.1651770000, 4.4096540000, 4.7410680000, 5.1272900000, 5.4968550000");
+                }
+                fall_transition ("delay_template_7x7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
+                    values("0.0889156400, 1.0244910000, 1.0325290000, 1.0190710000, 0.9519143000, 0.2974004000, 0.3674193000", \
+                           "0.0860050000, 1.0203200000, 1.0289570000, 1.0164170000, 0.9503653000, 0.2976213000, 0.3674306000", \
+                           "0.1052068000, 1.0631000000, 1.0788400000, 1.0727450000, 0.9960818000, 0.2895844000, 0.3659230000", \
+                           "1.2328140000, 1.2670960000, 1.3039540000, 1.3182490000, 0.2349478000, 0.2659644000, 0.3605527000", \
+                           "1.5912330000, 1.6404530000, 1.7008790000, 1.7359910000, 0.2019175000, 0.2492908000, 0.3540086000", \
+                           "2.2783330000, 2.3429440000, 2.4221980000, 0.1836379000, 0.1985676000, 0.2443866000, 0.3494383000", \
+                           "0.1731842000, 0.1752280000, 0.1781250000, 0.1834031000, 0.1983737000, 0.2439427000, 0.3480807000");
+                }
+            }
+            timing () {
+                related_pin : "R";
+                timing_sense : "positive_unate";
+                timing_type : "preset";
+                cell_rise ("delay_template_7x7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
+                    values("0.5087999000, 0.5315904000, 0.5737808000, 0.6444971000, 0.7482551000, 0.8809244000, 1.0986890000", \
+                           "0.5037075000, 0.5264345000, 0.5684990000, 0.6389960000, 0.7424557000, 0.8748705000, 1.0926200000", \
+                           "0.5253514000, 0.5485859000, 0.5916306000, 0.6638658000, 0.7699255000, 0.9047658000, 1.1228120000", \
+                           "0.6391190000, 0.6647260000, 0.7123666000, 0.7928438000, 0.9114049000, 1.0584900000, 1.2782120000", \
+                           "0.8507087000, 0.8805391000, 0.9366370000, 1.0330250000, 1.1769710000, 1.3502120000, 1.5748040000", \
+                           "1.3022530000, 1.3391250000, 1.4089660000, 1.5296020000, 1.7103380000, 1.9230260000, 2.1583900000", \
+                           "2.7627240000, 2.8026960000, 2.8787050000, 3.0102720000, 3.2082490000, 3.4428500000, 3.6867140000");
+                }
+                rise_transition ("delay_template_7x7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
+                    values("0.1415943000, 0.1571562000, 0.1840386000, 0.2226693000, 0.2661632000, 0.3424482000, 0.5929915000", \
+                           "0.1410613000, 0.1565864000, 0.1833999000, 0.2219354000, 0.2654006000, 0.3419613000, 0.5928803000", \
+                           "0.1457775000, 0.1615915000, 0.1889530000, 0.2282615000, 0.2719722000, 0.3462323000, 0.5938604000", \
+                           "0.1692126000, 0.1862870000, 0.2162003000, 0.2593878000, 0.3048363000, 0.3684099000, 0.5995381000", \
+                           "0.2160753000, 0.2355385000, 0.2706320000, 0.3225712000, 0.3732473000, 0.4169873000, 0.6138764000", \
+                           "0.3315737000, 0.3513324000, 0.3877513000, 0.4425186000, 0.4905666000, 0.5011456000, 0.6428050000", \
+                           "0.4313840000, 0.4489308000, 0.4816085000, 0.5315445000, 0.5739045000, 0.5674557000, 0.6730458000");
+                }
+            }
+        }
+        statetable ("S R", "IQ") {
+            table : "H L : - : H, \
+                     L H : - : L, \
+                     L L : - : N, \
+                     H H : - : X";
+        }
+    }
+    cell ("yokecells__tie_1") {
+        /* netlist: build/cells/yokecells__tie_1/pex/yokecells__tie_1.pex.spice */
+        area : 5.0048000000;
+        cell_leakage_power : 0.0000000406;
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+            related_bias_pin : "VNB";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+            related_bias_pin : "VPB";
+        }
+        pin ("HI") {
+            direction : "output";
+            function : "1";
+            max_capacitance : 0.0521950000;
+            max_transition : 1.5000000000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("LO") {
+            direction : "output";
+            function : "0";
+            max_capacitance : 0.0521950000;
+            max_transition : 1.5000000000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+    }
 }

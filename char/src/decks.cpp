@@ -32,6 +32,7 @@ constexpr double kNs = 1e-9;
 // Largest time step: 2 ps kept every delay and slew within ~0.2% of a 1 ps / reltol 1e-5 run
 // of the same deck (measured), at about a third of its run time.
 constexpr double kStepS = 2e-12;
+constexpr double kTailS = 10e-12;
 
 std::string node(const Context& ctx, int k, const std::string& pin) {
     const Cell& c = ctx.job->cell;
@@ -155,7 +156,8 @@ Deck edge_deck(const Context& ctx, int ai, int ei, const std::string& dir) {
             }
         }
     }
-    o << ".tran " << sp(kStepS) << " " << sp(te) << " 0 " << sp(kStepS) << "\n.end\n";
+    // The run goes a little past the window end so that `find ... at=` the end is inside it.
+    o << ".tran " << sp(kStepS) << " " << sp(te + kTailS) << " 0 " << sp(kStepS) << "\n.end\n";
     d.text = o.str();
     return d;
 }
@@ -189,7 +191,8 @@ Deck cap_deck(const Context& ctx, int ci, const std::string& dir) {
         o << ".meas tran qa" << oi << " find " << ov << " at=" << sp(tl) << "\n";
         o << ".meas tran qb" << oi << " find " << ov << " at=" << sp(te) << "\n";
     }
-    o << ".tran " << sp(kStepS) << " " << sp(te) << " 0 " << sp(kStepS) << "\n.end\n";
+    // The run goes a little past the window end so that `find ... at=` the end is inside it.
+    o << ".tran " << sp(kStepS) << " " << sp(te + kTailS) << " 0 " << sp(kStepS) << "\n.end\n";
     d.text = o.str();
     return d;
 }
@@ -456,10 +459,11 @@ void parse_deck(const Context& ctx, const Deck& d, CellResult& res) {
             double qb = get(fmt_name("qb" + std::to_string(out_index) + "_", i, l));
             if (std::fabs(qa - v0) > 0.02 * vdd)
                 fail(where(e.where) + "output not at its start level before the measured edge (" + sp(qa) + " V" + pt +
-                     "); check the steps or raise prep_ns (deck " + d.dir + "/deck.sp)");
+                     "); check the steps or raise cell.prep_ns (characterization.prep_ns) (deck " + d.dir + "/deck.sp)");
             if (std::fabs(qb - v1) > 0.02 * vdd)
                 fail(where(e.where) + "output not settled at the window end (" + sp(qb) + " V" + pt +
-                     "); raise settle_ns (deck " + d.dir + "/deck.sp)");
+                     "); raise cell.settle_ns (characterization.settle_ns of the cell's definition) (deck " + d.dir +
+                     "/deck.sp)");
             r.delay_ns[i][l] = get(fmt_name("d", i, l)) * 1e9;
             r.transition_ns[i][l] = get(fmt_name("t", i, l)) * 1e9;
             // Internal energy: supply energy over the window, minus C*V^2 for every output that

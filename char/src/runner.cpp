@@ -39,8 +39,11 @@ bool log_has_error(const std::string& log, std::string& first) {
         a = a == std::string::npos ? 0 : a + 1;
         size_t b = text.find('\n', pos);
         std::string line = text.substr(a, b == std::string::npos ? std::string::npos : b - a);
-        // ngspice prints "Error:" / "error:" for fatal parse and model problems.
-        if (line.find("Error") != std::string::npos || line.find("error:") != std::string::npos) {
+        // ngspice prints "Error:" / "error:" for fatal parse and model problems. A failed .meas
+        // ("Error: measure ...") is not fatal here: parse_deck reports it with its cause (an
+        // output that did not switch or settle in the window) or as a missing measurement.
+        bool meas = line.find("measure") != std::string::npos;
+        if (!meas && (line.find("Error") != std::string::npos || line.find("error:") != std::string::npos)) {
             first = trim(line);
             return true;
         }
