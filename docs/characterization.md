@@ -94,7 +94,10 @@ is written.
    source current over the window), the related pin's charge (integral of its source current),
    and every output's voltage just before the edge and at the window end. If the measured output
    is not at its start level before the edge, or not within 2% of the rail at the end, the run
-   stops naming the job key of the edge (raise `prep_ns` / `settle_ns`, or fix the sequence).
+   stops naming the job key of the edge (raise `prep_ns` / `settle_ns` in the cell's
+   `characterization`, or fix the sequence). The transient runs 10 ps past the window end so
+   that the end-of-window values are inside it. gsrf2_1 needs `settle_ns: 10`: at slew 1.5 ns
+   and 52 fF its Q_N falls 4.4 ns (tt) / 6.2 ns (ss) after the input ramp ends.
 6. A capacitance deck (edge that switches no output) has one instance at slew index
    `capacitance_at[0]`, all outputs at the fixed 0.5 fF; it measures the charge into the pin and
    checks that every output stays at its rail.
@@ -120,7 +123,9 @@ A cell changed (definition, netlist, layout) re-runs only its own fragments and 
 
     CHAR_THREADS = max(1, CHAR_CORES / J)    CHAR_CORES = nproc unless set; J = make's -j (1 without -j)
 
-so the number of ngspice runs at once stays about `CHAR_CORES` whatever `-j` is: on 8 cores
+(computed by make itself, CHAR_CORES defaulting to the Makefile's NPROC), so the number of
+ngspice runs at once stays about `CHAR_CORES` whatever `-j` is (`make test` builds with
+`-j$(NPROC)`, so there each run gets 1 thread): on 8 cores
 `make char` gives each run 8 threads (one run at a time), `make -j4 char` 2 each; on 2 cores
 `make char` gives 2, `make -j2 char` 1 each. A bare `-j` counts as `CHAR_CORES` jobs (1 thread).
 A run never starts more threads than it has decks. Both variables can be set by hand, e.g.
@@ -165,7 +170,8 @@ Method:
    on it, with limits that can be changed on the command line (the gate uses that to test the
    checks just inside and just past their limits).
 
-Measured (c2_1, pex netlist): tt cell_leakage_power **0.00386 nW** (states 0.0028-0.0056 nW;
+Measured (c2_1, pex netlist; gsrf2_1 tt 0.0064 nW, its high diffusion input adds 0.1% to the
+supply-only figure; tie_1 ~0, no reverse-biased junction in it sits between the rails): tt cell_leakage_power **0.00386 nW** (states 0.0028-0.0056 nW;
 the independent bench's figure is 0.0039 nW; at gmin 1e-12 it was 0.0152 nW); ss 0.0129 nW (was
 0.0220 nW). The two solves agree within 0.001% (tt) and 0.001% (ss), the KCL sums are at most
 1.5e-16 A (tt, 1.5-3.1 pA through the cell) and 3.8e-16 A (ss, 6.6-10 pA), and gmin 1e-16
@@ -251,6 +257,8 @@ On this machine (8 cores shared with four other sessions, so times vary with the
 | stand-in tie cell (leakage only), one corner | 8-15 s |
 | `make char`, c2_1 + the two stand-ins, both corners, 3 threads per run, one run at a time | 185 s |
 | the same with `make -j3 char` (1 thread per run, 3 runs at once) | 144 s |
+| real cells, one corner each, 3 threads: c2_1 / gsrf2_1 (4 arc edges, 2 capacitance decks, leakage) / tie_1 (leakage only) | 44-51 s / 61-62 s / 8 s |
+| `make char`, the three real cells, both corners, 3 threads per run, one run at a time | 235 s |
 | `make char` with everything up to date; a merge alone | < 1 s |
 
 Per (cell, corner) the cost is about ceil((arc edges + capacitance decks + 1) / threads) x one
