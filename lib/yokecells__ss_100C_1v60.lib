@@ -52,6 +52,10 @@ library ("yokecells__ss_100C_1v60") {
         index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
         index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
     }
+    power_lut_template ("input_energy_template_7") {
+        variable_1 : "input_transition_time";
+        index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+    }
     cell ("yokecells__c2_1") {
         /* netlist: build/cells/yokecells__c2_1/pex/yokecells__c2_1.pex.spice */
         area : 11.2608000000;
@@ -335,15 +339,27 @@ library ("yokecells__ss_100C_1v60") {
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            internal_power () {
+                fall_power ("input_energy_template_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    values("0.0001965312, 0.0001965552, 0.0001967520, 0.0001967184, 0.0001967168, 0.0001967264, 0.0001967520");
+                }
+            }
         }
         pin ("R") {
             direction : "input";
-            capacitance : 0.0039745844;
+            capacitance : 0.0039745813;
             rise_capacitance : 0.0070306875;
-            fall_capacitance : 0.0009184812;
+            fall_capacitance : 0.0009184750;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            internal_power () {
+                fall_power ("input_energy_template_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    values("0.0002034080, 0.0002033856, 0.0002035904, 0.0002035792, 0.0002035776, 0.0002035904, 0.0002036144");
+                }
+            }
         }
         pin ("IQ") {
             direction : "internal";

@@ -52,6 +52,10 @@ library ("yokecells__tt_025C_1v80") {
         index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
         index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
     }
+    power_lut_template ("input_energy_template_7") {
+        variable_1 : "input_transition_time";
+        index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+    }
     cell ("yokecells__c2_1") {
         /* netlist: build/cells/yokecells__c2_1/pex/yokecells__c2_1.pex.spice */
         area : 11.2608000000;
@@ -329,12 +333,18 @@ library ("yokecells__tt_025C_1v80") {
         }
         pin ("S") {
             direction : "input";
-            capacitance : 0.0040213694;
+            capacitance : 0.0040213667;
             rise_capacitance : 0.0070109444;
-            fall_capacitance : 0.0010317944;
+            fall_capacitance : 0.0010317889;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            internal_power () {
+                fall_power ("input_energy_template_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    values("0.0002540124, 0.0002538900, 0.0002541672, 0.0002541366, 0.0002541438, 0.0002541510, 0.0002541726");
+                }
+            }
         }
         pin ("R") {
             direction : "input";
@@ -344,6 +354,12 @@ library ("yokecells__tt_025C_1v80") {
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            internal_power () {
+                fall_power ("input_energy_template_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    values("0.0002627316, 0.0002626668, 0.0002628756, 0.0002628198, 0.0002628270, 0.0002628360, 0.0002628558");
+                }
+            }
         }
         pin ("IQ") {
             direction : "internal";

@@ -360,8 +360,13 @@ def test_compare_sees_every_kind(cell, regenerated):
     edges = [e for a in c.arcs() for e in a["edges"]]
     rises = sum(e["output_rises"] for e in edges)
     falls = len(edges) - rises
-    want = {"cell_rise": rises * n, "rise_transition": rises * n, "rise_power": rises * n,
-            "cell_fall": falls * n, "fall_transition": falls * n, "fall_power": falls * n,
+    # an input change that switches no output: an input-pin power table over the slews
+    quiet = [e for e in c.cap_edges() if e["switches"] is None]
+    ns = len(SPEC["characterization"]["slew_index_ns"])
+    q_rise = sum(e["rises"] for e in quiet) * ns
+    q_fall = (len(quiet) * ns) - q_rise
+    want = {"cell_rise": rises * n, "rise_transition": rises * n, "rise_power": rises * n + q_rise,
+            "cell_fall": falls * n, "fall_transition": falls * n, "fall_power": falls * n + q_fall,
             "rise_capacitance": len(c.inputs), "fall_capacitance": len(c.inputs),
             "capacitance": len(c.inputs), "max_capacitance": len(c.outputs),
             "leakage_power": sum(1 for s in c.stable_states() if s["when"]),

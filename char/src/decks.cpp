@@ -162,15 +162,16 @@ Deck edge_deck(const Context& ctx, int ai, int ei, const std::string& dir) {
     return d;
 }
 
-// A pin-capacitance edge that switches no output: one instance at the capacitance slew, every
-// output at the fixed other-output load.
+// A pin-capacitance edge that switches no output: one instance per table slew, every output at
+// the fixed other-output load. The pin charge at the capacitance slew gives the pin capacitance;
+// the supply energy per slew is the input pin's internal power for this edge.
 Deck cap_deck(const Context& ctx, int ci, const std::string& dir) {
     const Job& j = *ctx.job;
     const Cell& c = j.cell;
     const CapEdge& e = c.cap_edges.at(ci);
     const double vdd = ctx.corner->vdd;
     const double tl = t_last(ctx, e.steps), te = t_end(ctx, e.steps);
-    const std::string what = e.pin + (e.rises ? " rise" : " fall") + " (pin capacitance)";
+    const std::string what = e.pin + (e.rises ? " rise" : " fall") + " (switches no output)";
     Deck d;
     d.kind = DeckKind::Cap;
     d.dir = dir;
@@ -179,17 +180,23 @@ Deck cap_deck(const Context& ctx, int ci, const std::string& dir) {
     std::ostringstream o;
     o << header(ctx, what) << "* from " << e.where << "; measured edge at " << sp(tl) << " s; window to " << sp(te)
       << " s\n";
-    const int k = 0;
-    o << "Vs0 s0 0 " << sp(vdd) << "\n";
-    o << input_sources(ctx, k, e.steps, j.slews_ns.at(c.cap_slew_index));
-    o << instance(ctx, k, [&](const std::string& p) { return node(ctx, k, p); });
-    for (const auto& out : c.outputs)
-        o << "Cl0_" << lower(out) << " " << node(ctx, k, out) << " 0 " << sp(other_load_pf(j) * 1e-12) << "\n";
-    o << ".meas tran c integ i(V0_" << lower(e.pin) << ") from=" << sp(tl) << " to=" << sp(te) << "\n";
-    for (size_t oi = 0; oi < c.outputs.size(); ++oi) {
-        const std::string ov = "v(" + node(ctx, k, c.outputs[oi]) + ")";
-        o << ".meas tran qa" << oi << " find " << ov << " at=" << sp(tl) << "\n";
-        o << ".meas tran qb" << oi << " find " << ov << " at=" << sp(te) << "\n";
+    for (size_t i = 0; i < j.slews_ns.size(); ++i) {
+        const int k = static_cast<int>(i);
+        o << "* slew " << j.slews_ns[i] << " ns\n";
+        o << "Vs" << k << " s" << k << " 0 " << sp(vdd) << "\n";
+        o << input_sources(ctx, k, e.steps, j.slews_ns[i]);
+        o << instance(ctx, k, [&](const std::string& p) { return node(ctx, k, p); });
+        for (const auto& out : c.outputs)
+            o << "Cl" << k << "_" << lower(out) << " " << node(ctx, k, out) << " 0 " << sp(other_load_pf(j) * 1e-12)
+              << "\n";
+        o << ".meas tran c" << k << " integ i(V" << k << "_" << lower(e.pin) << ") from=" << sp(tl) << " to=" << sp(te)
+          << "\n";
+        o << ".meas tran e" << k << " integ i(Vs" << k << ") from=" << sp(tl) << " to=" << sp(te) << "\n";
+        for (size_t oi = 0; oi < c.outputs.size(); ++oi) {
+            const std::string ov = "v(" + node(ctx, k, c.outputs[oi]) + ")";
+            o << ".meas tran qa" << oi << "_" << k << " find " << ov << " at=" << sp(tl) << "\n";
+            o << ".meas tran qb" << oi << "_" << k << " find " << ov << " at=" << sp(te) << "\n";
+        }
     }
     // The run goes a little past the window end so that `find ... at=` the end is inside it.
     o << ".tran " << sp(kStepS) << " " << sp(te + kTailS) << " 0 " << sp(kStepS) << "\n.end\n";
@@ -430,18 +437,23 @@ void parse_deck(const Context& ctx, const Deck& d, CellResult& res) {
 
     if (d.kind == DeckKind::Cap) {
         const CapEdge& e = c.cap_edges.at(d.cap);
-        for (size_t oi = 0; oi < c.outputs.size(); ++oi) {
-            double qa = get("qa" + std::to_string(oi)), qb = get("qb" + std::to_string(oi));
-            bool rail = std::fabs(qa) <= 0.02 * vdd || std::fabs(qa - vdd) <= 0.02 * vdd;
-            if (!rail || std::fabs(qb - qa) > 0.02 * vdd)
-                fail(where(e.where) + "output " + c.outputs[oi] + " should stay at a rail across this edge (" + sp(qa) +
-                     " V before, " + sp(qb) + " V after; deck " + d.dir + "/deck.sp)");
+        std::vector<double> energy;
+        for (size_t i = 0; i < j.slews_ns.size(); ++i) {
+            const std::string K = std::to_string(i);
+            for (size_t oi = 0; oi < c.outputs.size(); ++oi) {
+                double qa = get("qa" + std::to_string(oi) + "_" + K), qb = get("qb" + std::to_string(oi) + "_" + K);
+                bool rail = std::fabs(qa) <= 0.02 * vdd || std::fabs(qa - vdd) <= 0.02 * vdd;
+                if (!rail || std::fabs(qb - qa) > 0.02 * vdd)
+                    fail(where(e.where) + "output " + c.outputs[oi] + " should stay at a rail across this edge (" +
+                         sp(qa) + " V before, " + sp(qb) + " V after, slew index " + K + "; deck " + d.dir + "/deck.sp)");
+            }
+            energy.push_back(-get("e" + K) * vdd * 1e12);  // supply energy, pJ
         }
         double sign = e.rises ? -1.0 : 1.0;  // the source current is negative while it charges the pin
-        res.cap_pf[cap_key(e.pin, e.rises)] = sign * get("c") / vdd * 1e12;
+        res.cap_pf[cap_key(e.pin, e.rises)] = sign * get("c" + std::to_string(c.cap_slew_index)) / vdd * 1e12;
+        res.input_energy_pj[cap_key(e.pin, e.rises)] = energy;
         return;
     }
-
     const Edge& e = c.arcs.at(d.arc).edges.at(d.edge);
     const size_t ns = j.slews_ns.size(), nl = j.loads_pf.size();
     EdgeResult r;

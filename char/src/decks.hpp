@@ -28,6 +28,8 @@ struct LeakSolve {
 struct CellResult {
     std::map<std::string, EdgeResult> edges;  // edge_key(related, output, output rises)
     std::map<std::string, double> cap_pf;     // cap_key(pin, rises): pin capacitance
+    // cap_key(pin, rises) of an input change that switches no output: supply energy per slew (pJ)
+    std::map<std::string, std::vector<double>> input_energy_pj;
     LeakSolve leak[2];                        // per tolerance set
 };
 

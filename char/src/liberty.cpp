@@ -14,6 +14,7 @@ namespace {
 std::string size_of(const Job& j) { return std::to_string(j.slews_ns.size()) + "x" + std::to_string(j.loads_pf.size()); }
 std::string delay_template(const Job& j) { return "delay_template_" + size_of(j); }
 std::string power_template(const Job& j) { return "energy_template_" + size_of(j); }
+std::string input_power_template(const Job& j) { return "input_energy_template_" + std::to_string(j.slews_ns.size()); }
 
 std::string q(const std::string& s) { return "\"" + s + "\""; }
 
@@ -81,7 +82,23 @@ std::string cell_fragment(const Job& job, const Corner& corner, const CellSize& 
           << "    capacitance : " << fx((cr + cf) / 2) << ";\n" << I << "    rise_capacitance : " << fx(cr) << ";\n"
           << I << "    fall_capacitance : " << fx(cf) << ";\n" << I << "    max_transition : " << fx(job.max_transition_ns)
           << ";\n" << I << "    related_power_pin : " << q(power) << ";\n" << I << "    related_ground_pin : " << q(ground)
-          << ";\n" << I << "}\n";
+          << ";\n";
+        // An input change that switches no output: its supply energy as the pin's internal power.
+        auto ir = r.input_energy_pj.find(cap_key(in, true)), ifl = r.input_energy_pj.find(cap_key(in, false));
+        if (ir != r.input_energy_pj.end() || ifl != r.input_energy_pj.end()) {
+            const std::string J = I + "        ";
+            o << I << "    internal_power () {\n";
+            for (auto it : {ir, ifl}) {
+                if (it == r.input_energy_pj.end()) continue;
+                std::string row;
+                for (size_t i = 0; i < it->second.size(); ++i) row += (i ? ", " : "") + fx(it->second[i]);
+                o << J << (it == ir ? "rise_power" : "fall_power") << " (" << q(input_power_template(job)) << ") {\n"
+                  << J << "    index_1(" << index_list(job.slews_ns) << ");\n" << J << "    values(" << q(row)
+                  << ");\n" << J << "}\n";
+            }
+            o << I << "    }\n";
+        }
+        o << I << "}\n";
     }
     for (const auto& n : c.internals)
         o << I << "pin (" << q(n) << ") {\n" << I << "    direction : \"internal\";\n" << I << "    internal_node : "
@@ -198,6 +215,9 @@ std::string library_text(const std::vector<Job>& jobs, const std::vector<std::st
       << "    variable_1 : \"input_transition_time\";\n" << I << "    variable_2 : \"total_output_net_capacitance\";\n"
       << I << "    index_1(" << index_list(j.slews_ns) << ");\n" << I << "    index_2(" << index_list(j.loads_pf)
       << ");\n" << I << "}\n";
+    o << I << "power_lut_template (" << q(input_power_template(j)) << ") {\n" << I
+      << "    variable_1 : \"input_transition_time\";\n" << I << "    index_1(" << index_list(j.slews_ns) << ");\n" << I
+      << "}\n";
     for (size_t i : order) {
         const std::string& path = fragment_paths.at(i);
         std::string text = read_text(path);

@@ -98,9 +98,10 @@ is written.
    `characterization`, or fix the sequence). The transient runs 10 ps past the window end so
    that the end-of-window values are inside it. gsrf2_1 needs `settle_ns: 10`: at slew 1.5 ns
    and 52 fF its Q_N falls 4.4 ns (tt) / 6.2 ns (ss) after the input ramp ends.
-6. A capacitance deck (edge that switches no output) has one instance at slew index
-   `capacitance_at[0]`, all outputs at the fixed 0.5 fF; it measures the charge into the pin and
-   checks that every output stays at its rail.
+6. A capacitance deck (edge that switches no output) has one instance per table slew, all
+   outputs at the fixed 0.5 fF; it measures the charge into the pin (the pin capacitance is
+   taken at slew index `capacitance_at[0]`) and the supply energy per slew, and checks that every
+   output stays at its rail.
 7. Leakage, see below.
 8. The decks of a run go into a queue served by `--threads` workers (the leakage solves after
    the set-up transient). Each worker runs `ngspice -b deck.sp -o ngspice.log` inside the deck's
@@ -183,6 +184,7 @@ instead of 1e-15 lowers the tt states by 0.16-0.45% (gmin 1e-15 is converged).
 |---|---|
 | `cell_rise/fall`, `rise/fall_transition` | the `.meas` delay and transition at each (slew, load) point, ns; a preset arc has only the rise tables, a clear arc only the fall tables |
 | `rise_power/fall_power` (internal_power, related_pin) | supply energy over the window, pJ, minus C_load x vdd^2 for every output that rises in the event (the energy into its load, counted by the power tool as switching power), divided equally among the outputs the input event switches (a latch's S rising switches Q and Q_N: each group holds half). Leakage during the window (< 1e-5 pJ) is not removed |
+| input pin `internal_power` `rise_power/fall_power` (`input_energy_template_7`, over `input_transition_time`) | only for an input change that switches no output (an SR latch's S or R falling): the supply energy over the window, pJ, per table slew |
 | `rise_capacitance / fall_capacitance` | charge into the pin over its capacitance edge (the `cap_edges` entry: its arc edge, or a change that switches no output) / vdd, at table point `capacitance_at` (default slew index 3 = 0.122 ns, load index 0); includes the Miller charge of the output switching. `capacitance` = their mean |
 | `leakage_power` (`when` from the state) | see Leakage; a cell with a single state (`when` empty, e.g. a tie cell) has only `cell_leakage_power` |
 | `area` | layout width x `row.height_um` |
@@ -194,7 +196,8 @@ current 1mA, leakage 1nW, internal energy pJ (= V x mA x ns, what Liberty implie
 units). The header carries `voltage_map` for every pg pin, one `operating_conditions` for the
 corner, the 50/20/80 thresholds, and the templates `delay_template_7x7`
 (`input_net_transition` x `total_output_net_capacitance`) and `energy_template_7x7`
-(`input_transition_time` x `total_output_net_capacitance`): variables OpenSTA supports (with
+(`input_transition_time` x `total_output_net_capacitance`), and `input_energy_template_7`
+(`input_transition_time`) for input-pin power: variables OpenSTA supports (with
 an unsupported one it drops the arcs with only a warning).
 
 ## Sequential cells and OpenSTA
@@ -289,5 +292,3 @@ make char CHAR_NETLIST_<cell>=/tmp/x.spice CHAR_LAYOUT_<cell>=/tmp/x.lef   # ano
 build/char-bin/yokechar --help
 ```
 
-Not yet characterized: internal power of an input change that switches no output (input-pin
-`internal_power`); such an event's supply energy is measured by no deck.
