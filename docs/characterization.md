@@ -260,8 +260,8 @@ On this machine (8 cores shared with four other sessions, so times vary with the
 | stand-in tie cell (leakage only), one corner | 8-15 s |
 | `make char`, c2_1 + the two stand-ins, both corners, 3 threads per run, one run at a time | 185 s |
 | the same with `make -j3 char` (1 thread per run, 3 runs at once) | 144 s |
-| real cells, one corner each, 3 threads: c2_1 / gsrf2_1 (4 arc edges, 2 capacitance decks, leakage) / tie_1 (leakage only) | 44-51 s / 61-62 s / 8 s |
-| `make char`, the three real cells, both corners, 3 threads per run, one run at a time | 235 s |
+| real cells, one corner each, 3 threads: c2_1 / gsrf2_1 (4 arc edges, 2 capacitance decks of 7 slews, leakage) / tie_1 (leakage only) | 48-51 s / 67-74 s / 8-9 s |
+| `make char`, the three real cells, both corners, 3 threads per run, one run at a time | 257 s |
 | `make char` with everything up to date; a merge alone | < 1 s |
 
 Per (cell, corner) the cost is about ceil((arc edges + capacitance decks + 1) / threads) x one
