@@ -479,7 +479,8 @@ def test_changed_cell_recharacterizes_only_itself(cell, regenerated):
     """With the cell's definition newer, `make char` would rebuild its charjob and its fragment
     at every corner and re-merge the libraries, and run yokechar for no other cell."""
     assert "yokechar" not in make_dry("char"), "make char is not up to date after a run"
-    out = make_dry("-W", f"cells/{cell}/cell.yaml", "char")
+    # -o: the library's make variables (build/cells.mk, also made from cell.yaml) are left alone
+    out = make_dry("-o", f"{BUILD.name}/cells.mk", "-W", f"cells/{cell}/cell.yaml", "char")
     runs = re.findall(r"yokechar --job (\S+) --corner (\S+)", out)
     assert sorted(runs) == sorted((f"{BUILD.name}/cells/{cell}/char.json", k) for k in CORNERS), out
     merges = re.findall(r"yokechar merge --corner (\S+)", out)
@@ -495,7 +496,8 @@ THREAD_RULE = [((), 8, 8), (("-j4",), 8, 2), (("-j3",), 8, 2), (("-j16",), 8, 1)
                          ids=[f"{''.join(j) or 'noj'}-cores{c}" for j, c, _ in THREAD_RULE])
 def test_threads_follow_the_core_rule(jargs, cores, threads, regenerated):
     env = {k: v for k, v in os.environ.items() if k not in ("CHAR_THREADS", "CHAR_CORES", "MAKEFLAGS")}
-    p = subprocess.run(["make", "--no-print-directory", "-n", *jargs, "-W", f"cells/{CELLS[0]}/cell.yaml", "char",
+    p = subprocess.run(["make", "--no-print-directory", "-n", *jargs, "-o", f"{BUILD.name}/cells.mk",
+                        "-W", f"cells/{CELLS[0]}/cell.yaml", "char",
                         f"CHAR_CORES={cores}"], cwd=REPO, env=env, stdout=subprocess.PIPE,
                        stderr=subprocess.STDOUT, text=True)
     assert p.returncode == 0, p.stdout[-3000:]
