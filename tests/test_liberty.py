@@ -474,13 +474,19 @@ def make_dry(*args):
     return p.stdout
 
 
+CHANGED = {"definition": "cells/{c}/cell.yaml", "netlist": "build/cells/{c}/pex/{c}.pex.spice",
+           "layout": "build/cells/{c}/{c}.mag"}
+
+
+@pytest.mark.parametrize("what", list(CHANGED))
 @pytest.mark.parametrize("cell", CELLS)
-def test_changed_cell_recharacterizes_only_itself(cell, regenerated):
-    """With the cell's definition newer, `make char` would rebuild its charjob and its fragment
-    at every corner and re-merge the libraries, and run yokechar for no other cell."""
+def test_changed_cell_recharacterizes_only_itself(cell, what, regenerated):
+    """With the cell's definition, extracted netlist or layout newer, `make char` would rebuild
+    its fragment at every corner and re-merge the libraries, and run yokechar for no other cell."""
     assert "yokechar" not in make_dry("char"), "make char is not up to date after a run"
+    changed = CHANGED[what].format(c=cell).replace("build/", f"{BUILD.name}/", 1)
     # -o: the library's make variables (build/cells.mk, also made from cell.yaml) are left alone
-    out = make_dry("-o", f"{BUILD.name}/cells.mk", "-W", f"cells/{cell}/cell.yaml", "char")
+    out = make_dry("-o", f"{BUILD.name}/cells.mk", "-W", changed, "char")
     runs = re.findall(r"yokechar --job (\S+) --corner (\S+)", out)
     assert sorted(runs) == sorted((f"{BUILD.name}/cells/{cell}/char.json", k) for k in CORNERS), out
     merges = re.findall(r"yokechar merge --corner (\S+)", out)

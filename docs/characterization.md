@@ -232,8 +232,8 @@ Parametrized over conftest's CELLS x CORNERS; what a cell must have comes from i
   that have that figure: the largest figure of that kind is moved by 1.1 or 0.9 times its limit
   (for a figure above its floor: +-1.1% / +-0.9%).
 - `test_damage_liberty_halved[cell-corner]` (cells with arcs): one delay halved must fail.
-- `test_make_char_leaves_lib_alone`, `test_changed_cell_recharacterizes_only_itself[cell]`
-  (`make -n -W cells/<cell>/cell.yaml char` runs yokechar for that cell only, at every corner,
+- `test_make_char_leaves_lib_alone`, `test_changed_cell_recharacterizes_only_itself[cell-definition|netlist|layout]`
+  (`make -n -W <changed file> char` runs yokechar for that cell only, at every corner,
   and re-merges every corner).
 - `test_leakage_solves_agree_and_obey_kcl[cell-corner]`: the run's leakage.json passes the
   checks and the library's leakage figures are its tight solve; `test_leakage_check_limits[cell-agree|kcl-...]`:
