@@ -1,9 +1,8 @@
 #include "decks.hpp"
 
 #include <cmath>
-#include <fstream>
+#include <functional>
 #include <regex>
-#include <set>
 #include <sstream>
 
 #include "util.hpp"
@@ -13,6 +12,19 @@ namespace yc {
 std::string edge_key(const std::string& related, const std::string& output, bool rise) {
     return related + ">" + output + (rise ? "+" : "-");
 }
+std::string cap_key(const std::string& pin, bool rises) { return pin + (rises ? "+" : "-"); }
+
+// gmin 1e-15: ngspice's default 1e-12 adds ~1.8 pA per reverse-biased junction, several times
+// the real leakage of a small cell. Set "default" keeps ngspice's other tolerances; "tight"
+// lowers them until the current tolerance is far below the leakage currents themselves.
+const LeakTolerances kLeakSets[2] = {
+    {"default", "gmin=1e-15 reltol=1e-3 abstol=1e-15 vntol=1e-6"},
+    {"tight", "gmin=1e-15 reltol=1e-5 abstol=1e-16 vntol=1e-8"},
+};
+// Agreement of the two solves: 1% or 0.01 pW; KCL: 0.1% of the current through the cell + 1 fA.
+const LeakLimits kLeakLimits = {0.01, 1e-5, 1e-3, 1e-15};
+
+double other_load_pf(const Job& job) { return job.loads_pf.front(); }
 
 namespace {
 
@@ -20,19 +32,21 @@ constexpr double kNs = 1e-9;
 // Largest time step: 2 ps kept every delay and slew within ~0.2% of a 1 ps / reltol 1e-5 run
 // of the same deck (measured), at about a third of its run time.
 constexpr double kStepS = 2e-12;
+constexpr double kTailS = 10e-12;
 
 std::string node(const Context& ctx, int k, const std::string& pin) {
-    const CharCell& c = *ctx.cell;
+    const Cell& c = ctx.job->cell;
     std::string p = lower(pin);
     if (c.is_input(pin)) return "i" + std::to_string(k) + "_" + p;
     if (c.is_output(pin)) return "o" + std::to_string(k) + "_" + p;
-    if (c.is_supply(pin)) return "s" + std::to_string(k);
+    if (c.is_high_rail(pin)) return "s" + std::to_string(k);
     return "0";  // primary ground and pwell
 }
 
 std::string header(const Context& ctx, const std::string& what) {
     std::ostringstream o;
-    o << "* yokechar: " << ctx.cell->name << " " << what << " at " << ctx.corner->name << "\n"
+    o << "* yokechar: " << ctx.job->cell.name << " " << what << " at " << ctx.corner->name << "\n"
+      << "* job: " << ctx.job->path << "\n"
       << "* netlist under test: " << ctx.netlist << "\n"
       << ".lib " << ctx.pdk_root << "/sky130A/libs.tech/combined/sky130.lib.spice " << ctx.corner->model << "\n"
       << ".include " << ctx.netlist << "\n"
@@ -40,128 +54,290 @@ std::string header(const Context& ctx, const std::string& what) {
     return o.str();
 }
 
-std::string instance(const Context& ctx, int k) {
+std::string instance(const Context& ctx, int k, const std::function<std::string(const std::string&)>& nodes) {
     std::ostringstream o;
     o << "X" << k;
-    for (const auto& p : ctx.net_pins) o << " " << node(ctx, k, p);
-    o << " " << ctx.cell->name << "\n";
+    for (const auto& p : ctx.net_pins) o << " " << nodes(p);
+    o << " " << ctx.job->cell.name << "\n";
     return o.str();
 }
 
 // Full 0-100% ramp time that gives the table's lower-upper threshold slew.
-double ramp_s(const Spec& s, double slew_ns) {
-    return slew_ns * kNs / ((s.slew_upper_pct - s.slew_lower_pct) / 100.0);
+double ramp_s(const Job& j, double slew_ns) {
+    return slew_ns * kNs / ((j.slew_upper_pct - j.slew_lower_pct) / 100.0);
 }
 
-struct Timeline {
-    double t_last = 0;  // start of the measured ramp
-    double t_end = 0;   // window end
-};
-
-Timeline timeline(const Context& ctx, const ArcEdge& e) {
-    Timeline t;
-    t.t_last = (e.steps.size() - 1) * ctx.cell->prep_ns * kNs;
-    t.t_end = t.t_last + ramp_s(*ctx.spec, ctx.spec->slews_ns.back()) + ctx.cell->settle_ns * kNs;
-    return t;
+double t_last(const Context& ctx, const std::vector<Vector>& steps) {
+    return (steps.size() - 1) * ctx.job->cell.prep_ns * kNs;
+}
+double t_end(const Context& ctx, const std::vector<Vector>& steps) {
+    return t_last(ctx, steps) + ramp_s(*ctx.job, ctx.job->slews_ns.back()) + ctx.job->cell.settle_ns * kNs;
 }
 
-std::string fmt_name(const char* kind, size_t i, size_t j) {
-    return std::string(kind) + std::to_string(i) + "_" + std::to_string(j);
+std::string fmt_name(const std::string& kind, size_t i, size_t j) {
+    return kind + std::to_string(i) + "_" + std::to_string(j);
 }
 
-}  // namespace
-
-Deck edge_deck(const Context& ctx, int edge_index, const std::string& dir) {
-    const Spec& s = *ctx.spec;
-    const CharCell& c = *ctx.cell;
-    const ArcEdge& e = c.edges.at(edge_index);
+// Piecewise-linear sources of every input for one instance: DC start, preparation steps with
+// the fastest table slew every prep_ns, the measured step with `slew_ns`.
+std::string input_sources(const Context& ctx, int k, const std::vector<Vector>& steps, double slew_ns) {
+    const Job& j = *ctx.job;
+    const Cell& c = j.cell;
     const double vdd = ctx.corner->vdd;
-    const Timeline tl = timeline(ctx, e);
-    const double prep_ramp = ramp_s(s, s.slews_ns.front());
-    const double vd = vdd * s.delay_pct / 100.0, vlo = vdd * s.slew_lower_pct / 100.0,
-                 vhi = vdd * s.slew_upper_pct / 100.0;
-    const bool rel_rise = e.related_rises();
+    std::ostringstream o;
+    for (const auto& in : c.inputs) {
+        int v = steps[0].at(in);
+        o << "V" << k << "_" << lower(in) << " " << node(ctx, k, in) << " 0 pwl(0 " << sp(v * vdd);
+        for (size_t st = 1; st < steps.size(); ++st) {
+            auto it = steps[st].find(in);
+            if (it == steps[st].end()) continue;
+            double t0 = st * c.prep_ns * kNs;
+            double r = st + 1 == steps.size() ? ramp_s(j, slew_ns) : ramp_s(j, j.slews_ns.front());
+            o << " " << sp(t0) << " " << sp(v * vdd) << " " << sp(t0 + r) << " " << sp(it->second * vdd);
+            v = it->second;
+        }
+        o << ")\n";
+    }
+    return o.str();
+}
+
+Deck edge_deck(const Context& ctx, int ai, int ei, const std::string& dir) {
+    const Job& j = *ctx.job;
+    const Cell& c = j.cell;
+    const Edge& e = c.arcs.at(ai).edges.at(ei);
+    const double vdd = ctx.corner->vdd;
+    const double tl = t_last(ctx, e.steps), te = t_end(ctx, e.steps);
+    const double vd = vdd * j.delay_pct / 100.0, vlo = vdd * j.slew_lower_pct / 100.0,
+                 vhi = vdd * j.slew_upper_pct / 100.0;
     const std::string orise = e.output_rises ? "rise=1" : "fall=1";
-    const std::string irise = rel_rise ? "rise=1" : "fall=1";
+    const std::string irise = e.related_rises ? "rise=1" : "fall=1";
+    const std::string what = e.related + "->" + e.output + (e.output_rises ? " rise" : " fall");
 
     Deck d;
+    d.kind = DeckKind::Edge;
     d.dir = dir;
-    d.edge = edge_index;
-    d.title = ctx.corner->name + " " + c.name + " " + e.related + "->" + e.output + (e.output_rises ? " rise" : " fall");
+    d.arc = ai;
+    d.edge = ei;
+    d.title = ctx.corner->name + " " + c.name + " " + what;
     std::ostringstream o;
-    o << header(ctx, e.related + "->" + e.output + (e.output_rises ? " rise" : " fall"));
-    o << "* steps every " << c.prep_ns << " ns; measured edge at " << sp(tl.t_last) << " s; window to "
-      << sp(tl.t_end) << " s\n";
+    o << header(ctx, what) << "* from " << e.where << "; steps every " << c.prep_ns << " ns; measured edge at "
+      << sp(tl) << " s; window to " << sp(te) << " s\n";
+    o << "* outputs not under measurement carry " << sp(other_load_pf(j)) << " pF\n";
     int k = 0;
-    for (size_t i = 0; i < s.slews_ns.size(); ++i) {
-        for (size_t j = 0; j < s.loads_pf.size(); ++j, ++k) {
-            o << "* point slew " << s.slews_ns[i] << " ns, load " << s.loads_pf[j] << " pF\n";
+    for (size_t i = 0; i < j.slews_ns.size(); ++i) {
+        for (size_t l = 0; l < j.loads_pf.size(); ++l, ++k) {
+            o << "* point slew " << j.slews_ns[i] << " ns, load " << j.loads_pf[l] << " pF\n";
             o << "Vs" << k << " s" << k << " 0 " << sp(vdd) << "\n";
-            for (const auto& in : c.inputs) {
-                int v = e.steps[0].at(in);
-                o << "V" << k << "_" << lower(in) << " " << node(ctx, k, in) << " 0 pwl(0 " << sp(v * vdd);
-                for (size_t st = 1; st < e.steps.size(); ++st) {
-                    auto it = e.steps[st].find(in);
-                    if (it == e.steps[st].end()) continue;
-                    double t0 = st * c.prep_ns * kNs;
-                    bool measured = st + 1 == e.steps.size();
-                    double r = measured ? ramp_s(s, s.slews_ns[i]) : prep_ramp;
-                    o << " " << sp(t0) << " " << sp(v * vdd) << " " << sp(t0 + r) << " " << sp(it->second * vdd);
-                    v = it->second;
-                }
-                o << ")\n";
-            }
-            o << instance(ctx, k);
-            o << "Cl" << k << " " << node(ctx, k, e.output) << " 0 " << sp(s.loads_pf[j] * 1e-12) << "\n";
+            o << input_sources(ctx, k, e.steps, j.slews_ns[i]);
+            o << instance(ctx, k, [&](const std::string& p) { return node(ctx, k, p); });
+            for (const auto& out : c.outputs)
+                o << "Cl" << k << "_" << lower(out) << " " << node(ctx, k, out) << " 0 "
+                  << sp((out == e.output ? j.loads_pf[l] : other_load_pf(j)) * 1e-12) << "\n";
             const std::string in = "v(" + node(ctx, k, e.related) + ")", out = "v(" + node(ctx, k, e.output) + ")";
-            const std::string td = " td=" + sp(tl.t_last);
-            o << ".meas tran " << fmt_name("d", i, j) << " trig " << in << " val=" << sp(vd) << td << " " << irise
+            const std::string td = " td=" + sp(tl);
+            o << ".meas tran " << fmt_name("d", i, l) << " trig " << in << " val=" << sp(vd) << td << " " << irise
               << " targ " << out << " val=" << sp(vd) << td << " " << orise << "\n";
             if (e.output_rises)
-                o << ".meas tran " << fmt_name("t", i, j) << " trig " << out << " val=" << sp(vlo) << td
+                o << ".meas tran " << fmt_name("t", i, l) << " trig " << out << " val=" << sp(vlo) << td
                   << " rise=1 targ " << out << " val=" << sp(vhi) << td << " rise=1\n";
             else
-                o << ".meas tran " << fmt_name("t", i, j) << " trig " << out << " val=" << sp(vhi) << td
+                o << ".meas tran " << fmt_name("t", i, l) << " trig " << out << " val=" << sp(vhi) << td
                   << " fall=1 targ " << out << " val=" << sp(vlo) << td << " fall=1\n";
-            o << ".meas tran " << fmt_name("e", i, j) << " integ i(Vs" << k << ") from=" << sp(tl.t_last)
-              << " to=" << sp(tl.t_end) << "\n";
-            o << ".meas tran " << fmt_name("c", i, j) << " integ i(V" << k << "_" << lower(e.related)
-              << ") from=" << sp(tl.t_last) << " to=" << sp(tl.t_end) << "\n";
-            o << ".meas tran " << fmt_name("qa", i, j) << " find " << out << " at=" << sp(tl.t_last) << "\n";
-            o << ".meas tran " << fmt_name("qb", i, j) << " find " << out << " at=" << sp(tl.t_end) << "\n";
+            o << ".meas tran " << fmt_name("e", i, l) << " integ i(Vs" << k << ") from=" << sp(tl) << " to=" << sp(te)
+              << "\n";
+            o << ".meas tran " << fmt_name("c", i, l) << " integ i(V" << k << "_" << lower(e.related)
+              << ") from=" << sp(tl) << " to=" << sp(te) << "\n";
+            for (size_t oi = 0; oi < c.outputs.size(); ++oi) {
+                const std::string ov = "v(" + node(ctx, k, c.outputs[oi]) + ")";
+                o << ".meas tran " << fmt_name("qa" + std::to_string(oi) + "_", i, l) << " find " << ov
+                  << " at=" << sp(tl) << "\n";
+                o << ".meas tran " << fmt_name("qb" + std::to_string(oi) + "_", i, l) << " find " << ov
+                  << " at=" << sp(te) << "\n";
+            }
         }
     }
-    o << ".tran " << sp(kStepS) << " " << sp(tl.t_end) << " 0 " << sp(kStepS) << "\n.end\n";
+    // The run goes a little past the window end so that `find ... at=` the end is inside it.
+    o << ".tran " << sp(kStepS) << " " << sp(te + kTailS) << " 0 " << sp(kStepS) << "\n.end\n";
     d.text = o.str();
     return d;
 }
 
-Deck leak_deck(const Context& ctx, const std::string& dir) {
-    const CharCell& c = *ctx.cell;
+// A pin-capacitance edge that switches no output: one instance per table slew, every output at
+// the fixed other-output load. The pin charge at the capacitance slew gives the pin capacitance;
+// the supply energy per slew is the input pin's internal power for this edge.
+Deck cap_deck(const Context& ctx, int ci, const std::string& dir) {
+    const Job& j = *ctx.job;
+    const Cell& c = j.cell;
+    const CapEdge& e = c.cap_edges.at(ci);
     const double vdd = ctx.corner->vdd;
+    const double tl = t_last(ctx, e.steps), te = t_end(ctx, e.steps);
+    const std::string what = e.pin + (e.rises ? " rise" : " fall") + " (switches no output)";
     Deck d;
+    d.kind = DeckKind::Cap;
     d.dir = dir;
-    d.title = ctx.corner->name + " " + c.name + " leakage";
+    d.cap = ci;
+    d.title = ctx.corner->name + " " + c.name + " " + what;
     std::ostringstream o;
-    o << header(ctx, "leakage states");
-    std::ostringstream ctl;
-    for (size_t k = 0; k < c.leaks.size(); ++k) {
-        const auto& st = c.leaks[k];
-        o << "* state";
-        for (const auto& v : st.values) o << " " << v.first << "=" << v.second;
-        o << "\nVs" << k << " s" << k << " 0 " << sp(vdd) << "\n";
-        for (const auto& in : c.inputs)
-            o << "V" << k << "_" << lower(in) << " " << node(ctx, k, in) << " 0 " << sp(st.values.at(in) * vdd) << "\n";
-        o << instance(ctx, k);
-        // A held output (a state the inputs do not force) is steered by a nodeset.
-        for (const auto& out : c.outputs) {
-            auto it = st.values.find(out);
-            if (it != st.values.end())
-                o << ".nodeset v(" << node(ctx, k, out) << ")=" << sp(it->second * vdd) << "\n";
-        }
-        ctl << "let lk" << k << " = -i(Vs" << k << ")*" << sp(vdd) << "\nprint lk" << k << "\n";
+    o << header(ctx, what) << "* from " << e.where << "; measured edge at " << sp(tl) << " s; window to " << sp(te)
+      << " s\n";
+    for (size_t i = 0; i < j.slews_ns.size(); ++i) {
+        const int k = static_cast<int>(i);
+        o << "* slew " << j.slews_ns[i] << " ns\n";
+        o << "Vs" << k << " s" << k << " 0 " << sp(vdd) << "\n";
+        o << input_sources(ctx, k, e.steps, j.slews_ns[i]);
+        o << instance(ctx, k, [&](const std::string& p) { return node(ctx, k, p); });
         for (const auto& out : c.outputs)
-            ctl << "let lv" << k << "_" << lower(out) << " = v(" << node(ctx, k, out) << ")\nprint lv" << k << "_"
+            o << "Cl" << k << "_" << lower(out) << " " << node(ctx, k, out) << " 0 " << sp(other_load_pf(j) * 1e-12)
+              << "\n";
+        o << ".meas tran c" << k << " integ i(V" << k << "_" << lower(e.pin) << ") from=" << sp(tl) << " to=" << sp(te)
+          << "\n";
+        o << ".meas tran e" << k << " integ i(Vs" << k << ") from=" << sp(tl) << " to=" << sp(te) << "\n";
+        for (size_t oi = 0; oi < c.outputs.size(); ++oi) {
+            const std::string ov = "v(" + node(ctx, k, c.outputs[oi]) + ")";
+            o << ".meas tran qa" << oi << "_" << k << " find " << ov << " at=" << sp(tl) << "\n";
+            o << ".meas tran qb" << oi << "_" << k << " find " << ov << " at=" << sp(te) << "\n";
+        }
+    }
+    // The run goes a little past the window end so that `find ... at=` the end is inside it.
+    o << ".tran " << sp(kStepS) << " " << sp(te + kTailS) << " 0 " << sp(kStepS) << "\n.end\n";
+    d.text = o.str();
+    return d;
+}
+
+// Sources of a leakage instance: every pg pin and every input has its own, so the currents into
+// all pins can be summed (KCL) and weighed by their voltage (power).
+struct LeakSource {
+    std::string name, pin;
+    double volts;
+};
+
+std::vector<LeakSource> leak_sources(const Context& ctx, int k) {
+    const Cell& c = ctx.job->cell;
+    const Leak& st = c.leaks.at(k);
+    const double vdd = ctx.corner->vdd;
+    std::vector<LeakSource> v;
+    for (const auto& p : ctx.net_pins) {
+        std::string name = "V" + std::to_string(k) + "_" + lower(p);
+        if (c.pg_pin(p)) v.push_back({name, p, c.is_high_rail(p) ? vdd : 0.0});
+        else if (c.is_input(p)) v.push_back({name, p, st.values.at(p) * vdd});
+    }
+    return v;
+}
+
+std::string leak_node(int k, const std::string& pin) { return "n" + std::to_string(k) + "_" + lower(pin); }
+
+const char* kSetupFile = "setup.txt";
+
+}  // namespace
+
+// Set-up transient: every leakage state's instance follows its steps from a DC start whose
+// inputs force its state; at the end every node of every instance is written (wrdata) and
+// becomes a nodeset of the leakage solves. An output nodeset alone cannot choose the state of
+// a latch whose outputs are buffered, and a DC sweep along the steps was seen to fall to the
+// metastable point of a latch; nodesets on every node near the held state do not.
+Deck leak_setup_deck(const Context& ctx, const std::string& dir) {
+    const Job& j = *ctx.job;
+    const Cell& c = j.cell;
+    size_t n = 1;
+    for (const auto& l : c.leaks) n = std::max(n, l.steps.size());
+    const double t_end = (n - 1) * c.prep_ns * kNs + ramp_s(j, j.slews_ns.front()) + c.settle_ns * kNs;
+    Deck d;
+    d.kind = DeckKind::LeakSetup;
+    d.dir = dir;
+    d.title = ctx.corner->name + " " + c.name + " leakage set-up";
+    std::ostringstream o;
+    o << header(ctx, "leakage set-up transient");
+    o << ".options interp\n";
+    for (size_t k = 0; k < c.leaks.size(); ++k) {
+        const int K = static_cast<int>(k);
+        const Leak& st = c.leaks[k];
+        o << "* state " << k << " (" << st.where << ")\n";
+        for (const auto& s : leak_sources(ctx, K)) {
+            if (c.pg_pin(s.pin)) {
+                o << s.name << " " << leak_node(K, s.pin) << " 0 " << sp(s.volts) << "\n";
+                continue;
+            }
+            int v = st.steps[0].at(s.pin);
+            o << s.name << " " << leak_node(K, s.pin) << " 0 pwl(0 " << sp(v * ctx.corner->vdd);
+            for (size_t i = 1; i < st.steps.size(); ++i) {
+                auto it = st.steps[i].find(s.pin);
+                if (it == st.steps[i].end()) continue;
+                double t0 = i * c.prep_ns * kNs;
+                o << " " << sp(t0) << " " << sp(v * ctx.corner->vdd) << " " << sp(t0 + ramp_s(j, j.slews_ns.front()))
+                  << " " << sp(it->second * ctx.corner->vdd);
+                v = it->second;
+            }
+            o << ")\n";
+        }
+        o << instance(ctx, K, [&](const std::string& p) { return leak_node(K, p); });
+    }
+    o << ".control\nset wr_vecnames\nset wr_singlescale\ntran " << sp(t_end / 20) << " " << sp(t_end)
+      << "\nwrdata " << kSetupFile << " all\n.endc\n.end\n";
+    d.text = o.str();
+    return d;
+}
+
+std::vector<std::vector<std::pair<std::string, double>>> parse_leak_setup(const Context& ctx, const Deck& d) {
+    const Cell& c = ctx.job->cell;
+    const std::string file = d.dir + "/" + kSetupFile;
+    std::istringstream in(read_text(file));
+    std::string line, last;
+    std::getline(in, line);
+    std::vector<std::string> names = split_ws(line);
+    while (std::getline(in, line))
+        if (!trim(line).empty()) last = line;
+    std::vector<std::string> vals = split_ws(last);
+    if (names.empty() || vals.size() != names.size())
+        fail(file + ": no table of node values (" + d.title + "; deck " + d.dir + "/deck.sp)");
+    std::vector<std::vector<std::pair<std::string, double>>> out(c.leaks.size());
+    for (size_t k = 0; k < c.leaks.size(); ++k) {
+        const std::string inst = "x" + std::to_string(k) + ".";
+        for (size_t i = 0; i < names.size(); ++i) {
+            const std::string nm = lower(names[i]);
+            double v;
+            if (!to_double(vals[i], v)) fail(file + ": bad value '" + vals[i] + "' for " + names[i]);
+            bool internal = starts_with(nm, inst) && nm.find("#branch") == std::string::npos;
+            bool output = false;
+            for (const auto& o : c.outputs) output = output || nm == leak_node(static_cast<int>(k), o);
+            if (internal || output) out[k].push_back({nm, v});
+            if (output) {
+                std::string o = nm.substr(nm.find('_') + 1);
+                for (const auto& op : c.outputs)
+                    if (lower(op) == o && std::fabs(v - c.leaks[k].values.at(op) * ctx.corner->vdd) > 0.05 * ctx.corner->vdd)
+                        fail(ctx.job->path + ": " + c.leaks[k].where + ": " + d.title + ": the set-up steps end with " + op +
+                             " = " + sp(v) + " V, not the state's level (deck " + d.dir + "/deck.sp)");
+            }
+        }
+    }
+    return out;
+}
+
+Deck leak_deck(const Context& ctx, int set, const std::string& dir,
+               const std::vector<std::vector<std::pair<std::string, double>>>& nodesets) {
+    const Cell& c = ctx.job->cell;
+    Deck d;
+    d.kind = DeckKind::Leak;
+    d.dir = dir;
+    d.set = set;
+    d.title = ctx.corner->name + " " + c.name + " leakage (" + kLeakSets[set].name + " tolerances)";
+    std::ostringstream o, ctl;
+    o << header(ctx, std::string("leakage states, ") + kLeakSets[set].name + " tolerances");
+    o << ".options " << kLeakSets[set].options << "\n";
+    for (size_t k = 0; k < c.leaks.size(); ++k) {
+        const int K = static_cast<int>(k);
+        const Leak& st = c.leaks[k];
+        o << "* state " << k << " (" << st.where << ")";
+        for (const auto& v : st.values) o << " " << v.first << "=" << v.second;
+        o << "\n";
+        auto src = leak_sources(ctx, K);
+        for (const auto& s : src) o << s.name << " " << leak_node(K, s.pin) << " 0 " << sp(s.volts) << "\n";
+        o << instance(ctx, K, [&](const std::string& p) { return leak_node(K, p); });
+        // Every node of the instance, outputs included, starts at the set-up transient's end.
+        for (const auto& ns : nodesets.at(k)) o << ".nodeset v(" << ns.first << ")=" << sp(ns.second) << "\n";
+        for (size_t i = 0; i < src.size(); ++i)  // li: current into the pin
+            ctl << "let li" << K << "_" << i << " = -i(" << lower(src[i].name) << ")\nprint li" << K << "_" << i << "\n";
+        for (const auto& out : c.outputs)
+            ctl << "let lv" << K << "_" << lower(out) << " = v(" << leak_node(K, out) << ")\nprint lv" << K << "_"
                 << lower(out) << "\n";
     }
     o << ".control\nop\n" << ctl.str() << ".endc\n.end\n";
@@ -175,7 +351,7 @@ std::map<std::string, double> read_measures(const std::string& log) {
     std::map<std::string, double> m;
     std::istringstream in(read_text(log));
     std::string line;
-    static const std::regex re(R"(^\s*([A-Za-z][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9][0-9.]*(?:[eE][-+]?[0-9]+)?)(\s|$))");
+    static const std::regex re(R"(^\s*(?:[A-Za-z]+[0-9]*\.)?([A-Za-z][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9][0-9.]*(?:[eE][-+]?[0-9]+)?)(\s|$))");
     std::smatch mm;
     while (std::getline(in, line)) {
         if (std::regex_search(line, mm, re)) {
@@ -186,11 +362,40 @@ std::map<std::string, double> read_measures(const std::string& log) {
     return m;
 }
 
+// Arc edges driven by the same stimulus (related pin and steps) as edge (ai, ei): the outputs
+// one input event switches together, e.g. Q and Q_N of a latch.
+std::vector<const Edge*> siblings(const Cell& c, const Edge& e) {
+    std::vector<const Edge*> v;
+    for (const auto& a : c.arcs)
+        for (const auto& x : a.edges)
+            if (x.related == e.related && x.steps == e.steps) v.push_back(&x);
+    return v;
+}
+
 }  // namespace
 
+std::vector<Deck> plan_decks(const Context& ctx, const std::string& base) {
+    const Cell& c = ctx.job->cell;
+    std::vector<Deck> decks;
+    for (size_t a = 0; a < c.arcs.size(); ++a)
+        for (size_t e = 0; e < c.arcs[a].edges.size(); ++e) {
+            const Edge& ed = c.arcs[a].edges[e];
+            decks.push_back(edge_deck(ctx, static_cast<int>(a), static_cast<int>(e),
+                                      base + "/" + ed.related + "_" + ed.output + (ed.output_rises ? "_rise" : "_fall")));
+        }
+    for (size_t i = 0; i < c.cap_edges.size(); ++i) {
+        const CapEdge& ce = c.cap_edges[i];
+        if (!ce.switches.empty()) continue;  // taken from the arc edge's deck
+        decks.push_back(cap_deck(ctx, static_cast<int>(i), base + "/cap_" + ce.pin + (ce.rises ? "_rise" : "_fall")));
+    }
+    // The set-up transient first: the leakage solves wait for it.
+    decks.insert(decks.begin(), leak_setup_deck(ctx, base + "/leakage_setup"));
+    return decks;
+}
+
 void parse_deck(const Context& ctx, const Deck& d, CellResult& res) {
-    const Spec& s = *ctx.spec;
-    const CharCell& c = *ctx.cell;
+    const Job& j = *ctx.job;
+    const Cell& c = j.cell;
     const double vdd = ctx.corner->vdd;
     const std::string log = d.dir + "/ngspice.log";
     auto m = read_measures(log);
@@ -200,48 +405,133 @@ void parse_deck(const Context& ctx, const Deck& d, CellResult& res) {
             fail(log + ": measurement '" + name + "' missing or failed (" + d.title + "; deck " + d.dir + "/deck.sp)");
         return it->second;
     };
-    if (d.edge < 0) {
-        res.leak_nw.assign(c.leaks.size(), 0);
+    auto where = [&](const std::string& w) { return j.path + ": " + w + ": " + d.title + ": "; };
+
+    if (d.kind == DeckKind::LeakSetup) return;  // read by parse_leak_setup
+    if (d.kind == DeckKind::Leak) {
+        LeakSolve& ls = res.leak[d.set];
         for (size_t k = 0; k < c.leaks.size(); ++k) {
             for (const auto& out : c.outputs) {
                 double v = get("lv" + std::to_string(k) + "_" + lower(out));
-                auto it = c.leaks[k].values.find(out);
-                if (it != c.leaks[k].values.end() && std::fabs(v - it->second * vdd) > 0.05 * vdd)
-                    fail_at(c.path, c.leaks[k].line, "leakage state not held at " + ctx.corner->name + ": " + out +
-                                                         " = " + sp(v) + " V (log " + log + ")");
+                if (std::fabs(v - c.leaks[k].values.at(out) * vdd) > 0.05 * vdd)
+                    fail(where(c.leaks[k].where) + "state not held: " + out + " = " + sp(v) + " V (deck " + d.dir +
+                         "/deck.sp)");
             }
-            res.leak_nw[k] = get("lk" + std::to_string(k)) * 1e9;
+            auto src = leak_sources(ctx, static_cast<int>(k));
+            double p = 0, sup = 0, sum = 0, abs_sum = 0;
+            for (size_t i = 0; i < src.size(); ++i) {
+                double cur = get("li" + std::to_string(k) + "_" + std::to_string(i));  // into the pin
+                p += src[i].volts * cur;
+                const PgPin* g = c.pg_pin(src[i].pin);
+                if (g && c.is_high_rail(src[i].pin)) sup += vdd * cur;
+                sum += cur;
+                abs_sum += std::fabs(cur);
+            }
+            ls.power_nw.push_back(p * 1e9);
+            ls.supply_nw.push_back(sup * 1e9);
+            ls.kcl_a.push_back(sum);
+            ls.through_a.push_back(abs_sum / 2);
         }
         return;
     }
-    const ArcEdge& e = c.edges.at(d.edge);
-    const size_t ns = s.slews_ns.size(), nl = s.loads_pf.size();
+
+    if (d.kind == DeckKind::Cap) {
+        const CapEdge& e = c.cap_edges.at(d.cap);
+        std::vector<double> energy;
+        for (size_t i = 0; i < j.slews_ns.size(); ++i) {
+            const std::string K = std::to_string(i);
+            for (size_t oi = 0; oi < c.outputs.size(); ++oi) {
+                double qa = get("qa" + std::to_string(oi) + "_" + K), qb = get("qb" + std::to_string(oi) + "_" + K);
+                bool rail = std::fabs(qa) <= 0.02 * vdd || std::fabs(qa - vdd) <= 0.02 * vdd;
+                if (!rail || std::fabs(qb - qa) > 0.02 * vdd)
+                    fail(where(e.where) + "output " + c.outputs[oi] + " should stay at a rail across this edge (" +
+                         sp(qa) + " V before, " + sp(qb) + " V after, slew index " + K + "; deck " + d.dir + "/deck.sp)");
+            }
+            energy.push_back(-get("e" + K) * vdd * 1e12);  // supply energy, pJ
+        }
+        double sign = e.rises ? -1.0 : 1.0;  // the source current is negative while it charges the pin
+        res.cap_pf[cap_key(e.pin, e.rises)] = sign * get("c" + std::to_string(c.cap_slew_index)) / vdd * 1e12;
+        res.input_energy_pj[cap_key(e.pin, e.rises)] = energy;
+        return;
+    }
+    const Edge& e = c.arcs.at(d.arc).edges.at(d.edge);
+    const size_t ns = j.slews_ns.size(), nl = j.loads_pf.size();
     EdgeResult r;
     r.delay_ns.assign(ns, std::vector<double>(nl));
     r.transition_ns = r.energy_pj = r.pin_cap_pf = r.delay_ns;
     const double v0 = e.output_rises ? 0 : vdd, v1 = e.output_rises ? vdd : 0;
-    const double rel_sign = e.related_rises() ? -1.0 : 1.0;  // source current is negative while charging the pin
+    const double rel_sign = e.related_rises ? -1.0 : 1.0;
+    const auto sib = siblings(c, e);
+    size_t out_index = 0;
+    while (c.outputs[out_index] != e.output) ++out_index;
     for (size_t i = 0; i < ns; ++i) {
-        for (size_t j = 0; j < nl; ++j) {
-            double qa = get(fmt_name("qa", i, j)), qb = get(fmt_name("qb", i, j));
+        for (size_t l = 0; l < nl; ++l) {
+            const std::string pt = " at point " + std::to_string(i) + "," + std::to_string(l);
+            double qa = get(fmt_name("qa" + std::to_string(out_index) + "_", i, l));
+            double qb = get(fmt_name("qb" + std::to_string(out_index) + "_", i, l));
             if (std::fabs(qa - v0) > 0.02 * vdd)
-                fail_at(c.path, e.line, d.title + ": output not at its start level before the measured edge (" +
-                                            sp(qa) + " V at point " + std::to_string(i) + "," + std::to_string(j) +
-                                            "); check the steps or raise prep_ns");
+                fail(where(e.where) + "output not at its start level before the measured edge (" + sp(qa) + " V" + pt +
+                     "); check the steps or raise cell.prep_ns (characterization.prep_ns) (deck " + d.dir + "/deck.sp)");
             if (std::fabs(qb - v1) > 0.02 * vdd)
-                fail_at(c.path, e.line, d.title + ": output not settled at the window end (" + sp(qb) + " V at point " +
-                                            std::to_string(i) + "," + std::to_string(j) + "); raise settle_ns");
-            r.delay_ns[i][j] = get(fmt_name("d", i, j)) * 1e9;
-            r.transition_ns[i][j] = get(fmt_name("t", i, j)) * 1e9;
-            // Supply energy in pJ; a rising output also drew C*V^2 for the external load, which
-            // is switching power (counted by the power tool), not internal power.
-            double supply_pj = -get(fmt_name("e", i, j)) * vdd * 1e12;
-            if (e.output_rises) supply_pj -= s.loads_pf[j] * vdd * vdd;
-            r.energy_pj[i][j] = supply_pj;
-            r.pin_cap_pf[i][j] = rel_sign * get(fmt_name("c", i, j)) / vdd * 1e12;
+                fail(where(e.where) + "output not settled at the window end (" + sp(qb) + " V" + pt +
+                     "); raise cell.settle_ns (characterization.settle_ns of the cell's definition) (deck " + d.dir +
+                     "/deck.sp)");
+            r.delay_ns[i][l] = get(fmt_name("d", i, l)) * 1e9;
+            r.transition_ns[i][l] = get(fmt_name("t", i, l)) * 1e9;
+            // Internal energy: supply energy over the window, minus C*V^2 for every output that
+            // rises in this event (the charge of its load: switching power, counted by the power
+            // tool), shared equally by the outputs the event switches (each has its own group).
+            double e_pj = -get(fmt_name("e", i, l)) * vdd * 1e12;
+            for (const Edge* s : sib)
+                if (s->output_rises) e_pj -= (s->output == e.output ? j.loads_pf[l] : other_load_pf(j)) * vdd * vdd;
+            r.energy_pj[i][l] = e_pj / static_cast<double>(sib.size());
+            r.pin_cap_pf[i][l] = rel_sign * get(fmt_name("c", i, l)) / vdd * 1e12;
         }
     }
     res.edges[edge_key(e.related, e.output, e.output_rises)] = r;
+}
+
+void finish_result(const Context& ctx, CellResult& res) {
+    const Job& j = *ctx.job;
+    const Cell& c = j.cell;
+    for (const auto& ce : c.cap_edges) {
+        if (ce.switches.empty()) continue;
+        // The arc edge with this stimulus and output: its deck holds the pin charge.
+        const Edge* found = nullptr;
+        for (const auto& a : c.arcs)
+            for (const auto& e : a.edges)
+                if (e.related == ce.pin && e.output == ce.switches && e.related_rises == ce.rises && e.steps == ce.steps)
+                    found = &e;
+        if (!found) fail(j.path + ": " + ce.where + ": no arc edge with these steps switches " + ce.switches);
+        const Table& t = res.edges.at(edge_key(found->related, found->output, found->output_rises)).pin_cap_pf;
+        res.cap_pf[cap_key(ce.pin, ce.rises)] = t.at(c.cap_slew_index).at(c.cap_load_index);
+    }
+}
+
+void check_leakage(const Job& j, const Corner& corner, const LeakSolve (&leak)[2], const std::string (&deck)[2],
+                   const LeakLimits& lim) {
+    const Cell& c = j.cell;
+    for (int s = 0; s < 2; ++s) {
+        if (leak[s].power_nw.size() != c.leaks.size() || leak[s].kcl_a.size() != c.leaks.size() ||
+            leak[s].through_a.size() != c.leaks.size())
+            fail(j.path + ": cell.leaks: " + std::to_string(c.leaks.size()) + " states, but the " + kLeakSets[s].name +
+                 " solve (deck " + deck[s] + ") has " + std::to_string(leak[s].power_nw.size()));
+        for (size_t k = 0; k < c.leaks.size(); ++k) {
+            double limit = lim.kcl_rel * leak[s].through_a[k] + lim.kcl_abs_a;
+            if (std::fabs(leak[s].kcl_a[k]) > limit)
+                fail(j.path + ": " + c.leaks[k].where + ": KCL fails at the leakage solution of " + corner.name +
+                     ": sum of the currents into the pins " + sp(leak[s].kcl_a[k]) + " A > limit " + sp(limit) +
+                     " A (deck " + deck[s] + ")");
+        }
+    }
+    for (size_t k = 0; k < c.leaks.size(); ++k) {
+        double a = leak[0].power_nw[k], b = leak[1].power_nw[k];
+        double limit = std::max(lim.agree_rel * std::fabs(b), lim.agree_abs_nw);
+        if (std::fabs(a - b) > limit)
+            fail(j.path + ": " + c.leaks[k].where + ": leakage solves disagree at " + corner.name + ": " + sp(a) +
+                 " nW (" + kLeakSets[0].name + ", deck " + deck[0] + ") vs " + sp(b) + " nW (" + kLeakSets[1].name +
+                 ", deck " + deck[1] + "), limit " + sp(limit) + " nW");
+    }
 }
 
 }  // namespace yc
