@@ -56,7 +56,10 @@ block router's met1 tracks, so every pin label sits where an L1M1 via lands.
 A stick that does not route: try the order of the blocks, which end of a series stack faces a
 shared rail, which node sits between two parallel fingers (the input or the output), and a
 one-slot `gap` where two nets must cross. For gsrf2_1 every order with two breaks and no gap
-failed, and none with one gap slot, or two in the combinations tried, gave li1-only pins.
+failed, and none of its 192 two-break orders with one gap of 1-3 slots or two gaps (1+1, most
+2+1) gave li1-only pins: an inverter output at a diffusion break has its contact one slot from
+its gate contact, whose 0.33-wide li1 pad blocks the straight way up at 1.19, so Q and Q_N
+take met1 to cross (as c2_1's inputs do).
 
 What the generator cannot do yet, found while drawing these cells:
 - L above 0.23 um (the slot pitch): a long gate needs its neighbouring contacts one slot further
