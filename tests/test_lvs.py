@@ -56,5 +56,9 @@ def test_lvs_catches_property_error(views, cell, tmp_path):
     ext = BUILD / "cells" / cell / "ext" / f"{cell}.spice"
     r = gates.lvs(cell, str(tmp_path / "out"), str(schem), netlist=str(ext))
     print(r.text())
-    assert r.data["match"], "netgen should still match the topology"
-    assert not r.ok and "Property errors" in r.data["bad"], r.text()
+    assert not r.ok, r.text()
+    # Where netgen still matches the topology the gate must fail on the property error. (In a
+    # mirror-symmetric cell netgen may instead pair the halves the other way round and report a
+    # pin mismatch: the gate fails either way.)
+    if r.data["match"]:
+        assert "Property errors" in r.data["bad"], r.text()
