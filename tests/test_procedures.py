@@ -143,6 +143,24 @@ def test_missing_parameter_names_file_and_line(tmp_path):
             procedures.params_of(c, proc)
 
 
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_procedure_name_is_known(cell):
+    """A name under a definition's `procedures` that its kind does not have is an error, with
+    file and line (so a misspelt procedure is never silently skipped)."""
+    procedures.check_names(cell_def(cell))
+    c = cell_def(cell)
+    bad = procedures.celldef.Cell.__new__(procedures.celldef.Cell)
+    bad.__dict__.update(c.__dict__)
+    raw = procedures.celldef.LineDict(c.raw)
+    raw.key_lines = dict(c.raw.key_lines)
+    typo = procedures.celldef.LineDict({"no_such_procedure": {}})
+    typo.key_lines = {"no_such_procedure": 99}
+    raw["procedures"] = typo
+    bad.raw = raw
+    with pytest.raises(procedures.celldef.CellError, match=rf"{re.escape(str(c.path))}:99: procedures.no_such_procedure"):
+        procedures.check_names(bad)
+
+
 # ----------------------------------------------------------------------------- limits
 def passing_corner(cell, proc, key=None):
     r = result(cell)["procedures"][proc]

@@ -100,6 +100,10 @@ def params_of(cell, proc, overrides=None):
     for k in proc.params:
         if k not in mine:
             raise celldef.CellError(f"{cell.path}:{line}: procedures.{proc.name}: missing parameter '{k}'")
+    for k in overrides or {}:
+        if k not in proc.params and k not in proc.optional:
+            raise celldef.CellError(f"--set {proc.name}.{k}: no such parameter (known: "
+                                    f"{', '.join(proc.params + tuple(proc.optional))})")
     for k, v in list(mine.items()) + list((overrides or {}).items()):
         try:
             out[k] = float(v)
@@ -280,7 +284,18 @@ def _with_margin(cell, margin):
 
 
 # ----------------------------------------------------------------------------- running
+def check_names(cell):
+    """Every name under the definition's `procedures` is a procedure of the cell's kind."""
+    raw = cell.raw.get("procedures") or {}
+    known = [p.name for p in for_kind(cell.kind)]
+    for k in raw if isinstance(raw, dict) else ():
+        if k not in known:
+            raise celldef.CellError(f"{cell.path}:{celldef._line(raw, k)}: procedures.{k}: kind {cell.kind} has "
+                                    f"no such procedure (it has: {', '.join(known) or 'none'})")
+
+
 def run(cell, netlist, ctx, only=None, overrides=None):
+    check_names(cell)
     procs = for_kind(cell.kind)
     if only:
         unknown = [n for n in only if n not in [p.name for p in procs]]
