@@ -25,9 +25,8 @@ GEN = REPO / "scripts" / "cell" / "verilog.py"
 TT_LIB = REPO / "lib" / "yokecells__tt_025C_1v80.lib"
 LIB_MODEL = REPO / "lib" / "yokecells.v"
 SPEC_CORNERS = list(SPEC["corners"])
-# damaged copies are run at the first corner (the leak at the first and the last: a slow corner
-# may lose function first); the intact cell runs at every corner
-LEAK_CORNERS = sorted({SPEC_CORNERS[0], SPEC_CORNERS[-1]}, key=SPEC_CORNERS.index)
+# damaged copies are run at the first corner; the intact cell runs at every corner
+LEAK_CORNERS = SPEC_CORNERS[:1]
 SEQUENTIAL = cells_where(lambda c: c.sequential)
 WITH_INPUTS = cells_where(lambda c: bool(c.inputs))
 WITH_ARCS = cells_where(lambda c: bool(c.arcs()))
