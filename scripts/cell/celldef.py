@@ -537,6 +537,50 @@ class Cell:
             path.append(m)
         return [cur[0]] + list(reversed(path))
 
+    def setup_steps(self, state):
+        """Steps (charjob form) from the nearest forcing vector's DC start to a reachable state."""
+        return self._steps(self._path_to(state))
+
+    def cycle(self):
+        """From the start state, a shortest sequence of single-input changes that takes every
+        output up and down (each edge any single-input change can make, at least once) and
+        returns to the start: the input vectors, start first. None when no output can change."""
+        s0 = self.start()
+        single = lambda s: [m for m in self.moves(s) if sum(a != b for a, b in zip(m, s[0])) == 1]  # noqa: E731
+
+        def events(s, t):
+            return {(o, b == 1) for o, a, b in zip(self.outputs, self.outputs_of(*s), self.outputs_of(*t)) if a != b}
+        want = set()
+        for s in self.reachable():
+            for m in single(s):
+                t = self.step(s, m)
+                if t[1] is not None:
+                    want |= events(s, t)
+        if not want:
+            return None
+        start = (s0, frozenset())
+        prev, q = {start: None}, deque([start])
+        while q:
+            cur = q.popleft()
+            if cur[0] == s0 and cur[1] == want:
+                break
+            for m in single(cur[0]):
+                t = self.step(cur[0], m)
+                if t[1] is None:
+                    continue
+                nxt = (t, cur[1] | frozenset(events(cur[0], t)))
+                if nxt not in prev:
+                    prev[nxt] = cur
+                    q.append(nxt)
+        else:
+            raise CellError(f"{self.path}:{self.lines.get('function', 0)}: no single-input sequence from the "
+                            "start takes every output up and down and returns")
+        path = []
+        while cur is not None:
+            path.append(cur[0][0])
+            cur = prev[cur]
+        return list(reversed(path))
+
     def _steps(self, vectors):
         """Vectors -> the charjob form: the full first vector, then only what changes."""
         steps = [dict(zip(self.inputs, vectors[0]))]

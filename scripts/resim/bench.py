@@ -1,17 +1,23 @@
-"""Independent ngspice bench for yokecells cells (resim).
+"""Independent ngspice benches for any yokecells cell (resim), driven by its definition.
 
-Written apart from the characterizer: every stimulus is an ideal PWL voltage source straight on
-the pin (no driver cell), whose linear ramp is sized so that its lower-to-upper threshold time
-equals the Liberty slew times slew_derate_from_library; every measurement is done here in Python
-on the columns that ngspice's `wrdata` prints (one instance per measurement, all in one deck so
-the models load once).
+Written apart from the characterizer: every stimulus is an ideal PWL source straight on the pin
+(no driver cell) whose linear ramp is sized so that its lower-to-upper threshold time equals the
+Liberty slew; every measurement is done here in Python on the columns that ngspice's `wrdata`
+prints. Each instance of the cell gets its own supply (power + nwell) and ground (ground + pwell)
+sources, so supply, ground and input currents are all seen (KCL, leakage into every pin).
 
-Item kinds (dicts):
-  arc   pin, edge ('rise'|'fall' of the input and of Q), slew (ns, Liberty), load (pF)
-        -> delay, transition (ns), energy (pJ, from VPWR during the event), input charge
-  cap   pin, edge, slew: the input moves while the other input holds Q (no output change)
-  leak  a, b, q: DC state, started from a nodeset of Q -> supply power (nW), Q level (V)
-  cycle slew, load: 4-phase handshake A+, B+ (Q+), A-, B- (Q-) -> supply energy (pJ)
+Item kinds (dicts); a deck holds items of one class (see DECK_CLASS):
+  edge   one arc edge of celldef arcs(): its DC-start steps, the last one a ramp of `slew`, `load`
+         on the edge's output -> delay, transition (ns), VPWR energy (pJ), pin charge (pF), every
+         output's level before the measured step and at the end
+  cap    one celldef cap_edges() entry, same measurement (an edge that may switch no output)
+  walk   celldef walk() vectors, one per period -> each output's level at each period's end
+  cycle  a vector sequence (celldef cycle()) with `load` on every output -> VPWR energy (pJ)
+  op     a stable state: DC operating point, outputs steered by a nodeset -> currents of every
+         source, output levels (gmin 1e-16, tight tolerances)
+  settle a stable state reached by its set-up steps, then a long transient settle -> the same
+         (gmin 1e-15, other tolerances): the second, independent leakage solve
+  dc     an input vector: DC operating point with no nodeset (a combinational output's function)
 """
 import bisect
 import hashlib
@@ -23,11 +29,22 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "sim"))
 import ngutil  # noqa: E402
 
-T_PREP = 0.1     # ns: the other input moves here (sets up the hold state)
-T_EDGE = 0.6     # ns: the measured input starts its ramp here
-PREP_RAMP = 0.02  # ns
-CYCLE_STEP = 1.2  # ns between the handshake edges
-TMAX = 2         # ps: largest time step
+T_START = 0.2      # ns: first set-up step
+GAP = 1.5          # ns between set-up steps
+PREP_RAMP = 0.02   # ns: 0-100 % ramp of a set-up step
+SETTLE = 3.5       # ns after the measured ramp ends: window end
+TMAX = 2           # ps: largest time step of the timing decks
+WALK_PERIOD = 3.0  # ns per walk / cycle vector
+SETTLE_TIMES_S = [1e-6, 1e-5, 1e-4, 1e-3, 1e-2]   # leakage settle samples; the last is the figure
+DECK_CLASS = {"edge": "tran", "cap": "tran", "walk": "walk", "cycle": "walk", "op": "op", "settle": "settle",
+              "dc": "op"}
+OPTIONS = {
+    "tran": ".options gmin=1e-15",
+    "walk": ".options gmin=1e-15",
+    # two leakage solves with different tolerances, both far below the pA figures they give
+    "op": ".options gmin=1e-16 reltol=1e-4 abstol=1e-16 vntol=1e-7",
+    "settle": ".options gmin=1e-15 reltol=1e-5 abstol=1e-16 vntol=1e-8 method=gear",
+}
 
 
 class Thresholds:
@@ -39,86 +56,147 @@ class Thresholds:
         return slew * self.derate / (self.upper - self.lower)
 
 
-def _src(name, node, pts):
-    return f"{name} {node} 0 PWL(" + " ".join(f"{t:.5f}n {v:.5g}" for t, v in pts) + ")"
+class Instance:
+    """Node names of instance k of the cell, from the definition's port roles."""
 
+    def __init__(self, cdef, k):
+        self.k = k
+        self.inp = {p: f"i{k}_{p.lower()}" for p in cdef.inputs}
+        self.out = {o: f"o{k}_{o.lower()}" for o in cdef.outputs}
+        self.sup, self.gnd = f"s{k}", f"g{k}"
+        self.conn = dict(self.inp, **self.out)
+        for p in cdef.ports:
+            if p.role in ("power", "nwell"):
+                self.conn[p.name] = self.sup
+            elif p.role in ("ground", "pwell"):
+                self.conn[p.name] = self.gnd
 
-def _step(v0, v1, t, ramp):
-    return [(0.0, v0), (t, v0), (t + ramp, v1)]
-
-
-def deck(items, netlist, cell, corner, th, model_lib=ngutil.MODEL_LIB):
-    body, pins = ngutil.netlist_text(netlist, cell)
-    vdd = corner["vdd"]
-    lines = [f"* resim bench: {cell} at {corner['name']}", f".lib {model_lib} {corner['model']}", body,
-             f".temp {corner['temp']}", "VGND vgnd 0 0"]
-    vecs = []
-    tstop = T_EDGE + 1.0
-    for k, it in enumerate(items):
-        sup, na, nb, nq = f"vdd{k}", f"a{k}", f"b{k}", f"q{k}"
-        lines.append(f"VDD{k} {sup} 0 {vdd}")
-        conn = {"A": na, "B": nb, "VGND": "vgnd", "VNB": "vgnd", "VPB": sup, "VPWR": sup, "Q": nq}
-        lines.append(ngutil.instance(f"X{k}", cell, pins, conn))
-        kind = it["kind"]
-        load = it.get("load", 0.0)
-        if load:
-            lines.append(f"CL{k} {nq} 0 {load}p")
-        if kind in ("arc", "cap"):
-            me, other = (na, nb) if it["pin"] == "A" else (nb, na)
-            rise = it["edge"] == "rise"
-            ramp = th.full_ramp(it["slew"])
-            # arc: both inputs start equal to the measured pin's start value, the other moves first
-            # to the end value (hold), so the measured edge is the one that switches Q.
-            # cap: the other input stays at the measured pin's start value, so Q holds.
-            v0, v1 = (0.0, vdd) if rise else (vdd, 0.0)
-            lines.append(_src(f"V{me.upper()}", me, _step(v0, v1, T_EDGE, ramp)))
-            if kind == "arc":
-                lines.append(_src(f"V{other.upper()}", other, _step(v0, v1, T_PREP, PREP_RAMP)))
+    def line(self, cell, pins, netlist):
+        nets = []
+        for p in pins:
+            if p in self.conn:
+                nets.append(self.conn[p])
+            elif p.upper() == "VSUBS":        # Magic's substrate port: the ground source
+                nets.append(self.gnd)
             else:
-                lines.append(f"V{other.upper()} {other} 0 {v0}")
-            tstop = max(tstop, T_EDGE + ramp + it.get("settle", 2.0))
-            vecs += [f"v({me})", f"v({nq})", f"i(vdd{k})", f"i(v{me})"]
-            it["_cols"] = dict(vin=f"v({me})", vq=f"v({nq})", isup=f"i(vdd{k})", iin=f"i(v{me})")
-            it["_t"] = (T_EDGE, ramp, v0, v1)
-        elif kind == "leak":
-            lines.append(f"VA{k} {na} 0 {it['a'] * vdd}")
-            lines.append(f"VB{k} {nb} 0 {it['b'] * vdd}")
-            lines.append(f".nodeset v({nq})={it['q'] * vdd}")
-            vecs += [f"v({nq})", f"i(vdd{k})"]
-            it["_cols"] = dict(vq=f"v({nq})", isup=f"i(vdd{k})")
-        elif kind == "cycle":
-            ramp = th.full_ramp(it["slew"])
-            ta = [T_EDGE, T_EDGE + 2 * CYCLE_STEP]
-            tb = [T_EDGE + CYCLE_STEP, T_EDGE + 3 * CYCLE_STEP]
-            lines.append(_src(f"VA{k}", na, [(0, 0), (ta[0], 0), (ta[0] + ramp, vdd), (ta[1], vdd),
-                                               (ta[1] + ramp, 0)]))
-            lines.append(_src(f"VB{k}", nb, [(0, 0), (tb[0], 0), (tb[0] + ramp, vdd), (tb[1], vdd),
-                                               (tb[1] + ramp, 0)]))
-            end = T_EDGE + 4 * CYCLE_STEP + ramp
-            tstop = max(tstop, end + 1.0)
-            vecs += [f"v({nq})", f"i(vdd{k})"]
-            it["_cols"] = dict(vq=f"v({nq})", isup=f"i(vdd{k})")
-            it["_t"] = (T_EDGE - 0.1, end)
+                raise ngutil.SimError(f"{netlist}: .subckt {cell} port {p} is no port of the cell definition")
+        missing = [p for p in self.conn if p not in pins]
+        if missing:
+            raise ngutil.SimError(f"{netlist}: .subckt {cell} lacks port(s) {', '.join(missing)} of its definition")
+        return f"X{self.k} {' '.join(nets)} {cell}"
+
+    def sources(self, vdd):
+        return [f"VS{self.k} {self.sup} 0 {vdd}", f"VG{self.k} {self.gnd} 0 0"]
+
+    def currents(self):
+        """Source name per pin group: supply, ground, each input (current into the + node)."""
+        c = {"supply": f"vs{self.k}", "ground": f"vg{self.k}"}
+        c.update({p: f"vi{self.k}_{p.lower()}" for p in self.inp})
+        return c
+
+
+def _pwl(pts):
+    return "PWL(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in pts) + ")"
+
+
+def _timeline(cdef, steps, ramps, t0, gap):
+    """PWL points per input for a step list (steps[0] the DC vector), step j at t0 + (j-1)*gap
+    with ramp ramps[j]; returns points per input and the start of each step."""
+    vals = dict(steps[0])
+    pts = {p: [(0.0, vals[p])] for p in cdef.inputs}
+    starts = [0.0]
+    for j, st in enumerate(steps[1:], 1):
+        t = t0 + (j - 1) * gap
+        starts.append(t)
+        for p, v in st.items():
+            pts[p] += [(t, vals[p]), (t + ramps[j], v)]
+            vals[p] = v
+    return pts, starts
+
+
+def deck(items, netlist, cdef, corner, th, model_lib, cls):
+    body, pins = ngutil.netlist_text(netlist, cdef.name)
+    vdd = corner["vdd"]
+    lines = [f"* resim bench ({cls}): {cdef.name} at {corner['name']}", f".lib {model_lib} {corner['model']}",
+             body, f".temp {corner['temp']}", OPTIONS[cls]]
+    vecs, tstop = [], 0.0
+    for k, it in enumerate(items):
+        x = Instance(cdef, k)
+        it["_x"] = x
+        lines += x.sources(vdd)
+        lines.append(x.line(cdef.name, pins, netlist))
+        kind = it["kind"]
+        cur = x.currents()
+        if kind in ("edge", "cap"):
+            steps, slew = it["steps"], it["slew"]
+            n = len(steps)
+            ramps = [0] + [PREP_RAMP] * (n - 2) + [th.full_ramp(slew)]
+            pts, starts = _timeline(cdef, steps, ramps, T_START, GAP)
+            for p in cdef.inputs:
+                lines.append(f"VI{k}_{p.lower()} {x.inp[p]} 0 " + _pwl([(t, v * vdd) for t, v in pts[p]]))
+            load_on = it.get("output")
+            for o in cdef.outputs:
+                if o == load_on and it.get("load"):
+                    lines.append(f"CL{k} {x.out[o]} 0 {it['load']}p")
+            rel = it["related"]
+            t_edge = starts[-1]
+            it["_t"] = (t_edge, ramps[-1], t_edge + ramps[-1] + SETTLE + it.get("extra", 0.0))
+            tstop = max(tstop, it["_t"][2])
+            cols = [f"v({x.inp[rel]})", f"i({cur['supply']})", f"i({cur[rel]})"] + [f"v({x.out[o]})" for o in cdef.outputs]
+            vecs += cols
+        elif kind in ("walk", "cycle"):
+            vs = it["vectors"]
+            steps = [dict(zip(cdef.inputs, vs[0]))] + [
+                {p: b for p, a, b in zip(cdef.inputs, u, w) if a != b} for u, w in zip(vs, vs[1:])]
+            ramp = th.full_ramp(it.get("slew", 0.05))
+            pts, starts = _timeline(cdef, steps, [0] + [ramp] * (len(steps) - 1), WALK_PERIOD, WALK_PERIOD)
+            for p in cdef.inputs:
+                lines.append(f"VI{k}_{p.lower()} {x.inp[p]} 0 " + _pwl([(t, v * vdd) for t, v in pts[p]]))
+            for o in cdef.outputs:
+                if it.get("load"):
+                    lines.append(f"CL{k}_{o.lower()} {x.out[o]} 0 {it['load']}p")
+            # output levels sampled just before each next vector (and at the end)
+            it["_t"] = [WALK_PERIOD * (j + 1) - 0.05 for j in range(len(vs))]
+            it["_window"] = (WALK_PERIOD - 0.1, WALK_PERIOD * len(vs))
+            tstop = max(tstop, WALK_PERIOD * len(vs))
+            vecs += [f"i({cur['supply']})"] + [f"v({x.out[o]})" for o in cdef.outputs]
+        elif kind in ("op", "dc"):
+            for p in cdef.inputs:
+                lines.append(f"VI{k}_{p.lower()} {x.inp[p]} 0 {it['inputs'][p] * vdd}")
+            if kind == "op":
+                for o, v in it["outputs"].items():
+                    lines.append(f".nodeset v({x.out[o]})={v * vdd}")
+            vecs += [f"i({c})" for c in cur.values()] + [f"v({x.out[o]})" for o in cdef.outputs]
+        elif kind == "settle":
+            steps = it["steps"]
+            pts, starts = _timeline(cdef, steps, [0] + [PREP_RAMP] * (len(steps) - 1), T_START, GAP)
+            for p in cdef.inputs:
+                lines.append(f"VI{k}_{p.lower()} {x.inp[p]} 0 " + _pwl([(t, v * vdd) for t, v in pts[p]]))
+            tstop = max(tstop, SETTLE_TIMES_S[-1] * 1e9)
+            vecs += [f"i({c})" for c in cur.values()] + [f"v({x.out[o]})" for o in cdef.outputs]
         else:
             raise ValueError(f"unknown item kind {kind}")
-    for it in items:
-        if it["kind"] == "leak":
-            it["_t"] = (tstop,)
-    lines += [f".tran 1p {tstop:.4f}n 0 {TMAX}p",
-              ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              "wrdata bench.txt " + " ".join(vecs), "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    if cls in ("tran", "walk"):
+        lines += [f".tran 1p {tstop:.4f}n 0 {TMAX}p"]
+        ctl = ["run", "wrdata bench.txt " + " ".join(vecs)]
+    elif cls == "settle":
+        # the set-up edges are breakpoints; then steps of up to a twentieth of the run
+        lines += [f".tran 0.1n {tstop:.6g}n 0 {tstop / 20:.6g}n"]
+        ctl = ["run", "wrdata bench.txt " + " ".join(vecs)]
+    else:
+        ctl = ["op", "wrdata bench.txt " + " ".join(vecs)]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", *ctl, "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", vecs
 
 
 def read_columns(path):
-    """wrdata with wr_singlescale + wr_vecnames: header of names, then time + values."""
+    """wrdata with wr_singlescale + wr_vecnames: header of names, then rows of values."""
     with open(path) as f:
         head = f.readline().split()
         data = [[float(x) for x in ln.split()] for ln in f if ln.strip()]
     if not data or len(data[0]) != len(head):
         raise ngutil.SimError(f"{path}: {len(head)} names but rows of {len(data[0]) if data else 0}")
-    cols = {name: [r[i] for r in data] for i, name in enumerate(head)}
-    return cols[head[0]], cols
+    return head, {name.lower(): [r[i] for r in data] for i, name in enumerate(head)}
 
 
 def crossing(t, y, level, after, rising):
@@ -131,67 +209,98 @@ def crossing(t, y, level, after, rising):
     return None
 
 
+def at(t, y, x):
+    i = min(max(bisect.bisect_right(t, x) - 1, 0), len(t) - 2)
+    return y[i] + (y[i + 1] - y[i]) * (x - t[i]) / (t[i + 1] - t[i])
+
+
 def integral(t, y, t0, t1):
     """Trapezoid integral of y over [t0, t1] (data points inside plus interpolated ends)."""
-    def at(x):
-        i = min(max(bisect.bisect_right(t, x) - 1, 0), len(t) - 2)
-        return y[i] + (y[i + 1] - y[i]) * (x - t[i]) / (t[i + 1] - t[i])
-    xs = [t0] + [x for x in t if t0 < x < t1] + [t1]
-    ys = [at(xs[0])] + [y[i] for i, x in enumerate(t) if t0 < x < t1] + [at(xs[-1])]
+    inside = [i for i in range(bisect.bisect_right(t, t0), bisect.bisect_left(t, t1))]
+    xs = [t0] + [t[i] for i in inside] + [t1]
+    ys = [at(t, y, t0)] + [y[i] for i in inside] + [at(t, y, t1)]
     return sum((xs[i + 1] - xs[i]) * (ys[i + 1] + ys[i]) / 2 for i in range(len(xs) - 1))
 
 
-def measure(items, netlist, cell, corner, th, workdir, model_lib=ngutil.MODEL_LIB, cache=None):
-    """Run the deck; fill each item with its results (SI units converted to ns, pF, pJ, nW).
-
-    With `cache` (a folder), the printed waveforms are kept under a hash of the deck text (which
-    holds the netlist, corner and stimuli) and of this file, so checks of several Liberty copies
-    against the same cell simulate once."""
-    text = deck(items, netlist, cell, corner, th, model_lib)
+def run_deck(text, workdir, cache):
+    """Run a deck (or reuse its waveforms from `cache`, kept under a hash of the deck text, which
+    holds the netlist, corner and stimuli, and of this file)."""
     data = pathlib.Path(workdir) / "bench.txt"
     if cache:
         key = hashlib.sha256((text + pathlib.Path(__file__).read_text()).encode()).hexdigest()[:24]
         cached = pathlib.Path(cache) / f"{key}.txt"
         if cached.is_file():
-            data = cached
-        else:
-            ngutil.run_ngspice(text, workdir, "bench")
-            cached.parent.mkdir(parents=True, exist_ok=True)
-            tmp = cached.with_suffix(".tmp" + str(os.getpid()))
-            shutil.copyfile(data, tmp)
-            os.replace(tmp, cached)
-    else:
+            return cached
         ngutil.run_ngspice(text, workdir, "bench")
-    t, cols = read_columns(data)
-    t = [x * 1e9 for x in t]   # ns
+        cached.parent.mkdir(parents=True, exist_ok=True)
+        tmp = cached.with_suffix(".tmp" + str(os.getpid()))
+        shutil.copyfile(data, tmp)
+        os.replace(tmp, cached)
+        return cached
+    ngutil.run_ngspice(text, workdir, "bench")
+    return data
+
+
+def measure(items, netlist, cdef, corner, th, workdir, model_lib=ngutil.MODEL_LIB, cache=None):
+    """Run one deck of items of one class; fill each item's 'res' (ns, pF, pJ, nW, V)."""
+    classes = {DECK_CLASS[it["kind"]] for it in items}
+    if len(classes) != 1:
+        raise ValueError(f"one deck holds one item class, not {sorted(classes)}")
+    cls = classes.pop()
+    text, _ = deck(items, netlist, cdef, corner, th, model_lib, cls)
+    head, cols = read_columns(run_deck(text, workdir, cache))
     vdd = corner["vdd"]
+    t = [x * 1e9 for x in cols[head[0].lower()]] if cls != "op" else None
     for it in items:
-        c = {k: cols[v.lower()] if v.lower() in cols else cols[v] for k, v in it["_cols"].items()}
-        if it["kind"] in ("arc", "cap"):
-            t0, ramp, v0, v1 = it["_t"]
-            rising = v1 > v0
-            tin = crossing(t, c["vin"], vdd * th.delay, t0, rising)
-            res = {}
-            if it["kind"] == "arc":
-                tq = crossing(t, c["vq"], vdd * th.delay, t0, rising)
-                lo = crossing(t, c["vq"], vdd * (th.lower if rising else th.upper), t0, rising)
-                hi = crossing(t, c["vq"], vdd * (th.upper if rising else th.lower), t0, rising)
+        x = it.pop("_x")
+        cur = x.currents()
+
+        def col(name):
+            return cols[name.lower()]
+        res = {}
+        if it["kind"] in ("edge", "cap"):
+            t_edge, ramp, t_end = it["_t"]
+            rel = it["related"]
+            rising_in = it["related_rises"]
+            vin = col(f"v({x.inp[rel]})")
+            tin = crossing(t, vin, vdd * th.delay, t_edge, rising_in)
+            res["before"] = {o: at(t, col(f"v({x.out[o]})"), t_edge - 0.01) / vdd for o in cdef.outputs}
+            res["after"] = {o: col(f"v({x.out[o]})")[-1] / vdd for o in cdef.outputs}
+            if it["kind"] == "edge":
+                o, rising = it["output"], it["output_rises"]
+                vq = col(f"v({x.out[o]})")
+                tq = crossing(t, vq, vdd * th.delay, t_edge, rising)
+                lo = crossing(t, vq, vdd * (th.lower if rising else th.upper), t_edge, rising)
+                hi = crossing(t, vq, vdd * (th.upper if rising else th.lower), t_edge, rising)
                 if None in (tin, tq, lo, hi):
-                    raise ngutil.SimError(f"{workdir}: {it['pin']} {it['edge']} at slew {it['slew']} "
-                                          f"load {it['load']}: Q did not switch")
+                    raise ngutil.SimError(f"{workdir}: {rel}->{o} {'rise' if rising else 'fall'} at slew "
+                                          f"{it['slew']} load {it.get('load')}: {o} did not switch")
                 res["delay"] = tq - tin
                 res["transition"] = (hi - lo) / th.derate
-            tend = t[-1]
-            # VPWR energy (pJ = V * mA * ns ... here A * ns -> nC; V * nC = nJ; x1e3 -> pJ)
-            e = -vdd * integral(t, c["isup"], t0 - 0.05, tend) * 1e3
-            res["energy"] = e
-            q_in = -integral(t, c["iin"], t0 - 0.05, tend)   # A*ns = nC
+            # VPWR energy of the event: V * integral(i) (A*ns = nC; V*nC = nJ; x1e3 -> pJ)
+            res["energy"] = -vdd * integral(t, col(f"i({cur['supply']})"), t_edge - 0.05, t_end) * 1e3
+            q_in = -integral(t, col(f"i({cur[rel]})"), t_edge - 0.05, t_end)
             res["in_cap"] = abs(q_in) / vdd * 1e3            # nC/V = nF -> pF
-            res["q_final"] = c["vq"][-1]
-            it["res"] = res
-        elif it["kind"] == "leak":
-            it["res"] = {"leak_nw": -vdd * c["isup"][-1] * 1e9, "q_v": c["vq"][-1]}
-        elif it["kind"] == "cycle":
-            t0, t1 = it["_t"]
-            it["res"] = {"energy": -vdd * integral(t, c["isup"], t0, t1 + 1.0) * 1e3}
+        elif it["kind"] in ("walk", "cycle"):
+            res["levels"] = [{o: at(t, col(f"v({x.out[o]})"), ts) / vdd for o in cdef.outputs} for ts in it["_t"]]
+            t0, t1 = it["_window"]
+            res["energy"] = -vdd * integral(t, col(f"i({cur['supply']})"), t0, t1) * 1e3
+        else:
+            k = -1 if it["kind"] in ("op", "dc", "settle") else None
+            if it["kind"] == "settle":
+                # currents at each settle sample; the figure is the last
+                samples = [{n: at(t, col(f"i({c})"), s * 1e9) for n, c in cur.items()} for s in SETTLE_TIMES_S]
+                res["samples"] = samples
+            currents = {n: col(f"i({c})")[k] for n, c in cur.items()}   # A into the + node of each source
+            volts = {"supply": vdd, "ground": 0.0}
+            volts.update({p: it_in * vdd for p, it_in in it.get("state_inputs", it.get("inputs", {})).items()})
+            # power into the cell = sum over sources of V * (current out of the + terminal)
+            res["leak_nw"] = sum(-volts[n] * i for n, i in currents.items()) * 1e9
+            res["kcl_a"] = sum(currents.values())
+            res["max_a"] = max(abs(i) for i in currents.values())
+            res["currents_a"] = currents
+            res["levels"] = {o: col(f"v({x.out[o]})")[k] / vdd for o in cdef.outputs}
+        it.pop("_t", None)
+        it.pop("_window", None)
+        it["res"] = res
     return items

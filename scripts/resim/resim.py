@@ -1,25 +1,36 @@
 #!/usr/bin/env python3
-"""resim: re-simulate a cell with an independent ngspice bench and check its Liberty and report.
+"""resim: re-simulate any cell with an independent ngspice bench and check its Liberty and report.
 
-  resim.py --lib lib/yokecells__tt_025C_1v80.lib --netlist build/cells/C/pex/C.pex.spice
-           [--lib lib/yokecells__ss_100C_1v60.lib] [--report reports/C.md --mag build/cells/C/C.mag]
+  resim.py --cell C --netlist build/cells/C/pex/C.pex.spice --lib lib/yokecells__tt_025C_1v80.lib
+           [--lib ...ss...] [--mag build/cells/C/C.mag] [--report reports/C.md] [--out F.json]
 
-Per Liberty (its corner is taken from the file name, else from operating_conditions):
-  * arcs A->Q, B->Q, rise and fall, at every diagonal table point (slew i, load i) and at the
-    reference point (slew 3, load 4): cell_rise / cell_fall / rise_transition / fall_transition
-    within 5 % or 2 ps (whichever larger) of the bench; internal_power rise/fall (kit convention:
-    VPWR energy of the event minus C*V^2/2 of the load) within 15 % or 2 fJ;
-  * every delay / transition table: non-decreasing in load along every row, and no entry off by
-    more than 1.6x from the straight line through its two load neighbours (a halved or doubled
-    entry anywhere is caught); indices equal the spec's; every internal-power entry within 1.6x
-    of that line too (or 2 fJ where an entry or the line is not positive);
-  * timing_sense positive_unate (measured: an input rise makes Q rise), pin capacitances within
-    20 % of the measured input charge / vdd, leakage_power per `when` within 10 % of the DC
-    bench, cell_leakage_power within 10 % of the mean of the six states, Q max_capacitance
-    equal to the last load index, max_transition of A, B and Q equal to the spec limit, and
-    (with --mag) area equal to the .mag FIXED_BBOX area.
-With --report, each figure of the report's `Figures` table is re-measured at its corner.
-Exit 0 pass, 1 a check failed, 2 bad input. --out writes all numbers as JSON.
+Everything is derived from the cell's definition (cells/C/cell.yaml, or --celldef PATH) through
+scripts/cell/celldef.py: arcs and their DC-start set-up steps, cap edges, leakage states and
+their `when`, the walk and the cycle. Per Liberty (corner from the file name, else from its
+operating_conditions):
+  * behaviour: one transient of the walk (every allowed input change from every reachable
+    state) gives, per (input, output), the output edges each input causes alone: timing_sense
+    and timing_type (both edges combinational, rise only preset, fall only clear) of every
+    timing group; no timing or internal_power group where no edge was seen; tables for exactly
+    the edges seen (a swapped edge is caught);
+  * every arc edge at every diagonal table point and the reference point: cell_rise/fall and
+    rise/fall_transition within 5 % or 2 ps of the bench; rise/fall_power within 15 % or 2 fJ
+    (the energy convention that fits most entries, then every entry must fit it); every table
+    entry non-decreasing in load (delay, transition) and within 1.6x of its load neighbours'
+    line (a halved or doubled entry anywhere); indices equal the spec's;
+  * pin capacitances (rise, fall, mean) within 10 % of the charge into the pin on its cap edge;
+    max_capacitance of every output equal to the last load index; max_transition of every signal
+    pin equal to the spec limit; area equal to the .mag FIXED_BBOX area (with --mag);
+  * a combinational output's `function` against a DC bench at every allowed input vector (a tie
+    cell's "1"/"0");
+  * leakage: every stable state solved twice (operating point, gmin 1e-16; long transient settle
+    from its set-up steps, gmin 1e-15, other tolerances); the two agree within 2 %, KCL over all
+    sources holds, the outputs hold the state; each `leakage_power` within 5 % of the bench mean
+    of the states its `when` selects, every state selected; cell_leakage_power within 5 % of
+    the mean of all states.
+With --report, every figure of the report's `Figures` table is re-measured by name (its set of
+names must equal the one the definition gives). Exit 0 pass, 1 a check failed, 2 bad input.
+--out writes every measurement and check (each with a stable key) as JSON.
 """
 import argparse
 import concurrent.futures
@@ -32,38 +43,52 @@ HERE = pathlib.Path(__file__).resolve().parent
 REPO = HERE.parents[1]
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(REPO / "scripts" / "sim"))
+sys.path.insert(0, str(REPO / "scripts" / "cell"))
 import bench  # noqa: E402
+import celldef  # noqa: E402
+import figures  # noqa: E402
 import liberty  # noqa: E402
 import ngutil  # noqa: E402
 
-PINS = ("A", "B")
-EDGES = ("rise", "fall")
-STATES = [(0, 0, 0), (1, 1, 1), (1, 0, 0), (1, 0, 1), (0, 1, 0), (0, 1, 1)]
 DELAY_REL, DELAY_ABS = 0.05, 0.002        # 5 % or 2 ps
 POWER_REL, POWER_ABS = 0.15, 0.002        # 15 % or 2 fJ (pJ)
-CAP_REL = 0.20
-LEAK_REL, LEAK_ABS = 0.10, 1e-4           # nW
+CAP_REL = 0.10
+LEAK_REL = 0.05                           # Liberty vs bench, relative to the bench
+LEAK_AGREE = 0.02                         # the two bench solves
+KCL_REL = 1e-3
+LEVEL_TOL = 0.1                           # of vdd: a held / settled output level
 SMOOTH = 1.6
 # Internal energy of an output event = VPWR energy of the event minus the load's share; two
 # splits are in use and give the same sum over a rise and a fall (STA adds C*V^2/2 per edge):
 #   kit:   rise E - C*V^2/2, fall E - C*V^2/2  (sky130_fd_sc_hd: fall_power < 0)
 #   split: rise E - C*V^2,   fall E
-POWER_CONVENTIONS = {"kit (E - CV^2/2 each edge)": lambda e: 0.5,
-                     "split (rise E - CV^2, fall E)": lambda e: 1.0 if e == "rise" else 0.0}
-FIG_REL = {"delay": (0.05, 0.002), "energy": (0.05, 0.0), "leakage": (0.10, 1e-4), "swing": (0.0, 0.005),
-           "ratio": (0.05, 0.0), "skew": (0.0, 0.02), "area": (0.0, 1e-6)}
+POWER_CONVENTIONS = {"kit (E - CV^2/2 each edge)": lambda rise: 0.5,
+                     "split (rise E - CV^2, fall E)": lambda rise: 1.0 if rise else 0.0}
+FIG_TOL = {"delay": (0.05, 0.002), "energy": (0.05, 0.0), "leakage": (LEAK_REL, 0.0), "swing": (0.0, 0.005),
+           "ratio": (0.05, 0.0), "skew": (0.0, 0.02), "area": (0.0, 1e-4)}
+TIMING_TABLES = {True: ("cell_rise", "rise_transition"), False: ("cell_fall", "fall_transition")}
+POWER_TABLE = {True: "rise_power", False: "fall_power"}
 
 
 def close(meas, ref, rel, ab):
     return abs(meas - ref) <= max(rel * abs(ref), ab)
 
 
-class Checker:
-    def __init__(self):
-        self.fails, self.notes = [], []
+def ew(rises):
+    return figures.edge_word(rises)
 
-    def check(self, ok, what):
-        (self.notes if ok else self.fails).append(("ok   " if ok else "FAIL ") + what)
+
+class Checker:
+    def __init__(self, prefix=""):
+        self.prefix, self.checks = prefix, []
+
+    def check(self, ok, key, what, kind):
+        self.checks.append({"key": f"{self.prefix}{key}", "ok": bool(ok), "kind": kind, "what": what})
+        return ok
+
+    @property
+    def fails(self):
+        return [c for c in self.checks if not c["ok"]]
 
 
 def lib_corner(path, lib, spec):
@@ -76,223 +101,365 @@ def lib_corner(path, lib, spec):
     raise ngutil.SimError(f"{path}: cannot tell its corner (file name or operating_conditions)")
 
 
-def split_run(items, args, corner, tag):
-    """Run items in (at most) two ngspice decks in parallel; returns items with results."""
-    halves = [items[0::2], items[1::2]] if args.jobs > 1 and len(items) > 8 else [items]
+def corner_of(spec, name, spec_path):
+    try:
+        c = spec["corners"][name]
+        return {"name": name, "model": c["model"], "temp": float(c["temp_c"]), "vdd": float(c["vdd"])}
+    except KeyError as e:
+        raise ngutil.SimError(f"{spec_path}: corner {name}: missing {e}")
+
+
+# ---------------------------------------------------------------- running decks
+
+def run_decks(args, cdef, corner, decks, tag):
+    """decks: lists of items, one deck each; at most args.jobs ngspice runs at once."""
     th = args.th
-    with concurrent.futures.ThreadPoolExecutor(len(halves)) as ex:
-        futs = [ex.submit(bench.measure, h, args.netlist, args.cell, corner, th,
-                          pathlib.Path(args.workdir) / f"{tag}_{k}", args.model_lib, args.cache)
-                for k, h in enumerate(halves) if h]
+    wd = pathlib.Path(args.workdir)
+    with concurrent.futures.ThreadPoolExecutor(max(1, args.jobs)) as ex:
+        futs = [ex.submit(bench.measure, d, args.netlist, cdef, corner, th, wd / f"{tag}_{k}", args.model_lib,
+                          args.cache) for k, d in enumerate(decks) if d]
         for f in futs:
             f.result()
-    return items
 
 
-def table_shape(ck, lib, cell, spec):
+def edge_item(e, slew, load, idx=None):
+    return dict(kind="edge", related=e["related"], output=e["output"], output_rises=e["output_rises"],
+                related_rises=e["related_rises"], steps=e["steps"], slew=slew, load=load, idx=idx)
+
+
+def leak_items(cdef):
+    ops, settles = [], []
+    for s in cdef.reachable():
+        st = [x for x in cdef.stable_states() if tuple(x["inputs"].values()) == s[0] and
+              tuple(x["state"].values()) == s[1]][0]
+        ops.append(dict(kind="op", inputs=st["inputs"], outputs=st["outputs"], when=st["when"], values=st["values"]))
+        settles.append(dict(kind="settle", inputs=st["inputs"], steps=cdef.setup_steps(s), outputs=st["outputs"],
+                            when=st["when"]))
+    return ops, settles
+
+
+def measure_leakage(ck, cdef, cname, ops, settles):
+    """Both solves of every state: held outputs, KCL, agreement. Returns the op figures (nW)."""
+    figs = []
+    for op, se in zip(ops, settles):
+        w = op["when"] or "(always)"
+        for it, how in ((op, "op"), (se, "settle")):
+            r = it["res"]
+            bad = {o: round(v, 3) for o, v in r["levels"].items() if abs(v - it["outputs"][o]) > LEVEL_TOL}
+            ck.check(not bad, f"{cname} leak {w} {how} holds", f"{cname} leakage state {w} ({how}): outputs hold "
+                     f"{it['outputs']}" + (f" (not: {bad} of vdd)" if bad else ""), "bench")
+            ck.check(abs(r["kcl_a"]) <= KCL_REL * r["max_a"] + 1e-18, f"{cname} leak {w} {how} kcl",
+                     f"{cname} leakage state {w} ({how}): KCL, sum of source currents {r['kcl_a']:.3g} A "
+                     f"of {r['max_a']:.3g} A", "bench")
+        a, b = op["res"]["leak_nw"], se["res"]["leak_nw"]
+        i1, i2 = (s["supply"] for s in se["res"]["samples"][-2:])
+        ck.check(close(i2, i1, 0.01, 1e-18), f"{cname} leak {w} settled", f"{cname} leakage state {w}: the "
+                 f"transient's supply current settled ({i1:.4g} A, then {i2:.4g} A)", "bench")
+        ck.check(close(b, a, LEAK_AGREE, 0.0), f"{cname} leak {w} solves agree",
+                 f"{cname} leakage state {w}: operating point {a:.5g} nW, transient settle {b:.5g} nW "
+                 f"(within {LEAK_AGREE:.0%})", "bench")
+        figs.append(a)
+    return figs
+
+
+# ---------------------------------------------------------------- Liberty checks
+
+def pin_group(lib, cell, pin):
+    return lib.cell(cell).one("pin", pin, lib.path)
+
+
+def timing_groups(lib, cell, out):
+    return {t.attrs.get("related_pin", "").strip('"').strip(): t for t in pin_group(lib, cell, out).sub("timing")}
+
+
+def power_groups(lib, cell, out):
+    return {p.attrs.get("related_pin", "").strip('"').strip(): p for p in pin_group(lib, cell, out).sub("internal_power")}
+
+
+def observed_behaviour(cdef, walk_item):
+    """From the walk's sampled levels: {(input, output): {output_rises: {sense bools}}}, plus
+    samples that were no clean level."""
+    vecs = walk_item["vectors"]
+    lv = walk_item["res"]["levels"]
+    unclear = [(j, o, round(v, 3)) for j, l in enumerate(lv) for o, v in l.items() if LEVEL_TOL < v < 1 - LEVEL_TOL]
+    seen = {}
+    for j in range(1, len(vecs)):
+        changed = [i for i, (a, b) in enumerate(zip(vecs[j - 1], vecs[j])) if a != b]
+        if len(changed) != 1:
+            continue
+        p = cdef.inputs[changed[0]]
+        in_rises = vecs[j][changed[0]] == 1
+        for o in cdef.outputs:
+            before, after = lv[j - 1][o] > 0.5, lv[j][o] > 0.5
+            if before != after:
+                seen.setdefault((p, o), {}).setdefault(after, set()).add(after == in_rises)
+    return seen, unclear
+
+
+def table_shape(ck, lib, cell, spec, tables):
+    """tables: (output, related, kind, is_power)."""
     S = [float(x) for x in spec["characterization"]["slew_index_ns"]]
     L = [float(x) for x in spec["characterization"]["load_index_pf"]]
-    for pin in PINS:
-        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            tb = lib.arc_table(cell, "Q", pin, kind)
-            where = f"{lib.path}:{tb.line} {pin}->Q {kind}"
-            ck.check(all(abs(a - b) <= 1e-6 * b for a, b in zip(tb.slew_axis(), S)) and len(tb.slew_axis()) == len(S),
-                     f"{where}: slew index equals spec")
-            ck.check(all(abs(a - b) <= 1e-6 * b for a, b in zip(tb.load_axis(), L)) and len(tb.load_axis()) == len(L),
-                     f"{where}: load index equals spec")
-            g = tb.grid()
-            loads = sorted({l for _, l in g})
-            slews = sorted({s for s, _ in g})
-            bad_mono, bad_smooth = [], []
-            for s in slews:
-                row = [g[(s, l)] for l in loads]
-                for j in range(1, len(row)):
-                    if row[j] < row[j - 1]:
-                        bad_mono.append(f"slew {s:g}: load {loads[j]:g}")
-                for j in range(len(row)):
-                    a, b = (j - 1, j + 1) if 0 < j < len(row) - 1 else ((1, 2) if j == 0 else (j - 2, j - 1))
-                    pred = row[a] + (row[b] - row[a]) * (loads[j] - loads[a]) / (loads[b] - loads[a])
-                    if pred <= 0 or row[j] <= 0 or max(row[j] / pred, pred / row[j]) > SMOOTH:
-                        bad_smooth.append(f"slew {s:g} load {loads[j]:g}: {row[j]:.5g} vs line {pred:.5g}")
-            ck.check(not bad_mono, f"{where}: non-decreasing in load" + (f" (not at {bad_mono[:3]})" if bad_mono else ""))
-            ck.check(not bad_smooth, f"{where}: every entry within {SMOOTH}x of its load neighbours' line"
-                     + (f" (off: {bad_smooth[:3]})" if bad_smooth else ""))
-        # Internal power: only the diagonal is re-simulated, so every other entry must lie near
-        # the line through its load neighbours (a halved or doubled entry anywhere is caught).
-        # Entries may be negative (kit convention): then the difference must stay within POWER_ABS.
-        for kind in ("rise_power", "fall_power"):
-            tb = lib.power_table(cell, "Q", pin, kind)
-            where = f"{lib.path}:{tb.line} {pin}->Q {kind}"
-            g = tb.grid()
-            loads = sorted({l for _, l in g})
-            bad_smooth = []
-            for s in sorted({s for s, _ in g}):
-                row = [g[(s, l)] for l in loads]
-                for j in range(len(row)):
-                    a, b = (j - 1, j + 1) if 0 < j < len(row) - 1 else ((1, 2) if j == 0 else (j - 2, j - 1))
-                    pred = row[a] + (row[b] - row[a]) * (loads[j] - loads[a]) / (loads[b] - loads[a])
-                    if pred > 0 and row[j] > 0:
-                        ok = max(row[j] / pred, pred / row[j]) <= SMOOTH
-                    else:
-                        ok = abs(row[j] - pred) <= POWER_ABS
-                    if not ok:
-                        bad_smooth.append(f"slew {s:g} load {loads[j]:g}: {row[j]:.5g} vs line {pred:.5g}")
-            ck.check(not bad_smooth, f"{where}: every entry near its load neighbours' line"
-                     + (f" (off: {bad_smooth[:3]})" if bad_smooth else ""))
+    for out, rel, kind, is_power in tables:
+        tb = lib.power_table(cell, out, rel, kind) if is_power else lib.arc_table(cell, out, rel, kind)
+        where = f"{lib.path}:{tb.line} {rel}->{out} {kind}"
+        key = f"{rel}->{out} {kind}"
+        if not is_power:
+            ck.check(len(tb.slew_axis()) == len(S) and all(abs(a - b) <= 1e-6 * b for a, b in zip(tb.slew_axis(), S)),
+                     f"{key} slew index", f"{where}: slew index equals spec", "table")
+            ck.check(len(tb.load_axis()) == len(L) and all(abs(a - b) <= 1e-6 * b for a, b in zip(tb.load_axis(), L)),
+                     f"{key} load index", f"{where}: load index equals spec", "table")
+        g = tb.grid()
+        loads = sorted({l for _, l in g})
+        bad_mono, bad_smooth = [], []
+        for s in sorted({s for s, _ in g}):
+            row = [g[(s, l)] for l in loads]
+            for j in range(1, len(row)):
+                if not is_power and row[j] < row[j - 1]:
+                    bad_mono.append(f"slew {s:g}: load {loads[j]:g}")
+            if len(row) < 3:
+                continue
+            for j in range(len(row)):
+                a, b = (j - 1, j + 1) if 0 < j < len(row) - 1 else ((1, 2) if j == 0 else (j - 2, j - 1))
+                pred = row[a] + (row[b] - row[a]) * (loads[j] - loads[a]) / (loads[b] - loads[a])
+                if pred > 0 and row[j] > 0:
+                    ok = max(row[j] / pred, pred / row[j]) <= SMOOTH
+                else:
+                    ok = is_power and abs(row[j] - pred) <= POWER_ABS
+                if not ok:
+                    bad_smooth.append(f"slew {s:g} load {loads[j]:g}: {row[j]:.5g} vs line {pred:.5g}")
+        if not is_power:
+            ck.check(not bad_mono, f"{key} monotonic", f"{where}: non-decreasing in load"
+                     + (f" (not at {bad_mono[:3]})" if bad_mono else ""), "table")
+        ck.check(not bad_smooth, f"{key} smooth", f"{where}: every entry within {SMOOTH}x of its load "
+                 "neighbours' line" + (f" (off: {bad_smooth[:3]})" if bad_smooth else ""), "table")
 
 
-def check_lib(args, lib_path, spec):
-    ck = Checker()
+def check_lib(args, lib_path, spec, cdef):
     lib = liberty.Library(lib_path)
     cname = lib_corner(lib_path, lib, spec)
-    corner = ngutil.corner(spec, cname, args.spec)
-    cell = args.cell
+    ck = Checker()
+    corner = corner_of(spec, cname, args.spec)
+    cell = cdef.name
+    lib.cell(cell)   # the cell must be there (LibertyError names the file otherwise)
     ch = spec["characterization"]
     S = [float(x) for x in ch["slew_index_ns"]]
     L = [float(x) for x in ch["load_index_pf"]]
-    # thresholds from the Liberty itself (the bench then measures what the file claims)
-    th = bench.Thresholds(lib.slew_lower, lib.slew_upper, lib.out_thr, lib.slew_derate)
-    args.th = th
+    vdd = corner["vdd"]
+    args.th = bench.Thresholds(lib.slew_lower, lib.slew_upper, lib.out_thr, lib.slew_derate)
     ck.check((lib.slew_lower, lib.slew_upper, lib.in_thr, lib.out_thr)
              == (float(ch["slew_lower_pct"]), float(ch["slew_upper_pct"]), float(ch["delay_pct"]), float(ch["delay_pct"])),
-             f"{lib_path}: thresholds {lib.slew_lower}/{lib.slew_upper}/{lib.in_thr}/{lib.out_thr} equal spec")
-    ck.check(abs(lib.voltage - corner["vdd"]) < 1e-6 and abs(lib.temperature - corner["temp"]) < 1e-6,
-             f"{lib_path}: operating conditions {lib.voltage} V {lib.temperature} C equal corner {cname}")
-    table_shape(ck, lib, cell, spec)
-    for pin in PINS:
-        t = lib.timing(cell, "Q", pin)
-        ck.check(t.attrs.get("timing_sense", "").strip('"') == "positive_unate",
-                 f"{lib_path}:{t.line} {pin}->Q timing_sense positive_unate "
-                 f"(is {t.attrs.get('timing_sense')})")
+             f"{cname} thresholds", f"{lib_path}: thresholds {lib.slew_lower}/{lib.slew_upper}/{lib.in_thr}/"
+             f"{lib.out_thr} equal spec", "library")
+    ck.check(abs(lib.voltage - vdd) < 1e-6 and abs(lib.temperature - corner["temp"]) < 1e-6,
+             f"{cname} operating conditions", f"{lib_path}: operating conditions {lib.voltage} V "
+             f"{lib.temperature} C equal corner {cname}", "library")
+
+    # ---- the benches of this corner
+    arcs = cdef.arcs()
+    points = sorted(set([(i, i) for i in range(min(len(S), len(L)))] + [figures.REF_POINT]))
+    edge_items = [edge_item(e, S[i], L[j], (i, j)) for a in arcs for e in a["edges"] for i, j in points]
+    ci, cj = (int(x) for x in cdef.char["capacitance_at"])
+    cap_items = []
+    for c in cdef.cap_edges():
+        rel_rises = c["rises"]
+        it = dict(kind="cap", related=c["pin"], related_rises=rel_rises, steps=c["steps"], slew=S[ci],
+                  output=c["switches"], load=L[cj] if c["switches"] else 0.0)
+        if c["switches"]:
+            e = next(e for a in arcs for e in a["edges"] if e["related"] == c["pin"] and e["related_rises"] == rel_rises
+                     and e["output"] == c["switches"])
+            it.update(kind="edge", output_rises=e["output_rises"], idx=(ci, cj), cap=True)
+        cap_items.append(it)
+    walk = dict(kind="walk", vectors=cdef.walk(), slew=S[0]) if cdef.inputs else None
+    ops, settles = leak_items(cdef)
+    dcs = [] if cdef.sequential else [dict(kind="dc", inputs=dict(zip(cdef.inputs, v)))
+                                      for v in cdef.input_space() if not cdef.is_forbidden(v)]
+    tran = edge_items + cap_items
+    decks = [tran[0::2], tran[1::2], [walk] if walk else [], ops + dcs, settles]
+    run_decks(args, cdef, corner, decks, f"lib_{cname}")
+    out = {"corner": cname, "arcs": [], "caps": [], "leak": [], "walk": walk["res"]["levels"] if walk else None}
+
+    # ---- behaviour: which groups exist, sense, type, tables
+    seen, unclear = observed_behaviour(cdef, walk) if walk else ({}, [])
+    ck.check(not unclear, f"{cname} walk levels", f"{cname} bench walk: every output settles to a rail each "
+             f"period" + (f" (not: {unclear[:4]})" if unclear else ""), "bench")
+    def_pairs = {(a["related"], a["output"]): a for a in arcs}
+    tables = []
+    for o in cdef.outputs:
+        tg, pg = timing_groups(lib, cell, o), power_groups(lib, cell, o)
+        for p in sorted(set(tg) | set(pg) | {q for q, oo in seen if oo == o}):
+            obs = seen.get((p, o), {})
+            key = f"{p}->{o}"
+            if not obs:
+                ck.check(p not in tg and p not in pg, f"{key} no arc", f"{lib_path}: {key}: the bench sees no "
+                         f"{o} edge caused by {p} alone, so no timing or internal_power group", "arc")
+                continue
+            senses = set().union(*obs.values())
+            sense = "non_unate" if len(senses) == 2 else ("positive_unate" if senses.pop() else "negative_unate")
+            ttype = celldef.TIMING_TYPE[(True in obs, False in obs)]
+            d = def_pairs.get((p, o))
+            ck.check(d is not None and d["sense"] == sense and d["type"] == ttype and
+                     {e["output_rises"] for e in d["edges"]} == set(obs), f"{key} definition",
+                     f"{cname} bench: {key} behaves as the definition ({sense}, {ttype}; definition: "
+                     f"{(d['sense'], d['type']) if d else 'no arc'})", "behaviour")
+            t = tg.get(p)
+            ck.check(t is not None, f"{key} timing group", f"{lib_path}: pin {o} has a timing group related to {p}",
+                     "arc")
+            if t is not None:
+                ts, tt = t.attrs.get("timing_sense", "").strip('"'), t.attrs.get("timing_type", "combinational").strip('"')
+                ck.check(ts == sense, f"{key} timing_sense", f"{lib_path}:{t.line} {key} timing_sense {ts}, "
+                         f"measured {sense}", "arc")
+                ck.check(tt == ttype, f"{key} timing_type", f"{lib_path}:{t.line} {key} timing_type {tt}, "
+                         f"measured {ttype}", "arc")
+                for rises in (True, False):
+                    for kind in TIMING_TABLES[rises]:
+                        have = len(t.sub(kind)) == 1
+                        ck.check(have == (rises in obs), f"{key} {kind} present",
+                                 f"{lib_path}:{t.line} {key} {kind} {'present' if have else 'absent'}; the bench "
+                                 f"{'sees' if rises in obs else 'never sees'} {o} {ew(rises)} from {p}", "arc")
+                        if have:
+                            tables.append((o, p, kind, False))
+            pw = pg.get(p)
+            ck.check(pw is not None, f"{key} internal_power group",
+                     f"{lib_path}: pin {o} has an internal_power group related to {p}", "arc")
+            if pw is not None:
+                for rises in (True, False):
+                    kind = POWER_TABLE[rises]
+                    have = len(pw.sub(kind)) == 1
+                    ck.check(have == (rises in obs), f"{key} {kind} present",
+                             f"{lib_path}:{pw.line} {key} {kind} {'present' if have else 'absent'}; the bench "
+                             f"{'sees' if rises in obs else 'never sees'} {o} {ew(rises)} from {p}", "arc")
+                    if have:
+                        tables.append((o, p, kind, True))
+    table_shape(ck, lib, cell, spec, tables)
+    present = set(tables)
+
+    # ---- delays, transitions and energies at every measured point
+    for it in edge_items + [c for c in cap_items if c["kind"] == "edge"]:
+        r, p, o, rises = it["res"], it["related"], it["output"], it["output_rises"]
+        s, l = it["slew"], it["load"]
+        start_ok = abs(r["before"][o] - (0 if rises else 1)) < LEVEL_TOL and abs(r["after"][o] - (1 if rises else 0)) < LEVEL_TOL
+        ck.check(start_ok, f"{cname} {p}->{o} {ew(rises)} {it['idx']} levels",
+                 f"{cname} bench: {p} {ew(it['related_rises'])} after the set-up steps takes {o} "
+                 f"{ew(not rises)}->{ew(rises)}", "bench")
+        if it.get("cap"):
+            continue
+        rec = {"related": p, "output": o, "output_rises": rises, "slew": s, "load": l, "idx": it["idx"], "meas": r}
+        for kind, meas in zip(TIMING_TABLES[rises], (r["delay"], r["transition"])):
+            if (o, p, kind, False) not in present:
+                continue
+            v = lib.arc_table(cell, o, p, kind).at(s, l)
+            other = TIMING_TABLES[not rises][TIMING_TABLES[rises].index(kind)]
+            wrong = lib.arc_table(cell, o, p, other).at(s, l) if (o, p, other, False) in present else None
+            rec[kind] = v
+            ck.check(close(meas, v, DELAY_REL, DELAY_ABS), f"{cname} {p}->{o} {kind} {it['idx']}",
+                     f"{cname} {p}->{o} {kind} at slew {s:g} load {l:g}: Liberty {v:.5f} ns, bench {meas:.5f} ns"
+                     + (f" (the {other} entry is {wrong:.5f})" if wrong is not None else ""), "timing")
+        pk = POWER_TABLE[rises]
+        if (o, p, pk, True) in present:
+            rec["power"] = lib.power_table(cell, o, p, pk).at(s, l)
+            rec["power_meas"] = {conv: r["energy"] - f(rises) * l * vdd * vdd for conv, f in POWER_CONVENTIONS.items()}
+        out["arcs"].append(rec)
+    with_power = [a for a in out["arcs"] if "power" in a]
+    if with_power:
+        fits = {conv: sum(close(a["power_meas"][conv], a["power"], POWER_REL, POWER_ABS) for a in with_power)
+                for conv in POWER_CONVENTIONS}
+        conv = max(fits, key=fits.get)
+        out["power_convention"] = conv
+        for a in with_power:
+            pk = POWER_TABLE[a["output_rises"]]
+            pm = a["power_meas"][conv]
+            ck.check(close(pm, a["power"], POWER_REL, POWER_ABS), f"{cname} {a['related']}->{a['output']} {pk} {a['idx']}",
+                     f"{cname} {a['related']}->{a['output']} internal {pk} at slew {a['slew']:g} load "
+                     f"{a['load']:g}: Liberty {a['power']:.5f} pJ, bench {pm:.5f} pJ ({conv})", "power")
+
+    # ---- pins: capacitance, limits, functions
+    caps = {}
+    for it in cap_items:
+        r = it["res"]
+        if it["kind"] == "cap":
+            still = all(abs(r["before"][o] - r["after"][o]) < LEVEL_TOL for o in cdef.outputs)
+            ck.check(still, f"{cname} cap edge {it['related']} {ew(it['related_rises'])}",
+                     f"{cname} bench: {it['related']} {ew(it['related_rises'])} from its cap-edge state switches "
+                     "no output", "bench")
+        caps[(it["related"], it["related_rises"])] = r["in_cap"]
+        out["caps"].append({"pin": it["related"], "rises": it["related_rises"], "pf": r["in_cap"]})
+    for p in cdef.inputs:
+        cr, cf = caps[(p, True)], caps[(p, False)]
+        for attr, m in (("rise_capacitance", cr), ("fall_capacitance", cf), ("capacitance", (cr + cf) / 2)):
+            v = lib.pin_cap(cell, p, attr)
+            if v is None and attr != "capacitance":
+                continue
+            ck.check(v is not None and close(v, m, CAP_REL, 0.0), f"{cname} {p} {attr}",
+                     f"{cname} pin {p} {attr}: Liberty {v} pF, bench {m:.5f} pF (+-{CAP_REL:.0%})", "pin")
     lim = float(spec["limits"]["max_transition_ns"])
-    for pin in PINS + ("Q",):
-        mt = lib.pin_attr(cell, pin, "max_transition")
-        ck.check(mt is not None and abs(float(mt) * lib.t_scale - lim) <= 1e-6 * lim,
-                 f"{lib_path}: pin {pin} max_transition {mt} equals the spec limit {lim}")
+    for p in cdef.inputs + cdef.outputs:
+        mt = lib.pin_attr(cell, p, "max_transition")
+        ck.check(mt is not None and abs(float(mt) * lib.t_scale - lim) <= 1e-6 * lim, f"{cname} {p} max_transition",
+                 f"{lib_path}: pin {p} max_transition {mt} equals the spec limit {lim}", "pin")
+    for o in cdef.outputs:
+        mc = lib.pin_cap(cell, o, "max_capacitance")
+        ck.check(mc is not None and abs(mc - L[-1]) <= 1e-6 * L[-1], f"{cname} {o} max_capacitance",
+                 f"{lib_path}: {o} max_capacitance {mc} equals the last load index {L[-1]}", "pin")
+    for it in dcs:
+        bad = {o: round(v, 3) for o, v in it["res"]["levels"].items() if LEVEL_TOL < v < 1 - LEVEL_TOL}
+        ck.check(not bad, f"{cname} dc {it['inputs']} levels", f"{cname} DC bench at {it['inputs']}: outputs at "
+                 "rails" + (f" (not: {bad})" if bad else ""), "bench")
+        for o in cdef.outputs:
+            f = lib.pin_attr(cell, o, "function")
+            meas = int(it["res"]["levels"][o] > 0.5)
+            try:
+                want = celldef.Expr(f, f"{lib_path}: pin {o} function")(it["inputs"]) if f is not None else None
+            except celldef.CellError:
+                want = None
+            ck.check(want == meas, f"{cname} {o} function {it['inputs']}",
+                     f"{lib_path}: pin {o} function {f!r} at {it['inputs'] or 'no inputs'} gives {want}, the DC "
+                     f"bench {meas}", "function")
+    if cdef.sequential:
+        for o in cdef.outputs:
+            f = lib.pin_attr(cell, o, "state_function") or lib.pin_attr(cell, o, "function")
+            ck.check(f is not None and f.replace(" ", "") == cdef.out_expr[o].text.replace(" ", ""),
+                     f"{cname} {o} state_function", f"{lib_path}: pin {o} state_function {f!r} equals the "
+                     f"definition's {cdef.out_expr[o].text!r}", "function")
     if args.mag:
         sites, h = mag_area_sites(args.mag, float(spec["row"]["site_width_um"]))
         want = sites * float(spec["row"]["site_width_um"]) * h
         area = lib.cell(cell).attrs.get("area")
-        ck.check(area is not None and abs(float(area) - want) <= 1e-6 * want,
-                 f"{lib_path}: area {area} equals the .mag FIXED_BBOX area {want:.6g} um^2")
-    mc = lib.pin_cap(cell, "Q", "max_capacitance")
-    ck.check(mc is not None and abs(mc - L[-1]) <= 1e-6 * L[-1],
-             f"{lib_path}: Q max_capacitance {mc} equals the last load index {L[-1]}")
+        ck.check(area is not None and abs(float(area) - want) <= 1e-6 * want, f"{cname} area",
+                 f"{lib_path}: area {area} equals the .mag FIXED_BBOX area {want:.6g} um^2", "area")
 
-    points = sorted(set([(i, i) for i in range(min(len(S), len(L)))] + [(3, 4)]))
-    items = [dict(kind="arc", pin=p, edge=e, slew=S[i], load=L[j], idx=(i, j))
-             for p in PINS for e in EDGES for i, j in points]
-    items += [dict(kind="cap", pin=p, edge=e, slew=S[3]) for p in PINS for e in EDGES]
-    items += [dict(kind="leak", a=a, b=b, q=q) for a, b, q in STATES]
-    split_run(items, args, corner, f"lib_{cname}")
-    vdd = corner["vdd"]
-    out = {"corner": cname, "arcs": [], "caps": {}, "leak": {}}
-    swcap = {}
-    for it in items:
-        r = it["res"]
-        if it["kind"] == "arc":
-            p, e, s, l = it["pin"], it["edge"], it["slew"], it["load"]
-            other = "fall" if e == "rise" else "rise"
-            swcap.setdefault((p, e), []).append(r["in_cap"])
-            ck.check((r["q_final"] > vdd / 2) == (e == "rise"),
-                     f"{cname} bench: {p} {e} drives Q {e} (positive sense)")
-            rec = {"pin": p, "edge": e, "slew": s, "load": l, "meas": r}
-            for kind, key in ((f"cell_{e}", "delay"), (f"{e}_transition", "transition")):
-                v = lib.arc_table(cell, "Q", p, kind).at(s, l)
-                wrong = lib.arc_table(cell, "Q", p, f"cell_{other}" if key == "delay" else f"{other}_transition").at(s, l)
-                rec[kind] = v
-                ck.check(close(r[key], v, DELAY_REL, DELAY_ABS),
-                         f"{cname} {p}->Q {kind} at slew {s:g} load {l:g}: Liberty {v:.5f} ns, "
-                         f"bench {r[key]:.5f} ns (the {other} entry is {wrong:.5f})")
-            pv = lib.power_table(cell, "Q", p, f"{e}_power").at(s, l)
-            rec[f"{e}_power"] = pv
-            rec[f"{e}_power_meas"] = {conv: r["energy"] - f(e) * l * vdd * vdd for conv, f in POWER_CONVENTIONS.items()}
-            out["arcs"].append(rec)
-        elif it["kind"] == "cap":
-            out["caps"][f"{it['pin']}_{it['edge']}_hold"] = r["in_cap"]
-            swcap.setdefault((it["pin"], it["edge"]), []).append(r["in_cap"])
-        elif it["kind"] == "leak":
-            out["leak"][f"{it['a']}{it['b']}{it['q']}"] = r
-    # internal power: the convention that fits most entries, then every entry must fit it
-    fits = {conv: sum(close(a[f"{a['edge']}_power_meas"][conv], a[f"{a['edge']}_power"], POWER_REL, POWER_ABS)
-                      for a in out["arcs"]) for conv in POWER_CONVENTIONS}
-    conv = max(fits, key=fits.get)
-    out["power_convention"] = conv
-    for a in out["arcs"]:
-        e, pv = a["edge"], a[f"{a['edge']}_power"]
-        pm = a[f"{e}_power_meas"][conv]
-        ck.check(close(pm, pv, POWER_REL, POWER_ABS),
-                 f"{cname} {a['pin']}->Q internal {e}_power at slew {a['slew']:g} load {a['load']:g}: "
-                 f"Liberty {pv:.5f} pJ, bench {pm:.5f} pJ ({conv})")
-    for pin in PINS:
-        for attr, edges in (("rise_capacitance", ["rise"]), ("fall_capacitance", ["fall"]),
-                            ("capacitance", ["rise", "fall"])):
-            v = lib.pin_cap(cell, pin, attr)
-            if v is None and attr != "capacitance":
-                continue
-            ms = [c for e in edges for c in swcap[(pin, e)]]
-            lo, hi = min(ms), max(ms)
-            ck.check(v is not None and lo * (1 - CAP_REL) <= v <= hi * (1 + CAP_REL),
-                     f"{cname} pin {pin} {attr}: Liberty {v} pF, bench {lo:.5f}..{hi:.5f} pF (+-{CAP_REL:.0%})")
+    # ---- leakage
+    meas = measure_leakage(ck, cdef, cname, ops, settles)
+    for op, se, m in zip(ops, settles, meas):
+        out["leak"].append({"when": op["when"], "values": op["values"], "op_nw": m, "settle_nw": se["res"]["leak_nw"],
+                            "currents_a": op["res"]["currents_a"]})
     total, states = lib.leakage(cell)
-    meas = {s: out["leak"][f"{s[0]}{s[1]}{s[2]}"]["leak_nw"] for s in STATES}
-    for s in STATES:
-        ck.check(abs(out["leak"][f"{s[0]}{s[1]}{s[2]}"]["q_v"] - s[2] * vdd) < 0.05 * vdd,
-                 f"{cname} bench: state A={s[0]} B={s[1]} holds Q={s[2]}")
+    covered = set()
     for when, v in states.items():
-        match = [s for s in STATES if eval_when(when, s)]
-        if not match:
-            ck.check(False, f"{lib_path}: leakage when {when!r} matches no reachable state")
+        try:
+            match = [k for k, op in enumerate(ops) if not when or celldef.Expr(when, lib_path)(op["values"])]
+        except celldef.CellError as e:
+            ck.check(False, f"{cname} leakage when {when}", f"{e}", "leakage")
             continue
-        m = sum(meas[s] for s in match) / len(match)
-        ck.check(close(m, v, LEAK_REL, LEAK_ABS),
-                 f"{cname} leakage_power when {when}: Liberty {v:.5g} nW, bench {m:.5g} nW")
-    mean = sum(meas.values()) / len(meas)
-    ck.check(total is not None and close(mean, total, LEAK_REL, LEAK_ABS),
-             f"{cname} cell_leakage_power: Liberty {total} nW, bench mean of states {mean:.5g} nW")
+        covered |= set(match)
+        if not match:
+            ck.check(False, f"{cname} leakage when {when}", f"{lib_path}: leakage when {when!r} selects no "
+                     "reachable state", "leakage")
+            continue
+        m = sum(meas[k] for k in match) / len(match)
+        ck.check(close(v, m, LEAK_REL, 0.0), f"{cname} leakage when {when}",
+                 f"{cname} leakage_power when {when or '(none)'}: Liberty {v:.5g} nW, bench {m:.5g} nW "
+                 f"({v / m if m else float('inf'):.3f}x; within {LEAK_REL:.0%})", "leakage")
+    if states:
+        miss = [ops[k]["when"] for k in range(len(ops)) if k not in covered]
+        ck.check(not miss, f"{cname} leakage states covered", f"{lib_path}: every stable state has a leakage_power"
+                 + (f" (none for {miss})" if miss else ""), "leakage")
+    mean = sum(meas) / len(meas)
+    ck.check(total is not None and close(total, mean, LEAK_REL, 0.0), f"{cname} cell_leakage_power",
+             f"{cname} cell_leakage_power: Liberty {total} nW, bench mean of {len(meas)} states {mean:.5g} nW"
+             + (f" ({total / mean:.3f}x; within {LEAK_REL:.0%})" if total and mean else ""), "leakage")
     out["leak_mean_nw"] = mean
     return ck, out
-
-
-def eval_when(expr, state):
-    """Evaluate a Liberty boolean (A, B, Q; ! ' & * | + space-as-and, parentheses)."""
-    a, b, q = state
-    e = expr.replace("'", "")  # postfix negation is not used by us; treat as error below
-    if "'" in expr:
-        raise ngutil.SimError(f"when {expr!r}: postfix negation not supported")
-    e = re.sub(r"\s+", "&", e.strip())
-    py = e.replace("!", " not ").replace("&", " and ").replace("*", " and ").replace("|", " or ").replace("+", " or ")
-    py = re.sub(r"\bA\b", str(bool(a)), py)
-    py = re.sub(r"\bB\b", str(bool(b)), py)
-    py = re.sub(r"\bQ\b", str(bool(q)), py)
-    if re.search(r"[A-Za-z_]\w*", re.sub(r"\b(True|False|and|or|not)\b", "", py)):
-        raise ngutil.SimError(f"when {expr!r}: unknown name")
-    return eval(py, {"__builtins__": {}})  # only True/False/and/or/not remain
-
-
-# ---------------------------------------------------------------- report figures
-
-FIG_ROW = re.compile(r"^\|\s*`([a-z0-9_]+)`\s*\|\s*([A-Za-z0-9_\-]+)\s*\|\s*([-+0-9.eE]+)\s*\|\s*([^|]*)\|")
-
-
-def read_figures(path):
-    figs, point = {}, {}
-    for n, ln in enumerate(open(path), 1):
-        m = FIG_ROW.match(ln.strip())
-        if m:
-            figs[(m.group(1), m.group(2))] = (float(m.group(3)), m.group(4).strip(), n)
-        m = re.search(r"reference point: input slew ([0-9.eE+-]+) ns, load ([0-9.eE+-]+) pF", ln)
-        if m:
-            point["slew"], point["load"] = float(m.group(1)), float(m.group(2))
-        m = re.search(r"handshake load ([0-9.eE+-]+) pF, input slew ([0-9.eE+-]+) ns", ln)
-        if m:
-            point["cycle_load"], point["cycle_slew"] = float(m.group(1)), float(m.group(2))
-    if not figs:
-        raise ngutil.SimError(f"{path}: no `Figures` table rows")
-    for k in ("slew", "load", "cycle_load", "cycle_slew"):
-        if k not in point:
-            raise ngutil.SimError(f"{path}: the reference point / handshake load line is missing")
-    return figs, point
 
 
 def mag_area_sites(mag, site_w):
@@ -307,117 +474,165 @@ def mag_area_sites(mag, site_w):
     return (x1 - x0) * unit / site_w, (y1 - y0) * unit
 
 
-def check_report(args, spec):
-    ck = Checker()
+# ---------------------------------------------------------------- report figures
+
+FIG_ROW = re.compile(r"^\|\s*`([a-z0-9_]+)`\s*\|\s*([A-Za-z0-9_\-]+)\s*\|\s*([-+0-9.eE]+)\s*\|\s*([^|]*)\|")
+POINT = re.compile(r"reference point: input slew ([0-9.eE+-]+) ns, load ([0-9.eE+-]+) pF")
+CYCLE = re.compile(r"cycle load ([0-9.eE+-]+) pF, input slew ([0-9.eE+-]+) ns")
+
+
+def read_figures(path):
+    figs, point = {}, {}
+    for n, ln in enumerate(open(path), 1):
+        m = FIG_ROW.match(ln.strip())
+        if m:
+            if (m.group(1), m.group(2)) in figs:
+                raise ngutil.SimError(f"{path}:{n}: figure {m.group(1)} at {m.group(2)} given twice")
+            figs[(m.group(1), m.group(2))] = (float(m.group(3)), m.group(4).strip(), n)
+        m = POINT.search(ln)
+        if m:
+            point["slew"], point["load"] = float(m.group(1)), float(m.group(2))
+        m = CYCLE.search(ln)
+        if m:
+            point["cycle_load"], point["cycle_slew"] = float(m.group(1)), float(m.group(2))
+    if not figs:
+        raise ngutil.SimError(f"{path}: no `Figures` table rows")
+    return figs, point
+
+
+def check_report(args, spec, cdef):
+    ck = Checker("report ")
     figs, pt = read_figures(args.report)
-    cell = args.cell
-    args.th = bench.Thresholds(float(spec["characterization"]["slew_lower_pct"]),
-                               float(spec["characterization"]["slew_upper_pct"]),
-                               float(spec["characterization"]["delay_pct"]))
-    corners = sorted({c for _, c in figs if c in spec["corners"]})
+    corners = list(spec["corners"])
+    want = figures.expected(cdef, corners)
+    for k in sorted(set(want) - set(figs)):
+        ck.check(False, f"{k[0]} {k[1]} present", f"{args.report}: figure {k[0]} at {k[1]} is missing", "report")
+    for k in sorted(set(figs) - set(want)):
+        ck.check(False, f"{k[0]} {k[1]} known", f"{args.report}:{figs[k][2]} figure {k[0]} at {k[1]} is none the "
+                 "definition gives, so nothing re-measures it", "report")
+    needs_point = any(kind in ("delay", "ratio", "skew") for kind in want.values())
+    if needs_point and "slew" not in pt:
+        raise ngutil.SimError(f"{args.report}: the reference point line is missing")
+    cycle = cdef.cycle()
+    if cycle is not None and "cycle_load" not in pt:
+        raise ngutil.SimError(f"{args.report}: the cycle load line is missing")
+    ch = spec["characterization"]
+    args.th = bench.Thresholds(float(ch["slew_lower_pct"]), float(ch["slew_upper_pct"]), float(ch["delay_pct"]))
+    edges = figures.arc_edges(cdef)
     out = {}
-
-    def run(cname):
-        corner = ngutil.corner(spec, cname, args.spec)
-        items = [dict(kind="arc", pin=p, edge=e, slew=pt["slew"], load=pt["load"]) for p in PINS for e in EDGES]
-        items += [dict(kind="leak", a=a, b=b, q=q) for a, b, q in STATES]
-        items.append(dict(kind="cycle", slew=pt["cycle_slew"], load=pt["cycle_load"]))
-        bench.measure(items, args.netlist, cell, corner, args.th,
-                      pathlib.Path(args.workdir) / f"report_{cname}", args.model_lib, args.cache)
-        return cname, corner, items
-
-    with concurrent.futures.ThreadPoolExecutor(min(2, args.jobs)) as ex:
-        results = list(ex.map(run, corners))
-    for cname, corner, items in results:
-        d = {(it["pin"], it["edge"]): it["res"]["delay"] for it in items if it["kind"] == "arc"}
-        leaks = [it["res"] for it in items if it["kind"] == "leak"]
-        cyc = [it["res"]["energy"] for it in items if it["kind"] == "cycle"][0]
+    for cname in corners:
+        corner = corner_of(spec, cname, args.spec)
+        its = [edge_item(e, pt["slew"], pt["load"]) for e in edges] if needs_point else []
+        ops, _ = leak_items(cdef)
+        cyc = [dict(kind="cycle", vectors=cycle, slew=pt["cycle_slew"], load=pt["cycle_load"])] if cycle else []
+        run_decks(args, cdef, corner, [its, ops, cyc], f"report_{cname}")
         vdd = corner["vdd"]
-        meas = {f"delay_{p.lower()}_q_{e}": ("delay", d[(p, e)]) for p in PINS for e in EDGES}
-        meas["energy_cycle"] = ("energy", cyc)
-        meas["leakage"] = ("leakage", sum(r["leak_nw"] for r in leaks) / len(leaks))
-        meas["swing_high"] = ("swing", min(r["q_v"] for r in leaks if r["q_v"] > vdd / 2))
-        meas["swing_low"] = ("swing", max(r["q_v"] for r in leaks if r["q_v"] < vdd / 2))
-        for e in EDGES:
-            meas[f"ab_skew_{e}"] = ("skew", abs(d[("A", e)] - d[("B", e)]) / ((d[("A", e)] + d[("B", e)]) / 2))
-        for p in PINS:
-            meas[f"rise_fall_ratio_{p.lower()}"] = ("ratio", d[(p, "rise")] / d[(p, "fall")])
-        out[cname] = {k: v for k, (_, v) in meas.items()}
-        for key, (kind, v) in meas.items():
-            if (key, cname) not in figs:
-                if key.startswith(("delay", "energy", "leakage", "swing")):
-                    ck.check(False, f"{args.report}: figure {key} at {cname} is missing")
+        d = {(it["related"], it["output"], it["output_rises"]): it["res"]["delay"] for it in its}
+        meas = {}
+        for (p, o, r), v in d.items():
+            meas[figures.delay_name(p, o, r)] = v
+        if cyc:
+            lv = cyc[0]["res"]["levels"]
+            ok = all(abs(lv[-1][o] - v) < LEVEL_TOL for o, v in zip(cdef.outputs, cdef.outputs_of(*cdef.start())))
+            ck.check(ok, f"{cname} cycle returns", f"{cname} bench: the cycle {cycle} returns the outputs to the start",
+                     "bench")
+            meas["energy_cycle"] = cyc[0]["res"]["energy"]
+        meas["leakage"] = sum(op["res"]["leak_nw"] for op in ops) / len(ops)
+        for o in cdef.outputs:
+            hi, lo = figures.swing_names(o)
+            highs = [op["res"]["levels"][o] * vdd for op in ops if op["outputs"][o]]
+            lows = [op["res"]["levels"][o] * vdd for op in ops if not op["outputs"][o]]
+            if highs:
+                meas[hi] = min(highs)
+            if lows:
+                meas[lo] = max(lows)
+        if cname == corners[0]:
+            for a in figures.ratio_arcs(cdef):
+                p, o = a["related"], a["output"]
+                meas[figures.ratio_name(p, o)] = d[(p, o, True)] / d[(p, o, False)]
+            for o, r, rel in figures.skew_groups(cdef):
+                ds = [d[(p, o, r)] for p in rel]
+                meas[figures.skew_name(o, r)] = (max(ds) - min(ds)) / (sum(ds) / len(ds))
+        out[cname] = meas
+        for key, v in meas.items():
+            if (key, cname) not in figs or (key, cname) not in want:
                 continue
             rv, unit, line = figs[(key, cname)]
-            rel, ab = FIG_REL[kind]
-            ck.check(close(v, rv, rel, ab), f"{args.report}:{line} {key} {cname}: report {rv} {unit}, bench {v:.5g}")
+            rel, ab = FIG_TOL[want[(key, cname)]]
+            ck.check(close(v, rv, rel, ab), f"{key} {cname}", f"{args.report}:{line} {key} {cname}: report {rv} {unit}, "
+                     f"bench {v:.5g}", want[(key, cname)])
     if args.mag:
         sites, h = mag_area_sites(args.mag, float(spec["row"]["site_width_um"]))
-        out["area_sites"] = sites
-        key = ("area_sites", "all")
-        ck.check(key in figs and close(sites, figs[key][0], 0, 1e-6),
-                 f"{args.report}: area {figs.get(key, ('missing',))[0]} sites, .mag FIXED_BBOX gives {sites:g}")
         um2 = sites * float(spec["row"]["site_width_um"]) * h
-        out["area_um2"] = um2
-        key = ("area_um2", "all")
-        ck.check(key in figs and close(um2, figs[key][0], 0, 1e-4),
-                 f"{args.report}: area {figs.get(key, ('missing',))[0]} um^2, .mag FIXED_BBOX gives {um2:.6g}")
+        out["all"] = {"area_sites": sites, "area_um2": um2}
+        for key, v in out["all"].items():
+            if (key, "all") in figs:
+                rv, unit, line = figs[(key, "all")]
+                ck.check(close(v, rv, 0.0, 1e-4), f"{key} all", f"{args.report}:{line} {key} all: report {rv} {unit}, "
+                         f".mag FIXED_BBOX gives {v:.6g}", "area")
+    else:
+        for k in [k for k in figs if k[1] == "all"]:
+            ck.check(False, f"{k[0]} all", f"{args.report}: {k[0]} needs --mag to be re-measured", "area")
     return ck, out
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--celldef", help="the cell's cell.yaml (default cells/<cell>/cell.yaml)")
     ap.add_argument("--lib", action="append", default=[], help="Liberty file (repeatable)")
-    ap.add_argument("--netlist", required=True)
+    ap.add_argument("--netlist", help="default build/cells/<cell>/pex/<cell>.pex.spice")
     ap.add_argument("--report", help="per-cell report whose Figures table is re-measured")
-    ap.add_argument("--mag", help=".mag of the cell (area check of the report and the Liberty)")
-    ap.add_argument("--cell", default="yokecells__c2_1")
+    ap.add_argument("--mag", help=".mag of the cell (area of the report and the Liberty)")
     ap.add_argument("--spec", default=str(REPO / "spec" / "yokecells.yaml"))
     ap.add_argument("--workdir", default=None)
     ap.add_argument("--out", help="JSON of all measurements and checks")
     ap.add_argument("--model-lib", default=str(ngutil.MODEL_LIB))
     ap.add_argument("--cache", help="folder keeping bench waveforms by deck hash (reuse across Liberty copies)")
-    ap.add_argument("-j", "--jobs", type=int, default=2)
+    ap.add_argument("-j", "--jobs", type=int, default=2, help="ngspice runs at once (at most 2)")
     ap.add_argument("-v", "--verbose", action="store_true", help="print passing checks too")
     a = ap.parse_args(argv)
     a.jobs = max(1, min(a.jobs, 2))
     a.workdir = a.workdir or str(REPO / "build" / "resim" / a.cell)
-    for f in a.lib + [a.netlist, a.spec] + ([a.report] if a.report else []) + ([a.mag] if a.mag else []):
+    a.netlist = a.netlist or str(REPO / "build" / "cells" / a.cell / "pex" / f"{a.cell}.pex.spice")
+    for f in a.lib + [a.netlist, a.spec] + [x for x in (a.report, a.mag, a.celldef) if x]:
         if not pathlib.Path(f).is_file():
             print(f"error: {f}: no such file", file=sys.stderr)
             return 2
     if not a.lib and not a.report:
         print("error: give --lib and/or --report", file=sys.stderr)
         return 2
-    result = {"libs": {}, "report": None}
-    fails, notes = [], []
+    result = {"cell": a.cell, "libs": {}, "report": None}
+    checks = []
     try:
-        spec = ngutil.read_spec(a.spec)
+        cdef = celldef.load(a.celldef or a.cell)
+        if cdef.name != a.cell:
+            raise celldef.CellError(f"{cdef.path}:1: defines {cdef.name}, not {a.cell}")
+        spec = celldef.read_spec(a.spec)
         ngutil.netlist_text(a.netlist, a.cell)
         for lp in a.lib:
-            ck, out = check_lib(a, lp, spec)
+            ck, out = check_lib(a, lp, spec, cdef)
             result["libs"][lp] = out
-            fails += ck.fails
-            notes += ck.notes
+            checks += ck.checks
         if a.report:
-            ck, out = check_report(a, spec)
+            ck, out = check_report(a, spec, cdef)
             result["report"] = out
-            fails += ck.fails
-            notes += ck.notes
-    except (liberty.LibertyError, ngutil.SimError) as e:
+            checks += ck.checks
+    except (liberty.LibertyError, ngutil.SimError, celldef.CellError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    result["failures"] = fails
-    result["checks"] = len(fails) + len(notes)
+    fails = [c for c in checks if not c["ok"]]
+    result["checks"] = checks
+    result["failures"] = [c["key"] for c in fails]
     if a.out:
         ngutil.atomic_write(a.out, json.dumps(result, indent=1, default=str) + "\n")
     if a.verbose:
-        print("\n".join(notes))
+        print("\n".join("ok   " + c["what"] for c in checks if c["ok"]))
     if fails:
-        print("\n".join(fails))
-        print(f"FAIL: {len(fails)} of {len(fails) + len(notes)} checks")
+        print("\n".join("FAIL " + c["what"] for c in fails))
+        print(f"FAIL: {len(fails)} of {len(checks)} checks")
         return 1
-    print(f"PASS: {len(notes)} checks")
+    print(f"PASS: {len(checks)} checks")
     return 0
 
 
