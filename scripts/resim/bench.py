@@ -95,6 +95,42 @@ class Instance:
         return c
 
 
+def internal_nodes(body, cell, pins):
+    """Nets of the .subckt `cell` that are no port: device terminals of its element lines (X: all
+    but the model name before the first parameter; M: four; R, C, L, D: two)."""
+    nodes, inside, lines = [], False, []
+    for ln in body.splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:]
+        else:
+            lines.append(ln)
+    for ln in lines:
+        t = ln.split()
+        if not t or t[0].startswith("*"):
+            continue
+        if t[0].lower() == ".subckt":
+            inside = len(t) > 1 and t[1] == cell
+            continue
+        if t[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        c = t[0][0].lower()
+        if c == "x":
+            terms = [x for x in t[1:] if "=" not in x][:-1]
+        elif c == "m":
+            terms = t[1:5]
+        elif c in "rcld":
+            terms = t[1:3]
+        else:
+            continue
+        for n in terms:
+            if n not in pins and n != "0" and n not in nodes:
+                nodes.append(n)
+    return nodes
+
+
 def _pwl(pts):
     return "PWL(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in pts) + ")"
 
@@ -140,7 +176,9 @@ def deck(items, netlist, cdef, corner, th, model_lib, cls):
                     lines.append(f"CL{k} {x.out[o]} 0 {it['load']}p")
             rel = it["related"]
             t_edge = starts[-1]
-            it["_t"] = (t_edge, ramps[-1], t_edge + ramps[-1] + SETTLE + it.get("extra", 0.0))
+            # window: past the definition's own settle time (a slow cell asks for more)
+            settle = max(SETTLE, cdef.char["settle_ns"] + 1.0)
+            it["_t"] = (t_edge, ramps[-1], t_edge + ramps[-1] + settle)
             tstop = max(tstop, it["_t"][2])
             cols = [f"v({x.inp[rel]})", f"i({cur['supply']})", f"i({cur[rel]})"] + [f"v({x.out[o]})" for o in cdef.outputs]
             vecs += cols
@@ -164,8 +202,12 @@ def deck(items, netlist, cdef, corner, th, model_lib, cls):
             for p in cdef.inputs:
                 lines.append(f"VI{k}_{p.lower()} {x.inp[p]} 0 {it['inputs'][p] * vdd}")
             if kind == "op":
+                # steered to the held state: every net at the settle transient's end, else the
+                # outputs at their logic values
                 for o, v in it["outputs"].items():
                     lines.append(f".nodeset v({x.out[o]})={v * vdd}")
+                for n, v in it.get("nodeset", {}).items():
+                    lines.append(f".nodeset v(x{k}.{n})={v:.6g}")
             vecs += [f"i({c})" for c in cur.values()] + [f"v({x.out[o]})" for o in cdef.outputs]
         elif kind == "settle":
             steps = it["steps"]
@@ -173,7 +215,9 @@ def deck(items, netlist, cdef, corner, th, model_lib, cls):
             for p in cdef.inputs:
                 lines.append(f"VI{k}_{p.lower()} {x.inp[p]} 0 " + _pwl([(t, v * vdd) for t, v in pts[p]]))
             tstop = max(tstop, SETTLE_TIMES_S[-1] * 1e9)
+            it["_nodes"] = internal_nodes(body, cdef.name, pins)
             vecs += [f"i({c})" for c in cur.values()] + [f"v({x.out[o]})" for o in cdef.outputs]
+            vecs += [f"v(x{k}.{n})" for n in it["_nodes"]]
         else:
             raise ValueError(f"unknown item kind {kind}")
     if cls in ("tran", "walk"):
@@ -291,6 +335,7 @@ def measure(items, netlist, cdef, corner, th, workdir, model_lib=ngutil.MODEL_LI
                 # currents at each settle sample; the figure is the last
                 samples = [{n: at(t, col(f"i({c})"), s * 1e9) for n, c in cur.items()} for s in SETTLE_TIMES_S]
                 res["samples"] = samples
+                res["nodes"] = {n: col(f"v(x{x.k}.{n})")[-1] for n in it.pop("_nodes")}
             currents = {n: col(f"i({c})")[k] for n, c in cur.items()}   # A into the + node of each source
             volts = {"supply": vdd, "ground": 0.0}
             volts.update({p: it_in * vdd for p, it_in in it.get("state_inputs", it.get("inputs", {})).items()})

@@ -55,7 +55,8 @@ POWER_REL, POWER_ABS = 0.15, 0.002        # 15 % or 2 fJ (pJ)
 CAP_REL = 0.10
 LEAK_REL = 0.05                           # Liberty vs bench, relative to the bench
 LEAK_AGREE = 0.02                         # the two bench solves
-KCL_REL = 1e-3
+LEAK_FLOOR_NW = 1e-6                      # 1 fW: below it a state's leakage is numerical noise
+KCL_REL, KCL_FLOOR_A = 1e-3, 1e-15
 LEVEL_TOL = 0.1                           # of vdd: a held / settled output level
 SMOOTH = 1.6
 # Internal energy of an output event = VPWR energy of the event minus the load's share; two
@@ -138,7 +139,7 @@ def leak_items(cdef):
     return ops, settles
 
 
-def measure_leakage(ck, cdef, cname, ops, settles):
+def measure_leakage(ck, cdef, cname, vdd, ops, settles):
     """Both solves of every state: held outputs, KCL, agreement. Returns the op figures (nW)."""
     figs = []
     for op, se in zip(ops, settles):
@@ -148,14 +149,14 @@ def measure_leakage(ck, cdef, cname, ops, settles):
             bad = {o: round(v, 3) for o, v in r["levels"].items() if abs(v - it["outputs"][o]) > LEVEL_TOL}
             ck.check(not bad, f"{cname} leak {w} {how} holds", f"{cname} leakage state {w} ({how}): outputs hold "
                      f"{it['outputs']}" + (f" (not: {bad} of vdd)" if bad else ""), "bench")
-            ck.check(abs(r["kcl_a"]) <= KCL_REL * r["max_a"] + 1e-18, f"{cname} leak {w} {how} kcl",
+            ck.check(abs(r["kcl_a"]) <= KCL_REL * r["max_a"] + KCL_FLOOR_A, f"{cname} leak {w} {how} kcl",
                      f"{cname} leakage state {w} ({how}): KCL, sum of source currents {r['kcl_a']:.3g} A "
                      f"of {r['max_a']:.3g} A", "bench")
         a, b = op["res"]["leak_nw"], se["res"]["leak_nw"]
         i1, i2 = (s["supply"] for s in se["res"]["samples"][-2:])
-        ck.check(close(i2, i1, 0.01, 1e-18), f"{cname} leak {w} settled", f"{cname} leakage state {w}: the "
+        ck.check(close(i2, i1, 0.01, LEAK_FLOOR_NW * 1e-9 / vdd), f"{cname} leak {w} settled", f"{cname} leakage state {w}: the "
                  f"transient's supply current settled ({i1:.4g} A, then {i2:.4g} A)", "bench")
-        ck.check(close(b, a, LEAK_AGREE, 0.0), f"{cname} leak {w} solves agree",
+        ck.check(close(b, a, LEAK_AGREE, LEAK_FLOOR_NW), f"{cname} leak {w} solves agree",
                  f"{cname} leakage state {w}: operating point {a:.5g} nW, transient settle {b:.5g} nW "
                  f"(within {LEAK_AGREE:.0%})", "bench")
         figs.append(a)
@@ -275,14 +276,18 @@ def check_lib(args, lib_path, spec, cdef):
     dcs = [] if cdef.sequential else [dict(kind="dc", inputs=dict(zip(cdef.inputs, v)))
                                       for v in cdef.input_space() if not cdef.is_forbidden(v)]
     tran = edge_items + cap_items
-    decks = [tran[0::2], tran[1::2], [walk] if walk else [], ops + dcs, settles]
-    run_decks(args, cdef, corner, decks, f"lib_{cname}")
+    # the settle transients first: their final nets steer each operating point to its state
+    run_decks(args, cdef, corner, [settles, tran[0::2]], f"lib_{cname}")
+    for op, se in zip(ops, settles):
+        op["nodeset"] = se["res"]["nodes"]
+    run_decks(args, cdef, corner, [tran[1::2], [walk] if walk else [], ops + dcs], f"lib2_{cname}")
     out = {"corner": cname, "arcs": [], "caps": [], "leak": [], "walk": walk["res"]["levels"] if walk else None}
 
     # ---- behaviour: which groups exist, sense, type, tables
     seen, unclear = observed_behaviour(cdef, walk) if walk else ({}, [])
-    ck.check(not unclear, f"{cname} walk levels", f"{cname} bench walk: every output settles to a rail each "
-             f"period" + (f" (not: {unclear[:4]})" if unclear else ""), "bench")
+    if walk:
+        ck.check(not unclear, f"{cname} walk levels", f"{cname} bench walk: every output settles to a rail each "
+                 f"period" + (f" (not: {unclear[:4]})" if unclear else ""), "bench")
     def_pairs = {(a["related"], a["output"]): a for a in arcs}
     tables = []
     for o in cdef.outputs:
@@ -429,7 +434,7 @@ def check_lib(args, lib_path, spec, cdef):
                  f"{lib_path}: area {area} equals the .mag FIXED_BBOX area {want:.6g} um^2", "area")
 
     # ---- leakage
-    meas = measure_leakage(ck, cdef, cname, ops, settles)
+    meas = measure_leakage(ck, cdef, cname, vdd, ops, settles)
     for op, se, m in zip(ops, settles, meas):
         out["leak"].append({"when": op["when"], "values": op["values"], "op_nw": m, "settle_nw": se["res"]["leak_nw"],
                             "currents_a": op["res"]["currents_a"]})
@@ -447,7 +452,7 @@ def check_lib(args, lib_path, spec, cdef):
                      "reachable state", "leakage")
             continue
         m = sum(meas[k] for k in match) / len(match)
-        ck.check(close(v, m, LEAK_REL, 0.0), f"{cname} leakage when {when}",
+        ck.check(close(v, m, LEAK_REL, LEAK_FLOOR_NW), f"{cname} leakage when {when}",
                  f"{cname} leakage_power when {when or '(none)'}: Liberty {v:.5g} nW, bench {m:.5g} nW "
                  f"({v / m if m else float('inf'):.3f}x; within {LEAK_REL:.0%})", "leakage")
     if states:
@@ -455,7 +460,7 @@ def check_lib(args, lib_path, spec, cdef):
         ck.check(not miss, f"{cname} leakage states covered", f"{lib_path}: every stable state has a leakage_power"
                  + (f" (none for {miss})" if miss else ""), "leakage")
     mean = sum(meas) / len(meas)
-    ck.check(total is not None and close(total, mean, LEAK_REL, 0.0), f"{cname} cell_leakage_power",
+    ck.check(total is not None and close(total, mean, LEAK_REL, LEAK_FLOOR_NW), f"{cname} cell_leakage_power",
              f"{cname} cell_leakage_power: Liberty {total} nW, bench mean of {len(meas)} states {mean:.5g} nW"
              + (f" ({total / mean:.3f}x; within {LEAK_REL:.0%})" if total and mean else ""), "leakage")
     out["leak_mean_nw"] = mean
