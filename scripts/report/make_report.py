@@ -1,17 +1,22 @@
 #!/usr/bin/env python3
-"""Write the per-cell report reports/<cell>.md from the build's figures.
+"""Write a cell's report (datasheet) reports/<cell>.md from its definition and the build's figures.
 
-  make_report.py [--cell yokecells__c2_1] [--out reports/yokecells__c2_1.md]
+  make_report.py --cell C [--out reports/C.md]
 
-Sources (all arguments, defaults in brackets):
+Every row comes from the definition (cells/<cell>/cell.yaml through scripts/cell/celldef.py):
+its pins, arcs, outputs, forbidden input states, targets and procedures. Sources (arguments,
+defaults in brackets):
   area       --lef  [build/lib/yokecells.lef]: MACRO SIZE width / site width (spec row.site_width_um)
-  delays     --lib  [lib/yokecells__<corner>.lib, each spec corner]: cell_rise / cell_fall of
-             A->Q and B->Q at the reference point (spec slew_index_ns[3], load_index_pf[4])
+  delays     --lib  [lib/yokecells__<corner>.lib, each spec corner]: cell_rise / cell_fall of every
+             arc edge at the reference point (spec slew_index_ns[3], load_index_pf[4])
   leakage    the same Liberty files: cell_leakage_power
-  swing      --sim-json [build/sim/<cell>/sim.json] from scripts/sim/sim_gate.py
-  energy     ngspice on --netlist [build/cells/<cell>/pex/<cell>.pex.spice]: VPWR energy of one
-             4-phase handshake A+ B+ (Q+) A- B- (Q-) at the reference load and slew
-  targets    spec targets.<cell>: rise/fall ratio band and A/B skew at tt, reference point
+  swing      --sim-json [build/sim/<cell>/sim.json] (scripts/sim/sim_gate.py): per output and corner
+  energy     ngspice on --netlist [build/cells/<cell>/pex/<cell>.pex.spice]: VPWR energy of one cycle
+             (celldef cycle(): from the start state, the shortest single-input sequence that takes
+             every output up and down and returns) at the reference load and slew
+  targets    cell.yaml targets: rise_fall_ratio (arcs with both edges), input_skew_max (two or
+             more inputs switching one output edge), swing_margin_v (every output, every corner)
+  procedures --procedures-json [build/sim/<cell>/procedures.json] for a cell whose kind has procedures
 Exit 0 written (targets met or not: the report says which), 2 bad input.
 """
 import argparse
@@ -24,10 +29,14 @@ import sys
 HERE = pathlib.Path(__file__).resolve().parent
 REPO = HERE.parents[1]
 sys.path.insert(0, str(REPO / "scripts" / "sim"))
+sys.path.insert(0, str(REPO / "scripts" / "cell"))
+sys.path.insert(0, str(REPO / "scripts" / "resim"))
+import celldef  # noqa: E402
+import figures  # noqa: E402
 import liberty  # noqa: E402
 import ngutil  # noqa: E402
 
-EDGE_GAP = 1.5  # ns between handshake edges
+EDGE_GAP = 1.5  # ns between cycle edges
 
 
 def rel(p):
@@ -50,56 +59,99 @@ def lef_size(lef, cell):
     return float(s.group(1)), float(s.group(2))
 
 
-def energy_deck(body, pins, cell, c, slew_full, load):
+def cycle_words(cdef, vectors):
+    """A+ B+ A- B- for the cycle's input changes."""
+    out = []
+    for a, b in zip(vectors, vectors[1:]):
+        out += [f"{p}{'+' if y else '-'}" for p, x, y in zip(cdef.inputs, a, b) if x != y]
+    return " ".join(out)
+
+
+def energy_deck(body, pins, cdef, c, vectors, slew_full, load):
+    """One cycle: vector k from k * EDGE_GAP (+0.5 ns), a linear ramp of slew_full per change."""
     vdd = c["vdd"]
-    t = [0.5 + k * EDGE_GAP for k in range(4)]   # A+, B+, A-, B-
-    end = t[3] + EDGE_GAP
+    t = [0.5 + k * EDGE_GAP for k in range(len(vectors))]
+    end = t[-1] + EDGE_GAP
+    conn = {p: f"in_{p.lower()}" for p in cdef.inputs}
+    conn.update({o: f"out_{o.lower()}" for o in cdef.outputs})
+    for p in cdef.ports:
+        if p.role in ("power", "nwell"):
+            conn[p.name] = "vdd"
+        elif p.role in ("ground", "pwell"):
+            conn[p.name] = "0"
+    src = []
+    for i, p in enumerate(cdef.inputs):
+        pts = [f"0 {vectors[0][i] * vdd}"]
+        for k in range(1, len(vectors)):
+            if vectors[k][i] != vectors[k - 1][i]:
+                pts += [f"{t[k]}n {vectors[k - 1][i] * vdd}", f"{t[k] + slew_full:.5f}n {vectors[k][i] * vdd}"]
+        src.append(f"VIN_{p} in_{p.lower()} 0 PWL({' '.join(pts)})")
+    loads = [f"CL_{o} out_{o.lower()} 0 {load}p" for o in cdef.outputs]
+    meas = [f".meas tran lvl_{o.lower()} FIND v(out_{o.lower()}) AT={end - 0.05}n" for o in cdef.outputs]
+    x = ngutil.instance("XC", cdef.name, pins, conn)
+    return "\n".join([f"* report: cycle energy of {cdef.name} at {c['name']}", f".lib {ngutil.MODEL_LIB} {c['model']}",
+                      body, f".temp {c['temp']}", f"VSUP vdd 0 {vdd}", *src, x, *loads,
+                      f".tran 1p {end}n 0 5p", f".meas tran qsup INTEG i(vsup) FROM={t[1] - 0.1}n TO={end}n",
+                      *meas, ".end"]) + "\n"
 
-    def pwl(t_up, t_dn):
-        return (f"PWL(0 0 {t_up}n 0 {t_up + slew_full:.5f}n {vdd} {t_dn}n {vdd} "
-                f"{t_dn + slew_full:.5f}n 0)")
-    x = ngutil.instance("XC", cell, pins, {"A": "a", "B": "b", "VGND": "0", "VNB": "0",
-                                           "VPB": "vdd", "VPWR": "vdd", "Q": "q"})
-    return f"""* report: handshake energy of {cell} at {c['name']}
-.lib {ngutil.MODEL_LIB} {c['model']}
-{body}
-.temp {c['temp']}
-VSUP vdd 0 {vdd}
-VA a 0 {pwl(t[0], t[2])}
-VB b 0 {pwl(t[1], t[3])}
-{x}
-CL q 0 {load}p
-.tran 1p {end}n 0 5p
-.meas tran qsup INTEG i(vsup) FROM={t[0] - 0.1}n TO={end}n
-.meas tran qhi FIND v(q) AT={t[2] - 0.05}n
-.meas tran qlo FIND v(q) AT={end - 0.05}n
-.end
-"""
 
-
-def measure_energy(netlist, cell, c, slew_full, load, workdir):
-    body, pins = ngutil.netlist_text(netlist, cell)
-    out = ngutil.run_ngspice(energy_deck(body, pins, cell, c, slew_full, load), workdir, "energy")
+def measure_energy(netlist, cdef, c, vectors, slew_full, load, workdir):
+    body, pins = ngutil.netlist_text(netlist, cdef.name)
+    out = ngutil.run_ngspice(energy_deck(body, pins, cdef, c, vectors, slew_full, load), workdir, "energy")
     vals = {}
-    for k in ("qsup", "qhi", "qlo"):
+    for k in ["qsup"] + [f"lvl_{o.lower()}" for o in cdef.outputs]:
         m = re.search(rf"^{k}\s*=\s*([-+0-9.eE]+)", out, re.M)
         if not m:
             raise ngutil.SimError(f"{workdir}: no .meas {k} in ngspice output")
         vals[k] = float(m.group(1))
-    if not (vals["qhi"] > 0.9 * c["vdd"] and vals["qlo"] < 0.1 * c["vdd"]):
-        raise ngutil.SimError(f"{workdir}: Q did not complete the handshake ({vals})")
+    want = cdef.outputs_of(*cdef.start())
+    for o, w in zip(cdef.outputs, want):
+        if abs(vals[f"lvl_{o.lower()}"] - w * c["vdd"]) > 0.1 * c["vdd"]:
+            raise ngutil.SimError(f"{workdir}: {o} did not return to {w} at the cycle's end ({vals})")
     return -vals["qsup"] * c["vdd"] * 1e12   # C * V -> pJ
 
 
-def build(a):
-    spec = ngutil.read_spec(a.spec)
-    cell = a.cell
+def sim_levels(sim, corner, out, one_output):
+    """(high_v, low_v) of one output at one corner from the sim gate's JSON."""
+    c = sim["corners"].get(corner)
+    if not c:
+        return None
+    if "outputs" in c:
+        r = c["outputs"].get(out)
+        return None if r is None else (r.get("high_v"), r.get("low_v"))
+    return (c.get("high_v"), c.get("low_v")) if one_output else None
+
+
+def pin_rows(cdef):
+    """Per input: what drives, which edges act (active level) and what they do."""
+    arcs = cdef.arcs()
+    rows = []
+    for p in cdef.ports:
+        if p.role != "signal":
+            continue
+        if p.direction == "output":
+            rows.append((p.name, "output", "", "", ""))
+            continue
+        eff = {True: [], False: []}
+        for a in arcs:
+            for e in a["edges"]:
+                if e["related"] == p.name:
+                    eff[e["related_rises"]].append(f"{e['output']} {figures.edge_word(e['output_rises'])} ({a['type']})")
+        level = {(True, True): "both edges", (True, False): "active high", (False, True): "active low",
+                 (False, False): "none"}[(bool(eff[True]), bool(eff[False]))]
+        what = "; ".join(f"{p.name} {figures.edge_word(r)}: {', '.join(eff[r])}" for r in (True, False) if eff[r])
+        rows.append((p.name, "input", p.drives, level, what))
+    return rows
+
+
+def build(a, cdef):
+    spec = celldef.read_spec(a.spec)
+    cell = cdef.name
     ch = spec["characterization"]
-    slew, load = float(ch["slew_index_ns"][3]), float(ch["load_index_pf"][4])
+    si, li = figures.REF_POINT
+    slew, load = float(ch["slew_index_ns"][si]), float(ch["load_index_pf"][li])
     site = float(spec["row"]["site_width_um"])
-    tgt = spec["targets"].get(cell)
-    if not tgt:
-        raise ngutil.SimError(f"{a.spec}: no targets.{cell}")
+    tgt = cdef.targets
     corners = list(spec["corners"])
     libs = {}
     for path in a.lib or [REPO / "lib" / f"yokecells__{c}.lib" for c in corners]:
@@ -116,83 +168,143 @@ def build(a):
         raise ngutil.SimError(f"{a.sim_json}: {e}")
     if not sim.get("pass"):
         raise ngutil.SimError(f"{a.sim_json}: the sim gate did not pass; no swing figure to report")
+    procs = None
+    if cdef.procedures:
+        try:
+            procs = json.loads(pathlib.Path(a.procedures_json).read_text())
+        except (OSError, ValueError) as e:
+            raise ngutil.SimError(f"{a.procedures_json}: {e} (the cell has procedures: "
+                                  f"{', '.join(cdef.procedures)})")
+    want = figures.expected(cdef, corners)
     w, h = lef_size(a.lef, cell)
     rows = [("area_sites", "all", f"{w / site:.4g}", f"sites (LEF width {w:g} um / {site:g} um)"),
             ("area_um2", "all", f"{w * h:.4f}", "um^2")]
+    edges = figures.arc_edges(cdef)
     delays = {}
     for c in corners:
-        lib = libs[c]
-        for p in ("A", "B"):
-            for e in ("rise", "fall"):
-                v = lib.arc_table(cell, "Q", p, f"cell_{e}").at(slew, load)
-                delays[(c, p, e)] = v
-                rows.append((f"delay_{p.lower()}_q_{e}", c, f"{v:.4f}", "ns"))
+        for e in edges:
+            kind = "cell_rise" if e["output_rises"] else "cell_fall"
+            v = libs[c].arc_table(cell, e["output"], e["related"], kind).at(slew, load)
+            delays[(c, e["related"], e["output"], e["output_rises"])] = v
+            rows.append((figures.delay_name(e["related"], e["output"], e["output_rises"]), c, f"{v:.4f}", "ns"))
+    cycle = cdef.cycle()
     th_lo, th_hi = float(ch["slew_lower_pct"]) / 100, float(ch["slew_upper_pct"]) / 100
-    # two ngspice runs at most at once
-    with concurrent.futures.ThreadPoolExecutor(2) as ex:
-        energies = list(ex.map(lambda c: measure_energy(a.netlist, cell, ngutil.corner(spec, c, a.spec),
-                                                        slew / (th_hi - th_lo), load, pathlib.Path(a.workdir) / c),
-                               corners))
-    for c, e in zip(corners, energies):
-        rows.append(("energy_cycle", c, f"{e:.4g}", "pJ per 4-phase cycle (VPWR)"))
+    if cycle:
+        with concurrent.futures.ThreadPoolExecutor(2) as ex:   # two ngspice runs at most at once
+            energies = list(ex.map(lambda c: measure_energy(a.netlist, cdef, ngutil.corner(spec, c, a.spec), cycle,
+                                                            slew / (th_hi - th_lo), load, pathlib.Path(a.workdir) / c),
+                                   corners))
+        for c, e in zip(corners, energies):
+            rows.append(("energy_cycle", c, f"{e:.4g}", "pJ per cycle (VPWR)"))
     for c in corners:
         total, _ = libs[c].leakage(cell)
         if total is None:
             raise ngutil.SimError(f"{libs[c].path}: no cell_leakage_power for {cell}")
         rows.append(("leakage", c, f"{total:.4g}", "nW (cell_leakage_power)"))
+    swing = {}
     for c in corners:
-        r = sim["corners"].get(c)
-        if not r:
-            raise ngutil.SimError(f"{a.sim_json}: no corner {c}")
-        rows.append(("swing_high", c, f"{r['high_v']:.4f}", f"V (vdd {r['vdd']:g})"))
-        rows.append(("swing_low", c, f"{r['low_v']:.4f}", "V"))
+        for o in cdef.outputs:
+            lv = sim_levels(sim, c, o, len(cdef.outputs) == 1)
+            if lv is None:
+                raise ngutil.SimError(f"{a.sim_json}: no levels of {o} at corner {c}")
+            hi, lo = figures.swing_names(o)
+            for name, v in ((hi, lv[0]), (lo, lv[1])):
+                if (name, c) in want:
+                    if v is None:
+                        raise ngutil.SimError(f"{a.sim_json}: no {name} at corner {c}")
+                    swing[(name, c)] = v
+                    rows.append((name, c, f"{v:.4f}", f"V (vdd {sim['corners'][c]['vdd']:g})" if name == hi else "V"))
     tt = corners[0]
-    lo, hi = (float(x) for x in tgt["rise_fall_ratio"])
-    skew_max = float(tgt["ab_skew_max"])
     checks = []
-    for p in ("A", "B"):
-        ratio = delays[(tt, p, "rise")] / delays[(tt, p, "fall")]
-        rows.append((f"rise_fall_ratio_{p.lower()}", tt, f"{ratio:.3f}", "rise / fall delay"))
-        checks.append((f"rise/fall ratio {p}->Q", f"{lo:g} .. {hi:g}", f"{ratio:.3f}", lo <= ratio <= hi))
-    for e in ("rise", "fall"):
-        da, db = delays[(tt, "A", e)], delays[(tt, "B", e)]
-        skew = abs(da - db) / ((da + db) / 2)
-        rows.append((f"ab_skew_{e}", tt, f"{skew:.3f}", f"abs(A-B) / mean, {e}"))
-        checks.append((f"A/B skew, {e}", f"<= {skew_max:g}", f"{skew:.3f}", skew <= skew_max))
+    if figures.ratio_arcs(cdef):
+        lo, hi = (float(x) for x in tgt["rise_fall_ratio"])
+        for arc in figures.ratio_arcs(cdef):
+            p, o = arc["related"], arc["output"]
+            ratio = delays[(tt, p, o, True)] / delays[(tt, p, o, False)]
+            rows.append((figures.ratio_name(p, o), tt, f"{ratio:.3f}", "rise / fall delay"))
+            checks.append((f"rise/fall ratio {p}->{o}", f"{lo:g} .. {hi:g}", f"{ratio:.3f}", lo <= ratio <= hi))
+    for o, r, rel_pins in figures.skew_groups(cdef):
+        skew_max = float(tgt["input_skew_max"])
+        ds = [delays[(tt, p, o, r)] for p in rel_pins]
+        skew = (max(ds) - min(ds)) / (sum(ds) / len(ds))
+        rows.append((figures.skew_name(o, r), tt, f"{skew:.3f}", f"(max-min)/mean of {', '.join(rel_pins)}->{o}, "
+                     f"{figures.edge_word(r)}"))
+        checks.append((f"input skew {'/'.join(rel_pins)}->{o} {figures.edge_word(r)}", f"<= {skew_max:g}",
+                       f"{skew:.3f}", skew <= skew_max))
+    got = {(k, c) for k, c, _, _ in rows}
+    if got != set(want):
+        raise ngutil.SimError(f"report rows {sorted(got ^ set(want))} differ from the definition's figures")
+    if "swing_margin_v" in tgt:
+        margin = float(tgt["swing_margin_v"])
+        for c in corners:
+            vdd = float(sim["corners"][c]["vdd"])
+            for o in cdef.outputs:
+                hi, lo = figures.swing_names(o)
+                dh = vdd - swing[(hi, c)] if (hi, c) in swing else None
+                dl = swing[(lo, c)] if (lo, c) in swing else None
+                ok = all(d is None or d <= margin for d in (dh, dl))
+                shown = " / ".join("-" if d is None else f"{d:.4f}" for d in (dh, dl))
+                checks.append((f"swing of {o} within {margin:g} V of the rails, {c}", f"{margin:g} V",
+                               f"{shown} V", ok))
 
-    out = [f"# {cell}: 2-input symmetric C-element, drive 1", "",
-           "Written by `scripts/report/make_report.py` (regenerated and compared by tests/test_report.py;",
-           "re-measured by tests/test_resim.py). Do not edit by hand.", "",
+    desc = cdef.description or cdef.kind
+    out = [f"# {cell}: {desc}", "",
+           "Written by `scripts/report/make_report.py` from cells/" + cell + "/cell.yaml (regenerated and "
+           "compared by tests/test_report.py;", "re-measured by tests/test_resim.py). Do not edit by hand.", "",
            "Sources:",
+           f"- definition: {rel(cdef.path)} (kind {cdef.kind})",
            f"- Liberty: {', '.join(rel(libs[c].path) for c in corners)}",
-           f"- sim gate: {rel(a.sim_json)} (scripts/sim/sim_gate.py on {rel(sim['netlist'])})",
-           f"- energy: ngspice on {rel(a.netlist)} with libs.tech/combined/sky130.lib.spice",
-           f"- area: {rel(a.lef)}", "",
-           f"Delays, ratio and skew at the reference point: input slew {slew:g} ns, load {load:g} pF "
-           "(spec slew index 3, load index 4).",
-           f"Energy: one 4-phase handshake A+ B+ (Q+) A- B- (Q-), handshake load {load:g} pF, input slew {slew:g} ns "
-           f"(20-80 %), edges {EDGE_GAP:g} ns apart; VPWR energy including the load's C*V^2.",
-           f"Swing: settled Q at the end of each {sim['period_ns']:g} ns vector period, load {sim['load_pf']:g} pF "
-           f"(high = lowest high sample, low = highest low sample).", "",
-           "## Figures", "", "| figure | corner | value | unit |", "|---|---|---|---|"]
+           f"- sim gate: {rel(a.sim_json)} (scripts/sim/sim_gate.py on {rel(sim.get('netlist', a.netlist))})"]
+    if cycle:
+        out.append(f"- energy: ngspice on {rel(a.netlist)} with libs.tech/combined/sky130.lib.spice")
+    if procs is not None:
+        out.append(f"- procedures: {rel(a.procedures_json)}")
+    out += [f"- area: {rel(a.lef)}", ""]
+    if edges:
+        out.append(f"Delays, ratio and skew at the reference point: input slew {slew:g} ns, load {load:g} pF "
+                   f"(spec slew index {si}, load index {li}).")
+    if cycle:
+        out.append(f"Energy: one cycle {cycle_words(cdef, cycle)} (from the start state, the shortest sequence of "
+                   f"single-input changes that takes every output up and down and returns), cycle load {load:g} pF, "
+                   f"input slew {slew:g} ns (20-80 %); the load on every output, changes {EDGE_GAP:g} ns apart; VPWR "
+                   "energy including the loads' C*V^2.")
+    out += [f"Swing: settled outputs at the end of each {sim.get('period_ns', 0):g} ns vector period, load "
+            f"{sim.get('load_pf', 0):g} pF (high = lowest high sample, low = highest low sample).", "",
+            "## Pins", "", "| pin | direction | drives | active level | what its edges do |", "|---|---|---|---|---|"]
+    out += [f"| {n} | {d} | {dr or '-'} | {lv or '-'} | {wh or '-'} |" for n, d, dr, lv, wh in pin_rows(cdef)]
+    out.append("")
+    if cdef.forbidden:
+        out.append("Forbidden input states: " + ", ".join(f"`{e.text}`" for e in cdef.forbidden)
+                   + " (outputs unknown: the Verilog model drives X).")
+    else:
+        out.append("Forbidden input states: none.")
+    out += ["", "## Figures", "", "| figure | corner | value | unit |", "|---|---|---|---|"]
     out += [f"| `{k}` | {c} | {v} | {u} |" for k, c, v, u in rows]
-    out += ["", f"## Targets (spec/yokecells.yaml targets.{cell}, corner {tt})", "",
-            "| target | band | measured | met |", "|---|---|---|---|"]
-    out += [f"| {n} | {b} | {m} | {'yes' if ok else 'NO (GAPS.md)'} |" for n, b, m, ok in checks]
-    margin = float(tgt["swing_margin_v"])
-    for c in corners:
-        r = sim["corners"][c]
-        ok = r["vdd"] - r["high_v"] <= margin and r["low_v"] <= margin
-        out.append(f"| swing within {margin:g} V of the rails, {c} | {margin:g} V | "
-                   f"{r['vdd'] - r['high_v']:.4f} / {r['low_v']:.4f} V | {'yes' if ok else 'NO (GAPS.md)'} |")
+    if checks:
+        out += ["", f"## Targets (cells/{cell}/cell.yaml targets; ratio and skew at {tt})", "",
+                "| target | band | measured | met |", "|---|---|---|---|"]
+        out += [f"| {n} | {b} | {m} | {'yes' if ok else 'NO (GAPS.md)'} |" for n, b, m, ok in checks]
+    if procs is not None:
+        out += ["", f"## Procedures of kind {cdef.kind} (scripts/sim procedures; tests/test_procedures.py)", "",
+                "| procedure | corner | pass | figures |", "|---|---|---|---|"]
+        for name in cdef.procedures:
+            pr = (procs.get("procedures") or {}).get(name)
+            if pr is None:
+                raise ngutil.SimError(f"{a.procedures_json}: no result of procedure {name}")
+            for c, r in sorted((pr.get("corners") or {}).items()):
+                nums = ", ".join(f"{k} {v:.4g}" for k, v in sorted(r.items())
+                                 if isinstance(v, (int, float)) and not isinstance(v, bool))
+                out.append(f"| {name} | {c} | {'yes' if r.get('pass') else 'NO'} | {nums or '-'} |")
     return "\n".join(out) + "\n"
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--cell", default="yokecells__c2_1")
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--celldef", help="the cell's cell.yaml (default cells/<cell>/cell.yaml)")
     ap.add_argument("--lib", action="append", help="Liberty per corner (name holds the corner)")
     ap.add_argument("--sim-json")
+    ap.add_argument("--procedures-json")
     ap.add_argument("--netlist")
     ap.add_argument("--lef", default=str(REPO / "build" / "lib" / "yokecells.lef"))
     ap.add_argument("--spec", default=str(REPO / "spec" / "yokecells.yaml"))
@@ -200,16 +312,18 @@ def main(argv=None):
     ap.add_argument("--out")
     a = ap.parse_args(argv)
     a.sim_json = a.sim_json or str(REPO / "build" / "sim" / a.cell / "sim.json")
+    a.procedures_json = a.procedures_json or str(REPO / "build" / "sim" / a.cell / "procedures.json")
     a.netlist = a.netlist or str(REPO / "build" / "cells" / a.cell / "pex" / f"{a.cell}.pex.spice")
     a.workdir = a.workdir or str(REPO / "build" / "report" / a.cell)
     a.out = a.out or str(REPO / "reports" / f"{a.cell}.md")
-    for f in [a.netlist, a.lef, a.spec, a.sim_json] + (a.lib or []):
+    for f in [a.netlist, a.lef, a.spec, a.sim_json] + (a.lib or []) + ([a.celldef] if a.celldef else []):
         if not pathlib.Path(f).is_file():
             print(f"error: {f}: no such file", file=sys.stderr)
             return 2
     try:
-        text = build(a)
-    except (ngutil.SimError, liberty.LibertyError) as e:
+        cdef = celldef.load(a.celldef or a.cell)
+        text = build(a, cdef)
+    except (ngutil.SimError, liberty.LibertyError, celldef.CellError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     ngutil.atomic_write(a.out, text)

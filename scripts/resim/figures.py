@@ -64,8 +64,11 @@ def expected(cdef, corners):
             figs[("energy_cycle", c)] = "energy"
         figs[("leakage", c)] = "leakage"
         for o in cdef.outputs:
-            hi, lo = swing_names(o)
-            figs[(hi, c)] = figs[(lo, c)] = "swing"
+            # a level the output takes in some stable state (a tie's HI is never low)
+            levels = {s["outputs"][o] for s in cdef.stable_states()}
+            for name, v in zip(swing_names(o), (1, 0)):
+                if v in levels:
+                    figs[(name, c)] = "swing"
     tt = corners[0]
     for a in ratio_arcs(cdef):
         figs[(ratio_name(a["related"], a["output"]), tt)] = "ratio"
