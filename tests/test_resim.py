@@ -1,9 +1,15 @@
 """resim: an ngspice bench written apart from the characterizer (ideal PWL ramps sized by the
-20-80 definition, Python measurements on printed waveforms) re-measures the committed Liberty
-and the per-cell report; deliberately wrong Liberty copies (5.5 % off, one delay halved, a
-factor 2, swapped rise/fall, swapped sense, min for max) are caught."""
+20-80 definition, Python measurements on printed waveforms, leakage by two independent solves at
+gmin <= 1e-15) re-measures every cell's committed Liberty and report. Deliberately wrong Liberty
+copies (an entry 5.5 % off, one delay halved, a table x2, swapped rise/fall, swapped sense, a
+wrong timing_type, min for max, leakage 6 % off, a wrong function) are caught; copies just
+inside the limits pass.
+
+Everything is derived from the cell definitions (conftest CELLS, cell_def): the pin, arc, edge
+and table of each case are taken from the definition (the first arc, its first edge, ...); no
+cell or pin is named here."""
+import functools
 import json
-import pathlib
 import re
 import shutil
 import subprocess
@@ -11,237 +17,414 @@ import sys
 
 import pytest
 
-from conftest import BUILD, REPO, make
+from conftest import BUILD, CELLS, CORNERS, REPO, cell_def, cells_where, make
 
 sys.path.insert(0, str(REPO / "scripts" / "resim"))
 sys.path.insert(0, str(REPO / "scripts" / "sim"))
+import figures  # noqa: E402
 import libedit  # noqa: E402
 import liberty  # noqa: E402
-import ngutil  # noqa: E402
+import resim as resim_mod  # noqa: E402
 
-CELL = "yokecells__c2_1"
 RESIM = REPO / "scripts" / "resim" / "resim.py"
-PEX = BUILD / "cells" / CELL / "pex" / f"{CELL}.pex.spice"
-MAG = BUILD / "cells" / CELL / f"{CELL}.mag"
-TT = REPO / "lib" / "yokecells__tt_025C_1v80.lib"
-SS = REPO / "lib" / "yokecells__ss_100C_1v60.lib"
-REPORT = REPO / "reports" / f"{CELL}.md"
-WORK = BUILD / "resim" / CELL
-CACHE = WORK / "cache"
-DAMAGE_HALVED = BUILD / "damage" / "damage_liberty_halved"
-SPEC = ngutil.read_spec(REPO / "spec" / "yokecells.yaml")
+LIBS = {c: REPO / "lib" / f"yokecells__{c}.lib" for c in CORNERS}
+TT = LIBS[CORNERS[0]]
+SPEC = resim_mod.celldef.read_spec(REPO / "spec" / "yokecells.yaml")
 S = SPEC["characterization"]["slew_index_ns"]
 L = SPEC["characterization"]["load_index_pf"]
+ARC_CELLS = cells_where(lambda c: bool(c.arcs()))
 
 
-def resim(*args, tag="run"):
-    return subprocess.run([sys.executable, str(RESIM), "--netlist", str(PEX), "--cell", CELL, "--mag", str(MAG),
-                           "--workdir", str(WORK / tag), "--cache", str(CACHE), *map(str, args)],
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+def pex(cell):
+    return BUILD / "cells" / cell / "pex" / f"{cell}.pex.spice"
 
 
-@pytest.fixture(scope="module")
-def pex(kit):
-    make(str(PEX.relative_to(REPO)), str(MAG.relative_to(REPO)))
-    # waveforms of an older netlist are never reused: the cache key holds the deck text,
-    # which includes the netlist, but keep the folder small
-    if CACHE.exists():
-        shutil.rmtree(CACHE)
-    return PEX
+def mag(cell):
+    return BUILD / "cells" / cell / f"{cell}.mag"
 
 
-@pytest.fixture(scope="module")
-def tt_run(pex):
-    assert TT.is_file(), f"{TT} is not committed yet"
-    out = WORK / "tt.json"
-    p = resim("--lib", TT, "--out", out, tag="tt")
+def work(cell):
+    return BUILD / "resim" / cell
+
+
+def resim(cell, *args, tag="run", out=None):
+    cmd = [sys.executable, str(RESIM), "--cell", cell, "--netlist", str(pex(cell)), "--mag", str(mag(cell)),
+           "--workdir", str(work(cell) / tag), "--cache", str(work(cell) / "cache"), *map(str, args)]
+    if out:
+        cmd += ["--out", str(out)]
+    return subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+
+@functools.lru_cache(maxsize=None)
+def prepared(cell):
+    """The cell's extraction and layout, built once; old waveforms dropped (the cache key holds
+    the deck text, netlist included, but the folder is kept small)."""
+    make(str(pex(cell).relative_to(REPO)), str(mag(cell).relative_to(REPO)))
+    if (work(cell) / "cache").exists():
+        shutil.rmtree(work(cell) / "cache")
+    return True
+
+
+def has_cell(lib, cell):
+    return lib.is_file() and re.search(r'cell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)', lib.read_text())
+
+
+@functools.lru_cache(maxsize=None)
+def base_run(cell, corner):
+    """resim on the committed Liberty of one corner: (CompletedProcess, result JSON)."""
+    prepared(cell)
+    lib = LIBS[corner]
+    assert has_cell(lib, cell), f"{lib} has no cell {cell} yet (make char lib-update)"
+    out = work(cell) / f"base_{corner}.json"
+    p = resim(cell, "--lib", lib, tag=f"base_{corner}", out=out)
+    assert p.returncode in (0, 1), p.stdout[-3000:]
+    return p, json.loads(out.read_text())
+
+
+def failures_of(cell, lib, tag):
+    """resim on a Liberty copy: (CompletedProcess, failing check keys, the JSON)."""
+    out = work(cell) / f"{tag}.json"
+    if out.exists():
+        out.unlink()
+    p = resim(cell, "--lib", lib, tag=tag, out=out)
+    assert p.returncode in (0, 1), p.stdout[-3000:]
+    res = json.loads(out.read_text())
+    return p, set(res["failures"]), res
+
+
+@functools.lru_cache(maxsize=None)
+def baseline(cell):
+    """The damage cases' starting point: the committed tt Liberty with its leakage entries set to
+    the bench's (today's file may fail leakage; a leakage damage must still show), and the checks
+    it fails."""
+    dst = work(cell) / "baseline" / TT.name
+    leak_copy(cell, TT, dst, 0.0)
+    _, fails, _ = failures_of(cell, dst, "baseline")
+    return dst, frozenset(fails)
+
+
+def new_failures(cell, lib, tag):
+    """Failing checks of a copy that the baseline does not fail."""
+    _, base = baseline(cell)
+    p, fails, _ = failures_of(cell, lib, tag)
+    return p, fails - base
+
+
+def first_arc(cell):
+    a = cell_def(cell).arcs()[0]
+    return a, a["edges"][0]
+
+
+def table_of(rises, kind):
+    return {"delay": resim_mod.TIMING_TABLES[rises][0], "transition": resim_mod.TIMING_TABLES[rises][1],
+            "power": resim_mod.POWER_TABLE[rises]}[kind]
+
+
+# ---------------------------------------------------------------- the committed files
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", CELLS)
+def test_resim_liberty(kit, cell, corner):
+    p, res = base_run(cell, corner)
     print(p.stdout[-5000:])
-    return p, json.loads(out.read_text()) if out.exists() else None
+    assert p.returncode == 0 and not res["failures"], p.stdout[-5000:]
+    # every arc edge was measured at every diagonal point and the reference point
+    n_points = len(set([(i, i) for i in range(min(len(S), len(L)))] + [figures.REF_POINT]))
+    arcs = res["libs"][str(LIBS[corner])]["arcs"]
+    assert len(arcs) == n_points * len(figures.arc_edges(cell_def(cell)))
 
 
-def bench_delay(res, pin, edge, i, j):
-    arcs = res["libs"][str(TT)]["arcs"]
-    a = [x for x in arcs if x["pin"] == pin and x["edge"] == edge and x["slew"] == S[i] and x["load"] == L[j]]
-    assert len(a) == 1
-    return a[0]["meas"]["delay"]
-
-
-def test_resim_tt_liberty(tt_run):
-    p, res = tt_run
-    assert p.returncode == 0, p.stdout[-5000:]
-    assert res["checks"] > 150 and not res["failures"]
-
-
-def test_resim_ss_liberty(pex):
-    assert SS.is_file(), f"{SS} is not committed yet"
-    p = resim("--lib", SS, tag="ss")
-    assert p.returncode == 0, p.stdout[-5000:]
-
-
-def test_resim_report(pex):
-    assert REPORT.is_file(), f"{REPORT} is not committed yet"
-    p = resim("--report", REPORT, "--mag", MAG, "-v", tag="report")
+@pytest.mark.parametrize("cell", CELLS)
+def test_resim_report(kit, cell):
+    report = REPO / "reports" / f"{cell}.md"
+    assert report.is_file(), f"{report} is not committed yet (make report-update)"
+    prepared(cell)
+    out = work(cell) / "report.json"
+    p = resim(cell, "--report", report, tag="report", out=out)
     print(p.stdout[-5000:])
     assert p.returncode == 0, p.stdout[-5000:]
-    # every figure of the report's table was re-measured (area, delays, energy, leakage, swing,
-    # ratio, skew)
-    figs = re.findall(r"^\|\s*`([a-z0-9_]+)`\s*\|\s*([\w\-]+)", REPORT.read_text(), re.M)
-    ok_lines = [ln for ln in p.stdout.splitlines() if ln.startswith("ok ")]
-    for key, corner in figs:
-        want = {"area_sites": " sites, .mag FIXED_BBOX gives", "area_um2": " um^2, .mag FIXED_BBOX gives"}.get(
-            key, f" {key} {corner}: report ")
-        assert any(want in ln for ln in ok_lines), f"figure {key} at {corner} was not re-measured"
+    # every figure of the report's table was re-measured by name
+    checks = {c["key"] for c in json.loads(out.read_text())["checks"] if c["ok"]}
+    rows = re.findall(r"^\|\s*`([a-z0-9_]+)`\s*\|\s*([\w\-]+)", report.read_text(), re.M)
+    assert rows
+    missing = [(k, c) for k, c in rows if f"report {k} {c}" not in checks]
+    assert not missing, f"figures not re-measured: {missing}"
 
 
-def run_copy(tmp_path, lib, tag):
-    return resim("--lib", lib, tag=tag)
+# ---------------------------------------------------------------- tolerances, both sides
+
+def ref_delay(cell, res):
+    a, e = first_arc(cell)
+    i, j = figures.REF_POINT
+    m = [x for x in res["libs"][str(TT)]["arcs"] if x["related"] == e["related"] and x["output"] == e["output"]
+         and x["output_rises"] == e["output_rises"] and tuple(x["idx"]) == (i, j)]
+    assert len(m) == 1
+    return e, table_of(e["output_rises"], "delay"), m[0]["meas"]["delay"]
 
 
 @pytest.mark.parametrize("factor", [1.055, 0.945])
-def test_arc_5p5_percent_off_fails(tt_run, tmp_path, factor):
-    """The re-simulated A->Q rise at the reference point set 5.5 % off the bench value."""
-    _, res = tt_run
-    d = bench_delay(res, "A", "rise", 3, 4)
+@pytest.mark.parametrize("cell", ARC_CELLS)
+def test_arc_5p5_percent_off_fails(kit, tmp_path, cell, factor):
+    """The first arc's first edge at the reference point set 5.5 % off the bench value."""
+    _, res = base_run(cell, CORNERS[0])
+    e, table, d = ref_delay(cell, res)
     bad = tmp_path / TT.name
-    libedit.edit_entry(TT, bad, CELL, "A", "cell_rise", 3, 4, lambda v: d * factor)
-    p = run_copy(tmp_path, bad, "off5p5")
-    assert p.returncode == 1, p.stdout[-3000:]
-    assert re.search(r"FAIL .*A->Q cell_rise at slew 0\.122474 load 0\.0110852", p.stdout), p.stdout[-3000:]
+    libedit.edit_entry(baseline(cell)[0], bad, cell, e["related"], table, *figures.REF_POINT, lambda v: d * factor, e["output"])
+    p, new = new_failures(cell, bad, "off5p5")
+    key = f"{CORNERS[0]} {e['related']}->{e['output']} {table} {tuple(figures.REF_POINT)}"
+    assert key in new, f"{key} not failed: {sorted(new)}\n{p.stdout[-3000:]}"
 
 
-def test_arc_4p5_percent_off_passes(tt_run, tmp_path):
-    """Inside the tolerance (5 %): the same edit at 4.5 % is accepted (the check is not blind)."""
-    _, res = tt_run
-    d = bench_delay(res, "A", "rise", 3, 4)
+@pytest.mark.parametrize("cell", ARC_CELLS)
+def test_arc_4p5_percent_off_passes(kit, tmp_path, cell):
+    """Inside the tolerance (5 %): the same edit at 4.5 % adds no failure (the check is not blind)."""
+    _, res = base_run(cell, CORNERS[0])
+    e, table, d = ref_delay(cell, res)
     ok = tmp_path / TT.name
-    libedit.edit_entry(TT, ok, CELL, "A", "cell_rise", 3, 4, lambda v: d * 1.045)
-    p = run_copy(tmp_path, ok, "off4p5")
-    assert p.returncode == 0, p.stdout[-3000:]
+    libedit.edit_entry(baseline(cell)[0], ok, cell, e["related"], table, *figures.REF_POINT, lambda v: d * 1.045, e["output"])
+    p, new = new_failures(cell, ok, "off4p5")
+    assert not new, f"{sorted(new)}\n{p.stdout[-3000:]}"
 
 
-def halved_copies(tmp_path):
-    """The characterizer's damaged copy when it exists, else our own: one delay halved at
-    table corners and inside, on each arc and edge."""
-    own = list(DAMAGE_HALVED.glob("**/*tt_025C_1v80*.lib")) if DAMAGE_HALVED.exists() else []
-    out = [(f"their {p.name}", p) for p in own]
-    for n, (pin, table, i, j) in enumerate([("A", "cell_rise", 0, 0), ("A", "cell_fall", 6, 6),
-                                            ("B", "cell_rise", 0, 6), ("B", "cell_fall", 6, 0),
-                                            ("A", "cell_fall", 2, 5), ("B", "cell_rise", 4, 1)]):
+def leak_copy(cell, src, dst, factor, only_first=False):
+    """Every leakage entry set to the bench value moved by `factor` of the check's limit (a factor
+    of 1.2 is just past it, 0.8 just inside; for a cell that leaks measurably the limit is 5 %, so
+    x1.06 / x0.94 and x1.04 / x0.96)."""
+    _, res = base_run(cell, CORNERS[0])
+    r = res["libs"][str(TT)]
+    lib = liberty.Library(src)
+    _, states = lib.leakage(cell)
+
+    def moved(m):
+        return m + factor * max(resim_mod.LEAK_REL * abs(m), resim_mod.LEAK_FLOOR_NW)
+    cdef = cell_def(cell)
+    values = {}
+    for n, when in enumerate(states):
+        match = [s["op_nw"] for s in r["leak"] if not when or resim_mod.celldef.Expr(when, "t")(s["values"])]
+        m = sum(match) / len(match)
+        values[when] = moved(m) if (n == 0 or not only_first) else m
+    mean = r["leak_mean_nw"]
+    total = mean if only_first and states else moved(mean)
+    libedit.set_leakage(src, dst, cdef.name, {w: v / lib.leak_scale for w, v in values.items()},
+                        total / lib.leak_scale)
+    return states
+
+
+@pytest.mark.parametrize("factor", [1.2, -1.2, 0.8, -0.8])
+@pytest.mark.parametrize("cell", CELLS)
+def test_leakage_limit(kit, tmp_path, cell, factor):
+    """Leakage 6 % over / under the bench (just past 5 %) fails every leakage check; 4 % over /
+    under passes them all (whatever today's file says)."""
+    copy = tmp_path / TT.name
+    states = leak_copy(cell, TT, copy, factor)
+    p, fails, res = failures_of(cell, copy, f"leak{factor}")
+    leak_fails = {c["key"] for c in res["checks"] if c["kind"] == "leakage" and not c["ok"]}
+    leak_checks = {c["key"] for c in res["checks"] if c["kind"] == "leakage"}
+    if abs(factor) > 1:
+        want = {f"{CORNERS[0]} cell_leakage_power"} | {f"{CORNERS[0]} leakage when {w}" for w in states}
+        assert want <= leak_fails, f"not failed: {sorted(want - leak_fails)}\n{p.stdout[-3000:]}"
+    else:
+        assert leak_checks and not leak_fails, f"{sorted(leak_fails)}\n{p.stdout[-3000:]}"
+
+
+@pytest.mark.parametrize("cell", cells_where(lambda c: sum(bool(s["when"]) for s in c.stable_states()) > 1))
+def test_leakage_one_state_off_fails(kit, tmp_path, cell):
+    """One `when` state 6 % over the bench, every other entry right: that state fails, alone."""
+    copy = tmp_path / TT.name
+    states = leak_copy(cell, TT, copy, 1.2, only_first=True)
+    p, fails, res = failures_of(cell, copy, "leak1")
+    leak_fails = {c["key"] for c in res["checks"] if c["kind"] == "leakage" and not c["ok"]}
+    assert leak_fails == {f"{CORNERS[0]} leakage when {next(iter(states))}"}, f"{sorted(leak_fails)}"
+
+
+# ---------------------------------------------------------------- damaged copies
+
+def halved(cell):
+    """One delay entry halved at table corners and inside, going round the arc edges."""
+    edges = figures.arc_edges(cell_def(cell))
+    spots = [(0, 0), (6, 6), (0, 6), (6, 0), (2, 5), (4, 1)]
+    return [(edges[n % len(edges)], spot) for n, spot in enumerate(spots)]
+
+
+@pytest.mark.parametrize("cell", ARC_CELLS)
+def test_damage_liberty_halved_fails(kit, tmp_path, cell):
+    their = sorted((BUILD / "damage").glob(f"**/damage_liberty_halved/**/*{CORNERS[0]}*.lib"))
+    copies = [(f"their {p}", p) for p in their if has_cell(p, cell)]
+    for n, (e, (i, j)) in enumerate(halved(cell)):
+        table = table_of(e["output_rises"], "delay")
         dst = tmp_path / f"h{n}" / TT.name
-        libedit.edit_entry(TT, dst, CELL, pin, table, i, j, lambda v: v / 2)
-        out.append((f"{pin}->Q {table}[{i},{j}] halved", dst))
+        libedit.edit_entry(baseline(cell)[0], dst, cell, e["related"], table, i, j, lambda v: v / 2, e["output"])
+        copies.append((f"{e['related']}->{e['output']} {table}[{i},{j}] halved", dst))
+    for name, lib in copies:
+        p, new = new_failures(cell, lib, "halved")
+        assert new, f"{name} passed resim:\n{p.stdout[-2000:]}"
+
+
+def _scale_attr(cell, group, attr, factor):
+    def f(src, dst):
+        lib = liberty.Library(src)
+        g = lib.cell(cell)
+        for kind, name in group:
+            g = g.one(kind, name, str(src))
+        v = float(g.attrs[attr].strip('"'))
+        libedit.set_attr(src, dst, cell, group, attr, f"{factor * v:.10g}")
+    return f
+
+
+def damages(cell):
+    """Damage name -> editor(src, dst), for what the cell has."""
+    c = cell_def(cell)
+    d = {}
+    arcs = c.arcs()
+    d["area x2"] = _scale_attr(cell, [], "area", 2.0)
+    o0 = c.outputs[0]
+    d["max_transition output x2"] = _scale_attr(cell, [("pin", o0)], "max_transition", 2.0)
+    d["max_capacitance min load"] = lambda s, t: libedit.set_attr(s, t, cell, [("pin", o0)], "max_capacitance", f"{L[0]}")
+
+    def leak_total_x2(s, t):
+        total, _ = liberty.Library(s).leakage(cell)
+        scale = liberty.Library(s).leak_scale
+        new = 2 * total if abs(total) > 10 * resim_mod.LEAK_FLOOR_NW else total + 10 * resim_mod.LEAK_FLOOR_NW
+        libedit.set_attr(s, t, cell, [], "cell_leakage_power", f"{new / scale:.7g}")
+    d["cell_leakage_power x2"] = leak_total_x2
+    whens = [s["when"] for s in c.stable_states() if s["when"]]
+    if whens:
+        def leak_state_x2(s, t):
+            _, states = liberty.Library(s).leakage(cell)
+            first = next(iter(states))
+            sc = liberty.Library(s).leak_scale
+            libedit.set_leakage(s, t, cell, {w: (2 * v if w == first else v) / sc for w, v in states.items()},
+                                liberty.Library(s).leakage(cell)[0] / sc)
+        d["leakage state x2"] = leak_state_x2
+    if len(whens) > 1:
+        for how in ("min", "max"):
+            def f(s, t, how=how):
+                _, states = liberty.Library(s).leakage(cell)
+                v = min(states.values()) if how == "min" else max(states.values())
+                libedit.set_attr(s, t, cell, [], "cell_leakage_power", f"{v / liberty.Library(s).leak_scale:.7g}")
+            d[f"cell_leakage_power {how} of states"] = f
+    if c.inputs:
+        i0, i1 = c.inputs[0], c.inputs[-1]
+        d["rise_capacitance x2"] = _scale_attr(cell, [("pin", i1)], "rise_capacitance", 2.0)
+        d["fall_capacitance x0.5"] = _scale_attr(cell, [("pin", i0)], "fall_capacitance", 0.5)
+        d["capacitance x2"] = _scale_attr(cell, [("pin", i0)], "capacitance", 2.0)
+        d["max_transition input x0.5"] = _scale_attr(cell, [("pin", i0)], "max_transition", 0.5)
+    if not c.sequential:
+        def fn_not(s, t):
+            f = liberty.Library(s).pin_attr(cell, o0, "function")
+            libedit.set_attr(s, t, cell, [("pin", o0)], "function", f'"!({f})"')
+        d["function negated"] = fn_not
+    else:
+        def sfn_not(s, t):
+            f = liberty.Library(s).pin_attr(cell, o0, "state_function")
+            libedit.set_attr(s, t, cell, [("pin", o0)], "state_function", f'"!({f})"')
+        d["state_function negated"] = sfn_not
+    if arcs:
+        a, e = arcs[0], arcs[0]["edges"][0]
+        z, ze = arcs[-1], arcs[-1]["edges"][-1]
+        rel, out, r = e["related"], e["output"], e["output_rises"]
+        d["delay table x2"] = lambda s, t: libedit.scale_table(s, t, cell, rel, table_of(r, "delay"), 2.0, out)
+        d["delay table x0.5 (last arc)"] = lambda s, t: libedit.scale_table(
+            s, t, cell, ze["related"], table_of(ze["output_rises"], "delay"), 0.5, ze["output"])
+        d["transition table x2"] = lambda s, t: libedit.scale_table(s, t, cell, rel, table_of(r, "transition"), 2.0, out)
+        d["transition table x0.5 (last arc)"] = lambda s, t: libedit.scale_table(
+            s, t, cell, ze["related"], table_of(ze["output_rises"], "transition"), 0.5, ze["output"])
+        d["power table x2"] = lambda s, t: libedit.scale_table(s, t, cell, rel, table_of(r, "power"), 2.0, out)
+        d["power entry off-diagonal x0.5"] = lambda s, t: libedit.edit_entry(
+            s, t, cell, rel, table_of(r, "power"), 2, 5, lambda v: v / 2, out)
+        d["power entry off-diagonal x2 (last arc)"] = lambda s, t: libedit.edit_entry(
+            s, t, cell, ze["related"], table_of(ze["output_rises"], "power"), 5, 1, lambda v: 2 * v, ze["output"])
+        flip = {"positive_unate": "negative_unate", "negative_unate": "positive_unate", "non_unate": "positive_unate"}
+        d["swapped sense"] = lambda s, t: libedit.set_attr(s, t, cell, [("pin", z["output"]), ("timing", z["related"])],
+                                                           "timing_sense", f'"{flip[z["sense"]]}"')
+        other = {"combinational": "preset", "preset": "clear", "clear": "preset"}
+        d["wrong timing_type"] = lambda s, t: libedit.set_attr(s, t, cell, [("pin", out), ("timing", rel)],
+                                                               "timing_type", f'"{other[a["type"]]}"')
+        both = next((x for x in arcs if len(x["edges"]) == 2), None)
+        if both:
+            br, bo = both["related"], both["output"]
+            d["swapped cell_rise/cell_fall"] = lambda s, t: libedit.swap_tables(s, t, cell, br, "cell_rise", "cell_fall", bo)
+            d["swapped transitions"] = lambda s, t: libedit.swap_tables(s, t, cell, br, "rise_transition",
+                                                                        "fall_transition", bo)
+            d["swapped rise/fall power"] = lambda s, t: libedit.swap_tables(s, t, cell, br, "rise_power", "fall_power", bo)
+        one = next((x for x in arcs if len(x["edges"]) == 1), None)
+        if one:
+            oe = one["edges"][0]
+            for kind in ("delay", "transition", "power"):
+                d[f"{kind} table of the other edge"] = lambda s, t, kind=kind: libedit.rename_table(
+                    s, t, cell, one["related"], table_of(oe["output_rises"], kind),
+                    table_of(not oe["output_rises"], kind), one["output"])
+    return d
+
+
+DAMAGE_CASES = [(c, name) for c in CELLS for name in sorted(damages(c))]
+
+
+@pytest.mark.parametrize("cell,damage", DAMAGE_CASES, ids=[f"{c}-{n}" for c, n in DAMAGE_CASES])
+def test_damaged_liberty_fails(kit, tmp_path, cell, damage):
+    base, _ = baseline(cell)
+    bad = tmp_path / TT.name
+    damages(cell)[damage](base, bad)
+    assert bad.read_text() != base.read_text()
+    p, new = new_failures(cell, bad, "damaged")
+    assert new, f"{damage} passed resim:\n{p.stdout[-2000:]}"
+
+
+def _row_value(text, name, corner):
+    return re.search(rf"^\|\s*`{re.escape(name)}`\s*\|\s*{re.escape(corner)}\s*\|\s*([-+0-9.eE]+)", text, re.M)
+
+
+def report_damages(cell, text):
+    c = cell_def(cell)
+    out = {}
+    area = _row_value(text, "area_um2", "all")
+    out["area x2"] = (text[:area.start(1)] + f"{2 * float(area.group(1)):.6g}" + text[area.end(1):], ["area_um2 all"])
+    if c.cycle():
+        m = _row_value(text, "energy_cycle", CORNERS[-1])
+        out["energy doubled"] = (text[:m.start(1)] + f"{2 * float(m.group(1)):.4g}" + text[m.end(1):],
+                                 [f"energy_cycle {CORNERS[-1]}"])
+    if c.arcs():
+        # the two delay figures of the first output at tt, exchanged (rise for fall, or one arc for another)
+        names = [figures.delay_name(e["related"], e["output"], e["output_rises"]) for e in figures.arc_edges(c)]
+        vals = [(n, _row_value(text, n, CORNERS[0])) for n in names]
+        a, b = next((x, y) for x in vals for y in vals if abs(float(x[1].group(1)) - float(y[1].group(1)))
+                    > 0.15 * float(x[1].group(1)) and x[1].start() < y[1].start())
+        ma, mb = a[1], b[1]
+        out["delays swapped"] = (text[:ma.start(1)] + mb.group(1) + text[ma.end(1):mb.start(1)] + ma.group(1)
+                                 + text[mb.end(1):], [f"{a[0]} {CORNERS[0]}", f"{b[0]} {CORNERS[0]}"])
+    m = _row_value(text, "leakage", CORNERS[0])
+    v = float(m.group(1))
+    out["leakage x2"] = (text[:m.start(1)] + f"{2 * v if abs(v) > 1e-4 else v + 1e-4:.4g}" + text[m.end(1):],
+                         [f"leakage {CORNERS[0]}"])
     return out
 
 
-def test_damage_liberty_halved_fails(tt_run, tmp_path):
-    for name, lib in halved_copies(tmp_path):
-        p = run_copy(tmp_path, lib, "halved")
-        assert p.returncode == 1, f"{name} passed resim:\n{p.stdout[-2000:]}"
-
-
-def _capacitance_x2(src, dst):
-    v = liberty.Library(src).pin_cap(CELL, "A", "capacitance")
-    libedit.set_attr(src, dst, CELL, [("pin", "A")], "capacitance", f"{2 * v:.7f}")
-
-
-def _leak_total(src, dst, how):
-    total, states = liberty.Library(src).leakage(CELL)
-    v = {"x2": 2 * total, "min": min(states.values()), "max": max(states.values())}[how]
-    libedit.set_attr(src, dst, CELL, [], "cell_leakage_power", f"{v:.7g}")
-
-
-def _leak_state_x2(src, dst):
-    lib = liberty.Library(src)
-    lp = lib.cell(CELL).sub("leakage_power")[0]
-    lines = pathlib.Path(src).read_text().split("\n")
-    for i in range(lp.line - 1, len(lines)):
-        if re.search(r"\bvalue\s*:", lines[i]):
-            lines[i] = re.sub(r"(\bvalue\s*:\s*)([-+0-9.eE]+)", lambda m: m.group(1) + f"{2 * float(m.group(2)):.7g}",
-                              lines[i], count=1)
-            break
-    ngutil.atomic_write(dst, "\n".join(lines))
-
-
-def _cap_attr(src, dst, pin, attr, factor):
-    v = liberty.Library(src).pin_cap(CELL, pin, attr)
-    libedit.set_attr(src, dst, CELL, [("pin", pin)], attr, f"{factor * v:.10f}")
-
-
-def _area_x2(src, dst):
-    v = float(liberty.Library(src).cell(CELL).attrs["area"])
-    libedit.set_attr(src, dst, CELL, [], "area", f"{2 * v:.10f}")
-
-
-def _max_transition(src, dst, pin, factor):
-    v = float(liberty.Library(src).pin_attr(CELL, pin, "max_transition"))
-    libedit.set_attr(src, dst, CELL, [("pin", pin)], "max_transition", f"{factor * v:.10f}")
-
-
-DAMAGES = {
-    # entry types beside the diagonal arcs: each pin capacitance, area, limits, and power
-    # entries off the re-simulated diagonal
-    "rise_capacitance x2": lambda s, d: _cap_attr(s, d, "B", "rise_capacitance", 2.0),
-    "fall_capacitance x0.5": lambda s, d: _cap_attr(s, d, "A", "fall_capacitance", 0.5),
-    "area x2": _area_x2,
-    "max_transition A x0.5": lambda s, d: _max_transition(s, d, "A", 0.5),
-    "max_transition Q x2": lambda s, d: _max_transition(s, d, "Q", 2.0),
-    "rise_power off-diagonal x0.5": lambda s, d: libedit.edit_entry(s, d, CELL, "A", "rise_power", 2, 5,
-                                                                    lambda v: v / 2),
-    "fall_power off-diagonal x2": lambda s, d: libedit.edit_entry(s, d, CELL, "B", "fall_power", 5, 1,
-                                                                  lambda v: 2 * v),
-    "cell_rise x2": lambda s, d: libedit.scale_table(s, d, CELL, "A", "cell_rise", 2.0),
-    "cell_fall x0.5": lambda s, d: libedit.scale_table(s, d, CELL, "B", "cell_fall", 0.5),
-    "rise_transition x2": lambda s, d: libedit.scale_table(s, d, CELL, "A", "rise_transition", 2.0),
-    "fall_transition x0.5": lambda s, d: libedit.scale_table(s, d, CELL, "B", "fall_transition", 0.5),
-    "rise_power x2": lambda s, d: libedit.scale_table(s, d, CELL, "A", "rise_power", 2.0),
-    "fall_power x2": lambda s, d: libedit.scale_table(s, d, CELL, "B", "fall_power", 2.0),
-    "capacitance x2": _capacitance_x2,
-    "leakage state x2": _leak_state_x2,
-    "cell_leakage_power x2": lambda s, d: _leak_total(s, d, "x2"),
-    "cell_leakage_power min of states": lambda s, d: _leak_total(s, d, "min"),
-    "cell_leakage_power max of states": lambda s, d: _leak_total(s, d, "max"),
-    "max_capacitance min load": lambda s, d: libedit.set_attr(s, d, CELL, [("pin", "Q")], "max_capacitance",
-                                                              f"{L[0]}"),
-    "swapped cell_rise/cell_fall": lambda s, d: libedit.swap_tables(s, d, CELL, "A", "cell_rise", "cell_fall"),
-    "swapped transitions": lambda s, d: libedit.swap_tables(s, d, CELL, "B", "rise_transition", "fall_transition"),
-    "swapped rise/fall power": lambda s, d: libedit.swap_tables(s, d, CELL, "A", "rise_power", "fall_power"),
-    "swapped sense": lambda s, d: libedit.set_attr(s, d, CELL, [("pin", "Q"), ("timing", "B")], "timing_sense",
-                                                   '"negative_unate"'),
-}
-
-
-@pytest.mark.parametrize("damage", sorted(DAMAGES))
-def test_damaged_liberty_fails(tt_run, tmp_path, damage):
-    bad = tmp_path / TT.name
-    DAMAGES[damage](TT, bad)
-    assert bad.read_text() != TT.read_text()
-    p = run_copy(tmp_path, bad, "damaged")
-    assert p.returncode == 1, f"{damage} passed resim:\n{p.stdout[-2000:]}"
-
-
-def test_damaged_report_fails(pex, tmp_path):
-    """A report figure with rise and fall swapped, or one doubled (energy, area), is caught."""
-    assert REPORT.is_file(), f"{REPORT} is not committed yet"
-    text = REPORT.read_text()
-    rise = re.search(r"^\|\s*`delay_a_q_rise`\s*\|\s*tt_025C_1v80\s*\|\s*([0-9.]+)", text, re.M)
-    fall = re.search(r"^\|\s*`delay_a_q_fall`\s*\|\s*tt_025C_1v80\s*\|\s*([0-9.]+)", text, re.M)
-    assert rise and fall and rise.start() < fall.start()
-    swapped = text[:rise.start(1)] + fall.group(1) + text[rise.end(1):fall.start(1)] + rise.group(1) + text[fall.end(1):]
-    energy = re.search(r"^\|\s*`energy_cycle`\s*\|\s*ss_100C_1v60\s*\|\s*([0-9.eE+-]+)", text, re.M)
-    doubled = text[:energy.start(1)] + f"{2 * float(energy.group(1)):.4g}" + text[energy.end(1):]
-    area = re.search(r"^\|\s*`area_um2`\s*\|\s*all\s*\|\s*([0-9.eE+-]+)", text, re.M)
-    area_x2 = text[:area.start(1)] + f"{2 * float(area.group(1)):.6g}" + text[area.end(1):]
-    for name, t in (("swapped", swapped), ("doubled", doubled), ("area_x2", area_x2)):
-        bad = tmp_path / f"{name}.md"
+@pytest.mark.parametrize("cell", CELLS)
+def test_damaged_report_fails(kit, tmp_path, cell):
+    """A report with two delay figures exchanged, the energy or area doubled, the leakage doubled,
+    is caught."""
+    report = REPO / "reports" / f"{cell}.md"
+    assert report.is_file(), f"{report} is not committed yet"
+    prepared(cell)
+    for name, (t, keys) in report_damages(cell, report.read_text()).items():
+        bad = tmp_path / f"{name.replace(' ', '_')}.md"
         bad.write_text(t)
-        p = resim("--report", bad, tag="report_damaged")
+        out = tmp_path / "r.json"
+        p = resim(cell, "--report", bad, tag="report_damaged", out=out)
         assert p.returncode == 1, f"{name} report passed:\n{p.stdout[-2000:]}"
+        fails = set(json.loads(out.read_text())["failures"])
+        assert {f"report {k}" for k in keys} <= fails, f"{name}: {sorted(fails)}"
 
 
 def test_resim_bad_input(tmp_path):
-    p = resim("--lib", tmp_path / "missing.lib", tag="bad")
+    cell = CELLS[0]
+    p = resim(cell, "--lib", tmp_path / "missing.lib", tag="bad")
     assert p.returncode == 2 and "missing.lib" in p.stdout
-    bad = tmp_path / "yokecells__tt_025C_1v80.lib"
-    bad.write_text('library (x) {\n  time_unit : "1ns" ;\n  cell (yokecells__c2_1) {\n    area 1 ;\n  }\n}\n')
-    p = resim("--lib", bad, tag="bad")
+    bad = tmp_path / f"yokecells__{CORNERS[0]}.lib"
+    bad.write_text(f'library (x) {{\n  time_unit : "1ns" ;\n  cell ({cell}) {{\n    area 1 ;\n  }}\n}}\n')
+    prepared(cell)
+    p = resim(cell, "--lib", bad, tag="bad")
     assert p.returncode == 2 and f"{bad}:4" in p.stdout, p.stdout
+    p = subprocess.run([sys.executable, str(RESIM), "--cell", "nokit__none_1", "--netlist", str(pex(cell)),
+                        "--lib", str(TT)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert p.returncode == 2 and "cell.yaml" in p.stdout, p.stdout

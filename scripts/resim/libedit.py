@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 """Make deliberately damaged Liberty copies (for the resim tests).
 
-  libedit.py IN OUT --pin A --table cell_rise --entry 3,4 --scale 0.5
-  libedit.py IN OUT --pin B --table fall_power --entry 0,0 --set 0.01
+  libedit.py IN OUT --cell C --out-pin O --pin P --table cell_rise --entry 3,4 --scale 0.5
+  libedit.py IN OUT --cell C --out-pin O --pin P --table fall_power --entry 0,0 --set 0.01
 
 --entry is (slew index, load index). The edit touches one number of one table of the
-timing (or internal_power, for *_power) group of pin Q related to --pin.
+timing (or internal_power, for *_power) group of output pin --out-pin related to --pin.
 """
 import argparse
 import pathlib
@@ -17,7 +17,7 @@ import liberty  # noqa: E402
 import ngutil  # noqa: E402
 
 
-def edit_entry(src, dst, cell, pin, table, slew_i, load_i, fn, out_pin="Q"):
+def edit_entry(src, dst, cell, pin, table, slew_i, load_i, fn, out_pin):
     lib = liberty.Library(src)
     if table.endswith("_power"):
         p = lib.cell(cell).one("pin", out_pin, src)
@@ -47,7 +47,7 @@ def edit_entry(src, dst, cell, pin, table, slew_i, load_i, fn, out_pin="Q"):
     return old, fn(old)
 
 
-def _group(lib, src, cell, pin, table, out_pin="Q"):
+def _group(lib, src, cell, pin, table, out_pin):
     if table.endswith("_power"):
         p = lib.cell(cell).one("pin", out_pin, src)
         grp = [g for g in p.sub("internal_power") if g.attrs.get("related_pin", "").strip() == pin][0]
@@ -56,10 +56,10 @@ def _group(lib, src, cell, pin, table, out_pin="Q"):
     return grp
 
 
-def scale_table(src, dst, cell, pin, table, factor):
+def scale_table(src, dst, cell, pin, table, factor, out_pin):
     """Every value of one table times factor."""
     lib = liberty.Library(src)
-    tg = _group(lib, src, cell, pin, table).sub(table)[0]
+    tg = _group(lib, src, cell, pin, table, out_pin).sub(table)[0]
     lines = pathlib.Path(src).read_text().split("\n")
     start = tg.line - 1
     text = "\n".join(lines[start:])
@@ -69,10 +69,39 @@ def scale_table(src, dst, cell, pin, table, factor):
     ngutil.atomic_write(dst, out)
 
 
-def swap_tables(src, dst, cell, pin, t1, t2):
+def rename_table(src, dst, cell, pin, t1, t2, out_pin):
+    """Give one table another name (e.g. the only cell_rise of a preset arc called cell_fall)."""
+    lib = liberty.Library(src)
+    g1 = _group(lib, src, cell, pin, t1, out_pin).sub(t1)[0]
+    lines = pathlib.Path(src).read_text().split("\n")
+    lines[g1.line - 1] = re.sub(r"\b" + t1 + r"\b", t2, lines[g1.line - 1], count=1)
+    ngutil.atomic_write(dst, "\n".join(lines))
+
+
+def set_leakage(src, dst, cell, values, total):
+    """Set every leakage_power value ({when: nW}, in the file's unit) and cell_leakage_power."""
+    lib = liberty.Library(src)
+    c = lib.cell(cell)
+    lines = pathlib.Path(src).read_text().split("\n")
+    for lp in c.sub("leakage_power"):
+        w = lp.attrs.get("when", "").strip('"').replace(" ", "")
+        for i in range(lp.line - 1, len(lines)):
+            if re.search(r"\bvalue\s*:", lines[i]):
+                lines[i] = re.sub(r"(\bvalue\s*:\s*)([-+0-9.eE]+)", lambda m: m.group(1) + f"{values[w]:.7g}",
+                                  lines[i], count=1)
+                break
+    for i in range(c.line - 1, len(lines)):
+        if re.search(r"\bcell_leakage_power\s*:", lines[i]):
+            lines[i] = re.sub(r"(\bcell_leakage_power\s*:\s*)([-+0-9.eE]+)", lambda m: m.group(1) + f"{total:.7g}",
+                              lines[i], count=1)
+            break
+    ngutil.atomic_write(dst, "\n".join(lines))
+
+
+def swap_tables(src, dst, cell, pin, t1, t2, out_pin):
     """Exchange the names of two tables of one group (e.g. cell_rise <-> cell_fall)."""
     lib = liberty.Library(src)
-    grp = _group(lib, src, cell, pin, t1)
+    grp = _group(lib, src, cell, pin, t1, out_pin)
     g1, g2 = grp.sub(t1)[0], grp.sub(t2)[0]
     lines = pathlib.Path(src).read_text().split("\n")
     lines[g1.line - 1] = re.sub(r"\b" + t1 + r"\b", t2, lines[g1.line - 1], count=1)
@@ -105,7 +134,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("src")
     ap.add_argument("dst")
-    ap.add_argument("--cell", default="yokecells__c2_1")
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--out-pin", required=True)
     ap.add_argument("--pin", required=True)
     ap.add_argument("--table", required=True)
     ap.add_argument("--entry", required=True, help="slew_index,load_index")
@@ -116,10 +146,10 @@ def main(argv=None):
     i, j = (int(x) for x in a.entry.split(","))
     fn = (lambda v: v * a.scale) if a.scale is not None else (lambda v: a.set)
     try:
-        old, new = edit_entry(a.src, a.dst, a.cell, a.pin, a.table, i, j, fn)
+        old, new = edit_entry(a.src, a.dst, a.cell, a.pin, a.table, i, j, fn, a.out_pin)
     except (liberty.LibertyError, IndexError, AttributeError) as e:
         sys.exit(f"{a.src}: {e}")
-    print(f"{a.dst}: {a.pin}->Q {a.table}[{i},{j}] {old} -> {new}")
+    print(f"{a.dst}: {a.pin}->{a.out_pin} {a.table}[{i},{j}] {old} -> {new}")
 
 
 if __name__ == "__main__":

@@ -65,7 +65,7 @@ SMOOTH = 1.6
 #   split: rise E - C*V^2,   fall E
 POWER_CONVENTIONS = {"kit (E - CV^2/2 each edge)": lambda rise: 0.5,
                      "split (rise E - CV^2, fall E)": lambda rise: 1.0 if rise else 0.0}
-FIG_TOL = {"delay": (0.05, 0.002), "energy": (0.05, 0.0), "leakage": (LEAK_REL, 0.0), "swing": (0.0, 0.005),
+FIG_TOL = {"delay": (0.05, 0.002), "energy": (0.05, 0.0), "leakage": (LEAK_REL, LEAK_FLOOR_NW), "swing": (0.0, 0.005),
            "ratio": (0.05, 0.0), "skew": (0.0, 0.02), "area": (0.0, 1e-4)}
 TIMING_TABLES = {True: ("cell_rise", "rise_transition"), False: ("cell_fall", "fall_transition")}
 POWER_TABLE = {True: "rise_power", False: "fall_power"}

@@ -1,17 +1,28 @@
-# yokecells__c2_1: 2-input symmetric C-element, drive 1
+# yokecells__c2_1: 2-input symmetric Muller C-element (after Peeters and van Berkel), drive 1
 
-Written by `scripts/report/make_report.py` (regenerated and compared by tests/test_report.py;
+Written by `scripts/report/make_report.py` from cells/yokecells__c2_1/cell.yaml (regenerated and compared by tests/test_report.py;
 re-measured by tests/test_resim.py). Do not edit by hand.
 
 Sources:
+- definition: cells/yokecells__c2_1/cell.yaml (kind c_element)
 - Liberty: lib/yokecells__tt_025C_1v80.lib, lib/yokecells__ss_100C_1v60.lib
 - sim gate: build/sim/yokecells__c2_1/sim.json (scripts/sim/sim_gate.py on build/cells/yokecells__c2_1/pex/yokecells__c2_1.pex.spice)
 - energy: ngspice on build/cells/yokecells__c2_1/pex/yokecells__c2_1.pex.spice with libs.tech/combined/sky130.lib.spice
 - area: build/lib/yokecells.lef
 
 Delays, ratio and skew at the reference point: input slew 0.122474 ns, load 0.0110852 pF (spec slew index 3, load index 4).
-Energy: one 4-phase handshake A+ B+ (Q+) A- B- (Q-), handshake load 0.0110852 pF, input slew 0.122474 ns (20-80 %), edges 1.5 ns apart; VPWR energy including the load's C*V^2.
-Swing: settled Q at the end of each 2 ns vector period, load 0.005 pF (high = lowest high sample, low = highest low sample).
+Energy: one cycle A+ B+ A- B- (from the start state, the shortest sequence of single-input changes that takes every output up and down and returns), cycle load 0.0110852 pF, input slew 0.122474 ns (20-80 %); the load on every output, changes 1.5 ns apart; VPWR energy including the loads' C*V^2.
+Swing: settled outputs at the end of each 2 ns vector period, load 0.005 pF (high = lowest high sample, low = highest low sample).
+
+## Pins
+
+| pin | direction | drives | active level | what its edges do |
+|---|---|---|---|---|
+| A | input | gate | both edges | A rise: Q rise (combinational); A fall: Q fall (combinational) |
+| B | input | gate | both edges | B rise: Q rise (combinational); B fall: Q fall (combinational) |
+| Q | output | - | - | - |
+
+Forbidden input states: none.
 
 ## Figures
 
@@ -27,26 +38,26 @@ Swing: settled Q at the end of each 2 ns vector period, load 0.005 pF (high = lo
 | `delay_a_q_fall` | ss_100C_1v60 | 0.4221 | ns |
 | `delay_b_q_rise` | ss_100C_1v60 | 0.3513 | ns |
 | `delay_b_q_fall` | ss_100C_1v60 | 0.4108 | ns |
-| `energy_cycle` | tt_025C_1v80 | 0.08028 | pJ per 4-phase cycle (VPWR) |
-| `energy_cycle` | ss_100C_1v60 | 0.06466 | pJ per 4-phase cycle (VPWR) |
+| `energy_cycle` | tt_025C_1v80 | 0.08028 | pJ per cycle (VPWR) |
+| `energy_cycle` | ss_100C_1v60 | 0.06467 | pJ per cycle (VPWR) |
 | `leakage` | tt_025C_1v80 | 0.01522 | nW (cell_leakage_power) |
 | `leakage` | ss_100C_1v60 | 0.02197 | nW (cell_leakage_power) |
-| `swing_high` | tt_025C_1v80 | 1.8000 | V (vdd 1.8) |
-| `swing_low` | tt_025C_1v80 | 0.0000 | V |
-| `swing_high` | ss_100C_1v60 | 1.6000 | V (vdd 1.6) |
-| `swing_low` | ss_100C_1v60 | 0.0000 | V |
-| `rise_fall_ratio_a` | tt_025C_1v80 | 0.813 | rise / fall delay |
-| `rise_fall_ratio_b` | tt_025C_1v80 | 0.855 | rise / fall delay |
-| `ab_skew_rise` | tt_025C_1v80 | 0.024 | abs(A-B) / mean, rise |
-| `ab_skew_fall` | tt_025C_1v80 | 0.026 | abs(A-B) / mean, fall |
+| `swing_high_q` | tt_025C_1v80 | 1.8000 | V (vdd 1.8) |
+| `swing_low_q` | tt_025C_1v80 | 0.0000 | V |
+| `swing_high_q` | ss_100C_1v60 | 1.6000 | V (vdd 1.6) |
+| `swing_low_q` | ss_100C_1v60 | 0.0000 | V |
+| `rise_fall_ratio_a_q` | tt_025C_1v80 | 0.813 | rise / fall delay |
+| `rise_fall_ratio_b_q` | tt_025C_1v80 | 0.855 | rise / fall delay |
+| `input_skew_q_rise` | tt_025C_1v80 | 0.024 | (max-min)/mean of A, B->Q, rise |
+| `input_skew_q_fall` | tt_025C_1v80 | 0.026 | (max-min)/mean of A, B->Q, fall |
 
-## Targets (spec/yokecells.yaml targets.yokecells__c2_1, corner tt_025C_1v80)
+## Targets (cells/yokecells__c2_1/cell.yaml targets; ratio and skew at tt_025C_1v80)
 
 | target | band | measured | met |
 |---|---|---|---|
 | rise/fall ratio A->Q | 0.67 .. 1.5 | 0.813 | yes |
 | rise/fall ratio B->Q | 0.67 .. 1.5 | 0.855 | yes |
-| A/B skew, rise | <= 0.25 | 0.024 | yes |
-| A/B skew, fall | <= 0.25 | 0.026 | yes |
-| swing within 0.02 V of the rails, tt_025C_1v80 | 0.02 V | 0.0000 / 0.0000 V | yes |
-| swing within 0.02 V of the rails, ss_100C_1v60 | 0.02 V | 0.0000 / 0.0000 V | yes |
+| input skew A/B->Q rise | <= 0.25 | 0.024 | yes |
+| input skew A/B->Q fall | <= 0.25 | 0.026 | yes |
+| swing of Q within 0.02 V of the rails, tt_025C_1v80 | 0.02 V | 0.0000 / 0.0000 V | yes |
+| swing of Q within 0.02 V of the rails, ss_100C_1v60 | 0.02 V | 0.0000 / 0.0000 V | yes |
