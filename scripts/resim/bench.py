@@ -177,7 +177,7 @@ def deck(items, netlist, cdef, corner, th, model_lib, cls):
             rel = it["related"]
             t_edge = starts[-1]
             # window: past the definition's own settle time (a slow cell asks for more)
-            settle = max(SETTLE, cdef.char["settle_ns"] + 1.0)
+            settle = max(SETTLE, cdef.char["settle_ns"] + 1.0) + it.get("extra", 0.0)
             it["_t"] = (t_edge, ramps[-1], t_edge + ramps[-1] + settle)
             tstop = max(tstop, it["_t"][2])
             cols = [f"v({x.inp[rel]})", f"i({cur['supply']})", f"i({cur[rel]})"] + [f"v({x.out[o]})" for o in cdef.outputs]
@@ -285,8 +285,27 @@ def run_deck(text, workdir, cache):
     return data
 
 
+EXTRA_NS = [0.0, 10.0, 40.0]
+SETTLED = 0.02                 # of vdd: an output this close to a rail has finished its edge   # longer windows for edges that have not finished in the first
+
+
 def measure(items, netlist, cdef, corner, th, workdir, model_lib=ngutil.MODEL_LIB, cache=None):
-    """Run one deck of items of one class; fill each item's 'res' (ns, pF, pJ, nW, V)."""
+    """Run one deck of items of one class; fill each item's 'res' (ns, pF, pJ, nW, V). An edge
+    whose output has not settled by the window's end is run again with a longer window."""
+    todo = list(items)
+    for n, extra in enumerate(EXTRA_NS):
+        for it in todo:
+            it["extra"] = extra
+        _measure(todo, netlist, cdef, corner, th, pathlib.Path(workdir) / (f"retry{n}" if n else ""), model_lib, cache)
+        todo = [it for it in todo if it["res"].get("unsettled")]
+        if not todo:
+            return items
+    it = todo[0]
+    raise ngutil.SimError(f"{workdir}: {it['related']} {'rise' if it['related_rises'] else 'fall'} at slew "
+                          f"{it['slew']} load {it.get('load')}: {it['res']['unsettled']} after {EXTRA_NS[-1]} ns more")
+
+
+def _measure(items, netlist, cdef, corner, th, workdir, model_lib, cache):
     classes = {DECK_CLASS[it["kind"]] for it in items}
     if len(classes) != 1:
         raise ValueError(f"one deck holds one item class, not {sorted(classes)}")
@@ -310,6 +329,13 @@ def measure(items, netlist, cdef, corner, th, workdir, model_lib=ngutil.MODEL_LI
             tin = crossing(t, vin, vdd * th.delay, t_edge, rising_in)
             res["before"] = {o: at(t, col(f"v({x.out[o]})"), t_edge - 0.01) / vdd for o in cdef.outputs}
             res["after"] = {o: col(f"v({x.out[o]})")[-1] / vdd for o in cdef.outputs}
+            # every output at a rail at the window's end, else the window was too short
+            mid = [o for o, v in res["after"].items() if SETTLED < v < 1 - SETTLED]
+            if mid or (it["kind"] == "edge" and (res["after"][it["output"]] > 0.5) != it["output_rises"]):
+                res["unsettled"] = f"outputs not settled at the window end ({res['after']})"
+                it["res"] = res
+                it.pop("_t", None)
+                continue
             if it["kind"] == "edge":
                 o, rising = it["output"], it["output_rises"]
                 vq = col(f"v({x.out[o]})")
@@ -318,11 +344,13 @@ def measure(items, netlist, cdef, corner, th, workdir, model_lib=ngutil.MODEL_LI
                 hi = crossing(t, vq, vdd * (th.upper if rising else th.lower), t_edge, rising)
                 if None in (tin, tq, lo, hi):
                     raise ngutil.SimError(f"{workdir}: {rel}->{o} {'rise' if rising else 'fall'} at slew "
-                                          f"{it['slew']} load {it.get('load')}: {o} did not switch")
+                                          f"{it['slew']} load {it.get('load')}: {o} did not cross its thresholds")
                 res["delay"] = tq - tin
                 res["transition"] = (hi - lo) / th.derate
             # VPWR energy of the event: V * integral(i) (A*ns = nC; V*nC = nJ; x1e3 -> pJ)
-            res["energy"] = -vdd * integral(t, col(f"i({cur['supply']})"), t_edge - 0.05, t_end) * 1e3
+            isup = col(f"i({cur['supply']})")
+            res["energy"] = -vdd * integral(t, isup, t_edge - 0.05, t_end) * 1e3
+            res["end_nw"] = -vdd * isup[-1] * 1e9
             q_in = -integral(t, col(f"i({cur[rel]})"), t_edge - 0.05, t_end)
             res["in_cap"] = abs(q_in) / vdd * 1e3            # nC/V = nF -> pF
         elif it["kind"] in ("walk", "cycle"):
