@@ -36,7 +36,7 @@ import figures  # noqa: E402
 import liberty  # noqa: E402
 import ngutil  # noqa: E402
 
-EDGE_GAP = 1.5  # ns between cycle edges
+EDGE_GAP = 1.5  # ns between cycle edges, at least (the definition's characterization settle_ns if longer)
 
 
 def rel(p):
@@ -67,11 +67,16 @@ def cycle_words(cdef, vectors):
     return " ".join(out)
 
 
+def edge_gap(cdef):
+    return max(EDGE_GAP, float(cdef.char["settle_ns"]))
+
+
 def energy_deck(body, pins, cdef, c, vectors, slew_full, load):
-    """One cycle: vector k from k * EDGE_GAP (+0.5 ns), a linear ramp of slew_full per change."""
+    """One cycle: vector k from k * gap (+0.5 ns), a linear ramp of slew_full per change."""
     vdd = c["vdd"]
-    t = [0.5 + k * EDGE_GAP for k in range(len(vectors))]
-    end = t[-1] + EDGE_GAP
+    gap = edge_gap(cdef)
+    t = [0.5 + k * gap for k in range(len(vectors))]
+    end = t[-1] + gap
     conn = {p: f"in_{p.lower()}" for p in cdef.inputs}
     conn.update({o: f"out_{o.lower()}" for o in cdef.outputs})
     for p in cdef.ports:
@@ -266,7 +271,7 @@ def build(a, cdef):
     if cycle:
         out.append(f"Energy: one cycle {cycle_words(cdef, cycle)} (from the start state, the shortest sequence of "
                    f"single-input changes that takes every output up and down and returns), cycle load {load:g} pF, "
-                   f"input slew {slew:g} ns (20-80 %); the load on every output, changes {EDGE_GAP:g} ns apart; VPWR "
+                   f"input slew {slew:g} ns (20-80 %); the load on every output, changes {edge_gap(cdef):g} ns apart; VPWR "
                    "energy including the loads' C*V^2.")
     out += [f"Swing: settled outputs at the end of each {sim.get('period_ns', 0):g} ns vector period, load "
             f"{sim.get('load_pf', 0):g} pF (high = lowest high sample, low = highest low sample).", "",

@@ -34,7 +34,7 @@ GAP = 1.5          # ns between set-up steps
 PREP_RAMP = 0.02   # ns: 0-100 % ramp of a set-up step
 SETTLE = 3.5       # ns after the measured ramp ends: window end
 TMAX = 2           # ps: largest time step of the timing decks
-WALK_PERIOD = 3.0  # ns per walk / cycle vector
+WALK_PERIOD = 3.0  # ns per walk / cycle vector, at least (the definition's settle_ns if longer)
 SETTLE_TIMES_S = [1e-6, 1e-5, 1e-4, 1e-3, 1e-2]   # leakage settle samples; the last is the figure
 DECK_CLASS = {"edge": "tran", "cap": "tran", "walk": "walk", "cycle": "walk", "op": "op", "settle": "settle",
               "dc": "op"}
@@ -187,16 +187,17 @@ def deck(items, netlist, cdef, corner, th, model_lib, cls):
             steps = [dict(zip(cdef.inputs, vs[0]))] + [
                 {p: b for p, a, b in zip(cdef.inputs, u, w) if a != b} for u, w in zip(vs, vs[1:])]
             ramp = th.full_ramp(it.get("slew", 0.05))
-            pts, starts = _timeline(cdef, steps, [0] + [ramp] * (len(steps) - 1), WALK_PERIOD, WALK_PERIOD)
+            per = max(WALK_PERIOD, float(cdef.char["settle_ns"]))
+            pts, starts = _timeline(cdef, steps, [0] + [ramp] * (len(steps) - 1), per, per)
             for p in cdef.inputs:
                 lines.append(f"VI{k}_{p.lower()} {x.inp[p]} 0 " + _pwl([(t, v * vdd) for t, v in pts[p]]))
             for o in cdef.outputs:
                 if it.get("load"):
                     lines.append(f"CL{k}_{o.lower()} {x.out[o]} 0 {it['load']}p")
             # output levels sampled just before each next vector (and at the end)
-            it["_t"] = [WALK_PERIOD * (j + 1) - 0.05 for j in range(len(vs))]
-            it["_window"] = (WALK_PERIOD - 0.1, WALK_PERIOD * len(vs))
-            tstop = max(tstop, WALK_PERIOD * len(vs))
+            it["_t"] = [per * (j + 1) - 0.05 for j in range(len(vs))]
+            it["_window"] = (per - 0.1, per * len(vs))
+            tstop = max(tstop, per * len(vs))
             vecs += [f"i({cur['supply']})"] + [f"v({x.out[o]})" for o in cdef.outputs]
         elif kind in ("op", "dc"):
             for p in cdef.inputs:

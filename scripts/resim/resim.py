@@ -528,9 +528,14 @@ def check_report(args, spec, cdef):
     for cname in corners:
         corner = corner_of(spec, cname, args.spec)
         its = [edge_item(e, pt["slew"], pt["load"]) for e in edges] if needs_point else []
-        ops, _ = leak_items(cdef)
+        ops, settles = leak_items(cdef)
         cyc = [dict(kind="cycle", vectors=cycle, slew=pt["cycle_slew"], load=pt["cycle_load"])] if cycle else []
-        run_decks(args, cdef, corner, [its, ops, cyc], f"report_{cname}")
+        # the settle transients steer the operating points to their held states (as for the Liberty)
+        run_decks(args, cdef, corner, [settles, its], f"report_{cname}")
+        for op, se in zip(ops, settles):
+            op["nodeset"] = se["res"]["nodes"]
+        run_decks(args, cdef, corner, [ops, cyc], f"report2_{cname}")
+        measure_leakage(ck, cdef, cname, corner["vdd"], ops, settles)
         vdd = corner["vdd"]
         d = {(it["related"], it["output"], it["output_rises"]): it["res"]["delay"] for it in its}
         meas = {}
