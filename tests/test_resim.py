@@ -367,6 +367,14 @@ def test_damaged_liberty_fails(kit, tmp_path, cell, damage):
     damages(cell)[damage](base, bad)
     assert bad.read_text() != base.read_text()
     p, new = new_failures(cell, bad, "damaged")
+    if damage.endswith("of states"):
+        # min (or max) of the states for their mean: an error only where that state lies beyond
+        # the limit from the mean; where every state is within it, the copy must pass
+        total, states = liberty.Library(bad).leakage(cell)
+        mean = sum(states.values()) / len(states)
+        if abs(total - mean) <= resim_mod.LEAK_REL * mean * 0.99:
+            assert not new, f"{damage}: {total} is within {resim_mod.LEAK_REL:.0%} of the mean {mean}, yet {new}"
+            return
     assert new, f"{damage} passed resim:\n{p.stdout[-2000:]}"
 
 

@@ -212,12 +212,14 @@ def table_shape(ck, lib, cell, spec, tables):
                      f"{key} load index", f"{where}: load index equals spec", "table")
         g = tb.grid()
         loads = sorted({l for _, l in g})
-        bad_mono, bad_smooth = [], []
-        for s in sorted({s for s, _ in g}):
+        slews = sorted({s for s, _ in g})
+        bad = []   # (what, slew index, load index, text): one failing check per entry
+        for si, s in enumerate(slews):
             row = [g[(s, l)] for l in loads]
             for j in range(1, len(row)):
                 if not is_power and row[j] < row[j - 1]:
-                    bad_mono.append(f"slew {s:g}: load {loads[j]:g}")
+                    bad.append(("monotonic", si, j, f"slew {s:g} load {loads[j]:g}: {row[j]:.5g} below "
+                                                    f"{row[j - 1]:.5g} at the smaller load"))
             if len(row) < 3:
                 continue
             for j in range(len(row)):
@@ -228,12 +230,13 @@ def table_shape(ck, lib, cell, spec, tables):
                 else:
                     ok = is_power and abs(row[j] - pred) <= POWER_ABS
                 if not ok:
-                    bad_smooth.append(f"slew {s:g} load {loads[j]:g}: {row[j]:.5g} vs line {pred:.5g}")
-        if not is_power:
-            ck.check(not bad_mono, f"{key} monotonic", f"{where}: non-decreasing in load"
-                     + (f" (not at {bad_mono[:3]})" if bad_mono else ""), "table")
-        ck.check(not bad_smooth, f"{key} smooth", f"{where}: every entry within {SMOOTH}x of its load "
-                 "neighbours' line" + (f" (off: {bad_smooth[:3]})" if bad_smooth else ""), "table")
+                    bad.append(("smooth", si, j, f"slew {s:g} load {loads[j]:g}: {row[j]:.5g} vs its load "
+                                                 f"neighbours' line {pred:.5g} (more than {SMOOTH}x off)"))
+        for what, si, j, text in bad:
+            ck.check(False, f"{key} {what} [{si},{j}]", f"{where}: {text}", "table")
+        if not bad:
+            ck.check(True, f"{key} shape", f"{where}: every entry within {SMOOTH}x of its load neighbours' line"
+                     + ("" if is_power else ", non-decreasing in load"), "table")
 
 
 def check_lib(args, lib_path, spec, cdef):
