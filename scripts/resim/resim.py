@@ -71,6 +71,13 @@ TIMING_TABLES = {True: ("cell_rise", "rise_transition"), False: ("cell_fall", "f
 POWER_TABLE = {True: "rise_power", False: "fall_power"}
 
 
+def power_meas(r, rises, load, vdd):
+    """Internal energy of a bench edge per convention: the supply energy less the load's share,
+    divided among the outputs the event switched (a latch's S rising moves Q and Q_N)."""
+    n = max(1, sum((r["before"][o] > 0.5) != (r["after"][o] > 0.5) for o in r["after"]))
+    return {conv: (r["energy"] - f(rises) * load * vdd * vdd) / n for conv, f in POWER_CONVENTIONS.items()}
+
+
 def close(meas, ref, rel, ab):
     return abs(meas - ref) <= max(rel * abs(ref), ab)
 
@@ -198,7 +205,10 @@ def observed_behaviour(cdef, walk_item):
 
 
 def table_shape(ck, lib, cell, spec, tables):
-    """tables: (output, related, kind, is_power)."""
+    """tables: (output, related, kind, is_power). Index checks; returns the entries that lie off
+    their load neighbours' line or below the entry at the smaller load (each is re-measured:
+    a real discontinuity the bench reproduces passes, a damaged entry does not)."""
+    suspects = []
     S = [float(x) for x in spec["characterization"]["slew_index_ns"]]
     L = [float(x) for x in spec["characterization"]["load_index_pf"]]
     for out, rel, kind, is_power in tables:
@@ -233,10 +243,13 @@ def table_shape(ck, lib, cell, spec, tables):
                     bad.append(("smooth", si, j, f"slew {s:g} load {loads[j]:g}: {row[j]:.5g} vs its load "
                                                  f"neighbours' line {pred:.5g} (more than {SMOOTH}x off)"))
         for what, si, j, text in bad:
-            ck.check(False, f"{key} {what} [{si},{j}]", f"{where}: {text}", "table")
+            suspects.append({"output": out, "related": rel, "kind": kind, "is_power": is_power, "si": si, "li": j,
+                             "slew": slews[si], "load": loads[j], "value": g[(slews[si], loads[j])],
+                             "key": f"{key} {what} [{si},{j}]", "text": f"{where}: {text}"})
         if not bad:
             ck.check(True, f"{key} shape", f"{where}: every entry within {SMOOTH}x of its load neighbours' line"
                      + ("" if is_power else ", non-decreasing in load"), "table")
+    return suspects
 
 
 def check_lib(args, lib_path, spec, cdef):
@@ -339,7 +352,7 @@ def check_lib(args, lib_path, spec, cdef):
                              f"{'sees' if rises in obs else 'never sees'} {o} {ew(rises)} from {p}", "arc")
                     if have:
                         tables.append((o, p, kind, True))
-    table_shape(ck, lib, cell, spec, tables)
+    suspects = table_shape(ck, lib, cell, spec, tables)
     present = set(tables)
 
     # ---- delays, transitions and energies at every measured point
@@ -366,7 +379,7 @@ def check_lib(args, lib_path, spec, cdef):
         pk = POWER_TABLE[rises]
         if (o, p, pk, True) in present:
             rec["power"] = lib.power_table(cell, o, p, pk).at(s, l)
-            rec["power_meas"] = {conv: r["energy"] - f(rises) * l * vdd * vdd for conv, f in POWER_CONVENTIONS.items()}
+            rec["power_meas"] = power_meas(r, rises, l, vdd)
         out["arcs"].append(rec)
     with_power = [a for a in out["arcs"] if "power" in a]
     if with_power:
@@ -381,6 +394,30 @@ def check_lib(args, lib_path, spec, cdef):
                      f"{cname} {a['related']}->{a['output']} internal {pk} at slew {a['slew']:g} load "
                      f"{a['load']:g}: Liberty {a['power']:.5f} pJ, bench {pm:.5f} pJ ({conv})", "power")
 
+    # ---- entries off their neighbours' line: re-measured one by one
+    if suspects:
+        edge_of = {(e["related"], e["output"], e["output_rises"]): e for a in arcs for e in a["edges"]}
+        rises_of = {k: r for r in (True, False) for k in TIMING_TABLES[r] + (POWER_TABLE[r],)}
+        points = {}
+        for sp in suspects:
+            e = edge_of[(sp["related"], sp["output"], rises_of[sp["kind"]])]
+            points.setdefault((sp["related"], sp["output"], e["output_rises"], sp["si"], sp["li"]),
+                              edge_item(e, sp["slew"], sp["load"], (sp["si"], sp["li"])))
+        extra = list(points.values())
+        run_decks(args, cdef, corner, [extra[0::2], extra[1::2]], f"lib3_{cname}")
+        conv = out.get("power_convention", next(iter(POWER_CONVENTIONS)))
+        for sp in suspects:
+            it = points[(sp["related"], sp["output"], rises_of[sp["kind"]], sp["si"], sp["li"])]
+            r = it["res"]
+            if sp["is_power"]:
+                m = power_meas(r, it["output_rises"], sp["load"], vdd)[conv]
+                ok = close(m, sp["value"], POWER_REL, POWER_ABS)
+            else:
+                m = r["delay"] if sp["kind"].startswith("cell_") else r["transition"]
+                ok = close(m, sp["value"], DELAY_REL, DELAY_ABS)
+            ck.check(ok, f"{cname} {sp['key']}", f"{sp['text']}; re-measured: bench {m:.5g}"
+                     + ("" if ok else " (off the bench too)"), "table")
+
     # ---- pins: capacitance, limits, functions
     caps = {}
     for it in cap_items:
@@ -391,6 +428,21 @@ def check_lib(args, lib_path, spec, cdef):
                      f"{cname} bench: {it['related']} {ew(it['related_rises'])} from its cap-edge state switches "
                      "no output", "bench")
         caps[(it["related"], it["related_rises"])] = r["in_cap"]
+        # input-pin internal power: only for an input edge that switches no output
+        pk = POWER_TABLE[it["related_rises"]]
+        groups = [g for g in pin_group(lib, cell, it["related"]).sub("internal_power") if g.sub(pk)]
+        key = f"{cname} {it['related']} input {pk}"
+        if it["kind"] == "cap":
+            ck.check(len(groups) == 1, f"{key} present", f"{lib_path}: pin {it['related']} has one internal_power "
+                     f"{pk} (its {ew(it['related_rises'])} switches no output)", "power")
+            if len(groups) == 1:
+                v = lib.table(groups[0].sub(pk)[0], lib.e_scale).at(slew=it["slew"])
+                ck.check(close(r["energy"], v, POWER_REL, POWER_ABS), key,
+                         f"{cname} pin {it['related']} internal {pk} at slew {it['slew']:g}: Liberty {v:.5f} pJ, "
+                         f"bench {r['energy']:.5f} pJ", "power")
+        else:
+            ck.check(not groups, f"{key} absent", f"{lib_path}: pin {it['related']} has no internal_power {pk} "
+                     f"(its {ew(it['related_rises'])} switches {it['output']}: that energy is the output's)", "power")
         out["caps"].append({"pin": it["related"], "rises": it["related_rises"], "pf": r["in_cap"]})
     for p in cdef.inputs:
         cr, cf = caps[(p, True)], caps[(p, False)]
