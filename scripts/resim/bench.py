@@ -21,9 +21,9 @@ Item kinds (dicts); a deck holds items of one class (see DECK_CLASS):
 """
 import bisect
 import hashlib
+import json
 import os
 import pathlib
-import shutil
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "sim"))
@@ -267,37 +267,59 @@ def integral(t, y, t0, t1):
     return sum((xs[i + 1] - xs[i]) * (ys[i + 1] + ys[i]) / 2 for i in range(len(xs) - 1))
 
 
-def run_deck(text, workdir, cache):
-    """Run a deck (or reuse its waveforms from `cache`, kept under a hash of the deck text, which
-    holds the netlist, corner and stimuli, and of this file)."""
-    data = pathlib.Path(workdir) / "bench.txt"
-    if cache:
-        key = hashlib.sha256((text + pathlib.Path(__file__).read_text()).encode()).hexdigest()[:24]
-        cached = pathlib.Path(cache) / f"{key}.txt"
-        if cached.is_file():
-            return cached
-        ngutil.run_ngspice(text, workdir, "bench")
-        cached.parent.mkdir(parents=True, exist_ok=True)
-        tmp = cached.with_suffix(".tmp" + str(os.getpid()))
-        shutil.copyfile(data, tmp)
-        os.replace(tmp, cached)
-        return cached
-    ngutil.run_ngspice(text, workdir, "bench")
-    return data
-
-
 EXTRA_NS = [0.0, 10.0, 40.0]
 SETTLED = 0.02                 # of vdd: an output this close to a rail has finished its edge   # longer windows for edges that have not finished in the first
 
 
+ITEM_KEYS = ("kind", "related", "related_rises", "output", "output_rises", "steps", "slew", "load", "inputs",
+             "outputs", "vectors", "nodeset")
+
+
+def _item_key(it, netlist, cdef, corner, th, model_lib):
+    """The hash of everything an item's result depends on: its stimulus, the netlist, the cell's
+    definition, corner, thresholds, model file and this bench's source."""
+    core = {k: it[k] for k in ITEM_KEYS if k in it}
+    if "nodeset" in core:
+        core["nodeset"] = {n: round(v, 6) for n, v in core["nodeset"].items()}
+    text = json.dumps([core, pathlib.Path(netlist).read_text(), cdef.path.read_text(), corner,
+                       vars(th), str(model_lib), pathlib.Path(__file__).read_text()], sort_keys=True, default=str)
+    return hashlib.sha256(text.encode()).hexdigest()[:32]
+
+
 def measure(items, netlist, cdef, corner, th, workdir, model_lib=ngutil.MODEL_LIB, cache=None):
     """Run one deck of items of one class; fill each item's 'res' (ns, pF, pJ, nW, V). An edge
-    whose output has not settled by the window's end is run again with a longer window."""
+    whose output has not settled by the window's end is run again with a longer window. With
+    `cache` (a folder), each item's result is kept under the hash of what it depends on, so
+    checks of several Liberty copies against the same cell simulate each point once."""
+    if cache:
+        folder = pathlib.Path(cache) / "items"
+        keys = [_item_key(it, netlist, cdef, corner, th, model_lib) for it in items]
+        todo = []
+        for it, k in zip(items, keys):
+            f = folder / f"{k}.json"
+            if f.is_file():
+                it["res"] = json.loads(f.read_text())
+            else:
+                todo.append(it)
+        if todo:
+            _measure_all(todo, netlist, cdef, corner, th, workdir, model_lib)
+            folder.mkdir(parents=True, exist_ok=True)
+            for it, k in zip(items, keys):
+                f = folder / f"{k}.json"
+                if it in todo:
+                    tmp = f.with_suffix(f".tmp{os.getpid()}")
+                    tmp.write_text(json.dumps(it["res"]))
+                    os.replace(tmp, f)
+        return items
+    return _measure_all(items, netlist, cdef, corner, th, workdir, model_lib)
+
+
+def _measure_all(items, netlist, cdef, corner, th, workdir, model_lib):
     todo = list(items)
     for n, extra in enumerate(EXTRA_NS):
         for it in todo:
             it["extra"] = extra
-        _measure(todo, netlist, cdef, corner, th, pathlib.Path(workdir) / (f"retry{n}" if n else ""), model_lib, cache)
+        _measure(todo, netlist, cdef, corner, th, pathlib.Path(workdir) / (f"retry{n}" if n else ""), model_lib)
         todo = [it for it in todo if it["res"].get("unsettled")]
         if not todo:
             return items
@@ -306,13 +328,14 @@ def measure(items, netlist, cdef, corner, th, workdir, model_lib=ngutil.MODEL_LI
                           f"{it['slew']} load {it.get('load')}: {it['res']['unsettled']} after {EXTRA_NS[-1]} ns more")
 
 
-def _measure(items, netlist, cdef, corner, th, workdir, model_lib, cache):
+def _measure(items, netlist, cdef, corner, th, workdir, model_lib):
     classes = {DECK_CLASS[it["kind"]] for it in items}
     if len(classes) != 1:
         raise ValueError(f"one deck holds one item class, not {sorted(classes)}")
     cls = classes.pop()
     text, _ = deck(items, netlist, cdef, corner, th, model_lib, cls)
-    head, cols = read_columns(run_deck(text, workdir, cache))
+    ngutil.run_ngspice(text, workdir, "bench")
+    head, cols = read_columns(pathlib.Path(workdir) / "bench.txt")
     vdd = corner["vdd"]
     t = [x * 1e9 for x in cols[head[0].lower()]] if cls != "op" else None
     for it in items:

@@ -242,6 +242,13 @@ def table_shape(ck, lib, cell, spec, tables):
                 if not ok:
                     bad.append(("smooth", si, j, f"slew {s:g} load {loads[j]:g}: {row[j]:.5g} vs its load "
                                                  f"neighbours' line {pred:.5g} (more than {SMOOTH}x off)"))
+        # a row with an entry off the line is re-measured whole (a damaged entry inside a real
+        # discontinuity may itself look smooth)
+        rows = sorted({si for _, si, _, _ in bad})
+        texts = {(si, j): (what, text) for what, si, j, text in bad}
+        bad = [(texts.get((si, j), ("row",))[0], si, j, texts.get((si, j), (None, f"slew {slews[si]:g} load "
+                f"{loads[j]:g}: {g[(slews[si], loads[j])]:.5g} in a row with entries off the line"))[1])
+               for si in rows for j in range(len(loads))]
         for what, si, j, text in bad:
             suspects.append({"output": out, "related": rel, "kind": kind, "is_power": is_power, "si": si, "li": j,
                              "slew": slews[si], "load": loads[j], "value": g[(slews[si], loads[j])],
@@ -399,6 +406,8 @@ def check_lib(args, lib_path, spec, cdef):
         edge_of = {(e["related"], e["output"], e["output_rises"]): e for a in arcs for e in a["edges"]}
         rises_of = {k: r for r in (True, False) for k in TIMING_TABLES[r] + (POWER_TABLE[r],)}
         points = {}
+        # a table of an edge that does not exist has failed its presence check already
+        suspects = [sp for sp in suspects if (sp["related"], sp["output"], rises_of[sp["kind"]]) in edge_of]
         for sp in suspects:
             e = edge_of[(sp["related"], sp["output"], rises_of[sp["kind"]])]
             points.setdefault((sp["related"], sp["output"], e["output_rises"], sp["si"], sp["li"]),
@@ -686,6 +695,10 @@ def main(argv=None):
     except (liberty.LibertyError, ngutil.SimError, celldef.CellError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
+    except Exception:   # an internal error is no check result
+        import traceback
+        traceback.print_exc()
+        return 3
     fails = [c for c in checks if not c["ok"]]
     result["checks"] = checks
     result["failures"] = [c["key"] for c in fails]
