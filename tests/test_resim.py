@@ -11,7 +11,6 @@ cell or pin is named here."""
 import functools
 import json
 import re
-import shutil
 import subprocess
 import sys
 
@@ -57,11 +56,9 @@ def resim(cell, *args, tag="run", out=None):
 
 @functools.lru_cache(maxsize=None)
 def prepared(cell):
-    """The cell's extraction and layout, built once; old waveforms dropped (the cache key holds
-    the deck text, netlist included, but the folder is kept small)."""
+    """The cell's extraction and layout, built once (bench results are cached per point under a
+    hash that holds the netlist, so an older extraction's results are never reused)."""
     make(str(pex(cell).relative_to(REPO)), str(mag(cell).relative_to(REPO)))
-    if (work(cell) / "cache").exists():
-        shutil.rmtree(work(cell) / "cache")
     return True
 
 

@@ -291,15 +291,17 @@ def build(a, cdef):
         out += [f"| {n} | {b} | {m} | {'yes' if ok else 'NO (GAPS.md)'} |" for n, b, m, ok in checks]
     if procs is not None:
         out += ["", f"## Procedures of kind {cdef.kind} (scripts/sim procedures; tests/test_procedures.py)", "",
-                "| procedure | corner | pass | figures |", "|---|---|---|---|"]
+                "| procedure | parameters | corner | pass | figures |", "|---|---|---|---|---|"]
         for name in cdef.procedures:
             pr = (procs.get("procedures") or {}).get(name)
             if pr is None:
                 raise ngutil.SimError(f"{a.procedures_json}: no result of procedure {name}")
+            params = ", ".join(f"{k} {v:g}" if isinstance(v, (int, float)) else f"{k} {v}"
+                               for k, v in sorted((pr.get("params") or {}).items())) or "-"
             for c, r in sorted((pr.get("corners") or {}).items()):
-                nums = ", ".join(f"{k} {v:.4g}" for k, v in sorted(r.items())
-                                 if isinstance(v, (int, float)) and not isinstance(v, bool))
-                out.append(f"| {name} | {c} | {'yes' if r.get('pass') else 'NO'} | {nums or '-'} |")
+                nums = ", ".join(f"{k} {v:.4g}" for k, v in sorted(r.items()) if k not in ("temp_c", "vdd")
+                                 and isinstance(v, (int, float)) and not isinstance(v, bool))
+                out.append(f"| {name} | {params} | {c} | {'yes' if r.get('pass') else 'NO'} | {nums or '-'} |")
     return "\n".join(out) + "\n"
 
 

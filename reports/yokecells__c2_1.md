@@ -6,13 +6,13 @@ re-measured by tests/test_resim.py). Do not edit by hand.
 Sources:
 - definition: cells/yokecells__c2_1/cell.yaml (kind c_element)
 - Liberty: lib/yokecells__tt_025C_1v80.lib, lib/yokecells__ss_100C_1v60.lib
-- sim gate: build/sim/yokecells__c2_1/sim.json (scripts/sim/sim_gate.py on build/cells/yokecells__c2_1/pex/yokecells__c2_1.pex.spice)
+- sim gate: build/sim/yokecells__c2_1/sim.json (scripts/sim/sim_gate.py on /work/wt/sim/build/cells/yokecells__c2_1/pex/yokecells__c2_1.pex.spice)
 - energy: ngspice on build/cells/yokecells__c2_1/pex/yokecells__c2_1.pex.spice with libs.tech/combined/sky130.lib.spice
 - area: build/lib/yokecells.lef
 
 Delays, ratio and skew at the reference point: input slew 0.122474 ns, load 0.0110852 pF (spec slew index 3, load index 4).
 Energy: one cycle A+ B+ A- B- (from the start state, the shortest sequence of single-input changes that takes every output up and down and returns), cycle load 0.0110852 pF, input slew 0.122474 ns (20-80 %); the load on every output, changes 4 ns apart; VPWR energy including the loads' C*V^2.
-Swing: settled outputs at the end of each 2 ns vector period, load 0.005 pF (high = lowest high sample, low = highest low sample).
+Swing: settled outputs at the end of each 4 ns vector period, load 0.005 pF (high = lowest high sample, low = highest low sample).
 
 ## Pins
 
@@ -40,8 +40,8 @@ Forbidden input states: none.
 | `delay_b_q_fall` | ss_100C_1v60 | 0.4108 | ns |
 | `energy_cycle` | tt_025C_1v80 | 0.08029 | pJ per cycle (VPWR) |
 | `energy_cycle` | ss_100C_1v60 | 0.06468 | pJ per cycle (VPWR) |
-| `leakage` | tt_025C_1v80 | 0.01522 | nW (cell_leakage_power) |
-| `leakage` | ss_100C_1v60 | 0.02197 | nW (cell_leakage_power) |
+| `leakage` | tt_025C_1v80 | 0.003864 | nW (cell_leakage_power) |
+| `leakage` | ss_100C_1v60 | 0.01295 | nW (cell_leakage_power) |
 | `swing_high_q` | tt_025C_1v80 | 1.8000 | V (vdd 1.8) |
 | `swing_low_q` | tt_025C_1v80 | 0.0000 | V |
 | `swing_high_q` | ss_100C_1v60 | 1.6000 | V (vdd 1.6) |

@@ -1,0 +1,62 @@
+# yokecells__gsrf2_1: GDI F2 SR latch (two cross-coupled GDI F2 cells, restored outputs), active-high S and R, drive 1
+
+Written by `scripts/report/make_report.py` from cells/yokecells__gsrf2_1/cell.yaml (regenerated and compared by tests/test_report.py;
+re-measured by tests/test_resim.py). Do not edit by hand.
+
+Sources:
+- definition: cells/yokecells__gsrf2_1/cell.yaml (kind sr_latch)
+- Liberty: lib/yokecells__tt_025C_1v80.lib, lib/yokecells__ss_100C_1v60.lib
+- sim gate: build/sim/yokecells__gsrf2_1/sim.json (scripts/sim/sim_gate.py on build/cells/yokecells__gsrf2_1/pex/yokecells__gsrf2_1.pex.spice)
+- energy: ngspice on build/cells/yokecells__gsrf2_1/pex/yokecells__gsrf2_1.pex.spice with libs.tech/combined/sky130.lib.spice
+- area: build/lib/yokecells.lef
+
+Delays, ratio and skew at the reference point: input slew 0.122474 ns, load 0.0110852 pF (spec slew index 3, load index 4).
+Energy: one cycle R- S+ S- R+ (from the start state, the shortest sequence of single-input changes that takes every output up and down and returns), cycle load 0.0110852 pF, input slew 0.122474 ns (20-80 %); the load on every output, changes 10 ns apart; VPWR energy including the loads' C*V^2.
+Swing: settled outputs at the end of each 10 ns vector period, load 0.005 pF (high = lowest high sample, low = highest low sample).
+
+## Pins
+
+| pin | direction | drives | active level | what its edges do |
+|---|---|---|---|---|
+| S | input | diffusion | active high | S rise: Q rise (preset), Q_N fall (clear) |
+| R | input | diffusion | active high | R rise: Q fall (clear), Q_N rise (preset) |
+| Q | output | - | - | - |
+| Q_N | output | - | - | - |
+
+Forbidden input states: `S&R` (outputs unknown: the Verilog model drives X).
+
+## Figures
+
+| figure | corner | value | unit |
+|---|---|---|---|
+| `area_sites` | all | 12 | sites (LEF width 5.52 um / 0.46 um) |
+| `area_um2` | all | 15.0144 | um^2 |
+| `delay_s_q_rise` | tt_025C_1v80 | 1.0254 | ns |
+| `delay_s_q_n_fall` | tt_025C_1v80 | 1.3703 | ns |
+| `delay_r_q_fall` | tt_025C_1v80 | 1.1611 | ns |
+| `delay_r_q_n_rise` | tt_025C_1v80 | 0.9114 | ns |
+| `delay_s_q_rise` | ss_100C_1v60 | 2.0771 | ns |
+| `delay_s_q_n_fall` | ss_100C_1v60 | 2.7696 | ns |
+| `delay_r_q_fall` | ss_100C_1v60 | 2.3373 | ns |
+| `delay_r_q_n_rise` | ss_100C_1v60 | 1.8327 | ns |
+| `energy_cycle` | tt_025C_1v80 | 0.1484 | pJ per cycle (VPWR) |
+| `energy_cycle` | ss_100C_1v60 | 0.1167 | pJ per cycle (VPWR) |
+| `leakage` | tt_025C_1v80 | 0.006352 | nW (cell_leakage_power) |
+| `leakage` | ss_100C_1v60 | 0.02441 | nW (cell_leakage_power) |
+| `swing_high_q` | tt_025C_1v80 | 1.8000 | V (vdd 1.8) |
+| `swing_low_q` | tt_025C_1v80 | 0.0000 | V |
+| `swing_high_q_n` | tt_025C_1v80 | 1.8000 | V (vdd 1.8) |
+| `swing_low_q_n` | tt_025C_1v80 | 0.0000 | V |
+| `swing_high_q` | ss_100C_1v60 | 1.6000 | V (vdd 1.6) |
+| `swing_low_q` | ss_100C_1v60 | 0.0000 | V |
+| `swing_high_q_n` | ss_100C_1v60 | 1.6000 | V (vdd 1.6) |
+| `swing_low_q_n` | ss_100C_1v60 | 0.0000 | V |
+
+## Targets (cells/yokecells__gsrf2_1/cell.yaml targets; ratio and skew at tt_025C_1v80)
+
+| target | band | measured | met |
+|---|---|---|---|
+| swing of Q within 0.02 V of the rails, tt_025C_1v80 | 0.02 V | 0.0000 / 0.0000 V | yes |
+| swing of Q_N within 0.02 V of the rails, tt_025C_1v80 | 0.02 V | 0.0000 / 0.0000 V | yes |
+| swing of Q within 0.02 V of the rails, ss_100C_1v60 | 0.02 V | 0.0000 / 0.0000 V | yes |
+| swing of Q_N within 0.02 V of the rails, ss_100C_1v60 | 0.02 V | 0.0000 / 0.0000 V | yes |
