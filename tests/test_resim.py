@@ -306,6 +306,11 @@ def damages(cell):
         d["fall_capacitance x0.5"] = _scale_attr(cell, [("pin", i0)], "fall_capacitance", 0.5)
         d["capacitance x2"] = _scale_attr(cell, [("pin", i0)], "capacitance", 2.0)
         d["max_transition input x0.5"] = _scale_attr(cell, [("pin", i0)], "max_transition", 0.5)
+    quiet = next((e for e in c.cap_edges() if e["switches"] is None), None)
+    if quiet:
+        # an input edge that switches no output carries its energy on the input pin
+        d["input pin power x2"] = lambda s, t: libedit.scale_pin_table(
+            s, t, cell, quiet["pin"], resim_mod.POWER_TABLE[quiet["rises"]], 2.0)
     if not c.sequential:
         def fn_not(s, t):
             f = liberty.Library(s).pin_attr(cell, o0, "function")

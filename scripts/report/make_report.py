@@ -40,7 +40,8 @@ EDGE_GAP = 1.5  # ns between cycle edges, at least (the definition's characteriz
 
 
 def rel(p):
-    p = pathlib.Path(p).resolve()
+    p = pathlib.Path(p)
+    p = (p if p.is_absolute() else REPO / p).resolve()   # a relative path in a result file is the repo's
     try:
         return str(p.relative_to(REPO))
     except ValueError:

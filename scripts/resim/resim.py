@@ -52,6 +52,7 @@ import ngutil  # noqa: E402
 
 DELAY_REL, DELAY_ABS = 0.05, 0.002        # 5 % or 2 ps
 POWER_REL, POWER_ABS = 0.15, 0.002        # 15 % or 2 fJ (pJ)
+PIN_POWER_ABS = 2e-5                      # 0.02 fJ: input-pin energies are a few tenths of a fJ
 CAP_REL = 0.10
 LEAK_REL = 0.05                           # Liberty vs bench, relative to the bench
 LEAK_AGREE = 0.02                         # the two bench solves
@@ -446,7 +447,7 @@ def check_lib(args, lib_path, spec, cdef):
                      f"{pk} (its {ew(it['related_rises'])} switches no output)", "power")
             if len(groups) == 1:
                 v = lib.table(groups[0].sub(pk)[0], lib.e_scale).at(slew=it["slew"])
-                ck.check(close(r["energy"], v, POWER_REL, POWER_ABS), key,
+                ck.check(close(r["energy"], v, POWER_REL, PIN_POWER_ABS), key,
                          f"{cname} pin {it['related']} internal {pk} at slew {it['slew']:g}: Liberty {v:.5f} pJ, "
                          f"bench {r['energy']:.5f} pJ", "power")
         else:
