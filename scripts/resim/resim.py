@@ -15,9 +15,12 @@ operating_conditions):
     the edges seen (a swapped edge is caught);
   * every arc edge at every diagonal table point and the reference point: cell_rise/fall and
     rise/fall_transition within 5 % or 2 ps of the bench; rise/fall_power within 15 % or 2 fJ
-    (the energy convention that fits most entries, then every entry must fit it); every table
-    entry non-decreasing in load (delay, transition) and within 1.6x of its load neighbours'
-    line (a halved or doubled entry anywhere); indices equal the spec's;
+    (supply energy less the load's share, divided among the outputs the event switches; the
+    convention that fits most entries, then every entry must fit it); indices equal the spec's;
+    every row of a table with an entry below the one at the smaller load or more than 1.6x off
+    its load neighbours' line is re-simulated point by point and must match (a halved or doubled
+    entry anywhere fails; a real discontinuity the bench reproduces passes);
+  * input-pin internal_power exactly for input edges that switch no output, within 15 %;
   * pin capacitances (rise, fall, mean) within 10 % of the charge into the pin on its cap edge;
     max_capacitance of every output equal to the last load index; max_transition of every signal
     pin equal to the spec limit; area equal to the .mag FIXED_BBOX area (with --mag);
