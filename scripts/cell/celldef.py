@@ -537,10 +537,6 @@ class Cell:
             path.append(m)
         return [cur[0]] + list(reversed(path))
 
-    def setup_steps(self, state):
-        """Steps (charjob form) from the nearest forcing vector's DC start to a reachable state."""
-        return self._steps(self._path_to(state))
-
     def cycle(self):
         """From the start state, a shortest sequence of single-input changes that takes every
         output up and down (each edge any single-input change can make, at least once) and

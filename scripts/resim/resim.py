@@ -145,7 +145,7 @@ def leak_items(cdef):
         st = [x for x in cdef.stable_states() if tuple(x["inputs"].values()) == s[0] and
               tuple(x["state"].values()) == s[1]][0]
         ops.append(dict(kind="op", inputs=st["inputs"], outputs=st["outputs"], when=st["when"], values=st["values"]))
-        settles.append(dict(kind="settle", inputs=st["inputs"], steps=cdef.setup_steps(s), outputs=st["outputs"],
+        settles.append(dict(kind="settle", inputs=st["inputs"], steps=cdef.setup_steps(st), outputs=st["outputs"],
                             when=st["when"]))
     return ops, settles
 
