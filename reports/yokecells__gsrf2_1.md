@@ -8,6 +8,7 @@ Sources:
 - Liberty: lib/yokecells__tt_025C_1v80.lib, lib/yokecells__ss_100C_1v60.lib
 - sim gate: build/sim/yokecells__gsrf2_1/sim.json (scripts/sim/sim_gate.py on build/cells/yokecells__gsrf2_1/pex/yokecells__gsrf2_1.pex.spice)
 - energy: ngspice on build/cells/yokecells__gsrf2_1/pex/yokecells__gsrf2_1.pex.spice with libs.tech/combined/sky130.lib.spice
+- procedures: build/sim/yokecells__gsrf2_1/procedures.json
 - area: build/lib/yokecells.lef
 
 Delays, ratio and skew at the reference point: input slew 0.122474 ns, load 0.0110852 pF (spec slew index 3, load index 4).
@@ -39,8 +40,8 @@ Forbidden input states: `S&R` (outputs unknown: the Verilog model drives X).
 | `delay_s_q_n_fall` | ss_100C_1v60 | 2.7696 | ns |
 | `delay_r_q_fall` | ss_100C_1v60 | 2.3373 | ns |
 | `delay_r_q_n_rise` | ss_100C_1v60 | 1.8327 | ns |
-| `energy_cycle` | tt_025C_1v80 | 0.1484 | pJ per cycle (VPWR) |
-| `energy_cycle` | ss_100C_1v60 | 0.1167 | pJ per cycle (VPWR) |
+| `energy_cycle` | tt_025C_1v80 | 0.1456 | pJ per cycle (VPWR) |
+| `energy_cycle` | ss_100C_1v60 | 0.1149 | pJ per cycle (VPWR) |
 | `leakage` | tt_025C_1v80 | 0.006352 | nW (cell_leakage_power) |
 | `leakage` | ss_100C_1v60 | 0.02441 | nW (cell_leakage_power) |
 | `swing_high_q` | tt_025C_1v80 | 1.8000 | V (vdd 1.8) |
@@ -60,3 +61,15 @@ Forbidden input states: `S&R` (outputs unknown: the Verilog model drives X).
 | swing of Q_N within 0.02 V of the rails, tt_025C_1v80 | 0.02 V | 0.0000 / 0.0000 V | yes |
 | swing of Q within 0.02 V of the rails, ss_100C_1v60 | 0.02 V | 0.0000 / 0.0000 V | yes |
 | swing of Q_N within 0.02 V of the rails, ss_100C_1v60 | 0.02 V | 0.0000 / 0.0000 V | yes |
+
+## Procedures of kind sr_latch (scripts/sim procedures; tests/test_procedures.py)
+
+| procedure | parameters | corner | pass | figures |
+|---|---|---|---|---|
+| function_corners | period_ns 40 | ff_n40C_1v95 | yes | high_margin_v 0, high_v 1.95, logic_margin_v 0.975, low_margin_v 0, low_v 0 |
+| function_corners | period_ns 40 | fs_100C_1v60 | yes | high_margin_v 0, high_v 1.6, logic_margin_v 0.8, low_margin_v 0, low_v 0 |
+| function_corners | period_ns 40 | fs_n40C_1v60 | yes | high_margin_v 0, high_v 1.6, logic_margin_v 0.8, low_margin_v 0, low_v 0 |
+| function_corners | period_ns 40 | sf_100C_1v60 | yes | high_margin_v 0, high_v 1.6, logic_margin_v 0.8, low_margin_v 0, low_v 0 |
+| function_corners | period_ns 40 | sf_n40C_1v60 | yes | high_margin_v 0, high_v 1.6, logic_margin_v 0.8, low_margin_v 0, low_v 0 |
+| function_corners | period_ns 40 | ss_100C_1v60 | yes | high_margin_v 0, high_v 1.6, logic_margin_v 0.8, low_margin_v 0, low_v 0 |
+| function_corners | period_ns 40 | ss_n40C_1v60 | yes | high_margin_v 0, high_v 1.6, logic_margin_v 0.8, low_margin_v 0, low_v 0 |
