@@ -332,6 +332,8 @@ def damages(cell):
         d["transition table x0.5 (last arc)"] = lambda s, t: libedit.scale_table(
             s, t, cell, ze["related"], table_of(ze["output_rises"], "transition"), 0.5, ze["output"])
         d["power table x2"] = lambda s, t: libedit.scale_table(s, t, cell, rel, table_of(r, "power"), 2.0, out)
+        d["power table x2 (last arc)"] = lambda s, t: libedit.scale_table(
+            s, t, cell, ze["related"], table_of(ze["output_rises"], "power"), 2.0, ze["output"])
         d["power entry off-diagonal x0.5"] = lambda s, t: libedit.edit_entry(
             s, t, cell, rel, table_of(r, "power"), 2, 5, lambda v: v / 2, out)
         d["power entry off-diagonal x2 (last arc)"] = lambda s, t: libedit.edit_entry(
