@@ -150,10 +150,10 @@ module yokecells__gsrf2_1 (
 
     // specify: yokecells__tt_025C_1v80.lib, input slew 0.122474 ns, load 0.0110852 pF (cell_rise, cell_fall)
     specify
-        (S => Q) = 1.025;  // cell_rise only (preset)
-        (S => Q_N) = 1.370;  // cell_fall only (clear)
-        (R => Q) = 1.161;  // cell_fall only (clear)
-        (R => Q_N) = 0.911;  // cell_rise only (preset)
+        (S => Q) = 0.999;  // cell_rise only (preset)
+        (S => Q_N) = 1.302;  // cell_fall only (clear)
+        (R => Q) = 1.080;  // cell_fall only (clear)
+        (R => Q_N) = 0.880;  // cell_rise only (preset)
     endspecify
 endmodule
 `endcelldefine

@@ -59,9 +59,9 @@ library ("yokecells__ss_100C_1v60") {
     cell ("yokecells__c2_1") {
         /* netlist: build/cells/yokecells__c2_1/pex/yokecells__c2_1.pex.spice */
         area : 11.2608000000;
-        cell_leakage_power : 0.0129487533;
+        cell_leakage_power : 0.0129487712;
         leakage_power () {
-            value : 0.0105561232;
+            value : 0.0105561296;
             when : "!A&!B&!Q";
         }
         leakage_power () {
@@ -73,7 +73,7 @@ library ("yokecells__ss_100C_1v60") {
             when : "!A&B&!Q";
         }
         leakage_power () {
-            value : 0.0112138512;
+            value : 0.0112139520;
             when : "A&B&Q";
         }
         leakage_power () {
@@ -294,21 +294,21 @@ library ("yokecells__ss_100C_1v60") {
     cell ("yokecells__gsrf2_1") {
         /* netlist: build/cells/yokecells__gsrf2_1/pex/yokecells__gsrf2_1.pex.spice */
         area : 15.0144000000;
-        cell_leakage_power : 0.0244117557;
+        cell_leakage_power : 0.0244117809;
         leakage_power () {
-            value : 0.0187044115;
+            value : 0.0187044275;
             when : "!S&R&!Q";
         }
         leakage_power () {
-            value : 0.0294656736;
+            value : 0.0294659328;
             when : "!S&!R&!Q";
         }
         leakage_power () {
-            value : 0.0200121744;
+            value : 0.0200119952;
             when : "S&!R&Q";
         }
         leakage_power () {
-            value : 0.0294647632;
+            value : 0.0294647680;
             when : "!S&!R&Q";
         }
         pg_pin ("VGND") {
@@ -333,23 +333,23 @@ library ("yokecells__ss_100C_1v60") {
         }
         pin ("S") {
             direction : "input";
-            capacitance : 0.0040980156;
-            rise_capacitance : 0.0070597500;
-            fall_capacitance : 0.0011362812;
+            capacitance : 0.0040969250;
+            rise_capacitance : 0.0070634375;
+            fall_capacitance : 0.0011304125;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 fall_power ("input_energy_template_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0001965312, 0.0001965552, 0.0001967520, 0.0001967184, 0.0001967168, 0.0001967264, 0.0001967520");
+                    values("0.0001806832, 0.0001807040, 0.0001809136, 0.0001808704, 0.0001808704, 0.0001808800, 0.0001809056");
                 }
             }
         }
         pin ("R") {
             direction : "input";
-            capacitance : 0.0039745813;
-            rise_capacitance : 0.0070306875;
+            capacitance : 0.0039738625;
+            rise_capacitance : 0.0070292500;
             fall_capacitance : 0.0009184750;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
@@ -357,7 +357,7 @@ library ("yokecells__ss_100C_1v60") {
             internal_power () {
                 fall_power ("input_energy_template_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0002034080, 0.0002033856, 0.0002035904, 0.0002035792, 0.0002035776, 0.0002035904, 0.0002036144");
+                    values("0.0002034080, 0.0002033904, 0.0002035824, 0.0002035776, 0.0002035776, 0.0002035904, 0.0002036144");
                 }
             }
         }
@@ -379,13 +379,13 @@ library ("yokecells__ss_100C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0163202400, 0.0162466112, 0.0161335744, 0.0159925504, 0.0158502240, 0.0157390880, 0.0156936000", \
-                           "0.0163008000, 0.0162273312, 0.0161146144, 0.0159739904, 0.0158322240, 0.0157216480, 0.0156768000", \
-                           "0.0162348800, 0.0161614112, 0.0160487744, 0.0159083904, 0.0157668640, 0.0156566080, 0.0156120000", \
-                           "0.0164169600, 0.0163378112, 0.0162148544, 0.0160595904, 0.0159022240, 0.0157745280, 0.0157096000", \
-                           "0.0171259200, 0.0170238112, 0.0168634944, 0.0166566304, 0.0164463040, 0.0162673280, 0.0161448000", \
-                           "0.0186722400, 0.0185190112, 0.0182729344, 0.0179487104, 0.0176103040, 0.0173071680, 0.0170560000", \
-                           "0.0220950400, 0.0218830912, 0.0215277344, 0.0210372704, 0.0204867840, 0.0199322880, 0.0193768000");
+                    values("0.0159432800, 0.0158700512, 0.0157581344, 0.0156177504, 0.0154751840, 0.0153678880, 0.0153312000", \
+                           "0.0159233600, 0.0158502112, 0.0157386944, 0.0155986304, 0.0154566240, 0.0153499680, 0.0153136000", \
+                           "0.0158580000, 0.0157849312, 0.0156734144, 0.0155336704, 0.0153919840, 0.0152856480, 0.0152496000", \
+                           "0.0160398400, 0.0159616512, 0.0158407744, 0.0156876704, 0.0155311040, 0.0154081280, 0.0153528000", \
+                           "0.0166927200, 0.0165947712, 0.0164411744, 0.0162423104, 0.0160377440, 0.0158667680, 0.0157592000", \
+                           "0.0180608800, 0.0179147712, 0.0176815744, 0.0173753504, 0.0170556640, 0.0167744480, 0.0165544000", \
+                           "0.0211246400, 0.0209152512, 0.0205662144, 0.0200887904, 0.0195590240, 0.0190402080, 0.0185464000");
                 }
             }
             internal_power () {
@@ -393,13 +393,13 @@ library ("yokecells__ss_100C_1v60") {
                 fall_power ("energy_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0145603200, 0.0146115200, 0.0145287200, 0.0141953600, 0.0137012000, 0.0130828800, 0.0122714400", \
-                           "0.0145373600, 0.0145869600, 0.0145039200, 0.0141732800, 0.0136832800, 0.0130695200, 0.0122608800", \
-                           "0.0144758400, 0.0145284000, 0.0144561600, 0.0141453600, 0.0136733600, 0.0130619200, 0.0122496800", \
-                           "0.0147504800, 0.0148634400, 0.0149156000, 0.0147468000, 0.0143236800, 0.0136148800, 0.0126856800", \
-                           "0.0154480000, 0.0155829600, 0.0157315200, 0.0157911200, 0.0155931200, 0.0149531200, 0.0139232000", \
-                           "0.0167338400, 0.0168561600, 0.0170020000, 0.0171144800, 0.0171120800, 0.0168309600, 0.0160324800", \
-                           "0.0196889600, 0.0197918400, 0.0199331200, 0.0200900800, 0.0202068800, 0.0201705600, 0.0197824800");
+                    values("0.0142908800, 0.0143058400, 0.0141675200, 0.0137788000, 0.0132702400, 0.0127154400, 0.0120052800", \
+                           "0.0142675200, 0.0142805600, 0.0141428000, 0.0137565600, 0.0132530400, 0.0127024000, 0.0119955200", \
+                           "0.0142020000, 0.0142175200, 0.0140904800, 0.0137236800, 0.0132377600, 0.0126918400, 0.0119820000", \
+                           "0.0144908000, 0.0145592000, 0.0145290400, 0.0142776000, 0.0138394400, 0.0131966400, 0.0123619200", \
+                           "0.0151839200, 0.0153093600, 0.0154377600, 0.0154495200, 0.0151693600, 0.0144653600, 0.0134572800", \
+                           "0.0162869600, 0.0163968000, 0.0165249600, 0.0166125600, 0.0165676000, 0.0162018400, 0.0153279200", \
+                           "0.0187986400, 0.0188859200, 0.0190030400, 0.0191256800, 0.0191998400, 0.0191144800, 0.0186464800");
                 }
             }
             timing () {
@@ -409,24 +409,24 @@ library ("yokecells__ss_100C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("1.4051070000, 1.4597360000, 1.5592390000, 1.7227240000, 1.9565640000, 2.2291870000, 2.5445600000", \
-                           "1.3984610000, 1.4530400000, 1.5524280000, 1.7156630000, 1.9490840000, 2.2212580000, 2.5365250000", \
-                           "1.3948140000, 1.4493680000, 1.5486960000, 1.7118050000, 1.9450430000, 2.2170310000, 2.5322410000", \
-                           "1.5000900000, 1.5563700000, 1.6595820000, 1.8307320000, 2.0771030000, 2.3631060000, 2.6817900000", \
-                           "1.8077220000, 1.8721880000, 1.9914450000, 2.1909850000, 2.4786450000, 2.8062750000, 3.1367560000", \
-                           "2.4301390000, 2.5080540000, 2.6530050000, 2.8964510000, 3.2463740000, 3.6361400000, 3.9871720000", \
-                           "3.9011630000, 3.9893670000, 4.1550930000, 4.4351710000, 4.8386260000, 5.2852600000, 5.6580130000");
+                    values("1.3745980000, 1.4272370000, 1.5228220000, 1.6786300000, 1.8992150000, 2.1554410000, 2.4646110000", \
+                           "1.3680140000, 1.4206040000, 1.5160930000, 1.6717010000, 1.8919330000, 2.1477670000, 2.4568620000", \
+                           "1.3643470000, 1.4169080000, 1.5123450000, 1.6678550000, 1.8879360000, 2.1436050000, 2.4526570000", \
+                           "1.4657050000, 1.5196150000, 1.6179950000, 1.7799080000, 2.0112010000, 2.2791680000, 2.5907830000", \
+                           "1.7528360000, 1.8135080000, 1.9255830000, 2.1125790000, 2.3812210000, 2.6870400000, 3.0079300000", \
+                           "2.3081140000, 2.3814510000, 2.5178760000, 2.7468320000, 3.0751830000, 3.4401120000, 3.7783500000", \
+                           "3.5916390000, 3.6761030000, 3.8350020000, 4.1038060000, 4.4904400000, 4.9159910000, 5.2750790000");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.3667273000, 0.3999186000, 0.4563188000, 0.5343583000, 0.6052491000, 0.6400863000, 0.8657201000", \
-                           "0.3661836000, 0.3993264000, 0.4556147000, 0.5334393000, 0.6041355000, 0.6391989000, 0.8654106000", \
-                           "0.3659410000, 0.3990475000, 0.4552647000, 0.5329645000, 0.6035624000, 0.6387473000, 0.8652518000", \
-                           "0.3831960000, 0.4181081000, 0.4783262000, 0.5627653000, 0.6385745000, 0.6662370000, 0.8749592000", \
-                           "0.4597345000, 0.5008294000, 0.5721478000, 0.6713251000, 0.7533115000, 0.7525586000, 0.9060935000", \
-                           "0.6476858000, 0.6910769000, 0.7678133000, 0.8743686000, 0.9509966000, 0.8986331000, 0.9613745000", \
-                           "0.9335807000, 0.9695781000, 1.0359570000, 1.1297200000, 1.1841330000, 1.0733610000, 1.0346320000");
+                    values("0.3574983000, 0.3886938000, 0.4411120000, 0.5121507000, 0.5749007000, 0.6125065000, 0.8548591000", \
+                           "0.3569734000, 0.3881405000, 0.4404835000, 0.5113629000, 0.5739398000, 0.6117317000, 0.8545971000", \
+                           "0.3567264000, 0.3878653000, 0.4401600000, 0.5109427000, 0.5734263000, 0.6113240000, 0.8544595000", \
+                           "0.3721487000, 0.4044192000, 0.4595353000, 0.5357803000, 0.6034314000, 0.6351033000, 0.8625519000", \
+                           "0.4350462000, 0.4733089000, 0.5395548000, 0.6312207000, 0.7066904000, 0.7125412000, 0.8894330000", \
+                           "0.6044242000, 0.6458756000, 0.7189991000, 0.8200217000, 0.8922599000, 0.8483818000, 0.9390672000", \
+                           "0.8879554000, 0.9233338000, 0.9885201000, 1.0800970000, 1.1318530000, 1.0254890000, 1.0101290000");
                 }
             }
             timing () {
@@ -436,24 +436,24 @@ library ("yokecells__ss_100C_1v60") {
                 cell_fall ("delay_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.1576486000, 0.2362642000, 2.0331420000, 2.0585370000, 2.1053400000, 2.2055920000, 2.3880720000", \
-                           "0.1530155000, 0.2299868000, 2.0251420000, 2.0513450000, 2.0987930000, 2.1993790000, 2.3819840000", \
-                           "0.1487110000, 0.2237944000, 2.0270450000, 2.0573360000, 2.1074160000, 2.2086330000, 2.3910560000", \
-                           "0.1677698000, 0.2821228000, 2.2228850000, 2.2752250000, 2.3373300000, 2.4393790000, 2.6178570000", \
-                           "0.2888179000, 2.6451640000, 2.7343320000, 2.8320500000, 2.9375980000, 3.0624950000, 3.2420360000", \
-                           "3.4001870000, 3.4898070000, 3.6156430000, 3.7696060000, 3.9480480000, 4.1389590000, 4.3500220000", \
-                           "4.9862500000, 5.0898710000, 5.2506660000, 5.4733540000, 5.7492050000, 6.0463640000, 6.3443090000");
+                    values("0.1644504000, 0.2514451000, 1.9011070000, 1.9200490000, 1.9624950000, 2.0616520000, 2.2453940000", \
+                           "0.1597077000, 0.2446301000, 1.8931410000, 1.9129700000, 1.9561400000, 2.0556470000, 2.2395270000", \
+                           "0.1550309000, 0.2373074000, 1.8935640000, 1.9175100000, 1.9632770000, 2.0634280000, 2.2471300000", \
+                           "0.1745549000, 0.3085358000, 2.0753310000, 2.1176930000, 2.1727470000, 2.2721530000, 2.4511120000", \
+                           "2.3932920000, 2.4586930000, 2.5420130000, 2.6299540000, 2.7229810000, 2.8380690000, 3.0140910000", \
+                           "3.1190050000, 3.2041020000, 3.3229800000, 3.4668990000, 3.6320510000, 3.8082600000, 4.0088930000", \
+                           "4.5055720000, 4.6029740000, 4.7539100000, 4.9619580000, 5.2181880000, 5.4937590000, 5.7722210000");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("1.9849870000, 2.0101030000, 2.0194730000, 1.9663090000, 0.3837922000, 0.4177369000, 0.5658764000", \
-                           "1.9810420000, 2.0062450000, 2.0161050000, 1.9642370000, 0.3845649000, 0.4178692000, 0.5659018000", \
-                           "1.9823770000, 2.0090350000, 2.0220170000, 1.9738810000, 0.3821969000, 0.4171658000, 0.5656576000", \
-                           "2.1342820000, 2.1708390000, 2.2004840000, 2.1572610000, 0.3462042000, 0.4074808000, 0.5627103000", \
-                           "2.5770330000, 2.6274410000, 2.6739790000, 2.5345510000, 0.3143794000, 0.3928150000, 0.5568414000", \
-                           "3.3758730000, 3.4334150000, 3.4524120000, 0.2799077000, 0.3066907000, 0.3847760000, 0.5512833000", \
-                           "0.2675876000, 0.2693203000, 0.2713880000, 0.2773593000, 0.3050193000, 0.3825494000, 0.5480840000");
+                    values("1.8750490000, 1.8948740000, 1.8946740000, 1.8278450000, 0.4211898000, 0.4262541000, 0.5688079000", \
+                           "1.8712570000, 1.8911330000, 1.8915050000, 1.8260430000, 0.4222476000, 0.4263995000, 0.5688321000", \
+                           "1.8714450000, 1.8927540000, 1.8962600000, 1.8346750000, 0.4194392000, 0.4256810000, 0.5685964000", \
+                           "2.0064910000, 2.0381940000, 2.0579600000, 1.9993020000, 0.3718828000, 0.4153606000, 0.5657590000", \
+                           "2.3960730000, 2.4420990000, 2.4807680000, 2.3259500000, 0.3231488000, 0.3984300000, 0.5598898000", \
+                           "3.0943320000, 3.1462600000, 3.1537530000, 0.2847063000, 0.3101530000, 0.3879089000, 0.5539101000", \
+                           "0.2724630000, 0.2736331000, 0.2750089000, 0.2802984000, 0.3072555000, 0.3844292000, 0.5499976000");
                 }
             }
         }
@@ -469,13 +469,13 @@ library ("yokecells__ss_100C_1v60") {
                 fall_power ("energy_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0163201600, 0.0164460000, 0.0165288000, 0.0163654400, 0.0158327200, 0.0149960800, 0.0139217600", \
-                           "0.0163006400, 0.0164258400, 0.0165092800, 0.0163456800, 0.0158157600, 0.0149820000, 0.0139100800", \
-                           "0.0162346400, 0.0163620000, 0.0164545600, 0.0163099200, 0.0158001600, 0.0149732800, 0.0139009600", \
-                           "0.0164166400, 0.0165593600, 0.0167037600, 0.0167027200, 0.0163521600, 0.0155543200, 0.0144228000", \
-                           "0.0171256000, 0.0172760800, 0.0174567200, 0.0175747200, 0.0174830400, 0.0169658400, 0.0159028800", \
-                           "0.0186697600, 0.0188179200, 0.0190053600, 0.0191758400, 0.0192512000, 0.0190853600, 0.0183896000", \
-                           "0.0220912800, 0.0222200000, 0.0224029600, 0.0226202400, 0.0228130400, 0.0228521600, 0.0225426400");
+                    values("0.0159431200, 0.0160423200, 0.0160560800, 0.0157608000, 0.0151608800, 0.0143551200, 0.0133452000", \
+                           "0.0159232000, 0.0160212000, 0.0160340000, 0.0157392000, 0.0151425600, 0.0143414400, 0.0133343200", \
+                           "0.0158578400, 0.0159570400, 0.0159791200, 0.0157060000, 0.0151303200, 0.0143346400, 0.0133255200", \
+                           "0.0160395200, 0.0161644800, 0.0162726400, 0.0161897600, 0.0157433600, 0.0149156800, 0.0138153600", \
+                           "0.0166922400, 0.0168294400, 0.0169900000, 0.0170763200, 0.0169239200, 0.0163142400, 0.0152033600", \
+                           "0.0180596000, 0.0181894400, 0.0183531200, 0.0184961600, 0.0185353600, 0.0183053600, 0.0175180000", \
+                           "0.0211210400, 0.0212324800, 0.0213905600, 0.0215748800, 0.0217276800, 0.0217232800, 0.0213492800");
                 }
             }
             internal_power () {
@@ -483,13 +483,13 @@ library ("yokecells__ss_100C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0145604000, 0.0145346912, 0.0144955744, 0.0144487104, 0.0144106240, 0.0144015680, 0.0144400000", \
-                           "0.0145374400, 0.0145122112, 0.0144739744, 0.0144281504, 0.0143911840, 0.0143830080, 0.0144224000", \
-                           "0.0144759200, 0.0144506912, 0.0144123744, 0.0143663904, 0.0143295040, 0.0143214080, 0.0143608000", \
-                           "0.0147504800, 0.0147081312, 0.0146436544, 0.0145678304, 0.0145039840, 0.0144722080, 0.0144896000", \
-                           "0.0154480800, 0.0153873312, 0.0152896544, 0.0151661504, 0.0150522240, 0.0149701280, 0.0149312000", \
-                           "0.0167340000, 0.0166503712, 0.0165097344, 0.0163127104, 0.0161083840, 0.0159311680, 0.0157840000", \
-                           "0.0196896000, 0.0195768512, 0.0193799744, 0.0190828704, 0.0187242240, 0.0183436480, 0.0179352000");
+                    values("0.0142909600, 0.0142795712, 0.0142658144, 0.0142552704, 0.0142557440, 0.0142782080, 0.0143384000", \
+                           "0.0142676000, 0.0142563712, 0.0142429344, 0.0142329504, 0.0142343040, 0.0142578080, 0.0143184000", \
+                           "0.0142020800, 0.0141908512, 0.0141773344, 0.0141672704, 0.0141688640, 0.0141930080, 0.0142544000", \
+                           "0.0144908000, 0.0144695712, 0.0144366944, 0.0143967104, 0.0143655840, 0.0143610880, 0.0144000000", \
+                           "0.0151838400, 0.0151333312, 0.0150545344, 0.0149591104, 0.0148749440, 0.0148213280, 0.0148096000", \
+                           "0.0162869600, 0.0162161312, 0.0160970944, 0.0159358304, 0.0157751040, 0.0156418880, 0.0155400000", \
+                           "0.0187988800, 0.0187045312, 0.0185382144, 0.0182863104, 0.0179887840, 0.0176791680, 0.0173552000");
                 }
             }
             timing () {
@@ -499,24 +499,24 @@ library ("yokecells__ss_100C_1v60") {
                 cell_fall ("delay_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.1663738000, 0.2579011000, 2.4728330000, 2.4931100000, 2.5183070000, 2.5928500000, 2.7526650000", \
-                           "0.1616164000, 0.2507234000, 2.4646450000, 2.4856730000, 2.5114800000, 2.5863210000, 2.7462480000", \
-                           "0.1568531000, 0.2424556000, 2.4649000000, 2.4908040000, 2.5201660000, 2.5961790000, 2.7560850000", \
-                           "0.1761074000, 0.3234176000, 2.6635980000, 2.7166020000, 2.7696210000, 2.8548310000, 3.0137210000", \
-                           "3.0621940000, 3.1342010000, 3.2280180000, 3.3295800000, 3.4376160000, 3.5625710000, 3.7322830000", \
-                           "3.9877060000, 4.0843650000, 4.2207930000, 4.3873890000, 4.5802950000, 4.7857380000, 5.0014730000", \
-                           "5.7345470000, 5.8471510000, 6.0228910000, 6.2677860000, 6.5733300000, 6.9000610000, 7.2169820000");
+                    values("0.1725091000, 0.2700452000, 2.3683080000, 2.3741360000, 2.3890950000, 2.4601090000, 2.6200650000", \
+                           "0.1676719000, 0.2624413000, 2.3601960000, 2.3667480000, 2.3824070000, 2.4537560000, 2.6138410000", \
+                           "0.1627040000, 0.2534101000, 2.3602930000, 2.3717310000, 2.3908290000, 2.4631790000, 2.6231610000", \
+                           "0.1826750000, 2.4992840000, 2.5495830000, 2.5896870000, 2.6296790000, 2.7076650000, 2.8648090000", \
+                           "2.9272970000, 2.9924990000, 3.0765610000, 3.1658850000, 3.2603080000, 3.3731760000, 3.5365590000", \
+                           "3.7781350000, 3.8666790000, 3.9917460000, 4.1442810000, 4.3211500000, 4.5108310000, 4.7147380000", \
+                           "5.3619750000, 5.4655650000, 5.6279020000, 5.8544850000, 6.1368440000, 6.4388210000, 6.7346640000");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("2.4081200000, 2.4344280000, 2.4453070000, 2.3873550000, 0.3348617000, 0.4013984000, 0.5572276000", \
-                           "2.4035420000, 2.4299810000, 2.4415610000, 2.3850430000, 0.3352209000, 0.4015058000, 0.5572569000", \
-                           "2.4028120000, 2.4309080000, 2.4461910000, 2.3946640000, 0.3342564000, 0.4010132000, 0.5570471000", \
-                           "2.5662710000, 2.6039690000, 2.6351020000, 2.5938660000, 0.3188472000, 0.3937006000, 0.5542087000", \
-                           "3.0606660000, 3.1150630000, 3.1674020000, 3.0737440000, 0.3065104000, 0.3836080000, 0.5487642000", \
-                           "3.9647450000, 4.0308780000, 4.0728440000, 0.2792144000, 0.3035659000, 0.3789644000, 0.5441624000", \
-                           "0.2701439000, 0.2719390000, 0.2737967000, 0.2784476000, 0.3029940000, 0.3779560000, 0.5419643000");
+                    values("2.3200450000, 2.3402140000, 2.3408690000, 2.2680290000, 0.3530207000, 0.4080154000, 0.5597375000", \
+                           "2.3157270000, 2.3360550000, 2.3372910000, 2.2658590000, 0.3535577000, 0.4081400000, 0.5597673000", \
+                           "2.3151120000, 2.3370540000, 2.3419090000, 2.2754970000, 0.3521663000, 0.4075649000, 0.5595481000", \
+                           "2.4673710000, 2.4988040000, 2.5202730000, 2.4656730000, 0.3290158000, 0.3990057000, 0.5566231000", \
+                           "2.9251860000, 2.9725300000, 3.0144920000, 2.9130140000, 0.3096373000, 0.3866221000, 0.5508527000", \
+                           "3.7539930000, 3.8117630000, 3.8419780000, 0.2807494000, 0.3049559000, 0.3804087000, 0.5456796000", \
+                           "0.2710196000, 0.2727870000, 0.2747136000, 0.2795289000, 0.3040016000, 0.3788488000, 0.5429451000");
                 }
             }
             timing () {
@@ -526,24 +526,24 @@ library ("yokecells__ss_100C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("1.2128150000, 1.2620710000, 1.3521420000, 1.5003430000, 1.7130290000, 1.9681100000, 2.2885430000", \
-                           "1.2064050000, 1.2555920000, 1.3455300000, 1.4935050000, 1.7058390000, 1.9605250000, 2.2808480000", \
-                           "1.2039320000, 1.2531030000, 1.3430060000, 1.4909300000, 1.7032420000, 1.9579580000, 2.2783160000", \
-                           "1.3080740000, 1.3593340000, 1.4531620000, 1.6082670000, 1.8326770000, 2.1014220000, 2.4261320000", \
-                           "1.6054670000, 1.6637450000, 1.7716920000, 1.9528650000, 2.2168930000, 2.5278060000, 2.8669040000", \
-                           "2.1774170000, 2.2493410000, 2.3834120000, 2.6096860000, 2.9387210000, 3.3169660000, 3.6831350000", \
-                           "3.5091230000, 3.5954750000, 3.7572910000, 4.0311600000, 4.4289980000, 4.8812610000, 5.2838260000");
+                    values("1.1863310000, 1.2332260000, 1.3188560000, 1.4594580000, 1.6606500000, 1.9028740000, 2.2204970000", \
+                           "1.1799940000, 1.2268230000, 1.3123270000, 1.4527120000, 1.6535960000, 1.8954860000, 2.2130170000", \
+                           "1.1766810000, 1.2234740000, 1.3089050000, 1.4491740000, 1.6499460000, 1.8917800000, 2.2093300000", \
+                           "1.2706360000, 1.3192440000, 1.4080990000, 1.5543290000, 1.7646990000, 2.0178840000, 2.3390110000", \
+                           "1.5390920000, 1.5935210000, 1.6941010000, 1.8623440000, 2.1071340000, 2.3975600000, 2.7309930000", \
+                           "2.0365060000, 2.1035390000, 2.2283420000, 2.4386300000, 2.7442260000, 3.0977170000, 3.4556230000", \
+                           "3.1696010000, 3.2517700000, 3.4056890000, 3.6662190000, 4.0447210000, 4.4761250000, 4.8714020000");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.3175282000, 0.3472628000, 0.3973579000, 0.4665118000, 0.5339022000, 0.5928162000, 0.8528630000", \
-                           "0.3169664000, 0.3466664000, 0.3966965000, 0.4657365000, 0.5330160000, 0.5920970000, 0.8526053000", \
-                           "0.3169549000, 0.3466514000, 0.3966687000, 0.4656829000, 0.5329453000, 0.5920453000, 0.8525854000", \
-                           "0.3357198000, 0.3665666000, 0.4189635000, 0.4922500000, 0.5638058000, 0.6169480000, 0.8615486000", \
-                           "0.3969189000, 0.4333081000, 0.4962566000, 0.5849438000, 0.6659604000, 0.6957875000, 0.8905499000", \
-                           "0.5459048000, 0.5877590000, 0.6608756000, 0.7630316000, 0.8459036000, 0.8317725000, 0.9432564000", \
-                           "0.7811014000, 0.8232144000, 0.8976552000, 1.0011270000, 1.0735860000, 1.0060990000, 1.0172650000");
+                    values("0.3016168000, 0.3293220000, 0.3758322000, 0.4397889000, 0.5027923000, 0.5683466000, 0.8441971000", \
+                           "0.3010964000, 0.3287683000, 0.3752185000, 0.4390847000, 0.5020240000, 0.5677494000, 0.8439877000", \
+                           "0.3009297000, 0.3285866000, 0.3750090000, 0.4388264000, 0.5017345000, 0.5675335000, 0.8439092000", \
+                           "0.3168242000, 0.3454611000, 0.3937059000, 0.4604631000, 0.5261408000, 0.5870135000, 0.8507723000", \
+                           "0.3664180000, 0.3996468000, 0.4568739000, 0.5373950000, 0.6127433000, 0.6539488000, 0.8746913000", \
+                           "0.4920962000, 0.5314593000, 0.5998014000, 0.6949140000, 0.7740292000, 0.7751346000, 0.9203992000", \
+                           "0.7068764000, 0.7485927000, 0.8218565000, 0.9232078000, 0.9960604000, 0.9440622000, 0.9898765000");
                 }
             }
         }
@@ -556,7 +556,7 @@ library ("yokecells__ss_100C_1v60") {
     }
     cell ("yokecells__tie_1") {
         /* netlist: build/cells/yokecells__tie_1/pex/yokecells__tie_1.pex.spice */
-        area : 5.0048000000;
+        area : 3.7536000000;
         cell_leakage_power : 0.0000000222;
         pg_pin ("VGND") {
             pg_type : "primary_ground";

@@ -59,9 +59,9 @@ library ("yokecells__tt_025C_1v80") {
     cell ("yokecells__c2_1") {
         /* netlist: build/cells/yokecells__c2_1/pex/yokecells__c2_1.pex.spice */
         area : 11.2608000000;
-        cell_leakage_power : 0.0038643387;
+        cell_leakage_power : 0.0038643402;
         leakage_power () {
-            value : 0.0027554241;
+            value : 0.0027554257;
             when : "!A&!B&!Q";
         }
         leakage_power () {
@@ -69,19 +69,19 @@ library ("yokecells__tt_025C_1v80") {
             when : "A&!B&!Q";
         }
         leakage_power () {
-            value : 0.0030730498;
+            value : 0.0030730529;
             when : "!A&B&!Q";
         }
         leakage_power () {
-            value : 0.0055940776;
+            value : 0.0055940744;
             when : "A&B&Q";
         }
         leakage_power () {
-            value : 0.0056070826;
+            value : 0.0056070889;
             when : "!A&B&Q";
         }
         leakage_power () {
-            value : 0.0030410460;
+            value : 0.0030410474;
             when : "A&!B&Q";
         }
         pg_pin ("VGND") {
@@ -294,21 +294,21 @@ library ("yokecells__tt_025C_1v80") {
     cell ("yokecells__gsrf2_1") {
         /* netlist: build/cells/yokecells__gsrf2_1/pex/yokecells__gsrf2_1.pex.spice */
         area : 15.0144000000;
-        cell_leakage_power : 0.0063519861;
+        cell_leakage_power : 0.0063519939;
         leakage_power () {
-            value : 0.0061663895;
+            value : 0.0061663202;
             when : "!S&R&!Q";
         }
         leakage_power () {
-            value : 0.0065373647;
+            value : 0.0065372836;
             when : "!S&!R&!Q";
         }
         leakage_power () {
-            value : 0.0061668777;
+            value : 0.0061668791;
             when : "S&!R&Q";
         }
         leakage_power () {
-            value : 0.0065373125;
+            value : 0.0065374927;
             when : "!S&!R&Q";
         }
         pg_pin ("VGND") {
@@ -333,31 +333,31 @@ library ("yokecells__tt_025C_1v80") {
         }
         pin ("S") {
             direction : "input";
-            capacitance : 0.0040213667;
-            rise_capacitance : 0.0070109444;
-            fall_capacitance : 0.0010317889;
+            capacitance : 0.0040192917;
+            rise_capacitance : 0.0070126667;
+            fall_capacitance : 0.0010259167;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 fall_power ("input_energy_template_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0002540124, 0.0002538900, 0.0002541672, 0.0002541366, 0.0002541438, 0.0002541510, 0.0002541726");
+                    values("0.0002339622, 0.0002338200, 0.0002341044, 0.0002340828, 0.0002340882, 0.0002340972, 0.0002341170");
                 }
             }
         }
         pin ("R") {
             direction : "input";
-            capacitance : 0.0039312194;
-            rise_capacitance : 0.0070118333;
-            fall_capacitance : 0.0008506056;
+            capacitance : 0.0039317167;
+            rise_capacitance : 0.0070128333;
+            fall_capacitance : 0.0008506000;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 fall_power ("input_energy_template_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    values("0.0002627316, 0.0002626668, 0.0002628756, 0.0002628198, 0.0002628270, 0.0002628360, 0.0002628558");
+                    values("0.0002627388, 0.0002626848, 0.0002628774, 0.0002628198, 0.0002628270, 0.0002628378, 0.0002628558");
                 }
             }
         }
@@ -379,13 +379,13 @@ library ("yokecells__tt_025C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0201492000, 0.0200574648, 0.0199235826, 0.0197613666, 0.0196077960, 0.0195134220, 0.0195174000", \
-                           "0.0200640600, 0.0199730448, 0.0198399726, 0.0196790166, 0.0195270660, 0.0194345820, 0.0194409000", \
-                           "0.0202473900, 0.0201510648, 0.0200101626, 0.0198393066, 0.0196761060, 0.0195704820, 0.0195624000", \
-                           "0.0214868700, 0.0213637248, 0.0211817826, 0.0209603466, 0.0207397260, 0.0205699320, 0.0204903000", \
-                           "0.0233271900, 0.0231504048, 0.0228774726, 0.0225402066, 0.0222001560, 0.0219117420, 0.0217044000", \
-                           "0.0272672100, 0.0269954748, 0.0265463226, 0.0259496766, 0.0253164060, 0.0247228020, 0.0241893000", \
-                           "0.0367696800, 0.0364565448, 0.0359187426, 0.0351596466, 0.0342749160, 0.0332885520, 0.0321138000");
+                    values("0.0196129800, 0.0195214248, 0.0193875426, 0.0192249666, 0.0190721160, 0.0189826020, 0.0189954000", \
+                           "0.0195277500, 0.0194369148, 0.0193038426, 0.0191424366, 0.0189911160, 0.0189034920, 0.0189180000", \
+                           "0.0197064900, 0.0196105248, 0.0194699826, 0.0192990366, 0.0191370960, 0.0190367820, 0.0190386000", \
+                           "0.0209631600, 0.0208418148, 0.0206622126, 0.0204423066, 0.0202240260, 0.0200614320, 0.0199953000", \
+                           "0.0227205000, 0.0225499248, 0.0222882426, 0.0219646566, 0.0216367560, 0.0213641820, 0.0211806000", \
+                           "0.0262078200, 0.0259424748, 0.0255079926, 0.0249378966, 0.0243406260, 0.0237974220, 0.0233334000", \
+                           "0.0346660200, 0.0343450548, 0.0337934826, 0.0330159366, 0.0321162660, 0.0311409720, 0.0300393000");
                 }
             }
             internal_power () {
@@ -393,13 +393,13 @@ library ("yokecells__tt_025C_1v80") {
                 fall_power ("energy_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0176459400, 0.0176642100, 0.0173942100, 0.0166806000, 0.0158184000, 0.0151413300, 0.0145318500", \
-                           "0.0175680000, 0.0175843800, 0.0173205900, 0.0166199400, 0.0157704300, 0.0151029000, 0.0145003500", \
-                           "0.0177581700, 0.0178165800, 0.0176222700, 0.0169908300, 0.0161594100, 0.0154639800, 0.0147744000", \
-                           "0.0190759500, 0.0192711600, 0.0193368600, 0.0189846900, 0.0182400300, 0.0173644200, 0.0162261000", \
-                           "0.0209389500, 0.0212248800, 0.0215734500, 0.0217962900, 0.0215724600, 0.0206523900, 0.0190984500", \
-                           "0.0242669700, 0.0245539800, 0.0249245100, 0.0252904500, 0.0255507300, 0.0254767500, 0.0245427300", \
-                           "0.0330664500, 0.0333351900, 0.0337481100, 0.0343201500, 0.0350109900, 0.0355800600, 0.0356105700");
+                    values("0.0173930400, 0.0173811600, 0.0170645400, 0.0163125900, 0.0154553400, 0.0148194900, 0.0142929900", \
+                           "0.0173137500, 0.0173011500, 0.0169923600, 0.0162527400, 0.0154086300, 0.0147827700, 0.0142632900", \
+                           "0.0174695400, 0.0174952800, 0.0172473300, 0.0165707100, 0.0157386600, 0.0150873300, 0.0144957600", \
+                           "0.0186746400, 0.0188252100, 0.0188094600, 0.0183609900, 0.0175711500, 0.0167517900, 0.0157610700", \
+                           "0.0204686100, 0.0207320400, 0.0210340800, 0.0211521600, 0.0207760500, 0.0197755200, 0.0182689200", \
+                           "0.0232893900, 0.0235391400, 0.0238603500, 0.0241695000, 0.0243507600, 0.0241294500, 0.0230243400", \
+                           "0.0307734300, 0.0310031100, 0.0313553700, 0.0318387600, 0.0324100800, 0.0328492800, 0.0327471300");
                 }
             }
             timing () {
@@ -409,24 +409,24 @@ library ("yokecells__tt_025C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.5884338000, 0.6138603000, 0.6608185000, 0.7391610000, 0.8523743000, 0.9907576000, 1.2055600000", \
-                           "0.5828618000, 0.6082250000, 0.6550581000, 0.7331825000, 0.8460867000, 0.9841846000, 1.1989850000", \
-                           "0.6064033000, 0.6322192000, 0.6799290000, 0.7596377000, 0.8749721000, 1.0153720000, 1.2302080000", \
-                           "0.7308224000, 0.7587437000, 0.8105216000, 0.8977471000, 1.0253640000, 1.1781220000, 1.3935420000", \
-                           "0.9587310000, 0.9910123000, 1.0516460000, 1.1555340000, 1.3094070000, 1.4883380000, 1.7063760000", \
-                           "1.4710060000, 1.5086070000, 1.5802370000, 1.7040890000, 1.8888650000, 2.1011880000, 2.3240290000", \
-                           "3.0759660000, 3.1137490000, 3.1865650000, 3.3138980000, 3.5060680000, 3.7296380000, 3.9521410000");
+                    values("0.5805155000, 0.6051296000, 0.6505197000, 0.7259713000, 0.8344711000, 0.9676761000, 1.1814530000", \
+                           "0.5750299000, 0.5995834000, 0.6448585000, 0.7201072000, 0.8283207000, 0.9612740000, 1.1750600000", \
+                           "0.5976446000, 0.6226122000, 0.6686938000, 0.7454077000, 0.8558457000, 0.9908222000, 1.2045600000", \
+                           "0.7170416000, 0.7439486000, 0.7938260000, 0.8775154000, 0.9989439000, 1.1445180000, 1.3583420000", \
+                           "0.9294277000, 0.9599902000, 1.0174050000, 1.1156830000, 1.2607350000, 1.4294960000, 1.6447710000", \
+                           "1.3733230000, 1.4093150000, 1.4778940000, 1.5965370000, 1.7731490000, 1.9748730000, 2.1936450000", \
+                           "2.7346050000, 2.7711200000, 2.8417850000, 2.9658990000, 3.1535320000, 3.3707600000, 3.5893790000");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.1657907000, 0.1829944000, 0.2128514000, 0.2548299000, 0.2968649000, 0.3589522000, 0.5961697000", \
-                           "0.1651271000, 0.1823042000, 0.2120980000, 0.2539805000, 0.2959793000, 0.3583750000, 0.5960293000", \
-                           "0.1701732000, 0.1875406000, 0.2177658000, 0.2603589000, 0.3026590000, 0.3627810000, 0.5971114000", \
-                           "0.1959063000, 0.2140271000, 0.2462442000, 0.2928115000, 0.3376414000, 0.3869116000, 0.6035439000", \
-                           "0.2542601000, 0.2745009000, 0.3115869000, 0.3666641000, 0.4156621000, 0.4413460000, 0.6195701000", \
-                           "0.4067576000, 0.4228772000, 0.4543584000, 0.5036689000, 0.5429491000, 0.5307302000, 0.6500306000", \
-                           "0.5060372000, 0.5182040000, 0.5430243000, 0.5838814000, 0.6154737000, 0.5888905000, 0.6774506000");
+                    values("0.1625047000, 0.1788961000, 0.2072247000, 0.2467456000, 0.2864586000, 0.3510834000, 0.5940465000", \
+                           "0.1618778000, 0.1782448000, 0.2065157000, 0.2459450000, 0.2856398000, 0.3505660000, 0.5939307000", \
+                           "0.1665673000, 0.1831071000, 0.2117729000, 0.2518395000, 0.2917306000, 0.3544521000, 0.5948067000", \
+                           "0.1904914000, 0.2077494000, 0.2382509000, 0.2816992000, 0.3231931000, 0.3753218000, 0.5999688000", \
+                           "0.2400424000, 0.2592776000, 0.2944892000, 0.3464632000, 0.3925185000, 0.4230600000, 0.6132452000", \
+                           "0.3791332000, 0.3953934000, 0.4270092000, 0.4761049000, 0.5146494000, 0.5073108000, 0.6403736000", \
+                           "0.5046048000, 0.5159161000, 0.5392604000, 0.5778822000, 0.6061403000, 0.5775067000, 0.6704542000");
                 }
             }
             timing () {
@@ -436,24 +436,24 @@ library ("yokecells__tt_025C_1v80") {
                 cell_fall ("delay_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0616556600, 0.0755687500, 0.1263359000, 0.8145775000, 0.8653661000, 0.9476842000, 1.0814270000", \
-                           "0.0584035100, 0.0721441800, 0.1220244000, 0.8087491000, 0.8605273000, 0.9431742000, 1.0770370000", \
-                           "0.0591055600, 0.0735665800, 0.1292525000, 0.8671785000, 0.9154260000, 0.9959403000, 1.1275250000", \
-                           "0.0693038300, 0.0900185400, 1.0761070000, 1.1157730000, 1.1610650000, 1.2351470000, 1.3572370000", \
-                           "0.0953013900, 1.3743040000, 1.4475620000, 1.5257210000, 1.6032610000, 1.6906110000, 1.8092380000", \
-                           "1.9136660000, 1.9868400000, 2.0919410000, 2.2208620000, 2.3703610000, 2.5334480000, 2.6952340000", \
-                           "3.4422600000, 3.5354780000, 3.6856880000, 3.9049620000, 4.1989640000, 4.5380780000, 4.8657510000");
+                    values("0.0632594700, 0.0777683100, 0.1311493000, 0.7551119000, 0.8110961000, 0.8940463000, 1.0284330000", \
+                           "0.0599538800, 0.0742573700, 0.1266238000, 0.7491588000, 0.8063284000, 0.8896294000, 1.0241370000", \
+                           "0.0605425100, 0.0755486800, 0.1339603000, 0.8040996000, 0.8560291000, 0.9370380000, 1.0694340000", \
+                           "0.0709298200, 0.0924394800, 1.0006840000, 1.0369350000, 1.0800380000, 1.1534310000, 1.2765770000", \
+                           "0.0985426900, 1.2732620000, 1.3426640000, 1.4142450000, 1.4832280000, 1.5642270000, 1.6808100000", \
+                           "1.7328080000, 1.8012810000, 1.8997570000, 2.0199820000, 2.1575320000, 2.3055330000, 2.4550810000", \
+                           "3.0080320000, 3.0917800000, 3.2266060000, 3.4220730000, 3.6815220000, 3.9795750000, 4.2691630000");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0715547000, 0.8340023000, 0.8436354000, 0.8408374000, 0.7910656000, 0.3117836000, 0.3724529000", \
-                           "0.0702748200, 0.8304800000, 0.8406622000, 0.8387065000, 0.7898836000, 0.3119429000, 0.3724471000", \
-                           "0.0791186900, 0.8715509000, 0.8871687000, 0.8886352000, 0.8255320000, 0.3036198000, 0.3710695000", \
-                           "1.0297990000, 1.0614980000, 1.0939110000, 1.1058180000, 0.2794988000, 0.2778795000, 0.3660572000", \
-                           "1.3484200000, 1.3937440000, 1.4483190000, 1.4748110000, 0.2090150000, 0.2560385000, 0.3593621000", \
-                           "1.9548170000, 2.0123510000, 2.0787780000, 0.1849100000, 0.2003543000, 0.2478231000, 0.3538639000", \
-                           "0.1747018000, 0.1763961000, 0.1788667000, 0.1838963000, 0.1997005000, 0.2468048000, 0.3518194000");
+                    values("0.0784998700, 0.7892033000, 0.7959108000, 0.7894946000, 0.7373295000, 0.3201634000, 0.3741266000", \
+                           "0.0767436300, 0.7856389000, 0.7929700000, 0.7874617000, 0.7363310000, 0.3203304000, 0.3741165000", \
+                           "0.0874820100, 0.8229633000, 0.8353944000, 0.8327924000, 0.7677279000, 0.3120736000, 0.3728539000", \
+                           "0.9685133000, 0.9976788000, 1.0254130000, 1.0307000000, 0.3216594000, 0.2854930000, 0.3681460000", \
+                           "1.2523720000, 1.2947600000, 1.3445660000, 1.3628930000, 0.2178461000, 0.2607042000, 0.3615113000", \
+                           "1.7745650000, 1.8270320000, 1.8856900000, 0.1883539000, 0.2026869000, 0.2497613000, 0.3555380000", \
+                           "0.1791661000, 0.1802945000, 0.1819849000, 0.1862072000, 0.2012971000, 0.2479132000, 0.3528020000");
                 }
             }
         }
@@ -469,13 +469,13 @@ library ("yokecells__tt_025C_1v80") {
                 fall_power ("energy_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0201492000, 0.0202372200, 0.0200546100, 0.0193072500, 0.0182213100, 0.0172715400, 0.0163599300", \
-                           "0.0200640600, 0.0201501000, 0.0199739700, 0.0192383100, 0.0181655100, 0.0172266300, 0.0163234800", \
-                           "0.0202473900, 0.0203826600, 0.0202987800, 0.0196816500, 0.0186607800, 0.0176930100, 0.0166754700", \
-                           "0.0214868700, 0.0217693800, 0.0220307400, 0.0218969100, 0.0211475700, 0.0200064600, 0.0184948200", \
-                           "0.0233272800, 0.0236473200, 0.0240653700, 0.0244216800, 0.0244143000, 0.0236706300, 0.0220419000", \
-                           "0.0272669400, 0.0276126300, 0.0280731600, 0.0285514200, 0.0289406700, 0.0290405700, 0.0282971700", \
-                           "0.0367700400, 0.0370846800, 0.0375730200, 0.0382541400, 0.0390961800, 0.0398392200, 0.0400118400");
+                    values("0.0196129800, 0.0196480800, 0.0193837500, 0.0185544000, 0.0174407400, 0.0165208500, 0.0157039200", \
+                           "0.0195277500, 0.0195624900, 0.0193050900, 0.0184877100, 0.0173874600, 0.0164792700, 0.0156705300", \
+                           "0.0197064900, 0.0197868600, 0.0196160400, 0.0189054000, 0.0178450200, 0.0169067700, 0.0159943500", \
+                           "0.0209631600, 0.0211937400, 0.0213443100, 0.0210500100, 0.0201938400, 0.0190813500, 0.0176754600", \
+                           "0.0227206800, 0.0230102100, 0.0233840700, 0.0236724300, 0.0235393200, 0.0226423800, 0.0209525400", \
+                           "0.0262073700, 0.0265068900, 0.0269061300, 0.0273174300, 0.0276291900, 0.0276117300, 0.0266976000", \
+                           "0.0346658400, 0.0349360200, 0.0353538000, 0.0359327700, 0.0366342300, 0.0372138300, 0.0372277800");
                 }
             }
             internal_power () {
@@ -483,13 +483,13 @@ library ("yokecells__tt_025C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0176459400, 0.0176217948, 0.0175923126, 0.0175692366, 0.0175762260, 0.0176347620, 0.0177489000", \
-                           "0.0175680000, 0.0175443048, 0.0175153626, 0.0174930066, 0.0175011660, 0.0175613220, 0.0176778000", \
-                           "0.0177581700, 0.0177301548, 0.0176945526, 0.0176630166, 0.0176604660, 0.0177083820, 0.0178155000", \
-                           "0.0190759500, 0.0190253448, 0.0189529326, 0.0188703666, 0.0188061660, 0.0187869420, 0.0188289000", \
-                           "0.0209388600, 0.0208363248, 0.0206783226, 0.0204833466, 0.0202977360, 0.0201589020, 0.0200763000", \
-                           "0.0242670600, 0.0241126848, 0.0238527126, 0.0234954666, 0.0231059160, 0.0227344320, 0.0223830000", \
-                           "0.0330656400, 0.0328822848, 0.0325576926, 0.0320721066, 0.0314616960, 0.0307199520, 0.0297585000");
+                    values("0.0173930400, 0.0173804148, 0.0173692026, 0.0173711466, 0.0174074760, 0.0174921120, 0.0176220000", \
+                           "0.0173137500, 0.0173015748, 0.0172907226, 0.0172932066, 0.0173306160, 0.0174168720, 0.0175482000", \
+                           "0.0174695400, 0.0174539448, 0.0174377826, 0.0174328866, 0.0174613860, 0.0175377420, 0.0176625000", \
+                           "0.0186746400, 0.0186411348, 0.0185961726, 0.0185506866, 0.0185290560, 0.0185498820, 0.0186228000", \
+                           "0.0204687000, 0.0203878548, 0.0202652226, 0.0201159666, 0.0199799460, 0.0198893520, 0.0198513000", \
+                           "0.0232891200, 0.0231592248, 0.0229442526, 0.0226555866, 0.0223486560, 0.0220678020, 0.0218124000", \
+                           "0.0307729800, 0.0306124848, 0.0303279426, 0.0299019366, 0.0293651460, 0.0287170020, 0.0278955000");
                 }
             }
             timing () {
@@ -499,24 +499,24 @@ library ("yokecells__tt_025C_1v80") {
                 cell_fall ("delay_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0633995000, 0.0778913200, 0.1323973000, 1.0100590000, 1.0314100000, 1.0947100000, 1.2152660000", \
-                           "0.0601462500, 0.0744245100, 0.1277687000, 1.0038610000, 1.0260960000, 1.0897790000, 1.2104890000", \
-                           "0.0608689500, 0.0757962100, 0.1350829000, 1.0656650000, 1.0890720000, 1.1511150000, 1.2690700000", \
-                           "0.0712998400, 0.0925588800, 1.2947470000, 1.3349550000, 1.3703150000, 1.4297220000, 1.5379400000", \
-                           "0.0984423900, 1.6224270000, 1.7006460000, 1.7843510000, 1.8663550000, 1.9551910000, 2.0683700000", \
-                           "2.2367810000, 2.3162130000, 2.4312500000, 2.5724040000, 2.7352380000, 2.9136520000, 3.0853210000", \
-                           "3.8957860000, 3.9985400000, 4.1651770000, 4.4096540000, 4.7410680000, 5.1272900000, 5.4968550000");
+                    values("0.0649428500, 0.0798839300, 0.1358020000, 0.9596556000, 0.9809045000, 1.0446540000, 1.1663750000", \
+                           "0.0616684200, 0.0763723500, 0.1310625000, 0.9536233000, 0.9758131000, 1.0399580000, 1.1618290000", \
+                           "0.0623280400, 0.0777061700, 0.1385558000, 1.0136170000, 1.0356180000, 1.0976950000, 1.2168000000", \
+                           "0.0729880700, 0.0949611700, 1.2417650000, 1.2732930000, 1.3024320000, 1.3596840000, 1.4682570000", \
+                           "0.1018970000, 1.5518530000, 1.6232100000, 1.6984080000, 1.7707370000, 1.8509540000, 1.9599340000", \
+                           "2.1063640000, 2.1786410000, 2.2836220000, 2.4124900000, 2.5604860000, 2.7220170000, 2.8799910000", \
+                           "3.5424280000, 3.6328740000, 3.7797030000, 3.9947680000, 4.2847160000, 4.6215470000, 4.9452440000");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.0889156400, 1.0244910000, 1.0325290000, 1.0190710000, 0.9519143000, 0.2974004000, 0.3674193000", \
-                           "0.0860050000, 1.0203200000, 1.0289570000, 1.0164170000, 0.9503653000, 0.2976213000, 0.3674306000", \
-                           "0.1052068000, 1.0631000000, 1.0788400000, 1.0727450000, 0.9960818000, 0.2895844000, 0.3659230000", \
-                           "1.2328140000, 1.2670960000, 1.3039540000, 1.3182490000, 0.2349478000, 0.2659644000, 0.3605527000", \
-                           "1.5912330000, 1.6404530000, 1.7008790000, 1.7359910000, 0.2019175000, 0.2492908000, 0.3540086000", \
-                           "2.2783330000, 2.3429440000, 2.4221980000, 0.1836379000, 0.1985676000, 0.2443866000, 0.3494383000", \
-                           "0.1731842000, 0.1752280000, 0.1781250000, 0.1834031000, 0.1983737000, 0.2439427000, 0.3480807000");
+                    values("0.1029818000, 0.9899452000, 0.9921950000, 0.9727518000, 0.9046580000, 0.3062380000, 0.3691828000", \
+                           "0.0975567800, 0.9859093000, 0.9888252000, 0.9703513000, 0.9033393000, 0.3064632000, 0.3691893000", \
+                           "1.0098380000, 1.0272230000, 1.0369410000, 1.0242640000, 0.9469556000, 0.2977700000, 0.3676997000", \
+                           "1.1927530000, 1.2228490000, 1.2529190000, 1.2581870000, 0.2522752000, 0.2716603000, 0.3623185000", \
+                           "1.5255610000, 1.5699100000, 1.6233500000, 1.6496370000, 0.2048798000, 0.2518115000, 0.3555087000", \
+                           "2.1475130000, 2.2049850000, 2.2740210000, 0.1844486000, 0.1994450000, 0.2452756000, 0.3504024000", \
+                           "0.1736930000, 0.1756398000, 0.1785669000, 0.1839927000, 0.1990582000, 0.2445105000, 0.3486102000");
                 }
             }
             timing () {
@@ -526,24 +526,24 @@ library ("yokecells__tt_025C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.5087999000, 0.5315904000, 0.5737808000, 0.6444971000, 0.7482551000, 0.8809244000, 1.0986890000", \
-                           "0.5037075000, 0.5264345000, 0.5684990000, 0.6389960000, 0.7424557000, 0.8748705000, 1.0926200000", \
-                           "0.5253514000, 0.5485859000, 0.5916306000, 0.6638658000, 0.7699255000, 0.9047658000, 1.1228120000", \
-                           "0.6391190000, 0.6647260000, 0.7123666000, 0.7928438000, 0.9114049000, 1.0584900000, 1.2782120000", \
-                           "0.8507087000, 0.8805391000, 0.9366370000, 1.0330250000, 1.1769710000, 1.3502120000, 1.5748040000", \
-                           "1.3022530000, 1.3391250000, 1.4089660000, 1.5296020000, 1.7103380000, 1.9230260000, 2.1583900000", \
-                           "2.7627240000, 2.8026960000, 2.8787050000, 3.0102720000, 3.2082490000, 3.4428500000, 3.6867140000");
+                    values("0.5032236000, 0.5251613000, 0.5657048000, 0.6334750000, 0.7328274000, 0.8616384000, 1.0792310000", \
+                           "0.4980883000, 0.5199618000, 0.5603820000, 0.6279346000, 0.7269943000, 0.8555694000, 1.0731510000", \
+                           "0.5174038000, 0.5397155000, 0.5809788000, 0.6500211000, 0.7513041000, 0.8819019000, 1.0997580000", \
+                           "0.6216734000, 0.6460980000, 0.6914612000, 0.7678255000, 0.8800727000, 1.0210840000, 1.2404050000", \
+                           "0.8110797000, 0.8391293000, 0.8917676000, 0.9818955000, 1.1161360000, 1.2795610000, 1.5030600000", \
+                           "1.1872430000, 1.2221570000, 1.2882220000, 1.4022820000, 1.5729240000, 1.7745440000, 2.0082030000", \
+                           "2.3763750000, 2.4158450000, 2.4908300000, 2.6205560000, 2.8155460000, 3.0466170000, 3.2920240000");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0010849600, 0.0023542700, 0.0051085700, 0.0110852000, 0.0240539000, 0.0521950000");
-                    values("0.1415943000, 0.1571562000, 0.1840386000, 0.2226693000, 0.2661632000, 0.3424482000, 0.5929915000", \
-                           "0.1410613000, 0.1565864000, 0.1833999000, 0.2219354000, 0.2654006000, 0.3419613000, 0.5928803000", \
-                           "0.1457775000, 0.1615915000, 0.1889530000, 0.2282615000, 0.2719722000, 0.3462323000, 0.5938604000", \
-                           "0.1692126000, 0.1862870000, 0.2162003000, 0.2593878000, 0.3048363000, 0.3684099000, 0.5995381000", \
-                           "0.2160753000, 0.2355385000, 0.2706320000, 0.3225712000, 0.3732473000, 0.4169873000, 0.6138764000", \
-                           "0.3315737000, 0.3513324000, 0.3877513000, 0.4425186000, 0.4905666000, 0.5011456000, 0.6428050000", \
-                           "0.4313840000, 0.4489308000, 0.4816085000, 0.5315445000, 0.5739045000, 0.5674557000, 0.6730458000");
+                    values("0.1362183000, 0.1509201000, 0.1762171000, 0.2125953000, 0.2548880000, 0.3351935000, 0.5912828000", \
+                           "0.1357068000, 0.1503720000, 0.1756018000, 0.2118920000, 0.2541661000, 0.3347396000, 0.5911855000", \
+                           "0.1396671000, 0.1545876000, 0.1802895000, 0.2172192000, 0.2596403000, 0.3382263000, 0.5919327000", \
+                           "0.1597430000, 0.1758444000, 0.2038643000, 0.2441548000, 0.2878033000, 0.3567762000, 0.5963565000", \
+                           "0.1980425000, 0.2162922000, 0.2489486000, 0.2969714000, 0.3452676000, 0.3970755000, 0.6076506000", \
+                           "0.2939419000, 0.3137472000, 0.3499178000, 0.4037541000, 0.4519845000, 0.4727441000, 0.6324053000", \
+                           "0.4057888000, 0.4238994000, 0.4573025000, 0.5076893000, 0.5502970000, 0.5485906000, 0.6643256000");
                 }
             }
         }
@@ -556,8 +556,8 @@ library ("yokecells__tt_025C_1v80") {
     }
     cell ("yokecells__tie_1") {
         /* netlist: build/cells/yokecells__tie_1/pex/yokecells__tie_1.pex.spice */
-        area : 5.0048000000;
-        cell_leakage_power : 0.0000000406;
+        area : 3.7536000000;
+        cell_leakage_power : -0.0000000226;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             voltage_name : "VGND";

@@ -6,7 +6,7 @@ re-measured by tests/test_resim.py). Do not edit by hand.
 Sources:
 - definition: cells/yokecells__c2_1/cell.yaml (kind c_element)
 - Liberty: lib/yokecells__tt_025C_1v80.lib, lib/yokecells__ss_100C_1v60.lib
-- sim gate: build/sim/yokecells__c2_1/sim.json (scripts/sim/sim_gate.py on /work/wt/sim/build/cells/yokecells__c2_1/pex/yokecells__c2_1.pex.spice)
+- sim gate: build/sim/yokecells__c2_1/sim.json (scripts/sim/sim_gate.py on build/cells/yokecells__c2_1/pex/yokecells__c2_1.pex.spice)
 - energy: ngspice on build/cells/yokecells__c2_1/pex/yokecells__c2_1.pex.spice with libs.tech/combined/sky130.lib.spice
 - area: build/lib/yokecells.lef
 

@@ -32,14 +32,14 @@ Forbidden input states: `S&R` (outputs unknown: the Verilog model drives X).
 |---|---|---|---|
 | `area_sites` | all | 12 | sites (LEF width 5.52 um / 0.46 um) |
 | `area_um2` | all | 15.0144 | um^2 |
-| `delay_s_q_rise` | tt_025C_1v80 | 1.0254 | ns |
-| `delay_s_q_n_fall` | tt_025C_1v80 | 1.3703 | ns |
-| `delay_r_q_fall` | tt_025C_1v80 | 1.1611 | ns |
-| `delay_r_q_n_rise` | tt_025C_1v80 | 0.9114 | ns |
-| `delay_s_q_rise` | ss_100C_1v60 | 2.0771 | ns |
-| `delay_s_q_n_fall` | ss_100C_1v60 | 2.7696 | ns |
-| `delay_r_q_fall` | ss_100C_1v60 | 2.3373 | ns |
-| `delay_r_q_n_rise` | ss_100C_1v60 | 1.8327 | ns |
+| `delay_s_q_rise` | tt_025C_1v80 | 0.9989 | ns |
+| `delay_s_q_n_fall` | tt_025C_1v80 | 1.3024 | ns |
+| `delay_r_q_fall` | tt_025C_1v80 | 1.0800 | ns |
+| `delay_r_q_n_rise` | tt_025C_1v80 | 0.8801 | ns |
+| `delay_s_q_rise` | ss_100C_1v60 | 2.0112 | ns |
+| `delay_s_q_n_fall` | ss_100C_1v60 | 2.6297 | ns |
+| `delay_r_q_fall` | ss_100C_1v60 | 2.1727 | ns |
+| `delay_r_q_n_rise` | ss_100C_1v60 | 1.7647 | ns |
 | `energy_cycle` | tt_025C_1v80 | 0.1456 | pJ per cycle (VPWR) |
 | `energy_cycle` | ss_100C_1v60 | 0.1149 | pJ per cycle (VPWR) |
 | `leakage` | tt_025C_1v80 | 0.006352 | nW (cell_leakage_power) |

@@ -27,7 +27,7 @@ Forbidden input states: none.
 |---|---|---|---|
 | `area_sites` | all | 3 | sites (LEF width 1.38 um / 0.46 um) |
 | `area_um2` | all | 3.7536 | um^2 |
-| `leakage` | tt_025C_1v80 | 4.06e-08 | nW (cell_leakage_power) |
+| `leakage` | tt_025C_1v80 | -2.26e-08 | nW (cell_leakage_power) |
 | `leakage` | ss_100C_1v60 | 2.22e-08 | nW (cell_leakage_power) |
 | `swing_high_hi` | tt_025C_1v80 | 1.8000 | V (vdd 1.8) |
 | `swing_low_lo` | tt_025C_1v80 | 0.0000 | V |
