@@ -9,7 +9,7 @@
 SIM_JOBS   ?= 2
 MODEL_TT   := lib/yokecells__tt_025C_1v80.lib
 MODEL_GEN  := scripts/cell/verilog.py scripts/cell/celldef.py scripts/sim/liberty.py spec/yokecells.yaml
-SIM_DEPS   := scripts/sim/sim_gate.py scripts/sim/bench.py scripts/sim/ngutil.py scripts/cell/celldef.py \
+SIM_DEPS   := scripts/sim/sim_gate.py scripts/sim/simdeck.py scripts/sim/ngutil.py scripts/cell/celldef.py \
               spec/yokecells.yaml
 PROC_DEPS  := $(SIM_DEPS) scripts/sim/procedures.py
 LIB_MODEL  := $(BUILD)/lib/yokecells.v

@@ -36,7 +36,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 REPO = HERE.parents[1]
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(REPO / "scripts" / "cell"))
-import bench  # noqa: E402
+import simdeck  # noqa: E402
 import celldef  # noqa: E402
 import ngutil  # noqa: E402
 import sim_gate  # noqa: E402
@@ -154,8 +154,8 @@ def tie_dc(cell, netlist, p, ctx):
     decks = {}
     for c in corners:
         nets = {o: f"out_{o}" for o in cell.outputs}
-        lines = bench.header(f"yokecells tie_dc: {cell.name} at {c['name']}", c, body, drivers=False)
-        lines += [f"VPWR vpwr 0 {c['vdd']}", bench.dut("XDUT", cell, pins, nets, netlist=str(netlist))]
+        lines = simdeck.header(f"yokecells tie_dc: {cell.name} at {c['name']}", c, body, drivers=False)
+        lines += [f"VPWR vpwr 0 {c['vdd']}", simdeck.dut("XDUT", cell, pins, nets, netlist=str(netlist))]
         for o, v in values.items():
             # a 1 output sources the current into ground, a 0 output sinks it from the supply
             lines.append(f"ILOAD_{o} out_{o} 0 DC {p['load_ua']}u" if v else
@@ -208,9 +208,9 @@ def powerup(cell, netlist, p, ctx):
     for c in corners:
         vdd = c["vdd"]
         nets = {o: f"out_{o}" for o in cell.outputs}
-        lines = bench.header(f"yokecells powerup: {cell.name} at {c['name']}", c, body, drivers=False)
-        lines += [f"VPWR vpwr 0 {bench.pwl([(0, 0), (ramp, vdd)])}",
-                  bench.dut("XDUT", cell, pins, nets, netlist=str(netlist))]
+        lines = simdeck.header(f"yokecells powerup: {cell.name} at {c['name']}", c, body, drivers=False)
+        lines += [f"VPWR vpwr 0 {simdeck.pwl([(0, 0), (ramp, vdd)])}",
+                  simdeck.dut("XDUT", cell, pins, nets, netlist=str(netlist))]
         lines += [f"CLOAD_{o} out_{o} 0 {load}p" for o in cell.outputs]
         lines += [f".tran 5p {tstop:g}n 0 20p", ".control", "run",
                   f"wrdata wave.txt {' '.join(f'v(out_{o})' for o in cell.outputs)}", "quit", ".endc", ".end", ""]
@@ -395,7 +395,7 @@ def main(argv=None):
             if not pathlib.Path(f).is_file():
                 raise sim_gate.Bad(f"{f}: no such file")
         spec = ngutil.read_spec(a.spec)
-        bench.check_ports(cell, ngutil.netlist_text(netlist, cell.name)[1], netlist)
+        simdeck.check_ports(cell, ngutil.netlist_text(netlist, cell.name)[1], netlist)
         ctx = {"spec": spec, "spec_path": a.spec, "model": model, "jobs": a.jobs,
                "corners": a.corners.split(",") if a.corners else None,
                "workdir": pathlib.Path(a.workdir or REPO / "build" / "sim" / cell.name / "procedures")}

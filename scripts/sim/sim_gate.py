@@ -34,7 +34,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 REPO = HERE.parents[1]
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(REPO / "scripts" / "cell"))
-import bench  # noqa: E402
+import simdeck  # noqa: E402
 import celldef  # noqa: E402
 import ngutil  # noqa: E402
 
@@ -105,11 +105,11 @@ def hold_instances(cell, pins, holds, vdd, load_pf, netlist, vectors=None, perio
             if vectors:
                 vals = [s[p] for s in h["setup"]]
                 vals += [h["inputs"][p]] * (vectors - len(vals))
-                src = bench.steps_pwl(vals, period, slew, vdd, DELAY)
+                src = simdeck.steps_pwl(vals, period, slew, vdd, DELAY)
             else:
                 src = f"DC {h['inputs'][p] * vdd:g}"
             lines.append(f"VH{n}_{p} hsrc{n}_{p} 0 {src}")
-            lines += bench.driver(f"h{n}_{p}", f"hsrc{n}_{p}", f"hin{n}_{p}")
+            lines += simdeck.driver(f"h{n}_{p}", f"hsrc{n}_{p}", f"hin{n}_{p}")
             hn[p] = f"hin{n}_{p}"
             mine += [f"drv_h{n}_{p}_m", f"hin{n}_{p}"]
         for o in cell.outputs:
@@ -117,7 +117,7 @@ def hold_instances(cell, pins, holds, vdd, load_pf, netlist, vectors=None, perio
             lines.append(f"CH{n}_{o} hout{n}_{o} 0 {load_pf}p")
             probes.append(f"v(hout{n}_{o})")
             mine.append(f"hout{n}_{o}")
-        lines.append(bench.dut(f"XHOLD{n}", cell, pins, hn, netlist=netlist))
+        lines.append(simdeck.dut(f"XHOLD{n}", cell, pins, hn, netlist=netlist))
         own[n] = mine
     return lines, probes, own
 
@@ -129,13 +129,13 @@ def analog_deck(cell, body, pins, c, seq, holds, period, slew, load_pf, netlist=
     vdd = c["vdd"]
     nvec = max([len(seq)] + [len(h["setup"]) + 1 for h in holds])
     tstop = nvec * period
-    lines = bench.header(f"yokecells sim gate: {cell.name} at {c['name']}", c, body, model_lib)
+    lines = simdeck.header(f"yokecells sim gate: {cell.name} at {c['name']}", c, body, model_lib)
     lines += [f"VPWR vpwr 0 {vdd}"]
     nets = {}
     for i, p in enumerate(cell.inputs):
         vals = [v[i] for v in seq] + [seq[-1][i]] * (nvec - len(seq))
-        lines.append(f"VIN_{p} src_{p} 0 {bench.steps_pwl(vals, period, slew, vdd, DELAY)}")
-        lines += bench.driver(p, f"src_{p}", f"in_{p}")
+        lines.append(f"VIN_{p} src_{p} 0 {simdeck.steps_pwl(vals, period, slew, vdd, DELAY)}")
+        lines += simdeck.driver(p, f"src_{p}", f"in_{p}")
         nets[p] = f"in_{p}"
     # the first vector sets the state (walk() starts with a forcing vector); a nodeset on each
     # output to that value keeps the operating point off a cell's other DC solutions (a tie)
@@ -145,7 +145,7 @@ def analog_deck(cell, body, pins, c, seq, holds, period, slew, load_pf, netlist=
         lines.append(f"CLOAD_{o} out_{o} 0 {load_pf}p")
         if first is not None:
             lines.append(f".nodeset v(out_{o})={first[j] * vdd:g}")
-    lines.append(bench.dut("XDUT", cell, pins, nets, netlist=netlist))
+    lines.append(simdeck.dut("XDUT", cell, pins, nets, netlist=netlist))
     probes = [f"v(out_{o})" for o in cell.outputs]
     inst, _, own = hold_instances(cell, pins, holds, vdd, load_pf, netlist, nvec, period, slew)
     lines += inst
@@ -162,7 +162,7 @@ def hold_deck(cell, body, pins, c, holds, load_pf, nodes, netlist="netlist", mod
     """The hold instances with DC inputs, solved by the operating point from nodesets on every
     node (their values at the end of the set-up run): a cell that holds its state has a DC
     solution there; a node kept only by charge does not, and the solve leaves it."""
-    lines = bench.header(f"yokecells sim gate, static hold: {cell.name} at {c['name']}", c, body, model_lib)
+    lines = simdeck.header(f"yokecells sim gate, static hold: {cell.name} at {c['name']}", c, body, model_lib)
     lines += [f"VPWR vpwr 0 {c['vdd']}"]
     inst, probes, _ = hold_instances(cell, pins, holds, c["vdd"], load_pf, netlist)
     lines += inst
@@ -182,7 +182,7 @@ def run_corner(cell, netlist, c, seq, model_out, period, slew, load_pf, margin, 
         shutil.rmtree(wd)
     vdd = c["vdd"]
     res = {"model": c["model"], "temp_c": c["temp"], "vdd": vdd, "pass": False, "failures": [],
-           "port_order_ok": bench.port_order_ok(cell, pins)}
+           "port_order_ok": simdeck.port_order_ok(cell, pins)}
     try:
         deck, tstop, ncols, node_names = analog_deck(cell, body, pins, c, seq, holds, period, slew, load_pf,
                                                      str(netlist), model_lib)
@@ -268,7 +268,7 @@ def testbench(cell, seq, period, power=("1'b1", "1'b0")):
     """An Icarus testbench applying seq; with USE_POWER_PINS the power and nwell pins get
     power[0], ground and pwell power[1]."""
     sig = cell.outputs + cell.inputs
-    pg = bench.rails(cell, *power)
+    pg = simdeck.rails(cell, *power)
     lines = ["`timescale 1ns / 1ps", "module tb;"]
     if cell.inputs:
         lines.append(f"    reg {', '.join(cell.inputs)};")
@@ -345,7 +345,7 @@ def run_function(cell, netlist, model, corners, spec, workdir, period=None, slew
     vq = verilog_run(cell, model, seq, period, workdir)
     fails = model_failures(cell, seq, ref, vq)
     result = {"cell": cell.name, "definition": str(cell.path), "netlist": str(netlist), "model": str(model),
-              "period_ns": period, "input_slew_ns": slew, "driver": bench.DRIVER, "load_pf": load_pf,
+              "period_ns": period, "input_slew_ns": slew, "driver": simdeck.DRIVER, "load_pf": load_pf,
               "swing_margin_v": margin, "inputs": cell.inputs, "outputs": cell.outputs,
               "vectors": ["".join(str(v) for v in ins) for ins in seq], "reference": ref,
               "verilog": vq, "corners": {}}
@@ -388,7 +388,7 @@ def main(argv=None):
         spec = ngutil.read_spec(a.spec)
         names = a.corners.split(",") if a.corners else list(spec["corners"])
         corners = [ngutil.corner(spec, n, a.spec) for n in names]
-        bench.check_ports(cell, ngutil.netlist_text(a.netlist, cell.name)[1], a.netlist)
+        simdeck.check_ports(cell, ngutil.netlist_text(a.netlist, cell.name)[1], a.netlist)
         result = run_function(cell, a.netlist, model, corners, spec, workdir, a.period, a.slew, a.load_pf,
                               a.jobs, a.model_lib)
     except (Bad, ngutil.SimError) as e:
