@@ -178,3 +178,56 @@ def test_liberty_max_capacitance_is_last_load_index(corner):
             assert tables > 0, f"{path}: {cell.name}/{pin.name} has no timing tables"
             checked += 1
     assert checked > 0
+
+
+# A GAPS.md row of an output whose transition exceeds the limit somewhere in its tables:
+# | <cell> | output transition of `<pin>` at `<corner>` ... | <limit> | <measured> ns ... | ... |
+GAP_TRANSITION = re.compile(r"^\|\s*(\S+)\s*\|\s*output transition of `(\w+)` at `(\w+)`[^|]*\|[^|]*\|\s*([0-9.]+) ns")
+
+
+def transition_gaps():
+    rows = {}
+    for ln in (REPO / "GAPS.md").read_text().splitlines():
+        m = GAP_TRANSITION.match(ln)
+        if m:
+            rows[m.groups()[:3]] = float(m.group(4))
+    return rows
+
+
+def worst_transitions(corner):
+    """(cell, output) -> the largest rise/fall transition entry of its tables (ns)."""
+    lib = liberty.Library(BUILD / "lib" / f"yokecells__{corner}.lib")
+    out = {}
+    for cell in lib.lib.sub("cell"):
+        for pin in cell.sub("pin"):
+            for t in pin.sub("timing"):
+                for kind in ("rise_transition", "fall_transition"):
+                    for g in t.sub(kind):
+                        tab = lib.table(g, lib.t_scale)
+                        worst = max(v for row in tab.values for v in row)
+                        out[(cell.name, pin.name)] = max(out.get((cell.name, pin.name), 0.0), worst)
+    return out
+
+
+@pytest.mark.parametrize("corner", list(SPEC["corners"]))
+def test_output_transition_within_max_transition(corner):
+    """Every output's transition, over its whole table (up to max_capacitance), stays within the
+    spec's max_transition; an output that does not is a GAPS.md row with its measured worst, and
+    a row whose output now meets the limit must go."""
+    limit = SPEC["limits"]["max_transition_ns"]
+    gaps = {k: v for k, v in transition_gaps().items() if k[2] == corner}
+    for (cell, pin), worst in worst_transitions(corner).items():
+        listed = gaps.pop((cell, pin, corner), None)
+        if worst <= limit:
+            assert listed is None, f"GAPS.md lists the transition of {cell}/{pin} at {corner}, which now meets {limit} ns"
+        else:
+            assert listed is not None, (f"{cell}/{pin} at {corner}: transition up to {worst:.3f} ns, over "
+                                        f"max_transition {limit} ns, and no GAPS.md row")
+            assert abs(listed - worst) <= 0.05 * worst, f"GAPS.md gives {listed} ns for {cell}/{pin} at {corner}, measured {worst:.3f}"
+    assert not gaps, f"GAPS.md rows for outputs not in the library: {sorted(gaps)}"
+
+
+def test_transition_gap_reader_sees_a_row():
+    """The GAPS reader must see a row written in its form (so an unread row cannot hide a miss)."""
+    row = "| yokecells__x_1 | output transition of `Y` at `tt_025C_1v80` within max_transition | 1.5 ns | 2.0 ns at slew 1.5 ns, 52 fF | t |"
+    assert GAP_TRANSITION.match(row).groups() == ("yokecells__x_1", "Y", "tt_025C_1v80", "2.0")
