@@ -21,7 +21,6 @@ import ast
 import os
 import pathlib
 import sys
-import tempfile
 
 import yaml
 
@@ -31,6 +30,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(REPO / "scripts" / "sim"))
 import celldef  # noqa: E402
 import liberty  # noqa: E402
+from ngutil import atomic_write  # noqa: E402
 
 TT_LIB = REPO / "lib" / "yokecells__tt_025C_1v80.lib"
 SPEC = REPO / "spec" / "yokecells.yaml"
@@ -145,15 +145,6 @@ def model_text(cell, lib, lib_name, slew, load, src):
         parts += [""] + ["    " + ln for ln in spec_l]
     parts += ["endmodule", "`endcelldefine", "", f"`endif // {guard}", ""]
     return "\n".join(parts)
-
-
-def atomic_write(path, text):
-    path = pathlib.Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix="." + path.name + ".")
-    with os.fdopen(fd, "w") as f:
-        f.write(text)
-    os.replace(tmp, path)
 
 
 def _rel(p):

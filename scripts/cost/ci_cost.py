@@ -119,18 +119,16 @@ def main(argv=None):
     rows.append(f"| build (`make -j{a.nproc} all`) | {wall.get('build', 0):.0f} |")
     rows.append(f"| tests (pytest-xdist, {a.nproc} workers, one file per worker) | {wall.get('tests', 0):.0f} |")
     rows.append(f"| total | {wall.get('build', 0) + wall.get('tests', 0):.0f} |\n")
-    rows.append("## Build stages (core-seconds)\n\n| stage | library-wide | per cell (mean) | "
-                + " | ".join(cells) + " |\n|---|---|---|" + "---|" * len(cells))
-    for st in sorted(build):
-        per = [build[st].get(c, 0.0) for c in cells]
-        rows.append(f"| {st} | {build[st].get(None, 0.0):.1f} | {sum(per) / max(len(per), 1):.1f} | "
-                    + " | ".join(f"{v:.1f}" for v in per) + " |")
-    rows.append("\n## Tests (core-seconds per test file)\n\n| file | library-wide | per cell (mean) | "
-                + " | ".join(cells) + " |\n|---|---|---|" + "---|" * len(cells))
-    for f in sorted(tests):
-        per = [tests[f].get(c, 0.0) for c in cells]
-        rows.append(f"| {f} | {tests[f].get(None, 0.0):.1f} | {sum(per) / max(len(per), 1):.1f} | "
-                    + " | ".join(f"{v:.1f}" for v in per) + " |")
+    def table(title, what, data):
+        rows.append(f"{title}\n\n| {what} | library-wide | per cell (mean) | " + " | ".join(cells)
+                    + " |\n|---|---|---|" + "---|" * len(cells))
+        for key in sorted(data):
+            per = [data[key].get(c, 0.0) for c in cells]
+            rows.append(f"| {key} | {data[key].get(None, 0.0):.1f} | {sum(per) / max(len(per), 1):.1f} | "
+                        + " | ".join(f"{v:.1f}" for v in per) + " |")
+
+    table("## Build stages (core-seconds)", "stage", build)
+    table("\n## Tests (core-seconds per test file)", "file", tests)
     rows.append(f"\nLongest single test: `{longest[0]}`, {longest[1]:.0f} s.\n")
     rows.append("## One more cell, and the 40-cell library\n")
     rows.append(f"- Library-wide work (tools, block, kit checks, tests of no one cell): {lib_cpu:.0f} core-s.")

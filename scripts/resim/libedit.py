@@ -59,7 +59,11 @@ def _group(lib, src, cell, pin, table, out_pin):
 def scale_table(src, dst, cell, pin, table, factor, out_pin):
     """Every value of one table times factor."""
     lib = liberty.Library(src)
-    tg = _group(lib, src, cell, pin, table, out_pin).sub(table)[0]
+    _scale_values(src, dst, _group(lib, src, cell, pin, table, out_pin).sub(table)[0], factor)
+
+
+def _scale_values(src, dst, tg, factor):
+    """Write src to dst with every value of table group tg times factor."""
     lines = pathlib.Path(src).read_text().split("\n")
     start = tg.line - 1
     text = "\n".join(lines[start:])
@@ -75,14 +79,7 @@ def scale_pin_table(src, dst, cell, pin, table, factor):
     groups = [g for g in lib.cell(cell).one("pin", pin, src).sub("internal_power") if g.sub(table)]
     if len(groups) != 1:
         raise liberty.LibertyError(f"{src}: pin {pin} has {len(groups)} internal_power {table}")
-    tg = groups[0].sub(table)[0]
-    lines = pathlib.Path(src).read_text().split("\n")
-    start = tg.line - 1
-    text = "\n".join(lines[start:])
-    m = re.search(r"values\s*\((.*?)\)\s*;", text, re.S)
-    vals = re.sub(r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?", lambda n: f"{float(n.group(0)) * factor:.7f}", m.group(1))
-    out = "\n".join(lines[:start]) + "\n" + text[:m.start(1)] + vals + text[m.end(1):]
-    ngutil.atomic_write(dst, out)
+    _scale_values(src, dst, groups[0].sub(table)[0], factor)
 
 
 def rename_table(src, dst, cell, pin, t1, t2, out_pin):
