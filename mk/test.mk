@@ -1,8 +1,8 @@
 # `make test`: first build everything the tests read (`make -j$(NPROC) all`: cells and steps
-# spread over the cores), then every test, spread over TEST_JOBS pytest workers with each test
-# file on one worker (so a file's module fixtures run once and no two workers build the same
-# thing), ending with the line `N passed, N failed`. A failed build step does not stop the tests:
-# they name what is wrong.
+# spread over the cores), then every test, spread over TEST_JOBS pytest workers by group: one
+# group per test file and cell (tests/conftest.py), so a cell's tests and the build files they
+# share stay on one worker while cells spread; ending with the line `N passed, N failed`. A
+# failed build step does not stop the tests: they name what is wrong.
 TEST_JOBS ?= $(NPROC)
 TEST_ARGS ?=
 .PHONY: test
@@ -13,7 +13,7 @@ test: kit
 	 $(MAKE) --no-print-directory -j$(NPROC) all YOKE_TIMES=$(BUILD)/test/times.txt > $(BUILD)/test/build.log 2>&1 \
 	  || { tail -30 $(BUILD)/test/build.log; echo "test: the build failed (build/test/build.log); the tests follow"; }; \
 	 t1=$$(date +%s); echo "build $$((t1 - t0))" > $(BUILD)/test/wall.txt; \
-	 $(PYTHON) -m pytest tests -v -n $(TEST_JOBS) --dist loadfile -p no:cacheprovider $(TEST_ARGS) \
+	 $(PYTHON) -m pytest tests -v -n $(TEST_JOBS) --dist loadgroup -p no:cacheprovider $(TEST_ARGS) \
 	  --junitxml=$(BUILD)/test/junit.xml; \
 	 echo "tests $$(( $$(date +%s) - t1 ))" >> $(BUILD)/test/wall.txt; \
 	 $(PYTHON) tests/summary.py $(BUILD)/test/junit.xml

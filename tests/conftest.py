@@ -84,3 +84,14 @@ def run_gate(target, cell, result):
     assert p.returncode == 0, f"make {target}-{cell} failed:\n{text}\n{p.stdout[-3000:]}"
     assert text.rstrip().endswith("PASS"), text
     return text
+
+
+def pytest_collection_modifyitems(config, items):
+    """Group each test file's tests by the library cell they are parametrized with (one group per
+    file and cell, one for the file's other tests): `make test` runs pytest-xdist with
+    --dist loadgroup, so the cells of one file spread over the workers while a cell's tests (and
+    the build files they share) stay on one worker."""
+    for item in items:
+        cs = getattr(item, "callspec", None)
+        cell = next((v for v in (cs.params.values() if cs else ()) if isinstance(v, str) and v in CELLS), None)
+        item.add_marker(pytest.mark.xdist_group(item.module.__name__ + (f"@{cell}" if cell else "")))

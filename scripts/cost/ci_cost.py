@@ -7,9 +7,11 @@ test is put under a stage (by its path or test file) and under a cell (the libra
 its path or test id; otherwise it is library-wide). From those it states the marginal cost of one
 cell in core-seconds and projects a 40-cell library on 8 and on 2 cores with the model
 
-    wall = max(longest single library-wide job, (library-wide core-s + N x per-cell core-s) / cores)
+    wall = max(build chain, build core-s / cores) + max(longest test group, test core-s / cores)
+    core-s = library-wide core-s + N x per-cell core-s (the mean of the cells measured)
 
-(every job here is single-threaded but the block flow, which is counted with its cores).
+(every job here is single-threaded but the block flow, which is counted with its cores; the build
+chain is one cell's steps in order, the longest test group one test file's tests of one cell).
 
     ci_cost.py --times build/test/times.txt --junit build/test/junit.xml --wall build/test/wall.txt \
                --nproc 8 --out build/test/ci-cost.md
@@ -90,18 +92,21 @@ def main(argv=None):
         wall[k] = float(v)
 
     build = collections.defaultdict(lambda: collections.defaultdict(float))   # stage -> cell -> s
+    step = collections.defaultdict(float)   # (stage, cell) -> its longest single target, s
     for target, s in read_times(a.times).items():
-        st = stage_of(target)
+        st, c = stage_of(target), cell_of(target, cells)
+        step[(st, c)] = max(step[(st, c)], s)
         if st == "block":
             s *= a.block_cores
-        build[st][cell_of(target, cells)] += s
+        build[st][c] += s
     tests = collections.defaultdict(lambda: collections.defaultdict(float))   # file -> cell -> s
-    longest = ("", 0.0)
     for cls, name, s in read_junit(a.junit):
         f = cls.split(".")[-1] if cls else "?"
         tests[f][cell_of(name, cells)] += s
-        if s > longest[1]:
-            longest = (f"{cls}::{name}", s)
+    # pytest-xdist runs one group (a test file's tests of one cell, or its other tests) on one
+    # worker: the longest group is the longest piece of the test run that cannot be split.
+    longest = max(((f"{f} @ {c or 'library-wide'}", s) for f, per in tests.items() for c, s in per.items()),
+                  key=lambda t: t[1], default=("", 0.0))
 
     def total(table, cell=...):
         return sum(v for st in table.values() for c, v in st.items() if cell is ... or c == cell)
@@ -109,7 +114,16 @@ def main(argv=None):
     lib_cpu = total(build, None) + total(tests, None)
     per_cell = {c: total(build, c) + total(tests, c) for c in cells}
     marginal = sum(per_cell.values()) / max(len(cells), 1)
-    critical = max(longest[1], build.get("block", {}).get(None, 0.0) / a.block_cores)
+    # The build's stages of one cell follow each other (generate, views, sign-off, characterize,
+    # simulate, report); the longest such chain cannot be shortened by more cores.
+    chain = {c: sum(v for (st, cc), v in step.items() if cc == c) for c in cells}
+    build_chain = max(chain.values(), default=0.0) + step.get(("tools", None), 0.0)
+
+    def projected(n, cores):
+        """Build, then tests, each bounded by its unsplittable part and by the cores."""
+        b = max(build_chain, (total(build, None) + n * sum(total(build, c) for c in cells) / len(cells)) / cores)
+        t = max(longest[1], (total(tests, None) + n * sum(total(tests, c) for c in cells) / len(cells)) / cores)
+        return b + t
     rows = []
     rows.append(f"# CI cost\n\nWritten by `scripts/cost/ci_cost.py` (`make ci-cost-update`) from one "
                 f"`make test` run on this machine ({a.nproc} cores, library of {len(cells)} cells: "
@@ -117,7 +131,7 @@ def main(argv=None):
                 f"(the block flow's counted with its {a.block_cores} cores).\n")
     rows.append("## Wall time\n\n| part | wall s |\n|---|---|")
     rows.append(f"| build (`make -j{a.nproc} all`) | {wall.get('build', 0):.0f} |")
-    rows.append(f"| tests (pytest-xdist, {a.nproc} workers, one file per worker) | {wall.get('tests', 0):.0f} |")
+    rows.append(f"| tests (pytest-xdist, {a.nproc} workers, a group per test file and cell) | {wall.get('tests', 0):.0f} |")
     rows.append(f"| total | {wall.get('build', 0) + wall.get('tests', 0):.0f} |\n")
     def table(title, what, data):
         rows.append(f"{title}\n\n| {what} | library-wide | per cell (mean) | " + " | ".join(cells)
@@ -129,21 +143,26 @@ def main(argv=None):
 
     table("## Build stages (core-seconds)", "stage", build)
     table("\n## Tests (core-seconds per test file)", "file", tests)
-    rows.append(f"\nLongest single test: `{longest[0]}`, {longest[1]:.0f} s.\n")
+    rows.append(f"\nLongest test group (one worker): `{longest[0]}`, {longest[1]:.0f} s.\n")
     rows.append("## One more cell, and the 40-cell library\n")
     rows.append(f"- Library-wide work (tools, block, kit checks, tests of no one cell): {lib_cpu:.0f} core-s.")
     rows.append(f"- One more cell (mean of the cells above: build and tests): {marginal:.0f} core-s "
                 f"({', '.join(f'{c} {v:.0f}' for c, v in per_cell.items())}).")
-    rows.append(f"- Longest job that cannot be split: {critical:.0f} s.\n")
+    rows.append(f"- Longest chain that cannot be split: build {build_chain:.0f} s (one cell's steps in "
+                f"order, after the tools), tests {longest[1]:.0f} s (the longest test group).\n")
     rows.append("| cells | cores | projected wall s | projected wall min |\n|---|---|---|---|")
     for n in (len(cells), PROJECT_CELLS):
         for cores in PROJECT_CORES:
-            w = max(critical, (lib_cpu + n * marginal) / cores)
+            w = projected(n, cores)
             rows.append(f"| {n} | {cores} | {w:.0f} | {w / 60:.1f} |")
-    rows.append("\nThe model assumes the cores stay busy (every step is per cell and `make -j`/xdist "
-                "spread them); measured against it, this run's own wall time was "
-                f"{wall.get('build', 0) + wall.get('tests', 0):.0f} s for a projected "
-                f"{max(critical, (lib_cpu + len(cells) * marginal) / a.nproc):.0f} s.")
+    rows.append("\nCheck of the model on this run itself: measured "
+                f"{wall.get('build', 0) + wall.get('tests', 0):.0f} s, projected "
+                f"{projected(len(cells), a.nproc):.0f} s (the model assumes the cores stay busy and "
+                "leaves out the set-up before the build). The largest per-cell costs, in core-s: "
+                + ", ".join(f"{k} {v:.0f}" for k, v in sorted(
+                    [(f"build {st}", sum(build[st].get(c, 0.0) for c in cells) / len(cells)) for st in build]
+                    + [(f"tests {f}", sum(tests[f].get(c, 0.0) for c in cells) / len(cells)) for f in tests],
+                    key=lambda t: -t[1])[:4]) + ".")
     out = pathlib.Path(a.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_name(out.name + ".part")
