@@ -6,7 +6,8 @@
 #   build/sim/<c>/procedures.json  `make procedures` / `make procedures-<c>`: the kind's procedures
 # `make report`: the per-cell reports in build/reports/ (the committed copies live in reports/;
 # `make report-update` copies them there after a change, tests/test_report.py compares).
-SIM_JOBS   ?= 2
+# ngspice runs at once per sim gate or procedures run: 2 (corners side by side), 1 on a 1-core machine.
+SIM_JOBS   ?= $(if $(filter 1,$(NPROC)),1,2)
 MODEL_TT   := lib/yokecells__tt_025C_1v80.lib
 MODEL_GEN  := scripts/cell/verilog.py scripts/cell/celldef.py scripts/sim/liberty.py spec/yokecells.yaml
 SIM_DEPS   := scripts/sim/sim_gate.py scripts/sim/simdeck.py scripts/sim/ngutil.py scripts/cell/celldef.py \
