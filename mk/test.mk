@@ -13,7 +13,7 @@ test: kit
 	 $(MAKE) --no-print-directory -j$(NPROC) all YOKE_TIMES=$(BUILD)/test/times.txt > $(BUILD)/test/build.log 2>&1 \
 	  || { tail -30 $(BUILD)/test/build.log; echo "test: the build failed (build/test/build.log); the tests follow"; }; \
 	 t1=$$(date +%s); echo "build $$((t1 - t0))" > $(BUILD)/test/wall.txt; \
-	 $(PYTHON) -m pytest tests -v -n $(TEST_JOBS) --dist loadgroup -p no:cacheprovider $(TEST_ARGS) \
+	 $(PYTHON) -m pytest tests -v -n $(TEST_JOBS) --dist loadgroup --no-loadscope-reorder -p no:cacheprovider $(TEST_ARGS) \
 	  --junitxml=$(BUILD)/test/junit.xml; \
 	 echo "tests $$(( $$(date +%s) - t1 ))" >> $(BUILD)/test/wall.txt; \
 	 $(PYTHON) tests/summary.py $(BUILD)/test/junit.xml

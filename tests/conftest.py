@@ -86,12 +86,27 @@ def run_gate(target, cell, result):
     return text
 
 
+# Seconds per test of each test file, measured in a CI run (reports/ci-cost.md; 0.1 s for the
+# rest): the order in which pytest-xdist hands out the groups, the costliest first, so the long
+# groups start at once and land on different workers.
+COST_PER_TEST = {"test_resim": 3.7, "test_sim": 5.0, "test_damage_layout": 5.9, "test_drc": 6.5,
+                 "test_procedures": 5.4, "test_block": 4.0, "test_xor": 2.3, "test_report": 1.1}
+
+
 def pytest_collection_modifyitems(config, items):
     """Group each test file's tests by the library cell they are parametrized with (one group per
     file and cell, one for the file's other tests): `make test` runs pytest-xdist with
     --dist loadgroup, so the cells of one file spread over the workers while a cell's tests (and
-    the build files they share) stay on one worker."""
+    the build files they share) stay on one worker. The groups are ordered costliest first
+    (with --no-loadscope-reorder xdist keeps that order)."""
+    groups = {}
     for item in items:
         cs = getattr(item, "callspec", None)
         cell = next((v for v in (cs.params.values() if cs else ()) if isinstance(v, str) and v in CELLS), None)
-        item.add_marker(pytest.mark.xdist_group(item.module.__name__ + (f"@{cell}" if cell else "")))
+        group = item.module.__name__ + (f"@{cell}" if cell else "")
+        item.add_marker(pytest.mark.xdist_group(group))
+        groups.setdefault(group, []).append(item)
+
+    def cost(group):
+        return len(groups[group]) * COST_PER_TEST.get(group.split("@")[0].split(".")[-1], 0.1)
+    items[:] = [it for g in sorted(groups, key=lambda g: -cost(g)) for it in groups[g]]

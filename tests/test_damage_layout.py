@@ -7,7 +7,7 @@ Every damage kind applies to every cell where it makes sense: li1 spacing under 
 node's only contact removed, a LEF pin moved off its shape, and an inner node cut (for cells
 whose hand schematic has a non-port node on both n and p diffusion). A cell's definition may
 also plant faults of its own (`planted: {<name>: {damage: <kind>, gate: <gate>}}`), each caught
-under its own name. build/damage/<cell>/damage_inner_node/{ext,pex} stay for the sim gate.
+under its own name. (The sim gate's inner-node copy is `make damage-inner-node-<cell>`.)
 """
 import re
 import sys
@@ -118,9 +118,10 @@ def test_damage_contact(built, cell):
 @pytest.mark.parametrize("cell", INNER_CELLS)
 def test_damage_inner_node(built, cell):
     lvs_control(cell)
-    mag, out = damaged(cell, "damage_inner_node", "inner")
-    # ext and pex both stay here for the simulation gate.
-    assert gates.views(cell, mag, out, modes=("ext", "pex")).ok
+    # Its own folder: the sim gate's copy (make damage-inner-node-<cell>, build/damage/<cell>/
+    # damage_inner_node) may be made at the same time by another test worker.
+    mag, out = damaged(cell, "damage_inner_node_lvs", "inner")
+    assert gates.views(cell, mag, out, modes=("ext",)).ok
     r = gates.lvs(cell, out, base(cell)["schematic"])
     print(r.text())
     assert not r.ok, "LVS passed with the inner node cut"
