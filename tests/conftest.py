@@ -103,10 +103,11 @@ def pytest_collection_modifyitems(config, items):
     for item in items:
         cs = getattr(item, "callspec", None)
         cell = next((v for v in (cs.params.values() if cs else ()) if isinstance(v, str) and v in CELLS), None)
-        group = item.module.__name__ + (f"@{cell}" if cell else "")
+        # (no "@" in a group name: xdist reads the group from after the last "@" of a test id)
+        group = item.module.__name__ + (f"~{cell}" if cell else "")
         item.add_marker(pytest.mark.xdist_group(group))
         groups.setdefault(group, []).append(item)
 
     def cost(group):
-        return len(groups[group]) * COST_PER_TEST.get(group.split("@")[0].split(".")[-1], 0.1)
+        return len(groups[group]) * COST_PER_TEST.get(group.split("~")[0].split(".")[-1], 0.1)
     items[:] = [it for g in sorted(groups, key=lambda g: -cost(g)) for it in groups[g]]

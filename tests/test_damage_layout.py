@@ -72,8 +72,10 @@ def li_spacing(rules):
 
 
 def lvs_control(cell):
+    """The undamaged cell's LVS, run in a folder of this test file's own (the LVS gate's test may
+    be running netgen on the same cell in build/cells/<cell>/lvs at the same time)."""
     b = base(cell)
-    control = gates.lvs(cell, b["dir"], b["schematic"])
+    control = gates.lvs(cell, b["dir"], b["schematic"], rundir=str(DAMAGE / cell / "lvs_control"))
     assert control.ok, f"undamaged cell must pass LVS first:\n{control.text()}"
 
 

@@ -273,9 +273,10 @@ def lvs_verdict(text):
     return match, bad
 
 
-def lvs(cell, out, schematic, netlist=None):
+def lvs(cell, out, schematic, netlist=None, rundir=None):
     """netgen: 'Circuits match uniquely.' and no property errors, pin mismatches or
-    'do not match' anywhere in the report (netgen exits 0 on a mismatch)."""
+    'do not match' anywhere in the report (netgen exits 0 on a mismatch). netgen runs in
+    `rundir` (default OUT/lvs)."""
     r = Result('lvs', cell)
     t0 = time.time()
     netlist = netlist or view_paths(cell, out)['ext']
@@ -284,7 +285,7 @@ def lvs(cell, out, schematic, netlist=None):
             r.fail(f'{p}: missing')
     if not r.ok:
         return r
-    rundir = os.path.join(out, 'lvs')
+    rundir = rundir or os.path.join(out, 'lvs')
     os.makedirs(rundir, exist_ok=True)
     rep = os.path.join(rundir, 'comp.out')
     if os.path.exists(rep):
