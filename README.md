@@ -33,9 +33,14 @@ Both stop with a message containing `nokit` when `$PDK_ROOT/sky130A` is missing 
 | `views` | GDS, LEF, LVS and parasitic extractions per cell; `build/lib/yokecells.lef` |
 | `signoff` | DRC (Magic, KLayout) in context, LVS against the hand schematic |
 | `char` | Liberty for tt_025C_1v80 and ss_100C_1v60 in `build/lib/` (`lib-update` copies to `lib/`) |
-| `sim` | each extracted cell against its Verilog model in ngspice and Icarus, at both corners |
+| `model` | each cell's Verilog model generated from its definition, `build/lib/yokecells.v` (`model-update` copies to `lib/`) |
+| `sim` | each extracted cell against its definition and its Verilog model in ngspice and Icarus, at both corners |
+| `procedures` | the procedures of each cell's kind (a tie cell's DC and power-up tests, a latch's function corners) |
 | `report` | per-cell reports in `build/reports/` (`report-update` copies to `reports/`) |
 | `block` | the routed Muller pipeline proof block in `build/block/` |
+| `ci-cost` | after `make test`: `build/test/ci-cost.md`, wall time per stage and cost of one more cell (`ci-cost-update` copies to `reports/`) |
+
+Per-cell targets exist for each step (`char-<cell>`, `sim-<cell>`, `drc-magic-<cell>`, ...).
 
 ## Cells are data
 
