@@ -83,6 +83,8 @@ def main(argv=None):
     ap.add_argument("--wall", required=True, help="'build <s>' and 'tests <s>' lines")
     ap.add_argument("--nproc", type=int, required=True)
     ap.add_argument("--block-cores", type=int, default=2)
+    ap.add_argument("--check-run", action="append", default=[], metavar="CORES:WALL",
+                    help="another run of the same tree on CORES cores (its wall.txt), set against the model")
     ap.add_argument("--out", required=True)
     a = ap.parse_args(argv)
     cells = celldef.cell_names()
@@ -163,6 +165,12 @@ def main(argv=None):
                     [(f"build {st}", sum(build[st].get(c, 0.0) for c in cells) / len(cells)) for st in build]
                     + [(f"tests {f}", sum(tests[f].get(c, 0.0) for c in cells) / len(cells)) for f in tests],
                     key=lambda t: -t[1])[:4]) + ".")
+    for run in a.check_run:
+        cores, path = run.split(":", 1)
+        w = {k: float(v) for k, v in (ln.split() for ln in pathlib.Path(path).read_text().splitlines())}
+        rows.append(f"\nA run of the same tree on {cores} cores (`taskset`, nproc {cores}): measured build "
+                    f"{w.get('build', 0):.0f} s + tests {w.get('tests', 0):.0f} s = "
+                    f"{w.get('build', 0) + w.get('tests', 0):.0f} s, projected {projected(len(cells), int(cores)):.0f} s.")
     out = pathlib.Path(a.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_name(out.name + ".part")

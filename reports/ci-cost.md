@@ -59,3 +59,5 @@ Longest test group (one worker): `test_resim @ yokecells__gsrf2_1`, 165 s.
 | 40 | 2 | 9191 | 153.2 |
 
 Check of the model on this run itself: measured 344 s, projected 398 s (the model assumes the cores stay busy and leaves out the set-up before the build). The largest per-cell costs, in core-s: build characterization 174, tests test_resim 90, tests test_sim 65, build simulation 28.
+
+A run of the same tree on 2 cores (`taskset`, nproc 2): measured build 372 s + tests 467 s = 839 s, projected 732 s.
