@@ -79,6 +79,17 @@ def lvs_control(cell):
     assert control.ok, f"undamaged cell must pass LVS first:\n{control.text()}"
 
 
+def lvs_of_damaged(cell, name, kind):
+    """LVS of a copy of the cell damaged by `kind` (in build/damage/<cell>/<name>), after the
+    undamaged cell's own LVS passed: the result the caller expects to fail."""
+    lvs_control(cell)
+    mag, out = damaged(cell, name, kind)
+    assert gates.views(cell, mag, out, modes=("ext",)).ok
+    r = gates.lvs(cell, out, base(cell)["schematic"])
+    print(r.text())
+    return r
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_damage_spacing(built, cell):
     mag, out = damaged(cell, "damage_spacing", "spacing", gap_um=0.165)
@@ -109,23 +120,15 @@ def test_spacing_at_rule(built, cell):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_damage_contact(built, cell):
-    lvs_control(cell)
-    mag, out = damaged(cell, "damage_contact", "contact")
-    assert gates.views(cell, mag, out, modes=("ext",)).ok
-    r = gates.lvs(cell, out, base(cell)["schematic"])
-    print(r.text())
+    r = lvs_of_damaged(cell, "damage_contact", "contact")
     assert not r.ok, "LVS passed with a node's only contact removed"
 
 
 @pytest.mark.parametrize("cell", INNER_CELLS)
 def test_damage_inner_node(built, cell):
-    lvs_control(cell)
     # Its own folder: the sim gate's copy (make damage-inner-node-<cell>, build/damage/<cell>/
     # damage_inner_node) may be made at the same time by another test worker.
-    mag, out = damaged(cell, "damage_inner_node_lvs", "inner")
-    assert gates.views(cell, mag, out, modes=("ext",)).ok
-    r = gates.lvs(cell, out, base(cell)["schematic"])
-    print(r.text())
+    r = lvs_of_damaged(cell, "damage_inner_node_lvs", "inner")
     assert not r.ok, "LVS passed with the inner node cut"
 
 
@@ -152,9 +155,5 @@ def test_planted_fault(built, cell, name):
     assert spec.get("gate") in PLANTED_GATES, f"{cell}: planted {name}: gate must be one of {PLANTED_GATES}"
     kind = spec.get("damage")
     assert kind in PLANTED_DAMAGE, f"{cell}: planted {name}: damage must be one of {PLANTED_DAMAGE}"
-    lvs_control(cell)
-    mag, out = damaged(cell, name, kind)
-    assert gates.views(cell, mag, out, modes=("ext",)).ok
-    r = gates.lvs(cell, out, base(cell)["schematic"])
-    print(r.text())
+    r = lvs_of_damaged(cell, name, kind)
     assert not r.ok, f"{name}: the {spec['gate']} gate passed the damaged {cell}"

@@ -343,26 +343,24 @@ def check_lib(args, lib_path, spec, cdef):
                          f"measured {sense}", "arc")
                 ck.check(tt == ttype, f"{key} timing_type", f"{lib_path}:{t.line} {key} timing_type {tt}, "
                          f"measured {ttype}", "arc")
+
+            def seen_edge_tables(group, kinds_of, power):
+                """A table for exactly the output edges the bench sees."""
                 for rises in (True, False):
-                    for kind in TIMING_TABLES[rises]:
-                        have = len(t.sub(kind)) == 1
+                    for kind in kinds_of(rises):
+                        have = len(group.sub(kind)) == 1
                         ck.check(have == (rises in obs), f"{key} {kind} present",
-                                 f"{lib_path}:{t.line} {key} {kind} {'present' if have else 'absent'}; the bench "
-                                 f"{'sees' if rises in obs else 'never sees'} {o} {ew(rises)} from {p}", "arc")
+                                 f"{lib_path}:{group.line} {key} {kind} {'present' if have else 'absent'}; the "
+                                 f"bench {'sees' if rises in obs else 'never sees'} {o} {ew(rises)} from {p}", "arc")
                         if have:
-                            tables.append((o, p, kind, False))
+                            tables.append((o, p, kind, power))
+            if t is not None:
+                seen_edge_tables(t, lambda r: TIMING_TABLES[r], False)
             pw = pg.get(p)
             ck.check(pw is not None, f"{key} internal_power group",
                      f"{lib_path}: pin {o} has an internal_power group related to {p}", "arc")
             if pw is not None:
-                for rises in (True, False):
-                    kind = POWER_TABLE[rises]
-                    have = len(pw.sub(kind)) == 1
-                    ck.check(have == (rises in obs), f"{key} {kind} present",
-                             f"{lib_path}:{pw.line} {key} {kind} {'present' if have else 'absent'}; the bench "
-                             f"{'sees' if rises in obs else 'never sees'} {o} {ew(rises)} from {p}", "arc")
-                    if have:
-                        tables.append((o, p, kind, True))
+                seen_edge_tables(pw, lambda r: (POWER_TABLE[r],), True)
     suspects = table_shape(ck, lib, cell, spec, tables)
     present = set(tables)
 
