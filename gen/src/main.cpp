@@ -8,6 +8,7 @@
 #include <string>
 
 #include "check/drc.hpp"
+#include "drive/driver.hpp"
 #include "rules.hpp"
 #include "place/placer.hpp"
 #include "route/router.hpp"
@@ -26,8 +27,11 @@ int main(int argc, char** argv) {
   std::remove(out.c_str());
   try {
     yoke::Stick stick = yoke::readStick(in);                  // 1
-    yoke::Layout layout = yoke::Placer().place(stick);        // 2
-    yoke::RouteStats st = yoke::Router().route(layout);       // 3
+    yoke::Placer placer(stick);                                // 2 place
+    yoke::Router router(4, 6);                                 // 3 route (own check inside)
+    yoke::DriveResult r = yoke::Driver(placer, router).run();  //   the narrowest plan that routes
+    yoke::Layout& layout = r.layout;
+    const yoke::RouteStats& st = r.stats;
     auto bad = yoke::checkLayout(layout);                     // 4
     if (!bad.empty()) {
       for (const auto& v : bad) std::cerr << in << ": rule check: " << yoke::describe(v) << "\n";
@@ -36,8 +40,8 @@ int main(int argc, char** argv) {
     }
     yoke::writeMagFile(layout, out);                          // 5
     std::cout << stick.cell << ": " << layout.width / yoke::rules::kSite << " sites, " << st.gridNets
-              << " nets by grid pass, " << st.leeNets << " by Lee, " << st.ripups << " rip-ups, signal pins on "
-              << (layout.pinsOnLi ? "li1" : "li1+met1") << "\n";
+              << " nets by grid pass, " << st.leeNets << " by Lee, " << st.ripups << " rip-ups, " << r.plansTried
+              << " placements tried, signal pins on li1\n";
   } catch (const yoke::InputError& e) {
     std::cerr << e.what() << "\n";
     return 1;

@@ -1,7 +1,9 @@
 #include "place/placer.hpp"
 
+#include <algorithm>
+#include <climits>
 #include <cmath>
-#include <set>
+#include <map>
 
 #include "rules.hpp"
 
@@ -11,99 +13,281 @@ namespace {
 
 using namespace rules;
 
-struct DiffNode {
-  std::string net;
-  int lo = 0, hi = 0;       // slot span
-  int contact = -1;         // slot of the licon, -1 when the node needs none
-};
-
 Coord units(double um) { return static_cast<Coord>(std::lround(um * 200.0)); }
+
+constexpr Coord kGateToContact = licon_11a + licon_1 / 2;      // licon.11a: gate edge to contact centre
+constexpr Coord kPadHalfX = licon_1 / 2 + licon_8;             // licon.8: poly pad half-width
+constexpr Coord kPadHalfY = licon_1 / 2 + licon_8a;            // licon.8a on the vertical pair
+constexpr Coord kLiPadHalfX = licon_1 / 2 + li_5;              // li.5 on the horizontal pair
+constexpr Coord kGateContactPitch = 2 * kLiPadHalfX + li_3;    // li.3 between two gate-contact li pads
+constexpr Coord kDiffContactPitch = licon_1 + li_3;            // li.3 between two contacts' li in one row
+constexpr Coord kBreakPitch = 2 * (licon_1 / 2 + licon_5a) + difftap_3;  // contacts either side of difftap.3
+constexpr Coord kEdgeToContact = difftap_3 / 2 + licon_5a + licon_1 / 2; // half difftap.3 to a neighbour
+constexpr Coord kMixedWidth = poly_4 + poly_7;                 // wider diffusion: poly.4 from the narrow
+                                                               // gate's poly, then poly.7 past its own gate
+
+bool isRail(const std::string& n) { return n == "VPWR" || n == "VGND"; }
 
 }  // namespace
 
-Layout Placer::place(const Stick& s) const {
-  Layout L;
-  L.cell = s.cell;
-  const int n = s.columns();
-  const DevType rows[2] = {DevType::nfet, DevType::pfet};
+// Items along the row, left to right: the slots of boundary 0, gate 1, the slots of boundary 1,
+// gate 2, ... Boundary b lies between gate columns b and b+1 (0 and n are the cell's ends).
+struct Placer::Geometry {
+  struct Item {
+    bool gate = false;
+    int col = 0;                 // gate: its column; slot: -
+    int b = 0, idx = 0;          // slot: boundary and index in it
+    bool diffContact[2] = {false, false};
+    std::string pad;             // net of the gate contact here ("" none)
+    std::vector<int> padOwners;  // columns whose poly reaches this pad
+    Coord padY = Placer::kPolyContactY;
+    Coord x = 0;
+  };
+  std::vector<Item> items;
+  std::vector<int> gateItem;                 // column -> item
+  std::vector<std::vector<int>> slotItems;   // boundary -> items
+  std::vector<int> contactIdx[2][2];         // [row][0 left node / 1 right node] per boundary: slot index, -1 none
+  Coord width = 0;                           // whole sites
+};
 
-  // 1. Slots: diffusion-node slots and gate slots alternate; a diffusion break costs four node
-  //    slots (difftap.3 0.27 between the two contacted ends), a `gap` adds empty slots.
-  std::vector<int> gateSlot(n + 2, -1);
-  std::vector<std::pair<int, int>> boundary(n + 1);   // node slot span at boundary b (between b and b+1)
-  std::vector<bool> breaks(n + 1, false);
-  int slot = 0;
-  for (int b = 0; b <= n; ++b) {
-    int count = 1;
-    if (b > 0 && b < n)
-      for (DevType t : rows) {
-        const Device* l = s.at(b, t);
-        const Device* r = s.at(b + 1, t);
-        if (l && r && l->right != r->left) breaks[b] = true;
-      }
-    if (breaks[b]) count = 4;
-    auto g = s.gaps.find(b);
-    if (g != s.gaps.end()) count += g->second;
-    boundary[b] = {slot, slot + count - 1};
-    slot += count;
-    if (b < n) gateSlot[b + 1] = slot++;
+Placer::Placer(const Stick& s) : s_(s), n_(s.columns()) {
+  for (const auto& d : s.devices) {
+    Coord l = units(d.l);
+    if (l > units(4.0))
+      throw InputError(s.file + ":" + std::to_string(d.line) + ": L " + std::to_string(d.l) + " above 4.0 um");
+    if (d.type == DevType::nfet && kNDiffBottom + units(d.w) > 203 - 25)
+      throw InputError(s.file + ":" + std::to_string(d.line) + ": nfet W " + std::to_string(d.w) +
+                       " exceeds the row template's 0.655 um (fold it)");
+    if (d.type == DevType::pfet && kPDiffTop - units(d.w) < kPolyContactY + 17 + licon_14p)
+      throw InputError(s.file + ":" + std::to_string(d.line) + ": pfet W " + std::to_string(d.w) +
+                       " exceeds the row template's 0.975 um (fold it)");
   }
-  const int slots = slot;
+  for (const auto& [c, line] : s.splits) {
+    const Device* pd = s.at(c, DevType::pfet);
+    const Device* nd = s.at(c, DevType::nfet);
+    const std::string where = s.file + ":" + std::to_string(line) + ": split column " + std::to_string(c);
+    if (kPDiffTop - units(pd->w) - (kSplitPPadY + licon_1 / 2) < licon_14p)
+      throw InputError(where + ": pfet W " + std::to_string(pd->w) +
+                       " leaves less than licon.14 to the p gate contact (at most 0.615 um)");
+    if (kSplitNPadY - licon_1 / 2 - (kNDiffBottom + units(nd->w)) < licon_14)
+      throw InputError(where + ": nfet W " + std::to_string(nd->w) +
+                       " leaves less than licon.14 to the n gate contact (at most 0.68 um)");
+  }
+}
 
-  // 2. Diffusion nodes per row, with sharing between neighbouring columns.
-  std::vector<DiffNode> nodes[2];
-  std::map<std::string, int> uses;    // how many places a net appears: nodes, gates, pins
-  for (int ti = 0; ti < 2; ++ti) {
-    DevType t = rows[ti];
+Plan Placer::base() const {
+  Plan p;
+  p.contact.assign(n_ + 1, Plan::On);
+  p.bridge.assign(n_ + 1, false);
+  p.room.assign(n_ + 1, 0);
+  return p;
+}
+
+bool Placer::bridgeable(int b) const {
+  if (b < 1 || b >= n_ || s_.isSplit(b) || s_.isSplit(b + 1)) return false;
+  const Device* l = s_.at(b, DevType::nfet) ? s_.at(b, DevType::nfet) : s_.at(b, DevType::pfet);
+  const Device* r = s_.at(b + 1, DevType::nfet) ? s_.at(b + 1, DevType::nfet) : s_.at(b + 1, DevType::pfet);
+  return l->gate == r->gate;
+}
+
+Placer::Geometry Placer::geometry(const Plan& plan) const {
+  const int n = n_;
+  const DevType types[2] = {DevType::nfet, DevType::pfet};
+  auto dev = [&](int c, int t) -> const Device* { return c >= 1 && c <= n ? s_.at(c, types[t]) : nullptr; };
+  auto gateNet = [&](int c) { return (dev(c, 0) ? dev(c, 0) : dev(c, 1))->gate; };
+  auto lh = [&](int c) { return units((dev(c, 0) ? dev(c, 0) : dev(c, 1))->l) / 2; };
+  auto rh = [&](int c) { Coord l = units((dev(c, 0) ? dev(c, 0) : dev(c, 1))->l); return l - l / 2; };
+
+  // How often each net appears (diffusion nodes, gates, pins): a node used nowhere else is an
+  // inner series node and gets no contact.
+  std::map<std::string, int> uses;
+  for (int t = 0; t < 2; ++t)
     for (int b = 0; b <= n; ++b) {
-      const Device* l = b >= 1 ? s.at(b, t) : nullptr;
-      const Device* r = b < n ? s.at(b + 1, t) : nullptr;
-      auto [lo, hi] = boundary[b];
-      if (l && r && l->right == r->left) {
-        nodes[ti].push_back({l->right, lo, hi});
-      } else {
-        if (l) nodes[ti].push_back({l->right, lo, (r || b < n) ? lo : hi});
-        if (r) nodes[ti].push_back({r->left, (l || b > 0) ? hi : lo, hi});
+      const Device *l = dev(b, t), *r = dev(b + 1, t);
+      if (l && r && l->right == r->left) uses[l->right]++;
+      else {
+        if (l) uses[l->right]++;
+        if (r) uses[r->left]++;
       }
     }
-  }
-  for (auto& row : nodes)
-    for (auto& d : row) uses[d.net]++;
   for (int c = 1; c <= n; ++c) {
-    const Device* d = s.at(c, DevType::nfet) ? s.at(c, DevType::nfet) : s.at(c, DevType::pfet);
-    uses[d->gate]++;
-    if (s.isSplit(c)) uses[s.at(c, DevType::pfet)->gate]++;
+    uses[gateNet(c)]++;
+    if (s_.isSplit(c)) uses[dev(c, 1)->gate]++;
   }
-  for (const auto& p : s.pins) uses[p.name]++;
-  for (int ti = 0; ti < 2; ++ti)
-    for (auto& d : nodes[ti]) {
-      bool rail = d.net == "VPWR" || d.net == "VGND";
-      if (!rail && uses[d.net] < 2) continue;   // an inner series node: no contact, no wire
-      bool leftEnd = d.lo == boundary[0].first;
-      bool rightEnd = d.hi == boundary[n].second;
-      // End nodes take the outermost slot; an inner node widened by a gap takes its middle slot,
-      // so li1 can pass the gate-contact row there between the two gate contacts.
-      d.contact = (rightEnd && !leftEnd) ? d.hi : leftEnd ? d.lo : (d.lo + d.hi) / 2;
+  for (const auto& p : s_.pins) uses[p.name]++;
+  auto contacted = [&](const std::string& net) { return isRail(net) || uses[net] >= 2; };
+
+  Geometry g;
+  // 1. Gate contacts: where each column's pad goes (boundary and which end of its slots).
+  struct PadAt { std::string net; std::vector<int> owners; Coord y; int where; };   // where: 0 first, 1 last, 2 middle
+  std::vector<std::vector<PadAt>> pads(n + 1);
+  std::vector<bool> onPad(n + 1, false);
+  for (int c = 1; c <= n; ++c) {
+    if (s_.isSplit(c)) {
+      pads[c - 1].push_back({dev(c, 1)->gate, {c}, kSplitPPadY, 1});
+      pads[c].push_back({dev(c, 0)->gate, {c}, kSplitNPadY, 0});
+      continue;
     }
+    if (c > 1 && plan.bridge[c - 1]) continue;   // drawn with the column on its left
+    if (c < n && plan.bridge[c]) {
+      if (!bridgeable(c)) throw PlanError("bridge across columns of different gates");
+      pads[c].push_back({gateNet(c), {c, c + 1}, kPolyContactY, 2});
+      continue;
+    }
+    if (plan.contact[c] == Plan::Left) pads[c - 1].push_back({gateNet(c), {c}, kPolyContactY, 1});
+    else if (plan.contact[c] == Plan::Right) pads[c].push_back({gateNet(c), {c}, kPolyContactY, 0});
+    else onPad[c] = true;
+  }
 
-  // 3. Cell width: whole sites, the outer diffusion difftap.3/2 from the edge, li1 0.085 from it.
-  const Coord span = kSlotPitch * (slots - 1);
-  const Coord margin = 25 + 27;   // contact half 0.085 + licon.5a 0.04, then half of difftap.3
-  L.width = ((span + 2 * margin + kSite - 1) / kSite) * kSite;
-  const Coord x0 = (L.width - span) / 2;
-  auto X = [&](int k) { return x0 + kSlotPitch * k; };
+  // 2. Slots per boundary: two when a row breaks there (a contact each side of difftap.3), one
+  //    when anything needs a contact or pad there, plus the plan's extra room.
+  g.gateItem.assign(n + 1, -1);
+  g.slotItems.assign(n + 1, {});
+  for (auto& r : g.contactIdx)
+    for (auto& v : r) v.assign(n + 1, -1);
+  for (int b = 0; b <= n; ++b) {
+    bool brk = false, need = !pads[b].empty();
+    for (int t = 0; t < 2; ++t) {
+      const Device *l = dev(b, t), *r = dev(b + 1, t);
+      if (l && r && l->right != r->left) brk = true;
+      if (l && contacted(l->right)) need = true;
+      if (r && contacted(r->left)) need = true;
+    }
+    int k = (brk ? 2 : need ? 1 : 0) + plan.room[b];
+    if (k == 0) {
+      if (b < n) {
+        g.gateItem[b + 1] = g.items.size();
+        Geometry::Item gi;
+        gi.gate = true, gi.col = b + 1;
+        if (onPad[b + 1]) gi.pad = gateNet(b + 1), gi.padOwners = {b + 1};
+        g.items.push_back(gi);
+      }
+      continue;
+    }
+    const int mid = (b == 0) ? 0 : (b == n) ? k - 1 : (k - 1) / 2;
+    for (int t = 0; t < 2; ++t) {
+      const Device *l = dev(b, t), *r = dev(b + 1, t);
+      if (l && r && l->right == r->left) {
+        if (contacted(l->right)) g.contactIdx[t][0][b] = brk ? 0 : mid;
+      } else {
+        if (l && contacted(l->right)) g.contactIdx[t][0][b] = brk ? 0 : mid;
+        if (r && contacted(r->left)) g.contactIdx[t][1][b] = brk ? k - 1 : mid;
+      }
+    }
+    std::vector<Geometry::Item> slots(k);
+    for (int i = 0; i < k; ++i) slots[i].b = b, slots[i].idx = i;
+    for (int t = 0; t < 2; ++t)
+      for (int side = 0; side < 2; ++side)
+        if (g.contactIdx[t][side][b] >= 0) slots[g.contactIdx[t][side][b]].diffContact[t] = true;
+    for (const auto& p : pads[b]) {
+      int i = p.where == 0 ? 0 : p.where == 1 ? k - 1 : mid;
+      if (!slots[i].pad.empty()) throw PlanError("two gate contacts in one slot");
+      slots[i].pad = p.net, slots[i].padOwners = p.owners, slots[i].padY = p.y;
+    }
+    for (auto& sl : slots) {
+      g.slotItems[b].push_back(g.items.size());
+      g.items.push_back(sl);
+    }
+    if (b < n) {
+      g.gateItem[b + 1] = g.items.size();
+      Geometry::Item gi;
+      gi.gate = true, gi.col = b + 1;
+      if (onPad[b + 1]) gi.pad = gateNet(b + 1), gi.padOwners = {b + 1};
+      g.items.push_back(gi);
+    }
+  }
 
-  // 4. Routing grid: every slot, plus one spare slot at each side when it fits.
-  int first = 0;
-  if (x0 - kSlotPitch - li_1 / 2 >= li_3 / 2 && x0 - kSlotPitch - 29 >= m1_2 / 2) first = -1;
-  int last = slots - 1;
-  if (X(slots) + li_1 / 2 <= L.width - li_3 / 2 && X(slots) + 29 <= L.width - m1_2 / 2) last = slots;
-  for (int k = first; k <= last; ++k) L.grid.x.push_back(X(k));
-  const int off = -first;   // grid slot index = placement slot + off
+  // 3. Positions: each item as far left as every rule to the items before it allows.
+  auto owns = [](const Geometry::Item& it, int c) {
+    return std::find(it.padOwners.begin(), it.padOwners.end(), c) != it.padOwners.end();
+  };
+  // Distance that item j (left) needs to item i (right); 0 when no rule binds them.
+  auto need = [&](const Geometry::Item& a, const Geometry::Item& b) -> Coord {
+    Coord d = 0;
+    if (!a.pad.empty() && !b.pad.empty()) d = std::max(d, kGateContactPitch);
+    for (int t = 0; t < 2; ++t)
+      if (a.diffContact[t] && b.diffContact[t]) d = std::max(d, kDiffContactPitch);
+    if (a.gate && b.gate) {
+      if (b.col == a.col + 1) {
+        d = std::max(d, rh(a.col) + poly_2 + lh(b.col));
+        for (int t = 0; t < 2; ++t) {
+          const Device *l = dev(a.col, t), *r = dev(b.col, t);
+          if (l && r && l->right == r->left && l->w != r->w) d = std::max(d, rh(a.col) + kMixedWidth + lh(b.col));
+        }
+      }
+    } else if (a.gate != b.gate) {
+      const Geometry::Item& gi = a.gate ? a : b;
+      const Geometry::Item& si = a.gate ? b : a;
+      const bool adjacent = a.gate ? si.b == gi.col : si.b == gi.col - 1;
+      if (adjacent) {
+        Coord half = a.gate ? rh(gi.col) : lh(gi.col);
+        d = std::max(d, half + kGateToContact);
+        if (!si.pad.empty() && !owns(si, gi.col)) d = std::max(d, half + poly_2 + kPadHalfX);
+      }
+    } else if (a.b == b.b) {
+      d = std::max(d, kRoomPitch);
+      bool brk = false;
+      for (int t = 0; t < 2; ++t) {
+        const Device *l = dev(a.b, t), *r = dev(a.b + 1, t);
+        if (l && r && l->right != r->left) brk = true;
+      }
+      if (brk && a.idx == 0 && b.idx == (int)g.slotItems[a.b].size() - 1) d = std::max(d, kBreakPitch);
+    }
+    return d;
+  };
+  auto edgeNeed = [&](const Geometry::Item& it, bool leftEdge) -> Coord {
+    if (!it.gate) return kEdgeToContact;
+    Coord half = leftEdge ? lh(it.col) : rh(it.col);
+    Coord d = half + poly_2 / 2;
+    if (!it.pad.empty()) d = std::max(d, kLiPadHalfX + li_3 / 2);
+    const int b = leftEdge ? 0 : n;
+    if (g.slotItems[b].empty())
+      for (int t = 0; t < 2; ++t)
+        if (dev(it.col, t)) d = std::max(d, half + poly_7 + difftap_3 / 2);
+    return d;
+  };
+  Coord right = 0;
+  for (size_t i = 0; i < g.items.size(); ++i) {
+    Coord x = edgeNeed(g.items[i], true);
+    for (size_t j = 0; j < i; ++j) {
+      Coord d = need(g.items[j], g.items[i]);
+      if (d > 0) x = std::max(x, g.items[j].x + d);
+    }
+    g.items[i].x = x;
+    right = std::max(right, x + edgeNeed(g.items[i], false));
+  }
+  g.width = ((right + kSite - 1) / kSite) * kSite;
+  const Coord shift = (g.width - right) / 2;   // centre the cell's content
+  for (auto& it : g.items) it.x += shift;
+  return g;
+}
+
+Coord Placer::width(const Plan& p) const { return geometry(p).width; }
+
+Layout Placer::place(const Plan& plan) const {
+  const int n = n_;
+  const DevType types[2] = {DevType::nfet, DevType::pfet};
+  auto dev = [&](int c, int t) -> const Device* { return c >= 1 && c <= n ? s_.at(c, types[t]) : nullptr; };
+  const Geometry g = geometry(plan);
+  Layout L;
+  L.cell = s_.cell;
+  L.width = g.width;
+  auto gx = [&](int c) { return g.items[g.gateItem[c]].x; };
+  auto lh = [&](int c) { return units((dev(c, 0) ? dev(c, 0) : dev(c, 1))->l) / 2; };
+  auto rh = [&](int c) { Coord l = units((dev(c, 0) ? dev(c, 0) : dev(c, 1))->l); return l - l / 2; };
+
+  // 1. Routing grid: every item's x, plus a spare column beyond each end when it fits.
+  std::vector<Coord> xs;
+  for (const auto& it : g.items) xs.push_back(it.x);
+  const Coord spareKeep = std::max(li_1 / 2 + li_3 / 2, 29 + m1_2 / 2);   // a via pad's half-width is 0.145
+  if (!xs.empty() && xs.front() - kRoomPitch >= spareKeep) xs.insert(xs.begin(), xs.front() - kRoomPitch);
+  if (!xs.empty() && xs.back() + kRoomPitch <= L.width - spareKeep) xs.push_back(xs.back() + kRoomPitch);
+  L.grid.x = xs;
+  auto slotOf = [&](Coord x) { return int(std::find(xs.begin(), xs.end(), x) - xs.begin()); };
   L.grid.y = {kNContactY, 170, kPolyContactY, 306, 374, kPContactY};
   L.grid.m1Row = {false, true, true, true, true, false};
 
-  // 5. Rails, rail mcons, wells.
+  // 2. Rails, rail mcons, wells.
   L.add(Layer::locali, {0, -17, L.width, 17}, "VGND");
   L.add(Layer::locali, {0, kRowHeight - 17, L.width, kRowHeight + 17}, "VPWR");
   L.add(Layer::metal1, {0, -48, L.width, 48}, "VGND");
@@ -115,132 +299,119 @@ Layout Placer::place(const Stick& s) const {
   L.add(Layer::nwell, {-nwell_edge, 261, L.width + nwell_edge, kRowHeight + nwell_edge}, "VPB");
   L.add(Layer::pwell, {0, -17, L.width, 203}, "VNB");
 
-  // 6. Devices: diffusion, gates, contacts.
+  // 3. Devices: gates and diffusion nodes.
   auto rowY = [&](const Device& d) {
     Coord w = units(d.w);
     return d.type == DevType::nfet ? std::pair<Coord, Coord>{kNDiffBottom, kNDiffBottom + w}
                                    : std::pair<Coord, Coord>{kPDiffTop - w, kPDiffTop};
   };
-  for (const auto& d : s.devices) {
-    Coord w = units(d.w), l = units(d.l);
-    // nsdm/psdm.5a: the implant stripes (MASKHINTS) must enclose diffusion by 0.125; licon.14
-    // keeps the gate contact clear of diffusion.
-    if (d.type == DevType::nfet && kNDiffBottom + w > 203 - 25)
-      throw InputError(s.file + ":" + std::to_string(d.line) + ": nfet W " + std::to_string(d.w) +
-                       " exceeds the row template's 0.655 um");
-    if (d.type == DevType::pfet && kPDiffTop - w < kPolyContactY + 17 + licon_14p)
-      throw InputError(s.file + ":" + std::to_string(d.line) + ": pfet W " + std::to_string(d.w) +
-                       " exceeds the row template's 0.975 um");
-    if (kSlotPitch - licon_1 / 2 - l / 2 < licon_11a)
-      throw InputError(s.file + ":" + std::to_string(d.line) + ": L " + std::to_string(d.l) +
-                       " leaves less than licon.11a 0.05 um to the contacts (at most 0.23 um)");
-    int ti = d.type == DevType::nfet ? 0 : 1;
-    int g = gateSlot[d.column];
-    const DiffNode *ln = nullptr, *rn = nullptr;
-    for (const auto& nd : nodes[ti]) {
-      if (nd.hi < g && nd.net == d.left && (!ln || nd.hi > ln->hi)) ln = &nd;
-      if (nd.lo > g && nd.net == d.right && (!rn || nd.lo < rn->lo)) rn = &nd;
-    }
-    auto [y1, y2] = rowY(d);
-    Coord gx = X(g);
-    L.add(ti == 0 ? Layer::ndiff : Layer::pdiff, {X(ln->lo) - 25, y1, X(rn->hi) + 25, y2});
-    L.add(ti == 0 ? Layer::scnmos : Layer::scpmoshvt, {gx - l / 2, y1, gx + l - l / 2, y2}, d.gate);
-  }
-  // Poly: one line per column. Two neighbouring columns on the same gate net share one gate
-  // contact on a poly bar across the node slot between them (as the kit's maj3 does): it saves a
-  // contact and leaves li1 free at both gate slots.
-  std::vector<int> contactSlot(n + 2, -1);
-  for (int c = 1; c <= n; ++c) {
-    if (contactSlot[c] >= 0 || s.isSplit(c)) continue;
-    const Device* d = s.at(c, DevType::nfet) ? s.at(c, DevType::nfet) : s.at(c, DevType::pfet);
-    const Device* e = c < n ? (s.at(c + 1, DevType::nfet) ? s.at(c + 1, DevType::nfet) : s.at(c + 1, DevType::pfet)) : nullptr;
-    bool bridge = e && !s.isSplit(c + 1) && e->gate == d->gate && boundary[c].first == boundary[c].second && !breaks[c];
-    contactSlot[c] = bridge ? boundary[c].first : gateSlot[c];
-    if (bridge) contactSlot[c + 1] = contactSlot[c];
-  }
-  // Split columns: the pads sit one slot either side of the gate, so every other gate contact
-  // must keep three slots from them (pad spacing), and the devices must leave the pads licon.14.
-  for (const auto& [c, line] : s.splits) {
-    const Device* nd = s.at(c, DevType::nfet);
-    const Device* pd = s.at(c, DevType::pfet);
-    const std::string where = s.file + ":" + std::to_string(line) + ": split column " + std::to_string(c);
-    if (kPDiffTop - units(pd->w) - (kSplitPPadY + licon_1 / 2) < licon_14p)
-      throw InputError(where + ": pfet W " + std::to_string(pd->w) +
-                       " leaves less than licon.14 to the p gate contact (at most 0.615 um)");
-    if (kSplitNPadY - licon_1 / 2 - (kNDiffBottom + units(nd->w)) < licon_14)
-      throw InputError(where + ": nfet W " + std::to_string(nd->w) +
-                       " leaves less than licon.14 to the n gate contact (at most 0.68 um)");
-    const int g = gateSlot[c];
-    if (g - 1 < 0 || g + 1 >= slots) throw InputError(where + ": no slot beside the gate for its contacts");
-    for (int o = 1; o <= n; ++o)
-      if (o != c && !s.isSplit(o) && (std::abs(contactSlot[o] - (g - 1)) < 3 || std::abs(contactSlot[o] - (g + 1)) < 3))
-        throw InputError(where + ": column " + std::to_string(o) +
-                         "'s gate contact is closer than three slots to a split contact (add a gap)");
-    for (const auto& [o, l2] : s.splits)
-      if (o != c && std::abs(gateSlot[o] - g) < 4)
-        throw InputError(where + ": split column " + std::to_string(o) + " is closer than four slots (add a gap)");
-  }
-  for (int c = 1; c <= n; ++c) {
-    const Device* nd = s.at(c, DevType::nfet);
-    const Device* pd = s.at(c, DevType::pfet);
-    const Device* d = nd ? nd : pd;
-    Coord l = units(d->l), gx = X(gateSlot[c]);
-    if (s.isSplit(c)) {
-      // Two poly pieces: p from its diffusion down to a bar at the top of its pad (left), n from
-      // its diffusion up to a bar at the bottom of its pad (right).
-      const Coord padW = licon_1 / 2 + licon_8, padH = licon_1 / 2 + licon_8a, bar = poly_1a;
-      const Coord xl = X(gateSlot[c] - 1), xr = X(gateSlot[c] + 1);
-      const Coord pTop = kSplitPPadY + padH, nBot = kSplitNPadY - padH;
-      L.add(Layer::poly, {gx - l / 2, pTop - bar, gx + l - l / 2, kPDiffTop + poly_8}, pd->gate);
-      L.add(Layer::poly, {xl, pTop - bar, gx, pTop}, pd->gate);
-      L.add(Layer::poly, {xl - padW, kSplitPPadY - padH, xl + padW, pTop}, pd->gate);
-      L.add(Layer::polycont, Rect::centered(xl, kSplitPPadY, 17, 17), pd->gate);
-      // li1 covers the contact and reaches down over the 1.53 grid node the router starts from
-      L.add(Layer::locali, {xl - 17 - li_5, L.grid.y[3] - 17, xl + 17 + li_5, kSplitPPadY + 17}, pd->gate);
-      L.terminals[pd->gate].push_back({gateSlot[c] - 1 + off, 3, 0});
-      L.add(Layer::poly, {gx - l / 2, kNDiffBottom - poly_8, gx + l - l / 2, nBot + bar}, nd->gate);
-      L.add(Layer::poly, {gx, nBot, xr, nBot + bar}, nd->gate);
-      L.add(Layer::poly, {xr - padW, nBot, xr + padW, kSplitNPadY + padH}, nd->gate);
-      L.add(Layer::polycont, Rect::centered(xr, kSplitNPadY, 17, 17), nd->gate);
-      L.add(Layer::locali, Rect::centered(xr, kSplitNPadY, 17 + li_5, 17), nd->gate);
-      L.terminals[nd->gate].push_back({gateSlot[c] + 1 + off, 2, 0});
-      continue;
-    }
-    const Coord padLo = kPolyContactY - 17 - licon_8a, padHi = kPolyContactY + 17 + licon_8a;
-    Coord bottom = nd ? kNDiffBottom - poly_8 : padLo;
-    Coord top = pd ? kPDiffTop + poly_8 : padHi;
-    L.add(Layer::poly, {gx - l / 2, bottom, gx + l - l / 2, top}, d->gate);
-    Coord cx = X(contactSlot[c]);
-    if (contactSlot[c] != gateSlot[c]) {          // the bar from this gate to the shared contact
-      L.add(Layer::poly, {std::min(gx - l / 2, cx), padLo, std::max(gx + l - l / 2, cx), padHi}, d->gate);
-      if (c > 1 && contactSlot[c - 1] == contactSlot[c]) continue;   // contact drawn with the first
-    }
-    Coord pad = std::max<Coord>(licon_1 / 2 + licon_8, l / 2);
-    L.add(Layer::poly, {cx - pad, padLo, cx + pad, padHi}, d->gate);
-    L.add(Layer::polycont, Rect::centered(cx, kPolyContactY, 17, 17), d->gate);
-    L.add(Layer::locali, Rect::centered(cx, kPolyContactY, 17 + li_5, 17), d->gate);
-    L.terminals[d->gate].push_back({contactSlot[c] + off, 2, 0});
-  }
-  for (int ti = 0; ti < 2; ++ti)
-    for (const auto& nd : nodes[ti]) {
-      if (nd.contact < 0) continue;
-      Coord cx = X(nd.contact), cy = ti == 0 ? kNContactY : kPContactY;
-      L.add(ti == 0 ? Layer::ndiffc : Layer::pdiffc, Rect::centered(cx, cy, 17, 17), nd.net);
-      Rect li = Rect::centered(cx, cy, 17, 17 + li_5);
-      if (nd.net == "VGND") li.y1 = 0;                 // strap into the rail
-      else if (nd.net == "VPWR") li.y2 = kRowHeight;
-      else L.terminals[nd.net].push_back({nd.contact + off, ti == 0 ? 0 : 5, 0});
-      L.add(Layer::locali, li, nd.net);
+  const Layer diffL[2] = {Layer::ndiff, Layer::pdiff}, fetL[2] = {Layer::scnmos, Layer::scpmoshvt};
+  const Layer contL[2] = {Layer::ndiffc, Layer::pdiffc};
+  const Coord contY[2] = {kNContactY, kPContactY};
+  for (int c = 1; c <= n; ++c)
+    for (int t = 0; t < 2; ++t)
+      if (const Device* d = dev(c, t)) {
+        auto [y1, y2] = rowY(*d);
+        L.add(fetL[t], {gx(c) - lh(c), y1, gx(c) + rh(c), y2}, d->gate);
+      }
+  for (int b = 0; b <= n; ++b)
+    for (int t = 0; t < 2; ++t) {
+      const Device *l = dev(b, t), *r = dev(b + 1, t);
+      const auto& sl = g.slotItems[b];
+      auto slotX = [&](int side) { return g.items[sl[g.contactIdx[t][side][b]]].x; };
+      auto contact = [&](const std::string& net, Coord cx) {
+        L.add(contL[t], Rect::centered(cx, contY[t], 17, 17), net);
+        Rect li = Rect::centered(cx, contY[t], 17, 17 + li_5);
+        const bool strap = (net == "VGND" && t == 0) || (net == "VPWR" && t == 1);
+        if (strap) {
+          if (t == 0) li.y1 = 0;
+          else li.y2 = kRowHeight;
+        } else {
+          L.terminals[net].push_back({slotOf(cx), t == 0 ? 0 : 5, 0});
+        }
+        L.add(Layer::locali, li, net);
+      };
+      if (l && r && l->right == r->left) {
+        const Coord x1 = gx(b) + rh(b), x2 = gx(b + 1) - lh(b + 1);
+        const Device* narrow = l->w <= r->w ? l : r;
+        const Device* wide = l->w <= r->w ? r : l;
+        auto ny = rowY(*narrow), wy = rowY(*wide);
+        L.add(diffL[t], {x1, ny.first, x2, ny.second});
+        if (wide == r) L.add(diffL[t], {x1 + (l->w != r->w ? poly_4 : 0), wy.first, x2, wy.second});
+        else L.add(diffL[t], {x1, wy.first, x2 - (l->w != r->w ? poly_4 : 0), wy.second});
+        if (g.contactIdx[t][0][b] >= 0) contact(l->right, slotX(0));
+        continue;
+      }
+      if (l) {
+        Coord end = gx(b) + rh(b) + poly_7;
+        if (g.contactIdx[t][0][b] >= 0) end = std::max(end, slotX(0) + licon_1 / 2 + licon_5a);
+        auto y = rowY(*l);
+        L.add(diffL[t], {gx(b) + rh(b), y.first, end, y.second});
+        if (g.contactIdx[t][0][b] >= 0) contact(l->right, slotX(0));
+      }
+      if (r) {
+        Coord start = gx(b + 1) - lh(b + 1) - poly_7;
+        if (g.contactIdx[t][1][b] >= 0) start = std::min(start, slotX(1) - licon_1 / 2 - licon_5a);
+        auto y = rowY(*r);
+        L.add(diffL[t], {start, y.first, gx(b + 1) - lh(b + 1), y.second});
+        if (g.contactIdx[t][1][b] >= 0) contact(r->left, slotX(1));
+      }
     }
 
-  // 7. Ports: signal inputs, then VGND VNB VPB VPWR, then outputs (the kit's pin order).
+  // 4. Poly: one line per column from endcap to endcap (or to its pad), and the gate contacts.
+  const Coord padLo = kPolyContactY - kPadHalfY, padHi = kPolyContactY + kPadHalfY;
+  auto gateContact = [&](const std::string& net, Coord cx, Coord cy, int row) {
+    L.add(Layer::polycont, Rect::centered(cx, cy, 17, 17), net);
+    if (cy == kPolyContactY) {
+      L.add(Layer::locali, Rect::centered(cx, cy, kLiPadHalfX, 17), net);
+    } else {
+      // li1 covers the contact and reaches over the grid node the router starts from
+      L.add(Layer::locali, {cx - kLiPadHalfX, L.grid.y[row] - 17, cx + kLiPadHalfX, cy + 17}, net);
+    }
+    L.terminals[net].push_back({slotOf(cx), row, 0});
+  };
+  for (int c = 1; c <= n; ++c) {
+    const Device* nd = dev(c, 0);
+    const Device* pd = dev(c, 1);
+    const Coord x1 = gx(c) - lh(c), x2 = gx(c) + rh(c);
+    if (s_.isSplit(c)) {
+      // Two poly pieces: p from its diffusion down to a bar at the top of its pad (left), n from
+      // its diffusion up to a bar at the bottom of its pad (right).
+      const Coord bar = poly_1a;
+      const Coord xl = g.items[g.slotItems[c - 1].back()].x, xr = g.items[g.slotItems[c].front()].x;
+      const Coord pTop = kSplitPPadY + kPadHalfY, nBot = kSplitNPadY - kPadHalfY;
+      L.add(Layer::poly, {x1, pTop - bar, x2, kPDiffTop + poly_8}, pd->gate);
+      L.add(Layer::poly, {xl, pTop - bar, gx(c), pTop}, pd->gate);
+      L.add(Layer::poly, {xl - kPadHalfX, kSplitPPadY - kPadHalfY, xl + kPadHalfX, pTop}, pd->gate);
+      gateContact(pd->gate, xl, kSplitPPadY, 3);
+      L.add(Layer::poly, {x1, kNDiffBottom - poly_8, x2, nBot + bar}, nd->gate);
+      L.add(Layer::poly, {gx(c), nBot, xr, nBot + bar}, nd->gate);
+      L.add(Layer::poly, {xr - kPadHalfX, nBot, xr + kPadHalfX, kSplitNPadY + kPadHalfY}, nd->gate);
+      gateContact(nd->gate, xr, kSplitNPadY, 2);
+      continue;
+    }
+    const Device* d = nd ? nd : pd;
+    Coord bottom = nd ? kNDiffBottom - poly_8 : padLo;
+    Coord top = pd ? kPDiffTop + poly_8 : padHi;
+    L.add(Layer::poly, {x1, bottom, x2, top}, d->gate);
+  }
+  for (const auto& it : g.items) {
+    if (it.pad.empty() || s_.isSplit(it.padOwners.front())) continue;
+    Coord lo = it.x - kPadHalfX, hi = it.x + kPadHalfX;
+    for (int c : it.padOwners) lo = std::min(lo, gx(c) - lh(c)), hi = std::max(hi, gx(c) + rh(c));
+    // the pad, and the bar from the gate(s) to it
+    L.add(Layer::poly, {lo, padLo, hi, padHi}, it.pad);
+    gateContact(it.pad, it.x, kPolyContactY, 2);
+  }
+
+  // 5. Ports: signal inputs, then VGND VNB VPB VPWR, then outputs (the kit's pin order).
   int index = 0;
-  for (const auto& p : s.pins)
+  for (const auto& p : s_.pins)
     if (p.dir == "input") L.pinNets.push_back(p.name);
   std::vector<std::string> outs;
-  for (const auto& p : s.pins)
+  for (const auto& p : s_.pins)
     if (p.dir != "input") outs.push_back(p.name);
-  for (const auto& p : s.pins) L.pinDir[p.name] = p.dir;
+  for (const auto& p : s_.pins) L.pinDir[p.name] = p.dir;
   for (const auto& p : L.pinNets) L.ports.push_back({p, ++index, L.pinDir[p], "signal", Layer::locali, {}});
   Rect gl = Rect::centered(kSite / 2, 0, 17, 17), pl = Rect::centered(kSite / 2, kRowHeight, 17, 17);
   L.ports.push_back({"VGND", ++index, "inout", "ground", Layer::metal1, gl, true});
@@ -251,7 +422,6 @@ Layout Placer::place(const Stick& s) const {
     L.pinNets.push_back(p);
     L.ports.push_back({p, ++index, L.pinDir[p], "signal", Layer::locali, {}});
   }
-  // A pin net with a single terminal still needs a reachable shape: the router grows it.
   return L;
 }
 

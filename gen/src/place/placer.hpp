@@ -1,10 +1,34 @@
 // Placer: turns the stick model into device geometry on the sky130_fd_sc_hd row template
 // (rails, wells, diffusion columns with sharing, poly, contacts) and lays out the routing grid.
+//
+// Positions along the row are not on a fixed pitch: each gate column and each slot between two
+// columns (a diffusion contact, a gate contact on a poly flag, or empty routing room) is placed
+// as far left as the rules let it, so a long gate, a diffusion break, two widths in one strip or
+// a flag each take exactly the room their rules ask for.
 #pragma once
+#include <stdexcept>
+#include <string>
+#include <vector>
+
 #include "layout.hpp"
 #include "stick/stick.hpp"
 
 namespace yoke {
+
+// The placer's free choices for one cell; the driver searches over them (see driver.hpp).
+struct Plan {
+  enum Contact { On, Left, Right };
+  std::vector<Contact> contact;   // per column 1..n: gate contact on the gate, or on a poly flag
+                                  // reaching into the slot left or right of it
+  std::vector<bool> bridge;       // per boundary 1..n-1: columns b and b+1 (same gate net) share
+                                  // one contact on a poly bar across the node between them
+  std::vector<int> room;          // per boundary 0..n: extra empty routing slots
+};
+
+// A plan the rules cannot draw (two gate contacts in one slot, a flag where no slot can be).
+struct PlanError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
 
 class Placer {
  public:
@@ -14,14 +38,30 @@ class Placer {
   static constexpr Coord kNContactY = 85;     // n diffusion contact row centre
   static constexpr Coord kPContactY = 459;    // p diffusion contact row centre
   static constexpr Coord kPolyContactY = 238; // gate contact row centre (1.19, on a met1 track)
-  static constexpr Coord kSlotPitch = 50;     // contact-to-gate pitch 0.25
-  // A split column (n and p gates on two nets): the n gate's contact one slot right on the gate
+  static constexpr Coord kRoomPitch = 50;     // empty routing slots 0.25 apart
+  // A split column (n and p gates on two nets): the n gate's contact on a flag right on the gate
   // row (its NPC exactly the row's stripe: a contact lower leaves an NPC step that a kit
-  // neighbour's stripe meets at 0.255, npc.2), the p gate's one slot left at 1.55, 0.36 higher,
+  // neighbour's stripe meets at 0.255, npc.2), the p gate's on a flag left at 1.55, 0.36 higher,
   // so the two poly pieces clear poly.2 in the column and beside each other's contact.
   static constexpr Coord kSplitPPadY = 310;
   static constexpr Coord kSplitNPadY = 238;
-  Layout place(const Stick& s) const;
+
+  explicit Placer(const Stick& s);
+  int columns() const { return n_; }
+  // The plan with every gate contact on its gate, no bridge and no extra room.
+  Plan base() const;
+  // Cell width in 5 nm units for a plan; throws PlanError when the plan cannot be drawn.
+  Coord width(const Plan& p) const;
+  Layout place(const Plan& p) const;
+  // Columns b and b+1 may share one gate contact (same gate net, neither split).
+  bool bridgeable(int b) const;
+  bool isSplit(int c) const { return s_.isSplit(c); }
+
+ private:
+  struct Geometry;
+  Geometry geometry(const Plan& p) const;
+  const Stick& s_;
+  int n_ = 0;
 };
 
 }  // namespace yoke

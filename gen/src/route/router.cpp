@@ -6,6 +6,7 @@
 #include <climits>
 #include <map>
 
+#include "check/drc.hpp"
 #include "rules.hpp"
 
 namespace yoke {
@@ -70,6 +71,16 @@ long cost(const Layout& L, const Step& s) {
   return s.a.layer == 0 ? len : 2 * len;                        // keep met1 free for the block router
 }
 
+bool isRail(const std::string& n) { return n == "VPWR" || n == "VGND"; }
+
+// A rail net's terminal may join its rail straight: an li1 strap from a node of the contact row
+// next to that rail (VGND: the n row, VPWR: the p row) into the rail.
+Rect railStrap(const Layout& L, const std::string& net, int slot) {
+  const Coord x = L.grid.x[slot];
+  if (net == "VGND") return {x - li_1 / 2, 0, x + li_1 / 2, L.grid.y.front()};
+  return {x - li_1 / 2, L.grid.y.back(), x + li_1 / 2, kRowHeight};
+}
+
 }  // namespace
 
 // First the router keeps signal-pin nets on li1 (the kit's pin layer); only when no order of
@@ -121,6 +132,7 @@ Rect viaCut(const Layout& L, int slot, int row) {
 
 bool Router::gridPass(const Layout& L, Occupancy& occ, const std::string& net, std::vector<Shape>& out) const {
   const auto& terms = L.terminals.at(net);
+  if (isRail(net)) return false;   // a rail net's terminals join the rail: the Lee pass does it
   if (terms.size() < 2) return true;
   int lo = INT_MAX, hi = INT_MIN;
   for (const auto& t : terms) lo = std::min(lo, t.slot), hi = std::max(hi, t.slot);
@@ -168,16 +180,27 @@ bool Router::leePass(const Layout& L, Occupancy& occ, const std::string& net, st
   using namespace boost;
   using G = adjacency_list<vecS, vecS, directedS, no_property, property<edge_weight_t, long>>;
   const auto& terms = L.terminals.at(net);
-  if (terms.size() < 2) return true;
+  const bool rail = isRail(net);
+  if (terms.size() < 2 && !rail) return true;
   const int nx = L.grid.x.size(), ny = L.grid.y.size();
   auto id = [&](const Node& n) { return (n.layer * nx + n.slot) * ny + n.row; };
   auto node = [&](int v) { return Node{(v / ny) % nx, v % ny, v / (nx * ny)}; };
   const int super = 2 * nx * ny;
   const auto steps = allSteps(L);
+  const size_t first = out.size();
 
   std::vector<bool> inTree(super, false);
-  inTree[id(terms[0])] = true;
-  std::vector<Node> pending(terms.begin() + 1, terms.end());
+  std::vector<bool> seed(super, false);   // rail nets: nodes whose strap into the rail is free
+  std::vector<Node> pending(terms.begin(), terms.end());
+  if (rail) {
+    const int row = net == "VGND" ? 0 : ny - 1;
+    for (int i = 0; i < nx; ++i)
+      if (occ.free(kLi, railStrap(L, net, i), net) && occ.free(kLi, nodeRect(L, {i, row, 0}), net))
+        seed[id({i, row, 0})] = inTree[id({i, row, 0})] = true;
+  } else {
+    inTree[id(terms[0])] = true;
+    pending.erase(pending.begin());
+  }
   while (!pending.empty()) {
     // Lee wave from the whole tree at once: a super source joined to every tree node.
     G g(super + 1);
@@ -197,12 +220,24 @@ bool Router::leePass(const Layout& L, Occupancy& occ, const std::string& net, st
     for (auto it = pending.begin(); it != pending.end(); ++it)
       if (dist[id(*it)] < LONG_MAX / 4 && (best == pending.end() || dist[id(*it)] < dist[id(*best)])) best = it;
     if (best == pending.end()) return false;
-    for (int v = id(*best); !inTree[v]; v = pred[v]) {
+    int v = id(*best);
+    for (; !inTree[v]; v = pred[v]) {
       int u = pred[v];
       commit(L, occ, node(u), node(v), net, out);
       inTree[v] = true;
     }
+    if (seed[v]) {   // the path ends on the rail's row: strap it into the rail once
+      const Rect strap = railStrap(L, net, node(v).slot);
+      occ.add(kLi, strap, net);
+      out.push_back({Layer::locali, strap, net});
+      seed[v] = false;
+    }
     pending.erase(best);
+  }
+  // A Lee path is checked like a grid pattern: no piece may leave a notch against the net.
+  for (size_t i = first; i < out.size(); ++i) {
+    const Layer l = out[i].layer;
+    if (!occ.free(l == Layer::locali ? kLi : l == Layer::metal1 ? kM1 : kMcon, out[i].r, net)) return false;
   }
   return true;
 }
@@ -219,8 +254,9 @@ RouteStats Router::route(Layout& L) const {
   std::stable_sort(base.begin(), base.end(), [&](auto& a, auto& b) { return spanOf(a) < spanOf(b); });
 
   // Each signal pin reserves its landing before any net is drawn: the place joins the pin net's
-  // terminals, and a via pad there is an obstacle to other nets' met1 and to every mcon. Combinations of landings
-  // are tried in order, each with a fixed number of rip-up rounds, pins on li1 alone first.
+  // terminals, and a via pad there is an obstacle to other nets' met1 and to every mcon.
+  // Combinations of landings are tried in order, each with a fixed number of rip-up rounds.
+  // Signal-pin nets stay on li1 (the kit's pin layer); other nets may take met1.
   std::vector<const Port*> pins;
   std::vector<std::vector<Node>> cands;
   long combos = 1;
@@ -233,56 +269,73 @@ RouteStats Router::route(Layout& L) const {
     }
   std::string failed;
   int rounds = 0;
-  for (int phase = 0; phase < 2; ++phase)
-    for (long combo = 0; combo < combos; ++combo) {
-      Layout work = L;
-      work.pinsOnLi = phase == 0;
-      std::vector<Node> land(pins.size());
-      long k = combo;
+  for (long combo = 0; combo < combos; ++combo) {
+    Layout work = L;
+    std::vector<Node> land(pins.size());
+    long k = combo;
+    for (size_t i = 0; i < pins.size(); ++i) {
+      land[i] = cands[i][k % cands[i].size()];
+      k /= cands[i].size();
+      auto& t = work.terminals[pins[i]->name];
+      if (std::find(t.begin(), t.end(), land[i]) == t.end()) t.push_back(land[i]);
+    }
+    std::vector<std::string> order = base;
+    for (int attempt = 0; attempt < maxAttempts_; ++attempt, ++rounds) {
+      Occupancy occ(work);
       for (size_t i = 0; i < pins.size(); ++i) {
-        land[i] = cands[i][k % cands[i].size()];
-        k /= cands[i].size();
-        auto& t = work.terminals[pins[i]->name];
-        if (std::find(t.begin(), t.end(), land[i]) == t.end()) t.push_back(land[i]);
+        occ.add(kM1, viaPad(work, land[i].slot, land[i].row), pins[i]->name);
+        occ.add(kMcon, viaCut(work, land[i].slot, land[i].row), pins[i]->name);
       }
-      std::vector<std::string> order = base;
-      for (int attempt = 0; attempt < maxAttempts_; ++attempt, ++rounds) {
-        Occupancy occ(work);
-        for (size_t i = 0; i < pins.size(); ++i) {
-          occ.add(kM1, viaPad(work, land[i].slot, land[i].row), pins[i]->name);
-          occ.add(kMcon, viaCut(work, land[i].slot, land[i].row), pins[i]->name);
-        }
-        std::vector<Shape> out;
-        RouteStats st;
-        failed.clear();
-        for (const auto& net : order) {
-          if (gridPass(work, occ, net, out)) { st.gridNets++; continue; }
-          if (leePass(work, occ, net, out)) { st.leeNets++; continue; }
-          failed = net;
+      std::vector<Shape> out;
+      RouteStats st;
+      failed.clear();
+      for (const auto& net : order) {
+        if (gridPass(work, occ, net, out)) { st.gridNets++; continue; }
+        if (leePass(work, occ, net, out)) { st.leeNets++; continue; }
+        failed = net;
+        break;
+      }
+      // Rip everything up and try again with the failed net first.
+      auto retry = [&](const std::string& net) {
+        failed = net;
+        order.erase(std::find(order.begin(), order.end(), net));
+        order.insert(order.begin(), net);
+      };
+      if (!failed.empty()) {
+        retry(failed);
+        continue;
+      }
+      // Check the landings against what was drawn, without the reservations.
+      Layout done = work;
+      done.shapes.insert(done.shapes.end(), out.begin(), out.end());
+      Occupancy drawn(done);
+      bool kept = true;
+      for (size_t i = 0; i < pins.size(); ++i)
+        if (!drawn.covered(kLi, nodeRect(done, land[i]), pins[i]->name) || !landing(done, drawn, land[i], pins[i]->name)) {
+          retry(pins[i]->name);
+          kept = false;
           break;
         }
-        if (!failed.empty()) {
-          // Rip everything up and try again with the failed net first.
-          order.erase(std::find(order.begin(), order.end(), failed));
-          order.insert(order.begin(), failed);
-          continue;
-        }
-        // Check the landings against what was drawn, without the reservations.
-        Layout done = work;
-        done.shapes.insert(done.shapes.end(), out.begin(), out.end());
-        Occupancy drawn(done);
-        for (size_t i = 0; i < pins.size(); ++i)
-          if (!drawn.covered(kLi, nodeRect(done, land[i]), pins[i]->name) || !landing(done, drawn, land[i], pins[i]->name))
-            throw RouteError("internal: the landing reserved for pin '" + pins[i]->name + "' was not kept");
-        for (auto& port : done.ports)
-          for (size_t i = 0; i < pins.size(); ++i)
-            if (port.name == pins[i]->name) port.label = nodeRect(done, land[i]);
-        done.terminals = L.terminals;
-        L = done;
-        st.ripups = rounds;
-        return st;
+      if (!kept) continue;
+      // A cell that fails the own rule check is ripped up and retried like an unroutable net.
+      auto bad = checkLayout(done);
+      if (!bad.empty()) {
+        std::string net;
+        for (const auto& sh : out)
+          if (gap(sh.r, bad.front().where) <= 0) { net = sh.net; break; }
+        retry(net.empty() ? order.back() : net);
+        failed = "(rule check: " + describe(bad.front()) + ")";
+        continue;
       }
+      for (auto& port : done.ports)
+        for (size_t i = 0; i < pins.size(); ++i)
+          if (port.name == pins[i]->name) port.label = nodeRect(done, land[i]);
+      done.terminals = L.terminals;
+      L = done;
+      st.ripups = rounds;
+      return st;
     }
+  }
   throw RouteError("net '" + failed + "' cannot be routed in cell " + L.cell + " after " + std::to_string(rounds) +
                    " attempts");
 }

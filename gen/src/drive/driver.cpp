@@ -1,0 +1,110 @@
+#include "drive/driver.hpp"
+
+#include <algorithm>
+#include <functional>
+#include <tuple>
+#include <vector>
+
+namespace yoke {
+
+namespace {
+
+// One choice that differs from the plain plan.
+struct Change {
+  enum Kind { FlagLeft, FlagRight, Bridge, Room, Room2 } kind;
+  int at;   // column (flags), boundary (bridge, room)
+};
+
+bool compatible(const Change& a, const Change& b) {
+  auto cols = [](const Change& c) -> std::pair<int, int> {
+    if (c.kind == Change::FlagLeft || c.kind == Change::FlagRight) return {c.at, c.at};
+    if (c.kind == Change::Bridge) return {c.at, c.at + 1};
+    return {-1, -1};
+  };
+  if ((a.kind == Change::Room || a.kind == Change::Room2) && (b.kind == Change::Room || b.kind == Change::Room2))
+    return a.at != b.at;
+  auto [a1, a2] = cols(a);
+  auto [b1, b2] = cols(b);
+  if (a1 < 0 || b1 < 0) return true;
+  return a2 < b1 || b2 < a1;   // no column carries two choices of contact
+}
+
+Plan withChanges(Plan p, const std::vector<Change>& changes) {
+  for (const auto& c : changes) switch (c.kind) {
+      case Change::FlagLeft: p.contact[c.at] = Plan::Left; break;
+      case Change::FlagRight: p.contact[c.at] = Plan::Right; break;
+      case Change::Bridge: p.bridge[c.at] = true; break;
+      case Change::Room: p.room[c.at] += 1; break;
+      case Change::Room2: p.room[c.at] += 2; break;
+    }
+  return p;
+}
+
+}  // namespace
+
+DriveResult Driver::run() const {
+  const int n = placer_.columns();
+  std::vector<Change> all;
+  for (int c = 1; c <= n; ++c)
+    if (!placer_.isSplit(c)) all.push_back({Change::FlagLeft, c}), all.push_back({Change::FlagRight, c});
+  for (int b = 1; b < n; ++b)
+    if (placer_.bridgeable(b)) all.push_back({Change::Bridge, b});
+  for (int b = 0; b <= n; ++b) all.push_back({Change::Room, b}), all.push_back({Change::Room2, b});
+
+  // Every compatible set of at most maxChanges choices, with the width it gives.
+  struct Candidate {
+    Coord width;
+    int size;
+    long order;
+    std::vector<Change> changes;
+  };
+  std::vector<Candidate> cands;
+  const Plan plain = placer_.base();
+  std::vector<Change> pick;
+  std::function<void(size_t)> grow = [&](size_t from) {
+    try {
+      Candidate c;
+      c.width = placer_.width(withChanges(plain, pick));
+      c.size = (int)pick.size();
+      c.order = (long)cands.size();
+      c.changes = pick;
+      cands.push_back(c);
+    } catch (const PlanError&) {
+    }
+    if ((int)pick.size() == maxChanges_) return;
+    for (size_t i = from; i < all.size(); ++i) {
+      bool ok = true;
+      for (const auto& c : pick) ok = ok && compatible(c, all[i]);
+      if (!ok) continue;
+      pick.push_back(all[i]);
+      grow(i + 1);
+      pick.pop_back();
+    }
+  };
+  grow(0);
+  std::stable_sort(cands.begin(), cands.end(), [](const Candidate& a, const Candidate& b) {
+    return std::tie(a.width, a.size, a.order) < std::tie(b.width, b.size, b.order);
+  });
+
+  std::string last = "no plan can be drawn";
+  int tried = 0;
+  for (const auto& c : cands) {
+    if (tried == maxPlans_) break;
+    ++tried;
+    Layout L;
+    try {
+      L = placer_.place(withChanges(plain, c.changes));
+    } catch (const PlanError& e) {
+      continue;
+    }
+    try {
+      RouteStats st = router_.route(L);
+      return {L, st, tried, c.size};
+    } catch (const RouteError& e) {
+      if (last == "no plan can be drawn" || c.size == 0) last = e.what();
+    }
+  }
+  throw RouteError(last + " (" + std::to_string(tried) + " placements tried)");
+}
+
+}  // namespace yoke
