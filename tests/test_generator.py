@@ -32,7 +32,32 @@ def test_unit_tests(yokegen):
                  "an unroutable net stops the router naming it", "li1 spacing one grid step under li.3 is reported",
                  "li1 spacing exactly at li.3 passes", "poly.7: diffusion 0.245 past the gate is reported",
                  "poly.8: endcap 0.125 is reported", "licon.11a: contact 0.045 from the gate is reported",
-                 "licon.14: gate contact 0.185 from ndiff is reported"):
+                 "licon.14: gate contact 0.185 from ndiff is reported",
+                 # poly.4 (field poly to diffusion), at the rule and one grid step under
+                 "poly.4: a wider diffusion 0.075 beside a narrower device's poly passes",
+                 "poly.4: a wider diffusion 0.07 beside a narrower device's poly is reported",
+                 "poly.4: diffusion 0.075 past a poly end passes",
+                 "poly.4: diffusion 0.07 past a poly end is reported",
+                 "poly.4: a gate's own diffusion is not reported",
+                 # folding in the stick reader
+                 "fold: pfet W 2.6 becomes 4 fingers of 0.65 (3 would be off the grid), its nfet 4 of 0.42",
+                 "fold: fingers alternate (VPWR, Y) (Y, VPWR), so neighbours share a node",
+                 "fold: the next column becomes column 5 and keeps its source line",
+                 "fold: nf=2 gives VGND -A- Y -A- VGND, the left net at both ends",
+                 "fold: nf=3 with pfet W 2.0 (0.6667 off the grid) is raised to 4 fingers of 0.5",
+                 "fold: nfet W 0.84 in nf=2 gives fingers of 0.42, accepted",
+                 "fold: a split line follows its column to its new number",
+                 # long channels and the pfet_01v8_hvt lengths the combined models get wrong
+                 "L 4.0 is accepted by the reader",
+                 "pfet W 0.42 L 0.30 is accepted",
+                 "pfet W 0.42: L 0.32 and 0.55 (the window's edges) are accepted",
+                 "pfet below W 0.5: L 0.325 and 0.545 are refused",
+                 "pfet W 0.5: L 0.40, 0.475 and 0.505 are accepted",
+                 "pfet at any W: L 0.48 and 0.50 are refused",
+                 "pfet W 0.98 in two fingers of 0.49 with L 0.40 is refused (W per finger)",
+                 # rails on gates and on the other type's diffusion
+                 "a gate on VGND is accepted by the reader",
+                 "a pfet diffusion on VGND is accepted by the reader"):
         assert f"PASS {case}" in p.stdout, f"unit case missing or failing: {case}"
 
 
@@ -42,7 +67,19 @@ BAD = {
     "bad_keyword.stick": (3, "unknown keyword 'device'"),
     "bad_gate_mismatch.stick": (5, "n and p gates differ"),
     "bad_number.stick": (3, "W '0.6x' is not a number"),
-    "bad_too_wide.stick": (5, "exceeds the row template"),
+    # folding: a given nf just too small for the row, fingers just under 0.42 (given nf, and the
+    # count a wide neighbour in the column sets), no on-grid count left, n and p counts differ
+    "bad_too_wide.stick": (6, "fingers of 0.98 um exceeds the row template's 0.975 um"),
+    "bad_finger_narrow.stick": (6, "gives fingers of 0.415 um, below 0.42 um"),
+    "bad_fold_narrow.stick": (7, "nfet_01v8 W 0.65 gives fingers of 0.216667 um, below 0.42 um"),
+    "bad_fold_grid.stick": (5, "so that every finger is on the 0.005 um grid"),
+    "bad_nf_disagree.stick": (6, "n and p give different finger counts"),
+    # lengths: just past 4.0, and a pfet_01v8_hvt length the combined models get wrong
+    "bad_long_l.stick": (5, "L 4.005 is above 4 um"),
+    "bad_pfet_l_window.stick": (5, "misbehave between L 0.32 and 0.55"),
+    # net names that differ only in case (SPICE and netgen are case-insensitive)
+    "bad_case_clash.stick": (5, "net 'q' differs from 'Q' (line 4) only in case"),
+    "bad_case_rail.stick": (5, "net 'vpwr' differs from 'VPWR'"),
     # split columns (n and p gates on two nets): just past the pMOS width limit, a split line on
     # a column whose gates agree, a neighbour's gate contact too close to a split contact
     "bad_split_too_wide.stick": (5, "at most 0.615 um"),
@@ -79,6 +116,22 @@ def test_split_column_at_its_limit_generates(yokegen, tmp_path):
         i += 1
     assert len(cuts) == 2, cuts
     assert len({c[1] for c in cuts}) == 2 and len({c[0] for c in cuts}) == 2, cuts
+
+
+def test_folded_column_generates(yokegen, tmp_path):
+    """A column too wide for the row folds into two fingers that share the output node."""
+    out = tmp_path / "t.mag"
+    p = run_gen(yokegen, CASES / "fold_ok.stick", out)
+    assert p.returncode == 0, p.stderr
+    lines = out.read_text().splitlines()
+    for layer in ("scnmos", "scpmoshvt"):
+        i = lines.index(f"<< {layer} >>") + 1
+        gates = []
+        while lines[i].startswith("rect "):
+            gates.append([int(v) for v in lines[i].split()[1:]])
+            i += 1
+        assert len(gates) == 2, (layer, gates)
+        assert len({g[3] - g[1] for g in gates}) == 1, f"{layer}: fingers of unequal width {gates}"
 
 
 def test_unroutable_net_is_named(yokegen, tmp_path):

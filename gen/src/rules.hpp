@@ -12,6 +12,15 @@ constexpr Coord difftap_1 = 30;         // diff width 0.15
 constexpr Coord difftap_3 = 54;         // diff spacing 0.27
 constexpr Coord difftap_2_sc = 72;      // gate W >= 0.36 inside areaid.sc (0.42 avoids special_ devices)
 constexpr Coord kMinRegularW = 84;      // 0.42: narrower extracts as special_nfet/pfet
+// The widest device (finger) each row of the template takes; the stick reader folds wider ones.
+// n 0.655: the diffusion starts at y 0.235 and the nsdm stripe ends at 1.015, which must enclose
+// it by nsdm.5a 0.125 (licon.14 to the gate-contact row at y 1.19 would allow 0.68).
+// p 0.975: the diffusion ends at y 2.485 and must keep licon.14 0.235 (Magic's p value) from the
+// gate contacts at y 1.19 (the psdm stripe, from 1.355 with psdm.5a, would allow 1.005).
+constexpr Coord kMaxNW = 131;
+constexpr Coord kMaxPW = 195;
+// Not a kit rule: the longest gate the generator lays out (the placer spaces the slots by L).
+constexpr Coord kMaxL = 800;            // 4.0
 constexpr Coord poly_1a = 30;           // poly width / minimum L 0.15
 constexpr Coord poly_2 = 42;            // poly spacing 0.21
 constexpr Coord poly_4 = 15;            // field poly to diff 0.075

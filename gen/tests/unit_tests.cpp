@@ -1,5 +1,10 @@
 // Unit tests of the generator's parts, each on a small hand-built layout.
 // Run by ctest and by tests/test_generator.py; prints one line per case and exits non-zero on a miss.
+#include <unistd.h>
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
 #include <functional>
 #include <iostream>
 #include <string>
@@ -8,14 +13,16 @@
 #include "check/drc.hpp"
 #include "route/router.hpp"
 #include "rules.hpp"
+#include "stick/stick.hpp"
 
 using namespace yoke;
 
 namespace {
 
 int failures = 0, passes = 0;
-void expect(bool ok, const std::string& name) {
+void expect(bool ok, const std::string& name, const std::string& why = "") {
   std::cout << (ok ? "PASS " : "FAIL ") << name << "\n";
+  if (!ok && !why.empty()) std::cout << "  " << why << "\n";
   (ok ? passes : failures)++;
 }
 
@@ -128,6 +135,145 @@ void customRules() {
   }
 }
 
+
+// poly.4: a 0.42 device's gate with its poly running on up, and a 0.65 diffusion `d` to the right
+// of that poly: the two widths of one diffusion strip, as the placer draws them.
+Layout twoWidths(Coord d) {
+  Layout L;
+  L.width = 800;
+  const Coord gx1 = 285, gx2 = 315, y1 = 100, narrow = 84, wide = 130;
+  L.add(Layer::ndiff, {gx1 - 60, y1, gx1, y1 + narrow});
+  L.add(Layer::scnmos, {gx1, y1, gx2, y1 + narrow}, "g");
+  L.add(Layer::ndiff, {gx2, y1, gx2 + d, y1 + narrow});
+  L.add(Layer::ndiff, {gx2 + d, y1, gx2 + d + 100, y1 + wide});
+  L.add(Layer::poly, {gx1, y1 - 26, gx2, y1 + wide + 100}, "g");
+  return L;
+}
+// poly.4 the other way: a diffusion `d` above the end of a field poly line.
+Layout polyEnd(Coord d) {
+  Layout L;
+  L.width = 800;
+  L.add(Layer::poly, {285, 100, 315, 300}, "g");
+  L.add(Layer::ndiff, {200, 300 + d, 400, 400 + d});
+  return L;
+}
+
+void fieldPoly() {
+  expect(!has(checkLayout(twoWidths(rules::poly_4)), "poly.4"),
+         "poly.4: a wider diffusion 0.075 beside a narrower device's poly passes");
+  expect(has(checkLayout(twoWidths(rules::poly_4 - 1)), "poly.4"),
+         "poly.4: a wider diffusion 0.07 beside a narrower device's poly is reported");
+  expect(!has(checkLayout(polyEnd(rules::poly_4)), "poly.4"), "poly.4: diffusion 0.075 past a poly end passes");
+  expect(has(checkLayout(polyEnd(rules::poly_4 - 1)), "poly.4"), "poly.4: diffusion 0.07 past a poly end is reported");
+  expect(!has(checkLayout(device(50, 26, 10)), "poly.4"), "poly.4: a gate's own diffusion is not reported");
+}
+
+// The stick reader on a source written to a scratch folder.
+struct Read {
+  bool ok = false;
+  Stick s;
+  std::string error;
+};
+Read readText(const std::string& text) {
+  namespace fs = std::filesystem;
+  const fs::path dir = fs::temp_directory_path() / ("yokegen_unit_" + std::to_string(::getpid()));
+  fs::create_directories(dir);
+  const fs::path file = dir / "t.stick";
+  std::ofstream(file) << text;
+  Read r;
+  try {
+    r.s = readStick(file.string());
+    r.ok = true;
+  } catch (const InputError& e) {
+    r.error = e.what();
+  }
+  fs::remove_all(dir);
+  return r;
+}
+bool near(double a, double b) { return std::fabs(a - b) < 1e-9; }
+// One column of an inverter: pfet and nfet on gate A between the rails and Y, with W, L and an
+// optional tail (nf=K) for each.
+std::string inverter(const std::string& pw, const std::string& nw, const std::string& l = "0.15",
+                     const std::string& ptail = "", const std::string& ntail = "") {
+  return "cell t\npin A input\npin Y output\n"
+         "dev 1 pfet_01v8_hvt " + pw + " " + l + " A VPWR Y " + ptail + "\n"
+         "dev 1 nfet_01v8 " + nw + " " + l + " A VGND Y " + ntail + "\n";
+}
+
+void folding() {
+  {
+    // W 2.6 needs 3 fingers of the row's 0.975, but 2.6 / 3 is off the grid: 4 of 0.65.
+    Read r = readText(inverter("2.6", "1.68") + "pin Z output\n"
+                      "dev 2 pfet_01v8_hvt 0.97 0.15 Y VPWR Z\ndev 2 nfet_01v8 0.65 0.15 Y VGND Z\n");
+    bool widths = r.ok && r.s.columns() == 5, nodes = widths, where = widths;
+    for (int c = 1; widths && c <= 4; ++c) {
+      const Device* p = r.s.at(c, DevType::pfet);
+      const Device* n = r.s.at(c, DevType::nfet);
+      widths = widths && p && n && near(p->w, 0.65) && near(n->w, 0.42) && p->fingers == 4 && n->fingers == 4 &&
+               p->finger == c - 1 && near(p->sourceW, 2.6) && p->sourceColumn == 1 && p->line == 4 && n->line == 5;
+      const bool even = c % 2 == 1;   // finger 0, 2: (left, right) as given
+      nodes = nodes && p && n && p->left == (even ? "VPWR" : "Y") && p->right == (even ? "Y" : "VPWR") &&
+              n->left == (even ? "VGND" : "Y") && n->right == (even ? "Y" : "VGND");
+    }
+    const Device* last = r.ok ? r.s.at(5, DevType::pfet) : nullptr;
+    where = where && last && last->sourceColumn == 2 && last->line == 7 && last->fingers == 1 && near(last->w, 0.97);
+    expect(widths, "fold: pfet W 2.6 becomes 4 fingers of 0.65 (3 would be off the grid), its nfet 4 of 0.42", r.error);
+    expect(nodes, "fold: fingers alternate (VPWR, Y) (Y, VPWR), so neighbours share a node");
+    expect(where, "fold: the next column becomes column 5 and keeps its source line");
+  }
+  {
+    Read r = readText(inverter("1.94", "1.3", "0.15", "", "nf=2"));
+    bool ok = r.ok && r.s.columns() == 2;
+    if (ok) {
+      const Device *a = r.s.at(1, DevType::nfet), *b = r.s.at(2, DevType::nfet);
+      ok = a->left == "VGND" && a->right == "Y" && b->left == "Y" && b->right == "VGND" && near(a->w, 0.65) &&
+           near(r.s.at(2, DevType::pfet)->w, 0.97);
+    }
+    expect(ok, "fold: nf=2 gives VGND -A- Y -A- VGND, the left net at both ends", r.error);
+  }
+  {
+    Read r = readText(inverter("2.0", "1.68", "0.15", "nf=3"));
+    expect(r.ok && r.s.columns() == 4 && near(r.s.at(4, DevType::pfet)->w, 0.5) && near(r.s.at(4, DevType::nfet)->w, 0.42),
+           "fold: nf=3 with pfet W 2.0 (0.6667 off the grid) is raised to 4 fingers of 0.5", r.error);
+  }
+  {
+    Read r = readText(inverter("0.97", "0.84", "0.15", "", "nf=2"));
+    expect(r.ok && r.s.columns() == 2 && near(r.s.at(2, DevType::nfet)->w, 0.42) &&
+               near(r.s.at(2, DevType::pfet)->w, 0.485),
+           "fold: nfet W 0.84 in nf=2 gives fingers of 0.42, accepted", r.error);
+  }
+  {
+    // A split column after a folded one keeps its split under its new number.
+    Read r = readText(inverter("1.94", "1.3") + "pin HI output\npin LO output\nsplit 2\n"
+                      "dev 2 pfet_01v8_hvt 0.61 0.15 LO VPWR HI\ndev 2 nfet_01v8 0.65 0.15 HI LO VGND\n");
+    expect(r.ok && r.s.columns() == 3 && r.s.isSplit(3) && !r.s.isSplit(2) && r.s.splits.at(3) == 8,
+           "fold: a split line follows its column to its new number", r.error);
+  }
+}
+
+void lengths() {
+  auto accepted = [](const std::string& pw, const std::string& l, const std::string& tail = "") {
+    return readText(inverter(pw, "0.65", l, tail, tail)).ok;
+  };
+  expect(accepted("0.97", "4.0"), "L 4.0 is accepted by the reader");
+  expect(accepted("0.42", "0.30"), "pfet W 0.42 L 0.30 is accepted");
+  expect(accepted("0.42", "0.32") && accepted("0.42", "0.55"), "pfet W 0.42: L 0.32 and 0.55 (the window's edges) are accepted");
+  expect(!accepted("0.42", "0.325") && !accepted("0.495", "0.545"), "pfet below W 0.5: L 0.325 and 0.545 are refused");
+  expect(accepted("0.5", "0.40") && accepted("0.5", "0.475") && accepted("0.5", "0.505"),
+         "pfet W 0.5: L 0.40, 0.475 and 0.505 are accepted");
+  expect(!accepted("0.5", "0.48") && !accepted("0.97", "0.50"), "pfet at any W: L 0.48 and 0.50 are refused");
+  expect(!readText(inverter("0.98", "0.84", "0.40", "nf=2", "nf=2")).ok,
+         "pfet W 0.98 in two fingers of 0.49 with L 0.40 is refused (W per finger)");
+}
+
+void rails() {
+  Read gate = readText("cell t\ndev 1 pfet_01v8_hvt 0.97 0.15 VGND VPWR VPWR\ndev 1 nfet_01v8 0.65 0.15 VGND VGND VGND\n");
+  expect(gate.ok, "a gate on VGND is accepted by the reader", gate.error);
+  Read gdi = readText("cell t\npin A input\npin G input\npin Y output\n"
+                      "dev 1 pfet_01v8_hvt 0.42 0.15 A VGND Y\ndev 1 nfet_01v8 0.65 0.15 A G Y\n");
+  expect(gdi.ok, "a pfet diffusion on VGND is accepted by the reader", gdi.error);
+}
+
 }  // namespace
 
 int main() {
@@ -135,6 +281,10 @@ int main() {
   unroutable();
   spacing();
   customRules();
+  fieldPoly();
+  folding();
+  lengths();
+  rails();
   std::cout << passes << " passed, " << failures << " failed\n";
   return failures ? 1 : 0;
 }

@@ -72,6 +72,35 @@ bool inside(const PS& ps, const Rect& r, Coord ex, Coord ey) {
 bool encloses(const PS& ps, const Rect& r, Coord all, Coord pair) {
   return inside(ps, r, all, all) && (inside(ps, r, pair, all) || inside(ps, r, all, pair));
 }
+PS shifted(const PS& ps, Coord dx, Coord dy) {
+  std::vector<BR> v;
+  ps.get_rectangles(v);
+  PS out;
+  for (const auto& b : v) out.insert(BR(bp::xl(b) + dx, bp::yl(b) + dy, bp::xh(b) + dx, bp::yh(b) + dy));
+  return out;
+}
+// poly.4 with the projection metric (as the kit's KLayout deck measures it): every edge of field
+// poly (poly off diffusion) that does not abut diffusion must face no diffusion closer than s.
+// An edge that abuts diffusion is where the poly crosses it into a gate, so it is left out; a
+// wider diffusion beside a narrower device's endcap is still seen from the endcap's side edge.
+void fieldPolyToDiff(std::vector<Violation>& v, const PS& poly, const PS& diff, Coord s) {
+  PS field = poly;
+  field -= diff;
+  const Coord dirs[4][2] = {{1, 0}, {-1, 0}, {0, 1}, {0, -1}};
+  for (const auto& d : dirs) {
+    const Coord dx = d[0], dy = d[1];
+    PS edge = field;                       // a 1-unit strip inside each edge facing (dx, dy)
+    edge -= shifted(field, -dx, -dy);
+    edge -= shifted(diff, -dx, -dy);       // ... less where diffusion lies right past the edge
+    PS halo = edge;                        // everything less than s (doubled: 2s - 1) past it
+    const Coord r = 2 * s - 1;
+    halo.bloat2(dx < 0 ? r : 0, dx > 0 ? r : 0, dy < 0 ? r : 0, dy > 0 ? r : 0);
+    halo -= field;
+    halo &= diff;
+    report(v, "poly.4", halo);
+  }
+}
+
 std::vector<Rect> shapes(const Layout& L, Layer l) {
   std::vector<Rect> out;
   for (const auto& s : L.shapes)
@@ -99,6 +128,7 @@ std::vector<Violation> checkLayout(const Layout& L) {
   spacing(v, "poly.2", poly, poly_2);
   width(v, "difftap.1", diff, difftap_1);
   spacing(v, "difftap.3", diff, difftap_3);
+  fieldPolyToDiff(v, poly, diff, poly_4);
   spacing(v, "licon.2", licon, licon_2);
   spacing(v, "ct.2", mcon, ct_2);
 
