@@ -17,11 +17,14 @@
 
 int main(int argc, char** argv) {
   std::string in, out;
+  int maxChanges = 3, maxPlans = 3000;   // the placement search's bounds (counts, never seconds)
   for (int i = 1; i < argc; ++i) {
     std::string a = argv[i];
     if (a == "-o" && i + 1 < argc) out = argv[++i];
+    else if (a == "--max-changes" && i + 1 < argc) maxChanges = std::stoi(argv[++i]);
+    else if (a == "--max-plans" && i + 1 < argc) maxPlans = std::stoi(argv[++i]);
     else if (in.empty()) in = a;
-    else { std::cerr << "usage: yokegen CELL.stick -o CELL.mag\n"; return 2; }
+    else { std::cerr << "usage: yokegen CELL.stick -o CELL.mag [--max-changes N] [--max-plans N]\n"; return 2; }
   }
   if (in.empty() || out.empty()) { std::cerr << "usage: yokegen CELL.stick -o CELL.mag\n"; return 2; }
   std::remove(out.c_str());
@@ -29,7 +32,7 @@ int main(int argc, char** argv) {
     yoke::Stick stick = yoke::readStick(in);                  // 1
     yoke::Placer placer(stick);                                // 2 place
     yoke::Router router(4, 6);                                 // 3 route (own check inside)
-    yoke::DriveResult r = yoke::Driver(placer, router).run();  //   the narrowest plan that routes
+    yoke::DriveResult r = yoke::Driver(placer, router, maxChanges, maxPlans).run();  //   the narrowest plan that routes
     yoke::Layout& layout = r.layout;
     const yoke::RouteStats& st = r.stats;
     auto bad = yoke::checkLayout(layout);                     // 4
@@ -41,7 +44,8 @@ int main(int argc, char** argv) {
     yoke::writeMagFile(layout, out);                          // 5
     std::cout << stick.cell << ": " << layout.width / yoke::rules::kSite << " sites, " << st.gridNets
               << " nets by grid pass, " << st.leeNets << " by Lee, " << st.ripups << " rip-ups, " << r.plansTried
-              << " placements tried, signal pins on li1\n";
+              << " placements tried, signal pins on "
+              << (layout.pinsOnLi ? "li1" : "li1+met1") << "\n";
   } catch (const yoke::InputError& e) {
     std::cerr << e.what() << "\n";
     return 1;

@@ -11,8 +11,9 @@ namespace {
 
 // One choice that differs from the plain plan.
 struct Change {
-  enum Kind { FlagLeft, FlagRight, Bridge, Room, Room2 } kind;
-  int at;   // column (flags), boundary (bridge, room)
+  enum Kind { FlagLeft, FlagRight, Bridge, Room, Room2, Strap } kind;
+  int at;       // column (flags, strap), boundary (bridge, room)
+  int to = 0;   // strap: the right column
 };
 
 bool compatible(const Change& a, const Change& b) {
@@ -23,6 +24,13 @@ bool compatible(const Change& a, const Change& b) {
   };
   if ((a.kind == Change::Room || a.kind == Change::Room2) && (b.kind == Change::Room || b.kind == Change::Room2))
     return a.at != b.at;
+  if (a.kind == Change::Strap || b.kind == Change::Strap) {
+    const Change& s = a.kind == Change::Strap ? a : b;
+    const Change& o = a.kind == Change::Strap ? b : a;
+    if (o.kind == Change::Strap) return o.to < s.at || s.to < o.at;   // straps never overlap
+    auto [o1, o2] = cols(o);
+    return o1 < 0 || !(o1 <= s.to && s.to <= o2);   // the far end's contact is the strap's
+  }
   auto [a1, a2] = cols(a);
   auto [b1, b2] = cols(b);
   if (a1 < 0 || b1 < 0) return true;
@@ -36,6 +44,7 @@ Plan withChanges(Plan p, const std::vector<Change>& changes) {
       case Change::Bridge: p.bridge[c.at] = true; break;
       case Change::Room: p.room[c.at] += 1; break;
       case Change::Room2: p.room[c.at] += 2; break;
+      case Change::Strap: p.strap[c.at] = c.to; break;
     }
   return p;
 }
@@ -50,6 +59,9 @@ DriveResult Driver::run() const {
   for (int b = 1; b < n; ++b)
     if (placer_.bridgeable(b)) all.push_back({Change::Bridge, b});
   for (int b = 0; b <= n; ++b) all.push_back({Change::Room, b}), all.push_back({Change::Room2, b});
+  for (int a = 1; a <= n; ++a)
+    for (int b = a + 2; b <= n; ++b)
+      if (placer_.strappable(a, b)) all.push_back({Change::Strap, a, b});
 
   // Every compatible set of at most maxChanges choices, with the width it gives.
   struct Candidate {
@@ -86,22 +98,28 @@ DriveResult Driver::run() const {
     return std::tie(a.width, a.size, a.order) < std::tie(b.width, b.size, b.order);
   });
 
+  // Signal pins on li1 alone first (the kit's pin form); only when no plan within the bounds
+  // routes so may pin nets take met1 too (the LEF pin then holds both; GAPS.md says so).
   std::string last = "no plan can be drawn";
   int tried = 0;
-  for (const auto& c : cands) {
-    if (tried == maxPlans_) break;
-    ++tried;
-    Layout L;
-    try {
-      L = placer_.place(withChanges(plain, c.changes));
-    } catch (const PlanError& e) {
-      continue;
-    }
-    try {
-      RouteStats st = router_.route(L);
-      return {L, st, tried, c.size};
-    } catch (const RouteError& e) {
-      if (last == "no plan can be drawn" || c.size == 0) last = e.what();
+  for (int pass = 0; pass < 2; ++pass) {
+    int inPass = 0;
+    for (const auto& c : cands) {
+      if (inPass == (pass == 0 ? maxPlans_ : maxPlans_ / 10)) break;
+      ++tried, ++inPass;
+      Layout L;
+      try {
+        L = placer_.place(withChanges(plain, c.changes));
+      } catch (const PlanError& e) {
+        continue;
+      }
+      L.pinsOnLi = pass == 0;
+      try {
+        RouteStats st = router_.route(L);
+        return {L, st, tried, c.size};
+      } catch (const RouteError& e) {
+        if (last == "no plan can be drawn" || c.size == 0) last = e.what();
+      }
     }
   }
   throw RouteError(last + " (" + std::to_string(tried) + " placements tried)");

@@ -47,6 +47,7 @@ struct Placer::Geometry {
   std::vector<int> gateItem;                 // column -> item
   std::vector<std::vector<int>> slotItems;   // boundary -> items
   std::vector<int> contactIdx[2][2];         // [row][0 left node / 1 right node] per boundary: slot index, -1 none
+  std::vector<bool> low;                     // column: its p device sits low under a strap
   Coord width = 0;                           // whole sites
 };
 
@@ -80,7 +81,20 @@ Plan Placer::base() const {
   p.contact.assign(n_ + 1, Plan::On);
   p.bridge.assign(n_ + 1, false);
   p.room.assign(n_ + 1, 0);
+  p.strap.assign(n_ + 1, 0);
   return p;
+}
+
+bool Placer::strappable(int a, int b) const {
+  if (a < 1 || b > n_ || b - a < 2) return false;
+  for (int c : {a, b})
+    if (s_.isSplit(c) || !s_.at(c, DevType::pfet)) return false;
+  if (s_.at(a, DevType::pfet)->gate != s_.at(b, DevType::pfet)->gate) return false;
+  for (int c = a; c <= b; ++c) {
+    const Device* d = s_.at(c, DevType::pfet);
+    if (s_.isSplit(c) || (d && units(d->w) > kLowMaxW)) return false;
+  }
+  return true;
 }
 
 bool Placer::bridgeable(int b) const {
@@ -118,6 +132,38 @@ Placer::Geometry Placer::geometry(const Plan& plan) const {
   auto contacted = [&](const std::string& net) { return isRail(net) || uses[net] >= 2; };
 
   Geometry g;
+  g.low.assign(n + 2, false);
+  std::vector<bool> strapEnd(n + 2, false);
+  std::vector<bool> under(n + 2, false);
+  for (int c = 1; c <= n; ++c)
+    if (plan.strap[c]) {
+      if (!strappable(c, plan.strap[c])) throw PlanError("strap across columns that cannot take one");
+      for (int k = c; k <= plan.strap[c]; ++k) {
+        if (under[k] && k != c) throw PlanError("two straps over one column");
+        under[k] = true;
+      }
+      strapEnd[plan.strap[c]] = true;
+    }
+  // With a strap in the cell every p device narrow enough sits low, so no node joins a low
+  // device to a narrow high one.
+  if (std::count(under.begin(), under.end(), true))
+    for (int c = 1; c <= n; ++c)
+      if (const Device* d = dev(c, 1)) g.low[c] = !s_.isSplit(c) && units(d->w) <= kLowMaxW;
+  // The y extent of a device's diffusion (p devices under a strap sit low).
+  auto yOf = [&](int c, const Device* d) {
+    Coord w = units(d->w);
+    if (d->type == DevType::nfet) return std::pair<Coord, Coord>{kNDiffBottom, kNDiffBottom + w};
+    Coord top = g.low[c] ? kLowPDiffTop : kPDiffTop;
+    return std::pair<Coord, Coord>{top - w, top};
+  };
+  // A node between a low device and a high one: its contact sits on the low row, inside both.
+  for (int b = 1; b < n; ++b) {
+    const Device *l = dev(b, 1), *r = dev(b + 1, 1);
+    if (l && r && l->right == r->left && g.low[b] != g.low[b + 1]) {
+      auto hy = g.low[b] ? yOf(b + 1, r) : yOf(b, l);
+      if (hy.first > kLowPContactY - 17 - licon_5c) throw PlanError("a high p device too narrow beside a low one");
+    }
+  }
   // 1. Gate contacts: where each column's pad goes (boundary and which end of its slots).
   struct PadAt { std::string net; std::vector<int> owners; Coord y; int where; };   // where: 0 first, 1 last, 2 middle
   std::vector<std::vector<PadAt>> pads(n + 1);
@@ -129,6 +175,7 @@ Placer::Geometry Placer::geometry(const Plan& plan) const {
       continue;
     }
     if (c > 1 && plan.bridge[c - 1]) continue;   // drawn with the column on its left
+    if (strapEnd[c]) continue;                    // reached through the strap
     if (c < n && plan.bridge[c]) {
       if (!bridgeable(c)) throw PlanError("bridge across columns of different gates");
       pads[c].push_back({gateNet(c), {c, c + 1}, kPolyContactY, 2});
@@ -210,9 +257,13 @@ Placer::Geometry Placer::geometry(const Plan& plan) const {
     if (a.gate && b.gate) {
       if (b.col == a.col + 1) {
         d = std::max(d, rh(a.col) + poly_2 + lh(b.col));
+        // a gate contact on the gate widens its poly to the pad: poly.2 to the neighbour
+        if (!a.pad.empty()) d = std::max(d, std::max(kPadHalfX, rh(a.col)) + poly_2 + lh(b.col));
+        if (!b.pad.empty()) d = std::max(d, rh(a.col) + poly_2 + std::max(kPadHalfX, lh(b.col)));
         for (int t = 0; t < 2; ++t) {
           const Device *l = dev(a.col, t), *r = dev(b.col, t);
-          if (l && r && l->right == r->left && l->w != r->w) d = std::max(d, rh(a.col) + kMixedWidth + lh(b.col));
+          if (l && r && l->right == r->left && yOf(a.col, l) != yOf(b.col, r))
+            d = std::max(d, rh(a.col) + kMixedWidth + lh(b.col));
         }
       }
     } else if (a.gate != b.gate) {
@@ -300,10 +351,11 @@ Layout Placer::place(const Plan& plan) const {
   L.add(Layer::pwell, {0, -17, L.width, 203}, "VNB");
 
   // 3. Devices: gates and diffusion nodes.
-  auto rowY = [&](const Device& d) {
+  auto rowY = [&](int c, const Device& d) {
     Coord w = units(d.w);
+    Coord top = g.low[c] ? kLowPDiffTop : kPDiffTop;
     return d.type == DevType::nfet ? std::pair<Coord, Coord>{kNDiffBottom, kNDiffBottom + w}
-                                   : std::pair<Coord, Coord>{kPDiffTop - w, kPDiffTop};
+                                   : std::pair<Coord, Coord>{top - w, top};
   };
   const Layer diffL[2] = {Layer::ndiff, Layer::pdiff}, fetL[2] = {Layer::scnmos, Layer::scpmoshvt};
   const Layer contL[2] = {Layer::ndiffc, Layer::pdiffc};
@@ -311,7 +363,7 @@ Layout Placer::place(const Plan& plan) const {
   for (int c = 1; c <= n; ++c)
     for (int t = 0; t < 2; ++t)
       if (const Device* d = dev(c, t)) {
-        auto [y1, y2] = rowY(*d);
+        auto [y1, y2] = rowY(c, *d);
         L.add(fetL[t], {gx(c) - lh(c), y1, gx(c) + rh(c), y2}, d->gate);
       }
   for (int b = 0; b <= n; ++b)
@@ -319,40 +371,47 @@ Layout Placer::place(const Plan& plan) const {
       const Device *l = dev(b, t), *r = dev(b + 1, t);
       const auto& sl = g.slotItems[b];
       auto slotX = [&](int side) { return g.items[sl[g.contactIdx[t][side][b]]].x; };
+      // a p node beside a low device takes its contact on the low row
+      const bool lowNode = t == 1 && (g.low[b] || g.low[b + 1]);
+      const Coord cy = lowNode ? kLowPContactY : contY[t];
+      const int crow = t == 0 ? 0 : lowNode ? 4 : 5;
       auto contact = [&](const std::string& net, Coord cx) {
-        L.add(contL[t], Rect::centered(cx, contY[t], 17, 17), net);
-        Rect li = Rect::centered(cx, contY[t], 17, 17 + li_5);
+        L.add(contL[t], Rect::centered(cx, cy, 17, 17), net);
+        Rect li = Rect::centered(cx, cy, 17, 17 + li_5);
         const bool strap = (net == "VGND" && t == 0) || (net == "VPWR" && t == 1);
         if (strap) {
           if (t == 0) li.y1 = 0;
           else li.y2 = kRowHeight;
         } else {
-          L.terminals[net].push_back({slotOf(cx), t == 0 ? 0 : 5, 0});
+          L.terminals[net].push_back({slotOf(cx), crow, 0});
         }
         L.add(Layer::locali, li, net);
       };
       if (l && r && l->right == r->left) {
         const Coord x1 = gx(b) + rh(b), x2 = gx(b + 1) - lh(b + 1);
-        const Device* narrow = l->w <= r->w ? l : r;
-        const Device* wide = l->w <= r->w ? r : l;
-        auto ny = rowY(*narrow), wy = rowY(*wide);
-        L.add(diffL[t], {x1, ny.first, x2, ny.second});
-        if (wide == r) L.add(diffL[t], {x1 + (l->w != r->w ? poly_4 : 0), wy.first, x2, wy.second});
-        else L.add(diffL[t], {x1, wy.first, x2 - (l->w != r->w ? poly_4 : 0), wy.second});
+        // the node at the inner (narrower) device's extent throughout; the other device's
+        // extent keeps poly.4 from the inner device's poly
+        auto ly = rowY(b, *l), ry = rowY(b + 1, *r);
+        const bool rightOuter = ry.first <= ly.first && ry.second >= ly.second;
+        auto iy = rightOuter ? ly : ry, oy = rightOuter ? ry : ly;
+        const Coord step = ly != ry ? poly_4 : 0;
+        L.add(diffL[t], {x1, iy.first, x2, iy.second});
+        if (rightOuter) L.add(diffL[t], {x1 + step, oy.first, x2, oy.second});
+        else L.add(diffL[t], {x1, oy.first, x2 - step, oy.second});
         if (g.contactIdx[t][0][b] >= 0) contact(l->right, slotX(0));
         continue;
       }
       if (l) {
         Coord end = gx(b) + rh(b) + poly_7;
         if (g.contactIdx[t][0][b] >= 0) end = std::max(end, slotX(0) + licon_1 / 2 + licon_5a);
-        auto y = rowY(*l);
+        auto y = rowY(b, *l);
         L.add(diffL[t], {gx(b) + rh(b), y.first, end, y.second});
         if (g.contactIdx[t][0][b] >= 0) contact(l->right, slotX(0));
       }
       if (r) {
         Coord start = gx(b + 1) - lh(b + 1) - poly_7;
         if (g.contactIdx[t][1][b] >= 0) start = std::min(start, slotX(1) - licon_1 / 2 - licon_5a);
-        auto y = rowY(*r);
+        auto y = rowY(b + 1, *r);
         L.add(diffL[t], {start, y.first, gx(b + 1) - lh(b + 1), y.second});
         if (g.contactIdx[t][1][b] >= 0) contact(r->left, slotX(1));
       }
@@ -392,8 +451,13 @@ Layout Placer::place(const Plan& plan) const {
     }
     const Device* d = nd ? nd : pd;
     Coord bottom = nd ? kNDiffBottom - poly_8 : padLo;
-    Coord top = pd ? kPDiffTop + poly_8 : padHi;
+    Coord top = pd ? (g.low[c] ? kLowPDiffTop : kPDiffTop) + poly_8 : padHi;
+    if (plan.strap[c] || (c > 1 && std::count(plan.strap.begin(), plan.strap.end(), c))) top = kStrapY2;
     L.add(Layer::poly, {x1, bottom, x2, top}, d->gate);
+    if (plan.strap[c]) {   // the strap over the top of the p row
+      const int e = plan.strap[c];
+      L.add(Layer::poly, {x1, kStrapY1, gx(e) + rh(e), kStrapY2}, d->gate);
+    }
   }
   for (const auto& it : g.items) {
     if (it.pad.empty() || s_.isSplit(it.padOwners.front())) continue;

@@ -23,6 +23,9 @@ struct Plan {
   std::vector<bool> bridge;       // per boundary 1..n-1: columns b and b+1 (same gate net) share
                                   // one contact on a poly bar across the node between them
   std::vector<int> room;          // per boundary 0..n: extra empty routing slots
+  std::vector<int> strap;         // per column: the column right of it that a poly strap over the
+                                  // top of the p row joins it to (same gate net), 0 for none; the
+                                  // p devices from one to the other sit low to make room for it
 };
 
 // A plan the rules cannot draw (two gate contacts in one slot, a flag where no slot can be).
@@ -39,6 +42,13 @@ class Placer {
   static constexpr Coord kPContactY = 459;    // p diffusion contact row centre
   static constexpr Coord kPolyContactY = 238; // gate contact row centre (1.19, on a met1 track)
   static constexpr Coord kRoomPitch = 50;     // empty routing slots 0.25 apart
+  // Under a poly strap the p devices sit low (as in the kit's maj3_1): diffusion top 2.125, its
+  // contacts on the 1.87 track; the strap runs at 2.465-2.615, poly.2 above their endcaps and
+  // half poly.2 below the cell edge.
+  static constexpr Coord kLowPDiffTop = 425;
+  static constexpr Coord kLowPContactY = 374;
+  static constexpr Coord kStrapY1 = 493, kStrapY2 = 523;
+  static constexpr Coord kLowMaxW = 110;      // 0.55: a low p device keeps the gate contact row clear
   // A split column (n and p gates on two nets): the n gate's contact on a flag right on the gate
   // row (its NPC exactly the row's stripe: a contact lower leaves an NPC step that a kit
   // neighbour's stripe meets at 0.255, npc.2), the p gate's on a flag left at 1.55, 0.36 higher,
@@ -55,6 +65,9 @@ class Placer {
   Layout place(const Plan& p) const;
   // Columns b and b+1 may share one gate contact (same gate net, neither split).
   bool bridgeable(int b) const;
+  // Columns a < b (not neighbours) may be joined by a strap: same gate net, p devices on both, and
+  // every p device from a to b narrow enough to sit low.
+  bool strappable(int a, int b) const;
   bool isSplit(int c) const { return s_.isSplit(c); }
 
  private:

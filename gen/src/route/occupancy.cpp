@@ -24,10 +24,14 @@ Occupancy::Occupancy(const Layout& L) {
 void Occupancy::add(int layer, const Rect& r, const std::string& net) { shapes_[layer].push_back({r, net}); }
 
 bool Occupancy::covered(int layer, const Rect& region, const std::string& net) const {
+  // Most regions lie inside one shape of the net: no polygon arithmetic for those.
+  for (const auto& [q, n] : shapes_[layer])
+    if (n == net && q.x1 <= region.x1 && q.y1 <= region.y1 && q.x2 >= region.x2 && q.y2 >= region.y2) return true;
   bp::polygon_90_set_data<Coord> have, want;
   want.insert(bp::rectangle_data<Coord>(region.x1, region.y1, region.x2, region.y2));
   for (const auto& [q, n] : shapes_[layer])
-    if (n == net) have.insert(bp::rectangle_data<Coord>(q.x1, q.y1, q.x2, q.y2));
+    if (n == net && q.x1 < region.x2 && region.x1 < q.x2 && q.y1 < region.y2 && region.y1 < q.y2)
+      have.insert(bp::rectangle_data<Coord>(q.x1, q.y1, q.x2, q.y2));
   want -= have;
   return bp::area(want) == 0;
 }
