@@ -80,6 +80,8 @@ BAD = {
     # net names that differ only in case (SPICE and netgen are case-insensitive)
     "bad_case_clash.stick": (5, "net 'q' differs from 'Q' (line 4) only in case"),
     "bad_case_rail.stick": (5, "net 'vpwr' differs from 'VPWR'"),
+    # routing room is the placer's to find
+    "bad_gap.stick": (6, "the placer finds routing room itself"),
     # split columns (n and p gates on two nets): just past the pMOS width limit, a split line on
     # a column whose gates agree, a neighbour's gate contact too close to a split contact
     "bad_split_too_wide.stick": (5, "at most 0.615 um"),

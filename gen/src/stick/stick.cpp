@@ -159,12 +159,10 @@ void fold(Stick& s, const std::vector<int>& givenNf) {
     }
   }
   s.devices = std::move(out);
-  std::map<int, int> splits, gaps;
+  std::map<int, int> splits;
   for (const auto& [c, line] : s.splits)
     for (int f = 0; f < count[c]; ++f) splits[first[c] + f] = line;
-  for (const auto& [c, slots] : s.gaps) gaps[first[c] + count[c] - 1] = slots;
   s.splits = std::move(splits);
-  s.gaps = std::move(gaps);
 }
 
 }  // namespace
@@ -257,11 +255,7 @@ Stick readStick(const std::string& path) {
       s.devices.push_back(d);
       givenNf.push_back(nf);
     } else if (kw == "gap") {
-      if (tok.size() != 3) fail(path, line, "expected: gap <column> <slots>");
-      double c = number(path, line, "column", tok[1]), n = number(path, line, "slots", tok[2]);
-      if (c < 1 || c != std::floor(c) || n < 1 || n != std::floor(n) || n > 8)
-        fail(path, line, "gap needs a column >= 1 and 1..8 slots");
-      s.gaps[static_cast<int>(c)] += static_cast<int>(n);
+      fail(path, line, "'gap' lines are gone: the placer finds routing room itself");
     } else if (kw == "split") {
       if (tok.size() != 2) fail(path, line, "expected: split <column>");
       double c = number(path, line, "column", tok[1]);
@@ -287,8 +281,6 @@ Stick readStick(const std::string& path) {
     if (nd && pd && std::fabs(nd->l - pd->l) > 1e-9)
       fail(path, pd->line, "column " + std::to_string(c) + ": n and p L differ; a column is one poly line");
   }
-  for (const auto& [c, k] : s.gaps)
-    if (c > n) fail(path, line, "gap after column " + std::to_string(c) + " which does not exist");
   for (const auto& [c, l] : s.splits)
     if (c > n) fail(path, l, "split column " + std::to_string(c) + " does not exist");
   std::set<std::string> nets;

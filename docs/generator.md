@@ -22,7 +22,6 @@ pin Q output
 #    col type           W     L     gate  left  right  [nf=K]
 dev  1   pfet_01v8_hvt  0.97  0.15  B     k     VPWR
 dev  1   nfet_01v8      0.65  0.15  B     kn    VGND
-gap  6   1                  # one empty routing slot in the diffusion node right of column 6
 ```
 
 - A column is one poly line: its n and p devices share the gate net and L.
