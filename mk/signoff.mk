@@ -37,7 +37,7 @@ $(call GATE_OK,drc-klayout,$(1)): $(call CELL_DIR,$(1))/$(1).gds $(call CELL_DIR
 	$(GATE) drc-klayout $(1) $(call CELL_DIR,$(1))/$(1).mag $(call CELL_DIR,$(1)) && touch $$@
 $(call GATE_OK,lvs,$(1)): $(call CELL_DIR,$(1))/ext/$(1).spice $$($(1)_SCHEMATIC) $(GATE_DEPS) | kit
 	$(GATE) lvs $(1) $(call CELL_DIR,$(1))/$(1).mag $(call CELL_DIR,$(1)) $$($(1)_SCHEMATIC) && touch $$@
-$(call GATE_OK,lef-check,$(1)): $(call CELL_DIR,$(1))/$(1).lef $(call CELL_DIR,$(1))/$(1).mag $(GATE_DEPS) | kit
+$(call GATE_OK,lef-check,$(1)): $(call CELL_DIR,$(1))/$(1).lef $(call CELL_DIR,$(1))/$(1).mag $(GATE_DEPS) GAPS.md | kit
 	$(GATE) lef $(1) $(call CELL_DIR,$(1))/$(1).mag $(call CELL_DIR,$(1)) && touch $$@
 $(call GATE_OK,xor,$(1)): $(call CELL_DIR,$(1))/$(1).gds $(GATE_DEPS) | kit
 	$(GATE) xor $(1) $(call CELL_DIR,$(1))/$(1).mag $(call CELL_DIR,$(1)) && touch $$@

@@ -315,7 +315,8 @@ def lef_pins(cell, mag, out, lef=None):
     t0 = time.time()
     lef = lef or view_paths(cell, out)['lef']
     try:
-        probs = lefcheck.pin_problems(cell, lef, mag)
+        gaps = lefcheck.met1_pin_gaps(os.path.join(os.path.dirname(__file__), '..', '..', 'GAPS.md'))
+        probs = lefcheck.pin_problems(cell, lef, mag, gaps)
     except (lefcheck.LefError, magtext.MagError) as e:
         probs = [str(e)]
     for p in probs:

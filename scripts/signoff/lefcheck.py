@@ -16,6 +16,19 @@ class LefError(Exception):
     pass
 
 
+# A GAPS.md row of a signal pin that is not yet on li1 alone (the kit's pin form):
+# | <cell> | signal pin `<pin>` on li1 alone ... | li1 | li1 + met1: <why> | tests/test_lef.py |
+GAP_PIN = re.compile(r'^\|\s*(\S+)\s*\|\s*signal pin `(\w+)` on li1 alone')
+
+
+def met1_pin_gaps(gaps_path):
+    """(cell, pin) pairs that GAPS.md lists as carrying met1 beside li1."""
+    if not os.path.exists(gaps_path):
+        return set()
+    with open(gaps_path) as f:
+        return {m.groups() for m in map(GAP_PIN.match, f) if m}
+
+
 def parse_lef(path):
     """{macro: {'size':(w,h), 'class':..., 'site':..., 'symmetry':..., 'foreign':...,
     'pins': {name: {'direction','use','shape','rects':[(layer,(x1,y1,x2,y2))]}}}}"""
@@ -94,8 +107,10 @@ def mcon_landings(rects):
     return found
 
 
-def pin_problems(cell, lef_path, mag_path):
-    """Every way the cell's LEF disagrees with the .mag or the kit form; [] = pass."""
+def pin_problems(cell, lef_path, mag_path, met1_gaps=frozenset()):
+    """Every way the cell's LEF disagrees with the .mag or the kit form; [] = pass. A signal pin
+    is on li1 alone, or on li1 with met1 beside it when (cell, pin) is in met1_gaps (a GAPS.md
+    row); a listed pin that is on li1 alone is a problem too (its row must go)."""
     mag = magtext.Mag(mag_path)
     macros = parse_lef(lef_path)
     if cell not in macros:
@@ -139,9 +154,12 @@ def pin_problems(cell, lef_path, mag_path):
         else:
             if pin['use'] != 'SIGNAL':
                 bad.append(f'{where}: USE {pin["use"]}, want SIGNAL')
-            if 'li1' not in layers or not layers <= {'li1', 'met1'}:
-                bad.append(f'{where}: signal pin on {sorted(layers)}; kit form wants li1 '
-                           f'(met1 beside it at most)')
+            listed = (cell, name) in met1_gaps
+            if layers != {'li1'} and not (listed and layers == {'li1', 'met1'}):
+                bad.append(f'{where}: signal pin on {sorted(layers)}; kit form wants li1 alone'
+                           + (' (met1 beside it only with a GAPS.md row)' if not listed else ''))
+            if listed and layers == {'li1'}:
+                bad.append(f'{where}: on li1 alone, but GAPS.md lists it with met1: remove the row')
         # The net's shapes, found from the .mag port label(s), independent of the LEF.
         comps = set()
         for lb in ports.get(name, []):

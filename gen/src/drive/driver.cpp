@@ -11,9 +11,9 @@ namespace {
 
 // One choice that differs from the plain plan.
 struct Change {
-  enum Kind { FlagLeft, FlagRight, Bridge, Room, Room2, Strap } kind;
+  enum Kind { FlagLeft, FlagRight, Bridge, Room, Room2, Strap, Edge } kind;
   int at;       // column (flags, strap), boundary (bridge, room)
-  int to = 0;   // strap: the right column
+  int to = 0;   // strap: the right column; edge: how many slots
 };
 
 bool compatible(const Change& a, const Change& b) {
@@ -24,6 +24,7 @@ bool compatible(const Change& a, const Change& b) {
   };
   if ((a.kind == Change::Room || a.kind == Change::Room2) && (b.kind == Change::Room || b.kind == Change::Room2))
     return a.at != b.at;
+  if (a.kind == Change::Edge || b.kind == Change::Edge) return !(a.kind == b.kind && a.at == b.at);
   if (a.kind == Change::Strap || b.kind == Change::Strap) {
     const Change& s = a.kind == Change::Strap ? a : b;
     const Change& o = a.kind == Change::Strap ? b : a;
@@ -45,6 +46,7 @@ Plan withChanges(Plan p, const std::vector<Change>& changes) {
       case Change::Room: p.room[c.at] += 1; break;
       case Change::Room2: p.room[c.at] += 2; break;
       case Change::Strap: p.strap[c.at] = c.to; break;
+      case Change::Edge: p.edge[c.at == 0 ? 0 : 1] = c.to; break;
     }
   return p;
 }
@@ -59,6 +61,8 @@ DriveResult Driver::run() const {
   for (int b = 1; b < n; ++b)
     if (placer_.bridgeable(b)) all.push_back({Change::Bridge, b});
   for (int b = 0; b <= n; ++b) all.push_back({Change::Room, b}), all.push_back({Change::Room2, b});
+  for (int end : {0, n})
+    for (int k : {1, 2}) all.push_back({Change::Edge, end, k});
   for (int a = 1; a <= n; ++a)
     for (int b = a + 2; b <= n; ++b)
       if (placer_.strappable(a, b)) all.push_back({Change::Strap, a, b});

@@ -82,6 +82,7 @@ Plan Placer::base() const {
   p.bridge.assign(n_ + 1, false);
   p.room.assign(n_ + 1, 0);
   p.strap.assign(n_ + 1, 0);
+  p.edge[0] = p.edge[1] = 0;
   return p;
 }
 
@@ -201,7 +202,7 @@ Placer::Geometry Placer::geometry(const Plan& plan) const {
       if (r && contacted(r->left)) need = true;
     }
     int k = (brk ? 2 : need ? 1 : 0) + plan.room[b];
-    if (k == 0) {
+    if (k == 0 && !((b == 0 && plan.edge[0]) || (b == n && plan.edge[1]))) {
       if (b < n) {
         g.gateItem[b + 1] = g.items.size();
         Geometry::Item gi;
@@ -211,7 +212,11 @@ Placer::Geometry Placer::geometry(const Plan& plan) const {
       }
       continue;
     }
-    const int mid = (b == 0) ? 0 : (b == n) ? k - 1 : (k - 1) / 2;
+    // room at a cell end lies inside the end contact, `edge` room outside it (where a net can
+    // pass the contact row on its way to a rail)
+    const int out = b == 0 ? plan.edge[0] : b == n ? plan.edge[1] : 0;
+    k += out;
+    const int mid = (b == 0) ? out : (b == n) ? k - 1 - out : (k - 1) / 2;
     for (int t = 0; t < 2; ++t) {
       const Device *l = dev(b, t), *r = dev(b + 1, t);
       if (l && r && l->right == r->left) {

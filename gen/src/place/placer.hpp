@@ -23,6 +23,7 @@ struct Plan {
   std::vector<bool> bridge;       // per boundary 1..n-1: columns b and b+1 (same gate net) share
                                   // one contact on a poly bar across the node between them
   std::vector<int> room;          // per boundary 0..n: extra empty routing slots
+  int edge[2] = {0, 0};           // empty slots outside the left / right end contact
   std::vector<int> strap;         // per column: the column right of it that a poly strap over the
                                   // top of the p row joins it to (same gate net), 0 for none; the
                                   // p devices from one to the other sit low to make room for it
