@@ -1,5 +1,6 @@
 """Generator gates: unit tests, bad input, unroutable nets, reproducible output."""
 import pathlib
+import re
 import shutil
 import subprocess
 
@@ -57,7 +58,9 @@ def test_unit_tests(yokegen):
                  "pfet W 0.98 in two fingers of 0.49 with L 0.40 is refused (W per finger)",
                  # rails on gates and on the other type's diffusion
                  "a gate on VGND is accepted by the reader",
-                 "a pfet diffusion on VGND is accepted by the reader"):
+                 "a pfet diffusion on VGND is accepted by the reader",
+                 # the placer's own choices
+                 "placer: room outside the left end contact gives empty slots at the cell edge"):
         assert f"PASS {case}" in p.stdout, f"unit case missing or failing: {case}"
 
 
@@ -83,10 +86,9 @@ BAD = {
     # routing room is the placer's to find
     "bad_gap.stick": (6, "the placer finds routing room itself"),
     # split columns (n and p gates on two nets): just past the pMOS width limit, a split line on
-    # a column whose gates agree, a neighbour's gate contact too close to a split contact
+    # a column whose gates agree
     "bad_split_too_wide.stick": (5, "at most 0.615 um"),
     "bad_split_same_gate.stick": (4, "needs an n and a p device on different gates"),
-    "bad_split_crowded.stick": (7, "closer than three slots to a split contact"),
 }
 
 
@@ -136,12 +138,76 @@ def test_folded_column_generates(yokegen, tmp_path):
         assert len({g[3] - g[1] for g in gates}) == 1, f"{layer}: fingers of unequal width {gates}"
 
 
+def mag_rects(text, layer):
+    """The rects of one layer of a .mag text, as [x1, y1, x2, y2] in .mag units (5 nm)."""
+    lines = text.splitlines()
+    if f"<< {layer} >>" not in lines:
+        return []
+    i = lines.index(f"<< {layer} >>") + 1
+    out = []
+    while i < len(lines) and lines[i].startswith("rect "):
+        out.append([int(v) for v in lines[i].split()[1:]])
+        i += 1
+    return out
+
+
 def test_unroutable_net_is_named(yokegen, tmp_path):
+    """Just past the search's limit: the c2 source without routing room, with the search cut to
+    the plain plan, is refused naming the net that does not route, and leaves nothing behind."""
     out = tmp_path / "c2.mag"
-    p = run_gen(yokegen, CASES / "unroutable_c2_nogap.stick", out)
+    p = subprocess.run([str(yokegen), str(CASES / "needs_room_c2.stick"), "-o", str(out), "--max-changes", "0"],
+                       text=True, stdout=subprocess.PIPE, stderr=subprocess.PIPE)
     assert p.returncode != 0
-    assert "net 'Q' cannot be routed" in p.stderr, p.stderr
+    assert re.search(r"net '\w+' cannot be routed", p.stderr), p.stderr
     assert not list(tmp_path.iterdir())
+
+
+def test_placer_finds_routing_room(yokegen, tmp_path):
+    """The same source routes once the placer may add room or move gate contacts itself."""
+    out = tmp_path / "c2.mag"
+    p = run_gen(yokegen, CASES / "needs_room_c2.stick", out)
+    assert p.returncode == 0, p.stderr
+    tried = int(re.search(r"(\d+) placements tried", p.stdout).group(1))
+    assert tried > 1, p.stdout
+
+
+def test_long_keeper_generates(yokegen, tmp_path):
+    """A p-only keeper column of L 4.0: its gate is drawn 4.0 um long and the cell passes the own
+    check (licon.11a from the long gate); L 4.005 is refused (bad_long_l.stick)."""
+    out = tmp_path / "t.mag"
+    p = run_gen(yokegen, CASES / "long_keeper.stick", out)
+    assert p.returncode == 0, p.stderr
+    lengths = sorted(r[2] - r[0] for r in mag_rects(out.read_text(), "scpmoshvt"))
+    assert lengths == [30, 800], lengths
+
+
+def test_folded_w26_generates(yokegen, tmp_path):
+    """W 2.6 folds into four fingers of 0.65 (three would be off the grid) in each row."""
+    out = tmp_path / "t.mag"
+    p = run_gen(yokegen, CASES / "fold_w26.stick", out)
+    assert p.returncode == 0, p.stderr
+    for layer in ("scnmos", "scpmoshvt"):
+        widths = [r[3] - r[1] for r in mag_rects(out.read_text(), layer)]
+        assert widths == [130] * 4, (layer, widths)
+
+
+def test_width_step_generates(yokegen, tmp_path):
+    """Two widths in one strip pass the own check (poly.4 and poly.7 at the step); one grid step
+    under poly.4 is reported by the unit cases."""
+    out = tmp_path / "t.mag"
+    p = run_gen(yokegen, CASES / "width_step.stick", out)
+    assert p.returncode == 0, p.stderr
+    assert sorted(r[3] - r[1] for r in mag_rects(out.read_text(), "scpmoshvt")) == [84, 194]
+
+
+@pytest.mark.parametrize("case", ["decap_rails.stick", "gdi_and.stick", "split_beside.stick"])
+def test_rails_and_neighbours_generate(yokegen, tmp_path, case):
+    """Gates tied to a rail (decap), a pMOS diffusion on VGND (GDI AND) and a split column beside
+    an ordinary one all generate: the router joins rail terminals to their rail."""
+    out = tmp_path / "t.mag"
+    p = run_gen(yokegen, CASES / case, out)
+    assert p.returncode == 0, p.stderr
+    assert out.exists()
 
 
 def test_output_is_reproducible_and_generated(yokegen, tmp_path):

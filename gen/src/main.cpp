@@ -44,7 +44,7 @@ int main(int argc, char** argv) {
     yoke::writeMagFile(layout, out);                          // 5
     std::cout << stick.cell << ": " << layout.width / yoke::rules::kSite << " sites, " << st.gridNets
               << " nets by grid pass, " << st.leeNets << " by Lee, " << st.ripups << " rip-ups, " << r.plansTried
-              << " placements tried, signal pins on "
+              << " placements tried (plan: " << r.plan << "), signal pins on "
               << (layout.pinsOnLi ? "li1" : "li1+met1") << "\n";
   } catch (const yoke::InputError& e) {
     std::cerr << e.what() << "\n";

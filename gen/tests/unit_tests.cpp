@@ -5,12 +5,14 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <climits>
 #include <functional>
 #include <iostream>
 #include <string>
 #include <vector>
 
 #include "check/drc.hpp"
+#include "place/placer.hpp"
 #include "route/router.hpp"
 #include "rules.hpp"
 #include "stick/stick.hpp"
@@ -276,6 +278,24 @@ void rails() {
 
 }  // namespace
 
+// The placer on a plain inverter: room outside the left end contact (which the old fixed-pitch
+// placer refused) puts empty grid columns between the cell edge and the contact, and the cell
+// still passes the own check.
+void leftEndRoom() {
+  Read r = readText(inverter("0.97", "0.65"));
+  Placer P(r.s);
+  Plan plain = P.base(), roomy = P.base();
+  roomy.edge[0] = 2;
+  Layout a = P.place(plain), b = P.place(roomy);
+  Coord firstContact = INT32_MAX;
+  for (const auto& sh : b.shapes)
+    if (sh.layer == Layer::ndiffc) firstContact = std::min(firstContact, sh.r.x1);
+  int before = 0;
+  for (Coord x : b.grid.x) before += x < firstContact;
+  expect(r.ok && before >= 2 && b.width >= a.width && checkLayout(b).empty(),
+         "placer: room outside the left end contact gives empty slots at the cell edge");
+}
+
 int main() {
   leeAroundObstacle();
   unroutable();
@@ -285,6 +305,7 @@ int main() {
   folding();
   lengths();
   rails();
+  leftEndRoom();
   std::cout << passes << " passed, " << failures << " failed\n";
   return failures ? 1 : 0;
 }

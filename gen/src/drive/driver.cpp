@@ -104,13 +104,27 @@ DriveResult Driver::run() const {
 
   // Signal pins on li1 alone first (the kit's pin form); only when no plan within the bounds
   // routes so may pin nets take met1 too (the LEF pin then holds both; GAPS.md says so).
+  // Among the plans of the narrowest width that routes, up to `alternatives_` more are routed and
+  // the one with the least metal1 inside the cell is kept: met1 is the block router's layer, and
+  // a long met1 run adds coupling to a cell's inner nodes.
   std::string last = "no plan can be drawn";
   int tried = 0;
+  auto met1Area = [](const Layout& L) {
+    long long a = 0;
+    for (const auto& sh : L.shapes)
+      if (sh.layer == Layer::metal1 && sh.net != "VPWR" && sh.net != "VGND") a += (long long)sh.r.w() * sh.r.h();
+    return a;
+  };
   for (int pass = 0; pass < 2; ++pass) {
-    int inPass = 0;
+    int inPass = 0, extra = 0;
+    bool have = false;
+    DriveResult best;
+    long long bestArea = 0;
     for (const auto& c : cands) {
       if (inPass == (pass == 0 ? maxPlans_ : maxPlans_ / 10)) break;
+      if (have && (c.width > best.layout.width || extra == alternatives_)) break;
       ++tried, ++inPass;
+      if (have) ++extra;
       Layout L;
       try {
         L = placer_.place(withChanges(plain, c.changes));
@@ -120,10 +134,24 @@ DriveResult Driver::run() const {
       L.pinsOnLi = pass == 0;
       try {
         RouteStats st = router_.route(L);
-        return {L, st, tried, c.size};
+        const long long area = met1Area(L);
+        if (have && area >= bestArea) continue;
+        std::string what;
+        for (const auto& ch : c.changes) {
+          static const char* names[] = {"flag-left", "flag-right", "bridge", "room", "room2", "strap", "edge"};
+          what += std::string(what.empty() ? "" : ", ") + names[ch.kind] + " " + std::to_string(ch.at) +
+                  (ch.kind == Change::Strap || ch.kind == Change::Edge ? "/" + std::to_string(ch.to) : "");
+        }
+        best = {L, st, tried, c.size, what.empty() ? "plain" : what};
+        bestArea = area;
+        have = true;
       } catch (const RouteError& e) {
         if (last == "no plan can be drawn" || c.size == 0) last = e.what();
       }
+    }
+    if (have) {
+      best.plansTried = tried;
+      return best;
     }
   }
   throw RouteError(last + " (" + std::to_string(tried) + " placements tried)");

@@ -44,10 +44,10 @@ class Placer {
   static constexpr Coord kPolyContactY = 238; // gate contact row centre (1.19, on a met1 track)
   static constexpr Coord kRoomPitch = 50;     // empty routing slots 0.25 apart
   // Under a poly strap the p devices sit low (as in the kit's maj3_1): diffusion top 2.125, its
-  // contacts on the 1.87 track; the strap runs at 2.465-2.615, poly.2 above their endcaps and
+  // contacts at 1.95 (their li1 pads clear the 1.53 track, and the 1.87 grid node lies on them); the strap runs at 2.465-2.615, poly.2 above their endcaps and
   // half poly.2 below the cell edge.
   static constexpr Coord kLowPDiffTop = 425;
-  static constexpr Coord kLowPContactY = 374;
+  static constexpr Coord kLowPContactY = 390;
   static constexpr Coord kStrapY1 = 493, kStrapY2 = 523;
   static constexpr Coord kLowMaxW = 110;      // 0.55: a low p device keeps the gate contact row clear
   // A split column (n and p gates on two nets): the n gate's contact on a flag right on the gate

@@ -39,6 +39,8 @@ bool Occupancy::covered(int layer, const Rect& region, const std::string& net) c
 bool Occupancy::free(int layer, const Rect& r, const std::string& net, bool sameNet) const {
   const Coord s = spacingOf(layer);
   for (const auto& [q, n] : shapes_[layer]) {
+    // far apart: no rule binds them (the common case; skips the name comparison)
+    if (q.x1 - s >= r.x2 || r.x1 - s >= q.x2 || q.y1 - s >= r.y2 || r.y1 - s >= q.y2) continue;
     if (layer == kMcon) {
       // ct.2 holds between any two cuts; the same cut drawn twice is one cut.
       bool same = q.x1 == r.x1 && q.y1 == r.y1 && q.x2 == r.x2 && q.y2 == r.y2;

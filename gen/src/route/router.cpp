@@ -19,15 +19,23 @@ struct Step {            // one element the router may draw
   Node a, b;             // a == b for a via is impossible: a via joins layer 0 and 1 at one place
 };
 
-// Shapes that drawing the step a-b adds, as (route layer, rect).
-std::vector<std::pair<int, Rect>> stepShapes(const Layout& L, const Node& a, const Node& b) {
-  std::vector<std::pair<int, Rect>> s;
+// Shapes that drawing the step a-b adds, as (route layer, rect): at most three, no allocation.
+struct StepShapes {
+  std::pair<int, Rect> v[3];
+  int n = 0;
+  const std::pair<int, Rect>* begin() const { return v; }
+  const std::pair<int, Rect>* end() const { return v + n; }
+};
+StepShapes stepShapes(const Layout& L, const Node& a, const Node& b) {
+  StepShapes s;
   if (a.layer != b.layer) {   // via li1-met1
-    s.push_back({kLi, nodeRect(L, {a.slot, a.row, 0})});
-    s.push_back({kMcon, viaCut(L, a.slot, a.row)});
-    s.push_back({kM1, viaPad(L, a.slot, a.row)});
+    s.v[0] = {kLi, nodeRect(L, {a.slot, a.row, 0})};
+    s.v[1] = {kMcon, viaCut(L, a.slot, a.row)};
+    s.v[2] = {kM1, viaPad(L, a.slot, a.row)};
+    s.n = 3;
   } else {
-    s.push_back({a.layer, edgeRect(L, a, b)});
+    s.v[0] = {a.layer, edgeRect(L, a, b)};
+    s.n = 1;
   }
   return s;
 }

@@ -1,13 +1,15 @@
 # The layout generator (`gen/`)
 
-`yokegen CELL.stick -o CELL.mag` turns a cell's stick source into a Magic .mag in five steps,
-each a class or module of its own:
+`yokegen CELL.stick -o CELL.mag [--max-changes N] [--max-plans N]` turns a cell's stick source
+into a Magic .mag. Each step is a class or module of its own; the placer and the router are
+objects handed to one driver:
 
 | step | code | what it does |
 |---|---|---|
 | 1 read | `src/stick/` | parses the stick source and folds wide columns into fingers; any fault stops with `file:line: reason` |
-| 2 place | `src/place/` | lays the devices on the sky130_fd_sc_hd row template: rails, wells, one diffusion strip per row with shared nodes, poly columns with a gate contact at y 1.19, diffusion contacts where a node is used elsewhere; lays out the routing grid |
-| 3 route | `src/route/` | connects every net on li1 and met1: a grid pass tries straight trunks; what it cannot connect goes to a Lee maze (Dijkstra on a Boost Graph of the free grid); failed nets are ripped up and retried first, a fixed number of times; signal pins get labels where an L1M1 via can land |
+| 2 place | `src/place/` | lays the devices on the sky130_fd_sc_hd row template for one *plan* (below): rails, wells, one diffusion strip per row with shared nodes, poly columns, gate and diffusion contacts, each item along the row as far left as the rules let it; lays out the routing grid |
+| 3 route | `src/route/` | connects every net on li1 and met1: a grid pass tries straight trunks; what it cannot connect goes to a Lee maze (Dijkstra on a Boost Graph of the free grid), whose path is checked like a grid pattern (no notch); a rail net's terminals (a gate tied to a rail, a pMOS diffusion on VGND) are joined to their rail; a routed cell that fails the own check (step 4) is ripped up and retried like an unroutable net; signal pins get labels where an L1M1 via can land |
+| drive | `src/drive/` | searches the placer's choices for the narrowest cell that routes with its signal pins on li1 alone |
 | 4 check | `src/check/` | width, spacing and area with Boost Polygon, contact enclosures, and the rules the sign-off decks miss here (poly.7 on scpmoshvt, poly.8, licon.11a, licon.14), the cell-edge keep-outs, and poly.4 (field poly to diffusion, projection metric) although Magic checks it too |
 | 5 write | `src/writer/` | writes .mag text (scnmos/scpmoshvt, FIXED_BBOX, LEF properties, ports, MASKHINTS) through a temporary file |
 
@@ -26,12 +28,13 @@ dev  1   nfet_01v8      0.65  0.15  B     kn    VGND
 
 - A column is one poly line: its n and p devices share the gate net and L.
 - Neighbouring columns share a diffusion node when `right` of one equals `left` of the next;
-  otherwise the placer breaks the diffusion (difftap.3) at the cost of four slots.
+  otherwise the placer breaks the diffusion (difftap.3: two contacts 0.52 apart).
+- There is no `gap` line (it is refused): the placer and the driver find routing room.
 - A node gets a contact when its net is a rail or appears anywhere else; an inner series node
   (net used only there) gets none.
 - W is at least 0.42 (narrower devices extract as special_ devices); a wider W than the row
-  takes is folded (below). The reader takes L from 0.15 to 4.0 (the placer, until it spaces
-  slots by L, still stops above 0.23). pfet_01v8_hvt lengths the combined models get wrong are
+  takes is folded (below). L runs from 0.15 to 4.0: the placer keeps every contact licon.11a
+  from a gate of any length. pfet_01v8_hvt lengths the combined models get wrong are
   refused: below W 0.5 per finger L must be at most 0.32 or at least 0.55, and L 0.48 to 0.50
   is refused at any W (../shared/notes/sky130-cell-rules.md section 4).
 - Gates and diffusions may sit on either rail (a decap's gate, a pMOS on VGND in a GDI gate).
@@ -40,9 +43,8 @@ dev  1   nfet_01v8      0.65  0.15  B     kn    VGND
 - `split <col>` lets that column's n and p devices take two gate nets (without it, differing
   gates are refused): the poly is cut between the rows, the p gate's contact sits one slot left
   of the column at y 1.55 and the n gate's one slot right at 1.19, each on a bar from its own
-  piece. The p diffusion must then stay at most 0.615 wide (licon.14 to that contact), and every
-  other gate contact three slots from the two split contacts (a split column four slots from
-  another). The tie cell uses it: one column, 3 sites.
+  piece. The p diffusion must then stay at most 0.615 wide (licon.14 to that contact). The tie
+  cell uses it: one column, 3 sites.
 
 ### Folding
 
@@ -60,29 +62,63 @@ output sits inside, nf=2 being `VGND -A- Y -A- VGND`. With an even finger count 
 the `left` net; with an odd count the right end is the `right` net. Errors keep naming the
 source `dev` line.
 
+## Placement: positions from the rules
+
+Along the row the placer lays items left to right: the *slots* of boundary 0 (the left end),
+gate 1, the slots of boundary 1, gate 2, ... A slot holds a diffusion contact (n row, p row or
+both), a gate contact on a poly flag or bridge, or nothing (routing room). Each item sits as
+far left as every rule to the items before it allows:
+
+| between | distance (centre to centre) | rule |
+|---|---|---|
+| gate and a slot beside it | half L + 0.135 | licon.11a 0.05 to the 0.17 contact |
+| gate and a slot holding another net's pad | half L + 0.345 | poly.2 to the pad (0.27 wide, licon.8) |
+| two gates | half L + 0.21 + half L; with a pad on either, from the pad's edge | poly.2 |
+| two gates sharing a node of two widths (or heights) | half L + 0.325 + half L | poly.4 0.075 from the inner device's poly, then poly.7 0.25 |
+| two contacts of one row | 0.34 | li.3 between 0.17 li1 |
+| the two contacts of a diffusion break | 0.52 | licon.5a 0.04 each, difftap.3 0.27 |
+| two gate contacts | 0.5 | li.3 between two 0.33 li1 pads (li.5) |
+| cell edge and an end slot / gate | 0.26 / half L + 0.21 (0.385 past an uncontacted end) | half difftap.3, half poly.2 |
+
+so a long gate, a break, two widths in one strip or a flag each take exactly their room. The
+cell is whole sites, its content centred. Where two widths share a node the node is drawn at
+the inner device's extent and the outer device's diffusion steps back poly.4 from the inner
+device's poly.
+
+### The plan and the driver's search
+
+The placer's free choices form a *plan*: per column, its gate contact on the gate, or on a poly
+flag into the slot left or right of it; per boundary between two same-gate columns, one shared
+contact on a bridge (as the kit's maj3_1 does); extra empty slots at any boundary, the cell's
+ends included (inside or outside the end contact); and *straps*: two same-gate columns joined
+by poly over the top of the p row (kit maj3_1 again), with every narrow p device (W <= 0.55)
+sitting low (diffusion top 2.125, contacts on the 1.87 track) to make room for it. The driver
+lists every plan that differs from the plain one (all contacts on their gates) in at most
+`--max-changes` choices (3), sorts them by width and then by the number of changes, and routes
+them in that order, at most `--max-plans` (3000) of them: the first that routes with every
+signal pin on li1 alone is the cell. Only when none does may the pin nets take met1 too (a
+tenth as many plans); the LEF pin then holds both layers, which the LEF gate accepts only with a
+GAPS.md row for that pin. All bounds are counts, so a run is reproducible.
+
 ## Grid
 
-Slots are 0.25 um apart (contact, gate, contact, ...). li1 rows: 0.425 (n contacts), 0.85, 1.19
-(gate contacts), 1.53, 1.87, 2.295 (p contacts); met1 and mcon on 0.85-1.87, which are the
-block router's met1 tracks, so every pin label sits where an L1M1 via lands.
+Grid columns are the items' positions (gates and slots), not a fixed pitch, plus a spare
+column beyond each end where it fits. li1 rows: 0.425 (n contacts), 0.85, 1.19 (gate contacts),
+1.53, 1.87 (low p contacts), 2.295 (p contacts); met1 and mcon on 0.85-1.87, which are the block
+router's met1 tracks, so every pin label sits where an L1M1 via lands.
 
 ## What the library's cells get (yokegen output)
 
 | cell | sites | signal pins | note |
 |---|---|---|---|
-| yokecells__c2_1 | 9 | li1 + met1 | |
-| yokecells__gsrf2_1 | 12 | S, R li1; Q, Q_N li1 + met1 | two breaks (the S and R diffusion inputs each need a strip of their own), one `gap` so ns and nr can cross |
-| yokecells__tie_1 | 3 | li1 | one `split` column (two one-device columns took 4 sites) |
+| yokecells__c2_1 | 8 | A, B li1 + met1 (GAPS.md); Q li1 | core devices 0.42, output 0.65/0.97 |
+| yokecells__gsrf2_1 | 11 | li1 | two breaks (the S and R diffusion inputs each need a strip of their own) |
+| yokecells__tie_1 | 3 | li1 | one `split` column |
 
-A stick that does not route: try the order of the blocks, which end of a series stack faces a
-shared rail, which node sits between two parallel fingers (the input or the output), and a
-one-slot `gap` where two nets must cross. For gsrf2_1 every order with two breaks and no gap
-failed, and none of its 192 two-break orders with one gap of 1-3 slots or two gaps (1+1, most
-2+1) gave li1-only pins: an inverter output at a diffusion break has its contact one slot from
-its gate contact, whose 0.33-wide li1 pad blocks the straight way up at 1.19, so Q and Q_N
-take met1 to cross (as c2_1's inputs do).
-
-What the generator cannot do yet, found while drawing these cells:
-- L above 0.23 um (the slot pitch): a long gate needs its neighbouring contacts one slot further
-  away. The SR latch study tried L 0.3-0.45 GDI devices: they conduct more at -40 C than L
-  0.15-0.23, but that design bumped its outputs (see its cell.yaml), so it was not needed.
+c2_1 does not yet reach the 7 sites and li1-only pins it aims at (GAPS.md): within three
+changes from its plain plan no plan routes A and B on li1 alone. In its 12-transistor form
+one input always has two non-neighbouring columns; a strap joins them, but then the output's
+way to its feedback gate and the inner node x's way to the output inverter cross in the
+0.21-wide contacted pitch, where two li1 verticals never fit side by side. What would help:
+li1 jogs off the grid (the kit's maj3_1 routes its internal node at y 0.74, between grid rows)
+and a second gate-contact row for the narrow core devices.
