@@ -5,8 +5,6 @@ cut while it holds a row.
 
 | cell / area | figure | target | measured | test |
 |---|---|---|---|---|
-| yokecells__c2_1 | signal pin `A` on li1 alone (the kit's pin form) | li1 | li1 + met1: no plan within the generator's search routes A and B on li1 alone (docs/generator.md) | tests/test_lef.py |
-| yokecells__c2_1 | signal pin `B` on li1 alone (the kit's pin form) | li1 | li1 + met1: as A | tests/test_lef.py |
 | yokecells__gsrf2_1 | output transition of `Q` at `tt_025C_1v80` within max_transition (every table point up to max_capacitance) | 1.5 ns | 1.886 ns (fall) at input slew 0.650743 ns, load 2.4 fF: at light loads the output falls in two steps (a first fall, a bump back, then the rest), so its 80-20 % time spans both | tests/test_spec.py::test_output_transition_within_max_transition |
 | yokecells__gsrf2_1 | output transition of `Q_N` at `tt_025C_1v80` within max_transition (every table point up to max_capacitance) | 1.5 ns | 2.274 ns (fall) at input slew 0.650743 ns, load 2.4 fF: at light loads the output falls in two steps (a first fall, a bump back, then the rest), so its 80-20 % time spans both | tests/test_spec.py::test_output_transition_within_max_transition |
 | yokecells__gsrf2_1 | output transition of `Q` at `ss_100C_1v60` within max_transition (every table point up to max_capacitance) | 1.5 ns | 3.154 ns (fall) at input slew 0.650743 ns, load 2.4 fF: at light loads the output falls in two steps (a first fall, a bump back, then the rest), so its 80-20 % time spans both | tests/test_spec.py::test_output_transition_within_max_transition |

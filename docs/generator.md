@@ -109,16 +109,18 @@ router's met1 tracks, so every pin label sits where an L1M1 via lands.
 
 ## What the library's cells get (yokegen output)
 
-| cell | sites | signal pins | note |
+| cell | sites | signal pins | plan the driver found |
 |---|---|---|---|
-| yokecells__c2_1 | 8 | A, B li1 + met1 (GAPS.md); Q li1 | core devices 0.42, output 0.65/0.97 |
-| yokecells__gsrf2_1 | 11 | li1 | two breaks (the S and R diffusion inputs each need a strip of their own) |
-| yokecells__tie_1 | 3 | li1 | one `split` column |
+| yokecells__c2_1 | 9 | li1 | B's two columns joined by a strap, Q's contact on a flag, two slots of room before the output inverter; core devices 0.42, output 0.65/0.97 |
+| yokecells__gsrf2_1 | 11 | li1 | two breaks (the S and R diffusion inputs each need a strip of their own), a bridge, a flag, one slot of room |
+| yokecells__tie_1 | 3 | li1 | one `split` column, the plain plan |
 
-c2_1 does not yet reach the 7 sites and li1-only pins it aims at (GAPS.md): within three
-changes from its plain plan no plan routes A and B on li1 alone. In its 12-transistor form
-one input always has two non-neighbouring columns; a strap joins them, but then the output's
-way to its feedback gate and the inner node x's way to the output inverter cross in the
-0.21-wide contacted pitch, where two li1 verticals never fit side by side. What would help:
-li1 jogs off the grid (the kit's maj3_1 routes its internal node at y 0.74, between grid rows)
-and a second gate-contact row for the narrow core devices.
+c2_1 does not yet reach the 7 sites it aims at (GAPS.md, through its comparison with the kit's
+maj3_1): no plan narrower than 9 sites within five changes routes with its pins on li1 alone
+(with met1 on A and B it fits 8). In the 12-transistor form one input always has two
+non-neighbouring columns; a strap joins them, but then the output's way to its feedback gate,
+the inner node x's way to the output inverter and the split k/kn nodes cross within a few
+0.21-wide contacted pitches, where two li1 verticals never fit side by side and the band between
+the rows holds three li1 tracks. What would help: li1 jogs off the grid (the kit's maj3_1 runs
+its internal node at y 0.74, between our rows), a second gate-contact row for the narrow core
+devices, and a Euclidean corner metric in both the router and the own check.
