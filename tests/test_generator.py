@@ -60,7 +60,23 @@ def test_unit_tests(yokegen):
                  "a gate on VGND is accepted by the reader",
                  "a pfet diffusion on VGND is accepted by the reader",
                  # the placer's own choices
-                 "placer: room outside the left end contact gives empty slots at the cell edge"):
+                 "placer: room outside the left end contact gives empty slots at the cell edge",
+                 # Euclidean corners (Magic drc(full) and the KLayout deck), at the rule and just under
+                 "li.3 corners: 0.125 apart both ways (0.177) passes",
+                 "li.3 corners: 0.12 apart both ways (0.1697) is reported",
+                 "li.3 corners: 0.15 by 0.08 (exactly 0.17) passes",
+                 "li.3 corners: 0.15 by 0.075 is reported",
+                 "poly.2 corners: 0.15 apart both ways passes",
+                 "poly.2 corners: 0.145 apart both ways is reported",
+                 "m1.2 corners: 0.10 apart both ways passes",
+                 "m1.2 corners: 0.095 apart both ways is reported",
+                 "li.3 inside one shape: a 0.1 wide slot is reported",
+                 "router: a corner 0.125 apart both ways keeps li.3, 0.12 does not",
+                 "router: the net's own corner 0.125 apart passes, 0.12 is a notch",
+                 # met1 rows next to the contact rows, and just past them
+                 "grid: met1 rows from 0.51 to 2.21, none nearer the rails",
+                 "grid: a via pad at 0.51 keeps m1.2 from the VGND rail",
+                 "grid: a via pad at 0.49 is reported (m1.2 to the VGND rail)"):
         assert f"PASS {case}" in p.stdout, f"unit case missing or failing: {case}"
 
 
@@ -153,9 +169,11 @@ def mag_rects(text, layer):
 
 def test_unroutable_net_is_named(yokegen, tmp_path):
     """Just past the search's limit: the c2 source without routing room, with the search cut to
-    the plain plan, is refused naming the net that does not route, and leaves nothing behind."""
+    the plain plan and its pins on li1 alone (--max-plans 1 leaves the met1 fallback no plan), is
+    refused naming the net that does not route, and leaves nothing behind."""
     out = tmp_path / "c2.mag"
-    p = subprocess.run([str(yokegen), str(CASES / "needs_room_c2.stick"), "-o", str(out), "--max-changes", "0"],
+    p = subprocess.run([str(yokegen), str(CASES / "needs_room_c2.stick"), "-o", str(out), "--max-changes", "0",
+                        "--max-plans", "1"],
                        text=True, stdout=subprocess.PIPE, stderr=subprocess.PIPE)
     assert p.returncode != 0
     assert re.search(r"net '\w+' cannot be routed", p.stderr), p.stderr
@@ -163,12 +181,24 @@ def test_unroutable_net_is_named(yokegen, tmp_path):
 
 
 def test_placer_finds_routing_room(yokegen, tmp_path):
-    """The same source routes once the placer may add room or move gate contacts itself."""
+    """The same source routes with its pins on li1 once the placer may add room or move gate
+    contacts itself."""
     out = tmp_path / "c2.mag"
     p = run_gen(yokegen, CASES / "needs_room_c2.stick", out)
     assert p.returncode == 0, p.stderr
     tried = int(re.search(r"(\d+) placements tried", p.stdout).group(1))
     assert tried > 1, p.stdout
+    assert "signal pins on li1\n" in p.stdout, p.stdout
+
+
+def test_c2_fits_seven_sites_on_li1(yokegen, tmp_path):
+    """The C-element's 12 devices in the order A A B Q B x come out in 7 sites (3.22 um) with
+    every signal pin on li1 alone: a bridge, a strap and a flag, x crossing on met1 from vias on
+    its own diffusion contacts (the 0.51 and 1.87 rows), corners spaced Euclidean."""
+    out = tmp_path / "t.mag"
+    p = run_gen(yokegen, CASES / "c2_seven_sites.stick", out)
+    assert p.returncode == 0, p.stderr
+    assert "7 sites" in p.stdout and "signal pins on li1\n" in p.stdout, p.stdout
 
 
 def test_long_keeper_generates(yokegen, tmp_path):

@@ -23,7 +23,7 @@ struct Rect {
 };
 
 // Separation of two rectangles measured square-wise (the larger of the x and y gaps); <= 0 means
-// they touch or overlap. Square-wise is at least as strict as the Euclidean corner check.
+// they touch or overlap. Used to find which shape lies at a reported place, not for spacing.
 inline Coord gap(const Rect& a, const Rect& b) {
   Coord dx = std::max({Coord(0), b.x1 - a.x2, a.x1 - b.x2});
   Coord dy = std::max({Coord(0), b.y1 - a.y2, a.y1 - b.y2});
@@ -33,6 +33,16 @@ inline Coord gap(const Rect& a, const Rect& b) {
     return (overlapX && overlapY) ? -1 : 0;
   }
   return std::max(dx, dy);
+}
+// True when a and b keep spacing s: facing edges at least s apart, and two corners that face
+// each other diagonally at least s apart in a straight line (Euclidean), as Magic's drc(full) and
+// the kit's KLayout deck (space(..., euclidian)) measure li.3, poly.2, m1.2 and the rest: corners
+// 0.125 um apart both ways keep li.3 (0.177), 0.12 both ways do not; exactly s passes.
+inline bool spaced(const Rect& a, const Rect& b, Coord s) {
+  const long long dx = std::max({Coord(0), b.x1 - a.x2, a.x1 - b.x2});
+  const long long dy = std::max({Coord(0), b.y1 - a.y2, a.y1 - b.y2});
+  if (dx > 0 && dy > 0) return dx * dx + dy * dy >= (long long)s * s;
+  return std::max(dx, dy) >= s;
 }
 // True when a and b share area or an edge segment of positive length (so they merge into one shape).
 inline bool touches(const Rect& a, const Rect& b) {

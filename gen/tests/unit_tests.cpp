@@ -98,6 +98,49 @@ void spacing() {
   expect(!has(checkLayout(pair(rules::li_3)), "li.3"), "li1 spacing exactly at li.3 passes");
 }
 
+// Two shapes on one layer whose corners face each other diagonally, dx and dy apart.
+Layout corners(Layer l, Coord dx, Coord dy) {
+  Layout L;
+  L.width = 800;
+  L.add(l, {100, 100, 200, 200}, "a");
+  L.add(l, {200 + dx, 200 + dy, 300 + dx, 300 + dy}, "b");
+  return L;
+}
+
+// Corners are measured Euclidean, as Magic's drc(full) and the kit's KLayout deck do (both seen
+// to pass li1 corners 0.125 apart both ways and to flag 0.115): in the own check and in the
+// router's occupancy test alike.
+void euclideanCorners() {
+  expect(!has(checkLayout(corners(Layer::locali, 25, 25)), "li.3"),
+         "li.3 corners: 0.125 apart both ways (0.177) passes");
+  expect(has(checkLayout(corners(Layer::locali, 24, 24)), "li.3"),
+         "li.3 corners: 0.12 apart both ways (0.1697) is reported");
+  expect(!has(checkLayout(corners(Layer::locali, 30, 16)), "li.3"), "li.3 corners: 0.15 by 0.08 (exactly 0.17) passes");
+  expect(has(checkLayout(corners(Layer::locali, 30, 15)), "li.3"), "li.3 corners: 0.15 by 0.075 is reported");
+  expect(!has(checkLayout(corners(Layer::poly, 30, 30)), "poly.2"), "poly.2 corners: 0.15 apart both ways passes");
+  expect(has(checkLayout(corners(Layer::poly, 29, 29)), "poly.2"), "poly.2 corners: 0.145 apart both ways is reported");
+  expect(!has(checkLayout(corners(Layer::metal1, 20, 20)), "m1.2"), "m1.2 corners: 0.10 apart both ways passes");
+  expect(has(checkLayout(corners(Layer::metal1, 19, 19)), "m1.2"), "m1.2 corners: 0.095 apart both ways is reported");
+  // a notch inside one shape stays square-wise: an L whose arms leave a 0.1 x 0.1 bite is reported
+  Layout notch;
+  notch.width = 800;
+  notch.add(Layer::locali, {100, 100, 300, 134}, "a");
+  notch.add(Layer::locali, {100, 134, 134, 300}, "a");
+  notch.add(Layer::locali, {154, 154, 300, 300}, "a");
+  notch.add(Layer::locali, {266, 134, 300, 154}, "a");
+  expect(has(checkLayout(notch), "li.3"), "li.3 inside one shape: a 0.1 wide slot is reported");
+  // the router: a foreign shape with corners 0.125 apart both ways is free, 0.12 is not
+  Layout L;
+  L.width = 800;
+  L.add(Layer::locali, {100, 100, 200, 200}, "a");
+  Occupancy occ(L);
+  expect(occ.free(kLi, {225, 225, 325, 325}, "b") && !occ.free(kLi, {224, 224, 324, 324}, "b"),
+         "router: a corner 0.125 apart both ways keeps li.3, 0.12 does not");
+  // the same net's diagonal neighbour at 0.125 is fine too (no notch: nothing lies between)
+  expect(occ.free(kLi, {225, 225, 325, 325}, "a") && !occ.free(kLi, {224, 224, 324, 324}, "a"),
+         "router: the net's own corner 0.125 apart passes, 0.12 is a notch");
+}
+
 // One transistor, its poly and its two contacts, with the named dimensions set by the caller.
 Layout device(Coord sd, Coord endcap, Coord contactToGate) {
   Layout L;
@@ -296,10 +339,44 @@ void leftEndRoom() {
          "placer: room outside the left end contact gives empty slots at the cell edge");
 }
 
+// The placer's grid takes every met1 track where a via pad keeps m1.2 from the met1 rails:
+// 0.51 and 2.21 (so an internal net may land a via on a diffusion contact and others pass it).
+// A via one track lower or higher (0.17, 2.55) is off the grid, and a via pad at 0.49, a hair
+// under the limit, is reported by the own check.
+void viaRows() {
+  Read r = readText(inverter("0.97", "0.65"));
+  Placer P(r.s);
+  Layout L = P.place(P.base());
+  bool low = false, high = false, beyond = false;
+  for (size_t j = 0; j < L.grid.y.size(); ++j) {
+    if (!L.grid.m1Row[j]) continue;
+    low = low || L.grid.y[j] == 102;
+    high = high || L.grid.y[j] == 442;
+    beyond = beyond || L.grid.y[j] < 102 || L.grid.y[j] > 442;
+  }
+  expect(r.ok && low && high && !beyond, "grid: met1 rows from 0.51 to 2.21, none nearer the rails");
+  auto via = [&](Coord y) {
+    Layout v = L;
+    v.shapes.clear();
+    v.add(Layer::metal1, {0, -48, v.width, 48}, "VGND");
+    const Coord x = v.width / 2;
+    v.add(Layer::locali, Rect::centered(x, y, 17, 17), "n");
+    v.add(Layer::viali, Rect::centered(x, y, 17, 17), "n");
+    v.add(Layer::metal1, Rect::centered(x, y, 29, 23), "n");
+    v.add(Layer::metal1, {x - 29, y, x + 29, y + 60}, "n");   // enough met1 for m1.6
+    v.add(Layer::locali, {x - 17, y, x + 17, y + 70}, "n");    // and li1 for li.6
+    return has(checkLayout(v), "m1.2");
+  };
+  expect(!via(102), "grid: a via pad at 0.51 keeps m1.2 from the VGND rail");
+  expect(via(98), "grid: a via pad at 0.49 is reported (m1.2 to the VGND rail)");
+}
+
 int main() {
   leeAroundObstacle();
   unroutable();
   spacing();
+  euclideanCorners();
+  viaRows();
   customRules();
   fieldPoly();
   folding();

@@ -45,13 +45,48 @@ void width(std::vector<Violation>& v, const std::string& rule, const PS& ps, Coo
   bad -= open;
   report(v, rule, bad);
 }
-// Spacing and notches: whatever a closing by a square of the rule spacing fills is too close.
+// Spacing and notches. Inside one shape, whatever a closing by a square of the rule spacing fills
+// is a notch (square-wise, never looser than the sign-off decks). Between two shapes the decks
+// measure Euclidean (Magic's drc(full), KLayout's space(..., euclidian)): facing edges at least s
+// apart, and corners that face each other diagonally at least s apart in a straight line.
 void spacing(std::vector<Violation>& v, const std::string& rule, const PS& ps, Coord s) {
-  PS close = ps;
-  close.bloat2(s - 1, s - 1, s - 1, s - 1);
-  close.shrink2(s - 1, s - 1, s - 1, s - 1);
-  close -= ps;
-  report(v, rule, close);
+  std::vector<bp::polygon_90_with_holes_data<Coord>> polys;
+  ps.get(polys);
+  std::vector<std::vector<BR>> parts(polys.size());
+  std::vector<BR> boxes(polys.size());
+  for (size_t i = 0; i < polys.size(); ++i) {
+    PS one;
+    one.insert(polys[i]);
+    one.get_rectangles(parts[i]);
+    bp::extents(boxes[i], polys[i]);
+    PS close = one;
+    close.bloat2(s - 1, s - 1, s - 1, s - 1);
+    close.shrink2(s - 1, s - 1, s - 1, s - 1);
+    close -= one;
+    report(v, rule, close);
+  }
+  const long long s2 = 2LL * s;   // doubled coordinates
+  auto apart = [](const BR& a, const BR& b, bool x) -> long long {
+    return x ? std::max({0, bp::xl(b) - bp::xh(a), bp::xl(a) - bp::xh(b)})
+             : std::max({0, bp::yl(b) - bp::yh(a), bp::yl(a) - bp::yh(b)});
+  };
+  for (size_t i = 0; i < polys.size(); ++i)
+    for (size_t j = i + 1; j < polys.size(); ++j) {
+      if (std::max(apart(boxes[i], boxes[j], true), apart(boxes[i], boxes[j], false)) >= s2) continue;
+      for (const auto& a : parts[i])
+        for (const auto& b : parts[j]) {
+          const long long dx = apart(a, b, true), dy = apart(a, b, false);
+          const bool close = dx > 0 && dy > 0 ? dx * dx + dy * dy < s2 * s2 : std::max(dx, dy) < s2;
+          if (!close) continue;
+          // the region between the two pieces
+          const Coord x1 = std::min(bp::xh(a), bp::xh(b)), x2 = std::max(bp::xl(a), bp::xl(b));
+          const Coord y1 = std::min(bp::yh(a), bp::yh(b)), y2 = std::max(bp::yl(a), bp::yl(b));
+          PS bad;
+          bad.insert(BR(std::min(x1, x2), std::min(y1, y2), std::max(std::max(x1, x2), std::min(x1, x2) + 1),
+                        std::max(std::max(y1, y2), std::min(y1, y2) + 1)));
+          report(v, rule, bad);
+        }
+    }
 }
 void area(std::vector<Violation>& v, const std::string& rule, const PS& ps, long long minArea) {
   std::vector<bp::polygon_90_with_holes_data<Coord>> polys;

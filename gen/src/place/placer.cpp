@@ -28,6 +28,12 @@ constexpr Coord kMixedWidth = poly_4 + poly_7;                 // wider diffusio
 
 bool isRail(const std::string& n) { return n == "VPWR" || n == "VGND"; }
 
+// The block router's met1 tracks (sky130_fd_sc_hd tracks.info: offset 0.17, pitch 0.34), the
+// met1 rails' half-height (0.24, the kit's row template) and a via pad's half-height (m1.4).
+constexpr Coord kM1TrackOffset = 34, kM1TrackPitch = 68;
+constexpr Coord kRailM1Half = 48;
+constexpr Coord kViaPadHalfY = licon_1 / 2 + m1_4;
+
 }  // namespace
 
 // Items along the row, left to right: the slots of boundary 0, gate 1, the slots of boundary 1,
@@ -340,8 +346,23 @@ Layout Placer::place(const Plan& plan) const {
   if (!xs.empty() && xs.back() + kRoomPitch <= L.width - spareKeep) xs.push_back(xs.back() + kRoomPitch);
   L.grid.x = xs;
   auto slotOf = [&](Coord x) { return int(std::find(xs.begin(), xs.end(), x) - xs.begin()); };
-  L.grid.y = {kNContactY, 170, kPolyContactY, 306, 374, kPContactY};
-  L.grid.m1Row = {false, true, true, true, true, false};
+  // li1 rows: the n contact row, every met1 track of the block router (0.17 + 0.34 k) where a
+  // via pad keeps m1.2 from the met1 rails (0.51 to 2.21; an internal net may land a via right
+  // on a diffusion contact there, so a net can pass under or over it), the p contact row.
+  L.grid.y = {kNContactY};
+  L.grid.m1Row = {false};
+  for (Coord y = kM1TrackOffset; y <= kRowHeight; y += kM1TrackPitch)
+    if (y - kViaPadHalfY - m1_2 >= kRailM1Half && y + kViaPadHalfY + m1_2 <= kRowHeight - kRailM1Half)
+      L.grid.y.push_back(y), L.grid.m1Row.push_back(true);
+  L.grid.y.push_back(kPContactY);
+  L.grid.m1Row.push_back(false);
+  // the grid row nearest y: a terminal's node (a low p contact's is the 1.87 track, which its li1 covers)
+  auto rowOf = [&](Coord y) {
+    int best = 0;
+    for (int r = 1; r < (int)L.grid.y.size(); ++r)
+      if (std::abs(L.grid.y[r] - y) < std::abs(L.grid.y[best] - y)) best = r;
+    return best;
+  };
 
   // 2. Rails, rail mcons, wells.
   L.add(Layer::locali, {0, -17, L.width, 17}, "VGND");
@@ -379,7 +400,7 @@ Layout Placer::place(const Plan& plan) const {
       // a p node beside a low device takes its contact on the low row
       const bool lowNode = t == 1 && (g.low[b] || g.low[b + 1]);
       const Coord cy = lowNode ? kLowPContactY : contY[t];
-      const int crow = t == 0 ? 0 : lowNode ? 4 : 5;
+      const int crow = rowOf(cy);
       auto contact = [&](const std::string& net, Coord cx) {
         L.add(contL[t], Rect::centered(cx, cy, 17, 17), net);
         Rect li = Rect::centered(cx, cy, 17, 17 + li_5);
@@ -447,11 +468,11 @@ Layout Placer::place(const Plan& plan) const {
       L.add(Layer::poly, {x1, pTop - bar, x2, kPDiffTop + poly_8}, pd->gate);
       L.add(Layer::poly, {xl, pTop - bar, gx(c), pTop}, pd->gate);
       L.add(Layer::poly, {xl - kPadHalfX, kSplitPPadY - kPadHalfY, xl + kPadHalfX, pTop}, pd->gate);
-      gateContact(pd->gate, xl, kSplitPPadY, 3);
+      gateContact(pd->gate, xl, kSplitPPadY, rowOf(kSplitPPadY));
       L.add(Layer::poly, {x1, kNDiffBottom - poly_8, x2, nBot + bar}, nd->gate);
       L.add(Layer::poly, {gx(c), nBot, xr, nBot + bar}, nd->gate);
       L.add(Layer::poly, {xr - kPadHalfX, nBot, xr + kPadHalfX, kSplitNPadY + kPadHalfY}, nd->gate);
-      gateContact(nd->gate, xr, kSplitNPadY, 2);
+      gateContact(nd->gate, xr, kSplitNPadY, rowOf(kPolyContactY));
       continue;
     }
     const Device* d = nd ? nd : pd;
@@ -470,7 +491,7 @@ Layout Placer::place(const Plan& plan) const {
     for (int c : it.padOwners) lo = std::min(lo, gx(c) - lh(c)), hi = std::max(hi, gx(c) + rh(c));
     // the pad, and the bar from the gate(s) to it
     L.add(Layer::poly, {lo, padLo, hi, padHi}, it.pad);
-    gateContact(it.pad, it.x, kPolyContactY, 2);
+    gateContact(it.pad, it.x, kPolyContactY, rowOf(kPolyContactY));
   }
 
   // 5. Ports: signal inputs, then VGND VNB VPB VPWR, then outputs (the kit's pin order).

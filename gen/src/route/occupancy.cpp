@@ -45,15 +45,15 @@ bool Occupancy::free(int layer, const Rect& r, const std::string& net, bool same
       // ct.2 holds between any two cuts; the same cut drawn twice is one cut.
       bool same = q.x1 == r.x1 && q.y1 == r.y1 && q.x2 == r.x2 && q.y2 == r.y2;
       if (same && n == net) continue;
-      if (gap(r, q) < s) return false;
+      if (!spaced(r, q, s)) return false;
       continue;
     }
     if (n != net) {
-      if (gap(r, q) < s) return false;
+      if (!spaced(r, q, s)) return false;
       continue;
     }
     if (!sameNet) continue;
-    if (touches(r, q) || gap(r, q) >= s) continue;
+    if (touches(r, q) || spaced(r, q, s)) continue;
     // Same net, close but apart: only fine when other shapes of the net fill the space between.
     bool ox = r.x1 < q.x2 && q.x1 < r.x2, oy = r.y1 < q.y2 && q.y1 < r.y2;
     if (!ox && !oy) return false;

@@ -10,7 +10,7 @@ objects handed to one driver:
 | 2 place | `src/place/` | lays the devices on the sky130_fd_sc_hd row template for one *plan* (below): rails, wells, one diffusion strip per row with shared nodes, poly columns, gate and diffusion contacts, each item along the row as far left as the rules let it; lays out the routing grid |
 | 3 route | `src/route/` | connects every net on li1 and met1: a grid pass tries straight trunks; what it cannot connect goes to a Lee maze (Dijkstra on a Boost Graph of the free grid), whose path is checked like a grid pattern (no notch); a rail net's terminals (a gate tied to a rail, a pMOS diffusion on VGND) are joined to their rail; a routed cell that fails the own check (step 4) is ripped up and retried like an unroutable net; signal pins get labels where an L1M1 via can land |
 | drive | `src/drive/` | searches the placer's choices for the narrowest cell that routes with its signal pins on li1 alone |
-| 4 check | `src/check/` | width, spacing and area with Boost Polygon, contact enclosures, and the rules the sign-off decks miss here (poly.7 on scpmoshvt, poly.8, licon.11a, licon.14), the cell-edge keep-outs, and poly.4 (field poly to diffusion, projection metric) although Magic checks it too |
+| 4 check | `src/check/` | width, spacing (corners Euclidean, below) and area with Boost Polygon, contact enclosures, and the rules the sign-off decks miss here (poly.7 on scpmoshvt, poly.8, licon.11a, licon.14), the cell-edge keep-outs, and poly.4 (field poly to diffusion, projection metric) although Magic checks it too |
 | 5 write | `src/writer/` | writes .mag text (scnmos/scpmoshvt, FIXED_BBOX, LEF properties, ports, MASKHINTS) through a temporary file |
 
 A failure at any step exits non-zero and leaves no .mag behind.
@@ -103,22 +103,53 @@ GAPS.md row for that pin. All bounds are counts, so a run is reproducible.
 ## Grid
 
 Grid columns are the items' positions (gates and slots), not a fixed pitch, plus a spare
-column beyond each end where it fits. li1 rows: 0.425 (n contacts), 0.85, 1.19 (gate contacts),
-1.53, 1.87 (low p contacts), 2.295 (p contacts); met1 and mcon on 0.85-1.87, which are the block
-router's met1 tracks, so every pin label sits where an L1M1 via lands.
+column beyond each end where it fits. li1 rows: 0.425 (n contacts), then every met1 track of the
+block router (0.17 + 0.34 k) whose via pad (0.23 high, m1.4) keeps m1.2 0.14 from the met1
+rails: 0.51, 0.85, 1.19 (gate contacts), 1.53, 1.87 (low p contacts), 2.21; then 2.295 (p
+contacts). met1 and mcon may be used on all those tracks, so every pin label sits where an L1M1
+via lands. The rows at 0.51 and 2.21 overlap the li1 of the n and p contacts: an internal net
+may drop a via right on its diffusion contact and cross the cell on met1, leaving the li1 rows
+above and below free for others (the c2 cell's x does; 0.49 would be m1.2 from the rail,
+a unit case).
+
+### Spacing: corners are Euclidean
+
+Two shapes whose corners face each other diagonally keep a spacing rule when the straight
+distance between the corners is at least the rule (dx² + dy² >= s², exactly s passing), as
+Magic's drc(full) measures (seen: li1 corners 0.125 apart both ways pass, 0.115 fail; 0.15 by
+0.08 passes) and the kit's KLayout deck writes (`space(..., euclidian)`). The router's
+occupancy test (`spaced()` in `src/geom.hpp`) and the own check (`spacing()` in
+`src/check/drc.cpp`: between separate shapes, over every pair of their rectangles) both use it.
+A notch inside one shape is still found by a square closing, which is never looser. Unit cases
+hold li.3, poly.2 and m1.2 corners at the rule and one grid step under.
 
 ## What the library's cells get (yokegen output)
 
-| cell | sites | signal pins | note |
-|---|---|---|---|
-| yokecells__c2_1 | 8 | A, B li1 + met1 (GAPS.md); Q li1 | core devices 0.42, output 0.65/0.97 |
-| yokecells__gsrf2_1 | 11 | li1 | two breaks (the S and R diffusion inputs each need a strip of their own) |
-| yokecells__tie_1 | 3 | li1 | one `split` column |
+| cell | sites | signal pins | plan | note |
+|---|---|---|---|---|
+| yokecells__c2_1 | 7 | li1 | flag-right 6, bridge 1, strap 3/5 | core devices 0.42, output 0.65/0.97; x crosses on met1 from vias on its own diffusion contacts |
+| yokecells__gsrf2_1 | 10 | li1 | flag-right 6, bridge 1, bridge 4 | two breaks (the S and R diffusion inputs each need a strip of their own) |
+| yokecells__tie_1 | 3 | li1 | plain | one `split` column |
 
-c2_1 does not yet reach the 7 sites and li1-only pins it aims at (GAPS.md): within three
-changes from its plain plan no plan routes A and B on li1 alone. In its 12-transistor form
-one input always has two non-neighbouring columns; a strap joins them, but then the output's
-way to its feedback gate and the inner node x's way to the output inverter cross in the
-0.21-wide contacted pitch, where two li1 verticals never fit side by side. What would help:
-li1 jogs off the grid (the kit's maj3_1 routes its internal node at y 0.74, between grid rows)
-and a second gate-contact row for the narrow core devices.
+c2_1's narrowest row is 3.035 um (six gates, six contacted boundaries, the 0.475 poly.4 +
+poly.7 step to the output inverter), so its 7 sites (3.22) leave 0.185 um: less than a flag
+into a slot beside another net's gate (0.21) or a room slot at a contacted boundary (0.25).
+What decides it is the Euler order of the stick:
+
+- li1 alone cannot connect the cell in any Euler order of its devices. The inverter sits at an
+  end (Q has one device), and x joins its n and p contacts in one column, a cut from rail to
+  rail: either k (and kn) must cross it, because k's second contact lies beyond x, or Q's way
+  to its feedback gate must. So one internal net takes met1.
+- In the order A A B Q B x (k -A- VPWR -A- m -B- x -Q- k -B- VPWR -x- Q) the two A gates meet
+  at VPWR, so one contact bridges them over the rail contact; the B gates are two columns apart,
+  so a strap joins them and B needs one contact; Q's gate lies right of x, on Q's side. Only x
+  crosses, on met1: vias on its n contact (0.51) and its low p contact (1.87), and to the
+  inverter's gate contact; kn and k run on li1 past x's contacts on the 0.85 and 1.53 rows.
+- The earlier order B A Q B A x needs its two inputs and Q's pad to meet at the Q gate between
+  two 0.42-pitch neighbours; within the search it routes at 8 sites at best (x and k on met1).
+
+What would help further (not needed by these cells): gate-contact heights as a plan choice per
+column (two pads on neighbouring gates at the 0.42 pitch need about 0.47 between their centres
+in height, Euclidean poly.2 0.21 with 0.15 across), li1 rows between the met1 tracks (the kit's
+maj3_1 runs an internal node at y 0.74), and li1 pads shaped per need (li.5 on one pair of sides
+only where a neighbour is near).
