@@ -199,6 +199,14 @@ Placer::Geometry Placer::geometry(const Plan& plan) const {
   g.slotItems.assign(n + 1, {});
   for (auto& r : g.contactIdx)
     for (auto& v : r) v.assign(n + 1, -1);
+  auto addGate = [&](int c) {   // gate column c follows the slots of boundary c-1
+    if (c > n) return;
+    g.gateItem[c] = g.items.size();
+    Geometry::Item gi;
+    gi.gate = true, gi.col = c;
+    if (onPad[c]) gi.pad = gateNet(c), gi.padOwners = {c};
+    g.items.push_back(gi);
+  };
   for (int b = 0; b <= n; ++b) {
     bool brk = false, need = !pads[b].empty();
     for (int t = 0; t < 2; ++t) {
@@ -209,13 +217,7 @@ Placer::Geometry Placer::geometry(const Plan& plan) const {
     }
     int k = (brk ? 2 : need ? 1 : 0) + plan.room[b];
     if (k == 0 && !((b == 0 && plan.edge[0]) || (b == n && plan.edge[1]))) {
-      if (b < n) {
-        g.gateItem[b + 1] = g.items.size();
-        Geometry::Item gi;
-        gi.gate = true, gi.col = b + 1;
-        if (onPad[b + 1]) gi.pad = gateNet(b + 1), gi.padOwners = {b + 1};
-        g.items.push_back(gi);
-      }
+      addGate(b + 1);
       continue;
     }
     // room at a cell end lies inside the end contact, `edge` room outside it (where a net can
@@ -246,13 +248,7 @@ Placer::Geometry Placer::geometry(const Plan& plan) const {
       g.slotItems[b].push_back(g.items.size());
       g.items.push_back(sl);
     }
-    if (b < n) {
-      g.gateItem[b + 1] = g.items.size();
-      Geometry::Item gi;
-      gi.gate = true, gi.col = b + 1;
-      if (onPad[b + 1]) gi.pad = gateNet(b + 1), gi.padOwners = {b + 1};
-      g.items.push_back(gi);
-    }
+    addGate(b + 1);
   }
 
   // 3. Positions: each item as far left as every rule to the items before it allows.
