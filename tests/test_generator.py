@@ -230,6 +230,19 @@ def test_width_step_generates(yokegen, tmp_path):
     assert sorted(r[3] - r[1] for r in mag_rects(out.read_text(), "scpmoshvt")) == [84, 194]
 
 
+def test_series_stack_is_one_run(yokegen, tmp_path):
+    """Five stacked L 0.2 devices on one gate net: one run of columns 0.41 apart (poly.2 across
+    the contact-free nodes), one gate contact for the whole stack on a poly bar, and the cell
+    passes the own check (poly.4 included)."""
+    out = tmp_path / "t.mag"
+    p = run_gen(yokegen, CASES / "stack_keeper.stick", out)
+    assert p.returncode == 0, p.stderr
+    text = out.read_text()
+    assert len(mag_rects(text, "polycont")) == 2, mag_rects(text, "polycont")
+    gates = sorted(r[0] for r in mag_rects(text, "scpmoshvt") if r[2] - r[0] == 40)
+    assert [b - a for a, b in zip(gates, gates[1:])] == [82] * 4, gates
+
+
 @pytest.mark.parametrize("case", ["decap_rails.stick", "gdi_and.stick", "split_beside.stick"])
 def test_rails_and_neighbours_generate(yokegen, tmp_path, case):
     """Gates tied to a rail (decap), a pMOS diffusion on VGND (GDI AND) and a split column beside

@@ -1,6 +1,7 @@
 #include "drive/driver.hpp"
 
 #include <algorithm>
+#include <cstdlib>
 #include <functional>
 #include <tuple>
 #include <vector>
@@ -16,7 +17,10 @@ struct Change {
   int to = 0;   // strap: the right column; edge: how many slots
 };
 
-bool compatible(const Change& a, const Change& b) {
+bool compatible(const Placer& P, const Change& a, const Change& b) {
+  // bars over contact-free nodes chain into one run
+  if (a.kind == Change::Bridge && b.kind == Change::Bridge && std::abs(a.at - b.at) == 1 && P.bare(a.at) && P.bare(b.at))
+    return true;
   auto cols = [](const Change& c) -> std::pair<int, int> {
     if (c.kind == Change::FlagLeft || c.kind == Change::FlagRight) return {c.at, c.at};
     if (c.kind == Change::Bridge) return {c.at, c.at + 1};
@@ -42,7 +46,7 @@ Plan withChanges(Plan p, const std::vector<Change>& changes) {
   for (const auto& c : changes) switch (c.kind) {
       case Change::FlagLeft: p.contact[c.at] = Plan::Left; break;
       case Change::FlagRight: p.contact[c.at] = Plan::Right; break;
-      case Change::Bridge: p.bridge[c.at] = true; break;
+      case Change::Bridge: p.bridge[c.at] = !p.bridge[c.at]; break;   // a stack's bar is on already
       case Change::Room: p.room[c.at] += 1; break;
       case Change::Room2: p.room[c.at] += 2; break;
       case Change::Strap: p.strap[c.at] = c.to; break;
@@ -90,7 +94,7 @@ DriveResult Driver::run() const {
     if ((int)pick.size() == maxChanges_) return;
     for (size_t i = from; i < all.size(); ++i) {
       bool ok = true;
-      for (const auto& c : pick) ok = ok && compatible(c, all[i]);
+      for (const auto& c : pick) ok = ok && compatible(placer_, c, all[i]);
       if (!ok) continue;
       pick.push_back(all[i]);
       grow(i + 1);

@@ -58,6 +58,7 @@ struct Placer::Geometry {
 };
 
 Placer::Placer(const Stick& s) : s_(s), n_(s.columns()) {
+  countUses();
   for (const auto& d : s.devices) {
     Coord l = units(d.l);
     if (l > units(4.0))
@@ -82,10 +83,47 @@ Placer::Placer(const Stick& s) : s_(s), n_(s.columns()) {
   }
 }
 
+// How often each net appears (diffusion nodes, gates, pins): a node used nowhere else is an
+// inner series node and gets no contact.
+void Placer::countUses() {
+  const DevType types[2] = {DevType::nfet, DevType::pfet};
+  auto dev = [&](int c, int t) -> const Device* { return c >= 1 && c <= n_ ? s_.at(c, types[t]) : nullptr; };
+  for (int t = 0; t < 2; ++t)
+    for (int b = 0; b <= n_; ++b) {
+      const Device *l = dev(b, t), *r = dev(b + 1, t);
+      if (l && r && l->right == r->left) uses_[l->right]++;
+      else {
+        if (l) uses_[l->right]++;
+        if (r) uses_[r->left]++;
+      }
+    }
+  for (int c = 1; c <= n_; ++c) {
+    uses_[(dev(c, 0) ? dev(c, 0) : dev(c, 1))->gate]++;
+    if (s_.isSplit(c)) uses_[dev(c, 1)->gate]++;
+  }
+  for (const auto& p : s_.pins) uses_[p.name]++;
+}
+
+bool Placer::contacted_(const std::string& net) const {
+  auto u = uses_.find(net);
+  return isRail(net) || (u != uses_.end() && u->second >= 2);
+}
+
+bool Placer::bare(int b) const {
+  if (b < 1 || b >= n_) return false;
+  for (DevType t : {DevType::nfet, DevType::pfet}) {
+    const Device *l = s_.at(b, t), *r = s_.at(b + 1, t);
+    if ((l && contacted_(l->right)) || (r && contacted_(r->left)) || (l && r && l->right != r->left)) return false;
+  }
+  return true;
+}
+
 Plan Placer::base() const {
   Plan p;
   p.contact.assign(n_ + 1, Plan::On);
   p.bridge.assign(n_ + 1, false);
+  // a series stack of one gate net is drawn as one run: bars over its contact-free nodes
+  for (int b = 1; b < n_; ++b) p.bridge[b] = bridgeable(b) && bare(b);
   p.room.assign(n_ + 1, 0);
   p.strap.assign(n_ + 1, 0);
   p.edge[0] = p.edge[1] = 0;
@@ -119,24 +157,7 @@ Placer::Geometry Placer::geometry(const Plan& plan) const {
   auto lh = [&](int c) { return units((dev(c, 0) ? dev(c, 0) : dev(c, 1))->l) / 2; };
   auto rh = [&](int c) { Coord l = units((dev(c, 0) ? dev(c, 0) : dev(c, 1))->l); return l - l / 2; };
 
-  // How often each net appears (diffusion nodes, gates, pins): a node used nowhere else is an
-  // inner series node and gets no contact.
-  std::map<std::string, int> uses;
-  for (int t = 0; t < 2; ++t)
-    for (int b = 0; b <= n; ++b) {
-      const Device *l = dev(b, t), *r = dev(b + 1, t);
-      if (l && r && l->right == r->left) uses[l->right]++;
-      else {
-        if (l) uses[l->right]++;
-        if (r) uses[r->left]++;
-      }
-    }
-  for (int c = 1; c <= n; ++c) {
-    uses[gateNet(c)]++;
-    if (s_.isSplit(c)) uses[dev(c, 1)->gate]++;
-  }
-  for (const auto& p : s_.pins) uses[p.name]++;
-  auto contacted = [&](const std::string& net) { return isRail(net) || uses[net] >= 2; };
+  auto contacted = [&](const std::string& net) { return contacted_(net); };
 
   Geometry g;
   g.low.assign(n + 2, false);
@@ -181,10 +202,16 @@ Placer::Geometry Placer::geometry(const Plan& plan) const {
       pads[c].push_back({dev(c, 0)->gate, {c}, kSplitNPadY, 0});
       continue;
     }
-    if (c > 1 && plan.bridge[c - 1]) continue;   // drawn with the column on its left
+    if (c < n && plan.bridge[c] && !bridgeable(c)) throw PlanError("bridge across columns of different gates");
+    // A bridge over a node with no contact is a poly bar at the pad's height: the run of columns
+    // it joins keeps its first column's contact. Over a contacted node the bridge takes a slot.
+    const bool slotBridge = c < n && plan.bridge[c] && (!bare(c) || plan.room[c]);
+    if (c > 1 && plan.bridge[c - 1]) {   // drawn with the column on its left
+      if (slotBridge) throw PlanError("a bridge over a contact inside a run of bridges");
+      continue;
+    }
     if (strapEnd[c]) continue;                    // reached through the strap
-    if (c < n && plan.bridge[c]) {
-      if (!bridgeable(c)) throw PlanError("bridge across columns of different gates");
+    if (slotBridge) {
       pads[c].push_back({gateNet(c), {c, c + 1}, kPolyContactY, 2});
       continue;
     }
@@ -264,9 +291,11 @@ Placer::Geometry Placer::geometry(const Plan& plan) const {
     if (a.gate && b.gate) {
       if (b.col == a.col + 1) {
         d = std::max(d, rh(a.col) + poly_2 + lh(b.col));
-        // a gate contact on the gate widens its poly to the pad: poly.2 to the neighbour
-        if (!a.pad.empty()) d = std::max(d, std::max(kPadHalfX, rh(a.col)) + poly_2 + lh(b.col));
-        if (!b.pad.empty()) d = std::max(d, rh(a.col) + poly_2 + std::max(kPadHalfX, lh(b.col)));
+        // a gate contact on the gate widens its poly to the pad: poly.2 to the neighbour (not
+        // across a bar, which makes the two one shape)
+        const bool bar = plan.bridge[a.col] && bare(a.col) && !plan.room[a.col];
+        if (!a.pad.empty() && !bar) d = std::max(d, std::max(kPadHalfX, rh(a.col)) + poly_2 + lh(b.col));
+        if (!b.pad.empty() && !bar) d = std::max(d, rh(a.col) + poly_2 + std::max(kPadHalfX, lh(b.col)));
         for (int t = 0; t < 2; ++t) {
           const Device *l = dev(a.col, t), *r = dev(b.col, t);
           if (l && r && l->right == r->left && yOf(a.col, l) != yOf(b.col, r))
@@ -481,6 +510,9 @@ Layout Placer::place(const Plan& plan) const {
       L.add(Layer::poly, {x1, kStrapY1, gx(e) + rh(e), kStrapY2}, d->gate);
     }
   }
+  for (int b = 1; b < n; ++b)
+    if (plan.bridge[b] && bare(b) && !plan.room[b])
+      L.add(Layer::poly, {gx(b) - lh(b), padLo, gx(b + 1) + rh(b + 1), padHi}, dev(b, 0) ? dev(b, 0)->gate : dev(b, 1)->gate);
   for (const auto& it : g.items) {
     if (it.pad.empty() || s_.isSplit(it.padOwners.front())) continue;
     Coord lo = it.x - kPadHalfX, hi = it.x + kPadHalfX;

@@ -6,6 +6,7 @@
 // as far left as the rules let it, so a long gate, a diffusion break, two widths in one strip or
 // a flag each take exactly the room their rules ask for.
 #pragma once
+#include <map>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -59,7 +60,8 @@ class Placer {
 
   explicit Placer(const Stick& s);
   int columns() const { return n_; }
-  // The plan with every gate contact on its gate, no bridge and no extra room.
+  // The plain plan: every gate contact on its gate, no extra room, and a bar across each
+  // contact-free node between two columns of one gate net (a series stack drawn as one run).
   Plan base() const;
   // Cell width in 5 nm units for a plan; throws PlanError when the plan cannot be drawn.
   Coord width(const Plan& p) const;
@@ -70,8 +72,14 @@ class Placer {
   // every p device from a to b narrow enough to sit low.
   bool strappable(int a, int b) const;
   bool isSplit(int c) const { return s_.isSplit(c); }
+  // Boundary b (between two columns) has no contacted node: a bridge there is a poly bar and a
+  // run of bridges may chain through it.
+  bool bare(int b) const;
 
  private:
+  void countUses();
+  bool contacted_(const std::string& net) const;
+  std::map<std::string, int> uses_;
   struct Geometry;
   Geometry geometry(const Plan& p) const;
   const Stick& s_;
