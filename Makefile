@@ -25,7 +25,7 @@ endif
 .DELETE_ON_ERROR:
 
 .PHONY: all kit test clean
-all: kit generator cells views signoff char sim report
+all: kit generator cells views signoff char sim refchar calib report
 
 # Every step needs the kit: say `nokit` and stop when it is missing or unknown.
 kit:
@@ -36,7 +36,7 @@ kit:
 # Each cell's make variables (<cell>_LAYOUT, _SCHEMATIC, _KIND, _DEF), checked and derived from
 # its definition; a broken cell.yaml stops here with file:line.
 CELLS_MK := $(BUILD)/cells.mk
-$(CELLS_MK): $(CELL_DEFS) scripts/cell/celldef.py
+$(CELLS_MK): $(CELL_DEFS) $(wildcard refcells/*/cell.yaml refcells/*/*.spice spec/calibration.yaml) scripts/cell/celldef.py
 	@mkdir -p $(BUILD)
 	$(PYTHON) scripts/cell/celldef.py make -o $@
 ifeq ($(filter clean,$(MAKECMDGOALS)),)
@@ -49,6 +49,7 @@ include mk/gen.mk
 -include mk/char.mk
 -include mk/block.mk
 -include mk/sim.mk
+-include mk/ref.mk
 include mk/test.mk
 
 clean:

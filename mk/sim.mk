@@ -45,7 +45,7 @@ report: $(foreach c,$(CELLS),$(BUILD)/reports/$(c).md)
 # (every cell has a procedures.json: empty for a kind without procedures)
 $(BUILD)/reports/%.md: $(BUILD)/sim/%/sim.json $(BUILD)/sim/%/procedures.json \
     $(foreach c,$(CORNERS),lib/yokecells__$(c).lib) $(BUILD)/lib/yokecells.lef $(BUILD)/cells/%/pex/$$*.pex.spice \
-    cells/%/cell.yaml scripts/report/make_report.py $(wildcard scripts/resim/figures.py) | kit
+    cells/%/cell.yaml scripts/report/make_report.py $(wildcard scripts/resim/figures.py) $$(call REF_REPORT_DEPS,$$*) | kit
 	@mkdir -p $(dir $@)
 	$(PYTHON) scripts/report/make_report.py --cell $* --out $@
 report-update: report

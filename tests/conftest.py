@@ -90,7 +90,8 @@ def run_gate(target, cell, result):
 # rest): the order in which pytest-xdist hands out the groups, the costliest first, so the long
 # groups start at once and land on different workers.
 COST_PER_TEST = {"test_resim": 3.7, "test_sim": 5.0, "test_damage_layout": 5.9, "test_drc": 6.5,
-                 "test_procedures": 5.4, "test_block": 4.0, "test_xor": 2.3, "test_report": 1.1}
+                 "test_procedures": 5.4, "test_block": 4.0, "test_xor": 2.3, "test_report": 1.1,
+                 "test_calibration": 2.0}
 
 
 def pytest_collection_modifyitems(config, items):

@@ -177,3 +177,25 @@ def test_new_cell_costs_a_folder(tmp_path):
     old_t = sorted(i.replace(src, "@") for i in ids if src in i)
     new_t = sorted(i.replace(new, "@") for i in ids if new in i)
     assert old_t and new_t == old_t, f"tests for {src} but not {new}: {sorted(set(old_t) - set(new_t))}"
+
+
+REFS = celldef.ref_names(REPO)
+
+
+@pytest.mark.parametrize("ref", REFS)
+def test_reference_definition_derives(ref):
+    """Every reference definition (refcells/) loads as a kit cell (or a wrapper around one) and
+    yields what the characterizer needs; none of them is a library cell."""
+    r = celldef.load_ref(ref, REPO)
+    assert r.kit_cell and r.layout is None and r.schematic is None and ref not in CELLS
+    assert r.stable_states() and (not r.inputs or r.arcs())
+    job = celldef.charjob(r, celldef.read_spec(REPO / "spec" / "yokecells.yaml"))
+    assert job["cell"]["name"] == ref
+
+
+def test_compare_references_are_reference_definitions():
+    for cell in CELLS:
+        c = cell_def(cell)
+        if c.compare:
+            assert c.compare["reference"] in REFS
+            assert c.compare["path"] == REPO / "refcells" / c.compare["reference"] / "cell.yaml"

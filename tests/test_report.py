@@ -10,7 +10,7 @@ import sys
 
 import pytest
 
-from conftest import BUILD, CELLS, CORNERS, REPO, cell_def, make
+from conftest import BUILD, CELLS, CORNERS, REPO, cell_def, cells_where, make
 
 sys.path.insert(0, str(REPO / "scripts" / "resim"))
 import figures  # noqa: E402
@@ -19,11 +19,21 @@ MAKE_REPORT = REPO / "scripts" / "report" / "make_report.py"
 LEF = BUILD / "lib" / "yokecells.lef"
 LIBS = [REPO / "lib" / f"yokecells__{c}.lib" for c in CORNERS]
 ROW = re.compile(r"^\|\s*`([a-z0-9_]+)`\s*\|\s*([A-Za-z0-9_\-]+)\s*\|\s*([-+0-9.eE]+)\s*\|")
+# a row of the comparison with the reference: figure | unit | this cell | reference | ratio | target | met
+CMP_ROW = re.compile(r"^\|\s*([a-z_]+)\s*\|[^|]*\|\s*([-+0-9.eE]+)\s*\|\s*([-+0-9.eE]+)\s*\|\s*([-+0-9.eE]+)\s*\|"
+                     r"\s*(?:<= ([0-9.eE+-]+)|-)\s*\|\s*(yes|NO \(GAPS.md\)|-)\s*\|$")
 
 
 def figs(text):
     return {(m.group(1), m.group(2)): float(m.group(3))
             for m in (ROW.match(ln) for ln in text.splitlines()) if m}
+
+
+def cmp_rows(text):
+    """{figure: (this cell, reference, ratio, target or None, met text)} of the comparison section."""
+    return {m.group(1): (float(m.group(2)), float(m.group(3)), float(m.group(4)),
+                         None if m.group(5) is None else float(m.group(5)), m.group(6))
+            for m in (CMP_ROW.match(ln) for ln in text.splitlines()) if m}
 
 
 def pex(cell):
@@ -41,6 +51,8 @@ def regenerated(cell):
     make(str(pex(cell).relative_to(REPO)), str(LEF.relative_to(REPO)), str(sim_json(cell).relative_to(REPO)))
     if cell_def(cell).procedures:
         make(f"procedures-{cell}")
+    if cell_def(cell).compare:
+        make("refchar")
     for lib in LIBS:
         assert lib.is_file(), f"{lib} is not committed yet"
     out = BUILD / "report" / cell / f"{cell}.md"
@@ -66,9 +78,15 @@ def test_report_is_regenerated(kit, cell):
     assert set(new) == set(old), f"figures differ: {sorted(set(new) ^ set(old))}; {hint}"
     off = {k: (old[k], new[k]) for k in new if abs(new[k] - old[k]) > max(1e-3 * abs(new[k]), 1e-4)}
     assert not off, f"committed report is stale {off}; {hint}"
+    new_c, old_c = cmp_rows(new_text), cmp_rows(committed)
+    assert set(new_c) == set(old_c), f"comparison rows differ: {sorted(set(new_c) ^ set(old_c))}; {hint}"
+    for k in new_c:
+        a, b = new_c[k], old_c[k]
+        assert a[3:] == b[3:] and all(abs(x - y) <= max(1e-3 * abs(x), 1e-4) for x, y in zip(a[:3], b[:3])), \
+            f"comparison row {k} is stale: {b} -> {a}; {hint}"
     # the stated points, sources, pins, forbidden states, targets and procedures are part of it too
-    strip = [ln for ln in new_text.splitlines() if not ROW.match(ln)]
-    assert strip == [ln for ln in committed.splitlines() if not ROW.match(ln)], hint
+    strip = [ln for ln in new_text.splitlines() if not ROW.match(ln) and not CMP_ROW.match(ln)]
+    assert strip == [ln for ln in committed.splitlines() if not ROW.match(ln) and not CMP_ROW.match(ln)], hint
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -152,3 +170,61 @@ def test_report_bad_input(tmp_path):
     p = subprocess.run([sys.executable, str(MAKE_REPORT), "--celldef", str(d / "cell.yaml"), "--out", str(out)]
                        + others, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     assert p.returncode == 2 and f"{d / 'cell.yaml'}:3" in p.stdout and not out.exists(), p.stdout
+
+
+# A GAPS.md row of a compare target a cell misses:
+# | <cell> | `<figure>` against `<reference>` at `<corner>` ... | <= <target> | <ratio> ... | ... |
+GAP_COMPARE = re.compile(r"^\|\s*(\S+)\s*\|\s*`(\w+)` against `(\w+)` at `(\w+)`[^|]*\|[^|]*\|\s*([0-9.]+)")
+COMPARE_CELLS = cells_where(lambda c: c.compare is not None)
+
+
+def compare_gaps():
+    rows = {}
+    for ln in (REPO / "GAPS.md").read_text().splitlines():
+        m = GAP_COMPARE.match(ln)
+        if m:
+            rows[m.groups()[:4]] = float(m.group(5))
+    return rows
+
+
+@pytest.mark.parametrize("cell", COMPARE_CELLS)
+def test_compare_targets_or_gaps(kit, cell):
+    """Each compare target of the definition (a ratio this cell / the reference, first corner) is
+    met, or GAPS.md has its row with the measured ratio (within 5 %); a row for a met target fails."""
+    c = cell_def(cell)
+    rows = cmp_rows(regenerated(cell))
+    tt = CORNERS[0]
+    gaps = compare_gaps()
+    ref = c.compare["reference"]
+    for key, target in c.compare["targets"].items():
+        fig = key[:-len("_max")]
+        assert fig in rows, f"no comparison row {fig} for target {key}"
+        mine, theirs, ratio, shown, met = rows[fig]
+        assert shown == pytest.approx(target) and ratio == pytest.approx(mine / theirs, rel=2e-3, abs=2e-3)
+        listed = gaps.pop((cell, fig, ref, tt), None)
+        if ratio <= target:
+            assert met == "yes"
+            assert listed is None, f"GAPS.md lists {fig} of {cell} against {ref}, which now meets {target} ({ratio:.3f})"
+        else:
+            assert met.startswith("NO")
+            assert listed is not None, f"{cell}: {fig} ratio {ratio:.3f} against {ref} over {target} and no GAPS.md row"
+            assert abs(listed - ratio) <= 0.05 * ratio, f"GAPS.md gives {listed} for {fig} of {cell}, measured {ratio:.3f}"
+    others = [k for k in gaps if k[0] == cell]
+    assert not others, f"GAPS.md rows for targets {cell} does not have: {others}"
+
+
+def test_compare_gaps_name_known_targets():
+    """Every comparison row of GAPS.md names a cell with that compare target and reference."""
+    for (cell, fig, ref, corner) in compare_gaps():
+        assert cell in COMPARE_CELLS, f"GAPS.md: comparison row for {cell}, which has no compare"
+        c = cell_def(cell)
+        assert ref == c.compare["reference"] and f"{fig}_max" in c.compare["targets"] and corner == CORNERS[0], \
+            f"GAPS.md: {cell} {fig} against {ref} at {corner} is no target of its definition"
+
+
+def test_compare_gap_reader_sees_a_row():
+    row = ("| yokecells__x_1 | `worst_delay` against `kitref__y_1` at `tt_025C_1v80` (ratio) | <= 0.55 | "
+           "0.91: slower | t |")
+    assert GAP_COMPARE.match(row).groups() == ("yokecells__x_1", "worst_delay", "kitref__y_1", "tt_025C_1v80", "0.91")
+    assert CMP_ROW.match("| area | sites | 9 | 8 | 1.125 | <= 0.875 | NO (GAPS.md) |")
+    assert CMP_ROW.match("| leakage | nW | 0.003864 | 0.001 | 3.864 | - | - |")

@@ -32,7 +32,15 @@ DRIVES = {"gate", "diffusion"}
 NAME = re.compile(r"^[A-Z][A-Z0-9_]*$")          # the kit's pin names: upper case
 STATE_NAME = re.compile(r"^I[A-Z0-9_]*$")          # internal state pins: IQ, IQN, ...
 KEYS = {"name", "kind", "description", "drive", "ports", "function", "layout", "schematic",
-        "characterization", "targets", "procedures", "planted"}
+        "characterization", "targets", "procedures", "planted", "compare", "kit_cell", "netlist"}
+# A reference definition (refcells/<name>/cell.yaml) is a kit cell, or a wrapper around one,
+# measured to compare against; it has kit_cell (and netlist for a wrapper) instead of our
+# layout and schematic.
+REF_ONLY = {"kit_cell", "netlist"}
+KIT_CELL = re.compile(r"^[a-z][a-z0-9_]*$")
+# `compare` of a library cell: the reference definition and the targets, each a ratio
+# (this cell / the reference) at the first spec corner and the reference point.
+COMPARE_TARGETS = {"area_max", "worst_delay_max", "energy_max", "leakage_max"}
 # timing_type by which output edges an arc has: both -> combinational; only rise -> preset;
 # only fall -> clear (an asynchronous set/reset of held state, as the kit's dfbbp).
 TIMING_TYPE = {(True, True): "combinational", (True, False): "preset", (False, True): "clear"}
@@ -222,8 +230,16 @@ class Cell:
             self.err(_line(d, "drive"), "drive must be a whole number >= 1")
         if not self.name.endswith(f"_{self.drive}"):
             self.err(_line(d, "name"), f"name '{self.name}' must end in _{self.drive} (its drive)")
-        self.layout = self._file(d, "layout")
-        self.schematic = self._file(d, "schematic")
+        self.kit_cell = d.get("kit_cell")
+        self.wrapper = None
+        if self.kit_cell is None:
+            for k in REF_ONLY:
+                if k in d:
+                    self.err(_line(d, k), f"'{k}' belongs to a reference definition (one with kit_cell)")
+            self.layout = self._file(d, "layout")
+            self.schematic = self._file(d, "schematic")
+        else:
+            self._read_reference(d)
         self._read_ports(self._need(d, "ports", list))
         self._read_function(self._need(d, "function", dict))
         ch = d.get("characterization", LineDict())
@@ -238,6 +254,68 @@ class Cell:
         self.procedures = dict(d.get("procedures", {}) or {})
         self.planted = dict(d.get("planted", {}) or {})
         self.lines = {k: _line(d, k) for k in d}
+        self.compare = None
+        if "compare" in d:
+            self._read_compare(d)
+
+    def _read_reference(self, d):
+        """kit_cell (and netlist, a wrapper subckt named after the definition) of a reference."""
+        for k in ("layout", "schematic", "compare"):
+            if k in d:
+                self.err(_line(d, k), f"a reference definition (kit_cell) has no '{k}'")
+        self.kit_cell = str(self.kit_cell)
+        if not KIT_CELL.match(self.kit_cell):
+            self.err(_line(d, "kit_cell"), f"kit_cell '{self.kit_cell}' must be lower-case letters, digits and _")
+        self.layout = self.schematic = None
+        if "netlist" in d:
+            self.wrapper = self._file(d, "netlist")
+            if not re.search(rf"^\.subckt\s+{re.escape(self.name)}\s", self.wrapper.read_text(), re.M | re.I):
+                self.err(_line(d, "netlist"), f"netlist {self.wrapper.name} has no .subckt {self.name}")
+        elif self.kit_cell != self.name:
+            self.err(_line(d, "kit_cell"), f"kit_cell '{self.kit_cell}' differs from the name '{self.name}': "
+                     "a reference other than the kit cell itself needs a wrapper 'netlist'")
+
+    def _read_compare(self, d):
+        """compare: {reference: <refcells folder>, <target>: ratio, ...}; the reference must be a
+        reference definition of the same kind and the same logic (ports matched by order)."""
+        cmp_ = d["compare"]
+        line = _line(d, "compare")
+        if not isinstance(cmp_, dict):
+            self.err(line, "'compare' must be a mapping {reference, targets...}")
+        for k in cmp_:
+            if k != "reference" and k not in COMPARE_TARGETS:
+                self.err(_line(cmp_, k), f"unknown compare key '{k}' (known: reference, "
+                         f"{', '.join(sorted(COMPARE_TARGETS))})")
+        ref = str(self._need(cmp_, "reference"))
+        targets = {}
+        for k in sorted(COMPARE_TARGETS & set(cmp_)):
+            v = cmp_[k]
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or v <= 0:
+                self.err(_line(cmp_, k), f"compare {k} must be a number > 0 (a ratio: this cell / the reference)")
+            targets[k] = float(v)
+        if not targets:
+            self.err(line, "compare names no target")
+        path = refcells_dir(self.dir.parent.parent) / ref / "cell.yaml"
+        if not path.is_file():
+            self.err(_line(cmp_, "reference"), f"reference '{ref}': no {path}")
+        try:
+            r = load(path)
+        except CellError as e:
+            self.err(_line(cmp_, "reference"), f"reference '{ref}' does not load: {e}")
+        if r.kit_cell is None:
+            self.err(_line(cmp_, "reference"), f"reference '{ref}' is no reference definition (no kit_cell)")
+        if r.kind != self.kind or len(r.inputs) != len(self.inputs) or len(r.outputs) != len(self.outputs) \
+                or len(r.states) != len(self.states):
+            self.err(_line(cmp_, "reference"), f"reference '{ref}' ({r.kind}, {len(r.inputs)} inputs, "
+                     f"{len(r.outputs)} outputs) is not of this cell's kind and size")
+        for ins in self.input_space():
+            for st in itertools.product((0, 1), repeat=len(self.states)):
+                if self.is_forbidden(ins) != r.is_forbidden(ins) or (not self.is_forbidden(ins) and (
+                        self.next_state(ins, st) != r.next_state(ins, st)
+                        or self.outputs_of(ins, st) != r.outputs_of(ins, st))):
+                    self.err(_line(cmp_, "reference"), f"reference '{ref}' differs in logic at inputs "
+                             f"{self._fmt(ins)} state {st} (ports matched by order)")
+        self.compare = {"reference": ref, "path": path, "targets": targets}
 
     def _file(self, d, key):
         f = self._need(d, key, str)
@@ -756,6 +834,47 @@ def cells_dir(repo=REPO):
     return pathlib.Path(repo) / "cells"
 
 
+def refcells_dir(repo=REPO):
+    """Reference definitions (kit cells to compare against; never built as library cells)."""
+    return pathlib.Path(repo) / "refcells"
+
+
+def ref_names(repo=REPO):
+    return sorted(p.parent.name for p in refcells_dir(repo).glob("*/cell.yaml"))
+
+
+def calib_cells(repo=REPO):
+    """The calibration cells of spec/calibration.yaml (`cells`), each a reference definition."""
+    path = pathlib.Path(repo) / "spec" / "calibration.yaml"
+    if not path.is_file():
+        return []
+    loader = _Loader(path.read_text())
+    loader.name = str(path)
+    try:
+        d = loader.get_single_data()
+    except yaml.YAMLError as e:
+        mark = getattr(e, "problem_mark", None)
+        raise CellError(f"{path}:{mark.line + 1 if mark else 0}: not valid YAML: {getattr(e, 'problem', e)}")
+    finally:
+        loader.dispose()
+    cells = d.get("cells") if isinstance(d, dict) else None
+    if not isinstance(cells, list) or not cells:
+        raise CellError(f"{path}:{_line(d) if isinstance(d, dict) else 1}: 'cells' must be a list of refcells/ names")
+    for n, c in enumerate(cells):
+        if not (refcells_dir(repo) / str(c) / "cell.yaml").is_file():
+            raise CellError(f"{path}:{cells.item_lines[n]}: calibration cell '{c}' has no refcells/{c}/cell.yaml")
+        load_ref(str(c), repo)
+    return [str(c) for c in cells]
+
+
+def load_ref(name, repo=REPO):
+    """A reference definition by its refcells/ folder name."""
+    c = load(refcells_dir(repo) / name / "cell.yaml", repo)
+    if c.kit_cell is None:
+        raise CellError(f"{c.path}:1: a reference definition needs kit_cell")
+    return c
+
+
 def cell_names(repo=REPO):
     """Cells of the library: every cells/<cell>/cell.yaml (as the Makefile finds them)."""
     d = cells_dir(repo)
@@ -804,14 +923,23 @@ def charjob(cell, spec, spec_path="spec/yokecells.yaml"):
 
 def make_vars(repo=REPO):
     """Make variables of every cell, from its definition: <cell>_LAYOUT, <cell>_SCHEMATIC,
-    <cell>_KIND, <cell>_DEF (paths relative to the repository)."""
-    out = ["# Written by scripts/cell/celldef.py make from cells/*/cell.yaml; do not edit.",
+    <cell>_KIND, <cell>_DEF, <cell>_COMPARE (its reference, if any); and of every reference
+    definition: REF_CELLS, <ref>_DEF, <ref>_KIT_CELL, <ref>_WRAPPER (paths relative to the
+    repository)."""
+    rel = lambda p: os.path.relpath(p, repo)  # noqa: E731
+    out = ["# Written by scripts/cell/celldef.py make from cells/*/cell.yaml and refcells/*/cell.yaml; do not edit.",
            "YOKE_CELLS := " + " ".join(cell_names(repo))]
     for name in cell_names(repo):
         c = load(name, repo)
-        rel = lambda p: os.path.relpath(p, repo)  # noqa: E731
         out += [f"{name}_DEF := {rel(c.path)}", f"{name}_LAYOUT := {rel(c.layout)}",
-                f"{name}_SCHEMATIC := {rel(c.schematic)}", f"{name}_KIND := {c.kind}"]
+                f"{name}_SCHEMATIC := {rel(c.schematic)}", f"{name}_KIND := {c.kind}",
+                f"{name}_COMPARE := {c.compare['reference'] if c.compare else ''}"]
+    out.append("REF_CELLS := " + " ".join(ref_names(repo)))
+    out.append("CALIB_CELLS := " + " ".join(calib_cells(repo)))
+    for name in ref_names(repo):
+        r = load_ref(name, repo)
+        out += [f"{name}_DEF := {rel(r.path)}", f"{name}_KIT_CELL := {r.kit_cell}",
+                f"{name}_WRAPPER := {rel(r.wrapper) if r.wrapper else ''}"]
     return "\n".join(out) + "\n"
 
 

@@ -17,6 +17,12 @@ defaults in brackets):
   targets    cell.yaml targets: rise_fall_ratio (arcs with both edges), input_skew_max (two or
              more inputs switching one output edge), swing_margin_v (every output, every corner)
   procedures --procedures-json [build/sim/<cell>/procedures.json] for a cell whose kind has procedures
+  comparison for a cell with `compare` in its definition: the reference definition
+             (refcells/<ref>/cell.yaml) measured the same way at the first spec corner: area from the
+             kit LEF (--kit-lef) MACRO of its kit_cell, worst delay and leakage from --ref-lib
+             [build/ref/lib/<ref>__<corner>.lib, `make refchar`], the energy cycle on the same bench
+             with --ref-netlist [build/ref/<ref>/<ref>.spice]; ratios this cell / reference against
+             the definition's compare targets (a miss is a GAPS.md row, tests/test_report.py)
 Exit 0 written (targets met or not: the report says which), 2 bad input.
 """
 import argparse
@@ -36,6 +42,9 @@ import figures  # noqa: E402
 import liberty  # noqa: E402
 import ngutil  # noqa: E402
 
+# the comparison figures and the compare target each one is held to (celldef COMPARE_TARGETS)
+COMPARE_FIGURES = (("area", "sites", "area_max"), ("worst_delay", "ns", "worst_delay_max"),
+                   ("energy", "pJ per cycle", "energy_max"), ("leakage", "nW", "leakage_max"))
 EDGE_GAP = 1.5  # ns between cycle edges, at least (the definition's characterization settle_ns if longer)
 
 
@@ -195,11 +204,17 @@ def build(a, cdef):
             rows.append((figures.delay_name(e["related"], e["output"], e["output_rises"]), c, f"{v:.4f}", "ns"))
     cycle = cdef.cycle()
     th_lo, th_hi = float(ch["slew_lower_pct"]) / 100, float(ch["slew_upper_pct"]) / 100
+    ref = celldef.load(cdef.compare["path"]) if cdef.compare else None
     if cycle:
+        runs = [(a.netlist, cdef, c, pathlib.Path(a.workdir) / c) for c in corners]
+        if ref is not None and ref.cycle() is not None:
+            # the reference's cycle on the same bench, first corner
+            runs.append((a.ref_netlist, ref, corners[0], pathlib.Path(a.workdir) / f"ref_{corners[0]}"))
         with concurrent.futures.ThreadPoolExecutor(2) as ex:   # two ngspice runs at most at once
-            energies = list(ex.map(lambda c: measure_energy(a.netlist, cdef, ngutil.corner(spec, c, a.spec), cycle,
-                                                            slew / (th_hi - th_lo), load, pathlib.Path(a.workdir) / c),
-                                   corners))
+            energies = list(ex.map(lambda r: measure_energy(r[0], r[1], ngutil.corner(spec, r[2], a.spec), r[1].cycle(),
+                                                            slew / (th_hi - th_lo), load, r[3]), runs))
+        ref_energy = energies[len(corners)] if len(energies) > len(corners) else None
+        energies = energies[:len(corners)]
         for c, e in zip(corners, energies):
             rows.append(("energy_cycle", c, f"{e:.4g}", "pJ per cycle (VPWR)"))
     for c in corners:
@@ -253,6 +268,9 @@ def build(a, cdef):
                 checks.append((f"swing of {o} within {margin:g} V of the rails, {c}", f"{margin:g} V",
                                f"{shown} V", ok))
 
+    comparison = compare_rows(a, cdef, ref, libs[tt], delays, tt, (slew, load), w / site,
+                              energies[0] if cycle else None, ref_energy if cycle else None, site) if ref else None
+
     desc = cdef.description or cdef.kind
     out = [f"# {cell}: {desc}", "",
            "Written by `scripts/report/make_report.py` from cells/" + cell + "/cell.yaml (regenerated and "
@@ -290,6 +308,19 @@ def build(a, cdef):
         out += ["", f"## Targets (cells/{cell}/cell.yaml targets; ratio and skew at {tt})", "",
                 "| target | band | measured | met |", "|---|---|---|---|"]
         out += [f"| {n} | {b} | {m} | {'yes' if ok else 'NO (GAPS.md)'} |" for n, b, m, ok in checks]
+    if comparison is not None:
+        r_lib, rows_c = comparison
+        out += ["", f"## Comparison with {ref.name} (cells/{cell}/cell.yaml compare; {tt}, reference point)", "",
+                f"Reference: {rel(ref.path)}, {ref.description or ref.kind}. Measured as this cell is: area from "
+                f"the kit LEF MACRO {ref.kit_cell} ({rel(a.kit_lef)}); worst delay = the largest cell_rise / cell_fall "
+                f"of every arc edge at the reference point and leakage = cell_leakage_power, from {rel(r_lib)} "
+                f"(yokechar on {rel(a.ref_netlist)}, the kit's layout extracted with this library's recipe); energy: "
+                "the same cycle on the same bench. Ratio = this cell / reference; targets are ratios.", "",
+                "| figure | unit | this cell | reference | ratio | target | met |", "|---|---|---|---|---|---|---|"]
+        for name, unit, mine, theirs, ratio, target in rows_c:
+            met = "-" if target is None else ("yes" if ratio <= target else "NO (GAPS.md)")
+            out.append(f"| {name} | {unit} | {mine:.4g} | {theirs:.4g} | {ratio:.3f} | "
+                       f"{'-' if target is None else f'<= {target:g}'} | {met} |")
     if procs is not None:
         out += ["", f"## Procedures of kind {cdef.kind} (scripts/sim procedures; tests/test_procedures.py)", "",
                 "| procedure | parameters | corner | pass | figures |", "|---|---|---|---|---|"]
@@ -306,6 +337,35 @@ def build(a, cdef):
     return "\n".join(out) + "\n"
 
 
+def compare_rows(a, cdef, ref, lib_tt, delays, tt, point, sites, energy, ref_energy, site):
+    """(reference Liberty path, [(figure, unit, this cell, reference, ratio, target or None)])."""
+    slew, load = point
+    path = pathlib.Path(a.ref_lib or REPO / "build" / "ref" / "lib" / f"{ref.name}__{tt}.lib")
+    if not path.is_file():
+        raise ngutil.SimError(f"{path}: no Liberty of the reference {ref.name} (run: make refchar)")
+    rlib = liberty.Library(path)
+    rw, _ = lef_size(a.kit_lef, ref.kit_cell)
+    mine_d = max(v for (c, *_), v in delays.items() if c == tt)
+    ref_d = max(rlib.arc_table(ref.name, e["output"], e["related"], "cell_rise" if e["output_rises"] else "cell_fall")
+                .at(slew, load) for e in figures.arc_edges(ref))
+    leak, _ = lib_tt.leakage(cdef.name)
+    rleak, _ = rlib.leakage(ref.name)
+    if rleak is None:
+        raise ngutil.SimError(f"{path}: no cell_leakage_power for {ref.name}")
+    vals = {"area": (sites, rw / site), "worst_delay": (mine_d, ref_d), "leakage": (leak, rleak)}
+    if energy is not None and ref_energy is not None:
+        vals["energy"] = (energy, ref_energy)
+    rows = []
+    for name, unit, key in COMPARE_FIGURES:
+        if name not in vals:
+            if key in cdef.compare["targets"]:
+                raise ngutil.SimError(f"{cdef.path}: compare {key}: no {name} figure (no cycle)")
+            continue
+        mine, theirs = vals[name]
+        rows.append((name, unit, mine, theirs, mine / theirs, cdef.compare["targets"].get(key)))
+    return path, rows
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--cell", required=True)
@@ -317,6 +377,10 @@ def main(argv=None):
     ap.add_argument("--lef", default=str(REPO / "build" / "lib" / "yokecells.lef"))
     ap.add_argument("--spec", default=str(REPO / "spec" / "yokecells.yaml"))
     ap.add_argument("--workdir")
+    ap.add_argument("--ref-lib", help="Liberty of the compare reference (default build/ref/lib/<ref>__<corner>.lib)")
+    ap.add_argument("--ref-netlist", help="netlist of the compare reference (default build/ref/<ref>/<ref>.spice)")
+    ap.add_argument("--kit-lef", default=str(ngutil.PDK_ROOT / ngutil.PDK / "libs.ref" / "sky130_fd_sc_hd" / "lef"
+                                             / "sky130_fd_sc_hd.lef"))
     ap.add_argument("--out")
     a = ap.parse_args(argv)
     a.sim_json = a.sim_json or str(REPO / "build" / "sim" / a.cell / "sim.json")
@@ -330,6 +394,12 @@ def main(argv=None):
             return 2
     try:
         cdef = celldef.load(a.celldef or a.cell)
+        if cdef.compare:
+            a.ref_netlist = a.ref_netlist or str(REPO / "build" / "ref" / cdef.compare["reference"]
+                                                 / f"{cdef.compare['reference']}.spice")
+            for f in (a.ref_netlist, a.kit_lef):
+                if not pathlib.Path(f).is_file():
+                    raise ngutil.SimError(f"{f}: no such file (the compare reference's; run: make refchar)")
         text = build(a, cdef)
     except (ngutil.SimError, liberty.LibertyError, celldef.CellError) as e:
         print(f"error: {e}", file=sys.stderr)

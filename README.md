@@ -36,6 +36,8 @@ Both stop with a message containing `nokit` when `$PDK_ROOT/sky130A` is missing 
 | `model` | each cell's Verilog model generated from its definition, `build/lib/yokecells.v` (`model-update` copies to `lib/`) |
 | `sim` | each extracted cell against its definition and its Verilog model in ngspice and Icarus, at both corners |
 | `procedures` | the procedures of each cell's kind (a tie cell's DC and power-up tests, a latch's function corners) |
+| `refchar` | reference definitions (`refcells/`) named by a cell's `compare`, extracted from the kit's layout and characterized at tt: `build/ref/lib/` |
+| `calib` | the kit cells of `spec/calibration.yaml` characterized at the kit's own indices and compared with the kit's Liberty: `build/reports/calibration.md` (`calib-update` copies to `reports/`) |
 | `report` | per-cell reports in `build/reports/` (`report-update` copies to `reports/`) |
 | `block` | the routed Muller pipeline proof block in `build/block/` |
 | `ci-cost` | after `make test`: `build/test/ci-cost.md`, wall time per stage and cost of one more cell (`ci-cost-update` copies to `reports/`) |
@@ -60,5 +62,8 @@ pick it up.
   function-only corners (per-cell targets live in each `cell.yaml`).
 - `lib/`: the committed LEF and Liberty; `reports/`: per-cell reports.
 - `flow/block/`: the proof block; `scripts/`: sign-off, simulation and report scripts.
+- `refcells/`: reference definitions of kit cells measured to compare against (never shipped);
+  `spec/calibration.yaml`: the calibration cells and their bands.
 - `tests/`: the gates (see `docs/signoff.md`); `GAPS.md`: figures not yet met.
-- `reports/`: per-cell datasheets and `ci-cost.md` (wall time per stage, cost of one more cell).
+- `reports/`: per-cell datasheets, `calibration.md` (our characterizer on kit cells against the
+  kit's Liberty) and `ci-cost.md` (wall time per stage, cost of one more cell).

@@ -267,6 +267,27 @@ On this machine (8 cores shared with four other sessions, so times vary with the
 Per (cell, corner) the cost is about ceil((arc edges + capacitance decks + 1) / threads) x one
 deck's time, plus ~5 s for the two leakage solves (they wait for the set-up transient).
 
+## Calibration against the kit (`make calib`, reports/calibration.md)
+
+The characterizer is run unchanged on kit cells (spec/calibration.yaml `cells`, each a reference
+definition in `refcells/`, see docs/cells.md): the kit's own layout is extracted into
+`build/ref/kit/` with the recipe of our cells (views.tcl `pex`), and `scripts/calib/calib.py job`
+writes the charjob from the definition with the **kit Liberty's own index values** for that cell
+and corner (the slews and loads of its timing tables; inv_1's loads reach 181 fF, maj3_1's 156 fF),
+so every table point is compared without interpolation. `calib.py compare` takes per point the
+relative difference ours / kit - 1 of cell_rise, cell_fall, rise/fall_transition, the three pin
+capacitances per input and every `when` state's leakage (states matched by the input vectors
+they select), and writes median and range per cell, corner and figure with the band
+spec/calibration.yaml gives (`tests/test_calibration.py` keeps every point in its band; each band
+is narrower than a factor 2, and a halved kit or measured delay falls out of it). The offset is
+stated, not corrected: our Liberty stays what our models give. Files: `build/calib/kit_<corner>.json`
+(the kit's figures), `build/calib/<corner>/<cell>.json|.lib` (job, Liberty),
+`build/calib/calibration.json` (every point), `build/reports/calibration.md`; `make calib-update`
+copies the report to `reports/`.
+
+`make refchar` characterizes the references a cell's `compare` names (at the spec's indices, first
+corner) into `build/ref/lib/<ref>__<corner>.lib`, which the datasheet's comparison reads.
+
 ## Adding a measurement
 
 1. In `char/src/decks.cpp` (`edge_deck`, `cap_deck` or `leak_deck`) add a `.meas` line per
