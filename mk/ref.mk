@@ -75,8 +75,8 @@ $(foreach r,$(CALIB_CELLS),$(foreach k,$(CORNERS),$(eval $(call CALIB_RULES,$(r)
 
 # one run writes both (grouped target)
 $(CALIB_OUT) &: $(foreach k,$(CORNERS),$(BUILD)/calib/kit_$(k).json $(foreach r,$(CALIB_CELLS),$(BUILD)/calib/$(k)/$(r).lib)) \
-    spec/calibration.yaml $(CALIB_DEPS)
-	$(PYTHON) $(CALIB_PY) compare --json $(BUILD)/calib/calibration.json --report $(BUILD)/reports/calibration.md
+    spec/calibration.yaml scripts/calib/compare.py $(CALIB_DEPS)
+	$(PYTHON) scripts/calib/compare.py --json $(BUILD)/calib/calibration.json --report $(BUILD)/reports/calibration.md
 calib-update: $(CALIB_OUT)
 	@mkdir -p reports
 	cp $(BUILD)/reports/calibration.md reports/calibration.md

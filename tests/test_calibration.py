@@ -23,6 +23,7 @@ from conftest import BUILD, CORNERS, REPO, make
 sys.path.insert(0, str(REPO / "scripts" / "calib"))
 sys.path.insert(0, str(REPO / "scripts" / "sim"))
 import calib  # noqa: E402
+import compare  # noqa: E402
 import liberty  # noqa: E402
 
 CALIB_SPEC = REPO / "spec" / "calibration.yaml"
@@ -36,7 +37,7 @@ CALIB_PY = REPO / "scripts" / "calib" / "calib.py"
 def results(kit):
     """Every calibration point, recomputed from the build's Liberty files (`make calib`)."""
     make("calib")
-    return calib.collect(BUILD)
+    return compare.collect(BUILD)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -45,18 +46,29 @@ def test_points_within_band(results, cell, corner):
     pts = results[cell][corner]["points"]
     figs = {p[0] for p in pts}
     assert figs == set(calib.FIGURES), f"{cell} {corner}: figures {sorted(figs)}"
-    misses = calib.band_misses(pts, BANDS, cell, corner)
+    misses = compare.band_misses(pts, BANDS, cell, corner)
     assert not misses, f"{cell} at {corner}: " + "; ".join(f"{f}: {why}" for f, why in misses)
 
 
+# Leakage differs from the kit's by more than a factor 2 from one state to another (the kit's
+# states are not made with these models), so only its median band can be narrower than that.
+WIDE_POINTS = {"leakage"}
+
+
 def test_every_band_is_narrower_than_a_factor_2():
+    """Every median band, and every points band but leakage's, is narrower than a factor 2."""
+    assert set(BANDS) == set(CELLS_C), f"{CALIB_SPEC}: bands for {sorted(BANDS)}, cells {CELLS_C}"
     for cell, corners in BANDS.items():
-        assert cell in CELLS_C, f"{CALIB_SPEC}: band for {cell}, which is no calibration cell"
         assert set(corners) == set(CORNERS), f"{CALIB_SPEC}: {cell} bands for {sorted(corners)}"
         for corner, figs in corners.items():
             assert set(figs) == set(calib.FIGURES), f"{CALIB_SPEC}: {cell} {corner}: {sorted(figs)}"
-            for fig, (lo, hi) in figs.items():
-                assert -1 < lo < hi and (1 + hi) / (1 + lo) < 2, f"{cell} {corner} {fig}: band {lo} .. {hi}"
+            for fig, b in figs.items():
+                assert set(b) == {"median", "points"}, f"{cell} {corner} {fig}: {b}"
+                lo, hi = b["median"]
+                assert -1 < lo < hi and compare.factor((lo, hi)) < 2, f"{cell} {corner} {fig}: median band {lo} .. {hi}"
+                lo, hi = b["points"]
+                assert lo < hi and (fig in WIDE_POINTS or compare.factor((lo, hi)) < 2), \
+                    f"{cell} {corner} {fig}: points band {lo} .. {hi}"
 
 
 def halved(pts, which):
@@ -76,7 +88,7 @@ def halved(pts, which):
 def test_halved_delay_falls_out_of_band(results, cell, corner, which):
     pts = results[cell][corner]["points"]
     bad = halved(pts, 3 if which == "kit" else 2)
-    missed = {f for f, _ in calib.band_misses(bad, BANDS, cell, corner)}
+    missed = {f for f, _ in compare.band_misses(bad, BANDS, cell, corner)}
     assert {"delay_rise", "delay_fall"} <= missed, f"halved {which} delay passed: {missed}"
     # and one halved point alone is caught too
     one = list(copy.deepcopy(pts))
@@ -84,7 +96,7 @@ def test_halved_delay_falls_out_of_band(results, cell, corner, which):
     p = list(one[k])
     p[3 if which == "kit" else 2] /= 2
     one[k] = tuple(p)
-    assert "delay_rise" in {f for f, _ in calib.band_misses(one, BANDS, cell, corner)}
+    assert "delay_rise" in {f for f, _ in compare.band_misses(one, BANDS, cell, corner)}
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -110,7 +122,7 @@ def test_report_is_regenerated(results):
     """reports/calibration.md equals what calib.py writes from this build (figures within 0.2
     percentage points / 0.5 %, every other character equal)."""
     assert REPORT.is_file(), f"{REPORT} missing: make calib-update"
-    new, _ = calib.report(results, BANDS)
+    new, _ = compare.report(results, BANDS, compare.read_independent())
     old = REPORT.read_text()
     hint = "regenerate: make calib-update && git add reports/calibration.md"
     nl, ol = new.splitlines(), old.splitlines()

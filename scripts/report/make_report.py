@@ -205,6 +205,9 @@ def build(a, cdef):
     cycle = cdef.cycle()
     th_lo, th_hi = float(ch["slew_lower_pct"]) / 100, float(ch["slew_upper_pct"]) / 100
     ref = celldef.load(cdef.compare["path"]) if cdef.compare else None
+    for f in ((a.ref_netlist, a.kit_lef) if ref else ()):
+        if not pathlib.Path(f).is_file():
+            raise ngutil.SimError(f"{f}: no such file (the compare reference's; run: make refchar)")
     if cycle:
         runs = [(a.netlist, cdef, c, pathlib.Path(a.workdir) / c) for c in corners]
         if ref is not None and ref.cycle() is not None:
@@ -397,9 +400,6 @@ def main(argv=None):
         if cdef.compare:
             a.ref_netlist = a.ref_netlist or str(REPO / "build" / "ref" / cdef.compare["reference"]
                                                  / f"{cdef.compare['reference']}.spice")
-            for f in (a.ref_netlist, a.kit_lef):
-                if not pathlib.Path(f).is_file():
-                    raise ngutil.SimError(f"{f}: no such file (the compare reference's; run: make refchar)")
         text = build(a, cdef)
     except (ngutil.SimError, liberty.LibertyError, celldef.CellError) as e:
         print(f"error: {e}", file=sys.stderr)
