@@ -54,6 +54,10 @@ def rel(p):
     try:
         return str(p.relative_to(REPO))
     except ValueError:
+        pass
+    try:   # a kit file: the same text wherever the kit is installed
+        return "$PDK_ROOT/" + str(p.relative_to(ngutil.PDK_ROOT.resolve()))
+    except ValueError:
         return str(p)
 
 

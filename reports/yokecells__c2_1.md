@@ -61,3 +61,14 @@ Forbidden input states: none.
 | input skew A/B->Q fall | <= 0.25 | 0.026 | yes |
 | swing of Q within 0.02 V of the rails, tt_025C_1v80 | 0.02 V | 0.0000 / 0.0000 V | yes |
 | swing of Q within 0.02 V of the rails, ss_100C_1v60 | 0.02 V | 0.0000 / 0.0000 V | yes |
+
+## Comparison with kitref__maj3fb_1 (cells/yokecells__c2_1/cell.yaml compare; tt_025C_1v80, reference point)
+
+Reference: refcells/kitref__maj3fb_1/cell.yaml, the kit's sky130_fd_sc_hd__maj3_1 with X fed back to C (a 2-input C-element; reference, not shipped). Measured as this cell is: area from the kit LEF MACRO sky130_fd_sc_hd__maj3_1 ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef); worst delay = the largest cell_rise / cell_fall of every arc edge at the reference point and leakage = cell_leakage_power, from build/ref/lib/kitref__maj3fb_1__tt_025C_1v80.lib (yokechar on build/ref/kitref__maj3fb_1/kitref__maj3fb_1.spice, the kit's layout extracted with this library's recipe); energy: the same cycle on the same bench. Ratio = this cell / reference; targets are ratios.
+
+| figure | unit | this cell | reference | ratio | target | met |
+|---|---|---|---|---|---|---|
+| area | sites | 9 | 8 | 1.125 | <= 0.875 | NO (GAPS.md) |
+| worst_delay | ns | 0.2898 | 0.4434 | 0.654 | <= 0.55 | NO (GAPS.md) |
+| energy | pJ per cycle | 0.08029 | 0.07527 | 1.067 | <= 1 | NO (GAPS.md) |
+| leakage | nW | 0.003864 | 0.006283 | 0.615 | - | - |
