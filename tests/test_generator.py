@@ -230,6 +230,28 @@ def test_width_step_generates(yokegen, tmp_path):
     assert sorted(r[3] - r[1] for r in mag_rects(out.read_text(), "scpmoshvt")) == [84, 194]
 
 
+@pytest.mark.parametrize("drive", [1, 2, 4])
+def test_same_source_routes_at_drives(yokegen, tmp_path, drive):
+    """One stick source at drives 1, 2 and 4 (the output stage's W scaled; the generator folds
+    it) routes with its pins on li1, no hand help."""
+    src = (CASES / "c2_seven_sites.stick").read_text().splitlines()
+    last = max(int(ln.split()[1]) for ln in src if ln.startswith("dev"))
+    out_lines = []
+    for ln in src:
+        w = ln.split()
+        if w[:1] == ["dev"] and int(w[1]) == last:
+            w[3] = f"{float(w[3]) * drive:.2f}"
+            ln = " ".join(w)
+        out_lines.append(ln)
+    stick = tmp_path / "t.stick"
+    stick.write_text("\n".join(out_lines) + "\n")
+    p = run_gen(yokegen, stick, tmp_path / "t.mag")
+    assert p.returncode == 0, p.stderr
+    assert "signal pins on li1\n" in p.stdout, p.stdout
+    fingers = len(mag_rects((tmp_path / "t.mag").read_text(), "scnmos"))
+    assert fingers == 5 + drive, fingers
+
+
 def test_series_stack_is_one_run(yokegen, tmp_path):
     """Five stacked L 0.2 devices on one gate net: one run of columns 0.41 apart (poly.2 across
     the contact-free nodes), one gate contact for the whole stack on a poly bar, and the cell
