@@ -61,8 +61,8 @@ module yokecells__c2_1 (
 
     // specify: yokecells__tt_025C_1v80.lib, input slew 0.122474 ns, load 0.0110852 pF (cell_rise, cell_fall)
     specify
-        (A => Q) = (0.236, 0.290);
-        (B => Q) = (0.241, 0.282);
+        (A => Q) = (0.235, 0.407);
+        (B => Q) = (0.242, 0.410);
     endspecify
 endmodule
 `endcelldefine
@@ -150,10 +150,10 @@ module yokecells__gsrf2_1 (
 
     // specify: yokecells__tt_025C_1v80.lib, input slew 0.122474 ns, load 0.0110852 pF (cell_rise, cell_fall)
     specify
-        (S => Q) = 0.999;  // cell_rise only (preset)
-        (S => Q_N) = 1.302;  // cell_fall only (clear)
-        (R => Q) = 1.080;  // cell_fall only (clear)
-        (R => Q_N) = 0.880;  // cell_rise only (preset)
+        (S => Q) = 0.948;  // cell_rise only (preset)
+        (S => Q_N) = 1.253;  // cell_fall only (clear)
+        (R => Q) = 1.104;  // cell_fall only (clear)
+        (R => Q_N) = 0.871;  // cell_rise only (preset)
     endspecify
 endmodule
 `endcelldefine

@@ -24,6 +24,11 @@ COMPARE_REFS := $(sort $(foreach c,$(CELLS),$($(c)_COMPARE)))
 CALIB_PY     := scripts/calib/calib.py
 CALIB_DEPS   := $(CALIB_PY) scripts/sim/liberty.py $(CELLDEF_SRC)
 CALIB_OUT    := $(BUILD)/calib/calibration.json $(BUILD)/reports/calibration.md
+# The calibration runs (the kit's ss tables reach 0.41 pF: long windows) are the build's longest
+# chain, so each takes half the cores, not CHAR_THREADS' share: the largest t with 2t <= CHAR_CORES.
+ifeq ($(origin CALIB_THREADS),undefined)
+CALIB_THREADS := $(lastword 1 $(foreach t,$(call char_n,$(CHAR_CORES)),$(if $(word $(call char_mul,$(t),2),$(call char_n,$(CHAR_CORES))),$(t))))
+endif
 # the report of a cell with `compare` also reads its reference's Liberty and netlist
 REF_REPORT_DEPS = $(if $($(1)_COMPARE),$(call REF_LIB,$($(1)_COMPARE)) $(call REF_NETLIST,$($(1)_COMPARE)) \
                   refcells/$($(1)_COMPARE)/cell.yaml)
@@ -67,7 +72,7 @@ $(BUILD)/calib/$(2)/$(1).json: $(BUILD)/calib/kit_$(2).json refcells/$(1)/cell.y
 $(BUILD)/calib/$(2)/$(1).frag.lib: $(YOKECHAR) $(BUILD)/calib/$(2)/$(1).json $(call REF_NETLIST,$(1)) | kit
 	$(YOKECHAR) --job $(BUILD)/calib/$(2)/$(1).json --corner $(2) --netlist $(call REF_NETLIST,$(1)) \
 	  --layout $(call KIT_MAG,$($(1)_KIT_CELL)) --work $(BUILD)/calib/$(2)/$(1) --out $$@ \
-	  --threads $(CHAR_THREADS) --pdk-root $(PDK_ROOT)
+	  --threads $(CALIB_THREADS) --pdk-root $(PDK_ROOT)
 $(BUILD)/calib/$(2)/$(1).lib: $(YOKECHAR) $(BUILD)/calib/$(2)/$(1).frag.lib
 	$(YOKECHAR) merge --corner $(2) --out $$@ --job $(BUILD)/calib/$(2)/$(1).json --fragment $$(word 2,$$^)
 endef

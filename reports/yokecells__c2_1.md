@@ -28,37 +28,37 @@ Forbidden input states: none.
 
 | figure | corner | value | unit |
 |---|---|---|---|
-| `area_sites` | all | 9 | sites (LEF width 4.14 um / 0.46 um) |
-| `area_um2` | all | 11.2608 | um^2 |
-| `delay_a_q_rise` | tt_025C_1v80 | 0.2358 | ns |
-| `delay_a_q_fall` | tt_025C_1v80 | 0.2898 | ns |
-| `delay_b_q_rise` | tt_025C_1v80 | 0.2414 | ns |
-| `delay_b_q_fall` | tt_025C_1v80 | 0.2823 | ns |
-| `delay_a_q_rise` | ss_100C_1v60 | 0.3468 | ns |
-| `delay_a_q_fall` | ss_100C_1v60 | 0.4221 | ns |
-| `delay_b_q_rise` | ss_100C_1v60 | 0.3513 | ns |
-| `delay_b_q_fall` | ss_100C_1v60 | 0.4108 | ns |
-| `energy_cycle` | tt_025C_1v80 | 0.08029 | pJ per cycle (VPWR) |
-| `energy_cycle` | ss_100C_1v60 | 0.06468 | pJ per cycle (VPWR) |
-| `leakage` | tt_025C_1v80 | 0.003864 | nW (cell_leakage_power) |
-| `leakage` | ss_100C_1v60 | 0.01295 | nW (cell_leakage_power) |
+| `area_sites` | all | 7 | sites (LEF width 3.22 um / 0.46 um) |
+| `area_um2` | all | 8.7584 | um^2 |
+| `delay_a_q_rise` | tt_025C_1v80 | 0.2415 | ns |
+| `delay_a_q_fall` | tt_025C_1v80 | 0.3485 | ns |
+| `delay_b_q_rise` | tt_025C_1v80 | 0.2491 | ns |
+| `delay_b_q_fall` | tt_025C_1v80 | 0.3476 | ns |
+| `delay_a_q_rise` | ss_100C_1v60 | 0.3724 | ns |
+| `delay_a_q_fall` | ss_100C_1v60 | 0.5280 | ns |
+| `delay_b_q_rise` | ss_100C_1v60 | 0.3786 | ns |
+| `delay_b_q_fall` | ss_100C_1v60 | 0.5264 | ns |
+| `energy_cycle` | tt_025C_1v80 | 0.06998 | pJ per cycle (VPWR) |
+| `energy_cycle` | ss_100C_1v60 | 0.05583 | pJ per cycle (VPWR) |
+| `leakage` | tt_025C_1v80 | 0.003647 | nW (cell_leakage_power) |
+| `leakage` | ss_100C_1v60 | 0.007987 | nW (cell_leakage_power) |
 | `swing_high_q` | tt_025C_1v80 | 1.8000 | V (vdd 1.8) |
 | `swing_low_q` | tt_025C_1v80 | 0.0000 | V |
 | `swing_high_q` | ss_100C_1v60 | 1.6000 | V (vdd 1.6) |
 | `swing_low_q` | ss_100C_1v60 | 0.0000 | V |
-| `rise_fall_ratio_a_q` | tt_025C_1v80 | 0.813 | rise / fall delay |
-| `rise_fall_ratio_b_q` | tt_025C_1v80 | 0.855 | rise / fall delay |
-| `input_skew_q_rise` | tt_025C_1v80 | 0.024 | (max-min)/mean of A, B->Q, rise |
-| `input_skew_q_fall` | tt_025C_1v80 | 0.026 | (max-min)/mean of A, B->Q, fall |
+| `rise_fall_ratio_a_q` | tt_025C_1v80 | 0.693 | rise / fall delay |
+| `rise_fall_ratio_b_q` | tt_025C_1v80 | 0.716 | rise / fall delay |
+| `input_skew_q_rise` | tt_025C_1v80 | 0.031 | (max-min)/mean of A, B->Q, rise |
+| `input_skew_q_fall` | tt_025C_1v80 | 0.002 | (max-min)/mean of A, B->Q, fall |
 
 ## Targets (cells/yokecells__c2_1/cell.yaml targets; ratio and skew at tt_025C_1v80)
 
 | target | band | measured | met |
 |---|---|---|---|
-| rise/fall ratio A->Q | 0.67 .. 1.5 | 0.813 | yes |
-| rise/fall ratio B->Q | 0.67 .. 1.5 | 0.855 | yes |
-| input skew A/B->Q rise | <= 0.25 | 0.024 | yes |
-| input skew A/B->Q fall | <= 0.25 | 0.026 | yes |
+| rise/fall ratio A->Q | 0.67 .. 1.5 | 0.693 | yes |
+| rise/fall ratio B->Q | 0.67 .. 1.5 | 0.716 | yes |
+| input skew A/B->Q rise | <= 0.25 | 0.031 | yes |
+| input skew A/B->Q fall | <= 0.25 | 0.002 | yes |
 | swing of Q within 0.02 V of the rails, tt_025C_1v80 | 0.02 V | 0.0000 / 0.0000 V | yes |
 | swing of Q within 0.02 V of the rails, ss_100C_1v60 | 0.02 V | 0.0000 / 0.0000 V | yes |
 
@@ -68,7 +68,7 @@ Reference: refcells/kitref__maj3fb_1/cell.yaml, the kit's sky130_fd_sc_hd__maj3_
 
 | figure | unit | this cell | reference | ratio | target | met |
 |---|---|---|---|---|---|---|
-| area | sites | 9 | 8 | 1.125 | <= 0.875 | NO (GAPS.md) |
-| worst_delay | ns | 0.2898 | 0.4434 | 0.654 | <= 0.55 | NO (GAPS.md) |
-| energy | pJ per cycle | 0.08029 | 0.07527 | 1.067 | <= 1 | NO (GAPS.md) |
-| leakage | nW | 0.003864 | 0.006283 | 0.615 | - | - |
+| area | sites | 7 | 8 | 0.875 | <= 0.875 | yes |
+| worst_delay | ns | 0.3485 | 0.4434 | 0.786 | <= 0.55 | NO (GAPS.md) |
+| energy | pJ per cycle | 0.06998 | 0.07527 | 0.930 | <= 1 | yes |
+| leakage | nW | 0.003647 | 0.006283 | 0.580 | - | - |

@@ -30,20 +30,20 @@ Forbidden input states: `S&R` (outputs unknown: the Verilog model drives X).
 
 | figure | corner | value | unit |
 |---|---|---|---|
-| `area_sites` | all | 12 | sites (LEF width 5.52 um / 0.46 um) |
-| `area_um2` | all | 15.0144 | um^2 |
-| `delay_s_q_rise` | tt_025C_1v80 | 0.9989 | ns |
-| `delay_s_q_n_fall` | tt_025C_1v80 | 1.3024 | ns |
-| `delay_r_q_fall` | tt_025C_1v80 | 1.0800 | ns |
-| `delay_r_q_n_rise` | tt_025C_1v80 | 0.8801 | ns |
-| `delay_s_q_rise` | ss_100C_1v60 | 2.0112 | ns |
-| `delay_s_q_n_fall` | ss_100C_1v60 | 2.6297 | ns |
-| `delay_r_q_fall` | ss_100C_1v60 | 2.1727 | ns |
-| `delay_r_q_n_rise` | ss_100C_1v60 | 1.7647 | ns |
-| `energy_cycle` | tt_025C_1v80 | 0.1456 | pJ per cycle (VPWR) |
-| `energy_cycle` | ss_100C_1v60 | 0.1149 | pJ per cycle (VPWR) |
+| `area_sites` | all | 10 | sites (LEF width 4.6 um / 0.46 um) |
+| `area_um2` | all | 12.5120 | um^2 |
+| `delay_s_q_rise` | tt_025C_1v80 | 0.9480 | ns |
+| `delay_s_q_n_fall` | tt_025C_1v80 | 1.2529 | ns |
+| `delay_r_q_fall` | tt_025C_1v80 | 1.1041 | ns |
+| `delay_r_q_n_rise` | tt_025C_1v80 | 0.8707 | ns |
+| `delay_s_q_rise` | ss_100C_1v60 | 1.9102 | ns |
+| `delay_s_q_n_fall` | ss_100C_1v60 | 2.5208 | ns |
+| `delay_r_q_fall` | ss_100C_1v60 | 2.1811 | ns |
+| `delay_r_q_n_rise` | ss_100C_1v60 | 1.7273 | ns |
+| `energy_cycle` | tt_025C_1v80 | 0.1438 | pJ per cycle (VPWR) |
+| `energy_cycle` | ss_100C_1v60 | 0.1132 | pJ per cycle (VPWR) |
 | `leakage` | tt_025C_1v80 | 0.006352 | nW (cell_leakage_power) |
-| `leakage` | ss_100C_1v60 | 0.02441 | nW (cell_leakage_power) |
+| `leakage` | ss_100C_1v60 | 0.02373 | nW (cell_leakage_power) |
 | `swing_high_q` | tt_025C_1v80 | 1.8000 | V (vdd 1.8) |
 | `swing_low_q` | tt_025C_1v80 | 0.0000 | V |
 | `swing_high_q_n` | tt_025C_1v80 | 1.8000 | V (vdd 1.8) |
