@@ -61,8 +61,8 @@ module yokecells__c2_1 (
 
     // specify: yokecells__tt_025C_1v80.lib, input slew 0.122474 ns, load 0.0110852 pF (cell_rise, cell_fall)
     specify
-        (A => Q) = (0.235, 0.407);
-        (B => Q) = (0.242, 0.410);
+        (A => Q) = (0.242, 0.349);
+        (B => Q) = (0.249, 0.348);
     endspecify
 endmodule
 `endcelldefine

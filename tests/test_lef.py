@@ -55,7 +55,7 @@ def _signal_pin(lef, cell):
     return next(n for n, p in sorted(pins.items()) if p["use"] == "SIGNAL")
 
 
-@pytest.mark.parametrize("cell", CELLS[:1])
+@pytest.mark.parametrize("cell", CELLS)
 def test_pin_layers_li1_alone_or_a_gaps_row(views, tmp_path, cell):
     """Both sides of the pin-layer limit: a signal pin given a met1 RECT beside its li1 fails
     without a GAPS.md row and passes that rule with one; a pin on li1 alone with a GAPS.md row
