@@ -43,7 +43,6 @@ struct Stick {
   std::string cell;
   std::vector<Pin> pins;
   std::vector<Device> devices;
-  std::map<int, int> gaps;   // always empty: `gap` lines are refused (kept for the old placer)
   std::map<int, int> splits; // column -> line of its `split` line: n and p gates on two nets
                              // (every finger of a folded split column is split)
   int columns() const;
