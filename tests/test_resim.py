@@ -16,7 +16,7 @@ import sys
 
 import pytest
 
-from conftest import BUILD, CELLS, CORNERS, REPO, cell_def, cells_where, make
+from conftest import BUILD, CELLS, CORNERS, KIT, REPO, cell_def, cells_where, make
 
 sys.path.insert(0, str(REPO / "scripts" / "resim"))
 sys.path.insert(0, str(REPO / "scripts" / "sim"))
@@ -440,3 +440,44 @@ def test_resim_bad_input(tmp_path):
     p = subprocess.run([sys.executable, str(RESIM), "--cell", "nokit__none_1", "--netlist", str(pex(cell)),
                         "--lib", str(TT)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     assert p.returncode == 2 and "cell.yaml" in p.stdout, p.stdout
+
+
+# ---------------------------------------------------------------- the compare reference
+
+COMPARE_CELLS = cells_where(lambda c: c.compare is not None)
+
+
+def _reference(cell):
+    """The reference a cell is compared with: its definition, Liberty, netlist and kit layout."""
+    ref = cell_def(cell).compare["reference"]
+    rdef = resim_mod.celldef.load(REPO / "refcells" / ref / "cell.yaml", REPO)
+    corner = CORNERS[0]
+    make(f"build/ref/lib/{ref}__{corner}.lib")
+    kit_mag = KIT / "libs.ref" / "sky130_fd_sc_hd" / "mag" / f"{rdef.kit_cell}.mag"
+    return (ref, REPO / "refcells" / ref / "cell.yaml", BUILD / "ref" / "lib" / f"{ref}__{corner}.lib",
+            BUILD / "ref" / ref / f"{ref}.spice", kit_mag)
+
+
+def _resim_ref(ref, celldef_path, lib, netlist, kit_mag, tag):
+    cmd = [sys.executable, str(RESIM), "--cell", ref, "--celldef", str(celldef_path), "--lib", str(lib),
+           "--netlist", str(netlist), "--mag", str(kit_mag), "--workdir", str(BUILD / "resim" / ref / tag),
+           "--cache", str(BUILD / "resim" / ref / "cache")]
+    return subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+
+@pytest.mark.parametrize("cell", COMPARE_CELLS)
+def test_resim_compare_reference(kit, tmp_path, cell):
+    """The reference's Liberty (the source of the comparison's delay and leakage) is re-measured
+    by resim's own bench; with one reference-point delay halved it fails."""
+    ref, cdef_path, lib, netlist, kit_mag = _reference(cell)
+    p = _resim_ref(ref, cdef_path, lib, netlist, kit_mag, "base")
+    print(p.stdout[-3000:])
+    assert p.returncode == 0, p.stdout[-3000:]
+    rdef = resim_mod.celldef.load(cdef_path, REPO)
+    e = figures.arc_edges(rdef)[0]
+    i, j = figures.REF_POINT
+    bad = tmp_path / lib.name
+    libedit.edit_entry(lib, bad, ref, e["related"], table_of(e["output_rises"], "delay"), i, j, lambda v: v / 2,
+                       e["output"])
+    q = _resim_ref(ref, cdef_path, bad, netlist, kit_mag, "halved")
+    assert q.returncode != 0, f"a halved reference delay passed resim:\n{q.stdout[-2000:]}"
