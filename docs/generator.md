@@ -89,16 +89,22 @@ device's poly.
 
 The placer's free choices form a *plan*: per column, its gate contact on the gate, or on a poly
 flag into the slot left or right of it; per boundary between two same-gate columns, one shared
-contact on a bridge (as the kit's maj3_1 does); extra empty slots at any boundary, the cell's
-ends included (inside or outside the end contact); and *straps*: two same-gate columns joined
-by poly over the top of the p row (kit maj3_1 again), with every narrow p device (W <= 0.55)
-sitting low (diffusion top 2.125, contacts on the 1.87 track) to make room for it. The driver
-lists every plan that differs from the plain one (all contacts on their gates) in at most
-`--max-changes` choices (3), sorts them by width and then by the number of changes, and routes
-them in that order, at most `--max-plans` (3000) of them: the first that routes with every
-signal pin on li1 alone is the cell. Only when none does may the pin nets take met1 too (a
-tenth as many plans); the LEF pin then holds both layers, which the LEF gate accepts only with a
-GAPS.md row for that pin. All bounds are counts, so a run is reproducible.
+contact on a bridge (as the kit's maj3_1 does: over a contacted node the contact takes a slot
+there; over a contact-free node the bridge is a poly bar at the pad's height, and bars chain, so
+a series stack of one gate net is one run of columns 0.21 apart with one contact); extra empty
+slots at any boundary, the cell's ends included (inside or outside the end contact); and
+*straps*: two same-gate columns joined by poly over the top of the p row (kit maj3_1 again),
+with every narrow p device (W <= 0.55) sitting low (diffusion top 2.125, contacts at 1.95, on
+the 1.87 grid node) to make room for it. The plain plan has every contact on its gate and a bar
+across every contact-free node between two columns of one gate net. The driver lists every plan
+that differs from the plain one in at most `--max-changes` choices (3), sorts them by width and
+then by the number of changes, and routes them in that order, at most `--max-plans` (3000) of
+them; among the narrowest that route with every signal pin on li1 alone it routes up to 200
+more of the same width and keeps the one with the least met1 (the block router's layer, and
+coupling on a cell's inner nodes: gsrf2_1's GDI nodes flipped 4x slower at fs -40C under long
+met1 runs). Only when no plan routes so may the pin nets take met1 too (a tenth as many plans);
+the LEF pin then holds both layers, which the LEF gate accepts only with a GAPS.md row for that
+pin. All bounds are counts, so a run is reproducible.
 
 ## Grid
 
