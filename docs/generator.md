@@ -100,9 +100,10 @@ across every contact-free node between two columns of one gate net. The driver l
 that differs from the plain one in at most `--max-changes` choices (3), sorts them by width and
 then by the number of changes, and routes them in that order, at most `--max-plans` (3000) of
 them; among the narrowest that route with every signal pin on li1 alone it routes up to 200
-more of the same width and keeps the one with the least met1 (the block router's layer, and
-coupling on a cell's inner nodes: gsrf2_1's GDI nodes flipped 4x slower at fs -40C under long
-met1 runs). Only when no plan routes so may the pin nets take met1 too (a tenth as many plans);
+more of the same width and keeps the one with the least met1 (the block router's layer; and a
+long met1 run over a cell's inner nodes adds coupling: an 11-site gsrf2_1 drawn on the way here,
+its GDI nodes on long met1 runs, failed its 40 ns function vectors at fs -40C, where the
+12-site one had flipped in 15.6 ns and the 10-site one passes). Only when no plan routes so may the pin nets take met1 too (a tenth as many plans);
 the LEF pin then holds both layers, which the LEF gate accepts only with a GAPS.md row for that
 pin. All bounds are counts, so a run is reproducible.
 
