@@ -48,6 +48,12 @@ COMPARE_FIGURES = (("area", "sites", "area_max"), ("worst_delay", "ns", "worst_d
 EDGE_GAP = 1.5  # ns between cycle edges, at least (the definition's characterization settle_ns if longer)
 
 
+def fixed(v, digits=4):
+    """v to `digits` places; a level a hair below zero prints as 0.0000, not -0.0000 (the sign of
+    numerical noise must not change the report's text between two builds)."""
+    return f"{round(v, digits) + 0.0:.{digits}f}"
+
+
 def rel(p):
     p = pathlib.Path(p)
     p = (p if p.is_absolute() else REPO / p).resolve()   # a relative path in a result file is the repo's
@@ -241,7 +247,7 @@ def build(a, cdef):
                     if v is None:
                         raise ngutil.SimError(f"{a.sim_json}: no {name} at corner {c}")
                     swing[(name, c)] = v
-                    rows.append((name, c, f"{v:.4f}", f"V (vdd {sim['corners'][c]['vdd']:g})" if name == hi else "V"))
+                    rows.append((name, c, fixed(v), f"V (vdd {sim['corners'][c]['vdd']:g})" if name == hi else "V"))
     tt = corners[0]
     checks = []
     if figures.ratio_arcs(cdef):
@@ -271,7 +277,7 @@ def build(a, cdef):
                 dh = vdd - swing[(hi, c)] if (hi, c) in swing else None
                 dl = swing[(lo, c)] if (lo, c) in swing else None
                 ok = all(d is None or d <= margin for d in (dh, dl))
-                shown = " / ".join("-" if d is None else f"{d:.4f}" for d in (dh, dl))
+                shown = " / ".join("-" if d is None else fixed(d) for d in (dh, dl))
                 checks.append((f"swing of {o} within {margin:g} V of the rails, {c}", f"{margin:g} V",
                                f"{shown} V", ok))
 

@@ -30,7 +30,7 @@ Forbidden input states: none.
 | `leakage` | tt_025C_1v80 | -1.17e-08 | nW (cell_leakage_power) |
 | `leakage` | ss_100C_1v60 | 5.55e-08 | nW (cell_leakage_power) |
 | `swing_high_hi` | tt_025C_1v80 | 1.8000 | V (vdd 1.8) |
-| `swing_low_lo` | tt_025C_1v80 | -0.0000 | V |
+| `swing_low_lo` | tt_025C_1v80 | 0.0000 | V |
 | `swing_high_hi` | ss_100C_1v60 | 1.6000 | V (vdd 1.6) |
 | `swing_low_lo` | ss_100C_1v60 | 0.0000 | V |
 
@@ -39,7 +39,7 @@ Forbidden input states: none.
 | target | band | measured | met |
 |---|---|---|---|
 | swing of HI within 0.01 V of the rails, tt_025C_1v80 | 0.01 V | 0.0000 / - V | yes |
-| swing of LO within 0.01 V of the rails, tt_025C_1v80 | 0.01 V | - / -0.0000 V | yes |
+| swing of LO within 0.01 V of the rails, tt_025C_1v80 | 0.01 V | - / 0.0000 V | yes |
 | swing of HI within 0.01 V of the rails, ss_100C_1v60 | 0.01 V | 0.0000 / - V | yes |
 | swing of LO within 0.01 V of the rails, ss_100C_1v60 | 0.01 V | - / 0.0000 V | yes |
 
