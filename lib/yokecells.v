@@ -69,6 +69,75 @@ endmodule
 
 `endif // YOKECELLS__C2_1_V
 
+// yokecells__gc2b_1: buffered static GDI C-element, Q = C(!A_N, B), A inverted by diffusion rewiring (no inverter), drive 1
+// generated from cells/yokecells__gc2b_1/cell.yaml by scripts/cell/verilog.py; do not edit.
+// With USE_POWER_PINS the ports VPWR VGND VPB VNB follow the signals; outputs are X unless VPWR=1 and VGND=0.
+`ifndef YOKECELLS__GC2B_1_V
+`define YOKECELLS__GC2B_1_V
+
+`timescale 1ns / 1ps
+
+// Q: state table of yokecells__gc2b_1 (x where the table gives X or the inputs are forbidden)
+primitive yokecells__gc2b_1__q_udp (out, A_N, B);
+    output out;
+    reg    out;
+    input  A_N, B;
+    table
+    //  A_N   B  :  q  :  q+
+         0   0  :  0  :  - ;
+         0   0  :  1  :  - ;
+         0   1  :  ?  :  1 ;
+         0   x  :  1  :  1 ;
+         1   0  :  ?  :  0 ;
+         1   1  :  0  :  - ;
+         1   1  :  1  :  - ;
+         1   x  :  0  :  0 ;
+         x   0  :  0  :  0 ;
+         x   1  :  1  :  1 ;
+    endtable
+endprimitive
+
+`celldefine
+module yokecells__gc2b_1 (
+    Q,
+    A_N,
+    B
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output Q;
+    input  A_N;
+    input  B;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+    wire   pwr_ok = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    wire   pwr_ok = 1'b1;
+`endif
+
+    wire   f_Q, g_Q;
+    yokecells__gc2b_1__q_udp u_Q (f_Q, A_N, B);
+    assign g_Q = pwr_ok ? f_Q : 1'bx;
+    buf    b_Q (Q, g_Q);
+
+    // specify: yokecells__tt_025C_1v80.lib, input slew 0.122474 ns, load 0.0110852 pF (cell_rise, cell_fall)
+    specify
+        (A_N => Q) = (0.716, 0.787);
+        (B => Q) = (0.725, 0.804);
+    endspecify
+endmodule
+`endcelldefine
+
+`endif // YOKECELLS__GC2B_1_V
+
 // yokecells__gsrf2_1: GDI F2 SR latch (two cross-coupled GDI F2 cells, restored outputs), active-high S and R, drive 1
 // generated from cells/yokecells__gsrf2_1/cell.yaml by scripts/cell/verilog.py; do not edit.
 // With USE_POWER_PINS the ports VPWR VGND VPB VNB follow the signals; outputs are X unless VPWR=1 and VGND=0.

@@ -12,7 +12,11 @@ MODEL_TT   := lib/yokecells__tt_025C_1v80.lib
 MODEL_GEN  := scripts/cell/verilog.py scripts/cell/celldef.py scripts/sim/liberty.py spec/yokecells.yaml
 SIM_DEPS   := scripts/sim/sim_gate.py scripts/sim/simdeck.py scripts/sim/ngutil.py scripts/cell/celldef.py \
               spec/yokecells.yaml
-PROC_DEPS  := $(SIM_DEPS) scripts/sim/procedures.py
+# kit cells the procedures drive inputs with, extracted from the kit's layouts (read, never shipped)
+KIT_DRIVERS := $(shell $(PYTHON) scripts/sim/procedures.py --list-drivers 2>/dev/null)
+KIT_PEX     = $(BUILD)/kit/$(1)/pex/$(1).pex.spice
+PROC_DEPS  := $(SIM_DEPS) scripts/sim/procedures.py $(foreach d,$(KIT_DRIVERS),$(call KIT_PEX,$(d))) \
+              $(wildcard lib/yokecells__*.lib)
 LIB_MODEL  := $(BUILD)/lib/yokecells.v
 MODEL_FILE  = $(BUILD)/cells/$(1)/$(1).v
 PEX_FILE    = $(BUILD)/cells/$(1)/pex/$(1).pex.spice
@@ -36,6 +40,12 @@ $(BUILD)/sim/$(1)/procedures.json: $(call PEX_FILE,$(1)) $(call MODEL_FILE,$(1))
 endef
 $(foreach c,$(CELLS),$(eval $(call SIM_RULES,$(c))))
 
+define KIT_PEX_RULE
+$(call KIT_PEX,$(1)): | kit
+	$(SIGNOFF)/view.sh pex $(1) $(KIT)/libs.ref/sky130_fd_sc_hd/mag/$(1).mag $(BUILD)/kit/$(1)
+endef
+$(foreach d,$(KIT_DRIVERS),$(eval $(call KIT_PEX_RULE,$(d))))
+
 $(LIB_MODEL): $(foreach c,$(CELLS),$(call MODEL_FILE,$(c))) scripts/cell/verilog.py
 	$(PYTHON) scripts/cell/verilog.py lib -o $@ $(filter %.v,$^)
 model-update: $(LIB_MODEL)
@@ -48,5 +58,8 @@ $(BUILD)/reports/%.md: $(BUILD)/sim/%/sim.json $(BUILD)/sim/%/procedures.json \
     cells/%/cell.yaml scripts/report/make_report.py $(wildcard scripts/resim/figures.py) | kit
 	@mkdir -p $(dir $@)
 	$(PYTHON) scripts/report/make_report.py --cell $* --out $@
+# a datasheet set against other cells (compare_with) also reads their results
+$(foreach c,$(CELLS),$(if $($(c)_COMPARE),$(eval $(BUILD)/reports/$(c).md: $(foreach o,$($(c)_COMPARE),\
+  $(BUILD)/sim/$(o)/sim.json $(BUILD)/sim/$(o)/procedures.json $(BUILD)/cells/$(o)/pex/$(o).pex.spice))))
 report-update: report
 	cp $(foreach c,$(CELLS),$(BUILD)/reports/$(c).md) reports/

@@ -9,12 +9,14 @@ whose hand schematic has a non-port node on both n and p diffusion). A cell's de
 also plant faults of its own (`planted: {<name>: {damage: <kind>, gate: <gate>}}`), each caught
 under its own name. (The sim gate's inner-node copy is `make damage-inner-node-<cell>`.)
 """
+import json
 import re
+import subprocess
 import sys
 
 import pytest
 
-from conftest import BUILD, CELLS, REPO, cell_def, make
+from conftest import BUILD, CELLS, REPO, SPEC, cell_def, make
 
 sys.path.insert(0, str(REPO / "scripts" / "signoff"))
 sys.path.insert(0, str(REPO / "scripts" / "damage"))
@@ -22,9 +24,13 @@ import damage  # noqa: E402
 import gates  # noqa: E402
 
 DAMAGE = BUILD / "damage"
-# Planted faults name a damage kind of scripts/damage/damage.py and the gate that must catch it.
-PLANTED_DAMAGE = ("inner", "contact")
-PLANTED_GATES = ("lvs",)
+# Planted faults name a damage kind and the gate that must catch it: a layout damage of
+# scripts/damage/damage.py caught by LVS, or a damage of the extracted netlist caught by
+# simulation (swap_inputs: two inputs, named by the fault's `inputs`, swapped on the .subckt
+# line, caught by the sim gate at a named vector; keeper_wide: the keeper widened just past the
+# worst corner's keeper limit must fail the function test there, just inside it must pass).
+PLANTED_GATES = {"inner": "lvs", "contact": "lvs", "swap_inputs": "sim", "keeper_wide": "function"}
+PLANTED_DAMAGE = tuple(PLANTED_GATES)
 
 
 def inner_nodes(cell):
@@ -152,8 +158,91 @@ def test_planted_fault(built, cell, name):
     """A fault the cell's definition plants: its damage on a copy must fail its gate."""
     spec = cell_def(cell).planted[name]
     assert re.match(r"^planted_[a-z0-9_]+$", name), f"{cell}: a planted fault is named planted_<what>"
-    assert spec.get("gate") in PLANTED_GATES, f"{cell}: planted {name}: gate must be one of {PLANTED_GATES}"
     kind = spec.get("damage")
     assert kind in PLANTED_DAMAGE, f"{cell}: planted {name}: damage must be one of {PLANTED_DAMAGE}"
-    r = lvs_of_damaged(cell, name, kind)
-    assert not r.ok, f"{name}: the {spec['gate']} gate passed the damaged {cell}"
+    assert spec.get("gate") == PLANTED_GATES[kind], \
+        f"{cell}: planted {name}: damage {kind} is caught by gate {PLANTED_GATES[kind]}, not {spec.get('gate')}"
+    if kind == "swap_inputs":
+        planted_swap(cell, name, spec)
+    elif kind == "keeper_wide":
+        planted_keeper_wide(cell, name)
+    else:
+        r = lvs_of_damaged(cell, name, kind)
+        assert not r.ok, f"{name}: the {spec['gate']} gate passed the damaged {cell}"
+
+
+def _pex(cell):
+    return BUILD / "cells" / cell / "pex" / f"{cell}.pex.spice"
+
+
+def _run(args):
+    p = subprocess.run([sys.executable, *map(str, args)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    print(p.stdout[-4000:])
+    return p
+
+
+def planted_swap(cell, name, spec):
+    """The extracted netlist with the fault's two inputs swapped on its .subckt line: the sim gate
+    (first spec corner) must fail and name the first vector where ngspice and the model disagree."""
+    c = cell_def(cell)
+    pins = list(spec.get("inputs") or [])
+    assert len(pins) == 2 and set(pins) <= set(c.inputs), f"{cell}: planted {name}: inputs must be two of {c.inputs}"
+    make(str(_pex(cell).relative_to(REPO)), f"model-{cell}")
+    lines = _pex(cell).read_text().splitlines()
+    k = next(i for i, ln in enumerate(lines) if ln.split()[:2] == [".subckt", cell])
+    t = lines[k].split()
+    i, j = t.index(pins[0]), t.index(pins[1])
+    t[i], t[j] = t[j], t[i]
+    lines[k] = " ".join(t)
+    d = DAMAGE / cell / name
+    d.mkdir(parents=True, exist_ok=True)
+    net = d / f"{cell}.spice"
+    net.write_text("\n".join(lines) + "\n")
+    out = d / "sim.json"
+    if out.exists():
+        out.unlink()
+    corner = next(iter(SPEC["corners"]))
+    p = _run([REPO / "scripts" / "sim" / "sim_gate.py", "--cell", cell, "--netlist", net, "--model",
+              BUILD / "cells" / cell / f"{cell}.v", "--workdir", d / "run", "--out", out, "--corners", corner])
+    assert p.returncode == 1, f"{name}: the sim gate passed {cell} with {pins[0]} and {pins[1]} swapped"
+    res = json.loads(out.read_text())
+    first = res["corners"][corner]["mismatches"][0]
+    print(f"{name}: ngspice and the Verilog model first disagree at vector {first['vector']} "
+          f"({first['inputs']}): model {first['output']}={first['model']}, netlist {first['analog']}")
+    assert any(re.search(rf": vector {first['vector']} \(", f) for f in res["failures"]), res["failures"]
+
+
+def planted_keeper_wide(cell, name):
+    """The keeper widened to just past (x1.03 the first failing scale) and just inside (x0.97 the
+    last passing scale) the keeper limit of the worst corner (keeper_limit procedure): the
+    function test at that corner must fail on the first copy and pass on the second."""
+    sys.path.insert(0, str(REPO / "scripts" / "sim"))
+    import procedures
+    make(f"procedures-{cell}")
+    res = json.loads((BUILD / "sim" / cell / "procedures.json").read_text())["procedures"]["keeper_limit"]
+    corner = res["worst_corner"]
+    lo, hi = res["corners"][corner]["limit_lo"], res["corners"][corner]["limit_hi"]
+    assert lo and hi, f"{cell}: keeper_limit found no limit at {corner}: {res['corners'][corner]}"
+    c = cell_def(cell)
+    for tag, scale, must_fail in (("past", hi * 1.03, True), ("inside", lo * 0.97, False)):
+        d = DAMAGE / cell / f"{name}_{tag}"
+        d.mkdir(parents=True, exist_ok=True)
+        text, devs = procedures.keeper_scaled(_pex(cell), c, scale)
+        net = d / f"{cell}.spice"
+        net.write_text(text + "\n")
+        out = d / "procedures.json"
+        if out.exists():
+            out.unlink()
+        section = "function_corners" if corner in SPEC["function_corners"] else "corners"
+        if section == "function_corners":
+            p = _run([REPO / "scripts" / "sim" / "procedures.py", "--cell", cell, "--netlist", net, "--only",
+                      "function_corners", "--corners", corner, "--workdir", d / "run", "--out", out])
+        else:
+            p = _run([REPO / "scripts" / "sim" / "sim_gate.py", "--cell", cell, "--netlist", net, "--model",
+                      BUILD / "cells" / cell / f"{cell}.v", "--corners", corner, "--workdir", d / "run", "--out", out])
+        print(f"{name} {tag}: keeper {', '.join(devs)} x{scale:.4f} at {corner}: rc {p.returncode}")
+        if must_fail:
+            assert p.returncode == 1, f"{name}: the keeper x{scale:.4f} (past the limit {hi}) passed at {corner}"
+            assert re.search(r"vector \d+ \(", p.stdout), p.stdout
+        else:
+            assert p.returncode == 0, f"{name}: the keeper x{scale:.4f} (inside the limit {lo}) failed at {corner}"

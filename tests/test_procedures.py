@@ -86,7 +86,7 @@ def test_registry_one_place():
     """Every procedure is registered once, for named kinds, with a corner section of the spec."""
     assert procedures.REGISTRY
     for p in procedures.REGISTRY.values():
-        assert p.kinds and p.section in SPEC, p.name
+        assert p.kinds and p.sections and all(sec in SPEC for sec in p.sections), p.name
 
 
 @pytest.mark.parametrize("cell,proc", PAIRS + [(c, None) for c in CELLS if not procedures.for_kind(cell_def(c).kind)])
@@ -100,7 +100,10 @@ def test_procedure(kit, cell, proc):
     p = procedures.REGISTRY[proc]
     r = res["procedures"][proc]
     assert r["params"] == procedures.params_of(cell_def(cell), p)
-    assert set(r["corners"]) == set(SPEC[p.section]), r["corners"].keys()
+    assert set(r["corners"]) == set(p.corner_names(SPEC)), r["corners"].keys()
+    # a failure that names no corner (e.g. a recorded figure that no longer matches) fails here
+    loose = [f for f in r["failures"] if not any(f.startswith(f"{c}:") for c in r["corners"])]
+    assert not loose, loose
     gaps = gap_rows()
     for corner, c in r["corners"].items():
         listed = (cell, proc, corner) in gaps
@@ -117,7 +120,7 @@ def test_gaps_rows_name_known_pairs():
     """A GAPS row of a procedure names a library cell, a procedure of its kind and a corner."""
     for (cell, proc, corner), row in gap_rows().items():
         assert (cell, proc) in PAIRS, f"GAPS.md: {row}: no such cell and procedure"
-        assert corner in SPEC[procedures.REGISTRY[proc].section], f"GAPS.md: {row}: no such corner"
+        assert corner in procedures.REGISTRY[proc].corner_names(SPEC), f"GAPS.md: {row}: no such corner"
 
 
 def test_missing_parameter_names_file_and_line(tmp_path):
@@ -173,6 +176,8 @@ LIMIT_CASES = {
     "tie_dc": ["tol_below_offset", "weak_output"],
     "powerup": ["settle_below_measured"],
     "function_corners": ["leak_around_margin"],
+    "keeper_limit": ["margin_min_around_limit"],
+    "real_drivers": ["tol_around_worst"],
 }
 
 
@@ -247,5 +252,31 @@ def test_procedure_limit(kit, cell, proc, case):
             got = cr["outputs"][o]["high_margin_v"]
             assert 0.6 * k * margin < got < 1.6 * k * margin, f"leak sized for {k} x margin gave {got} V"
             assert (p.returncode == 0) == must_pass and r["pass"] == must_pass, p.stdout
+    elif case == "margin_min_around_limit":
+        # at the worst corner: margin_min just above the measured limit fails, just below passes
+        r = result(cell)["procedures"][proc]
+        corner = r["worst_corner"]
+        lo, hi = r["corners"][corner]["limit_lo"], r["corners"][corner]["limit_hi"]
+        assert lo and hi, r["corners"][corner]
+        p, res = run(cell, f"{proc}_min_past", "--only", proc, "--corners", corner,
+                     "--set", f"{proc}.margin_min={hi * 1.02:.6g}")
+        assert p.returncode == 1 and not res["pass"], p.stdout
+        assert any(f.startswith(f"{corner}: keeper limit") for f in res["procedures"][proc]["failures"]), p.stdout
+        p, res = run(cell, f"{proc}_min_inside", "--only", proc, "--corners", corner,
+                     "--set", f"{proc}.margin_min={lo * 0.98:.6g}")
+        assert p.returncode == 0 and res["pass"], p.stdout
+    elif case == "tol_around_worst":
+        # the corner with the largest deviation (passing or not); with no absolute floor, a
+        # relative tolerance just under it fails and just over it passes
+        corners = result(cell)["procedures"][proc]["corners"]
+        corner, c = max(corners.items(), key=lambda nc: nc[1].get("worst_off_pct") or 0)
+        worst = c["worst_off_pct"]
+        assert worst and worst > 0, c
+        p, r = run(cell, f"{proc}_tol_low", "--only", proc, "--corners", corner, "--set", f"{proc}.tol_ps=0",
+                   "--set", f"{proc}.tol_pct={worst * 0.9:.6g}")
+        assert p.returncode == 1 and not r["pass"], p.stdout
+        p, r = run(cell, f"{proc}_tol_high", "--only", proc, "--corners", corner, "--set", f"{proc}.tol_ps=0",
+                   "--set", f"{proc}.tol_pct={worst * 1.1:.6g}")
+        assert p.returncode == 0 and r["pass"], p.stdout
     else:
         raise AssertionError(f"unknown case {case}")

@@ -251,8 +251,8 @@ def feedback_pfets(cell, lines):
     """Line numbers of the pfets that keep a held node high, found from the netlist's structure:
     channel-connected groups of devices (joined through any net but the rails and the input
     ports), a group depending on another when one of its gates sits on the other's nets; the
-    pfets of the first group on a dependency cycle that holds no output port, gated from the
-    cycle (a C-element's keeper, a GDI latch's pull-up)."""
+    pfets of the largest group on a dependency cycle that holds no output port (the first of
+    equals), gated from the cycle (a C-element's keeper, a GDI latch's pull-up)."""
     c = cell_def(cell)
     stop = {p.name for p in c.ports if p.role != "signal"} | set(c.inputs) | {"0"}
     devs = {k: ln.split() for k, ln in enumerate(lines) if ln[:1] in ("X", "x") and len(ln.split()) > 5}
@@ -287,13 +287,20 @@ def feedback_pfets(cell, lines):
                     todo.append(y)
         return False
     outs = {net_group[o] for o in c.outputs if o in net_group}
+    cands = []
     for k in sorted(devs):
         grp, gate = group[k], devs[k][2]
-        if grp in outs or gate not in net_group or not reaches(net_group[gate], grp):
+        if grp in outs or gate not in net_group or not reaches(net_group[gate], grp) or grp in cands:
             continue
-        return [j for j in sorted(devs) if group[j] == grp and "pfet" in devs[j][5]
-                and devs[j][2] in net_group and reaches(net_group[devs[j][2]], grp)]
-    return []
+        cands.append(grp)
+    if not cands:
+        return []
+    # the largest such group (the core a keeper holds, not a small restoring copy of it on the
+    # same loop); among equals the first
+    size = {g: sum(1 for j in devs if group[j] == g) for g in cands}
+    grp = max(cands, key=lambda g: (size[g], -cands.index(g)))
+    return [j for j in sorted(devs) if group[j] == grp and "pfet" in devs[j][5]
+            and devs[j][2] in net_group and reaches(net_group[devs[j][2]], grp)]
 
 
 @pytest.mark.parametrize("cell", SEQUENTIAL)

@@ -32,7 +32,7 @@ DRIVES = {"gate", "diffusion"}
 NAME = re.compile(r"^[A-Z][A-Z0-9_]*$")          # the kit's pin names: upper case
 STATE_NAME = re.compile(r"^I[A-Z0-9_]*$")          # internal state pins: IQ, IQN, ...
 KEYS = {"name", "kind", "description", "drive", "ports", "function", "layout", "schematic",
-        "characterization", "targets", "procedures", "planted"}
+        "characterization", "targets", "procedures", "planted", "compare_with"}
 # timing_type by which output edges an arc has: both -> combinational; only rise -> preset;
 # only fall -> clear (an asynchronous set/reset of held state, as the kit's dfbbp).
 TIMING_TYPE = {(True, True): "combinational", (True, False): "preset", (False, True): "clear"}
@@ -237,6 +237,15 @@ class Cell:
         self.targets = dict(d.get("targets", {}) or {})
         self.procedures = dict(d.get("procedures", {}) or {})
         self.planted = dict(d.get("planted", {}) or {})
+        # library cells the datasheet sets this one against (a table of the figures a user picks by)
+        cw = d.get("compare_with", []) or []
+        if not isinstance(cw, list) or not all(isinstance(x, str) for x in cw):
+            self.err(_line(d, "compare_with"), "'compare_with' must be a list of library cell names")
+        for x in cw:
+            if x == self.name or not (self.dir.parent / x / "cell.yaml").is_file():
+                self.err(_line(d, "compare_with"), f"compare_with: '{x}' is no other library cell "
+                         f"(no {self.dir.parent / x / 'cell.yaml'})")
+        self.compare_with = list(cw)
         self.lines = {k: _line(d, k) for k in d}
 
     def _file(self, d, key):
@@ -804,14 +813,16 @@ def charjob(cell, spec, spec_path="spec/yokecells.yaml"):
 
 def make_vars(repo=REPO):
     """Make variables of every cell, from its definition: <cell>_LAYOUT, <cell>_SCHEMATIC,
-    <cell>_KIND, <cell>_DEF (paths relative to the repository)."""
+    <cell>_KIND, <cell>_DEF (paths relative to the repository), <cell>_COMPARE (the cells its
+    datasheet is set against)."""
     out = ["# Written by scripts/cell/celldef.py make from cells/*/cell.yaml; do not edit.",
            "YOKE_CELLS := " + " ".join(cell_names(repo))]
     for name in cell_names(repo):
         c = load(name, repo)
         rel = lambda p: os.path.relpath(p, repo)  # noqa: E731
         out += [f"{name}_DEF := {rel(c.path)}", f"{name}_LAYOUT := {rel(c.layout)}",
-                f"{name}_SCHEMATIC := {rel(c.schematic)}", f"{name}_KIND := {c.kind}"]
+                f"{name}_SCHEMATIC := {rel(c.schematic)}", f"{name}_KIND := {c.kind}",
+                f"{name}_COMPARE := {' '.join(c.compare_with)}"]
     return "\n".join(out) + "\n"
 
 

@@ -94,9 +94,13 @@ def energy_deck(body, pins, cdef, c, vectors, slew_full, load):
         src.append(f"VIN_{p} in_{p.lower()} 0 PWL({' '.join(pts)})")
     loads = [f"CL_{o} out_{o.lower()} 0 {load}p" for o in cdef.outputs]
     meas = [f".meas tran lvl_{o.lower()} FIND v(out_{o.lower()}) AT={end - 0.05}n" for o in cdef.outputs]
+    # power each input source delivers into its pin (a diffusion input's driver feeds the cell)
+    pwr_in = [f"BPIN_{p} pin_pwr_{p.lower()} 0 V=-v(in_{p.lower()})*i(VIN_{p})" for p in cdef.inputs]
+    meas += [f".meas tran ein_{p.lower()} INTEG v(pin_pwr_{p.lower()}) FROM={t[1] - 0.1}n TO={end}n"
+             for p in cdef.inputs]
     x = ngutil.instance("XC", cdef.name, pins, conn)
     return "\n".join([f"* report: cycle energy of {cdef.name} at {c['name']}", f".lib {ngutil.MODEL_LIB} {c['model']}",
-                      body, f".temp {c['temp']}", f"VSUP vdd 0 {vdd}", *src, x, *loads,
+                      body, f".temp {c['temp']}", f"VSUP vdd 0 {vdd}", *src, *pwr_in, x, *loads,
                       f".tran 1p {end}n 0 5p", f".meas tran qsup INTEG i(vsup) FROM={t[1] - 0.1}n TO={end}n",
                       *meas, ".end"]) + "\n"
 
@@ -105,7 +109,7 @@ def measure_energy(netlist, cdef, c, vectors, slew_full, load, workdir):
     body, pins = ngutil.netlist_text(netlist, cdef.name)
     out = ngutil.run_ngspice(energy_deck(body, pins, cdef, c, vectors, slew_full, load), workdir, "energy")
     vals = {}
-    for k in ["qsup"] + [f"lvl_{o.lower()}" for o in cdef.outputs]:
+    for k in ["qsup"] + [f"lvl_{o.lower()}" for o in cdef.outputs] + [f"ein_{p.lower()}" for p in cdef.inputs]:
         m = re.search(rf"^{k}\s*=\s*([-+0-9.eE]+)", out, re.M)
         if not m:
             raise ngutil.SimError(f"{workdir}: no .meas {k} in ngspice output")
@@ -114,7 +118,8 @@ def measure_energy(netlist, cdef, c, vectors, slew_full, load, workdir):
     for o, w in zip(cdef.outputs, want):
         if abs(vals[f"lvl_{o.lower()}"] - w * c["vdd"]) > 0.1 * c["vdd"]:
             raise ngutil.SimError(f"{workdir}: {o} did not return to {w} at the cycle's end ({vals})")
-    return -vals["qsup"] * c["vdd"] * 1e12   # C * V -> pJ
+    # (supply energy, energy the input sources deliver), pJ: C * V -> pJ; V * A * s = J
+    return -vals["qsup"] * c["vdd"] * 1e12, sum(vals[f"ein_{p.lower()}"] for p in cdef.inputs) * 1e12
 
 
 def sim_levels(sim, corner, out, one_output):
@@ -195,13 +200,17 @@ def build(a, cdef):
             rows.append((figures.delay_name(e["related"], e["output"], e["output_rises"]), c, f"{v:.4f}", "ns"))
     cycle = cdef.cycle()
     th_lo, th_hi = float(ch["slew_lower_pct"]) / 100, float(ch["slew_upper_pct"]) / 100
+    energies = None
     if cycle:
         with concurrent.futures.ThreadPoolExecutor(2) as ex:   # two ngspice runs at most at once
             energies = list(ex.map(lambda c: measure_energy(a.netlist, cdef, ngutil.corner(spec, c, a.spec), cycle,
                                                             slew / (th_hi - th_lo), load, pathlib.Path(a.workdir) / c),
                                    corners))
-        for c, e in zip(corners, energies):
+        for c, (e, ein) in zip(corners, energies):
             rows.append(("energy_cycle", c, f"{e:.4g}", "pJ per cycle (VPWR)"))
+            if cdef.inputs:
+                rows.append(("energy_cycle_inputs", c, f"{ein:.4g}", "pJ per cycle drawn from the input drivers "
+                             "(beside VPWR: the total is their sum)"))
     for c in corners:
         total, _ = libs[c].leakage(cell)
         if total is None:
@@ -273,7 +282,8 @@ def build(a, cdef):
         out.append(f"Energy: one cycle {cycle_words(cdef, cycle)} (from the start state, the shortest sequence of "
                    f"single-input changes that takes every output up and down and returns), cycle load {load:g} pF, "
                    f"input slew {slew:g} ns (20-80 %); the load on every output, changes {edge_gap(cdef):g} ns apart; VPWR "
-                   "energy including the loads' C*V^2.")
+                   "energy including the loads' C*V^2; beside it the energy the input sources deliver into the pins "
+                   "(gate charge, and for a diffusion input the charge it passes into the cell).")
     out += [f"Swing: settled outputs at the end of each {sim.get('period_ns', 0):g} ns vector period, load "
             f"{sim.get('load_pf', 0):g} pF (high = lowest high sample, low = highest low sample).", "",
             "## Pins", "", "| pin | direction | drives | active level | what its edges do |", "|---|---|---|---|---|"]
@@ -303,7 +313,113 @@ def build(a, cdef):
                 nums = ", ".join(f"{k} {v:.4g}" for k, v in sorted(r.items()) if k not in ("temp_c", "vdd")
                                  and isinstance(v, (int, float)) and not isinstance(v, bool))
                 out.append(f"| {name} | {params} | {c} | {'yes' if r.get('pass') else 'NO'} | {nums or '-'} |")
+    if cdef.compare_with:
+        mine = summary(cdef, spec, a.spec, libs, corners, a.lef, sim, procs, a.netlist, a.workdir,
+                       dict(zip(corners, energies)) if energies else None, slew, load, th_hi - th_lo)
+        for other in cdef.compare_with:
+            out += compare_section(cdef, mine, other, spec, a, libs, corners, slew, load, th_hi - th_lo)
     return "\n".join(out) + "\n"
+
+
+def summary(cdef, spec, spec_path, libs, corners, lef, sim, procs, netlist, workdir, energies, slew, load, span):
+    """The figures a user chooses a cell by: area, worst delay, energy per cycle (VPWR and from the
+    inputs), leakage, worst output level off its rail, the corners where it works."""
+    cell = cdef.name
+    w, h = lef_size(lef, cell)
+    si, li = figures.REF_POINT
+    out = {"area_um2": w * h, "sites": w / float(spec["row"]["site_width_um"]), "delay": {}, "leakage": {},
+           "swing_off": {}, "energy": {}, "energy_in": {}}
+    for c in corners:
+        ds = [libs[c].arc_table(cell, e["output"], e["related"], "cell_rise" if e["output_rises"] else "cell_fall")
+              .at(slew, load) for e in figures.arc_edges(cdef)]
+        out["delay"][c] = max(ds) if ds else None
+        out["leakage"][c] = libs[c].leakage(cell)[0]
+    cycle = cdef.cycle()
+    if cycle and energies is None:
+        energies = {c: measure_energy(netlist, cdef, ngutil.corner(spec, c, spec_path), cycle, slew / span, load,
+                                      pathlib.Path(workdir) / "compare" / cell / c) for c in corners}
+    for c, (e, ein) in (energies or {}).items():
+        out["energy"][c], out["energy_in"][c] = e, ein
+    # levels and verdicts: the sim gate's corners, then every procedure's (function corners)
+    works, checked = [], []
+    for c, r in sim["corners"].items():
+        checked.append(c)
+        if r.get("pass"):
+            works.append(c)
+        offs = [x for x in (r.get("high_margin_v"), r.get("low_margin_v")) if x is not None]
+        out["swing_off"][c] = max(offs) if offs else None
+    fc = ((procs or {}).get("procedures") or {}).get("function_corners")
+    for c, r in ((fc or {}).get("corners") or {}).items():
+        if c in checked:
+            continue
+        checked.append(c)
+        if r.get("pass"):
+            works.append(c)
+        offs = [x for x in (r.get("high_margin_v"), r.get("low_margin_v")) if x is not None]
+        out["swing_off"][c] = max(offs) if offs else None
+    out["works"], out["checked"] = works, checked
+    kl = ((procs or {}).get("procedures") or {}).get("keeper_limit")
+    out["keeper"] = (kl.get("margin"), kl.get("worst_corner")) if kl and kl.get("margin") else None
+    return out
+
+
+def compare_section(cdef, mine, other, spec, a, libs, corners, slew, load, span):
+    """The table of this cell against another library cell, from the other's own build results."""
+    odef = celldef.load(other)
+    try:
+        osim = json.loads((REPO / "build" / "sim" / other / "sim.json").read_text())
+        opath = REPO / "build" / "sim" / other / "procedures.json"
+        oprocs = json.loads(opath.read_text()) if opath.is_file() else None
+    except (OSError, ValueError) as e:
+        raise ngutil.SimError(f"{other}: no sim gate result to compare with ({e})")
+    onet = REPO / "build" / "cells" / other / "pex" / f"{other}.pex.spice"
+    if not onet.is_file():
+        raise ngutil.SimError(f"{onet}: no such file (the cell compared with)")
+    theirs = summary(odef, spec, a.spec, libs, corners, a.lef, osim, oprocs, onet, a.workdir, None, slew, load, span)
+
+    def f(v, fmt):
+        return "-" if v is None else format(v, fmt)
+
+    def ratio(x, y):
+        return "-" if x is None or y is None or y == 0 else f"{x / y:.2f}"
+    rows = [("area", "um^2", mine["area_um2"], theirs["area_um2"], ".4g")]
+    for c in corners:
+        rows.append((f"worst delay, {c}", "ns", mine["delay"][c], theirs["delay"][c], ".4f"))
+    for c in corners:
+        e, ein = mine["energy"].get(c), mine["energy_in"].get(c)
+        oe, oein = theirs["energy"].get(c), theirs["energy_in"].get(c)
+        rows.append((f"energy per cycle from VPWR, {c}", "pJ", e, oe, ".4g"))
+        rows.append((f"energy per cycle from the inputs, {c}", "pJ", ein, oein, ".4g"))
+        rows.append((f"energy per cycle, VPWR + inputs, {c}", "pJ", None if e is None else e + ein,
+                     None if oe is None else oe + oein, ".4g"))
+    for c in corners:
+        rows.append((f"leakage, {c}", "nW", mine["leakage"][c], theirs["leakage"][c], ".4g"))
+    for c in list(dict.fromkeys(mine["checked"] + theirs["checked"])):
+        rows.append((f"worst output level off its rail, {c}", "V", mine["swing_off"].get(c),
+                     theirs["swing_off"].get(c), ".4f"))
+    out = ["", f"## Against {other} (a user's choice between the two)", "",
+           f"Both cells extracted (C-only) and measured by this script's sources: area from the LEF, worst "
+           f"delay = the slowest arc edge at the reference point (input slew {slew:g} ns, load {load:g} pF) in "
+           "the committed Liberty, energy of each cell's own cycle (as above; for a diffusion input the charge its "
+           "driver passes into the cell is the inputs' share), leakage = cell_leakage_power, levels and "
+           "working corners from each cell's sim gate and function_corners procedure.", "",
+           f"| figure | unit | {cdef.name} | {other} | ratio |", "|---|---|---|---|---|"]
+    out += [f"| {n} | {u} | {f(x, fm)} | {f(y, fm)} | {ratio(x, y)} |" for n, u, x, y, fm in rows]
+
+    every = list(dict.fromkeys(mine["checked"] + theirs["checked"]))
+
+    def corners_txt(s):
+        missing = [c for c in s["checked"] if c not in s["works"]]
+        unrun = [c for c in every if c not in s["checked"]]
+        return ((", ".join(s["works"]) or "none") + (f" (fails: {', '.join(missing)})" if missing else "")
+                + (f" (not simulated: {', '.join(unrun)}; its kind has no function_corners)" if unrun else ""))
+    out += [f"| corners that work | - | {corners_txt(mine)} | {corners_txt(theirs)} | - |"]
+    for name, s in ((cdef.name, mine), (other, theirs)):
+        if s["keeper"]:
+            out.append(f"| keeper margin (limit scale at the worst corner) | x | "
+                       + (f"{s['keeper'][0]:.3g} ({s['keeper'][1]}) | - | - |" if name == cdef.name
+                          else f"- | {s['keeper'][0]:.3g} ({s['keeper'][1]}) | - |"))
+    return out
 
 
 def main(argv=None):

@@ -199,6 +199,9 @@ def deck(items, netlist, cdef, corner, th, model_lib, cls):
             it["_window"] = (per - 0.1, per * len(vs))
             tstop = max(tstop, per * len(vs))
             vecs += [f"i({cur['supply']})"] + [f"v({x.out[o]})" for o in cdef.outputs]
+            if kind == "cycle":
+                # the inputs' voltages and currents: the energy their sources deliver
+                vecs += [f"v({x.inp[p]})" for p in cdef.inputs] + [f"i({cur[p]})" for p in cdef.inputs]
         elif kind in ("op", "dc"):
             for p in cdef.inputs:
                 lines.append(f"VI{k}_{p.lower()} {x.inp[p]} 0 {it['inputs'][p] * vdd}")
@@ -381,6 +384,13 @@ def _measure(items, netlist, cdef, corner, th, workdir, model_lib):
             res["levels"] = [{o: at(t, col(f"v({x.out[o]})"), ts) / vdd for o in cdef.outputs} for ts in it["_t"]]
             t0, t1 = it["_window"]
             res["energy"] = -vdd * integral(t, col(f"i({cur['supply']})"), t0, t1) * 1e3
+            # energy the input sources deliver: integral of v(pin) * current out of the source
+            pw = {}
+            for p in (cdef.inputs if it["kind"] == "cycle" else ()):
+                v, i = col(f"v({x.inp[p]})"), col(f"i({cur[p]})")
+                pw[p] = -integral(t, [a * b for a, b in zip(v, i)], t0, t1) * 1e3
+            if it["kind"] == "cycle":
+                res["energy_inputs"] = sum(pw.values())
         else:
             k = -1 if it["kind"] in ("op", "dc", "settle") else None
             if it["kind"] == "settle":

@@ -62,6 +62,8 @@ def expected(cdef, corners):
             figs[(delay_name(e["related"], e["output"], e["output_rises"]), c)] = "delay"
         if has_cycle:
             figs[("energy_cycle", c)] = "energy"
+            if cdef.inputs:
+                figs[("energy_cycle_inputs", c)] = "energy_inputs"
         figs[("leakage", c)] = "leakage"
         for o in cdef.outputs:
             # a level the output takes in some stable state (a tie's HI is never low)

@@ -69,7 +69,7 @@ SMOOTH = 1.6
 #   split: rise E - C*V^2,   fall E
 POWER_CONVENTIONS = {"kit (E - CV^2/2 each edge)": lambda rise: 0.5,
                      "split (rise E - CV^2, fall E)": lambda rise: 1.0 if rise else 0.0}
-FIG_TOL = {"delay": (0.05, 0.002), "energy": (0.05, 0.0), "leakage": (LEAK_REL, LEAK_FLOOR_NW), "swing": (0.0, 0.005),
+FIG_TOL = {"delay": (0.05, 0.002), "energy": (0.05, 0.0), "energy_inputs": (0.05, 1e-4), "leakage": (LEAK_REL, LEAK_FLOOR_NW), "swing": (0.0, 0.005),
            "ratio": (0.05, 0.0), "skew": (0.0, 0.02), "area": (0.0, 1e-4)}
 TIMING_TABLES = {True: ("cell_rise", "rise_transition"), False: ("cell_fall", "fall_transition")}
 POWER_TABLE = {True: "rise_power", False: "fall_power"}
@@ -613,6 +613,7 @@ def check_report(args, spec, cdef):
             ck.check(ok, f"{cname} cycle returns", f"{cname} bench: the cycle {cycle} returns the outputs to the start",
                      "bench")
             meas["energy_cycle"] = cyc[0]["res"]["energy"]
+            meas["energy_cycle_inputs"] = cyc[0]["res"]["energy_inputs"]
         meas["leakage"] = sum(op["res"]["leak_nw"] for op in ops) / len(ops)
         for o in cdef.outputs:
             hi, lo = figures.swing_names(o)

@@ -13,11 +13,23 @@ of every procedure of a cell go to build/sim/<cell>/procedures.json (written ato
     powerup       (ramp_ns, settle_ns, tol_v) at every spec corner: power and nwell ramped from
                   0 to vdd in ramp_ns (every node starting at 0); each output must be within
                   tol_v of its rail at most settle_ns after the ramp ends, and stay there.
-  kind sr_latch
+  kinds sr_latch, gdi_c_element
     function_corners  (no parameters; optional swing_margin_v, default targets.swing_margin_v,
                   and period_ns, default the sim gate's period) the sim gate's vectors and checks
                   (scripts/sim/sim_gate.py) at each corner of the spec's function_corners:
                   function only, not characterized.
+  kind gdi_c_element
+    keeper_limit  (margin, margin_min; optional period_ns, scale_max, grid) at every corner of
+                  corners and function_corners: the keeper (the weaker inverter of the netlist's
+                  cross-coupled pair) widened by a scale factor until an input can no longer
+                  flip the cell (a vector of the sim gate's walk goes wrong); the limit is the
+                  largest scale that still passes. A corner fails when its limit is below
+                  margin_min; the worst corner's limit must be the definition's recorded margin
+                  (within 5 %).
+    real_drivers  (tol_pct, tol_ps; optional drive_slew_ns, load_index) at every spec corner: each
+                  arc edge with every input driven by an extracted kit inv_1 or buf_4 (their ramps
+                  drive_slew_ns): the slew at the pin and the delay pin 50 % -> output 50 % at the
+                  load index's load against the committed Liberty's table at that slew and load.
 
   procedures.py --cell CELL --netlist N [--model M] [--only NAME] [--set NAME.PARAM=VALUE]
                 [--corners a,b] [--out build/sim/CELL/procedures.json]
@@ -29,6 +41,7 @@ import argparse
 import concurrent.futures
 import json
 import pathlib
+import re
 import shutil
 import sys
 
@@ -43,9 +56,15 @@ import sim_gate  # noqa: E402
 
 
 class Procedure:
-    def __init__(self, name, kinds, params, optional, section, fn, doc):
-        self.name, self.kinds, self.params, self.optional, self.section, self.fn, self.doc = \
-            name, tuple(kinds), tuple(params), dict(optional), section, fn, doc
+    def __init__(self, name, kinds, params, optional, sections, fn, doc):
+        self.name, self.kinds, self.params, self.optional, self.fn, self.doc = \
+            name, tuple(kinds), tuple(params), dict(optional), fn, doc
+        # the spec sections whose corners the procedure runs at (one or more)
+        self.sections = (sections,) if isinstance(sections, str) else tuple(sections)
+
+    def corner_names(self, spec):
+        """Every corner of the procedure's sections, in order, each once."""
+        return list(dict.fromkeys(n for sec in self.sections for n in spec[sec]))
 
 
 REGISTRY = {}
@@ -53,7 +72,7 @@ REGISTRY = {}
 
 def register(name, kinds, params=(), optional=None, corners="corners"):
     """Register fn(cell, netlist, params, ctx) -> {corners, failures} for cells of `kinds`;
-    `corners` names the spec section whose corners it runs at."""
+    `corners` names the spec section (or a tuple of sections) whose corners it runs at."""
     def deco(fn):
         if name in REGISTRY:
             raise ValueError(f"procedure {name} registered twice")
@@ -114,8 +133,16 @@ def params_of(cell, proc, overrides=None):
 
 
 def _corners(ctx, section="corners"):
-    names = ctx["corners"] or list(ctx["spec"][section])
-    return [ngutil.corner(ctx["spec"], n, ctx["spec_path"], section) for n in names]
+    """The corners to run (ctx["corners"] or every corner of the section(s)), each read from the
+    first section that holds it."""
+    sections = (section,) if isinstance(section, str) else tuple(section)
+    spec = ctx["spec"]
+    names = ctx["corners"] or list(dict.fromkeys(n for sec in sections for n in spec[sec]))
+    out = []
+    for n in names:
+        sec = next((x for x in sections if n in spec[x]), sections[0])
+        out.append(ngutil.corner(spec, n, ctx["spec_path"], sec))
+    return out
 
 
 def _run_decks(ctx, decks):
@@ -257,11 +284,11 @@ def powerup(cell, netlist, p, ctx):
 
 
 # ----------------------------------------------------------------------------- kind sr_latch
-@register("function_corners", kinds=("sr_latch",), optional={"swing_margin_v": None, "period_ns": None},
-          corners="function_corners")
+@register("function_corners", kinds=("sr_latch", "gdi_c_element"),
+          optional={"swing_margin_v": None, "period_ns": None}, corners="function_corners")
 def function_corners(cell, netlist, p, ctx):
     """The sim gate's vectors and checks at each corner of the spec's function_corners."""
-    corners = _corners(ctx, REGISTRY["function_corners"].section)
+    corners = _corners(ctx, REGISTRY["function_corners"].sections)
     if "swing_margin_v" in p:
         cell = _with_margin(cell, p["swing_margin_v"])
     g = sim_gate.run_function(cell, netlist, ctx["model"], corners, ctx["spec"], ctx["workdir"] / "function_corners",
@@ -281,6 +308,356 @@ def _with_margin(cell, margin):
     c = copy.copy(cell)
     c.targets = dict(cell.targets, swing_margin_v=margin)
     return c
+
+
+# ----------------------------------------------------------------------------- kind gdi_c_element
+def _devices(lines, cell):
+    """{line index: (name, d, g, s, b, model, {param: value})} of the MOS devices (X lines with
+    a w= and l=) inside `cell`'s .subckt (one device per line, as Magic writes them)."""
+    out, inside = {}, False
+    for k, ln in enumerate(lines):
+        w = ln.split()
+        if not w:
+            continue
+        if w[0].lower() == ".subckt":
+            inside = len(w) > 1 and w[1] == cell.name
+            continue
+        if w[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or w[0][0] not in "Xx" or len(w) < 7:
+            continue
+        params = dict(x.split("=", 1) for x in w[6:] if "=" in x)
+        if "w" in params and "l" in params:
+            out[k] = (w[0], w[1], w[2], w[3], w[4], w[5], params)
+    return out
+
+
+def _num(v):
+    """A SPICE number with an optional scale suffix (Magic writes plain numbers in um)."""
+    m = re.match(r"^([-+0-9.eE]+)([a-zA-Z]*)$", v)
+    if not m:
+        raise ValueError(v)
+    scale = {"": 1, "u": 1, "n": 1e-3, "m": 1e3}.get(m.group(2).lower())
+    if scale is None:
+        raise ValueError(v)
+    return float(m.group(1)) * scale
+
+
+def keeper_devices(lines, cell):
+    """Line indices of the keeper's devices, found from the structure: the inverters of the
+    netlist (an nMOS to ground and a pMOS to power sharing a gate and an output net) that form a
+    cross-coupled pair (each one's output the other's gate); of the two, the one with the smaller
+    W/L summed over its devices is the keeper. SimError when there is no such pair."""
+    devs = _devices(lines, cell)
+    gnd, pwr = cell.role_pin("ground"), cell.role_pin("power")
+    inv = {}
+    for k, (name, d, g, s, b, model, prm) in devs.items():
+        rail = gnd if "nfet" in model else pwr if "pfet" in model else None
+        if rail is None or rail not in (d, s) or d == s:
+            continue
+        out = s if d == rail else d
+        inv.setdefault((g, out), {}).setdefault("n" if "nfet" in model else "p", []).append(k)
+    inv = {key: v for key, v in inv.items() if "n" in v and "p" in v}
+    for (g, o), a in inv.items():
+        b = inv.get((o, g))
+        if b is None:
+            continue
+        def strength(x):
+            return sum(_num(devs[k][6]["w"]) / _num(devs[k][6]["l"]) for t in ("n", "p") for k in x[t])
+        keep = a if strength(a) < strength(b) else b
+        return sorted(keep["n"] + keep["p"])
+    raise ngutil.SimError(f"{cell.name}: no cross-coupled inverter pair (a keeper) in the netlist")
+
+
+def keeper_scaled(netlist, cell, scale, name=None):
+    """The netlist text with the keeper's devices widened by `scale` (w, ad and as scaled), the
+    subckt renamed to `name` if given. Returns (text, [keeper device names])."""
+    lines = pathlib.Path(netlist).read_text().splitlines()
+    keep = keeper_devices(lines, cell)
+    devs = _devices(lines, cell)
+    for k in keep:
+        t = lines[k].split()
+        for i, x in enumerate(t):
+            key, _, v = x.partition("=")
+            if key in ("w", "ad", "as") and v:
+                t[i] = f"{key}={_num(v) * scale:.6g}"
+        lines[k] = " ".join(t)
+    if name:
+        for k, ln in enumerate(lines):
+            w = ln.split()
+            if w and w[0].lower() == ".subckt" and len(w) > 1 and w[1] == cell.name:
+                w[1] = name
+                lines[k] = " ".join(w)
+    text = "\n".join(ln for ln in lines if ln.strip().lower() != ".end")
+    return text, [devs[k][0] for k in keep]
+
+
+def _keeper_deck(cell, netlist, c, seq, period, slew, load_pf, scales):
+    """One instance per keeper scale, each with its own kit driver pairs, all on the walk."""
+    vdd = c["vdd"]
+    bodies, pins = [], None
+    for i, f in enumerate(scales):
+        text, _ = keeper_scaled(netlist, cell, f, f"{cell.name}__ks{i}")
+        bodies.append(text)
+    _, pins = ngutil.netlist_text(netlist, cell.name)
+    lines = simdeck.header(f"yokecells keeper_limit: {cell.name} at {c['name']}", c, "\n".join(bodies))
+    lines.append(f"VPWR vpwr 0 {vdd}")
+    for i, p in enumerate(cell.inputs):
+        lines.append(f"VIN_{p} src_{p} 0 {simdeck.steps_pwl([v[i] for v in seq], period, slew, vdd, sim_gate.DELAY)}")
+    probes = []
+    for n in range(len(scales)):
+        nets = {}
+        for p in cell.inputs:
+            lines += simdeck.driver(f"k{n}_{p}", f"src_{p}", f"in{n}_{p}")
+            nets[p] = f"in{n}_{p}"
+        for o in cell.outputs:
+            nets[o] = f"out{n}_{o}"
+            lines.append(f"CL{n}_{o} out{n}_{o} 0 {load_pf}p")
+            probes.append(f"v(out{n}_{o})")
+        inst = simdeck.dut(f"XK{n}", cell, pins, nets, netlist=str(netlist))
+        lines.append(inst.rsplit(" ", 1)[0] + f" {cell.name}__ks{n}")
+    first = cell.expected(seq[:1])[0]
+    if first is not None:
+        lines += [f".nodeset v(out{n}_{o})={first[j] * vdd:g}" for n in range(len(scales))
+                  for j, o in enumerate(cell.outputs)]
+    lines += [f".tran 5p {len(seq) * period:g}n 0 20p", ".control", "run", f"wrdata wave.txt {' '.join(probes)}",
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines), len(probes)
+
+
+def _keeper_pass(cell, wd, seq, ref, period, nscales, vdd):
+    """Per scale: the first vector whose output is wrong (None when all are right)."""
+    t, cols = ngutil.read_wrdata(wd / "wave.txt", nscales * len(cell.outputs))
+    tns = [x * 1e9 for x in t]
+    out = []
+    for n in range(nscales):
+        bad = None
+        for k in range(len(seq)):
+            for j in range(len(cell.outputs)):
+                want = ref[k][j]
+                if want == "x":
+                    continue
+                v = ngutil.sample(tns, cols[n * len(cell.outputs) + j], (k + 1) * period - sim_gate.SAMPLE_BEFORE_END)
+                if ("1" if v > vdd / 2 else "0") != want and bad is None:
+                    bad = k
+        out.append(bad)
+    return out
+
+
+@register("keeper_limit", kinds=("gdi_c_element",), params=("margin", "margin_min"),
+          optional={"period_ns": None, "scale_max": 8.0, "grid": 12}, corners=("corners", "function_corners"))
+def keeper_limit(cell, netlist, p, ctx):
+    """The keeper width scale at which an input can no longer flip the cell, per corner."""
+    corners = _corners(ctx, REGISTRY["keeper_limit"].sections)
+    period = p.get("period_ns") or sim_gate.vector_period(cell)
+    smax, grid = float(p.get("scale_max", 8.0)), int(p.get("grid", 12))
+    if smax <= 1 or grid < 3:
+        raise celldef.CellError(f"{cell.path}:{cell.lines.get('procedures', 0)}: keeper_limit: scale_max must be "
+                                "above 1 and grid at least 3")
+    load = float(ctx["spec"]["block_sdc"]["output_load_pf"])
+    seq = cell.walk()
+    ref = sim_gate.reference(cell, seq)
+    lines = pathlib.Path(netlist).read_text().splitlines()
+    keep = keeper_devices(lines, cell)
+    devs = _devices(lines, cell)
+    res = {"corners": {}, "failures": [], "period_ns": period, "scale_max": smax, "grid": grid,
+           "keeper": [f"{devs[k][0]} {devs[k][5]} w={devs[k][6]['w']} l={devs[k][6]['l']}" for k in keep]}
+
+    def one(c):
+        wd = ctx["workdir"] / "keeper_limit" / c["name"]
+        if wd.exists():
+            shutil.rmtree(wd)
+        # coarse: geometric from the drawn keeper (1) to scale_max; fine: between the last
+        # passing and the first failing coarse scale
+        coarse = [smax ** (i / (grid - 1)) for i in range(grid)]
+        tried = {}
+        for tag, scales in (("coarse", coarse), ("fine", None)):
+            if scales is None:
+                passing = [f for f in sorted(tried) if tried[f] is None]
+                failing = [f for f in sorted(tried) if tried[f] is not None]
+                if not failing or not passing or failing[0] < passing[-1]:
+                    break
+                lo, hi = passing[-1], failing[0]
+                scales = [lo * (hi / lo) ** (i / (grid + 1)) for i in range(1, grid + 1)]
+            deck, n = _keeper_deck(cell, netlist, c, seq, period, 0.1, load, scales)
+            ngutil.run_ngspice(deck, wd / tag, "keeper")
+            for f, bad in zip(scales, _keeper_pass(cell, wd / tag, seq, ref, period, len(scales), c["vdd"])):
+                tried[f] = bad
+        passing = [f for f in sorted(tried) if tried[f] is None]
+        failing = [f for f in sorted(tried) if tried[f] is not None]
+        lo = passing[-1] if passing else None
+        hi = next((f for f in failing if lo is None or f > lo), None)
+        return {"model": c["model"], "temp_c": c["temp"], "vdd": c["vdd"],
+                "limit_lo": round(lo, 4) if lo else None, "limit_hi": round(hi, 4) if hi else None,
+                "first_wrong_vector": tried[hi] if hi else None,
+                "drawn_passes": tried.get(coarse[0]) is None, "scales_tried": len(tried)}
+
+    def guarded(c):
+        try:
+            return one(c)
+        except ngutil.SimError as e:
+            return e
+    with concurrent.futures.ThreadPoolExecutor(max(1, min(ctx["jobs"], sim_gate.MAX_JOBS))) as ex:
+        got = dict(zip([c["name"] for c in corners], ex.map(guarded, corners)))
+    for c in corners:
+        r = got[c["name"]]
+        if isinstance(r, ngutil.SimError):
+            e = r
+            r = {"model": c["model"], "temp_c": c["temp"], "vdd": c["vdd"], "error": str(e), "pass": False}
+            res["failures"].append(f"{c['name']}: {e}")
+            res["corners"][c["name"]] = r
+            continue
+        lim = r["limit_lo"]
+        r["pass"] = bool(r["drawn_passes"] and lim is not None and lim >= p["margin_min"])
+        if not r["pass"]:
+            res["failures"].append(f"{c['name']}: keeper limit {lim} below margin_min {p['margin_min']:g}"
+                                   if r["drawn_passes"] else f"{c['name']}: the drawn keeper already loses")
+        res["corners"][c["name"]] = r
+    lims = [(r["limit_lo"], n) for n, r in res["corners"].items() if r.get("limit_lo") is not None]
+    if lims:
+        worst, wc = min(lims)
+        capped = res["corners"][wc]["limit_hi"] is None
+        res.update({"margin": worst, "worst_corner": wc, "margin_capped": capped})
+        if abs(worst - p["margin"]) > 0.05 * p["margin"]:
+            res["failures"].append(f"measured margin {worst:.3f} ({wc}) differs from the recorded margin "
+                                   f"{p['margin']:g} by more than 5 %: update procedures.keeper_limit.margin "
+                                   f"in {cell.path}")
+    return res
+
+
+# Real drivers of a diffusion input: kit cells, extracted from the kit's own layouts
+# (mk/sim.mk: build/kit/<cell>/pex/<cell>.pex.spice), never copied into the library.
+REAL_DRIVERS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_4")
+KIT_RAILS = {"VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
+
+
+def kit_pex(name):
+    return REPO / "build" / "kit" / name / "pex" / f"{name}.pex.spice"
+
+
+def _driver_pins(name):
+    """(pins in subckt order, input pin, output pin, inverting) of an extracted kit driver."""
+    _, pins = ngutil.netlist_text(kit_pex(name), name)
+    sig = [x for x in pins if x not in KIT_RAILS]
+    if len(sig) != 2 or "A" not in sig:
+        raise ngutil.SimError(f"{kit_pex(name)}: {name} is no one-input driver (pins {pins})")
+    out = next(x for x in sig if x != "A")
+    return pins, "A", out, out.upper().startswith("Y")
+
+
+@register("real_drivers", kinds=("gdi_c_element",), params=("tol_pct", "tol_ps"),
+          optional={"drive_slew_ns": 0.1, "load_index": 4})
+def real_drivers(cell, netlist, p, ctx):
+    """Each arc edge with every input driven by an extracted kit driver: slew at the pin and delay
+    (pin 50 % to output 50 %) against the Liberty table at that slew and load."""
+    sys.path.insert(0, str(HERE))
+    import liberty
+    spec = ctx["spec"]
+    ch = spec["characterization"]
+    load = float(ch["load_index_pf"][int(p.get("load_index", 4))])
+    lo_pct, hi_pct, mid_pct = (float(ch[k]) / 100 for k in ("slew_lower_pct", "slew_upper_pct", "delay_pct"))
+    dslew = float(p.get("drive_slew_ns", 0.1))
+    gap, settle = cell.char["prep_ns"], cell.char["settle_ns"]
+    edges = [e for a in cell.arcs() for e in a["edges"]]
+    body, pins = ngutil.netlist_text(netlist, cell.name)
+    drv = {}
+    for d in REAL_DRIVERS:
+        if not kit_pex(d).is_file():
+            raise ngutil.SimError(f"{kit_pex(d)}: no such file (make {kit_pex(d).relative_to(REPO)})")
+        drv[d] = _driver_pins(d)
+    corners = _corners(ctx)
+    decks, plan = {}, {}
+    for c in corners:
+        vdd = c["vdd"]
+        lines = simdeck.header(f"yokecells real_drivers: {cell.name} at {c['name']}", c, body, drivers=False)
+        lines += [ngutil.netlist_text(kit_pex(d), d)[0] for d in REAL_DRIVERS]
+        lines.append(f"VPWR vpwr 0 {vdd}")
+        items, probes, tstop = [], [], 0.0
+        for d in REAL_DRIVERS:
+            dpins, a_pin, y_pin, inv = drv[d]
+            for e in edges:
+                n = len(items)
+                t_last = 1.0 + gap * (len(e["steps"]) - 1)
+                nets = {}
+                for q in cell.inputs:
+                    level, pts = None, []
+                    for k, st in enumerate(e["steps"]):
+                        if q in st:
+                            v = st[q] if not inv else 1 - st[q]
+                            t0 = 1.0 + gap * k
+                            if level is None:
+                                pts = [(0.0, v * vdd)]
+                            elif v != level:
+                                pts += [(t0, level * vdd), (t0 + dslew, v * vdd)]
+                            level = v
+                    lines.append(f"VD{n}_{q} dsrc{n}_{q} 0 {simdeck.pwl(pts)}")
+                    conn = dict(KIT_RAILS, **{a_pin: f"dsrc{n}_{q}", y_pin: f"pin{n}_{q}"})
+                    lines.append(f"XD{n}_{q} {' '.join(conn[x] for x in dpins)} {d}")
+                    nets[q] = f"pin{n}_{q}"
+                for o in cell.outputs:
+                    nets[o] = f"o{n}_{o}"
+                    lines.append(f"CL{n}_{o} o{n}_{o} 0 {load if o == e['output'] else float(ch['load_index_pf'][0])}p")
+                lines.append(simdeck.dut(f"XC{n}", cell, pins, nets, netlist=str(netlist)))
+                probes += [f"v(pin{n}_{e['related']})", f"v(o{n}_{e['output']})"]
+                items.append({"driver": d, "edge": e, "t_edge": t_last})
+                tstop = max(tstop, t_last + dslew + settle + 2)
+        lines += [f".tran 1p {tstop:g}n 0 2p", ".control", "run", f"wrdata wave.txt {' '.join(probes)}", "quit",
+                  ".endc", ".end", ""]
+        decks[c["name"]] = ("\n".join(lines), ctx["workdir"] / "real_drivers" / c["name"], "real_drivers")
+        plan[c["name"]] = items
+    errors = _run_decks(ctx, decks)
+    res = {"corners": {}, "failures": [], "load_pf": load, "drive_slew_ns": dslew, "drivers": list(REAL_DRIVERS)}
+    tol_rel, tol_abs = p["tol_pct"] / 100, p["tol_ps"] * 1e-3
+    for c in corners:
+        vdd = c["vdd"]
+        r = {"model": c["model"], "temp_c": c["temp"], "vdd": vdd, "points": []}
+        try:
+            if errors[c["name"]]:
+                raise errors[c["name"]]
+            lib = liberty.Library(REPO / "lib" / f"yokecells__{c['name']}.lib")
+            t, cols = ngutil.read_wrdata(decks[c["name"]][1] / "wave.txt", 2 * len(plan[c["name"]]))
+        except (ngutil.SimError, liberty.LibertyError, OSError) as e:
+            r.update({"pass": False, "error": str(e)})
+            res["failures"].append(f"{c['name']}: {e}")
+            res["corners"][c["name"]] = r
+            continue
+        tns = [x * 1e9 for x in t]
+        for n, it in enumerate(plan[c["name"]]):
+            e = it["edge"]
+            vin, vout = cols[2 * n], cols[2 * n + 1]
+
+            def cross(y, frac, rising):
+                lvl = frac * vdd
+                for i in range(1, len(tns)):
+                    if tns[i] < it["t_edge"]:
+                        continue
+                    if (rising and y[i - 1] < lvl <= y[i]) or (not rising and y[i - 1] > lvl >= y[i]):
+                        return tns[i - 1] + (lvl - y[i - 1]) * (tns[i] - tns[i - 1]) / (y[i] - y[i - 1])
+                return None
+            rin, rout = e["related_rises"], e["output_rises"]
+            a, b = cross(vin, lo_pct if rin else hi_pct, rin), cross(vin, hi_pct if rin else lo_pct, rin)
+            tin, tq = cross(vin, mid_pct, rin), cross(vout, mid_pct, rout)
+            what = f"{it['driver']} -> {e['related']} {'rise' if rin else 'fall'} -> {e['output']} " \
+                   f"{'rise' if rout else 'fall'}"
+            if None in (a, b, tin, tq):
+                res["failures"].append(f"{c['name']}: {what}: the pin or the output did not cross its thresholds")
+                r["points"].append({"what": what, "pass": False})
+                continue
+            slew, delay = b - a, tq - tin
+            table = lib.arc_table(cell.name, e["output"], e["related"], "cell_rise" if rout else "cell_fall").at(slew, load)
+            ok = abs(delay - table) <= max(tol_rel * table, tol_abs)
+            r["points"].append({"what": what, "pin_slew_ns": round(slew, 5), "delay_ns": round(delay, 5),
+                                "table_ns": round(table, 5), "off_pct": round(100 * (delay - table) / table, 2),
+                                "pass": ok})
+            if not ok:
+                res["failures"].append(f"{c['name']}: {what}: pin slew {slew:.4f} ns, delay {delay:.4f} ns, "
+                                       f"Liberty {table:.4f} ns ({100 * (delay - table) / table:+.1f} %, limit "
+                                       f"{p['tol_pct']:g} % or {p['tol_ps']:g} ps)")
+        r["worst_off_pct"] = max((abs(x["off_pct"]) for x in r["points"] if "off_pct" in x), default=None)
+        r["pass"] = all(x["pass"] for x in r["points"])
+        res["corners"][c["name"]] = r
+    return res
 
 
 # ----------------------------------------------------------------------------- running
@@ -323,6 +700,10 @@ def measured(proc, r):
         return f"worst offset {r['offset_v'] * 1e3:.3f} mV"
     if proc == "powerup":
         return "never settles" if r["settle_ns"] is None else f"settles {r['settle_ns']:.3f} ns after the ramp"
+    if proc == "real_drivers":
+        return f"worst delay {r.get('worst_off_pct')} % off the Liberty"
+    if proc == "keeper_limit":
+        return "the drawn keeper loses" if not r.get("drawn_passes") else f"keeper limit {r.get('limit_lo')} x"
     worst = max([x for o in r.get("outputs", {}).values() for x in (o["high_margin_v"], o["low_margin_v"])
                  if x is not None] or [0.0])
     return f"logic margin {r['logic_margin_v']:.3f} V; worst level {worst:.3f} V off its rail"
@@ -333,6 +714,10 @@ def target(proc, params, swing=None, period=None):
         return f"within {params['tol_v'] * 1e3:g} mV of the rail at {params['load_ua']:g} uA"
     if proc == "powerup":
         return f"within {params['tol_v'] * 1e3:g} mV by {params['settle_ns']:g} ns after the ramp"
+    if proc == "real_drivers":
+        return f"delay with kit drivers within {params['tol_pct']:g} % or {params['tol_ps']:g} ps of the Liberty"
+    if proc == "keeper_limit":
+        return f"keeper limit at least {params['margin_min']:g} x the drawn width"
     return f"every vector right by the end of its {period:g} ns period, levels within {swing:g} V of the rails"
 
 
@@ -375,10 +760,14 @@ def main(argv=None):
                     help="exit 0 when a procedure fails (the result is recorded; tests/test_procedures.py "
                          "judges it against GAPS.md)")
     ap.add_argument("--list", action="store_true", help="print the registry and exit")
+    ap.add_argument("--list-drivers", action="store_true", help="print the kit driver cells the procedures read")
     ap.add_argument("--gap-rows", metavar="JSON", help="print GAPS.md rows for the failures in a result and exit")
     a = ap.parse_args(argv)
     if a.gap_rows:
         print("\n".join(gap_rows(json.loads(pathlib.Path(a.gap_rows).read_text()))))
+        return 0
+    if a.list_drivers:
+        print(" ".join(REAL_DRIVERS))
         return 0
     if a.list:
         for p in REGISTRY.values():

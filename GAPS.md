@@ -11,3 +11,7 @@ cut while it holds a row.
 | yokecells__gsrf2_1 | output transition of `Q` at `ss_100C_1v60` within max_transition (every table point up to max_capacitance) | 1.5 ns | 3.154 ns (fall) at input slew 0.650743 ns, load 2.4 fF: at light loads the output falls in two steps (a first fall, a bump back, then the rest), so its 80-20 % time spans both | tests/test_spec.py::test_output_transition_within_max_transition |
 | yokecells__gsrf2_1 | output transition of `Q_N` at `ss_100C_1v60` within max_transition (every table point up to max_capacitance) | 1.5 ns | 3.842 ns (fall) at input slew 0.650743 ns, load 2.4 fF: at light loads the output falls in two steps (a first fall, a bump back, then the rest), so its 80-20 % time spans both | tests/test_spec.py::test_output_transition_within_max_transition |
 | yokecells__gsrf2_1 | signal pins Q and Q_N on li1 alone (the kit's pin form) | li1 | li1 + met1: each output's contact sits one slot from its gate contact in this row template; S and R are li1 alone | tests/test_lef.py (accepts met1 beside li1, never without li1) |
+| yokecells__gc2b_1 | signal pin `B` on li1 alone (the kit's pin form) | li1 | li1 + met1: B's p and n contacts sit on two sides of the A_N column (the only order that routes: the second GDI cell's devices and the keeper's are single-device columns); li1 alone does not route | tests/test_lef.py (accepts met1 beside li1, never without li1) |
+| yokecells__gc2b_1 | signal pin `Q` on li1 alone (the kit's pin form) | li1 | li1 + met1: Q also gates the second GDI cell's nMOS across the cell; li1 alone does not route | tests/test_lef.py (accepts met1 beside li1, never without li1) |
+| yokecells__gc2b_1 | `real_drivers` at `tt_025C_1v80` | delay with kit drivers within 10 % or 5 ps of the Liberty | worst delay 31.5 % off the Liberty: both Q rises (B rise and A_N fall) driven by kit inv_1, whose pMOS charges the core through the cell's pMOS pair (buf_4: within 8 %); cure: B buffered inside the cell, which does not route in the generator yet | tests/test_procedures.py |
+| yokecells__gc2b_1 | `real_drivers` at `ss_100C_1v60` | delay with kit drivers within 10 % or 5 ps of the Liberty | worst delay 30.93 % off the Liberty: as at tt (buf_4: within 8.1 %) | tests/test_procedures.py |

@@ -38,6 +38,7 @@ characterization: {capacitance_at: [3, 0], prep_ns: 1, settle_ns: 4}
 targets: {rise_fall_ratio: [0.67, 1.5], input_skew_max: 0.25, swing_margin_v: 0.02}
 procedures: {<name>: {<parameter>: <value>}}   # parameters of the kind's registered procedures
 planted: {planted_<what>: {damage: inner, gate: lvs}}   # faults CI plants and must catch
+compare_with: [<cell>, ...]    # library cells the datasheet sets this one against (a table)
 ```
 
 Checks at load time (each error names `file:line`): known keys only; the name matches the folder

@@ -62,7 +62,9 @@ Results: `build/sim/<cell>/procedures.json`. `procedures.py --list` prints the r
 |---|---|---|---|
 | tie | `tie_dc` | `load_ua`, `tol_v` | at every spec corner, DC: a 1 output within `tol_v` of VPWR while it sources `load_ua`, a 0 output within `tol_v` of VGND while it sinks it |
 | tie | `powerup` | `ramp_ns`, `settle_ns`, `tol_v` | at every spec corner: VPWR and VPB ramped from 0 in `ramp_ns`; each output within `tol_v` of its rail at most `settle_ns` after the ramp ends |
-| sr_latch | `function_corners` | (optional `swing_margin_v`, default the cell's target; `period_ns`, default the gate's period) | the sim gate's vectors and checks at every spec `function_corners` corner (function only, not characterized) |
+| sr_latch, gdi_c_element | `function_corners` | (optional `swing_margin_v`, default the cell's target; `period_ns`, default the gate's period) | the sim gate's vectors and checks at every spec `function_corners` corner (function only, not characterized) |
+| gdi_c_element | `keeper_limit` | `margin`, `margin_min` (optional `period_ns`, `scale_max` 8, `grid` 12) | at every corner of `corners` and `function_corners`: the keeper (of the netlist's cross-coupled inverter pair, the one with the smaller W/L) widened by a scale factor (w, ad, as) in a copy of the netlist, one instance per scale in one deck (a geometric grid from 1 to `scale_max`, then `grid` scales between the last that passes and the first that fails), each on the sim gate's walk with its own kit drivers: the limit is the largest scale whose every vector is right. A corner fails below `margin_min`; the worst corner's limit must be the definition's recorded `margin` within 5 % |
+| gdi_c_element | `real_drivers` | `tol_pct`, `tol_ps` (optional `drive_slew_ns` 0.1, `load_index` 4) | at every spec corner: every arc edge with every input driven by a kit `inv_1` or `buf_4` extracted from the kit's own layout (`build/kit/<cell>/pex/`, read, never shipped): the slew at the pin (20-80 %) and the delay pin 50 % -> output 50 % against the committed Liberty's table at that slew and the load index's load, within `tol_pct` or `tol_ps` |
 
 A corner where a procedure fails must be a row of `GAPS.md` with its measured figure
 (`procedures.py --gap-rows build/sim/<cell>/procedures.json` prints the rows); a row whose corner
@@ -71,4 +73,12 @@ its limit (must fail) and just inside it (must pass): `tol_v` below and above th
 a stand-in netlist whose 1 output is reached through a weak (series) device, a settle limit below
 and above a measured settle time, and at a passing function corner a leak on an output (100
 kohm, then sized from the output resistance that shows for a drop of 2x the swing margin, which
-must fail, and 0.5x, which must pass).
+must fail, and 0.5x, which must pass); `keeper_limit`: `margin_min` just above the worst corner's limit
+fails, just below passes; `real_drivers`: with no absolute floor, `tol_pct` 0.9x the worst
+deviation fails, 1.1x passes.
+
+Planted faults on the extracted netlist (`tests/test_damage_layout.py::test_planted_fault`):
+`damage: swap_inputs` (the fault's two `inputs` swapped on the `.subckt` line) must fail the sim
+gate at a vector it names; `damage: keeper_wide` (the keeper widened to 1.03x the worst corner's
+first failing scale) must fail the function test at that corner, and 0.97x the last passing
+scale must pass it.
