@@ -399,11 +399,18 @@ def report_damages(cell, text):
         # the two delay figures of the first output at tt, exchanged (rise for fall, or one arc for another)
         names = [figures.delay_name(e["related"], e["output"], e["output_rises"]) for e in figures.arc_edges(c)]
         vals = [(n, _row_value(text, n, CORNERS[0])) for n in names]
-        a, b = next((x, y) for x in vals for y in vals if abs(float(x[1].group(1)) - float(y[1].group(1)))
-                    > 0.15 * float(x[1].group(1)) and x[1].start() < y[1].start())
-        ma, mb = a[1], b[1]
-        out["delays swapped"] = (text[:ma.start(1)] + mb.group(1) + text[ma.end(1):mb.start(1)] + ma.group(1)
-                                 + text[mb.end(1):], [f"{a[0]} {CORNERS[0]}", f"{b[0]} {CORNERS[0]}"])
+        pair = next(((x, y) for x in vals for y in vals if abs(float(x[1].group(1)) - float(y[1].group(1)))
+                     > 0.15 * float(x[1].group(1)) and x[1].start() < y[1].start()), None)
+        if pair:
+            a, b = pair
+            ma, mb = a[1], b[1]
+            out["delays swapped"] = (text[:ma.start(1)] + mb.group(1) + text[ma.end(1):mb.start(1)] + ma.group(1)
+                                     + text[mb.end(1):], [f"{a[0]} {CORNERS[0]}", f"{b[0]} {CORNERS[0]}"])
+        else:
+            # every delay within 15 % of the others: one of them 1.3x instead
+            n, m = vals[0]
+            out["delay x1.3"] = (text[:m.start(1)] + f"{1.3 * float(m.group(1)):.4f}" + text[m.end(1):],
+                                 [f"{n} {CORNERS[0]}"])
     m = _row_value(text, "leakage", CORNERS[0])
     v = float(m.group(1))
     out["leakage x2"] = (text[:m.start(1)] + f"{2 * v if abs(v) > 1e-4 else v + 1e-4:.4g}" + text[m.end(1):],
@@ -413,8 +420,8 @@ def report_damages(cell, text):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_damaged_report_fails(kit, tmp_path, cell):
-    """A report with two delay figures exchanged, the energy or area doubled, the leakage doubled,
-    is caught."""
+    """A report with two delay figures exchanged (or, when all are within 15 %, one 1.3x), the
+    energy or area doubled, the leakage doubled, is caught."""
     report = REPO / "reports" / f"{cell}.md"
     assert report.is_file(), f"{report} is not committed yet"
     prepared(cell)
