@@ -59,7 +59,7 @@ $(BUILD)/reports/%.md: $(BUILD)/sim/%/sim.json $(BUILD)/sim/%/procedures.json \
 	@mkdir -p $(dir $@)
 	$(PYTHON) scripts/report/make_report.py --cell $* --out $@
 # a datasheet set against other cells (compare_with) also reads their results
-$(foreach c,$(CELLS),$(if $($(c)_COMPARE),$(eval $(BUILD)/reports/$(c).md: $(foreach o,$($(c)_COMPARE),\
+$(foreach c,$(CELLS),$(if $($(c)_COMPARE_WITH),$(eval $(BUILD)/reports/$(c).md: $(foreach o,$($(c)_COMPARE_WITH),\
   $(BUILD)/sim/$(o)/sim.json $(BUILD)/sim/$(o)/procedures.json $(BUILD)/cells/$(o)/pex/$(o).pex.spice))))
 report-update: report
 	cp $(foreach c,$(CELLS),$(BUILD)/reports/$(c).md) reports/

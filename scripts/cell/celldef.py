@@ -813,7 +813,7 @@ def charjob(cell, spec, spec_path="spec/yokecells.yaml"):
 
 def make_vars(repo=REPO):
     """Make variables of every cell, from its definition: <cell>_LAYOUT, <cell>_SCHEMATIC,
-    <cell>_KIND, <cell>_DEF (paths relative to the repository), <cell>_COMPARE (the cells its
+    <cell>_KIND, <cell>_DEF (paths relative to the repository), <cell>_COMPARE_WITH (the cells its
     datasheet is set against)."""
     out = ["# Written by scripts/cell/celldef.py make from cells/*/cell.yaml; do not edit.",
            "YOKE_CELLS := " + " ".join(cell_names(repo))]
@@ -822,7 +822,7 @@ def make_vars(repo=REPO):
         rel = lambda p: os.path.relpath(p, repo)  # noqa: E731
         out += [f"{name}_DEF := {rel(c.path)}", f"{name}_LAYOUT := {rel(c.layout)}",
                 f"{name}_SCHEMATIC := {rel(c.schematic)}", f"{name}_KIND := {c.kind}",
-                f"{name}_COMPARE := {' '.join(c.compare_with)}"]
+                f"{name}_COMPARE_WITH := {' '.join(c.compare_with)}"]
     return "\n".join(out) + "\n"
 
 
