@@ -32,7 +32,8 @@ DRIVES = {"gate", "diffusion"}
 NAME = re.compile(r"^[A-Z][A-Z0-9_]*$")          # the kit's pin names: upper case
 STATE_NAME = re.compile(r"^I[A-Z0-9_]*$")          # internal state pins: IQ, IQN, ...
 KEYS = {"name", "kind", "description", "drive", "ports", "function", "layout", "schematic",
-        "characterization", "targets", "procedures", "planted", "compare", "kit_cell", "netlist"}
+        "characterization", "targets", "procedures", "planted", "compare", "kit_cell", "netlist",
+        "compare_with"}
 # A reference definition (refcells/<name>/cell.yaml) is a kit cell, or a wrapper around one,
 # measured to compare against; it has kit_cell (and netlist for a wrapper) instead of our
 # layout and schematic.
@@ -253,6 +254,15 @@ class Cell:
         self.targets = dict(d.get("targets", {}) or {})
         self.procedures = dict(d.get("procedures", {}) or {})
         self.planted = dict(d.get("planted", {}) or {})
+        # library cells the datasheet sets this one against (a table of the figures a user picks by)
+        cw = d.get("compare_with", []) or []
+        if not isinstance(cw, list) or not all(isinstance(x, str) for x in cw):
+            self.err(_line(d, "compare_with"), "'compare_with' must be a list of library cell names")
+        for x in cw:
+            if x == self.name or not (self.dir.parent / x / "cell.yaml").is_file():
+                self.err(_line(d, "compare_with"), f"compare_with: '{x}' is no other library cell "
+                         f"(no {self.dir.parent / x / 'cell.yaml'})")
+        self.compare_with = list(cw)
         self.lines = {k: _line(d, k) for k in d}
         self.compare = None
         if "compare" in d:
@@ -925,7 +935,7 @@ def make_vars(repo=REPO):
     """Make variables of every cell, from its definition: <cell>_LAYOUT, <cell>_SCHEMATIC,
     <cell>_KIND, <cell>_DEF, <cell>_COMPARE (its reference, if any); and of every reference
     definition: REF_CELLS, <ref>_DEF, <ref>_KIT_CELL, <ref>_WRAPPER (paths relative to the
-    repository)."""
+    repository), and <cell>_COMPARE_WITH (the library cells its datasheet is set against)."""
     rel = lambda p: os.path.relpath(p, repo)  # noqa: E731
     out = ["# Written by scripts/cell/celldef.py make from cells/*/cell.yaml and refcells/*/cell.yaml; do not edit.",
            "YOKE_CELLS := " + " ".join(cell_names(repo))]
@@ -933,7 +943,8 @@ def make_vars(repo=REPO):
         c = load(name, repo)
         out += [f"{name}_DEF := {rel(c.path)}", f"{name}_LAYOUT := {rel(c.layout)}",
                 f"{name}_SCHEMATIC := {rel(c.schematic)}", f"{name}_KIND := {c.kind}",
-                f"{name}_COMPARE := {c.compare['reference'] if c.compare else ''}"]
+                f"{name}_COMPARE := {c.compare['reference'] if c.compare else ''}",
+                f"{name}_COMPARE_WITH := {' '.join(c.compare_with)}"]
     out.append("REF_CELLS := " + " ".join(ref_names(repo)))
     out.append("CALIB_CELLS := " + " ".join(calib_cells(repo)))
     for name in ref_names(repo):

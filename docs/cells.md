@@ -39,6 +39,7 @@ targets: {rise_fall_ratio: [0.67, 1.5], input_skew_max: 0.25, swing_margin_v: 0.
 procedures: {<name>: {<parameter>: <value>}}   # parameters of the kind's registered procedures
 planted: {planted_<what>: {damage: inner, gate: lvs}}   # faults CI plants and must catch
 compare: {reference: kitref__maj3fb_1, area_max: 0.875, worst_delay_max: 0.55, energy_max: 1.0}
+compare_with: [<cell>, ...]    # library cells the datasheet sets this one against (a table)
 ```
 
 `compare` (optional) names a reference definition in `refcells/` and targets for this cell
