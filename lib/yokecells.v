@@ -130,8 +130,8 @@ module yokecells__gc2b_1 (
 
     // specify: yokecells__tt_025C_1v80.lib, input slew 0.122474 ns, load 0.0110852 pF (cell_rise, cell_fall)
     specify
-        (A_N => Q) = (0.716, 0.787);
-        (B => Q) = (0.725, 0.804);
+        (A_N => Q) = (0.718, 0.797);
+        (B => Q) = (0.731, 0.816);
     endspecify
 endmodule
 `endcelldefine

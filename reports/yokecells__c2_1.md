@@ -11,7 +11,7 @@ Sources:
 - area: build/lib/yokecells.lef
 
 Delays, ratio and skew at the reference point: input slew 0.122474 ns, load 0.0110852 pF (spec slew index 3, load index 4).
-Energy: one cycle A+ B+ A- B- (from the start state, the shortest sequence of single-input changes that takes every output up and down and returns), cycle load 0.0110852 pF, input slew 0.122474 ns (20-80 %); the load on every output, changes 4 ns apart; VPWR energy including the loads' C*V^2.
+Energy: one cycle A+ B+ A- B- (from the start state, the shortest sequence of single-input changes that takes every output up and down and returns), cycle load 0.0110852 pF, input slew 0.122474 ns (20-80 %); the load on every output, changes 4 ns apart; VPWR energy including the loads' C*V^2; beside it the energy the input sources deliver into the pins (gate charge, and for a diffusion input the charge it passes into the cell).
 Swing: settled outputs at the end of each 4 ns vector period, load 0.005 pF (high = lowest high sample, low = highest low sample).
 
 ## Pins
@@ -39,7 +39,9 @@ Forbidden input states: none.
 | `delay_b_q_rise` | ss_100C_1v60 | 0.3786 | ns |
 | `delay_b_q_fall` | ss_100C_1v60 | 0.5264 | ns |
 | `energy_cycle` | tt_025C_1v80 | 0.06998 | pJ per cycle (VPWR) |
+| `energy_cycle_inputs` | tt_025C_1v80 | 0.0006718 | pJ per cycle drawn from the input drivers (beside VPWR: the total is their sum) |
 | `energy_cycle` | ss_100C_1v60 | 0.05583 | pJ per cycle (VPWR) |
+| `energy_cycle_inputs` | ss_100C_1v60 | 0.0006108 | pJ per cycle drawn from the input drivers (beside VPWR: the total is their sum) |
 | `leakage` | tt_025C_1v80 | 0.003647 | nW (cell_leakage_power) |
 | `leakage` | ss_100C_1v60 | 0.007987 | nW (cell_leakage_power) |
 | `swing_high_q` | tt_025C_1v80 | 1.8000 | V (vdd 1.8) |

@@ -31,20 +31,20 @@ Forbidden input states: none.
 |---|---|---|---|
 | `area_sites` | all | 25 | sites (LEF width 11.5 um / 0.46 um) |
 | `area_um2` | all | 31.2800 | um^2 |
-| `delay_a_n_q_rise` | tt_025C_1v80 | 0.7164 | ns |
-| `delay_a_n_q_fall` | tt_025C_1v80 | 0.7870 | ns |
-| `delay_b_q_rise` | tt_025C_1v80 | 0.7253 | ns |
-| `delay_b_q_fall` | tt_025C_1v80 | 0.8037 | ns |
-| `delay_a_n_q_rise` | ss_100C_1v60 | 1.0886 | ns |
-| `delay_a_n_q_fall` | ss_100C_1v60 | 1.3467 | ns |
-| `delay_b_q_rise` | ss_100C_1v60 | 1.0937 | ns |
-| `delay_b_q_fall` | ss_100C_1v60 | 1.3546 | ns |
-| `energy_cycle` | tt_025C_1v80 | 0.1445 | pJ per cycle (VPWR) |
-| `energy_cycle_inputs` | tt_025C_1v80 | 0.04332 | pJ per cycle drawn from the input drivers (beside VPWR: the total is their sum) |
-| `energy_cycle` | ss_100C_1v60 | 0.1142 | pJ per cycle (VPWR) |
-| `energy_cycle_inputs` | ss_100C_1v60 | 0.03468 | pJ per cycle drawn from the input drivers (beside VPWR: the total is their sum) |
+| `delay_a_n_q_rise` | tt_025C_1v80 | 0.7178 | ns |
+| `delay_a_n_q_fall` | tt_025C_1v80 | 0.7966 | ns |
+| `delay_b_q_rise` | tt_025C_1v80 | 0.7305 | ns |
+| `delay_b_q_fall` | tt_025C_1v80 | 0.8164 | ns |
+| `delay_a_n_q_rise` | ss_100C_1v60 | 1.0916 | ns |
+| `delay_a_n_q_fall` | ss_100C_1v60 | 1.3612 | ns |
+| `delay_b_q_rise` | ss_100C_1v60 | 1.1017 | ns |
+| `delay_b_q_fall` | ss_100C_1v60 | 1.3748 | ns |
+| `energy_cycle` | tt_025C_1v80 | 0.1499 | pJ per cycle (VPWR) |
+| `energy_cycle_inputs` | tt_025C_1v80 | 0.04326 | pJ per cycle drawn from the input drivers (beside VPWR: the total is their sum) |
+| `energy_cycle` | ss_100C_1v60 | 0.1185 | pJ per cycle (VPWR) |
+| `energy_cycle_inputs` | ss_100C_1v60 | 0.03465 | pJ per cycle drawn from the input drivers (beside VPWR: the total is their sum) |
 | `leakage` | tt_025C_1v80 | 0.005398 | nW (cell_leakage_power) |
-| `leakage` | ss_100C_1v60 | 0.01905 | nW (cell_leakage_power) |
+| `leakage` | ss_100C_1v60 | 0.01907 | nW (cell_leakage_power) |
 | `swing_high_q` | tt_025C_1v80 | 1.8000 | V (vdd 1.8) |
 | `swing_low_q` | tt_025C_1v80 | 0.0000 | V |
 | `swing_high_q` | ss_100C_1v60 | 1.6000 | V (vdd 1.6) |
@@ -76,8 +76,8 @@ Forbidden input states: none.
 | keeper_limit | grid 6, margin 1.22, margin_min 1.1, period_ns 20, scale_max 4 | ss_100C_1v60 | yes | first_wrong_vector 8, limit_hi 3.154, limit_lo 3.031, scales_tried 12 |
 | keeper_limit | grid 6, margin 1.22, margin_min 1.1, period_ns 20, scale_max 4 | ss_n40C_1v60 | yes | first_wrong_vector 8, limit_hi 1.373, limit_lo 1.319, scales_tried 12 |
 | keeper_limit | grid 6, margin 1.22, margin_min 1.1, period_ns 20, scale_max 4 | tt_025C_1v80 | yes | first_wrong_vector 8, limit_hi 3.031, limit_lo 2.914, scales_tried 12 |
-| real_drivers | tol_pct 10, tol_ps 5 | ss_100C_1v60 | NO | worst_off_pct 30.93 |
-| real_drivers | tol_pct 10, tol_ps 5 | tt_025C_1v80 | NO | worst_off_pct 31.5 |
+| real_drivers | tol_pct 10, tol_ps 5 | ss_100C_1v60 | NO | worst_off_pct 30.96 |
+| real_drivers | tol_pct 10, tol_ps 5 | tt_025C_1v80 | NO | worst_off_pct 31.48 |
 
 ## Against yokecells__c2_1 (a user's choice between the two)
 
@@ -85,17 +85,17 @@ Both cells extracted (C-only) and measured by this script's sources: area from t
 
 | figure | unit | yokecells__gc2b_1 | yokecells__c2_1 | ratio |
 |---|---|---|---|---|
-| area | um^2 | 31.28 | 10.01 | 3.12 |
-| worst delay, tt_025C_1v80 | ns | 0.8037 | 0.2898 | 2.77 |
-| worst delay, ss_100C_1v60 | ns | 1.3546 | 0.4221 | 3.21 |
-| energy per cycle from VPWR, tt_025C_1v80 | pJ | 0.1445 | 0.06917 | 2.09 |
-| energy per cycle from the inputs, tt_025C_1v80 | pJ | 0.04332 | 0.0007022 | 61.69 |
-| energy per cycle, VPWR + inputs, tt_025C_1v80 | pJ | 0.1878 | 0.06987 | 2.69 |
-| energy per cycle from VPWR, ss_100C_1v60 | pJ | 0.1142 | 0.05504 | 2.07 |
-| energy per cycle from the inputs, ss_100C_1v60 | pJ | 0.03468 | 0.000625 | 55.50 |
-| energy per cycle, VPWR + inputs, ss_100C_1v60 | pJ | 0.1489 | 0.05567 | 2.67 |
-| leakage, tt_025C_1v80 | nW | 0.005398 | 0.003864 | 1.40 |
-| leakage, ss_100C_1v60 | nW | 0.01905 | 0.01295 | 1.47 |
+| area | um^2 | 31.28 | 8.758 | 3.57 |
+| worst delay, tt_025C_1v80 | ns | 0.8164 | 0.3485 | 2.34 |
+| worst delay, ss_100C_1v60 | ns | 1.3748 | 0.5280 | 2.60 |
+| energy per cycle from VPWR, tt_025C_1v80 | pJ | 0.1499 | 0.06998 | 2.14 |
+| energy per cycle from the inputs, tt_025C_1v80 | pJ | 0.04326 | 0.0006718 | 64.39 |
+| energy per cycle, VPWR + inputs, tt_025C_1v80 | pJ | 0.1931 | 0.07065 | 2.73 |
+| energy per cycle from VPWR, ss_100C_1v60 | pJ | 0.1185 | 0.05583 | 2.12 |
+| energy per cycle from the inputs, ss_100C_1v60 | pJ | 0.03465 | 0.0006108 | 56.73 |
+| energy per cycle, VPWR + inputs, ss_100C_1v60 | pJ | 0.1531 | 0.05644 | 2.71 |
+| leakage, tt_025C_1v80 | nW | 0.005398 | 0.003647 | 1.48 |
+| leakage, ss_100C_1v60 | nW | 0.01907 | 0.007987 | 2.39 |
 | worst output level off its rail, tt_025C_1v80 | V | 0.0000 | 0.0000 | - |
 | worst output level off its rail, ss_100C_1v60 | V | 0.0000 | 0.0000 | - |
 | worst output level off its rail, ss_n40C_1v60 | V | 0.0000 | - | - |

@@ -12,7 +12,7 @@ Sources:
 - area: build/lib/yokecells.lef
 
 Delays, ratio and skew at the reference point: input slew 0.122474 ns, load 0.0110852 pF (spec slew index 3, load index 4).
-Energy: one cycle R- S+ S- R+ (from the start state, the shortest sequence of single-input changes that takes every output up and down and returns), cycle load 0.0110852 pF, input slew 0.122474 ns (20-80 %); the load on every output, changes 10 ns apart; VPWR energy including the loads' C*V^2.
+Energy: one cycle R- S+ S- R+ (from the start state, the shortest sequence of single-input changes that takes every output up and down and returns), cycle load 0.0110852 pF, input slew 0.122474 ns (20-80 %); the load on every output, changes 10 ns apart; VPWR energy including the loads' C*V^2; beside it the energy the input sources deliver into the pins (gate charge, and for a diffusion input the charge it passes into the cell).
 Swing: settled outputs at the end of each 10 ns vector period, load 0.005 pF (high = lowest high sample, low = highest low sample).
 
 ## Pins
@@ -41,8 +41,10 @@ Forbidden input states: `S&R` (outputs unknown: the Verilog model drives X).
 | `delay_r_q_fall` | ss_100C_1v60 | 2.1811 | ns |
 | `delay_r_q_n_rise` | ss_100C_1v60 | 1.7273 | ns |
 | `energy_cycle` | tt_025C_1v80 | 0.1438 | pJ per cycle (VPWR) |
+| `energy_cycle_inputs` | tt_025C_1v80 | 0.01584 | pJ per cycle drawn from the input drivers (beside VPWR: the total is their sum) |
 | `energy_cycle` | ss_100C_1v60 | 0.1132 | pJ per cycle (VPWR) |
-| `leakage` | tt_025C_1v80 | 0.006352 | nW (cell_leakage_power) |
+| `energy_cycle_inputs` | ss_100C_1v60 | 0.01377 | pJ per cycle drawn from the input drivers (beside VPWR: the total is their sum) |
+| `leakage` | tt_025C_1v80 | 0.006351 | nW (cell_leakage_power) |
 | `leakage` | ss_100C_1v60 | 0.02373 | nW (cell_leakage_power) |
 | `swing_high_q` | tt_025C_1v80 | 1.8000 | V (vdd 1.8) |
 | `swing_low_q` | tt_025C_1v80 | 0.0000 | V |
