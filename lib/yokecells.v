@@ -69,7 +69,7 @@ endmodule
 
 `endif // YOKECELLS__C2_1_V
 
-// yokecells__gc2b_1: buffered static GDI C-element, Q = C(!A_N, B), A inverted by diffusion rewiring (no inverter), drive 1
+// yokecells__gc2b_1: buffered static GDI C-element, Q = C(!A_N, B), A inverted by diffusion rewiring (no inverter), B buffered inside, drive 1
 // generated from cells/yokecells__gc2b_1/cell.yaml by scripts/cell/verilog.py; do not edit.
 // With USE_POWER_PINS the ports VPWR VGND VPB VNB follow the signals; outputs are X unless VPWR=1 and VGND=0.
 `ifndef YOKECELLS__GC2B_1_V
@@ -130,8 +130,8 @@ module yokecells__gc2b_1 (
 
     // specify: yokecells__tt_025C_1v80.lib, input slew 0.122474 ns, load 0.0110852 pF (cell_rise, cell_fall)
     specify
-        (A_N => Q) = (0.718, 0.797);
-        (B => Q) = (0.731, 0.816);
+        (A_N => Q) = (0.938, 0.840);
+        (B => Q) = (1.012, 0.974);
     endspecify
 endmodule
 `endcelldefine

@@ -1,8 +1,9 @@
 * yokecells__gc2b_1: buffered static GDI C-element with input A inverted by diffusion rewiring
 * (Morgenshtein, Moreinis, Ginosar: Fig. 3c buffered form, Fig. 7 inverted input), drive 1.
 * Hand-written reference schematic for LVS; never derived from layout.
-* Q = C(!A_N, B). Two GDI cells in series from B (diffusion) to the core node k, the first gated
-* by A_N. Rewired for the inverted input, the pMOS pair passes B to k when A_N=0 and qp=0 (only a 1
+* Q = C(!A_N, B). B is buffered inside the cell (B -> bn -> bi): the pin drives two gates, bi the
+* diffusion. Two GDI cells in series from bi (diffusion) to the core node k, the first gated
+* by A_N. Rewired for the inverted input, the pMOS pair passes bi to k when A_N=0 and qp=0 (only a 1
 * can then flip k: a strong pMOS '1'), the nMOS pair when A_N=1 and Q=1 (a strong nMOS '0'). k is
 * restored by kb = !k; the output inverter gives Q = !kb. The second GDI cell's two devices take
 * two restored copies of the output: the nMOS Q, the pMOS qp = !kb from a low-threshold inverter,
@@ -11,9 +12,14 @@
 * The keeper: pMOS L 1.0, nMOS L 4.0 (the nMOS is the one B must overpower).
 * Bodies on VPB/VNB. Sizing and keeper study: cell.yaml.
 .subckt yokecells__gc2b_1 A_N B VGND VNB VPB VPWR Q
-* GDI cell of A_N (common diffusion B)
-XMP1 x A_N B VPB sky130_fd_pr__pfet_01v8_hvt w=0.97 l=0.15
-XMN1 y A_N B VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* input buffer of B: bn = !B, bi = !bn drives the common diffusion
+XMPB1 VPWR B bn VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMNB1 VGND B bn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPB2 VPWR bn bi VPB sky130_fd_pr__pfet_01v8_hvt w=0.97 l=0.15
+XMNB2 VGND bn bi VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+* GDI cell of A_N (common diffusion bi)
+XMP1 x A_N bi VPB sky130_fd_pr__pfet_01v8_hvt w=0.97 l=0.15
+XMN1 y A_N bi VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * second GDI cell (common diffusion k): pMOS gated by qp, nMOS by Q
 XMP2 k qp x VPB sky130_fd_pr__pfet_01v8_hvt w=0.97 l=0.15
 XMN2 k Q y VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -44,7 +44,7 @@ Forbidden input states: `S&R` (outputs unknown: the Verilog model drives X).
 | `energy_cycle_inputs` | tt_025C_1v80 | 0.01584 | pJ per cycle drawn from the input drivers (beside VPWR: the total is their sum) |
 | `energy_cycle` | ss_100C_1v60 | 0.1132 | pJ per cycle (VPWR) |
 | `energy_cycle_inputs` | ss_100C_1v60 | 0.01377 | pJ per cycle drawn from the input drivers (beside VPWR: the total is their sum) |
-| `leakage` | tt_025C_1v80 | 0.006351 | nW (cell_leakage_power) |
+| `leakage` | tt_025C_1v80 | 0.006352 | nW (cell_leakage_power) |
 | `leakage` | ss_100C_1v60 | 0.02373 | nW (cell_leakage_power) |
 | `swing_high_q` | tt_025C_1v80 | 1.8000 | V (vdd 1.8) |
 | `swing_low_q` | tt_025C_1v80 | 0.0000 | V |
