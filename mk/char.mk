@@ -27,8 +27,7 @@ CHAR_LAYOUT   = $(or $(CHAR_LAYOUT_$(1)),$(BUILD)/cells/$(1)/$(1).mag)
 CHAR_FRAG     = $(BUILD)/char/$(2)/$(1).lib
 CHAR_LIBS    := $(foreach c,$(CORNERS),$(BUILD)/lib/yokecells__$(c).lib)
 
-# Integer arithmetic in make itself: no $(shell) here, since `make test` times recipes through
-# its own SHELL (YOKE_TIMES), which $(shell) would also go through.
+# Integer arithmetic in make itself, not $(shell): fewer processes at every make start.
 CHAR_CORES   ?= $(if $(NPROC),$(NPROC),1)
 CHAR_SEQ     := $(foreach a,1 2 3 4 5 6 7 8 9,$(foreach b,0 1 2 3 4 5 6 7 8 9,$(a)$(b))) 100
 CHAR_SEQ     := 1 2 3 4 5 6 7 8 9 $(CHAR_SEQ)

@@ -1,8 +1,9 @@
-# `make test`: first build everything the tests read (`make -j$(NPROC) all`: cells and steps
-# spread over the cores), then every test, spread over TEST_JOBS pytest workers by group: one
-# group per test file and cell (tests/conftest.py), so a cell's tests and the build files they
-# share stay on one worker while cells spread; ending with the line `N passed, N failed`. A
-# failed build step does not stop the tests: they name what is wrong.
+# `make test`: first build everything the tests read (`make -k -j$(NPROC) all block`: cells and
+# steps spread over the cores, the proof block beside them; a failed step stops only what needs
+# it), then every test, spread over TEST_JOBS pytest workers by group: one group per test file
+# and cell (tests/conftest.py), so a cell's tests and the build files they share stay on one
+# worker while cells spread; ending with the line `N passed, N failed`. A failed build step does
+# not stop the tests: they name what is wrong (their make runs take turns: tests/conftest.py).
 TEST_JOBS ?= $(NPROC)
 TEST_ARGS ?=
 .PHONY: test
@@ -10,7 +11,7 @@ test: kit
 	@mkdir -p $(BUILD)/test
 	@rm -f $(BUILD)/test/times.txt
 	@t0=$$(date +%s); \
-	 $(MAKE) --no-print-directory -j$(NPROC) all YOKE_TIMES=$(BUILD)/test/times.txt > $(BUILD)/test/build.log 2>&1 \
+	 $(MAKE) --no-print-directory -k -j$(NPROC) all block YOKE_TIMES=$(BUILD)/test/times.txt > $(BUILD)/test/build.log 2>&1 \
 	  || { tail -30 $(BUILD)/test/build.log; echo "test: the build failed (build/test/build.log); the tests follow"; }; \
 	 t1=$$(date +%s); echo "build $$((t1 - t0))" > $(BUILD)/test/wall.txt; \
 	 $(PYTHON) -m pytest tests -v -n $(TEST_JOBS) --dist loadgroup --no-loadscope-reorder -p no:cacheprovider $(TEST_ARGS) \

@@ -3,10 +3,11 @@
 Every gate reads what `make` built under build/; a missing kit is reported as `nokit` by the
 `kit` make target (tests/test_nokit.py checks that), never silently skipped.
 """
+import contextlib
+import fcntl
 import os
 import pathlib
 import subprocess
-
 import sys
 
 import pytest
@@ -36,13 +37,33 @@ def cells_where(pred):
     return [c for c in CELLS if pred(cell_def(c))]
 
 
+@contextlib.contextmanager
+def make_lock(cwd):
+    """One make at a time in the repository's build/: two pytest workers that find the same
+    target out of date would otherwise run its recipe side by side in one run folder, each
+    deleting the other's files (a CI run lost every corner of a procedure that way)."""
+    if pathlib.Path(cwd).resolve() != REPO:
+        yield
+        return
+    lock = BUILD / "test" / "make.lock"
+    lock.parent.mkdir(parents=True, exist_ok=True)
+    with open(lock, "w") as f:
+        fcntl.flock(f, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(f, fcntl.LOCK_UN)
+
+
 def make(*targets, cwd=REPO, env=None, check=True):
-    """Run make targets in the repository; return the CompletedProcess."""
+    """Run make targets in the repository, one make at a time; return the CompletedProcess.
+    (`make test` builds everything first, so these runs find their targets up to date.)"""
     e = dict(os.environ)
     if env:
         e.update(env)
-    p = subprocess.run(["make", "--no-print-directory", *targets], cwd=cwd, env=e,
-                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    with make_lock(cwd):
+        p = subprocess.run(["make", "--no-print-directory", *targets], cwd=cwd, env=e,
+                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if check and p.returncode != 0:
         raise AssertionError(f"make {' '.join(targets)} failed:\n{p.stdout[-4000:]}")
     return p

@@ -199,3 +199,19 @@ def test_compare_references_are_reference_definitions():
         if c.compare:
             assert c.compare["reference"] in REFS
             assert c.compare["path"] == REPO / "refcells" / c.compare["reference"] / "cell.yaml"
+
+
+def test_timed_build_reads_the_same_makefiles(tmp_path):
+    """`make test` times its build through its own SHELL (YOKE_TIMES), which make also uses for
+    $(shell ...) while it reads the makefiles: the build must plan the same commands with it as
+    without it (a CI run once lost the kit drivers' extraction rules that way, and with them
+    every procedure that drives a cell from kit cells)."""
+    plans = {}
+    for tag, extra in (("plain", []), ("timed", [f"YOKE_TIMES={tmp_path / 'times.txt'}"])):
+        repo = scratch_repo(tmp_path / tag)     # each from nothing built (make -n writes build/cells.mk)
+        p = subprocess.run(["make", "-n", "--no-print-directory", "all", "block", *extra], cwd=repo,
+                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=dict(os.environ))
+        assert p.returncode == 0, p.stdout[-3000:]
+        plans[tag] = [ln.replace(str(repo), "<repo>") for ln in p.stdout.splitlines()]
+    missing = [ln for ln in plans["plain"] if ln not in plans["timed"]]
+    assert plans["timed"] == plans["plain"], "commands the timed build leaves out:\n" + "\n".join(missing[:20])

@@ -132,7 +132,7 @@ def main(argv=None):
                 f"{', '.join(cells)}). Core-seconds are the sum of single-threaded job times "
                 f"(the block flow's counted with its {a.block_cores} cores).\n")
     rows.append("## Wall time\n\n| part | wall s |\n|---|---|")
-    rows.append(f"| build (`make -j{a.nproc} all`) | {wall.get('build', 0):.0f} |")
+    rows.append(f"| build (`make -j{a.nproc} all block`) | {wall.get('build', 0):.0f} |")
     rows.append(f"| tests (pytest-xdist, {a.nproc} workers, a group per test file and cell) | {wall.get('tests', 0):.0f} |")
     rows.append(f"| total | {wall.get('build', 0) + wall.get('tests', 0):.0f} |\n")
     def table(title, what, data):
