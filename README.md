@@ -18,7 +18,8 @@ make test     # run every test; ends with the line `N passed, N failed`
 ```
 
 `make -jN` spreads cells and steps over N cores (every Magic, KLayout, netgen and ngspice run is
-single-threaded; `make test` uses all of `nproc` for the build and as many pytest workers).
+single-threaded; `make test` builds the library and the proof block on all of `nproc` cores,
+then runs as many pytest workers, whose own make runs take turns).
 Every step is incremental per cell: a changed cell is regenerated, signed off and characterized
 alone.
 
