@@ -130,8 +130,8 @@ module yokecells__gc2b_1 (
 
     // specify: yokecells__tt_025C_1v80.lib, input slew 0.122474 ns, load 0.0110852 pF (cell_rise, cell_fall)
     specify
-        (A_N => Q) = (0.938, 0.840);
-        (B => Q) = (1.012, 0.974);
+        (A_N => Q) = (0.758, 0.527);
+        (B => Q) = (0.842, 0.631);
     endspecify
 endmodule
 `endcelldefine

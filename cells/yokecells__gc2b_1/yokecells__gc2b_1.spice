@@ -13,10 +13,10 @@
 * Bodies on VPB/VNB. Sizing and keeper study: cell.yaml.
 .subckt yokecells__gc2b_1 A_N B VGND VNB VPB VPWR Q
 * input buffer of B: bn = !B, bi = !bn drives the common diffusion
-XMPB1 VPWR B bn VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMPB1 VPWR B bn VPB sky130_fd_pr__pfet_01v8_hvt w=0.97 l=0.15
 XMNB1 VGND B bn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPB2 VPWR bn bi VPB sky130_fd_pr__pfet_01v8_hvt w=0.97 l=0.15
-XMNB2 VGND bn bi VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMPB2 VPWR bn bi VPB sky130_fd_pr__pfet_01v8_hvt w=1.94 l=0.15
+XMNB2 VGND bn bi VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
 * GDI cell of A_N (common diffusion bi)
 XMP1 x A_N bi VPB sky130_fd_pr__pfet_01v8_hvt w=0.97 l=0.15
 XMN1 y A_N bi VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -27,8 +27,8 @@ XMN2 k Q y VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPK k kb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1
 XMNK k kb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=4
 * restoring inverter kb = !k
-XMP3 VPWR k kb VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMN3 VGND k kb VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP3 VPWR k kb VPB sky130_fd_pr__pfet_01v8_hvt w=0.97 l=0.15
+XMN3 VGND k kb VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 * low-threshold copy of the output, qp = !kb
 XMPF VPWR kb qp VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1
 XMNF VGND kb qp VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
