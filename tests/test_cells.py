@@ -2,7 +2,8 @@
 stage derives what it needs from it (scripts/cell/celldef.py).
 
 - each library definition loads and yields arcs, capacitance edges, leakage states and a walk
-  that covers every allowed transition;
+  that covers every allowed transition; its capacitance edges are every change of one input
+  from every reachable state (counted again from the state table by a search of the test's own);
 - the derivation itself, on definitions in tests/cases/celldef_good/: a C-element's arcs and
   set-up sequences, an SR latch's preset/clear arcs, forbidden state, `when` conditions, UDP;
 - a broken definition stops with file:line (tests/cases/celldef/, each names its expected line);
@@ -10,6 +11,7 @@ stage derives what it needs from it (scripts/cell/celldef.py).
   scratch copy of the repository, every make step gets a rule for it and every per-cell test a
   parametrization.
 """
+import itertools
 import os
 import pathlib
 import re
@@ -41,7 +43,7 @@ def test_definition_derives(cell):
         assert arcs, f"{cell}: inputs but no timing arc"
         assert {a["related"] for a in arcs} == set(c.inputs), f"{cell}: an input switches no output"
         caps = c.cap_edges()
-        assert sorted((e["pin"], e["rises"]) for e in caps) == sorted((p, r) for p in c.inputs for r in (True, False))
+        assert {(e["pin"], e["rises"]) for e in caps} == {(p, r) for p in c.inputs for r in (True, False)}
     # The walk takes every allowed transition from the start, and the reference knows every
     # output after the first vector.
     seq = c.walk()
@@ -88,14 +90,120 @@ def test_sr_latch_derivation():
     # The forbidden state is never applied, and nothing moves S and R together.
     for s, m in c.transitions():
         assert m != (1, 1)
-    # A falling input switches nothing: its capacitance edge is a non-switching one.
-    caps = {(e["pin"], e["rises"]): e["switches"] for e in c.cap_edges()}
-    assert caps[("S", False)] is None and caps[("R", False)] is None and caps[("S", True)] == "Q"
+    # A falling input switches nothing; a rising one sets or resets, or finds the latch there.
+    caps = {}
+    for e in c.cap_edges():
+        caps.setdefault((e["pin"], e["rises"]), []).append(e["switches"])
+    assert caps == {("S", True): ["Q", None], ("S", False): [None], ("R", True): [None, "Q"], ("R", False): [None]}
     assert sorted(s["when"] for s in c.stable_states()) == sorted(["!S&R&!Q", "!S&!R&!Q", "S&!R&Q", "!S&!R&Q"])
     udp = {(r[0], r[1]): r[2] for r in c.udp_rows()["Q"]}
     assert udp[((1, 1), "?")] == "x"      # the model drives X in the forbidden state
     lib = c.liberty_logic()
     assert lib["state_function"] == {"Q": "IQ", "Q_N": "!IQ"}
+
+
+def test_c_element_cap_edges():
+    """A C-element's input rises from three states: inputs low (nothing moves), the other input
+    high and Q low (Q rises: the arc edge, same steps), both high after this input fell (Q holds)."""
+    c = good("celem__c2_1")
+    caps = [(e["pin"], e["rises"], e["switches"], e["steps"]) for e in c.cap_edges()]
+    assert caps[:3] == [("A", True, None, [{"A": 0, "B": 0}, {"A": 1}]),
+                        ("A", True, "Q", [{"A": 0, "B": 0}, {"B": 1}, {"A": 1}]),
+                        ("A", True, None, [{"A": 1, "B": 1}, {"A": 0}, {"A": 1}])]
+    assert len(caps) == 12
+    arc_steps = [e["steps"] for a in c.arcs() for e in a["edges"]]
+    assert all(steps in arc_steps for _, _, sw, steps in caps if sw)
+
+
+def _table_semantics(path):
+    """The cell's logic read straight from cell.yaml (not through celldef's walk): input names,
+    a settle function (None for X) and the output values, for an independent count."""
+    d = celldef.yaml.safe_load(pathlib.Path(path).read_text())
+    ins = [p["name"] for p in d["ports"] if p["direction"] == "input" and p["role"] == "signal"]
+    outs = [p["name"] for p in d["ports"] if p["direction"] == "output" and p["role"] == "signal"]
+    f = d["function"]
+    states = f.get("state", []) or []
+    rows = [tuple(part.split() for part in r.split(":")) for r in (f.get("statetable") or {}).get("rows", [])]
+    forbidden = [celldef.Expr(x, "forbidden") for x in f.get("forbidden", []) or []]
+    out_expr = {o: celldef.Expr(f["outputs"][o], o) for o in outs}
+
+    def match(sym, v):
+        return sym == "-" or (sym == "H") == bool(v)
+
+    def settle(vec, st):
+        for _ in range(4):
+            row = next((r for r in rows if all(map(match, r[0], vec)) and all(map(match, r[1], st))), None)
+            if not states:
+                return ()
+            if row is None or "X" in row[2]:
+                return None
+            nxt = tuple(v if sym == "N" else int(sym == "H") for sym, v in zip(row[2], st))
+            if nxt == st:
+                return st
+            st = nxt
+        return st
+
+    def allowed(vec):
+        return not any(e(dict(zip(ins, vec))) for e in forbidden)
+
+    def outputs(vec, st):
+        env = {**dict(zip(ins, vec)), **dict(zip(states, st))}
+        return tuple(out_expr[o](env) for o in outs)
+    return ins, outs, states, settle, allowed, outputs
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_cap_edges_every_state(cell):
+    """cap_edges() lists, per input and direction, every change of that input alone from every
+    reachable stable state, each once, with the output it switches (first) or None: counted
+    here from the state table by a search of its own (from every forcing vector, single input
+    changes into allowed inputs)."""
+    c = cell_def(cell)
+    ins, outs, states, settle, allowed, outputs = _table_semantics(c.path)
+    vecs = [v for v in itertools.product((0, 1), repeat=len(ins)) if allowed(v)]
+    all_st = list(itertools.product((0, 1), repeat=len(states)))
+    roots = set()
+    for v in vecs:
+        ends = {settle(v, s) for s in all_st}
+        if len(ends) == 1 and None not in ends:
+            roots.add((v, ends.pop()))
+    seen, todo = set(roots), list(roots)
+    while todo:
+        v, st = todo.pop()
+        for i in range(len(ins)):
+            w = tuple(1 - x if k == i else x for k, x in enumerate(v))
+            t = settle(w, st) if allowed(w) else None
+            if t is not None and (w, t) not in seen:
+                seen.add((w, t))
+                todo.append((w, t))
+    want = {}
+    for v, st in seen:
+        for i, p in enumerate(ins):
+            w = tuple(1 - x if k == i else x for k, x in enumerate(v))
+            t = settle(w, st) if allowed(w) else None
+            if t is None:
+                continue
+            moved = [o for o, a, b in zip(outs, outputs(v, st), outputs(w, t)) if a != b]
+            want.setdefault((p, w[i] == 1), []).append(((v, st), moved[0] if moved else None))
+    got = {}
+    for e in c.cap_edges():
+        # replay the steps from their forcing start to the state the measured change leaves
+        v = tuple(e["steps"][0][p] for p in ins)
+        ends = {settle(v, s) for s in all_st}
+        assert len(ends) == 1 and None not in ends, f"{cell}: {e['steps'][0]} forces no state"
+        st = ends.pop()
+        for step in e["steps"][1:-1]:
+            v = tuple(step.get(p, x) for p, x in zip(ins, v))
+            st = settle(v, st)
+        assert list(e["steps"][-1]) == [e["pin"]] and e["steps"][-1][e["pin"]] == int(e["rises"])
+        got.setdefault((e["pin"], e["rises"]), []).append(((v, st), e["switches"]))
+    assert set(got) == set(want), f"{cell}: pins and directions {sorted(got)} vs {sorted(want)}"
+    for k in want:
+        assert len(got[k]) == len(set(got[k])), f"{cell} {k}: a state listed twice: {got[k]}"
+        assert sorted(got[k]) == sorted(want[k]), f"{cell} {k}: cap_edges {sorted(got[k])}, state table {sorted(want[k])}"
+    assert sum(map(len, got.values())) == sum(map(len, want.values())) == len(c.cap_edges())
+    # deterministic: a second derivation gives the same list in the same order
+    assert celldef.Cell(c.path).cap_edges() == c.cap_edges()
 
 
 @pytest.mark.parametrize("case", BAD)

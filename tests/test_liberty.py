@@ -360,8 +360,9 @@ def test_compare_sees_every_kind(cell, regenerated):
     edges = [e for a in c.arcs() for e in a["edges"]]
     rises = sum(e["output_rises"] for e in edges)
     falls = len(edges) - rises
-    # an input change that switches no output: an input-pin power table over the slews
-    quiet = [e for e in c.cap_edges() if e["switches"] is None]
+    # a pin whose worst capacitance edge switches no output: an input-pin power table over the
+    # slews (which edge is worst is measured: the run's caps.json)
+    quiet = [e for e in worst_cap_edges(cell, CORNERS[0]).values() if e["switches"] is None]
     ns = len(SPEC["characterization"]["slew_index_ns"])
     q_rise = sum(e["rises"] for e in quiet) * ns
     q_fall = (len(quiet) * ns) - q_rise
@@ -389,6 +390,42 @@ def test_compare_sees_every_kind(cell, regenerated):
     for name, count in want.items():
         assert got.get(name, 0) == count, f"{cell}: {name}: {got.get(name, 0)} figures compared, " \
             f"the definition gives {count}"
+
+
+def caps_json(cell, corner):
+    return json.loads((BUILD / "char" / corner / cell / "caps.json").read_text())
+
+
+def worst_cap_edges(cell, corner):
+    """(pin, rises) -> the caps.json edge the run marked worst."""
+    return {(e["pin"], e["rises"]): e for e in caps_json(cell, corner)["edges"] if e["worst"]}
+
+
+@pytest.mark.parametrize("cell,corner", cell_corner_params(INPUT_CELLS))
+def test_pin_capacitance_is_the_worst_states(cell, corner, regenerated):
+    """The run measured every capacitance edge of the definition (every change of one input from
+    every reachable state), and each pin's rise/fall_capacitance is the largest of its
+    direction's edges; its input-pin power is that same edge's energy, present exactly where
+    that edge switches no output."""
+    edges = caps_json(cell, corner)["edges"]
+    want = cell_def(cell).cap_edges()
+    assert [(e["pin"], e["rises"], e["steps"], e["switches"]) for e in edges] == \
+        [(e["pin"], e["rises"], e["steps"], e["switches"]) for e in want]
+    cellg = cell_group(regenerated[corner].read_text(), cell)
+    for p in cell_def(cell).inputs:
+        pin = next(g for g in cellg.groups if g.kind == "pin" and g.args == [p])
+        for rises, attr, table in ((True, "rise_capacitance", "rise_power"), (False, "fall_capacitance", "fall_power")):
+            mine = [e for e in edges if e["pin"] == p and e["rises"] == rises]
+            worst = [e for e in mine if e["worst"]]
+            assert len(worst) == 1 and worst[0]["cap_pf"] == max(e["cap_pf"] for e in mine)
+            assert float(pin.attrs[attr]) == pytest.approx(worst[0]["cap_pf"], abs=1e-9), (p, attr, mine)
+            power = [t for g in pin.groups if g.kind == "internal_power" for t in g.groups if t.kind == table]
+            if worst[0]["switches"] is None:
+                assert len(power) == 1
+                vals = [float(x) for x in power[0].cattr("values")[0][1][0].strip('"').split(",")]
+                assert vals == pytest.approx(worst[0]["energy_pj"], abs=1e-9), (p, table)
+            else:
+                assert not power, f"{p} {table}: its worst edge switches {worst[0]['switches']}"
 
 
 # ---------------------------------------------------------------- tolerance and damage cases

@@ -1,5 +1,6 @@
 #include "decks.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <functional>
 #include <regex>
@@ -162,44 +163,61 @@ Deck edge_deck(const Context& ctx, int ai, int ei, const std::string& dir) {
     return d;
 }
 
-// A pin-capacitance edge that switches no output: one instance per table slew, every output at
-// the fixed other-output load. The pin charge at the capacitance slew gives the pin capacitance;
-// the supply energy per slew is the input pin's internal power for this edge.
-Deck cap_deck(const Context& ctx, int ci, const std::string& dir) {
+// Instances of a capacitance deck: (cap edge, slew index). The first deck takes every edge at
+// the capacitance slew alone; the energy deck takes the worst edges at every table slew.
+std::vector<std::pair<int, int>> cap_points(const Cell& c, const Deck& d, size_t n_slews) {
+    std::vector<std::pair<int, int>> v;
+    for (int ci : d.caps)
+        for (size_t i = 0; i < n_slews; ++i)
+            if (d.every_slew || static_cast<int>(i) == c.cap_slew_index) v.push_back({ci, static_cast<int>(i)});
+    return v;
+}
+
+// Pin-capacitance edges that are no arc edge, all in one deck (the ~4 s model load is most of a
+// small deck's time): per instance the charge into the pin and the supply energy. Outputs carry
+// the fixed other-output load, except that an output the edge switches carries the capacitance
+// load, as an arc deck would have it at capacitance_at.
+Deck cap_deck(const Context& ctx, const std::vector<int>& caps, bool every_slew, const std::string& dir) {
     const Job& j = *ctx.job;
     const Cell& c = j.cell;
-    const CapEdge& e = c.cap_edges.at(ci);
     const double vdd = ctx.corner->vdd;
-    const double tl = t_last(ctx, e.steps), te = t_end(ctx, e.steps);
-    const std::string what = e.pin + (e.rises ? " rise" : " fall") + " (switches no output)";
     Deck d;
     d.kind = DeckKind::Cap;
     d.dir = dir;
-    d.cap = ci;
-    d.title = ctx.corner->name + " " + c.name + " " + what;
+    d.caps = caps;
+    d.every_slew = every_slew;
+    const std::string what = every_slew ? "input energy of the worst capacitance edges" : "pin capacitance edges";
+    d.title = ctx.corner->name + " " + c.name + " " + what + " (" + std::to_string(caps.size()) + ")";
     std::ostringstream o;
-    o << header(ctx, what) << "* from " << e.where << "; measured edge at " << sp(tl) << " s; window to " << sp(te)
-      << " s\n";
-    for (size_t i = 0; i < j.slews_ns.size(); ++i) {
-        const int k = static_cast<int>(i);
-        o << "* slew " << j.slews_ns[i] << " ns\n";
-        o << "Vs" << k << " s" << k << " 0 " << sp(vdd) << "\n";
-        o << input_sources(ctx, k, e.steps, j.slews_ns[i]);
-        o << instance(ctx, k, [&](const std::string& p) { return node(ctx, k, p); });
+    o << header(ctx, what);
+    double tend = 0;
+    const auto points = cap_points(c, d, j.slews_ns.size());
+    for (size_t k = 0; k < points.size(); ++k) {
+        const CapEdge& e = c.cap_edges.at(points[k].first);
+        const size_t i = static_cast<size_t>(points[k].second);
+        const double tl = t_last(ctx, e.steps), te = t_end(ctx, e.steps);
+        const int K = static_cast<int>(k);
+        tend = std::max(tend, te);
+        o << "* " << e.where << ": " << e.pin << (e.rises ? " rise" : " fall") << ", switches "
+          << (e.switches.empty() ? "no output" : e.switches) << "; slew " << j.slews_ns[i] << " ns; measured edge at "
+          << sp(tl) << " s; window to " << sp(te) << " s\n";
+        o << "Vs" << K << " s" << K << " 0 " << sp(vdd) << "\n";
+        o << input_sources(ctx, K, e.steps, j.slews_ns[i]);
+        o << instance(ctx, K, [&](const std::string& p) { return node(ctx, K, p); });
         for (const auto& out : c.outputs)
-            o << "Cl" << k << "_" << lower(out) << " " << node(ctx, k, out) << " 0 " << sp(other_load_pf(j) * 1e-12)
-              << "\n";
-        o << ".meas tran c" << k << " integ i(V" << k << "_" << lower(e.pin) << ") from=" << sp(tl) << " to=" << sp(te)
+            o << "Cl" << K << "_" << lower(out) << " " << node(ctx, K, out) << " 0 "
+              << sp((out == e.switches ? j.loads_pf.at(c.cap_load_index) : other_load_pf(j)) * 1e-12) << "\n";
+        o << ".meas tran c" << K << " integ i(V" << K << "_" << lower(e.pin) << ") from=" << sp(tl) << " to=" << sp(te)
           << "\n";
-        o << ".meas tran e" << k << " integ i(Vs" << k << ") from=" << sp(tl) << " to=" << sp(te) << "\n";
+        o << ".meas tran e" << K << " integ i(Vs" << K << ") from=" << sp(tl) << " to=" << sp(te) << "\n";
         for (size_t oi = 0; oi < c.outputs.size(); ++oi) {
-            const std::string ov = "v(" + node(ctx, k, c.outputs[oi]) + ")";
-            o << ".meas tran qa" << oi << "_" << k << " find " << ov << " at=" << sp(tl) << "\n";
-            o << ".meas tran qb" << oi << "_" << k << " find " << ov << " at=" << sp(te) << "\n";
+            const std::string ov = "v(" + node(ctx, K, c.outputs[oi]) + ")";
+            o << ".meas tran qa" << oi << "_" << K << " find " << ov << " at=" << sp(tl) << "\n";
+            o << ".meas tran qb" << oi << "_" << K << " find " << ov << " at=" << sp(te) << "\n";
         }
     }
-    // The run goes a little past the window end so that `find ... at=` the end is inside it.
-    o << ".tran " << sp(kStepS) << " " << sp(te + kTailS) << " 0 " << sp(kStepS) << "\n.end\n";
+    // The run goes a little past the last window's end so that `find ... at=` the end is inside it.
+    o << ".tran " << sp(kStepS) << " " << sp(tend + kTailS) << " 0 " << sp(kStepS) << "\n.end\n";
     d.text = o.str();
     return d;
 }
@@ -383,11 +401,10 @@ std::vector<Deck> plan_decks(const Context& ctx, const std::string& base) {
             decks.push_back(edge_deck(ctx, static_cast<int>(a), static_cast<int>(e),
                                       base + "/" + ed.related + "_" + ed.output + (ed.output_rises ? "_rise" : "_fall")));
         }
-    for (size_t i = 0; i < c.cap_edges.size(); ++i) {
-        const CapEdge& ce = c.cap_edges[i];
-        if (!ce.switches.empty()) continue;  // taken from the arc edge's deck
-        decks.push_back(cap_deck(ctx, static_cast<int>(i), base + "/cap_" + ce.pin + (ce.rises ? "_rise" : "_fall")));
-    }
+    std::vector<int> caps;
+    for (size_t i = 0; i < c.cap_edges.size(); ++i)
+        if (!arc_edge_of(c, c.cap_edges[i])) caps.push_back(static_cast<int>(i));  // else the arc edge's deck
+    if (!caps.empty()) decks.push_back(cap_deck(ctx, caps, false, base + "/caps"));
     // The set-up transient first: the leakage solves wait for it.
     decks.insert(decks.begin(), leak_setup_deck(ctx, base + "/leakage_setup"));
     return decks;
@@ -436,22 +453,31 @@ void parse_deck(const Context& ctx, const Deck& d, CellResult& res) {
     }
 
     if (d.kind == DeckKind::Cap) {
-        const CapEdge& e = c.cap_edges.at(d.cap);
-        std::vector<double> energy;
-        for (size_t i = 0; i < j.slews_ns.size(); ++i) {
-            const std::string K = std::to_string(i);
+        auto rail = [&](double v) { return std::fabs(v) <= 0.02 * vdd || std::fabs(v - vdd) <= 0.02 * vdd; };
+        const auto points = cap_points(c, d, j.slews_ns.size());
+        for (size_t k = 0; k < points.size(); ++k) {
+            const int ci = points[k].first;
+            const CapEdge& e = c.cap_edges.at(ci);
+            const std::string K = std::to_string(k), at = "slew index " + std::to_string(points[k].second);
             for (size_t oi = 0; oi < c.outputs.size(); ++oi) {
                 double qa = get("qa" + std::to_string(oi) + "_" + K), qb = get("qb" + std::to_string(oi) + "_" + K);
-                bool rail = std::fabs(qa) <= 0.02 * vdd || std::fabs(qa - vdd) <= 0.02 * vdd;
-                if (!rail || std::fabs(qb - qa) > 0.02 * vdd)
+                const bool moved = std::fabs(qb - qa) > 0.02 * vdd;
+                if (e.switches.empty() && (!rail(qa) || moved))
                     fail(where(e.where) + "output " + c.outputs[oi] + " should stay at a rail across this edge (" +
-                         sp(qa) + " V before, " + sp(qb) + " V after, slew index " + K + "; deck " + d.dir + "/deck.sp)");
+                         sp(qa) + " V before, " + sp(qb) + " V after, " + at + "; deck " + d.dir + "/deck.sp)");
+                if (!e.switches.empty() && (!rail(qa) || !rail(qb) || (c.outputs[oi] == e.switches && !moved)))
+                    fail(where(e.where) + "output " + c.outputs[oi] + " should " +
+                         (c.outputs[oi] == e.switches ? "go from one rail to the other" : "be at a rail") +
+                         " across this edge (" + sp(qa) + " V before, " + sp(qb) + " V after, " + at + "; deck " +
+                         d.dir + "/deck.sp)");
             }
-            energy.push_back(-get("e" + K) * vdd * 1e12);  // supply energy, pJ
+            if (d.every_slew) {
+                res.input_energy_pj[cap_key(e.pin, e.rises)].push_back(-get("e" + K) * vdd * 1e12);  // supply, pJ
+            } else {
+                double sign = e.rises ? -1.0 : 1.0;  // the source current is negative while it charges the pin
+                res.edge_cap_pf[ci] = sign * get("c" + K) / vdd * 1e12;
+            }
         }
-        double sign = e.rises ? -1.0 : 1.0;  // the source current is negative while it charges the pin
-        res.cap_pf[cap_key(e.pin, e.rises)] = sign * get("c" + std::to_string(c.cap_slew_index)) / vdd * 1e12;
-        res.input_energy_pj[cap_key(e.pin, e.rises)] = energy;
         return;
     }
     const Edge& e = c.arcs.at(d.arc).edges.at(d.edge);
@@ -491,21 +517,46 @@ void parse_deck(const Context& ctx, const Deck& d, CellResult& res) {
     res.edges[edge_key(e.related, e.output, e.output_rises)] = r;
 }
 
-void finish_result(const Context& ctx, CellResult& res) {
+const Edge* arc_edge_of(const Cell& c, const CapEdge& ce) {
+    if (ce.switches.empty()) return nullptr;
+    for (const auto& a : c.arcs)
+        for (const auto& e : a.edges)
+            if (e.related == ce.pin && e.output == ce.switches && e.related_rises == ce.rises && e.steps == ce.steps)
+                return &e;
+    return nullptr;
+}
+
+void pick_worst_caps(const Context& ctx, CellResult& res) {
     const Job& j = *ctx.job;
     const Cell& c = j.cell;
-    for (const auto& ce : c.cap_edges) {
-        if (ce.switches.empty()) continue;
-        // The arc edge with this stimulus and output: its deck holds the pin charge.
-        const Edge* found = nullptr;
-        for (const auto& a : c.arcs)
-            for (const auto& e : a.edges)
-                if (e.related == ce.pin && e.output == ce.switches && e.related_rises == ce.rises && e.steps == ce.steps)
-                    found = &e;
-        if (!found) fail(j.path + ": " + ce.where + ": no arc edge with these steps switches " + ce.switches);
-        const Table& t = res.edges.at(edge_key(found->related, found->output, found->output_rises)).pin_cap_pf;
-        res.cap_pf[cap_key(ce.pin, ce.rises)] = t.at(c.cap_slew_index).at(c.cap_load_index);
+    for (size_t i = 0; i < c.cap_edges.size(); ++i) {
+        const Edge* e = arc_edge_of(c, c.cap_edges[i]);
+        if (!e) continue;
+        // Its arc edge's deck holds the pin charge, at the capacitance point of the table.
+        const Table& t = res.edges.at(edge_key(e->related, e->output, e->output_rises)).pin_cap_pf;
+        res.edge_cap_pf[static_cast<int>(i)] = t.at(c.cap_slew_index).at(c.cap_load_index);
     }
+    // Per pin and direction the worst state's edge (the first of equals, in job order).
+    for (size_t i = 0; i < c.cap_edges.size(); ++i) {
+        const CapEdge& ce = c.cap_edges[i];
+        auto m = res.edge_cap_pf.find(static_cast<int>(i));
+        if (m == res.edge_cap_pf.end()) fail(j.path + ": " + ce.where + ": no capacitance measured");
+        const std::string key = cap_key(ce.pin, ce.rises);
+        auto w = res.cap_pf.find(key);
+        if (w != res.cap_pf.end() && m->second <= w->second) continue;
+        res.cap_pf[key] = m->second;
+        res.cap_worst[key] = static_cast<int>(i);
+    }
+}
+
+std::vector<Deck> input_energy_decks(const Context& ctx, const CellResult& res, const std::string& base) {
+    const Cell& c = ctx.job->cell;
+    std::vector<int> caps;
+    for (const auto& w : res.cap_worst)
+        if (c.cap_edges.at(w.second).switches.empty()) caps.push_back(w.second);
+    std::sort(caps.begin(), caps.end());
+    if (caps.empty()) return {};
+    return {cap_deck(ctx, caps, true, base + "/cap_energy")};
 }
 
 void check_leakage(const Job& j, const Corner& corner, const LeakSolve (&leak)[2], const std::string (&deck)[2],

@@ -1,7 +1,7 @@
 // ngspice decks for one (cell, corner): one transient deck per arc edge (every slew x load
-// point as its own instance, so the ~5 s model load is paid once per 49 points), one small
-// deck per pin-capacitance edge that switches no output, and one operating-point deck per
-// leakage tolerance set. Each deck lives in its own run folder.
+// point as its own instance, so the ~5 s model load is paid once per 49 points), one deck for
+// every pin-capacitance edge that is no arc edge, and one operating-point deck per leakage
+// tolerance set. Each deck lives in its own run folder.
 #pragma once
 #include <map>
 #include <string>
@@ -27,8 +27,10 @@ struct LeakSolve {
 
 struct CellResult {
     std::map<std::string, EdgeResult> edges;  // edge_key(related, output, output rises)
-    std::map<std::string, double> cap_pf;     // cap_key(pin, rises): pin capacitance
-    // cap_key(pin, rises) of an input change that switches no output: supply energy per slew (pJ)
+    std::map<int, double> edge_cap_pf;        // per Cell::cap_edges index: charge into the pin / vdd
+    std::map<std::string, double> cap_pf;     // cap_key(pin, rises): the largest edge_cap_pf
+    std::map<std::string, int> cap_worst;     // cap_key(pin, rises): the cap edge that gives it
+    // cap_key(pin, rises) whose worst edge switches no output: its supply energy per slew (pJ)
     std::map<std::string, std::vector<double>> input_energy_pj;
     LeakSolve leak[2];                        // per tolerance set
 };
@@ -65,12 +67,13 @@ struct Deck {
     std::string title;  // for progress lines and errors
     std::string text;   // the deck
     int arc = -1, edge = -1;  // Edge: indices into Cell::arcs / Arc::edges
-    int cap = -1;             // Cap: index into Cell::cap_edges
+    std::vector<int> caps;    // Cap: indices into Cell::cap_edges
+    bool every_slew = false;  // Cap: every table slew (input energy), else the capacitance slew
     int set = -1;             // Leak: tolerance set
 };
 
-// The decks of one (cell, corner) that need nothing else: arc edges, capacitance edges and the
-// leakage set-up transient (first). Run folders under base.
+// The decks of one (cell, corner) that need nothing else: arc edges, capacitance edges (at the
+// capacitance slew) and the leakage set-up transient (first). Run folders under base.
 std::vector<Deck> plan_decks(const Context& ctx, const std::string& base);
 
 // Node values at the end of the set-up transient, per leakage state: (node, volts) for every
@@ -85,8 +88,18 @@ Deck leak_deck(const Context& ctx, int set, const std::string& dir, const Nodese
 // deck and the first missing measurement, or when a check (state, settling) fails.
 void parse_deck(const Context& ctx, const Deck& d, CellResult& res);
 
-// After every deck is parsed: the pin capacitances of inputs whose capacitance edge is an arc edge.
-void finish_result(const Context& ctx, CellResult& res);
+// The arc edge driven by the same stimulus as a cap edge that switches an output (its deck holds
+// the pin charge), or null.
+const Edge* arc_edge_of(const Cell& c, const CapEdge& ce);
+
+// After the decks of plan_decks are parsed: the charge of cap edges that are arc edges, then per
+// pin and direction the largest capacitance and the edge that gives it (cap_pf, cap_worst).
+void pick_worst_caps(const Context& ctx, CellResult& res);
+
+// The input energy comes from the worst edge itself: one deck of those worst edges that switch
+// no output, at every table slew (none when every worst edge switches an output, whose energy
+// is the output's). Parsed, it fills input_energy_pj.
+std::vector<Deck> input_energy_decks(const Context& ctx, const CellResult& res, const std::string& base);
 
 // The leakage checks (KCL at each solution; the two solves agree). Fails naming the job key of
 // the state and the deck(s) (deck[set]).

@@ -280,8 +280,13 @@ Cell read_cell(const Node& n) {
         for (bool r : {true, false}) {
             int k = 0;
             for (const auto& e : c.cap_edges) k += e.pin == in && e.rises == r;
-            if (k != 1) caps.bad("input " + in + " needs exactly one " + (r ? "rising" : "falling") + " edge, has " + std::to_string(k));
+            if (k == 0) caps.bad("input " + in + " has no " + std::string(r ? "rising" : "falling") + " edge");
         }
+    // The same change twice would be measured twice and could hide a missing state.
+    for (size_t i = 0; i < c.cap_edges.size(); ++i)
+        for (size_t k = 0; k < i; ++k)
+            if (c.cap_edges[k].pin == c.cap_edges[i].pin && c.cap_edges[k].steps == c.cap_edges[i].steps)
+                caps.at(i).bad("the same change as " + c.cap_edges[k].where);
 
     Node leaks = n.key("leaks");
     if (leaks.size() == 0) leaks.bad("at least one leakage state is needed");

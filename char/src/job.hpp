@@ -44,8 +44,9 @@ struct Arc {
     std::string where;
 };
 
-// The edge whose charge into `pin` gives the pin's rise/fall capacitance. switches: the output
-// it switches (then it is an arc edge), or empty when it switches no output.
+// One change of `pin` alone from one reachable state; every such change is measured and the
+// pin's rise/fall capacitance is the largest (the worst state's). switches: the first output it
+// switches (an arc edge with the same steps then holds its charge), or empty when it switches none.
 struct CapEdge {
     std::string pin, switches;
     bool rises = true;

@@ -132,6 +132,30 @@ nlohmann::json leakage_json(const Job& job, const Corner& corner, const LeakSolv
     return lj;
 }
 
+// Every capacitance edge's figure and the one each pin and direction takes (the worst state's).
+nlohmann::json caps_json(const Job& job, const Corner& corner, const CellResult& res) {
+    const Cell& c = job.cell;
+    nlohmann::json cj;
+    cj["cell"] = c.name;
+    cj["corner"] = corner.name;
+    cj["capacitance_at"] = {c.cap_slew_index, c.cap_load_index};
+    cj["edges"] = nlohmann::json::array();
+    for (size_t i = 0; i < c.cap_edges.size(); ++i) {
+        const CapEdge& e = c.cap_edges[i];
+        const int k = static_cast<int>(i);
+        nlohmann::json steps = nlohmann::json::array();
+        for (const auto& st : e.steps) steps.push_back(st);
+        nlohmann::json je = {{"where", e.where}, {"pin", e.pin}, {"rises", e.rises}, {"steps", steps},
+                             {"cap_pf", res.edge_cap_pf.at(k)},
+                             {"worst", res.cap_worst.at(cap_key(e.pin, e.rises)) == k}};
+        je["switches"] = e.switches.empty() ? nlohmann::json() : nlohmann::json(e.switches);
+        if (je["worst"] && res.input_energy_pj.count(cap_key(e.pin, e.rises)))
+            je["energy_pj"] = res.input_energy_pj.at(cap_key(e.pin, e.rises));
+        cj["edges"].push_back(je);
+    }
+    return cj;
+}
+
 // Re-runs the leakage checks on a run's leakage.json, with limits given on the command line
 // (default: the characterizer's): lets a test put a limit just inside or just past a figure.
 int check_leakage_file(const Args& a) {
@@ -204,7 +228,7 @@ int characterize(const Args& a) {
     std::vector<Deck> decks = plan_decks(ctx, base);
     int threads = std::min<int>(a.threads, static_cast<int>(decks.size()));
     std::cerr << "yokechar: " << c.name << " at " << corner.name << ": " << decks.size() + 2 << " ngspice runs, "
-              << threads << " at a time\n";
+              << threads << " at a time (one more if a pin's worst edge switches no output)\n";
     auto check = [](const std::vector<Deck>& ds, const std::vector<RunOutcome>& outs) {
         std::string errors;
         for (size_t i = 0; i < ds.size(); ++i)
@@ -212,16 +236,19 @@ int characterize(const Args& a) {
         if (!errors.empty()) fail("ngspice runs failed:\n" + errors);
     };
     check(decks, run_decks(decks, threads, a.ngspice));
-    // The leakage solves start from the set-up transient's node values.
-    Nodesets ns = parse_leak_setup(ctx, decks.front());
-    std::vector<Deck> leak;
-    for (int s = 0; s < 2; ++s) leak.push_back(leak_deck(ctx, s, base + "/leakage_" + kLeakSets[s].name, ns));
-    check(leak, run_decks(leak, std::min(threads, 2), a.ngspice));
-    decks.insert(decks.end(), leak.begin(), leak.end());
-
     CellResult res;
     for (const auto& d : decks) parse_deck(ctx, d, res);
-    finish_result(ctx, res);
+    pick_worst_caps(ctx, res);
+    // The leakage solves start from the set-up transient's node values; the input energy per
+    // slew is measured only on the worst capacitance edges, now known.
+    Nodesets ns = parse_leak_setup(ctx, decks.front());
+    std::vector<Deck> more;
+    for (int s = 0; s < 2; ++s) more.push_back(leak_deck(ctx, s, base + "/leakage_" + kLeakSets[s].name, ns));
+    for (auto& d : input_energy_decks(ctx, res, base)) more.push_back(d);
+    check(more, run_decks(more, std::min<int>(a.threads, static_cast<int>(more.size())), a.ngspice));
+    for (const auto& d : more) parse_deck(ctx, d, res);
+    decks.insert(decks.end(), more.begin(), more.end());
+    write_atomic(base + "/caps.json", caps_json(job, corner, res).dump(1) + "\n");
 
     // Leakage details next to the decks (both tolerance sets, KCL, supply-only power), then the
     // checks on them (`yokechar check-leakage` runs the same checks on this file).

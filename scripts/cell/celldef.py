@@ -704,26 +704,29 @@ class Cell:
         return arcs
 
     def cap_edges(self):
-        """For each input and direction, the edge whose pin charge gives the pin capacitance: the
-        input's own arc edge where one exists, else a change of that input alone that switches
-        no output (taken from the first reachable state that allows it)."""
-        arcs = self.arcs()
+        """For each input and direction, every change of that input alone from every reachable
+        stable state (input order, rise before fall, then reachable() order): the charge an
+        input draws hangs on the state (a pass device on or off, the Miller charge of an output
+        that switches), and its capacitance is the worst state's, so each one is measured.
+        `switches`: the first output the change switches (then an arc may share its steps),
+        else None."""
+        reach = self.reachable()
         out = []
         for pi, p in enumerate(self.inputs):
             for rises in (True, False):
-                e = next((e for a in arcs for e in a["edges"] if a["related"] == p and e["related_rises"] == rises),
-                         None)
-                if e is not None:
-                    out.append({"pin": p, "rises": rises, "steps": e["steps"], "switches": e["output"]})
-                    continue
-                for s in self.reachable():
-                    m = next((m for m in self.moves(s)
-                              if [i for i in range(len(m)) if m[i] != s[0][i]] == [pi] and m[pi] == int(rises)), None)
-                    if m is not None:
+                found = False
+                for s in reach:
+                    for m in self.moves(s):
+                        if [i for i in range(len(m)) if m[i] != s[0][i]] != [pi] or m[pi] != int(rises):
+                            continue
+                        t = self.step(s, m)
+                        if t[1] is None:
+                            continue
+                        moved = [o for o, a, b in zip(self.outputs, self.outputs_of(*s), self.outputs_of(*t)) if a != b]
                         out.append({"pin": p, "rises": rises, "steps": self._steps(self._path_to(s) + [m]),
-                                    "switches": None})
-                        break
-                else:
+                                    "switches": moved[0] if moved else None})
+                        found = True
+                if not found:
                     raise CellError(f"{self.path}:{self.lines.get('function', 0)}: input {p} never "
                                     f"{'rises' if rises else 'falls'} from a reachable state")
         return out

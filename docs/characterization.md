@@ -51,9 +51,12 @@ everything yokechar knows about a cell comes from its charjob. The job is read w
 each later step changes only what it names; in an arc or capacitance edge the last step changes
 only the related pin, in the stated direction, and that edge is measured. A combinational arc
 has one rising and one falling output edge, a preset arc only a rising one, a clear arc only a
-falling one. Every input has exactly one rising and one falling `cap_edges` entry; `switches` names
-the output its arc edge switches, or is null when the change switches no output (for example
-S falling on a held SR latch). A leakage state's `steps` lead from a forcing vector to the
+falling one. `cap_edges` holds, per input and direction, every change of that input alone from
+every reachable stable state (at least one each, no change twice; celldef order: input, rise
+before fall, reachable states): **a pin's capacitance is the worst state's**, since the charge
+an input draws hangs on the state (a GDI pass device on or off, the Miller charge of an output
+that switches). `switches` names the (first) output the change switches, or is null when it
+switches no output (for example S falling on a held SR latch). A leakage state's `steps` lead from a forcing vector to the
 state's inputs (celldef `setup_steps`).
 
 Checks at read time (each names the file and the key path, e.g.
@@ -77,7 +80,9 @@ is written.
    `.spiceinit` (`set num_threads=1`, `set ngbehavior=hsa`, `set ng_nomodcheck`) and
    `ngspice.log`:
    - one deck per **arc edge** (`A_Q_rise`, ...),
-   - one deck per **capacitance edge that switches no output** (`cap_S_fall`, ...),
+   - one deck `caps` for every **capacitance edge that is no arc edge** (a capacitance edge with
+     the steps and output of an arc edge takes its charge from that arc edge's deck), and, once
+     each pin's worst edge is known, `cap_energy` for those worst edges that switch no output,
    - the **leakage set-up** transient (`leakage_setup`) and then two **leakage** solves
      (`leakage_default`, `leakage_tight`).
 4. An arc-edge deck holds one instance of the cell per table point (7 slews x 7 loads = 49
@@ -98,13 +103,21 @@ is written.
    `characterization`, or fix the sequence). The transient runs 10 ps past the window end so
    that the end-of-window values are inside it. gsrf2_1 needs `settle_ns: 10`: at slew 1.5 ns
    and 52 fF its Q_N falls 4.4 ns (tt) / 6.2 ns (ss) after the input ramp ends.
-6. A capacitance deck (edge that switches no output) has one instance per table slew, all
-   outputs at the fixed 0.5 fF; it measures the charge into the pin (the pin capacitance is
-   taken at slew index `capacitance_at[0]`) and the supply energy per slew, and checks that every
-   output stays at its rail.
+6. The capacitance deck `caps` holds one instance per capacitance edge that is no arc edge, at
+   slew index `capacitance_at[0]`, every output at the fixed 0.5 fF except one the edge switches
+   (none in today's cells: their switching edges are all arc edges), which carries load index
+   `capacitance_at[1]`; it measures the charge into the pin and checks that every output stays
+   at its rail (or, for the switched one, goes from rail to rail). One deck for all of them,
+   since the ~4 s model load is most of a small deck's time. Per pin and direction the largest
+   capacitance of its edges (the first of equals) goes into the Liberty. Where that worst edge
+   switches no output, its supply energy per table slew is the pin's internal power: the deck
+   `cap_energy` runs those worst edges at every slew, beside the leakage solves (where every
+   worst edge switches an output, as in c2_1, there is no such deck). `caps.json`
+   next to the run folders lists every edge's capacitance, marks the worst, and holds the
+   input energy of the worst edges that have one.
 7. Leakage, see below.
-8. The decks of a run go into a queue served by `--threads` workers (the leakage solves after
-   the set-up transient). Each worker runs `ngspice -b deck.sp -o ngspice.log` inside the deck's
+8. The decks of a run go into a queue served by `--threads` workers (the leakage solves and
+   `cap_energy` after the others). Each worker runs `ngspice -b deck.sp -o ngspice.log` inside the deck's
    folder. Any ngspice error, non-zero exit or missing/failed measurement stops the run naming
    the log.
 9. Only when every figure is in hand is the fragment `build/char/<corner>/<cell>.lib` written
@@ -184,8 +197,8 @@ instead of 1e-15 lowers the tt states by 0.16-0.45% (gmin 1e-15 is converged).
 |---|---|
 | `cell_rise/fall`, `rise/fall_transition` | the `.meas` delay and transition at each (slew, load) point, ns; a preset arc has only the rise tables, a clear arc only the fall tables |
 | `rise_power/fall_power` (internal_power, related_pin) | supply energy over the window, pJ, minus C_load x vdd^2 for every output that rises in the event (the energy into its load, counted by the power tool as switching power), divided equally among the outputs the input event switches (a latch's S rising switches Q and Q_N: each group holds half). Leakage during the window (< 1e-5 pJ) is not removed |
-| input pin `internal_power` `rise_power/fall_power` (`input_energy_template_7`, over `input_transition_time`) | only for an input change that switches no output (an SR latch's S or R falling): the supply energy over the window, pJ, per table slew |
-| `rise_capacitance / fall_capacitance` | charge into the pin over its capacitance edge (the `cap_edges` entry: its arc edge, or a change that switches no output) / vdd, at table point `capacitance_at` (default slew index 3 = 0.122 ns, load index 0); includes the Miller charge of the output switching. `capacitance` = their mean |
+| input pin `internal_power` `rise_power/fall_power` (`input_energy_template_7`, over `input_transition_time`) | from the pin's worst capacitance edge (below), only where that edge switches no output (an SR latch's S or R falling): its supply energy over the window, pJ, per table slew; where it switches an output, that energy is in the output's internal_power |
+| `rise_capacitance / fall_capacitance` | **the worst state's**: the largest, over every change of the pin alone in that direction from every reachable state (`cap_edges`), of the charge into the pin over the window / vdd, at table point `capacitance_at` (default slew index 3 = 0.122 ns, load index 0); an edge that switches an output includes its Miller charge. `capacitance` = their mean |
 | `leakage_power` (`when` from the state) | see Leakage; a cell with a single state (`when` empty, e.g. a tie cell) has only `cell_leakage_power` |
 | `area` | layout width x `row.height_um` |
 | `max_capacitance` | last load index; `max_transition` and `default_max_transition` = `limits.max_transition_ns` |
