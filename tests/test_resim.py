@@ -2,8 +2,8 @@
 20-80 definition, Python measurements on printed waveforms, leakage by two independent solves at
 gmin <= 1e-15) re-measures every cell's committed Liberty and report. Deliberately wrong Liberty
 copies (an entry 5.5 % off, one delay halved, a table x2, swapped rise/fall, swapped sense, a
-wrong timing_type, min for max, leakage 6 % off, a wrong function) are caught; copies just
-inside the limits pass.
+wrong timing_type, min for max, leakage 6 % off, a wrong function, a pin capacitance of the
+least demanding state instead of the worst) are caught; copies just inside the limits pass.
 
 Everything is derived from the cell definitions (conftest CELLS, cell_def): the pin, arc, edge
 and table of each case are taken from the definition (the first arc, its first edge, ...); no
@@ -91,13 +91,49 @@ def failures_of(cell, lib, tag):
 
 @functools.lru_cache(maxsize=None)
 def baseline(cell):
-    """The damage cases' starting point: the committed tt Liberty with its leakage entries set to
-    the bench's (today's file may fail leakage; a leakage damage must still show), and the checks
-    it fails."""
+    """The damage cases' starting point: the committed tt Liberty with its leakage entries and
+    its pin capacitances set to the bench's (today's file may fail those checks, e.g. before it
+    is characterized again; a leakage or capacitance damage must still show), and the checks it
+    fails."""
     dst = work(cell) / "baseline" / TT.name
     leak_copy(cell, TT, dst, 0.0)
+    if cell_def(cell).inputs:
+        cap_copy(cell, dst, dst)
     _, fails, _ = failures_of(cell, dst, "baseline")
     return dst, frozenset(fails)
+
+
+def bench_caps(cell):
+    """resim's figure of every cap edge (cap_edges() order) of the committed tt Liberty's run."""
+    return base_run(cell, CORNERS[0])[1]["libs"][str(TT)]["caps"]
+
+
+def cap_copy(cell, src, dst):
+    """Every input's rise/fall_capacitance set to the bench's worst state, capacitance their mean."""
+    worst = resim_mod.worst_caps(bench_caps(cell))
+    scale = liberty.Library(src).c_scale
+    for p in cell_def(cell).inputs:
+        r, f = worst[(p, True)]["pf"], worst[(p, False)]["pf"]
+        for attr, v in (("rise_capacitance", r), ("fall_capacitance", f), ("capacitance", (r + f) / 2)):
+            libedit.set_attr(src, dst, cell, [("pin", p)], attr, f"{v / scale:.10g}")
+            src = dst
+
+
+def least_state(edges):
+    """(pin, rises, least, worst) of the pin and direction whose states spread most (bench pF)."""
+    by = {}
+    for e in edges:
+        by.setdefault((e["pin"], e["rises"]), []).append(e["pf"])
+    (p, r), v = max(by.items(), key=lambda kv: (max(kv[1]) - min(kv[1])) / max(kv[1]))
+    return p, r, min(v), max(v)
+
+
+def cap_min_of_states(src, dst, cell, edges):
+    """The capacitance of the pin and direction whose states spread most set to its least
+    demanding state's bench figure (min for max)."""
+    p, r, least, _ = least_state(edges)
+    libedit.set_attr(src, dst, cell, [("pin", p)], "rise_capacitance" if r else "fall_capacitance",
+                     f"{least / liberty.Library(src).c_scale:.10g}")
 
 
 def new_failures(cell, lib, tag):
@@ -306,11 +342,17 @@ def damages(cell):
         d["fall_capacitance x0.5"] = _scale_attr(cell, [("pin", i0)], "fall_capacitance", 0.5)
         d["capacitance x2"] = _scale_attr(cell, [("pin", i0)], "capacitance", 2.0)
         d["max_transition input x0.5"] = _scale_attr(cell, [("pin", i0)], "max_transition", 0.5)
-    quiet = next((e for e in c.cap_edges() if e["switches"] is None), None)
+    caps = c.cap_edges()
+    # a pin and direction none of whose changes switches an output: its worst edge (whichever
+    # state that is) carries its energy on the input pin
+    quiet = next((e for e in caps if not any(x["switches"] for x in caps
+                                             if (x["pin"], x["rises"]) == (e["pin"], e["rises"]))), None)
     if quiet:
-        # an input edge that switches no output carries its energy on the input pin
         d["input pin power x2"] = lambda s, t: libedit.scale_pin_table(
             s, t, cell, quiet["pin"], resim_mod.POWER_TABLE[quiet["rises"]], 2.0)
+    if any(sum((x["pin"], x["rises"]) == (e["pin"], e["rises"]) for x in caps) > 1 for e in caps):
+        # min for max: the least demanding state's capacitance where the states spread most
+        d["capacitance min of states"] = lambda s, t: cap_min_of_states(s, t, cell, bench_caps(cell))
     if not c.sequential:
         def fn_not(s, t):
             f = liberty.Library(s).pin_attr(cell, o0, "function")
@@ -371,6 +413,19 @@ def test_damaged_liberty_fails(kit, tmp_path, cell, damage):
     damages(cell)[damage](base, bad)
     assert bad.read_text() != base.read_text()
     p, new = new_failures(cell, bad, "damaged")
+    if damage == "capacitance min of states":
+        # an error only where the least demanding state lies beyond the limit from the worst;
+        # where every state is within it, the copy must pass (tests/cases/resim_caps has a
+        # spread well past it for the case where no library cell has one)
+        pin, rises, least, worst = least_state(bench_caps(cell))
+        key = f"{CORNERS[0]} {pin} {'rise' if rises else 'fall'}_capacitance"
+        print(f"{damage}: {pin} {'rise' if rises else 'fall'}: states {least:.6g}..{worst:.6g} pF "
+              f"({1 - least / worst:.1%} below the worst)")
+        if resim_mod.close(least, worst, resim_mod.CAP_REL, 0.0):
+            assert not new, f"{damage}: {least} is within {resim_mod.CAP_REL:.0%} of {worst}, yet {new}"
+        else:
+            assert key in new, f"{damage}: {key} not failed: {sorted(new)}\n{p.stdout[-2000:]}"
+        return
     if damage.endswith("of states"):
         # min (or max) of the states for their mean: an error only where that state lies beyond
         # the limit from the mean; where every state is within it, the copy must pass
@@ -488,3 +543,39 @@ def test_resim_compare_reference(kit, tmp_path, cell):
                        e["output"])
     q = _resim_ref(ref, cdef_path, bad, netlist, kit_mag, "halved")
     assert q.returncode != 0, f"a halved reference delay passed resim:\n{q.stdout[-2000:]}"
+
+
+# ---------------------------------------------------------------- the worst state, no simulation
+
+CAPS_CASE = REPO / "tests" / "cases" / "resim_caps"
+
+
+def test_pin_caps_worst_state(tmp_path):
+    """resim's pin-capacitance check on a synthetic cell (tests/cases/resim_caps: bench figures of
+    every cap edge and a Liberty with the worst state's): pin A rises drawing 2.0, 2.8 or 2.1 fF
+    by state. As written it passes; A's rise_capacitance set to the least demanding state's (29 %
+    below the worst: min for max) or to the first state's fails that check alone; B, whose states
+    lie within 5 %, passes at its least state's figure."""
+    edges = json.loads((CAPS_CASE / "edges.json").read_text())["edges"]
+    lib_path = CAPS_CASE / "celem__c2_1.lib"
+    cell = "celem__c2_1"
+    worst = resim_mod.worst_caps(edges)
+    assert worst[("A", True)]["pf"] == 0.0028 and worst[("A", True)]["switches"] == "Q"
+    assert worst[("A", False)] is edges[3]   # the first of equals
+
+    def fails(path):
+        ck = resim_mod.Checker()
+        resim_mod.check_pin_caps(ck, liberty.Library(path), cell, "tt", ["A", "B"], worst)
+        assert len(ck.checks) == 6
+        return {c["key"] for c in ck.fails}
+    assert fails(lib_path) == set()
+    assert least_state(edges)[:3] == ("A", True, 0.0020)
+    bad = tmp_path / "min" / lib_path.name
+    cap_min_of_states(lib_path, bad, cell, edges)
+    assert fails(bad) == {"tt A rise_capacitance"}
+    first = tmp_path / "first" / lib_path.name
+    libedit.set_attr(lib_path, first, cell, [("pin", "A")], "rise_capacitance", f"{edges[0]['pf']:.10g}")
+    assert fails(first) == {"tt A rise_capacitance"}
+    b_least = tmp_path / "b" / lib_path.name
+    libedit.set_attr(lib_path, b_least, cell, [("pin", "B")], "fall_capacitance", "0.0020")
+    assert fails(b_least) == set()

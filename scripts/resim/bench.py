@@ -10,7 +10,8 @@ Item kinds (dicts); a deck holds items of one class (see DECK_CLASS):
   edge   one arc edge of celldef arcs(): its DC-start steps, the last one a ramp of `slew`, `load`
          on the edge's output -> delay, transition (ns), VPWR energy (pJ), pin charge (pF), every
          output's level before the measured step and at the end
-  cap    one celldef cap_edges() entry, same measurement (an edge that may switch no output)
+  cap    one celldef cap_edges() entry (one input changing alone from one reachable state; `load`
+         on the output it switches, if any), same measurement
   walk   celldef walk() vectors, one per period -> each output's level at each period's end
   cycle  a vector sequence (celldef cycle()) with `load` on every output -> VPWR energy (pJ)
   op     a stable state: DC operating point, outputs steered by a nodeset -> currents of every

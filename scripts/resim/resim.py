@@ -20,8 +20,11 @@ operating_conditions):
     every row of a table with an entry below the one at the smaller load or more than 1.6x off
     its load neighbours' line is re-simulated point by point and must match (a halved or doubled
     entry anywhere fails; a real discontinuity the bench reproduces passes);
-  * input-pin internal_power exactly for input edges that switch no output, within 15 %;
-  * pin capacitances (rise, fall, mean) within 10 % of the charge into the pin on its cap edge;
+  * pin capacitances (rise, fall, mean) within 10 % of the worst state's: every change of the
+    input alone in that direction from every reachable state (celldef cap_edges()) has its own
+    bench, and the largest charge into the pin counts;
+  * input-pin internal_power exactly where that worst edge switches no output, within 15 % of
+    its energy (where it switches an output, the energy is the output's);
     max_capacitance of every output equal to the last load index; max_transition of every signal
     pin equal to the spec limit; area equal to the .mag FIXED_BBOX area (with --mag);
   * a combinational output's `function` against a DC bench at every allowed input vector (a tie
@@ -263,6 +266,31 @@ def table_shape(ck, lib, cell, spec, tables):
     return suspects
 
 
+def worst_caps(edges):
+    """edges: bench figures of cap edges in cap_edges() order, each with pin, rises and pf. Per
+    (pin, rises) the edge with the largest pf (the first of equals): the worst state's."""
+    worst = {}
+    for e in edges:
+        k = (e["pin"], e["rises"])
+        if k not in worst or e["pf"] > worst[k]["pf"]:
+            worst[k] = e
+    return worst
+
+
+def check_pin_caps(ck, lib, cell, cname, inputs, worst):
+    """rise_capacitance, fall_capacitance and capacitance (their mean) of every input within
+    CAP_REL of the worst state's bench figure; the spread over the states is in the message."""
+    for p in inputs:
+        cr, cf = worst[(p, True)]["pf"], worst[(p, False)]["pf"]
+        for attr, m in (("rise_capacitance", cr), ("fall_capacitance", cf), ("capacitance", (cr + cf) / 2)):
+            v = lib.pin_cap(cell, p, attr)
+            if v is None and attr != "capacitance":
+                continue
+            ck.check(v is not None and close(v, m, CAP_REL, 0.0), f"{cname} {p} {attr}",
+                     f"{cname} pin {p} {attr}: Liberty {v} pF, bench {m:.5f} pF, the worst state's (+-{CAP_REL:.0%})",
+                     "pin")
+
+
 def check_lib(args, lib_path, spec, cdef):
     lib = liberty.Library(lib_path)
     cname = lib_corner(lib_path, lib, spec)
@@ -288,16 +316,10 @@ def check_lib(args, lib_path, spec, cdef):
     points = sorted(set([(i, i) for i in range(min(len(S), len(L)))] + [figures.REF_POINT]))
     edge_items = [edge_item(e, S[i], L[j], (i, j)) for a in arcs for e in a["edges"] for i, j in points]
     ci, cj = (int(x) for x in cdef.char["capacitance_at"])
-    cap_items = []
-    for c in cdef.cap_edges():
-        rel_rises = c["rises"]
-        it = dict(kind="cap", related=c["pin"], related_rises=rel_rises, steps=c["steps"], slew=S[ci],
-                  output=c["switches"], load=L[cj] if c["switches"] else 0.0)
-        if c["switches"]:
-            e = next(e for a in arcs for e in a["edges"] if e["related"] == c["pin"] and e["related_rises"] == rel_rises
-                     and e["output"] == c["switches"])
-            it.update(kind="edge", output_rises=e["output_rises"], idx=(ci, cj), cap=True)
-        cap_items.append(it)
+    # every change of an input alone from every reachable state, each on its own bench (the
+    # output it switches, if any, at the capacitance load): the pin's figure is the worst one
+    cap_items = [dict(kind="cap", related=c["pin"], related_rises=c["rises"], steps=c["steps"], slew=S[ci],
+                      output=c["switches"], load=L[cj] if c["switches"] else 0.0) for c in cdef.cap_edges()]
     walk = dict(kind="walk", vectors=cdef.walk(), slew=S[0]) if cdef.inputs else None
     ops, settles = leak_items(cdef)
     dcs = [] if cdef.sequential else [dict(kind="dc", inputs=dict(zip(cdef.inputs, v)))
@@ -365,15 +387,13 @@ def check_lib(args, lib_path, spec, cdef):
     present = set(tables)
 
     # ---- delays, transitions and energies at every measured point
-    for it in edge_items + [c for c in cap_items if c["kind"] == "edge"]:
+    for it in edge_items:
         r, p, o, rises = it["res"], it["related"], it["output"], it["output_rises"]
         s, l = it["slew"], it["load"]
         start_ok = abs(r["before"][o] - (0 if rises else 1)) < LEVEL_TOL and abs(r["after"][o] - (1 if rises else 0)) < LEVEL_TOL
         ck.check(start_ok, f"{cname} {p}->{o} {ew(rises)} {it['idx']} levels",
                  f"{cname} bench: {p} {ew(it['related_rises'])} after the set-up steps takes {o} "
                  f"{ew(not rises)}->{ew(rises)}", "bench")
-        if it.get("cap"):
-            continue
         rec = {"related": p, "output": o, "output_rises": rises, "slew": s, "load": l, "idx": it["idx"], "meas": r}
         for kind, meas in zip(TIMING_TABLES[rises], (r["delay"], r["transition"])):
             if (o, p, kind, False) not in present:
@@ -429,40 +449,34 @@ def check_lib(args, lib_path, spec, cdef):
             ck.check(ok, f"{cname} {sp['key']}", f"{sp['text']}; re-measured: bench {m:.5g}"
                      + ("" if ok else " (off the bench too)"), "table")
 
-    # ---- pins: capacitance, limits, functions
-    caps = {}
-    for it in cap_items:
-        r = it["res"]
-        if it["kind"] == "cap":
-            still = all(abs(r["before"][o] - r["after"][o]) < LEVEL_TOL for o in cdef.outputs)
-            ck.check(still, f"{cname} cap edge {it['related']} {ew(it['related_rises'])}",
-                     f"{cname} bench: {it['related']} {ew(it['related_rises'])} from its cap-edge state switches "
-                     "no output", "bench")
-        caps[(it["related"], it["related_rises"])] = r["in_cap"]
-        # input-pin internal power: only for an input edge that switches no output
-        pk = POWER_TABLE[it["related_rises"]]
-        groups = [g for g in pin_group(lib, cell, it["related"]).sub("internal_power") if g.sub(pk)]
-        key = f"{cname} {it['related']} input {pk}"
-        if it["kind"] == "cap":
-            ck.check(len(groups) == 1, f"{key} present", f"{lib_path}: pin {it['related']} has one internal_power "
-                     f"{pk} (its {ew(it['related_rises'])} switches no output)", "power")
+    # ---- pins: capacitance (the worst state's), input-pin power, limits, functions
+    for n, it in enumerate(cap_items):
+        r, sw = it["res"], it["output"]
+        moved = sorted(o for o in cdef.outputs if abs(r["before"][o] - r["after"][o]) >= LEVEL_TOL)
+        ck.check(moved == [] if sw is None else sw in moved, f"{cname} cap edge {n}",
+                 f"{cname} bench: {it['related']} {ew(it['related_rises'])} after {it['steps'][:-1]} switches "
+                 f"{sw or 'no output'} (bench: {', '.join(moved) or 'none'})", "bench")
+        out["caps"].append({"pin": it["related"], "rises": it["related_rises"], "steps": it["steps"],
+                            "switches": sw, "pf": r["in_cap"], "energy_pj": r["energy"]})
+    worst = worst_caps(out["caps"])
+    for (p, rises), w in worst.items():
+        w["worst"] = True
+        # input-pin internal power: only where the worst edge switches no output
+        pk = POWER_TABLE[rises]
+        groups = [g for g in pin_group(lib, cell, p).sub("internal_power") if g.sub(pk)]
+        key = f"{cname} {p} input {pk}"
+        if w["switches"] is None:
+            ck.check(len(groups) == 1, f"{key} present", f"{lib_path}: pin {p} has one internal_power {pk} (its "
+                     f"worst {ew(rises)} edge switches no output)", "power")
             if len(groups) == 1:
-                v = lib.table(groups[0].sub(pk)[0], lib.e_scale).at(slew=it["slew"])
-                ck.check(close(r["energy"], v, POWER_REL, PIN_POWER_ABS), key,
-                         f"{cname} pin {it['related']} internal {pk} at slew {it['slew']:g}: Liberty {v:.5f} pJ, "
-                         f"bench {r['energy']:.5f} pJ", "power")
+                v = lib.table(groups[0].sub(pk)[0], lib.e_scale).at(slew=S[ci])
+                ck.check(close(w["energy_pj"], v, POWER_REL, PIN_POWER_ABS), key,
+                         f"{cname} pin {p} internal {pk} at slew {S[ci]:g}: Liberty {v:.5f} pJ, bench "
+                         f"{w['energy_pj']:.5f} pJ (its worst {ew(rises)} edge, after {w['steps'][:-1]})", "power")
         else:
-            ck.check(not groups, f"{key} absent", f"{lib_path}: pin {it['related']} has no internal_power {pk} "
-                     f"(its {ew(it['related_rises'])} switches {it['output']}: that energy is the output's)", "power")
-        out["caps"].append({"pin": it["related"], "rises": it["related_rises"], "pf": r["in_cap"]})
-    for p in cdef.inputs:
-        cr, cf = caps[(p, True)], caps[(p, False)]
-        for attr, m in (("rise_capacitance", cr), ("fall_capacitance", cf), ("capacitance", (cr + cf) / 2)):
-            v = lib.pin_cap(cell, p, attr)
-            if v is None and attr != "capacitance":
-                continue
-            ck.check(v is not None and close(v, m, CAP_REL, 0.0), f"{cname} {p} {attr}",
-                     f"{cname} pin {p} {attr}: Liberty {v} pF, bench {m:.5f} pF (+-{CAP_REL:.0%})", "pin")
+            ck.check(not groups, f"{key} absent", f"{lib_path}: pin {p} has no internal_power {pk} (its worst "
+                     f"{ew(rises)} edge switches {w['switches']}: that energy is the output's)", "power")
+    check_pin_caps(ck, lib, cell, cname, cdef.inputs, worst)
     lim = float(spec["limits"]["max_transition_ns"])
     for p in cdef.inputs + cdef.outputs:
         mt = lib.pin_attr(cell, p, "max_transition")
