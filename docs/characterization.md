@@ -276,9 +276,15 @@ On this machine (8 cores shared with four other sessions, so times vary with the
 | real cells, one corner each, 3 threads: c2_1 / gsrf2_1 (4 arc edges, 2 capacitance decks of 7 slews, leakage) / tie_1 (leakage only) | 48-51 s / 67-74 s / 8-9 s |
 | `make char`, the three real cells, both corners, 3 threads per run, one run at a time | 257 s |
 | `make char` with everything up to date; a merge alone | < 1 s |
+| every state's capacitance edges (`caps` + `cap_energy`), per corner, ngspice time: c2_1 (8 edges that are no arc edge; worst edges all arc edges, no energy deck) / gsrf2_1 (4; 2 worst edges switch nothing) / gc2b_1 (8; 1) | 6 s / 15.5 s (was 13 s: two one-edge decks) / 11.5 s |
+| `make -j2 char-<cell>` (both corners at once, 1 thread each), before / after measuring every state: c2_1 / gsrf2_1 / gc2b_1 (machine shared, +-10 s of load) | 105 / 113 s, 168 / 156 s, 121 / 130 s |
 
-Per (cell, corner) the cost is about ceil((arc edges + capacitance decks + 1) / threads) x one
-deck's time, plus ~5 s for the two leakage solves (they wait for the set-up transient).
+The capacitance edges that are no arc edge share one deck: as one deck each, c2_1's eight
+cost 42 s per corner (5 s each, 4 s of it the model load) instead of 6 s.
+
+Per (cell, corner) the cost is about ceil((arc edges + 2) / threads) x one deck's time (the set-up
+transient and the capacitance deck are short), plus ~5 s for the two leakage solves and the
+input-energy deck (they wait for the others).
 
 ## Calibration against the kit (`make calib`, reports/calibration.md)
 
