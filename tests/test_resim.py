@@ -565,7 +565,7 @@ def test_pin_caps_worst_state(tmp_path):
 
     def fails(path):
         ck = resim_mod.Checker()
-        resim_mod.check_pin_caps(ck, liberty.Library(path), cell, "tt", ["A", "B"], worst)
+        resim_mod.check_pin_caps(ck, liberty.Library(path), cell, "tt", ["A", "B"], edges)
         assert len(ck.checks) == 6
         return {c["key"] for c in ck.fails}
     assert fails(lib_path) == set()

@@ -277,18 +277,22 @@ def worst_caps(edges):
     return worst
 
 
-def check_pin_caps(ck, lib, cell, cname, inputs, worst):
+def check_pin_caps(ck, lib, cell, cname, inputs, edges):
     """rise_capacitance, fall_capacitance and capacitance (their mean) of every input within
-    CAP_REL of the worst state's bench figure; the spread over the states is in the message."""
+    CAP_REL of the worst state's bench figure (edges as for worst_caps)."""
+    worst = worst_caps(edges)
     for p in inputs:
+        states = {r: sorted(e["pf"] for e in edges if (e["pin"], e["rises"]) == (p, r)) for r in (True, False)}
         cr, cf = worst[(p, True)]["pf"], worst[(p, False)]["pf"]
-        for attr, m in (("rise_capacitance", cr), ("fall_capacitance", cf), ("capacitance", (cr + cf) / 2)):
+        for attr, m, r in (("rise_capacitance", cr, True), ("fall_capacitance", cf, False),
+                           ("capacitance", (cr + cf) / 2, None)):
             v = lib.pin_cap(cell, p, attr)
             if v is None and attr != "capacitance":
                 continue
+            which = "the mean of the worst rise and fall" if r is None else (
+                f"the worst of {len(states[r])} states ({states[r][0]:.5f}..{states[r][-1]:.5f} pF)")
             ck.check(v is not None and close(v, m, CAP_REL, 0.0), f"{cname} {p} {attr}",
-                     f"{cname} pin {p} {attr}: Liberty {v} pF, bench {m:.5f} pF, the worst state's (+-{CAP_REL:.0%})",
-                     "pin")
+                     f"{cname} pin {p} {attr}: Liberty {v} pF, bench {m:.5f} pF, {which} (+-{CAP_REL:.0%})", "pin")
 
 
 def check_lib(args, lib_path, spec, cdef):
@@ -476,7 +480,7 @@ def check_lib(args, lib_path, spec, cdef):
         else:
             ck.check(not groups, f"{key} absent", f"{lib_path}: pin {p} has no internal_power {pk} (its worst "
                      f"{ew(rises)} edge switches {w['switches']}: that energy is the output's)", "power")
-    check_pin_caps(ck, lib, cell, cname, cdef.inputs, worst)
+    check_pin_caps(ck, lib, cell, cname, cdef.inputs, out["caps"])
     lim = float(spec["limits"]["max_transition_ns"])
     for p in cdef.inputs + cdef.outputs:
         mt = lib.pin_attr(cell, p, "max_transition")
