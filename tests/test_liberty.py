@@ -582,6 +582,30 @@ def test_bad_job_value_is_named(cell, regenerated, tmp_path):
     assert not out.exists() and not (tmp_path / "work").exists()
 
 
+@pytest.mark.parametrize("cell", INPUT_CELLS)
+def test_cap_edge_twice_or_missing_is_named(cell, regenerated, tmp_path):
+    """The same capacitance edge listed twice (a state measured twice could stand in for a
+    missing one), or a pin and direction without any, stops the run by key path."""
+    job = json.loads(job_path(cell).read_text())
+    caps = job["cell"]["cap_edges"]
+    twice = json.loads(json.dumps(job))
+    twice["cell"]["cap_edges"].append(caps[0])
+    bad = tmp_path / "twice.json"
+    bad.write_text(json.dumps(twice, indent=1))
+    p, out = run_cell(bad, cell, tmp_path)
+    assert p.returncode == 1 and f"{bad}: cell.cap_edges[{len(caps)}]: the same change as cell.cap_edges[0]" \
+        in p.stdout, p.stdout
+    assert not out.exists()
+    gone = json.loads(json.dumps(job))
+    gone["cell"]["cap_edges"] = [e for e in caps if (e["pin"], e["rises"]) != (caps[0]["pin"], caps[0]["rises"])]
+    bad = tmp_path / "gone.json"
+    bad.write_text(json.dumps(gone, indent=1))
+    p, out = run_cell(bad, cell, tmp_path)
+    assert p.returncode == 1 and f"{bad}: cell.cap_edges: input {caps[0]['pin']} has no rising edge" in p.stdout, \
+        p.stdout
+    assert not out.exists()
+
+
 @pytest.mark.parametrize("cell", ARC_CELLS)
 def test_bad_arc_step_is_named(cell, regenerated, tmp_path):
     """A measured step that does not move the related pin the arc's way is named by key path.

@@ -239,7 +239,12 @@ Parametrized over conftest's CELLS x CORNERS; what a cell must have comes from i
   0.01 fF, internal energy 0.01 fJ, leakage 0.1 pW. Strings, header numbers and area must be
   equal, and no group or attribute may be missing on either side.
 - `test_compare_sees_every_kind[cell]`: the number of compared figures of each kind is what the
-  definition implies (tables per arc edge, capacitances per input, leakage per `when` state).
+  definition implies (tables per arc edge, capacitances per input, leakage per `when` state,
+  input-pin power per pin whose worst capacitance edge switches no output, from `caps.json`).
+- `test_pin_capacitance_is_the_worst_states[cell-corner]`: `caps.json` lists exactly the
+  definition's capacitance edges, each pin's rise/fall_capacitance is the largest of its
+  direction's, and its input-pin power is that edge's energy, present exactly where that edge
+  switches no output.
 - `test_tolerance[cell-figure-plus1.1xlimit-fails|minus1.1xlimit-fails|plus0.9xlimit-passes|minus0.9xlimit-passes]`
   for delay, transition, capacitance, power (internal energy) and leakage, each for the cells
   that have that figure: the largest figure of that kind is moved by 1.1 or 0.9 times its limit
@@ -254,6 +259,7 @@ Parametrized over conftest's CELLS x CORNERS; what a cell must have comes from i
   limit, must fail naming the state and the deck / pass.
 - `test_threads_follow_the_core_rule[...]`: `make -n` shows `--threads max(1, CHAR_CORES / J)`.
 - Input errors: `test_bad_job_value_is_named`, `test_bad_arc_step_is_named` (cells with arcs),
+  `test_cap_edge_twice_or_missing_is_named` (cells with inputs),
   `test_json_syntax_error_is_named`, `test_missing_subckt_is_named`,
   `test_merge_rejects_wrong_fragment`: each names the file and key path (or line:column) and
   writes no fragment or library.
