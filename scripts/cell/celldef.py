@@ -831,6 +831,8 @@ class Cell:
         return len({self.outputs_of(ins, e)[oi] for e in ends if e is not None}) > 1
 
     def to_json(self):
+        """What the characterizer reads of the cell itself (not its targets or procedure
+        parameters: a changed target must not re-characterize the cell)."""
         try:
             source = str(self.path.resolve().relative_to(REPO))
         except ValueError:
@@ -838,8 +840,7 @@ class Cell:
         return {"name": self.name, "kind": self.kind, "drive": self.drive, "source": source,
                 "ports": [p.to_json() for p in self.ports], "inputs": self.inputs, "outputs": self.outputs,
                 "pg": [{"name": n, "type": t} for n, t in self.pg], "sequential": self.sequential,
-                **self.liberty_logic(), "forbidden": [e.text for e in self.forbidden],
-                "targets": self.targets, "procedures": self.procedures}
+                **self.liberty_logic(), "forbidden": [e.text for e in self.forbidden]}
 
 
 # ----------------------------------------------------------------------------- library helpers
