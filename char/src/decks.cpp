@@ -163,35 +163,30 @@ Deck edge_deck(const Context& ctx, int ai, int ei, const std::string& dir) {
     return d;
 }
 
-// Instances of a capacitance deck: (cap edge, slew index). The first deck takes every edge at
-// the capacitance slew alone; the energy deck takes the worst edges at every table slew.
-std::vector<std::pair<int, int>> cap_points(const Cell& c, const Deck& d, size_t n_slews) {
-    std::vector<std::pair<int, int>> v;
-    for (int ci : d.caps)
-        for (size_t i = 0; i < n_slews; ++i)
-            if (d.every_slew || static_cast<int>(i) == c.cap_slew_index) v.push_back({ci, static_cast<int>(i)});
-    return v;
-}
-
 // Pin-capacitance edges that are no arc edge, all in one deck (the ~4 s model load is most of a
-// small deck's time): per instance the charge into the pin and the supply energy. Outputs carry
-// the fixed other-output load, except that an output the edge switches carries the capacitance
-// load, as an arc deck would have it at capacitance_at.
-Deck cap_deck(const Context& ctx, const std::vector<int>& caps, bool every_slew, const std::string& dir) {
+// small deck's time): one instance per (cap edge, slew index) point, each measuring the charge
+// into the pin and the supply energy. An edge that switches no output runs at every table slew
+// (its energy may be the pin's internal power at any of them); one that switches an output only
+// at the capacitance slew. Outputs carry the fixed other-output load, except that an output the
+// edge switches carries the capacitance load, as an arc deck would have it at capacitance_at.
+Deck cap_deck(const Context& ctx, const std::vector<int>& caps, const std::string& dir) {
     const Job& j = *ctx.job;
     const Cell& c = j.cell;
     const double vdd = ctx.corner->vdd;
     Deck d;
     d.kind = DeckKind::Cap;
     d.dir = dir;
-    d.caps = caps;
-    d.every_slew = every_slew;
-    const std::string what = every_slew ? "input energy of the worst capacitance edges" : "pin capacitance edges";
-    d.title = ctx.corner->name + " " + c.name + " " + what + " (" + std::to_string(caps.size()) + ")";
+    for (int ci : caps)
+        for (size_t i = 0; i < j.slews_ns.size(); ++i)
+            if (c.cap_edges.at(ci).switches.empty() || static_cast<int>(i) == c.cap_slew_index)
+                d.points.push_back({ci, static_cast<int>(i)});
+    const std::string what = "pin capacitance and input energy edges";
+    d.title = ctx.corner->name + " " + c.name + " " + what + " (" + std::to_string(caps.size()) + " edges, " +
+              std::to_string(d.points.size()) + " instances)";
     std::ostringstream o;
     o << header(ctx, what);
     double tend = 0;
-    const auto points = cap_points(c, d, j.slews_ns.size());
+    const auto& points = d.points;
     for (size_t k = 0; k < points.size(); ++k) {
         const CapEdge& e = c.cap_edges.at(points[k].first);
         const size_t i = static_cast<size_t>(points[k].second);
@@ -404,7 +399,7 @@ std::vector<Deck> plan_decks(const Context& ctx, const std::string& base) {
     std::vector<int> caps;
     for (size_t i = 0; i < c.cap_edges.size(); ++i)
         if (!arc_edge_of(c, c.cap_edges[i])) caps.push_back(static_cast<int>(i));  // else the arc edge's deck
-    if (!caps.empty()) decks.push_back(cap_deck(ctx, caps, false, base + "/caps"));
+    if (!caps.empty()) decks.push_back(cap_deck(ctx, caps, base + "/caps"));
     // The set-up transient first: the leakage solves wait for it.
     decks.insert(decks.begin(), leak_setup_deck(ctx, base + "/leakage_setup"));
     return decks;
@@ -454,7 +449,7 @@ void parse_deck(const Context& ctx, const Deck& d, CellResult& res) {
 
     if (d.kind == DeckKind::Cap) {
         auto rail = [&](double v) { return std::fabs(v) <= 0.02 * vdd || std::fabs(v - vdd) <= 0.02 * vdd; };
-        const auto points = cap_points(c, d, j.slews_ns.size());
+        const auto& points = d.points;
         for (size_t k = 0; k < points.size(); ++k) {
             const int ci = points[k].first;
             const CapEdge& e = c.cap_edges.at(ci);
@@ -471,9 +466,13 @@ void parse_deck(const Context& ctx, const Deck& d, CellResult& res) {
                          " across this edge (" + sp(qa) + " V before, " + sp(qb) + " V after, " + at + "; deck " +
                          d.dir + "/deck.sp)");
             }
-            if (d.every_slew) {
-                res.input_energy_pj[cap_key(e.pin, e.rises)].push_back(-get("e" + K) * vdd * 1e12);  // supply, pJ
-            } else {
+            const int si = points[k].second;
+            if (e.switches.empty()) {
+                auto& en = res.edge_energy_pj[ci];
+                en.resize(j.slews_ns.size(), std::nan(""));  // a slew left out stays NaN
+                en[si] = -get("e" + K) * vdd * 1e12;  // supply, pJ
+            }
+            if (si == c.cap_slew_index) {
                 double sign = e.rises ? -1.0 : 1.0;  // the source current is negative while it charges the pin
                 res.edge_cap_pf[ci] = sign * get("c" + K) / vdd * 1e12;
             }
@@ -549,14 +548,32 @@ void pick_worst_caps(const Context& ctx, CellResult& res) {
     }
 }
 
-std::vector<Deck> input_energy_decks(const Context& ctx, const CellResult& res, const std::string& base) {
-    const Cell& c = ctx.job->cell;
-    std::vector<int> caps;
-    for (const auto& w : res.cap_worst)
-        if (c.cap_edges.at(w.second).switches.empty()) caps.push_back(w.second);
-    std::sort(caps.begin(), caps.end());
-    if (caps.empty()) return {};
-    return {cap_deck(ctx, caps, true, base + "/cap_energy")};
+void pick_input_energy(const Context& ctx, CellResult& res) {
+    const Job& j = *ctx.job;
+    const Cell& c = j.cell;
+    // A hidden toggle (one the outputs do not show) is what the power tool adds on top of the
+    // output arcs; per slew the largest of them, as the capacitance takes the worst state.
+    for (size_t i = 0; i < c.cap_edges.size(); ++i) {
+        const CapEdge& ce = c.cap_edges[i];
+        if (!ce.switches.empty()) continue;
+        auto m = res.edge_energy_pj.find(static_cast<int>(i));
+        if (m == res.edge_energy_pj.end() ||
+            std::any_of(m->second.begin(), m->second.end(), [](double v) { return std::isnan(v); }))
+            fail(j.path + ": " + ce.where + ": no input energy measured at every slew");
+        const std::string key = cap_key(ce.pin, ce.rises);
+        auto& best = res.input_energy_pj[key];
+        auto& from = res.input_energy_edge[key];
+        if (best.empty()) {
+            best = m->second;
+            from.assign(best.size(), static_cast<int>(i));
+            continue;
+        }
+        for (size_t s = 0; s < best.size(); ++s)
+            if (m->second[s] > best[s]) {  // the first of equals stays
+                best[s] = m->second[s];
+                from[s] = static_cast<int>(i);
+            }
+    }
 }
 
 void check_leakage(const Job& j, const Corner& corner, const LeakSolve (&leak)[2], const std::string (&deck)[2],

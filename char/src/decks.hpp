@@ -1,7 +1,8 @@
 // ngspice decks for one (cell, corner): one transient deck per arc edge (every slew x load
 // point as its own instance, so the ~5 s model load is paid once per 49 points), one deck for
-// every pin-capacitance edge that is no arc edge, and one operating-point deck per leakage
-// tolerance set. Each deck lives in its own run folder.
+// every pin-capacitance edge that is no arc edge (those that switch no output at every slew, for
+// the input pin's energy), and one operating-point deck per leakage tolerance set. Each deck
+// lives in its own run folder.
 #pragma once
 #include <map>
 #include <string>
@@ -30,8 +31,12 @@ struct CellResult {
     std::map<int, double> edge_cap_pf;        // per Cell::cap_edges index: charge into the pin / vdd
     std::map<std::string, double> cap_pf;     // cap_key(pin, rises): the largest edge_cap_pf
     std::map<std::string, int> cap_worst;     // cap_key(pin, rises): the cap edge that gives it
-    // cap_key(pin, rises) whose worst edge switches no output: its supply energy per slew (pJ)
+    // per cap edge that switches no output: its supply energy per table slew (pJ)
+    std::map<int, std::vector<double>> edge_energy_pj;
+    // cap_key(pin, rises) with at least one edge that switches no output: per slew the largest
+    // edge_energy_pj of those edges (the input pin's internal power), and the edge that gives it
     std::map<std::string, std::vector<double>> input_energy_pj;
+    std::map<std::string, std::vector<int>> input_energy_edge;
     LeakSolve leak[2];                        // per tolerance set
 };
 
@@ -67,13 +72,13 @@ struct Deck {
     std::string title;  // for progress lines and errors
     std::string text;   // the deck
     int arc = -1, edge = -1;  // Edge: indices into Cell::arcs / Arc::edges
-    std::vector<int> caps;    // Cap: indices into Cell::cap_edges
-    bool every_slew = false;  // Cap: every table slew (input energy), else the capacitance slew
+    std::vector<std::pair<int, int>> points;  // Cap: (index into Cell::cap_edges, slew index) per instance
     int set = -1;             // Leak: tolerance set
 };
 
 // The decks of one (cell, corner) that need nothing else: arc edges, capacitance edges (at the
-// capacitance slew) and the leakage set-up transient (first). Run folders under base.
+// capacitance slew; those that switch no output at every slew) and the leakage set-up transient
+// (first). Run folders under base.
 std::vector<Deck> plan_decks(const Context& ctx, const std::string& base);
 
 // Node values at the end of the set-up transient, per leakage state: (node, volts) for every
@@ -96,10 +101,11 @@ const Edge* arc_edge_of(const Cell& c, const CapEdge& ce);
 // pin and direction the largest capacitance and the edge that gives it (cap_pf, cap_worst).
 void pick_worst_caps(const Context& ctx, CellResult& res);
 
-// The input energy comes from the worst edge itself: one deck of those worst edges that switch
-// no output, at every table slew (none when every worst edge switches an output, whose energy
-// is the output's). Parsed, it fills input_energy_pj.
-std::vector<Deck> input_energy_decks(const Context& ctx, const CellResult& res, const std::string& base);
+// After the decks of plan_decks are parsed: per pin, direction and slew the largest supply energy
+// of the edges that switch no output (input_energy_pj, input_energy_edge), whichever edge gave
+// the capacitance. A direction whose every edge switches an output gets none: that energy is in
+// the output's internal power.
+void pick_input_energy(const Context& ctx, CellResult& res);
 
 // The leakage checks (KCL at each solution; the two solves agree). Fails naming the job key of
 // the state and the deck(s) (deck[set]).

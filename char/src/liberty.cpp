@@ -83,7 +83,8 @@ std::string cell_fragment(const Job& job, const Corner& corner, const CellSize& 
           << I << "    fall_capacitance : " << fx(cf) << ";\n" << I << "    max_transition : " << fx(job.max_transition_ns)
           << ";\n" << I << "    related_power_pin : " << q(power) << ";\n" << I << "    related_ground_pin : " << q(ground)
           << ";\n";
-        // A pin whose worst edge switches no output: that edge's supply energy as its internal power.
+        // Per direction with an edge that switches no output: the largest such edge's supply
+        // energy per slew (a direction whose every edge switches an output has it in the arcs).
         auto ir = r.input_energy_pj.find(cap_key(in, true)), ifl = r.input_energy_pj.find(cap_key(in, false));
         if (ir != r.input_energy_pj.end() || ifl != r.input_energy_pj.end()) {
             const std::string J = I + "        ";

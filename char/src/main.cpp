@@ -149,10 +149,31 @@ nlohmann::json caps_json(const Job& job, const Corner& corner, const CellResult&
                              {"cap_pf", res.edge_cap_pf.at(k)},
                              {"worst", res.cap_worst.at(cap_key(e.pin, e.rises)) == k}};
         je["switches"] = e.switches.empty() ? nlohmann::json() : nlohmann::json(e.switches);
-        if (je["worst"] && res.input_energy_pj.count(cap_key(e.pin, e.rises)))
-            je["energy_pj"] = res.input_energy_pj.at(cap_key(e.pin, e.rises));
+        if (res.edge_energy_pj.count(k)) {
+            // its own supply energy per slew, and the slews at which it is the pin's input energy
+            je["energy_pj"] = res.edge_energy_pj.at(k);
+            nlohmann::json taken = nlohmann::json::array();
+            const auto& from = res.input_energy_edge.at(cap_key(e.pin, e.rises));
+            for (size_t s = 0; s < from.size(); ++s)
+                if (from[s] == k) taken.push_back(s);
+            je["energy_at"] = taken;
+        }
         cj["edges"].push_back(je);
     }
+    // Per pin and direction what goes into the Liberty: the worst capacitance and its edge; the
+    // input energy per slew and the edge that gives each (absent where every edge switches an output).
+    cj["pins"] = nlohmann::json::array();
+    for (const auto& in : c.inputs)
+        for (bool rises : {true, false}) {
+            const std::string key = cap_key(in, rises);
+            nlohmann::json jp = {{"pin", in}, {"rises", rises}, {"cap_pf", res.cap_pf.at(key)},
+                                 {"cap_edge", res.cap_worst.at(key)}};
+            if (res.input_energy_pj.count(key)) {
+                jp["energy_pj"] = res.input_energy_pj.at(key);
+                jp["energy_edges"] = res.input_energy_edge.at(key);
+            }
+            cj["pins"].push_back(jp);
+        }
     return cj;
 }
 
@@ -228,7 +249,7 @@ int characterize(const Args& a) {
     std::vector<Deck> decks = plan_decks(ctx, base);
     int threads = std::min<int>(a.threads, static_cast<int>(decks.size()));
     std::cerr << "yokechar: " << c.name << " at " << corner.name << ": " << decks.size() + 2 << " ngspice runs, "
-              << threads << " at a time (one more if a pin's worst edge switches no output)\n";
+              << threads << " at a time\n";
     auto check = [](const std::vector<Deck>& ds, const std::vector<RunOutcome>& outs) {
         std::string errors;
         for (size_t i = 0; i < ds.size(); ++i)
@@ -239,12 +260,11 @@ int characterize(const Args& a) {
     CellResult res;
     for (const auto& d : decks) parse_deck(ctx, d, res);
     pick_worst_caps(ctx, res);
-    // The leakage solves start from the set-up transient's node values; the input energy per
-    // slew is measured only on the worst capacitance edges, now known.
+    pick_input_energy(ctx, res);
+    // The leakage solves start from the set-up transient's node values.
     Nodesets ns = parse_leak_setup(ctx, decks.front());
     std::vector<Deck> more;
     for (int s = 0; s < 2; ++s) more.push_back(leak_deck(ctx, s, base + "/leakage_" + kLeakSets[s].name, ns));
-    for (auto& d : input_energy_decks(ctx, res, base)) more.push_back(d);
     check(more, run_decks(more, std::min<int>(a.threads, static_cast<int>(more.size())), a.ngspice));
     for (const auto& d : more) parse_deck(ctx, d, res);
     decks.insert(decks.end(), more.begin(), more.end());

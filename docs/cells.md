@@ -82,7 +82,7 @@ definition, which has no `layout`, `schematic` or `compare`.
 | allowed moves: single input changes, and multi-input changes whose every order passes only allowed input states and ends the same (so the result does not hang on skew) | walk, arcs |
 | `reachable()`, `transitions()`, `walk()` (vectors taking every transition), `expected()` | sim gate, Verilog model check |
 | `arcs()`: per input and output the measured edges with DC-start set-up steps, `timing_sense`, `timing_type` (both output edges: combinational; rise only: preset; fall only: clear) | characterizer, resim, report, Liberty and STA tests |
-| `cap_edges()`: per input and direction every change of that input alone from every reachable stable state (`switches`: the output it switches, else None); a pin's capacitance is the **worst state's**, the largest charge any of them draws (a pass device on or off, the Miller charge of a switching output) | characterizer, resim |
+| `cap_edges()`: per input and direction every change of that input alone from every reachable stable state (`switches`: the output it switches, else None); a pin's capacitance is the **worst state's**, the largest charge any of them draws (a pass device on or off, the Miller charge of a switching output); its input-pin power per direction is the largest energy of the changes that switch no output | characterizer, resim |
 | `stable_states()` with Liberty `when` | leakage in characterizer and resim |
 | `hold_states()` | the sim gate's static hold instances |
 | `liberty_logic()`, `udp_rows()` | Liberty function/statetable, Verilog UDPs |

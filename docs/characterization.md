@@ -56,7 +56,8 @@ every reachable stable state (at least one each, no change twice; celldef order:
 before fall, reachable states): **a pin's capacitance is the worst state's**, since the charge
 an input draws hangs on the state (a GDI pass device on or off, the Miller charge of an output
 that switches). `switches` names the (first) output the change switches, or is null when it
-switches no output (for example S falling on a held SR latch). A leakage state's `steps` lead from a forcing vector to the
+switches no output (for example S falling on a held SR latch, or A rising on a C-element that
+holds Q): such a **hidden toggle** gives the pin's internal power (below). A leakage state's `steps` lead from a forcing vector to the
 state's inputs (celldef `setup_steps`).
 
 Checks at read time (each names the file and the key path, e.g.
@@ -81,8 +82,9 @@ is written.
    `ngspice.log`:
    - one deck per **arc edge** (`A_Q_rise`, ...),
    - one deck `caps` for every **capacitance edge that is no arc edge** (a capacitance edge with
-     the steps and output of an arc edge takes its charge from that arc edge's deck), and, once
-     each pin's worst edge is known, `cap_energy` for those worst edges that switch no output,
+     the steps and output of an arc edge takes its charge from that arc edge's deck): those that
+     switch no output at every table slew (their supply energy is the input pin's power), the
+     others at the capacitance slew alone,
    - the **leakage set-up** transient (`leakage_setup`) and then two **leakage** solves
      (`leakage_default`, `leakage_tight`).
 4. An arc-edge deck holds one instance of the cell per table point (7 slews x 7 loads = 49
@@ -103,21 +105,31 @@ is written.
    `characterization`, or fix the sequence). The transient runs 10 ps past the window end so
    that the end-of-window values are inside it. gsrf2_1 needs `settle_ns: 10`: at slew 1.5 ns
    and 52 fF its Q_N falls 4.4 ns (tt) / 6.2 ns (ss) after the input ramp ends.
-6. The capacitance deck `caps` holds one instance per capacitance edge that is no arc edge, at
-   slew index `capacitance_at[0]`, every output at the fixed 0.5 fF except one the edge switches
-   (none in today's cells: their switching edges are all arc edges), which carries load index
-   `capacitance_at[1]`; it measures the charge into the pin and checks that every output stays
-   at its rail (or, for the switched one, goes from rail to rail). One deck for all of them,
-   since the ~4 s model load is most of a small deck's time. Per pin and direction the largest
-   capacitance of its edges (the first of equals) goes into the Liberty. Where that worst edge
-   switches no output, its supply energy per table slew is the pin's internal power: the deck
-   `cap_energy` runs those worst edges at every slew, beside the leakage solves (where every
-   worst edge switches an output, as in c2_1, there is no such deck). `caps.json`
-   next to the run folders lists every edge's capacitance, marks the worst, and holds the
-   input energy of the worst edges that have one.
+6. The capacitance deck `caps` holds one instance per capacitance edge that is no arc edge and
+   slew: an edge that switches no output runs at every table slew, one that switches an output
+   (none in today's cells: their switching edges are all arc edges) at slew index
+   `capacitance_at[0]` only. Every output carries the fixed 0.5 fF except one the edge switches,
+   which carries load index `capacitance_at[1]`; each instance measures the charge into the pin
+   and the supply energy over the window, and checks that every output stays at its rail (or,
+   for the switched one, goes from rail to rail). One deck for all of them, since the ~4 s model
+   load is most of a small deck's time; it runs beside the arc-edge decks (it needs nothing
+   from them). Per pin and direction the largest capacitance of its edges at the capacitance
+   slew (the first of equals) goes into the Liberty.
+   **The input pin's internal power is, per table slew, the largest supply energy among that
+   direction's edges that switch no output**, whichever edge gave the capacitance (the largest
+   of equals: the first). A toggle the outputs do not show is what the power tool adds on top
+   of the output arcs' internal power, and the largest, as with the capacitance, since the tool
+   does not know the state. Every input and direction with at least one such edge gets a table
+   (c2_1's A rising from 00, or from 11 after A fell, leaves Q alone; gc2b_1's B rising where Q
+   holds switches its internal buffer). **A direction whose every edge switches an output has
+   no input table**: its energy is in that output arc's internal power. `caps.json` next to
+   the run folders lists every edge's capacitance (`cap_pf`, `worst`), every hidden toggle's
+   energy per slew (`energy_pj`) with the slews at which it is the pin's (`energy_at`), and per
+   pin and direction (`pins`) the capacitance and its edge, and the energy per slew with the
+   edge that gave each (`energy_pj`, `energy_edges`, indices into `edges`).
 7. Leakage, see below.
-8. The decks of a run go into a queue served by `--threads` workers (the leakage solves and
-   `cap_energy` after the others). Each worker runs `ngspice -b deck.sp -o ngspice.log` inside the deck's
+8. The decks of a run go into a queue served by `--threads` workers (the leakage solves after
+   the others). Each worker runs `ngspice -b deck.sp -o ngspice.log` inside the deck's
    folder. Any ngspice error, non-zero exit or missing/failed measurement stops the run naming
    the log.
 9. Only when every figure is in hand is the fragment `build/char/<corner>/<cell>.lib` written
@@ -197,7 +209,7 @@ instead of 1e-15 lowers the tt states by 0.16-0.45% (gmin 1e-15 is converged).
 |---|---|
 | `cell_rise/fall`, `rise/fall_transition` | the `.meas` delay and transition at each (slew, load) point, ns; a preset arc has only the rise tables, a clear arc only the fall tables |
 | `rise_power/fall_power` (internal_power, related_pin) | supply energy over the window, pJ, minus C_load x vdd^2 for every output that rises in the event (the energy into its load, counted by the power tool as switching power), divided equally among the outputs the input event switches (a latch's S rising switches Q and Q_N: each group holds half). Leakage during the window (< 1e-5 pJ) is not removed |
-| input pin `internal_power` `rise_power/fall_power` (`input_energy_template_7`, over `input_transition_time`) | from the pin's worst capacitance edge (below), only where that edge switches no output (an SR latch's S or R falling): its supply energy over the window, pJ, per table slew; where it switches an output, that energy is in the output's internal_power |
+| input pin `internal_power` `rise_power/fall_power` (`input_energy_template_7`, over `input_transition_time`) | per table slew the largest supply energy over the window, pJ, of the pin's edges in that direction that switch no output (hidden toggles, step 6), independent of which edge gave the capacitance; present for every input and direction with such an edge, absent where every edge switches an output (that energy is in the output's internal_power) |
 | `rise_capacitance / fall_capacitance` | **the worst state's**: the largest, over every change of the pin alone in that direction from every reachable state (`cap_edges`), of the charge into the pin over the window / vdd, at table point `capacitance_at` (default slew index 3 = 0.122 ns, load index 0); an edge that switches an output includes its Miller charge. `capacitance` = their mean |
 | `leakage_power` (`when` from the state) | see Leakage; a cell with a single state (`when` empty, e.g. a tie cell) has only `cell_leakage_power` |
 | `area` | layout width x `row.height_um` |
@@ -240,11 +252,14 @@ Parametrized over conftest's CELLS x CORNERS; what a cell must have comes from i
   equal, and no group or attribute may be missing on either side.
 - `test_compare_sees_every_kind[cell]`: the number of compared figures of each kind is what the
   definition implies (tables per arc edge, capacitances per input, leakage per `when` state,
-  input-pin power per pin whose worst capacitance edge switches no output, from `caps.json`).
+  input-pin power per input direction with an edge that switches no output, from `cap_edges`).
+- `test_input_power_for_every_hidden_toggle[cell-corner]`: every input that has, in a
+  direction, an edge of `cap_edges` that switches no output has that direction's input-pin
+  power (a value per table slew) in the regenerated Liberty, and no other direction has one.
 - `test_pin_capacitance_is_the_worst_states[cell-corner]`: `caps.json` lists exactly the
   definition's capacitance edges, each pin's rise/fall_capacitance is the largest of its
-  direction's, and its input-pin power is that edge's energy, present exactly where that edge
-  switches no output.
+  direction's, and its input-pin power is per slew the largest energy of that direction's
+  edges that switch no output, the edge `caps.json` names for each slew giving it.
 - `test_tolerance[cell-figure-plus1.1xlimit-fails|minus1.1xlimit-fails|plus0.9xlimit-passes|minus0.9xlimit-passes]`
   for delay, transition, capacitance, power (internal energy) and leakage, each for the cells
   that have that figure: the largest figure of that kind is moved by 1.1 or 0.9 times its limit
