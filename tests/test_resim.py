@@ -3,13 +3,16 @@
 gmin <= 1e-15) re-measures every cell's committed Liberty and report. Deliberately wrong Liberty
 copies (an entry 5.5 % off, one delay halved, a table x2, swapped rise/fall, swapped sense, a
 wrong timing_type, min for max, leakage 6 % off, a wrong function, a pin capacitance of the
-least demanding state instead of the worst) are caught; copies just inside the limits pass.
+least demanding state instead of the worst, an input-pin power of the least demanding hidden
+toggle instead of the largest) are caught; copies just inside the limits pass.
 
 Everything is derived from the cell definitions (conftest CELLS, cell_def): the pin, arc, edge
 and table of each case are taken from the definition (the first arc, its first edge, ...); no
 cell or pin is named here."""
 import functools
 import json
+import os
+import pathlib
 import re
 import subprocess
 import sys
@@ -26,7 +29,8 @@ import liberty  # noqa: E402
 import resim as resim_mod  # noqa: E402
 
 RESIM = REPO / "scripts" / "resim" / "resim.py"
-LIBS = {c: REPO / "lib" / f"yokecells__{c}.lib" for c in CORNERS}
+# Debug only: YOKE_RESIM_LIB_DIR points at other libraries (e.g. build/lib before lib-update).
+LIBS = {c: pathlib.Path(os.environ.get("YOKE_RESIM_LIB_DIR", REPO / "lib")) / f"yokecells__{c}.lib" for c in CORNERS}
 TT = LIBS[CORNERS[0]]
 SPEC = resim_mod.celldef.read_spec(REPO / "spec" / "yokecells.yaml")
 S = SPEC["characterization"]["slew_index_ns"]
@@ -134,6 +138,30 @@ def cap_min_of_states(src, dst, cell, edges):
     p, r, least, _ = least_state(edges)
     libedit.set_attr(src, dst, cell, [("pin", p)], "rise_capacitance" if r else "fall_capacitance",
                      f"{least / liberty.Library(src).c_scale:.10g}")
+
+
+def widest_energy_spread(edges):
+    """(pin, rises, {slew: (largest, smallest, edges)}) of the input direction whose edges that
+    switch no output spread most at some benched slew (bench pJ), among those with two or more."""
+    spread = {k: v for k, v in resim_mod.pin_energy_spread(edges).items() if any(n > 1 for _, _, n in v.values())}
+
+    def rel(v):
+        return max((hi - lo) / max(abs(hi), abs(lo), 1e-12) for hi, lo, _ in v.values())
+    (p, r), v = max(spread.items(), key=lambda kv: rel(kv[1]))
+    return p, r, v
+
+
+def pin_power_min_of_states(src, dst, cell, edges):
+    """The input-pin power of the direction whose hidden toggles spread most set to the least
+    energy of those edges (min for max): at each benched slew the bench's smallest, elsewhere the
+    entry scaled as at the nearest benched slew."""
+    p, r, per = widest_energy_spread(edges)
+
+    def least(s, v):
+        near = min(per, key=lambda x: abs(x - s))
+        hi, lo, _ = per[near]
+        return lo if abs(near - s) < 1e-9 else (v * lo / hi if hi else v)
+    libedit.map_pin_table(src, dst, cell, p, resim_mod.POWER_TABLE[r], least)
 
 
 def new_failures(cell, lib, tag):
@@ -343,13 +371,14 @@ def damages(cell):
         d["capacitance x2"] = _scale_attr(cell, [("pin", i0)], "capacitance", 2.0)
         d["max_transition input x0.5"] = _scale_attr(cell, [("pin", i0)], "max_transition", 0.5)
     caps = c.cap_edges()
-    # a pin and direction none of whose changes switches an output: its worst edge (whichever
-    # state that is) carries its energy on the input pin
-    quiet = next((e for e in caps if not any(x["switches"] for x in caps
-                                             if (x["pin"], x["rises"]) == (e["pin"], e["rises"]))), None)
+    # a pin and direction with a change that switches no output carries input-pin power
+    quiet = [(e["pin"], e["rises"]) for e in caps if e["switches"] is None]
     if quiet:
         d["input pin power x2"] = lambda s, t: libedit.scale_pin_table(
-            s, t, cell, quiet["pin"], resim_mod.POWER_TABLE[quiet["rises"]], 2.0)
+            s, t, cell, quiet[0][0], resim_mod.POWER_TABLE[quiet[0][1]], 2.0)
+    if len(quiet) > len(set(quiet)):
+        # min for max: the least demanding hidden toggle's energy where they spread most
+        d["input pin power min of states"] = lambda s, t: pin_power_min_of_states(s, t, cell, bench_caps(cell))
     if any(sum((x["pin"], x["rises"]) == (e["pin"], e["rises"]) for x in caps) > 1 for e in caps):
         # min for max: the least demanding state's capacitance where the states spread most
         d["capacitance min of states"] = lambda s, t: cap_min_of_states(s, t, cell, bench_caps(cell))
@@ -413,6 +442,21 @@ def test_damaged_liberty_fails(kit, tmp_path, cell, damage):
     damages(cell)[damage](base, bad)
     assert bad.read_text() != base.read_text()
     p, new = new_failures(cell, bad, "damaged")
+    if damage == "input pin power min of states":
+        # an error only at a benched slew where the least energy lies beyond the limit from the
+        # largest; where every slew is within it, the copy must pass (tests/cases/resim_pinpower
+        # has a spread well past it for the case where no library cell has one)
+        pin, rises, per = widest_energy_spread(bench_caps(cell))
+        table = resim_mod.POWER_TABLE[rises]
+        far = {f"{CORNERS[0]} {pin} input {table} slew {s:g}" for s, (hi, lo, _) in per.items()
+               if not resim_mod.close(lo, hi, resim_mod.POWER_REL, resim_mod.PIN_POWER_ABS)}
+        print(f"{damage}: {pin} {table}: " + ", ".join(f"slew {s:g}: {lo:.5f}..{hi:.5f} pJ"
+                                                      for s, (hi, lo, _) in sorted(per.items())))
+        if far:
+            assert far <= new, f"{damage}: not failed: {sorted(far - new)}\n{p.stdout[-2000:]}"
+        else:
+            assert not new, f"{damage}: every slew's least energy is within the limit, yet {new}"
+        return
     if damage == "capacitance min of states":
         # an error only where the least demanding state lies beyond the limit from the worst;
         # where every state is within it, the copy must pass (tests/cases/resim_caps has a
@@ -579,3 +623,42 @@ def test_pin_caps_worst_state(tmp_path):
     b_least = tmp_path / "b" / lib_path.name
     libedit.set_attr(lib_path, b_least, cell, [("pin", "B")], "fall_capacitance", "0.0020")
     assert fails(b_least) == set()
+
+
+PINPOW_CASE = REPO / "tests" / "cases" / "resim_pinpower"
+
+
+def test_pin_power_largest_hidden_toggle(tmp_path):
+    """resim's input-pin power check on a synthetic cell (tests/cases/resim_pinpower: bench
+    energies of every edge that switches no output at three slews, and a Liberty with their
+    largest per direction): pin A's two rising hidden toggles differ by about 40 %. As written it
+    passes; A's rise_power set to the least of them (min for max) fails at every slew, and
+    alone; B, whose toggles lie within 5 %, passes at its least. A direction whose every edge
+    switches an output must have no table, and one with a hidden toggle must have one."""
+    edges = json.loads((PINPOW_CASE / "edges.json").read_text())["edges"]
+    lib_path = PINPOW_CASE / "pinpow__c2_1.lib"
+    cell = "pinpow__c2_1"
+
+    def fails(path, edges=edges):
+        ck = resim_mod.Checker()
+        resim_mod.check_pin_power(ck, liberty.Library(path), cell, "tt", str(path), ["A", "B"], edges)
+        assert ck.checks
+        return {c["key"] for c in ck.fails}
+    assert fails(lib_path) == set()
+    assert widest_energy_spread(edges)[:2] == ("A", True)
+    bad = tmp_path / "min" / lib_path.name
+    pin_power_min_of_states(lib_path, bad, cell, edges)
+    assert fails(bad) == {f"tt A input rise_power slew {s:g}" for s in (0.01, 0.122, 1.5)}
+    b_least = tmp_path / "b" / lib_path.name
+    libedit.map_pin_table(lib_path, b_least, cell, "B", "rise_power",
+                          lambda s, v: min(e for x in edges if x["switches"] is None and x["pin"] == "B"
+                                           and x["rises"] for sl, e in x["energies"] if sl == s))
+    assert b_least.read_text() != lib_path.read_text() and fails(b_least) == set()
+    # A fall's only hidden toggle switching Q after all: its table must go
+    moved = [dict(e, switches="Q") if (e["pin"], e["rises"], e["switches"]) == ("A", False, None) else e
+             for e in edges]
+    assert fails(lib_path, moved) == {"tt A input fall_power absent"}
+    # a B fall that switches no output: its table is missing
+    hidden = [dict(e, switches=None, energies=[[0.01, 1e-4], [0.122, 1e-4], [1.5, 2e-4]]) if n == 8 else e
+              for n, e in enumerate(edges)]
+    assert fails(lib_path, hidden) == {"tt B input fall_power present"}

@@ -82,6 +82,26 @@ def scale_pin_table(src, dst, cell, pin, table, factor):
     _scale_values(src, dst, groups[0].sub(table)[0], factor)
 
 
+def map_pin_table(src, dst, cell, pin, table, fn):
+    """One internal_power table of an input pin (input-pin power) with every entry replaced by
+    fn(slew in ns, entry in pJ) -> pJ."""
+    lib = liberty.Library(src)
+    groups = [g for g in lib.cell(cell).one("pin", pin, src).sub("internal_power") if g.sub(table)]
+    if len(groups) != 1:
+        raise liberty.LibertyError(f"{src}: pin {pin} has {len(groups)} internal_power {table}")
+    tg = groups[0].sub(table)[0]
+    slews = lib.table(tg, 1.0).slew_axis()  # ns (the reader scales the index)
+    lines = pathlib.Path(src).read_text().split("\n")
+    start = tg.line - 1
+    text = "\n".join(lines[start:])
+    m = re.search(r"values\s*\((.*?)\)\s*;", text, re.S)
+    nums = iter(slews)
+    vals = re.sub(r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?",
+                  lambda n: f"{fn(next(nums), float(n.group(0)) * lib.e_scale) / lib.e_scale:.7f}", m.group(1))
+    out = "\n".join(lines[:start]) + "\n" + text[:m.start(1)] + vals + text[m.end(1):]
+    ngutil.atomic_write(dst, out)
+
+
 def rename_table(src, dst, cell, pin, t1, t2, out_pin):
     """Give one table another name (e.g. the only cell_rise of a preset arc called cell_fall)."""
     lib = liberty.Library(src)

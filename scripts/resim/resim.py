@@ -23,8 +23,11 @@ operating_conditions):
   * pin capacitances (rise, fall, mean) within 10 % of the worst state's: every change of the
     input alone in that direction from every reachable state (celldef cap_edges()) has its own
     bench, and the largest charge into the pin counts;
-  * input-pin internal_power exactly where that worst edge switches no output, within 15 % of
-    its energy (where it switches an output, the energy is the output's);
+  * input-pin internal_power rise/fall_power exactly where the input has an edge in that
+    direction that switches no output (whichever edge is the worst capacitance's), each within
+    15 % or 0.02 fJ of the largest bench energy of those edges at the capacitance slew and the
+    first and last table slews (each such edge is benched at those slews); none where every
+    edge switches an output (its energy is the output's);
     max_capacitance of every output equal to the last load index; max_transition of every signal
     pin equal to the spec limit; area equal to the .mag FIXED_BBOX area (with --mag);
   * a combinational output's `function` against a DC bench at every allowed input vector (a tie
@@ -295,6 +298,48 @@ def check_pin_caps(ck, lib, cell, cname, inputs, edges):
                      f"{cname} pin {p} {attr}: Liberty {v} pF, bench {m:.5f} pF, {which} (+-{CAP_REL:.0%})", "pin")
 
 
+def pin_energy_spread(edges):
+    """edges: bench figures of cap edges (as for worst_caps), each that switches no output with
+    `energies`: [[slew ns, pJ], ...]. Per (pin, rises) that has such edges: {slew: (largest pJ,
+    smallest pJ, edges benched)}."""
+    out = {}
+    for e in edges:
+        if e["switches"] is not None:
+            continue
+        per = out.setdefault((e["pin"], e["rises"]), {})
+        for s, v in e["energies"]:
+            hi, lo, n = per.get(s, (v, v, 0))
+            per[s] = (max(hi, v), min(lo, v), n + 1)
+    return out
+
+
+def check_pin_power(ck, lib, cell, cname, lib_path, inputs, edges):
+    """Every input's rise/fall_power: one table exactly where an edge of that direction switches
+    no output, and at every benched slew within POWER_REL or PIN_POWER_ABS of the largest energy
+    of those edges (a toggle the outputs do not show is what the tool adds on top of the arcs);
+    no table where every edge switches an output (that energy is the output's)."""
+    spread = pin_energy_spread(edges)
+    for p in inputs:
+        for rises in (True, False):
+            pk = POWER_TABLE[rises]
+            groups = [g for g in pin_group(lib, cell, p).sub("internal_power") if g.sub(pk)]
+            key = f"{cname} {p} input {pk}"
+            if (p, rises) not in spread:
+                ck.check(not groups, f"{key} absent", f"{lib_path}: pin {p} has no internal_power {pk} (every "
+                         f"{ew(rises)} edge switches an output: that energy is the output's)", "power")
+                continue
+            ck.check(len(groups) == 1, f"{key} present", f"{lib_path}: pin {p} has one internal_power {pk} (an "
+                     f"{ew(rises)} edge switches no output)", "power")
+            if len(groups) != 1:
+                continue
+            tb = lib.table(groups[0].sub(pk)[0], lib.e_scale)
+            for s, (hi, lo, n) in sorted(spread[(p, rises)].items()):
+                v = tb.at(slew=s)
+                ck.check(close(hi, v, POWER_REL, PIN_POWER_ABS), f"{key} slew {s:g}",
+                         f"{cname} pin {p} internal {pk} at slew {s:g}: Liberty {v:.5f} pJ, bench {hi:.5f} pJ, the "
+                         f"largest of {n} {ew(rises)} edges that switch no output ({lo:.5f}..{hi:.5f} pJ)", "power")
+
+
 def check_lib(args, lib_path, spec, cdef):
     lib = liberty.Library(lib_path)
     cname = lib_corner(lib_path, lib, spec)
@@ -322,13 +367,20 @@ def check_lib(args, lib_path, spec, cdef):
     ci, cj = (int(x) for x in cdef.char["capacitance_at"])
     # every change of an input alone from every reachable state, each on its own bench (the
     # output it switches, if any, at the capacitance load): the pin's figure is the worst one
+    caps = cdef.cap_edges()
     cap_items = [dict(kind="cap", related=c["pin"], related_rises=c["rises"], steps=c["steps"], slew=S[ci],
-                      output=c["switches"], load=L[cj] if c["switches"] else 0.0) for c in cdef.cap_edges()]
+                      output=c["switches"], load=L[cj] if c["switches"] else 0.0) for c in caps]
+    # an edge that switches no output gives the input pin's energy: benched at the first and last
+    # table slews too (the capacitance slew is its cap item)
+    e_slews = [i for i in sorted({0, ci, len(S) - 1}) if i != ci]
+    energy_items = [dict(kind="cap", related=c["pin"], related_rises=c["rises"], steps=c["steps"], slew=S[i],
+                         output=None, load=0.0, edge=n) for n, c in enumerate(caps) if c["switches"] is None
+                    for i in e_slews]
     walk = dict(kind="walk", vectors=cdef.walk(), slew=S[0]) if cdef.inputs else None
     ops, settles = leak_items(cdef)
     dcs = [] if cdef.sequential else [dict(kind="dc", inputs=dict(zip(cdef.inputs, v)))
                                       for v in cdef.input_space() if not cdef.is_forbidden(v)]
-    tran = edge_items + cap_items
+    tran = edge_items + cap_items + energy_items
     # the settle transients first: their final nets steer each operating point to its state
     run_decks(args, cdef, corner, [settles, tran[0::2]], f"lib_{cname}")
     for op, se in zip(ops, settles):
@@ -454,32 +506,26 @@ def check_lib(args, lib_path, spec, cdef):
                      + ("" if ok else " (off the bench too)"), "table")
 
     # ---- pins: capacitance (the worst state's), input-pin power, limits, functions
-    for n, it in enumerate(cap_items):
+    for n, it in enumerate(cap_items + energy_items):
         r, sw = it["res"], it["output"]
         moved = sorted(o for o in cdef.outputs if abs(r["before"][o] - r["after"][o]) >= LEVEL_TOL)
-        ck.check(moved == [] if sw is None else sw in moved, f"{cname} cap edge {n}",
-                 f"{cname} bench: {it['related']} {ew(it['related_rises'])} after {it['steps'][:-1]} switches "
-                 f"{sw or 'no output'} (bench: {', '.join(moved) or 'none'})", "bench")
-        out["caps"].append({"pin": it["related"], "rises": it["related_rises"], "steps": it["steps"],
-                            "switches": sw, "pf": r["in_cap"], "energy_pj": r["energy"]})
-    worst = worst_caps(out["caps"])
-    for (p, rises), w in worst.items():
-        w["worst"] = True
-        # input-pin internal power: only where the worst edge switches no output
-        pk = POWER_TABLE[rises]
-        groups = [g for g in pin_group(lib, cell, p).sub("internal_power") if g.sub(pk)]
-        key = f"{cname} {p} input {pk}"
-        if w["switches"] is None:
-            ck.check(len(groups) == 1, f"{key} present", f"{lib_path}: pin {p} has one internal_power {pk} (its "
-                     f"worst {ew(rises)} edge switches no output)", "power")
-            if len(groups) == 1:
-                v = lib.table(groups[0].sub(pk)[0], lib.e_scale).at(slew=S[ci])
-                ck.check(close(w["energy_pj"], v, POWER_REL, PIN_POWER_ABS), key,
-                         f"{cname} pin {p} internal {pk} at slew {S[ci]:g}: Liberty {v:.5f} pJ, bench "
-                         f"{w['energy_pj']:.5f} pJ (its worst {ew(rises)} edge, after {w['steps'][:-1]})", "power")
+        at = "" if n < len(cap_items) else f" slew {it['slew']:g}"
+        ck.check(moved == [] if sw is None else sw in moved, f"{cname} cap edge {it.get('edge', n)}{at}",
+                 f"{cname} bench: {it['related']} {ew(it['related_rises'])} after {it['steps'][:-1]} at slew "
+                 f"{it['slew']:g} switches {sw or 'no output'} (bench: {', '.join(moved) or 'none'})", "bench")
+        if n < len(cap_items):
+            out["caps"].append({"pin": it["related"], "rises": it["related_rises"], "steps": it["steps"],
+                                "switches": sw, "pf": r["in_cap"], "energy_pj": r["energy"]})
+            if sw is None:
+                out["caps"][-1]["energies"] = [[it["slew"], r["energy"]]]
         else:
-            ck.check(not groups, f"{key} absent", f"{lib_path}: pin {p} has no internal_power {pk} (its worst "
-                     f"{ew(rises)} edge switches {w['switches']}: that energy is the output's)", "power")
+            out["caps"][it["edge"]]["energies"].append([it["slew"], r["energy"]])
+    for e in out["caps"]:
+        if "energies" in e:
+            e["energies"].sort()
+    for w in worst_caps(out["caps"]).values():
+        w["worst"] = True
+    check_pin_power(ck, lib, cell, cname, lib_path, cdef.inputs, out["caps"])
     check_pin_caps(ck, lib, cell, cname, cdef.inputs, out["caps"])
     lim = float(spec["limits"]["max_transition_ns"])
     for p in cdef.inputs + cdef.outputs:
