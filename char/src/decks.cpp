@@ -34,6 +34,11 @@ constexpr double kNs = 1e-9;
 // of the same deck (measured), at about a third of its run time.
 constexpr double kStepS = 2e-12;
 constexpr double kTailS = 10e-12;
+// Capacitance edges per deck: one deck shares the ~4.5 s model load, but a deck mixing many
+// edges' events costs more per instance (every instance takes the time steps of all): gc2b_1's
+// eight hidden toggles at every slew took 148 s in one deck, 102 s one edge per deck, 23 s for
+// two (measured, tt, one at a time).
+constexpr size_t kCapEdgesPerDeck = 2;
 
 std::string node(const Context& ctx, int k, const std::string& pin) {
     const Cell& c = ctx.job->cell;
@@ -163,8 +168,8 @@ Deck edge_deck(const Context& ctx, int ai, int ei, const std::string& dir) {
     return d;
 }
 
-// Pin-capacitance edges that are no arc edge, all in one deck (the ~4 s model load is most of a
-// small deck's time): one instance per (cap edge, slew index) point, each measuring the charge
+// Pin-capacitance edges that are no arc edge, kCapEdgesPerDeck to a deck: one instance per
+// (cap edge, slew index) point, each measuring the charge
 // into the pin and the supply energy. An edge that switches no output runs at every table slew
 // (its energy may be the pin's internal power at any of them); one that switches an output only
 // at the capacitance slew. Outputs carry the fixed other-output load, except that an output the
@@ -180,8 +185,10 @@ Deck cap_deck(const Context& ctx, const std::vector<int>& caps, const std::strin
         for (size_t i = 0; i < j.slews_ns.size(); ++i)
             if (c.cap_edges.at(ci).switches.empty() || static_cast<int>(i) == c.cap_slew_index)
                 d.points.push_back({ci, static_cast<int>(i)});
-    const std::string what = "pin capacitance and input energy edges";
-    d.title = ctx.corner->name + " " + c.name + " " + what + " (" + std::to_string(caps.size()) + " edges, " +
+    const std::string what = "pin capacitance and input energy";
+    std::string which;
+    for (int ci : caps) which += (which.empty() ? "" : ", ") + std::to_string(ci);
+    d.title = ctx.corner->name + " " + c.name + " " + what + ", cap edges " + which + " (" +
               std::to_string(d.points.size()) + " instances)";
     std::ostringstream o;
     o << header(ctx, what);
@@ -399,7 +406,10 @@ std::vector<Deck> plan_decks(const Context& ctx, const std::string& base) {
     std::vector<int> caps;
     for (size_t i = 0; i < c.cap_edges.size(); ++i)
         if (!arc_edge_of(c, c.cap_edges[i])) caps.push_back(static_cast<int>(i));  // else the arc edge's deck
-    if (!caps.empty()) decks.push_back(cap_deck(ctx, caps, base + "/caps"));
+    for (size_t a = 0; a < caps.size(); a += kCapEdgesPerDeck) {
+        std::vector<int> part(caps.begin() + a, caps.begin() + std::min(caps.size(), a + kCapEdgesPerDeck));
+        decks.push_back(cap_deck(ctx, part, base + "/caps_" + std::to_string(a / kCapEdgesPerDeck)));
+    }
     // The set-up transient first: the leakage solves wait for it.
     decks.insert(decks.begin(), leak_setup_deck(ctx, base + "/leakage_setup"));
     return decks;

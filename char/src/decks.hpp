@@ -1,8 +1,8 @@
 // ngspice decks for one (cell, corner): one transient deck per arc edge (every slew x load
-// point as its own instance, so the ~5 s model load is paid once per 49 points), one deck for
-// every pin-capacitance edge that is no arc edge (those that switch no output at every slew, for
-// the input pin's energy), and one operating-point deck per leakage tolerance set. Each deck
-// lives in its own run folder.
+// point as its own instance, so the ~5 s model load is paid once per 49 points), decks of two
+// pin-capacitance edges that are no arc edge (those that switch no output at every slew, for the
+// input pin's energy), and one operating-point deck per leakage tolerance set. Each deck lives
+// in its own run folder.
 #pragma once
 #include <map>
 #include <string>

@@ -81,10 +81,10 @@ is written.
    `.spiceinit` (`set num_threads=1`, `set ngbehavior=hsa`, `set ng_nomodcheck`) and
    `ngspice.log`:
    - one deck per **arc edge** (`A_Q_rise`, ...),
-   - one deck `caps` for every **capacitance edge that is no arc edge** (a capacitance edge with
-     the steps and output of an arc edge takes its charge from that arc edge's deck): those that
-     switch no output at every table slew (their supply energy is the input pin's power), the
-     others at the capacitance slew alone,
+   - decks `caps_0`, `caps_1`, ... of two **capacitance edges that are no arc edge** each (a
+     capacitance edge with the steps and output of an arc edge takes its charge from that arc
+     edge's deck): those that switch no output at every table slew (their supply energy is the
+     input pin's power), the others at the capacitance slew alone,
    - the **leakage set-up** transient (`leakage_setup`) and then two **leakage** solves
      (`leakage_default`, `leakage_tight`).
 4. An arc-edge deck holds one instance of the cell per table point (7 slews x 7 loads = 49
@@ -105,15 +105,16 @@ is written.
    `characterization`, or fix the sequence). The transient runs 10 ps past the window end so
    that the end-of-window values are inside it. gsrf2_1 needs `settle_ns: 10`: at slew 1.5 ns
    and 52 fF its Q_N falls 4.4 ns (tt) / 6.2 ns (ss) after the input ramp ends.
-6. The capacitance deck `caps` holds one instance per capacitance edge that is no arc edge and
-   slew: an edge that switches no output runs at every table slew, one that switches an output
+6. The capacitance decks `caps_<n>` hold one instance per capacitance edge that is no arc edge
+   and slew, two edges (in job order) to a deck: an edge that switches no output runs at every table slew, one that switches an output
    (none in today's cells: their switching edges are all arc edges) at slew index
    `capacitance_at[0]` only. Every output carries the fixed 0.5 fF except one the edge switches,
    which carries load index `capacitance_at[1]`; each instance measures the charge into the pin
    and the supply energy over the window, and checks that every output stays at its rail (or,
-   for the switched one, goes from rail to rail). One deck for all of them, since the ~4 s model
-   load is most of a small deck's time; it runs beside the arc-edge decks (it needs nothing
-   from them). Per pin and direction the largest capacitance of its edges at the capacitance
+   for the switched one, goes from rail to rail). Two edges share a deck's ~4.5 s model load;
+   more do not pay, since every instance of a deck takes the time steps of all the others'
+   events (gc2b_1, tt, its eight hidden toggles at every slew: 148 s of ngspice in one deck,
+   102 s one edge per deck). They run beside the arc-edge decks (they need nothing from them). Per pin and direction the largest capacitance of its edges at the capacitance
    slew (the first of equals) goes into the Liberty.
    **The input pin's internal power is, per table slew, the largest supply energy among that
    direction's edges that switch no output**, whichever edge gave the capacitance (the largest
