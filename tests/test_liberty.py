@@ -360,11 +360,10 @@ def test_compare_sees_every_kind(cell, regenerated):
     edges = [e for a in c.arcs() for e in a["edges"]]
     rises = sum(e["output_rises"] for e in edges)
     falls = len(edges) - rises
-    # a pin whose worst capacitance edge switches no output: an input-pin power table over the
-    # slews (which edge is worst is measured: the run's caps.json)
-    quiet = [e for e in worst_cap_edges(cell, CORNERS[0]).values() if e["switches"] is None]
+    # an input direction with an edge that switches no output: an input-pin power table over the slews
+    quiet = hidden_toggles(cell)
     ns = len(SPEC["characterization"]["slew_index_ns"])
-    q_rise = sum(e["rises"] for e in quiet) * ns
+    q_rise = sum(r for _, r in quiet) * ns
     q_fall = (len(quiet) * ns) - q_rise
     want = {"cell_rise": rises * n, "rise_transition": rises * n, "rise_power": rises * n + q_rise,
             "cell_fall": falls * n, "fall_transition": falls * n, "fall_power": falls * n + q_fall,
@@ -396,36 +395,79 @@ def caps_json(cell, corner):
     return json.loads((BUILD / "char" / corner / cell / "caps.json").read_text())
 
 
-def worst_cap_edges(cell, corner):
-    """(pin, rises) -> the caps.json edge the run marked worst."""
-    return {(e["pin"], e["rises"]): e for e in caps_json(cell, corner)["edges"] if e["worst"]}
+def hidden_toggles(cell):
+    """(pin, rises) of every input direction with a capacitance edge that switches no output (from
+    the definition's cap_edges)."""
+    return sorted({(e["pin"], e["rises"]) for e in cell_def(cell).cap_edges() if e["switches"] is None})
+
+
+def input_power_tables(cellg, pin, table):
+    """The `table` (rise_power / fall_power) groups of one input pin's internal_power."""
+    g = next(g for g in cellg.groups if g.kind == "pin" and g.args == [pin])
+    return [t for ip in g.groups if ip.kind == "internal_power" for t in ip.groups if t.kind == table]
+
+
+def table_values(t):
+    return [float(x) for x in t.cattr("values")[0][1][0].strip('"').split(",")]
+
+
+@pytest.mark.parametrize("cell,corner", cell_corner_params(INPUT_CELLS))
+def test_input_power_for_every_hidden_toggle(cell, corner, regenerated):
+    """Every input of the cell that has, in a direction, a change from some reachable state that
+    switches no output (cap_edges) has that direction's input-pin power in the regenerated
+    Liberty, a value per table slew; a direction whose every change switches an output has none
+    (its energy is the output arc's)."""
+    cellg = cell_group(regenerated[corner].read_text(), cell)
+    quiet = hidden_toggles(cell)
+    ns = len(SPEC["characterization"]["slew_index_ns"])
+    for p in cell_def(cell).inputs:
+        for rises, table in ((True, "rise_power"), (False, "fall_power")):
+            power = input_power_tables(cellg, p, table)
+            if (p, rises) in quiet:
+                assert len(power) == 1, f"{cell} pin {p}: {len(power)} {table} tables, an edge switches no output"
+                assert len(table_values(power[0])) == ns, (p, table)
+            else:
+                assert not power, f"{cell} pin {p} {table}: every {table[:4]} edge switches an output"
 
 
 @pytest.mark.parametrize("cell,corner", cell_corner_params(INPUT_CELLS))
 def test_pin_capacitance_is_the_worst_states(cell, corner, regenerated):
     """The run measured every capacitance edge of the definition (every change of one input from
     every reachable state), and each pin's rise/fall_capacitance is the largest of its
-    direction's edges; its input-pin power is that same edge's energy, present exactly where
-    that edge switches no output."""
-    edges = caps_json(cell, corner)["edges"]
+    direction's edges; its input-pin power is, per slew, the largest energy of the direction's
+    edges that switch no output (whichever edge gave the capacitance), and caps.json names the
+    edge that gave it."""
+    cj = caps_json(cell, corner)
+    edges = cj["edges"]
     want = cell_def(cell).cap_edges()
     assert [(e["pin"], e["rises"], e["steps"], e["switches"]) for e in edges] == \
         [(e["pin"], e["rises"], e["steps"], e["switches"]) for e in want]
+    ns = len(SPEC["characterization"]["slew_index_ns"])
     cellg = cell_group(regenerated[corner].read_text(), cell)
+    pins = {(x["pin"], x["rises"]): x for x in cj["pins"]}
     for p in cell_def(cell).inputs:
         pin = next(g for g in cellg.groups if g.kind == "pin" and g.args == [p])
         for rises, attr, table in ((True, "rise_capacitance", "rise_power"), (False, "fall_capacitance", "fall_power")):
-            mine = [e for e in edges if e["pin"] == p and e["rises"] == rises]
+            idx = [n for n, e in enumerate(edges) if e["pin"] == p and e["rises"] == rises]
+            mine = [edges[n] for n in idx]
             worst = [e for e in mine if e["worst"]]
             assert len(worst) == 1 and worst[0]["cap_pf"] == max(e["cap_pf"] for e in mine)
             assert float(pin.attrs[attr]) == pytest.approx(worst[0]["cap_pf"], abs=1e-9), (p, attr, mine)
-            power = [t for g in pin.groups if g.kind == "internal_power" for t in g.groups if t.kind == table]
-            if worst[0]["switches"] is None:
-                assert len(power) == 1
-                vals = [float(x) for x in power[0].cattr("values")[0][1][0].strip('"').split(",")]
-                assert vals == pytest.approx(worst[0]["energy_pj"], abs=1e-9), (p, table)
-            else:
-                assert not power, f"{p} {table}: its worst edge switches {worst[0]['switches']}"
+            assert pins[(p, rises)]["cap_edge"] == idx[mine.index(worst[0])]
+            quiet = [n for n in idx if edges[n]["switches"] is None]
+            assert all(len(edges[n]["energy_pj"]) == ns for n in quiet)
+            assert not any("energy_pj" in edges[n] for n in idx if n not in quiet)
+            power = input_power_tables(cellg, p, table)
+            if not quiet:
+                assert not power and "energy_pj" not in pins[(p, rises)], f"{p} {table}: every edge switches an output"
+                continue
+            best = [max(edges[n]["energy_pj"][s] for n in quiet) for s in range(ns)]
+            assert len(power) == 1
+            assert table_values(power[0]) == pytest.approx(best, abs=1e-9), (p, table)
+            assert pins[(p, rises)]["energy_pj"] == pytest.approx(best, abs=1e-12)
+            # the edge named per slew is one that gives that largest energy
+            for s, n in enumerate(pins[(p, rises)]["energy_edges"]):
+                assert n in quiet and edges[n]["energy_pj"][s] == best[s] and s in edges[n]["energy_at"]
 
 
 # ---------------------------------------------------------------- tolerance and damage cases
