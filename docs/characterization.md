@@ -298,7 +298,9 @@ On this machine (8 cores shared with four other sessions, so times vary with the
 | real cells, one corner each, 3 threads: c2_1 / gsrf2_1 (4 arc edges, 2 capacitance decks of 7 slews, leakage) / tie_1 (leakage only) | 48-51 s / 67-74 s / 8-9 s |
 | `make char`, the three real cells, both corners, 3 threads per run, one run at a time | 257 s |
 | `make char` with everything up to date; a merge alone | < 1 s |
-| every state's capacitance edges (`caps` + `cap_energy`), per corner, ngspice time: c2_1 (8 edges that are no arc edge; worst edges all arc edges, no energy deck) / gsrf2_1 (4; 2 worst edges switch nothing) / gc2b_1 (8; 1) | 6 s / 15.5 s (was 13 s: two one-edge decks) / 11.5 s |
+| (before input power from every hidden toggle) every state's capacitance edges (`caps` + `cap_energy`), per corner, ngspice time: c2_1 (8 edges that are no arc edge; worst edges all arc edges, no energy deck) / gsrf2_1 (4; 2 worst edges switch nothing) / gc2b_1 (8; 1) | 6 s / 15.5 s (was 13 s: two one-edge decks) / 11.5 s |
+| capacitance and hidden-toggle decks (every edge that is no arc edge; those that switch no output at every slew), tt, ngspice alone, one at a time: c2_1 (8 hidden toggles) / gsrf2_1 (4) / gc2b_1 (8), against the former `caps` + `cap_energy` | one deck of all: 62 s / 31 s / 148 s; one deck per edge: 75 s / - / 102 s; former: 10 s / 27 s / 39 s |
+| the same, two edges to a deck (as now), inside `make -j2 char-<cell>` on a loaded machine where c2_1's arc decks took 45-68 s (22 s unloaded) | c2_1: 4 x 14.5 s per corner |
 | `make -j2 char-<cell>` (both corners at once, 1 thread each), before / after measuring every state: c2_1 / gsrf2_1 / gc2b_1 (machine shared, +-10 s of load) | 105 / 113 s, 168 / 156 s, 121 / 130 s |
 
 The capacitance edges that are no arc edge share one deck: as one deck each, c2_1's eight
