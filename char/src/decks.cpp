@@ -35,7 +35,7 @@ constexpr double kNs = 1e-9;
 constexpr double kStepS = 2e-12;
 constexpr double kTailS = 10e-12;
 // Capacitance edges per deck: one deck shares the ~4.5 s model load, but a deck mixing many
-// edges' events costs more per instance (every instance takes the time steps of all): gc2b_1's
+// edges' events costs more per instance (every instance takes the time steps of all): one cell's
 // eight hidden toggles at every slew took 148 s in one deck, 102 s one edge per deck, 23 s for
 // two (measured, tt, one at a time).
 constexpr size_t kCapEdgesPerDeck = 2;
