@@ -448,8 +448,9 @@ def test_damaged_liberty_fails(kit, tmp_path, cell, damage):
         # has a spread well past it for the case where no library cell has one)
         pin, rises, per = widest_energy_spread(bench_caps(cell))
         table = resim_mod.POWER_TABLE[rises]
+        # as resim compares: the bench's largest against the Liberty value, here the least
         far = {f"{CORNERS[0]} {pin} input {table} slew {s:g}" for s, (hi, lo, _) in per.items()
-               if not resim_mod.close(lo, hi, resim_mod.POWER_REL, resim_mod.PIN_POWER_ABS)}
+               if not resim_mod.close(hi, lo, resim_mod.POWER_REL, resim_mod.PIN_POWER_ABS)}
         print(f"{damage}: {pin} {table}: " + ", ".join(f"slew {s:g}: {lo:.5f}..{hi:.5f} pJ"
                                                       for s, (hi, lo, _) in sorted(per.items())))
         if far:

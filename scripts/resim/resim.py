@@ -14,7 +14,7 @@ operating_conditions):
     timing group; no timing or internal_power group where no edge was seen; tables for exactly
     the edges seen (a swapped edge is caught);
   * every arc edge at every diagonal table point and the reference point: cell_rise/fall and
-    rise/fall_transition within 5 % or 2 ps of the bench; rise/fall_power within 15 % or 2 fJ
+    rise/fall_transition within 5 % or 2 ps of the bench; rise/fall_power within 5 % or 2 fJ
     (supply energy less the load's share, divided among the outputs the event switches; the
     convention that fits most entries, then every entry must fit it); indices equal the spec's;
     every row of a table with an entry below the one at the smaller load or more than 1.6x off
@@ -25,7 +25,7 @@ operating_conditions):
     bench, and the largest charge into the pin counts;
   * input-pin internal_power rise/fall_power exactly where the input has an edge in that
     direction that switches no output (whichever edge is the worst capacitance's), each within
-    15 % or 0.02 fJ of the largest bench energy of those edges at the capacitance slew and the
+    5 % or 0.02 fJ of the largest bench energy of those edges at the capacitance slew and the
     first and last table slews (each such edge is benched at those slews); none where every
     edge switches an output (its energy is the output's);
     max_capacitance of every output equal to the last load index; max_transition of every signal
@@ -60,7 +60,9 @@ import liberty  # noqa: E402
 import ngutil  # noqa: E402
 
 DELAY_REL, DELAY_ABS = 0.05, 0.002        # 5 % or 2 ps
-POWER_REL, POWER_ABS = 0.15, 0.002        # 15 % or 2 fJ (pJ)
+# 5 % or 2 fJ (pJ): benches agree within 1.8 % on arcs (0.02 fJ floor on pins), and a rise/fall
+# swap of a cell whose two energies lie 13 % apart must still show
+POWER_REL, POWER_ABS = 0.05, 0.002
 PIN_POWER_ABS = 2e-5                      # 0.02 fJ: input-pin energies are a few tenths of a fJ
 CAP_REL = 0.10
 LEAK_REL = 0.05                           # Liberty vs bench, relative to the bench
