@@ -117,13 +117,8 @@ def test_report_has_every_figure(kit, cell):
         assert re.search(rf"^\| {name} \|", text, re.M), f"procedure {name} has no row"
 
 
-@pytest.mark.parametrize("cell", CELLS)
-def test_targets_met(kit, cell):
-    """Targets fixed by design (cells/<cell>/cell.yaml). A miss fails here and is recorded in
-    GAPS.md (never loosened)."""
-    c = cell_def(cell)
-    t = c.targets
-    f = figs(regenerated(cell))
+def target_misses(c, t, f):
+    """The targets t (a cell.yaml `targets` mapping) the figures f of cell c miss, as text."""
     tt = CORNERS[0]
     misses = []
     for a in figures.ratio_arcs(c):
@@ -136,7 +131,7 @@ def test_targets_met(kit, cell):
         if s > t["input_skew_max"]:
             misses.append(f"input skew {o} {figures.edge_word(rises)} {s} > {t['input_skew_max']}")
     if "swing_margin_v" in t:
-        sim = json.loads(sim_json(cell).read_text())
+        sim = json.loads(sim_json(c.name).read_text())
         for corner in CORNERS:
             vdd = float(sim["corners"][corner]["vdd"])
             for o in c.outputs:
@@ -145,7 +140,50 @@ def test_targets_met(kit, cell):
                     misses.append(f"{o} high at {corner}")
                 if (lo, corner) in f and f[(lo, corner)] > t["swing_margin_v"]:
                     misses.append(f"{o} low at {corner}")
+    return misses
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_targets_met(kit, cell):
+    """Targets fixed by design (cells/<cell>/cell.yaml). A miss fails here and is recorded in
+    GAPS.md (never loosened)."""
+    c = cell_def(cell)
+    misses = target_misses(c, c.targets, figs(regenerated(cell)))
     assert not misses, "; ".join(misses) + " (record in GAPS.md)"
+
+
+RATIO_CELLS = cells_where(lambda c: bool(figures.ratio_arcs(c)) and "rise_fall_ratio" in c.targets)
+SKEW_CELLS = cells_where(lambda c: bool(figures.skew_groups(c)) and "input_skew_max" in c.targets)
+
+
+@pytest.mark.parametrize("cell", RATIO_CELLS or [pytest.param(None, id="no-ratio-target")])
+def test_ratio_target_just_past_fails(kit, cell):
+    """The rise/fall band set just past the measured extremes, each side: a miss; at them: met."""
+    if cell is None:
+        return
+    c = cell_def(cell)
+    f = figs(regenerated(cell))
+    rs = [f[(figures.ratio_name(a["related"], a["output"]), CORNERS[0])] for a in figures.ratio_arcs(c)]
+    lo, hi = min(rs), max(rs)
+    t = dict(c.targets)
+    t.pop("swing_margin_v", None)
+    assert not target_misses(c, {**t, "rise_fall_ratio": [lo, hi]}, f)
+    assert any("rise/fall ratio" in m for m in target_misses(c, {**t, "rise_fall_ratio": [lo * 1.001, hi]}, f))
+    assert any("rise/fall ratio" in m for m in target_misses(c, {**t, "rise_fall_ratio": [lo, hi * 0.999]}, f))
+
+
+@pytest.mark.parametrize("cell", SKEW_CELLS or [pytest.param(None, id="no-skew-target")])
+def test_skew_target_just_past_fails(kit, cell):
+    """input_skew_max just below the worst measured skew: a miss; at it: met."""
+    if cell is None:
+        return
+    c = cell_def(cell)
+    f = figs(regenerated(cell))
+    worst = max(f[(figures.skew_name(o, r), CORNERS[0])] for o, r, _ in figures.skew_groups(c))
+    t = dict(c.targets)
+    t.pop("swing_margin_v", None)
+    assert not target_misses(c, {**t, "input_skew_max": worst}, f)
+    assert any("input skew" in m for m in target_misses(c, {**t, "input_skew_max": worst * 0.999}, f))
 
 
 def test_report_bad_input(tmp_path):
