@@ -43,6 +43,16 @@ ifeq ($(filter clean,$(MAKECMDGOALS)),)
 include $(CELLS_MK)
 endif
 
+# The device models every ngspice run loads: the row devices of the kit's combined library, one
+# section per model corner of the spec (scripts/sim/models.py; tests/test_models.py checks them
+# against the kit's library). Every simulating step depends on it.
+MODELS := $(BUILD)/models/sky130_rows.lib.spice
+.PHONY: models
+models: $(MODELS)
+$(MODELS): spec/yokecells.yaml scripts/sim/models.py scripts/sim/ngutil.py | kit
+	$(PYTHON) scripts/sim/models.py --spec spec/yokecells.yaml --kit-lib $(KIT)/libs.tech/combined/sky130.lib.spice -o $@
+export YOKE_MODEL_LIB := $(abspath $(MODELS))
+
 include mk/gen.mk
 -include mk/views.mk
 -include mk/signoff.mk

@@ -49,10 +49,10 @@ $(call REF_NETLIST,$(1)): $(call REF_PEX,$($(1)_KIT_CELL)) $($(1)_WRAPPER) refce
 	$(PYTHON) $(CALIB_PY) netlist --def refcells/$(1)/cell.yaml --pex $$< -o $$@
 $(BUILD)/ref/$(1)/char.json: refcells/$(1)/cell.yaml spec/yokecells.yaml $(CELLDEF_SRC)
 	$(PYTHON) scripts/cell/celldef.py charjob refcells/$(1)/cell.yaml -o $$@
-$(BUILD)/ref/char/$(REF_CORNER)/$(1).lib: $(YOKECHAR) $(BUILD)/ref/$(1)/char.json $(call REF_NETLIST,$(1)) | kit
+$(BUILD)/ref/char/$(REF_CORNER)/$(1).lib: $(YOKECHAR) $(BUILD)/ref/$(1)/char.json $(call REF_NETLIST,$(1)) $(MODELS) | kit
 	$(YOKECHAR) --job $(BUILD)/ref/$(1)/char.json --corner $(REF_CORNER) --netlist $(call REF_NETLIST,$(1)) \
 	  --layout $(call KIT_MAG,$($(1)_KIT_CELL)) --work $(BUILD)/ref/char/$(REF_CORNER)/$(1) --out $$@ \
-	  --threads $(CHAR_THREADS) --pdk-root $(PDK_ROOT)
+	  --threads $(CHAR_THREADS) --models $(MODELS)
 $(call REF_LIB,$(1)): $(YOKECHAR) $(BUILD)/ref/char/$(REF_CORNER)/$(1).lib
 	@mkdir -p $$(dir $$@)
 	$(YOKECHAR) merge --corner $(REF_CORNER) --out $$@ --job $(BUILD)/ref/$(1)/char.json \
@@ -69,10 +69,10 @@ $(foreach k,$(CORNERS),$(eval $(call CALIB_CORNER_RULE,$(k))))
 define CALIB_RULES
 $(BUILD)/calib/$(2)/$(1).json: $(BUILD)/calib/kit_$(2).json refcells/$(1)/cell.yaml spec/yokecells.yaml $(CALIB_DEPS)
 	$(PYTHON) $(CALIB_PY) job --def refcells/$(1)/cell.yaml --kit $$< -o $$@
-$(BUILD)/calib/$(2)/$(1).frag.lib: $(YOKECHAR) $(BUILD)/calib/$(2)/$(1).json $(call REF_NETLIST,$(1)) | kit
+$(BUILD)/calib/$(2)/$(1).frag.lib: $(YOKECHAR) $(BUILD)/calib/$(2)/$(1).json $(call REF_NETLIST,$(1)) $(MODELS) | kit
 	$(YOKECHAR) --job $(BUILD)/calib/$(2)/$(1).json --corner $(2) --netlist $(call REF_NETLIST,$(1)) \
 	  --layout $(call KIT_MAG,$($(1)_KIT_CELL)) --work $(BUILD)/calib/$(2)/$(1) --out $$@ \
-	  --threads $(CALIB_THREADS) --pdk-root $(PDK_ROOT)
+	  --threads $(CALIB_THREADS) --models $(MODELS)
 $(BUILD)/calib/$(2)/$(1).lib: $(YOKECHAR) $(BUILD)/calib/$(2)/$(1).frag.lib
 	$(YOKECHAR) merge --corner $(2) --out $$@ --job $(BUILD)/calib/$(2)/$(1).json --fragment $$(word 2,$$^)
 endef

@@ -11,7 +11,7 @@ SIM_JOBS   ?= $(if $(filter 1,$(NPROC)),1,2)
 MODEL_TT   := lib/yokecells__tt_025C_1v80.lib
 MODEL_GEN  := scripts/cell/verilog.py scripts/cell/celldef.py scripts/sim/liberty.py spec/yokecells.yaml
 SIM_DEPS   := scripts/sim/sim_gate.py scripts/sim/simdeck.py scripts/sim/ngutil.py scripts/cell/celldef.py \
-              spec/yokecells.yaml
+              spec/yokecells.yaml $(MODELS)
 # kit cells the procedures drive inputs with, extracted from the kit's layouts (read, never shipped)
 KIT_DRIVERS := $(shell $(PYTHON) scripts/sim/procedures.py --list-drivers 2>/dev/null)
 KIT_PEX     = $(BUILD)/kit/$(1)/pex/$(1).pex.spice
@@ -55,7 +55,8 @@ report: $(foreach c,$(CELLS),$(BUILD)/reports/$(c).md)
 # (every cell has a procedures.json: empty for a kind without procedures)
 $(BUILD)/reports/%.md: $(BUILD)/sim/%/sim.json $(BUILD)/sim/%/procedures.json \
     $(foreach c,$(CORNERS),lib/yokecells__$(c).lib) $(BUILD)/lib/yokecells.lef $(BUILD)/cells/%/pex/$$*.pex.spice \
-    cells/%/cell.yaml scripts/report/make_report.py $(wildcard scripts/resim/figures.py) $$(call REF_REPORT_DEPS,$$*) | kit
+    cells/%/cell.yaml scripts/report/make_report.py $(wildcard scripts/resim/figures.py) $$(call REF_REPORT_DEPS,$$*) \
+    $(MODELS) | kit
 	@mkdir -p $(dir $@)
 	$(PYTHON) scripts/report/make_report.py --cell $* --out $@
 # a datasheet set against other cells (compare_with) also reads their results

@@ -606,7 +606,8 @@ def run_cell(job, cell, tmp_path, netlist=None):
     p = yokechar("--job", str(job), "--corner", CORNERS[0],
                  "--netlist", str(netlist or BUILD / "cells" / cell / "pex" / f"{cell}.pex.spice"),
                  "--layout", str(BUILD / "cells" / cell / f"{cell}.mag"), "--out", str(out),
-                 "--work", str(tmp_path / "work"), "--threads", "1")
+                 "--work", str(tmp_path / "work"), "--threads", "1",
+                 "--models", str(BUILD / "models" / "sky130_rows.lib.spice"))
     return p, out
 
 
@@ -720,10 +721,15 @@ def test_leakage_solves_agree_and_obey_kcl(cell, corner, regenerated):
     assert "gmin=1e-15" in lj["sets"]["tight"]["options"] and "gmin=1e-15" in lj["sets"]["default"]["options"]
     states = lj["sets"]["tight"]["states"]
     cellg = cell_group(regenerated[corner].read_text(), cell)
-    mean = sum(s["power_nw"] for s in states) / len(states)
+    # each state as written: below the solves' resolution, the resolution (an upper bound)
+    res = lj["resolution_nw"]
+    assert res == SPEC["characterization"]["leakage_resolution_nw"]
+    for s in states:
+        assert s["written_nw"] == max(s["power_nw"], res), s
+    mean = sum(s["written_nw"] for s in states) / len(states)
     assert abs(float(cellg.attrs["cell_leakage_power"]) - mean) <= 1e-9, (cellg.attrs["cell_leakage_power"], mean)
     by_when = {g.attrs["when"]: float(g.attrs["value"]) for g in cellg.groups if g.kind == "leakage_power"}
-    assert by_when == {s["when"]: pytest.approx(s["power_nw"], abs=1e-9) for s in states if s["when"]}
+    assert by_when == {s["when"]: pytest.approx(s["written_nw"], abs=1e-9) for s in states if s["when"]}
 
 
 # Each case puts one figure of the run's leakage.json 1.1 x its limit (must fail, naming the
@@ -756,3 +762,75 @@ def test_leakage_check_limits(cell, check, step, ok, regenerated, tmp_path):
     else:
         assert p.returncode == 1, p.stdout
         assert f"cell.leaks[{k}]" in p.stdout and all(d in p.stdout for d in decks), p.stdout
+
+
+# ---------------------------------------------------------------- power entries: sign and NaN
+def power_faults(path):
+    """What is wrong with the power entries of one Liberty file: a leakage figure
+    (cell_leakage_power, leakage_power value) that is negative or not a number (a cell cannot
+    deliver power in a DC state); an internal_power table entry that is not a number; and, where
+    one internal_power group holds both edges, a rise + fall entry below zero (an input toggled
+    there and back, or an output switched up and down, cannot return energy over the cycle; one
+    edge alone may be negative, as in the kit's own Liberty). Read with the project's reader."""
+    import math
+    lib = liberty.Library(path)
+    faults = []
+    for cg in lib.lib.sub("cell"):
+        cell = cg.name
+        total, states = lib.leakage(cell)
+        for what, v in [("cell_leakage_power", total)] + [(f"leakage_power when {w}", x) for w, x in states.items()]:
+            if v is None or not v >= 0:
+                faults.append(f"{path}: {cell}: {what} is {v}")
+        for pin in cg.sub("pin"):
+            for ip in pin.sub("internal_power"):
+                rel = ip.attrs.get("related_pin", "").strip().strip('"')
+                tabs = {k: lib.table(ip.one(k, path=path), lib.e_scale).values
+                        for k in ("rise_power", "fall_power") if ip.sub(k)}
+                where = f"{path}: {cell}: pin {pin.name} internal_power" + (f" related to {rel}" if rel else "")
+                for k, t in tabs.items():
+                    if any(not math.isfinite(x) for row in t for x in row):
+                        faults.append(f"{where}: {k} holds a value that is not a number")
+                if len(tabs) == 2:
+                    r, f = tabs["rise_power"], tabs["fall_power"]
+                    worst = min(a + b for ra, rb in zip(r, f) for a, b in zip(ra, rb))
+                    if not worst >= 0:
+                        faults.append(f"{where}: rise + fall is {worst:.6g} pJ at one point")
+    return faults
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_no_negative_or_nan_power(corner, regenerated):
+    """Both the committed and the regenerated Liberty of every corner."""
+    for path in (committed(corner), regenerated[corner]):
+        assert not power_faults(path), power_faults(path)
+
+
+def _damaged_lib(tmp_path, corner, edit):
+    text = committed(corner).read_text()
+    new = edit(text)
+    assert new != text
+    p = tmp_path / f"damaged_{corner}.lib"
+    p.write_text(new)
+    return p
+
+
+@pytest.mark.parametrize("damage", ["negative_leakage", "nan_leakage", "negative_state_leakage", "nan_table",
+                                    "negative_toggle"])
+def test_power_faults_are_named(damage, tmp_path):
+    """Each damage of the committed tt Liberty is named by the power check."""
+    corner = CORNERS[0]
+
+    def first_sub(pattern, repl, text):
+        return re.sub(pattern, repl, text, count=1)
+    edits = {
+        "negative_leakage": lambda t: first_sub(r"cell_leakage_power : ([0-9.]+)", r"cell_leakage_power : -\1", t),
+        "nan_leakage": lambda t: first_sub(r"cell_leakage_power : [0-9.]+", "cell_leakage_power : nan", t),
+        "negative_state_leakage": lambda t: first_sub(r"(leakage_power \(\) \{\s*value : )([0-9.]+)", r"\1-\2", t),
+        "nan_table": lambda t: first_sub(r'(rise_power \("[^"]+"\) \{[^}]*?values\(")([-0-9.]+)', r"\1nan", t),
+        # the first input pin's rise_power made far more negative than its fall_power is positive
+        "negative_toggle": lambda t: first_sub(r'(direction : "input";[^}]*?rise_power \("[^"]+"\) \{[^}]*?values\(")'
+                                               r'([-0-9.]+)', r"\g<1>-1.0", t),
+    }
+    faults = power_faults(_damaged_lib(tmp_path, corner, edits[damage]))
+    assert faults, f"{damage} not caught"
+    print(faults)

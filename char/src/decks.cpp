@@ -27,6 +27,15 @@ const LeakLimits kLeakLimits = {0.01, 1e-5, 1e-3, 1e-15};
 
 double other_load_pf(const Job& job) { return job.loads_pf.front(); }
 
+// 0.05 ps: far below the 2 ps time step, far above the interpolation noise of one crossing.
+const double kCrossTolS = 0.05e-12;
+
+bool glitches(const Crossings& x) {
+    for (int k = 0; k < kThresholds; ++k)
+        if (std::fabs(x.last[k] - x.first[k]) > kCrossTolS) return true;
+    return false;
+}
+
 namespace {
 
 constexpr double kNs = 1e-9;
@@ -34,18 +43,13 @@ constexpr double kNs = 1e-9;
 // of the same deck (measured), at about a third of its run time.
 constexpr double kStepS = 2e-12;
 constexpr double kTailS = 10e-12;
-// Capacitance edges per deck: one deck shares the ~4.5 s model load, but a deck mixing many
-// edges' events costs more per instance (every instance takes the time steps of all): one cell's
-// eight hidden toggles at every slew took 148 s in one deck, 102 s one edge per deck, 23 s for
-// two (measured, tt, one at a time).
-constexpr size_t kCapEdgesPerDeck = 2;
 
-std::string node(const Context& ctx, int k, const std::string& pin) {
+std::string node(const Context& ctx, const std::string& pin) {
     const Cell& c = ctx.job->cell;
     std::string p = lower(pin);
-    if (c.is_input(pin)) return "i" + std::to_string(k) + "_" + p;
-    if (c.is_output(pin)) return "o" + std::to_string(k) + "_" + p;
-    if (c.is_high_rail(pin)) return "s" + std::to_string(k);
+    if (c.is_input(pin)) return "i_" + p;
+    if (c.is_output(pin)) return "o_" + p;
+    if (c.is_high_rail(pin)) return "s";
     return "0";  // primary ground and pwell
 }
 
@@ -54,15 +58,16 @@ std::string header(const Context& ctx, const std::string& what) {
     o << "* yokechar: " << ctx.job->cell.name << " " << what << " at " << ctx.corner->name << "\n"
       << "* job: " << ctx.job->path << "\n"
       << "* netlist under test: " << ctx.netlist << "\n"
-      << ".lib " << ctx.pdk_root << "/sky130A/libs.tech/combined/sky130.lib.spice " << ctx.corner->model << "\n"
+      << ".lib " << ctx.models << " " << ctx.corner->model << "\n"
       << ".include " << ctx.netlist << "\n"
       << ".temp " << sp(ctx.corner->temp_c) << "\n";
     return o.str();
 }
 
-std::string instance(const Context& ctx, int k, const std::function<std::string(const std::string&)>& nodes) {
+std::string instance(const Context& ctx, const std::string& name,
+                     const std::function<std::string(const std::string&)>& nodes) {
     std::ostringstream o;
-    o << "X" << k;
+    o << "X" << name;
     for (const auto& p : ctx.net_pins) o << " " << nodes(p);
     o << " " << ctx.job->cell.name << "\n";
     return o.str();
@@ -76,24 +81,21 @@ double ramp_s(const Job& j, double slew_ns) {
 double t_last(const Context& ctx, const std::vector<Vector>& steps) {
     return (steps.size() - 1) * ctx.job->cell.prep_ns * kNs;
 }
-double t_end(const Context& ctx, const std::vector<Vector>& steps) {
-    return t_last(ctx, steps) + ramp_s(*ctx.job, ctx.job->slews_ns.back()) + ctx.job->cell.settle_ns * kNs;
+// The window of a measured edge ends settle_ns after its own ramp.
+double t_end(const Context& ctx, const std::vector<Vector>& steps, double slew_ns) {
+    return t_last(ctx, steps) + ramp_s(*ctx.job, slew_ns) + ctx.job->cell.settle_ns * kNs;
 }
 
-std::string fmt_name(const std::string& kind, size_t i, size_t j) {
-    return kind + std::to_string(i) + "_" + std::to_string(j);
-}
-
-// Piecewise-linear sources of every input for one instance: DC start, preparation steps with
-// the fastest table slew every prep_ns, the measured step with `slew_ns`.
-std::string input_sources(const Context& ctx, int k, const std::vector<Vector>& steps, double slew_ns) {
+// Piecewise-linear sources of every input: DC start, preparation steps with the fastest table
+// slew every prep_ns, the measured step with `slew_ns`.
+std::string input_sources(const Context& ctx, const std::vector<Vector>& steps, double slew_ns) {
     const Job& j = *ctx.job;
     const Cell& c = j.cell;
     const double vdd = ctx.corner->vdd;
     std::ostringstream o;
     for (const auto& in : c.inputs) {
         int v = steps[0].at(in);
-        o << "V" << k << "_" << lower(in) << " " << node(ctx, k, in) << " 0 pwl(0 " << sp(v * vdd);
+        o << "V_" << lower(in) << " " << node(ctx, in) << " 0 pwl(0 " << sp(v * vdd);
         for (size_t st = 1; st < steps.size(); ++st) {
             auto it = steps[st].find(in);
             if (it == steps[st].end()) continue;
@@ -107,122 +109,119 @@ std::string input_sources(const Context& ctx, int k, const std::vector<Vector>& 
     return o.str();
 }
 
-Deck edge_deck(const Context& ctx, int ai, int ei, const std::string& dir) {
+// Each output's level at the start of the measured edge (qa<k>) and at the window end (qb<k>).
+std::string level_measures(const Context& ctx, double tl, double te) {
+    const Cell& c = ctx.job->cell;
+    std::ostringstream o;
+    for (size_t oi = 0; oi < c.outputs.size(); ++oi) {
+        const std::string ov = "v(" + node(ctx, c.outputs[oi]) + ")";
+        o << ".meas tran m_qa" << oi << " find " << ov << " at=" << sp(tl) << "\n";
+        o << ".meas tran m_qb" << oi << " find " << ov << " at=" << sp(te) << "\n";
+    }
+    return o.str();
+}
+
+}  // namespace
+
+Deck edge_deck(const Context& ctx, int ai, int ei, int si, int li, const std::string& dir) {
     const Job& j = *ctx.job;
     const Cell& c = j.cell;
     const Edge& e = c.arcs.at(ai).edges.at(ei);
-    const double vdd = ctx.corner->vdd;
-    const double tl = t_last(ctx, e.steps), te = t_end(ctx, e.steps);
+    const double vdd = ctx.corner->vdd, slew = j.slews_ns.at(si), load = j.loads_pf.at(li);
+    const double tl = t_last(ctx, e.steps), te = t_end(ctx, e.steps, slew);
     const double vd = vdd * j.delay_pct / 100.0, vlo = vdd * j.slew_lower_pct / 100.0,
                  vhi = vdd * j.slew_upper_pct / 100.0;
-    const std::string orise = e.output_rises ? "rise=1" : "fall=1";
+    const std::string dirn = e.output_rises ? "rise" : "fall";
     const std::string irise = e.related_rises ? "rise=1" : "fall=1";
-    const std::string what = e.related + "->" + e.output + (e.output_rises ? " rise" : " fall");
+    const std::string what = e.related + "->" + e.output + " " + dirn;
 
     Deck d;
     d.kind = DeckKind::Edge;
     d.dir = dir;
     d.arc = ai;
     d.edge = ei;
-    d.title = ctx.corner->name + " " + c.name + " " + what;
+    d.slew = si;
+    d.load = li;
+    d.title = ctx.corner->name + " " + c.name + " " + what + " at slew " + std::to_string(si) + ", load " +
+              std::to_string(li);
     std::ostringstream o;
     o << header(ctx, what) << "* from " << e.where << "; steps every " << c.prep_ns << " ns; measured edge at "
       << sp(tl) << " s; window to " << sp(te) << " s\n";
+    o << "* point slew " << slew << " ns (index " << si << "), load " << load << " pF (index " << li << ")\n";
     o << "* outputs not under measurement carry " << sp(other_load_pf(j)) << " pF\n";
-    int k = 0;
-    for (size_t i = 0; i < j.slews_ns.size(); ++i) {
-        for (size_t l = 0; l < j.loads_pf.size(); ++l, ++k) {
-            o << "* point slew " << j.slews_ns[i] << " ns, load " << j.loads_pf[l] << " pF\n";
-            o << "Vs" << k << " s" << k << " 0 " << sp(vdd) << "\n";
-            o << input_sources(ctx, k, e.steps, j.slews_ns[i]);
-            o << instance(ctx, k, [&](const std::string& p) { return node(ctx, k, p); });
-            for (const auto& out : c.outputs)
-                o << "Cl" << k << "_" << lower(out) << " " << node(ctx, k, out) << " 0 "
-                  << sp((out == e.output ? j.loads_pf[l] : other_load_pf(j)) * 1e-12) << "\n";
-            const std::string in = "v(" + node(ctx, k, e.related) + ")", out = "v(" + node(ctx, k, e.output) + ")";
-            const std::string td = " td=" + sp(tl);
-            o << ".meas tran " << fmt_name("d", i, l) << " trig " << in << " val=" << sp(vd) << td << " " << irise
-              << " targ " << out << " val=" << sp(vd) << td << " " << orise << "\n";
-            if (e.output_rises)
-                o << ".meas tran " << fmt_name("t", i, l) << " trig " << out << " val=" << sp(vlo) << td
-                  << " rise=1 targ " << out << " val=" << sp(vhi) << td << " rise=1\n";
-            else
-                o << ".meas tran " << fmt_name("t", i, l) << " trig " << out << " val=" << sp(vhi) << td
-                  << " fall=1 targ " << out << " val=" << sp(vlo) << td << " fall=1\n";
-            o << ".meas tran " << fmt_name("e", i, l) << " integ i(Vs" << k << ") from=" << sp(tl) << " to=" << sp(te)
-              << "\n";
-            o << ".meas tran " << fmt_name("c", i, l) << " integ i(V" << k << "_" << lower(e.related)
-              << ") from=" << sp(tl) << " to=" << sp(te) << "\n";
-            for (size_t oi = 0; oi < c.outputs.size(); ++oi) {
-                const std::string ov = "v(" + node(ctx, k, c.outputs[oi]) + ")";
-                o << ".meas tran " << fmt_name("qa" + std::to_string(oi) + "_", i, l) << " find " << ov
-                  << " at=" << sp(tl) << "\n";
-                o << ".meas tran " << fmt_name("qb" + std::to_string(oi) + "_", i, l) << " find " << ov
-                  << " at=" << sp(te) << "\n";
-            }
-        }
+    o << "Vs s 0 " << sp(vdd) << "\n";
+    o << input_sources(ctx, e.steps, slew);
+    o << instance(ctx, "0", [&](const std::string& p) { return node(ctx, p); });
+    for (const auto& out : c.outputs)
+        o << "Cl_" << lower(out) << " " << node(ctx, out) << " 0 "
+          << sp((out == e.output ? load : other_load_pf(j)) * 1e-12) << "\n";
+    const std::string in = "v(" + node(ctx, e.related) + ")", out = "v(" + node(ctx, e.output) + ")";
+    const std::string td = " td=" + sp(tl);
+    // The Liberty figures: delay and transition at the output's last crossings in its direction
+    // (the edge after which it stays); d1, the delay to the first crossing, and the first and
+    // last crossing of each threshold (x<k>f, x<k>l) tell a glitching output.
+    o << ".meas tran m_d trig " << in << " val=" << sp(vd) << td << " " << irise << " targ " << out << " val=" << sp(vd)
+      << td << " " << dirn << "=LAST\n";
+    o << ".meas tran m_d1 trig " << in << " val=" << sp(vd) << td << " " << irise << " targ " << out << " val=" << sp(vd)
+      << td << " " << dirn << "=1\n";
+    const double from = e.output_rises ? vlo : vhi, to = e.output_rises ? vhi : vlo;
+    o << ".meas tran m_t trig " << out << " val=" << sp(from) << td << " " << dirn << "=LAST targ " << out
+      << " val=" << sp(to) << td << " " << dirn << "=LAST\n";
+    const double levels[kThresholds] = {vlo, vd, vhi};
+    for (int k = 0; k < kThresholds; ++k) {
+        o << ".meas tran m_x" << k << "f when " << out << "=" << sp(levels[k]) << td << " " << dirn << "=1\n";
+        o << ".meas tran m_x" << k << "l when " << out << "=" << sp(levels[k]) << td << " " << dirn << "=LAST\n";
     }
+    o << ".meas tran m_e integ i(Vs) from=" << sp(tl) << " to=" << sp(te) << "\n";
+    o << ".meas tran m_c integ i(V_" << lower(e.related) << ") from=" << sp(tl) << " to=" << sp(te) << "\n";
+    o << level_measures(ctx, tl, te);
     // The run goes a little past the window end so that `find ... at=` the end is inside it.
     o << ".tran " << sp(kStepS) << " " << sp(te + kTailS) << " 0 " << sp(kStepS) << "\n.end\n";
     d.text = o.str();
     return d;
 }
 
-// Pin-capacitance edges that are no arc edge, kCapEdgesPerDeck to a deck: one instance per
-// (cap edge, slew index) point, each measuring the charge
-// into the pin and the supply energy. An edge that switches no output runs at every table slew
-// (its energy may be the pin's internal power at any of them); one that switches an output only
-// at the capacitance slew. Outputs carry the fixed other-output load, except that an output the
-// edge switches carries the capacitance load, as an arc deck would have it at capacitance_at.
-Deck cap_deck(const Context& ctx, const std::vector<int>& caps, const std::string& dir) {
+// One point of a pin-capacitance edge that is no arc edge, measuring the charge into the pin and
+// the supply energy. An edge that switches no output runs at every table slew (its energy may be
+// the pin's internal power at any of them); one that switches an output only at the capacitance
+// slew. Outputs carry the fixed other-output load, except that an output the edge switches
+// carries the capacitance load, as an arc deck would have it at capacitance_at.
+Deck cap_deck(const Context& ctx, int ci, int si, const std::string& dir) {
     const Job& j = *ctx.job;
     const Cell& c = j.cell;
     const double vdd = ctx.corner->vdd;
+    const CapEdge& e = c.cap_edges.at(ci);
+    const double slew = j.slews_ns.at(si);
+    const double tl = t_last(ctx, e.steps), te = t_end(ctx, e.steps, slew);
     Deck d;
     d.kind = DeckKind::Cap;
     d.dir = dir;
-    for (int ci : caps)
-        for (size_t i = 0; i < j.slews_ns.size(); ++i)
-            if (c.cap_edges.at(ci).switches.empty() || static_cast<int>(i) == c.cap_slew_index)
-                d.points.push_back({ci, static_cast<int>(i)});
+    d.cap = ci;
+    d.slew = si;
     const std::string what = "pin capacitance and input energy";
-    std::string which;
-    for (int ci : caps) which += (which.empty() ? "" : ", ") + std::to_string(ci);
-    d.title = ctx.corner->name + " " + c.name + " " + what + ", cap edges " + which + " (" +
-              std::to_string(d.points.size()) + " instances)";
+    d.title = ctx.corner->name + " " + c.name + " " + what + ", cap edge " + std::to_string(ci) + " at slew " +
+              std::to_string(si);
     std::ostringstream o;
     o << header(ctx, what);
-    double tend = 0;
-    const auto& points = d.points;
-    for (size_t k = 0; k < points.size(); ++k) {
-        const CapEdge& e = c.cap_edges.at(points[k].first);
-        const size_t i = static_cast<size_t>(points[k].second);
-        const double tl = t_last(ctx, e.steps), te = t_end(ctx, e.steps);
-        const int K = static_cast<int>(k);
-        tend = std::max(tend, te);
-        o << "* " << e.where << ": " << e.pin << (e.rises ? " rise" : " fall") << ", switches "
-          << (e.switches.empty() ? "no output" : e.switches) << "; slew " << j.slews_ns[i] << " ns; measured edge at "
-          << sp(tl) << " s; window to " << sp(te) << " s\n";
-        o << "Vs" << K << " s" << K << " 0 " << sp(vdd) << "\n";
-        o << input_sources(ctx, K, e.steps, j.slews_ns[i]);
-        o << instance(ctx, K, [&](const std::string& p) { return node(ctx, K, p); });
-        for (const auto& out : c.outputs)
-            o << "Cl" << K << "_" << lower(out) << " " << node(ctx, K, out) << " 0 "
-              << sp((out == e.switches ? j.loads_pf.at(c.cap_load_index) : other_load_pf(j)) * 1e-12) << "\n";
-        o << ".meas tran c" << K << " integ i(V" << K << "_" << lower(e.pin) << ") from=" << sp(tl) << " to=" << sp(te)
-          << "\n";
-        o << ".meas tran e" << K << " integ i(Vs" << K << ") from=" << sp(tl) << " to=" << sp(te) << "\n";
-        for (size_t oi = 0; oi < c.outputs.size(); ++oi) {
-            const std::string ov = "v(" + node(ctx, K, c.outputs[oi]) + ")";
-            o << ".meas tran qa" << oi << "_" << K << " find " << ov << " at=" << sp(tl) << "\n";
-            o << ".meas tran qb" << oi << "_" << K << " find " << ov << " at=" << sp(te) << "\n";
-        }
-    }
-    // The run goes a little past the last window's end so that `find ... at=` the end is inside it.
-    o << ".tran " << sp(kStepS) << " " << sp(tend + kTailS) << " 0 " << sp(kStepS) << "\n.end\n";
+    o << "* " << e.where << ": " << e.pin << (e.rises ? " rise" : " fall") << ", switches "
+      << (e.switches.empty() ? "no output" : e.switches) << "; slew " << slew << " ns; measured edge at " << sp(tl)
+      << " s; window to " << sp(te) << " s\n";
+    o << "Vs s 0 " << sp(vdd) << "\n";
+    o << input_sources(ctx, e.steps, slew);
+    o << instance(ctx, "0", [&](const std::string& p) { return node(ctx, p); });
+    for (const auto& out : c.outputs)
+        o << "Cl_" << lower(out) << " " << node(ctx, out) << " 0 "
+          << sp((out == e.switches ? j.loads_pf.at(c.cap_load_index) : other_load_pf(j)) * 1e-12) << "\n";
+    o << ".meas tran m_c integ i(V_" << lower(e.pin) << ") from=" << sp(tl) << " to=" << sp(te) << "\n";
+    o << ".meas tran m_e integ i(Vs) from=" << sp(tl) << " to=" << sp(te) << "\n";
+    o << level_measures(ctx, tl, te);
+    // The run goes a little past the window end so that `find ... at=` the end is inside it.
+    o << ".tran " << sp(kStepS) << " " << sp(te + kTailS) << " 0 " << sp(kStepS) << "\n.end\n";
     d.text = o.str();
     return d;
 }
+
+namespace {
 
 // Sources of a leakage instance: every pg pin and every input has its own, so the currents into
 // all pins can be summed (KCL) and weighed by their voltage (power).
@@ -289,7 +288,7 @@ Deck leak_setup_deck(const Context& ctx, const std::string& dir) {
             }
             o << ")\n";
         }
-        o << instance(ctx, K, [&](const std::string& p) { return leak_node(K, p); });
+        o << instance(ctx, std::to_string(K), [&](const std::string& p) { return leak_node(K, p); });
     }
     o << ".control\nset wr_vecnames\nset wr_singlescale\ntran " << sp(t_end / 20) << " " << sp(t_end)
       << "\nwrdata " << kSetupFile << " all\n.endc\n.end\n";
@@ -351,7 +350,7 @@ Deck leak_deck(const Context& ctx, int set, const std::string& dir,
         o << "\n";
         auto src = leak_sources(ctx, K);
         for (const auto& s : src) o << s.name << " " << leak_node(K, s.pin) << " 0 " << sp(s.volts) << "\n";
-        o << instance(ctx, K, [&](const std::string& p) { return leak_node(K, p); });
+        o << instance(ctx, std::to_string(K), [&](const std::string& p) { return leak_node(K, p); });
         // Every node of the instance, outputs included, starts at the set-up transient's end.
         for (const auto& ns : nodesets.at(k)) o << ".nodeset v(" << ns.first << ")=" << sp(ns.second) << "\n";
         for (size_t i = 0; i < src.size(); ++i)  // li: current into the pin
@@ -395,23 +394,29 @@ std::vector<const Edge*> siblings(const Cell& c, const Edge& e) {
 }  // namespace
 
 std::vector<Deck> plan_decks(const Context& ctx, const std::string& base) {
-    const Cell& c = ctx.job->cell;
+    const Job& j = *ctx.job;
+    const Cell& c = j.cell;
     std::vector<Deck> decks;
+    // The set-up transient first: the leakage solves wait for it.
+    decks.push_back(leak_setup_deck(ctx, base + "/leakage_setup"));
     for (size_t a = 0; a < c.arcs.size(); ++a)
         for (size_t e = 0; e < c.arcs[a].edges.size(); ++e) {
             const Edge& ed = c.arcs[a].edges[e];
-            decks.push_back(edge_deck(ctx, static_cast<int>(a), static_cast<int>(e),
-                                      base + "/" + ed.related + "_" + ed.output + (ed.output_rises ? "_rise" : "_fall")));
+            const std::string dir = base + "/" + ed.related + "_" + ed.output + (ed.output_rises ? "_rise" : "_fall");
+            for (size_t i = 0; i < j.slews_ns.size(); ++i)
+                for (size_t l = 0; l < j.loads_pf.size(); ++l)
+                    decks.push_back(edge_deck(ctx, static_cast<int>(a), static_cast<int>(e), static_cast<int>(i),
+                                              static_cast<int>(l),
+                                              dir + "/s" + std::to_string(i) + "_l" + std::to_string(l)));
         }
-    std::vector<int> caps;
-    for (size_t i = 0; i < c.cap_edges.size(); ++i)
-        if (!arc_edge_of(c, c.cap_edges[i])) caps.push_back(static_cast<int>(i));  // else the arc edge's deck
-    for (size_t a = 0; a < caps.size(); a += kCapEdgesPerDeck) {
-        std::vector<int> part(caps.begin() + a, caps.begin() + std::min(caps.size(), a + kCapEdgesPerDeck));
-        decks.push_back(cap_deck(ctx, part, base + "/caps_" + std::to_string(a / kCapEdgesPerDeck)));
+    for (size_t i = 0; i < c.cap_edges.size(); ++i) {
+        const CapEdge& ce = c.cap_edges[i];
+        if (arc_edge_of(c, ce)) continue;  // the arc edge's deck holds its charge
+        for (size_t si = 0; si < j.slews_ns.size(); ++si)
+            if (ce.switches.empty() || static_cast<int>(si) == c.cap_slew_index)
+                decks.push_back(cap_deck(ctx, static_cast<int>(i), static_cast<int>(si),
+                                         base + "/caps/e" + std::to_string(i) + "_s" + std::to_string(si)));
     }
-    // The set-up transient first: the leakage solves wait for it.
-    decks.insert(decks.begin(), leak_setup_deck(ctx, base + "/leakage_setup"));
     return decks;
 }
 
@@ -459,71 +464,88 @@ void parse_deck(const Context& ctx, const Deck& d, CellResult& res) {
 
     if (d.kind == DeckKind::Cap) {
         auto rail = [&](double v) { return std::fabs(v) <= 0.02 * vdd || std::fabs(v - vdd) <= 0.02 * vdd; };
-        const auto& points = d.points;
-        for (size_t k = 0; k < points.size(); ++k) {
-            const int ci = points[k].first;
-            const CapEdge& e = c.cap_edges.at(ci);
-            const std::string K = std::to_string(k), at = "slew index " + std::to_string(points[k].second);
-            for (size_t oi = 0; oi < c.outputs.size(); ++oi) {
-                double qa = get("qa" + std::to_string(oi) + "_" + K), qb = get("qb" + std::to_string(oi) + "_" + K);
-                const bool moved = std::fabs(qb - qa) > 0.02 * vdd;
-                if (e.switches.empty() && (!rail(qa) || moved))
-                    fail(where(e.where) + "output " + c.outputs[oi] + " should stay at a rail across this edge (" +
-                         sp(qa) + " V before, " + sp(qb) + " V after, " + at + "; deck " + d.dir + "/deck.sp)");
-                if (!e.switches.empty() && (!rail(qa) || !rail(qb) || (c.outputs[oi] == e.switches && !moved)))
-                    fail(where(e.where) + "output " + c.outputs[oi] + " should " +
-                         (c.outputs[oi] == e.switches ? "go from one rail to the other" : "be at a rail") +
-                         " across this edge (" + sp(qa) + " V before, " + sp(qb) + " V after, " + at + "; deck " +
-                         d.dir + "/deck.sp)");
-            }
-            const int si = points[k].second;
-            if (e.switches.empty()) {
-                auto& en = res.edge_energy_pj[ci];
-                en.resize(j.slews_ns.size(), std::nan(""));  // a slew left out stays NaN
-                en[si] = -get("e" + K) * vdd * 1e12;  // supply, pJ
-            }
-            if (si == c.cap_slew_index) {
-                double sign = e.rises ? -1.0 : 1.0;  // the source current is negative while it charges the pin
-                res.edge_cap_pf[ci] = sign * get("c" + K) / vdd * 1e12;
-            }
+        const int ci = d.cap, si = d.slew;
+        const CapEdge& e = c.cap_edges.at(ci);
+        const std::string at = "slew index " + std::to_string(si);
+        for (size_t oi = 0; oi < c.outputs.size(); ++oi) {
+            double qa = get("m_qa" + std::to_string(oi)), qb = get("m_qb" + std::to_string(oi));
+            const bool moved = std::fabs(qb - qa) > 0.02 * vdd;
+            if (e.switches.empty() && (!rail(qa) || moved))
+                fail(where(e.where) + "output " + c.outputs[oi] + " should stay at a rail across this edge (" + sp(qa) +
+                     " V before, " + sp(qb) + " V after, " + at + "; deck " + d.dir + "/deck.sp)");
+            if (!e.switches.empty() && (!rail(qa) || !rail(qb) || (c.outputs[oi] == e.switches && !moved)))
+                fail(where(e.where) + "output " + c.outputs[oi] + " should " +
+                     (c.outputs[oi] == e.switches ? "go from one rail to the other" : "be at a rail") +
+                     " across this edge (" + sp(qa) + " V before, " + sp(qb) + " V after, " + at + "; deck " + d.dir +
+                     "/deck.sp)");
+        }
+        if (e.switches.empty()) {
+            auto& en = res.edge_energy_pj[ci];
+            en.resize(j.slews_ns.size(), std::nan(""));  // a slew left out stays NaN
+            en[si] = -get("m_e") * vdd * 1e12;              // supply, pJ
+        }
+        if (si == c.cap_slew_index) {
+            double sign = e.rises ? -1.0 : 1.0;  // the source current is negative while it charges the pin
+            res.edge_cap_pf[ci] = sign * get("m_c") / vdd * 1e12;
         }
         return;
     }
     const Edge& e = c.arcs.at(d.arc).edges.at(d.edge);
     const size_t ns = j.slews_ns.size(), nl = j.loads_pf.size();
-    EdgeResult r;
-    r.delay_ns.assign(ns, std::vector<double>(nl));
-    r.transition_ns = r.energy_pj = r.pin_cap_pf = r.delay_ns;
+    const size_t i = static_cast<size_t>(d.slew), l = static_cast<size_t>(d.load);
+    auto found = res.edges.find(edge_key(e.related, e.output, e.output_rises));
+    if (found == res.edges.end()) {
+        EdgeResult r;
+        r.delay_ns.assign(ns, std::vector<double>(nl, std::nan("")));
+        r.transition_ns = r.energy_pj = r.pin_cap_pf = r.delay_ns;
+        r.cross.assign(ns, std::vector<Crossings>(nl));
+        found = res.edges.emplace(edge_key(e.related, e.output, e.output_rises), r).first;
+    }
+    EdgeResult& r = found->second;
     const double v0 = e.output_rises ? 0 : vdd, v1 = e.output_rises ? vdd : 0;
     const double rel_sign = e.related_rises ? -1.0 : 1.0;
     const auto sib = siblings(c, e);
     size_t out_index = 0;
     while (c.outputs[out_index] != e.output) ++out_index;
-    for (size_t i = 0; i < ns; ++i) {
-        for (size_t l = 0; l < nl; ++l) {
-            const std::string pt = " at point " + std::to_string(i) + "," + std::to_string(l);
-            double qa = get(fmt_name("qa" + std::to_string(out_index) + "_", i, l));
-            double qb = get(fmt_name("qb" + std::to_string(out_index) + "_", i, l));
-            if (std::fabs(qa - v0) > 0.02 * vdd)
-                fail(where(e.where) + "output not at its start level before the measured edge (" + sp(qa) + " V" + pt +
-                     "); check the steps or raise cell.prep_ns (characterization.prep_ns) (deck " + d.dir + "/deck.sp)");
-            if (std::fabs(qb - v1) > 0.02 * vdd)
-                fail(where(e.where) + "output not settled at the window end (" + sp(qb) + " V" + pt +
-                     "); raise cell.settle_ns (characterization.settle_ns of the cell's definition) (deck " + d.dir +
-                     "/deck.sp)");
-            r.delay_ns[i][l] = get(fmt_name("d", i, l)) * 1e9;
-            r.transition_ns[i][l] = get(fmt_name("t", i, l)) * 1e9;
-            // Internal energy: supply energy over the window, minus C*V^2 for every output that
-            // rises in this event (the charge of its load: switching power, counted by the power
-            // tool), shared equally by the outputs the event switches (each has its own group).
-            double e_pj = -get(fmt_name("e", i, l)) * vdd * 1e12;
-            for (const Edge* s : sib)
-                if (s->output_rises) e_pj -= (s->output == e.output ? j.loads_pf[l] : other_load_pf(j)) * vdd * vdd;
-            r.energy_pj[i][l] = e_pj / static_cast<double>(sib.size());
-            r.pin_cap_pf[i][l] = rel_sign * get(fmt_name("c", i, l)) / vdd * 1e12;
-        }
+    const std::string pt = " at point " + std::to_string(i) + "," + std::to_string(l);
+    double qa = get("m_qa" + std::to_string(out_index)), qb = get("m_qb" + std::to_string(out_index));
+    if (std::fabs(qa - v0) > 0.02 * vdd)
+        fail(where(e.where) + "output not at its start level before the measured edge (" + sp(qa) + " V" + pt +
+             "); check the steps or raise cell.prep_ns (characterization.prep_ns) (deck " + d.dir + "/deck.sp)");
+    if (std::fabs(qb - v1) > 0.02 * vdd)
+        fail(where(e.where) + "output not settled at the window end (" + sp(qb) + " V" + pt +
+             "); raise cell.settle_ns (characterization.settle_ns of the cell's definition) (deck " + d.dir +
+             "/deck.sp)");
+    r.delay_ns[i][l] = get("m_d") * 1e9;
+    r.transition_ns[i][l] = get("m_t") * 1e9;
+    Crossings& x = r.cross[i][l];
+    for (int k = 0; k < kThresholds; ++k) {
+        x.first[k] = get("m_x" + std::to_string(k) + "f");
+        x.last[k] = get("m_x" + std::to_string(k) + "l");
     }
-    res.edges[edge_key(e.related, e.output, e.output_rises)] = r;
+    x.first_delay_ns = get("m_d1") * 1e9;
+    // Internal energy: supply energy over the window, minus C*V^2 for every output that rises in
+    // this event (the charge of its load: switching power, counted by the power tool), shared
+    // equally by the outputs the event switches (each has its own group).
+    double e_pj = -get("m_e") * vdd * 1e12;
+    for (const Edge* s : sib)
+        if (s->output_rises) e_pj -= (s->output == e.output ? j.loads_pf[l] : other_load_pf(j)) * vdd * vdd;
+    r.energy_pj[i][l] = e_pj / static_cast<double>(sib.size());
+    r.pin_cap_pf[i][l] = rel_sign * get("m_c") / vdd * 1e12;
+}
+
+void check_complete(const Context& ctx, const CellResult& res) {
+    const Job& j = *ctx.job;
+    const Cell& c = j.cell;
+    for (const auto& a : c.arcs)
+        for (const auto& e : a.edges) {
+            auto it = res.edges.find(edge_key(e.related, e.output, e.output_rises));
+            for (size_t i = 0; i < j.slews_ns.size(); ++i)
+                for (size_t l = 0; l < j.loads_pf.size(); ++l)
+                    if (it == res.edges.end() || std::isnan(it->second.delay_ns[i][l]))
+                        fail(j.path + ": " + e.where + ": no deck measured point " + std::to_string(i) + "," +
+                             std::to_string(l));
+        }
 }
 
 const Edge* arc_edge_of(const Cell& c, const CapEdge& ce) {
@@ -586,6 +608,10 @@ void pick_input_energy(const Context& ctx, CellResult& res) {
     }
 }
 
+double leak_written_nw(const Job& job, double power_nw) {
+    return std::max(power_nw, job.leakage_resolution_nw);
+}
+
 void check_leakage(const Job& j, const Corner& corner, const LeakSolve (&leak)[2], const std::string (&deck)[2],
                    const LeakLimits& lim) {
     const Cell& c = j.cell;
@@ -596,6 +622,10 @@ void check_leakage(const Job& j, const Corner& corner, const LeakSolve (&leak)[2
                  " solve (deck " + deck[s] + ") has " + std::to_string(leak[s].power_nw.size()));
         for (size_t k = 0; k < c.leaks.size(); ++k) {
             double limit = lim.kcl_rel * leak[s].through_a[k] + lim.kcl_abs_a;
+            if (!(leak[s].power_nw[k] >= -j.leakage_resolution_nw))  // NaN fails too
+                fail(j.path + ": " + c.leaks[k].where + ": the leakage solve of " + corner.name + " gives " +
+                     sp(leak[s].power_nw[k]) + " nW: a cell cannot deliver power in a DC state (resolution " +
+                     sp(j.leakage_resolution_nw) + " nW; deck " + deck[s] + ")");
             if (std::fabs(leak[s].kcl_a[k]) > limit)
                 fail(j.path + ": " + c.leaks[k].where + ": KCL fails at the leakage solution of " + corner.name +
                      ": sum of the currents into the pins " + sp(leak[s].kcl_a[k]) + " A > limit " + sp(limit) +

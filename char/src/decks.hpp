@@ -1,8 +1,10 @@
-// ngspice decks for one (cell, corner): one transient deck per arc edge (every slew x load
-// point as its own instance, so the ~5 s model load is paid once per 49 points), decks of two
-// pin-capacitance edges that are no arc edge (those that switch no output at every slew, for the
-// input pin's energy), and one operating-point deck per leakage tolerance set. Each deck lives
-// in its own run folder.
+// ngspice decks for one (cell, corner): one transient deck per table point of every arc edge and
+// per point of every pin-capacitance edge that is no arc edge (those that switch no output at
+// every slew, for the input pin's energy), the leakage set-up transient and one operating-point
+// deck per leakage tolerance set. Each deck holds one instance of the cell and lives in its own
+// run folder. The decks load the row-device library (scripts/sim/models.py) in a few hundredths
+// of a second; one instance per run is faster than many in one transient, where every instance
+// takes every other's time steps.
 #pragma once
 #include <map>
 #include <string>
@@ -14,10 +16,24 @@ namespace yc {
 
 using Table = std::vector<std::vector<double>>;  // [slew index][load index]
 
+// The output's crossings of the three thresholds (lower slew, delay, upper slew: kThresholds)
+// in the edge's direction after the measured input edge: the first and the last, in s. An output
+// that crosses a threshold once has first == last; one that glitches (crosses, comes back and
+// crosses again) does not.
+constexpr int kThresholds = 3;
+struct Crossings {
+    double first[kThresholds], last[kThresholds];
+    double first_delay_ns;  // the delay to the first crossing of the delay threshold
+};
+// Delay and transition are taken at the output's last crossings: the edge after which it stays.
 struct EdgeResult {
     Table delay_ns, transition_ns, energy_pj;  // energy: internal (see parse_deck)
     Table pin_cap_pf;                          // charge into the related pin / vdd
+    std::vector<std::vector<Crossings>> cross;  // [slew index][load index]
 };
+// Points at which a threshold is crossed more than once (tolerance kCrossTolS between first and last).
+extern const double kCrossTolS;
+bool glitches(const Crossings& x);
 
 struct LeakSolve {
     std::vector<double> power_nw;       // per leakage state: sum over every source of V x I delivered
@@ -48,7 +64,7 @@ struct Context {
     const Corner* corner;
     std::string netlist;                // absolute path of the netlist under test
     std::vector<std::string> net_pins;  // its subckt pin order
-    std::string pdk_root;
+    std::string models;                 // the device library: `.lib models <corner model>`
 };
 
 // The two tolerance sets of the leakage solve (both at gmin 1e-15); index 0 and 1.
@@ -72,13 +88,14 @@ struct Deck {
     std::string title;  // for progress lines and errors
     std::string text;   // the deck
     int arc = -1, edge = -1;  // Edge: indices into Cell::arcs / Arc::edges
-    std::vector<std::pair<int, int>> points;  // Cap: (index into Cell::cap_edges, slew index) per instance
+    int slew = -1, load = -1;  // Edge: the table point; Cap: the slew index
+    int cap = -1;              // Cap: index into Cell::cap_edges
     int set = -1;             // Leak: tolerance set
 };
 
-// The decks of one (cell, corner) that need nothing else: arc edges, capacitance edges (at the
-// capacitance slew; those that switch no output at every slew) and the leakage set-up transient
-// (first). Run folders under base.
+// The decks of one (cell, corner) that need nothing else: every table point of every arc edge,
+// capacitance edges (at the capacitance slew; those that switch no output at every slew) and the
+// leakage set-up transient (first). Run folders under base.
 std::vector<Deck> plan_decks(const Context& ctx, const std::string& base);
 
 // Node values at the end of the set-up transient, per leakage state: (node, volts) for every
@@ -97,6 +114,10 @@ void parse_deck(const Context& ctx, const Deck& d, CellResult& res);
 // the pin charge), or null.
 const Edge* arc_edge_of(const Cell& c, const CapEdge& ce);
 
+// After the decks of plan_decks are parsed: fails naming the first edge and point that no deck
+// measured.
+void check_complete(const Context& ctx, const CellResult& res);
+
 // After the decks of plan_decks are parsed: the charge of cap edges that are arc edges, then per
 // pin and direction the largest capacitance and the edge that gives it (cap_pf, cap_worst).
 void pick_worst_caps(const Context& ctx, CellResult& res);
@@ -107,8 +128,12 @@ void pick_worst_caps(const Context& ctx, CellResult& res);
 // the output's internal power.
 void pick_input_energy(const Context& ctx, CellResult& res);
 
-// The leakage checks (KCL at each solution; the two solves agree). Fails naming the job key of
-// the state and the deck(s) (deck[set]).
+// A state's leakage figure as written: below the job's leakage_resolution_nw in size it is that
+// resolution (an upper bound: a cell draws power in a DC state, it never delivers it).
+double leak_written_nw(const Job& job, double power_nw);
+
+// The leakage checks (KCL at each solution; the two solves agree; no state delivers power beyond
+// the resolution). Fails naming the job key of the state and the deck(s) (deck[set]).
 void check_leakage(const Job& job, const Corner& corner, const LeakSolve (&leak)[2], const std::string (&deck)[2],
                    const LeakLimits& limits);
 

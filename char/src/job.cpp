@@ -343,6 +343,7 @@ Job read_job(const std::string& path) {
     job.slew_lower_pct = top.key("slew_lower_pct").positive();
     job.slew_upper_pct = top.key("slew_upper_pct").positive();
     job.delay_pct = top.key("delay_pct").positive();
+    job.leakage_resolution_nw = top.key("leakage_resolution_nw").positive();
     if (job.slew_upper_pct <= job.slew_lower_pct || job.slew_upper_pct >= 100)
         top.key("slew_upper_pct").bad("must lie between slew_lower_pct and 100");
     if (job.delay_pct >= 100) top.key("delay_pct").bad("must be below 100");

@@ -11,7 +11,7 @@ namespace yc {
 
 struct Corner {
     std::string name;   // e.g. tt_025C_1v80
-    std::string model;  // section of combined/sky130.lib.spice: tt, ss, ...
+    std::string model;  // model section (of the kit's combined library and of `make models`): tt, ss, ...
     double temp_c = 0;
     double vdd = 0;
 };
@@ -88,6 +88,8 @@ struct Job {
     double row_height_um = 0, max_transition_ns = 0;
     std::vector<double> slews_ns, loads_pf;
     double slew_lower_pct = 0, slew_upper_pct = 0, delay_pct = 0;
+    // The least leakage the two solves resolve (nW): a state's figure below it is written as it.
+    double leakage_resolution_nw = 0;
     std::map<std::string, Corner> corners;
     Cell cell;
     std::string library_wide;  // the job minus "cell", serialized: equal for every cell of a library

@@ -59,7 +59,16 @@ std::string cell_fragment(const Job& job, const Corner& corner, const CellSize& 
     o << "        /* netlist: " << netlist << " */\n";
     o << I << "area : " << fx(size.width_um * job.row_height_um) << ";\n";
     // Leakage: the tight-tolerance solve (the default-tolerance one agrees within the stated limit).
-    const std::vector<double>& leak = r.leak[1].power_nw;
+    // Each state's figure as written (leak_written_nw): below the solves' resolution, the resolution.
+    std::vector<double> leak;
+    bool floored = false;
+    for (double p : r.leak[1].power_nw) {
+        leak.push_back(leak_written_nw(job, p));
+        floored = floored || leak.back() != p;
+    }
+    if (floored)
+        o << I << "/* leakage: a state below " << fx(job.leakage_resolution_nw)
+          << " nW (what the two DC solves resolve) is written as that bound */\n";
     o << I << "cell_leakage_power : " << fx(std::accumulate(leak.begin(), leak.end(), 0.0) / leak.size()) << ";\n";
     for (size_t k = 0; k < c.leaks.size(); ++k) {
         if (c.leaks[k].when.empty()) continue;  // a cell with one state: cell_leakage_power says it all

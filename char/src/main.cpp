@@ -2,8 +2,8 @@
 // cell group (a fragment); `yokechar merge` writes a corner's library from the fragments.
 //
 //   yokechar --job build/cells/X/char.json --corner NAME --netlist X.pex.spice --layout X.mag
-//            --work build/char/NAME/X --out build/char/NAME/X.lib [--threads N]
-//            [--pdk-root DIR] [--ngspice BIN]
+//            --models build/models/sky130_rows.lib.spice --work build/char/NAME/X
+//            --out build/char/NAME/X.lib [--threads N] [--ngspice BIN]
 //   yokechar merge --corner NAME --out build/lib/LIB.lib --job J1 --fragment F1 [--job J2 --fragment F2 ...]
 //   yokechar check-leakage --job J --corner NAME --leakage RUN/leakage.json [limits]
 //
@@ -34,7 +34,7 @@ namespace {
 
 const char* kUsage =
     "usage: yokechar --job CHAR.json --corner NAME --netlist NETLIST --layout FILE.mag|FILE.lef\n"
-    "                --out FRAGMENT.lib [--work DIR] [--threads N] [--pdk-root DIR] [--ngspice BIN]\n"
+    "                --models MODELS.lib.spice --out FRAGMENT.lib [--work DIR] [--threads N] [--ngspice BIN]\n"
     "       yokechar merge --corner NAME --out LIBRARY.lib --job J --fragment F [--job J --fragment F ...]\n"
     "       yokechar check-leakage --job J --corner NAME --leakage RUN/leakage.json [--agree-rel X]\n"
     "                [--agree-abs-nw X] [--kcl-rel X] [--kcl-abs-a X]\n";
@@ -43,14 +43,13 @@ struct Args {
     bool merge = false, check = false;
     std::string leakage;
     LeakLimits limits = kLeakLimits;
-    std::string corner, netlist, layout, out, work = "build/char", pdk_root, ngspice = "ngspice";
+    std::string corner, netlist, layout, out, work = "build/char", models, ngspice = "ngspice";
     std::vector<std::string> jobs, fragments;
     int threads = 1;
 };
 
 Args parse_args(int argc, char** argv) {
     Args a;
-    if (const char* p = std::getenv("PDK_ROOT")) a.pdk_root = p;
     int i = 1;
     if (argc > 1 && std::string(argv[1]) == "merge") {
         a.merge = true;
@@ -79,7 +78,7 @@ Args parse_args(int argc, char** argv) {
         else if (o == "--layout") a.layout = v;
         else if (o == "--out") a.out = v;
         else if (o == "--work") a.work = v;
-        else if (o == "--pdk-root") a.pdk_root = v;
+        else if (o == "--models") a.models = v;
         else if (o == "--ngspice") a.ngspice = v;
         else if (o == "--leakage") a.leakage = v;
         else if (o == "--agree-rel") a.limits.agree_rel = number(o, v);
@@ -104,12 +103,46 @@ Args parse_args(int argc, char** argv) {
     } else {
         if (a.jobs.size() != 1) fail("give one --job (one cell per run)");
         if (a.netlist.empty() || a.layout.empty()) fail(std::string("need --netlist and --layout\n") + kUsage);
-        if (a.pdk_root.empty()) fail("no PDK root: set PDK_ROOT or pass --pdk-root");
+        if (a.models.empty()) fail(std::string("need --models (the device library of `make models`)\n") + kUsage);
     }
     return a;
 }
 
 std::string absolute(const std::string& p) { return fs::absolute(p).lexically_normal().string(); }
+
+// Every table point of every arc edge: the output's first and last crossing of each threshold
+// (ns after the related input's delay-threshold crossing is not known here: times are absolute,
+// s) and the delays to the first and last crossing of the delay threshold. `glitch` marks a point
+// where a threshold is crossed more than once (the Liberty holds the last crossing).
+nlohmann::json crossings_json(const Job& job, const Corner& corner, const CellResult& res) {
+    const Cell& c = job.cell;
+    nlohmann::json xj;
+    xj["cell"] = c.name;
+    xj["corner"] = corner.name;
+    xj["thresholds_pct"] = {job.slew_lower_pct, job.delay_pct, job.slew_upper_pct};
+    xj["tolerance_s"] = kCrossTolS;
+    xj["edges"] = nlohmann::json::array();
+    for (const auto& a : c.arcs)
+        for (const auto& e : a.edges) {
+            const EdgeResult& r = res.edges.at(edge_key(e.related, e.output, e.output_rises));
+            nlohmann::json je = {{"where", e.where}, {"related", e.related}, {"output", e.output},
+                                 {"output_rises", e.output_rises}, {"points", nlohmann::json::array()}};
+            int n = 0;
+            for (size_t i = 0; i < r.cross.size(); ++i)
+                for (size_t l = 0; l < r.cross[i].size(); ++l) {
+                    const Crossings& x = r.cross[i][l];
+                    const bool g = glitches(x);
+                    n += g;
+                    je["points"].push_back({{"slew", i}, {"load", l}, {"glitch", g},
+                                            {"first_s", std::vector<double>(x.first, x.first + kThresholds)},
+                                            {"last_s", std::vector<double>(x.last, x.last + kThresholds)},
+                                            {"first_delay_ns", x.first_delay_ns}, {"delay_ns", r.delay_ns[i][l]}});
+                }
+            je["glitch_points"] = n;
+            xj["edges"].push_back(je);
+        }
+    return xj;
+}
 
 nlohmann::json leakage_json(const Job& job, const Corner& corner, const LeakSolve (&leak)[2],
                             const std::string (&deck)[2]) {
@@ -117,6 +150,7 @@ nlohmann::json leakage_json(const Job& job, const Corner& corner, const LeakSolv
     nlohmann::json lj;
     lj["cell"] = c.name;
     lj["corner"] = corner.name;
+    lj["resolution_nw"] = job.leakage_resolution_nw;
     lj["limits"] = {{"agree_rel", kLeakLimits.agree_rel}, {"agree_abs_nw", kLeakLimits.agree_abs_nw},
                     {"kcl_rel", kLeakLimits.kcl_rel}, {"kcl_abs_a", kLeakLimits.kcl_abs_a}};
     for (int s = 0; s < 2; ++s) {
@@ -126,7 +160,9 @@ nlohmann::json leakage_json(const Job& job, const Corner& corner, const LeakSolv
         js["states"] = nlohmann::json::array();
         for (size_t k = 0; k < c.leaks.size(); ++k)
             js["states"].push_back({{"when", c.leaks[k].when}, {"values", c.leaks[k].values},
-                                    {"power_nw", leak[s].power_nw[k]}, {"supply_nw", leak[s].supply_nw[k]},
+                                    {"power_nw", leak[s].power_nw[k]},
+                                    {"written_nw", leak_written_nw(job, leak[s].power_nw[k])},
+                                    {"supply_nw", leak[s].supply_nw[k]},
                                     {"kcl_a", leak[s].kcl_a[k]}, {"through_a", leak[s].through_a[k]}});
     }
     return lj;
@@ -227,8 +263,8 @@ int characterize(const Args& a) {
     auto it = job.corners.find(a.corner);
     if (it == job.corners.end()) fail(job.path + ": corners: no corner '" + a.corner + "'");
     const Corner& corner = it->second;
-    std::string models = a.pdk_root + "/sky130A/libs.tech/combined/sky130.lib.spice";
-    if (!fs::exists(models)) fail(models + ": model library not found (check PDK_ROOT)");
+    const std::string models = absolute(a.models);
+    if (!fs::exists(models)) fail(a.models + ": device library not found (make models)");
 
     // Netlist pins against the job's ports, and the cell size, before any simulation.
     std::string netlist = absolute(a.netlist);
@@ -244,7 +280,7 @@ int characterize(const Args& a) {
         fail(a.layout + ": cell height " + sp(size.height_um) + " um differs from row_height_um " +
              sp(job.row_height_um) + " in " + job.path);
 
-    Context ctx{&job, &corner, netlist, pins, a.pdk_root};
+    Context ctx{&job, &corner, netlist, pins, models};
     std::string base = absolute(a.work);
     std::vector<Deck> decks = plan_decks(ctx, base);
     int threads = std::min<int>(a.threads, static_cast<int>(decks.size()));
@@ -259,6 +295,7 @@ int characterize(const Args& a) {
     check(decks, run_decks(decks, threads, a.ngspice));
     CellResult res;
     for (const auto& d : decks) parse_deck(ctx, d, res);
+    check_complete(ctx, res);
     pick_worst_caps(ctx, res);
     pick_input_energy(ctx, res);
     // The leakage solves start from the set-up transient's node values.
@@ -269,6 +306,7 @@ int characterize(const Args& a) {
     for (const auto& d : more) parse_deck(ctx, d, res);
     decks.insert(decks.end(), more.begin(), more.end());
     write_atomic(base + "/caps.json", caps_json(job, corner, res).dump(1) + "\n");
+    write_atomic(base + "/crossings.json", crossings_json(job, corner, res).dump(1) + "\n");
 
     // Leakage details next to the decks (both tolerance sets, KCL, supply-only power), then the
     // checks on them (`yokechar check-leakage` runs the same checks on this file).

@@ -925,7 +925,7 @@ def charjob(cell, spec, spec_path="spec/yokecells.yaml"):
         "max_transition_ns": spec["limits"]["max_transition_ns"],
         "slews_ns": ch["slew_index_ns"], "loads_pf": ch["load_index_pf"],
         "slew_lower_pct": ch["slew_lower_pct"], "slew_upper_pct": ch["slew_upper_pct"],
-        "delay_pct": ch["delay_pct"],
+        "delay_pct": ch["delay_pct"], "leakage_resolution_nw": ch["leakage_resolution_nw"],
         "corners": {n: {"name": n, "model": c["model"], "temp_c": c["temp_c"], "vdd": c["vdd"]}
                     for n, c in spec["corners"].items()},
         "cell": {**cell.to_json(), "arcs": cell.arcs(), "cap_edges": cell.cap_edges(),

@@ -248,14 +248,21 @@ def read_columns(path):
     return head, {name.lower(): [r[i] for r in data] for i, name in enumerate(head)}
 
 
-def crossing(t, y, level, after, rising):
-    """First time after `after` where y crosses level in the given direction (linear interp)."""
+def crossings(t, y, level, after, rising):
+    """Every time after `after` where y crosses level in the given direction (linear interp)."""
     j = bisect.bisect_left(t, after)
+    out = []
     for i in range(max(j, 1), len(t)):
         y0, y1 = y[i - 1], y[i]
         if (rising and y0 < level <= y1) or (not rising and y0 > level >= y1):
-            return t[i - 1] + (level - y0) * (t[i] - t[i - 1]) / (y1 - y0)
-    return None
+            out.append(t[i - 1] + (level - y0) * (t[i] - t[i - 1]) / (y1 - y0))
+    return out
+
+
+def crossing(t, y, level, after, rising, last=False):
+    """The first (or the last) time after `after` where y crosses level in the given direction."""
+    x = crossings(t, y, level, after, rising)
+    return (x[-1] if last else x[0]) if x else None
 
 
 def at(t, y, x):
@@ -367,14 +374,20 @@ def _measure(items, netlist, cdef, corner, th, workdir, model_lib):
             if it["kind"] == "edge":
                 o, rising = it["output"], it["output_rises"]
                 vq = col(f"v({x.out[o]})")
-                tq = crossing(t, vq, vdd * th.delay, t_edge, rising)
-                lo = crossing(t, vq, vdd * (th.lower if rising else th.upper), t_edge, rising)
-                hi = crossing(t, vq, vdd * (th.upper if rising else th.lower), t_edge, rising)
-                if None in (tin, tq, lo, hi):
+                # Delay and transition at the output's last crossings (the edge after which it
+                # stays); an output that crosses a threshold more than once in its direction has
+                # glitched: how many times each threshold is crossed is kept.
+                levels = {"lower": th.lower, "delay": th.delay, "upper": th.upper}
+                xs = {k: crossings(t, vq, vdd * v, t_edge, rising) for k, v in levels.items()}
+                if tin is None or not all(xs.values()):
                     raise ngutil.SimError(f"{workdir}: {rel}->{o} {'rise' if rising else 'fall'} at slew "
                                           f"{it['slew']} load {it.get('load')}: {o} did not cross its thresholds")
-                res["delay"] = tq - tin
+                lo, hi = (xs["lower"][-1], xs["upper"][-1]) if rising else (xs["upper"][-1], xs["lower"][-1])
+                res["delay"] = xs["delay"][-1] - tin
+                res["first_delay"] = xs["delay"][0] - tin
                 res["transition"] = (hi - lo) / th.derate
+                res["crossings"] = {k: len(v) for k, v in xs.items()}
+                res["glitch"] = any(len(v) > 1 for v in xs.values())
             # VPWR energy of the event: V * integral(i) (A*ns = nC; V*nC = nJ; x1e3 -> pJ)
             isup = col(f"i({cur['supply']})")
             res["energy"] = -vdd * integral(t, isup, t_edge - 0.05, t_end) * 1e3

@@ -131,13 +131,15 @@ def corner_of(spec, name, spec_path):
 
 # ---------------------------------------------------------------- running decks
 
-def run_decks(args, cdef, corner, decks, tag):
-    """decks: lists of items, one deck each; at most args.jobs ngspice runs at once."""
+def run_decks(args, cdef, corner, groups, tag):
+    """groups: lists of items; every item is its own ngspice run (one instance of the cell: many
+    instances in one transient all take each other's time steps), at most args.jobs at once."""
     th = args.th
     wd = pathlib.Path(args.workdir)
+    items = [it for g in groups for it in g]
     with concurrent.futures.ThreadPoolExecutor(max(1, args.jobs)) as ex:
-        futs = [ex.submit(bench.measure, d, args.netlist, cdef, corner, th, wd / f"{tag}_{k}", args.model_lib,
-                          args.cache) for k, d in enumerate(decks) if d]
+        futs = [ex.submit(bench.measure, [it], args.netlist, cdef, corner, th, wd / f"{tag}_{k}", args.model_lib,
+                          args.cache) for k, it in enumerate(items)]
         for f in futs:
             f.result()
 

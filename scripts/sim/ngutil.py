@@ -9,7 +9,11 @@ import yaml
 
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 PDK = os.environ.get("PDK", "sky130A")
-MODEL_LIB = PDK_ROOT / PDK / "libs.tech" / "combined" / "sky130.lib.spice"
+REPO = pathlib.Path(__file__).resolve().parents[2]
+# The kit's full model library, and the project's copy of its row devices (scripts/sim/models.py,
+# `make models`), which every bench loads: the same models in a few hundredths of a second.
+KIT_MODEL_LIB = PDK_ROOT / PDK / "libs.tech" / "combined" / "sky130.lib.spice"
+MODEL_LIB = pathlib.Path(os.environ.get("YOKE_MODEL_LIB", REPO / "build" / "models" / "sky130_rows.lib.spice"))
 # the kit's standard cells (read by the benches for their input drivers, never copied)
 KIT_CELLS = PDK_ROOT / PDK / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 

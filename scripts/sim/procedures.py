@@ -627,17 +627,18 @@ def real_drivers(cell, netlist, p, ctx):
             e = it["edge"]
             vin, vout = cols[2 * n], cols[2 * n + 1]
 
-            def cross(y, frac, rising):
-                lvl = frac * vdd
+            def cross(y, frac, rising, last=False):
+                # the first crossing (the output's: the last, as the Liberty takes it)
+                lvl, hits = frac * vdd, []
                 for i in range(1, len(tns)):
                     if tns[i] < it["t_edge"]:
                         continue
                     if (rising and y[i - 1] < lvl <= y[i]) or (not rising and y[i - 1] > lvl >= y[i]):
-                        return tns[i - 1] + (lvl - y[i - 1]) * (tns[i] - tns[i - 1]) / (y[i] - y[i - 1])
-                return None
+                        hits.append(tns[i - 1] + (lvl - y[i - 1]) * (tns[i] - tns[i - 1]) / (y[i] - y[i - 1]))
+                return (hits[-1] if last else hits[0]) if hits else None
             rin, rout = e["related_rises"], e["output_rises"]
             a, b = cross(vin, lo_pct if rin else hi_pct, rin), cross(vin, hi_pct if rin else lo_pct, rin)
-            tin, tq = cross(vin, mid_pct, rin), cross(vout, mid_pct, rout)
+            tin, tq = cross(vin, mid_pct, rin), cross(vout, mid_pct, rout, last=True)
             what = f"{it['driver']} -> {e['related']} {'rise' if rin else 'fall'} -> {e['output']} " \
                    f"{'rise' if rout else 'fall'}"
             if None in (a, b, tin, tq):
