@@ -1,10 +1,49 @@
 # yokecells
 
-An add-on standard-cell library for SKY130 (sky130_fd_sc_hd rows: 2.72 um high, unithd sites,
-met1 rails, li1 pins) with the cells asynchronous designers need: Muller C-elements, SR latches,
-GDI cells, spare, tie, decap and antenna cells. Every cell is generated from its stick source by
-our own C++17 generator, signed off after extraction (Magic and KLayout DRC, netgen LVS),
-characterized with ngspice into Liberty, and proven in an OpenROAD-routed block.
+An add-on standard-cell library for SKY130 (sky130_fd_sc_hd rows:
+[2.72 um](spec/yokecells.yaml "row.height_um") high, unithd sites, met1 rails, li1 pins) for
+asynchronous designs. **Today it holds** a symmetric Muller C-element, a buffered GDI C-element
+with an input inverted by diffusion rewiring, a GDI F2 SR latch and a tie cell (the table below).
+**Release 1 (issue 1) is not complete**: its spare cell (one of the five central cells), drives 2
+and 4 of the C-elements, the dynamic GDI C-element, the 3-input C-elements, the GDI MUX, F1 and
+F2 cells, the F1 SR latch, the decap and antenna-diode cells, and the proof block's dual-rail XOR
+and planted faults are not built yet; [What the library holds today](#what-the-library-holds-today)
+lists them, and GAPS.md gives each one's reason. Every cell is generated from its stick source by
+our own C++17 generator, signed off after extraction (Magic and KLayout DRC, netgen LVS) and
+characterized with ngspice into Liberty; the proof block is a Muller pipeline of library cells
+routed with OpenROAD.
+
+## What the library holds today
+
+The cells of `cells/` (each with its LEF macro, Liberty cell at every corner, Verilog model and
+datasheet in `reports/`):
+
+| cell | what |
+|---|---|
+| `yokecells__c2_1` | symmetric Muller C-element, 2 inputs, drive 1 |
+| `yokecells__gc2b_1` | buffered GDI C-element, Q = C(!A_N, B), A_N inverted by diffusion rewiring, drive 1 |
+| `yokecells__gsrf2_1` | GDI F2 SR latch, active-high S and R, outputs Q and Q_N, drive 1 |
+| `yokecells__tie_1` | tie-high / tie-low cell (pins as the kit's conb_1) |
+
+Not yet built: items of release 1 (`spec/release.yaml`, from issue 1), each a row of GAPS.md
+with its reason; no release is cut while one is missing:
+
+- `yokecells__spare_1`: the spare cell, one C-element and one SR latch with tied-off inputs (a
+  central cell: nothing else of release 1 is started before it)
+- `yokecells__c2_2`, `yokecells__c2_4`: the symmetric C-element at drives 2 and 4
+- `yokecells__gc2b_2`, `yokecells__gc2b_4`: the buffered GDI C-element at drives 2 and 4
+- `yokecells__gc2d_1`, `yokecells__gc2d_2`, `yokecells__gc2d_4`: the dynamic GDI C-element
+  (retention at ss)
+- `yokecells__c3_1`, `yokecells__c3_2`, `yokecells__c3_4`: the 3-input C-element
+- `yokecells__gmux2_1`, `yokecells__gf1_1`, `yokecells__gf2_1`: the GDI MUX, F1 and F2 cells
+- `yokecells__gsrf1_1`: the GDI F1 SR latch
+- `decap`: decap cells
+- `antenna_diode`: an antenna-diode cell
+- `proof_block_xor`: the dual-rail XOR in the proof block
+- `proof_block_faults`: the proof block's planted faults
+
+`tests/test_release.py` keeps these lists, `spec/release.yaml`, `cells/` and GAPS.md in step: a
+cell added or removed, an item built or a row dropped fails it until all four agree.
 
 ## Set-up on a fresh machine
 
@@ -65,6 +104,26 @@ pick it up.
 - `flow/block/`: the proof block; `scripts/`: sign-off, simulation and report scripts.
 - `refcells/`: reference definitions of kit cells measured to compare against (never shipped);
   `spec/calibration.yaml`: the calibration cells and their bands.
-- `tests/`: the gates (see `docs/signoff.md`); `GAPS.md`: figures not yet met.
+- `spec/release.yaml`: what each release holds (issue 1): every cell by function and drive,
+  the proof block, its planted faults, and the views every cell has, each with the folder or
+  file that makes it built.
+- `tests/`: the gates (see `docs/signoff.md`).
+- `GAPS.md`: the one list of what is not met: the items of release 1 not yet built and the
+  figures not yet met, each with its reason.
+- `scripts/docs/`: `release.py` (the release against `cells/`, GAPS.md and this README) and
+  `figures.py` (every figure in this README and `docs/` against the file it comes from).
 - `reports/`: per-cell datasheets, `calibration.md` (our characterizer on kit cells against the
   kit's Liberty) and `ci-cost.md` (wall time per stage, cost of one more cell).
+
+## Figures in these docs
+
+A measured figure in this README or in `docs/` is written as a link to the committed file it
+comes from, with the entry in the link's title, e.g.
+`[0.00365 nW](../lib/yokecells__tt_025C_1v80.lib "cell(yokecells__c2_1)/cell_leakage_power")`;
+`tests/test_docs.py` reads every such entry with the project's readers and fails when the
+figure is not the source value rounded to the figure's digits. A number with a unit of time,
+power, energy, current, capacitance, voltage, resistance or a percentage anywhere else in the
+prose fails it too: a setting, limit or tool option is written as code (`2 ps`), a kit rule value
+with its rule name, and a figure no committed file holds (a run time, a one-off experiment) is not
+stated. After a new characterization `python3 scripts/docs/figures.py update` rewrites the
+figures from their sources (`scripts/docs/figures.py` describes the entry forms).

@@ -88,33 +88,41 @@ is written.
    - the **leakage set-up** transient (`leakage_setup`) and then two **leakage** solves
      (`leakage_default`, `leakage_tight`).
 4. An arc-edge deck holds one instance of the cell per table point (7 slews x 7 loads = 49
-   instances), each with its own supply source, input sources and load capacitors, so the ~5 s
-   model load is paid once per 49 points. The inputs follow the edge's steps: the start vector
+   instances), each with its own supply source, input sources and load capacitors, so the
+   model load (seconds of each deck's run) is paid once per 49 points. The inputs follow the edge's steps: the start vector
    is the DC operating point, each further step comes `prep_ns` later with the fastest table
-   slew, and the last step is the measured edge with the point's slew. Slews are 20-80% times
-   (`slew_lower/upper_pct`), so the linear ramp lasts slew / 0.6. The window closes `settle_ns`
-   after the slowest ramp ends. Time step: at most 2 ps (within about 0.2% of a 1 ps, reltol
-   1e-5 run of the same deck). The measured output carries the table load; **every other output
-   carries a fixed 0.5 fF (the first load index)**.
-5. Per instance, `.meas` statements take: delay (related pin 50% to output 50%), output
-   transition (20%->80% rising, 80%->20% falling), the supply charge (integral of the supply
+   slew, and the last step is the measured edge with the point's slew. Slews are the times
+   between [`20 %`](../spec/yokecells.yaml "characterization.slew_lower_pct") and [`80 %`](../spec/yokecells.yaml "characterization.slew_upper_pct")
+   of the swing (`slew_lower/upper_pct`), so the linear ramp lasts slew / 0.6. The window closes
+   `settle_ns` after the slowest ramp ends. Time step: at most `2 ps` (`kStepS` in
+   char/src/decks.cpp). The measured output carries the table load; **every other output
+   carries a fixed [`0.5 fF`](../spec/yokecells.yaml "characterization.load_index_pf[0]") (the first load index)**.
+5. Per instance, `.meas` statements take: delay (related pin at [`50 %`](../spec/yokecells.yaml "characterization.delay_pct")
+   of the swing to output at the same level), output transition (from `slew_lower_pct` to
+   `slew_upper_pct` of the swing rising, the other way falling), the supply charge (integral of the supply
    source current over the window), the related pin's charge (integral of its source current),
    and every output's voltage just before the edge and at the window end. If the measured output
-   is not at its start level before the edge, or not within 2% of the rail at the end, the run
+   is not at its start level before the edge, or not within `2 %` of vdd of the rail at the end, the run
    stops naming the job key of the edge (raise `prep_ns` / `settle_ns` in the cell's
-   `characterization`, or fix the sequence). The transient runs 10 ps past the window end so
-   that the end-of-window values are inside it. gsrf2_1 needs `settle_ns: 10`: at slew 1.5 ns
-   and 52 fF its Q_N falls 4.4 ns (tt) / 6.2 ns (ss) after the input ramp ends.
+   `characterization`, or fix the sequence). The transient runs `10 ps` past the window end so
+   that the end-of-window values are inside it. gsrf2_1 needs `settle_ns` =
+   [`10 ns`](../cells/yokecells__gsrf2_1/cell.yaml "characterization.settle_ns"): at the last table point (slew
+   [`1.5 ns`](../spec/yokecells.yaml "characterization.slew_index_ns[6]"), load [`52 fF`](../spec/yokecells.yaml "characterization.load_index_pf[6]"))
+   its `Q_N` falls [4.76 ns](../lib/yokecells__tt_025C_1v80.lib "cell(yokecells__gsrf2_1)/pin(Q_N)/timing[related_pin=S]/cell_fall[6,6]")
+   (tt) / [6.51 ns](../lib/yokecells__ss_100C_1v60.lib "cell(yokecells__gsrf2_1)/pin(Q_N)/timing[related_pin=S]/cell_fall[6,6]") (ss)
+   after `S` crosses half the swing, and its fall then lasts up to
+   [2.17 ns](../lib/yokecells__tt_025C_1v80.lib "cell(yokecells__gsrf2_1)/pin(Q_N)/timing[related_pin=S]/fall_transition/max") /
+   [3.66 ns](../lib/yokecells__ss_100C_1v60.lib "cell(yokecells__gsrf2_1)/pin(Q_N)/timing[related_pin=S]/fall_transition/max")
+   (its transition, the committed Liberty's figures).
 6. The capacitance decks `caps_<n>` hold one instance per capacitance edge that is no arc edge
    and slew, two edges (in job order) to a deck: an edge that switches no output runs at every table slew, one that switches an output
    (none in today's cells: their switching edges are all arc edges) at slew index
-   `capacitance_at[0]` only. Every output carries the fixed 0.5 fF except one the edge switches,
+   `capacitance_at[0]` only. Every output carries the fixed first load index except one the edge switches,
    which carries load index `capacitance_at[1]`; each instance measures the charge into the pin
    and the supply energy over the window, and checks that every output stays at its rail (or,
-   for the switched one, goes from rail to rail). Two edges share a deck's ~4.5 s model load;
-   more do not pay, since every instance of a deck takes the time steps of all the others'
-   events (gc2b_1, tt, its eight hidden toggles at every slew: 148 s of ngspice in one deck,
-   102 s one edge per deck). They run beside the arc-edge decks (they need nothing from them). Per pin and direction the largest capacitance of its edges at the capacitance
+   for the switched one, goes from rail to rail). Two edges share a deck's model load; more
+   do not pay, since every instance of a deck takes the time steps of all the others' events
+   (a deck of all eight of gc2b_1's hidden toggles ran longer than one deck per edge). They run beside the arc-edge decks (they need nothing from them). Per pin and direction the largest capacitance of its edges at the capacitance
    slew (the first of equals) goes into the Liberty.
    **The input pin's internal power is, per table slew, the largest supply energy among that
    direction's edges that switch no output**, whichever edge gave the capacitance (the largest
@@ -162,10 +170,10 @@ A run never starts more threads than it has decks. Both variables can be set by 
 
 Definition: the **power the cell draws in a DC state: the sum over every pin of its voltage times
 the current into the cell through it** (`leakage_power` per `when` state, nW;
-`cell_leakage_power` = the mean over the states). Ground and p-well pins are at 0 V, so this is
-vdd x (VPWR + VPB current) plus vdd x the current of every input held high. For c2_1 (inputs on
-gates only) it equals vdd x supply current, as before, to the last digit; for a cell whose inputs
-drive diffusion (GDI), a high input can feed current through the cell to ground, power that the
+`cell_leakage_power` = the mean over the states). Ground and p-well pins are at `0 V`, so this is
+vdd x (VPWR + VPB current) plus vdd x the current of every input held high. For a cell whose
+inputs drive gates only, the inputs add no more than their gate leakage to vdd x the supply
+current; for a cell whose inputs drive diffusion (GDI), a high input can feed current through the cell to ground, power that the
 driving cell's own leakage (characterized unloaded) does not count, so it is counted here.
 
 Method:
@@ -179,46 +187,56 @@ Method:
    jump to the metastable point of a cross-coupled latch halfway.
 2. **Two operating-point solves** (`op`), each instance with DC sources at the state's values and
    a `.nodeset` on every node of the instance (the set-up transient's end values), at
-   **gmin 1e-15** (ngspice's default 1e-12 adds ~1.8 pA per reverse-biased junction, several
-   times the real leakage of these cells) and two tolerance sets:
-   - `default`: reltol 1e-3, abstol 1e-15 A, vntol 1e-6 V;
-   - `tight`: reltol 1e-5, abstol 1e-16 A, vntol 1e-8 V.
-   (An even tighter set, reltol 1e-6 / abstol 1e-18 / vntol 1e-9, did not converge for a c2_1
-   state and ngspice returned a non-physical point of -99 nW: the agreement check below is what
-   catches such a solve.)
+   **gmin `1e-15`** (ngspice's default `1e-12` puts a conductance across every reverse-biased
+   junction whose current is of the order of these cells' whole leakage) and two tolerance sets
+   (`kLeakSets` in char/src/decks.cpp):
+   - `default`: `reltol 1e-3`, `abstol 1e-15` A, `vntol 1e-6` V;
+   - `tight`: `reltol 1e-5`, `abstol 1e-16` A, `vntol 1e-8` V.
+   (A still tighter set can fail to converge and return a non-physical, negative power: the
+   agreement check below is what catches such a solve.)
 3. Checks, each stopping the run with the job key of the state and the deck:
-   - every output within 5% of vdd of the state's level;
-   - **KCL**: |sum of the currents into all pins| <= 1e-3 x (current through the cell) + 1 fA,
+   - every output within `5 %` of vdd of the state's level;
+   - **KCL**: |sum of the currents into all pins| <= `1e-3` x (current through the cell) + `1 fA`,
      where the current through the cell is half the sum of the pins' |currents|;
-   - the two solves **agree**: |P_default - P_tight| <= max(1% of P_tight, 1e-5 nW).
+   - the two solves **agree**: |P_default - P_tight| <= max(`1 %` of P_tight, `1e-5 nW`)
+   (`kLeakLimits` in char/src/decks.cpp).
    The library takes the tight solve. `leakage.json` in the run folder holds both solves per
    state (power, vdd x supply current, KCL sum, current through the cell) and the decks;
    `yokechar check-leakage --job J --corner C --leakage .../leakage.json` re-runs the same checks
    on it, with limits that can be changed on the command line (the gate uses that to test the
    checks just inside and just past their limits).
 
-Measured (c2_1, pex netlist; gsrf2_1 tt 0.0064 nW, its high diffusion input adds 0.1% to the
-supply-only figure; tie_1 ~0, no reverse-biased junction in it sits between the rails): tt cell_leakage_power **0.00386 nW** (states 0.0028-0.0056 nW;
-the independent bench's figure is 0.0039 nW; at gmin 1e-12 it was 0.0152 nW); ss 0.0129 nW (was
-0.0220 nW). The two solves agree within 0.001% (tt) and 0.001% (ss), the KCL sums are at most
-1.5e-16 A (tt, 1.5-3.1 pA through the cell) and 3.8e-16 A (ss, 6.6-10 pA), and gmin 1e-16
-instead of 1e-15 lowers the tt states by 0.16-0.45% (gmin 1e-15 is converged).
+Figures of the committed Liberty (`make char lib-update` writes it from the pex netlists; each
+figure below is read from it by `tests/test_docs.py`, and `python3 scripts/docs/figures.py
+update` rewrites them after a new characterization): c2_1's `cell_leakage_power` is
+**[0.00365 nW](../lib/yokecells__tt_025C_1v80.lib "cell(yokecells__c2_1)/cell_leakage_power")** at tt (its states from
+[0.00272 nW](../lib/yokecells__tt_025C_1v80.lib "cell(yokecells__c2_1)/leakage_power/value/min") to
+[0.00532 nW](../lib/yokecells__tt_025C_1v80.lib "cell(yokecells__c2_1)/leakage_power/value/max")) and
+[0.00799 nW](../lib/yokecells__ss_100C_1v60.lib "cell(yokecells__c2_1)/cell_leakage_power") at ss; gc2b_1's
+[0.00908 nW](../lib/yokecells__tt_025C_1v80.lib "cell(yokecells__gc2b_1)/cell_leakage_power") /
+[0.0323 nW](../lib/yokecells__ss_100C_1v60.lib "cell(yokecells__gc2b_1)/cell_leakage_power"); gsrf2_1's
+[0.00635 nW](../lib/yokecells__tt_025C_1v80.lib "cell(yokecells__gsrf2_1)/cell_leakage_power") /
+[0.0237 nW](../lib/yokecells__ss_100C_1v60.lib "cell(yokecells__gsrf2_1)/cell_leakage_power"); tie_1's
+[0.0000 nW](../lib/yokecells__tt_025C_1v80.lib "cell(yokecells__tie_1)/cell_leakage_power") (no reverse-biased junction of
+it sits between the rails). Each run's two solves and KCL sums are in its `leakage.json`, held to
+the limits above by `tests/test_liberty.py::test_leakage_solves_agree_and_obey_kcl`;
+`tests/test_resim.py` measures every state's leakage again on its own bench.
 
 ## What the figures mean
 
 | Liberty | how it is derived |
 |---|---|
 | `cell_rise/fall`, `rise/fall_transition` | the `.meas` delay and transition at each (slew, load) point, ns; a preset arc has only the rise tables, a clear arc only the fall tables |
-| `rise_power/fall_power` (internal_power, related_pin) | supply energy over the window, pJ, minus C_load x vdd^2 for every output that rises in the event (the energy into its load, counted by the power tool as switching power), divided equally among the outputs the input event switches (a latch's S rising switches Q and Q_N: each group holds half). Leakage during the window (< 1e-5 pJ) is not removed |
+| `rise_power/fall_power` (internal_power, related_pin) | supply energy over the window, pJ, minus C_load x vdd^2 for every output that rises in the event (the energy into its load, counted by the power tool as switching power), divided equally among the outputs the input event switches (a latch's S rising switches Q and Q_N: each group holds half). Leakage during the window (leakage power times the window) is not removed |
 | input pin `internal_power` `rise_power/fall_power` (`input_energy_template_7`, over `input_transition_time`) | per table slew the largest supply energy over the window, pJ, of the pin's edges in that direction that switch no output (hidden toggles, step 6), independent of which edge gave the capacitance; present for every input and direction with such an edge, absent where every edge switches an output (that energy is in the output's internal_power) |
-| `rise_capacitance / fall_capacitance` | **the worst state's**: the largest, over every change of the pin alone in that direction from every reachable state (`cap_edges`), of the charge into the pin over the window / vdd, at table point `capacitance_at` (default slew index 3 = 0.122 ns, load index 0); an edge that switches an output includes its Miller charge. `capacitance` = their mean |
+| `rise_capacitance / fall_capacitance` | **the worst state's**: the largest, over every change of the pin alone in that direction from every reachable state (`cap_edges`), of the charge into the pin over the window / vdd, at table point `capacitance_at` (default slew index 3 = [`0.122 ns`](../spec/yokecells.yaml "characterization.slew_index_ns[3]"), load index 0); an edge that switches an output includes its Miller charge. `capacitance` = their mean |
 | `leakage_power` (`when` from the state) | see Leakage; a cell with a single state (`when` empty, e.g. a tie cell) has only `cell_leakage_power` |
 | `area` | layout width x `row.height_um` |
 | `max_capacitance` | last load index; `max_transition` and `default_max_transition` = `limits.max_transition_ns` |
 | `function` / `statetable`, `state_function`, internal pins | from the charjob's logic: constant outputs get `function : "1"` / `"0"` (as the kit's conb_1) and no timing groups |
 
-Units in the library: time 1ns, capacitance 1pF (`capacitive_load_unit (1, "pf")`), voltage 1V,
-current 1mA, leakage 1nW, internal energy pJ (= V x mA x ns, what Liberty implies from these
+Units in the library: time `1ns`, capacitance `1pF` (`capacitive_load_unit (1, "pf")`), voltage
+`1V`, current `1mA`, leakage `1nW`, internal energy pJ (= V x mA x ns, what Liberty implies from these
 units). The header carries `voltage_map` for every pg pin, one `operating_conditions` for the
 corner, the 50/20/80 thresholds, and the templates `delay_template_7x7`
 (`input_net_transition` x `total_output_net_capacitance`) and `energy_template_7x7`
@@ -245,11 +263,11 @@ Parametrized over conftest's CELLS x CORNERS; what a cell must have comes from i
   OpenSTA edge of the right role and sense with exactly its edges' (input, output) transitions,
   and no other (input, output) pair has one; outputs with a `function` have it in OpenSTA.
 - `test_sta_delay_equals_table[cell-corner]` (cells with arcs): every arc edge's STA delay at
-  index point (3, 3) equals the table entry within 2e-6 ns.
+  index point (3, 3) equals the table entry within `2e-6 ns`.
 - `test_library_holds_every_cell[corner]`, `test_committed_header_matches_regenerated[corner]`,
   `test_committed_matches_regenerated[cell-corner]`: every figure of `lib/` within
-  max(1% of the regenerated value, floor) of `build/lib/`; floors: time 0.5 ps, capacitance
-  0.01 fF, internal energy 0.01 fJ, leakage 0.1 pW. Strings, header numbers and area must be
+  max(`1 %` of the regenerated value, floor) of `build/lib/`; floors: time `0.5 ps`, capacitance
+  `0.01 fF`, internal energy `0.01 fJ`, leakage `0.1 pW`. Strings, header numbers and area must be
   equal, and no group or attribute may be missing on either side.
 - `test_compare_sees_every_kind[cell]`: the number of compared figures of each kind is what the
   definition implies (tables per arc edge, capacitances per input, leakage per `when` state,
@@ -264,7 +282,7 @@ Parametrized over conftest's CELLS x CORNERS; what a cell must have comes from i
 - `test_tolerance[cell-figure-plus1.1xlimit-fails|minus1.1xlimit-fails|plus0.9xlimit-passes|minus0.9xlimit-passes]`
   for delay, transition, capacitance, power (internal energy) and leakage, each for the cells
   that have that figure: the largest figure of that kind is moved by 1.1 or 0.9 times its limit
-  (for a figure above its floor: +-1.1% / +-0.9%).
+  (for a figure above its floor: `+-1.1 %` / `+-0.9 %`).
 - `test_damage_liberty_halved[cell-corner]` (cells with arcs): one delay halved must fail.
 - `test_make_char_leaves_lib_alone`, `test_changed_cell_recharacterizes_only_itself[cell-definition|netlist|layout]`
   (`make -n -W <changed file> char` runs yokechar for that cell only, at every corner,
@@ -280,35 +298,20 @@ Parametrized over conftest's CELLS x CORNERS; what a cell must have comes from i
   `test_merge_rejects_wrong_fragment`: each names the file and key path (or line:column) and
   writes no fragment or library.
 
-## Run times (measured)
+## Run times
 
-On this machine (8 cores shared with four other sessions, so times vary with their load),
-`CHAR_CORES=3`:
+Measured run times are not written here, where nothing would keep them true: reports/ci-cost.md
+holds the wall time and the core-seconds per stage and per cell of one `make test` on this
+machine (`make ci-cost-update` after a `make test` rewrites it, and its commit is the run's),
+e.g. characterization took [510.7](../reports/ci-cost.md "Build stages (core-seconds)[stage=characterization]/yokecells__c2_1")
+core-seconds for c2_1 and [1074.5](../reports/ci-cost.md "Build stages (core-seconds)[stage=characterization]/yokecells__gc2b_1")
+for gc2b_1, both corners.
 
-| run | wall time |
-|---|---|
-| c2_1, one corner, 3 threads (4 arc-edge decks, set-up transient, two leakage solves) | 42-47 s (87 s under heavier load) |
-| one c2_1 arc-edge deck (49 points) | 19-24 s (40-45 s under heavier load) |
-| c2_1 leakage: set-up transient / each solve | 3-6 s / 3-5 s |
-| `make char` from scratch, c2_1, both corners (`make`, 3 threads per run) | 89 s (152 s under heavier load) |
-| stand-in SR latch (4 arc edges, 2 capacitance decks, leakage), one corner, 3 threads | 37 s (86 s under heavier load) |
-| stand-in tie cell (leakage only), one corner | 8-15 s |
-| `make char`, c2_1 + the two stand-ins, both corners, 3 threads per run, one run at a time | 185 s |
-| the same with `make -j3 char` (1 thread per run, 3 runs at once) | 144 s |
-| real cells, one corner each, 3 threads: c2_1 / gsrf2_1 (4 arc edges, 2 capacitance decks of 7 slews, leakage) / tie_1 (leakage only) | 48-51 s / 67-74 s / 8-9 s |
-| `make char`, the three real cells, both corners, 3 threads per run, one run at a time | 257 s |
-| `make char` with everything up to date; a merge alone | < 1 s |
-| (before input power from every hidden toggle) every state's capacitance edges (`caps` + `cap_energy`), per corner, ngspice time: c2_1 (8 edges that are no arc edge; worst edges all arc edges, no energy deck) / gsrf2_1 (4; 2 worst edges switch nothing) / gc2b_1 (8; 1) | 6 s / 15.5 s (was 13 s: two one-edge decks) / 11.5 s |
-| capacitance and hidden-toggle decks (every edge that is no arc edge; those that switch no output at every slew), tt, ngspice alone, one at a time: c2_1 (8 hidden toggles) / gsrf2_1 (4) / gc2b_1 (8), against the former `caps` + `cap_energy` | one deck of all: 62 s / 31 s / 148 s; one deck per edge: 75 s / - / 102 s; former: 10 s / 27 s / 39 s |
-| the same, two edges to a deck (as now), inside `make -j2 char-<cell>` on a loaded machine where c2_1's arc decks took 45-68 s (22 s unloaded) | c2_1: 4 x 14.5 s per corner |
-| `make -j2 char-<cell>` (both corners at once, 1 thread each), before / after measuring every state: c2_1 / gsrf2_1 / gc2b_1 (machine shared, +-10 s of load) | 105 / 113 s, 168 / 156 s, 121 / 130 s |
-
-The capacitance edges that are no arc edge share one deck: as one deck each, c2_1's eight
-cost 42 s per corner (5 s each, 4 s of it the model load) instead of 6 s.
-
-Per (cell, corner) the cost is about ceil((arc edges + 2) / threads) x one deck's time (the set-up
-transient and the capacitance deck are short), plus ~5 s for the two leakage solves and the
-input-energy deck (they wait for the others).
+What a run costs follows from the decks: per (cell, corner) about ceil((arc edges + 2) /
+threads) x one arc-edge deck's time (the set-up transient and the capacitance decks are
+shorter), then the two leakage solves, which wait for the others. An arc-edge deck's time grows
+with its 49 instances' events; a capacitance deck's with the events of both its edges at every
+slew, which is why two edges share a deck and no more (step 6).
 
 ## Calibration against the kit (`make calib`, reports/calibration.md)
 
@@ -316,7 +319,7 @@ The characterizer is run unchanged on kit cells (spec/calibration.yaml `cells`, 
 definition in `refcells/`, see docs/cells.md): the kit's own layout is extracted into
 `build/ref/kit/` with the recipe of our cells (views.tcl `pex`), and `scripts/calib/calib.py job`
 writes the charjob from the definition with the **kit Liberty's own index values** for that cell
-and corner (the slews and loads of its timing tables; inv_1's loads reach 181 fF, maj3_1's 156 fF),
+and corner (the slews and loads of its timing tables, which reach past our own largest load),
 so every table point is compared without interpolation. `calib.py compare` takes per point the
 relative difference ours / kit - 1 of cell_rise, cell_fall, rise/fall_transition, the three pin
 capacitances per input and every `when` state's leakage (states matched by the input vectors

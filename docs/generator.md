@@ -102,8 +102,8 @@ then by the number of changes, and routes them in that order, at most `--max-pla
 them; among the narrowest that route with every signal pin on li1 alone it routes up to 200
 more of the same width and keeps the one with the least met1 (the block router's layer; and a
 long met1 run over a cell's inner nodes adds coupling: an 11-site gsrf2_1 drawn on the way here,
-its GDI nodes on long met1 runs, failed its 40 ns function vectors at fs -40C, where the
-12-site one had flipped in 15.6 ns and the 10-site one passes). Only when no plan routes so may the pin nets take met1 too (a tenth as many plans);
+its GDI nodes on long met1 runs, failed its function vectors at the fs -40C function corner,
+where the 10-site one passes). Only when no plan routes so may the pin nets take met1 too (a tenth as many plans);
 the LEF pin then holds both layers, which the LEF gate accepts only with a GAPS.md row for that
 pin. All bounds are counts, so a run is reproducible.
 
@@ -132,14 +132,19 @@ hold li.3, poly.2 and m1.2 corners at the rule and one grid step under.
 
 ## What the library's cells get (yokegen output)
 
+The sites are the datasheets' `area_sites` (reports/<cell>.md, from the cell's LEF; read by
+`tests/test_docs.py`); the plan and the pin layer are what `build/gen/yokegen
+cells/<cell>/<cell>.stick -o <cell>.mag` printed at commit db34df3.
+
 | cell | sites | signal pins | plan | note |
 |---|---|---|---|---|
-| yokecells__c2_1 | 7 | li1 | flag-right 6, bridge 1, strap 3/5 | core devices 0.42, output 0.65/0.97; x crosses on met1 from vias on its own diffusion contacts |
-| yokecells__gsrf2_1 | 10 | li1 | flag-right 6, bridge 1, bridge 4 | two breaks (the S and R diffusion inputs each need a strip of their own) |
-| yokecells__tie_1 | 3 | li1 | plain | one `split` column |
+| yokecells__c2_1 | [7](../reports/yokecells__c2_1.md "Figures[figure=area_sites,corner=all]/value") | li1 | flag-right 6, bridge 1, strap 3/5 | core devices 0.42, output 0.65/0.97; x crosses on met1 from vias on its own diffusion contacts |
+| yokecells__gc2b_1 | [28](../reports/yokecells__gc2b_1.md "Figures[figure=area_sites,corner=all]/value") | li1 | flag-left 3, flag-right 9 | `B` buffered inside (two inverters) before it feeds the common diffusion |
+| yokecells__gsrf2_1 | [10](../reports/yokecells__gsrf2_1.md "Figures[figure=area_sites,corner=all]/value") | li1 | flag-right 6, bridge 1, bridge 4 | two breaks (the S and R diffusion inputs each need a strip of their own) |
+| yokecells__tie_1 | [3](../reports/yokecells__tie_1.md "Figures[figure=area_sites,corner=all]/value") | li1 | plain | one `split` column |
 
 c2_1's narrowest row is 3.035 um (six gates, six contacted boundaries, the 0.475 poly.4 +
-poly.7 step to the output inverter), so its 7 sites (3.22) leave 0.185 um: less than a flag
+poly.7 step to the output inverter), so its [7](../reports/yokecells__c2_1.md "Figures[figure=area_sites,corner=all]/value") sites (3.22) leave 0.185 um: less than a flag
 into a slot beside another net's gate (0.21) or a room slot at a contacted boundary (0.25).
 What decides it is the Euler order of the stick:
 
@@ -153,7 +158,7 @@ What decides it is the Euler order of the stick:
   crosses, on met1: vias on its n contact (0.51) and its low p contact (1.87), and to the
   inverter's gate contact; kn and k run on li1 past x's contacts on the 0.85 and 1.53 rows.
 - The earlier order B A Q B A x needs its two inputs and Q's pad to meet at the Q gate between
-  two 0.42-pitch neighbours; within the search it routes at 8 sites at best (x and k on met1).
+  two 0.42-pitch neighbours; within the search it routes only wider (x and k on met1).
 
 What would help further (not needed by these cells): gate-contact heights as a plan choice per
 column (two pads on neighbouring gates at the 0.42 pitch need about 0.47 between their centres

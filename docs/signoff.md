@@ -14,16 +14,16 @@ per (gate, cell) fails CI on a miss. `make signoff` runs them all for every cell
 | LEF | `lef-check-<cell>`, `lib-lef-check` | kit form (CLASS CORE, SITE unithd, SYMMETRY X Y R90, VPWR/VGND met1 abutment alone, VPB nwell, VNB pwell), every signal pin on li1 alone (met1 beside li1 only where GAPS.md lists that pin, and a listed pin on li1 alone fails too), every pin RECT on its net's shapes, each signal pin with an mcon landing on a met1 track; `lib/yokecells.lef` equals the regenerated one | `tests/test_lef.py` |
 | XOR | `xor-<cell>` | diff, poly, li1 and met1 differ from every kit cell of the same size | `tests/test_xor.py` |
 | simulation | `sim` | the extracted netlist (C parasitics), inputs driven by kit inverters, in ngspice at every spec corner agrees with the definition and the generated Verilog model on every input change from every state, at full swing, and holds every held state ([sim.md](sim.md)); kind procedures (`make procedures`) | `tests/test_sim.py`, `tests/test_procedures.py` |
-| Liberty | `char` | OpenSTA builds the A->Q and B->Q arcs; every committed figure within 1% (with small floors) of the regenerated one | `tests/test_liberty.py` |
-| re-simulation | - | an independent ngspice bench re-measures arcs (5% or 2 ps), every Liberty entry type and every report figure | `tests/test_resim.py` |
+| Liberty | `char` | OpenSTA builds every arc of the definition; every committed figure within `1 %` (with small floors) of the regenerated one | `tests/test_liberty.py` |
+| re-simulation | - | an independent ngspice bench re-measures arcs (`5 %` or `2 ps`), every Liberty entry type and every report figure | `tests/test_resim.py` |
 | block | `block` | the Muller pipeline routed by ORFS: Magic and KLayout DRC, netgen LVS, OpenSTA at tt and ss with per-corner OpenRCX parasitics | `tests/test_block.py` |
 
 Damaged copies (`tests/test_damage_layout.py`, `tests/test_sim.py`, `tests/test_liberty.py`,
 `tests/test_resim.py`) are made in `build/damage/<cell>/` from fresh copies, for every cell where
 the damage makes sense, and must each be caught: `damage_spacing`, `damage_contact`,
 `damage_inner_node` (cells whose schematic has a non-port node on n and p diffusion),
-`damage_lef_pin`, `damage_liberty_halved`; the at-the-limit controls (`spacing_at_rule`, 0.9%
-Liberty changes, a 4.5% arc) must pass. A cell's definition can plant faults of its own
+`damage_lef_pin`, `damage_liberty_halved`; the at-the-limit controls (`spacing_at_rule`, `0.9 %`
+Liberty changes, a `4.5 %` arc) must pass. A cell's definition can plant faults of its own
 (`planted:` in cell.yaml, e.g. `planted_sr_node_cut: {damage: inner, gate: lvs}`); each is run
 as `test_planted_fault[<name>-<cell>]` and its gate must fail.
 

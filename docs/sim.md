@@ -16,7 +16,7 @@ output is X unless the power pin is 1 and the ground pin 0.
   (the SR latch drives X on both outputs for S=R=1).
 - A combinational cell gets plain assigns (the tie cell: `HI = 1`, `LO = 0`).
 - The specify block has one path per arc of `arcs()`, each delay the committed tt Liberty's
-  `cell_rise`/`cell_fall` at the reference point (slew index 3, load index 4), to 1 ps. An arc with
+  `cell_rise`/`cell_fall` at the reference point (slew index 3, load index 4), to `1 ps`. An arc with
   both output edges is `(IN => OUT) = (rise, fall)`; a preset or clear arc (one output edge) is the
   single-value path `(IN => OUT) = delay`, which Icarus applies to that edge
   (`tests/test_sim.py` runs each arc edge's set-up steps in Icarus and checks the delay it sees).
@@ -47,7 +47,7 @@ Result: `build/sim/<cell>/sim.json` (written atomically). One deck per corner of
 
 Damage the gate catches (`tests/test_sim.py`): two inputs swapped on the `.subckt` line for every
 pair the definition finds not interchangeable (the failure names the vector; interchangeable
-pairs must still pass), the layout's inner-node cut (`make damage-inner-node-<cell>`), a 100 kohm
+pairs must still pass), the layout's inner-node cut (`make damage-inner-node-<cell>`), a `100 kohm`
 leak from an output to a rail (only the swing check sees it; a leak sized for 2x the margin fails,
 0.5x passes), a cut keeper (the feedback pfets of one stage, found from the netlist's
 channel-connected groups: only the static hold sees it), a model that does not hold.
@@ -63,16 +63,16 @@ Results: `build/sim/<cell>/procedures.json`. `procedures.py --list` prints the r
 | tie | `tie_dc` | `load_ua`, `tol_v` | at every spec corner, DC: a 1 output within `tol_v` of VPWR while it sources `load_ua`, a 0 output within `tol_v` of VGND while it sinks it |
 | tie | `powerup` | `ramp_ns`, `settle_ns`, `tol_v` | at every spec corner: VPWR and VPB ramped from 0 in `ramp_ns`; each output within `tol_v` of its rail at most `settle_ns` after the ramp ends |
 | sr_latch, gdi_c_element | `function_corners` | (optional `swing_margin_v`, default the cell's target; `period_ns`, default the gate's period) | the sim gate's vectors and checks at every spec `function_corners` corner (function only, not characterized) |
-| gdi_c_element | `keeper_limit` | `margin`, `margin_min` (optional `period_ns`, `scale_max` 8, `grid` 12) | at every corner of `corners` and `function_corners`: the keeper (of the netlist's cross-coupled inverter pair, the one with the smaller W/L) widened by a scale factor (w, ad, as) in a copy of the netlist, one instance per scale in one deck (a geometric grid from 1 to `scale_max`, then `grid` scales between the last that passes and the first that fails), each on the sim gate's walk with its own kit drivers: the limit is the largest scale whose every vector is right. A corner fails below `margin_min`; the worst corner's limit must be the definition's recorded `margin` within 5 % |
-| gdi_c_element | `real_drivers` | `tol_pct`, `tol_ps` (optional `drive_slew_ns` 0.1, `load_index` 4) | at every spec corner: every arc edge with every input driven by a kit `inv_1` or `buf_4` extracted from the kit's own layout (`build/kit/<cell>/pex/`, read, never shipped): the slew at the pin (20-80 %) and the delay pin 50 % -> output 50 % against the committed Liberty's table at that slew and the load index's load, within `tol_pct` or `tol_ps` |
+| gdi_c_element | `keeper_limit` | `margin`, `margin_min` (optional `period_ns`, `scale_max` 8, `grid` 12) | at every corner of `corners` and `function_corners`: the keeper (of the netlist's cross-coupled inverter pair, the one with the smaller W/L) widened by a scale factor (w, ad, as) in a copy of the netlist, one instance per scale in one deck (a geometric grid from 1 to `scale_max`, then `grid` scales between the last that passes and the first that fails), each on the sim gate's walk with its own kit drivers: the limit is the largest scale whose every vector is right. A corner fails below `margin_min`; the worst corner's limit must be the definition's recorded `margin` within `5 %` |
+| gdi_c_element | `real_drivers` | `tol_pct`, `tol_ps` (optional `drive_slew_ns` 0.1, `load_index` 4) | at every spec corner: every arc edge with every input driven by a kit `inv_1` or `buf_4` extracted from the kit's own layout (`build/kit/<cell>/pex/`, read, never shipped): the slew at the pin (`slew_lower_pct` to `slew_upper_pct`) and the delay pin -> output at `delay_pct` of the swing against the committed Liberty's table at that slew and the load index's load, within `tol_pct` or `tol_ps` |
 
 A corner where a procedure fails must be a row of `GAPS.md` with its measured figure
 (`procedures.py --gap-rows build/sim/<cell>/procedures.json` prints the rows); a row whose corner
 now passes is stale. `tests/test_procedures.py` checks both ways, and runs each procedure just past
 its limit (must fail) and just inside it (must pass): `tol_v` below and above the measured offset,
 a stand-in netlist whose 1 output is reached through a weak (series) device, a settle limit below
-and above a measured settle time, and at a passing function corner a leak on an output (100
-kohm, then sized from the output resistance that shows for a drop of 2x the swing margin, which
+and above a measured settle time, and at a passing function corner a leak on an output (`100 kohm`,
+then sized from the output resistance that shows for a drop of 2x the swing margin, which
 must fail, and 0.5x, which must pass); `keeper_limit`: `margin_min` just above the worst corner's limit
 fails, just below passes; `real_drivers`: with no absolute floor, `tol_pct` 0.9x the worst
 deviation fails, 1.1x passes.

@@ -1,0 +1,15 @@
+# A report for tests/test_docs.py
+
+## Figures
+
+| figure | corner | value | unit |
+|---|---|---|---|
+| `delay` | tt | 0.3484 | ns |
+| `sites` | all | 7 | sites |
+| `leakage` | tt | 0.003647 | nW (cell_leakage_power) |
+
+## Wall time
+
+| part | wall s |
+|---|---|
+| build | 742 |
