@@ -1,7 +1,7 @@
 """Gate: every figure README.md and docs/*.md state is the one its source holds.
 
 A figure is a marker, a link to the committed file it comes from with the entry in the link's
-title (scripts/docs/figures.py); each is read with the project's readers and must be the source
+title (scripts/docs/docfigures.py); each is read with the project's readers and must be the source
 value rounded to the figure's own digits. A number with a measured unit that is not a marker
 (outside code) fails. Every check is also run on damaged copies of the text, which it must
 catch: a figure one digit off either way, a missing file or entry, a wrong unit, an unmarked
@@ -18,10 +18,18 @@ import pytest
 from conftest import REPO
 
 sys.path.insert(0, str(REPO / "scripts" / "docs"))
-import figures  # noqa: E402
+import docfigures as figures  # noqa: E402
 
 DOCS = figures.docs(REPO)
-FILES = figures.tracked(REPO)
+_FILES = []
+
+
+def files():
+    """The committed files (git ls-files), read once, when the first test needs them (not at
+    collection, which also runs in copies of the sources that are no git repository)."""
+    if not _FILES:
+        _FILES.append(figures.tracked(REPO))
+    return _FILES[0]
 CASES = REPO / "tests" / "cases" / "docs"
 CASE_DOC = CASES / "case_doc.md"
 
@@ -32,7 +40,7 @@ def rel(p):
 
 def check(path, text=None):
     text = path.read_text() if text is None else text
-    return figures.check_text(text, rel(path), path.parent, REPO, FILES)
+    return figures.check_text(text, rel(path), path.parent, REPO, files())
 
 
 def all_markers():
@@ -54,7 +62,7 @@ def test_docs_hold_markers():
     n = 0
     for d in DOCS:
         for mk in figures.markers(d.read_text(), rel(d)):
-            figures.source_value(mk, d.parent, REPO, FILES)
+            figures.source_value(mk, d.parent, REPO, files())
             n += 1
     assert n >= 10, f"only {n} markers in README.md and docs/"
 
@@ -165,7 +173,7 @@ def test_outside_the_rule_passes(text):
 
 @pytest.mark.parametrize("doc", DOCS + [CASE_DOC], ids=lambda p: rel(p))
 def test_update_restores_damaged_figures(doc):
-    """`figures.py update` rewrites every figure from its source at the figure's digits: on a copy
+    """`docfigures.py update` rewrites every figure from its source at the figure's digits: on a copy
     with every figure one digit off it gives back the document as committed."""
     text = doc.read_text()
     mks = figures.markers(text, rel(doc))
@@ -174,7 +182,7 @@ def test_update_restores_damaged_figures(doc):
         damaged = damaged[:mk.start + 1] + bump(mk, 1) + damaged[mk.start + 1 + len(mk.text):]
     if mks:
         assert damaged != text and check(doc, damaged)
-    new, changed = figures.update_text(damaged, rel(doc), doc.parent, REPO, FILES)
+    new, changed = figures.update_text(damaged, rel(doc), doc.parent, REPO, files())
     assert len(changed) == len(mks)
     assert new == text
 
@@ -182,7 +190,7 @@ def test_update_restores_damaged_figures(doc):
 def test_check_command(tmp_path):
     """The command line checks the docs (exit 0), and exits 1 on a document with an unmarked
     figure, naming it."""
-    cmd = [sys.executable, str(REPO / "scripts" / "docs" / "figures.py"), "check"]
+    cmd = [sys.executable, str(REPO / "scripts" / "docs" / "docfigures.py"), "check"]
     ok = subprocess.run(cmd, cwd=REPO, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     assert ok.returncode == 0 and ok.stdout.strip().endswith("figures: ok"), ok.stdout
     bad = tmp_path / "bad.md"

@@ -36,9 +36,9 @@ limits, tolerances and tool options are written as code (`2 ps`, `reltol 1e-5`),
 marker naming the file that sets them; a kit rule value carries the rule's name. Lengths in um
 (rule values and the geometry derived from them) and counts are outside the rule.
 
-    figures.py check [DOC ...]    # every marker against its source, every unmarked figure; exit 1 on any
-    figures.py update [DOC ...]   # rewrite each marker's figure from its source, keeping its digits
-    figures.py list [DOC ...]     # every marker with its source value
+    docfigures.py check [DOC ...]    # every marker against its source, every unmarked figure; exit 1 on any
+    docfigures.py update [DOC ...]   # rewrite each marker's figure from its source, keeping its digits
+    docfigures.py list [DOC ...]     # every marker with its source value
 """
 import argparse
 import decimal
@@ -427,7 +427,7 @@ def main(argv=None):
             else:
                 new, changed = update_text(text, rel, p.parent, REPO, files)
                 if changed:
-                    fd, tmp = tempfile.mkstemp(dir=p.parent, prefix=".figures.")
+                    fd, tmp = tempfile.mkstemp(dir=p.parent, prefix=".docfigures.")
                     with os.fdopen(fd, "w") as f:
                         f.write(new)
                     os.replace(tmp, p)

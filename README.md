@@ -111,7 +111,7 @@ pick it up.
 - `GAPS.md`: the one list of what is not met: the items of release 1 not yet built and the
   figures not yet met, each with its reason.
 - `scripts/docs/`: `release.py` (the release against `cells/`, GAPS.md and this README) and
-  `figures.py` (every figure in this README and `docs/` against the file it comes from).
+  `docfigures.py` (every figure in this README and `docs/` against the file it comes from).
 - `reports/`: per-cell datasheets, `calibration.md` (our characterizer on kit cells against the
   kit's Liberty) and `ci-cost.md` (wall time per stage, cost of one more cell).
 
@@ -125,5 +125,5 @@ figure is not the source value rounded to the figure's digits. A number with a u
 power, energy, current, capacitance, voltage, resistance or a percentage anywhere else in the
 prose fails it too: a setting, limit or tool option is written as code (`2 ps`), a kit rule value
 with its rule name, and a figure no committed file holds (a run time, a one-off experiment) is not
-stated. After a new characterization `python3 scripts/docs/figures.py update` rewrites the
-figures from their sources (`scripts/docs/figures.py` describes the entry forms).
+stated. After a new characterization `python3 scripts/docs/docfigures.py update` rewrites the
+figures from their sources (`scripts/docs/docfigures.py` describes the entry forms).

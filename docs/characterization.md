@@ -207,7 +207,7 @@ Method:
    checks just inside and just past their limits).
 
 Figures of the committed Liberty (`make char lib-update` writes it from the pex netlists; each
-figure below is read from it by `tests/test_docs.py`, and `python3 scripts/docs/figures.py
+figure below is read from it by `tests/test_docs.py`, and `python3 scripts/docs/docfigures.py
 update` rewrites them after a new characterization): c2_1's `cell_leakage_power` is
 **[0.00365 nW](../lib/yokecells__tt_025C_1v80.lib "cell(yokecells__c2_1)/cell_leakage_power")** at tt (its states from
 [0.00272 nW](../lib/yokecells__tt_025C_1v80.lib "cell(yokecells__c2_1)/leakage_power/value/min") to
