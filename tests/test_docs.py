@@ -154,7 +154,8 @@ def test_unreadable_source_fails(tmp_path):
 
 
 @pytest.mark.parametrize("figure", ["4.4 ns", "0.00386 nW", "62 %", "1.5e-16 A", "100 kohm", "1.8 V",
-                                    "52 fF", "0.01 fJ", "148 s", "3.1\npA"])
+                                    "52 fF", "0.01 fJ", "148 s", "3.1\npA", "**0.0129 nW**", "1.4x",
+                                    "500 MHz", "3 \u00b5s", "10 k\u03a9", "1,074.5 s"])
 def test_unmarked_figure_fails(figure):
     """A number with a measured unit in prose, not a marker, fails, naming its line; the same
     in a code span or a code block does not."""
@@ -165,7 +166,18 @@ def test_unmarked_figure_fails(figure):
     assert check(CASE_DOC, text + f"\n```\nrun {figure}\n```\n") == []
 
 
-@pytest.mark.parametrize("text", ["7 sites", "3.22 um", "slew index 3", "sky130A", "1.5x the margin"])
+@pytest.mark.parametrize("table", ["| part | wall s |", "| part | delay (ns) |", "| part | leakage nW |"])
+def test_unmarked_figure_in_a_unit_column_fails(table):
+    """A number in a table column whose header ends in a measured unit is a figure: without a
+    marker it fails, naming its line."""
+    text = CASE_DOC.read_text() + f"\n{table}\n|---|---|\n| build | 742 |\n"
+    errors = check(CASE_DOC, text)
+    assert len(errors) == 1 and "names no source" in errors[0] and "the column's unit" in errors[0], errors
+    assert errors[0].startswith(f"{rel(CASE_DOC)}:{text.count(chr(10)) }:"), errors
+
+
+@pytest.mark.parametrize("text", ["7 sites", "3.22 um", "slew index 3", "sky130A", "7 slews x 7 loads",
+                                  "| cell | sites |\n|---|---|\n| c | 7 |", "| run | wall s |\n|---|---|\n| build | `742` |"])
 def test_outside_the_rule_passes(text):
     """Counts, lengths and names are outside the unmarked-figure rule."""
     assert check(CASE_DOC, CASE_DOC.read_text() + f"\n{text}\n") == []

@@ -31,7 +31,9 @@ ratio has none on either side).
 
 The rule for figures not written as markers: in the prose of the docs (not in code blocks or
 `code spans`), a number followed by a unit of time, power, energy, current, capacitance,
-voltage, resistance or a percentage is taken to be measured and must be a marker. Settings,
+voltage, resistance or frequency, a percentage or a ratio (`1.4x`) is taken to be measured and
+must be a marker; so is a number in a table column whose header ends in such a unit
+(`| part | wall s |`). Settings,
 limits, tolerances and tool options are written as code (`2 ps`, `reltol 1e-5`), best as a
 marker naming the file that sets them; a kit rule value carries the rule's name. Lengths in um
 (rule values and the geometry derived from them) and counts are outside the rule.
@@ -69,12 +71,21 @@ for _dim, _base, _prefixes in [
     for _p in _prefixes:
         UNITS[_p + _base] = (_dim, {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}[_p])
 UNITS.update({"ohm": ("resistance", 1.0), "kohm": ("resistance", 1e3), "Mohm": ("resistance", 1e6),
-              "%": ("fraction", 1e-2), "um": ("length", 1e-6), "um2": ("area", 1e-12), "um^2": ("area", 1e-12)})
-# Dimensions the unmarked-figure rule covers (lengths are rule values or derived from them).
-MEASURED = {"time", "capacitance", "energy", "power", "current", "voltage", "resistance", "fraction"}
+              "Hz": ("frequency", 1.0), "kHz": ("frequency", 1e3), "MHz": ("frequency", 1e6),
+              "GHz": ("frequency", 1e9), "%": ("fraction", 1e-2), "x": ("ratio", 1.0),
+              "um": ("length", 1e-6), "um2": ("area", 1e-12), "um^2": ("area", 1e-12)})
 # A YAML key's unit suffix (lower case) -> unit.
-KEY_UNITS = {u.lower(): u for u in UNITS if u.isalpha()}
+KEY_UNITS = {u.lower(): u for u in UNITS if u.isalpha() and u != "x"}
 KEY_UNITS.update({"pct": "%"})
+# Other spellings of the same units.
+for _u in list(UNITS):
+    if _u[0] == "u" and _u not in ("um", "um2", "um^2"):
+        UNITS["\u00b5" + _u[1:]] = UNITS["\u03bc" + _u[1:]] = UNITS[_u]
+    if _u.endswith("ohm"):
+        UNITS[_u[:-3] + "\u03a9"] = UNITS[_u]
+# Dimensions the unmarked-figure rule covers (lengths are rule values or derived from them).
+MEASURED = {"time", "capacitance", "energy", "power", "current", "voltage", "resistance", "frequency",
+            "fraction", "ratio"}
 
 # Liberty: the dimension of an attribute or table, and the reader's unit for it.
 LIB_DIMS = {"cell_rise": "time", "cell_fall": "time", "rise_transition": "time", "fall_transition": "time",
@@ -105,6 +116,8 @@ def tracked(repo):
 
 
 def _convert(value, src_unit, fig_unit, where):
+    if fig_unit == "x":  # a ratio: the source holds a plain number
+        fig_unit = None if src_unit is None else fig_unit
     if src_unit is None and fig_unit is None:
         return value
     if src_unit is None:
@@ -356,6 +369,30 @@ def unmarked(text, doc="<doc>"):
     out = []
     for m in UNMARKED.finditer(t):
         out.append((t.count("\n", 0, m.start()) + 1, m.group().strip()))
+    return sorted(out + _unit_column_figures(t))
+
+
+def _header_unit(cell):
+    words = re.findall(r"[^\s()\[\]]+", cell)
+    return words[-1] if words and words[-1] in UNITS and UNITS[words[-1]][0] in MEASURED else None
+
+
+def _unit_column_figures(t):
+    """(line, figure) of every number in a table column whose header ends in a measured unit
+    (`| part | wall s |`): the unit is the header's, so each number is a figure."""
+    out, units = [], None
+    for n, ln in enumerate(t.split("\n"), 1):
+        if not ln.lstrip().startswith("|"):
+            units = None
+            continue
+        cells = ln.strip().strip("|").split("|")
+        if units is None:
+            units = [_header_unit(c) for c in cells]
+        elif not all(re.fullmatch(r"\s*:?-+:?\s*", c) for c in cells):
+            for c, u in zip(cells, units):
+                m = re.search(r"(?<![\w.])" + NUMBER, c) if u else None
+                if m:
+                    out.append((n, f"{m.group()} ({u}, the column's unit)"))
     return out
 
 

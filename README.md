@@ -122,8 +122,9 @@ comes from, with the entry in the link's title, e.g.
 `[0.00365 nW](../lib/yokecells__tt_025C_1v80.lib "cell(yokecells__c2_1)/cell_leakage_power")`;
 `tests/test_docs.py` reads every such entry with the project's readers and fails when the
 figure is not the source value rounded to the figure's digits. A number with a unit of time,
-power, energy, current, capacitance, voltage, resistance or a percentage anywhere else in the
-prose fails it too: a setting, limit or tool option is written as code (`2 ps`), a kit rule value
-with its rule name, and a figure no committed file holds (a run time, a one-off experiment) is not
-stated. After a new characterization `python3 scripts/docs/docfigures.py update` rewrites the
+power, energy, current, capacitance, voltage, resistance or frequency, a percentage or a ratio
+(`1.4x`) anywhere else in the prose, or in a table column whose header ends in such a unit, fails
+it too: a setting, limit or tool option is written as code (`2 ps`), a kit rule value with its
+rule name, and a figure no committed file holds (a run time, a one-off experiment) is not
+stated. Lengths in um (rule values and what follows from them) and counts are outside the rule. After a new characterization `python3 scripts/docs/docfigures.py update` rewrites the
 figures from their sources (`scripts/docs/docfigures.py` describes the entry forms).

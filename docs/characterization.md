@@ -289,7 +289,7 @@ Parametrized over conftest's CELLS x CORNERS; what a cell must have comes from i
   and re-merges every corner).
 - `test_leakage_solves_agree_and_obey_kcl[cell-corner]`: the run's leakage.json passes the
   checks and the library's leakage figures are its tight solve; `test_leakage_check_limits[cell-agree|kcl-...]`:
-  one solve's power moved 1.1 / 0.9 x the agreement limit, or a KCL sum set to 1.1 / 0.9 x its
+  one solve's power moved `1.1` / `0.9 x` the agreement limit, or a KCL sum set to `1.1` / `0.9 x` its
   limit, must fail naming the state and the deck / pass.
 - `test_threads_follow_the_core_rule[...]`: `make -n` shows `--threads max(1, CHAR_CORES / J)`.
 - Input errors: `test_bad_job_value_is_named`, `test_bad_arc_step_is_named` (cells with arcs),

@@ -48,8 +48,8 @@ Result: `build/sim/<cell>/sim.json` (written atomically). One deck per corner of
 Damage the gate catches (`tests/test_sim.py`): two inputs swapped on the `.subckt` line for every
 pair the definition finds not interchangeable (the failure names the vector; interchangeable
 pairs must still pass), the layout's inner-node cut (`make damage-inner-node-<cell>`), a `100 kohm`
-leak from an output to a rail (only the swing check sees it; a leak sized for 2x the margin fails,
-0.5x passes), a cut keeper (the feedback pfets of one stage, found from the netlist's
+leak from an output to a rail (only the swing check sees it; a leak sized for `2x` the margin fails,
+`0.5x` passes), a cut keeper (the feedback pfets of one stage, found from the netlist's
 channel-connected groups: only the static hold sees it), a model that does not hold.
 
 ## Kind procedures (`scripts/sim/procedures.py`, `make procedures-<cell>`)
@@ -72,13 +72,13 @@ now passes is stale. `tests/test_procedures.py` checks both ways, and runs each 
 its limit (must fail) and just inside it (must pass): `tol_v` below and above the measured offset,
 a stand-in netlist whose 1 output is reached through a weak (series) device, a settle limit below
 and above a measured settle time, and at a passing function corner a leak on an output (`100 kohm`,
-then sized from the output resistance that shows for a drop of 2x the swing margin, which
-must fail, and 0.5x, which must pass); `keeper_limit`: `margin_min` just above the worst corner's limit
-fails, just below passes; `real_drivers`: with no absolute floor, `tol_pct` 0.9x the worst
-deviation fails, 1.1x passes.
+then sized from the output resistance that shows for a drop of `2x` the swing margin, which
+must fail, and `0.5x`, which must pass); `keeper_limit`: `margin_min` just above the worst corner's limit
+fails, just below passes; `real_drivers`: with no absolute floor, `tol_pct` `0.9x` the worst
+deviation fails, `1.1x` passes.
 
 Planted faults on the extracted netlist (`tests/test_damage_layout.py::test_planted_fault`):
 `damage: swap_inputs` (the fault's two `inputs` swapped on the `.subckt` line) must fail the sim
-gate at a vector it names; `damage: keeper_wide` (the keeper widened to 1.03x the worst corner's
-first failing scale) must fail the function test at that corner, and 0.97x the last passing
+gate at a vector it names; `damage: keeper_wide` (the keeper widened to `1.03x` the worst corner's
+first failing scale) must fail the function test at that corner, and `0.97x` the last passing
 scale must pass it.

@@ -23,7 +23,14 @@ Settings: [`10 ns`](case.yaml "timing.settle_ns"), [`122 ps`](case.yaml "timing.
 From a table: [0.348 ns](case_table.md "Figures[figure=delay,corner=tt]/value"),
 [3.647 pW](case_table.md "Figures[figure=leakage,corner=tt]/value"),
 [7](case_table.md "Figures[figure=sites,corner=all]/value"),
-[742 s](case_table.md "Wall time[part=build]/wall s in s").
+[742 s](case_table.md "Wall time[part=build]/wall s in s"), a ratio
+[0.79x](case_table.md "Figures[figure=ratio,corner=tt]/value").
+
+A table of figures in a unit column:
+
+| part | wall s |
+|---|---|
+| build | [742](case_table.md "Wall time[part=build]/wall s") |
 
 Literal text is no figure: `2 ps`, and
 

@@ -7,6 +7,7 @@
 | `delay` | tt | 0.3484 | ns |
 | `sites` | all | 7 | sites |
 | `leakage` | tt | 0.003647 | nW (cell_leakage_power) |
+| `ratio` | tt | 0.786 | - |
 
 ## Wall time
 
