@@ -92,7 +92,11 @@ faults), its stick source and its hand schematic. Every step derives what it nee
 definition (`scripts/cell/celldef.py`; see `docs/cells.md`): the characterizer's arcs and
 leakage states, the Verilog model, the sim vectors, the re-simulation, the report rows and the
 tests' parametrization. Adding a cell of a known kind is adding a folder; `make` and `make test`
-pick it up.
+pick it up. The cell then also goes into the table of
+[What the library holds today](#what-the-library-holds-today), into `spec/release.yaml` if it is
+no item of a release yet, its GAPS.md row (if it was a planned item) goes, and its committed
+views follow (`make lib-lef-update
+lib-update model-update report-update`); `tests/test_release.py` fails until they do.
 
 ## Layout of the repository
 
