@@ -345,7 +345,8 @@ corner) into `build/ref/lib/<ref>__<corner>.lib`, which the datasheet's comparis
 4. In `tests/test_liberty.py` give its attribute or table a kind in `attr_kind` (time,
    capacitance, energy, leakage) so the comparison uses the right floor; anything without a kind
    must match exactly. Add it to `test_compare_sees_every_kind`.
-5. `make char lib-update`, look at the diff of `lib/`, commit.
+5. `make char lib-update`, look at the diff of `lib/`, run `python3 scripts/docs/docfigures.py
+   update` (the docs' figures read from the new Liberty), commit.
 
 ## Commands
 

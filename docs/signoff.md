@@ -28,4 +28,5 @@ Liberty changes, a `4.5 %` arc) must pass. A cell's definition can plant faults 
 as `test_planted_fault[<name>-<cell>]` and its gate must fail.
 
 After a layout change, refresh the committed views in this order and commit them:
-`make lib-lef-update char lib-update model-update report-update`.
+`make lib-lef-update char lib-update model-update report-update`, then
+`python3 scripts/docs/docfigures.py update` (the docs' figures read from those files).
