@@ -3,13 +3,17 @@
 # file it reads changes. build/signoff/<cell>.txt collects a cell's results.
 #   drc-magic    drc(full) = 0 between kit taps and in a flipped-row abutment array
 #   drc-klayout  sky130A_mr.drc (feol beol offgrid) = 0 on the same layouts; 81/4 in the GDS
-#   lvs          netgen vs the cell's hand schematic: match uniquely, no property errors
+#   lvs          netgen vs the cell's hand schematic: match uniquely, no property errors (the
+#                kit set-up's tolerances); the extracted .subckt port order equals the
+#                schematic's and the definition's (netgen pairs pins by name, never by order)
 #   lef-check    pins on their nets' li1 with an mcon landing
 #   xor          no kit cell of the same width equals ours on diff/poly/li1/met1
 # `make lib-lef-update` copies the regenerated library LEF to lib/ (then commit it).
 GATE        = $(PYTHON) $(SIGNOFF)/gates.py
 GATE_DEPS  := $(SIGNOFF)/gates.py $(SIGNOFF)/magtext.py $(SIGNOFF)/lefcheck.py $(SIGNOFF)/drc_magic.tcl \
               $(SIGNOFF)/magic_run.sh $(SIGNOFF)/views.tcl
+# the LVS gate also reads the port orders through the project's netlist and definition readers
+LVS_DEPS   := scripts/sim/ngutil.py scripts/cell/celldef.py
 SIGNOFF_GATES := drc-magic drc-klayout lvs lef-check xor
 # gate -> result file stem (gates.py's names)
 GATE_FILE_drc-magic   := drc_magic
@@ -35,8 +39,8 @@ $(call GATE_OK,drc-magic,$(1)): $(call CELL_DIR,$(1))/$(1).mag $(GATE_DEPS) | ki
 	$(GATE) drc-magic $(1) $(call CELL_DIR,$(1))/$(1).mag $(call CELL_DIR,$(1)) && touch $$@
 $(call GATE_OK,drc-klayout,$(1)): $(call CELL_DIR,$(1))/$(1).gds $(call CELL_DIR,$(1))/$(1).mag $(GATE_DEPS) | kit
 	$(GATE) drc-klayout $(1) $(call CELL_DIR,$(1))/$(1).mag $(call CELL_DIR,$(1)) && touch $$@
-$(call GATE_OK,lvs,$(1)): $(call CELL_DIR,$(1))/ext/$(1).spice $$($(1)_SCHEMATIC) $(GATE_DEPS) | kit
-	$(GATE) lvs $(1) $(call CELL_DIR,$(1))/$(1).mag $(call CELL_DIR,$(1)) $$($(1)_SCHEMATIC) && touch $$@
+$(call GATE_OK,lvs,$(1)): $(call CELL_DIR,$(1))/ext/$(1).spice $$($(1)_SCHEMATIC) $$($(1)_DEF) $(GATE_DEPS) $(LVS_DEPS) | kit
+	$(GATE) lvs $(1) $(call CELL_DIR,$(1))/$(1).mag $(call CELL_DIR,$(1)) $$($(1)_SCHEMATIC) $$($(1)_DEF) && touch $$@
 $(call GATE_OK,lef-check,$(1)): $(call CELL_DIR,$(1))/$(1).lef $(call CELL_DIR,$(1))/$(1).mag $(GATE_DEPS) GAPS.md | kit
 	$(GATE) lef $(1) $(call CELL_DIR,$(1))/$(1).mag $(call CELL_DIR,$(1)) && touch $$@
 $(call GATE_OK,xor,$(1)): $(call CELL_DIR,$(1))/$(1).gds $(GATE_DEPS) | kit

@@ -9,7 +9,7 @@ and returns a Result (ok, counts, details).  The same functions serve the make r
     gates.py views      CELL MAG OUT            (gds lef ext pex)
     gates.py drc-magic  CELL MAG OUT
     gates.py drc-klayout CELL MAG OUT
-    gates.py lvs        CELL MAG OUT SCHEMATIC
+    gates.py lvs        CELL MAG OUT SCHEMATIC [DEFINITION]
     gates.py lef        CELL MAG OUT
     gates.py xor        CELL MAG OUT
     gates.py lib-lef    OUT.lef CELL.lef...
@@ -25,9 +25,14 @@ import time
 import xml.etree.ElementTree as ET
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+REPO = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(REPO, 'scripts', 'sim'))
+sys.path.insert(0, os.path.join(REPO, 'scripts', 'cell'))
+import celldef  # noqa: E402  (the cell definition: its ports in order)
 import lefcheck  # noqa: E402
 import magtext  # noqa: E402
+import ngutil  # noqa: E402  (the project's netlist reader: a .subckt line's port order)
 
 LAYOUTS = ('sandwich', 'array')
 
@@ -266,33 +271,129 @@ def drc_klayout(cell, mag, out, gds=None):
 def lvs_verdict(text):
     """(match, bad) of a netgen report: netgen exits 0 on a mismatch, so a pass needs every
     'Final result' to say the circuits match uniquely and none of the failure phrases, since a
-    W mismatch still prints 'match uniquely' beside 'Property errors'."""
+    W mismatch still prints 'match uniquely' beside 'Property errors'. The phrases are found in
+    any case: where netgen resolves a symmetry by property value it writes 'match uniquely with
+    property errors' (and then may fail pin matching instead)."""
     finals = re.findall(r'^Final result:\s*(.*)$', text, re.M)
     match = bool(finals) and all('Circuits match uniquely' in f for f in finals)
-    bad = [s for s in ('Property errors', 'failed pin matching', 'do not match') if s in text]
+    low = text.lower()
+    bad = [s for s in ('Property errors', 'failed pin matching', 'do not match') if s.lower() in low]
     return match, bad
 
 
-def lvs(cell, out, schematic, netlist=None, rundir=None):
+def netgen_setup():
+    """The kit's netgen set-up file (its device classes, permutations and property tolerances)."""
+    return os.path.join(kit_root(), 'libs.tech/netgen', os.environ.get('PDK', 'sky130A') + '_setup.tcl')
+
+
+# Sourced by netgen in place of the kit's set-up file: it sources the kit's file unchanged, then
+# writes the property tolerances netgen now holds for every device class of both circuits
+# (netgen's `property <class>` answers a list of {key type tolerance}) to PATH.
+SETUP_WRAPPER = """source {{{setup}}}
+set yc_f [open {{{path}}} a]
+foreach yc_c {{1 2}} {{
+    foreach yc_d [set cells$yc_c] {{
+        if {{![catch {{property "-circuit$yc_c $yc_d"}} yc_p]}} {{
+            foreach yc_k $yc_p {{
+                if {{[llength $yc_k] == 3}} {{
+                    puts $yc_f [list circuit$yc_c $yc_d [lindex $yc_k 0] [lindex $yc_k 2]]
+                }}
+            }}
+        }}
+    }}
+}}
+close $yc_f
+"""
+
+
+def read_tolerances(path):
+    """{circuitN: {device class: {property: tolerance}}} from the wrapper's file (four fields a
+    line: circuit, class, property, tolerance); an unreadable line names the file and line."""
+    out = {}
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as e:
+        raise RuntimeError(f'{path}: cannot read the property tolerances netgen wrote: {e}')
+    for n, ln in enumerate(lines, 1):
+        w = ln.split()
+        try:
+            if len(w) != 4 or w[0] not in ('circuit1', 'circuit2'):
+                raise ValueError
+            out.setdefault(w[0], {}).setdefault(w[1], {})[w[2]] = float(w[3])
+        except ValueError:
+            raise RuntimeError(f'{path}:{n}: not "circuitN class property tolerance": {ln!r}')
+    return out
+
+
+def port_orders(cell, netlist, schematic, definition):
+    """The port order of each view that has one, as a SPICE user instantiates the cell:
+    [(view, where, [ports])] for the extracted netlist, the reference schematic (their .subckt
+    lines, ngutil.netlist_text) and the definition (its ports list, celldef)."""
+    out = []
+    for view, path in (('extracted', netlist), ('reference', schematic)):
+        try:
+            out.append((view, f'{path} .subckt {cell}', ngutil.netlist_text(path, cell)[1]))
+        except ngutil.SimError as e:
+            raise RuntimeError(str(e))
+    try:
+        c = celldef.load(definition)
+    except (celldef.CellError, OSError) as e:
+        raise RuntimeError(f'{definition}: {e}')
+    if c.name != cell:
+        raise RuntimeError(f'{definition}: defines {c.name}, not {cell}')
+    out.append(('definition', f'{definition}:{c.lines.get("ports", 0)} ports', [p.name for p in c.ports]))
+    return out
+
+
+def order_problems(orders):
+    """One problem for each pair of views whose port orders differ, naming both orders and the
+    first position where they part (so the view that differs from the other two is named twice)."""
+    probs = []
+    for i, (va, wa, pa) in enumerate(orders):
+        for vb, wb, pb in orders[i + 1:]:
+            if pa != pb:
+                k = next((j for j, (a, b) in enumerate(zip(pa, pb)) if a != b), min(len(pa), len(pb)))
+                probs.append(f'port order: {va} ({wa}) is {" ".join(pa)}; {vb} ({wb}) is {" ".join(pb)} '
+                             f'(first difference at position {k + 1})')
+    return probs
+
+
+def lvs(cell, out, schematic, netlist=None, rundir=None, definition=None):
     """netgen: 'Circuits match uniquely.' and no property errors, pin mismatches or
-    'do not match' anywhere in the report (netgen exits 0 on a mismatch). netgen runs in
-    `rundir` (default OUT/lvs)."""
+    'do not match' anywhere in the report (netgen exits 0 on a mismatch); and the port order of
+    the extracted netlist's .subckt line equal to the reference schematic's and to the
+    definition's ports (netgen pairs pins by name, so it never compares the order a SPICE user
+    instantiates the cell by). netgen runs in `rundir` (default OUT/lvs); `definition` defaults
+    to cells/CELL/cell.yaml. The property tolerances netgen applied (from the kit's set-up file)
+    are recorded in data['tolerance']."""
     r = Result('lvs', cell)
     t0 = time.time()
     netlist = netlist or view_paths(cell, out)['ext']
-    for p in (netlist, schematic):
+    definition = definition or os.path.join(REPO, 'cells', cell, 'cell.yaml')
+    for p in (netlist, schematic, definition):
         if not os.path.isfile(p):
             r.fail(f'{p}: missing')
     if not r.ok:
         return r
+    try:
+        orders = port_orders(cell, netlist, schematic, definition)
+    except RuntimeError as e:
+        r.fail(str(e))
+        return r
+    for v, w, p in orders:
+        r.lines.append(f'ports {v}: {" ".join(p)}')
     rundir = rundir or os.path.join(out, 'lvs')
     os.makedirs(rundir, exist_ok=True)
     rep = os.path.join(rundir, 'comp.out')
-    if os.path.exists(rep):
-        os.remove(rep)
-    setup = os.path.join(kit_root(), 'libs.tech/netgen', os.environ.get('PDK', 'sky130A') + '_setup.tcl')
+    tol = os.path.join(rundir, 'tolerances.txt')
+    for f in (rep, tol):
+        if os.path.exists(f):
+            os.remove(f)
+    setup = os.path.join(rundir, 'setup.tcl')
+    with open(setup, 'w') as f:
+        f.write(SETUP_WRAPPER.format(setup=netgen_setup(), path=os.path.abspath(tol)))
     _run(['netgen', '-batch', 'lvs', f'{os.path.abspath(netlist)} {cell}',
-          f'{os.path.abspath(schematic)} {cell}', setup, 'comp.out'], cwd=rundir,
+          f'{os.path.abspath(schematic)} {cell}', 'setup.tcl', 'comp.out'], cwd=rundir,
          log=os.path.join(rundir, 'netgen.log'))
     if not os.path.isfile(rep):
         r.fail(f'netgen wrote no report; see {rundir}/netgen.log')
@@ -300,11 +401,23 @@ def lvs(cell, out, schematic, netlist=None, rundir=None):
     text = open(rep).read()
     match, bad = lvs_verdict(text)
     r.lines.append(f'match_uniquely={int(match)} bad={bad}')
-    r.data = {'match': match, 'bad': bad, 'report': rep}
+    try:
+        tols = read_tolerances(tol)
+    except RuntimeError as e:
+        r.fail(str(e))
+        tols = {}
+    # the tolerances of the reference's device classes (the circuit a damaged copy stands in)
+    dev_tol = tols.get('circuit2', {})
+    for d, t in sorted(dev_tol.items()):
+        r.lines.append(f'tolerance {d} ' + ' '.join(f'{k}={v:g}' for k, v in sorted(t.items())))
+    r.data = {'match': match, 'bad': bad, 'report': rep, 'orders': {v: p for v, _, p in orders},
+              'tolerance': dev_tol}
     if not match:
         r.fail(f'no "Circuits match uniquely." in {rep}')
     for s in bad:
         r.fail(f'"{s}" in {rep}')
+    for s in order_problems(orders):
+        r.fail(s)
     r.seconds = time.time() - t0
     return r
 
@@ -409,7 +522,7 @@ def main(argv):
         elif g == 'drc-klayout':
             r = drc_klayout(cell, mag, out)
         elif g == 'lvs':
-            r = lvs(cell, out, a[3])
+            r = lvs(cell, out, a[3], definition=a[4] if len(a) > 4 else None)
         elif g == 'lef':
             r = lef_pins(cell, mag, out)
         elif g == 'xor':

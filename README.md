@@ -32,7 +32,7 @@ Both stop with a message containing `nokit` when `$PDK_ROOT/sky130A` is missing 
 | `generator` | `build/gen/yokegen` and its unit tests |
 | `cells` | `build/cells/<cell>/<cell>.mag` from `cells/<cell>/<cell>.stick`: the generator places, routes and checks each cell, searching its own placement choices for the narrowest cell with signal pins on li1 alone (docs/generator.md) |
 | `views` | GDS, LEF, LVS and parasitic extractions per cell; `build/lib/yokecells.lef` |
-| `signoff` | DRC (Magic, KLayout) in context, LVS against the hand schematic |
+| `signoff` | DRC (Magic, KLayout) in context, LVS against the hand schematic (and the .subckt port order against it and the definition) |
 | `char` | Liberty for tt_025C_1v80 and ss_100C_1v60 in `build/lib/` (`lib-update` copies to `lib/`) |
 | `model` | each cell's Verilog model generated from its definition, `build/lib/yokecells.v` (`model-update` copies to `lib/`) |
 | `sim` | each extracted cell against its definition and its Verilog model in ngspice and Icarus, at both corners |

@@ -10,13 +10,15 @@ per (gate, cell) fails CI on a miss. `make signoff` runs them all for every cell
 |---|---|---|---|
 | Magic DRC | `drc-magic-<cell>` | drc(full) (confirmed from Magic's log) counts 0 and lists no box, for the cell between two kit `tapvpwrvgnd_1` and in a two-row array (upper row flipped, kit `inv_1`/`nand2_1` beside it) | `tests/test_drc.py` |
 | KLayout DRC | `drc-klayout-<cell>` | the kit's `sky130A_mr.drc` with feol, beol and offgrid on reports no item on the same two layouts; the cell GDS holds areaid.standardc 81/4 | `tests/test_drc.py` |
-| LVS | `lvs-<cell>` | netgen: `Circuits match uniquely.` and no `Property errors` against the hand schematic | `tests/test_lvs.py` |
+| LVS | `lvs-<cell>` | netgen with the kit's `sky130A_setup.tcl`: every `Final result` says `Circuits match uniquely.` and the report has no `Property errors` (W and L within the set-up's tolerance, `{w 0.01} {l 0.01}` for the kit's MOS devices; the gate's result lists the tolerances netgen applied), no `failed pin matching`, no `do not match`, against the hand schematic; and the port order of the extracted netlist's `.subckt` line equals the hand schematic's and the definition's `ports` (netgen pairs pins by name, never by position, so this is the gate's own check; a failure names both orders). The Verilog model's order (outputs, inputs, then power pins, the kit's Verilog form) is generated from the same `ports` and checked by `tests/test_sim.py`; LEF and Liberty name pins and carry no order | `tests/test_lvs.py` |
 | LEF | `lef-check-<cell>`, `lib-lef-check` | kit form (CLASS CORE, SITE unithd, SYMMETRY X Y R90, VPWR/VGND met1 abutment alone, VPB nwell, VNB pwell), every signal pin on li1 alone (met1 beside li1 only where GAPS.md lists that pin, and a listed pin on li1 alone fails too), every pin RECT on its net's shapes, each signal pin with an mcon landing on a met1 track; `lib/yokecells.lef` equals the regenerated one | `tests/test_lef.py` |
 | XOR | `xor-<cell>` | diff, poly, li1 and met1 differ from every kit cell of the same size | `tests/test_xor.py` |
 | simulation | `sim` | the extracted netlist (C parasitics), inputs driven by kit inverters, in ngspice at every spec corner agrees with the definition and the generated Verilog model on every input change from every state, at full swing, and holds every held state ([sim.md](sim.md)); kind procedures (`make procedures`) | `tests/test_sim.py`, `tests/test_procedures.py` |
 | Liberty | `char` | OpenSTA builds the A->Q and B->Q arcs; every committed figure within 1% (with small floors) of the regenerated one | `tests/test_liberty.py` |
 | re-simulation | - | an independent ngspice bench re-measures arcs (5% or 2 ps), every Liberty entry type and every report figure | `tests/test_resim.py` |
 | block | `block` | the Muller pipeline routed by ORFS: Magic and KLayout DRC, netgen LVS, OpenSTA at tt and ss with per-corner OpenRCX parasitics | `tests/test_block.py` |
+
+LVS damages (`tests/test_lvs.py`, every cell, on copies): one device's W or L (with the fingers netgen merges it with) off by 1.1x the set-up's tolerance, up and down, must fail on the property error, and by 0.9x must pass; two ports swapped on the `.subckt` line of the schematic, of the extracted netlist, or of both alike (each with the next, first with last, power with ground, inputs and outputs among themselves) must fail on the port order, named in the test id; the copies in `tests/fixtures/c-lvs-port-order` get the verdicts of their README.
 
 Damaged copies (`tests/test_damage_layout.py`, `tests/test_sim.py`, `tests/test_liberty.py`,
 `tests/test_resim.py`) are made in `build/damage/<cell>/` from fresh copies, for every cell where
