@@ -111,8 +111,8 @@ is written.
    its `Q_N` falls [4.76 ns](../lib/yokecells__tt_025C_1v80.lib "cell(yokecells__gsrf2_1)/pin(Q_N)/timing[related_pin=S]/cell_fall[6,6]")
    (tt) / [6.51 ns](../lib/yokecells__ss_100C_1v60.lib "cell(yokecells__gsrf2_1)/pin(Q_N)/timing[related_pin=S]/cell_fall[6,6]") (ss)
    after `S` crosses half the swing, and its fall then lasts up to
-   [2.17 ns](../lib/yokecells__tt_025C_1v80.lib "cell(yokecells__gsrf2_1)/pin(Q_N)/timing[related_pin=S]/fall_transition/max") /
-   [3.66 ns](../lib/yokecells__ss_100C_1v60.lib "cell(yokecells__gsrf2_1)/pin(Q_N)/timing[related_pin=S]/fall_transition/max")
+   [0.99 ns](../lib/yokecells__tt_025C_1v80.lib "cell(yokecells__gsrf2_1)/pin(Q_N)/timing[related_pin=S]/fall_transition/max") /
+   [0.55 ns](../lib/yokecells__ss_100C_1v60.lib "cell(yokecells__gsrf2_1)/pin(Q_N)/timing[related_pin=S]/fall_transition/max")
    (its transition, the committed Liberty's figures).
 6. The capacitance decks `caps_<n>` hold one instance per capacitance edge that is no arc edge
    and slew, two edges (in job order) to a deck: an edge that switches no output runs at every table slew, one that switches an output

@@ -84,7 +84,7 @@ Forbidden input states: none.
 | keeper_limit | grid 6, margin 1.49, margin_min 1.1, period_ns 20, scale_max 4 | ss_100C_1v60 | yes | first_wrong_vector 8, limit_hi 3.845, limit_lo 3.695, scales_tried 12 |
 | keeper_limit | grid 6, margin 1.49, margin_min 1.1, period_ns 20, scale_max 4 | ss_n40C_1v60 | yes | first_wrong_vector 8, limit_hi 1.741, limit_lo 1.673, scales_tried 12 |
 | keeper_limit | grid 6, margin 1.49, margin_min 1.1, period_ns 20, scale_max 4 | tt_025C_1v80 | yes | first_wrong_vector 8, limit_hi 3.695, limit_lo 3.552, scales_tried 12 |
-| real_drivers | tol_pct 10, tol_ps 5 | ss_100C_1v60 | yes | worst_off_pct 1.08 |
+| real_drivers | tol_pct 10, tol_ps 5 | ss_100C_1v60 | yes | worst_off_pct 1.07 |
 | real_drivers | tol_pct 10, tol_ps 5 | tt_025C_1v80 | yes | worst_off_pct 0.82 |
 
 ## Against yokecells__c2_1 (a user's choice between the two)

@@ -32,14 +32,14 @@ Forbidden input states: `S&R` (outputs unknown: the Verilog model drives X).
 |---|---|---|---|
 | `area_sites` | all | 10 | sites (LEF width 4.6 um / 0.46 um) |
 | `area_um2` | all | 12.5120 | um^2 |
-| `delay_s_q_rise` | tt_025C_1v80 | 0.9480 | ns |
-| `delay_s_q_n_fall` | tt_025C_1v80 | 1.2529 | ns |
-| `delay_r_q_fall` | tt_025C_1v80 | 1.1041 | ns |
-| `delay_r_q_n_rise` | tt_025C_1v80 | 0.8707 | ns |
-| `delay_s_q_rise` | ss_100C_1v60 | 1.9102 | ns |
-| `delay_s_q_n_fall` | ss_100C_1v60 | 2.5208 | ns |
-| `delay_r_q_fall` | ss_100C_1v60 | 2.1811 | ns |
-| `delay_r_q_n_rise` | ss_100C_1v60 | 1.7273 | ns |
+| `delay_s_q_rise` | tt_025C_1v80 | 0.9477 | ns |
+| `delay_s_q_n_fall` | tt_025C_1v80 | 1.2522 | ns |
+| `delay_r_q_fall` | tt_025C_1v80 | 1.1036 | ns |
+| `delay_r_q_n_rise` | tt_025C_1v80 | 0.8704 | ns |
+| `delay_s_q_rise` | ss_100C_1v60 | 1.9110 | ns |
+| `delay_s_q_n_fall` | ss_100C_1v60 | 2.5206 | ns |
+| `delay_r_q_fall` | ss_100C_1v60 | 2.1802 | ns |
+| `delay_r_q_n_rise` | ss_100C_1v60 | 1.7277 | ns |
 | `energy_cycle` | tt_025C_1v80 | 0.1438 | pJ per cycle (VPWR) |
 | `energy_cycle_inputs` | tt_025C_1v80 | 0.01584 | pJ per cycle drawn from the input drivers (beside VPWR: the total is their sum) |
 | `energy_cycle` | ss_100C_1v60 | 0.1132 | pJ per cycle (VPWR) |

@@ -27,8 +27,8 @@ Forbidden input states: none.
 |---|---|---|---|
 | `area_sites` | all | 3 | sites (LEF width 1.38 um / 0.46 um) |
 | `area_um2` | all | 3.7536 | um^2 |
-| `leakage` | tt_025C_1v80 | -1.17e-08 | nW (cell_leakage_power) |
-| `leakage` | ss_100C_1v60 | 5.55e-08 | nW (cell_leakage_power) |
+| `leakage` | tt_025C_1v80 | 1e-05 | nW (cell_leakage_power) |
+| `leakage` | ss_100C_1v60 | 1e-05 | nW (cell_leakage_power) |
 | `swing_high_hi` | tt_025C_1v80 | 1.8000 | V (vdd 1.8) |
 | `swing_low_lo` | tt_025C_1v80 | 0.0000 | V |
 | `swing_high_hi` | ss_100C_1v60 | 1.6000 | V (vdd 1.6) |
