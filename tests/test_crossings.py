@@ -18,7 +18,7 @@ import re
 
 import pytest
 
-from conftest import BUILD, CELLS, CORNERS, REPO, cell_def, make
+from conftest import BUILD, CELLS, CORNERS, REPO, SPEC, cell_def, make
 
 ARC_CELLS = [c for c in CELLS if cell_def(c).arcs()]
 
@@ -62,7 +62,7 @@ def glitches(point, tol):
 
 
 def glitch_counts(cell, corner, path=None):
-    ch = json.loads(json.dumps(__import__("conftest").SPEC["characterization"]))
+    ch = SPEC["characterization"]
     tol, edges = read_crossings(path or crossings_path(cell, corner), cell_def(cell), len(ch["slew_index_ns"]),
                                 len(ch["load_index_pf"]))
     out = {}
@@ -173,3 +173,76 @@ def test_broken_crossings_file_is_named(damage, charred, tmp_path):
         path.write_text(json.dumps(data))
     with pytest.raises(CrossingsError, match=re.escape(str(path))):
         glitch_counts(cell, CORNERS[0], path)
+
+
+# ---------------------------------------------------------------- tests/fixtures/c-sr-last-crossing
+FIXTURE = REPO / "tests" / "fixtures" / "c-sr-last-crossing"
+
+
+def read_stimulus(path):
+    """(header names, rows of floats) of the fixture's stimulus table; a bad row names its line."""
+    names, rows = None, []
+    for n, ln in enumerate(path.read_text().splitlines(), 1):
+        if ln.startswith("#"):
+            if names is None:
+                names = ln[1:].split("(")[0].split()
+            continue
+        if not ln.strip():
+            continue
+        try:
+            rows.append([float(x) for x in ln.split()])
+        except ValueError:
+            raise AssertionError(f"{path}:{n}: not a row of numbers: {ln!r}")
+        assert len(rows[-1]) == len(names), f"{path}:{n}: {len(rows[-1])} values for {names}"
+    return names, rows
+
+
+def test_fixture_sr_last_crossing(kit, tmp_path):
+    """The case of tests/fixtures/c-sr-last-crossing (its README): the latch set, then R rising
+    with slew index 3's ramp into 0.5 fF on each output, on the extracted netlist at tt in a
+    deck of its own. The Liberty's R->Q cell_fall at slew index 3, load index 0 must be the delay
+    to Q's last 50 % crossing within 5 % or 2 ps (issue 1's re-simulation limit), and where the
+    deck sees Q cross 50 % more than once, the characterizer's record marks that point."""
+    sys_path = str(REPO / "scripts" / "sim")
+    import sys
+    if sys_path not in sys.path:
+        sys.path.insert(0, sys_path)
+    import liberty
+    import ngutil
+    cell, corner = "yokecells__gsrf2_1", CORNERS[0]    # the fixture's cell and corner (its README)
+    assert cell in CELLS, f"{FIXTURE}: its cell {cell} is not in the library"
+    make("char")
+    names, rows = read_stimulus(FIXTURE / "stimulus.txt")
+    assert names == ["time_ns", "S_V", "R_V"], names
+    c = ngutil.corner(SPEC, corner)
+    netlist = BUILD / "cells" / cell / "pex" / f"{cell}.pex.spice"
+    body, pins = ngutil.netlist_text(netlist, cell)
+    conn = {"S": "s", "R": "r", "Q": "q", "Q_N": "qn", "VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+
+    def pwl(col):
+        return "pwl(" + " ".join(f"{r[0]}n {r[col]}" for r in rows) + ")"
+    deck = "\n".join([f"* {FIXTURE.name}", f".lib {ngutil.MODEL_LIB} {c['model']}", body, f".temp {c['temp']}",
+                      f"VDD vdd 0 {c['vdd']}", f"VS s 0 {pwl(1)}", f"VR r 0 {pwl(2)}",
+                      ngutil.instance("X1", cell, pins, conn, str(netlist)), "CQ q 0 0.5f", "CQN qn 0 0.5f",
+                      f".tran 1p {rows[-1][0]}n 0 2p", ".control", "run", "wrdata wave.txt v(r) v(q)", "quit",
+                      ".endc", ".end", ""])
+    ngutil.run_ngspice(deck, tmp_path, "deck")
+    t, (vr, vq) = ngutil.read_wrdata(tmp_path / "wave.txt", 2)
+    t = [x * 1e9 for x in t]
+    half = c["vdd"] / 2
+    t_r = [a + (half - y0) * (b - a) / (y1 - y0) for a, b, y0, y1 in zip(t, t[1:], vr, vr[1:]) if y0 < half <= y1][-1]
+    falls = [a + (half - y0) * (b - a) / (y1 - y0) for a, b, y0, y1 in zip(t, t[1:], vq, vq[1:])
+             if y0 > half >= y1 and a > t_r]
+    assert falls, f"{tmp_path}/deck.spice: Q never falls after R rises"
+    settled = falls[-1] - t_r
+    lib = liberty.Library(REPO / "lib" / f"yokecells__{corner}.lib")
+    ch = SPEC["characterization"]
+    entry = lib.arc_table(cell, "Q", "R", "cell_fall").at(ch["slew_index_ns"][3], ch["load_index_pf"][0])
+    assert abs(entry - settled) <= max(0.05 * settled, 0.002), \
+        f"Liberty R->Q cell_fall at (3, 0) is {entry:.4f} ns; the fixture's deck settles at {settled:.4f} ns " \
+        f"(Q falls through 50 % {len(falls)} times: first {falls[0] - t_r:.4f} ns)"
+    data = json.loads(crossings_path(cell, corner).read_text())
+    edge = next(e for e in data["edges"] if (e["related"], e["output"], e["output_rises"]) == ("R", "Q", False))
+    point = next(p for p in edge["points"] if (p["slew"], p["load"]) == (3, 0))
+    assert point["glitch"] == (len(falls) > 1), (point, falls)
+    print(f"Liberty {entry:.4f} ns, deck settles at {settled:.4f} ns, first fall {falls[0] - t_r:.4f} ns, {len(falls)} falls")

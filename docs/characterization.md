@@ -13,7 +13,7 @@ committed; `tests/test_liberty.py` checks that the committed copies still match 
 | charjob | `build/cells/<cell>/char.json`, written by `python3 scripts/cell/celldef.py charjob <cell> -o ...` from `cells/<cell>/cell.yaml` and `spec/yokecells.yaml` | library-wide values (corners, indices, thresholds, row height, max transition) and the cell's derived ports, pg pins, logic, arcs with their edges, pin-capacitance edges, leakage states with `when` and set-up steps |
 | netlist under test | `build/cells/<cell>/pex/<cell>.pex.spice` | Magic C-only extraction (mk/views.mk); the subckt's own pin order is used, and its pins must be exactly the job's ports |
 | layout | `build/cells/<cell>/<cell>.mag` | width from `FIXED_BBOX` (a `.lef` with `SIZE` also works); area = width x row height |
-| models | `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <tt|ss>` | the one model set used everywhere |
+| models | `build/models/sky130_rows.lib.spice <tt|ss>` (`make models`) | the row devices of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, one section per model corner: the one model set used everywhere (below) |
 
 Nothing about a cell is written in `char/` or `mk/`: the cell list is `cells/*/cell.yaml`, and
 everything yokechar knows about a cell comes from its charjob. The job is read with nlohmann-json
@@ -75,38 +75,53 @@ is written.
 2. Per cell, make writes the charjob `build/cells/<cell>/char.json` (it depends on
    `cells/<cell>/cell.yaml`, `spec/yokecells.yaml` and `scripts/cell/*.py`).
 3. Per cell and corner, one yokechar run (target `build/char/<corner>/<cell>.lib`, depending on
-   the charjob, the pex netlist, the `.mag` and the yokechar binary) reads the job, checks the
-   netlist's `.subckt` pins against the ports and the layout height against the row, and writes
-   its decks, each in its own run folder `build/char/<corner>/<cell>/<deck>/` with `deck.sp`,
-   `.spiceinit` (`set num_threads=1`, `set ngbehavior=hsa`, `set ng_nomodcheck`) and
-   `ngspice.log`:
-   - one deck per **arc edge** (`A_Q_rise`, ...),
-   - decks `caps_0`, `caps_1`, ... of two **capacitance edges that are no arc edge** each (a
-     capacitance edge with the steps and output of an arc edge takes its charge from that arc
-     edge's deck): those that switch no output at every table slew (their supply energy is the
+   the charjob, the pex netlist, the `.mag`, the device library and the yokechar binary) reads
+   the job, checks the netlist's `.subckt` pins against the ports and the layout height against
+   the row, and writes its decks, each in its own run folder under `build/char/<corner>/<cell>/`
+   with `deck.sp`, `.spiceinit` (`set num_threads=1`, `set ngbehavior=hsa`,
+   `set ng_nomodcheck`) and `ngspice.log`:
+   - one deck per **table point of every arc edge** (`A_Q_rise/s<slew>_l<load>/`, 7 slews x 7
+     loads),
+   - one deck per point of every **capacitance edge that is no arc edge** (`caps/e<edge>_s<slew>/`;
+     a capacitance edge with the steps and output of an arc edge takes its charge from that arc
+     edge's decks): those that switch no output at every table slew (their supply energy is the
      input pin's power), the others at the capacitance slew alone,
    - the **leakage set-up** transient (`leakage_setup`) and then two **leakage** solves
      (`leakage_default`, `leakage_tight`).
-4. An arc-edge deck holds one instance of the cell per table point (7 slews x 7 loads = 49
-   instances), each with its own supply source, input sources and load capacitors, so the
-   model load (seconds of each deck's run) is paid once per 49 points. The inputs follow the edge's steps: the start vector
-   is the DC operating point, each further step comes `prep_ns` later with the fastest table
-   slew, and the last step is the measured edge with the point's slew. Slews are the times
-   between [`20 %`](../spec/yokecells.yaml "characterization.slew_lower_pct") and [`80 %`](../spec/yokecells.yaml "characterization.slew_upper_pct")
+4. **One instance of the cell per deck.** Every deck loads the device library of `make models`
+   (`scripts/sim/models.py`): the sections of the kit's `libs.tech/combined/sky130.lib.spice`
+   that the spec's corners name, holding only the devices of `spec/yokecells.yaml`
+   `models.devices` (every `.param` and `.option` line of the section, and those devices'
+   subcircuits; nothing else). Loading the kit's whole library costs each ngspice run seconds;
+   this one a few hundredths, so a table point can be a run of its own. One instance per run is
+   also less work than many in one transient, where every instance takes the time steps of all
+   the others' events. `tests/test_models.py` runs a kit inverter pair at every model section
+   with the kit's library and with ours and asks for the same figures. The inputs follow the
+   edge's steps: the start vector is the DC operating point, each further step comes `prep_ns`
+   later with the fastest table slew, and the last step is the measured edge with the point's
+   slew. Slews are the times between [`20 %`](../spec/yokecells.yaml "characterization.slew_lower_pct") and [`80 %`](../spec/yokecells.yaml "characterization.slew_upper_pct")
    of the swing (`slew_lower/upper_pct`), so the linear ramp lasts slew / 0.6. The window closes
-   `settle_ns` after the slowest ramp ends. Time step: at most `2 ps` (`kStepS` in
+   `settle_ns` after the point's own ramp ends. Time step: at most `2 ps` (`kStepS` in
    char/src/decks.cpp). The measured output carries the table load; **every other output
    carries a fixed [`0.5 fF`](../spec/yokecells.yaml "characterization.load_index_pf[0]") (the first load index)**.
-5. Per instance, `.meas` statements take: delay (related pin at [`50 %`](../spec/yokecells.yaml "characterization.delay_pct")
-   of the swing to output at the same level), output transition (from `slew_lower_pct` to
-   `slew_upper_pct` of the swing rising, the other way falling), the supply charge (integral of the supply
-   source current over the window), the related pin's charge (integral of its source current),
-   and every output's voltage just before the edge and at the window end. If the measured output
-   is not at its start level before the edge, or not within `2 %` of vdd of the rail at the end, the run
-   stops naming the job key of the edge (raise `prep_ns` / `settle_ns` in the cell's
-   `characterization`, or fix the sequence). The transient runs `10 ps` past the window end so
-   that the end-of-window values are inside it. gsrf2_1 needs `settle_ns` =
-   [`10 ns`](../cells/yokecells__gsrf2_1/cell.yaml "characterization.settle_ns"): at the last table point (slew
+5. Per deck, `.meas` statements take: **delay** (related pin at [`50 %`](../spec/yokecells.yaml "characterization.delay_pct")
+   of the swing to the output's **last** crossing of the same level in its direction), **output
+   transition** (from the output's last crossing of `slew_lower_pct` to its last crossing of
+   `slew_upper_pct` rising, the other way falling): the edge after which the output stays, not a
+   first dip through a threshold. For each of the three thresholds the deck also takes the
+   output's first and last crossing in its direction, and the delay to the first crossing of the
+   delay threshold: an output whose first and last crossing of a threshold differ (by more than
+   `kCrossTolS` in char/src/decks.cpp) has **glitched** at that point. `crossings.json` next to
+   the run folders holds them for every point of every arc edge, with a `glitch` flag and each
+   edge's count; `tests/test_crossings.py` fails on any glitching edge that GAPS.md does not
+   list with that count (see [signoff.md](signoff.md)). The deck also takes the supply charge
+   (integral of the supply source current over the window), the related pin's charge (integral
+   of its source current), and every output's voltage just before the edge and at the window
+   end. If the measured output is not at its start level before the edge, or not within `2 %`
+   of vdd of the rail at the end, the run stops naming the job key of the edge (raise
+   `prep_ns` / `settle_ns` in the cell's `characterization`, or fix the sequence). The transient
+   runs `10 ps` past the window end so that the end-of-window values are inside it. gsrf2_1
+   needs `settle_ns` = [`10 ns`](../cells/yokecells__gsrf2_1/cell.yaml "characterization.settle_ns"): at the last table point (slew
    [`1.5 ns`](../spec/yokecells.yaml "characterization.slew_index_ns[6]"), load [`52 fF`](../spec/yokecells.yaml "characterization.load_index_pf[6]"))
    its `Q_N` falls [4.76 ns](../lib/yokecells__tt_025C_1v80.lib "cell(yokecells__gsrf2_1)/pin(Q_N)/timing[related_pin=S]/cell_fall[6,6]")
    (tt) / [6.51 ns](../lib/yokecells__ss_100C_1v60.lib "cell(yokecells__gsrf2_1)/pin(Q_N)/timing[related_pin=S]/cell_fall[6,6]") (ss)
@@ -114,15 +129,14 @@ is written.
    [0.99 ns](../lib/yokecells__tt_025C_1v80.lib "cell(yokecells__gsrf2_1)/pin(Q_N)/timing[related_pin=S]/fall_transition/max") /
    [0.55 ns](../lib/yokecells__ss_100C_1v60.lib "cell(yokecells__gsrf2_1)/pin(Q_N)/timing[related_pin=S]/fall_transition/max")
    (its transition, the committed Liberty's figures).
-6. The capacitance decks `caps_<n>` hold one instance per capacitance edge that is no arc edge
-   and slew, two edges (in job order) to a deck: an edge that switches no output runs at every table slew, one that switches an output
+6. The capacitance decks `caps/e<edge>_s<slew>` hold one point of a capacitance edge that is no
+   arc edge each: an edge that switches no output runs at every table slew, one that switches an output
    (none in today's cells: their switching edges are all arc edges) at slew index
    `capacitance_at[0]` only. Every output carries the fixed first load index except one the edge switches,
    which carries load index `capacitance_at[1]`; each instance measures the charge into the pin
    and the supply energy over the window, and checks that every output stays at its rail (or,
-   for the switched one, goes from rail to rail). Two edges share a deck's model load; more
-   do not pay, since every instance of a deck takes the time steps of all the others' events
-   (a deck of all eight of gc2b_1's hidden toggles ran longer than one deck per edge). They run beside the arc-edge decks (they need nothing from them). Per pin and direction the largest capacitance of its edges at the capacitance
+   for the switched one, goes from rail to rail). They run beside the arc-edge decks (they
+   need nothing from them). Per pin and direction the largest capacitance of its edges at the capacitance
    slew (the first of equals) goes into the Liberty.
    **The input pin's internal power is, per table slew, the largest supply energy among that
    direction's edges that switch no output**, whichever edge gave the capacitance (the largest
@@ -200,7 +214,16 @@ Method:
      where the current through the cell is half the sum of the pins' |currents|;
    - the two solves **agree**: |P_default - P_tight| <= max(`1 %` of P_tight, `1e-5 nW`)
    (`kLeakLimits` in char/src/decks.cpp).
-   The library takes the tight solve. `leakage.json` in the run folder holds both solves per
+   - **no state delivers power**: each solve's figure is at least minus the resolution below
+     (a NaN fails too): a cell cannot deliver net power in a DC state.
+   The library takes the tight solve. **A state's figure below the resolution the two solves
+   can tell apart** (`characterization.leakage_resolution_nw` of the spec, the agreement floor
+   above) **is written as that resolution**: an upper bound, never the solver's noise, which
+   may come out negative (tie_1's states sit there: no junction of it is biased between the
+   rails). The fragment then says so in a comment, and `leakage.json` holds both the solved
+   (`power_nw`) and the written figure (`written_nw`). `tests/test_liberty.py` fails on any
+   negative or NaN leakage figure of either Liberty file, on any NaN internal power entry, and on
+   an internal power group whose rise + fall entry is below zero. `leakage.json` in the run folder holds both solves per
    state (power, vdd x supply current, KCL sum, current through the cell) and the decks;
    `yokechar check-leakage --job J --corner C --leakage .../leakage.json` re-runs the same checks
    on it, with limits that can be changed on the command line (the gate uses that to test the
@@ -217,8 +240,8 @@ update` rewrites them after a new characterization): c2_1's `cell_leakage_power`
 [0.0323 nW](../lib/yokecells__ss_100C_1v60.lib "cell(yokecells__gc2b_1)/cell_leakage_power"); gsrf2_1's
 [0.00635 nW](../lib/yokecells__tt_025C_1v80.lib "cell(yokecells__gsrf2_1)/cell_leakage_power") /
 [0.0237 nW](../lib/yokecells__ss_100C_1v60.lib "cell(yokecells__gsrf2_1)/cell_leakage_power"); tie_1's
-[0.0000 nW](../lib/yokecells__tt_025C_1v80.lib "cell(yokecells__tie_1)/cell_leakage_power") (no reverse-biased junction of
-it sits between the rails). Each run's two solves and KCL sums are in its `leakage.json`, held to
+[0.00001 nW](../lib/yokecells__tt_025C_1v80.lib "cell(yokecells__tie_1)/cell_leakage_power") (the resolution: its solves give
+less, no reverse-biased junction of it sits between the rails). Each run's two solves and KCL sums are in its `leakage.json`, held to
 the limits above by `tests/test_liberty.py::test_leakage_solves_agree_and_obey_kcl`;
 `tests/test_resim.py` measures every state's leakage again on its own bench.
 
@@ -228,7 +251,7 @@ the limits above by `tests/test_liberty.py::test_leakage_solves_agree_and_obey_k
 |---|---|
 | `cell_rise/fall`, `rise/fall_transition` | the `.meas` delay and transition at each (slew, load) point, ns; a preset arc has only the rise tables, a clear arc only the fall tables |
 | `rise_power/fall_power` (internal_power, related_pin) | supply energy over the window, pJ, minus C_load x vdd^2 for every output that rises in the event (the energy into its load, counted by the power tool as switching power), divided equally among the outputs the input event switches (a latch's S rising switches Q and Q_N: each group holds half). Leakage during the window (leakage power times the window) is not removed |
-| input pin `internal_power` `rise_power/fall_power` (`input_energy_template_7`, over `input_transition_time`) | per table slew the largest supply energy over the window, pJ, of the pin's edges in that direction that switch no output (hidden toggles, step 6), independent of which edge gave the capacitance; present for every input and direction with such an edge, absent where every edge switches an output (that energy is in the output's internal_power) |
+| input pin `internal_power` `rise_power/fall_power` (`input_energy_template_7`, over `input_transition_time`) | per table slew the largest supply energy over the window, pJ, of the pin's edges in that direction that switch no output (hidden toggles, step 6), independent of which edge gave the capacitance; present for every input and direction with such an edge, absent where every edge switches an output (that energy is in the output's internal_power). One direction may be negative (an input rising into a held cell can return charge to VPWR through the gate capacitance), as the kit's own Liberty has many such tables; the rise and fall entries summed, a toggle there and back, are never below zero (`tests/test_liberty.py::test_no_negative_or_nan_power`) |
 | `rise_capacitance / fall_capacitance` | **the worst state's**: the largest, over every change of the pin alone in that direction from every reachable state (`cap_edges`), of the charge into the pin over the window / vdd, at table point `capacitance_at` (default slew index 3 = [`0.122 ns`](../spec/yokecells.yaml "characterization.slew_index_ns[3]"), load index 0); an edge that switches an output includes its Miller charge. `capacitance` = their mean |
 | `leakage_power` (`when` from the state) | see Leakage; a cell with a single state (`when` empty, e.g. a tie cell) has only `cell_leakage_power` |
 | `area` | layout width x `row.height_um` |

@@ -16,9 +16,12 @@ per (gate, cell) fails CI on a miss. `make signoff` runs them all for every cell
 | simulation | `sim` | the extracted netlist (C parasitics), inputs driven by kit inverters, in ngspice at every spec corner agrees with the definition and the generated Verilog model on every input change from every state, at full swing, and holds every held state ([sim.md](sim.md)); kind procedures (`make procedures`) | `tests/test_sim.py`, `tests/test_procedures.py` |
 | Liberty | `char` | OpenSTA builds every arc of the definition; every committed figure within `1 %` (with small floors) of the regenerated one | `tests/test_liberty.py` |
 | re-simulation | - | an independent ngspice bench re-measures arcs (`5 %` or `2 ps`), every Liberty entry type and every report figure | `tests/test_resim.py` |
+| device models | `models` | the row-device library every bench loads (`build/models/sky130_rows.lib.spice`, from the kit's `libs.tech/combined/sky130.lib.spice`) gives the kit library's figures for a kit inverter pair at every model section; a missing section or device, or a subcircuit without `.ends`, stops its writer naming the file | `tests/test_models.py` |
+| one crossing | `char` | every table point of every arc edge crosses each threshold (lower slew, delay, upper slew) once in its direction (`crossings.json`); an edge that glitches anywhere is a GAPS.md row with its count of points; the Liberty holds the last crossings, and the case `tests/fixtures/c-sr-last-crossing` re-simulated on its own must give its delay | `tests/test_crossings.py` |
+| power entries | `char` | no leakage figure of either Liberty file is negative or not a number (a state below the solves' resolution, `characterization.leakage_resolution_nw`, is written as it), no internal power entry is not a number, and no internal power group's rise + fall entry is below zero (one edge alone may be, as in the kit's Liberty) | `tests/test_liberty.py` |
 | block | `block` | the Muller pipeline routed by ORFS: Magic and KLayout DRC, netgen LVS, OpenSTA at tt and ss with per-corner OpenRCX parasitics | `tests/test_block.py` |
 
-LVS damages (`tests/test_lvs.py`, every cell, on copies): one device's W or L (with the fingers netgen merges it with) off by 1.1x the set-up's tolerance, up and down, must fail on the property error, and by 0.9x must pass; two ports swapped on the `.subckt` line of the schematic, of the extracted netlist, or of both alike (each with the next, first with last, power with ground, inputs and outputs among themselves) must fail on the port order, named in the test id; the copies in `tests/fixtures/c-lvs-port-order` get the verdicts of their README.
+LVS damages (`tests/test_lvs.py`, every cell, on copies): one device's W or L (with the fingers netgen merges it with) off by `1.1x` the set-up's tolerance, up and down, must fail on the property error, and by `0.9x` must pass; two ports swapped on the `.subckt` line of the schematic, of the extracted netlist, or of both alike (each with the next, first with last, power with ground, inputs and outputs among themselves) must fail on the port order, named in the test id; the copies in `tests/fixtures/c-lvs-port-order` get the verdicts of their README.
 
 Damaged copies (`tests/test_damage_layout.py`, `tests/test_sim.py`, `tests/test_liberty.py`,
 `tests/test_resim.py`) are made in `build/damage/<cell>/` from fresh copies, for every cell where
