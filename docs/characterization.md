@@ -251,7 +251,7 @@ the limits above by `tests/test_liberty.py::test_leakage_solves_agree_and_obey_k
 |---|---|
 | `cell_rise/fall`, `rise/fall_transition` | the `.meas` delay and transition at each (slew, load) point, ns; a preset arc has only the rise tables, a clear arc only the fall tables |
 | `rise_power/fall_power` (internal_power, related_pin) | supply energy over the window, pJ, minus C_load x vdd^2 for every output that rises in the event (the energy into its load, counted by the power tool as switching power), divided equally among the outputs the input event switches (a latch's S rising switches Q and Q_N: each group holds half). Leakage during the window (leakage power times the window) is not removed |
-| input pin `internal_power` `rise_power/fall_power` (`input_energy_template_7`, over `input_transition_time`) | per table slew the largest supply energy over the window, pJ, of the pin's edges in that direction that switch no output (hidden toggles, step 6), independent of which edge gave the capacitance; present for every input and direction with such an edge, absent where every edge switches an output (that energy is in the output's internal_power). One direction may be negative (an input rising into a held cell can return charge to VPWR through the gate capacitance), as the kit's own Liberty has many such tables; the rise and fall entries summed, a toggle there and back, are never below zero (`tests/test_liberty.py::test_no_negative_or_nan_power`) |
+| input pin `internal_power` `rise_power/fall_power` (`input_energy_template_7`, over `input_transition_time`) | per table slew the largest supply energy over the window, pJ, of the pin's edges in that direction that switch no output (hidden toggles, step 6), independent of which edge gave the capacitance; present for every input and direction with such an edge, absent where every edge switches an output (that energy is in the output's internal_power). One direction may be negative (over that window VPWR takes back more than it gives), as the kit's own Liberty has many such tables; the rise and fall entries summed, a toggle there and back, are never below zero (`tests/test_liberty.py::test_no_negative_or_nan_power`) |
 | `rise_capacitance / fall_capacitance` | **the worst state's**: the largest, over every change of the pin alone in that direction from every reachable state (`cap_edges`), of the charge into the pin over the window / vdd, at table point `capacitance_at` (default slew index 3 = [`0.122 ns`](../spec/yokecells.yaml "characterization.slew_index_ns[3]"), load index 0); an edge that switches an output includes its Miller charge. `capacitance` = their mean |
 | `leakage_power` (`when` from the state) | see Leakage; a cell with a single state (`when` empty, e.g. a tie cell) has only `cell_leakage_power` |
 | `area` | layout width x `row.height_um` |
