@@ -220,9 +220,9 @@ module yokecells__gsrf2_1 (
     // specify: yokecells__tt_025C_1v80.lib, input slew 0.122474 ns, load 0.0110852 pF (cell_rise, cell_fall)
     specify
         (S => Q) = 0.948;  // cell_rise only (preset)
-        (S => Q_N) = 1.253;  // cell_fall only (clear)
+        (S => Q_N) = 1.252;  // cell_fall only (clear)
         (R => Q) = 1.104;  // cell_fall only (clear)
-        (R => Q_N) = 0.871;  // cell_rise only (preset)
+        (R => Q_N) = 0.870;  // cell_rise only (preset)
     endspecify
 endmodule
 `endcelldefine

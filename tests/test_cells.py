@@ -281,7 +281,8 @@ def test_new_cell_costs_a_folder(tmp_path):
     q = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "-p", "no:cacheprovider",
                         "tests"], cwd=repo, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     assert q.returncode == 0, q.stdout[-3000:]
-    ids = q.stdout.splitlines()
+    # (a test of a fixture, an input from elsewhere made for one cell, stays with that cell)
+    ids = [i for i in q.stdout.splitlines() if "fixture" not in i]
     old_t = sorted(i.replace(src, "@") for i in ids if src in i)
     new_t = sorted(i.replace(new, "@") for i in ids if new in i)
     assert old_t and new_t == old_t, f"tests for {src} but not {new}: {sorted(set(old_t) - set(new_t))}"

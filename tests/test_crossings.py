@@ -198,34 +198,46 @@ def read_stimulus(path):
 
 
 def test_fixture_sr_last_crossing(kit, tmp_path):
-    """The case of tests/fixtures/c-sr-last-crossing (its README): the latch set, then R rising
-    with slew index 3's ramp into 0.5 fF on each output, on the extracted netlist at tt in a
-    deck of its own. The Liberty's R->Q cell_fall at slew index 3, load index 0 must be the delay
-    to Q's last 50 % crossing within 5 % or 2 ps (issue 1's re-simulation limit), and where the
-    deck sees Q cross 50 % more than once, the characterizer's record marks that point."""
-    sys_path = str(REPO / "scripts" / "sim")
+    """The case of tests/fixtures/c-sr-last-crossing (its README): the latch set, then the related
+    pin rising with slew index 3's ramp into 0.5 fF on each output, on the extracted netlist at tt
+    in a deck of its own. The Liberty's cell_fall of the pin and related pin its README names, at
+    slew index 3 and load index 0, must be the delay to the output's last 50 % crossing within
+    5 % or 2 ps (issue 1's re-simulation limit), and where the deck sees the output cross 50 %
+    more than once, the characterizer's record marks that point. Cell, corner, pins and the
+    stimulus come from the fixture's files; rails by the definition's port roles."""
     import sys
+    sys_path = str(REPO / "scripts" / "sim")
     if sys_path not in sys.path:
         sys.path.insert(0, sys_path)
     import liberty
     import ngutil
-    cell, corner = "yokecells__gsrf2_1", CORNERS[0]    # the fixture's cell and corner (its README)
-    assert cell in CELLS, f"{FIXTURE}: its cell {cell} is not in the library"
+    readme = (FIXTURE / "README.md").read_text()
+    m = re.search(r"^Cell: (\S+), corner (\S+),", readme, re.M)
+    pins = re.search(r"cell (\S+), pin (\w+), related_pin (\w+)", readme.replace("\n", " "))
+    assert m and pins, f"{FIXTURE / 'README.md'}: no 'Cell: <cell>, corner <corner>,' or 'pin <p>, related_pin <r>'"
+    cell, corner = m.groups()
+    out_pin, rel_pin = pins.group(2), pins.group(3)
+    assert cell in CELLS and corner in CORNERS and pins.group(1) == cell, f"{FIXTURE}: {cell} {corner} not the library's"
+    cdef = cell_def(cell)
     make("char")
     names, rows = read_stimulus(FIXTURE / "stimulus.txt")
-    assert names == ["time_ns", "S_V", "R_V"], names
+    assert names[0] == "time_ns" and all(n.endswith("_V") for n in names[1:]), names
+    inputs = [n[:-2] for n in names[1:]]
+    assert sorted(inputs) == sorted(cdef.inputs) and rel_pin in inputs and out_pin in cdef.outputs, (names, pins.groups())
     c = ngutil.corner(SPEC, corner)
     netlist = BUILD / "cells" / cell / "pex" / f"{cell}.pex.spice"
-    body, pins = ngutil.netlist_text(netlist, cell)
-    conn = {"S": "s", "R": "r", "Q": "q", "Q_N": "qn", "VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
-
-    def pwl(col):
-        return "pwl(" + " ".join(f"{r[0]}n {r[col]}" for r in rows) + ")"
+    body, order = ngutil.netlist_text(netlist, cell)
+    conn = {p: f"in_{p.lower()}" for p in inputs}
+    conn.update({o: f"out_{o.lower()}" for o in cdef.outputs})
+    conn.update({p.name: ("vdd" if p.role in ("power", "nwell") else "0") for p in cdef.ports
+                 if p.role in ("power", "nwell", "ground", "pwell")})
+    srcs = [f"V{k} {conn[p]} 0 pwl(" + " ".join(f"{r[0]}n {r[k + 1]}" for r in rows) + ")"
+            for k, p in enumerate(inputs)]
+    loads = [f"CL{k} {conn[o]} 0 0.5f" for k, o in enumerate(cdef.outputs)]   # the README's loads
     deck = "\n".join([f"* {FIXTURE.name}", f".lib {ngutil.MODEL_LIB} {c['model']}", body, f".temp {c['temp']}",
-                      f"VDD vdd 0 {c['vdd']}", f"VS s 0 {pwl(1)}", f"VR r 0 {pwl(2)}",
-                      ngutil.instance("X1", cell, pins, conn, str(netlist)), "CQ q 0 0.5f", "CQN qn 0 0.5f",
-                      f".tran 1p {rows[-1][0]}n 0 2p", ".control", "run", "wrdata wave.txt v(r) v(q)", "quit",
-                      ".endc", ".end", ""])
+                      f"VDD vdd 0 {c['vdd']}", *srcs, ngutil.instance("X1", cell, order, conn, str(netlist)), *loads,
+                      f".tran 1p {rows[-1][0]}n 0 2p", ".control", "run",
+                      f"wrdata wave.txt v({conn[rel_pin]}) v({conn[out_pin]})", "quit", ".endc", ".end", ""])
     ngutil.run_ngspice(deck, tmp_path, "deck")
     t, (vr, vq) = ngutil.read_wrdata(tmp_path / "wave.txt", 2)
     t = [x * 1e9 for x in t]
@@ -233,16 +245,17 @@ def test_fixture_sr_last_crossing(kit, tmp_path):
     t_r = [a + (half - y0) * (b - a) / (y1 - y0) for a, b, y0, y1 in zip(t, t[1:], vr, vr[1:]) if y0 < half <= y1][-1]
     falls = [a + (half - y0) * (b - a) / (y1 - y0) for a, b, y0, y1 in zip(t, t[1:], vq, vq[1:])
              if y0 > half >= y1 and a > t_r]
-    assert falls, f"{tmp_path}/deck.spice: Q never falls after R rises"
+    assert falls, f"{tmp_path}/deck.spice: {out_pin} never falls after {rel_pin} rises"
     settled = falls[-1] - t_r
     lib = liberty.Library(REPO / "lib" / f"yokecells__{corner}.lib")
     ch = SPEC["characterization"]
-    entry = lib.arc_table(cell, "Q", "R", "cell_fall").at(ch["slew_index_ns"][3], ch["load_index_pf"][0])
+    entry = lib.arc_table(cell, out_pin, rel_pin, "cell_fall").at(ch["slew_index_ns"][3], ch["load_index_pf"][0])
     assert abs(entry - settled) <= max(0.05 * settled, 0.002), \
-        f"Liberty R->Q cell_fall at (3, 0) is {entry:.4f} ns; the fixture's deck settles at {settled:.4f} ns " \
-        f"(Q falls through 50 % {len(falls)} times: first {falls[0] - t_r:.4f} ns)"
+        f"Liberty {rel_pin}->{out_pin} cell_fall at (3, 0) is {entry:.4f} ns; the fixture's deck settles at " \
+        f"{settled:.4f} ns ({out_pin} falls through 50 % {len(falls)} times: first {falls[0] - t_r:.4f} ns)"
     data = json.loads(crossings_path(cell, corner).read_text())
-    edge = next(e for e in data["edges"] if (e["related"], e["output"], e["output_rises"]) == ("R", "Q", False))
+    edge = next(e for e in data["edges"] if (e["related"], e["output"], e["output_rises"]) == (rel_pin, out_pin, False))
     point = next(p for p in edge["points"] if (p["slew"], p["load"]) == (3, 0))
     assert point["glitch"] == (len(falls) > 1), (point, falls)
-    print(f"Liberty {entry:.4f} ns, deck settles at {settled:.4f} ns, first fall {falls[0] - t_r:.4f} ns, {len(falls)} falls")
+    print(f"Liberty {entry:.4f} ns, deck settles at {settled:.4f} ns, first fall {falls[0] - t_r:.4f} ns, "
+          f"{len(falls)} falls")

@@ -736,6 +736,28 @@ def test_leakage_solves_agree_and_obey_kcl(cell, corner, regenerated):
 # deck) or 0.9 x (must pass) away: the two solves' agreement, and KCL at a solution.
 LEAK_CASES = [pytest.param(cell, check, step, ok, id=f"{cell}-{check}-{label}")
               for cell in CELLS for check in ("agree", "kcl") for label, step, ok in STEPS]
+# A state's power (both solves alike) set to minus 1.1 x the resolution must fail (a cell cannot
+# deliver power in a DC state); minus 0.9 x passes and is written as the resolution.
+DELIVER_CASES = [pytest.param(cell, step, ok, id=f"{cell}-{label}") for cell in CELLS
+                 for label, step, ok in (("minus1.1xresolution-fails", -1.1, False),
+                                         ("minus0.9xresolution-passes", -0.9, True))]
+
+
+@pytest.mark.parametrize("cell,step,ok", DELIVER_CASES)
+def test_leakage_delivering_state(cell, step, ok, regenerated, tmp_path):
+    corner = CORNERS[0]
+    lj = json.loads(leakage_json(cell, corner).read_text())
+    res = lj["resolution_nw"]
+    k = len(lj["sets"]["tight"]["states"]) - 1
+    for name in ("tight", "default"):
+        lj["sets"][name]["states"][k]["power_nw"] = step * res
+    path = tmp_path / "leakage.json"
+    path.write_text(json.dumps(lj))
+    p = check_leakage(cell, corner, path)
+    if ok:
+        assert p.returncode == 0, p.stdout
+    else:
+        assert p.returncode == 1 and f"cell.leaks[{k}]" in p.stdout and "cannot deliver power" in p.stdout, p.stdout
 
 
 @pytest.mark.parametrize("cell,check,step,ok", LEAK_CASES)
@@ -821,10 +843,10 @@ def test_power_faults_are_named(damage, tmp_path):
     corner = CORNERS[0]
 
     def first_sub(pattern, repl, text):
-        return re.sub(pattern, repl, text, count=1)
+        return re.sub(pattern, repl, text, count=1, flags=re.M)
     edits = {
-        "negative_leakage": lambda t: first_sub(r"cell_leakage_power : ([0-9.]+)", r"cell_leakage_power : -\1", t),
-        "nan_leakage": lambda t: first_sub(r"cell_leakage_power : [0-9.]+", "cell_leakage_power : nan", t),
+        "negative_leakage": lambda t: first_sub(r"^(\s*cell_leakage_power : )([0-9.]+)", r"\1-\2", t),
+        "nan_leakage": lambda t: first_sub(r"^(\s*cell_leakage_power : )[0-9.]+", r"\1nan", t),
         "negative_state_leakage": lambda t: first_sub(r"(leakage_power \(\) \{\s*value : )([0-9.]+)", r"\1-\2", t),
         "nan_table": lambda t: first_sub(r'(rise_power \("[^"]+"\) \{[^}]*?values\(")([-0-9.]+)', r"\1nan", t),
         # the first input pin's rise_power made far more negative than its fall_power is positive

@@ -622,10 +622,6 @@ void check_leakage(const Job& j, const Corner& corner, const LeakSolve (&leak)[2
                  " solve (deck " + deck[s] + ") has " + std::to_string(leak[s].power_nw.size()));
         for (size_t k = 0; k < c.leaks.size(); ++k) {
             double limit = lim.kcl_rel * leak[s].through_a[k] + lim.kcl_abs_a;
-            if (!(leak[s].power_nw[k] >= -j.leakage_resolution_nw))  // NaN fails too
-                fail(j.path + ": " + c.leaks[k].where + ": the leakage solve of " + corner.name + " gives " +
-                     sp(leak[s].power_nw[k]) + " nW: a cell cannot deliver power in a DC state (resolution " +
-                     sp(j.leakage_resolution_nw) + " nW; deck " + deck[s] + ")");
             if (std::fabs(leak[s].kcl_a[k]) > limit)
                 fail(j.path + ": " + c.leaks[k].where + ": KCL fails at the leakage solution of " + corner.name +
                      ": sum of the currents into the pins " + sp(leak[s].kcl_a[k]) + " A > limit " + sp(limit) +
@@ -640,6 +636,13 @@ void check_leakage(const Job& j, const Corner& corner, const LeakSolve (&leak)[2
                  " nW (" + kLeakSets[0].name + ", deck " + deck[0] + ") vs " + sp(b) + " nW (" + kLeakSets[1].name +
                  ", deck " + deck[1] + "), limit " + sp(limit) + " nW");
     }
+    // Last, with both solves in agreement: neither may deliver power beyond the resolution.
+    for (int s = 0; s < 2; ++s)
+        for (size_t k = 0; k < c.leaks.size(); ++k)
+            if (!(leak[s].power_nw[k] >= -j.leakage_resolution_nw))  // NaN fails too
+                fail(j.path + ": " + c.leaks[k].where + ": the leakage solve of " + corner.name + " gives " +
+                     sp(leak[s].power_nw[k]) + " nW: a cell cannot deliver power in a DC state (resolution " +
+                     sp(j.leakage_resolution_nw) + " nW; deck " + deck[s] + ")");
 }
 
 }  // namespace yc

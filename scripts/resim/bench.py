@@ -8,7 +8,7 @@ sources, so supply, ground and input currents are all seen (KCL, leakage into ev
 
 Item kinds (dicts); a deck holds items of one class (see DECK_CLASS):
   edge   one arc edge of celldef arcs(): its DC-start steps, the last one a ramp of `slew`, `load`
-         on the edge's output -> delay, transition (ns), VPWR energy (pJ), pin charge (pF), every
+         on the edge's output, `other_load` on every other output -> delay, transition (ns), VPWR energy (pJ), pin charge (pF), every
          output's level before the measured step and at the end
   cap    one celldef cap_edges() entry (one input changing alone from one reachable state; `load`
          on the output it switches, if any), same measurement
@@ -171,10 +171,14 @@ def deck(items, netlist, cdef, corner, th, model_lib, cls):
             pts, starts = _timeline(cdef, steps, ramps, T_START, GAP)
             for p in cdef.inputs:
                 lines.append(f"VI{k}_{p.lower()} {x.inp[p]} 0 " + _pwl([(t, v * vdd) for t, v in pts[p]]))
+            # `load` on the output under measurement, `other_load` (the Liberty's convention: the
+            # first load index) on every other output
             load_on = it.get("output")
             for o in cdef.outputs:
                 if o == load_on and it.get("load"):
                     lines.append(f"CL{k} {x.out[o]} 0 {it['load']}p")
+                elif o != load_on and it.get("other_load"):
+                    lines.append(f"CL{k}_{o.lower()} {x.out[o]} 0 {it['other_load']}p")
             rel = it["related"]
             t_edge = starts[-1]
             # window: past the definition's own settle time (a slow cell asks for more)
@@ -282,7 +286,7 @@ EXTRA_NS = [0.0, 10.0, 40.0]
 SETTLED = 0.02                 # of vdd: an output this close to a rail has finished its edge   # longer windows for edges that have not finished in the first
 
 
-ITEM_KEYS = ("kind", "related", "related_rises", "output", "output_rises", "steps", "slew", "load", "inputs",
+ITEM_KEYS = ("kind", "related", "related_rises", "output", "output_rises", "steps", "slew", "load", "other_load", "inputs",
              "outputs", "vectors", "nodeset")
 
 

@@ -137,6 +137,10 @@ def run_decks(args, cdef, corner, groups, tag):
     th = args.th
     wd = pathlib.Path(args.workdir)
     items = [it for g in groups for it in g]
+    for it in items:
+        if it["kind"] in ("edge", "cap"):
+            # outputs not under measurement carry the first load index, as in the Liberty's runs
+            it.setdefault("other_load", args.other_load)
     with concurrent.futures.ThreadPoolExecutor(max(1, args.jobs)) as ex:
         futs = [ex.submit(bench.measure, [it], args.netlist, cdef, corner, th, wd / f"{tag}_{k}", args.model_lib,
                           args.cache) for k, it in enumerate(items)]
@@ -160,8 +164,10 @@ def leak_items(cdef):
     return ops, settles
 
 
-def measure_leakage(ck, cdef, cname, vdd, ops, settles):
-    """Both solves of every state: held outputs, KCL, agreement. Returns the op figures (nW)."""
+def measure_leakage(ck, cdef, cname, vdd, ops, settles, resolution):
+    """Both solves of every state: held outputs, KCL, agreement, no power delivered. Returns the op
+    figures (nW) as a Liberty states them: below `resolution` (the spec's
+    characterization.leakage_resolution_nw, what two solves tell apart), the resolution."""
     figs = []
     for op, se in zip(ops, settles):
         w = op["when"] or "(always)"
@@ -180,7 +186,10 @@ def measure_leakage(ck, cdef, cname, vdd, ops, settles):
         ck.check(close(b, a, LEAK_AGREE, LEAK_FLOOR_NW), f"{cname} leak {w} solves agree",
                  f"{cname} leakage state {w}: operating point {a:.5g} nW, transient settle {b:.5g} nW "
                  f"(within {LEAK_AGREE:.0%})", "bench")
-        figs.append(a)
+        ck.check(a >= -resolution and b >= -resolution, f"{cname} leak {w} delivers no power",
+                 f"{cname} leakage state {w}: the cell draws power ({a:.5g} nW, {b:.5g} nW; a cell cannot deliver "
+                 f"power in a DC state, resolution {resolution:g} nW)", "bench")
+        figs.append(max(a, resolution))
     return figs
 
 
@@ -568,9 +577,12 @@ def check_lib(args, lib_path, spec, cdef):
                  f"{lib_path}: area {area} equals the .mag FIXED_BBOX area {want:.6g} um^2", "area")
 
     # ---- leakage
-    meas = measure_leakage(ck, cdef, cname, vdd, ops, settles)
+    meas = measure_leakage(ck, cdef, cname, vdd, ops, settles, float(ch["leakage_resolution_nw"]))
     for op, se, m in zip(ops, settles, meas):
-        out["leak"].append({"when": op["when"], "values": op["values"], "op_nw": m, "settle_nw": se["res"]["leak_nw"],
+        # op_nw: the figure as a Liberty states it (below the resolution, the resolution);
+        # op_solved_nw: what the operating point gave
+        out["leak"].append({"when": op["when"], "values": op["values"], "op_nw": m,
+                            "op_solved_nw": op["res"]["leak_nw"], "settle_nw": se["res"]["leak_nw"],
                             "currents_a": op["res"]["currents_a"]})
     total, states = lib.leakage(cell)
     covered = set()
@@ -669,7 +681,7 @@ def check_report(args, spec, cdef):
         for op, se in zip(ops, settles):
             op["nodeset"] = se["res"]["nodes"]
         run_decks(args, cdef, corner, [ops, cyc], f"report2_{cname}")
-        measure_leakage(ck, cdef, cname, corner["vdd"], ops, settles)
+        leak = measure_leakage(ck, cdef, cname, corner["vdd"], ops, settles, float(ch["leakage_resolution_nw"]))
         vdd = corner["vdd"]
         d = {(it["related"], it["output"], it["output_rises"]): it["res"]["delay"] for it in its}
         meas = {}
@@ -682,7 +694,7 @@ def check_report(args, spec, cdef):
                      "bench")
             meas["energy_cycle"] = cyc[0]["res"]["energy"]
             meas["energy_cycle_inputs"] = cyc[0]["res"]["energy_inputs"]
-        meas["leakage"] = sum(op["res"]["leak_nw"] for op in ops) / len(ops)
+        meas["leakage"] = sum(leak) / len(leak)
         for o in cdef.outputs:
             hi, lo = figures.swing_names(o)
             highs = [op["res"]["levels"][o] * vdd for op in ops if op["outputs"][o]]
@@ -754,6 +766,7 @@ def main(argv=None):
         if cdef.name != a.cell:
             raise celldef.CellError(f"{cdef.path}:1: defines {cdef.name}, not {a.cell}")
         spec = celldef.read_spec(a.spec)
+        a.other_load = float(spec["characterization"]["load_index_pf"][0])
         ngutil.netlist_text(a.netlist, a.cell)
         for lp in a.lib:
             ck, out = check_lib(a, lp, spec, cdef)
