@@ -10,10 +10,14 @@ import sys
 
 import pytest
 
-from conftest import BUILD, CELLS, CORNERS, REPO, cell_def, cells_where, make
+from conftest import BUILD, CELLS, CORNERS, REPO, SPEC, cell_def, cells_where, make
 
 sys.path.insert(0, str(REPO / "scripts" / "resim"))
+sys.path.insert(0, str(REPO / "scripts" / "report"))
+sys.path.insert(0, str(REPO / "scripts" / "sim"))
 import figures  # noqa: E402
+import liberty  # noqa: E402  (the project's one Liberty reader)
+import make_report  # noqa: E402
 
 MAKE_REPORT = REPO / "scripts" / "report" / "make_report.py"
 LEF = BUILD / "lib" / "yokecells.lef"
@@ -266,3 +270,204 @@ def test_compare_gap_reader_sees_a_row():
     assert GAP_COMPARE.match(row).groups() == ("yokecells__x_1", "worst_delay", "kitref__y_1", "tt_025C_1v80", "0.91")
     assert CMP_ROW.match("| area | sites | 9 | 8 | 1.125 | <= 0.875 | NO (GAPS.md) |")
     assert CMP_ROW.match("| leakage | nW | 0.003864 | 0.001 | 3.864 | - | - |")
+
+
+# ---------------------------------------------------------------- worst, least and greatest picks
+# Each pick the datasheet makes, on unequal inputs in both orders (min for max fails), then each
+# picked figure of the committed datasheets against an independent read of the committed Liberty.
+
+def test_worst_delay_is_the_largest():
+    for ds in ([0.2415, 0.3485, 0.2491], [0.3485, 0.2491, 0.2415]):
+        assert make_report.worst_delay(ds) == 0.3485
+        assert make_report.worst_delay(reversed(ds)) == 0.3485
+        assert make_report.worst_delay(iter(ds)) == 0.3485   # a generator, as the script passes it
+    assert make_report.worst_delay([]) is None
+
+
+def test_input_skew_is_largest_less_least():
+    for ds in ([0.2, 0.3], [0.3, 0.2], [0.25, 0.3, 0.2], [0.2, 0.25, 0.3]):
+        assert make_report.input_skew(ds) == pytest.approx(0.1 / (sum(ds) / len(ds)), rel=1e-12)
+        assert make_report.input_skew(iter(ds)) > 0
+    assert make_report.input_skew([0.2, 0.2]) == 0
+
+
+def test_worst_off_rail_is_the_largest():
+    for ms in ([0.01, None, 0.03], [0.03, 0.01, None], [None, 0.03, 0.01]):
+        assert make_report.worst_off_rail(ms) == 0.03
+    assert make_report.worst_off_rail([None, None]) is None
+    assert make_report.worst_off_rail([0.0, None]) == 0.0
+
+
+REF_SLEW = float(SPEC["characterization"]["slew_index_ns"][figures.REF_POINT[0]])
+REF_LOAD = float(SPEC["characterization"]["load_index_pf"][figures.REF_POINT[1]])
+
+
+def liberty_delays(path, cell):
+    """{(related, output, output rises): ns} of every cell_rise / cell_fall table the cell has in
+    the Liberty at path, read table by table at the reference point (not through the definition's
+    arcs nor through the datasheet script)."""
+    lib = liberty.Library(path)
+    out = {}
+    for pin in lib.cell(cell).sub("pin"):
+        for t in pin.sub("timing"):
+            for kind in ("cell_rise", "cell_fall"):
+                for g in t.sub(kind):
+                    key = (t.attrs["related_pin"].strip('"'), pin.name, kind == "cell_rise")
+                    assert key not in out, f"{path}:{g.line}: {kind} {key[0]}->{key[1]} twice"
+                    out[key] = lib.table(g, lib.t_scale).at(REF_SLEW, REF_LOAD)
+    return out
+
+
+def assert_worst(shown, values, what, rel=1e-3):
+    """shown is the largest of values (to the datasheet's print precision), and where the values
+    differ by more than that precision, not the least (min for max)."""
+    hi, lo = max(values), min(values)
+    assert shown == pytest.approx(hi, rel=rel, abs=1e-4), f"{what}: datasheet {shown}, largest {hi} of {values}"
+    if hi - lo > 2 * max(rel * hi, 1e-4):
+        assert shown != pytest.approx(lo, rel=rel, abs=1e-4), f"{what}: datasheet gives the least {lo}"
+
+
+# the table of a datasheet against another library cell: figure | unit | this cell | other | ratio
+AGAINST = re.compile(r"^## Against (\S+) ")
+AGAINST_DELAY = re.compile(r"^\|\s*worst delay, (\S+)\s*\|\s*ns\s*\|\s*([-+0-9.eE]+|-)\s*\|\s*([-+0-9.eE]+|-)\s*\|")
+KEEPER_ROW = re.compile(r"^\|\s*keeper margin [^|]*\|\s*x\s*\|\s*(?:([0-9.eE+-]+) \((\w+)\)|-)\s*\|"
+                        r"\s*(?:([0-9.eE+-]+) \((\w+)\)|-)\s*\|")
+PROC_LIMIT = re.compile(r"^\|\s*keeper_limit\s*\|[^|]*\|\s*(\w+)\s*\|[^|]*\|[^|]*\blimit_lo ([0-9.eE+-]+)")
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_datasheet_picks_match_liberty(cell):
+    """The committed datasheet against the committed Liberty read table by table: every delay
+    row; each rise/fall ratio; each input skew is (largest - least) / mean of its inputs' delays;
+    the comparison's worst_delay of this cell and each `worst delay` of the table against another
+    cell is the largest cell_rise / cell_fall at the reference point, not the least (the figure a
+    target judges); the keeper margin is the least keeper limit of the procedure rows, at that
+    row's corner."""
+    c = cell_def(cell)
+    text = (REPO / "reports" / f"{cell}.md").read_text()
+    f = figs(text)
+    tt = CORNERS[0]
+    delays = {}
+    for lib in LIBS:
+        corner = next(k for k in CORNERS if k in lib.name)
+        delays[corner] = liberty_delays(lib, cell)
+        got = {k: v for k, v in f.items() if k[0].startswith("delay_") and k[1] == corner}
+        want = {(figures.delay_name(p, o, r), corner): v for (p, o, r), v in delays[corner].items()}
+        assert set(got) == set(want), f"{cell} {corner}: delay rows {sorted(got)}, Liberty tables {sorted(want)}"
+        for k, v in want.items():
+            assert got[k] == pytest.approx(v, abs=6e-5), f"{cell} {k}: datasheet {got[k]}, Liberty {v}"
+    d = delays[tt]
+    for (p, o, r) in d:
+        if r and (p, o, False) in d and (figures.ratio_name(p, o), tt) in f:
+            assert f[(figures.ratio_name(p, o), tt)] == pytest.approx(d[(p, o, True)] / d[(p, o, False)], abs=6e-4)
+    for o, r, rel in figures.skew_groups(c):
+        ds = [v for (p, oo, rr), v in d.items() if oo == o and rr == r]
+        assert len(ds) == len(rel) >= 2
+        want = (max(ds) - min(ds)) / (sum(ds) / len(ds))
+        assert f[(figures.skew_name(o, r), tt)] == pytest.approx(want, abs=6e-4), f"{cell} skew {o} {r}: {ds}"
+    if c.compare and "worst_delay" in cmp_rows(text):
+        mine = cmp_rows(text)["worst_delay"][0]
+        assert_worst(mine, list(d.values()), f"{cell} comparison worst_delay at {tt}")
+    other = None
+    limits = {}
+    for ln in text.splitlines():
+        m = AGAINST.match(ln)
+        if m:
+            other = m.group(1)
+            mine_d = {k: liberty_delays(lib, cell) for k, lib in zip(CORNERS, LIBS)}
+            theirs_d = {k: liberty_delays(lib, other) for k, lib in zip(CORNERS, LIBS)}
+        m = AGAINST_DELAY.match(ln)
+        if m:
+            assert other is not None, f"{cell}: a worst delay row outside an `Against` section: {ln}"
+            corner = m.group(1)
+            for shown, ds, who in ((m.group(2), mine_d, cell), (m.group(3), theirs_d, other)):
+                if ds[corner]:
+                    assert_worst(float(shown), list(ds[corner].values()), f"{cell} datasheet: {who} at {corner}",
+                                 rel=0)
+                else:
+                    assert shown == "-"
+        m = PROC_LIMIT.match(ln)
+        if m:
+            limits[m.group(1)] = float(m.group(2))
+        m = KEEPER_ROW.match(ln)
+        if m and m.group(1):
+            assert limits, f"{cell}: a keeper margin row and no keeper_limit procedure rows"
+            shown, corner = float(m.group(1)), m.group(2)
+            least = min(limits.values())
+            assert shown == pytest.approx(least, rel=5e-3), f"{cell}: keeper margin {shown}, limits {limits}"
+            assert limits[corner] == least, f"{cell}: keeper margin at {corner}, the least limit is elsewhere {limits}"
+
+
+def test_datasheet_pick_check_sees_min_for_max(tmp_path):
+    """assert_worst on values that differ: the largest passes, the least fails (both orders)."""
+    for vals in ([0.2415, 0.3485, 0.2491], [0.3485, 0.2491, 0.2415]):
+        assert_worst(0.3485, vals, "x")
+        with pytest.raises(AssertionError):
+            assert_worst(0.2415, vals, "x")
+    assert_worst(0.25, [0.25, 0.25], "x")   # equal arcs: either is the worst
+
+
+@pytest.mark.parametrize("cell", COMPARE_CELLS)
+def test_compare_reference_worst_delay(kit, cell):
+    """The comparison's reference figure is the largest cell_rise / cell_fall of the reference's
+    Liberty (build/ref/lib, `make refchar`) at the reference point, read table by table."""
+    c = cell_def(cell)
+    ref = c.compare["reference"]
+    lib = BUILD / "ref" / "lib" / f"{ref}__{CORNERS[0]}.lib"
+    make(str(lib.relative_to(REPO)))
+    rows = cmp_rows((REPO / "reports" / f"{cell}.md").read_text())
+    assert "worst_delay" in rows, f"{cell}: no worst_delay comparison row"
+    mine, theirs, ratio = rows["worst_delay"][:3]
+    assert_worst(theirs, list(liberty_delays(lib, ref).values()), f"{cell}: reference {ref} worst delay")
+    assert ratio == pytest.approx(mine / theirs, rel=2e-3)
+
+
+def sim_levels_off(cell):
+    """{corner: largest distance of an output level from its rail} from the sim gate's per-output
+    levels (build/sim/<cell>/sim.json) and, for corners it does not run, the function_corners
+    procedure's (procedures.json)."""
+    out = {}
+    sources = [json.loads(sim_json(cell).read_text())["corners"]]
+    proc = BUILD / "sim" / cell / "procedures.json"
+    if cell_def(cell).procedures and proc.is_file():
+        fc = (json.loads(proc.read_text()).get("procedures") or {}).get("function_corners") or {}
+        sources.append(fc.get("corners") or {})
+    for corners in sources:
+        for corner, r in corners.items():
+            if corner in out:
+                continue
+            offs = [x for o in (r.get("outputs") or {}).values()
+                    for x in (None if o.get("high_v") is None else r["vdd"] - o["high_v"], o.get("low_v"))
+                    if x is not None]
+            out[corner] = max(offs) if offs else None
+    return out
+
+
+OFF_RAIL = re.compile(r"^\|\s*worst output level off its rail, (\S+)\s*\|\s*V\s*\|\s*([-+0-9.eE]+|-)\s*\|"
+                      r"\s*([-+0-9.eE]+|-)\s*\|")
+
+
+@pytest.mark.parametrize("cell", cells_where(lambda c: bool(c.compare_with)) or [pytest.param(None, id="none")])
+def test_datasheet_worst_level_off_rail(kit, cell):
+    """`worst output level off its rail` of both cells of an `Against` table: the largest of every
+    output's (vdd - lowest high, highest low) at that corner in the cell's sim gate result."""
+    if cell is None:
+        return
+    text = regenerated(cell)
+    other = None
+    for ln in text.splitlines():
+        m = AGAINST.match(ln)
+        if m:
+            other = m.group(1)
+            make(str(sim_json(other).relative_to(REPO)))
+            if cell_def(other).procedures:
+                make(f"procedures-{other}")
+            offs = {cell: sim_levels_off(cell), other: sim_levels_off(other)}
+        m = OFF_RAIL.match(ln)
+        if m:
+            for shown, who in ((m.group(2), cell), (m.group(3), other)):
+                want = offs[who].get(m.group(1))
+                if want is None:
+                    assert shown == "-", f"{cell} datasheet: {who} at {m.group(1)} shows {shown}, no level"
+                else:
+                    assert float(shown) == pytest.approx(want, abs=6e-5), f"{who} at {m.group(1)}"

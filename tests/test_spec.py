@@ -196,7 +196,13 @@ def transition_gaps():
 
 def worst_transitions(corner):
     """(cell, output) -> the largest rise/fall transition entry of its tables (ns)."""
-    lib = liberty.Library(BUILD / "lib" / f"yokecells__{corner}.lib")
+    return worst_transitions_of(BUILD / "lib" / f"yokecells__{corner}.lib")
+
+
+def worst_transitions_of(path):
+    """(cell, output) -> the largest rise/fall transition entry of the tables in the Liberty at
+    path (ns): what max_transition judges (and a GAPS.md row gives)."""
+    lib = liberty.Library(path)
     out = {}
     for cell in lib.lib.sub("cell"):
         for pin in cell.sub("pin"):
@@ -225,6 +231,37 @@ def test_output_transition_within_max_transition(corner):
                                         f"max_transition {limit} ns, and no GAPS.md row")
             assert abs(listed - worst) <= 0.05 * worst, f"GAPS.md gives {listed} ns for {cell}/{pin} at {corner}, measured {worst:.3f}"
     assert not gaps, f"GAPS.md rows for outputs not in the library: {sorted(gaps)}"
+
+
+def test_worst_transition_is_the_largest_entry():
+    """On a synthetic Liberty (tests/cases/minmax/transitions.lib) the largest entry 2.4 ns lies in
+    the rise table of one cell and in the fall table of the other, the least (0.04 ns) in the
+    other table: each output's worst is 2.4 ns (min for max, or one table alone, fails)."""
+    got = worst_transitions_of(REPO / "tests" / "cases" / "minmax" / "transitions.lib")
+    assert got == {("mm__rise_1", "Y"): 2.4, ("mm__fall_1", "Y"): 2.4}
+
+
+def test_max_capacitance_is_the_largest_load():
+    """yokechar writes an output's max_capacitance as the last load index: the spec's load (and
+    slew) index must rise strictly, so the last is the largest; every output's max_capacitance in
+    the committed Liberty is the largest load of the index, above the least."""
+    ch = SPEC["characterization"]
+    for key in ("load_index_pf", "slew_index_ns"):
+        idx = [float(x) for x in ch[key]]
+        assert len(idx) >= 2 and all(a < b for a, b in zip(idx, idx[1:])), f"spec characterization.{key} {idx}"
+    loads = [float(x) for x in ch["load_index_pf"]]
+    checked = 0
+    for corner in SPEC["corners"]:
+        path = REPO / "lib" / f"yokecells__{corner}.lib"
+        lib = liberty.Library(path)
+        for cell in lib.lib.sub("cell"):
+            for pin in cell.sub("pin"):
+                if pin.attrs.get("direction", "").strip('"') == "output" and "max_capacitance" in pin.attrs:
+                    mc = float(pin.attrs["max_capacitance"]) * lib.c_scale
+                    assert math.isclose(mc, max(loads), rel_tol=1e-6) and mc > min(loads), \
+                        f"{path}:{pin.line}: {cell.name}/{pin.name} max_capacitance {mc}, load index {loads}"
+                    checked += 1
+    assert checked > 0
 
 
 def test_transition_gap_reader_sees_a_row():

@@ -54,6 +54,33 @@ def fixed(v, digits=4):
     return f"{round(v, digits) + 0.0:.{digits}f}"
 
 
+def worst_delay(delays):
+    """The largest of a cell's arc-edge delays (its slowest edge), None for a cell with no arc:
+    what the comparison judges against its worst_delay_max and the summary reports."""
+    ds = list(delays)
+    return max(ds) if ds else None
+
+
+def input_skew(delays):
+    """(largest - least) / mean of the delays of the inputs that switch one output edge: never
+    below 0, what input_skew_max judges."""
+    ds = list(delays)
+    return (max(ds) - min(ds)) / (sum(ds) / len(ds))
+
+
+def worst_off_rail(margins):
+    """The largest distance of an output level from its rail (high_margin_v, low_margin_v; None
+    where the output never takes that level), None when no level was seen."""
+    ms = [m for m in margins if m is not None]
+    return max(ms) if ms else None
+
+
+def edge_delays(lib, cell, cdef, slew, load):
+    """cell_rise / cell_fall of every arc edge of the definition at (slew, load), from lib."""
+    return [lib.arc_table(cell, e["output"], e["related"], "cell_rise" if e["output_rises"] else "cell_fall")
+            .at(slew, load) for e in figures.arc_edges(cdef)]
+
+
 def rel(p):
     p = pathlib.Path(p)
     p = (p if p.is_absolute() else REPO / p).resolve()   # a relative path in a result file is the repo's
@@ -268,8 +295,7 @@ def build(a, cdef):
             checks.append((f"rise/fall ratio {p}->{o}", f"{lo:g} .. {hi:g}", f"{ratio:.3f}", lo <= ratio <= hi))
     for o, r, rel_pins in figures.skew_groups(cdef):
         skew_max = float(tgt["input_skew_max"])
-        ds = [delays[(tt, p, o, r)] for p in rel_pins]
-        skew = (max(ds) - min(ds)) / (sum(ds) / len(ds))
+        skew = input_skew(delays[(tt, p, o, r)] for p in rel_pins)
         rows.append((figures.skew_name(o, r), tt, f"{skew:.3f}", f"(max-min)/mean of {', '.join(rel_pins)}->{o}, "
                      f"{figures.edge_word(r)}"))
         checks.append((f"input skew {'/'.join(rel_pins)}->{o} {figures.edge_word(r)}", f"<= {skew_max:g}",
@@ -373,21 +399,22 @@ def compare_rows(a, cdef, ref, lib_tt, delays, tt, point, sites, energy, ref_ene
         raise ngutil.SimError(f"{path}: no Liberty of the reference {ref.name} (run: make refchar)")
     rlib = liberty.Library(path)
     rw, _ = lef_size(a.kit_lef, ref.kit_cell)
-    mine_d = max(v for (c, *_), v in delays.items() if c == tt)
-    ref_d = max(rlib.arc_table(ref.name, e["output"], e["related"], "cell_rise" if e["output_rises"] else "cell_fall")
-                .at(slew, load) for e in figures.arc_edges(ref))
+    mine_d = worst_delay(v for (c, *_), v in delays.items() if c == tt)
+    ref_d = worst_delay(edge_delays(rlib, ref.name, ref, slew, load))
     leak, _ = lib_tt.leakage(cdef.name)
     rleak, _ = rlib.leakage(ref.name)
     if rleak is None:
         raise ngutil.SimError(f"{path}: no cell_leakage_power for {ref.name}")
-    vals = {"area": (sites, rw / site), "worst_delay": (mine_d, ref_d), "leakage": (leak, rleak)}
+    vals = {"area": (sites, rw / site), "leakage": (leak, rleak)}
+    if mine_d is not None and ref_d is not None:
+        vals["worst_delay"] = (mine_d, ref_d)
     if energy is not None and ref_energy is not None:
         vals["energy"] = (energy, ref_energy)
     rows = []
     for name, unit, key in COMPARE_FIGURES:
         if name not in vals:
             if key in cdef.compare["targets"]:
-                raise ngutil.SimError(f"{cdef.path}: compare {key}: no {name} figure (no cycle)")
+                raise ngutil.SimError(f"{cdef.path}: compare {key}: no {name} figure (no cycle, or no arc)")
             continue
         mine, theirs = vals[name]
         rows.append((name, unit, mine, theirs, mine / theirs, cdef.compare["targets"].get(key)))
@@ -403,9 +430,7 @@ def summary(cdef, spec, spec_path, libs, corners, lef, sim, procs, netlist, work
     out = {"area_um2": w * h, "sites": w / float(spec["row"]["site_width_um"]), "delay": {}, "leakage": {},
            "swing_off": {}, "energy": {}, "energy_in": {}}
     for c in corners:
-        ds = [libs[c].arc_table(cell, e["output"], e["related"], "cell_rise" if e["output_rises"] else "cell_fall")
-              .at(slew, load) for e in figures.arc_edges(cdef)]
-        out["delay"][c] = max(ds) if ds else None
+        out["delay"][c] = worst_delay(edge_delays(libs[c], cell, cdef, slew, load))
         out["leakage"][c] = libs[c].leakage(cell)[0]
     cycle = cdef.cycle()
     if cycle and energies is None:
@@ -419,8 +444,7 @@ def summary(cdef, spec, spec_path, libs, corners, lef, sim, procs, netlist, work
         checked.append(c)
         if r.get("pass"):
             works.append(c)
-        offs = [x for x in (r.get("high_margin_v"), r.get("low_margin_v")) if x is not None]
-        out["swing_off"][c] = max(offs) if offs else None
+        out["swing_off"][c] = worst_off_rail((r.get("high_margin_v"), r.get("low_margin_v")))
     fc = ((procs or {}).get("procedures") or {}).get("function_corners")
     for c, r in ((fc or {}).get("corners") or {}).items():
         if c in checked:
@@ -428,8 +452,7 @@ def summary(cdef, spec, spec_path, libs, corners, lef, sim, procs, netlist, work
         checked.append(c)
         if r.get("pass"):
             works.append(c)
-        offs = [x for x in (r.get("high_margin_v"), r.get("low_margin_v")) if x is not None]
-        out["swing_off"][c] = max(offs) if offs else None
+        out["swing_off"][c] = worst_off_rail((r.get("high_margin_v"), r.get("low_margin_v")))
     out["works"], out["checked"] = works, checked
     kl = ((procs or {}).get("procedures") or {}).get("keeper_limit")
     out["keeper"] = (kl.get("margin"), kl.get("worst_corner")) if kl and kl.get("margin") else None

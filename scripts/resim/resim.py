@@ -637,6 +637,23 @@ def read_figures(path):
     return figs, point
 
 
+def lowest_high(levels):
+    """The lowest of the bench levels (V) an output holds high over the stable states (the report's
+    swing_high), None when it is never high."""
+    return min(levels) if levels else None
+
+
+def highest_low(levels):
+    """The highest of the bench levels (V) an output holds low (the report's swing_low), None
+    when it is never low."""
+    return max(levels) if levels else None
+
+
+def skew_of(delays):
+    """(largest - least) / mean of the bench delays of the inputs that switch one output edge."""
+    return (max(delays) - min(delays)) / (sum(delays) / len(delays))
+
+
 def check_report(args, spec, cdef):
     ck = Checker("report ")
     figs, pt = read_figures(args.report)
@@ -686,16 +703,15 @@ def check_report(args, spec, cdef):
             highs = [op["res"]["levels"][o] * vdd for op in ops if op["outputs"][o]]
             lows = [op["res"]["levels"][o] * vdd for op in ops if not op["outputs"][o]]
             if highs:
-                meas[hi] = min(highs)
+                meas[hi] = lowest_high(highs)
             if lows:
-                meas[lo] = max(lows)
+                meas[lo] = highest_low(lows)
         if cname == corners[0]:
             for a in figures.ratio_arcs(cdef):
                 p, o = a["related"], a["output"]
                 meas[figures.ratio_name(p, o)] = d[(p, o, True)] / d[(p, o, False)]
             for o, r, rel in figures.skew_groups(cdef):
-                ds = [d[(p, o, r)] for p in rel]
-                meas[figures.skew_name(o, r)] = (max(ds) - min(ds)) / (sum(ds) / len(ds))
+                meas[figures.skew_name(o, r)] = skew_of([d[(p, o, r)] for p in rel])
         out[cname] = meas
         for key, v in meas.items():
             if (key, cname) not in figs or (key, cname) not in want:

@@ -170,6 +170,46 @@ def _constant_outputs(cell, proc):
     return dict(zip(cell.outputs, cell.outputs_of((), ())))
 
 
+# ----------------------------------------------------------------------------- worst picks
+# Each figure a procedure judges or reports that is the worst of several: one small function,
+# tested on unequal inputs in both orders (tests/test_procedures.py).
+def worst_offset(offsets):
+    """The largest offset (V) of a tie output from its rail: what tie_dc reports per corner."""
+    return max(offsets)
+
+
+def slowest_settle(settles):
+    """The longest settle time (ns) of the outputs; None when one of them never settles."""
+    settles = list(settles)
+    return None if None in settles else max(settles)
+
+
+def keeper_bounds(tried):
+    """{scale: None if the walk passed, else its first wrong vector} -> (limit_lo, limit_hi): the
+    largest passing scale and the least failing scale above it (None where there is none)."""
+    passing = sorted(f for f in tried if tried[f] is None)
+    lo = passing[-1] if passing else None
+    hi = min((f for f in tried if tried[f] is not None and (lo is None or f > lo)), default=None)
+    return lo, hi
+
+
+def worst_corner(limits):
+    """[(keeper limit, corner)] -> the least limit and its corner (the first corner by name of
+    equals): the keeper margin the definition records."""
+    return min(limits)
+
+
+def worst_off_pct(offs):
+    """The largest |delay off the Liberty| (%) of a corner's points, None without a point."""
+    return max((abs(x) for x in offs), default=None)
+
+
+def worst_off_rail(outputs):
+    """The largest distance (V) of an output level from its rail over {output: {high_margin_v,
+    low_margin_v}}, 0.0 when no level was seen (what a GAPS.md row of a corner gives)."""
+    return max([x for o in outputs for x in (o["high_margin_v"], o["low_margin_v"]) if x is not None] or [0.0])
+
+
 # ----------------------------------------------------------------------------- kind tie
 @register("tie_dc", kinds=("tie",), params=("load_ua", "tol_v"))
 def tie_dc(cell, netlist, p, ctx):
@@ -214,7 +254,7 @@ def tie_dc(cell, netlist, p, ctx):
             if off > p["tol_v"]:
                 res["failures"].append(f"{c['name']}: {o} {v:.5f} V is {off * 1e3:.3f} mV from its rail "
                                        f"under {p['load_ua']:g} uA (limit {p['tol_v'] * 1e3:g} mV)")
-        r["offset_v"] = max(x["offset_v"] for x in r["outputs"].values())
+        r["offset_v"] = worst_offset(x["offset_v"] for x in r["outputs"].values())
         r["pass"] = all(x["pass"] for x in r["outputs"].values())
         res["corners"][c["name"]] = r
     return res
@@ -276,8 +316,7 @@ def powerup(cell, netlist, p, ctx):
                     f"{c['name']}: {o} " + (f"settles {st:.3f} ns after the ramp (limit {settle:g} ns)" if settled
                                             else f"not within {tol * 1e3:g} mV of its rail by {tstop:g} ns "
                                                  f"(at {cols[j][-1]:.4f} V)"))
-        sts = [x["settle_ns"] for x in r["outputs"].values()]
-        r["settle_ns"] = None if None in sts else max(sts)
+        r["settle_ns"] = slowest_settle(x["settle_ns"] for x in r["outputs"].values())
         r["pass"] = all(x["pass"] for x in r["outputs"].values())
         res["corners"][c["name"]] = r
     return res
@@ -484,10 +523,7 @@ def keeper_limit(cell, netlist, p, ctx):
             ngutil.run_ngspice(deck, wd / tag, "keeper")
             for f, bad in zip(scales, _keeper_pass(cell, wd / tag, seq, ref, period, len(scales), c["vdd"])):
                 tried[f] = bad
-        passing = [f for f in sorted(tried) if tried[f] is None]
-        failing = [f for f in sorted(tried) if tried[f] is not None]
-        lo = passing[-1] if passing else None
-        hi = next((f for f in failing if lo is None or f > lo), None)
+        lo, hi = keeper_bounds(tried)
         return {"model": c["model"], "temp_c": c["temp"], "vdd": c["vdd"],
                 "limit_lo": round(lo, 4) if lo else None, "limit_hi": round(hi, 4) if hi else None,
                 "first_wrong_vector": tried[hi] if hi else None,
@@ -516,7 +552,7 @@ def keeper_limit(cell, netlist, p, ctx):
         res["corners"][c["name"]] = r
     lims = [(r["limit_lo"], n) for n, r in res["corners"].items() if r.get("limit_lo") is not None]
     if lims:
-        worst, wc = min(lims)
+        worst, wc = worst_corner(lims)
         capped = res["corners"][wc]["limit_hi"] is None
         res.update({"margin": worst, "worst_corner": wc, "margin_capped": capped})
         if abs(worst - p["margin"]) > 0.05 * p["margin"]:
@@ -654,7 +690,7 @@ def real_drivers(cell, netlist, p, ctx):
                 res["failures"].append(f"{c['name']}: {what}: pin slew {slew:.4f} ns, delay {delay:.4f} ns, "
                                        f"Liberty {table:.4f} ns ({100 * (delay - table) / table:+.1f} %, limit "
                                        f"{p['tol_pct']:g} % or {p['tol_ps']:g} ps)")
-        r["worst_off_pct"] = max((abs(x["off_pct"]) for x in r["points"] if "off_pct" in x), default=None)
+        r["worst_off_pct"] = worst_off_pct(x["off_pct"] for x in r["points"] if "off_pct" in x)
         r["pass"] = all(x["pass"] for x in r["points"])
         res["corners"][c["name"]] = r
     return res
@@ -704,8 +740,7 @@ def measured(proc, r):
         return f"worst delay {r.get('worst_off_pct')} % off the Liberty"
     if proc == "keeper_limit":
         return "the drawn keeper loses" if not r.get("drawn_passes") else f"keeper limit {r.get('limit_lo')} x"
-    worst = max([x for o in r.get("outputs", {}).values() for x in (o["high_margin_v"], o["low_margin_v"])
-                 if x is not None] or [0.0])
+    worst = worst_off_rail(r.get("outputs", {}).values())
     return f"logic margin {r['logic_margin_v']:.3f} V; worst level {worst:.3f} V off its rail"
 
 

@@ -171,6 +171,26 @@ def hold_deck(cell, body, pins, c, holds, load_pf, nodes, netlist="netlist", mod
     return "\n".join(lines), len(probes)
 
 
+def lowest_high(levels):
+    """The lowest of the levels (V) an output held high, None if it never did: the high level the
+    swing target judges and the report gives (the worst one: furthest below vdd)."""
+    vs = [v for v in levels if v is not None]
+    return min(vs) if vs else None
+
+
+def highest_low(levels):
+    """The highest of the levels (V) an output held low, None if it never did (the worst one:
+    furthest above ground)."""
+    vs = [v for v in levels if v is not None]
+    return max(vs) if vs else None
+
+
+def least_margin(margins):
+    """The least distance (V) of a sample from vdd/2 on the side the model wants, None if none."""
+    ms = list(margins)
+    return min(ms) if ms else None
+
+
 def run_corner(cell, netlist, c, seq, model_out, period, slew, load_pf, margin, workdir,
                model_lib=ngutil.MODEL_LIB):
     """Simulate one corner (c: name, model, temp, vdd) and judge it against model_out (one
@@ -208,7 +228,7 @@ def run_corner(cell, netlist, c, seq, model_out, period, slew, load_pf, margin, 
                for j, o in enumerate(cell.outputs)}
     mism, outs = [], {}
     # logic margin: the least distance of a sample from vdd/2 on the side the model wants
-    logic_margin = None
+    margins = []
     for j, o in enumerate(cell.outputs):
         highs, lows = [], []
         for k, v in enumerate(samples[o]):
@@ -216,15 +236,15 @@ def run_corner(cell, netlist, c, seq, model_out, period, slew, load_pf, margin, 
             if want == "x":
                 continue
             got = 1 if v > vdd / 2 else 0
-            m = (v - vdd / 2) if want == "1" else (vdd / 2 - v)
-            logic_margin = m if logic_margin is None else min(logic_margin, m)
+            margins.append((v - vdd / 2) if want == "1" else (vdd / 2 - v))
             (highs if want == "1" else lows).append(v)
             if str(got) != want:
                 mism.append({"vector": k, "inputs": dict(zip(cell.inputs, seq[k])), "output": o, "model": want,
                              "analog": got, "v": round(v, 4)})
                 fails.append(f"{c['name']}: vector {k} ({fmt_in(cell, seq[k])}): model {o}={want}, "
                              f"netlist {o}={got} ({v:.4f} V)")
-        r = {"high_v": round(min(highs), 5) if highs else None, "low_v": round(max(lows), 5) if lows else None}
+        r = {"high_v": round(lowest_high(highs), 5) if highs else None,
+             "low_v": round(highest_low(lows), 5) if lows else None}
         r["high_margin_v"] = round(vdd - r["high_v"], 5) if highs else None
         r["low_margin_v"] = round(r["low_v"], 5) if lows else None
         r["swing_v"] = round(r["high_v"] - r["low_v"], 5) if highs and lows else None
@@ -247,11 +267,12 @@ def run_corner(cell, netlist, c, seq, model_out, period, slew, load_pf, margin, 
         hold_list.append({"inputs": h["inputs"], "outputs": h["outputs"], "v": vals})
     highs = [r["high_v"] for r in outs.values() if r["high_v"] is not None]
     lows = [r["low_v"] for r in outs.values() if r["low_v"] is not None]
+    logic_margin = least_margin(margins)
     res.update({
         "samples_v": {o: [round(v, 5) for v in s] for o, s in samples.items()},
         "outputs": outs,
         # whole-cell figures (the worst output): what the report reads
-        "high_v": min(highs) if highs else None, "low_v": max(lows) if lows else None,
+        "high_v": lowest_high(highs), "low_v": highest_low(lows),
         "logic_margin_v": round(logic_margin, 5) if logic_margin is not None else None,
         "mismatches": mism, "static_hold": hold_list, "static_hold_failures": hold_bad,
         "swing_ok": all(r["swing_ok"] for r in outs.values()),
