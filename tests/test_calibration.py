@@ -171,3 +171,17 @@ def test_wrapper_pins_checked(tmp_path):
                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     assert p.returncode == 2 and f"{d / r.wrapper.name}:{n + 1}:" in p.stdout, p.stdout
     assert not out.exists()
+
+
+def test_summary_range_is_least_to_largest():
+    """compare.summarize on unequal points in both orders: min .. max is the least and the largest
+    relative difference (and of the checked ones), never the other way round (min for max)."""
+    pts = [("delay_rise", "a", 1.10, 1.0, 0.1), ("delay_rise", "b", 0.90, 1.0, 0.1), ("delay_rise", "c", 1.02, 1.0, 0.1),
+           ("leakage", "w1", 3.0, 1.0, None), ("leakage", "w2", 0.5, 1.0, None)]
+    for order in (pts, pts[::-1]):
+        s = compare.summarize(order)
+        n, med, lo, hi, clo, chi = s["delay_rise"]
+        assert n == 3 and med == pytest.approx(0.02) and (lo, hi) == pytest.approx((-0.1, 0.1)) and lo < hi
+        assert (clo, chi) == pytest.approx((-0.1, 0.1))
+        n, med, lo, hi, clo, chi = s["leakage"]
+        assert (lo, hi) == pytest.approx((-0.5, 2.0)) and (clo, chi) == pytest.approx((-0.5, 2.0))

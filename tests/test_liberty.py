@@ -470,6 +470,54 @@ def test_pin_capacitance_is_the_worst_states(cell, corner, regenerated):
                 assert n in quiet and edges[n]["energy_pj"][s] == best[s] and s in edges[n]["energy_at"]
 
 
+def largest_of_states(shown, states, what, floor):
+    """shown (a committed figure) is the largest of the per-state figures within REL_TOL (or the
+    floor), and where the states differ by more than twice that, not the least (min for max)."""
+    hi, lo = max(states), min(states)
+    lim = max(REL_TOL * abs(hi), floor)
+    assert abs(shown - hi) <= lim, f"{what}: committed {shown}, largest state {hi} of {states}"
+    if hi - lo > 2 * lim:
+        assert abs(shown - lo) > lim, f"{what}: committed {shown} is the least state's {lo} of {states}"
+
+
+def test_largest_of_states_sees_min_for_max():
+    for states in ([0.0020, 0.0028, 0.0021], [0.0028, 0.0021, 0.0020]):
+        largest_of_states(0.0028, states, "x", FLOOR["capacitance"] / 100)
+        with pytest.raises(AssertionError):
+            largest_of_states(0.0020, states, "x", FLOOR["capacitance"] / 100)
+    for states in ([-0.00418, -0.00370], [-0.00370, -0.00418]):   # energies below zero: the largest
+        largest_of_states(-0.00370, states, "x", FLOOR["energy"] / 100)
+        with pytest.raises(AssertionError):
+            largest_of_states(-0.00418, states, "x", FLOOR["energy"] / 100)
+
+
+@pytest.mark.parametrize("cell,corner", cell_corner_params(INPUT_CELLS))
+def test_committed_pin_figures_are_the_largest_states(cell, corner):
+    """The committed Liberty (lib/) against the per-state figures yokechar wrote for this build
+    (build/char/<corner>/<cell>/caps.json, every capacitance edge of the definition): each input's
+    rise/fall_capacitance is the largest of its direction's states, and its input-pin rise/fall
+    _power at each slew the largest energy of the direction's edges that switch no output; neither
+    is the least where the states differ (min for max fails), within the committed-to-regenerated
+    tolerance (REL_TOL or the floor)."""
+    path = BUILD / "char" / corner / cell / "caps.json"
+    assert path.is_file(), f"{path} missing (run: make char)"
+    edges = json.loads(path.read_text())["edges"]
+    lib = liberty.Library(COMMITTED_DIR / f"yokecells__{corner}.lib")
+    cellg = lib.cell(cell)
+    for p in cell_def(cell).inputs:
+        for rises, attr, table in ((True, "rise_capacitance", "rise_power"), (False, "fall_capacitance", "fall_power")):
+            mine = [e for e in edges if e["pin"] == p and e["rises"] == rises]
+            assert mine, f"{path}: no capacitance edge of {p} {attr}"
+            largest_of_states(lib.pin_cap(cell, p, attr), [e["cap_pf"] for e in mine], f"{cell} {corner} {p} {attr}",
+                              FLOOR["capacitance"])
+            quiet = [e for e in mine if e["switches"] is None]
+            power = input_power_tables(cellg, p, table)
+            assert len(power) == (1 if quiet else 0), f"{cell} {corner} {p}: {len(power)} {table} tables"
+            for s, v in enumerate(table_values(power[0]) if quiet else []):
+                largest_of_states(v * lib.e_scale, [e["energy_pj"][s] for e in quiet],
+                                  f"{cell} {corner} {p} {table} slew index {s}", FLOOR["energy"])
+
+
 # ---------------------------------------------------------------- tolerance and damage cases
 def pick(flat, cell, kind, groups):
     """The largest-magnitude figure of one kind inside the cell's groups named in `groups`."""

@@ -280,3 +280,79 @@ def test_procedure_limit(kit, cell, proc, case):
         assert p.returncode == 0 and r["pass"], p.stdout
     else:
         raise AssertionError(f"unknown case {case}")
+
+
+# ---------------------------------------------------------------- worst picks, no simulation
+# Each worst figure a procedure judges or reports, on unequal inputs in both orders (min for max
+# fails), then each recorded worst against the per-corner figures it is picked from.
+
+def test_worst_offset_is_the_largest():
+    for offs in ([0.0002, 0.0011, 0.0005], [0.0011, 0.0005, 0.0002]):
+        assert procedures.worst_offset(offs) == 0.0011
+        assert procedures.worst_offset(reversed(offs)) == 0.0011
+
+
+def test_slowest_settle_is_the_largest():
+    for sts in ([0.4, 2.5, 1.0], [2.5, 1.0, 0.4]):
+        assert procedures.slowest_settle(sts) == 2.5
+        assert procedures.slowest_settle(iter(sts)) == 2.5
+    assert procedures.slowest_settle([0.4, None]) is None and procedures.slowest_settle([None, 0.4]) is None
+
+
+def test_keeper_bounds_largest_pass_least_fail_above():
+    # passes up to 2.0, fails from 2.5 (a failing 1.5 below the largest pass does not bound it)
+    tried = {1.0: None, 1.5: 3, 2.0: None, 2.5: 8, 3.0: 8, 4.0: 2}
+    for order in (sorted(tried), sorted(tried, reverse=True)):
+        assert procedures.keeper_bounds({f: tried[f] for f in order}) == (2.0, 2.5)
+    assert procedures.keeper_bounds({1.0: None, 2.0: None}) == (2.0, None)
+    assert procedures.keeper_bounds({1.0: 0, 2.0: 0}) == (None, 1.0)
+
+
+def test_worst_corner_is_the_least_limit():
+    lims = [(2.914, "ff_n40C_1v95"), (1.486, "sf_n40C_1v60"), (3.552, "tt_025C_1v80")]
+    for order in (lims, lims[::-1]):
+        assert procedures.worst_corner(order) == (1.486, "sf_n40C_1v60")
+    assert procedures.worst_corner([(1.5, "b"), (1.5, "a")]) == (1.5, "a")   # the first by name of equals
+
+
+def test_worst_off_pct_is_the_largest_magnitude():
+    for offs in ([0.82, -1.08, 0.3], [0.3, 0.82, -1.08]):
+        assert procedures.worst_off_pct(offs) == 1.08
+    assert procedures.worst_off_pct([]) is None
+
+
+def test_worst_off_rail_is_the_largest():
+    outs = [{"high_margin_v": 0.002, "low_margin_v": None}, {"high_margin_v": None, "low_margin_v": 0.031},
+            {"high_margin_v": 0.0, "low_margin_v": 0.004}]
+    for order in (outs, outs[::-1]):
+        assert procedures.worst_off_rail(order) == 0.031
+    assert procedures.worst_off_rail([]) == 0.0
+
+
+@pytest.mark.parametrize("cell", sorted({c for c, _ in PAIRS}))
+def test_recorded_worst_is_picked_from_its_corners(kit, cell):
+    """procedures.json: each corner's worst figure is the worst of its outputs or points (tie_dc
+    offset, powerup settle, real_drivers off_pct), and keeper_limit's margin is the least limit_lo
+    of its corners, at that corner."""
+    res = result(cell)["procedures"]
+    checked = 0
+    for name, r in res.items():
+        for corner, c in r["corners"].items():
+            outs = list((c.get("outputs") or {}).values())
+            if name == "tie_dc" and outs:
+                assert c["offset_v"] == max(o["offset_v"] for o in outs), (corner, outs)
+                checked += 1
+            if name == "powerup" and outs:
+                sts = [o["settle_ns"] for o in outs]
+                assert c["settle_ns"] == (None if None in sts else max(sts)), (corner, sts)
+                checked += 1
+            if name == "real_drivers" and c.get("points"):
+                offs = [abs(x["off_pct"]) for x in c["points"] if "off_pct" in x]
+                assert c["worst_off_pct"] == (max(offs) if offs else None), (corner, offs)
+                checked += 1
+        if name == "keeper_limit":
+            lims = {k: c["limit_lo"] for k, c in r["corners"].items() if c.get("limit_lo") is not None}
+            assert lims and r["margin"] == min(lims.values()) and lims[r["worst_corner"]] == r["margin"], \
+                (r.get("margin"), r.get("worst_corner"), lims)
+            checked += 1
+    print(f"{cell}: {checked} worst figures checked")

@@ -663,3 +663,32 @@ def test_pin_power_largest_hidden_toggle(tmp_path):
     hidden = [dict(e, switches=None, energies=[[0.01, 1e-4], [0.122, 1e-4], [1.5, 2e-4]]) if n == 8 else e
               for n, e in enumerate(edges)]
     assert fails(lib_path, hidden) == {"tt B input fall_power present"}
+
+
+def test_resim_picks_both_orders():
+    """resim's own picks on unequal inputs in both orders (min for max fails): the worst state's
+    capacitance, the largest hidden-toggle energy per slew, the report's lowest high and highest
+    low level, and the skew (largest - least) / mean."""
+    edges = json.loads((CAPS_CASE / "edges.json").read_text())["edges"]
+    for order in (edges, edges[::-1]):
+        w = resim_mod.worst_caps(order)
+        assert {k: e["pf"] for k, e in w.items()} == {("A", True): 0.0028, ("A", False): 0.0026,
+                                                      ("B", True): 0.0021, ("B", False): 0.0021}
+    pedges = json.loads((PINPOW_CASE / "edges.json").read_text())["edges"]
+    spread = resim_mod.pin_energy_spread(pedges)
+    assert spread == resim_mod.pin_energy_spread(pedges[::-1])
+    for per in spread.values():
+        for hi, lo, n in per.values():
+            assert hi >= lo
+    quiet_a = [dict(x["energies"]) for x in pedges if (x["pin"], x["rises"], x["switches"]) == ("A", True, None)]
+    assert len(quiet_a) >= 2
+    for s, (hi, lo, n) in spread[("A", True)].items():
+        vals = [q[s] for q in quiet_a]
+        assert (hi, lo, n) == (max(vals), min(vals), len(vals)) and hi > lo
+    for highs in ([1.79, 1.62, 1.80], [1.80, 1.62, 1.79]):
+        assert resim_mod.lowest_high(highs) == 1.62
+    for lows in ([0.01, 0.09, 0.0], [0.0, 0.09, 0.01]):
+        assert resim_mod.highest_low(lows) == 0.09
+    assert resim_mod.lowest_high([]) is None and resim_mod.highest_low([]) is None
+    for ds in ([0.2, 0.3], [0.3, 0.2]):
+        assert resim_mod.skew_of(ds) == pytest.approx(0.4, rel=1e-12)

@@ -540,3 +540,39 @@ def test_model_bad_definition(tmp_path):
                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     assert p.returncode == 2 and f"{d / 'cell.yaml'}:" in p.stdout
     assert not out.exists()
+
+
+# ---------------------------------------------------------------- worst levels, no simulation
+def test_level_picks_take_the_worst():
+    """The sim gate's level picks on unequal levels in both orders (min for max fails): an
+    output's high level is its lowest high sample, its low level its highest low sample, the
+    logic margin the least; the whole cell's levels the worst output's."""
+    for highs in ([1.79, 1.62, 1.80], [1.80, 1.79, 1.62]):
+        assert sim_gate.lowest_high(highs) == 1.62
+    for lows in ([0.01, 0.09, 0.0], [0.09, 0.0, 0.01]):
+        assert sim_gate.highest_low(lows) == 0.09
+    for ms in ([0.7, 0.2, 0.9], [0.9, 0.7, 0.2]):
+        assert sim_gate.least_margin(ms) == 0.2
+        assert sim_gate.least_margin(iter(ms)) == 0.2
+    assert sim_gate.lowest_high([]) is None and sim_gate.highest_low([None]) is None
+    assert sim_gate.least_margin([]) is None
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_sim_levels_are_the_worst_samples(results, cell):
+    """sim.json: each output's high_v is the lowest of its samples where the model wants 1, low_v
+    the highest where it wants 0, and the whole cell's high_v / low_v the worst output's."""
+    r = results[cell]
+    assert isinstance(r, dict), f"make sim-{cell} failed:\n{r}"
+    outs = cell_def(cell).outputs
+    for corner, c in r["corners"].items():
+        for o, lv in c["outputs"].items():
+            j = outs.index(o)
+            s = c["samples_v"][o]
+            highs = [v for v, want in zip(s, r["reference"]) if want[j] == "1"]
+            lows = [v for v, want in zip(s, r["reference"]) if want[j] == "0"]
+            assert lv["high_v"] == (round(min(highs), 5) if highs else None), (corner, o, highs)
+            assert lv["low_v"] == (round(max(lows), 5) if lows else None), (corner, o, lows)
+        hs = [x["high_v"] for x in c["outputs"].values() if x["high_v"] is not None]
+        ls = [x["low_v"] for x in c["outputs"].values() if x["low_v"] is not None]
+        assert c["high_v"] == (min(hs) if hs else None) and c["low_v"] == (max(ls) if ls else None), corner

@@ -76,6 +76,38 @@ def read_junit(path):
         yield case.get("classname", ""), case.get("name", ""), float(case.get("time", 0) or 0)
 
 
+def longest_group(tests):
+    """{test file: {cell or None: s}} -> (group name, s) of the longest group: pytest-xdist runs one
+    group (a test file's tests of one cell, or its other tests) on one worker, so it is the longest
+    piece of the test run that cannot be split."""
+    return max(((f"{f} @ {c or 'library-wide'}", s) for f, per in tests.items() for c, s in per.items()),
+               key=lambda t: t[1], default=("", 0.0))
+
+
+def longest_steps(times, cells):
+    """{target: s} -> {(stage, cell or None): the longest single target of that stage and cell}."""
+    step = collections.defaultdict(float)
+    for target, s in times.items():
+        k = (stage_of(target), cell_of(target, cells))
+        step[k] = max(step[k], s)
+    return step
+
+
+def largest_costs(build, tests, cells, n=4):
+    """The n largest mean per-cell costs (core-s) of the build stages and test files, largest first."""
+    per = [(f"build {st}", sum(build[st].get(c, 0.0) for c in cells) / len(cells)) for st in build] \
+        + [(f"tests {f}", sum(tests[f].get(c, 0.0) for c in cells) / len(cells)) for f in tests]
+    return sorted(per, key=lambda t: -t[1])[:n]
+
+
+def longest_chain(step, cells):
+    """{(stage, cell or None): longest single target s} -> the longest build chain: one cell's
+    stages in order (generate, views, sign-off, characterize, simulate, report), which more cores
+    cannot shorten, after the tools."""
+    chain = {c: sum(v for (st, cc), v in step.items() if cc == c) for c in cells}
+    return max(chain.values(), default=0.0) + step.get(("tools", None), 0.0)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--times", required=True)
@@ -94,10 +126,10 @@ def main(argv=None):
         wall[k] = float(v)
 
     build = collections.defaultdict(lambda: collections.defaultdict(float))   # stage -> cell -> s
-    step = collections.defaultdict(float)   # (stage, cell) -> its longest single target, s
-    for target, s in read_times(a.times).items():
+    times = read_times(a.times)
+    step = longest_steps(times, cells)   # (stage, cell) -> its longest single target, s
+    for target, s in times.items():
         st, c = stage_of(target), cell_of(target, cells)
-        step[(st, c)] = max(step[(st, c)], s)
         if st == "block":
             s *= a.block_cores
         build[st][c] += s
@@ -105,10 +137,7 @@ def main(argv=None):
     for cls, name, s in read_junit(a.junit):
         f = cls.split(".")[-1] if cls else "?"
         tests[f][cell_of(name, cells)] += s
-    # pytest-xdist runs one group (a test file's tests of one cell, or its other tests) on one
-    # worker: the longest group is the longest piece of the test run that cannot be split.
-    longest = max(((f"{f} @ {c or 'library-wide'}", s) for f, per in tests.items() for c, s in per.items()),
-                  key=lambda t: t[1], default=("", 0.0))
+    longest = longest_group(tests)
 
     def total(table, cell=...):
         return sum(v for st in table.values() for c, v in st.items() if cell is ... or c == cell)
@@ -116,10 +145,7 @@ def main(argv=None):
     lib_cpu = total(build, None) + total(tests, None)
     per_cell = {c: total(build, c) + total(tests, c) for c in cells}
     marginal = sum(per_cell.values()) / max(len(cells), 1)
-    # The build's stages of one cell follow each other (generate, views, sign-off, characterize,
-    # simulate, report); the longest such chain cannot be shortened by more cores.
-    chain = {c: sum(v for (st, cc), v in step.items() if cc == c) for c in cells}
-    build_chain = max(chain.values(), default=0.0) + step.get(("tools", None), 0.0)
+    build_chain = longest_chain(step, cells)
 
     def projected(n, cores):
         """Build, then tests, each bounded by its unsplittable part and by the cores."""
@@ -161,10 +187,7 @@ def main(argv=None):
                 f"{wall.get('build', 0) + wall.get('tests', 0):.0f} s, projected "
                 f"{projected(len(cells), a.nproc):.0f} s (the model assumes the cores stay busy and "
                 "leaves out the set-up before the build). The largest per-cell costs, in core-s: "
-                + ", ".join(f"{k} {v:.0f}" for k, v in sorted(
-                    [(f"build {st}", sum(build[st].get(c, 0.0) for c in cells) / len(cells)) for st in build]
-                    + [(f"tests {f}", sum(tests[f].get(c, 0.0) for c in cells) / len(cells)) for f in tests],
-                    key=lambda t: -t[1])[:4]) + ".")
+                + ", ".join(f"{k} {v:.0f}" for k, v in largest_costs(build, tests, cells)) + ".")
     for run in a.check_run:
         cores, path = run.split(":", 1)
         w = {k: float(v) for k, v in (ln.split() for ln in pathlib.Path(path).read_text().splitlines())}
