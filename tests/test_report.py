@@ -365,11 +365,13 @@ def test_datasheet_picks_match_liberty(cell):
         assert len(ds) == len(rel) >= 2
         want = (max(ds) - min(ds)) / (sum(ds) / len(ds))
         assert f[(figures.skew_name(o, r), tt)] == pytest.approx(want, abs=6e-4), f"{cell} skew {o} {r}: {ds}"
-    if c.compare and "worst_delay" in cmp_rows(text):
+    if c.compare and d:
+        assert "worst_delay" in cmp_rows(text), f"{cell}: no worst_delay row in the comparison"
         mine = cmp_rows(text)["worst_delay"][0]
         assert_worst(mine, list(d.values()), f"{cell} comparison worst_delay at {tt}")
     other = None
     limits = {}
+    seen = {"against": 0, "keeper": 0}
     for ln in text.splitlines():
         m = AGAINST.match(ln)
         if m:
@@ -379,6 +381,7 @@ def test_datasheet_picks_match_liberty(cell):
         m = AGAINST_DELAY.match(ln)
         if m:
             assert other is not None, f"{cell}: a worst delay row outside an `Against` section: {ln}"
+            seen["against"] += 1
             corner = m.group(1)
             for shown, ds, who in ((m.group(2), mine_d, cell), (m.group(3), theirs_d, other)):
                 if ds[corner]:
@@ -396,6 +399,10 @@ def test_datasheet_picks_match_liberty(cell):
             least = min(limits.values())
             assert shown == pytest.approx(least, rel=5e-3), f"{cell}: keeper margin {shown}, limits {limits}"
             assert limits[corner] == least, f"{cell}: keeper margin at {corner}, the least limit is elsewhere {limits}"
+            seen["keeper"] += 1
+    # every row the definition gives was read (a row the patterns miss is a failure, not a pass)
+    assert seen["against"] == len(c.compare_with) * len(CORNERS), f"{cell}: {seen['against']} worst delay rows"
+    assert seen["keeper"] == (1 if c.compare_with and "keeper_limit" in c.procedures else 0), f"{cell}: {seen}"
 
 
 def test_datasheet_pick_check_sees_min_for_max(tmp_path):
@@ -455,6 +462,7 @@ def test_datasheet_worst_level_off_rail(kit, cell):
         return
     text = regenerated(cell)
     other = None
+    seen = 0
     for ln in text.splitlines():
         m = AGAINST.match(ln)
         if m:
@@ -465,9 +473,11 @@ def test_datasheet_worst_level_off_rail(kit, cell):
             offs = {cell: sim_levels_off(cell), other: sim_levels_off(other)}
         m = OFF_RAIL.match(ln)
         if m:
+            seen += 1
             for shown, who in ((m.group(2), cell), (m.group(3), other)):
                 want = offs[who].get(m.group(1))
                 if want is None:
                     assert shown == "-", f"{cell} datasheet: {who} at {m.group(1)} shows {shown}, no level"
                 else:
                     assert float(shown) == pytest.approx(want, abs=6e-5), f"{who} at {m.group(1)}"
+    assert seen >= len(CORNERS) * len(cell_def(cell).compare_with), f"{cell}: {seen} level rows read"

@@ -15,7 +15,7 @@ per (gate, cell) fails CI on a miss. `make signoff` runs them all for every cell
 | XOR | `xor-<cell>` | diff, poly, li1 and met1 differ from every kit cell of the same size | `tests/test_xor.py` |
 | simulation | `sim` | the extracted netlist (C parasitics), inputs driven by kit inverters, in ngspice at every spec corner agrees with the definition and the generated Verilog model on every input change from every state, at full swing, and holds every held state ([sim.md](sim.md)); kind procedures (`make procedures`) | `tests/test_sim.py`, `tests/test_procedures.py` |
 | Liberty | `char` | OpenSTA builds the A->Q and B->Q arcs; every committed figure within 1% (with small floors) of the regenerated one | `tests/test_liberty.py` |
-| re-simulation | - | an independent ngspice bench re-measures arcs (5% or 2 ps), every Liberty entry type and every report figure | `tests/test_resim.py` |
+| re-simulation | - | an independent ngspice bench re-measures arcs (5% or 2 ps), every Liberty entry type and every figure of a report's `Figures` table (the picks of its comparison tables: test_report.py, below) | `tests/test_resim.py` |
 | block | `block` | the Muller pipeline routed by ORFS: Magic and KLayout DRC, netgen LVS, OpenSTA at tt and ss with per-corner OpenRCX parasitics | `tests/test_block.py` |
 
 Damaged copies (`tests/test_damage_layout.py`, `tests/test_sim.py`, `tests/test_liberty.py`,
@@ -29,3 +29,37 @@ as `test_planted_fault[<name>-<cell>]` and its gate must fail.
 
 After a layout change, refresh the committed views in this order and commit them:
 `make lib-lef-update char lib-update model-update report-update`.
+
+## Worst, least and greatest picks
+
+Every figure that is the worst, least or greatest of several and is judged (a target, a limit,
+a GAPS.md row), reported (a datasheet, reports/calibration.md, reports/ci-cost.md) or written to
+Liberty is one small named function, tested on unequal inputs given in both orders so that min
+for max (or "the first one") fails; where the pick sits in a script whose output is committed,
+the committed figure is also checked against an independent read of its source.
+
+| pick | function | judged / reported / written | tests |
+|---|---|---|---|
+| worst delay: largest cell_rise / cell_fall of the arc edges at the reference point (this cell, the compare reference, each cell of an `Against` table) | `make_report.worst_delay`, `edge_delays` | datasheet comparison `worst_delay` against `compare.worst_delay_max` (and its GAPS.md row); `worst delay, <corner>` of the `Against` table | `test_report.py`: `test_worst_delay_is_the_largest`; `test_datasheet_picks_match_liberty` (committed datasheet against the committed Liberty read table by table with `scripts/sim/liberty.py`: the largest, not the least where they differ); `test_compare_reference_worst_delay` (reference column against build/ref/lib) |
+| input skew: (largest - least) / mean of the inputs' delays to one output edge | `make_report.input_skew`; resim's own `skew_of` | `input_skew_max` | `test_input_skew_is_largest_less_least`, `test_datasheet_picks_match_liberty`, `test_skew_target_just_past_fails`; `test_resim.py::test_resim_picks_both_orders` and the report re-measure |
+| worst output level off its rail | `make_report.worst_off_rail`; `procedures.worst_off_rail` (GAPS.md row of a failing corner) | `Against` table | `test_worst_off_rail_is_the_largest`, `test_datasheet_worst_level_off_rail` (against every output's levels in sim.json / function_corners); `test_procedures.py::test_worst_off_rail_is_the_largest` |
+| lowest high and highest low level of each output, and of the cell (its worst output); least logic margin | `sim_gate.lowest_high`, `highest_low`, `least_margin`; resim's own `lowest_high`, `highest_low` | swing against `swing_margin_v`; datasheet `swing_high_*` / `swing_low_*` | `test_sim.py::test_level_picks_take_the_worst`, `test_sim_levels_are_the_worst_samples` (sim.json against its own samples and the model's wants); `test_resim_picks_both_orders` |
+| keeper limit: largest passing scale, least failing one above it; keeper margin: the least limit over the corners, and its corner | `procedures.keeper_bounds`, `worst_corner` | `margin_min`, the recorded `keeper_limit.margin`; datasheet keeper margin | `test_procedures.py::test_keeper_bounds_largest_pass_least_fail_above`, `test_worst_corner_is_the_least_limit`, `test_recorded_worst_is_picked_from_its_corners`; `test_report.py::test_datasheet_picks_match_liberty` (the datasheet's margin is the least `limit_lo` of its procedure rows, at that corner) |
+| tie offset (largest over the outputs), power-up settle (longest), real-driver deviation (largest \|off\|) | `procedures.worst_offset`, `slowest_settle`, `worst_off_pct` | procedure pass / GAPS.md rows; datasheet procedure rows | unit tests in `test_procedures.py`; `test_recorded_worst_is_picked_from_its_corners` |
+| pin capacitance: the largest state of each pin and direction | `pick_worst_caps` (char/src/decks.cpp); resim's `worst_caps` | Liberty rise/fall_capacitance (capacitance their mean) | `test_liberty.py::test_pin_capacitance_is_the_worst_states` (regenerated Liberty against caps.json), `test_committed_pin_figures_are_the_largest_states` (committed Liberty against caps.json: the largest, not the least), `test_largest_of_states_sees_min_for_max`; `test_resim.py::test_pin_caps_worst_state`, `test_resim_picks_both_orders`, the min-of-states damage |
+| input-pin power: per slew the largest energy of the hidden toggles | `pick_input_energy` (decks.cpp); resim's `pin_energy_spread` | Liberty input-pin rise/fall_power | as the row above, and `test_pin_power_largest_hidden_toggle` |
+| max_capacitance: the last load index | liberty.cpp | Liberty max_capacitance | `test_spec.py::test_liberty_max_capacitance_is_last_load_index`, `test_max_capacitance_is_the_largest_load` (the spec's indices rise strictly; every output's max_capacitance is the largest load) |
+| worst output transition of each output over its tables | `test_spec.py::worst_transitions_of` | `max_transition_ns`; its GAPS.md rows | `test_worst_transition_is_the_largest_entry` (tests/cases/minmax/transitions.lib: the largest entry in the rise table of one cell, the fall table of the other) |
+| calibration range: least .. largest relative difference | `compare.summarize` | reports/calibration.md (the bands judge every point, not the range) | `test_calibration.py::test_summary_range_is_least_to_largest` |
+| longest test group, longest build chain, longest step, largest per-cell costs | `ci_cost.longest_group`, `longest_chain`, `longest_steps`, `largest_costs` | reports/ci-cost.md | `tests/test_cost.py` |
+
+Not picks: the cycle energy (one sum), cell_leakage_power (the mean of the states), rise/fall
+ratio (one arc's rise over its fall; its band ends have just-past cases), max_transition (the
+spec's limit), the block's worst slack (OpenSTA's own: tests/test_block.py reads its max and min
+path sections and fails on VIOLATED). Settings, not figures: the calibration run's settle window (from the kit's
+largest delay and transition; a short window fails the run's settle checks) and resim's power
+convention (the one most entries fit, then every entry must fit it). yokechar has no unit-test
+harness: its two picks are checked against the per-state figures it writes (caps.json), whose
+order is the definition's: across the library's cells the largest state (of capacitance, and of
+hidden-toggle energy) is the first edge of some pins and a later edge of others, so "the first"
+or "the last" fails as well as "the least".
