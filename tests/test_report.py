@@ -405,7 +405,7 @@ def test_datasheet_picks_match_liberty(cell):
     assert seen["keeper"] == (1 if c.compare_with and "keeper_limit" in c.procedures else 0), f"{cell}: {seen}"
 
 
-def test_datasheet_pick_check_sees_min_for_max(tmp_path):
+def test_datasheet_pick_check_sees_min_for_max():
     """assert_worst on values that differ: the largest passes, the least fails (both orders)."""
     for vals in ([0.2415, 0.3485, 0.2491], [0.3485, 0.2491, 0.2415]):
         assert_worst(0.3485, vals, "x")
