@@ -195,6 +195,47 @@ def test_resim_liberty(kit, cell, corner):
     assert len(arcs) == n_points * len(figures.arc_edges(cell_def(cell)))
 
 
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", ARC_CELLS)
+def test_resim_sees_the_characterizers_glitches(kit, cell, corner):
+    """At every point the bench measures, it counts each threshold's crossings on its own
+    waveform; an output that crosses one more than once there must be a point the
+    characterizer's crossings.json marks as glitching, and the other way round (the
+    characterizer's record is checked at every point by tests/test_crossings.py)."""
+    arcs, cj = glitch_sources(cell, corner)
+    assert arcs
+    differ = glitch_disagreements(arcs, cj)
+    assert not differ, f"bench and characterizer disagree on a glitch at: {differ}"
+
+
+def glitch_sources(cell, corner):
+    """The bench's measured arcs of the committed Liberty, and the characterizer's crossings.json."""
+    _, res = base_run(cell, corner)
+    make(str((BUILD / "char" / corner / f"{cell}.lib").relative_to(REPO)))
+    cj = json.loads((BUILD / "char" / corner / cell / "crossings.json").read_text())
+    return res["libs"][str(LIBS[corner])]["arcs"], cj
+
+
+def glitch_disagreements(arcs, cj):
+    char = {(e["related"], e["output"], e["output_rises"], p["slew"], p["load"]): p["glitch"]
+            for e in cj["edges"] for p in e["points"]}
+    return [(a["related"], a["output"], a["output_rises"], *a["idx"], a["meas"]["crossings"]) for a in arcs
+            if a["meas"]["glitch"] != char[(a["related"], a["output"], a["output_rises"], *a["idx"])]]
+
+
+@pytest.mark.parametrize("cell", ARC_CELLS)
+def test_glitch_disagreement_is_seen(kit, cell):
+    """The comparison above on a copy of the record with one benched point's flag turned over."""
+    arcs, cj = glitch_sources(cell, CORNERS[0])
+    a = arcs[0]
+    for e in cj["edges"]:
+        for p in e["points"]:
+            if (e["related"], e["output"], e["output_rises"], p["slew"], p["load"]) == \
+                    (a["related"], a["output"], a["output_rises"], *a["idx"]):
+                p["glitch"] = not p["glitch"]
+    assert len(glitch_disagreements(arcs, cj)) == 1
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_resim_report(kit, cell):
     report = REPO / "reports" / f"{cell}.md"

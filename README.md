@@ -72,7 +72,8 @@ Both stop with a message containing `nokit` when `$PDK_ROOT/sky130A` is missing 
 | `cells` | `build/cells/<cell>/<cell>.mag` from `cells/<cell>/<cell>.stick`: the generator places, routes and checks each cell, searching its own placement choices for the narrowest cell with signal pins on li1 alone (docs/generator.md) |
 | `views` | GDS, LEF, LVS and parasitic extractions per cell; `build/lib/yokecells.lef` |
 | `signoff` | DRC (Magic, KLayout) in context, LVS against the hand schematic (and the .subckt port order against it and the definition) |
-| `char` | Liberty for tt_025C_1v80 and ss_100C_1v60 in `build/lib/` (`lib-update` copies to `lib/`) |
+| `models` | `build/models/sky130_rows.lib.spice`: the kit's row devices (`spec/yokecells.yaml` `models.devices`) from `libs.tech/combined/sky130.lib.spice`, one section per model corner; every ngspice run loads it (`tests/test_models.py` checks it gives the kit library's figures) |
+| `char` | Liberty for tt_025C_1v80 and ss_100C_1v60 in `build/lib/` (`lib-update` copies to `lib/`): one ngspice run per table point; delay and transition at the output's last threshold crossings, and every point's first and last crossings in `crossings.json` (a glitching edge is a GAPS.md row) |
 | `model` | each cell's Verilog model generated from its definition, `build/lib/yokecells.v` (`model-update` copies to `lib/`) |
 | `sim` | each extracted cell against its definition and its Verilog model in ngspice and Icarus, at both corners |
 | `procedures` | the procedures of each cell's kind (a tie cell's DC and power-up tests, a latch's function corners) |
