@@ -799,13 +799,18 @@ def test_leakage_delivering_state(cell, step, ok, regenerated, tmp_path):
     k = len(lj["sets"]["tight"]["states"]) - 1
     for name in ("tight", "default"):
         lj["sets"][name]["states"][k]["power_nw"] = step * res
+    leak_case(cell, corner, lj, tmp_path, ok, [f"cell.leaks[{k}]", "cannot deliver power"])
+
+
+def leak_case(cell, corner, lj, tmp_path, ok, named):
+    """yokechar check-leakage on a changed leakage.json: it passes, or fails naming each of `named`."""
     path = tmp_path / "leakage.json"
     path.write_text(json.dumps(lj))
     p = check_leakage(cell, corner, path)
     if ok:
         assert p.returncode == 0, p.stdout
     else:
-        assert p.returncode == 1 and f"cell.leaks[{k}]" in p.stdout and "cannot deliver power" in p.stdout, p.stdout
+        assert p.returncode == 1 and all(n in p.stdout for n in named), p.stdout
 
 
 @pytest.mark.parametrize("cell,check,step,ok", LEAK_CASES)
@@ -824,14 +829,7 @@ def test_leakage_check_limits(cell, check, step, ok, regenerated, tmp_path):
         st = tight["states"][k]
         st["kcl_a"] = step * (lim["kcl_rel"] * st["through_a"] + lim["kcl_abs_a"])
         decks = [tight["deck"]]
-    path = tmp_path / "leakage.json"
-    path.write_text(json.dumps(lj))
-    p = check_leakage(cell, corner, path)
-    if ok:
-        assert p.returncode == 0, p.stdout
-    else:
-        assert p.returncode == 1, p.stdout
-        assert f"cell.leaks[{k}]" in p.stdout and all(d in p.stdout for d in decks), p.stdout
+    leak_case(cell, corner, lj, tmp_path, ok, [f"cell.leaks[{k}]", *decks])
 
 
 # ---------------------------------------------------------------- power entries: sign and NaN
