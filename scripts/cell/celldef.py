@@ -91,6 +91,22 @@ _Loader.add_constructor(yaml.resolver.BaseResolver.DEFAULT_MAPPING_TAG, _map)
 _Loader.add_constructor(yaml.resolver.BaseResolver.DEFAULT_SEQUENCE_TAG, _seq)
 
 
+def load_yaml(text, name):
+    """YAML text whose mappings and lists remember their lines (LineDict, LineList); bad YAML or
+    a key given twice raises CellError naming `name` and the line."""
+    try:
+        loader = _Loader(text)
+        loader.name = str(name)
+        try:
+            return loader.get_single_data()
+        finally:
+            loader.dispose()
+    except yaml.YAMLError as e:
+        mark = getattr(e, "problem_mark", None)
+        line = mark.line + 1 if mark else 0
+        raise CellError(f"{name}:{line}: not valid YAML: {getattr(e, 'problem', e)}")
+
+
 def _line(obj, key=None):
     if key is not None and isinstance(obj, LineDict) and key in obj.key_lines:
         return obj.key_lines[key]
@@ -187,17 +203,7 @@ class Cell:
             text = self.path.read_text()
         except OSError as e:
             raise CellError(f"{self.path}:0: cannot read cell definition: {e}")
-        try:
-            loader = _Loader(text)
-            loader.name = str(self.path)
-            try:
-                d = loader.get_single_data()
-            finally:
-                loader.dispose()
-        except yaml.YAMLError as e:
-            mark = getattr(e, "problem_mark", None)
-            line = mark.line + 1 if mark else 0
-            raise CellError(f"{self.path}:{line}: not valid YAML: {getattr(e, 'problem', e)}")
+        d = load_yaml(text, self.path)
         if not isinstance(d, dict):
             raise CellError(f"{self.path}:1: a cell definition is a mapping")
         self.raw = d

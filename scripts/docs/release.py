@@ -59,15 +59,7 @@ def load(root):
     except OSError as e:
         raise ReleaseError(f"{path}:0: cannot read: {e}")
     try:
-        loader = celldef._Loader(text)
-        loader.name = str(path)
-        try:
-            d = loader.get_single_data()
-        finally:
-            loader.dispose()
-    except yaml.YAMLError as e:
-        mark = getattr(e, "problem_mark", None)
-        raise ReleaseError(f"{path}:{mark.line + 1 if mark else 0}: not valid YAML: {getattr(e, 'problem', e)}")
+        d = celldef.load_yaml(text, path)
     except celldef.CellError as e:
         raise ReleaseError(str(e))
 
