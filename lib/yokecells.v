@@ -138,7 +138,7 @@ endmodule
 
 `endif // YOKECELLS__GC2B_1_V
 
-// yokecells__gsrf2_1: GDI F2 SR latch (two cross-coupled GDI F2 cells, restored outputs), active-high S and R, drive 1
+// yokecells__gsrf2_1: GDI F2 SR latch (two cross-coupled GDI F2 cells, node keepers, restored outputs), active-high S and R, drive 1
 // generated from cells/yokecells__gsrf2_1/cell.yaml by scripts/cell/verilog.py; do not edit.
 // With USE_POWER_PINS the ports VPWR VGND VPB VNB follow the signals; outputs are X unless VPWR=1 and VGND=0.
 `ifndef YOKECELLS__GSRF2_1_V
@@ -219,10 +219,10 @@ module yokecells__gsrf2_1 (
 
     // specify: yokecells__tt_025C_1v80.lib, input slew 0.122474 ns, load 0.0110852 pF (cell_rise, cell_fall)
     specify
-        (S => Q) = 0.948;  // cell_rise only (preset)
-        (S => Q_N) = 1.253;  // cell_fall only (clear)
-        (R => Q) = 1.104;  // cell_fall only (clear)
-        (R => Q_N) = 0.871;  // cell_rise only (preset)
+        (S => Q) = 0.602;  // cell_rise only (preset)
+        (S => Q_N) = 0.392;  // cell_fall only (clear)
+        (R => Q) = 0.400;  // cell_fall only (clear)
+        (R => Q_N) = 0.611;  // cell_rise only (preset)
     endspecify
 endmodule
 `endcelldefine

@@ -39,8 +39,4 @@ Each row is a figure the project has fixed and not yet met, with the test that m
 
 | cell / area | figure | target | measured | test |
 |---|---|---|---|---|
-| yokecells__gsrf2_1 | output `Q_N` falling, arc from `S`, at `tt_025C_1v80`: one crossing of each threshold at every table point (no glitch on a handshake wire) | every table point | glitches at 20 of 49 points: at light loads the output falls through a threshold, climbs back and falls again (the widest at slew index 4, load index 0: first crossed 0.095 ns after S's 50 %, for good 1.410 ns after); the Liberty holds the last crossing, the edge after which it stays. why the latch node falls back is not yet studied; the mend is a re-sizing or another latch form that crosses once | tests/test_crossings.py::test_glitching_edges_are_gaps |
-| yokecells__gsrf2_1 | output `Q` falling, arc from `R`, at `tt_025C_1v80`: one crossing of each threshold at every table point (no glitch on a handshake wire) | every table point | glitches at 20 of 49 points: at light loads the output falls through a threshold, climbs back and falls again (the widest at slew index 4, load index 0: first crossed 0.111 ns after R's 50 %, for good 1.238 ns after); the Liberty holds the last crossing, the edge after which it stays. why the latch node falls back is not yet studied; the mend is a re-sizing or another latch form that crosses once | tests/test_crossings.py::test_glitching_edges_are_gaps |
-| yokecells__gsrf2_1 | output `Q_N` falling, arc from `S`, at `ss_100C_1v60`: one crossing of each threshold at every table point (no glitch on a handshake wire) | every table point | glitches at 23 of 49 points: at light loads the output falls through a threshold, climbs back and falls again (the widest at slew index 4, load index 0: first crossed 0.312 ns after S's 50 %, for good 2.772 ns after); the Liberty holds the last crossing, the edge after which it stays. why the latch node falls back is not yet studied; the mend is a re-sizing or another latch form that crosses once | tests/test_crossings.py::test_glitching_edges_are_gaps |
-| yokecells__gsrf2_1 | output `Q` falling, arc from `R`, at `ss_100C_1v60`: one crossing of each threshold at every table point (no glitch on a handshake wire) | every table point | glitches at 22 of 49 points: at light loads the output falls through a threshold, climbs back and falls again (the widest at slew index 3, load index 0: first crossed 0.191 ns after R's 50 %, for good 2.009 ns after); the Liberty holds the last crossing, the edge after which it stays. why the latch node falls back is not yet studied; the mend is a re-sizing or another latch form that crosses once | tests/test_crossings.py::test_glitching_edges_are_gaps |
 | yokecells__c2_1 | `worst_delay` against `kitref__maj3fb_1` at `tt_025C_1v80` (ratio of the largest arc delay at the reference point) | <= 0.55 | 0.786: 0.349 ns (A->Q fall) against 0.443 ns; the 7-site core (pMOS 0.55 under the strap, nMOS 0.42) pulls its inner node more slowly than the old 9-site one (0.654) | tests/test_report.py::test_compare_targets_or_gaps |

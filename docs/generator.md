@@ -101,9 +101,9 @@ that differs from the plain one in at most `--max-changes` choices (3), sorts th
 then by the number of changes, and routes them in that order, at most `--max-plans` (3000) of
 them; among the narrowest that route with every signal pin on li1 alone it routes up to 200
 more of the same width and keeps the one with the least met1 (the block router's layer; and a
-long met1 run over a cell's inner nodes adds coupling: an 11-site gsrf2_1 drawn on the way here,
-its GDI nodes on long met1 runs, failed its function vectors at the fs -40C function corner,
-where the 10-site one passes). Only when no plan routes so may the pin nets take met1 too (a tenth as many plans);
+long met1 run over a cell's inner nodes adds coupling: an 11-site drawing of the first gsrf2_1
+(without node keepers), its GDI nodes on long met1 runs, failed its function vectors at the
+fs -40C function corner, where its 10-site drawing passed). Only when no plan routes so may the pin nets take met1 too (a tenth as many plans);
 the LEF pin then holds both layers, which the LEF gate accepts only with a GAPS.md row for that
 pin. All bounds are counts, so a run is reproducible.
 
@@ -140,7 +140,7 @@ cells/<cell>/<cell>.stick -o <cell>.mag` printed at commit db34df3.
 |---|---|---|---|---|
 | yokecells__c2_1 | [7](../reports/yokecells__c2_1.md "Figures[figure=area_sites,corner=all]/value") | li1 | flag-right 6, bridge 1, strap 3/5 | core devices 0.42, output 0.65/0.97; x crosses on met1 from vias on its own diffusion contacts |
 | yokecells__gc2b_1 | [28](../reports/yokecells__gc2b_1.md "Figures[figure=area_sites,corner=all]/value") | li1 | flag-left 3, flag-right 9 | `B` buffered inside (two inverters) before it feeds the common diffusion |
-| yokecells__gsrf2_1 | [10](../reports/yokecells__gsrf2_1.md "Figures[figure=area_sites,corner=all]/value") | li1 | flag-right 6, bridge 1, bridge 4 | two breaks (the S and R diffusion inputs each need a strip of their own) |
+| yokecells__gsrf2_1 | [12](../reports/yokecells__gsrf2_1.md "Figures[figure=area_sites,corner=all]/value") | li1 | flag-left 3, bridge 1, bridge 7 | three n breaks (the S and R diffusion inputs each need a strip of their own); the two keepers (p only) sit over the break between S and R; plan printed at commit 1778e78 |
 | yokecells__tie_1 | [3](../reports/yokecells__tie_1.md "Figures[figure=area_sites,corner=all]/value") | li1 | plain | one `split` column |
 
 c2_1's narrowest row is 3.035 um (six gates, six contacted boundaries, the 0.475 poly.4 +

@@ -1,4 +1,4 @@
-# yokecells__gsrf2_1: GDI F2 SR latch (two cross-coupled GDI F2 cells, restored outputs), active-high S and R, drive 1
+# yokecells__gsrf2_1: GDI F2 SR latch (two cross-coupled GDI F2 cells, node keepers, restored outputs), active-high S and R, drive 1
 
 Written by `scripts/report/make_report.py` from cells/yokecells__gsrf2_1/cell.yaml (regenerated and compared by tests/test_report.py;
 re-measured by tests/test_resim.py). Do not edit by hand.
@@ -12,8 +12,8 @@ Sources:
 - area: build/lib/yokecells.lef
 
 Delays, ratio and skew at the reference point: input slew 0.122474 ns, load 0.0110852 pF (spec slew index 3, load index 4).
-Energy: one cycle R- S+ S- R+ (from the start state, the shortest sequence of single-input changes that takes every output up and down and returns), cycle load 0.0110852 pF, input slew 0.122474 ns (20-80 %); the load on every output, changes 10 ns apart; VPWR energy including the loads' C*V^2; beside it the energy the input sources deliver into the pins (gate charge, and for a diffusion input the charge it passes into the cell).
-Swing: settled outputs at the end of each 10 ns vector period, load 0.005 pF (high = lowest high sample, low = highest low sample).
+Energy: one cycle R- S+ S- R+ (from the start state, the shortest sequence of single-input changes that takes every output up and down and returns), cycle load 0.0110852 pF, input slew 0.122474 ns (20-80 %); the load on every output, changes 4 ns apart; VPWR energy including the loads' C*V^2; beside it the energy the input sources deliver into the pins (gate charge, and for a diffusion input the charge it passes into the cell).
+Swing: settled outputs at the end of each 4 ns vector period, load 0.005 pF (high = lowest high sample, low = highest low sample).
 
 ## Pins
 
@@ -30,22 +30,22 @@ Forbidden input states: `S&R` (outputs unknown: the Verilog model drives X).
 
 | figure | corner | value | unit |
 |---|---|---|---|
-| `area_sites` | all | 10 | sites (LEF width 4.6 um / 0.46 um) |
-| `area_um2` | all | 12.5120 | um^2 |
-| `delay_s_q_rise` | tt_025C_1v80 | 0.9477 | ns |
-| `delay_s_q_n_fall` | tt_025C_1v80 | 1.2522 | ns |
-| `delay_r_q_fall` | tt_025C_1v80 | 1.1036 | ns |
-| `delay_r_q_n_rise` | tt_025C_1v80 | 0.8704 | ns |
-| `delay_s_q_rise` | ss_100C_1v60 | 1.9110 | ns |
-| `delay_s_q_n_fall` | ss_100C_1v60 | 2.5206 | ns |
-| `delay_r_q_fall` | ss_100C_1v60 | 2.1802 | ns |
-| `delay_r_q_n_rise` | ss_100C_1v60 | 1.7277 | ns |
-| `energy_cycle` | tt_025C_1v80 | 0.1438 | pJ per cycle (VPWR) |
-| `energy_cycle_inputs` | tt_025C_1v80 | 0.01584 | pJ per cycle drawn from the input drivers (beside VPWR: the total is their sum) |
-| `energy_cycle` | ss_100C_1v60 | 0.1132 | pJ per cycle (VPWR) |
-| `energy_cycle_inputs` | ss_100C_1v60 | 0.01377 | pJ per cycle drawn from the input drivers (beside VPWR: the total is their sum) |
-| `leakage` | tt_025C_1v80 | 0.006352 | nW (cell_leakage_power) |
-| `leakage` | ss_100C_1v60 | 0.02373 | nW (cell_leakage_power) |
+| `area_sites` | all | 12 | sites (LEF width 5.52 um / 0.46 um) |
+| `area_um2` | all | 15.0144 | um^2 |
+| `delay_s_q_rise` | tt_025C_1v80 | 0.6023 | ns |
+| `delay_s_q_n_fall` | tt_025C_1v80 | 0.3923 | ns |
+| `delay_r_q_fall` | tt_025C_1v80 | 0.4001 | ns |
+| `delay_r_q_n_rise` | tt_025C_1v80 | 0.6112 | ns |
+| `delay_s_q_rise` | ss_100C_1v60 | 1.2199 | ns |
+| `delay_s_q_n_fall` | ss_100C_1v60 | 0.9070 | ns |
+| `delay_r_q_fall` | ss_100C_1v60 | 0.9227 | ns |
+| `delay_r_q_n_rise` | ss_100C_1v60 | 1.2377 | ns |
+| `energy_cycle` | tt_025C_1v80 | 0.1717 | pJ per cycle (VPWR) |
+| `energy_cycle_inputs` | tt_025C_1v80 | 0.01453 | pJ per cycle drawn from the input drivers (beside VPWR: the total is their sum) |
+| `energy_cycle` | ss_100C_1v60 | 0.1398 | pJ per cycle (VPWR) |
+| `energy_cycle_inputs` | ss_100C_1v60 | 0.01323 | pJ per cycle drawn from the input drivers (beside VPWR: the total is their sum) |
+| `leakage` | tt_025C_1v80 | 0.01374 | nW (cell_leakage_power) |
+| `leakage` | ss_100C_1v60 | 0.03013 | nW (cell_leakage_power) |
 | `swing_high_q` | tt_025C_1v80 | 1.8000 | V (vdd 1.8) |
 | `swing_low_q` | tt_025C_1v80 | 0.0000 | V |
 | `swing_high_q_n` | tt_025C_1v80 | 1.8000 | V (vdd 1.8) |
