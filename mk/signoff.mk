@@ -6,17 +6,25 @@
 #   lvs          netgen vs the cell's hand schematic: match uniquely, no property errors
 #   lef-check    pins on their nets' li1 with an mcon landing
 #   xor          no kit cell of the same width equals ours on diff/poly/li1/met1
+#   pin-access   OpenROAD's pin_access (ORFS sky130hd tech LEF and tracks) on one R0 and one MX
+#                instance of the cell's LEF macro: every signal pin keeps 3 access points apart
 # `make lib-lef-update` copies the regenerated library LEF to lib/ (then commit it).
 GATE        = $(PYTHON) $(SIGNOFF)/gates.py
 GATE_DEPS  := $(SIGNOFF)/gates.py $(SIGNOFF)/magtext.py $(SIGNOFF)/lefcheck.py $(SIGNOFF)/drc_magic.tcl \
               $(SIGNOFF)/magic_run.sh $(SIGNOFF)/views.tcl
-SIGNOFF_GATES := drc-magic drc-klayout lvs lef-check xor
+SIGNOFF_GATES := drc-magic drc-klayout lvs lef-check xor pin-access
 # gate -> result file stem (gates.py's names)
 GATE_FILE_drc-magic   := drc_magic
 GATE_FILE_drc-klayout := drc_klayout
 GATE_FILE_lvs         := lvs
 GATE_FILE_lef-check   := lef
 GATE_FILE_xor         := xor
+GATE_FILE_pin-access  := pin_access
+# The ORFS platform whose technology LEF and tracks the pin-access gate (and the block) use.
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+PIN_ACCESS_DEPS := $(SIGNOFF)/pin_access.py $(wildcard $(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef \
+                   $(FLOW_HOME)/platforms/sky130hd/make_tracks.tcl)
 GATE_OK = $(call CELL_DIR,$(2))/signoff/$(GATE_FILE_$(1)).ok
 
 .PHONY: signoff $(SIGNOFF_GATES) lib-lef-check lib-lef-update
@@ -29,8 +37,8 @@ $(BUILD)/signoff/%.txt: $$(foreach g,$(SIGNOFF_GATES),$$(call GATE_OK,$$(g),$$*)
 
 # gates.py exits 1 on FAIL, so the stamp is written only on PASS.
 define SIGNOFF_RULES
-.PHONY: drc-magic-$(1) drc-klayout-$(1) lvs-$(1) lef-check-$(1) xor-$(1)
-drc-magic-$(1) drc-klayout-$(1) lvs-$(1) lef-check-$(1) xor-$(1): %-$(1): $$$$(call GATE_OK,%,$(1))
+.PHONY: drc-magic-$(1) drc-klayout-$(1) lvs-$(1) lef-check-$(1) xor-$(1) pin-access-$(1)
+drc-magic-$(1) drc-klayout-$(1) lvs-$(1) lef-check-$(1) xor-$(1) pin-access-$(1): %-$(1): $$$$(call GATE_OK,%,$(1))
 $(call GATE_OK,drc-magic,$(1)): $(call CELL_DIR,$(1))/$(1).mag $(GATE_DEPS) | kit
 	$(GATE) drc-magic $(1) $(call CELL_DIR,$(1))/$(1).mag $(call CELL_DIR,$(1)) && touch $$@
 $(call GATE_OK,drc-klayout,$(1)): $(call CELL_DIR,$(1))/$(1).gds $(call CELL_DIR,$(1))/$(1).mag $(GATE_DEPS) | kit
@@ -41,6 +49,8 @@ $(call GATE_OK,lef-check,$(1)): $(call CELL_DIR,$(1))/$(1).lef $(call CELL_DIR,$
 	$(GATE) lef $(1) $(call CELL_DIR,$(1))/$(1).mag $(call CELL_DIR,$(1)) && touch $$@
 $(call GATE_OK,xor,$(1)): $(call CELL_DIR,$(1))/$(1).gds $(GATE_DEPS) | kit
 	$(GATE) xor $(1) $(call CELL_DIR,$(1))/$(1).mag $(call CELL_DIR,$(1)) && touch $$@
+$(call GATE_OK,pin-access,$(1)): $(call CELL_DIR,$(1))/$(1).lef $(GATE_DEPS) $(PIN_ACCESS_DEPS) | kit
+	$(GATE) pin-access $(1) $(call CELL_DIR,$(1))/$(1).mag $(call CELL_DIR,$(1)) && touch $$@
 endef
 $(foreach c,$(CELLS),$(eval $(call SIGNOFF_RULES,$(c))))
 
@@ -48,6 +58,7 @@ drc-magic:   $(foreach c,$(CELLS),drc-magic-$(c))
 drc-klayout: $(foreach c,$(CELLS),drc-klayout-$(c))
 lvs:         $(foreach c,$(CELLS),lvs-$(c))
 xor:         $(foreach c,$(CELLS),xor-$(c))
+pin-access:  $(foreach c,$(CELLS),pin-access-$(c))
 lef-check:   $(foreach c,$(CELLS),lef-check-$(c)) lib-lef-check
 
 lib-lef-check: $(LIB_LEF)

@@ -76,7 +76,22 @@ def test_unit_tests(yokegen):
                  # met1 rows next to the contact rows, and just past them
                  "grid: met1 rows from 0.51 to 2.21, none nearer the rails",
                  "grid: a via pad at 0.51 keeps m1.2 from the VGND rail",
-                 "grid: a via pad at 0.49 is reported (m1.2 to the VGND rail)"):
+                 "grid: a via pad at 0.49 is reported (m1.2 to the VGND rail)",
+                 # pin access (the block router's via places), each limit at and just past it
+                 "access: a 0.35 pad on a track gives 3 via places apart",
+                 "access: a 0.34 pad gives 2 (its places are 0.085 apart)",
+                 "access: the one open side's met1 0.63 from the via centre keeps the place",
+                 "access: at 0.625 the place is lost (no escape)",
+                 "access: met1 0.255 beside the via centre leaves the turned pad m1.2",
+                 "access: met1 0.25 beside it is under m1.2 for either pad",
+                 "access: an mcon 0.19 from the via cut keeps ct.2",
+                 "access: an mcon 0.185 from it does not",
+                 "access: an mcon square off the met1 tracks gives no place",
+                 "access: a column over three tracks gives 3 places apart",
+                 "access: two pins 0.365 apart, one place each, have no via pattern (m1.2 between pads)",
+                 "access: 0.37 apart they do (turned pads 0.14 apart)",
+                 "router: every pin of a routed inverter has 3 via places apart and a via pattern",
+                 "router: before routing, the inverter's A (a 0.33 pad) has 2 places apart"):
         assert f"PASS {case}" in p.stdout, f"unit case missing or failing: {case}"
 
 

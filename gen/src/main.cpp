@@ -7,6 +7,7 @@
 #include <iostream>
 #include <string>
 
+#include "check/access.hpp"
 #include "check/drc.hpp"
 #include "drive/driver.hpp"
 #include "rules.hpp"
@@ -31,7 +32,7 @@ int main(int argc, char** argv) {
   try {
     yoke::Stick stick = yoke::readStick(in);                  // 1
     yoke::Placer placer(stick);                                // 2 place
-    yoke::Router router(4, 6);                                 // 3 route (own check inside)
+    yoke::Router router(4, 24);                                // 3 route (own check inside)
     yoke::DriveResult r = yoke::Driver(placer, router, maxChanges, maxPlans).run();  //   the narrowest plan that routes
     yoke::Layout& layout = r.layout;
     const yoke::RouteStats& st = r.stats;
@@ -46,6 +47,11 @@ int main(int argc, char** argv) {
               << " nets by grid pass, " << st.leeNets << " by Lee, " << st.ripups << " rip-ups, " << r.plansTried
               << " placements tried (plan: " << r.plan << "), signal pins on "
               << (layout.pinsOnLi ? "li1" : "li1+met1") << "\n";
+    std::cout << stick.cell << ": via places apart per signal pin (of " << yoke::rules::kMinAccess << " wanted):";
+    for (const auto& p : layout.ports)
+      if (p.use == "signal")
+        std::cout << " " << p.name << " " << yoke::spread(yoke::accessPoints(layout, p.name), 99);
+    std::cout << "\n";
   } catch (const yoke::InputError& e) {
     std::cerr << e.what() << "\n";
     return 1;

@@ -48,4 +48,20 @@ constexpr long long m1_6 = 3320;        // met1 area 0.083 um^2 in unit^2 (0.083
 constexpr long long li_6 = 2244;        // li1 area 0.0561 um^2
 constexpr Coord nwell_edge = 38;        // nwell overhang past the cell edge 0.19 (kit row template)
 
+// How the block router reaches a pin (OpenROAD's pin_access on sky130hd; see docs/generator.md,
+// "Pin access"). Not kit rules: the router's, measured with OpenROAD 26Q2 on probe LEFs
+// (tests/test_pin_access.py repeats the measurement, so a different OpenROAD is caught).
+constexpr Coord kLi1TrackX = 46, kLi1TrackPitch = 92;   // li1 x tracks 0.23 + 0.46 k (platform make_tracks)
+constexpr Coord kM1TrackOffset = 34, kM1TrackPitch = 68;   // met1 y tracks 0.17 + 0.34 k (tracks.info)
+constexpr Coord kViaPadHalfLong = 29, kViaPadHalfShort = 23;  // L1M1_PR met1 0.29 x 0.23 (or turned)
+// An access point is kept only when a met1 stub from the via centre, 0.14 wide, reaching 0.49 in
+// one of the four directions keeps m1.2 from other nets' met1 (a bar 0.63 from the centre leaves
+// it, 0.625 does not).
+constexpr Coord kAccessEscape = 98;
+constexpr Coord kAccessApart = 17;      // half the li1 width: two points closer in x and in y are one
+constexpr int kMinAccess = 3;
+// A landing bar on a track row: its two ends and its centre are via places 0.09 apart.
+constexpr Coord kAccessBar = 70;        // 0.35
+           // OpenROAD's own aim per standard-cell pin (min_access_points)
+
 }  // namespace yoke::rules

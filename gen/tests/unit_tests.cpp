@@ -11,6 +11,7 @@
 #include <string>
 #include <vector>
 
+#include "check/access.hpp"
 #include "check/drc.hpp"
 #include "place/placer.hpp"
 #include "route/router.hpp"
@@ -371,6 +372,108 @@ void viaRows() {
   expect(via(98), "grid: a via pad at 0.49 is reported (m1.2 to the VGND rail)");
 }
 
+// Pin access (check/access.hpp): a cell 4.6 wide with its rails and one signal pin "a" drawn as
+// li1 on the 1.19 track; met1 of another net "o" placed around it.
+Layout accessCell() {
+  Layout L;
+  L.cell = "unit";
+  L.width = 920;
+  L.add(Layer::metal1, {0, -48, 920, 48}, "VGND");
+  L.add(Layer::metal1, {0, 496, 920, 592}, "VPWR");
+  L.ports.push_back({"a", 1, "input", "signal", Layer::locali, {}});
+  return L;
+}
+int placesApart(const Layout& L) { return spread(accessPoints(L, "a"), 9); }
+
+void pinAccess() {
+  const Coord y = 238, x = 400;   // 1.19 (a met1 track), 2.0
+  // A bar 0.35 wide: its ends and centre are 0.09 apart; 0.34 wide they are 0.085 apart (one).
+  for (Coord w : {70, 68}) {
+    Layout L = accessCell();
+    L.add(Layer::locali, {x - w / 2, y - 17, x + w / 2, y + 17}, "a");
+    const int n = placesApart(L);
+    expect(w == 70 ? n == 3 : n == 2, w == 70 ? "access: a 0.35 pad on a track gives 3 via places apart"
+                                              : "access: a 0.34 pad gives 2 (its places are 0.085 apart)",
+           "got " + std::to_string(n));
+  }
+  // One via place (a 0.17 square), met1 bars of another net 0.30 from its centre on three sides:
+  // the fourth side's bar at 0.63 leaves the 0.49 escape with m1.2, at 0.625 it does not.
+  auto boxed = [&](Coord east) {
+    Layout L = accessCell();
+    L.add(Layer::locali, Rect::centered(x, y, 17, 17), "a");
+    L.add(Layer::metal1, {x - 60 - 28, y - 120, x - 60, y + 120}, "o");   // west, 0.30
+    L.add(Layer::metal1, {x - 200, y + 60, x + 60, y + 60 + 28}, "o");    // north, 0.30
+    L.add(Layer::metal1, {x - 200, y - 60 - 28, x + 60, y - 60}, "o");    // south, 0.30
+    L.add(Layer::metal1, {x + east, y - 120, x + east + 28, y + 120}, "o");
+    return (int)accessPoints(L, "a").size();
+  };
+  expect(boxed(126) == 1, "access: the one open side's met1 0.63 from the via centre keeps the place");
+  expect(boxed(125) == 0, "access: at 0.625 the place is lost (no escape)");
+  // The via pad: turned (0.23 wide) it keeps m1.2 to met1 0.255 from the centre, not at 0.25.
+  auto padGap = [&](Coord east) {
+    Layout L = accessCell();
+    L.add(Layer::locali, Rect::centered(x, y, 17, 17), "a");
+    L.add(Layer::metal1, {x + east, y - 40, x + east + 28, y + 40}, "o");
+    return (int)accessPoints(L, "a").size();
+  };
+  expect(padGap(51) == 1, "access: met1 0.255 beside the via centre leaves the turned pad m1.2");
+  expect(padGap(50) == 0, "access: met1 0.25 beside it is under m1.2 for either pad");
+  // ct.2: another mcon of the cell 0.19 from the cut is fine, 0.185 is not.
+  auto cutGap = [&](Coord d) {
+    Layout L = accessCell();
+    L.add(Layer::locali, Rect::centered(x, y, 17, 17), "a");
+    L.add(Layer::viali, {x + 17 + d, y - 17, x + 17 + d + 34, y + 17}, "o");
+    return (int)accessPoints(L, "a").size();
+  };
+  expect(cutGap(38) == 1, "access: an mcon 0.19 from the via cut keeps ct.2");
+  expect(cutGap(37) == 0, "access: an mcon 0.185 from it does not");
+  // Off a track the model counts nothing (0.17 square centred at 1.20).
+  {
+    Layout L = accessCell();
+    L.add(Layer::locali, Rect::centered(x, y + 2, 17, 17), "a");
+    expect(accessPoints(L, "a").empty(), "access: an mcon square off the met1 tracks gives no place");
+  }
+  // A column over three tracks: three places 0.34 apart.
+  {
+    Layout L = accessCell();
+    L.add(Layer::locali, {x - 17, y - 68 - 17, x + 17, y + 68 + 17}, "a");
+    expect(placesApart(L) == 3, "access: a column over three tracks gives 3 places apart");
+  }
+  // The pattern: two pins whose only places' pads cannot both be drawn, then one that can.
+  auto pattern = [&](Coord dx) {
+    Layout L = accessCell();
+    L.ports.push_back({"b", 2, "input", "signal", Layer::locali, {}});
+    L.add(Layer::locali, Rect::centered(x, y, 17, 17), "a");
+    L.add(Layer::locali, Rect::centered(x + dx, y, 17, 17), "b");
+    return accessPattern(L);
+  };
+  expect(!pattern(73), "access: two pins 0.365 apart, one place each, have no via pattern (m1.2 between pads)");
+  expect(pattern(74), "access: 0.37 apart they do (turned pads 0.14 apart)");
+}
+
+// The router gives every signal pin kMinAccess via places apart: a lone inverter's A is one
+// 0.33 gate-contact pad, which the plain landing leaves at 2 places; the routed cell has 3.
+void routedAccess() {
+  Read r = readText(inverter("0.97", "0.65"));
+  Placer P(r.s);
+  Layout L = P.place(P.base());
+  Layout bare = L;
+  Router router(4, 24);
+  bool ok = true;
+  try {
+    router.route(L);
+  } catch (const RouteError& e) {
+    ok = false;
+  }
+  expect(ok && weakPins(L).empty() && accessPattern(L),
+         "router: every pin of a routed inverter has 3 via places apart and a via pattern");
+  int padOnly = 0;
+  for (const auto& s : bare.shapes)
+    if (s.layer == Layer::locali && s.net == "A") padOnly = std::max(padOnly, (int)s.r.w());
+  expect(padOnly == 66 && spread(accessPoints(bare, "A"), 9) == 2,
+         "router: before routing, the inverter's A (a 0.33 pad) has 2 places apart");
+}
+
 int main() {
   leeAroundObstacle();
   unroutable();
@@ -383,6 +486,8 @@ int main() {
   lengths();
   rails();
   leftEndRoom();
+  pinAccess();
+  routedAccess();
   std::cout << passes << " passed, " << failures << " failed\n";
   return failures ? 1 : 0;
 }

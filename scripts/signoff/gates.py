@@ -12,11 +12,13 @@ and returns a Result (ok, counts, details).  The same functions serve the make r
     gates.py lvs        CELL MAG OUT SCHEMATIC
     gates.py lef        CELL MAG OUT
     gates.py xor        CELL MAG OUT
+    gates.py pin-access CELL MAG OUT          (OpenROAD pin_access on the cell's LEF)
     gates.py lib-lef    OUT.lef CELL.lef...
     gates.py lib-lef-check COMMITTED.lef BUILT.lef
 
 Each gate writes OUT/signoff/<gate>.txt (counts, PASS/FAIL) and exits 1 on FAIL.
 """
+import json
 import os
 import re
 import subprocess
@@ -339,6 +341,162 @@ def lib_lef_check(committed, built):
     return r
 
 
+# ----------------------------------------------------------------------------- pin access
+# OpenROAD's detailed router reaches a pin only at an access point its pin_access step keeps; with
+# none it stops (DRT-0073), with few it has little choice in a crowded row. The gate asks for
+# PIN_ACCESS_MIN points pairwise apart on every signal pin, in an N row (R0) and an FS row (MX):
+# OpenROAD's own aim per standard-cell pin (pin_access -min_access_points defaults to 3; below
+# it OpenROAD notes "did not meet: At least 3 sparse access points"), and what every kit cell
+# tried meets (inv_1, nand2_1, nor2_1, maj3_1, dfxtp_1, mux2_1, xor2_1, a21oi_1, conb_1, dlxtp_1).
+# Two points closer than half their layer's width in x and in y count as one, as OpenROAD counts.
+PIN_ACCESS_MIN = 3
+PIN_ACCESS_ORIENTS = ('R0', 'MX')
+
+
+def platform_dir():
+    """The ORFS sky130hd platform (technology LEF, make_tracks.tcl) the proof block uses."""
+    flow = os.environ.get('FLOW_HOME', '/opt/orfs/flow')
+    d = os.path.join(flow, 'platforms', 'sky130hd')
+    for f in ('lef/sky130_fd_sc_hd.tlef', 'make_tracks.tcl'):
+        if not os.path.isfile(os.path.join(d, f)):
+            raise RuntimeError(f'no ORFS sky130hd platform at {d} (missing {f}; set FLOW_HOME)')
+    return d
+
+
+def pin_access_run(lef, macro, orient, rundir, only=None):
+    """One OpenROAD pin_access run (scripts/signoff/pin_access.py); the report it wrote, read."""
+    plat = platform_dir()
+    os.makedirs(rundir, exist_ok=True)
+    name = orient + (f'.{only}' if only else '')
+    rep = os.path.join(rundir, name + '.json')
+    if os.path.exists(rep):
+        os.remove(rep)
+    cmd = ['openroad', '-exit', '-no_init', '-threads', '1', '-python', os.path.join(HERE, 'pin_access.py'),
+           '--tech', os.path.join(plat, 'lef/sky130_fd_sc_hd.tlef'), '--tracks', os.path.join(plat, 'make_tracks.tcl'),
+           '--lef', os.path.abspath(lef), '--macro', macro, '--orient', orient, '--out', os.path.abspath(rep)]
+    if only:
+        cmd += ['--only', only]
+    try:
+        rc, _ = _run(cmd, cwd=rundir, log=os.path.join(rundir, name + '.log'))
+    except OSError as e:
+        raise RuntimeError(f'cannot run OpenROAD: {e}')
+    if rc != 0 or not os.path.isfile(rep):
+        raise RuntimeError(f'OpenROAD pin_access on {macro} {orient} wrote no report (rc {rc}); '
+                           f'see {rundir}/{name}.log')
+    return read_pin_access(rep, macro, orient)
+
+
+def read_pin_access(path, macro=None, orient=None):
+    """A pin_access.py report, checked: every field present and of its type, every point on a
+    layer whose width is given. Raises RuntimeError naming the file on anything else."""
+    try:
+        with open(path) as f:
+            d = json.load(f)
+    except (OSError, ValueError) as e:
+        raise RuntimeError(f'{path}: not a pin access report: {e}')
+    want = {'macro': str, 'orient': str, 'error': str, 'signal_pins': list, 'layer_width': dict,
+            'access_points': dict, 'dbu': int}
+    for k, t in want.items():
+        if not isinstance(d, dict) or not isinstance(d.get(k), t):
+            raise RuntimeError(f'{path}: no {k!r} ({t.__name__}) in the pin access report')
+    if (macro is not None and d['macro'] != macro) or (orient is not None and d['orient'] != orient):
+        raise RuntimeError(f'{path}: report of {d["macro"]} {d["orient"]}, not of {macro} {orient}')
+    for pin, pts in d['access_points'].items():
+        if not isinstance(pts, list):
+            raise RuntimeError(f'{path}: pin {pin}: access points are no list')
+        for p in pts:
+            if not (isinstance(p, list) and len(p) == 3 and all(isinstance(v, int) for v in p[:2])
+                    and p[2] in d['layer_width']):
+                raise RuntimeError(f'{path}: pin {pin}: unreadable access point {p!r}')
+    return d
+
+
+def access_apart(points, widths, cap=PIN_ACCESS_MIN):
+    """The most points pairwise apart (more than half their layer's width in x or in y), counted
+    up to `cap`."""
+    def apart(a, b):
+        if a[2] != b[2]:
+            return True
+        d = widths[a[2]] / 2
+        return abs(a[0] - b[0]) > d or abs(a[1] - b[1]) > d
+    best = 0
+
+    def grow(chosen, start):
+        nonlocal best
+        best = max(best, len(chosen))
+        for i in range(start, len(points)):
+            if best >= cap:
+                return
+            if all(apart(points[i], points[j]) for j in chosen):
+                grow(chosen + [i], i + 1)
+    grow([], 0)
+    return min(best, cap)
+
+
+def pin_access_verdict(reports, want_pins, isolated=None):
+    """([(orient, pin, points, apart)], [problems]) from the report of each orientation;
+    `want_pins` are the LEF's signal pins; `isolated` maps (orient, pin) to the report of a run
+    with that pin alone on a net (made when the whole macro's run kept no point on it)."""
+    rows, bad = [], []
+    isolated = isolated or {}
+    for orient in PIN_ACCESS_ORIENTS:
+        d = reports.get(orient)
+        if d is None:
+            bad.append(f'{orient}: no pin access report')
+            continue
+        if sorted(d['signal_pins']) != sorted(want_pins):
+            bad.append(f'{orient}: the report lists signal pins {sorted(d["signal_pins"])}, '
+                       f'the LEF {sorted(want_pins)}')
+        for pin in sorted(want_pins):
+            pts, widths = d['access_points'].get(pin, []), d['layer_width']
+            if not pts and (orient, pin) in isolated:
+                iso = isolated[(orient, pin)]
+                pts, widths = iso['access_points'].get(pin, []), iso['layer_width']
+            n = access_apart(pts, widths)
+            rows.append((orient, pin, len(pts), n))
+            if n < PIN_ACCESS_MIN:
+                bad.append(f'{orient} pin {pin}: {len(pts)} access points, {n} apart '
+                           f'({PIN_ACCESS_MIN} wanted)')
+        if d['error']:
+            bad.append(f'{orient}: pin_access stopped with {d["error"]}')
+    return rows, bad
+
+
+def pin_access(cell, out, lef=None, macro=None):
+    """OpenROAD's pin_access on one R0 and one MX instance of the macro: every signal pin keeps
+    PIN_ACCESS_MIN access points apart in both."""
+    r = Result('pin_access', cell)
+    t0 = time.time()
+    lef = lef or view_paths(cell, out)['lef']
+    macro = macro or cell
+    if not os.path.isfile(lef):
+        r.fail(f'{lef}: missing (make views)')
+        return r
+    m = lefcheck.parse_lef(lef).get(macro)
+    if m is None:
+        r.fail(f'{lef}: no MACRO {macro}')
+        return r
+    want = [p for p, v in m['pins'].items() if v['use'] not in ('POWER', 'GROUND')]
+    rundir = os.path.join(out, 'pin_access')
+    reports, isolated = {}, {}
+    for orient in PIN_ACCESS_ORIENTS:
+        d = pin_access_run(lef, macro, orient, rundir)
+        reports[orient] = d
+        # A pin_access that stops keeps no point on any pin: each empty pin is run alone to see
+        # which have none of their own.
+        for pin in want:
+            if not d['access_points'].get(pin):
+                isolated[(orient, pin)] = pin_access_run(lef, macro, orient, rundir, only=pin)
+    rows, bad = pin_access_verdict(reports, want, isolated)
+    for orient, pin, n, apart in rows:
+        r.lines.append(f'{orient} {pin} access_points={n} apart={apart}')
+    for p in bad:
+        r.fail(p)
+    r.data = {'rows': rows}
+    r.seconds = time.time() - t0
+    return r
+
+
 # ----------------------------------------------------------------------------- XOR
 def xor_report(gds, cell, rundir, kit=None):
     """Run xor.py; {kitcell: (counts dict, equal)}."""
@@ -414,6 +572,8 @@ def main(argv):
             r = lef_pins(cell, mag, out)
         elif g == 'xor':
             r = xor(cell, out)
+        elif g == 'pin-access':
+            r = pin_access(cell, out)
         else:
             print(f'unknown gate {g}\n{__doc__}', file=sys.stderr)
             return 2

@@ -28,9 +28,8 @@ constexpr Coord kMixedWidth = poly_4 + poly_7;                 // wider diffusio
 
 bool isRail(const std::string& n) { return n == "VPWR" || n == "VGND"; }
 
-// The block router's met1 tracks (sky130_fd_sc_hd tracks.info: offset 0.17, pitch 0.34), the
-// met1 rails' half-height (0.24, the kit's row template) and a via pad's half-height (m1.4).
-constexpr Coord kM1TrackOffset = 34, kM1TrackPitch = 68;
+// The met1 rails' half-height (0.24, the kit's row template) and a via pad's half-height (m1.4);
+// the block router's met1 tracks are in rules.hpp.
 constexpr Coord kRailM1Half = 48;
 constexpr Coord kViaPadHalfY = licon_1 / 2 + m1_4;
 

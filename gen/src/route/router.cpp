@@ -4,8 +4,11 @@
 #include <boost/graph/adjacency_list.hpp>
 #include <boost/graph/dijkstra_shortest_paths.hpp>
 #include <climits>
+#include <functional>
 #include <map>
+#include <set>
 
+#include "check/access.hpp"
 #include "check/drc.hpp"
 #include "rules.hpp"
 
@@ -100,7 +103,7 @@ bool liOnly(const Layout& L, const std::string& net) {
 // Where the block router may land an L1M1 via on a pin: an li1 node on a met1 track row at each
 // of the net's terminals (a gate contact is one already; a diffusion contact's is the nearest
 // track row in its column), middle rows first, farthest from the rails.
-std::vector<Node> accessCandidates(const Layout& L, const std::string& net) {
+std::vector<Node> terminalNodes(const Layout& L, const std::string& net) {
   std::vector<Node> c;
   const int ny = L.grid.y.size();
   for (const auto& t : L.terminals.at(net)) {
@@ -115,12 +118,71 @@ std::vector<Node> accessCandidates(const Layout& L, const std::string& net) {
   return c;
 }
 
-// A landing is good when a via pad there keeps m1.2 from other nets' met1 and ct.2 from every
-// mcon of the cell (a pin net's own met1 is part of its LEF pin, so the pad may merge with it).
-bool landing(const Layout& L, const Occupancy& occ, const Node& n, const std::string& net) {
-  return L.grid.m1Row[n.row] && occ.free(kM1, viaPad(L, n.slot, n.row), net) &&
-         occ.free(kMcon, viaCut(L, n.slot, n.row), net);
+// Every landing of a pin, in the order they are tried: first a via pad at a terminal node alone
+// (enough where the pin's own li1 already offers three places); then at each terminal node bars
+// along its row (0.35 wide: centred on the node, or 0.01 further left or right, so that with a
+// 0.33 gate-contact pad the pin's li1 there is the bar itself) and columns over three track rows
+// through it; then the same with an escape reserved to the east, west, north or south. Without a
+// reserved escape the pin-access check after routing finds one or refuses the cell. Landings that
+// collide with what the placer drew (other nets' li1, the rails) are left out.
+// A landing fits when its bar and reservations keep their spacing to what is there.
+bool fits(const Occupancy& occ, const Landing& l, const std::string& net) {
+  return occ.free(kLi, l.bar, net) && occ.free(kM1, l.pads, net) && (!l.escape.valid() || occ.free(kM1, l.escape, net)) &&
+         occ.free(kMcon, l.cuts, net);
 }
+// Puts a landing's bar and reservations into the occupancy (as the pin net's).
+void reserve(Occupancy& occ, const Landing& l, const std::string& net) {
+  occ.add(kLi, l.bar, net);
+  occ.add(kM1, l.pads, net);
+  if (l.escape.valid()) occ.add(kM1, l.escape, net);
+  occ.add(kMcon, l.cuts, net);
+}
+
+std::vector<Landing> landings(const Layout& L, const std::string& net) {
+  std::vector<Landing> plain, bars, escaped;
+  Occupancy occ(L);
+  const Coord e = kAccessEscape, w = m1_1 / 2, bh = kAccessBar / 2;
+  auto add = [&](std::vector<Landing>& to, const Landing& l) {
+    if (fits(occ, l, net)) to.push_back(l);
+  };
+  const int ny = L.grid.y.size();
+  const auto nodes = terminalNodes(L, net);
+  for (const auto& n : nodes)
+    add(plain, {n, nodeRect(L, n), viaPad(L, n.slot, n.row), {}, viaCut(L, n.slot, n.row)});
+  for (const auto& n : nodes) {
+    const Coord x = L.grid.x[n.slot], y = L.grid.y[n.row];
+    for (Coord a : {x - bh, x - bh - 2, x - bh + 2}) {
+      // places at a + 0.085, the centre and a + 0.265: 0.09 apart, more than kAccessApart
+      const Coord p1 = a + ct_1 / 2, p3 = a + kAccessBar - ct_1 / 2;
+      Landing l{n, {a, y - li_1 / 2, a + kAccessBar, y + li_1 / 2},
+                {p1 - kViaPadHalfLong, y - kViaPadHalfShort, p3 + kViaPadHalfLong, y + kViaPadHalfShort},
+                {}, {a, y - ct_1 / 2, a + kAccessBar, y + ct_1 / 2}};
+      add(bars, l);
+      for (const Rect& esc : {Rect{p1, y - w, p3 + e, y + w}, Rect{p1 - e, y - w, p3, y + w},
+                              Rect{p1 - w, y, p3 + w, y + e}, Rect{p1 - w, y - e, p3 + w, y}}) {
+        l.escape = esc;
+        add(escaped, l);
+      }
+    }
+    for (int r0 = n.row - 2; r0 <= n.row; ++r0) {
+      if (r0 < 0 || r0 + 2 >= ny || !L.grid.m1Row[r0] || !L.grid.m1Row[r0 + 1] || !L.grid.m1Row[r0 + 2]) continue;
+      const Coord y0 = L.grid.y[r0], y2 = L.grid.y[r0 + 2];
+      Landing l{n, {x - li_1 / 2, y0 - li_1 / 2, x + li_1 / 2, y2 + li_1 / 2},
+                {x - kViaPadHalfLong, y0 - kViaPadHalfShort, x + kViaPadHalfLong, y2 + kViaPadHalfShort},
+                {}, {x - ct_1 / 2, y0 - ct_1 / 2, x + ct_1 / 2, y2 + ct_1 / 2}};
+      add(bars, l);
+      for (const Rect& esc : {Rect{x, y0 - w, x + e, y2 + w}, Rect{x - e, y0 - w, x, y2 + w},
+                              Rect{x - w, y0, x + w, y2 + e}, Rect{x - w, y0 - e, x + w, y2}}) {
+        l.escape = esc;
+        add(escaped, l);
+      }
+    }
+  }
+  plain.insert(plain.end(), bars.begin(), bars.end());
+  plain.insert(plain.end(), escaped.begin(), escaped.end());
+  return plain;
+}
+
 
 Rect nodeRect(const Layout& L, const Node& n) {
   Coord h = n.layer == 0 ? li_1 / 2 : m1_1 / 2;
@@ -157,7 +219,7 @@ bool Router::gridPass(const Layout& L, Occupancy& occ, const std::string& net, s
   std::sort(trunks.begin(), trunks.end());
   for (const auto& [score, lr] : trunks) {
     auto [layer, row] = lr;
-    Occupancy trial = occ;
+    const auto before = occ.mark();   // taken back when the pattern does not fit
     std::vector<Shape> drawn;
     std::vector<Step> steps;
     for (const auto& t : terms) {
@@ -168,16 +230,18 @@ bool Router::gridPass(const Layout& L, Occupancy& occ, const std::string& net, s
     for (int i = lo; i < hi; ++i) steps.push_back({{i, row, layer}, {i + 1, row, layer}});
     bool ok = true;
     for (const auto& s : steps) {
-      if (!stepFree(L, trial, s.a, s.b, net, false)) { ok = false; break; }
-      commit(L, trial, s.a, s.b, net, drawn);
+      if (!stepFree(L, occ, s.a, s.b, net, false)) { ok = false; break; }
+      commit(L, occ, s.a, s.b, net, drawn);
     }
     // With the whole pattern drawn, no piece may leave a notch against the net's other shapes.
     for (size_t i = 0; ok && i < drawn.size(); ++i) {
       const Layer l = drawn[i].layer;
-      ok = trial.free(l == Layer::locali ? kLi : l == Layer::metal1 ? kM1 : kMcon, drawn[i].r, net);
+      ok = occ.free(l == Layer::locali ? kLi : l == Layer::metal1 ? kM1 : kMcon, drawn[i].r, net);
     }
-    if (!ok) continue;
-    occ = trial;
+    if (!ok) {
+      occ.rollback(before);
+      continue;
+    }
     out.insert(out.end(), drawn.begin(), drawn.end());
     return true;
   }
@@ -261,42 +325,60 @@ RouteStats Router::route(Layout& L) const {
   };
   std::stable_sort(base.begin(), base.end(), [&](auto& a, auto& b) { return spanOf(a) < spanOf(b); });
 
-  // Each signal pin reserves its landing before any net is drawn: the place joins the pin net's
-  // terminals, and a via pad there is an obstacle to other nets' met1 and to every mcon.
-  // Combinations of landings are tried in order, each with a fixed number of rip-up rounds.
+  // Each signal pin reserves a landing before any net is drawn: its bar joins the pin net, and
+  // the via pads, the escape and the cuts there are obstacles to every other net. Every pin
+  // starts at its first landing; after each try one pin moves on to its next: a pin the
+  // pin-access check (check/access.hpp) finds short of kMinAccess via places apart, or, when a
+  // net cannot be routed, the pin whose reservation lies nearest that net's terminals. At most
+  // maxCombos_ choices are tried, each with a fixed number of rip-up rounds.
   // Signal-pin nets stay on li1 (the kit's pin layer); other nets may take met1.
   std::vector<const Port*> pins;
-  std::vector<std::vector<Node>> cands;
-  long combos = 1;
+  std::vector<std::vector<Landing>> cands;
   for (const auto& p : L.ports)
     if (p.use == "signal") {
       pins.push_back(&p);
-      cands.push_back(accessCandidates(L, p.name));
-      if (cands.back().empty()) throw RouteError("pin '" + p.name + "' has no terminal to land on");
-      combos = std::min<long>(combos * cands.back().size(), maxCombos_);
+      cands.push_back(landings(L, p.name));
+      if (cands.back().empty()) throw RouteError("pin '" + p.name + "' has no landing for the block router's via");
     }
+  std::vector<size_t> idx(pins.size(), 0);
+  std::set<std::vector<size_t>> seen;
+  int routeMoves = 0;
+  size_t grown = pins.size();   // the pin last moved on for want of via places
   std::string failed;
   int rounds = 0;
-  for (long combo = 0; combo < combos; ++combo) {
+  for (long combo = 0; combo < maxCombos_; ++combo) {
+    // Bars are li1 of the pins and keep li.3 between each other (a pin whose bar collides takes
+    // its next landing); reservations of two pins may overlap: the block router takes one via
+    // per pin, and the pattern check after routing asks for one choice that fits together.
+    Occupancy bars(L);
+    bool ok = true;
+    for (size_t i = 0; i < pins.size() && ok; ++i) {
+      while (idx[i] < cands[i].size() && !bars.free(kLi, cands[i][idx[i]].bar, pins[i]->name)) ++idx[i];
+      if (idx[i] == cands[i].size()) ok = false;
+      else bars.add(kLi, cands[i][idx[i]].bar, pins[i]->name);
+    }
+    if (!ok) {
+      if (failed.empty()) failed = "(no landings of the signal pins fit together)";
+      break;
+    }
+    if (!seen.insert(idx).second) break;   // the moves came back to a choice already routed
     Layout work = L;
-    std::vector<Node> land(pins.size());
-    long k = combo;
+    std::vector<Landing> land(pins.size());
     for (size_t i = 0; i < pins.size(); ++i) {
-      land[i] = cands[i][k % cands[i].size()];
-      k /= cands[i].size();
+      land[i] = cands[i][idx[i]];
+      work.add(Layer::locali, land[i].bar, pins[i]->name);
       auto& t = work.terminals[pins[i]->name];
-      if (std::find(t.begin(), t.end(), land[i]) == t.end()) t.push_back(land[i]);
+      if (std::find(t.begin(), t.end(), land[i].node) == t.end()) t.push_back(land[i].node);
     }
     std::vector<std::string> order = base;
+    std::string weakPin;
     for (int attempt = 0; attempt < maxAttempts_; ++attempt, ++rounds) {
       Occupancy occ(work);
-      for (size_t i = 0; i < pins.size(); ++i) {
-        occ.add(kM1, viaPad(work, land[i].slot, land[i].row), pins[i]->name);
-        occ.add(kMcon, viaCut(work, land[i].slot, land[i].row), pins[i]->name);
-      }
+      for (size_t i = 0; i < pins.size(); ++i) reserve(occ, land[i], pins[i]->name);
       std::vector<Shape> out;
       RouteStats st;
       failed.clear();
+      weakPin.clear();
       for (const auto& net : order) {
         if (gridPass(work, occ, net, out)) { st.gridNets++; continue; }
         if (leePass(work, occ, net, out)) { st.leeNets++; continue; }
@@ -313,18 +395,8 @@ RouteStats Router::route(Layout& L) const {
         retry(failed);
         continue;
       }
-      // Check the landings against what was drawn, without the reservations.
       Layout done = work;
       done.shapes.insert(done.shapes.end(), out.begin(), out.end());
-      Occupancy drawn(done);
-      bool kept = true;
-      for (size_t i = 0; i < pins.size(); ++i)
-        if (!drawn.covered(kLi, nodeRect(done, land[i]), pins[i]->name) || !landing(done, drawn, land[i], pins[i]->name)) {
-          retry(pins[i]->name);
-          kept = false;
-          break;
-        }
-      if (!kept) continue;
       // A cell that fails the own rule check is ripped up and retried like an unroutable net.
       auto bad = checkLayout(done);
       if (!bad.empty()) {
@@ -335,14 +407,61 @@ RouteStats Router::route(Layout& L) const {
         failed = "(rule check: " + describe(bad.front()) + ")";
         continue;
       }
+      // The block router must reach every signal pin: kMinAccess via places apart on each, and
+      // one place per pin that fits with the others'.
+      auto weak = weakPins(done);
+      if (!weak.empty() || !accessPattern(done)) {
+        weakPin = weak.empty() ? pins.front()->name : weak.front().first;
+        failed = weak.empty() ? "(pin access: no via per pin fits together)"
+                              : "(pin access: " + weakPin + " has " + std::to_string(weak.front().second) +
+                                    " via places apart, " + std::to_string(kMinAccess) + " wanted)";
+        break;   // routing the nets in another order gives the pin no other li1
+      }
       for (auto& port : done.ports)
         for (size_t i = 0; i < pins.size(); ++i)
-          if (port.name == pins[i]->name) port.label = nodeRect(done, land[i]);
+          if (port.name == pins[i]->name) port.label = nodeRect(done, land[i].node);
       done.terminals = L.terminals;
       L = done;
       st.ripups = rounds;
       return st;
     }
+    // Move one pin on: a pin short of via places to its next landing. When a net cannot be
+    // routed: the pin last moved on that way, to its next landing (its new one is likely in the
+    // way); else the pin whose reservation lies nearest that net's terminals (the net itself when
+    // it is a pin) to its next landing at another node (a larger reservation at the same node
+    // leaves the net even less room). When no pin has one, or after maxRouteMoves_ such moves,
+    // the placement is given up.
+    if (!weakPin.empty()) {
+      size_t move = 0;
+      while (pins[move]->name != weakPin) ++move;
+      ++idx[move];
+      grown = move;
+      continue;
+    }
+    if (++routeMoves > maxRouteMoves_) break;
+    if (grown < pins.size() && idx[grown] + 1 < cands[grown].size()) {   // its new landing is in the way
+      ++idx[grown];
+      continue;
+    }
+    long best = LONG_MAX;
+    size_t move = pins.size(), to = 0;
+    const auto term = L.terminals.find(failed);
+    for (size_t i = 0; i < pins.size(); ++i) {
+      size_t k = idx[i] + 1;
+      while (k < cands[i].size() && cands[i][k].node == land[i].node) ++k;
+      if (k == cands[i].size()) continue;
+      long d = LONG_MAX - 1;
+      if (pins[i]->name == failed) d = -1;
+      else if (term != L.terminals.end())
+        for (const auto& t : term->second) {
+          const Rect n = nodeRect(L, t);
+          for (const Rect& r : {land[i].bar, land[i].pads, land[i].escape})
+            if (r.valid()) d = std::min<long>(d, gap(n, r));
+        }
+      if (d < best) best = d, move = i, to = k;
+    }
+    if (move == pins.size()) break;
+    idx[move] = to;
   }
   throw RouteError("net '" + failed + "' cannot be routed in cell " + L.cell + " after " + std::to_string(rounds) +
                    " attempts");

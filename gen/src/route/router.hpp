@@ -23,7 +23,8 @@ struct RouteStats {
 
 class Router {
  public:
-  explicit Router(int maxAttempts = 12, long maxCombos = 16) : maxAttempts_(maxAttempts), maxCombos_(maxCombos) {}
+  explicit Router(int maxAttempts = 12, long maxCombos = 16, int maxRouteMoves = 5)
+      : maxAttempts_(maxAttempts), maxCombos_(maxCombos), maxRouteMoves_(maxRouteMoves) {}
   // Routes L.terminals, adds li1/met1/mcon shapes and the signal port labels to L.
   // Throws RouteError naming the net when every try fails.
   RouteStats route(Layout& L) const;
@@ -33,11 +34,24 @@ class Router {
   bool leePass(const Layout& L, Occupancy& occ, const std::string& net, std::vector<Shape>& out) const;
 
  private:
-  int maxAttempts_;   // rip-up rounds per choice of pin landings
-  long maxCombos_;    // choices of pin landings tried
+  int maxAttempts_;    // rip-up rounds per choice of pin landings
+  long maxCombos_;     // choices of pin landings tried
+  int maxRouteMoves_;  // of those, moves made because a net could not be routed
 };
 
 bool liOnly(const Layout& L, const std::string& net);
+
+// A landing: where the block router reaches a signal pin. The pin net draws li1 there, a bar
+// 0.35 wide on a met1 track row (its ends and centre are three via places 0.09 apart) or one
+// column 0.17 wide over three track rows (three places 0.34 apart); the places' via pads, a met1
+// escape reaching kAccessEscape beyond them in one direction and their cuts are reserved for the
+// pin before any other net is drawn (docs/generator.md, "Pin access").
+struct Landing {
+  Node node;                 // the grid node inside the bar that the pin net's routing reaches
+  Rect bar;                  // li1 of the pin net
+  Rect pads, escape, cuts;   // reserved: met1 (via pads, escape) and mcon (the cuts)
+};
+std::vector<Landing> landings(const Layout& L, const std::string& net);
 
 // Geometry of grid elements, shared with the pin-access step.
 Rect nodeRect(const Layout& L, const Node& n);
