@@ -346,9 +346,11 @@ def lib_lef_check(committed, built):
 # none it stops (DRT-0073), with few it has little choice in a crowded row. The gate asks for
 # PIN_ACCESS_MIN points pairwise apart on every signal pin, in an N row (R0) and an FS row (MX):
 # OpenROAD's own aim per standard-cell pin (pin_access -min_access_points defaults to 3; below
-# it OpenROAD notes "did not meet: At least 3 sparse access points"), and what every kit cell
-# tried meets (inv_1, nand2_1, nor2_1, maj3_1, dfxtp_1, mux2_1, xor2_1, a21oi_1, conb_1, dlxtp_1).
-# Two points closer than half their layer's width in x and in y count as one, as OpenROAD counts.
+# it OpenROAD notes "did not meet: At least 3 sparse access points" and keeps searching). Two
+# points closer than half their layer's width in x and in y count as one, as OpenROAD counts.
+# Nine of twelve kit cells tried meet it on every pin (nor2_1, maj3_1, dfxtp_1, mux2_1, xor2_1,
+# a21oi_1, conb_1, dlxtp_1, buf_1); inv_1 A, nand2_1 A and and2_1 B have 16 points but only 2
+# apart (a 0.33 x 0.24 pad), and OpenROAD notes them too: the gate asks more than those.
 PIN_ACCESS_MIN = 3
 PIN_ACCESS_ORIENTS = ('R0', 'MX')
 
