@@ -6,6 +6,7 @@ max_capacitance of every output pin in our Liberty (= the last load index of its
 """
 import math
 import re
+import subprocess
 import sys
 
 import pytest
@@ -113,11 +114,25 @@ def test_sdc_limits():
 
 
 def test_flow_and_signoff_read_this_sdc():
+    """The Muller block's ORFS run and its sign-off STA both take flow/block/muller_pipe.sdc."""
     cfg = (REPO / "flow" / "block" / "config.mk").read_text()
-    assert re.search(r"^export SDC_FILE\s*=\s*\$\(BLOCK_SRC\)/muller_pipe\.sdc\s*$", cfg, re.M)
+    assert re.search(r"^export SDC_FILE\s*=\s*\$\(YOKE_SDC\)\s*$", cfg, re.M)
     mk = (REPO / "mk" / "block.mk").read_text()
-    assert re.search(r"^BLOCK_SDC\s*\?=\s*\$\(BLOCK_SRC\)/\$\(BLOCK_TOP\)\.sdc\s*$", mk, re.M)
-    assert "SDC=$(BLOCK_SDC)" in mk
+    assert re.search(r"^muller_pipe_SDC\s*:=\s*\$\(BLOCK_SRC\)/muller_pipe\.sdc\s*$", mk, re.M)
+    assert "YOKE_SDC=$(abspath $($(1)_SDC))" in mk
+    assert "SDC=$($(1)_SDC)" in mk
+
+
+def test_written_sdc_is_the_muller_sdc_without_loop_breaks(tmp_path):
+    """A block with no loop to break (every_cell) gets the Muller block's constraints, less its
+    set_disable_timing lines, written from the spec (scripts/block/every_cell.py)."""
+    out = tmp_path / "b.sdc"
+    subprocess.run([sys.executable, str(REPO / "scripts" / "block" / "every_cell.py"), "sdc", "-o", str(out)],
+                   check=True)
+    mine = [t for _, t in sdc_commands() if t[0] != "set_disable_timing"]
+    written = [ln.split() for ln in out.read_text().splitlines() if ln.split("#", 1)[0].strip()]
+    assert [[float(x) if re.fullmatch(r"[\d.]+", x) else x for x in t] for t in written] == \
+           [[float(x) if re.fullmatch(r"[\d.]+", x) else x for x in t] for t in mine]
 
 
 def corners_tcl():

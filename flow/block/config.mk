@@ -1,6 +1,8 @@
-# ORFS design config for the yokecells proof block (sky130hd). Used as
+# ORFS design config for the yokecells proof blocks (sky130hd). Used as
 #   make -C $FLOW_HOME DESIGN_CONFIG=<abs path to this file> WORK_HOME=<run folder> YOKE_BUILD=<abs build>
-# (mk/block.mk does this). The netlist is hand-mapped: ORFS copies it and skips synthesis.
+#        YOKE_GDS="<abs cell GDS...>" YOKE_TOP=<module> YOKE_NETLIST=<abs .v> YOKE_SDC=<abs .sdc>
+# (mk/block.mk does this, once per block). The netlist is hand-mapped or written from the cell
+# definitions: ORFS copies it and skips synthesis.
 BLOCK_SRC := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
 ifeq ($(YOKE_BUILD),)
   $(error YOKE_BUILD (absolute path of the yokecells build/ folder) is not set)
@@ -8,12 +10,15 @@ endif
 ifeq ($(YOKE_GDS),)
   $(error YOKE_GDS (absolute paths of the library cells' GDS) is not set)
 endif
+ifeq ($(and $(YOKE_TOP),$(YOKE_NETLIST),$(YOKE_SDC)),)
+  $(error YOKE_TOP, YOKE_NETLIST and YOKE_SDC (the block's module, netlist and constraints) must all be set)
+endif
 
-export DESIGN_NAME = muller_pipe
+export DESIGN_NAME = $(YOKE_TOP)
 export PLATFORM    = sky130hd
 
-export SYNTH_NETLIST_FILES = $(BLOCK_SRC)/muller_pipe.v
-export SDC_FILE            = $(BLOCK_SRC)/muller_pipe.sdc
+export SYNTH_NETLIST_FILES = $(YOKE_NETLIST)
+export SDC_FILE            = $(YOKE_SDC)
 
 # Our views, as written by `make cells views char`.
 export ADDITIONAL_LEFS = $(YOKE_BUILD)/lib/yokecells.lef
