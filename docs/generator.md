@@ -8,9 +8,9 @@ objects handed to one driver:
 |---|---|---|
 | 1 read | `src/stick/` | parses the stick source and folds wide columns into fingers; any fault stops with `file:line: reason` |
 | 2 place | `src/place/` | lays the devices on the sky130_fd_sc_hd row template for one *plan* (below): rails, wells, one diffusion strip per row with shared nodes, poly columns, gate and diffusion contacts, each item along the row as far left as the rules let it; lays out the routing grid |
-| 3 route | `src/route/` | connects every net on li1 and met1: a grid pass tries straight trunks; what it cannot connect goes to a Lee maze (Dijkstra on a Boost Graph of the free grid), whose path is checked like a grid pattern (no notch); a rail net's terminals (a gate tied to a rail, a pMOS diffusion on VGND) are joined to their rail; a routed cell that fails the own check (step 4) is ripped up and retried like an unroutable net; signal pins get labels where an L1M1 via can land |
+| 3 route | `src/route/` | connects every net on li1 and met1: a grid pass tries straight trunks; what it cannot connect goes to a Lee maze (Dijkstra on a Boost Graph of the free grid), whose path is checked like a grid pattern (no notch); a rail net's terminals (a gate tied to a rail, a pMOS diffusion on VGND) are joined to their rail; a routed cell that fails the own check (step 4) is ripped up and retried like an unroutable net; each signal pin first reserves a *landing* for the block router's via and the routed cell must give every signal pin 3 via places apart (below, "Pin access"); the pin's label sits on its landing |
 | drive | `src/drive/` | searches the placer's choices for the narrowest cell that routes with its signal pins on li1 alone |
-| 4 check | `src/check/` | width, spacing (corners Euclidean, below) and area with Boost Polygon, contact enclosures, and the rules the sign-off decks miss here (poly.7 on scpmoshvt, poly.8, licon.11a, licon.14), the cell-edge keep-outs, and poly.4 (field poly to diffusion, projection metric) although Magic checks it too |
+| 4 check | `src/check/` (`access.cpp`: the pin-access model) | width, spacing (corners Euclidean, below) and area with Boost Polygon, contact enclosures, and the rules the sign-off decks miss here (poly.7 on scpmoshvt, poly.8, licon.11a, licon.14), the cell-edge keep-outs, and poly.4 (field poly to diffusion, projection metric) although Magic checks it too |
 | 5 write | `src/writer/` | writes .mag text (scnmos/scpmoshvt, FIXED_BBOX, LEF properties, ports, MASKHINTS) through a temporary file |
 
 A failure at any step exits non-zero and leaves no .mag behind.
@@ -130,13 +130,59 @@ occupancy test (`spaced()` in `src/geom.hpp`) and the own check (`spacing()` in
 A notch inside one shape is still found by a square closing, which is never looser. Unit cases
 hold li.3, poly.2 and m1.2 corners at the rule and one grid step under.
 
+## Pin access
+
+The block router (OpenROAD's detailed router on sky130hd) reaches an li1 pin only through an
+L1M1 via at an *access point* its `pin_access` step keeps; with none on a pin global routing
+stops (DRT-0073, issue 17: gc2b_1's A_N, whose one landing lay between two met1 shapes of its
+own cell), and OpenROAD aims at 3 per pin. `src/check/access.cpp` models the step and the router
+refuses a routed cell whose model falls short:
+
+- Candidates, on each maximal rectangle of the pin's li1: x at the rectangle's centre, at either
+  end where the 0.17 mcon just fits (0.085 in) and on the li1 tracks (0.23 + 0.46 k), y on every
+  met1 track (0.17 + 0.34 k) the mcon fits on. OpenROAD tries off-track heights as well; the
+  model leaves them out, so it counts no place OpenROAD would not try.
+- A place is kept when the mcon lies inside the pin's li1, the via's met1 pad (0.29 x 0.23, or
+  turned) keeps m1.2 from every other net's met1 (the rails too), a met1 stub 0.14 wide from the
+  via centre reaching 0.49 (`kAccessEscape`) in one of the four directions does as well, and the
+  cut keeps ct.2 from every mcon of the cell (a sign-off rule the router does not see). The 0.49
+  is OpenROAD's (26Q2), measured on probe LEFs: a met1 bar 0.63 from the via centre (0.49 + m1.2)
+  leaves the point, 0.625 removes it in each direction; `tests/test_pin_access.py` repeats the
+  measurement against the OpenROAD on the machine.
+- Two places closer than 0.085 (half the li1 width) in x and in y count as one, as OpenROAD
+  counts; every signal pin needs 3 places apart (`kMinAccess`), and one place per pin must fit
+  together (pads m1.2, cuts ct.2 apart), as the router takes one via per pin of a placed cell.
+
+A 0.33 gate-contact pad has 2 places apart (its ends and centre are 0.08 apart), a diffusion
+contact's li1 column 1 (only the 0.51 or 2.21 track fits). So before any net is drawn each
+signal pin reserves a landing: its first choice is a via pad at a terminal node alone (enough
+where the pin's li1 already spans three places, as a tie cell's columns do); then, at each
+terminal node, a bar of li1 0.35 wide on the node's track row (centred, or 0.01 left or right, so
+that over a 0.33 pad the pin's li1 there is the bar itself: places at its ends and centre, 0.09
+apart) or an li1 column over three track rows through it (places 0.34 apart); then the same with
+a met1 escape reserved east, west, north or south. The bar joins the pin net; the three via pads,
+the cuts and the escape are obstacles to every other net (reservations of two pins may overlap:
+the pattern check decides). Every pin starts at its first landing; after a try that routes but
+leaves a pin short, that pin moves to its next landing; when a net cannot be routed, the pin last
+moved that way moves on again (its new landing is likely in the way), else the pin whose
+reservation lies nearest the failed net's terminals moves to a landing at another node. At most
+24 choices per placement, of them at most 5 moves for unroutable nets, each with 4 rip-up
+rounds (counts, never seconds). Unit cases hold each limit at and just past it (a 0.35 and a 0.34
+pad, the escape at 0.63 and 0.625, the turned pad at 0.255 and 0.25, ct.2 at 0.19 and 0.185, the
+pattern at 0.37 and 0.365); the gate `pin-access` runs OpenROAD's own step on every cell's LEF.
+
 ## What the library's cells get (yokegen output)
 
 | cell | sites | signal pins | plan | note |
 |---|---|---|---|---|
-| yokecells__c2_1 | 7 | li1 | flag-right 6, bridge 1, strap 3/5 | core devices 0.42, output 0.65/0.97; x crosses on met1 from vias on its own diffusion contacts |
-| yokecells__gsrf2_1 | 10 | li1 | flag-right 6, bridge 1, bridge 4 | two breaks (the S and R diffusion inputs each need a strip of their own) |
-| yokecells__tie_1 | 3 | li1 | plain | one `split` column |
+| yokecells__c2_1 | 7 | li1 | flag-right 6, bridge 1, strap 3/5 | core devices 0.42, output 0.65/0.97; x crosses on met1 from vias on its own diffusion contacts; A and B on landing bars 0.35 wide (3 places each), Q 3 |
+| yokecells__gc2b_1 | 28 | li1 | flag-left 6, flag-right 7, bridge 2 | A_N and B on landing bars (3 places each), Q 24; 1393 placements tried (the ones before either do not route or leave A_N short), about 70 s |
+| yokecells__gsrf2_1 | 10 | li1 | flag-left 3, flag-right 6, bridge 4 | two breaks (the S and R diffusion inputs each need a strip of their own); S on a landing bar on the 0.51 track, R on a column over the 0.51, 0.85 and 1.19 tracks (3 places each), Q and Q_N columns (5 each) |
+| yokecells__tie_1 | 3 | li1 | plain | one `split` column; HI and LO are columns over four tracks (5 places each) |
+
+Figures from `build/gen/yokegen cells/<cell>/<cell>.stick -o <cell>.mag` at commit 05b42c5 (its
+last line gives the places apart per signal pin); OpenROAD's `pin_access` on the same LEFs
+(`make pin-access`) keeps 3 or more apart on every signal pin in R0 and MX.
 
 c2_1's narrowest row is 3.035 um (six gates, six contacted boundaries, the 0.475 poly.4 +
 poly.7 step to the output inverter), so its 7 sites (3.22) leave 0.185 um: less than a flag

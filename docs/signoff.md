@@ -16,7 +16,8 @@ per (gate, cell) fails CI on a miss. `make signoff` runs them all for every cell
 | simulation | `sim` | the extracted netlist (C parasitics), inputs driven by kit inverters, in ngspice at every spec corner agrees with the definition and the generated Verilog model on every input change from every state, at full swing, and holds every held state ([sim.md](sim.md)); kind procedures (`make procedures`) | `tests/test_sim.py`, `tests/test_procedures.py` |
 | Liberty | `char` | OpenSTA builds the A->Q and B->Q arcs; every committed figure within 1% (with small floors) of the regenerated one | `tests/test_liberty.py` |
 | re-simulation | - | an independent ngspice bench re-measures arcs (5% or 2 ps), every Liberty entry type and every report figure | `tests/test_resim.py` |
-| block | `block` | the Muller pipeline routed by ORFS: Magic and KLayout DRC, netgen LVS, OpenSTA at tt and ss with per-corner OpenRCX parasitics | `tests/test_block.py` |
+| pin access | `pin-access-<cell>` | OpenROAD's `pin_access` (ORFS sky130hd technology LEF and `make_tracks.tcl`) on one instance of the cell's LEF macro in an N row (R0) and one in an FS row (MX) keeps at least 3 access points pairwise apart (more than half the li1 width in x or y, as OpenROAD counts) on every signal pin, and stops on none (DRT-0073); a pin with no point is rerun alone to name it. 3 is OpenROAD's own aim per standard-cell pin; the kit's inv_1 A, nand2_1 A and and2_1 B fall short of it (16 points, 2 apart), nine other kit cells meet it | `tests/test_pin_access.py` |
+| block | `block` | three blocks routed by ORFS through the same rules (`block-<block>`): `muller_pipe` (the Muller pipeline), `every_cell` (one instance of every library cell, written from the cell definitions by `scripts/block/every_cell.py`) and `yk_every_cell` (`tests/fixtures/c-block-every-cell`, the block of issue 17). Each: detailed route with 0 violations and an access point on every pin, Magic drc(full) 0, KLayout sky130A_mr (feol, beol, offgrid) 0, netgen LVS match with our cells compared transistor by transistor, and the routed ODB read back with odb (`insts.json`): every netlist instance with its master, nothing added but fill and taps, every library cell in `every_cell` and `yk_every_cell`, every signal pin with an access point the router kept. The two proof blocks are timed at tt and ss (OpenRCX with the kit's rules, OpenSTA with preset/clear arcs on): every arc of every cell on a timed path, max and min, nothing unconstrained or violated | `tests/test_block.py` |
 
 Damaged copies (`tests/test_damage_layout.py`, `tests/test_sim.py`, `tests/test_liberty.py`,
 `tests/test_resim.py`) are made in `build/damage/<cell>/` from fresh copies, for every cell where
