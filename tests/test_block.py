@@ -122,11 +122,36 @@ def netlist_instances(text):
             if m.group(1) not in ("module", "input", "output", "inout", "wire")}
 
 
-def routed(b):
-    """The routed ODB's instances as read back by flow/block/checks/insts.py (odb)."""
-    d = json.loads((out(b) / "insts.json").read_text())
-    assert d["top"] == b and d["instances"], d.get("top")
+def read_insts(path, top):
+    """The instances of a routed ODB as flow/block/checks/insts.py wrote them (odb): checked
+    for every field, the block's top and at least one instance; ValueError otherwise."""
+    try:
+        d = json.loads(pathlib.Path(path).read_text())
+    except (OSError, ValueError) as e:
+        raise ValueError(f"{path}: unreadable: {e}")
+    if not isinstance(d, dict) or d.get("top") != top or not isinstance(d.get("instances"), list) or not d["instances"]:
+        raise ValueError(f"{path}: no instances of {top}")
+    for i in d["instances"]:
+        if not (isinstance(i, dict) and {"name", "master", "class", "pins"} <= set(i) and isinstance(i["pins"], dict)
+                and all(isinstance(v, dict) and "net" in v and isinstance(v.get("access_points"), int)
+                        for v in i["pins"].values())):
+            raise ValueError(f"{path}: unreadable instance {i!r}")
     return d["instances"]
+
+
+def routed(b):
+    return read_insts(out(b) / "insts.json", b)
+
+
+def missing_cells(insts):
+    """Library cells that no instance of the routed block uses."""
+    return sorted(set(CELLS) - {i["master"] for i in insts})
+
+
+def pins_without_access(insts):
+    """(instance, pin) of library-cell instances whose pin is on a net but has no access point."""
+    return [(i["name"], p) for i in insts if i["master"] in CELLS
+            for p, v in i["pins"].items() if v["net"] and v["access_points"] < 1]
 
 
 def physical(inst):
@@ -184,7 +209,7 @@ def test_block_routes_every_library_cell(blocks, b):
     routed ODB; the written block holds each exactly once."""
     blocks(b)
     masters = [i["master"] for i in routed(b)]
-    missing = sorted(set(CELLS) - set(masters))
+    missing = missing_cells(routed(b))
     assert not missing, f"library cells missing from the routed {b}: {missing}"
     if b == EVERY:
         assert sorted(m for m in masters if m in CELLS) == sorted(CELLS)
@@ -210,9 +235,55 @@ def test_every_pin_has_an_access_point(blocks, b):
     """In the routed ODB every signal pin of every library-cell instance on a net has an access
     point the detailed router kept."""
     blocks(b)
-    bad = [(i["name"], p) for i in routed(b) if i["master"] in CELLS
-           for p, v in i["pins"].items() if v["net"] and v["access_points"] < 1]
+    bad = pins_without_access(routed(b))
     assert not bad, bad
+
+
+def test_a_missing_cell_is_caught(blocks):
+    """The every-cell block's instances less those of one library cell (each in turn) miss it."""
+    blocks(EVERY)
+    insts = routed(EVERY)
+    for c in CELLS:
+        assert missing_cells([i for i in insts if i["master"] != c]) == [c]
+    assert missing_cells(insts) == []
+
+
+def test_a_pin_without_access_point_is_caught(blocks):
+    """One signal pin of one library-cell instance with no kept access point (0, just under 1)."""
+    blocks(EVERY)
+    insts = json.loads(json.dumps(routed(EVERY)))
+    inst = next(i for i in insts if i["master"] in CELLS and any(v["net"] for v in i["pins"].values()))
+    pin = next(p for p, v in inst["pins"].items() if v["net"])
+    assert inst["pins"][pin]["access_points"] >= 1
+    inst["pins"][pin]["access_points"] = 0
+    assert pins_without_access(insts) == [(inst["name"], pin)]
+
+
+@pytest.mark.parametrize("damage", ["missing", "not json", "other top", "no instances", "pin without count"])
+def test_unreadable_instances_report_is_an_error(blocks, tmp_path, damage):
+    blocks(EVERY)
+    good = json.loads((out(EVERY) / "insts.json").read_text())
+    path = tmp_path / "insts.json"
+    if damage == "not json":
+        path.write_text('{"top": "every_cell", "instances": [')
+    elif damage == "other top":
+        path.write_text(json.dumps(dict(good, top="other")))
+    elif damage == "no instances":
+        path.write_text(json.dumps(dict(good, instances=[])))
+    elif damage == "pin without count":
+        bad = json.loads(json.dumps(good))
+        i = next(i for i in bad["instances"] if i["pins"])
+        del i["pins"][next(iter(i["pins"]))]["access_points"]
+        path.write_text(json.dumps(bad))
+    with pytest.raises(ValueError, match=str(path)):
+        read_insts(path, EVERY)
+
+
+def test_instances_reader_needs_the_odb(tmp_path):
+    """insts.py on a missing ODB writes nothing and exits non-zero."""
+    p = run(["openroad", "-exit", "-no_init", "-threads", "1", "-python", str(CHECKS / "insts.py"),
+             str(tmp_path / "none.odb"), str(tmp_path / "insts.json")])
+    assert p.returncode != 0 and not (tmp_path / "insts.json").exists()
 
 
 @pytest.mark.parametrize("b", BLOCKS)
