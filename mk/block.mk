@@ -6,9 +6,9 @@
 #   muller_pipe    the four-stage Muller pipeline of flow/block/ (its cells in flow/block/block.yaml)
 #   every_cell     one instance of every library cell, written from cells/*/cell.yaml
 #                  (scripts/block/every_cell.py): a new cell lands in it with no change here
-#   yk_every_cell  tests/fixtures/c-block-every-cell: a hand-mapped block with every cell of
-#                  issue 17 (its route stopped at DRT-0073 on gc2b_1's A_N); its DRC, LVS and
-#                  instances are checked like the proof blocks', its timing is not (its SDC
+#   yk_every_cell  tests/fixtures/c-block-every-cell: the hand-mapped every-cell block of issue
+#                  17 (its route stopped at DRT-0073: a pin with no access point); its DRC, LVS
+#                  and instances are checked like the proof blocks', its timing is not (its SDC
 #                  breaks none of its loops)
 FLOW_HOME   ?= /opt/orfs/flow
 BLOCK_SRC   := flow/block

@@ -107,12 +107,12 @@ def run_gate(target, cell, result):
     return text
 
 
-# Seconds per test of each test file, measured in a CI run (reports/ci-cost.md; 0.1 s for the
-# rest): the order in which pytest-xdist hands out the groups, the costliest first, so the long
+# Seconds per test of each test file, measured in a CI run (reports/ci-cost.md; test_pin_access
+# from a 2-worker run of its own; 0.1 s for the rest): the order in which pytest-xdist hands out the groups, the costliest first, so the long
 # groups start at once and land on different workers.
 COST_PER_TEST = {"test_resim": 3.7, "test_sim": 5.0, "test_damage_layout": 5.9, "test_drc": 6.5,
                  "test_procedures": 5.4, "test_block": 4.0, "test_xor": 2.3, "test_report": 1.1,
-                 "test_calibration": 2.0}
+                 "test_calibration": 2.0, "test_pin_access": 3.0}
 
 
 def pytest_collection_modifyitems(config, items):
