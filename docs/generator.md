@@ -190,7 +190,7 @@ pattern at 0.37 and 0.365); the gate `pin-access` runs OpenROAD's own step on ev
 | yokecells__gsrf2_1 | 10 | li1 | flag-left 3, flag-right 6, bridge 4 | two breaks (the S and R diffusion inputs each need a strip of their own); S on a landing bar on the 0.51 track, R on a column over the 0.51, 0.85 and 1.19 tracks (3 places each), Q and Q_N columns (5 each) |
 | yokecells__tie_1 | 3 | li1 | plain | one `split` column; HI and LO are columns over four tracks (5 places each) |
 
-Figures from `build/gen/yokegen cells/<cell>/<cell>.stick -o <cell>.mag` at commit 8aded08 (its
+Figures from `build/gen/yokegen cells/<cell>/<cell>.stick -o <cell>.mag` at commit 05b42c5 (its
 last line gives the places apart per signal pin); OpenROAD's `pin_access` on the same LEFs
 (`make pin-access`) keeps 3 or more apart on every signal pin in R0 and MX.
 
