@@ -91,13 +91,7 @@ def test_unit_tests(yokegen):
                  "access: two pins 0.365 apart, one place each, have no via pattern (m1.2 between pads)",
                  "access: 0.37 apart they do (turned pads 0.14 apart)",
                  "router: every pin of a routed inverter has 3 via places apart and a via pattern",
-                 "router: before routing, the inverter's A (a 0.33 pad) has 2 places apart",
-                 # `apart` pairs: the driver's coupling estimate
-                 "apart: li1 side by side at 0.17 counts more than at 0.34",
-                 "apart: wires 1 um apart do not count",
-                 "apart: met1 over the li1 wire counts",
-                 "apart: without an apart line the estimate is 0 (least met1 decides)",
-                 "apart: the reader keeps the pair and its line"):
+                 "router: before routing, the inverter's A (a 0.33 pad) has 2 places apart"):
         assert f"PASS {case}" in p.stdout, f"unit case missing or failing: {case}"
 
 
@@ -126,11 +120,6 @@ BAD = {
     # a column whose gates agree
     "bad_split_too_wide.stick": (5, "at most 0.615 um"),
     "bad_split_same_gate.stick": (4, "needs an n and a p device on different gates"),
-    # apart lines: a rail, one net twice, a net on no device, one net only
-    "bad_apart_rail.stick": (5, "apart takes signal nets, not the rail VGND"),
-    "bad_apart_same.stick": (5, "apart needs two different nets"),
-    "bad_apart_unknown.stick": (5, "apart: net 'm' is on no device"),
-    "bad_apart_args.stick": (5, "expected: apart <net> <net>"),
 }
 
 

@@ -44,7 +44,6 @@ struct Layout {
   std::vector<std::string> pinNets;                     // signal pins in port order
   std::map<std::string, std::string> pinDir;
   bool pinsOnLi = true;                                 // router: keep signal-pin nets on li1
-  std::vector<std::pair<std::string, std::string>> apart;   // the stick's `apart` pairs (driver)
   void add(Layer l, const Rect& r, const std::string& net = "") { shapes.push_back({l, r, net}); }
 };
 

@@ -13,7 +13,6 @@
 
 #include "check/access.hpp"
 #include "check/drc.hpp"
-#include "drive/driver.hpp"
 #include "place/placer.hpp"
 #include "route/router.hpp"
 #include "rules.hpp"
@@ -475,32 +474,6 @@ void routedAccess() {
          "router: before routing, the inverter's A (a 0.33 pad) has 2 places apart");
 }
 
-// The driver's coupling estimate for `apart` pairs: nearer side-by-side wires and li1 under met1
-// count more, other nets and far wires not at all, and it is 0 without an apart line.
-void apartEstimate() {
-  // k: li1 at y 0.50-0.67; bi 'gap' above it (negative: overlapping) on layer lb
-  auto two = [](Coord gap, Layer lb) {
-    Layout L;
-    L.apart = {{"k", "bi"}};
-    L.add(Layer::locali, {0, 100, 200, 134}, "k");
-    L.add(lb, {0, 134 + gap, 200, 168 + gap}, "bi");
-    L.add(Layer::locali, {0, 300, 200, 334}, "other");
-    return apartCoupling(L);
-  };
-  const double near = two(34, Layer::locali), far = two(68, Layer::locali);
-  expect(near > far && far > 0, "apart: li1 side by side at 0.17 counts more than at 0.34");
-  expect(two(200, Layer::locali) == 0, "apart: wires 1 um apart do not count");
-  expect(two(-34, Layer::metal1) > 0, "apart: met1 over the li1 wire counts");
-  Layout none;
-  none.add(Layer::locali, {0, 100, 200, 134}, "k");
-  none.add(Layer::locali, {0, 168, 200, 202}, "bi");
-  expect(apartCoupling(none) == 0, "apart: without an apart line the estimate is 0 (least met1 decides)");
-  Read bad = readText("cell t\npin A input\npin Y output\napart A Y\ndev 1 pfet_01v8_hvt 0.97 0.15 A VPWR Y\n"
-                      "dev 1 nfet_01v8 0.65 0.15 A VGND Y\n");
-  expect(bad.ok && bad.s.apart.size() == 1 && bad.s.apart[0].a == "A" && bad.s.apart[0].line == 4,
-         "apart: the reader keeps the pair and its line");
-}
-
 int main() {
   leeAroundObstacle();
   unroutable();
@@ -515,7 +488,6 @@ int main() {
   leftEndRoom();
   pinAccess();
   routedAccess();
-  apartEstimate();
   std::cout << passes << " passed, " << failures << " failed\n";
   return failures ? 1 : 0;
 }

@@ -3,7 +3,6 @@
 #include <algorithm>
 #include <cstdlib>
 #include <functional>
-#include <utility>
 #include <tuple>
 #include <vector>
 
@@ -57,34 +56,6 @@ Plan withChanges(Plan p, const std::vector<Change>& changes) {
 }
 
 }  // namespace
-
-// Coupling estimate between the wires of each `apart` pair, summed (in um, i.e. capacitance
-// over the permittivity): side by side on one layer thickness x facing run / gap (li1 0.10,
-// met1 0.35 thick; gaps under 0.6), across li1 and met1 overlap area / 0.34 (their distance in
-// the stack). A ranking, not an extraction: it put the seven 28-site gc2b_1 placements in the
-// order of their extracted k-bi coupling but one.
-double apartCoupling(const Layout& L) {
-  const double u = 1.0 / kUm;
-  double c = 0;
-  for (const auto& [na, nb] : L.apart)
-    for (const auto& x : L.shapes) {
-      if (x.net != na || (x.layer != Layer::locali && x.layer != Layer::metal1)) continue;
-      for (const auto& y : L.shapes) {
-        if (y.net != nb || (y.layer != Layer::locali && y.layer != Layer::metal1)) continue;
-        const Rect &r = x.r, &q = y.r;
-        const double ox = std::min(r.x2, q.x2) - std::max(r.x1, q.x1), oy = std::min(r.y2, q.y2) - std::max(r.y1, q.y1);
-        if (x.layer != y.layer) {
-          if (ox > 0 && oy > 0) c += ox * oy * u * u / 0.34;
-          continue;
-        }
-        const double t = x.layer == Layer::locali ? 0.10 : 0.35;
-        const double gx = std::max(q.x1 - r.x2, r.x1 - q.x2), gy = std::max(q.y1 - r.y2, r.y1 - q.y2);
-        if (oy > 0 && gx > 0 && gx * u < 0.6) c += t * oy / gx;
-        if (ox > 0 && gy > 0 && gy * u < 0.6) c += t * ox / gy;
-      }
-    }
-  return c;
-}
 
 DriveResult Driver::run() const {
   const int n = placer_.columns();
@@ -148,13 +119,11 @@ DriveResult Driver::run() const {
       if (sh.layer == Layer::metal1 && sh.net != "VPWR" && sh.net != "VGND") a += (long long)sh.r.w() * sh.r.h();
     return a;
   };
-  // The cell's `apart` pairs' coupling estimate first (0 without such lines), then met1.
-  auto cost = [&](const Layout& L) { return std::pair<double, long long>{apartCoupling(L), met1Area(L)}; };
   for (int pass = 0; pass < 2; ++pass) {
     int inPass = 0, extra = 0;
     bool have = false;
     DriveResult best;
-    std::pair<double, long long> bestCost;
+    long long bestArea = 0;
     for (const auto& c : cands) {
       if (inPass == (pass == 0 ? maxPlans_ : maxPlans_ / 10)) break;
       if (have && (c.width > best.layout.width || extra == alternatives_)) break;
@@ -169,8 +138,8 @@ DriveResult Driver::run() const {
       L.pinsOnLi = pass == 0;
       try {
         RouteStats st = router_.route(L);
-        const auto c2 = cost(L);
-        if (have && !(c2 < bestCost)) continue;
+        const long long area = met1Area(L);
+        if (have && area >= bestArea) continue;
         std::string what;
         for (const auto& ch : c.changes) {
           static const char* names[] = {"flag-left", "flag-right", "bridge", "room", "room2", "strap", "edge"};
@@ -178,7 +147,7 @@ DriveResult Driver::run() const {
                   (ch.kind == Change::Strap || ch.kind == Change::Edge ? "/" + std::to_string(ch.to) : "");
         }
         best = {L, st, tried, c.size, what.empty() ? "plain" : what};
-        bestCost = c2;
+        bestArea = area;
         have = true;
       } catch (const RouteError& e) {
         if (last == "no plan can be drawn" || c.size == 0) last = e.what();

@@ -19,10 +19,6 @@ struct DriveResult {
   std::string plan;  // those choices, for the log
 };
 
-// Coupling estimate between the wires of the layout's `apart` pairs (0 without any): the driver
-// keeps, among placements of the narrowest width, the one with the least, then the least met1.
-double apartCoupling(const Layout& L);
-
 class Driver {
  public:
   // maxChanges: plans differ from the plain one in at most this many choices; maxPlans: at most

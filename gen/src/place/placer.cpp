@@ -358,7 +358,6 @@ Layout Placer::place(const Plan& plan) const {
   Layout L;
   L.cell = s_.cell;
   L.width = g.width;
-  for (const auto& ap : s_.apart) L.apart.push_back({ap.a, ap.b});
   auto gx = [&](int c) { return g.items[g.gateItem[c]].x; };
   auto lh = [&](int c) { return units((dev(c, 0) ? dev(c, 0) : dev(c, 1))->l) / 2; };
   auto rh = [&](int c) { Coord l = units((dev(c, 0) ? dev(c, 0) : dev(c, 1))->l); return l - l / 2; };

@@ -262,15 +262,6 @@ Stick readStick(const std::string& path) {
       if (c < 1 || c != std::floor(c)) fail(path, line, "split needs a column >= 1");
       if (s.splits.count(static_cast<int>(c))) fail(path, line, "column " + tok[1] + " split twice");
       s.splits[static_cast<int>(c)] = line;
-    } else if (kw == "apart") {
-      if (tok.size() != 3) fail(path, line, "expected: apart <net> <net>");
-      for (int i = 1; i < 3; ++i) {
-        if (!std::regex_match(tok[i], kNet)) fail(path, line, "bad net name '" + tok[i] + "'");
-        if (tok[i] == "VPWR" || tok[i] == "VGND") fail(path, line, "apart takes signal nets, not the rail " + tok[i]);
-        netCase.check(path, line, tok[i]);
-      }
-      if (tok[1] == tok[2]) fail(path, line, "apart needs two different nets");
-      s.apart.push_back({tok[1], tok[2], line});
     } else {
       fail(path, line, "unknown keyword '" + kw + "'");
     }
@@ -296,9 +287,6 @@ Stick readStick(const std::string& path) {
   for (const auto& d : s.devices) nets.insert({d.gate, d.left, d.right});
   for (const auto& p : s.pins)
     if (!nets.count(p.name)) fail(path, p.line, "pin '" + p.name + "' is on no device");
-  for (const auto& ap : s.apart)
-    for (const auto& n : {ap.a, ap.b})
-      if (!nets.count(n)) fail(path, ap.line, "apart: net '" + n + "' is on no device");
   // Gates and diffusions on a rail are allowed: a decap ties a gate to a rail, a GDI gate puts
   // a pMOS diffusion on VGND.
   fold(s, givenNf);

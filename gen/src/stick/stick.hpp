@@ -45,11 +45,6 @@ struct Stick {
   std::vector<Device> devices;
   std::map<int, int> splits; // column -> line of its `split` line: n and p gates on two nets
                              // (every finger of a folded split column is split)
-  // `apart` lines: pairs of nets to keep apart (a node held only by a weak keeper and one that
-  // swings while it holds): among placements of the narrowest width the driver keeps the one
-  // whose wires of the two nets couple least.
-  struct Apart { std::string a, b; int line = 0; };
-  std::vector<Apart> apart;
   int columns() const;
   const Device* at(int column, DevType t) const;
   bool isPin(const std::string& net) const;

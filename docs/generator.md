@@ -38,15 +38,6 @@ dev  1   nfet_01v8      0.65  0.15  B     kn    VGND
   refused: below W 0.5 per finger L must be at most 0.32 or at least 0.55, and L 0.48 to 0.50
   is refused at any W (../shared/notes/sky130-cell-rules.md section 4).
 - Gates and diffusions may sit on either rail (a decap's gate, a pMOS on VGND in a GDI gate).
-- `apart <net> <net>` (any number of lines): two nets whose wires should couple little, as a
-  node held only by a weak keeper and one that swings while it holds. Among the placements of
-  the narrowest width the driver keeps the one with the least coupling estimate between each
-  pair's li1 and met1 (side by side: layer thickness x facing run / gap, li1 0.10 and met1 0.35
-  thick, gaps under 0.6; across li1 and met1: overlap area / 0.34), then the least met1. gc2b_1
-  keeps its keeper node k apart from bi: its least-met1 28-site placement had 0.22 fF between
-  them (Magic C-only extraction) and lost the held Q=1 at fs -40C when B fell (function_corners);
-  the one kept has 0.09 fF and holds. The estimate ranked seven such placements in the order of
-  their extracted k-bi coupling but one.
 - Net names that differ only in case (`q` and `Q`, `vpwr` and the port `VPWR`) are refused:
   SPICE and netgen take them as one net.
 - `split <col>` lets that column's n and p devices take two gate nets (without it, differing
@@ -109,8 +100,7 @@ across every contact-free node between two columns of one gate net. The driver l
 that differs from the plain one in at most `--max-changes` choices (3), sorts them by width and
 then by the number of changes, and routes them in that order, at most `--max-plans` (3000) of
 them; among the narrowest that route with every signal pin on li1 alone it routes up to 200
-more of the same width and keeps the one with the least coupling between the stick's `apart`
-pairs (above), then the one with the least met1 (the block router's layer; and a
+more of the same width and keeps the one with the least met1 (the block router's layer; and a
 long met1 run over a cell's inner nodes adds coupling: an 11-site gsrf2_1 drawn on the way here,
 its GDI nodes on long met1 runs, failed its 40 ns function vectors at fs -40C, where the
 12-site one had flipped in 15.6 ns and the 10-site one passes). Only when no plan routes so may the pin nets take met1 too (a tenth as many plans);
@@ -186,7 +176,7 @@ pattern at 0.37 and 0.365); the gate `pin-access` runs OpenROAD's own step on ev
 | cell | sites | signal pins | plan | note |
 |---|---|---|---|---|
 | yokecells__c2_1 | 7 | li1 | flag-right 6, bridge 1, strap 3/5 | core devices 0.42, output 0.65/0.97; x crosses on met1 from vias on its own diffusion contacts; A and B on landing bars 0.35 wide (3 places each), Q 3 |
-| yokecells__gc2b_1 | 28 | li1 | flag-left 5, flag-right 6, bridge 2 | A_N and B on landing bars (3 places each), Q 20; k kept apart from bi (`apart k bi`); 1393 placements tried (the ones before either do not route or leave A_N short), about 60 s |
+| yokecells__gc2b_1 | 28 | li1 | flag-left 6, flag-right 7, bridge 2 | A_N and B on landing bars (3 places each), Q 24; 1393 placements tried (the ones before either do not route or leave A_N short), about 70 s |
 | yokecells__gsrf2_1 | 10 | li1 | flag-left 3, flag-right 6, bridge 4 | two breaks (the S and R diffusion inputs each need a strip of their own); S on a landing bar on the 0.51 track, R on a column over the 0.51, 0.85 and 1.19 tracks (3 places each), Q and Q_N columns (5 each) |
 | yokecells__tie_1 | 3 | li1 | plain | one `split` column; HI and LO are columns over four tracks (5 places each) |
 
