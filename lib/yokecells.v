@@ -130,8 +130,8 @@ module yokecells__gc2b_1 (
 
     // specify: yokecells__tt_025C_1v80.lib, input slew 0.122474 ns, load 0.0110852 pF (cell_rise, cell_fall)
     specify
-        (A_N => Q) = (0.758, 0.527);
-        (B => Q) = (0.842, 0.631);
+        (A_N => Q) = (0.778, 0.554);
+        (B => Q) = (0.858, 0.655);
     endspecify
 endmodule
 `endcelldefine
@@ -219,10 +219,10 @@ module yokecells__gsrf2_1 (
 
     // specify: yokecells__tt_025C_1v80.lib, input slew 0.122474 ns, load 0.0110852 pF (cell_rise, cell_fall)
     specify
-        (S => Q) = 0.602;  // cell_rise only (preset)
-        (S => Q_N) = 0.392;  // cell_fall only (clear)
-        (R => Q) = 0.400;  // cell_fall only (clear)
-        (R => Q_N) = 0.611;  // cell_rise only (preset)
+        (S => Q) = 0.604;  // cell_rise only (preset)
+        (S => Q_N) = 0.393;  // cell_fall only (clear)
+        (R => Q) = 0.417;  // cell_fall only (clear)
+        (R => Q_N) = 0.627;  // cell_rise only (preset)
     endspecify
 endmodule
 `endcelldefine

@@ -9,7 +9,7 @@
 * two restored copies of the output: the nMOS Q, the pMOS qp = !kb from a low-threshold inverter,
 * so each pass device stays on until the keeper latch (kb -> k) has flipped past its own
 * threshold; from Q alone the pMOS pair let the set vector hold a mid-level DC point (cell.yaml).
-* The keeper: pMOS L 1.0, nMOS L 4.0 (the nMOS is the one B must overpower).
+* The keeper: pMOS 0.65/1.0, nMOS 0.42/4.0 (the nMOS is the one B must overpower).
 * Bodies on VPB/VNB. Sizing and keeper study: cell.yaml.
 .subckt yokecells__gc2b_1 A_N B VGND VNB VPB VPWR Q
 * input buffer of B: bn = !B, bi = !bn drives the common diffusion
@@ -24,7 +24,7 @@ XMN1 y A_N bi VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP2 k qp x VPB sky130_fd_pr__pfet_01v8_hvt w=0.97 l=0.15
 XMN2 k Q y VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * keeper: weak feedback inverter kb -> k
-XMPK k kb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1
+XMPK k kb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=1
 XMNK k kb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=4
 * restoring inverter kb = !k
 XMP3 VPWR k kb VPB sky130_fd_pr__pfet_01v8_hvt w=0.97 l=0.15

@@ -124,8 +124,8 @@ is written.
    sets `settle_ns` = [`4 ns`](../cells/yokecells__gsrf2_1/cell.yaml "characterization.settle_ns"): at the last table point (slew
    [`1.5 ns`](../spec/yokecells.yaml "characterization.slew_index_ns[6]"), load [`52 fF`](../spec/yokecells.yaml "characterization.load_index_pf[6]"))
    its slowest edge, `Q_N` rising after `R`, crosses half the swing
-   [0.82 ns](../lib/yokecells__tt_025C_1v80.lib "cell(yokecells__gsrf2_1)/pin(Q_N)/timing[related_pin=R]/cell_rise[6,6]")
-   (tt) / [1.62 ns](../lib/yokecells__ss_100C_1v60.lib "cell(yokecells__gsrf2_1)/pin(Q_N)/timing[related_pin=R]/cell_rise[6,6]") (ss)
+   [0.84 ns](../lib/yokecells__tt_025C_1v80.lib "cell(yokecells__gsrf2_1)/pin(Q_N)/timing[related_pin=R]/cell_rise[6,6]")
+   (tt) / [1.66 ns](../lib/yokecells__ss_100C_1v60.lib "cell(yokecells__gsrf2_1)/pin(Q_N)/timing[related_pin=R]/cell_rise[6,6]") (ss)
    after `R` does, and its rise then lasts up to
    [0.58 ns](../lib/yokecells__tt_025C_1v80.lib "cell(yokecells__gsrf2_1)/pin(Q_N)/timing[related_pin=R]/rise_transition/max") /
    [0.79 ns](../lib/yokecells__ss_100C_1v60.lib "cell(yokecells__gsrf2_1)/pin(Q_N)/timing[related_pin=R]/rise_transition/max")
@@ -237,10 +237,10 @@ update` rewrites them after a new characterization): c2_1's `cell_leakage_power`
 [0.00272 nW](../lib/yokecells__tt_025C_1v80.lib "cell(yokecells__c2_1)/leakage_power/value/min") to
 [0.00532 nW](../lib/yokecells__tt_025C_1v80.lib "cell(yokecells__c2_1)/leakage_power/value/max")) and
 [0.00799 nW](../lib/yokecells__ss_100C_1v60.lib "cell(yokecells__c2_1)/cell_leakage_power") at ss; gc2b_1's
-[0.00908 nW](../lib/yokecells__tt_025C_1v80.lib "cell(yokecells__gc2b_1)/cell_leakage_power") /
-[0.0323 nW](../lib/yokecells__ss_100C_1v60.lib "cell(yokecells__gc2b_1)/cell_leakage_power"); gsrf2_1's
+[0.00932 nW](../lib/yokecells__tt_025C_1v80.lib "cell(yokecells__gc2b_1)/cell_leakage_power") /
+[0.0314 nW](../lib/yokecells__ss_100C_1v60.lib "cell(yokecells__gc2b_1)/cell_leakage_power"); gsrf2_1's
 [0.01374 nW](../lib/yokecells__tt_025C_1v80.lib "cell(yokecells__gsrf2_1)/cell_leakage_power") /
-[0.0301 nW](../lib/yokecells__ss_100C_1v60.lib "cell(yokecells__gsrf2_1)/cell_leakage_power"); tie_1's
+[0.0306 nW](../lib/yokecells__ss_100C_1v60.lib "cell(yokecells__gsrf2_1)/cell_leakage_power"); tie_1's
 [0.00001 nW](../lib/yokecells__tt_025C_1v80.lib "cell(yokecells__tie_1)/cell_leakage_power") (the resolution: its solves give
 less, no reverse-biased junction of it sits between the rails). Each run's two solves and KCL sums are in its `leakage.json`, held to
 the limits above by `tests/test_liberty.py::test_leakage_solves_agree_and_obey_kcl`;

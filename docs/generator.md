@@ -142,7 +142,7 @@ refuses a routed cell whose model falls short:
   end where the 0.17 mcon just fits (0.085 in) and on the li1 tracks (0.23 + 0.46 k), y on every
   met1 track (0.17 + 0.34 k) the mcon fits on. OpenROAD tries off-track heights as well; the
   model leaves them out, so it counts no place OpenROAD would not try.
-- A place is kept when the mcon lies inside the pin's li1, the via's met1 pad (0.29 x 0.23, or
+- A place is kept when the mcon lies inside the pin's li1, the via's met1 pad (`0.29 x 0.23` um, or
   turned) keeps m1.2 from every other net's met1 (the rails too), a met1 stub 0.14 wide from the
   via centre reaching 0.49 (`kAccessEscape`) in one of the four directions does as well, and the
   cut keeps ct.2 from every mcon of the cell (a sign-off rule the router does not see). The 0.49
@@ -180,11 +180,12 @@ cells/<cell>/<cell>.stick -o <cell>.mag` printed at commit db34df3.
 | cell | sites | signal pins | plan | note |
 |---|---|---|---|---|
 | yokecells__c2_1 | [7](../reports/yokecells__c2_1.md "Figures[figure=area_sites,corner=all]/value") | li1 | flag-right 6, bridge 1, strap 3/5 | core devices 0.42, output 0.65/0.97; x crosses on met1 from vias on its own diffusion contacts; A and B on landing bars 0.35 wide (3 places each), Q 3 |
-| yokecells__gc2b_1 | [28](../reports/yokecells__gc2b_1.md "Figures[figure=area_sites,corner=all]/value") | li1 | flag-left 6, flag-right 7, bridge 2 | A_N and B on landing bars (3 places each), Q 24; 1393 placements tried (the ones before either do not route or leave A_N short), about 70 s |
-| yokecells__gsrf2_1 | [12](../reports/yokecells__gsrf2_1.md "Figures[figure=area_sites,corner=all]/value") | li1 | flag-left 3, bridge 1, bridge 7 | three n breaks (the S and R diffusion inputs each need a strip of their own); the two keepers (p only) sit over the break between S and R; plan printed at commit 1778e78 |
+| yokecells__gc2b_1 | [28](../reports/yokecells__gc2b_1.md "Figures[figure=area_sites,corner=all]/value") | li1 | flag-left 6, flag-right 7, bridge 2 | A_N and B on landing bars (3 places each), Q 24; placements tried in order until one routes with A_N on 3 places (the ones before either do not route or leave A_N short) |
+| yokecells__gsrf2_1 | [13](../reports/yokecells__gsrf2_1.md "Figures[figure=area_sites,corner=all]/value") | li1 | flag-right 1, flag-right 3, bridge 7 | three n breaks (the S and R diffusion inputs each need a strip of their own); S and R 3 places each, Q and Q_N 6 |
 | yokecells__tie_1 | [3](../reports/yokecells__tie_1.md "Figures[figure=area_sites,corner=all]/value") | li1 | plain | one `split` column; HI and LO are columns over four tracks (5 places each) |
 
-Figures from `build/gen/yokegen cells/<cell>/<cell>.stick -o <cell>.mag` at commit 05b42c5 (its
+Plans and places from `build/gen/yokegen cells/<cell>/<cell>.stick -o <cell>.mag` at commit c6a0307 with the
+stick sources of the commit after it (its
 last line gives the places apart per signal pin); OpenROAD's `pin_access` on the same LEFs
 (`make pin-access`) keeps 3 or more apart on every signal pin in R0 and MX.
 

@@ -31,17 +31,17 @@ Forbidden input states: none.
 | `area_sites` | all | 7 | sites (LEF width 3.22 um / 0.46 um) |
 | `area_um2` | all | 8.7584 | um^2 |
 | `delay_a_q_rise` | tt_025C_1v80 | 0.2415 | ns |
-| `delay_a_q_fall` | tt_025C_1v80 | 0.3485 | ns |
+| `delay_a_q_fall` | tt_025C_1v80 | 0.3486 | ns |
 | `delay_b_q_rise` | tt_025C_1v80 | 0.2491 | ns |
-| `delay_b_q_fall` | tt_025C_1v80 | 0.3476 | ns |
-| `delay_a_q_rise` | ss_100C_1v60 | 0.3724 | ns |
-| `delay_a_q_fall` | ss_100C_1v60 | 0.5280 | ns |
+| `delay_b_q_fall` | tt_025C_1v80 | 0.3477 | ns |
+| `delay_a_q_rise` | ss_100C_1v60 | 0.3725 | ns |
+| `delay_a_q_fall` | ss_100C_1v60 | 0.5281 | ns |
 | `delay_b_q_rise` | ss_100C_1v60 | 0.3786 | ns |
-| `delay_b_q_fall` | ss_100C_1v60 | 0.5264 | ns |
-| `energy_cycle` | tt_025C_1v80 | 0.06998 | pJ per cycle (VPWR) |
-| `energy_cycle_inputs` | tt_025C_1v80 | 0.0006718 | pJ per cycle drawn from the input drivers (beside VPWR: the total is their sum) |
-| `energy_cycle` | ss_100C_1v60 | 0.05583 | pJ per cycle (VPWR) |
-| `energy_cycle_inputs` | ss_100C_1v60 | 0.0006108 | pJ per cycle drawn from the input drivers (beside VPWR: the total is their sum) |
+| `delay_b_q_fall` | ss_100C_1v60 | 0.5265 | ns |
+| `energy_cycle` | tt_025C_1v80 | 0.06999 | pJ per cycle (VPWR) |
+| `energy_cycle_inputs` | tt_025C_1v80 | 0.000674 | pJ per cycle drawn from the input drivers (beside VPWR: the total is their sum) |
+| `energy_cycle` | ss_100C_1v60 | 0.05584 | pJ per cycle (VPWR) |
+| `energy_cycle_inputs` | ss_100C_1v60 | 0.0006131 | pJ per cycle drawn from the input drivers (beside VPWR: the total is their sum) |
 | `leakage` | tt_025C_1v80 | 0.003647 | nW (cell_leakage_power) |
 | `leakage` | ss_100C_1v60 | 0.007987 | nW (cell_leakage_power) |
 | `swing_high_q` | tt_025C_1v80 | 1.8000 | V (vdd 1.8) |
@@ -71,6 +71,6 @@ Reference: refcells/kitref__maj3fb_1/cell.yaml, the kit's sky130_fd_sc_hd__maj3_
 | figure | unit | this cell | reference | ratio | target | met |
 |---|---|---|---|---|---|---|
 | area | sites | 7 | 8 | 0.875 | <= 0.875 | yes |
-| worst_delay | ns | 0.3485 | 0.4434 | 0.786 | <= 0.55 | NO (GAPS.md) |
-| energy | pJ per cycle | 0.06998 | 0.07527 | 0.930 | <= 1 | yes |
+| worst_delay | ns | 0.3486 | 0.4434 | 0.786 | <= 0.55 | NO (GAPS.md) |
+| energy | pJ per cycle | 0.06999 | 0.07527 | 0.930 | <= 1 | yes |
 | leakage | nW | 0.003647 | 0.006283 | 0.580 | - | - |

@@ -30,22 +30,22 @@ Forbidden input states: `S&R` (outputs unknown: the Verilog model drives X).
 
 | figure | corner | value | unit |
 |---|---|---|---|
-| `area_sites` | all | 12 | sites (LEF width 5.52 um / 0.46 um) |
-| `area_um2` | all | 15.0144 | um^2 |
-| `delay_s_q_rise` | tt_025C_1v80 | 0.6023 | ns |
-| `delay_s_q_n_fall` | tt_025C_1v80 | 0.3923 | ns |
-| `delay_r_q_fall` | tt_025C_1v80 | 0.4001 | ns |
-| `delay_r_q_n_rise` | tt_025C_1v80 | 0.6112 | ns |
-| `delay_s_q_rise` | ss_100C_1v60 | 1.2199 | ns |
-| `delay_s_q_n_fall` | ss_100C_1v60 | 0.9070 | ns |
-| `delay_r_q_fall` | ss_100C_1v60 | 0.9227 | ns |
-| `delay_r_q_n_rise` | ss_100C_1v60 | 1.2377 | ns |
-| `energy_cycle` | tt_025C_1v80 | 0.1717 | pJ per cycle (VPWR) |
-| `energy_cycle_inputs` | tt_025C_1v80 | 0.01453 | pJ per cycle drawn from the input drivers (beside VPWR: the total is their sum) |
-| `energy_cycle` | ss_100C_1v60 | 0.1398 | pJ per cycle (VPWR) |
-| `energy_cycle_inputs` | ss_100C_1v60 | 0.01323 | pJ per cycle drawn from the input drivers (beside VPWR: the total is their sum) |
+| `area_sites` | all | 13 | sites (LEF width 5.98 um / 0.46 um) |
+| `area_um2` | all | 16.2656 | um^2 |
+| `delay_s_q_rise` | tt_025C_1v80 | 0.6041 | ns |
+| `delay_s_q_n_fall` | tt_025C_1v80 | 0.3928 | ns |
+| `delay_r_q_fall` | tt_025C_1v80 | 0.4166 | ns |
+| `delay_r_q_n_rise` | tt_025C_1v80 | 0.6275 | ns |
+| `delay_s_q_rise` | ss_100C_1v60 | 1.2239 | ns |
+| `delay_s_q_n_fall` | ss_100C_1v60 | 0.9084 | ns |
+| `delay_r_q_fall` | ss_100C_1v60 | 0.9644 | ns |
+| `delay_r_q_n_rise` | ss_100C_1v60 | 1.2773 | ns |
+| `energy_cycle` | tt_025C_1v80 | 0.1731 | pJ per cycle (VPWR) |
+| `energy_cycle_inputs` | tt_025C_1v80 | 0.01477 | pJ per cycle drawn from the input drivers (beside VPWR: the total is their sum) |
+| `energy_cycle` | ss_100C_1v60 | 0.141 | pJ per cycle (VPWR) |
+| `energy_cycle_inputs` | ss_100C_1v60 | 0.01346 | pJ per cycle drawn from the input drivers (beside VPWR: the total is their sum) |
 | `leakage` | tt_025C_1v80 | 0.01374 | nW (cell_leakage_power) |
-| `leakage` | ss_100C_1v60 | 0.03013 | nW (cell_leakage_power) |
+| `leakage` | ss_100C_1v60 | 0.03065 | nW (cell_leakage_power) |
 | `swing_high_q` | tt_025C_1v80 | 1.8000 | V (vdd 1.8) |
 | `swing_low_q` | tt_025C_1v80 | 0.0000 | V |
 | `swing_high_q_n` | tt_025C_1v80 | 1.8000 | V (vdd 1.8) |
