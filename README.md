@@ -10,8 +10,10 @@ F2 cells, the F1 SR latch, the decap and antenna-diode cells, and the proof bloc
 and planted faults are not built yet; [What the library holds today](#what-the-library-holds-today)
 lists them, and GAPS.md gives each one's reason. Every cell is generated from its stick source by
 our own C++17 generator, signed off after extraction (Magic and KLayout DRC, netgen LVS) and
-characterized with ngspice into Liberty; the proof block is a Muller pipeline of library cells
-routed with OpenROAD.
+characterized with ngspice into Liberty. OpenROAD routes the proof block (a Muller pipeline of
+library cells) and a block of one instance of every library cell (written from the cell
+definitions), each to Magic and KLayout DRC and netgen LVS; every signal pin of every cell has
+three access points apart for the router (`make pin-access`).
 
 ## What the library holds today
 
@@ -22,7 +24,7 @@ datasheet in `reports/`):
 |---|---|
 | `yokecells__c2_1` | symmetric Muller C-element, 2 inputs, drive 1 |
 | `yokecells__gc2b_1` | buffered GDI C-element, Q = C(!A_N, B), A_N inverted by diffusion rewiring, drive 1 |
-| `yokecells__gsrf2_1` | GDI F2 SR latch, active-high S and R, outputs Q and Q_N, drive 1 |
+| `yokecells__gsrf2_1` | GDI F2 SR latch, active-high S and R, outputs Q and Q_N, a pMOS keeper on each latch node, drive 1 |
 | `yokecells__tie_1` | tie-high / tie-low cell (pins as the kit's conb_1) |
 
 Not yet built: items of release 1 (`spec/release.yaml`, from issue 1), each a row of GAPS.md
