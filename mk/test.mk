@@ -23,6 +23,7 @@ test: kit
 .PHONY: ci-cost ci-cost-update
 ci-cost:
 	$(PYTHON) scripts/cost/ci_cost.py --times $(BUILD)/test/times.txt --junit $(BUILD)/test/junit.xml \
-	  --wall $(BUILD)/test/wall.txt --nproc $(NPROC) --out $(BUILD)/test/ci-cost.md
+	  --wall $(BUILD)/test/wall.txt --nproc $(NPROC) --out $(BUILD)/test/ci-cost.md \
+	  $(if $(wildcard $(BUILD)/test/ci_run.txt),--ci-run $(BUILD)/test/ci_run.txt)
 ci-cost-update: ci-cost
 	cp $(BUILD)/test/ci-cost.md reports/ci-cost.md

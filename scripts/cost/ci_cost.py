@@ -117,6 +117,8 @@ def main(argv=None):
     ap.add_argument("--block-cores", type=int, default=2)
     ap.add_argument("--check-run", action="append", default=[], metavar="CORES:WALL",
                     help="another run of the same tree on CORES cores (its wall.txt), set against the model")
+    ap.add_argument("--ci-run", help="'ci_run <s>': the wall time of the whole .ci/run around this make test "
+                    "(install, tool checks, GAPS.md, make test), written by .ci/run")
     ap.add_argument("--out", required=True)
     a = ap.parse_args(argv)
     cells = celldef.cell_names()
@@ -153,14 +155,21 @@ def main(argv=None):
         t = max(longest[1], (total(tests, None) + n * sum(total(tests, c) for c in cells) / len(cells)) / cores)
         return b + t
     rows = []
+    import subprocess
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=REPO, stdout=subprocess.PIPE,
+                          stderr=subprocess.DEVNULL, text=True).stdout.strip() or "(not a git tree)"
     rows.append(f"# CI cost\n\nWritten by `scripts/cost/ci_cost.py` (`make ci-cost-update`) from one "
-                f"`make test` run on this machine ({a.nproc} cores, library of {len(cells)} cells: "
+                f"`make test` run of commit {head} with `nproc` = {a.nproc} (library of {len(cells)} cells: "
                 f"{', '.join(cells)}). Core-seconds are the sum of single-threaded job times "
                 f"(the block flow's counted with its {a.block_cores} cores).\n")
     rows.append("## Wall time\n\n| part | wall s |\n|---|---|")
     rows.append(f"| build (`make -j{a.nproc} all block`) | {wall.get('build', 0):.0f} |")
     rows.append(f"| tests (pytest-xdist, {a.nproc} workers, a group per test file and cell) | {wall.get('tests', 0):.0f} |")
-    rows.append(f"| total | {wall.get('build', 0) + wall.get('tests', 0):.0f} |\n")
+    rows.append(f"| total | {wall.get('build', 0) + wall.get('tests', 0):.0f} |")
+    if a.ci_run:
+        ci = {k: float(v) for k, v in (ln.split() for ln in pathlib.Path(a.ci_run).read_text().splitlines())}
+        rows.append(f"| the whole `.ci/run` (install, tool checks, GAPS.md, `make test`) | {ci['ci_run']:.0f} |")
+    rows.append("")
     def table(title, what, data):
         rows.append(f"{title}\n\n| {what} | library-wide | per cell (mean) | " + " | ".join(cells)
                     + " |\n|---|---|---|" + "---|" * len(cells))

@@ -327,8 +327,8 @@ Parametrized over conftest's CELLS x CORNERS; what a cell must have comes from i
 Measured run times are not written here, where nothing would keep them true: reports/ci-cost.md
 holds the wall time and the core-seconds per stage and per cell of one `make test` on this
 machine (`make ci-cost-update` after a `make test` rewrites it, and its commit is the run's),
-e.g. characterization took [510.7](../reports/ci-cost.md "Build stages (core-seconds)[stage=characterization]/yokecells__c2_1")
-core-seconds for c2_1 and [1074.5](../reports/ci-cost.md "Build stages (core-seconds)[stage=characterization]/yokecells__gc2b_1")
+e.g. characterization took [223.6](../reports/ci-cost.md "Build stages (core-seconds)[stage=characterization]/yokecells__c2_1")
+core-seconds for c2_1 and [355.4](../reports/ci-cost.md "Build stages (core-seconds)[stage=characterization]/yokecells__gc2b_1")
 for gc2b_1, both corners.
 
 What a run costs follows from the decks: per (cell, corner) about ceil((arc edges + 2) /
