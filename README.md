@@ -61,6 +61,10 @@ make test     # run every test; ends with the line `N passed, N failed`
 `make -jN` spreads cells and steps over N cores (every Magic, KLayout, netgen and ngspice run is
 single-threaded; `make test` builds the library and the proof block on all of `nproc` cores,
 then runs as many pytest workers, whose own make runs take turns).
+With `nproc` = 2, the smallest machine CI runs on, `make test` took
+[2090 s](reports/ci-cost.md "Wall time[part=total]/wall s in s") in the run reports/ci-cost.md names
+(its commit; a clean clone, an empty HOME), under CI's hour; that report also gives the cost of
+one more cell and the projection for a larger library.
 Every step is incremental per cell: a changed cell is regenerated, signed off and characterized
 alone.
 
