@@ -12,7 +12,6 @@
 Both write through a temporary file; a broken definition stops with its file and line.
 """
 import argparse
-import os
 import pathlib
 import sys
 
@@ -60,14 +59,6 @@ def sdc(spec):
         ""])
 
 
-def write(path, text):
-    out = pathlib.Path(path)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_name(out.name + ".part")
-    tmp.write_text(text)
-    os.replace(tmp, out)
-
-
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -80,9 +71,9 @@ def main(argv=None):
     a = ap.parse_args(argv)
     try:
         if a.cmd == "netlist":
-            write(a.out, netlist(a.top))
+            celldef._atomic(a.out, netlist(a.top))
         else:
-            write(a.out, sdc(celldef.read_spec(a.spec)))
+            celldef._atomic(a.out, sdc(celldef.read_spec(a.spec)))
     except celldef.CellError as e:
         print(f"every_cell.py: {e}", file=sys.stderr)
         return 2
