@@ -498,13 +498,20 @@ def _sta_head(text, b, corner):
     assert head["spef"].endswith(f"{b}.{corner}.spef")
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_sta_corner(blocks, corner):
-    blocks(MULLER)
-    text = (out(MULLER) / f"sta.{corner}.rpt").read_text()
-    _sta_head(text, MULLER, corner)
+def sta_report(blocks, block, corner):
+    """The block's STA report at the corner, checked for its head and for problems: (text, max
+    path sections, min path sections)."""
+    blocks(block)
+    text = (out(block) / f"sta.{corner}.rpt").read_text()
+    _sta_head(text, block, corner)
     assert sta_problems(text) == []
     maxp, minp = sta_sections(text)
+    return text, maxp, minp
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sta_corner(blocks, corner):
+    text, maxp, minp = sta_report(blocks, MULLER, corner)
     for paths in (maxp, minp):
         body = "".join(paths)
         # Every stage's C-element is on a timed path, through its A pin and out of Q.
@@ -526,11 +533,7 @@ def test_sta_corner(blocks, corner):
 def test_sta_every_cell(blocks, corner):
     """Every arc of every library cell (its definition's) is on a timed path of the every-cell
     block, max and min: in at its input pin, out at its output pin, port to port."""
-    blocks(EVERY)
-    text = (out(EVERY) / f"sta.{corner}.rpt").read_text()
-    _sta_head(text, EVERY, corner)
-    assert sta_problems(text) == []
-    maxp, minp = sta_sections(text)
+    text, maxp, minp = sta_report(blocks, EVERY, corner)
     for paths in (maxp, minp):
         for c in CELLS:
             for arc in cell_def(c).arcs():

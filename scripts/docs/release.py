@@ -290,19 +290,16 @@ def check(root=REPO):
                 errors.append(f"{gaps}:{n}: {i}: what is {what!r}, {RELEASE} says {due[i]!r}")
             if len(reason.split()) < 3:
                 errors.append(f"{gaps}:{n}: {i}: no reason given")
-    lib = library_cells(root)
-    for c in lib:
-        if c not in cells:
-            errors.append(f"{readme}:{rl}: the library holds {c}, which the table of '## {README_SECTION}' does not list")
-    for c, n in cells.items():
-        if c not in lib:
-            errors.append(f"{readme}:{n}: {c} is listed as held, but there is no cells/{c}/cell.yaml")
-    for i in rows:
-        if i not in listed:
-            errors.append(f"{readme}:{rl}: GAPS.md lists {i} as not yet built; the list of '## {README_SECTION}' does not")
-    for i, n in listed.items():
-        if i not in rows:
-            errors.append(f"{readme}:{n}: {i} is listed as not yet built, but GAPS.md has no row for it")
+    def both_ways(have, said, missing, extra):
+        """README's list `said` ({item: line}) against what is so (`have`): each side's misses."""
+        errors.extend(f"{readme}:{rl}: {missing.format(i)}" for i in have if i not in said)
+        errors.extend(f"{readme}:{n}: {extra.format(i)}" for i, n in said.items() if i not in have)
+    both_ways(library_cells(root), cells,
+              "the library holds {}, which the table of '## " + README_SECTION + "' does not list",
+              "{0} is listed as held, but there is no cells/{0}/cell.yaml")
+    both_ways(rows, listed,
+              "GAPS.md lists {} as not yet built; the list of '## " + README_SECTION + "' does not",
+              "{} is listed as not yet built, but GAPS.md has no row for it")
     return errors
 
 
