@@ -146,3 +146,19 @@ def test_spec_without_devices_is_named(tmp_path):
     p, out = run(tmp_path, ngutil.KIT_MODEL_LIB, text)
     assert p.returncode == 1 and "no list models.devices" in p.stdout, p.stdout
     assert not out.exists()
+
+
+def test_damaged_library_is_seen(built, tmp_path):
+    """The comparison catches a library that is not the kit's: ours with the first section's nMOS
+    threshold shifted by 10 mV gives figures the kit's library does not."""
+    section = SECTIONS[0]
+    text = built.read_text()
+    old = ".param sw_vth0_sky130_fd_pr__nfet_01v8 = {0.0+corner_factor*0.0}"
+    assert old in text, f"{built}: no {old!r} to damage"
+    bad = tmp_path / "damaged.lib.spice"
+    bad.write_text(text.replace(old, ".param sw_vth0_sky130_fd_pr__nfet_01v8 = {0.01+corner_factor*0.0}", 1))
+    c = corner_of_section(section)
+    ours = figures(bad, section, c, tmp_path / "ours")
+    kits = figures(ngutil.KIT_MODEL_LIB, section, c, tmp_path / "kit")
+    off = [k for k in kits if ours[k] != pytest.approx(kits[k], rel=1e-6, abs=1e-15)]
+    assert off, "a 10 mV threshold shift went unseen"
