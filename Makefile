@@ -27,11 +27,10 @@ endif
 .PHONY: all kit test clean
 all: kit generator cells views signoff char sim refchar calib report
 
-# Every step needs the kit: say `nokit` and stop when it is missing or unknown.
+# Every step needs the kit: the check at the end of this file runs while make reads the
+# makefiles, so a missing kit file stops every make run before any work. `make kit` says so.
 kit:
-	@test -f $(KIT)/libs.tech/magic/sky130A.magicrc -a -f $(KIT)/libs.tech/combined/sky130.lib.spice \
-	  -a -f $(KIT)/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef \
-	  || { echo "nokit: no usable sky130A kit at PDK_ROOT=$(PDK_ROOT) (need libs.tech/magic, libs.tech/combined, libs.ref/sky130_fd_sc_hd)" >&2; exit 2; }
+	@$(if $(filter kit,$(MAKECMDGOALS)),echo "kit: every file of spec/kit.yaml is at $(KIT) and FLOW_HOME=$(FLOW_HOME)",:)
 
 # Each cell's make variables (<cell>_LAYOUT, _SCHEMATIC, _KIND, _DEF), checked and derived from
 # its definition; a broken cell.yaml stops here with file:line.
@@ -61,6 +60,18 @@ include mk/gen.mk
 -include mk/sim.mk
 -include mk/ref.mk
 include mk/test.mk
+
+# The kit check: every file of the kit ($(KIT)) and of ORFS ($(FLOW_HOME)) that the build and the
+# tests read (spec/kit.yaml) must be there. It runs here, while make reads the makefiles, so that
+# no goal and no -j order can start work first: a missing file stops make at once with
+# `nokit: <path> ... read by ...` (`noflow:` under FLOW_HOME). `make clean` needs no kit.
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+KIT_CHECK := $(shell $(PYTHON) scripts/kit/kitlist.py check --kit $(KIT) --pdk $(PDK) --flow $(FLOW_HOME) \
+               --drivers "$(KIT_DRIVERS)" >&2; echo $$?)
+ifneq ($(KIT_CHECK),0)
+$(error nokit: the kit check failed (exit $(KIT_CHECK)); stopped before any work)
+endif
+endif
 
 clean:
 	rm -rf $(BUILD)

@@ -1,7 +1,8 @@
 """Shared pytest fixtures: repository paths and the kit.
 
-Every gate reads what `make` built under build/; a missing kit is reported as `nokit` by the
-`kit` make target (tests/test_nokit.py checks that), never silently skipped.
+Every gate reads what `make` built under build/; a kit that lacks a file the build or the tests
+read (spec/kit.yaml) stops every make run with `nokit` (tests/test_nokit.py checks that), and the
+`kit` fixture below fails the same way, never a silent skip.
 """
 import contextlib
 import fcntl
@@ -81,8 +82,15 @@ def build():
 
 @pytest.fixture(scope="session")
 def kit():
-    if not (KIT / "libs.tech" / "magic" / "sky130A.magicrc").exists():
-        pytest.fail(f"nokit: no sky130A kit at {KIT}")
+    """The kit, holding every file of spec/kit.yaml (the check every make run makes first);
+    a test run without make fails here with the same `nokit: <path>` lines."""
+    sys.path.insert(0, str(REPO / "scripts" / "kit"))
+    import kitlist
+    flow = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+    lst = kitlist.load()
+    probs = kitlist.check(KIT, flow, KIT.name, lst["pdk"], kitlist.entries(lst))
+    if probs:
+        pytest.fail("\n".join(line for _, line in probs))
     return KIT
 
 

@@ -68,7 +68,18 @@ one more cell and the projection for a larger library.
 Every step is incremental per cell: a changed cell is regenerated, signed off and characterized
 alone.
 
-Both stop with a message containing `nokit` when `$PDK_ROOT/sky130A` is missing or incomplete.
+Both stop at once, before any work, when `$PDK_ROOT/sky130A` lacks a file the build or the tests
+read: one line `nokit: <path> is missing ...; read by <what>` for each, and exit status 2. The
+list is `spec/kit.yaml`: Magic's `sky130A.magicrc`, `.tech` and `.tcl`; netgen's
+`sky130A_setup.tcl`; KLayout's `sky130A_mr.drc`; `libs.tech/combined/sky130.lib.spice` and every
+file it includes, in any section (`libs.tech/combined/...`, `libs.ref/sky130_fd_pr/spice/...`);
+the OpenRCX rules of each corner; sky130_fd_sc_hd's GDS, LEF and SPICE, its Liberty at each
+corner, and the `.mag` of each kit cell read by name (those of `spec/kit.yaml`, each reference
+definition's `kit_cell`, the procedures' drivers). The same check stops them with `noflow: ...`
+when `$FLOW_HOME` lacks what our own steps read of OpenROAD-flow-scripts (its `Makefile`, the
+sky130hd technology LEF, merged LEF and `make_tracks.tcl`). Every make run checks this while it
+reads the makefiles (`scripts/kit/kitlist.py`), whatever its goal, except `make clean`;
+`python3 scripts/kit/kitlist.py list` prints every path with what reads it.
 
 ## Steps (each a make target)
 
@@ -112,6 +123,8 @@ lib-update model-update report-update`); `tests/test_release.py` fails until the
 - `gen/`: the layout generator (see `docs/generator.md`); `char/`: the characterizer.
 - `spec/yokecells.yaml`: library-wide values: corners, RC, derates, limits, block SDC values,
   function-only corners (per-cell targets live in each `cell.yaml`).
+- `spec/kit.yaml`: every file of the kit (and of OpenROAD-flow-scripts) the build and the tests
+  read, each with what reads it; every make run checks it first.
 - `lib/`: the committed LEF and Liberty; `reports/`: per-cell reports.
 - `flow/block/`: the proof blocks' flow set-up and checks (`scripts/block/every_cell.py` writes the
   every-cell block); `scripts/`: sign-off, simulation and report scripts.
