@@ -312,6 +312,8 @@ def test_sources_name_only_listed_kit_paths():
             if pat.startswith(("libs.tech/", "libs.ref/", "platforms/")) or pat in ("libs.tech", "libs.ref"):
                 if not any(fnmatch.fnmatchcase(k, pat) for k in known):
                     bad.append(f"{rel}:{text.count(chr(10), 0, m.start()) + 1}: {m.group(0)!r} is not in spec/kit.yaml")
+        if rel.startswith("cells/"):
+            continue   # a cell definition may name the kit cell it stands beside; it reads no kit file
         for m in CELL_RE.finditer(text):
             name = m.group(0)
             tail = name[len("sky130_fd_sc_hd__"):]
