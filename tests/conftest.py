@@ -112,7 +112,8 @@ def run_gate(target, cell, result):
 # groups start at once and land on different workers.
 COST_PER_TEST = {"test_resim": 3.7, "test_sim": 5.0, "test_damage_layout": 5.9, "test_drc": 6.5,
                  "test_procedures": 5.4, "test_block": 4.0, "test_xor": 2.3, "test_report": 1.1,
-                 "test_calibration": 2.0, "test_pin_access": 3.0}
+                 "test_calibration": 2.0, "test_pin_access": 3.0,
+                 "test_liberty_entries": 0.5}
 
 
 def pytest_collection_modifyitems(config, items):

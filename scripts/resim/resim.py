@@ -37,6 +37,11 @@ operating_conditions):
     sources holds, the outputs hold the state; each `leakage_power` within 5 % of the bench mean
     of the states its `when` selects, every state selected; cell_leakage_power within 5 % of
     the mean of all states.
+  * every entry type of the file against its source (scripts/resim/entries.py ENTRIES): the
+    header against the spec, the corner and the format; pins, directions, supply pins and
+    every pin's supply relations, internal pins, the statetable and the state functions against
+    the definition; the file's own state table and functions run along the walk must give the
+    bench's output levels; an entry type with no source fails.
 With --report, every figure of the report's `Figures` table is re-measured by name (its set of
 names must equal the one the definition gives). Exit 0 pass, 1 a check failed, 2 bad input.
 --out writes every measurement and check (each with a stable key) as JSON.
@@ -55,6 +60,7 @@ sys.path.insert(0, str(REPO / "scripts" / "sim"))
 sys.path.insert(0, str(REPO / "scripts" / "cell"))
 import bench  # noqa: E402
 import celldef  # noqa: E402
+import entries  # noqa: E402
 import figures  # noqa: E402
 import liberty  # noqa: E402
 import ngutil  # noqa: E402
@@ -364,14 +370,17 @@ def check_lib(args, lib_path, spec, cdef):
     S = [float(x) for x in ch["slew_index_ns"]]
     L = [float(x) for x in ch["load_index_pf"]]
     vdd = corner["vdd"]
-    args.th = bench.Thresholds(lib.slew_lower, lib.slew_upper, lib.out_thr, lib.slew_derate)
-    ck.check((lib.slew_lower, lib.slew_upper, lib.in_thr, lib.out_thr)
-             == (float(ch["slew_lower_pct"]), float(ch["slew_upper_pct"]), float(ch["delay_pct"]), float(ch["delay_pct"])),
-             f"{cname} thresholds", f"{lib_path}: thresholds {lib.slew_lower}/{lib.slew_upper}/{lib.in_thr}/"
-             f"{lib.out_thr} equal spec", "library")
+    # the bench measures as the spec says (20-80 % slews, 50 % delays, no derating); the
+    # file's own thresholds are compared with the spec below (entries.check_header)
+    args.th = bench.Thresholds(float(ch["slew_lower_pct"]), float(ch["slew_upper_pct"]), float(ch["delay_pct"]))
     ck.check(abs(lib.voltage - vdd) < 1e-6 and abs(lib.temperature - corner["temp"]) < 1e-6,
              f"{cname} operating conditions", f"{lib_path}: operating conditions {lib.voltage} V "
              f"{lib.temperature} C equal corner {cname}", "library")
+    # ---- every entry type has a comparison; header, pins, supplies and logic against spec and definition
+    entries.check_known(ck, lib, cell, lib_path, cname)
+    entries.check_header(ck, lib, lib_path, spec, corner, cdef)
+    entries.check_cell(ck, lib, cell, cdef, lib_path, cname)
+    entries.check_tables(ck, lib, cell, lib_path, spec, cname)
 
     # ---- the benches of this corner
     arcs = cdef.arcs()
@@ -406,6 +415,8 @@ def check_lib(args, lib_path, spec, cdef):
     if walk:
         ck.check(not unclear, f"{cname} walk levels", f"{cname} bench walk: every output settles to a rail each "
                  f"period" + (f" (not: {unclear[:4]})" if unclear else ""), "bench")
+        # the Liberty's own state table and functions, run along the same walk
+        entries.check_logic_walk(ck, lib, cell, cdef, lib_path, cname, walk["vectors"], walk["res"]["levels"])
     def_pairs = {(a["related"], a["output"]): a for a in arcs}
     tables = []
     for o in cdef.outputs:

@@ -15,7 +15,7 @@ per (gate, cell) fails CI on a miss. `make signoff` runs them all for every cell
 | XOR | `xor-<cell>` | diff, poly, li1 and met1 differ from every kit cell of the same size | `tests/test_xor.py` |
 | simulation | `sim` | the extracted netlist (C parasitics), inputs driven by kit inverters, in ngspice at every spec corner agrees with the definition and the generated Verilog model on every input change from every state, at full swing, and holds every held state ([sim.md](sim.md)); kind procedures (`make procedures`) | `tests/test_sim.py`, `tests/test_procedures.py` |
 | Liberty | `char` | OpenSTA builds every arc of the definition; every committed figure within `1 %` (with small floors) of the regenerated one | `tests/test_liberty.py` |
-| re-simulation | - | an independent ngspice bench re-measures arcs (`5 %` or `2 ps`), every Liberty entry type and every figure of a report's `Figures` table (the picks of its comparison tables: test_report.py, below) | `tests/test_resim.py` |
+| re-simulation | - | an independent ngspice bench re-measures arcs (`5 %` or `2 ps`) and every figure of a report's `Figures` table (the picks of its comparison tables: test_report.py, below). Every Liberty entry type has a source in `scripts/resim/entries.py` `ENTRIES`: the bench (tables, capacitances, leakage, functions, timing sense and type), the cell's definition (pins, directions, `pg_pin` types, voltage names and bias pins, every pin's `related_power_pin`/`related_ground_pin`, internal pins, the `statetable` columns and rows, state functions), the spec (corner, thresholds, template and table indices, limits), the layout (area) or the format (units, defaults); the state table and state functions are also run along the bench's walk and must give its output levels; an entry type with no source fails | `tests/test_resim.py`; `tests/test_liberty_entries.py` (each entry type garbled in turn fails; the shared case c-lib-statetable-pg) |
 | device models | `models` | the row-device library every bench loads (`build/models/sky130_rows.lib.spice`, from the kit's `libs.tech/combined/sky130.lib.spice`) gives the kit library's figures for a kit inverter pair at every model section; a missing section or device, or a subcircuit without `.ends`, stops its writer naming the file | `tests/test_models.py` |
 | one crossing | `char` | every table point of every arc edge crosses each threshold (lower slew, delay, upper slew) once in its direction (`crossings.json`); an edge that glitches anywhere is a GAPS.md row with its count of points; the Liberty holds the last crossings, and the case `tests/fixtures/c-sr-last-crossing` re-simulated on its own must give its delay | `tests/test_crossings.py` |
 | power entries | `char` | no leakage figure of either Liberty file is negative or not a number (a state below the solves' resolution, `characterization.leakage_resolution_nw`, is written as it), no internal power entry is not a number, and no internal power group's rise + fall entry is below zero (one edge alone may be, as in the kit's Liberty) | `tests/test_liberty.py` |
