@@ -10,6 +10,9 @@
 # Liberty's own index values of that cell, and compared point by point with the kit's Liberty:
 #   build/calib/kit_<corner>.json     the kit Liberty's figures of the calibration cells
 #   build/calib/<corner>/<ref>.json   charjob with the kit's indices; <ref>.lib its Liberty
+#   build/calib/independent.json      the independent bench (scripts/calib/independent.py: its own
+#                                     decks on the kit's schematic netlists, spec/calibration.yaml
+#                                     `independent`; one ngspice run per point, CHAR_THREADS at once)
 #   build/calib/calibration.json      every point (ours, kit); build/reports/calibration.md
 # `make calib-update` copies the report to reports/calibration.md (tests/test_calibration.py).
 KIT_SC       := $(KIT)/libs.ref/sky130_fd_sc_hd
@@ -78,9 +81,18 @@ $(BUILD)/calib/$(2)/$(1).lib: $(YOKECHAR) $(BUILD)/calib/$(2)/$(1).frag.lib
 endef
 $(foreach r,$(CALIB_CELLS),$(foreach k,$(CORNERS),$(eval $(call CALIB_RULES,$(r),$(k)))))
 
+# The independent bench reads the kit's schematic netlists and Liberty files (every corner: the
+# rows name theirs) and the reference definitions.
+INDEP_OUT    := $(BUILD)/calib/independent.json
+INDEP_PY     := scripts/calib/independent.py
+$(INDEP_OUT): $(INDEP_PY) spec/calibration.yaml spec/yokecells.yaml $(wildcard refcells/*/cell.yaml) \
+    $(KIT_SC)/spice/sky130_fd_sc_hd.spice $(foreach k,$(CORNERS),$(call KIT_LIB,$(k))) $(MODELS) \
+    scripts/sim/liberty.py scripts/sim/ngutil.py $(CELLDEF_SRC) | kit
+	$(PYTHON) $(INDEP_PY) --jobs $(CHAR_THREADS) --work $(BUILD)/calib/independent -o $@
+
 # one run writes both (grouped target)
 $(CALIB_OUT) &: $(foreach k,$(CORNERS),$(BUILD)/calib/kit_$(k).json $(foreach r,$(CALIB_CELLS),$(BUILD)/calib/$(k)/$(r).lib)) \
-    spec/calibration.yaml scripts/calib/compare.py $(CALIB_DEPS)
+    $(INDEP_OUT) spec/calibration.yaml scripts/calib/compare.py $(INDEP_PY) $(CALIB_DEPS)
 	$(PYTHON) scripts/calib/compare.py --json $(BUILD)/calib/calibration.json --report $(BUILD)/reports/calibration.md
 calib-update: $(CALIB_OUT)
 	@mkdir -p reports

@@ -5,8 +5,11 @@
   compare.py [--json build/calib/calibration.json] [--report build/reports/calibration.md]
 
 Per cell, corner and figure: every point's relative difference ours / kit - 1, its median and
-range, and the bands of spec/calibration.yaml. Exit 0 written (bands met or not: the report and
-tests/test_calibration.py say which), 2 bad input.
+range, and the bands of spec/calibration.yaml. The report's section "Independent bench" quotes
+build/calib/independent.json (scripts/calib/independent.py, run by `make calib` before this) for
+the rows spec/calibration.yaml `independent` asks for; a missing, garbled or stale file is an
+error. Exit 0 written (bands met or not: the report and tests/test_calibration.py say which), 2
+bad input.
 """
 import argparse
 import json
@@ -19,6 +22,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 from calib import (BUILD, CALIB, FIGURES, SPEC, TABLES, CAP_ATTRS, CalibError, _same, cell_figures,  # noqa: E402,F401
                    celldef, liberty, ngutil, read_calib)
+import independent  # noqa: E402
 
 
 # ----------------------------------------------------------------------------- comparison
@@ -143,7 +147,7 @@ def fmt_pct(x):
     return f"{100 * x:+.1f} %"
 
 
-def report(res, bands, independent=()):
+def report(res, bands, bench=None):
     spec = celldef.read_spec(SPEC)
     corners = list(spec["corners"])
     lines = ["# Calibration: our characterizer on the kit's own cells, against the kit's Liberty", "",
@@ -213,15 +217,8 @@ def report(res, bands, independent=()):
     lines += ["", "The kit's Liberty was not made from these models with this extraction, so it is not the "
               "truth here. The offsets above are stated as measured; our library's figures are ours (the models "
               "in libs.tech/combined), not scaled to the kit's Liberty."]
-    if independent:
-        lines += ["", "An independent bench (the kit's ngspice models against the kit's Liberty, the same sign: "
-                  "models / Liberty - 1; spec/calibration.yaml `independent`) found:", "",
-                  "| cell | corner | figure | independent bench | ours (median) |", "|---|---|---|---|---|"]
-        for r in independent:
-            s = summarize(res[r["cell"]][r["corner"]]["points"]) if r["cell"] in res and r["corner"] in res[r["cell"]] \
-                else {}
-            ours = fmt_pct(s[r["figure"]][1]) if r["figure"] in s else "-"
-            lines.append(f"| {r['cell']} | {r['corner']} | {r['figure']} | {fmt_pct(float(r['value']))} | {ours} |")
+    if bench is not None:
+        lines += independent_section(res, bench)
     if outside:
         lines += ["", "Outside their band: " + ", ".join(f"{c} {k} {f}" for c, k, f in outside) + "."]
     return "\n".join(lines) + "\n", outside
@@ -230,7 +227,7 @@ def report(res, bands, independent=()):
 def compare(json_out, report_out):
     cells, bands = read_calib()
     res = collect()
-    text, outside = report(res, bands, read_independent())
+    text, outside = report(res, bands, read_bench())
     data = {c: {k: {"points": [list(p) for p in v["points"]], "cell_leakage": list(v["cell_leakage"]),
                     "kit_lib": v["kit_lib"]} for k, v in cs.items()} for c, cs in res.items()}
     ngutil.atomic_write(json_out, json.dumps(data, indent=1) + "\n")
@@ -240,15 +237,151 @@ def compare(json_out, report_out):
 
 
 
-def read_independent(path=CALIB):
-    """spec/calibration.yaml `independent`: figures of another bench, quoted beside ours."""
-    import yaml
-    rows = (yaml.safe_load(pathlib.Path(path).read_text()) or {}).get("independent") or []
-    for n, r in enumerate(rows):
-        if not isinstance(r, dict) or set(r) != {"cell", "corner", "figure", "value"} or r["figure"] not in FIGURES:
-            raise CalibError(f"{path}: independent[{n}] must be {{cell, corner, figure, value}} with a figure of "
-                             f"{', '.join(FIGURES)}")
-    return rows
+# ----------------------------------------------------------------------------- independent bench
+BENCH = BUILD / "calib" / "independent.json"
+THRESHOLD_KEYS = ("in_rise", "in_fall", "out_rise", "out_fall", "slew_lower_rise", "slew_upper_rise",
+                  "slew_lower_fall", "slew_upper_fall", "derate")
+NETLIST_KEYS = ("file", "subckt", "devices", "diffusion_geometry", "R", "C", "other")
+
+
+def _num(x):
+    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+
+
+def read_bench(path=BENCH, calib_path=CALIB):
+    """build/calib/independent.json (scripts/calib/independent.py, `make calib`), checked against
+    the rows spec/calibration.yaml `independent` asks for: one result per row, no other, each
+    whole (its points, and a median, least and largest that are those of its points). A missing,
+    garbled or stale file is an error naming it, never an empty section."""
+    path = pathlib.Path(path)
+    try:
+        want = independent.read_rows(calib_path)
+    except independent.BenchError as e:
+        raise CalibError(str(e))
+    try:
+        doc = json.loads(path.read_text())
+    except (OSError, ValueError) as e:
+        raise CalibError(f"{path}: {e} (run: make calib)")
+
+    def bad(why):
+        raise CalibError(f"{path}: {why} (run: make calib)")
+    if not isinstance(doc, dict) or not isinstance(doc.get("rows"), list) or not _num(doc.get("runs")) \
+            or not isinstance(doc.get("models"), str) or not isinstance(doc.get("bench"), str):
+        bad("not the bench's document (bench, models, runs, rows)")
+    got = {}
+    for n, r in enumerate(doc["rows"]):
+        if not isinstance(r, dict):
+            bad(f"rows[{n}] is not a mapping")
+        key = tuple(r.get(k) for k in independent.ROW_KEYS)
+        if key in got:
+            bad(f"rows[{n}]: {' '.join(map(str, key))} twice")
+        got[key] = (n, r)
+    keys = [tuple(w[k] for k in independent.ROW_KEYS) for w in want]
+    stale = [k for k in got if k not in keys]
+    if stale:
+        bad(f"rows {', '.join(' '.join(map(str, k)) for k in stale)} are not asked for by {calib_path}")
+    out = []
+    for key in keys:
+        if key not in got:
+            bad(f"no result for {' '.join(key)} ({calib_path} `independent`)")
+        n, r = got[key]
+        where = f"rows[{n}] ({' '.join(key)})"
+        pts = r.get("points")
+        if not isinstance(pts, list) or not pts:
+            bad(f"{where}: no points")
+        diffs = []
+        for k, p in enumerate(pts):
+            if not isinstance(p, dict) or not all(_num(p.get(x)) for x in ("model", "kit", "slew_ns", "load_pf")) \
+                    or p["kit"] == 0 or not isinstance(p.get("arc"), str):
+                bad(f"{where}: points[{k}] is not {{arc, slew_ns, load_pf, model, kit}} with numbers")
+            diffs.append(p["model"] / p["kit"] - 1.0)
+        n_, med, lo, hi = independent.summary(diffs)
+        if r.get("n") != n_ or not all(_num(r.get(x)) for x in ("median", "min", "max")) \
+                or not all(math.isclose(r[x], v, rel_tol=1e-12, abs_tol=1e-15)
+                           for x, v in (("median", med), ("min", lo), ("max", hi))):
+            bad(f"{where}: n, median, min, max are not those of its {len(pts)} points")
+        th, net = r.get("thresholds"), r.get("netlist")
+        if not isinstance(th, dict) or not all(_num(th.get(k)) for k in THRESHOLD_KEYS):
+            bad(f"{where}: thresholds must give {', '.join(THRESHOLD_KEYS)}")
+        if not isinstance(net, dict) or any(k not in net for k in NETLIST_KEYS):
+            bad(f"{where}: netlist must give {', '.join(NETLIST_KEYS)}")
+        for k in ("arcs", "slews_ns", "loads_pf"):
+            if not isinstance(r.get(k), list) or not r[k]:
+                bad(f"{where}: no {k}")
+        if not isinstance(r.get("kit_lib"), str):
+            bad(f"{where}: no kit_lib")
+        out.append(r)
+    return {"models": doc["models"], "runs": int(doc["runs"]), "bench": doc["bench"], "rows": out}
+
+
+def _pct(x):
+    return f"{x:g} %"
+
+
+def thresholds_text(th):
+    """The Liberty thresholds a row was measured at, rise and fall merged where equal."""
+    def pair(a, b):
+        return _pct(th[a]) if th[a] == th[b] else f"{_pct(th[a])} rise, {_pct(th[b])} fall"
+    if (th["slew_lower_rise"], th["slew_upper_rise"]) == (th["slew_lower_fall"], th["slew_upper_fall"]):
+        slew = f"{th['slew_lower_rise']:g}-{th['slew_upper_rise']:g} %"
+    else:
+        slew = (f"{th['slew_lower_rise']:g}-{th['slew_upper_rise']:g} % rise, "
+                f"{th['slew_lower_fall']:g}-{th['slew_upper_fall']:g} % fall")
+    return (f"input {pair('in_rise', 'in_fall')}, output {pair('out_rise', 'out_fall')}, slew {slew}, "
+            f"slew_derate_from_library {th['derate']:g}")
+
+
+def netlist_text(net):
+    """What the bench's netlist holds, from its counts."""
+    kind = "schematic" if net["R"] == 0 and net["C"] == 0 and net["diffusion_geometry"] == 0 else "with parasitics"
+    geo = ("W and L only (no diffusion areas or perimeters: the models take them as 0)"
+           if net["diffusion_geometry"] == 0 else f"{net['diffusion_geometry']} of them with diffusion areas")
+    par = "no parasitics (no R or C element)" if net["R"] == 0 and net["C"] == 0 else \
+        f"{net['R']} R and {net['C']} C elements"
+    return f"{kind}: `.subckt {net['subckt']}` of {net['file']}, {net['devices']} devices, {geo}; {par}"
+
+
+def independent_section(res, bench):
+    """Report lines of the independent bench's figures, beside our medians."""
+    lines = ["", "## Independent bench", "",
+             f"Figures of `{bench['bench']}` (`make calib` runs it into build/calib/independent.json; this "
+             "section quotes that file), a bench of its own (its own decks, not yokechar's), for the rows "
+             "spec/calibration.yaml `independent` asks for:", "",
+             "- Netlist: the kit cell's schematic netlist, as said per row below: no parasitics, so it is "
+             "not the netlist ours is measured on (the kit's layout, extracted).",
+             f"- Models: {bench['models']} (the kit's libs.tech/combined/sky130.lib.spice for the row devices; "
+             "tests/test_models.py), the corner's model section and temperature (spec/yokecells.yaml), supply "
+             "its vdd (the kit Liberty's operating conditions, checked equal).",
+             "- Points: every arc of the reference definition whose output edge is the figure's, at every "
+             "index_1 slew x index_2 load of the kit Liberty's table of that arc (its own values, listed below); "
+             "side inputs as for ours.",
+             "- Input: an ideal linear ramp from rail to rail whose time between the Liberty's slew thresholds "
+             "is the index_1 slew x slew_derate_from_library; load: an ideal capacitor of the index_2 value. "
+             "Thresholds are read from the kit Liberty's header (per row below).",
+             "- Figure: delay from the input's threshold to the output's last threshold crossing in its "
+             "direction, transition between the output's last slew-threshold crossings / slew_derate; per point "
+             "models / Liberty - 1 (the same sign as ours / kit - 1), and median and range (min .. max) over "
+             "the points.",
+             f"- Runs: one ngspice run per point, one thread each: {bench['runs']} runs.", "",
+             "| cell | corner | figure | points | independent bench: median | min .. max | ours (median) |",
+             "|---|---|---|---|---|---|---|"]
+    for r in bench["rows"]:
+        c, k, f = r["cell"], r["corner"], r["figure"]
+        s = summarize(res[c][k]["points"]) if c in res and k in res[c] else {}
+        ours = fmt_pct(s[f][1]) if f in s else "-"
+        lines.append(f"| {c} | {k} | {f} | {r['n']} | {fmt_pct(r['median'])} | {fmt_pct(r['min'])} .. "
+                     f"{fmt_pct(r['max'])} | {ours} |")
+    lines.append("")
+    for r in bench["rows"]:
+        lines.append(f"- {r['cell']} {r['corner']} {r['figure']}: {netlist_text(r['netlist'])}; "
+                     f"Liberty {r['kit_lib']}, thresholds {thresholds_text(r['thresholds'])}; "
+                     f"arcs {', '.join(r['arcs'])} x slews {', '.join(f'{x:g}' for x in r['slews_ns'])} ns "
+                     f"x loads {', '.join(f'{x:g}' for x in r['loads_pf'])} pF.")
+    lines += ["", "Ours is measured on the kit layout's extraction (coupling capacitance, diffusion areas); the "
+              "bench's schematic has neither, so the two columns are not two measurements of one netlist. On "
+              "the extraction the bench gives ours: tests/test_calibration.py::test_bench_on_extracted_gives_ours "
+              "runs it there at three points of every row against our Liberty."]
+    return lines
 
 
 # A suggested band (compare.py --suggest): the measured value(s) with a margin in relative
@@ -294,7 +427,7 @@ def main(argv=None):
             print(suggest(collect()), end="")
             return 0
         compare(a.json, a.report)
-    except (CalibError, celldef.CellError, liberty.LibertyError, ngutil.SimError) as e:
+    except (CalibError, independent.BenchError, celldef.CellError, liberty.LibertyError, ngutil.SimError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     return 0

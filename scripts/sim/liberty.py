@@ -245,6 +245,8 @@ class Library:
         self.slew_derate = float(a.get("slew_derate_from_library", 1.0))
         self.in_thr = float(a.get("input_threshold_pct_rise", 50))
         self.out_thr = float(a.get("output_threshold_pct_rise", 50))
+        self.in_thr_f = float(a.get("input_threshold_pct_fall", self.in_thr))
+        self.out_thr_f = float(a.get("output_threshold_pct_fall", self.out_thr))
         oc = self.lib.sub("operating_conditions")
         self.voltage = float(oc[0].attrs["voltage"]) if oc else float(a.get("nom_voltage", "nan"))
         self.temperature = float(oc[0].attrs["temperature"]) if oc else float(a.get("nom_temperature", "nan"))

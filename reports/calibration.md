@@ -37,7 +37,7 @@ Indices of sky130_fd_sc_hd__maj3_1 (from the kit, tt_025C_1v80): slews 0.01, 0.0
 | sky130_fd_sc_hd__maj3_1 | tt_025C_1v80 | transition_rise | 147 | +10.1 % | +0.2 % .. +13.6 % | +0.2 % .. +13.6 % | +7.1 % .. +13.1 % | -4.8 % .. +18.6 % | yes |
 | sky130_fd_sc_hd__maj3_1 | tt_025C_1v80 | transition_fall | 147 | +3.0 % | -8.2 % .. +16.7 % | -8.2 % .. +16.7 % | -0.0 % .. +6.0 % | -13.2 % .. +21.7 % | yes |
 | sky130_fd_sc_hd__maj3_1 | tt_025C_1v80 | capacitance | 9 | +12.7 % | +5.2 % .. +23.7 % | +5.2 % .. +23.7 % | +9.7 % .. +15.7 % | +0.2 % .. +28.7 % | yes |
-| sky130_fd_sc_hd__maj3_1 | tt_025C_1v80 | leakage | 8 | +228.4 % | -20.3 % .. +2492.4 % | -20.3 % .. +2492.4 % | +162.7 % .. +310.5 % | -46.9 % .. +3788.5 % | yes |
+| sky130_fd_sc_hd__maj3_1 | tt_025C_1v80 | leakage | 8 | +228.4 % | -20.3 % .. +2492.3 % | -20.3 % .. +2492.3 % | +162.7 % .. +310.5 % | -46.9 % .. +3788.5 % | yes |
 | sky130_fd_sc_hd__maj3_1 | ss_100C_1v60 | delay_rise | 147 | -8.4 % | -23.8 % .. -4.8 % | -15.3 % .. -4.8 % | -11.5 % .. -5.4 % | -20.3 % .. +0.2 % | yes |
 | sky130_fd_sc_hd__maj3_1 | ss_100C_1v60 | delay_fall | 147 | -19.2 % | -33.2 % .. -6.8 % | -33.2 % .. -6.5 % | -22.2 % .. -16.2 % | -38.2 % .. -1.5 % | yes |
 | sky130_fd_sc_hd__maj3_1 | ss_100C_1v60 | transition_rise | 147 | -4.9 % | -25.3 % .. +12.8 % | -25.3 % .. +12.8 % | -7.9 % .. -1.9 % | -30.3 % .. +17.8 % | yes |
@@ -63,9 +63,23 @@ Indices of sky130_fd_sc_hd__maj3_1 (from the kit, tt_025C_1v80): slews 0.01, 0.0
 
 The kit's Liberty was not made from these models with this extraction, so it is not the truth here. The offsets above are stated as measured; our library's figures are ours (the models in libs.tech/combined), not scaled to the kit's Liberty.
 
-An independent bench (the kit's ngspice models against the kit's Liberty, the same sign: models / Liberty - 1; spec/calibration.yaml `independent`) found:
+## Independent bench
 
-| cell | corner | figure | independent bench | ours (median) |
-|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | delay_rise | +28.0 % | +25.7 % |
-| sky130_fd_sc_hd__maj3_1 | ss_100C_1v60 | delay_fall | -21.0 % | -19.2 % |
+Figures of `scripts/calib/independent.py` (`make calib` runs it into build/calib/independent.json; this section quotes that file), a bench of its own (its own decks, not yokechar's), for the rows spec/calibration.yaml `independent` asks for:
+
+- Netlist: the kit cell's schematic netlist, as said per row below: no parasitics, so it is not the netlist ours is measured on (the kit's layout, extracted).
+- Models: build/models/sky130_rows.lib.spice (the kit's libs.tech/combined/sky130.lib.spice for the row devices; tests/test_models.py), the corner's model section and temperature (spec/yokecells.yaml), supply its vdd (the kit Liberty's operating conditions, checked equal).
+- Points: every arc of the reference definition whose output edge is the figure's, at every index_1 slew x index_2 load of the kit Liberty's table of that arc (its own values, listed below); side inputs as for ours.
+- Input: an ideal linear ramp from rail to rail whose time between the Liberty's slew thresholds is the index_1 slew x slew_derate_from_library; load: an ideal capacitor of the index_2 value. Thresholds are read from the kit Liberty's header (per row below).
+- Figure: delay from the input's threshold to the output's last threshold crossing in its direction, transition between the output's last slew-threshold crossings / slew_derate; per point models / Liberty - 1 (the same sign as ours / kit - 1), and median and range (min .. max) over the points.
+- Runs: one ngspice run per point, one thread each: 196 runs.
+
+| cell | corner | figure | points | independent bench: median | min .. max | ours (median) |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | delay_rise | 49 | +19.0 % | -15.3 % .. +34.9 % | +25.7 % |
+| sky130_fd_sc_hd__maj3_1 | ss_100C_1v60 | delay_fall | 147 | -36.3 % | -59.2 % .. -21.4 % | -19.2 % |
+
+- sky130_fd_sc_hd__inv_1 tt_025C_1v80 delay_rise: schematic: `.subckt sky130_fd_sc_hd__inv_1` of $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice, 2 devices, W and L only (no diffusion areas or perimeters: the models take them as 0); no parasitics (no R or C element); Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib, thresholds input 50 %, output 50 %, slew 20-80 %, slew_derate_from_library 1; arcs A->Y x slews 0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5 ns x loads 0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284 pF.
+- sky130_fd_sc_hd__maj3_1 ss_100C_1v60 delay_fall: schematic: `.subckt sky130_fd_sc_hd__maj3_1` of $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice, 14 devices, W and L only (no diffusion areas or perimeters: the models take them as 0); no parasitics (no R or C element); Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib, thresholds input 50 %, output 50 %, slew 20-80 %, slew_derate_from_library 1; arcs A->X, B->X, C->X x slews 0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5 ns x loads 0.0005, 0.00147618, 0.00435824, 0.0128671, 0.0379885, 0.112156, 0.331126 pF.
+
+Ours is measured on the kit layout's extraction (coupling capacitance, diffusion areas); the bench's schematic has neither, so the two columns are not two measurements of one netlist. On the extraction the bench gives ours: tests/test_calibration.py::test_bench_on_extracted_gives_ours runs it there at three points of every row against our Liberty.
