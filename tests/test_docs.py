@@ -5,7 +5,8 @@ title (scripts/docs/docfigures.py); each is read with the project's readers and 
 value rounded to the figure's own digits. A number with a measured unit that is not a marker
 (outside code) fails. Every check is also run on damaged copies of the text, which it must
 catch: a figure one digit off either way, a missing file or entry, a wrong unit, an unmarked
-figure, and the rounding limit itself (just inside passes, just past fails).
+figure, a hand-typed YAML entry shown as a measured figure, and the rounding limit itself (just
+inside passes, just past fails).
 """
 import decimal
 import pathlib
@@ -89,7 +90,7 @@ def test_figure_one_digit_off_fails(doc, index, steps):
 
 def limit_case(tmp_path, value, figure):
     (tmp_path / "v.yaml").write_text(f"x_ns: {value!r}\n")
-    text = f"[{figure} ns](v.yaml \"x_ns\")\n"
+    text = f"[`{figure} ns`](v.yaml \"x_ns\")\n"
     return figures.check_text(text, "t.md", tmp_path, tmp_path, {(tmp_path / "v.yaml").resolve()})
 
 
@@ -142,6 +143,27 @@ def test_bad_marker_fails(marker, why):
     errors = check(CASE_DOC, text)
     line = text.count("\n", 0, text.index(marker)) + 1
     assert len(errors) == 1 and errors[0].startswith(f"{rel(CASE_DOC)}:{line}:") and why in errors[0], errors
+
+
+@pytest.mark.parametrize("marker,fails", [
+    ('[10 ns](case.yaml "timing.settle_ns")', True),
+    ('[5 %](case.yaml "timing.margin_pct")', True),
+    ('[1.8 V](case.yaml "vdd in V")', True),
+    ('[`10 ns`](case.yaml "timing.settle_ns")', False),
+    ('[7](case.yaml "count")', False),
+])
+def test_yaml_figure_shown_as_measured_fails(marker, fails):
+    """A YAML file is typed by hand: a marker that shows its entry as a measured figure (a unit,
+    no backticks) fails, naming the line (a figure typed into a spec and quoted as measured has no
+    command that remakes it); as code, a setting, it passes, and so does a count."""
+    text = CASE_DOC.read_text() + "\n" + marker + "\n"
+    errors = check(CASE_DOC, text)
+    line = text.count("\n", 0, text.index(marker)) + 1
+    if fails:
+        assert len(errors) == 1 and errors[0].startswith(f"{rel(CASE_DOC)}:{line}:") and "typed by hand" in errors[0], \
+            errors
+    else:
+        assert errors == [], errors
 
 
 def test_unreadable_source_fails(tmp_path):

@@ -138,14 +138,27 @@ def test_kit_cell_passes(kit):
     assert r.ok, r.text()
 
 
-def test_kit_inv_1_is_short_of_the_limit(kit):
-    """The kit's inv_1 A (a 0.33 x 0.24 pad): OpenROAD keeps 16 points, only 2 of them apart.
-    The gate asks more than this kit cell gives (OpenROAD itself notes the pin as short)."""
-    r = gates.pin_access("sky130_fd_sc_hd__inv_1", str(fresh("kit_inv_1")),
+# Kit cells short of the limit (docs/signoff.md names them): per cell its rows (orientation, pin,
+# access points, points apart) as OpenROAD gives them.
+KIT_SHORT = {
+    "sky130_fd_sc_hd__inv_1": [("MX", "A", 16, 2), ("MX", "Y", 6, 3), ("R0", "A", 16, 2), ("R0", "Y", 6, 3)],
+    "sky130_fd_sc_hd__nand2_1": [("MX", "A", 16, 2), ("MX", "B", 6, 3), ("MX", "Y", 6, 3),
+                                 ("R0", "A", 16, 2), ("R0", "B", 6, 3), ("R0", "Y", 6, 3)],
+    "sky130_fd_sc_hd__and2_1": [("MX", "A", 3, 3), ("MX", "B", 16, 2), ("MX", "X", 6, 3),
+                                ("R0", "A", 3, 3), ("R0", "B", 16, 2), ("R0", "X", 6, 3)],
+}
+
+
+@pytest.mark.parametrize("kit_cell", sorted(KIT_SHORT))
+def test_kit_cell_is_short_of_the_limit(kit, kit_cell):
+    """The kit's inv_1 A (a 0.33 x 0.24 pad), nand2_1 A and and2_1 B: OpenROAD keeps 16 points on
+    each, only 2 of them apart. The gate asks more than these kit cells give (OpenROAD itself
+    notes the pins as short)."""
+    r = gates.pin_access(kit_cell, str(fresh(f"kit_{kit_cell.rsplit('__', 1)[-1]}")),
                          lef=str(PLATFORM_LEF / "sky130_fd_sc_hd_merged.lef"))
     print(r.text())
     assert not r.ok
-    assert sorted(r.data["rows"]) == [("MX", "A", 16, 2), ("MX", "Y", 6, 3), ("R0", "A", 16, 2), ("R0", "Y", 6, 3)]
+    assert sorted(r.data["rows"]) == KIT_SHORT[kit_cell]
 
 
 # ------------------------------------------------------------------------- reports

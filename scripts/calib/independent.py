@@ -330,11 +330,23 @@ def kit_lib_path(corner):
     return KIT_LIB_DIR / f"sky130_fd_sc_hd__{corner}.lib"
 
 
+_LIBS = {}
+
+
+def read_lib(path):
+    """A kit Liberty, parsed once per file and date (a kit file takes seconds to parse)."""
+    path = pathlib.Path(path)
+    key = (str(path.resolve()), path.stat().st_mtime if path.exists() else 0)
+    if key not in _LIBS:
+        _LIBS[key] = liberty.Library(path)
+    return _LIBS[key]
+
+
 def plan(rows, kit_netlist=None):
-    """Per row its setting and points; the kit Liberty and netlist read once each."""
+    """Per row its setting and points."""
     spec = ngutil.read_spec(SPEC)
     kit_netlist = pathlib.Path(kit_netlist or ngutil.KIT_CELLS)
-    libs, out = {}, []
+    out = []
     for r in rows:
         cdef = celldef.load_ref(r["cell"])
         if cdef.sequential:
@@ -342,9 +354,7 @@ def plan(rows, kit_netlist=None):
                              "(its side inputs are one DC vector)")
         corner = ngutil.corner(spec, r["corner"], str(SPEC))
         lp = kit_lib_path(r["corner"])
-        if lp not in libs:
-            libs[lp] = liberty.Library(lp)
-        lib = libs[lp]
+        lib = read_lib(lp)
         if not (math.isclose(lib.voltage, corner["vdd"], abs_tol=1e-9)
                 and math.isclose(lib.temperature, corner["temp"], abs_tol=1e-9)):
             raise BenchError(f"{lp}: operating conditions {lib.voltage:g} V, {lib.temperature:g} C differ from "

@@ -29,6 +29,12 @@ figure's own precision: the figure must be the source value rounded to the figur
 A figure with a unit needs a source with a known unit and the other way round (a count or a
 ratio has none on either side).
 
+A YAML file is typed by hand (spec/, cells/<cell>/cell.yaml): what it holds is a setting, never a
+measurement, so a marker reading a YAML entry with a measured unit (see below) is written as
+code, [`10 ns`](... "a.settle_ns"); one written as a plain figure fails (a figure typed into a
+YAML file and quoted as measured has no command that remakes it). Measured figures are read
+from the files the project's commands write: Liberty files and the reports.
+
 The rule for figures not written as markers: in the prose of the docs (not in code blocks or
 `code spans`), a number followed by a unit of time, power, energy, current, capacitance,
 voltage, resistance or frequency, a percentage or a ratio (`1.4x`) is taken to be measured and
@@ -396,6 +402,16 @@ def _unit_column_figures(t):
     return out
 
 
+def typed_as_measured(mk, base):
+    """The marker reads a hand-typed YAML entry and shows it as a measured figure (no backticks,
+    a unit of a measured dimension)."""
+    if pathlib.Path(base, mk.target).suffix not in (".yaml", ".yml"):
+        return False
+    fm = FIGURE.match(mk.text.strip())
+    unit = fm.group(3) if fm else None
+    return bool(fm) and not fm.group(1) and unit in UNITS and UNITS[unit][0] in MEASURED
+
+
 def check_text(text, doc, base, repo=REPO, files=None):
     """Errors of one document's text (doc: its name in messages; base: the folder its links
     are relative to)."""
@@ -409,6 +425,10 @@ def check_text(text, doc, base, repo=REPO, files=None):
             continue
         if not agrees(figure, value):
             errors.append(f"{mk.where}: {mk.text} but {mk.target} {mk.entry!r} gives {value:.6g}")
+        elif typed_as_measured(mk, pathlib.Path(base)):
+            errors.append(f"{mk.where}: {mk.text} is read from {mk.target}, a file typed by hand: a setting "
+                          f"there is written as code ([`{mk.text}`]); a measured figure is read from the file "
+                          "the command that measures it writes (a Liberty, a report)")
     for line, fig in unmarked(text, doc):
         errors.append(f"{doc}:{line}: figure {fig!r} names no source: write it as a marker "
                       f"[figure](file \"entry\"), or as `code` if it is a setting")

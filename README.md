@@ -84,7 +84,7 @@ Both stop with a message containing `nokit` when `$PDK_ROOT/sky130A` is missing 
 | `sim` | each extracted cell against its definition and its Verilog model in ngspice and Icarus, at both corners |
 | `procedures` | the procedures of each cell's kind (a tie cell's DC and power-up tests, a latch's function corners) |
 | `refchar` | reference definitions (`refcells/`) named by a cell's `compare`, extracted from the kit's layout and characterized at tt: `build/ref/lib/` |
-| `calib` | the kit cells of `spec/calibration.yaml` characterized at the kit's own indices and compared with the kit's Liberty: `build/reports/calibration.md` (`calib-update` copies to `reports/`) |
+| `calib` | the kit cells of `spec/calibration.yaml` characterized at the kit's own indices and compared with the kit's Liberty, beside the independent bench (`scripts/calib/independent.py`: the kit's schematic netlists in ngspice at the kit Liberty's points, `build/calib/independent.json`): `build/reports/calibration.md` (`calib-update` copies to `reports/`) |
 | `report` | per-cell reports in `build/reports/` (`report-update` copies to `reports/`) |
 | `block` | the routed proof blocks in `build/block/<block>/`, each signed off (DRC, LVS, the routed database read back, STA): the Muller pipeline (`muller_pipe`), `every_cell` (one instance of every library cell, written from the definitions, so a new cell is routed and timed in a block with no change elsewhere) and `yk_every_cell` (the hand-mapped every-cell block of `tests/fixtures/c-block-every-cell`); `block-<block>` makes one |
 | `ci-cost` | after `make test`: `build/test/ci-cost.md`, wall time per stage and cost of one more cell (`ci-cost-update` copies to `reports/`) |
@@ -116,7 +116,8 @@ lib-update model-update report-update`); `tests/test_release.py` fails until the
 - `flow/block/`: the proof blocks' flow set-up and checks (`scripts/block/every_cell.py` writes the
   every-cell block); `scripts/`: sign-off, simulation and report scripts.
 - `refcells/`: reference definitions of kit cells measured to compare against (never shipped);
-  `spec/calibration.yaml`: the calibration cells and their bands.
+  `spec/calibration.yaml`: the calibration cells, their bands and what the independent bench
+  computes (never a figure).
 - `spec/release.yaml`: what each release holds (issue 1): every cell by function and drive,
   the proof block, its planted faults, and the views every cell has, each with the folder or
   file that makes it built.
@@ -127,7 +128,7 @@ lib-update model-update report-update`); `tests/test_release.py` fails until the
 - `scripts/docs/`: `release.py` (the release against `cells/`, GAPS.md and this README) and
   `docfigures.py` (every figure in this README and `docs/` against the file it comes from).
 - `reports/`: per-cell datasheets, `calibration.md` (our characterizer on kit cells against the
-  kit's Liberty) and `ci-cost.md` (wall time per stage, cost of one more cell).
+  kit's Liberty, and the independent bench's figures) and `ci-cost.md` (wall time per stage, cost of one more cell).
 
 ## Figures in these docs
 

@@ -355,6 +355,32 @@ stated, not corrected: our Liberty stays what our models give. Files: `build/cal
 `build/calib/calibration.json` (every point), `build/reports/calibration.md`; `make calib-update`
 copies the report to `reports/`.
 
+### The independent bench (`scripts/calib/independent.py`)
+
+`make calib` also runs a bench of its own (its own decks, not yokechar's) for the rows
+spec/calibration.yaml `independent` asks for: a cell (a reference definition), a corner and a
+figure (`delay_rise`, `delay_fall`, `transition_rise`, `transition_fall`); that file names what to
+compute and holds no figure (a `value` key stops the bench, naming the line). For each row the
+bench takes the kit cell's schematic, its `.subckt` in
+`libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`: devices with W and L only, no R or C
+elements and no diffusion areas (the bench counts each and the report states them), so no
+parasitics. It loads the models every bench loads (`build/models/sky130_rows.lib.spice`) at the
+corner's section and temperature, drives the input with an ideal linear ramp whose time between
+the Liberty's slew thresholds is the index_1 slew x `slew_derate_from_library`, loads the output
+with an ideal capacitor of each index_2 value, and measures delay and transition at the
+thresholds of the kit Liberty's header (read with `scripts/sim/liberty.py`), at every point of
+every arc whose output edge is the figure's, side inputs as ours. Each point is one ngspice run
+with one thread (`CHAR_THREADS` at once), its largest time step 1/50 of the shorter of the ramp
+and the Liberty's transition there; a point whose output does not start and end at its rails in
+its window fails the run. It writes `build/calib/independent.json` (every point, models / Liberty
+- 1, and per row the median, least and largest: `independent.summary`); `compare.py` quotes it in
+the report's section "Independent bench" beside our median, with the netlist, thresholds, points
+and number of runs, and stops on a missing, garbled or stale file. At tt the bench puts inv_1's
+delay_rise (median) [19.0 %](../reports/calibration.md "Independent bench[cell=sky130_fd_sc_hd__inv_1,corner=tt_025C_1v80,figure=delay_rise]/independent bench: median in %")
+above the kit Liberty's on the schematic, ours [25.7 %](../reports/calibration.md "Relative difference ours / kit - 1[cell=sky130_fd_sc_hd__inv_1,corner=tt_025C_1v80,figure=delay_rise]/median in %")
+on the extraction. On the extraction the bench gives our figures
+(`test_bench_on_extracted_gives_ours`), so the gap between the two is what the extraction adds.
+
 `make refchar` characterizes the references a cell's `compare` names (at the spec's indices, first
 corner) into `build/ref/lib/<ref>__<corner>.lib`, which the datasheet's comparison reads.
 

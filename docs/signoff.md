@@ -19,7 +19,7 @@ per (gate, cell) fails CI on a miss. `make signoff` runs them all for every cell
 | device models | `models` | the row-device library every bench loads (`build/models/sky130_rows.lib.spice`, from the kit's `libs.tech/combined/sky130.lib.spice`) gives the kit library's figures for a kit inverter pair at every model section; a missing section or device, or a subcircuit without `.ends`, stops its writer naming the file | `tests/test_models.py` |
 | one crossing | `char` | every table point of every arc edge crosses each threshold (lower slew, delay, upper slew) once in its direction (`crossings.json`); an edge that glitches anywhere is a GAPS.md row with its count of points; the Liberty holds the last crossings, and the case `tests/fixtures/c-sr-last-crossing` re-simulated on its own must give its delay | `tests/test_crossings.py` |
 | power entries | `char` | no leakage figure of either Liberty file is negative or not a number (a state below the solves' resolution, `characterization.leakage_resolution_nw`, is written as it), no internal power entry is not a number, and no internal power group's rise + fall entry is below zero (one edge alone may be, as in the kit's Liberty) | `tests/test_liberty.py` |
-| pin access | `pin-access-<cell>` | OpenROAD's `pin_access` (ORFS sky130hd technology LEF and `make_tracks.tcl`) on one instance of the cell's LEF macro in an N row (R0) and one in an FS row (MX) keeps at least 3 access points pairwise apart (more than half the li1 width in x or y, as OpenROAD counts) on every signal pin, and stops on none (DRT-0073); a pin with no point is rerun alone to name it. 3 is OpenROAD's own aim per standard-cell pin; the kit's inv_1 A, nand2_1 A and and2_1 B fall short of it (16 points, 2 apart), nine other kit cells meet it | `tests/test_pin_access.py` |
+| pin access | `pin-access-<cell>` | OpenROAD's `pin_access` (ORFS sky130hd technology LEF and `make_tracks.tcl`) on one instance of the cell's LEF macro in an N row (R0) and one in an FS row (MX) keeps at least 3 access points pairwise apart (more than half the li1 width in x or y, as OpenROAD counts) on every signal pin, and stops on none (DRT-0073); a pin with no point is rerun alone to name it. 3 is OpenROAD's own aim per standard-cell pin; the kit's inv_1 A, nand2_1 A and and2_1 B fall short of it (16 points, 2 apart: `test_kit_cell_is_short_of_the_limit`), the kit's maj3_1 meets it (`test_kit_cell_passes`) | `tests/test_pin_access.py` |
 | block | `block` | three blocks routed by ORFS through the same rules (`block-<block>`): `muller_pipe` (the Muller pipeline), `every_cell` (one instance of every library cell, written from the cell definitions by `scripts/block/every_cell.py`) and `yk_every_cell` (`tests/fixtures/c-block-every-cell`, the block of issue 17). Each: detailed route with 0 violations and an access point on every pin, Magic drc(full) 0, KLayout sky130A_mr (feol, beol, offgrid) 0, netgen LVS match with our cells compared transistor by transistor, and the routed ODB read back with odb (`insts.json`): every netlist instance with its master, nothing added but fill and taps, every library cell in `every_cell` and `yk_every_cell`, every signal pin with an access point the router kept. The two proof blocks are timed at tt and ss (OpenRCX with the kit's rules, OpenSTA with preset/clear arcs on): every arc of every cell on a timed path, max and min, nothing unconstrained or violated | `tests/test_block.py` |
 
 LVS damages (`tests/test_lvs.py`, every cell, on copies): one device's W or L (with the fingers netgen merges it with) off by `1.1x` the set-up's tolerance, up and down, must fail on the property error, and by `0.9x` must pass; two ports swapped on the `.subckt` line of the schematic, of the extracted netlist, or of both alike (each with the next, first with last, power with ground, inputs and outputs among themselves) must fail on the port order, named in the test id; the copies in `tests/fixtures/c-lvs-port-order` get the verdicts of their README.
@@ -58,6 +58,7 @@ the committed figure is also checked against an independent read of its source.
 | max_capacitance: the last load index | liberty.cpp | Liberty max_capacitance | `test_spec.py::test_liberty_max_capacitance_is_last_load_index`, `test_max_capacitance_is_the_largest_load` (the spec's indices rise strictly; every output's max_capacitance is the largest load) |
 | worst output transition of each output over its tables | `test_spec.py::worst_transitions_of` | `max_transition_ns`; its GAPS.md rows | `test_worst_transition_is_the_largest_entry` (tests/cases/minmax/transitions.lib: the largest entry in the rise table of one cell, the fall table of the other) |
 | calibration range: least .. largest relative difference | `compare.summarize` | reports/calibration.md (the bands judge every point, not the range) | `test_calibration.py::test_summary_range_is_least_to_largest` |
+| independent bench: median, least .. largest over a row's points | `independent.summary` | reports/calibration.md, section "Independent bench" | `test_calibration.py::test_bench_summary_is_median_least_largest`; `compare.read_bench` recomputes every row's figures from its points, and `test_report_quotes_the_bench` holds the committed report to the bench's output |
 | longest test group, longest build chain, longest step, largest per-cell costs | `ci_cost.longest_group`, `longest_chain`, `longest_steps`, `largest_costs` | reports/ci-cost.md | `tests/test_cost.py` |
 
 Not picks: the cycle energy (one sum), cell_leakage_power (the mean of the states), rise/fall
