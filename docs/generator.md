@@ -103,7 +103,9 @@ them; among the narrowest that route with every signal pin on li1 alone it route
 more of the same width and keeps the one with the least met1 (the block router's layer; and a
 long met1 run over a cell's inner nodes adds coupling: an 11-site drawing of the first gsrf2_1
 (without node keepers), its GDI nodes on long met1 runs, failed its function vectors at the
-fs -40C function corner, where its 10-site drawing passed). Only when no plan routes so may the pin nets take met1 too (a tenth as many plans);
+fs -40C function corner, where its 10-site drawing passed: quoted from runs of the function-corner
+procedure on drawings no longer in the repository (the text dates from commit ac26ebb); nothing
+here remakes it). Only when no plan routes so may the pin nets take met1 too (a tenth as many plans);
 the LEF pin then holds both layers, which the LEF gate accepts only with a GAPS.md row for that
 pin. All bounds are counts, so a run is reproducible.
 
@@ -123,8 +125,10 @@ a unit case).
 
 Two shapes whose corners face each other diagonally keep a spacing rule when the straight
 distance between the corners is at least the rule (dx² + dy² >= s², exactly s passing), as
-Magic's drc(full) measures (seen: li1 corners 0.125 apart both ways pass, 0.115 fail; 0.15 by
-0.08 passes) and the kit's KLayout deck writes (`space(..., euclidian)`). The router's
+Magic's drc(full) measures (seen in one Magic run when this was written, commit be27a11: li1
+corners 0.125 apart both ways pass, 0.115 fail; 0.15 by 0.08 passes; nothing here re-runs Magic on
+such corners: the unit cases in `tests/test_generator.py` hold the generator's own checks at these
+distances) and the kit's KLayout deck writes (`space(..., euclidian)`). The router's
 occupancy test (`spaced()` in `src/geom.hpp`) and the own check (`spacing()` in
 `src/check/drc.cpp`: between separate shapes, over every pair of their rectangles) both use it.
 A notch inside one shape is still found by a square closing, which is never looser. Unit cases
