@@ -259,7 +259,7 @@ def deck(pt, cdef, sub_text, pins, th, model_lib=None, step_scale=1.0):
         else:
             conn[p.name] = f"o_{p.name}"
     if sorted(conn) != sorted(pins):
-        raise BenchError(f"{ngutil.KIT_CELLS}: .subckt {cdef.kit_cell} has pins {' '.join(pins)}; the "
+        raise BenchError(f"the netlist's .subckt {cdef.kit_cell} has pins {' '.join(pins)}; the "
                          f"definition {cdef.path} gives {' '.join(p.name for p in cdef.ports)}")
     v0, v1 = (0.0, vdd) if in_rises else (vdd, 0.0)
     lines = [f"* independent bench (scripts/calib/independent.py): {cdef.kit_cell} {rel}->{out} "
