@@ -18,14 +18,15 @@ of every procedure of a cell go to build/sim/<cell>/procedures.json (written ato
                   and period_ns, default the sim gate's period) the sim gate's vectors and checks
                   (scripts/sim/sim_gate.py) at each corner of the spec's function_corners:
                   function only, not characterized.
-  kind gdi_c_element
     keeper_limit  (margin, margin_min; optional period_ns, scale_max, grid) at every corner of
-                  corners and function_corners: the keeper (the weaker inverter of the netlist's
-                  cross-coupled pair) widened by a scale factor until an input can no longer
-                  flip the cell (a vector of the sim gate's walk goes wrong); the limit is the
-                  largest scale that still passes. A corner fails when its limit is below
-                  margin_min; the worst corner's limit must be the definition's recorded margin
-                  (within 5 %).
+                  corners and function_corners: every keeper of the netlist (keeper_groups: rail
+                  devices onto a node gated by an inverter of that node; of a cross-coupled
+                  inverter pair the weaker inverter) widened together by a scale factor until an
+                  input can no longer flip the cell (a vector of the sim gate's walk goes wrong);
+                  the limit is the largest scale that still passes. No keeper is an error. A
+                  corner fails when its limit is below margin_min; the worst corner's limit must
+                  be the definition's recorded margin (within 5 %).
+  kind gdi_c_element
     real_drivers  (tol_pct, tol_ps; optional drive_slew_ns, load_index) at every spec corner: each
                   arc edge with every input driven by an extracted kit inv_1 or buf_4 (their ramps
                   drive_slew_ns): the slew at the pin and the delay pin 50 % -> output 50 % at the
@@ -383,30 +384,64 @@ def _num(v):
     return float(m.group(1)) * scale
 
 
-def keeper_devices(lines, cell):
-    """Line indices of the keeper's devices, found from the structure: the inverters of the
-    netlist (an nMOS to ground and a pMOS to power sharing a gate and an output net) that form a
-    cross-coupled pair (each one's output the other's gate); of the two, the one with the smaller
-    W/L summed over its devices is the keeper. SimError when there is no such pair."""
+def _strength(devs, ks):
+    """Summed W/L of the devices at line indices `ks`."""
+    return sum(_num(devs[k][6]["w"]) / _num(devs[k][6]["l"]) for k in ks)
+
+
+def keeper_groups(lines, cell):
+    """The keepers of `cell`'s netlist, found from the structure alone: [(node, [line indices])].
+
+    A keeper of node X is the set of rail devices (an nMOS from ground or a pMOS from power, the
+    other channel end on X) whose gate is the output of an inverter (an nMOS to ground and a pMOS
+    to power sharing gate and output) whose input is X: a feedback path that holds X and that an
+    input driving X must overpower. Two mutual candidates (X's keeper is the inverter of Y and
+    Y's the inverter of X: a cross-coupled inverter pair) are one keeper: the one with the
+    smaller summed W/L. Every other candidate (a node's keeper gated by a restoring inverter of
+    that node) is a keeper of its own; the procedures scale them all together."""
     devs = _devices(lines, cell)
     gnd, pwr = cell.role_pin("ground"), cell.role_pin("power")
-    inv = {}
+    rails = {gnd, pwr}
+    # rail devices by (gate, node): {"n": [...], "p": [...]}
+    on = {}
     for k, (name, d, g, s, b, model, prm) in devs.items():
         rail = gnd if "nfet" in model else pwr if "pfet" in model else None
         if rail is None or rail not in (d, s) or d == s:
             continue
-        out = s if d == rail else d
-        inv.setdefault((g, out), {}).setdefault("n" if "nfet" in model else "p", []).append(k)
-    inv = {key: v for key, v in inv.items() if "n" in v and "p" in v}
-    for (g, o), a in inv.items():
-        b = inv.get((o, g))
-        if b is None:
+        node = s if d == rail else d
+        if node in rails:
             continue
-        def strength(x):
-            return sum(_num(devs[k][6]["w"]) / _num(devs[k][6]["l"]) for t in ("n", "p") for k in x[t])
-        keep = a if strength(a) < strength(b) else b
-        return sorted(keep["n"] + keep["p"])
-    raise ngutil.SimError(f"{cell.name}: no cross-coupled inverter pair (a keeper) in the netlist")
+        on.setdefault((g, node), {}).setdefault("n" if "nfet" in model else "p", []).append(k)
+    # (input, output) of every inverter
+    inverters = {key for key, v in on.items() if "n" in v and "p" in v and key[0] not in rails}
+    cands = {}
+    for (g, x), v in on.items():
+        if g != x and (x, g) in inverters:
+            cands[(x, g)] = sorted(v.get("n", []) + v.get("p", []))
+    out, done = [], set()
+    for (x, y) in sorted(cands, key=lambda key: min(cands[key])):
+        if (x, y) in done:
+            continue
+        done.add((x, y))
+        mate = cands.get((y, x))
+        if mate is not None:
+            done.add((y, x))
+            if _strength(devs, mate) < _strength(devs, cands[(x, y)]):
+                out.append((y, mate))
+                continue
+        out.append((x, cands[(x, y)]))
+    return out
+
+
+def keeper_devices(lines, cell):
+    """Line indices of every keeper's devices (keeper_groups), scaled together by the
+    procedures. SimError when the netlist has no keeper: a kind that needs one never passes
+    without it."""
+    groups = keeper_groups(lines, cell)
+    if not groups:
+        raise ngutil.SimError(f"{cell.name}: no keeper in the netlist (no rail device onto a node, gated by "
+                              "an inverter of that node)")
+    return sorted(k for _, ks in groups for k in ks)
 
 
 def keeper_scaled(netlist, cell, scale, name=None):
@@ -484,7 +519,7 @@ def _keeper_pass(cell, wd, seq, ref, period, nscales, vdd):
     return out
 
 
-@register("keeper_limit", kinds=("gdi_c_element",), params=("margin", "margin_min"),
+@register("keeper_limit", kinds=("sr_latch", "gdi_c_element"), params=("margin", "margin_min"),
           optional={"period_ns": None, "scale_max": 8.0, "grid": 12}, corners=("corners", "function_corners"))
 def keeper_limit(cell, netlist, p, ctx):
     """The keeper width scale at which an input can no longer flip the cell, per corner."""
