@@ -5,6 +5,7 @@ corner now passes is stale (both fail here); each procedure fails just past its 
 just inside it."""
 import json
 import re
+import shutil
 import subprocess
 import sys
 
@@ -356,3 +357,193 @@ def test_recorded_worst_is_picked_from_its_corners(kit, cell):
                 (r.get("margin"), r.get("worst_corner"), lims)
             checked += 1
     print(f"{cell}: {checked} worst figures checked")
+
+
+# ---------------------------------------------------------------- tests/fixtures/c-sr-keeper
+KEEPER_CASE = REPO / "tests" / "fixtures" / "c-sr-keeper"
+
+
+def read_keeper_case(path):
+    """The case README's cell, bench (ns per vector, fF on the outputs), the inputs of the hold
+    its failures name, and its table {corner: {scale: True (pass) or False (vectors wrong)}}; a
+    line of the table that is neither names the file and line."""
+    text = path.read_text()
+    cell = re.search(r"^Cell: (\S+)", text, re.M)
+    period = re.search(r"(\d+(?:\.\d+)?) ns per vector", text)
+    load = re.search(r"(\d+(?:\.\d+)?) fF on", text)
+    hold = re.search(r"the ((?:\w+=[01] ?)+) hold lost", text)
+    assert cell and period and load and hold, f"{path}: no 'Cell:', 'ns per vector', 'fF on' or '<inputs> hold lost'"
+    table, scales = {}, None
+    for n, ln in enumerate(text.splitlines(), 1):
+        cols = [x.strip() for x in ln.strip().strip("|").split("|")] if ln.startswith("|") else None
+        if not cols or set("".join(cols)) <= set("-"):
+            continue
+        if cols[0] == "corner":
+            scales = [float(x.lstrip("x")) for x in cols[1:]]
+            continue
+        assert scales and len(cols) == len(scales) + 1, f"{path}:{n}: a table row before its header or of another width"
+        row = {}
+        for f, x in zip(scales, cols[1:]):
+            if x == "pass":
+                row[f] = True
+            elif re.match(r"^\d+ of \d+ (vectors )?wrong", x):
+                row[f] = False
+            else:
+                raise AssertionError(f"{path}:{n}: {x!r} is neither 'pass' nor 'N of M vectors wrong'")
+        table[cols[0]] = row
+    assert table, f"{path}: no table"
+    inputs = dict(x.split("=") for x in hold.group(1).split())
+    return cell.group(1), float(period.group(1)), float(load.group(1)) * 1e-3, inputs, table
+
+
+def test_fixture_sr_keeper(kit):
+    """The case of tests/fixtures/c-sr-keeper (its README): the extracted cell with both keepers
+    widened by each of the table's scales (procedures.keeper_scaled, the keeper finder the
+    keeper_limit procedure and the planted keeper_wide fault use), one instance per scale in
+    one deck per corner (the procedure's bench: the walk, each input through two kit inv_1,
+    the README's period and load), on build/models/sky130_rows.lib.spice: every scale passes
+    or fails as the table says, and a failing one loses the hold the README names. Two decks of
+    five instances, about 11 s each, side by side (2 ngspice)."""
+    import concurrent.futures
+    import ngutil
+    import sim_gate
+    cell, period, load_pf, hold, table = read_keeper_case(KEEPER_CASE / "README.md")
+    assert cell in CELLS, f"{KEEPER_CASE}: {cell} is not a library cell"
+    c = cell_def(cell)
+    assert set(hold) == set(c.inputs), f"{KEEPER_CASE}: hold {hold} does not name the inputs {c.inputs}"
+    make("models", str(pex(cell).relative_to(REPO)))
+    models = BUILD / "models" / "sky130_rows.lib.spice"
+    seq = c.walk()
+    ref = sim_gate.reference(c, seq)
+    held = [k for k, v in enumerate(seq) if all(str(v[i]) == hold[p] for i, p in enumerate(c.inputs))]
+    assert held, f"the walk {seq} never holds {hold}"
+
+    def bench(corner):
+        sec = "corners" if corner in SPEC["corners"] else "function_corners"
+        assert corner in SPEC[sec], f"{KEEPER_CASE}: {corner} is no spec corner"
+        cr = ngutil.corner(SPEC, corner, str(REPO / "spec" / "yokecells.yaml"), sec)
+        scales = sorted(table[corner])
+        deck, _ = procedures._keeper_deck(c, pex(cell), cr, seq, period, 0.1, load_pf, scales)
+        assert f".lib {models} " in deck, f"the bench reads {ngutil.MODEL_LIB}, not {models}"
+        wd = BUILD / "sim" / cell / "proc_cases" / "c-sr-keeper" / corner
+        if wd.exists():
+            shutil.rmtree(wd)
+        ngutil.run_ngspice(deck, wd, "keeper")
+        return dict(zip(scales, procedures.keeper_wrong_vectors(c, wd, seq, ref, period, len(scales), cr["vdd"])))
+    with concurrent.futures.ThreadPoolExecutor(2) as ex:
+        got = dict(zip(table, ex.map(bench, table)))
+    bad = []
+    for corner, row in table.items():
+        for f, passes in row.items():
+            wrong = got[corner][f]
+            print(f"{corner} x{f:g}: {'pass' if not wrong else f'{len(wrong)} of {len(seq)} vectors wrong {wrong}'}")
+            if passes != (not wrong):
+                bad.append(f"{corner} x{f:g}: README {'pass' if passes else 'fail'}, bench wrong vectors {wrong}")
+            elif wrong and not set(wrong) & set(held):
+                bad.append(f"{corner} x{f:g}: wrong vectors {wrong}, none of them the {hold} hold {held}")
+    assert not bad, bad
+
+
+def test_keeper_case_reader_names_a_bad_line(tmp_path):
+    """A table cell of the case README that is neither a pass nor a count of wrong vectors, or a
+    README without its bench, fails naming the file (and line)."""
+    text = (KEEPER_CASE / "README.md").read_text()
+    bad = tmp_path / "README.md"
+    bad.write_text(text.replace("| pass |", "| maybe |", 1))
+    line = next(n for n, ln in enumerate(bad.read_text().splitlines(), 1) if "| maybe |" in ln)
+    with pytest.raises(AssertionError, match=rf"{re.escape(str(bad))}:{line}: 'maybe'"):
+        read_keeper_case(bad)
+    bad.write_text(text.replace("ns per vector", "ns a vector"))
+    with pytest.raises(AssertionError, match=re.escape(str(bad))):
+        read_keeper_case(bad)
+
+
+# ---------------------------------------------------------------- the keeper finder, no simulation
+class _Rails:
+    name = "made_up_1"
+
+    @staticmethod
+    def role_pin(role):
+        return {"ground": "VGND", "power": "VPWR"}[role]
+
+
+def _net(*devices):
+    """A made-up netlist: devices (name d g s p-or-n w l) of subckt made_up_1 (names start with X)."""
+    body = [f"{n} {d} {g} {s} {'VPB' if m == 'p' else 'VNB'} sky130_fd_pr__{'pfet_01v8_hvt' if m == 'p' else 'nfet_01v8'} "
+            f"ad=0.1 pd=1 as=0.2 ps=1 w={w} l={l}" for n, d, g, s, m, w, l in devices]
+    return [".subckt made_up_1 A VGND VNB VPB VPWR Y"] + body + [".ends"]
+
+
+def _groups(lines):
+    devs = procedures._devices(lines, _Rails)
+    return [(node, [devs[k][0] for k in ks]) for node, ks in procedures.keeper_groups(lines, _Rails)]
+
+
+def test_keeper_of_a_cross_coupled_pair_is_its_weaker_inverter():
+    """Two inverters each driving the other's input: one keeper, the inverter of smaller W/L (in
+    either order in the file, either channel end first)."""
+    strong = [("XP1", "b", "a", "VPWR", "p", 0.97, 0.15), ("XN1", "VGND", "a", "b", "n", 0.65, 0.15)]
+    weak = [("XP2", "VPWR", "b", "a", "p", 0.42, 1), ("XN2", "a", "b", "VGND", "n", 0.42, 4)]
+    drive = [("XN3", "a", "A", "x", "n", 0.42, 0.15), ("XP4", "Y", "b", "VPWR", "p", 0.97, 0.15),
+             ("XN4", "Y", "b", "VGND", "n", 0.65, 0.15)]
+    for devs in (strong + weak + drive, weak + drive + strong):
+        assert _groups(_net(*devs)) == [("a", ["XP2", "XN2"])]
+    # the pair's other inverter the weaker one: the keeper moves with it
+    swapped = [(n, d, g, s, m, w, 4 if m == "n" else 1) for n, d, g, s, m, w, l in strong] + \
+              [(n, d, g, s, m, w, 0.15) for n, d, g, s, m, w, l in weak]
+    assert _groups(_net(*swapped, *drive)) == [("b", ["XP1", "XN1"])]
+
+
+def test_keepers_gated_by_restoring_inverters_are_one_per_node(tmp_path):
+    """A pMOS from power onto each of two latch nodes, each gated by its node's own restoring
+    inverter: two keepers, scaled together; the pass devices and output inverters are none."""
+    devs = []
+    for node, other, inp in (("ns", "nr", "S"), ("nr", "ns", "R")):
+        devs += [(f"XMP{node}", node, other, "VPWR", "p", 0.42, 0.23), (f"XMN{node}", node, other, inp, "n", 0.65, 0.23),
+                 (f"XMPK{node}", f"k{node}", node, "VPWR", "p", 0.42, 0.23),
+                 (f"XMNK{node}", f"k{node}", node, "VGND", "n", 0.65, 0.23),
+                 (f"XMK{node}", node, f"k{node}", "VPWR", "p", 0.42, 0.15),
+                 (f"XMPO{node}", f"o{node}", node, "VPWR", "p", 0.97, 0.15),
+                 (f"XMNO{node}", f"o{node}", node, "VGND", "n", 0.65, 0.15)]
+    lines = _net(*devs)
+    assert _groups(lines) == [("ns", ["XMKns"]), ("nr", ["XMKnr"])]
+    net = tmp_path / "made_up_1.spice"
+    net.write_text("\n".join(lines) + "\n")
+    text, names = procedures.keeper_scaled(net, _Rails, 2.0)
+    assert names == ["XMKns", "XMKnr"]
+    was = {ln.split()[0]: dict(x.split("=") for x in ln.split()[6:]) for ln in lines if ln.startswith("X")}
+    now = {ln.split()[0]: dict(x.split("=") for x in ln.split()[6:]) for ln in text.splitlines() if ln.startswith("X")}
+    for n in was:
+        k = 2.0 if n in names else 1.0
+        assert {x: float(v) for x, v in now[n].items()} == pytest.approx(
+            {x: float(v) * (k if x in ("w", "ad", "as") else 1) for x, v in was[n].items()}), (n, now[n])
+
+
+def test_no_keeper_is_an_error():
+    """A netlist without a keeper (an inverter chain; a node driven from a rail by a gate that is
+    no inverter of it) has none, and a procedure that needs one stops with a SimError."""
+    chain = _net(("XP1", "b", "A", "VPWR", "p", 0.97, 0.15), ("XN1", "b", "A", "VGND", "n", 0.65, 0.15),
+                 ("XP2", "Y", "b", "VPWR", "p", 0.97, 0.15), ("XN2", "Y", "b", "VGND", "n", 0.65, 0.15),
+                 # c and d as a GDI pair's nodes: d's nMOS goes to the input, so d is no inverter of c
+                 ("XP3", "c", "d", "VPWR", "p", 0.42, 0.15), ("XP4", "d", "c", "VPWR", "p", 0.42, 0.15),
+                 ("XN4", "d", "c", "A", "n", 0.65, 0.15))
+    assert _groups(chain) == []
+    with pytest.raises(procedures.ngutil.SimError, match="made_up_1: no keeper"):
+        procedures.keeper_devices(chain, _Rails)
+
+
+@pytest.mark.parametrize("cell", sorted({c for c, p in PAIRS if p == "keeper_limit"}))
+def test_keeper_limit_without_its_keeper_is_an_error(kit, cell, tmp_path):
+    """The cell's extracted netlist with its keeper devices removed: keeper_limit stops with an
+    error naming the missing keeper (exit 2, nothing written), never a pass."""
+    make(str(pex(cell).relative_to(REPO)))
+    lines = pex(cell).read_text().splitlines()
+    keep = set(procedures.keeper_devices(lines, cell_def(cell)))
+    net = tmp_path / f"{cell}.spice"
+    net.write_text("\n".join(ln for k, ln in enumerate(lines) if k not in keep) + "\n")
+    out = tmp_path / "procedures.json"
+    p = subprocess.run([sys.executable, str(PROC), "--cell", cell, "--netlist", str(net), "--only", "keeper_limit",
+                        "--workdir", str(tmp_path / "run"), "--out", str(out)],
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    print(p.stdout)
+    assert p.returncode == 2 and "no keeper" in p.stdout and not out.exists(), p.stdout

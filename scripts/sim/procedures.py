@@ -500,23 +500,30 @@ def _keeper_deck(cell, netlist, c, seq, period, slew, load_pf, scales):
     return "\n".join(lines), len(probes)
 
 
-def _keeper_pass(cell, wd, seq, ref, period, nscales, vdd):
-    """Per scale: the first vector whose output is wrong (None when all are right)."""
+def keeper_wrong_vectors(cell, wd, seq, ref, period, nscales, vdd):
+    """Per scale (instance of _keeper_deck's deck run in `wd`): the vectors whose output is
+    wrong at the end of their period, in order (empty when all are right)."""
     t, cols = ngutil.read_wrdata(wd / "wave.txt", nscales * len(cell.outputs))
     tns = [x * 1e9 for x in t]
     out = []
     for n in range(nscales):
-        bad = None
+        bad = []
         for k in range(len(seq)):
             for j in range(len(cell.outputs)):
                 want = ref[k][j]
                 if want == "x":
                     continue
                 v = ngutil.sample(tns, cols[n * len(cell.outputs) + j], (k + 1) * period - sim_gate.SAMPLE_BEFORE_END)
-                if ("1" if v > vdd / 2 else "0") != want and bad is None:
-                    bad = k
+                if ("1" if v > vdd / 2 else "0") != want:
+                    bad.append(k)
+                    break
         out.append(bad)
     return out
+
+
+def _keeper_pass(cell, wd, seq, ref, period, nscales, vdd):
+    """Per scale: the first vector whose output is wrong (None when all are right)."""
+    return [bad[0] if bad else None for bad in keeper_wrong_vectors(cell, wd, seq, ref, period, nscales, vdd)]
 
 
 @register("keeper_limit", kinds=("sr_latch", "gdi_c_element"), params=("margin", "margin_min"),
