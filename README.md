@@ -82,7 +82,7 @@ Both stop with a message containing `nokit` when `$PDK_ROOT/sky130A` is missing 
 | `char` | Liberty for tt_025C_1v80 and ss_100C_1v60 in `build/lib/` (`lib-update` copies to `lib/`): one ngspice run per table point; delay and transition at the output's last threshold crossings, and every point's first and last crossings in `crossings.json` (a glitching edge is a GAPS.md row) |
 | `model` | each cell's Verilog model generated from its definition, `build/lib/yokecells.v` (`model-update` copies to `lib/`) |
 | `sim` | each extracted cell against its definition and its Verilog model in ngspice and Icarus, at both corners |
-| `procedures` | the procedures of each cell's kind (a tie cell's DC and power-up tests, a latch's function corners) |
+| `procedures` | the procedures of each cell's kind (a tie cell's DC and power-up tests; a latch's and a GDI C-element's function corners and keeper limit) |
 | `refchar` | reference definitions (`refcells/`) named by a cell's `compare`, extracted from the kit's layout and characterized at tt: `build/ref/lib/` |
 | `calib` | the kit cells of `spec/calibration.yaml` characterized at the kit's own indices and compared with the kit's Liberty: `build/reports/calibration.md` (`calib-update` copies to `reports/`) |
 | `report` | per-cell reports in `build/reports/` (`report-update` copies to `reports/`) |
