@@ -75,3 +75,11 @@ Forbidden input states: `S&R` (outputs unknown: the Verilog model drives X).
 | function_corners | period_ns 40 | sf_n40C_1v60 | yes | high_margin_v 0, high_v 1.6, logic_margin_v 0.8, low_margin_v 0, low_v 0 |
 | function_corners | period_ns 40 | ss_100C_1v60 | yes | high_margin_v 0, high_v 1.6, logic_margin_v 0.8, low_margin_v 0, low_v 0 |
 | function_corners | period_ns 40 | ss_n40C_1v60 | yes | high_margin_v 0, high_v 1.6, logic_margin_v 0.8, low_margin_v 0, low_v 0 |
+| keeper_limit | grid 6, margin 1.88, margin_min 1.1, period_ns 40, scale_max 4 | ff_n40C_1v95 | yes | first_wrong_vector 0, limit_hi 4, limit_lo 3.845, scales_tried 12 |
+| keeper_limit | grid 6, margin 1.88, margin_min 1.1, period_ns 40, scale_max 4 | fs_100C_1v60 | yes | first_wrong_vector 2, limit_hi 1.961, limit_lo 1.885, scales_tried 12 |
+| keeper_limit | grid 6, margin 1.88, margin_min 1.1, period_ns 40, scale_max 4 | fs_n40C_1v60 | yes | first_wrong_vector 2, limit_hi 3.031, limit_lo 2.914, scales_tried 12 |
+| keeper_limit | grid 6, margin 1.88, margin_min 1.1, period_ns 40, scale_max 4 | sf_100C_1v60 | yes | first_wrong_vector 2, limit_hi 3.281, limit_lo 3.154, scales_tried 12 |
+| keeper_limit | grid 6, margin 1.88, margin_min 1.1, period_ns 40, scale_max 4 | sf_n40C_1v60 | yes | limit_lo 4, scales_tried 6 |
+| keeper_limit | grid 6, margin 1.88, margin_min 1.1, period_ns 40, scale_max 4 | ss_100C_1v60 | yes | first_wrong_vector 2, limit_hi 2.587, limit_lo 2.487, scales_tried 12 |
+| keeper_limit | grid 6, margin 1.88, margin_min 1.1, period_ns 40, scale_max 4 | ss_n40C_1v60 | yes | limit_lo 4, scales_tried 6 |
+| keeper_limit | grid 6, margin 1.88, margin_min 1.1, period_ns 40, scale_max 4 | tt_025C_1v80 | yes | first_wrong_vector 2, limit_hi 3.031, limit_lo 2.914, scales_tried 12 |
