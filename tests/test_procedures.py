@@ -532,6 +532,18 @@ def test_no_keeper_is_an_error():
         procedures.keeper_devices(chain, _Rails)
 
 
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_cell_with_a_keeper_has_its_limit_measured(cell):
+    """A cell whose hand schematic has a keeper (procedures.keeper_groups) is of a kind that runs
+    keeper_limit, and a kind that runs it has a keeper: no keeper goes unmeasured."""
+    c = cell_def(cell)
+    groups = procedures.keeper_groups(c.schematic.read_text().splitlines(), c)
+    kinds = procedures.REGISTRY["keeper_limit"].kinds
+    print(f"{cell}: keepers {groups}")
+    assert bool(groups) == (c.kind in kinds), \
+        f"{cell} (kind {c.kind}): keepers on {[n for n, _ in groups]}, keeper_limit runs for kinds {kinds}"
+
+
 @pytest.mark.parametrize("cell", sorted({c for c, p in PAIRS if p == "keeper_limit"}))
 def test_keeper_limit_without_its_keeper_is_an_error(kit, cell, tmp_path):
     """The cell's extracted netlist with its keeper devices removed: keeper_limit stops with an
