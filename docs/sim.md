@@ -83,7 +83,7 @@ removed makes `keeper_limit` exit 2. The case `tests/fixtures/c-sr-keeper` (its 
 from the shared cases): the extracted SR latch with both keepers widened by each scale of the
 README's table (1.0, 1.5, 1.75, 2.0, 3.0) in the procedure's bench, one deck per corner
 (fs_100C_1v60, tt_025C_1v80), must pass and fail as the table says, a failing scale losing the
-hold it names (`test_fixture_sr_keeper`: two decks of five instances, about 11 s side by side).
+hold it names (`test_fixture_sr_keeper`: two decks of five instances, side by side).
 
 Planted faults on the extracted netlist (`tests/test_damage_layout.py::test_planted_fault`):
 `damage: swap_inputs` (the fault's two `inputs` swapped on the `.subckt` line) must fail the sim
