@@ -519,6 +519,44 @@ def test_keepers_gated_by_restoring_inverters_are_one_per_node(tmp_path):
             {x: float(v) * (k if x in ("w", "ad", "as") else 1) for x, v in was[n].items()}), (n, now[n])
 
 
+def test_stacked_keeper_is_one_keeper_of_its_whole_stack():
+    """A keeper drawn as a series stack on one gate (tests/cases/gen/stack_keeper.stick's form)
+    is one keeper of all its devices; a stack whose inner net is also a gate or a port is no
+    pull network, so no keeper."""
+    inv = [("XP1", "Y", "A", "VPWR", "p", 0.97, 0.15), ("XN1", "Y", "A", "VGND", "n", 0.65, 0.15)]
+    nets = ["VPWR", "s1", "s2", "s3", "s4", "A"]
+    stack = [(f"XK{i}", nets[i], "Y", nets[i + 1], "p", 0.42, 0.2) for i in range(5)]
+    assert _groups(_net(*inv, *stack)) == [("A", [f"XK{i}" for i in range(5)])]
+    tapped = [("XT", "t", "s2", "VGND", "n", 0.42, 0.15)]
+    assert _groups(_net(*inv, *stack, *tapped)) == []
+    lines = _net(*inv, *stack)
+    lines[0] += " s3"
+    assert _groups(lines) == []
+
+
+def test_pull_strength_of_stacks_and_fingers():
+    """The W/L a keeper is weighed by: devices in series add their L/W, fingers their W/L."""
+    def wl(*devices, a="VPWR", b="x"):
+        lines = _net(*devices)
+        devs = procedures._devices(lines, _Rails)
+        return procedures._conductance(devs, sorted(devs), a, b)
+    assert wl(("X1", "VPWR", "g", "x", "p", 0.5, 1)) == pytest.approx(0.5)
+    assert wl(("X1", "VPWR", "g", "m", "p", 1, 1), ("X2", "m", "g", "x", "p", 1, 3)) == pytest.approx(0.25)
+    assert wl(("X1", "VPWR", "g", "x", "p", 1, 1), ("X2", "x", "g", "VPWR", "p", 2, 1)) == pytest.approx(3.0)
+    # two stacks of two in parallel, their middles joined: still 2 x (1/2)
+    assert wl(("X1", "VPWR", "g", "m", "p", 1, 1), ("X2", "m", "g", "x", "p", 1, 1),
+              ("X3", "VPWR", "g", "n", "p", 1, 1), ("X4", "n", "g", "x", "p", 1, 1),
+              ("X5", "m", "g", "n", "p", 1, 1)) == pytest.approx(1.0)
+    # a cross-coupled pair weighs a stacked inverter so: p 0.42/4 with four n 0.42/1 in series is
+    # W/L 0.21 against p 0.42/1 with n 0.42/1.5, 0.70 (its devices' W/L summed would be 1.79)
+    nets = ["a", "m1", "m2", "m3", "VGND"]
+    stacked = [("XP2", "a", "b", "VPWR", "p", 0.42, 4)] + \
+        [(f"XN2{i}", nets[i], "b", nets[i + 1], "n", 0.42, 1) for i in range(4)]
+    plain = [("XP1", "b", "a", "VPWR", "p", 0.42, 1), ("XN1", "b", "a", "VGND", "n", 0.42, 1.5)]
+    for devs in (stacked + plain, plain + stacked):
+        assert _groups(_net(*devs)) == [("a", ["XP2"] + [f"XN2{i}" for i in range(4)])]
+
+
 def test_no_keeper_is_an_error():
     """A netlist without a keeper (an inverter chain; a node driven from a rail by a gate that is
     no inverter of it) has none, and a procedure that needs one stops with a SimError."""

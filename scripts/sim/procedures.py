@@ -19,13 +19,14 @@ of every procedure of a cell go to build/sim/<cell>/procedures.json (written ato
                   (scripts/sim/sim_gate.py) at each corner of the spec's function_corners:
                   function only, not characterized.
     keeper_limit  (margin, margin_min; optional period_ns, scale_max, grid) at every corner of
-                  corners and function_corners: every keeper of the netlist (keeper_groups: rail
-                  devices onto a node gated by an inverter of that node; of a cross-coupled
-                  inverter pair the weaker inverter) widened together by a scale factor until an
-                  input can no longer flip the cell (a vector of the sim gate's walk goes wrong);
-                  the limit is the largest scale that still passes. No keeper is an error. A
-                  corner fails when its limit is below margin_min; the worst corner's limit must
-                  be the definition's recorded margin (within 5 %).
+                  corners and function_corners: every keeper of the netlist (keeper_groups: the
+                  pulls from a rail onto a node, one device, fingers or a stack, gated by an
+                  inverter of that node; of a cross-coupled inverter pair the weaker inverter)
+                  widened together by a scale factor until an input can no longer flip the cell
+                  (a vector of the sim gate's walk goes wrong); the limit is the largest scale
+                  that still passes. No keeper is an error. A corner fails when its limit is
+                  below margin_min; the worst corner's limit must be the definition's recorded
+                  margin (within 5 %).
   kind gdi_c_element
     real_drivers  (tol_pct, tol_ps; optional drive_slew_ns, load_index) at every spec corner: each
                   arc edge with every input driven by an extracted kit inv_1 or buf_4 (their ramps
@@ -350,7 +351,7 @@ def _with_margin(cell, margin):
     return c
 
 
-# ----------------------------------------------------------------------------- kind gdi_c_element
+# ----------------------------------------------------------------------------- keepers (keeper_limit), kind gdi_c_element
 def _devices(lines, cell):
     """{line index: (name, d, g, s, b, model, {param: value})} of the MOS devices (X lines with
     a w= and l=) inside `cell`'s .subckt (one device per line, as Magic writes them)."""
@@ -384,52 +385,114 @@ def _num(v):
     return float(m.group(1)) * scale
 
 
-def _strength(devs, ks):
-    """Summed W/L of the devices at line indices `ks`."""
-    return sum(_num(devs[k][6]["w"]) / _num(devs[k][6]["l"]) for k in ks)
+def _wl(dev):
+    return _num(dev[6]["w"]) / _num(dev[6]["l"])
+
+
+def _conductance(devs, ks, a, b):
+    """W/L of the channel network of devices `ks` from net a to net b, each device a conductance
+    of its W/L (a stack in series, fingers in parallel): the current into b with a at 1 and b
+    at 0, the inner nets solved by elimination."""
+    nodes = sorted({n for k in ks for n in (devs[k][1], devs[k][3])} - {a, b})
+    idx, size = {n: i for i, n in enumerate(nodes)}, len(nodes)
+    m = [[0.0] * (size + 1) for _ in range(size)]
+    for k in ks:
+        g, x, y = _wl(devs[k]), devs[k][1], devs[k][3]
+        for u, v in ((x, y), (y, x)):
+            if u in idx:
+                m[idx[u]][idx[u]] += g
+                if v in idx:
+                    m[idx[u]][idx[v]] -= g
+                elif v == a:
+                    m[idx[u]][size] += g
+    for i in range(size):
+        m[i] = [x / m[i][i] for x in m[i]]
+        for j in range(size):
+            if j != i and m[j][i]:
+                m[j] = [x - m[j][i] * y for x, y in zip(m[j], m[i])]
+    volt = dict({n: m[idx[n]][size] for n in nodes}, **{a: 1.0, b: 0.0})
+    return sum(_wl(devs[k]) * volt[devs[k][3] if devs[k][1] == b else devs[k][1]]
+               for k in ks if b in (devs[k][1], devs[k][3]))
+
+
+def _pulls(lines, cell):
+    """The pull networks of `cell`'s netlist: ({(gate, node): {"n": [line indices], "p": [...]}},
+    the devices). A pull network is a set of nMOS (pMOS) devices on one gate net that joins
+    ground (power) to one node through their channels alone: a single device, fingers in
+    parallel, or a series stack whose inner nets touch nothing but the stack's channels (no
+    gate, no port)."""
+    devs = _devices(lines, cell)
+    gnd, pwr = cell.role_pin("ground"), cell.role_pin("power")
+    rails = {gnd, pwr}
+    ports = next((set(ln.split()[2:]) for ln in lines if ln.split()[:2] == [".subckt", cell.name]), set())
+    touch = {}
+    for k, (name, d, g, s, b, model, prm) in devs.items():
+        for term, n in (("d", d), ("g", g), ("s", s)):
+            touch.setdefault(n, []).append((k, term))
+
+    def kind(k):
+        return "n" if "nfet" in devs[k][5] else "p" if "pfet" in devs[k][5] else None
+
+    def inner(n, t, g):
+        return n not in rails and n not in ports and \
+            all(term != "g" and kind(k) == t and devs[k][2] == g for k, term in touch[n])
+    out, seen = {}, set()
+    for k0 in sorted(devs):
+        t = kind(k0)
+        if t is None or k0 in seen:
+            continue
+        rail, g = (gnd if t == "n" else pwr), devs[k0][2]
+        if rail not in (devs[k0][1], devs[k0][3]):
+            continue
+        group, ends, todo = {k0}, set(), [k0]
+        while todo:
+            k = todo.pop()
+            for n in (devs[k][1], devs[k][3]):
+                if n == rail:
+                    continue
+                if not inner(n, t, g):
+                    ends.add(n)
+                    continue
+                for j, _ in touch[n]:
+                    if j not in group:
+                        group.add(j)
+                        todo.append(j)
+        seen |= group
+        if len(ends) == 1 and not ends & rails and g not in rails:
+            out.setdefault((g, ends.pop()), {}).setdefault(t, []).extend(sorted(group))
+    return out, devs
 
 
 def keeper_groups(lines, cell):
     """The keepers of `cell`'s netlist, found from the structure alone: [(node, [line indices])].
 
-    A keeper of node X is the set of rail devices (an nMOS from ground or a pMOS from power, the
-    other channel end on X) whose gate is the output of an inverter (an nMOS to ground and a pMOS
-    to power sharing gate and output) whose input is X: a feedback path that holds X and that an
-    input driving X must overpower. Two mutual candidates (X's keeper is the inverter of Y and
-    Y's the inverter of X: a cross-coupled inverter pair) are one keeper: the one with the
-    smaller summed W/L. Every other candidate (a node's keeper gated by a restoring inverter of
-    that node) is a keeper of its own; the procedures scale them all together."""
-    devs = _devices(lines, cell)
-    gnd, pwr = cell.role_pin("ground"), cell.role_pin("power")
-    rails = {gnd, pwr}
-    # rail devices by (gate, node): {"n": [...], "p": [...]}
-    on = {}
-    for k, (name, d, g, s, b, model, prm) in devs.items():
-        rail = gnd if "nfet" in model else pwr if "pfet" in model else None
-        if rail is None or rail not in (d, s) or d == s:
-            continue
-        node = s if d == rail else d
-        if node in rails:
-            continue
-        on.setdefault((g, node), {}).setdefault("n" if "nfet" in model else "p", []).append(k)
-    # (input, output) of every inverter
-    inverters = {key for key, v in on.items() if "n" in v and "p" in v and key[0] not in rails}
-    cands = {}
-    for (g, x), v in on.items():
-        if g != x and (x, g) in inverters:
-            cands[(x, g)] = sorted(v.get("n", []) + v.get("p", []))
+    A keeper of node X is the set of pull networks onto X (_pulls: nMOS from ground or pMOS from
+    power; one device, fingers or a stack) whose gate is the output of an inverter (an nMOS pull
+    to ground and a pMOS pull to power on one gate and one output) whose input is X: a feedback
+    path that holds X and that an input driving X must overpower. Two mutual candidates (X's
+    keeper is the inverter of Y and Y's the inverter of X: a cross-coupled inverter pair) are
+    one keeper, the one of smaller W/L (its networks' conductances summed). Every other
+    candidate (a node's keeper gated by a restoring inverter of that node) is a keeper of its
+    own; the procedures scale them all together."""
+    on, devs = _pulls(lines, cell)
+    rails = {"n": cell.role_pin("ground"), "p": cell.role_pin("power")}
+    inverters = {key for key, v in on.items() if "n" in v and "p" in v}
+    cands = {(x, g): v for (g, x), v in on.items() if g != x and (x, g) in inverters}
+
+    def strength(x, v):
+        return sum(_conductance(devs, ks, rails[t], x) for t, ks in v.items())
     out, done = [], set()
-    for (x, y) in sorted(cands, key=lambda key: min(cands[key])):
+    for (x, y) in sorted(cands, key=lambda key: min(k for ks in cands[key].values() for k in ks)):
         if (x, y) in done:
             continue
         done.add((x, y))
+        pick = (x, cands[(x, y)])
         mate = cands.get((y, x))
         if mate is not None:
             done.add((y, x))
-            if _strength(devs, mate) < _strength(devs, cands[(x, y)]):
-                out.append((y, mate))
-                continue
-        out.append((x, cands[(x, y)]))
+            if strength(y, mate) < strength(x, cands[(x, y)]):
+                pick = (y, mate)
+        out.append((pick[0], sorted(k for ks in pick[1].values() for k in ks)))
     return out
 
 
@@ -439,7 +502,7 @@ def keeper_devices(lines, cell):
     without it."""
     groups = keeper_groups(lines, cell)
     if not groups:
-        raise ngutil.SimError(f"{cell.name}: no keeper in the netlist (no rail device onto a node, gated by "
+        raise ngutil.SimError(f"{cell.name}: no keeper in the netlist (no pull network onto a node gated by "
                               "an inverter of that node)")
     return sorted(k for _, ks in groups for k in ks)
 

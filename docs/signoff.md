@@ -14,7 +14,7 @@ per (gate, cell) fails CI on a miss. `make signoff` runs them all for every cell
 | LEF | `lef-check-<cell>`, `lib-lef-check` | kit form (CLASS CORE, SITE unithd, SYMMETRY X Y R90, VPWR/VGND met1 abutment alone, VPB nwell, VNB pwell), every signal pin on li1 alone (met1 beside li1 only where GAPS.md lists that pin, and a listed pin on li1 alone fails too), every pin RECT on its net's shapes, each signal pin with an mcon landing on a met1 track; `lib/yokecells.lef` equals the regenerated one | `tests/test_lef.py` |
 | XOR | `xor-<cell>` | diff, poly, li1 and met1 differ from every kit cell of the same size | `tests/test_xor.py` |
 | simulation | `sim` | the extracted netlist (C parasitics), inputs driven by kit inverters, in ngspice at every spec corner agrees with the definition and the generated Verilog model on every input change from every state, at full swing, and holds every held state ([sim.md](sim.md)); kind procedures (`make procedures`) | `tests/test_sim.py`, `tests/test_procedures.py` |
-| keeper limit | `procedures` | every keeper, found from the netlist's structure (rail devices onto a node gated by an inverter of that node; of a cross-coupled pair the weaker inverter), widened together until an input can no longer flip the cell, at every corner of `corners` and `function_corners` on the extracted netlist: each corner's limit at least `margin_min`, the worst the definition's recorded `margin`; a cell whose schematic has a keeper is of a kind that runs it (kinds `sr_latch`, `gdi_c_element`) and a netlist of such a kind without one is an error; the planted `keeper_wide` fault just past the worst corner's limit fails the function test there and just inside passes; the case `tests/fixtures/c-sr-keeper` gets the verdicts of its README | `tests/test_procedures.py`, `tests/test_damage_layout.py` |
+| keeper limit | `procedures` | every keeper, found from the netlist's structure (pulls from a rail onto a node, one device, fingers or a stack, gated by an inverter of that node; of a cross-coupled pair the weaker inverter), widened together until an input can no longer flip the cell, at every corner of `corners` and `function_corners` on the extracted netlist: each corner's limit at least `margin_min`, the worst the definition's recorded `margin`; a cell whose schematic has a keeper is of a kind that runs it (kinds `sr_latch`, `gdi_c_element`) and a netlist of such a kind without one is an error; the planted `keeper_wide` fault just past the worst corner's limit fails the function test there and just inside passes; the case `tests/fixtures/c-sr-keeper` gets the verdicts of its README | `tests/test_procedures.py`, `tests/test_damage_layout.py` |
 | Liberty | `char` | OpenSTA builds every arc of the definition; every committed figure within `1 %` (with small floors) of the regenerated one | `tests/test_liberty.py` |
 | re-simulation | - | an independent ngspice bench re-measures arcs (`5 %` or `2 ps`), every Liberty entry type and every figure of a report's `Figures` table (the picks of its comparison tables: test_report.py, below) | `tests/test_resim.py` |
 | device models | `models` | the row-device library every bench loads (`build/models/sky130_rows.lib.spice`, from the kit's `libs.tech/combined/sky130.lib.spice`) gives the kit library's figures for a kit inverter pair at every model section; a missing section or device, or a subcircuit without `.ends`, stops its writer naming the file | `tests/test_models.py` |

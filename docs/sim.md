@@ -63,7 +63,7 @@ Results: `build/sim/<cell>/procedures.json`. `procedures.py --list` prints the r
 | tie | `tie_dc` | `load_ua`, `tol_v` | at every spec corner, DC: a 1 output within `tol_v` of VPWR while it sources `load_ua`, a 0 output within `tol_v` of VGND while it sinks it |
 | tie | `powerup` | `ramp_ns`, `settle_ns`, `tol_v` | at every spec corner: VPWR and VPB ramped from 0 in `ramp_ns`; each output within `tol_v` of its rail at most `settle_ns` after the ramp ends |
 | sr_latch, gdi_c_element | `function_corners` | (optional `swing_margin_v`, default the cell's target; `period_ns`, default the gate's period) | the sim gate's vectors and checks at every spec `function_corners` corner (function only, not characterized) |
-| sr_latch, gdi_c_element | `keeper_limit` | `margin`, `margin_min` (optional `period_ns`, `scale_max` 8, `grid` 12) | at every corner of `corners` and `function_corners`: every keeper of the netlist, found from its structure (`procedures.keeper_groups`: the rail devices onto a node whose gate is the output of an inverter, an nMOS to ground and a pMOS to power sharing gate and output, whose input is that node; of a cross-coupled inverter pair, where each node's keeper is the other's inverter, the one with the smaller W/L; a node's pMOS gated by its own restoring inverter, as in an SR latch, is a keeper of its own), all widened together by a scale factor (w, ad, as) in a copy of the netlist, one instance per scale in one deck (a geometric grid from 1 to `scale_max`, then `grid` scales between the last that passes and the first that fails), each on the sim gate's walk with its own kit drivers: the limit is the largest scale whose every vector is right. A netlist with no keeper is an error (exit 2), never a pass. A corner fails below `margin_min`; the worst corner's limit must be the definition's recorded `margin` within `5 %` |
+| sr_latch, gdi_c_element | `keeper_limit` | `margin`, `margin_min` (optional `period_ns`, `scale_max` 8, `grid` 12) | at every corner of `corners` and `function_corners`: every keeper of the netlist, found from its structure (`procedures.keeper_groups`: the pull networks from a rail onto a node, an nMOS from ground or a pMOS from power, one device, fingers in parallel or a stack in series whose inner nets touch nothing else, whose gate is the output of an inverter, an nMOS pull to ground and a pMOS pull to power on one gate and one output, whose input is that node; of a cross-coupled inverter pair, where each node's keeper is the other's inverter, the one with the smaller W/L, a stack's in series; a node's pMOS gated by its own restoring inverter, as in an SR latch, is a keeper of its own), all widened together by a scale factor (w, ad, as) in a copy of the netlist, one instance per scale in one deck (a geometric grid from 1 to `scale_max`, then `grid` scales between the last that passes and the first that fails), each on the sim gate's walk with its own kit drivers: the limit is the largest scale whose every vector is right. A netlist with no keeper is an error (exit 2), never a pass. A corner fails below `margin_min`; the worst corner's limit must be the definition's recorded `margin` within `5 %` |
 | gdi_c_element | `real_drivers` | `tol_pct`, `tol_ps` (optional `drive_slew_ns` 0.1, `load_index` 4) | at every spec corner: every arc edge with every input driven by a kit `inv_1` or `buf_4` extracted from the kit's own layout (`build/kit/<cell>/pex/`, read, never shipped): the slew at the pin (`slew_lower_pct` to `slew_upper_pct`) and the delay pin -> output at `delay_pct` of the swing against the committed Liberty's table at that slew and the load index's load, within `tol_pct` or `tol_ps` |
 
 A corner where a procedure fails must be a row of `GAPS.md` with its measured figure
@@ -77,8 +77,9 @@ must fail, and `0.5x`, which must pass); `keeper_limit`: `margin_min` just above
 fails, just below passes; `real_drivers`: with no absolute floor, `tol_pct` `0.9x` the worst
 deviation fails, `1.1x` passes.
 The keeper finder on made-up netlists: a cross-coupled pair gives its weaker inverter (in either
-order), restoring-inverter keepers give one keeper per node (scaled together, nothing else), an
-inverter chain gives none (a `SimError`); each keeper cell's extraction with its keeper devices
+order, a stacked one weighed in series), restoring-inverter keepers give one keeper per node
+(scaled together, nothing else), a stacked keeper is one keeper of its whole stack and none when
+an inner net of the stack is a gate or a port, an inverter chain gives none (a `SimError`); each keeper cell's extraction with its keeper devices
 removed makes `keeper_limit` exit 2. The case `tests/fixtures/c-sr-keeper` (its README, copied
 from the shared cases): the extracted SR latch with both keepers widened by each scale of the
 README's table (1.0, 1.5, 1.75, 2.0, 3.0) in the procedure's bench, one deck per corner
