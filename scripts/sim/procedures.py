@@ -18,14 +18,16 @@ of every procedure of a cell go to build/sim/<cell>/procedures.json (written ato
                   and period_ns, default the sim gate's period) the sim gate's vectors and checks
                   (scripts/sim/sim_gate.py) at each corner of the spec's function_corners:
                   function only, not characterized.
-  kind gdi_c_element
     keeper_limit  (margin, margin_min; optional period_ns, scale_max, grid) at every corner of
-                  corners and function_corners: the keeper (the weaker inverter of the netlist's
-                  cross-coupled pair) widened by a scale factor until an input can no longer
-                  flip the cell (a vector of the sim gate's walk goes wrong); the limit is the
-                  largest scale that still passes. A corner fails when its limit is below
-                  margin_min; the worst corner's limit must be the definition's recorded margin
-                  (within 5 %).
+                  corners and function_corners: every keeper of the netlist (keeper_groups: the
+                  pulls from a rail onto a node, one device, fingers or a stack, gated by an
+                  inverter of that node; of a cross-coupled inverter pair the weaker inverter)
+                  widened together by a scale factor until an input can no longer flip the cell
+                  (a vector of the sim gate's walk goes wrong); the limit is the largest scale
+                  that still passes. No keeper is an error. A corner fails when its limit is
+                  below margin_min; the worst corner's limit must be the definition's recorded
+                  margin (within 5 %).
+  kind gdi_c_element
     real_drivers  (tol_pct, tol_ps; optional drive_slew_ns, load_index) at every spec corner: each
                   arc edge with every input driven by an extracted kit inv_1 or buf_4 (their ramps
                   drive_slew_ns): the slew at the pin and the delay pin 50 % -> output 50 % at the
@@ -349,7 +351,7 @@ def _with_margin(cell, margin):
     return c
 
 
-# ----------------------------------------------------------------------------- kind gdi_c_element
+# ----------------------------------------------------------------------------- keepers (keeper_limit), kind gdi_c_element
 def _devices(lines, cell):
     """{line index: (name, d, g, s, b, model, {param: value})} of the MOS devices (X lines with
     a w= and l=) inside `cell`'s .subckt (one device per line, as Magic writes them)."""
@@ -383,30 +385,126 @@ def _num(v):
     return float(m.group(1)) * scale
 
 
-def keeper_devices(lines, cell):
-    """Line indices of the keeper's devices, found from the structure: the inverters of the
-    netlist (an nMOS to ground and a pMOS to power sharing a gate and an output net) that form a
-    cross-coupled pair (each one's output the other's gate); of the two, the one with the smaller
-    W/L summed over its devices is the keeper. SimError when there is no such pair."""
+def _wl(dev):
+    return _num(dev[6]["w"]) / _num(dev[6]["l"])
+
+
+def _conductance(devs, ks, a, b):
+    """W/L of the channel network of devices `ks` from net a to net b, each device a conductance
+    of its W/L (a stack in series, fingers in parallel): the current into b with a at 1 and b
+    at 0, the inner nets solved by elimination."""
+    nodes = sorted({n for k in ks for n in (devs[k][1], devs[k][3])} - {a, b})
+    idx, size = {n: i for i, n in enumerate(nodes)}, len(nodes)
+    m = [[0.0] * (size + 1) for _ in range(size)]
+    for k in ks:
+        g, x, y = _wl(devs[k]), devs[k][1], devs[k][3]
+        for u, v in ((x, y), (y, x)):
+            if u in idx:
+                m[idx[u]][idx[u]] += g
+                if v in idx:
+                    m[idx[u]][idx[v]] -= g
+                elif v == a:
+                    m[idx[u]][size] += g
+    for i in range(size):
+        m[i] = [x / m[i][i] for x in m[i]]
+        for j in range(size):
+            if j != i and m[j][i]:
+                m[j] = [x - m[j][i] * y for x, y in zip(m[j], m[i])]
+    volt = dict({n: m[idx[n]][size] for n in nodes}, **{a: 1.0, b: 0.0})
+    return sum(_wl(devs[k]) * volt[devs[k][3] if devs[k][1] == b else devs[k][1]]
+               for k in ks if b in (devs[k][1], devs[k][3]))
+
+
+def _pulls(lines, cell):
+    """The pull networks of `cell`'s netlist: ({(gate, node): {"n": [line indices], "p": [...]}},
+    the devices). A pull network is a set of nMOS (pMOS) devices on one gate net that joins
+    ground (power) to one node through their channels alone: a single device, fingers in
+    parallel, or a series stack whose inner nets touch nothing but the stack's channels (no
+    gate, no port)."""
     devs = _devices(lines, cell)
     gnd, pwr = cell.role_pin("ground"), cell.role_pin("power")
-    inv = {}
+    rails = {gnd, pwr}
+    ports = next((set(ln.split()[2:]) for ln in lines if ln.split()[:2] == [".subckt", cell.name]), set())
+    touch = {}
     for k, (name, d, g, s, b, model, prm) in devs.items():
-        rail = gnd if "nfet" in model else pwr if "pfet" in model else None
-        if rail is None or rail not in (d, s) or d == s:
+        for term, n in (("d", d), ("g", g), ("s", s)):
+            touch.setdefault(n, []).append((k, term))
+
+    def kind(k):
+        return "n" if "nfet" in devs[k][5] else "p" if "pfet" in devs[k][5] else None
+
+    def inner(n, t, g):
+        return n not in rails and n not in ports and \
+            all(term != "g" and kind(k) == t and devs[k][2] == g for k, term in touch[n])
+    out, seen = {}, set()
+    for k0 in sorted(devs):
+        t = kind(k0)
+        if t is None or k0 in seen:
             continue
-        out = s if d == rail else d
-        inv.setdefault((g, out), {}).setdefault("n" if "nfet" in model else "p", []).append(k)
-    inv = {key: v for key, v in inv.items() if "n" in v and "p" in v}
-    for (g, o), a in inv.items():
-        b = inv.get((o, g))
-        if b is None:
+        rail, g = (gnd if t == "n" else pwr), devs[k0][2]
+        if rail not in (devs[k0][1], devs[k0][3]):
             continue
-        def strength(x):
-            return sum(_num(devs[k][6]["w"]) / _num(devs[k][6]["l"]) for t in ("n", "p") for k in x[t])
-        keep = a if strength(a) < strength(b) else b
-        return sorted(keep["n"] + keep["p"])
-    raise ngutil.SimError(f"{cell.name}: no cross-coupled inverter pair (a keeper) in the netlist")
+        group, ends, todo = {k0}, set(), [k0]
+        while todo:
+            k = todo.pop()
+            for n in (devs[k][1], devs[k][3]):
+                if n == rail:
+                    continue
+                if not inner(n, t, g):
+                    ends.add(n)
+                    continue
+                for j, _ in touch[n]:
+                    if j not in group:
+                        group.add(j)
+                        todo.append(j)
+        seen |= group
+        if len(ends) == 1 and not ends & rails and g not in rails:
+            out.setdefault((g, ends.pop()), {}).setdefault(t, []).extend(sorted(group))
+    return out, devs
+
+
+def keeper_groups(lines, cell):
+    """The keepers of `cell`'s netlist, found from the structure alone: [(node, [line indices])].
+
+    A keeper of node X is the set of pull networks onto X (_pulls: nMOS from ground or pMOS from
+    power; one device, fingers or a stack) whose gate is the output of an inverter (an nMOS pull
+    to ground and a pMOS pull to power on one gate and one output) whose input is X: a feedback
+    path that holds X and that an input driving X must overpower. Two mutual candidates (X's
+    keeper is the inverter of Y and Y's the inverter of X: a cross-coupled inverter pair) are
+    one keeper, the one of smaller W/L (its networks' conductances summed). Every other
+    candidate (a node's keeper gated by a restoring inverter of that node) is a keeper of its
+    own; the procedures scale them all together."""
+    on, devs = _pulls(lines, cell)
+    rails = {"n": cell.role_pin("ground"), "p": cell.role_pin("power")}
+    inverters = {key for key, v in on.items() if "n" in v and "p" in v}
+    cands = {(x, g): v for (g, x), v in on.items() if g != x and (x, g) in inverters}
+
+    def strength(x, v):
+        return sum(_conductance(devs, ks, rails[t], x) for t, ks in v.items())
+    out, done = [], set()
+    for (x, y) in sorted(cands, key=lambda key: min(k for ks in cands[key].values() for k in ks)):
+        if (x, y) in done:
+            continue
+        done.add((x, y))
+        pick = (x, cands[(x, y)])
+        mate = cands.get((y, x))
+        if mate is not None:
+            done.add((y, x))
+            if strength(y, mate) < strength(x, cands[(x, y)]):
+                pick = (y, mate)
+        out.append((pick[0], sorted(k for ks in pick[1].values() for k in ks)))
+    return out
+
+
+def keeper_devices(lines, cell):
+    """Line indices of every keeper's devices (keeper_groups), scaled together by the
+    procedures. SimError when the netlist has no keeper: a kind that needs one never passes
+    without it."""
+    groups = keeper_groups(lines, cell)
+    if not groups:
+        raise ngutil.SimError(f"{cell.name}: no keeper in the netlist (no pull network onto a node gated by "
+                              "an inverter of that node)")
+    return sorted(k for _, ks in groups for k in ks)
 
 
 def keeper_scaled(netlist, cell, scale, name=None):
@@ -465,26 +563,33 @@ def _keeper_deck(cell, netlist, c, seq, period, slew, load_pf, scales):
     return "\n".join(lines), len(probes)
 
 
-def _keeper_pass(cell, wd, seq, ref, period, nscales, vdd):
-    """Per scale: the first vector whose output is wrong (None when all are right)."""
+def keeper_wrong_vectors(cell, wd, seq, ref, period, nscales, vdd):
+    """Per scale (instance of _keeper_deck's deck run in `wd`): the vectors whose output is
+    wrong at the end of their period, in order (empty when all are right)."""
     t, cols = ngutil.read_wrdata(wd / "wave.txt", nscales * len(cell.outputs))
     tns = [x * 1e9 for x in t]
     out = []
     for n in range(nscales):
-        bad = None
+        bad = []
         for k in range(len(seq)):
             for j in range(len(cell.outputs)):
                 want = ref[k][j]
                 if want == "x":
                     continue
                 v = ngutil.sample(tns, cols[n * len(cell.outputs) + j], (k + 1) * period - sim_gate.SAMPLE_BEFORE_END)
-                if ("1" if v > vdd / 2 else "0") != want and bad is None:
-                    bad = k
+                if ("1" if v > vdd / 2 else "0") != want:
+                    bad.append(k)
+                    break
         out.append(bad)
     return out
 
 
-@register("keeper_limit", kinds=("gdi_c_element",), params=("margin", "margin_min"),
+def _keeper_pass(cell, wd, seq, ref, period, nscales, vdd):
+    """Per scale: the first vector whose output is wrong (None when all are right)."""
+    return [bad[0] if bad else None for bad in keeper_wrong_vectors(cell, wd, seq, ref, period, nscales, vdd)]
+
+
+@register("keeper_limit", kinds=("sr_latch", "gdi_c_element"), params=("margin", "margin_min"),
           optional={"period_ns": None, "scale_max": 8.0, "grid": 12}, corners=("corners", "function_corners"))
 def keeper_limit(cell, netlist, p, ctx):
     """The keeper width scale at which an input can no longer flip the cell, per corner."""
