@@ -146,6 +146,53 @@ def test_missing_parameter_names_file_and_line(tmp_path):
             procedures.params_of(c, proc)
 
 
+LIST_PROCS = [p for p in procedures.REGISTRY.values() if p.lists]
+
+
+@pytest.mark.parametrize("proc", LIST_PROCS or [None], ids=lambda p: p.name if p else "none")
+def test_list_parameter_names_file_and_line(tmp_path, proc):
+    """A list parameter (powerup's ramps_ns) reads a YAML list or a comma-separated --set; a
+    number in its place, a list in a number's place, an empty list or a word is a CellError
+    naming the cell.yaml and the line."""
+    if proc is None:
+        return
+    kind = proc.kinds[0]
+    others = [p for p in procedures.for_kind(kind) if p is not proc]
+
+    def load(mine):
+        d = tmp_path / f"c{len(list(tmp_path.iterdir()))}" / "made_up_1"
+        d.mkdir(parents=True)
+        (d / "x.stick").write_text("")
+        text = ("name: made_up_1\nkind: " + kind + "\nports:\n"
+                "  - {name: VGND, direction: inout, role: ground}\n  - {name: VNB, direction: inout, role: pwell}\n"
+                "  - {name: VPB, direction: inout, role: nwell}\n  - {name: VPWR, direction: inout, role: power}\n"
+                "  - {name: Y, direction: output, role: signal}\n"
+                "function:\n  outputs: {Y: \"1\"}\nlayout: x.stick\nschematic: x.stick\nprocedures:\n"
+                + "".join(f"  {o.name}: {json.dumps({k: 1 for k in o.params})}\n" for o in others)
+                + f"  {proc.name}:\n" + "".join(f"    {k}: {json.dumps(v)}\n" for k, v in mine.items()))
+        (d / "cell.yaml").write_text(text)
+        return procedures.celldef.load(d / "cell.yaml"), d / "cell.yaml", text.splitlines()
+
+    good = {k: ([1, 2.5] if k in proc.lists else 1) for k in proc.params}
+    c, _, _ = load(good)
+    got = procedures.params_of(c, proc)
+    assert all(got[k] == [1.0, 2.5] for k in proc.lists) and all(got[k] == 1.0 for k in proc.params
+                                                                  if k not in proc.lists), got
+    lk = proc.lists[0]
+    assert procedures.params_of(c, proc, {lk: "10,1000"})[lk] == [10.0, 1000.0]
+    with pytest.raises(procedures.celldef.CellError, match=rf"procedures.{proc.name}.{lk} must be a list"):
+        procedures.params_of(c, proc, {lk: "10,ten"})
+    scalar = next((k for k in proc.params if k not in proc.lists), None)
+    for bad_key, bad, want in [(lk, 5, "a list of numbers"), (lk, [], "a list of numbers"),
+                               (lk, ["x"], "a list of numbers")] + \
+            ([(scalar, [1, 2], "a number")] if scalar else []):
+        c, path, lines = load(dict(good, **{bad_key: bad}))
+        line = lines.index(f"    {bad_key}: {json.dumps(bad)}") + 1
+        with pytest.raises(procedures.celldef.CellError,
+                           match=rf"{re.escape(str(path))}:{line}: procedures.{proc.name}.{bad_key} must be {want}"):
+            procedures.params_of(c, proc)
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_every_procedure_name_is_known(cell):
     """A name under a definition's `procedures` that its kind does not have is an error, with
@@ -173,8 +220,8 @@ def passing_corner(cell, proc, key=None):
 
 
 LIMIT_CASES = {
-    "tie_dc": ["tol_below_offset", "weak_output"],
-    "powerup": ["settle_below_measured"],
+    "tie_dc": ["tol_below_offset", "weak_output", "load_around_tol"],
+    "powerup": ["settle_below_measured", "tol_below_offset", "load_around_tol", "cross_coupled"],
     "function_corners": ["leak_around_margin"],
     "keeper_limit": ["margin_min_around_limit"],
     "real_drivers": ["tol_around_worst"],
@@ -191,13 +238,49 @@ def test_procedure_limit(kit, cell, proc, case):
         return
     assert case != "missing", f"procedure {proc} has no limit case in tests/test_procedures.py"
     params = result(cell)["procedures"][proc]["params"]
+    # powerup's level limits are held at its slowest ramp, where the outputs follow the supply
+    # and settle is no matter (settle_below_measured holds that limit)
+    slow = ["--set", f"{proc}.ramps_ns={max(params['ramps_ns']):g}"] if proc == "powerup" else []
     if case == "tol_below_offset":
         corner, c = passing_corner(cell, proc, key=lambda c: c["offset_v"])
         off = c["offset_v"]
-        p, r = run(cell, f"{proc}_tol_low", "--only", proc, "--corners", corner, "--set", f"{proc}.tol_v={off * 0.9:.6g}")
+        p, r = run(cell, f"{proc}_tol_low", "--only", proc, "--corners", corner, "--set", f"{proc}.tol_v={off * 0.9:.6g}",
+                   *slow)
         assert p.returncode == 1 and not r["pass"], p.stdout
-        p, r = run(cell, f"{proc}_tol_high", "--only", proc, "--corners", corner, "--set", f"{proc}.tol_v={off * 1.1:.6g}")
+        p, r = run(cell, f"{proc}_tol_high", "--only", proc, "--corners", corner, "--set", f"{proc}.tol_v={off * 1.1:.6g}",
+                   *slow)
         assert p.returncode == 0 and r["pass"], p.stdout
+    elif case == "load_around_tol":
+        # the rated load (tie_dc's, which powerup uses too) scaled to where the worst corner's
+        # offset reaches tol_v (the offset grows with the load nearly in proportion): 1.1 x that
+        # load must fail, 0.9 x pass
+        corner, c = passing_corner(cell, proc, key=lambda c: c["offset_v"])
+        rated = result(cell)["procedures"]["tie_dc"]["params"]["load_ua"]
+        assert c["offset_v"] > 0, c
+        edge = rated * params["tol_v"] / c["offset_v"]
+        p, r = run(cell, f"{proc}_load_past", "--only", proc, "--corners", corner,
+                   "--set", f"tie_dc.load_ua={edge * 1.1:.6g}", *slow)
+        assert p.returncode == 1 and not r["pass"], p.stdout
+        assert r["procedures"][proc]["corners"][corner]["offset_v"] > params["tol_v"], r
+        p, r = run(cell, f"{proc}_load_inside", "--only", proc, "--corners", corner,
+                   "--set", f"tie_dc.load_ua={edge * 0.9:.6g}", *slow)
+        assert p.returncode == 0 and r["pass"], p.stdout
+    elif case == "cross_coupled":
+        # the cell as drawn before issue 27 (tests/cases/tie_cross/): a cross-coupled pair that
+        # comes up with every output at the other rail under the rated load; the gate must fail
+        # at every corner, at every ramp of 1 us and slower (the case tests/fixtures/
+        # c-tie-powerup-load saw at every corner), naming each output
+        net = REPO / "tests" / "cases" / "tie_cross" / f"{cell}.spice"
+        assert net.is_file(), f"{net}: no cross-coupled case for the tie cell {cell}"
+        p, r = run(cell, "cross_coupled", "--only", proc, netlist=net)
+        assert p.returncode == 1 and not r["pass"], p.stdout
+        fails = r["procedures"][proc]["failures"]
+        for corner in procedures.REGISTRY[proc].corner_names(SPEC):
+            assert not r["procedures"][proc]["corners"][corner]["pass"], corner
+            for ramp in (x for x in params["ramps_ns"] if x >= 1000):
+                for o in cell_def(cell).outputs:
+                    assert any(f.startswith(f"{corner}: ramp {ramp:g} ns: {o} not within") for f in fails), \
+                        (corner, ramp, o, p.stdout)
     elif case == "weak_output":
         corner, c = passing_corner(cell, proc, key=lambda c: c["offset_v"])
         tol, load = params["tol_v"], params["load_ua"] * 1e-6
@@ -211,17 +294,20 @@ def test_procedure_limit(kit, cell, proc, case):
     elif case == "settle_below_measured":
         corner, _ = passing_corner(cell, proc)
         load = float(SPEC["block_sdc"]["output_load_pf"]) * 1e-12
-        # a time constant of a tenth of the limit: a measurable settle time well inside it
+        # a time constant of a tenth of the limit: a measurable settle time well inside it; with
+        # no DC load (its drop through the series resistor would pass tol_v; load_around_tol
+        # holds the load)
         net = weak_netlist(cell, "slow", params["settle_ns"] * 1e-9 / 10 / load)
-        p, r = run(cell, "slow", "--only", proc, "--corners", corner, netlist=net)
+        unloaded = ["--set", "tie_dc.load_ua=0"]
+        p, r = run(cell, "slow", "--only", proc, "--corners", corner, *unloaded, netlist=net)
         assert p.returncode == 0, p.stdout
         st = r["procedures"][proc]["corners"][corner]["settle_ns"]
         assert st and st > 0, r
         p, r = run(cell, "slow_past", "--only", proc, "--corners", corner, "--set", f"{proc}.settle_ns={st * 0.9:.6g}",
-                   netlist=net)
+                   *unloaded, netlist=net)
         assert p.returncode == 1 and not r["pass"], p.stdout
         p, r = run(cell, "slow_inside", "--only", proc, "--corners", corner, "--set",
-                   f"{proc}.settle_ns={st * 1.1:.6g}", netlist=net)
+                   f"{proc}.settle_ns={st * 1.1:.6g}", *unloaded, netlist=net)
         assert p.returncode == 0 and r["pass"], p.stdout
     elif case == "leak_around_margin":
         # a leak from the first output that is ever 1 to ground: 100 kohm must fail; sized from
@@ -342,9 +428,16 @@ def test_recorded_worst_is_picked_from_its_corners(kit, cell):
             if name == "tie_dc" and outs:
                 assert c["offset_v"] == max(o["offset_v"] for o in outs), (corner, outs)
                 checked += 1
-            if name == "powerup" and outs:
-                sts = [o["settle_ns"] for o in outs]
+            if name == "powerup" and c.get("ramps"):
+                for ramp, x in c["ramps"].items():
+                    outs = list(x.get("outputs", {}).values())
+                    if outs:
+                        sts = [o["settle_ns"] for o in outs]
+                        assert x["settle_ns"] == (None if None in sts else max(sts)), (corner, ramp, sts)
+                        assert x["offset_v"] == max(o["offset_v"] for o in outs), (corner, ramp, outs)
+                sts = [x["settle_ns"] for x in c["ramps"].values()]
                 assert c["settle_ns"] == (None if None in sts else max(sts)), (corner, sts)
+                assert c["offset_v"] == max(x["offset_v"] for x in c["ramps"].values()), corner
                 checked += 1
             if name == "real_drivers" and c.get("points"):
                 offs = [abs(x["off_pct"]) for x in c["points"] if "off_pct" in x]
@@ -356,3 +449,149 @@ def test_recorded_worst_is_picked_from_its_corners(kit, cell):
                 (r.get("margin"), r.get("worst_corner"), lims)
             checked += 1
     print(f"{cell}: {checked} worst figures checked")
+
+
+# ---------------------------------------------------------------- tests/fixtures/c-tie-powerup-load
+# The case of issue 27 (its README): every row of stimulus.txt a short transient of the cell its
+# README names, on the extracted netlist with the project's model library (which gives the kit's
+# combined library's figures: tests/test_models.py): VPWR = VPB one linear ramp from 0 to vdd,
+# a resistor of vdd / I_load from each output to the other rail, 5 fF on each output (the
+# README's), no initial conditions; the outputs read at the row's time against its expectation.
+TIE_FIXTURE = REPO / "tests" / "fixtures" / "c-tie-powerup-load"
+TIE_EXPECT = re.compile(r"^(\w+)(>=|<=)(vdd-)?([0-9.]+)$")
+TIE_CAP_F = 5e-15
+
+
+def read_tie_fixture(folder):
+    """(cell, rows): the cell of the README's 'Cell: <cell>' line and each row of stimulus.txt
+    as a dict (corner, temp_c, vdd, ramp_s, load_ua or None for '-', read_s, expect [(pin, op,
+    minus vdd, value)], line); anything else raises AssertionError naming the file and line."""
+    readme, stim = folder / "README.md", folder / "stimulus.txt"
+    for f in (readme, stim):
+        assert f.is_file(), f"{f}: no such file"
+    m = re.search(r"^Cell: (\S+)", readme.read_text(), re.M)
+    assert m, f"{readme}: no 'Cell: <cell>' line"
+    rows = []
+    for n, ln in enumerate(stim.read_text().splitlines(), 1):
+        if not ln.strip() or ln.startswith("#"):
+            continue
+        t = ln.split()
+        try:
+            assert len(t) >= 7
+            row = {"corner": t[0], "temp_c": float(t[1]), "vdd": float(t[2]), "ramp_s": float(t[3]),
+                   "load_ua": None if t[4] == "-" else float(t[4]), "read_s": float(t[5]), "expect": [],
+                   "line": f"{stim}:{n}"}
+            for e in t[6:]:
+                em = TIE_EXPECT.match(e)
+                assert em
+                row["expect"].append((em.group(1), em.group(2), bool(em.group(3)), float(em.group(4))))
+        except (AssertionError, ValueError):
+            raise AssertionError(f"{stim}:{n}: not a row 'corner temp_C vdd_V ramp_s I_load_uA read_at_s "
+                                 f"PIN>=vdd-x|PIN<=x ...': {ln!r}")
+        rows.append(row)
+    assert rows, f"{stim}: no rows"
+    return m.group(1), rows
+
+
+try:
+    TIE_CELL, TIE_ROWS = read_tie_fixture(TIE_FIXTURE)
+    TIE_BAD = None
+except AssertionError as e:
+    TIE_CELL, TIE_ROWS, TIE_BAD = None, [], str(e)
+
+
+def tie_row_id(r):
+    load = "-" if r["load_ua"] is None else f"{r['load_ua']:g}"
+    return f"{r['corner']}_{r['temp_c']:g}C_ramp{r['ramp_s']:g}_load{load}"
+
+
+def run_tie_row(row, cell, netlist, workdir):
+    """One row on `netlist`: {pin: volts at the row's read time}."""
+    sys_path = str(REPO / "scripts" / "sim")
+    if sys_path not in sys.path:
+        sys.path.insert(0, sys_path)
+    import ngutil
+    cdef = cell_def(cell)
+    pins = [p for p, *_ in row["expect"]]
+    assert sorted(pins) == sorted(cdef.outputs), f"{row['line']}: expects {pins}, {cell} has {cdef.outputs}"
+    body, order = ngutil.netlist_text(netlist, cell)
+    conn = {p.name: ("vpwr" if p.role in ("power", "nwell") else "0") for p in cdef.ports
+            if p.role in ("power", "nwell", "ground", "pwell")}
+    conn.update({o: f"out_{o.lower()}" for o in cdef.outputs})
+    vdd, ramp, read = row["vdd"], row["ramp_s"], row["read_s"]
+    lines = [f"* {TIE_FIXTURE.name}: {row['line']}", f".lib {ngutil.MODEL_LIB} {row['corner']}", body,
+             f".temp {row['temp_c']:g}", f"VPWR vpwr 0 PWL(0 0 {ramp:g} {vdd:g})",
+             ngutil.instance("X1", cell, order, conn, str(netlist))]
+    for pin, op, *_ in row["expect"]:
+        lines.append(f"C_{pin} {conn[pin]} 0 {TIE_CAP_F:g}")
+        if row["load_ua"]:
+            # a high output loaded to ground, a low one from the supply: vdd / I_load each
+            ohms = vdd / (row["load_ua"] * 1e-6)
+            lines.append(f"R_{pin} {conn[pin]} 0 {ohms:.6g}" if op == ">=" else f"R_{pin} vpwr {conn[pin]} {ohms:.6g}")
+    step = min(ramp / 100, read / 4000)
+    lines += [f".tran {step:.4g} {read:g} 0 {step:.4g} uic", ".control", "run",
+              f"wrdata wave.txt {' '.join(f'v({conn[p]})' for p in pins)}", "quit", ".endc", ".end", ""]
+    ngutil.run_ngspice("\n".join(lines), workdir, "row")
+    t, cols = ngutil.read_wrdata(workdir / "wave.txt", len(pins))
+    assert abs(t[-1] - read) <= 1e-3 * read, f"{workdir}/row.spice: ends at {t[-1]} s, not {read} s"
+    return {p: cols[k][-1] for k, p in enumerate(pins)}
+
+
+def tie_row_verdict(row, v):
+    """[failed expectation text] of a row's levels."""
+    bad = []
+    for pin, op, minus_vdd, x in row["expect"]:
+        limit = row["vdd"] - x if minus_vdd else x
+        ok = v[pin] >= limit if op == ">=" else v[pin] <= limit
+        if not ok:
+            bad.append(f"{pin} {v[pin]:.5f} V, wanted {op} {limit:.4f} V")
+    return bad
+
+
+@pytest.mark.parametrize("row", TIE_ROWS or [None], ids=lambda r: tie_row_id(r) if r else "unreadable")
+def test_fixture_tie_powerup_load(kit, tmp_path, row):
+    """Each row of tests/fixtures/c-tie-powerup-load on the cell's extracted netlist: the
+    README's expectation (every output within its band of its rail at the read time)."""
+    assert row is not None, TIE_BAD
+    assert TIE_CELL in CELLS, f"{TIE_FIXTURE / 'README.md'}: {TIE_CELL} is no library cell"
+    make(str(pex(TIE_CELL).relative_to(REPO)))
+    v = run_tie_row(row, TIE_CELL, pex(TIE_CELL), tmp_path)
+    bad = tie_row_verdict(row, v)
+    assert not bad, f"{row['line']}: {'; '.join(bad)} ({tmp_path}/row.spice)"
+    print(f"{row['line']}: " + ", ".join(f"{p} {x:.5f} V" for p, x in v.items()))
+
+
+# the rows the README saw come up wrong at every corner with the cell drawn before (the
+# cross-coupled schematic of tests/cases/tie_cross/): ramps of 1 us and slower under 0.5 uA
+TIE_WRONG_ROWS = [r for r in TIE_ROWS if r["ramp_s"] >= 1e-6 and r["load_ua"] == 0.5]
+
+
+@pytest.mark.parametrize("row", TIE_WRONG_ROWS or [None], ids=lambda r: tie_row_id(r) if r else "unreadable")
+def test_fixture_tie_rows_fail_on_cross_coupled(kit, tmp_path, row):
+    """The same bench on the cross-coupled schematic: each of those rows must fail (the bench
+    can fail; the README's symptom, HI at 0 V and LO at vdd)."""
+    assert row is not None, TIE_BAD or "no row of 1 us or slower at 0.5 uA in the fixture"
+    net = REPO / "tests" / "cases" / "tie_cross" / f"{TIE_CELL}.spice"
+    v = run_tie_row(row, TIE_CELL, net, tmp_path)
+    bad = tie_row_verdict(row, v)
+    assert len(bad) == len(row["expect"]), f"{row['line']}: the cross-coupled cell passes here: {v}"
+
+
+def test_tie_fixture_reader_names_file_and_line(tmp_path):
+    """A garbled row, a missing file or a README without its cell line fails naming the file (and
+    line)."""
+    good = (TIE_FIXTURE / "stimulus.txt").read_text().splitlines()
+    (tmp_path / "README.md").write_text((TIE_FIXTURE / "README.md").read_text())
+    (tmp_path / "stimulus.txt").write_text("\n".join(good[:3] + ["tt 25 1.80 1e-06 0.5 3e-06 HI=>vdd-0.01"] + good[3:]))
+    with pytest.raises(AssertionError, match=rf"{re.escape(str(tmp_path / 'stimulus.txt'))}:4: not a row"):
+        read_tie_fixture(tmp_path)
+    (tmp_path / "stimulus.txt").write_text("\n".join(good[:2] + ["tt 25 1.80"]))
+    with pytest.raises(AssertionError, match=r"stimulus.txt:3: not a row"):
+        read_tie_fixture(tmp_path)
+    (tmp_path / "stimulus.txt").unlink()
+    with pytest.raises(AssertionError, match=r"stimulus.txt: no such file"):
+        read_tie_fixture(tmp_path)
+    (tmp_path / "stimulus.txt").write_text("\n".join(good))
+    (tmp_path / "README.md").write_text("# no cell line\n")
+    with pytest.raises(AssertionError, match=r"README.md: no 'Cell: <cell>' line"):
+        read_tie_fixture(tmp_path)

@@ -7,12 +7,18 @@ of every procedure of a cell go to build/sim/<cell>/procedures.json (written ato
 {cell, netlist, pass, procedures: {name: {pass, params, corners: {corner: {pass, ...}}, failures}}}.
 
   kind tie
-    tie_dc        (load_ua, tol_v) at every spec corner, DC: each output whose function is 1
-                  within tol_v of the power pin while it sources load_ua, each output whose
-                  function is 0 within tol_v of ground while it sinks load_ua.
-    powerup       (ramp_ns, settle_ns, tol_v) at every spec corner: power and nwell ramped from
-                  0 to vdd in ramp_ns (every node starting at 0); each output must be within
-                  tol_v of its rail at most settle_ns after the ramp ends, and stay there.
+    tie_dc        (load_ua, tol_v) at every corner of corners and function_corners, DC with no
+                  nodeset (a cell with one DC state needs none; a solve that lands in another
+                  state fails): each output whose function is 1 within tol_v of the power pin
+                  while it sources load_ua, each output whose function is 0 within tol_v of ground
+                  while it sinks load_ua.
+    powerup       (ramps_ns: a list, settle_ns, hold_ns, tol_v) at every corner of corners and
+                  function_corners, for each ramp: power and nwell ramped linearly from 0 to vdd
+                  in the ramp, every node starting at 0 (uic: no operating point, no nodeset),
+                  each output carrying the rated DC load (tie_dc's load_ua at vdd, as a resistor
+                  of vdd / load_ua to the other rail) and the spec's output load; each output
+                  must be within tol_v of its rail at most settle_ns after the ramp ends and stay
+                  there to the window's end, ramp + max(2 x ramp, hold_ns).
   kinds sr_latch, gdi_c_element
     function_corners  (no parameters; optional swing_margin_v, default targets.swing_margin_v,
                   and period_ns, default the sim gate's period) the sim gate's vectors and checks
@@ -56,9 +62,11 @@ import sim_gate  # noqa: E402
 
 
 class Procedure:
-    def __init__(self, name, kinds, params, optional, sections, fn, doc):
+    def __init__(self, name, kinds, params, optional, sections, fn, doc, lists=()):
         self.name, self.kinds, self.params, self.optional, self.fn, self.doc = \
             name, tuple(kinds), tuple(params), dict(optional), fn, doc
+        # the parameters that are lists of numbers (the rest are numbers)
+        self.lists = tuple(lists)
         # the spec sections whose corners the procedure runs at (one or more)
         self.sections = (sections,) if isinstance(sections, str) else tuple(sections)
 
@@ -70,13 +78,15 @@ class Procedure:
 REGISTRY = {}
 
 
-def register(name, kinds, params=(), optional=None, corners="corners"):
+def register(name, kinds, params=(), optional=None, corners="corners", lists=()):
     """Register fn(cell, netlist, params, ctx) -> {corners, failures} for cells of `kinds`;
-    `corners` names the spec section (or a tuple of sections) whose corners it runs at."""
+    `corners` names the spec section (or a tuple of sections) whose corners it runs at; `lists`
+    names the parameters that are lists of numbers."""
     def deco(fn):
         if name in REGISTRY:
             raise ValueError(f"procedure {name} registered twice")
-        REGISTRY[name] = Procedure(name, kinds, params, optional or {}, corners, fn, (fn.__doc__ or "").strip())
+        REGISTRY[name] = Procedure(name, kinds, params, optional or {}, corners, fn, (fn.__doc__ or "").strip(),
+                                   lists)
         return fn
     return deco
 
@@ -124,11 +134,21 @@ def params_of(cell, proc, overrides=None):
             raise celldef.CellError(f"--set {proc.name}.{k}: no such parameter (known: "
                                     f"{', '.join(proc.params + tuple(proc.optional))})")
     for k, v in list(mine.items()) + list((overrides or {}).items()):
+        where = f"{cell.path}:{celldef._line(mine, k) if k in mine else line}: procedures.{proc.name}.{k}"
+        if k in proc.lists:
+            # a YAML list, or from --set a comma-separated string
+            items = v.split(",") if isinstance(v, str) else v
+            try:
+                if not isinstance(items, list) or not items:
+                    raise TypeError
+                out[k] = [float(x) for x in items]
+            except (TypeError, ValueError):
+                raise celldef.CellError(f"{where} must be a list of numbers, not {v!r}")
+            continue
         try:
             out[k] = float(v)
         except (TypeError, ValueError):
-            raise celldef.CellError(f"{cell.path}:{celldef._line(mine, k) if k in mine else line}: "
-                                    f"procedures.{proc.name}.{k} must be a number, not {v!r}")
+            raise celldef.CellError(f"{where} must be a number, not {v!r}")
     return out
 
 
@@ -211,25 +231,48 @@ def worst_off_rail(outputs):
 
 
 # ----------------------------------------------------------------------------- kind tie
-@register("tie_dc", kinds=("tie",), params=("load_ua", "tol_v"))
+# A tie cell is rated at every corner the library names (characterized and function-only).
+TIE_CORNERS = ("corners", "function_corners")
+# Power-up time steps: every FINE_NS for the first max(4 x settle_ns, FINE_WINDOW_NS) after the
+# ramp (breakpoints of the supply's PWL, so the settle time has this resolution at any ramp),
+# else at most a COARSE_STEPS-th of the window and a hundredth of the ramp.
+FINE_NS = 0.02
+FINE_WINDOW_NS = 20.0
+COARSE_STEPS = 4000
+
+
+def rated_load_ua(ctx):
+    """The DC load a tie cell is rated for: tie_dc's load_ua (with any --set override), the one
+    figure powerup loads the outputs with too."""
+    return ctx["params"]["tie_dc"]["load_ua"]
+
+
+def tie_load_lines(values, vdd, load_ua):
+    """A resistor of vdd / load_ua from each output to the other rail: a 1 output sources
+    load_ua into ground at vdd, a 0 output sinks it from the supply (none for a load of 0)."""
+    if load_ua <= 0:
+        return []
+    ohms = vdd / (load_ua * 1e-6)
+    return [f"RLOAD_{o} out_{o} 0 {ohms:.6g}" if v else f"RLOAD_{o} vpwr out_{o} {ohms:.6g}"
+            for o, v in values.items()]
+
+
+@register("tie_dc", kinds=("tie",), params=("load_ua", "tol_v"), corners=TIE_CORNERS)
 def tie_dc(cell, netlist, p, ctx):
-    """DC levels of a tie cell's outputs under load at every spec corner."""
+    """DC levels of a tie cell's outputs under load at every corner, solved with no nodeset."""
     values = _constant_outputs(cell, "tie_dc")
     body, pins = ngutil.netlist_text(netlist, cell.name)
     res = {"corners": {}, "failures": []}
-    corners = _corners(ctx)
+    corners = _corners(ctx, REGISTRY["tie_dc"].sections)
     decks = {}
     for c in corners:
         nets = {o: f"out_{o}" for o in cell.outputs}
         lines = simdeck.header(f"yokecells tie_dc: {cell.name} at {c['name']}", c, body, drivers=False)
         lines += [f"VPWR vpwr 0 {c['vdd']}", simdeck.dut("XDUT", cell, pins, nets, netlist=str(netlist))]
-        for o, v in values.items():
-            # a 1 output sources the current into ground, a 0 output sinks it from the supply
-            lines.append(f"ILOAD_{o} out_{o} 0 DC {p['load_ua']}u" if v else
-                         f"ILOAD_{o} vpwr out_{o} DC {p['load_ua']}u")
-            # the level it holds (a cell with more than one DC solution; powerup checks that
-            # it gets there)
-            lines.append(f".nodeset v(out_{o})={c['vdd'] if v else 0}")
+        # a 1 output sources the current into ground, a 0 output sinks it from the supply; no
+        # nodeset: the solve must find the cell's state by itself
+        lines += [f"ILOAD_{o} out_{o} 0 DC {p['load_ua']}u" if v else f"ILOAD_{o} vpwr out_{o} DC {p['load_ua']}u"
+                  for o, v in values.items()]
         lines += [".control", "op", f"wrdata op.txt {' '.join(f'v(out_{o})' for o in cell.outputs)}", "quit",
                   ".endc", ".end", ""]
         decks[c["name"]] = ("\n".join(lines), ctx["workdir"] / "tie_dc" / c["name"], "tie_dc")
@@ -260,64 +303,99 @@ def tie_dc(cell, netlist, p, ctx):
     return res
 
 
-@register("powerup", kinds=("tie",), params=("ramp_ns", "settle_ns", "tol_v"))
+def powerup_window(ramp, p):
+    """The end of the window (ns) after a ramp of `ramp` ns: ramp + max(2 x ramp, hold_ns)."""
+    return ramp + max(2 * ramp, p["hold_ns"])
+
+
+def ramp_key(ramp):
+    return f"{ramp:g}"
+
+
+@register("powerup", kinds=("tie",), params=("ramps_ns", "settle_ns", "hold_ns", "tol_v"), corners=TIE_CORNERS,
+          lists=("ramps_ns",))
 def powerup(cell, netlist, p, ctx):
-    """Outputs of a tie cell after the supply ramps up from 0, at every spec corner."""
+    """Outputs of a tie cell after the supply ramps up from 0 under the rated DC load, for each
+    ramp, at every corner."""
     values = _constant_outputs(cell, "powerup")
     body, pins = ngutil.netlist_text(netlist, cell.name)
-    ramp, settle, tol = p["ramp_ns"], p["settle_ns"], p["tol_v"]
-    # a fixed window after the ramp: four settle limits (at least 20 ns)
-    tstop = ramp + max(4 * settle, 20.0)
-    load = float(ctx["spec"]["block_sdc"]["output_load_pf"])
-    res = {"corners": {}, "failures": [], "tstop_ns": tstop}
-    corners = _corners(ctx)
+    settle, tol = p["settle_ns"], p["tol_v"]
+    if any(x <= 0 for x in p["ramps_ns"]):
+        raise celldef.CellError(f"{cell.path}: procedures.powerup.ramps_ns: every ramp must be above 0 "
+                                f"({p['ramps_ns']})")
+    load_ua = rated_load_ua(ctx)
+    cload = float(ctx["spec"]["block_sdc"]["output_load_pf"])
+    res = {"corners": {}, "failures": [], "load_ua": load_ua}
+    corners = _corners(ctx, REGISTRY["powerup"].sections)
     decks = {}
     for c in corners:
         vdd = c["vdd"]
-        nets = {o: f"out_{o}" for o in cell.outputs}
-        lines = simdeck.header(f"yokecells powerup: {cell.name} at {c['name']}", c, body, drivers=False)
-        lines += [f"VPWR vpwr 0 {simdeck.pwl([(0, 0), (ramp, vdd)])}",
-                  simdeck.dut("XDUT", cell, pins, nets, netlist=str(netlist))]
-        lines += [f"CLOAD_{o} out_{o} 0 {load}p" for o in cell.outputs]
-        lines += [f".tran 5p {tstop:g}n 0 20p", ".control", "run",
-                  f"wrdata wave.txt {' '.join(f'v(out_{o})' for o in cell.outputs)}", "quit", ".endc", ".end", ""]
-        decks[c["name"]] = ("\n".join(lines), ctx["workdir"] / "powerup" / c["name"], "powerup")
+        for ramp in p["ramps_ns"]:
+            tstop = powerup_window(ramp, p)
+            fine_end = min(tstop, ramp + max(4 * settle, FINE_WINDOW_NS))
+            n_fine = int(round((fine_end - ramp) / FINE_NS))
+            pts = [(0.0, 0.0), (ramp, vdd)] + [(ramp + k * FINE_NS, vdd) for k in range(1, n_fine + 1)]
+            if pts[-1][0] < tstop:
+                pts.append((tstop, vdd))
+            nets = {o: f"out_{o}" for o in cell.outputs}
+            lines = simdeck.header(f"yokecells powerup: {cell.name} at {c['name']}, ramp {ramp:g} ns", c, body,
+                                   drivers=False)
+            lines += [f"VPWR vpwr 0 {simdeck.pwl(pts)}", simdeck.dut("XDUT", cell, pins, nets, netlist=str(netlist))]
+            lines += [f"CLOAD_{o} out_{o} 0 {cload}p" for o in cell.outputs]
+            lines += tie_load_lines(values, vdd, load_ua)
+            step = max(FINE_NS, min(tstop / COARSE_STEPS, ramp / 100))
+            # uic: no operating point, every node starts at 0 V with the supply
+            lines += [f".tran {FINE_NS:g}n {tstop:g}n 0 {step:.6g}n uic", ".control", "run",
+                      f"wrdata wave.txt {' '.join(f'v(out_{o})' for o in cell.outputs)}", "quit", ".endc", ".end", ""]
+            decks[(c["name"], ramp)] = ("\n".join(lines), ctx["workdir"] / "powerup" / c["name"] / ramp_key(ramp),
+                                        "powerup")
     errors = _run_decks(ctx, decks)
     for c in corners:
         vdd = c["vdd"]
-        wd = decks[c["name"]][1]
-        r = {"vdd": vdd, "model": c["model"], "temp_c": c["temp"], "outputs": {}}
-        try:
-            if errors[c["name"]]:
-                raise errors[c["name"]]
-            t, cols = ngutil.read_wrdata(wd / "wave.txt", len(cell.outputs))
-        except ngutil.SimError as e:
-            r.update({"pass": False, "error": str(e)})
-            res["failures"].append(f"{c['name']}: {e}")
-            res["corners"][c["name"]] = r
-            continue
-        tns = [x * 1e9 for x in t]
-        for j, o in enumerate(cell.outputs):
-            rail = vdd if values[o] else 0.0
-            # the last time after the ramp's end that the output is outside the band (the
-            # settle time); 0 when it is inside from the ramp's end on
-            last_out = None
-            for x, v in zip(tns, cols[j]):
-                if x >= ramp and abs(v - rail) > tol:
-                    last_out = x
-            settled = last_out is None or last_out < tns[-1]
-            st = 0.0 if last_out is None else last_out - ramp
-            ok = settled and st <= settle
-            r["outputs"][o] = {"value": values[o], "settle_ns": round(st, 4) if settled else None,
-                               "v_at_ramp_end": round(ngutil.sample(tns, cols[j], ramp), 5),
-                               "v_end": round(cols[j][-1], 5), "pass": ok}
-            if not ok:
-                res["failures"].append(
-                    f"{c['name']}: {o} " + (f"settles {st:.3f} ns after the ramp (limit {settle:g} ns)" if settled
-                                            else f"not within {tol * 1e3:g} mV of its rail by {tstop:g} ns "
-                                                 f"(at {cols[j][-1]:.4f} V)"))
-        r["settle_ns"] = slowest_settle(x["settle_ns"] for x in r["outputs"].values())
-        r["pass"] = all(x["pass"] for x in r["outputs"].values())
+        r = {"vdd": vdd, "model": c["model"], "temp_c": c["temp"], "load_ua": load_ua, "ramps": {}}
+        for ramp in p["ramps_ns"]:
+            tstop = powerup_window(ramp, p)
+            rr = {"ramp_ns": ramp, "tstop_ns": tstop, "outputs": {}}
+            r["ramps"][ramp_key(ramp)] = rr
+            try:
+                if errors[(c["name"], ramp)]:
+                    raise errors[(c["name"], ramp)]
+                t, cols = ngutil.read_wrdata(decks[(c["name"], ramp)][1] / "wave.txt", len(cell.outputs))
+            except ngutil.SimError as e:
+                rr.update({"pass": False, "error": str(e), "settle_ns": None})
+                r.setdefault("error", str(e))
+                res["failures"].append(f"{c['name']}: ramp {ramp:g} ns: {e}")
+                continue
+            tns = [x * 1e9 for x in t]
+            for j, o in enumerate(cell.outputs):
+                rail = vdd if values[o] else 0.0
+                # the last sample after the ramp's end outside the band (the settle time); 0 when
+                # it is inside from the ramp's end on; never settled when the last sample is out
+                last_out = None
+                for x, v in zip(tns, cols[j]):
+                    if x >= ramp and abs(v - rail) > tol:
+                        last_out = x
+                settled = last_out is None or last_out < tns[-1]
+                st = 0.0 if last_out is None else last_out - ramp
+                ok = settled and st <= settle
+                rr["outputs"][o] = {"value": values[o], "settle_ns": round(st, 4) if settled else None,
+                                    "v_at_ramp_end": round(ngutil.sample(tns, cols[j], ramp), 5),
+                                    "v_end": round(cols[j][-1], 5), "offset_v": round(abs(cols[j][-1] - rail), 7),
+                                    "pass": ok}
+                if not ok:
+                    res["failures"].append(
+                        f"{c['name']}: ramp {ramp:g} ns: {o} "
+                        + (f"settles {st:.3f} ns after the ramp (limit {settle:g} ns)" if settled
+                           else f"not within {tol * 1e3:g} mV of its rail by {tstop:g} ns (at {cols[j][-1]:.4f} V, "
+                                f"{load_ua:g} uA load)"))
+            rr["settle_ns"] = slowest_settle(x["settle_ns"] for x in rr["outputs"].values())
+            rr["offset_v"] = worst_offset(x["offset_v"] for x in rr["outputs"].values())
+            rr["pass"] = all(x["pass"] for x in rr["outputs"].values())
+        done = [x for x in r["ramps"].values() if "offset_v" in x]
+        r["settle_ns"] = slowest_settle(x["settle_ns"] for x in r["ramps"].values())
+        if done:
+            r["offset_v"] = worst_offset(x["offset_v"] for x in done)
+        r["pass"] = all(x["pass"] for x in r["ramps"].values())
         res["corners"][c["name"]] = r
     return res
 
@@ -717,7 +795,10 @@ def run(cell, netlist, ctx, only=None, overrides=None):
             raise celldef.CellError(f"{cell.path}:{cell.lines.get('kind', 0)}: kind {cell.kind} has no "
                                     f"procedure {', '.join(unknown)}")
         procs = [p for p in procs if p.name in only]
-    params = {p.name: params_of(cell, p, (overrides or {}).get(p.name)) for p in procs}
+    # every procedure's parameters of the kind, also those not run: one may read another's (a
+    # tie's powerup loads its outputs with tie_dc's rated load)
+    params = {p.name: params_of(cell, p, (overrides or {}).get(p.name)) for p in for_kind(cell.kind)}
+    ctx = dict(ctx, params=params)
     out = {"cell": cell.name, "kind": cell.kind, "definition": str(cell.path), "netlist": str(netlist),
            "procedures": {}}
     for p in procs:
@@ -736,7 +817,10 @@ def measured(proc, r):
     if proc == "tie_dc":
         return f"worst offset {r['offset_v'] * 1e3:.3f} mV"
     if proc == "powerup":
-        return "never settles" if r["settle_ns"] is None else f"settles {r['settle_ns']:.3f} ns after the ramp"
+        if r["settle_ns"] is not None:
+            return f"settles {r['settle_ns']:.3f} ns after the ramp"
+        k, x = next((k, x) for k, x in r["ramps"].items() if x["settle_ns"] is None)
+        return f"ramp {k} ns: never settles ({x['offset_v'] * 1e3:.1f} mV off its rail at {x['tstop_ns']:g} ns)"
     if proc == "real_drivers":
         return f"worst delay {r.get('worst_off_pct')} % off the Liberty"
     if proc == "keeper_limit":
@@ -749,7 +833,8 @@ def target(proc, params, swing=None, period=None):
     if proc == "tie_dc":
         return f"within {params['tol_v'] * 1e3:g} mV of the rail at {params['load_ua']:g} uA"
     if proc == "powerup":
-        return f"within {params['tol_v'] * 1e3:g} mV by {params['settle_ns']:g} ns after the ramp"
+        return (f"within {params['tol_v'] * 1e3:g} mV by {params['settle_ns']:g} ns after each ramp "
+                f"({', '.join(f'{x:g}' for x in params['ramps_ns'])} ns) under tie_dc's load")
     if proc == "real_drivers":
         return f"delay with kit drivers within {params['tol_pct']:g} % or {params['tol_ps']:g} ps of the Liberty"
     if proc == "keeper_limit":
