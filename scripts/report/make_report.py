@@ -377,7 +377,8 @@ def build(a, cdef):
             pr = (procs.get("procedures") or {}).get(name)
             if pr is None:
                 raise ngutil.SimError(f"{a.procedures_json}: no result of procedure {name}")
-            params = ", ".join(f"{k} {v:g}" if isinstance(v, (int, float)) else f"{k} {v}"
+            params = ", ".join(f"{k} {v:g}" if isinstance(v, (int, float)) else
+                               f"{k} {' / '.join(f'{x:g}' for x in v)}" if isinstance(v, list) else f"{k} {v}"
                                for k, v in sorted((pr.get("params") or {}).items())) or "-"
             for c, r in sorted((pr.get("corners") or {}).items()):
                 nums = ", ".join(f"{k} {v:.4g}" for k, v in sorted(r.items()) if k not in ("temp_c", "vdd")

@@ -25,7 +25,7 @@ datasheet in `reports/`):
 | `yokecells__c2_1` | symmetric Muller C-element, 2 inputs, drive 1 |
 | `yokecells__gc2b_1` | buffered GDI C-element, Q = C(!A_N, B), A_N inverted by diffusion rewiring, drive 1 |
 | `yokecells__gsrf2_1` | GDI F2 SR latch, active-high S and R, outputs Q and Q_N, a pMOS keeper on each latch node, drive 1 |
-| `yokecells__tie_1` | tie-high / tie-low cell (pins as the kit's conb_1) |
+| `yokecells__tie_1` | tie-high / tie-low cell (pins as the kit's conb_1): a chain of four devices with no loop, so one DC state; its outputs reach their rails from 0 under the rated DC load (`procedures.tie_dc.load_ua`) after every supply ramp the `powerup` procedure tries, at every corner |
 
 Not yet built: items of release 1 (`spec/release.yaml`, from issue 1), each a row of GAPS.md
 with its reason; no release is cut while one is missing:

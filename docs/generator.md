@@ -44,7 +44,8 @@ dev  1   nfet_01v8      0.65  0.15  B     kn    VGND
   gates are refused): the poly is cut between the rows, the p gate's contact sits one slot left
   of the column at y 1.55 and the n gate's one slot right at 1.19, each on a bar from its own
   piece. The p diffusion must then stay at most 0.615 wide (licon.14 to that contact). The tie
-  cell uses it: one column, 3 sites.
+  cell uses it on the second of its two columns (4 sites); the pMOS of the column before it,
+  beside that contact, routes at 0.61 and not at 0.75.
 
 ### Folding
 
@@ -156,7 +157,7 @@ refuses a routed cell whose model falls short:
 A 0.33 gate-contact pad has 2 places apart (its ends and centre are 0.08 apart), a diffusion
 contact's li1 column 1 (only the 0.51 or 2.21 track fits). So before any net is drawn each
 signal pin reserves a landing: its first choice is a via pad at a terminal node alone (enough
-where the pin's li1 already spans three places, as a tie cell's columns do); then, at each
+where the pin's li1 already spans three places, as the tie cell's HI column does); then, at each
 terminal node, a bar of li1 0.35 wide on the node's track row (centred, or 0.01 left or right, so
 that over a 0.33 pad the pin's li1 there is the bar itself: places at its ends and centre, 0.09
 apart) or an li1 column over three track rows through it (places 0.34 apart); then the same with
@@ -182,7 +183,7 @@ cells/<cell>/<cell>.stick -o <cell>.mag` printed at commit db34df3.
 | yokecells__c2_1 | [7](../reports/yokecells__c2_1.md "Figures[figure=area_sites,corner=all]/value") | li1 | flag-right 6, bridge 1, strap 3/5 | core devices 0.42, output 0.65/0.97; x crosses on met1 from vias on its own diffusion contacts; A and B on landing bars 0.35 wide (3 places each), Q 3 |
 | yokecells__gc2b_1 | [28](../reports/yokecells__gc2b_1.md "Figures[figure=area_sites,corner=all]/value") | li1 | flag-left 6, flag-right 7, bridge 2 | A_N and B on landing bars (3 places each), Q 24; placements tried in order until one routes with A_N on 3 places (the ones before either do not route or leave A_N short) |
 | yokecells__gsrf2_1 | [13](../reports/yokecells__gsrf2_1.md "Figures[figure=area_sites,corner=all]/value") | li1 | flag-right 1, flag-right 3, bridge 7 | three n breaks (the S and R diffusion inputs each need a strip of their own); S and R 3 places each, Q and Q_N 6 |
-| yokecells__tie_1 | [3](../reports/yokecells__tie_1.md "Figures[figure=area_sites,corner=all]/value") | li1 | plain | one `split` column; HI and LO are columns over four tracks (5 places each) |
+| yokecells__tie_1 | [4](../reports/yokecells__tie_1.md "Figures[figure=area_sites,corner=all]/value") | li1 | plain | two columns, the second `split`; HI a column over four tracks (5 places), LO a landing bar (3 places); yokegen at commit 565e1b8 (issue 27's cell) |
 
 Plans and places from `build/gen/yokegen cells/<cell>/<cell>.stick -o <cell>.mag` at commit c6a0307 with the
 stick sources of the commit after it (its

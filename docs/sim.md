@@ -60,8 +60,8 @@ Results: `build/sim/<cell>/procedures.json`. `procedures.py --list` prints the r
 
 | kind | procedure | parameters | check |
 |---|---|---|---|
-| tie | `tie_dc` | `load_ua`, `tol_v` | at every spec corner, DC: a 1 output within `tol_v` of VPWR while it sources `load_ua`, a 0 output within `tol_v` of VGND while it sinks it |
-| tie | `powerup` | `ramp_ns`, `settle_ns`, `tol_v` | at every spec corner: VPWR and VPB ramped from 0 in `ramp_ns`; each output within `tol_v` of its rail at most `settle_ns` after the ramp ends |
+| tie | `tie_dc` | `load_ua`, `tol_v` | at every corner of `corners` and `function_corners`, DC with no nodeset (a cell with one DC state needs none; a solve that lands in another state fails): a 1 output within `tol_v` of VPWR while it sources `load_ua`, a 0 output within `tol_v` of VGND while it sinks it. `load_ua` is the cell's rated DC load |
+| tie | `powerup` | `ramps_ns` (a list), `settle_ns`, `hold_ns`, `tol_v` | at every corner of `corners` and `function_corners`, for each ramp: VPWR and VPB ramped linearly from 0 to vdd, every node from 0 (`uic`: no operating point, no nodeset), each output carrying the rated DC load (`tie_dc`'s `load_ua`: a resistor of vdd / `load_ua` to the other rail) and the spec's output load; each output within `tol_v` of its rail at most `settle_ns` after the ramp ends and on to ramp + max(`2 x` ramp, `hold_ns`), where tests/fixtures/c-tie-powerup-load reads it |
 | sr_latch, gdi_c_element | `function_corners` | (optional `swing_margin_v`, default the cell's target; `period_ns`, default the gate's period) | the sim gate's vectors and checks at every spec `function_corners` corner (function only, not characterized) |
 | gdi_c_element | `keeper_limit` | `margin`, `margin_min` (optional `period_ns`, `scale_max` 8, `grid` 12) | at every corner of `corners` and `function_corners`: the keeper (of the netlist's cross-coupled inverter pair, the one with the smaller W/L) widened by a scale factor (w, ad, as) in a copy of the netlist, one instance per scale in one deck (a geometric grid from 1 to `scale_max`, then `grid` scales between the last that passes and the first that fails), each on the sim gate's walk with its own kit drivers: the limit is the largest scale whose every vector is right. A corner fails below `margin_min`; the worst corner's limit must be the definition's recorded `margin` within `5 %` |
 | gdi_c_element | `real_drivers` | `tol_pct`, `tol_ps` (optional `drive_slew_ns` 0.1, `load_index` 4) | at every spec corner: every arc edge with every input driven by a kit `inv_1` or `buf_4` extracted from the kit's own layout (`build/kit/<cell>/pex/`, read, never shipped): the slew at the pin (`slew_lower_pct` to `slew_upper_pct`) and the delay pin -> output at `delay_pct` of the swing against the committed Liberty's table at that slew and the load index's load, within `tol_pct` or `tol_ps` |
@@ -70,8 +70,12 @@ A corner where a procedure fails must be a row of `GAPS.md` with its measured fi
 (`procedures.py --gap-rows build/sim/<cell>/procedures.json` prints the rows); a row whose corner
 now passes is stale. `tests/test_procedures.py` checks both ways, and runs each procedure just past
 its limit (must fail) and just inside it (must pass): `tol_v` below and above the measured offset,
-a stand-in netlist whose 1 output is reached through a weak (series) device, a settle limit below
-and above a measured settle time, and at a passing function corner a leak on an output (`100 kohm`,
+the rated load `1.1x` and `0.9x` the load at which the worst corner's offset reaches `tol_v`
+(`tie_dc` and `powerup`), a stand-in netlist whose 1 output is reached through a weak (series)
+device, a settle limit below and above a measured settle time; `powerup` must also fail at every
+corner on the tie cell drawn before issue 27 (`tests/cases/tie_cross/`, a cross-coupled pair that
+comes up with HI low and LO high under its load), naming each output and ramp; and at a passing
+function corner a leak on an output (`100 kohm`,
 then sized from the output resistance that shows for a drop of `2x` the swing margin, which
 must fail, and `0.5x`, which must pass); `keeper_limit`: `margin_min` just above the worst corner's limit
 fails, just below passes; `real_drivers`: with no absolute floor, `tol_pct` `0.9x` the worst

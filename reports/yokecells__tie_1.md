@@ -25,8 +25,8 @@ Forbidden input states: none.
 
 | figure | corner | value | unit |
 |---|---|---|---|
-| `area_sites` | all | 3 | sites (LEF width 1.38 um / 0.46 um) |
-| `area_um2` | all | 3.7536 | um^2 |
+| `area_sites` | all | 4 | sites (LEF width 1.84 um / 0.46 um) |
+| `area_um2` | all | 5.0048 | um^2 |
 | `leakage` | tt_025C_1v80 | 1e-05 | nW (cell_leakage_power) |
 | `leakage` | ss_100C_1v60 | 1e-05 | nW (cell_leakage_power) |
 | `swing_high_hi` | tt_025C_1v80 | 1.8000 | V (vdd 1.8) |
@@ -47,7 +47,19 @@ Forbidden input states: none.
 
 | procedure | parameters | corner | pass | figures |
 |---|---|---|---|---|
-| tie_dc | load_ua 0.5, tol_v 0.01 | ss_100C_1v60 | yes | offset_v 0.004906 |
-| tie_dc | load_ua 0.5, tol_v 0.01 | tt_025C_1v80 | yes | offset_v 0.00355 |
-| powerup | ramp_ns 10, settle_ns 2, tol_v 0.01 | ss_100C_1v60 | yes | settle_ns 0.002 |
-| powerup | ramp_ns 10, settle_ns 2, tol_v 0.01 | tt_025C_1v80 | yes | settle_ns 0 |
+| tie_dc | load_ua 0.5, tol_v 0.01 | ff_n40C_1v95 | yes | offset_v 0.002837 |
+| tie_dc | load_ua 0.5, tol_v 0.01 | fs_100C_1v60 | yes | offset_v 0.00369 |
+| tie_dc | load_ua 0.5, tol_v 0.01 | fs_n40C_1v60 | yes | offset_v 0.003615 |
+| tie_dc | load_ua 0.5, tol_v 0.01 | sf_100C_1v60 | yes | offset_v 0.004624 |
+| tie_dc | load_ua 0.5, tol_v 0.01 | sf_n40C_1v60 | yes | offset_v 0.005191 |
+| tie_dc | load_ua 0.5, tol_v 0.01 | ss_100C_1v60 | yes | offset_v 0.0049 |
+| tie_dc | load_ua 0.5, tol_v 0.01 | ss_n40C_1v60 | yes | offset_v 0.005381 |
+| tie_dc | load_ua 0.5, tol_v 0.01 | tt_025C_1v80 | yes | offset_v 0.003557 |
+| powerup | hold_ns 1000, ramps_ns 1 / 10 / 1000 / 100000 / 1e+07, settle_ns 2, tol_v 0.01 | ff_n40C_1v95 | yes | load_ua 0.5, offset_v 0.002833, settle_ns 0.1413 |
+| powerup | hold_ns 1000, ramps_ns 1 / 10 / 1000 / 100000 / 1e+07, settle_ns 2, tol_v 0.01 | fs_100C_1v60 | yes | load_ua 0.5, offset_v 0.003682, settle_ns 0.3192 |
+| powerup | hold_ns 1000, ramps_ns 1 / 10 / 1000 / 100000 / 1e+07, settle_ns 2, tol_v 0.01 | fs_n40C_1v60 | yes | load_ua 0.5, offset_v 0.003606, settle_ns 0.8912 |
+| powerup | hold_ns 1000, ramps_ns 1 / 10 / 1000 / 100000 / 1e+07, settle_ns 2, tol_v 0.01 | sf_100C_1v60 | yes | load_ua 0.5, offset_v 0.00461, settle_ns 0.3436 |
+| powerup | hold_ns 1000, ramps_ns 1 / 10 / 1000 / 100000 / 1e+07, settle_ns 2, tol_v 0.01 | sf_n40C_1v60 | yes | load_ua 0.5, offset_v 0.005175, settle_ns 0.5455 |
+| powerup | hold_ns 1000, ramps_ns 1 / 10 / 1000 / 100000 / 1e+07, settle_ns 2, tol_v 0.01 | ss_100C_1v60 | yes | load_ua 0.5, offset_v 0.004885, settle_ns 0.5101 |
+| powerup | hold_ns 1000, ramps_ns 1 / 10 / 1000 / 100000 / 1e+07, settle_ns 2, tol_v 0.01 | ss_n40C_1v60 | yes | load_ua 0.5, offset_v 0.005363, settle_ns 0.9712 |
+| powerup | hold_ns 1000, ramps_ns 1 / 10 / 1000 / 100000 / 1e+07, settle_ns 2, tol_v 0.01 | tt_025C_1v80 | yes | load_ua 0.5, offset_v 0.00355, settle_ns 0.2613 |
