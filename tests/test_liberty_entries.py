@@ -69,8 +69,11 @@ def where(place):
     """The cell whose copy garbles `place` (the first library cell that has it; the first cell
     for a header place), or None when no committed entry sits there."""
     for c in CELLS:
-        if _first(place, c) is not None:
-            return c
+        try:
+            if _first(place, c) is not None:
+                return c
+        except liberty.LibertyError:
+            continue   # a cell the committed file does not hold yet (test_resim says so)
     return None
 
 
