@@ -7,7 +7,6 @@ passes (tests/test_resim.py test_resim_liberty). An entry type no check compares
 
 The copies are resim runs against the bench results test_resim.py's baseline cached, so each
 costs a fraction of a second; the failures counted are those the baseline copy does not have."""
-import functools
 import json
 import pathlib
 import re
@@ -127,7 +126,7 @@ def garble(path, place, cell):
     elif attr == "voltage_map":
         tok, off = toks[1]
         new = _num_text(tok, _wrong_number)
-    elif attr == "statetable" or attr == "table":
+    elif attr == "table":
         tok, off = toks[0]
         new = tok.replace(": N", ": L") if ": N" in tok else tok.replace(": H", ": Q").replace(": L", ": H").replace(": Q", ": L")
     elif attr in ("function", "state_function", "when"):
@@ -157,19 +156,10 @@ def garble(path, place, cell):
     return text[:off] + new + text[off + len(tok):]
 
 
-@functools.lru_cache(maxsize=None)
 def baseline(cell):
-    """As test_resim's baseline (the committed tt file with its leakage and pin capacitances set
-    to the bench's), in a folder and under a tag of this file's own: test_resim's tests of the
-    same cell may run on another worker at the same time."""
-    dst = tr.work(cell) / "entries_baseline" / TT.name
-    tr.leak_copy(cell, TT, dst, 0.0)
-    if cell_def(cell).inputs:
-        tr.cap_copy(cell, dst, dst)
-    out = tr.work(cell) / "entries_baseline.json"
-    p = tr.resim(cell, "--lib", dst, tag="entries_baseline", out=out)
-    assert p.returncode in (0, 1), p.stdout[-3000:]
-    return dst, frozenset(json.loads(out.read_text())["failures"])
+    """test_resim's baseline in a folder of this file's own (test_resim's tests of the same cell
+    may run on another worker at the same time)."""
+    return tr.baseline(cell, "entries_baseline")
 
 
 def _tag(s):
@@ -278,7 +268,7 @@ def test_shared_case_copies_fail(kit, tmp_path):
             assert set(want) <= fails, f"{lib.name} {cell}: {sorted(set(want) - fails)} not failed:\n{p.stdout[-2000:]}"
 
 
-def test_statetable_compare_both_ways():
+def test_statetable_compare_both_ways(tmp_path):
     """Rows only in the file, rows only in the definition, reordered rows (pass), and swapped
     columns, on a definition with a state (in-process, no bench)."""
     seq = [c for c in CELLS if cell_def(c).sequential]
@@ -291,21 +281,19 @@ def test_statetable_compare_both_ways():
     rows = [r.strip() for r in g.attrs["table"].split(",")]
 
     def run(new_rows=None, cols=None):
-        t = text
-        start = sum(len(x) + 1 for x in t.split("\n")[:g.line - 1])
-        end = t.index("}", start)
+        start = sum(len(x) + 1 for x in text.split("\n")[:g.line - 1])
+        end = text.index("}", start)
         head = f'statetable ("{cols or g.args[0]}", "{g.args[1]}") {{\n            table : "' \
             + ", ".join(new_rows if new_rows is not None else rows) + '";\n        '
-        return t[:start] + "        " + head + t[end:]
+        return text[:start] + "        " + head + text[end:]
 
     for name, (nr, cols, ok) in {"as written": (None, None, True), "reordered": (rows[::-1], None, True),
                                  "row dropped": (rows[:-1], None, False), "row added": (rows + [rows[0]], None, False),
                                  "columns swapped": (None, " ".join(reversed(g.args[0].split())), False)}.items():
-        t = run(nr, cols)
-        lib2 = liberty.Library.__new__(liberty.Library)
-        lib2.__dict__.update(lib.__dict__)
-        lib2.lib = liberty.parse_text(t, "copy")
+        copy = tmp_path / name.replace(" ", "_") / TT.name
+        copy.parent.mkdir()
+        copy.write_text(run(nr, cols))
         ck = tr.resim_mod.Checker()
-        entries.check_logic(ck, lib2, cell, c, "copy", CN)
+        entries.check_logic(ck, liberty.Library(copy), cell, c, str(copy), CN)
         failed = {x["key"] for x in ck.fails}
         assert (not failed) == ok, f"{name}: {failed}"

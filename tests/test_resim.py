@@ -94,16 +94,17 @@ def failures_of(cell, lib, tag):
 
 
 @functools.lru_cache(maxsize=None)
-def baseline(cell):
+def baseline(cell, tag="baseline"):
     """The damage cases' starting point: the committed tt Liberty with its leakage entries and
     its pin capacitances set to the bench's (today's file may fail those checks, e.g. before it
     is characterized again; a leakage or capacitance damage must still show), and the checks it
-    fails."""
-    dst = work(cell) / "baseline" / TT.name
+    fails. `tag` names its folder and run: another test file's copy (tests/test_liberty_entries.py)
+    may be made on another worker at the same time."""
+    dst = work(cell) / tag / TT.name
     leak_copy(cell, TT, dst, 0.0)
     if cell_def(cell).inputs:
         cap_copy(cell, dst, dst)
-    _, fails, _ = failures_of(cell, dst, "baseline")
+    _, fails, _ = failures_of(cell, dst, tag)
     return dst, frozenset(fails)
 
 

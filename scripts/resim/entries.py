@@ -18,6 +18,7 @@ enter the files without a comparison. tests/test_liberty_entries.py garbles each
 in turn and asks resim to fail.
 """
 import copy
+import itertools
 import math
 import pathlib
 import sys
@@ -42,12 +43,6 @@ ENTRIES = {
     "slew_lower_threshold_pct_rise": "spec", "slew_lower_threshold_pct_fall": "spec",
     "slew_upper_threshold_pct_rise": "spec", "slew_upper_threshold_pct_fall": "spec",
     "slew_derate_from_library": "format",
-    "lu_table_template": "spec", "lu_table_template()": "spec", "lu_table_template.variable_1": "spec",
-    "lu_table_template.variable_2": "spec", "lu_table_template.index_1": "spec",
-    "lu_table_template.index_2": "spec",
-    "power_lut_template": "spec", "power_lut_template()": "spec", "power_lut_template.variable_1": "spec",
-    "power_lut_template.variable_2": "spec", "power_lut_template.index_1": "spec",
-    "power_lut_template.index_2": "spec",
     "cell": "definition", "cell()": "definition", "cell.area": "layout", "cell.cell_leakage_power": "bench",
     "cell.leakage_power": "bench", "cell.leakage_power.value": "bench",
     "cell.leakage_power.when": "bench",
@@ -64,14 +59,15 @@ ENTRIES = {
     "cell.pin.internal_power": "bench", "cell.pin.internal_power.related_pin": "bench",
     "cell.statetable": "definition", "cell.statetable()": "definition", "cell.statetable.table": "definition",
 }
-for _t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-    ENTRIES.update({f"cell.pin.timing.{_t}": "bench", f"cell.pin.timing.{_t}()": "spec",
-                    f"cell.pin.timing.{_t}.index_1": "spec", f"cell.pin.timing.{_t}.index_2": "spec",
-                    f"cell.pin.timing.{_t}.values": "bench"})
-for _t in ("rise_power", "fall_power"):
-    ENTRIES.update({f"cell.pin.internal_power.{_t}": "bench", f"cell.pin.internal_power.{_t}()": "spec",
-                    f"cell.pin.internal_power.{_t}.index_1": "spec", f"cell.pin.internal_power.{_t}.index_2": "spec",
-                    f"cell.pin.internal_power.{_t}.values": "bench"})
+# the templates (their names, variables and indices against the spec's), and every table: its
+# template and indices against the spec, its values against the bench
+for _g in ("lu_table_template", "power_lut_template"):
+    ENTRIES.update({f"{_g}{k}": "spec" for k in ("", "()", ".variable_1", ".variable_2", ".index_1", ".index_2")})
+for _g, _tables in (("cell.pin.timing", ("cell_rise", "cell_fall", "rise_transition", "fall_transition")),
+                    ("cell.pin.internal_power", ("rise_power", "fall_power"))):
+    for _t in _tables:
+        ENTRIES.update({f"{_g}.{_t}{k}": "spec" for k in ("()", ".index_1", ".index_2")})
+        ENTRIES.update({f"{_g}.{_t}": "bench", f"{_g}.{_t}.values": "bench"})
 
 # The library's conventions: the units every figure is written in (resim reads the tables in
 # them), and the defaults a tool falls back on (none of our pins or cells relies on one).
@@ -131,9 +127,8 @@ def check_known(ck, lib, cell, lib_path, cname):
     header.groups = [g for g in top.groups if g.kind != "cell"]
     unknown, twice = [], []
     for grp, pre in ((header, ""), (lib.cell(cell), "cell.")):
-        places = [(pre.rstrip(".") if pre else None, grp, None)] if pre else []
-        for place, g, attr in places + list(walk_entries(grp, pre)):
-            if place and place not in ENTRIES:
+        for place, g, attr in walk_entries(grp, pre):
+            if place not in ENTRIES:
                 unknown.append(f"{place} (line {g.line})")
         for g in [grp] + [x for _, x, a in walk_entries(grp, pre) if a is None]:
             names = [n for n, _ in g.items if n in g.attrs]
@@ -156,11 +151,13 @@ def check_header(ck, lib, lib_path, spec, corner, cdef):
         ck.check(ok, f"{cname} library {key}", f"{lib_path}: {key} {got!r} equals the {source}'s {want!r}", "library")
 
     for key, want in FORMAT.items():
-        if key in ("technology", "capacitive_load_unit"):
+        if isinstance(want, list):
+            # a complex attribute, given once: its arguments (numbers as numbers)
             c = lib.lib.cattr(key)
-            got = [c[0][1][0].strip('"')] if len(c) == 1 and len(c[0][1]) == 1 else [x for cc in c for x in cc[1]]
-            if key == "capacitive_load_unit":
-                got = [_num(got[0]), got[1].strip('"').lower()] if len(c) == 1 and len(c[0][1]) == 2 else got
+            if len(c) == 1 and len(c[0][1]) == len(want):
+                got = [_num(x) if isinstance(w, float) else x.strip('"').lower() for x, w in zip(c[0][1], want)]
+            else:
+                got = [x for cc in c for x in cc[1]]
             eq(key, got, want, "format")
         elif isinstance(want, float):
             eq(key, _num(a.get(key, "nan")), want, "format")
@@ -315,7 +312,7 @@ def check_logic(ck, lib, cell, cdef, lib_path, cname):
     else:
         ck.check(st is None, f"{key} statetable", f"{lib_path}: no statetable (the definition has no state)", "logic")
     names = cdef.inputs + cdef.states
-    vecs = [dict(zip(names, v)) for v in __import__("itertools").product((0, 1), repeat=len(names))]
+    vecs = [dict(zip(names, v)) for v in itertools.product((0, 1), repeat=len(names))]
     for o in cdef.outputs:
         attr, other = ("state_function", "function") if cdef.sequential else ("function", "state_function")
         f = lib.pin_attr(cell, o, attr)

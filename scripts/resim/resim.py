@@ -16,7 +16,8 @@ operating_conditions):
   * every arc edge at every diagonal table point and the reference point: cell_rise/fall and
     rise/fall_transition within 5 % or 2 ps of the bench; rise/fall_power within 5 % or 2 fJ
     (supply energy less the load's share, divided among the outputs the event switches; the
-    convention that fits most entries, then every entry must fit it); indices equal the spec's;
+    convention that fits most entries, then every entry must fit it); indices equal the spec's
+    (entries.check_tables);
     every row of a table with an entry below the one at the smaller load or more than 1.6x off
     its load neighbours' line is re-simulated point by point and must match (a halved or doubled
     entry anywhere fails; a real discontinuity the bench reproduces passes);
@@ -233,22 +234,15 @@ def observed_behaviour(cdef, walk_item):
     return seen, unclear
 
 
-def table_shape(ck, lib, cell, spec, tables):
-    """tables: (output, related, kind, is_power). Index checks; returns the entries that lie off
+def table_shape(ck, lib, cell, tables):
+    """tables: (output, related, kind, is_power). Returns the entries that lie off
     their load neighbours' line or below the entry at the smaller load (each is re-measured:
     a real discontinuity the bench reproduces passes, a damaged entry does not)."""
     suspects = []
-    S = [float(x) for x in spec["characterization"]["slew_index_ns"]]
-    L = [float(x) for x in spec["characterization"]["load_index_pf"]]
     for out, rel, kind, is_power in tables:
         tb = lib.power_table(cell, out, rel, kind) if is_power else lib.arc_table(cell, out, rel, kind)
         where = f"{lib.path}:{tb.line} {rel}->{out} {kind}"
         key = f"{rel}->{out} {kind}"
-        if not is_power:
-            ck.check(len(tb.slew_axis()) == len(S) and all(abs(a - b) <= 1e-6 * b for a, b in zip(tb.slew_axis(), S)),
-                     f"{key} slew index", f"{where}: slew index equals spec", "table")
-            ck.check(len(tb.load_axis()) == len(L) and all(abs(a - b) <= 1e-6 * b for a, b in zip(tb.load_axis(), L)),
-                     f"{key} load index", f"{where}: load index equals spec", "table")
         g = tb.grid()
         loads = sorted({l for _, l in g})
         slews = sorted({s for s, _ in g})
@@ -373,9 +367,6 @@ def check_lib(args, lib_path, spec, cdef):
     # the bench measures as the spec says (20-80 % slews, 50 % delays, no derating); the
     # file's own thresholds are compared with the spec below (entries.check_header)
     args.th = bench.Thresholds(float(ch["slew_lower_pct"]), float(ch["slew_upper_pct"]), float(ch["delay_pct"]))
-    ck.check(abs(lib.voltage - vdd) < 1e-6 and abs(lib.temperature - corner["temp"]) < 1e-6,
-             f"{cname} operating conditions", f"{lib_path}: operating conditions {lib.voltage} V "
-             f"{lib.temperature} C equal corner {cname}", "library")
     # ---- every entry type has a comparison; header, pins, supplies and logic against spec and definition
     entries.check_known(ck, lib, cell, lib_path, cname)
     entries.check_header(ck, lib, lib_path, spec, corner, cdef)
@@ -463,7 +454,7 @@ def check_lib(args, lib_path, spec, cdef):
                      f"{lib_path}: pin {o} has an internal_power group related to {p}", "arc")
             if pw is not None:
                 seen_edge_tables(pw, lambda r: (POWER_TABLE[r],), True)
-    suspects = table_shape(ck, lib, cell, spec, tables)
+    suspects = table_shape(ck, lib, cell, tables)
     present = set(tables)
 
     # ---- delays, transitions and energies at every measured point
@@ -574,12 +565,6 @@ def check_lib(args, lib_path, spec, cdef):
             ck.check(want == meas, f"{cname} {o} function {it['inputs']}",
                      f"{lib_path}: pin {o} function {f!r} at {it['inputs'] or 'no inputs'} gives {want}, the DC "
                      f"bench {meas}", "function")
-    if cdef.sequential:
-        for o in cdef.outputs:
-            f = lib.pin_attr(cell, o, "state_function") or lib.pin_attr(cell, o, "function")
-            ck.check(f is not None and f.replace(" ", "") == cdef.out_expr[o].text.replace(" ", ""),
-                     f"{cname} {o} state_function", f"{lib_path}: pin {o} state_function {f!r} equals the "
-                     f"definition's {cdef.out_expr[o].text!r}", "function")
     if args.mag:
         sites, h = mag_area_sites(args.mag, float(spec["row"]["site_width_um"]))
         want = sites * float(spec["row"]["site_width_um"]) * h
