@@ -25,12 +25,13 @@ endif
 .DELETE_ON_ERROR:
 
 .PHONY: all kit test clean
-all: kit generator cells views signoff char sim refchar calib report
+all: generator cells views signoff char sim refchar calib report
 
 # Every step needs the kit: the check at the end of this file runs while make reads the
-# makefiles, so a missing kit file stops every make run before any work. `make kit` says so.
+# makefiles, so a missing kit file stops every make run before any work, and no rule needs a
+# `kit` prerequisite. `make kit` does no other work and says so.
 kit:
-	@$(if $(filter kit,$(MAKECMDGOALS)),echo "kit: every file of spec/kit.yaml is at $(KIT) and FLOW_HOME=$(FLOW_HOME)",:)
+	@echo "kit: every file of spec/kit.yaml is at $(KIT) and FLOW_HOME=$(FLOW_HOME)"
 
 # Each cell's make variables (<cell>_LAYOUT, _SCHEMATIC, _KIND, _DEF), checked and derived from
 # its definition; a broken cell.yaml stops here with file:line.
@@ -48,7 +49,7 @@ endif
 MODELS := $(BUILD)/models/sky130_rows.lib.spice
 .PHONY: models
 models: $(MODELS)
-$(MODELS): spec/yokecells.yaml scripts/sim/models.py scripts/sim/ngutil.py | kit
+$(MODELS): spec/yokecells.yaml scripts/sim/models.py scripts/sim/ngutil.py
 	$(PYTHON) scripts/sim/models.py --spec spec/yokecells.yaml --kit-lib $(KIT)/libs.tech/combined/sky130.lib.spice -o $@
 export YOKE_MODEL_LIB := $(abspath $(MODELS))
 

@@ -58,7 +58,7 @@ $(call CHAR_JOB,$(1)): cells/$(1)/cell.yaml spec/yokecells.yaml $(CELLDEF_SRC)
 char-$(1): $(foreach k,$(CORNERS),$(call CHAR_FRAG,$(1),$(k)))
 endef
 define CHAR_FRAG_RULE
-$(call CHAR_FRAG,$(1),$(2)): $(YOKECHAR) $(call CHAR_JOB,$(1)) $(call CHAR_NETLIST,$(1)) $(call CHAR_LAYOUT,$(1)) $(MODELS) | kit
+$(call CHAR_FRAG,$(1),$(2)): $(YOKECHAR) $(call CHAR_JOB,$(1)) $(call CHAR_NETLIST,$(1)) $(call CHAR_LAYOUT,$(1)) $(MODELS)
 	$(YOKECHAR) --job $(call CHAR_JOB,$(1)) --corner $(2) --netlist $(call CHAR_NETLIST,$(1)) \
 	  --layout $(call CHAR_LAYOUT,$(1)) --work $(BUILD)/char/$(2)/$(1) --out $$@ --threads $(CHAR_THREADS) \
 	  --models $(MODELS)

@@ -42,7 +42,7 @@ refchar: $(foreach r,$(COMPARE_REFS),$(call REF_LIB,$(r)))
 calib: $(CALIB_OUT)
 
 define REF_KIT_RULE
-$(call REF_PEX,$(1)): $(call KIT_MAG,$(1)) $(VIEW_DEPS) | kit
+$(call REF_PEX,$(1)): $(call KIT_MAG,$(1)) $(VIEW_DEPS)
 	$(SIGNOFF)/view.sh pex $(1) $$< $(BUILD)/ref/kit/$(1)
 endef
 $(foreach k,$(REF_KITS),$(eval $(call REF_KIT_RULE,$(k))))
@@ -52,7 +52,7 @@ $(call REF_NETLIST,$(1)): $(call REF_PEX,$($(1)_KIT_CELL)) $($(1)_WRAPPER) refce
 	$(PYTHON) $(CALIB_PY) netlist --def refcells/$(1)/cell.yaml --pex $$< -o $$@
 $(BUILD)/ref/$(1)/char.json: refcells/$(1)/cell.yaml spec/yokecells.yaml $(CELLDEF_SRC)
 	$(PYTHON) scripts/cell/celldef.py charjob refcells/$(1)/cell.yaml -o $$@
-$(BUILD)/ref/char/$(REF_CORNER)/$(1).lib: $(YOKECHAR) $(BUILD)/ref/$(1)/char.json $(call REF_NETLIST,$(1)) $(MODELS) | kit
+$(BUILD)/ref/char/$(REF_CORNER)/$(1).lib: $(YOKECHAR) $(BUILD)/ref/$(1)/char.json $(call REF_NETLIST,$(1)) $(MODELS)
 	$(YOKECHAR) --job $(BUILD)/ref/$(1)/char.json --corner $(REF_CORNER) --netlist $(call REF_NETLIST,$(1)) \
 	  --layout $(call KIT_MAG,$($(1)_KIT_CELL)) --work $(BUILD)/ref/char/$(REF_CORNER)/$(1) --out $$@ \
 	  --threads $(CHAR_THREADS) --models $(MODELS)
@@ -64,7 +64,7 @@ endef
 $(foreach r,$(REF_CELLS),$(eval $(call REF_RULES,$(r))))
 
 define CALIB_CORNER_RULE
-$(BUILD)/calib/kit_$(1).json: $(call KIT_LIB,$(1)) spec/calibration.yaml $(CALIB_DEPS) | kit
+$(BUILD)/calib/kit_$(1).json: $(call KIT_LIB,$(1)) spec/calibration.yaml $(CALIB_DEPS)
 	$(PYTHON) $(CALIB_PY) kit --corner $(1) --lib $$< -o $$@
 endef
 $(foreach k,$(CORNERS),$(eval $(call CALIB_CORNER_RULE,$(k))))
@@ -72,7 +72,7 @@ $(foreach k,$(CORNERS),$(eval $(call CALIB_CORNER_RULE,$(k))))
 define CALIB_RULES
 $(BUILD)/calib/$(2)/$(1).json: $(BUILD)/calib/kit_$(2).json refcells/$(1)/cell.yaml spec/yokecells.yaml $(CALIB_DEPS)
 	$(PYTHON) $(CALIB_PY) job --def refcells/$(1)/cell.yaml --kit $$< -o $$@
-$(BUILD)/calib/$(2)/$(1).frag.lib: $(YOKECHAR) $(BUILD)/calib/$(2)/$(1).json $(call REF_NETLIST,$(1)) $(MODELS) | kit
+$(BUILD)/calib/$(2)/$(1).frag.lib: $(YOKECHAR) $(BUILD)/calib/$(2)/$(1).json $(call REF_NETLIST,$(1)) $(MODELS)
 	$(YOKECHAR) --job $(BUILD)/calib/$(2)/$(1).json --corner $(2) --netlist $(call REF_NETLIST,$(1)) \
 	  --layout $(call KIT_MAG,$($(1)_KIT_CELL)) --work $(BUILD)/calib/$(2)/$(1) --out $$@ \
 	  --threads $(CALIB_THREADS) --models $(MODELS)
@@ -87,7 +87,7 @@ INDEP_OUT    := $(BUILD)/calib/independent.json
 INDEP_PY     := scripts/calib/independent.py
 $(INDEP_OUT): $(INDEP_PY) spec/calibration.yaml spec/yokecells.yaml $(wildcard refcells/*/cell.yaml) \
     $(KIT_SC)/spice/sky130_fd_sc_hd.spice $(foreach k,$(CORNERS),$(call KIT_LIB,$(k))) $(MODELS) \
-    scripts/sim/liberty.py scripts/sim/ngutil.py $(CELLDEF_SRC) | kit
+    scripts/sim/liberty.py scripts/sim/ngutil.py $(CELLDEF_SRC)
 	$(PYTHON) $(INDEP_PY) --jobs $(CHAR_THREADS) --work $(BUILD)/calib/independent -o $@
 
 # one run writes both (grouped target)

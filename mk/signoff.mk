@@ -43,17 +43,17 @@ $(BUILD)/signoff/%.txt: $$(foreach g,$(SIGNOFF_GATES),$$(call GATE_OK,$$(g),$$*)
 define SIGNOFF_RULES
 .PHONY: drc-magic-$(1) drc-klayout-$(1) lvs-$(1) lef-check-$(1) xor-$(1) pin-access-$(1)
 drc-magic-$(1) drc-klayout-$(1) lvs-$(1) lef-check-$(1) xor-$(1) pin-access-$(1): %-$(1): $$$$(call GATE_OK,%,$(1))
-$(call GATE_OK,drc-magic,$(1)): $(call CELL_DIR,$(1))/$(1).mag $(GATE_DEPS) | kit
+$(call GATE_OK,drc-magic,$(1)): $(call CELL_DIR,$(1))/$(1).mag $(GATE_DEPS)
 	$(GATE) drc-magic $(1) $(call CELL_DIR,$(1))/$(1).mag $(call CELL_DIR,$(1)) && touch $$@
-$(call GATE_OK,drc-klayout,$(1)): $(call CELL_DIR,$(1))/$(1).gds $(call CELL_DIR,$(1))/$(1).mag $(GATE_DEPS) | kit
+$(call GATE_OK,drc-klayout,$(1)): $(call CELL_DIR,$(1))/$(1).gds $(call CELL_DIR,$(1))/$(1).mag $(GATE_DEPS)
 	$(GATE) drc-klayout $(1) $(call CELL_DIR,$(1))/$(1).mag $(call CELL_DIR,$(1)) && touch $$@
-$(call GATE_OK,lvs,$(1)): $(call CELL_DIR,$(1))/ext/$(1).spice $$($(1)_SCHEMATIC) $$($(1)_DEF) $(GATE_DEPS) $(LVS_DEPS) | kit
+$(call GATE_OK,lvs,$(1)): $(call CELL_DIR,$(1))/ext/$(1).spice $$($(1)_SCHEMATIC) $$($(1)_DEF) $(GATE_DEPS) $(LVS_DEPS)
 	$(GATE) lvs $(1) $(call CELL_DIR,$(1))/$(1).mag $(call CELL_DIR,$(1)) $$($(1)_SCHEMATIC) $$($(1)_DEF) && touch $$@
-$(call GATE_OK,lef-check,$(1)): $(call CELL_DIR,$(1))/$(1).lef $(call CELL_DIR,$(1))/$(1).mag $(GATE_DEPS) GAPS.md | kit
+$(call GATE_OK,lef-check,$(1)): $(call CELL_DIR,$(1))/$(1).lef $(call CELL_DIR,$(1))/$(1).mag $(GATE_DEPS) GAPS.md
 	$(GATE) lef $(1) $(call CELL_DIR,$(1))/$(1).mag $(call CELL_DIR,$(1)) && touch $$@
-$(call GATE_OK,xor,$(1)): $(call CELL_DIR,$(1))/$(1).gds $(GATE_DEPS) | kit
+$(call GATE_OK,xor,$(1)): $(call CELL_DIR,$(1))/$(1).gds $(GATE_DEPS)
 	$(GATE) xor $(1) $(call CELL_DIR,$(1))/$(1).mag $(call CELL_DIR,$(1)) && touch $$@
-$(call GATE_OK,pin-access,$(1)): $(call CELL_DIR,$(1))/$(1).lef $(GATE_DEPS) $(PIN_ACCESS_DEPS) | kit
+$(call GATE_OK,pin-access,$(1)): $(call CELL_DIR,$(1))/$(1).lef $(GATE_DEPS) $(PIN_ACCESS_DEPS)
 	$(GATE) pin-access $(1) $(call CELL_DIR,$(1))/$(1).mag $(call CELL_DIR,$(1)) && touch $$@
 endef
 $(foreach c,$(CELLS),$(eval $(call SIGNOFF_RULES,$(c))))
@@ -78,7 +78,7 @@ DAMAGE_DIR = $(BUILD)/damage/$(1)/damage_inner_node
 .PHONY: damage-inner-node $(foreach c,$(CELLS),damage-inner-node-$(c))
 damage-inner-node: $(foreach c,$(CELLS),damage-inner-node-$(c))
 define DAMAGE_RULES
-damage-inner-node-$(1): $(call CELL_DIR,$(1))/$(1).mag | kit
+damage-inner-node-$(1): $(call CELL_DIR,$(1))/$(1).mag
 	$(PYTHON) scripts/damage/damage.py inner $(1) $$< $(call DAMAGE_DIR,$(1))
 	$(SIGNOFF)/view.sh ext $(1) $(call DAMAGE_DIR,$(1))/$(1).mag $(call DAMAGE_DIR,$(1))
 	$(SIGNOFF)/view.sh pex $(1) $(call DAMAGE_DIR,$(1))/$(1).mag $(call DAMAGE_DIR,$(1))

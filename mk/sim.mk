@@ -33,15 +33,15 @@ sim-$(1): $(BUILD)/sim/$(1)/sim.json
 procedures-$(1): $(BUILD)/sim/$(1)/procedures.json
 $(call MODEL_FILE,$(1)): cells/$(1)/cell.yaml $(MODEL_TT) $(MODEL_GEN)
 	$(PYTHON) scripts/cell/verilog.py cell $(1) -o $$@
-$(BUILD)/sim/$(1)/sim.json: $(call PEX_FILE,$(1)) $(call MODEL_FILE,$(1)) cells/$(1)/cell.yaml $(SIM_DEPS) | kit
+$(BUILD)/sim/$(1)/sim.json: $(call PEX_FILE,$(1)) $(call MODEL_FILE,$(1)) cells/$(1)/cell.yaml $(SIM_DEPS)
 	$(PYTHON) scripts/sim/sim_gate.py --cell $(1) --netlist $$< --model $(call MODEL_FILE,$(1)) -j $(SIM_JOBS)
-$(BUILD)/sim/$(1)/procedures.json: $(call PEX_FILE,$(1)) $(call MODEL_FILE,$(1)) cells/$(1)/cell.yaml $(PROC_DEPS) | kit
+$(BUILD)/sim/$(1)/procedures.json: $(call PEX_FILE,$(1)) $(call MODEL_FILE,$(1)) cells/$(1)/cell.yaml $(PROC_DEPS)
 	$(PYTHON) scripts/sim/procedures.py --cell $(1) --netlist $$< --model $(call MODEL_FILE,$(1)) -j $(SIM_JOBS) --record
 endef
 $(foreach c,$(CELLS),$(eval $(call SIM_RULES,$(c))))
 
 define KIT_PEX_RULE
-$(call KIT_PEX,$(1)): | kit
+$(call KIT_PEX,$(1)):
 	$(SIGNOFF)/view.sh pex $(1) $(KIT)/libs.ref/sky130_fd_sc_hd/mag/$(1).mag $(BUILD)/kit/$(1)
 endef
 $(foreach d,$(KIT_DRIVERS),$(eval $(call KIT_PEX_RULE,$(d))))
@@ -56,7 +56,7 @@ report: $(foreach c,$(CELLS),$(BUILD)/reports/$(c).md)
 $(BUILD)/reports/%.md: $(BUILD)/sim/%/sim.json $(BUILD)/sim/%/procedures.json \
     $(foreach c,$(CORNERS),lib/yokecells__$(c).lib) $(BUILD)/lib/yokecells.lef $(BUILD)/cells/%/pex/$$*.pex.spice \
     cells/%/cell.yaml scripts/report/make_report.py $(wildcard scripts/resim/figures.py) $$(call REF_REPORT_DEPS,$$*) \
-    $(MODELS) | kit
+    $(MODELS)
 	@mkdir -p $(dir $@)
 	$(PYTHON) scripts/report/make_report.py --cell $* --out $@
 # a datasheet set against other cells (compare_with) also reads their results

@@ -7,7 +7,7 @@
 TEST_JOBS ?= $(NPROC)
 TEST_ARGS ?=
 .PHONY: test
-test: kit
+test:
 	@mkdir -p $(BUILD)/test
 	@rm -f $(BUILD)/test/times.txt
 	@t0=$$(date +%s); \

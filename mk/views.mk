@@ -16,13 +16,13 @@ VIEW_FILES    = $(call CELL_DIR,$(1))/$(1).gds $(call CELL_DIR,$(1))/$(1).lef \
 views: $(foreach c,$(CELLS),$(call VIEW_FILES,$(c))) $(LIB_LEF)
 
 define VIEW_RULES
-$(call CELL_DIR,$(1))/$(1).gds: $(call CELL_DIR,$(1))/$(1).mag $(VIEW_DEPS) | kit
+$(call CELL_DIR,$(1))/$(1).gds: $(call CELL_DIR,$(1))/$(1).mag $(VIEW_DEPS)
 	$(SIGNOFF)/view.sh gds $(1) $$< $(call CELL_DIR,$(1))
-$(call CELL_DIR,$(1))/$(1).lef: $(call CELL_DIR,$(1))/$(1).mag $(VIEW_DEPS) | kit
+$(call CELL_DIR,$(1))/$(1).lef: $(call CELL_DIR,$(1))/$(1).mag $(VIEW_DEPS)
 	$(SIGNOFF)/view.sh lef $(1) $$< $(call CELL_DIR,$(1))
-$(call CELL_DIR,$(1))/ext/$(1).spice: $(call CELL_DIR,$(1))/$(1).mag $(VIEW_DEPS) | kit
+$(call CELL_DIR,$(1))/ext/$(1).spice: $(call CELL_DIR,$(1))/$(1).mag $(VIEW_DEPS)
 	$(SIGNOFF)/view.sh ext $(1) $$< $(call CELL_DIR,$(1))
-$(call CELL_DIR,$(1))/pex/$(1).pex.spice: $(call CELL_DIR,$(1))/$(1).mag $(VIEW_DEPS) | kit
+$(call CELL_DIR,$(1))/pex/$(1).pex.spice: $(call CELL_DIR,$(1))/$(1).mag $(VIEW_DEPS)
 	$(SIGNOFF)/view.sh pex $(1) $$< $(call CELL_DIR,$(1))
 endef
 $(foreach c,$(CELLS),$(eval $(call VIEW_RULES,$(c))))
