@@ -56,8 +56,8 @@ block-$(1): $(call BLOCK_REPORTS,$(1))
 
 # The ORFS run: a fresh run folder each time (ORFS reruns everything anyway when the netlist
 # comes in via SYNTH_NETLIST_FILES). MAKEFLAGS is cleared so our variables stay out of ORFS.
+# ORFS' Makefile is an entry of spec/kit.yaml: the kit check stopped make before this if missing.
 $(BLOCK_DIR)/$(1)/routed.stamp: $(BLOCK_CONFIG) $($(1)_NETLIST) $($(1)_SDC) $(BLOCK_HOOKS) $(BLOCK_VIEWS)
-	@test -f $(FLOW_HOME)/Makefile || { echo "block: no ORFS flow at FLOW_HOME=$(FLOW_HOME)" >&2; exit 2; }
 	rm -rf $(call BLOCK_RUN,$(1)) $(call BLOCK_OUT,$(1)) $$@
 	mkdir -p $(call BLOCK_RUN,$(1))
 	@echo "block $(1): ORFS sky130hd run in $(call BLOCK_RUN,$(1)) (log: $(call BLOCK_RUN,$(1))/flow.log)"
