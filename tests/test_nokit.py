@@ -142,6 +142,28 @@ def test_model_file_left_out(tmp_path, removed):
     assert not (tmp_path / "cache.json").exists()   # a failed check keeps nothing
 
 
+@pytest.mark.parametrize("line,why", [(None, None), (".include", ".include without a file"),
+                                      (".lib sub/b.spice tt extra", "cannot read '.lib sub/b.spice tt extra'")],
+                         ids=["readable", "include-without-file", "lib-with-four-words"])
+def test_model_library_line_not_read(tmp_path, line, why):
+    """An `.include` or `.lib` line the walk cannot read is an error naming file and line, never
+    passed over; just inside, a library that reads `.lib FILE SECTION` and `.include` lines is
+    followed into both files."""
+    (tmp_path / "sub").mkdir()
+    (tmp_path / "sub" / "a.spice").write_text("* a\n")
+    (tmp_path / "sub" / "b.spice").write_text(".lib tt\n.include a.spice\n.endl tt\n")
+    text = ".lib tt\n.lib sub/b.spice tt\n" + (f"{line}\n" if line else "") + ".endl tt\n"
+    lib = tmp_path / "lib.spice"
+    lib.write_text(text)
+    if line is None:
+        got = [os.path.relpath(f, tmp_path) for f, _ in kitlist.model_files(lib)]
+        assert got == ["sub/b.spice", "sub/a.spice"], got
+        return
+    with pytest.raises(kitlist.KitListError) as e:
+        kitlist.model_files(lib)
+    assert f"{lib}:3: {why}" in str(e.value), str(e.value)
+
+
 def test_model_tree_covers_what_models_py_reads():
     """The check follows at least every file scripts/sim/models.py reads for the spec's corners."""
     spec = kitlist.celldef.read_spec(kitlist.SPEC)

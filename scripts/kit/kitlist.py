@@ -184,7 +184,8 @@ def model_files(lib):
     that names it. Follows every `.include FILE` and `.lib FILE SECTION` of every section, as
     ngspice reads a library (it reads a `.lib` file whole: tests/test_models.py's runs on the kit
     library open these files and no others), with the reader of scripts/sim/models.py, paths as
-    named (not through links); raises Missing at the first file that is not there."""
+    named (not through links); raises Missing at the first file that is not there, and
+    KitListError (file:line) at an `.include` or `.lib` line it cannot read."""
     lib = _norm(lib)
     found = []
     seen = {lib}
@@ -193,9 +194,14 @@ def model_files(lib):
         for n, s in models.logical_lines(path):
             t = s.split()
             key = t[0].lower()
-            if key in (".include", ".inc") and len(t) >= 2:
+            if key in (".include", ".inc"):
+                if len(t) < 2:
+                    raise KitListError(f"{path}:{n}: .include without a file")
                 f = _norm(path.parent / models._unquote(s.split(None, 1)[1]))
-            elif key == ".lib" and len(t) == 3:
+            elif key == ".lib" and len(t) != 2:   # `.lib SECTION` opens a section: nothing to follow
+                if len(t) != 3:
+                    raise KitListError(f"{path}:{n}: cannot read '{s.splitlines()[0]}' "
+                                       f"(want .lib SECTION or .lib FILE SECTION)")
                 f = _norm(path.parent / models._unquote(t[1]))
             else:
                 continue
