@@ -273,6 +273,7 @@ def garbled(tmp_path, old, new):
     ("path: libs.tech/klayout/drc/sky130A_mr.drc", "path: /libs.tech/klayout/drc/sky130A_mr.drc", "must be relative"),
     ("sky130_fd_sc_hd__{corner}.lib", "sky130_fd_sc_hd__{corners}.lib", "only {corner}"),
     ("{corner:rcx}", "{corner:rc}", "has no 'rc'"),
+    ("{corner:rcx}", "{corner:rcx", "only {corner}"),
     ("pdk: sky130A", "pdk: [sky130A", "not valid YAML"),
 ])
 def test_garbled_list_is_an_error(tmp_path, old, new, why):

@@ -24,6 +24,7 @@ import argparse
 import json
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -39,6 +40,8 @@ KIT_LIST = REPO / "spec" / "kit.yaml"
 CACHE = REPO / "build" / "kitlist.json"
 ROOTS = ("kit", "flow")
 WORD = {"kit": "nokit", "flow": "noflow"}
+# {corner} and {corner:KEY} in a path (anything else in braces is left for the error below)
+CORNER_FORM = re.compile(r"\{corner(?::([^{}]*))?\}")
 
 
 class KitListError(Exception):
@@ -157,18 +160,17 @@ def entries(d, drivers=None, spec_path=SPEC, path=KIT_LIST):
             line = lst.item_lines[n]
             p, why = item["path"], item["read_by"].strip()
             forms = [(p, why)]
-            if "{corner" in p:
+            if CORNER_FORM.search(p):
                 forms = []
                 for c, cd in corners.items():
-                    q = p.replace("{corner}", c)
-                    while "{corner:" in q:
-                        i = q.index("{corner:")
-                        j = q.index("}", i)
-                        key = q[i + 8:j]
+                    def value(m):
+                        key = m.group(1)
+                        if key is None:
+                            return c
                         if not isinstance(cd, dict) or key not in cd:
                             raise KitListError(f"{path}:{line}: corner {c} of {spec_path} has no '{key}'")
-                        q = q[:i] + str(cd[key]) + q[j + 1:]
-                    forms.append((q, f"{why} [corner {c}]"))
+                        return str(cd[key])
+                    forms.append((CORNER_FORM.sub(value, p), f"{why} [corner {c}]"))
             if "{cell}" in p:
                 forms = [(q.replace("{cell}", c), f"{w} [{c}: {cw}]") for q, w in forms for c, cw in sorted(cells.items())]
             for q, w in forms:
