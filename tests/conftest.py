@@ -8,6 +8,7 @@ import contextlib
 import fcntl
 import os
 import pathlib
+import shutil
 import subprocess
 import sys
 
@@ -68,6 +69,19 @@ def make(*targets, cwd=REPO, env=None, check=True):
     if check and p.returncode != 0:
         raise AssertionError(f"make {' '.join(targets)} failed:\n{p.stdout[-4000:]}")
     return p
+
+
+def scratch_repo(tmp_path):
+    """A copy of the tracked sources in tmp_path/repo, no build/ (as a fresh clone has them): for
+    make runs that must start from nothing built, and pytest --collect-only."""
+    dst = tmp_path / "repo"
+    files = subprocess.run(["git", "ls-files"], cwd=REPO, stdout=subprocess.PIPE, text=True).stdout.split()
+    for f in files:
+        src = REPO / f
+        if src.is_file():
+            (dst / f).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(src, dst / f)
+    return dst
 
 
 @pytest.fixture(scope="session")

@@ -21,7 +21,7 @@ import sys
 
 import pytest
 
-from conftest import CELLS, REPO, cell_def
+from conftest import CELLS, REPO, cell_def, scratch_repo
 
 sys.path.insert(0, str(REPO / "scripts" / "cell"))
 import celldef  # noqa: E402
@@ -243,18 +243,6 @@ def test_no_cell_name_in_code():
         text = (REPO / f).read_text(errors="replace")
         hits += [f"{f}: {c}" for c in CELLS if c in text]
     assert not hits, "cell names written in code:\n" + "\n".join(hits)
-
-
-def scratch_repo(tmp_path):
-    """A copy of the tracked sources (no build/), for make -n and pytest --collect-only."""
-    dst = tmp_path / "repo"
-    files = subprocess.run(["git", "ls-files"], cwd=REPO, stdout=subprocess.PIPE, text=True).stdout.split()
-    for f in files:
-        src = REPO / f
-        if src.is_file():
-            (dst / f).parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy2(src, dst / f)
-    return dst
 
 
 def test_new_cell_costs_a_folder(tmp_path):

@@ -8,13 +8,12 @@ it is a real folder holding links to all its other entries, so the rest of the k
 import os
 import pathlib
 import re
-import shutil
 import subprocess
 import sys
 
 import pytest
 
-from conftest import KIT, REPO, make
+from conftest import KIT, REPO, make, scratch_repo
 
 sys.path.insert(0, str(REPO / "scripts" / "kit"))
 sys.path.insert(0, str(REPO / "scripts" / "sim"))
@@ -234,18 +233,11 @@ def case_kit(root):
     return root / "pdk"
 
 
-def fresh_clone(dst):
-    """The repository's sources without build/ (as a fresh clone has them)."""
-    shutil.copytree(REPO, dst, symlinks=True,
-                    ignore=shutil.ignore_patterns("build", ".git", "__pycache__", ".pytest_cache"))
-    return dst
-
-
 def test_case_c_nokit_incomplete(tmp_path):
     """Both README commands on a fresh clone stop at once, naming both missing folders; no
     build output at all appears. `make clean` needs no kit."""
     pdk = case_kit(tmp_path)
-    clone = fresh_clone(tmp_path / "clone")
+    clone = scratch_repo(tmp_path)
     kit = pdk / KIT.name
     for goal in ((), ("test",)):
         p = make(*goal, cwd=clone, env={"PDK_ROOT": str(pdk)}, check=False)
