@@ -8,13 +8,12 @@ it is a real folder holding links to all its other entries, so the rest of the k
 import os
 import pathlib
 import re
-import shutil
 import subprocess
 import sys
 
 import pytest
 
-from conftest import KIT, REPO, make
+from conftest import KIT, REPO, make, scratch_repo
 
 sys.path.insert(0, str(REPO / "scripts" / "kit"))
 sys.path.insert(0, str(REPO / "scripts" / "sim"))
@@ -142,6 +141,28 @@ def test_model_file_left_out(tmp_path, removed):
     assert not (tmp_path / "cache.json").exists()   # a failed check keeps nothing
 
 
+@pytest.mark.parametrize("line,why", [(None, None), (".include", ".include without a file"),
+                                      (".lib sub/b.spice tt extra", "cannot read '.lib sub/b.spice tt extra'")],
+                         ids=["readable", "include-without-file", "lib-with-four-words"])
+def test_model_library_line_not_read(tmp_path, line, why):
+    """An `.include` or `.lib` line the walk cannot read is an error naming file and line, never
+    passed over; just inside, a library that reads `.lib FILE SECTION` and `.include` lines is
+    followed into both files."""
+    (tmp_path / "sub").mkdir()
+    (tmp_path / "sub" / "a.spice").write_text("* a\n")
+    (tmp_path / "sub" / "b.spice").write_text(".lib tt\n.include a.spice\n.endl tt\n")
+    text = ".lib tt\n.lib sub/b.spice tt\n" + (f"{line}\n" if line else "") + ".endl tt\n"
+    lib = tmp_path / "lib.spice"
+    lib.write_text(text)
+    if line is None:
+        got = [os.path.relpath(f, tmp_path) for f, _ in kitlist.model_files(lib)]
+        assert got == ["sub/b.spice", "sub/a.spice"], got
+        return
+    with pytest.raises(kitlist.KitListError) as e:
+        kitlist.model_files(lib)
+    assert f"{lib}:3: {why}" in str(e.value), str(e.value)
+
+
 def test_model_tree_covers_what_models_py_reads():
     """The check follows at least every file scripts/sim/models.py reads for the spec's corners."""
     spec = kitlist.celldef.read_spec(kitlist.SPEC)
@@ -212,18 +233,11 @@ def case_kit(root):
     return root / "pdk"
 
 
-def fresh_clone(dst):
-    """The repository's sources without build/ (as a fresh clone has them)."""
-    shutil.copytree(REPO, dst, symlinks=True,
-                    ignore=shutil.ignore_patterns("build", ".git", "__pycache__", ".pytest_cache"))
-    return dst
-
-
 def test_case_c_nokit_incomplete(tmp_path):
     """Both README commands on a fresh clone stop at once, naming both missing folders; no
     build output at all appears. `make clean` needs no kit."""
     pdk = case_kit(tmp_path)
-    clone = fresh_clone(tmp_path / "clone")
+    clone = scratch_repo(tmp_path)
     kit = pdk / KIT.name
     for goal in ((), ("test",)):
         p = make(*goal, cwd=clone, env={"PDK_ROOT": str(pdk)}, check=False)
@@ -251,6 +265,7 @@ def garbled(tmp_path, old, new):
     ("path: libs.tech/klayout/drc/sky130A_mr.drc", "path: /libs.tech/klayout/drc/sky130A_mr.drc", "must be relative"),
     ("sky130_fd_sc_hd__{corner}.lib", "sky130_fd_sc_hd__{corners}.lib", "only {corner}"),
     ("{corner:rcx}", "{corner:rc}", "has no 'rc'"),
+    ("{corner:rcx}", "{corner:rcx", "only {corner}"),
     ("pdk: sky130A", "pdk: [sky130A", "not valid YAML"),
 ])
 def test_garbled_list_is_an_error(tmp_path, old, new, why):
