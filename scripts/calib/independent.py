@@ -45,6 +45,8 @@ HERE = pathlib.Path(__file__).resolve().parent
 REPO = HERE.parents[1]
 sys.path.insert(0, str(REPO / "scripts" / "cell"))
 sys.path.insert(0, str(REPO / "scripts" / "sim"))
+sys.path.insert(0, str(REPO / "scripts" / "resim"))
+import bench  # noqa: E402  (the waveform crossings; nothing of its decks)
 import celldef  # noqa: E402
 import liberty  # noqa: E402
 import ngutil  # noqa: E402
@@ -169,16 +171,6 @@ def kit_subckt(path, name):
 
 
 # ----------------------------------------------------------------------------- waveforms
-def crossings(t, v, level, rising):
-    """Times at which v crosses `level` in the given direction (linear between samples)."""
-    out = []
-    for k in range(1, len(t)):
-        a, b = v[k - 1], v[k]
-        if (rising and a < level <= b) or (not rising and a > level >= b):
-            out.append(t[k - 1] + (t[k] - t[k - 1]) * (level - a) / (b - a))
-    return out
-
-
 def settled(value, rail, vdd, frac=SETTLE_FRAC):
     """The value is within frac x vdd of the rail."""
     return abs(value - rail) <= frac * vdd
@@ -303,14 +295,15 @@ def waveform_figures(t, vin, vout, pt, th, where):
                          f"{SETTLE_FRAC * vdd:.3g} V of {end:g} V (window too short or no switch)")
     in_thr = th["in_rise"] if in_rises else th["in_fall"]
     out_thr = th["out_rise"] if out_rises else th["out_fall"]
-    xin = crossings(t, vin, in_thr / 100 * vdd, in_rises)
+    # every crossing from the run's start on
+    xin = bench.crossings(t, vin, in_thr / 100 * vdd, t[0], in_rises)
     if len(xin) != 1:
         raise BenchError(f"{where}: the input crosses {in_thr:g} % {len(xin)} times")
     lo_pct, hi_pct = (th["slew_lower_rise"], th["slew_upper_rise"]) if out_rises else \
         (th["slew_lower_fall"], th["slew_upper_fall"])
     xs = {}
     for name, pct in (("delay", out_thr), ("lower", lo_pct), ("upper", hi_pct)):
-        x = crossings(t, vout, pct / 100 * vdd, out_rises)
+        x = bench.crossings(t, vout, pct / 100 * vdd, t[0], out_rises)
         if not x:
             raise BenchError(f"{where}: the output never crosses {pct:g} % "
                              f"{'rising' if out_rises else 'falling'}")
