@@ -82,12 +82,13 @@ endef
 $(foreach r,$(CALIB_CELLS),$(foreach k,$(CORNERS),$(eval $(call CALIB_RULES,$(r),$(k)))))
 
 # The independent bench reads the kit's schematic netlists and Liberty files (every corner: the
-# rows name theirs) and the reference definitions; it measures with resim's crossings.
+# rows name theirs) and the reference definitions; it takes the calibration's names from calib.py
+# and measures with resim's crossings.
 INDEP_OUT    := $(BUILD)/calib/independent.json
 INDEP_PY     := scripts/calib/independent.py
 $(INDEP_OUT): $(INDEP_PY) spec/calibration.yaml spec/yokecells.yaml $(wildcard refcells/*/cell.yaml) \
     $(KIT_SC)/spice/sky130_fd_sc_hd.spice $(foreach k,$(CORNERS),$(call KIT_LIB,$(k))) $(MODELS) \
-    scripts/sim/liberty.py scripts/sim/ngutil.py scripts/resim/bench.py $(CELLDEF_SRC) | kit
+    $(CALIB_DEPS) scripts/sim/ngutil.py scripts/resim/bench.py | kit
 	$(PYTHON) $(INDEP_PY) --jobs $(CHAR_THREADS) --work $(BUILD)/calib/independent -o $@
 
 # one run writes both (grouped target)

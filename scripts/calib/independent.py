@@ -50,15 +50,13 @@ import bench  # noqa: E402  (the waveform crossings; nothing of its decks)
 import celldef  # noqa: E402
 import liberty  # noqa: E402
 import ngutil  # noqa: E402
+from calib import CALIB, SPEC, TABLES, kit_lib_name  # noqa: E402  (the calibration's files and tables)
 
-CALIB = REPO / "spec" / "calibration.yaml"
-SPEC = REPO / "spec" / "yokecells.yaml"
 OUT = REPO / "build" / "calib" / "independent.json"
 WORK = REPO / "build" / "calib" / "independent"
 KIT_LIB_DIR = ngutil.PDK_ROOT / ngutil.PDK / "libs.ref" / "sky130_fd_sc_hd" / "lib"
-# figure -> (Liberty table, output rises)
-FIGURES = {"delay_rise": ("cell_rise", True), "delay_fall": ("cell_fall", False),
-           "transition_rise": ("rise_transition", True), "transition_fall": ("fall_transition", False)}
+# figure -> (Liberty table, output rises): the calibration's timing figures
+FIGURES = {f: (t, f.endswith("_rise")) for f, t in TABLES.items()}
 ROW_KEYS = ("cell", "corner", "figure")
 # The ramp starts this long after the DC start (ns).
 T0_NS = 0.05
@@ -320,7 +318,7 @@ def thresholds(lib):
 
 
 def kit_lib_path(corner):
-    return KIT_LIB_DIR / f"sky130_fd_sc_hd__{corner}.lib"
+    return KIT_LIB_DIR / kit_lib_name(corner)
 
 
 _LIBS = {}
