@@ -33,6 +33,7 @@ arcs from the reference definitions. Exit 0 written, 2 bad input or a failed run
 """
 import argparse
 import concurrent.futures
+import functools
 import json
 import math
 import pathlib
@@ -321,16 +322,11 @@ def kit_lib_path(corner):
     return KIT_LIB_DIR / kit_lib_name(corner)
 
 
-_LIBS = {}
-
-
+@functools.lru_cache(maxsize=None)
 def read_lib(path):
-    """A kit Liberty, parsed once per file and date (a kit file takes seconds to parse)."""
-    path = pathlib.Path(path)
-    key = (str(path.resolve()), path.stat().st_mtime if path.exists() else 0)
-    if key not in _LIBS:
-        _LIBS[key] = liberty.Library(path)
-    return _LIBS[key]
+    """A kit Liberty, parsed once per run (a kit file takes seconds to parse; the tests plan one row
+    several times)."""
+    return liberty.Library(path)
 
 
 def plan(rows, kit_netlist=None):
