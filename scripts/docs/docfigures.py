@@ -402,14 +402,13 @@ def _unit_column_figures(t):
     return out
 
 
-def typed_as_measured(mk, base):
+def typed_as_measured(mk, fm):
     """The marker reads a hand-typed YAML entry and shows it as a measured figure (no backticks,
-    a unit of a measured dimension)."""
-    if pathlib.Path(base, mk.target).suffix not in (".yaml", ".yml"):
-        return False
-    fm = FIGURE.match(mk.text.strip())
-    unit = fm.group(3) if fm else None
-    return bool(fm) and not fm.group(1) and unit in UNITS and UNITS[unit][0] in MEASURED
+    a unit of a measured dimension); fm: its figure as source_value matched it (a known unit or
+    none)."""
+    unit = fm.group(3)
+    return READERS.get(pathlib.Path(mk.target).suffix) is yaml_entry and not fm.group(1) \
+        and unit is not None and UNITS[unit][0] in MEASURED
 
 
 def check_text(text, doc, base, repo=REPO, files=None):
@@ -419,13 +418,13 @@ def check_text(text, doc, base, repo=REPO, files=None):
     errors = []
     for mk in markers(text, doc):
         try:
-            value, figure, _ = source_value(mk, pathlib.Path(base), pathlib.Path(repo), files)
+            value, figure, fm = source_value(mk, pathlib.Path(base), pathlib.Path(repo), files)
         except FigureError as e:
             errors.append(str(e))
             continue
         if not agrees(figure, value):
             errors.append(f"{mk.where}: {mk.text} but {mk.target} {mk.entry!r} gives {value:.6g}")
-        elif typed_as_measured(mk, pathlib.Path(base)):
+        elif typed_as_measured(mk, fm):
             errors.append(f"{mk.where}: {mk.text} is read from {mk.target}, a file typed by hand: a setting "
                           f"there is written as code ([`{mk.text}`]); a measured figure is read from the file "
                           "the command that measures it writes (a Liberty, a report)")
