@@ -373,7 +373,19 @@ def test_bench_on_extracted_gives_ours(bench, tmp_path):
             got = independent.measure(pt, p["cdef"], p["sub"], p["pins"], p["th"], tmp_path / row["cell"])[kind]
             rel, out = row["arcs"][0].split("->")
             want = ours.arc_table(row["cell"], out, rel, table).values[i][j]
-            assert abs(got / want - 1) <= SAME_NETLIST_TOL, (row["cell"], row["corner"], i, j, got, want)
+            assert same_netlist(got, want), (row["cell"], row["corner"], i, j, got, want)
+
+
+def same_netlist(got, want):
+    """The bench's figure on the extraction is ours within SAME_NETLIST_TOL (relative to ours)."""
+    return abs(got / want - 1) <= SAME_NETLIST_TOL
+
+
+@pytest.mark.parametrize("factor,ok", [(1 + 0.9 * SAME_NETLIST_TOL, True), (1 + 1.1 * SAME_NETLIST_TOL, False),
+                                       (1 - 0.9 * SAME_NETLIST_TOL, True), (1 - 1.1 * SAME_NETLIST_TOL, False)])
+def test_same_netlist_limit(factor, ok):
+    """Just inside the cross-check's tolerance on either side passes, just past it fails."""
+    assert same_netlist(0.123 * factor, 0.123) == ok
 
 
 @pytest.mark.parametrize("rail,offset,ok", [
