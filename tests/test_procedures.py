@@ -693,11 +693,12 @@ def test_keeper_limit_without_its_keeper_is_an_error(kit, cell, tmp_path):
 
 
 # ---------------------------------------------------------------- tests/fixtures/c-tie-powerup-load
-# The case of issue 27 (its README): every row of stimulus.txt a short transient of the cell its
-# README names, on the extracted netlist with the project's model library (which gives the kit's
-# combined library's figures: tests/test_models.py): VPWR = VPB one linear ramp from 0 to vdd,
-# a resistor of vdd / I_load from each output to the other rail, 5 fF on each output (the
-# README's), no initial conditions; the outputs read at the row's time against its expectation.
+# The case of issue 27 (its README): every row of stimulus.txt run through the powerup
+# procedure's own bench (procedures.powerup, one ramp at the row's corner) on the extracted
+# netlist: VPWR = VPB one linear ramp from 0 to vdd, a resistor of vdd / I_load from each output
+# to the other rail (tie_dc.load_ua set to the row's load), the spec's output load on each output
+# (the README's 5 fF), no initial conditions; the outputs read at the window's end, set to the
+# row's read time, against the row's expectation (not the procedure's verdict).
 TIE_FIXTURE = REPO / "tests" / "fixtures" / "c-tie-powerup-load"
 TIE_EXPECT = re.compile(r"^(\w+)(>=|<=)(vdd-)?([0-9.]+)$")
 TIE_CAP_F = 5e-15
@@ -746,36 +747,34 @@ def tie_row_id(r):
     return f"{r['corner']}_{r['temp_c']:g}C_ramp{r['ramp_s']:g}_load{load}"
 
 
-def run_tie_row(row, cell, netlist, workdir):
-    """One row on `netlist`: {pin: volts at the row's read time}."""
-    sys_path = str(REPO / "scripts" / "sim")
-    if sys_path not in sys.path:
-        sys.path.insert(0, sys_path)
-    import ngutil
+def tie_corner(row):
+    """The spec corner (corners or function_corners) of a row's model, temperature and vdd."""
+    found = [n for sec in ("corners", "function_corners") for n, c in SPEC[sec].items()
+             if (c["model"], float(c["temp_c"]), float(c["vdd"])) == (row["corner"], row["temp_c"], row["vdd"])]
+    assert found, f"{row['line']}: no spec corner {row['corner']} {row['temp_c']:g} C {row['vdd']:g} V"
+    return found[0]
+
+
+def run_tie_row(row, cell, netlist, tag):
+    """One row through the powerup procedure on `netlist`: {pin: volts at the row's read time}."""
     cdef = cell_def(cell)
     pins = [p for p, *_ in row["expect"]]
     assert sorted(pins) == sorted(cdef.outputs), f"{row['line']}: expects {pins}, {cell} has {cdef.outputs}"
-    body, order = ngutil.netlist_text(netlist, cell)
-    conn = {p.name: ("vpwr" if p.role in ("power", "nwell") else "0") for p in cdef.ports
-            if p.role in ("power", "nwell", "ground", "pwell")}
-    conn.update({o: f"out_{o.lower()}" for o in cdef.outputs})
-    vdd, ramp, read = row["vdd"], row["ramp_s"], row["read_s"]
-    lines = [f"* {TIE_FIXTURE.name}: {row['line']}", f".lib {ngutil.MODEL_LIB} {row['corner']}", body,
-             f".temp {row['temp_c']:g}", f"VPWR vpwr 0 PWL(0 0 {ramp:g} {vdd:g})",
-             ngutil.instance("X1", cell, order, conn, str(netlist))]
-    for pin, op, *_ in row["expect"]:
-        lines.append(f"C_{pin} {conn[pin]} 0 {TIE_CAP_F:g}")
-        if row["load_ua"]:
-            # a high output loaded to ground, a low one from the supply: vdd / I_load each
-            ohms = vdd / (row["load_ua"] * 1e-6)
-            lines.append(f"R_{pin} {conn[pin]} 0 {ohms:.6g}" if op == ">=" else f"R_{pin} vpwr {conn[pin]} {ohms:.6g}")
-    step = min(ramp / 100, read / 4000)
-    lines += [f".tran {step:.4g} {read:g} 0 {step:.4g} uic", ".control", "run",
-              f"wrdata wave.txt {' '.join(f'v({conn[p]})' for p in pins)}", "quit", ".endc", ".end", ""]
-    ngutil.run_ngspice("\n".join(lines), workdir, "row")
-    t, cols = ngutil.read_wrdata(workdir / "wave.txt", len(pins))
-    assert abs(t[-1] - read) <= 1e-3 * read, f"{workdir}/row.spice: ends at {t[-1]} s, not {read} s"
-    return {p: cols[k][-1] for k, p in enumerate(pins)}
+    assert float(SPEC["block_sdc"]["output_load_pf"]) * 1e-12 == pytest.approx(TIE_CAP_F), \
+        f"the spec's output load is not the {TIE_CAP_F * 1e15:g} fF of {TIE_FIXTURE / 'README.md'}"
+    corner = tie_corner(row)
+    ramp = float(f"{row['ramp_s'] * 1e9:.6g}")
+    read = row["read_s"] * 1e9
+    # the window's end is ramp + max(2 x ramp, hold_ns): hold_ns = read - ramp puts it at the
+    # row's read time (every row reads at 2 x ramp or later after its ramp ends)
+    p, r = run(cell, tag, "--only", "powerup", "--corners", corner, "--record",
+               "--set", f"powerup.ramps_ns={ramp:g}", "--set", f"powerup.hold_ns={read - ramp:.6g}",
+               "--set", f"tie_dc.load_ua={row['load_ua'] or 0:g}", netlist=netlist)
+    assert p.returncode == 0 and r, f"{row['line']}: {p.stdout}"
+    x = r["procedures"]["powerup"]["corners"][corner]["ramps"][procedures.ramp_key(ramp)]
+    assert "error" not in x, f"{row['line']}: {x['error']}"
+    assert abs(x["tstop_ns"] - read) <= 1e-3 * read, f"{row['line']}: read at {x['tstop_ns']} ns, not {read:g} ns"
+    return {o: x["outputs"][o]["v_end"] for o in pins}
 
 
 def tie_row_verdict(row, v):
@@ -790,15 +789,16 @@ def tie_row_verdict(row, v):
 
 
 @pytest.mark.parametrize("row", TIE_ROWS or [None], ids=lambda r: tie_row_id(r) if r else "unreadable")
-def test_fixture_tie_powerup_load(kit, tmp_path, row):
+def test_fixture_tie_powerup_load(kit, row):
     """Each row of tests/fixtures/c-tie-powerup-load on the cell's extracted netlist: the
     README's expectation (every output within its band of its rail at the read time)."""
     assert row is not None, TIE_BAD
     assert TIE_CELL in CELLS, f"{TIE_FIXTURE / 'README.md'}: {TIE_CELL} is no library cell"
     make(str(pex(TIE_CELL).relative_to(REPO)))
-    v = run_tie_row(row, TIE_CELL, pex(TIE_CELL), tmp_path)
+    tag = f"c-tie-powerup-load/{tie_row_id(row)}"
+    v = run_tie_row(row, TIE_CELL, pex(TIE_CELL), tag)
     bad = tie_row_verdict(row, v)
-    assert not bad, f"{row['line']}: {'; '.join(bad)} ({tmp_path}/row.spice)"
+    assert not bad, f"{row['line']}: {'; '.join(bad)} (build/sim/{TIE_CELL}/proc_cases/{tag})"
     print(f"{row['line']}: " + ", ".join(f"{p} {x:.5f} V" for p, x in v.items()))
 
 
@@ -808,12 +808,12 @@ TIE_WRONG_ROWS = [r for r in TIE_ROWS if r["ramp_s"] >= 1e-6 and r["load_ua"] ==
 
 
 @pytest.mark.parametrize("row", TIE_WRONG_ROWS or [None], ids=lambda r: tie_row_id(r) if r else "unreadable")
-def test_fixture_tie_rows_fail_on_cross_coupled(kit, tmp_path, row):
+def test_fixture_tie_rows_fail_on_cross_coupled(kit, row):
     """The same bench on the cross-coupled schematic: each of those rows must fail (the bench
     can fail; the README's symptom, HI at 0 V and LO at vdd)."""
     assert row is not None, TIE_BAD or "no row of 1 us or slower at 0.5 uA in the fixture"
     net = REPO / "tests" / "cases" / "tie_cross" / f"{TIE_CELL}.spice"
-    v = run_tie_row(row, TIE_CELL, net, tmp_path)
+    v = run_tie_row(row, TIE_CELL, net, f"c-tie-powerup-load-cross/{tie_row_id(row)}")
     bad = tie_row_verdict(row, v)
     assert len(bad) == len(row["expect"]), f"{row['line']}: the cross-coupled cell passes here: {v}"
 

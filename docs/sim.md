@@ -74,7 +74,10 @@ the rated load `1.1x` and `0.9x` the load at which the worst corner's offset rea
 (`tie_dc` and `powerup`), a stand-in netlist whose 1 output is reached through a weak (series)
 device, a settle limit below and above a measured settle time; `powerup` must also fail at every
 corner on the tie cell drawn before issue 27 (`tests/cases/tie_cross/`, a cross-coupled pair that
-comes up with HI low and LO high under its load), naming each output and ramp; and at a passing
+comes up with HI low and LO high under its load), naming each output and ramp (each row of
+`tests/fixtures/c-tie-powerup-load` runs through `powerup` itself at its corner, its ramp, its load
+as `tie_dc.load_ua` and the window ending at its read time, the levels judged by the row: every
+row passes on the extraction, and the rows the README saw come up wrong fail on the old pair); and at a passing
 function corner a leak on an output (`100 kohm`,
 then sized from the output resistance that shows for a drop of `2x` the swing margin, which
 must fail, and `0.5x`, which must pass); `keeper_limit`: `margin_min` just above the worst corner's limit
