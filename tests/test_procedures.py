@@ -5,7 +5,6 @@ corner now passes is stale (both fail here); each procedure fails just past its 
 just inside it."""
 import json
 import re
-import shutil
 import subprocess
 import sys
 
@@ -493,8 +492,8 @@ def test_fixture_sr_keeper(kit):
     """The case of tests/fixtures/c-sr-keeper (its README): the extracted cell with both keepers
     widened by each of the table's scales (procedures.keeper_scaled, the keeper finder the
     keeper_limit procedure and the planted keeper_wide fault use), one instance per scale in
-    one deck per corner (the procedure's bench: the walk, each input through two kit inv_1,
-    the README's period and load), on build/models/sky130_rows.lib.spice: every scale passes
+    one deck per corner (procedures.keeper_walk, the procedure's own bench: the walk, each input
+    through two kit inv_1, the README's period and load), on build/models/sky130_rows.lib.spice: every scale passes
     or fails as the table says, and a failing one loses the hold the README names. Two decks of
     five instances, about 11 s each, side by side (2 ngspice)."""
     import concurrent.futures
@@ -516,13 +515,11 @@ def test_fixture_sr_keeper(kit):
         assert corner in SPEC[sec], f"{KEEPER_CASE}: {corner} is no spec corner"
         cr = ngutil.corner(SPEC, corner, str(REPO / "spec" / "yokecells.yaml"), sec)
         scales = sorted(table[corner])
-        deck, _ = procedures._keeper_deck(c, pex(cell), cr, seq, period, 0.1, load_pf, scales)
-        assert f".lib {models} " in deck, f"the bench reads {ngutil.MODEL_LIB}, not {models}"
         wd = BUILD / "sim" / cell / "proc_cases" / "c-sr-keeper" / corner
-        if wd.exists():
-            shutil.rmtree(wd)
-        ngutil.run_ngspice(deck, wd, "keeper")
-        return dict(zip(scales, procedures.keeper_wrong_vectors(c, wd, seq, ref, period, len(scales), cr["vdd"])))
+        wrong = procedures.keeper_walk(c, pex(cell), cr, seq, ref, period, load_pf, scales, wd)
+        assert f".lib {models} " in (wd / "keeper.spice").read_text(), \
+            f"the bench reads {ngutil.MODEL_LIB}, not {models}"
+        return dict(zip(scales, wrong))
     with concurrent.futures.ThreadPoolExecutor(2) as ex:
         got = dict(zip(table, ex.map(bench, table)))
     bad = []

@@ -662,9 +662,14 @@ def keeper_wrong_vectors(cell, wd, seq, ref, period, nscales, vdd):
     return out
 
 
-def _keeper_pass(cell, wd, seq, ref, period, nscales, vdd):
-    """Per scale: the first vector whose output is wrong (None when all are right)."""
-    return [bad[0] if bad else None for bad in keeper_wrong_vectors(cell, wd, seq, ref, period, nscales, vdd)]
+def keeper_walk(cell, netlist, c, seq, ref, period, load_pf, scales, wd):
+    """The keeper_limit bench at corner c: _keeper_deck's deck (one instance per scale) run afresh
+    in `wd`; per scale, the vectors whose output is wrong (keeper_wrong_vectors)."""
+    if wd.exists():
+        shutil.rmtree(wd)
+    deck, _ = _keeper_deck(cell, netlist, c, seq, period, 0.1, load_pf, scales)
+    ngutil.run_ngspice(deck, wd, "keeper")
+    return keeper_wrong_vectors(cell, wd, seq, ref, period, len(scales), c["vdd"])
 
 
 @register("keeper_limit", kinds=("sr_latch", "gdi_c_element"), params=("margin", "margin_min"),
@@ -702,10 +707,8 @@ def keeper_limit(cell, netlist, p, ctx):
                     break
                 lo, hi = passing[-1], failing[0]
                 scales = [lo * (hi / lo) ** (i / (grid + 1)) for i in range(1, grid + 1)]
-            deck, n = _keeper_deck(cell, netlist, c, seq, period, 0.1, load, scales)
-            ngutil.run_ngspice(deck, wd / tag, "keeper")
-            for f, bad in zip(scales, _keeper_pass(cell, wd / tag, seq, ref, period, len(scales), c["vdd"])):
-                tried[f] = bad
+            for f, bad in zip(scales, keeper_walk(cell, netlist, c, seq, ref, period, load, scales, wd / tag)):
+                tried[f] = bad[0] if bad else None
         lo, hi = keeper_bounds(tried)
         return {"model": c["model"], "temp_c": c["temp"], "vdd": c["vdd"],
                 "limit_lo": round(lo, 4) if lo else None, "limit_hi": round(hi, 4) if hi else None,
