@@ -146,6 +146,19 @@ def test_missing_parameter_names_file_and_line(tmp_path):
             procedures.params_of(c, proc)
 
 
+@pytest.mark.parametrize("cell", CELLS)
+def test_set_of_a_procedure_the_kind_lacks_is_an_error(cell):
+    """An override (--set NAME.PARAM=V) naming no procedure of the cell's kind (misspelt, or
+    another kind's) is a CellError before anything runs, never dropped: the limit cases set one
+    procedure's figure for another (tie_dc.load_ua for powerup), and a dropped override would run
+    the definition's figure instead."""
+    c = cell_def(cell)
+    others = [p.name for p in procedures.REGISTRY.values() if c.kind not in p.kinds]
+    for name in ["no_such_procedure"] + others:
+        with pytest.raises(procedures.celldef.CellError, match=rf"--set {name}\.x: kind {c.kind} has no procedure"):
+            procedures.run(c, None, {}, overrides={name: {"x": "1"}})
+
+
 LIST_PROCS = [p for p in procedures.REGISTRY.values() if p.lists]
 
 

@@ -897,6 +897,12 @@ def check_names(cell):
 def run(cell, netlist, ctx, only=None, overrides=None):
     check_names(cell)
     procs = for_kind(cell.kind)
+    # an override (--set NAME.PARAM) of a procedure the kind lacks would be dropped and the
+    # definition's figure run in its place: an error, as an unknown parameter is
+    for name, prm in (overrides or {}).items():
+        if name not in [p.name for p in procs]:
+            raise celldef.CellError(f"--set {name}.{next(iter(prm), '')}: kind {cell.kind} has no procedure {name} "
+                                    f"(it has: {', '.join(p.name for p in procs) or 'none'})")
     if only:
         unknown = [n for n in only if n not in [p.name for p in procs]]
         if unknown:

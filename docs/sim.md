@@ -55,7 +55,9 @@ channel-connected groups: only the static hold sees it), a model that does not h
 ## Kind procedures (`scripts/sim/procedures.py`, `make procedures-<cell>`)
 
 A kind that needs a procedure of its own registers it once in `procedures.py`; its parameters
-come from the definition's `procedures.<name>` mapping (a missing one is a `file:line` error).
+come from the definition's `procedures.<name>` mapping (a missing one is a `file:line` error);
+`--set NAME.PARAM=VALUE` overrides one, and a `NAME` that is no procedure of the cell's kind is
+an error (exit 2), never dropped.
 Results: `build/sim/<cell>/procedures.json`. `procedures.py --list` prints the registry.
 
 | kind | procedure | parameters | check |
