@@ -624,8 +624,8 @@ def test_keepers_gated_by_restoring_inverters_are_one_per_node(tmp_path):
 
 def test_stacked_keeper_is_one_keeper_of_its_whole_stack():
     """A keeper drawn as a series stack on one gate (tests/cases/gen/stack_keeper.stick's form)
-    is one keeper of all its devices; a stack whose inner net is also a gate or a port is no
-    pull network, so no keeper."""
+    is one keeper of all its devices; a stack whose inner net is also a gate or a port (on the
+    .subckt line or its continuation) is no pull network, so no keeper."""
     inv = [("XP1", "Y", "A", "VPWR", "p", 0.97, 0.15), ("XN1", "Y", "A", "VGND", "n", 0.65, 0.15)]
     nets = ["VPWR", "s1", "s2", "s3", "s4", "A"]
     stack = [(f"XK{i}", nets[i], "Y", nets[i + 1], "p", 0.42, 0.2) for i in range(5)]
@@ -634,6 +634,10 @@ def test_stacked_keeper_is_one_keeper_of_its_whole_stack():
     assert _groups(_net(*inv, *stack, *tapped)) == []
     lines = _net(*inv, *stack)
     lines[0] += " s3"
+    assert _groups(lines) == []
+    # the port on a continuation line of the .subckt line (ngutil.subckt_pins joins them)
+    lines = _net(*inv, *stack)
+    lines.insert(1, "+ s3")
     assert _groups(lines) == []
 
 

@@ -51,25 +51,28 @@ def netlist_text(path, cell):
         raw = path.read_text()
     except OSError as e:
         raise SimError(f"{path}: cannot read netlist: {e}")
-    # join '+' continuation lines to find the subckt header
     lines = raw.splitlines()
-    joined, lineno = [], []
-    for n, ln in enumerate(lines, 1):
-        if ln.startswith("+") and joined:
-            joined[-1] += " " + ln[1:]
-        else:
-            joined.append(ln)
-            lineno.append(n)
-    pins = None
-    for ln in joined:
-        t = ln.split()
-        if len(t) >= 2 and t[0].lower() == ".subckt" and t[1] == cell:
-            pins = [p for p in t[2:] if "=" not in p]
-            break
+    pins = subckt_pins(lines, cell)
     if pins is None:
         raise SimError(f"{path}: no .subckt {cell}")
     body = "\n".join(ln for ln in lines if ln.strip().lower() != ".end")
     return body, pins
+
+
+def subckt_pins(lines, cell):
+    """The pins of `cell`'s .subckt line ('+' continuation lines joined, parameters left out),
+    None when the netlist lines hold no such line."""
+    joined = []
+    for ln in lines:
+        if ln.startswith("+") and joined:
+            joined[-1] += " " + ln[1:]
+        else:
+            joined.append(ln)
+    for ln in joined:
+        t = ln.split()
+        if len(t) >= 2 and t[0].lower() == ".subckt" and t[1] == cell:
+            return [p for p in t[2:] if "=" not in p]
+    return None
 
 
 def instance(name, cell, pins, conn, path="netlist"):

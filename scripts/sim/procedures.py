@@ -502,7 +502,7 @@ def _pulls(lines, cell):
     devs = _devices(lines, cell)
     gnd, pwr = cell.role_pin("ground"), cell.role_pin("power")
     rails = {gnd, pwr}
-    ports = next((set(ln.split()[2:]) for ln in lines if ln.split()[:2] == [".subckt", cell.name]), set())
+    ports = set(ngutil.subckt_pins(lines, cell.name) or ())
     touch = {}
     for k, (name, d, g, s, b, model, prm) in devs.items():
         for term, n in (("d", d), ("g", g), ("s", s)):
