@@ -206,6 +206,21 @@ def test_list_parameter_names_file_and_line(tmp_path, proc):
             procedures.params_of(c, proc)
 
 
+@pytest.mark.parametrize("cell", sorted({c for c, p in PAIRS if p == "powerup"}) or [None])
+def test_powerup_ramp_not_above_zero_names_file_and_line(cell):
+    """A ramp of 0 ns or less among powerup's ramps_ns is bad input: exit 2 naming the cell.yaml
+    line of ramps_ns, nothing written (the hand schematic as the netlist: nothing is simulated)."""
+    if cell is None:
+        return
+    c = cell_def(cell)
+    line = procedures.celldef._line(c.raw["procedures"]["powerup"], "ramps_ns")
+    for ramps in ("0,10", "10,-1"):
+        p, r = run(cell, "ramp_not_above_zero", "--only", "powerup", "--set", f"powerup.ramps_ns={ramps}",
+                   netlist=c.schematic)
+        assert p.returncode == 2 and r is None, p.stdout
+        assert f"{c.path}:{line}: procedures.powerup.ramps_ns: every ramp must be above 0" in p.stdout, p.stdout
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_every_procedure_name_is_known(cell):
     """A name under a definition's `procedures` that its kind does not have is an error, with

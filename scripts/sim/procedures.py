@@ -323,7 +323,8 @@ def powerup(cell, netlist, p, ctx):
     body, pins = ngutil.netlist_text(netlist, cell.name)
     settle, tol = p["settle_ns"], p["tol_v"]
     if any(x <= 0 for x in p["ramps_ns"]):
-        raise celldef.CellError(f"{cell.path}: procedures.powerup.ramps_ns: every ramp must be above 0 "
+        line = celldef._line(cell.raw["procedures"]["powerup"], "ramps_ns")
+        raise celldef.CellError(f"{cell.path}:{line}: procedures.powerup.ramps_ns: every ramp must be above 0 "
                                 f"({p['ramps_ns']})")
     load_ua = rated_load_ua(ctx)
     cload = float(ctx["spec"]["block_sdc"]["output_load_pf"])
