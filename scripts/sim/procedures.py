@@ -323,7 +323,8 @@ def powerup(cell, netlist, p, ctx):
     body, pins = ngutil.netlist_text(netlist, cell.name)
     settle, tol = p["settle_ns"], p["tol_v"]
     if any(x <= 0 for x in p["ramps_ns"]):
-        raise celldef.CellError(f"{cell.path}: procedures.powerup.ramps_ns: every ramp must be above 0 "
+        line = celldef._line(cell.raw["procedures"]["powerup"], "ramps_ns")
+        raise celldef.CellError(f"{cell.path}:{line}: procedures.powerup.ramps_ns: every ramp must be above 0 "
                                 f"({p['ramps_ns']})")
     load_ua = rated_load_ua(ctx)
     cload = float(ctx["spec"]["block_sdc"]["output_load_pf"])
@@ -502,7 +503,7 @@ def _pulls(lines, cell):
     devs = _devices(lines, cell)
     gnd, pwr = cell.role_pin("ground"), cell.role_pin("power")
     rails = {gnd, pwr}
-    ports = next((set(ln.split()[2:]) for ln in lines if ln.split()[:2] == [".subckt", cell.name]), set())
+    ports = set(ngutil.subckt_pins(lines, cell.name) or ())
     touch = {}
     for k, (name, d, g, s, b, model, prm) in devs.items():
         for term, n in (("d", d), ("g", g), ("s", s)):
@@ -662,9 +663,14 @@ def keeper_wrong_vectors(cell, wd, seq, ref, period, nscales, vdd):
     return out
 
 
-def _keeper_pass(cell, wd, seq, ref, period, nscales, vdd):
-    """Per scale: the first vector whose output is wrong (None when all are right)."""
-    return [bad[0] if bad else None for bad in keeper_wrong_vectors(cell, wd, seq, ref, period, nscales, vdd)]
+def keeper_walk(cell, netlist, c, seq, ref, period, load_pf, scales, wd):
+    """The keeper_limit bench at corner c: _keeper_deck's deck (one instance per scale) run afresh
+    in `wd`; per scale, the vectors whose output is wrong (keeper_wrong_vectors)."""
+    if wd.exists():
+        shutil.rmtree(wd)
+    deck, _ = _keeper_deck(cell, netlist, c, seq, period, 0.1, load_pf, scales)
+    ngutil.run_ngspice(deck, wd, "keeper")
+    return keeper_wrong_vectors(cell, wd, seq, ref, period, len(scales), c["vdd"])
 
 
 @register("keeper_limit", kinds=("sr_latch", "gdi_c_element"), params=("margin", "margin_min"),
@@ -702,10 +708,8 @@ def keeper_limit(cell, netlist, p, ctx):
                     break
                 lo, hi = passing[-1], failing[0]
                 scales = [lo * (hi / lo) ** (i / (grid + 1)) for i in range(1, grid + 1)]
-            deck, n = _keeper_deck(cell, netlist, c, seq, period, 0.1, load, scales)
-            ngutil.run_ngspice(deck, wd / tag, "keeper")
-            for f, bad in zip(scales, _keeper_pass(cell, wd / tag, seq, ref, period, len(scales), c["vdd"])):
-                tried[f] = bad
+            for f, bad in zip(scales, keeper_walk(cell, netlist, c, seq, ref, period, load, scales, wd / tag)):
+                tried[f] = bad[0] if bad else None
         lo, hi = keeper_bounds(tried)
         return {"model": c["model"], "temp_c": c["temp"], "vdd": c["vdd"],
                 "limit_lo": round(lo, 4) if lo else None, "limit_hi": round(hi, 4) if hi else None,
@@ -894,6 +898,12 @@ def check_names(cell):
 def run(cell, netlist, ctx, only=None, overrides=None):
     check_names(cell)
     procs = for_kind(cell.kind)
+    # an override (--set NAME.PARAM) of a procedure the kind lacks would be dropped and the
+    # definition's figure run in its place: an error, as an unknown parameter is
+    for name, prm in (overrides or {}).items():
+        if name not in [p.name for p in procs]:
+            raise celldef.CellError(f"--set {name}.{next(iter(prm), '')}: kind {cell.kind} has no procedure {name} "
+                                    f"(it has: {', '.join(p.name for p in procs) or 'none'})")
     if only:
         unknown = [n for n in only if n not in [p.name for p in procs]]
         if unknown:
