@@ -83,9 +83,7 @@ def read_rows(path=CALIB):
     above all: a figure is computed, never quoted) fails with file:line."""
     path = pathlib.Path(path)
     try:
-        d = celldef.load_yaml(path.read_text(), path)
-    except OSError as e:
-        raise BenchError(f"{path}:0: cannot read: {e}")
+        d = celldef.load_yaml_file(path)
     except celldef.CellError as e:
         raise BenchError(str(e))
     rows = d.get("independent") if isinstance(d, dict) else None

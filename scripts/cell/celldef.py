@@ -107,6 +107,15 @@ def load_yaml(text, name):
         raise CellError(f"{name}:{line}: not valid YAML: {getattr(e, 'problem', e)}")
 
 
+def load_yaml_file(path):
+    """load_yaml of a file; a file that cannot be read raises CellError naming it too."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as e:
+        raise CellError(f"{path}:0: cannot read: {e}")
+    return load_yaml(text, path)
+
+
 def _line(obj, key=None):
     if key is not None and isinstance(obj, LineDict) and key in obj.key_lines:
         return obj.key_lines[key]
@@ -868,15 +877,7 @@ def calib_cells(repo=REPO):
     path = pathlib.Path(repo) / "spec" / "calibration.yaml"
     if not path.is_file():
         return []
-    loader = _Loader(path.read_text())
-    loader.name = str(path)
-    try:
-        d = loader.get_single_data()
-    except yaml.YAMLError as e:
-        mark = getattr(e, "problem_mark", None)
-        raise CellError(f"{path}:{mark.line + 1 if mark else 0}: not valid YAML: {getattr(e, 'problem', e)}")
-    finally:
-        loader.dispose()
+    d = load_yaml_file(path)
     cells = d.get("cells") if isinstance(d, dict) else None
     if not isinstance(cells, list) or not cells:
         raise CellError(f"{path}:{_line(d) if isinstance(d, dict) else 1}: 'cells' must be a list of refcells/ names")

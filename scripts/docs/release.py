@@ -55,11 +55,7 @@ def load(root):
     """spec/release.yaml of root, checked; errors name file:line."""
     path = pathlib.Path(root) / RELEASE
     try:
-        text = path.read_text()
-    except OSError as e:
-        raise ReleaseError(f"{path}:0: cannot read: {e}")
-    try:
-        d = celldef.load_yaml(text, path)
+        d = celldef.load_yaml_file(path)
     except celldef.CellError as e:
         raise ReleaseError(str(e))
 

@@ -75,11 +75,7 @@ def _norm(p):
 def load(path=KIT_LIST):
     """spec/kit.yaml, checked: pdk, kit and flow lists of {path, read_by}, cells of {name, read_by}."""
     try:
-        text = pathlib.Path(path).read_text()
-    except OSError as e:
-        raise KitListError(f"{path}:0: cannot read: {e}")
-    try:
-        d = celldef.load_yaml(text, path)
+        d = celldef.load_yaml_file(path)
     except celldef.CellError as e:
         raise KitListError(str(e))
     if not isinstance(d, dict):
